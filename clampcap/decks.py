@@ -1,0 +1,176 @@
+# ------------------------------------------------------------------------------
+# decks.py                   deck templates filled per pin and state
+# ------------------------------------------------------------------------------
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from clampcap import kit
+
+DECK_DIR       = kit.ROOT / "decks"
+ANTENNA_REPAIR = kit.ROOT / "models" / "antenna_repair.lib"
+STAGED_NETLIST = kit.ROOT / "build" / "netlist" / "sg13g2_io.spi"
+
+OPTIONS        = "reltol=1e-4 chgtol=1e-16"
+LIMIT_FACTOR   = 5          # stop after N, N about five clean counts
+STEPS_PER_RAMP = 50         # largest step is the slew over this
+PRE_HOLD       = 1.0e-9
+MID_HOLD       = 2.0e-9
+POST_HOLD      = 0.5e-9
+AC_FREQUENCY   = 1.0e6
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+@dataclass
+class Output:
+    raw:      str
+    analysis: str
+    tstop:    float = 0.0
+    limit:    int   = 0
+    extra:    dict  = field(default_factory=dict)
+
+
+@dataclass
+class Deck:
+    name:     str
+    text:     str
+    outputs:  list
+    repaired: bool
+
+
+# ---- netlist ports -----------------------------------------------------------
+
+def subckt_ports(netlist, cell):
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", re.I | re.M)
+    match = pattern.search(Path(netlist).read_text())
+    if not match:
+        raise DeckError(f"{cell} has no subcircuit in {netlist}")
+    return match.group(1).split()
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def _held_sources(pin, state, cor, ports):
+    lines = []
+    for name, level in sorted(state.items()):
+        if name not in ports:
+            raise DeckError(f"held pin {name} is not a port")
+        if name == pin.pin:
+            raise DeckError(f"pin {name} is both measured and held")
+        domain = "pad" if name == "pad" else "core"
+        low, high = kit.swing(domain, cor)
+        value = high if int(level) else low
+        lines.append(f"vheld_{name:<6} {name:<6} 0      {_number(value)}")
+    return "\n".join(lines)
+
+
+def _loads(pin, state):
+    if pin.pad_load_ff and "pad" not in state and pin.pin != "pad":
+        return f"cpadload pad 0 {pin.pad_load_ff}f"
+    return ""
+
+
+def _common(pin, state, cor, netlist):
+    ports = subckt_ports(netlist, pin.cell)
+    if pin.pin not in ports:
+        raise DeckError(f"{pin.pin} is not a port of {pin.cell}")
+    low, high = kit.swing(pin.domain, cor)
+    return dict(cell=pin.cell, pin=pin.pin, state=kit.state_label(state),
+                corner=cor.name, mos=cor.mos, rc=cor.rc, vdd=_number(cor.vdd),
+                iovdd=_number(cor.iovdd), temp=_number(cor.temp),
+                netlist=str(netlist), antenna_repair=str(ANTENNA_REPAIR),
+                ports=" ".join(ports), held=_held_sources(pin, state, cor, ports),
+                loads=_loads(pin, state), options=OPTIONS, low=_number(low),
+                high=_number(high), stage=pin.stage)
+
+
+def _template(name):
+    return (DECK_DIR / name).read_text()
+
+
+def deck_name(kind, pin, state, cor):
+    label = kit.state_label(state).replace("=", "").replace(" ", "_")
+    return f"{kind}_{pin.cell}_{pin.pin}_{label}_{cor.name}"
+
+
+# ---- ramp deck ---------------------------------------------------------------
+
+def ramp_timing(slew, lower_pct=10.0, upper_pct=90.0):
+    ramp = slew / ((upper_pct - lower_pct) / 100.0)
+    rise_start = PRE_HOLD
+    rise_end   = rise_start + ramp
+    fall_start = rise_end + MID_HOLD
+    fall_end   = fall_start + ramp
+    tstop      = fall_end + POST_HOLD
+    step       = slew / STEPS_PER_RAMP
+    return dict(ramp=ramp, rise_start=rise_start, rise_end=rise_end,
+                fall_start=fall_start, fall_end=fall_end, tstop=tstop, step=step)
+
+
+def point_limit(tstop, step):
+    return LIMIT_FACTOR * (math.ceil(tstop / step) + 10)
+
+
+def ramp_deck(pin, state, cor, slews_ns, netlist=STAGED_NETLIST,
+              thresholds=(10.0, 90.0)):
+    values = _common(pin, state, cor, netlist)
+    low, high = values["low"], values["high"]
+    lines, outputs = [], []
+    for index, slew_ns in enumerate(slews_ns):
+        timing = ramp_timing(slew_ns * 1e-9, *thresholds)
+        corners = [(0.0, low), (timing["rise_start"], low), (timing["rise_end"], high),
+                   (timing["fall_start"], high), (timing["fall_end"], low),
+                   (timing["tstop"], low)]
+        pwl = " ".join(f"{_number(t)} {v}" for t, v in corners)
+        limit = point_limit(timing["tstop"], timing["step"])
+        raw = f"ramp_{index}.raw"
+        lines += [f"* slew {slew_ns:.6g} ns",
+                  f"alter @vpin[pwl] = [ {pwl} ]",
+                  "delete all",
+                  f"stop after {limit}",
+                  f"tran {_number(timing['step'])} {_number(timing['tstop'])}",
+                  f"write {raw} v({pin.pin}) i(vpin) v(xcell.{pin.stage})",
+                  "destroy all"]
+        outputs.append(Output(raw=raw, analysis="tran", tstop=timing["tstop"],
+                              limit=limit, extra=dict(slew_ns=slew_ns, **timing)))
+    values["ramps"] = "\n".join(lines)
+    text = _template("ramp.sp.in").format(**values)
+    return Deck(deck_name("ramp", pin, state, cor), text, outputs, repaired=True)
+
+
+# ---- ac deck -----------------------------------------------------------------
+
+def ac_deck(pin, state, cor, bias_points, netlist=STAGED_NETLIST, repaired=False,
+            frequency=AC_FREQUENCY):
+    values = _common(pin, state, cor, netlist)
+    values["repair_line"] = f".include {ANTENNA_REPAIR}" if repaired else ""
+    lines, outputs = [], []
+    for index, bias in enumerate(bias_points):
+        raw = f"ac_{index}.raw"
+        lines += [f"alter vpin dc = {bias:.6g}",
+                  f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+                  f"write {raw} v({pin.pin}) i(vpin)",
+                  "destroy all"]
+        outputs.append(Output(raw=raw, analysis="ac", extra=dict(bias=bias)))
+    values["points"] = "\n".join(lines)
+    text = _template("ac.sp.in").format(**values)
+    kind = "acrepaired" if repaired else "ac"
+    return Deck(deck_name(kind, pin, state, cor), text, outputs, repaired=repaired)
+
+
+# ---- dc deck -----------------------------------------------------------------
+
+def dc_deck(pin, state, cor, points=331, netlist=STAGED_NETLIST):
+    values = _common(pin, state, cor, netlist)
+    low, high = kit.swing(pin.domain, cor)
+    values["step"] = _number((high - low) / (points - 1))
+    text = _template("dc.sp.in").format(**values)
+    return Deck(deck_name("dc", pin, state, cor), text,
+                [Output(raw="dc.raw", analysis="dc")], repaired=False)

@@ -1,0 +1,136 @@
+# ------------------------------------------------------------------------------
+# kit_median.py              measured pin loads against the shipped library
+# ------------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from clampcap import kit, liberty_writer
+
+PROOF_DIR = kit.ROOT / "build" / "proofs"
+
+# limits of the specification, median error per pin class
+LIMIT_PLAIN_PCT     = 25.0
+LIMIT_EXTRACTED_PCT = 10.0
+
+# written figure       summary column          kit column
+FIGURES = (
+    ("capacitance",      "capacitance_ff",       "capacitance"),
+    ("rise_capacitance", "rise_capacitance_ff",  "rise"),
+    ("fall_capacitance", "fall_capacitance_ff",  "fall"),
+    ("rise_range_min",   "rise_min_ff",          "rise_min"),
+    ("rise_range_max",   "rise_max_ff",          "rise_max"),
+    ("fall_range_min",   "fall_min_ff",          "fall_min"),
+    ("fall_range_max",   "fall_max_ff",          "fall_max"),
+)
+
+
+class KitMedianError(RuntimeError):
+    pass
+
+
+# ---- per value ---------------------------------------------------------------
+
+def compare(summary, shipped, netlist="plain"):
+    """One row a written value against the shipped one."""
+    if summary.empty:
+        raise KitMedianError("no measured pin to compare")
+    rows = []
+    for _, pin in summary.iterrows():
+        match = shipped[(shipped["cell"] == pin["cell"]) & (shipped["pin"] == pin["pin"])]
+        if len(match) != 1:
+            raise KitMedianError(f"{pin['cell']}/{pin['pin']}: {len(match)} shipped pins")
+        kit_row = match.iloc[0]
+        for figure, ours, theirs in FIGURES:
+            measured, reference = float(pin[ours]), float(kit_row[theirs])
+            if not np.isfinite(measured) or not np.isfinite(reference) or reference <= 0:
+                raise KitMedianError(f"{pin['cell']}/{pin['pin']} {figure}: "
+                                     f"measured {measured}, shipped {reference}")
+            rows.append(dict(corner=pin["corner"], cell=pin["cell"], pin=pin["pin"],
+                             pin_class=pin["pin_class"], figure=figure, netlist=netlist,
+                             measured_ff=measured, shipped_ff=reference,
+                             error_pct=100.0 * (measured - reference) / reference))
+    return pd.DataFrame(rows)
+
+
+# ---- per class ---------------------------------------------------------------
+
+def class_medians(values):
+    """Median of the absolute error over every measured value of a class."""
+    if values.empty:
+        raise KitMedianError("no value to take a median of")
+    rows = []
+    for (corner_name, pin_class, netlist), frame in values.groupby(
+            ["corner", "pin_class", "netlist"], sort=True):
+        limit = LIMIT_EXTRACTED_PCT if netlist == "extracted" else LIMIT_PLAIN_PCT
+        median = float(np.median(np.abs(frame["error_pct"])))
+        rows.append(dict(corner=corner_name, pin_class=pin_class, netlist=netlist,
+                         values=len(frame), cells=frame["cell"].nunique(),
+                         median_abs_error_pct=median,
+                         median_error_pct=float(np.median(frame["error_pct"])),
+                         worst_error_pct=float(frame["error_pct"].iloc[
+                             np.argmax(np.abs(frame["error_pct"].to_numpy()))]),
+                         limit_pct=limit, passes=bool(median <= limit)))
+    return pd.DataFrame(rows)
+
+
+# ---- histograms --------------------------------------------------------------
+
+def histograms(values, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    paths = []
+    for (corner_name, pin_class), frame in values.groupby(["corner", "pin_class"]):
+        figure, axes = plt.subplots(figsize=(6, 3.5))
+        axes.hist(frame["error_pct"], bins=np.arange(-100, 101, 5), color="tab:blue")
+        limit = LIMIT_EXTRACTED_PCT if (frame["netlist"] == "extracted").all() \
+            else LIMIT_PLAIN_PCT
+        for edge in (-limit, limit):
+            axes.axvline(edge, color="tab:red", linestyle="--")
+        axes.set_xlabel("error against the shipped value (%)")
+        axes.set_ylabel("values")
+        axes.set_title(f"{pin_class}, {corner_name}, {len(frame)} values")
+        figure.tight_layout()
+        path = Path(folder) / f"kit_median_{pin_class.replace(' ', '_')}.png"
+        figure.savefig(path, dpi=90)
+        plt.close(figure)
+        paths.append(path)
+    return paths
+
+
+def kit_median(corner_name, summary_path, out_dir=PROOF_DIR, netlist="plain"):
+    summary = pd.read_csv(summary_path)
+    summary = summary[summary["corner"] == corner_name]
+    shipped = liberty_writer.read_pin_capacitance(kit.io_liberty(corner_name))
+    values = compare(summary, shipped, netlist)
+    medians = class_medians(values)
+    folder = Path(out_dir) / corner_name
+    folder.mkdir(parents=True, exist_ok=True)
+    values.to_csv(folder / "kit_values.csv", index=False, float_format="%.6g")
+    medians.to_csv(folder / "kit_median.csv", index=False, float_format="%.6g")
+    histograms(values, folder)
+    return values, medians
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="kit median per pin class")
+    parser.add_argument("--corner", default=kit.DEFAULT_CORNER)
+    parser.add_argument("--summary")
+    args = parser.parse_args(argv)
+    summary = args.summary or kit.ROOT / "build" / "records" / args.corner / "summary.csv"
+    try:
+        _, medians = kit_median(args.corner, summary)
+    except (KitMedianError, OSError, KeyError) as error:
+        print(f"kit_median: {error}", file=sys.stderr)
+        return 1
+    print(medians.to_string(index=False))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

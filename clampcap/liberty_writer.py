@@ -1,0 +1,627 @@
+# ------------------------------------------------------------------------------
+# liberty_writer.py          pad cell Liberty from measurement records
+# ------------------------------------------------------------------------------
+#
+# Writes the library header, one cell group per cell and corner, and merges
+# them; reads written Liberty back. See clampcap architecture, section 6, and
+# clampcap design review, R10 and R16.
+
+import argparse
+import math
+import re
+import sys
+from functools import lru_cache
+from pathlib import Path
+
+import pandas as pd
+from liberty.parser import parse_liberty
+
+from clampcap import kit
+
+GENERATOR         = "clampcap.liberty_writer"
+TYPICAL_CORNER    = "typ_1p2V_3p3V_25C"
+MODEL_TEMPERATURE = (-40.0, 125.0)
+DIGITS            = 6
+FEMTOFARAD        = 1e-15
+FARAD             = {"ff": 1e-15, "pf": 1e-12}
+
+# ---- header items ------------------------------------------------------------
+
+UNIT_ITEMS      = ("delay_model", "time_unit", "voltage_unit", "current_unit",
+                   "capacitive_load_unit", "pulling_resistance_unit",
+                   "leakage_power_unit")
+THRESHOLD_ITEMS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                   "output_threshold_pct_rise", "output_threshold_pct_fall",
+                   "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                   "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                   "slew_derate_from_library")
+NOMINAL_ITEMS   = ("nom_process", "nom_temperature", "nom_voltage")
+REQUIRED_ITEMS  = UNIT_ITEMS + THRESHOLD_ITEMS + NOMINAL_ITEMS + ("voltage_map",)
+HEADER_ITEMS    = REQUIRED_ITEMS + ("define_cell_area",)
+HEADER_GROUPS   = ("operating_conditions", "input_voltage", "output_voltage")
+
+# supply of each input_voltage and output_voltage group
+GROUP_SUPPLY    = {"pad": "iovdd", "core": "vdd"}
+
+# ---- cell items --------------------------------------------------------------
+
+CELL_ITEMS      = ("pad_cell", "dont_touch", "dont_use")
+PG_PIN_ITEMS    = ("pg_type", "voltage_name")
+PG_PINS         = ("vdd", "vss", "iovdd", "iovss")
+PIN_ITEMS       = ("direction", "is_pad", "function", "three_state",
+                   "related_power_pin", "related_ground_pin",
+                   "input_voltage", "output_voltage")
+LOADED          = ("input", "inout")
+
+SUMMARY_VALUES  = ("capacitance_ff", "rise_capacitance_ff", "fall_capacitance_ff",
+                   "rise_min_ff", "rise_max_ff", "fall_min_ff", "fall_max_ff")
+SUMMARY_COLUMNS = ("corner", "cell", "pin") + SUMMARY_VALUES + ("deck_hash",)
+
+READ_COLUMNS    = ("cell", "pin", "capacitance", "rise", "fall",
+                   "rise_min", "rise_max", "fall_min", "fall_max")
+
+
+class LibertyWriterError(RuntimeError):
+    pass
+
+
+# ---- formatting --------------------------------------------------------------
+
+def number(value):
+    return f"{value:.{DIGITS}g}"
+
+
+def simple(name, value, indent):
+    # liberty-parser keeps quoted strings as EscapedString, which prints quoted
+    return f"{indent}{name} : {value};"
+
+
+def complex_item(name, values, indent):
+    return f"{indent}{name} ({', '.join(str(v) for v in values)});"
+
+
+def item(name, value, indent):
+    if isinstance(value, list):
+        return complex_item(name, value, indent)
+    return simple(name, value, indent)
+
+
+def group_lines(name, args, items, indent):
+    lines = [f"{indent}{name} ({', '.join(str(a) for a in args)}) {{"]
+    lines += [item(key, value, indent + "  ") for key, value in items]
+    lines.append(f"{indent}}}")
+    return lines
+
+
+def comment(lines, indent):
+    for line in lines:
+        if "*/" in line:
+            raise LibertyWriterError(f"comment text holds '*/': {line}")
+    body = [f"{indent}/* {lines[0]}"] + [f"{indent}   {line}" for line in lines[1:]]
+    body[-1] += " */"
+    return body
+
+
+def plain(value):
+    return str(value).strip('"')
+
+
+def shown(path):
+    # kit paths relative to PDK_ROOT, so rebuilt files match across machines
+    try:
+        return f"$PDK_ROOT/{Path(path).relative_to(kit.pdk_root())}"
+    except ValueError:
+        return str(path)
+
+
+# ---- kit Liberty -------------------------------------------------------------
+
+def resolve_corner(corner):
+    if isinstance(corner, kit.Corner):
+        return corner
+    try:
+        return kit.corner(corner)
+    except kit.KitError as error:
+        raise LibertyWriterError(str(error)) from None
+
+
+def shipped(cor):
+    return kit.io_liberty(cor.name).is_file()
+
+
+def kit_liberty_path(cor):
+    # a corner the kit does not ship reads the typical library
+    name = cor.name if shipped(cor) else TYPICAL_CORNER
+    path = Path(kit.io_liberty(name))
+    if not path.is_file():
+        raise LibertyWriterError(f"kit Liberty {path} not found")
+    return path
+
+
+@lru_cache(maxsize=16)
+def _parse_file(path, modified):
+    try:
+        return parse_liberty(Path(path).read_text())
+    except Exception as error:
+        raise LibertyWriterError(f"{path} does not parse: {error}") from None
+
+
+def parse_file(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyWriterError(f"Liberty {path} not found")
+    return _parse_file(str(path), path.stat().st_mtime_ns)
+
+
+def kit_library(cor):
+    path    = kit_liberty_path(cor)
+    library = parse_file(path)
+    if library.group_name != "library":
+        raise LibertyWriterError(f"kit Liberty {path} holds no library group")
+    return path, library
+
+
+def kit_cell(library, path, cell):
+    groups = library.get_groups("cell", cell)
+    if not groups:
+        raise LibertyWriterError(f"cell {cell} is not in the kit Liberty {path}")
+    if len(groups) > 1:
+        raise LibertyWriterError(f"cell {cell} appears {len(groups)} times in {path}")
+    return groups[0]
+
+
+# ---- capacitance unit --------------------------------------------------------
+
+def load_unit(library, source):
+    values = library.get_attributes("capacitive_load_unit")
+    if len(values) != 1:
+        raise LibertyWriterError(f"{source} holds {len(values)} capacitive_load_unit "
+                                 "items, expected one")
+    value = values[0]
+    try:
+        count, suffix = value
+        count  = float(count)
+        suffix = plain(suffix).lower()
+    except (TypeError, ValueError):
+        raise LibertyWriterError(f"{source}: capacitive_load_unit {value} is garbled") from None
+    if suffix not in FARAD or not count > 0:
+        raise LibertyWriterError(f"{source}: capacitive_load_unit {value} is not "
+                                 "a positive count of ff or pf")
+    return count, suffix
+
+
+def capacitance_scale(unit):
+    # femtofarad to one capacitive_load_unit
+    count, suffix = unit
+    return FEMTOFARAD / (count * FARAD[suffix])
+
+
+# ---- header ------------------------------------------------------------------
+
+def used_resources(library):
+    names = set()
+    for cell in library.get_groups("cell"):
+        names.update(attribute.name for attribute in cell.attributes)
+    return names
+
+
+def header_items(library, path):
+    names    = {attribute.name for attribute in library.attributes}
+    missing  = [name for name in REQUIRED_ITEMS if name not in names]
+    if missing:
+        raise LibertyWriterError(f"kit Liberty {path} lacks {', '.join(missing)}")
+    load_unit(library, path)
+
+    resources = used_resources(library)
+    items     = []
+    for attribute in library.attributes:
+        if attribute.name not in HEADER_ITEMS:
+            continue
+        if attribute.name == "define_cell_area" and plain(attribute.value[0]) not in resources:
+            continue
+        items.append((attribute.name, attribute.value))
+    return items
+
+
+def header_groups(library, path):
+    groups = [g for g in library.groups if g.group_name in HEADER_GROUPS]
+    if not any(g.group_name == "operating_conditions" for g in groups):
+        raise LibertyWriterError(f"kit Liberty {path} lacks operating_conditions")
+    return [(g.group_name, list(g.args), [(a.name, a.value) for a in g.attributes])
+            for g in groups]
+
+
+def default_conditions(library, path):
+    name  = library.get_attribute("default_operating_conditions")
+    names = {plain(g.args[0]) for g in library.get_groups("operating_conditions")}
+    if name is None or plain(name) not in names:
+        raise LibertyWriterError(f"kit Liberty {path}: default_operating_conditions "
+                                 f"{name} names no operating_conditions group")
+    return name
+
+
+def supply_values(library):
+    return {plain(value[0]): float(value[1])
+            for value in library.get_attributes("voltage_map")}
+
+
+def corner_supply(cor):
+    return {"vdd": cor.vdd, "iovdd": cor.iovdd}
+
+
+def corner_groups(groups, typical_supply, cor):
+    # a corner the kit does not ship: the typical groups at the corner's supplies
+    supply = corner_supply(cor)
+    result = []
+    for name, args, items in groups:
+        if name == "operating_conditions":
+            continue
+        rail = GROUP_SUPPLY.get(plain(args[0]))
+        if rail is None:
+            raise LibertyWriterError(f"{name} ({args[0]}) has no known supply")
+        moved = []
+        for key, value in items:
+            if float(value) == 0.0:
+                moved.append((key, value))
+            elif float(value) == typical_supply[rail]:
+                moved.append((key, number(supply[rail])))
+            else:
+                raise LibertyWriterError(f"{name} ({args[0]}) {key} {value} is "
+                                         f"neither 0 nor {rail}")
+        result.append((name, args, moved))
+    return result
+
+
+def corner_items(items, cor):
+    supply = corner_supply(cor)
+    moved  = []
+    for name, value in items:
+        if name == "nom_temperature":
+            value = number(cor.temp)
+        elif name == "nom_voltage":
+            value = number(cor.vdd)
+        elif name == "voltage_map" and plain(value[0]) in supply:
+            value = [value[0], number(supply[plain(value[0])])]
+        moved.append((name, value))
+    return moved
+
+
+def header_text(corner):
+    cor           = resolve_corner(corner)
+    path, library = kit_library(cor)
+    items         = header_items(library, path)
+    groups        = header_groups(library, path)
+    notes         = [f"generated by {GENERATOR}",
+                     f"header read from the kit Liberty {shown(path)}",
+                     "pin capacitance defaults and wire loads are not copied"]
+
+    if shipped(cor):
+        default = default_conditions(library, path)
+    else:
+        typical    = dict(next(g[2] for g in groups if g[0] == "operating_conditions"))
+        process    = typical.get("process", library.get_attribute("nom_process"))
+        conditions = [("process",     process),
+                      ("temperature", number(cor.temp)),
+                      ("voltage",     number(cor.vdd))]
+        items      = corner_items(items, cor)
+        groups     = [("operating_conditions", [cor.name], conditions)] \
+                     + corner_groups(groups, supply_values(library), cor)
+        default    = cor.name
+        notes     += [f"the kit ships no Liberty for {cor.name}: units and thresholds",
+                      f"are the {TYPICAL_CORNER} ones, operating conditions are",
+                      f"MOS {cor.mos}, RES/CAP {cor.rc}, vdd {number(cor.vdd)} V, "
+                      f"iovdd {number(cor.iovdd)} V, {number(cor.temp)} C"]
+    low, high = MODEL_TEMPERATURE
+    if not low <= cor.temp <= high:
+        notes.append(f"{number(cor.temp)} C lies outside {number(low)} to "
+                     f"{number(high)} C: an extrapolation of the models")
+
+    lines  = [f"library (clampcap_{cor.name}) {{"]
+    lines += comment(notes, "  ")
+    lines += [item(name, value, "  ") for name, value in items]
+    for name, args, group in groups:
+        lines += group_lines(name, args, group, "  ")
+    lines.append(simple("default_operating_conditions", default, "  "))
+    return "\n".join(lines) + "\n"
+
+
+def write_header(corner_name, out):
+    out  = Path(out)
+    body = header_text(corner_name)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(body)
+    return out
+
+
+# ---- summary -----------------------------------------------------------------
+
+def read_summary(summary):
+    if isinstance(summary, pd.DataFrame):
+        frame, source = summary, "summary frame"
+    else:
+        source = str(summary)
+        if not Path(summary).is_file():
+            raise LibertyWriterError(f"summary {summary} not found")
+        try:
+            frame = pd.read_csv(summary)
+        except Exception as error:
+            raise LibertyWriterError(f"summary {summary} does not read: {error}") from None
+    missing = [column for column in SUMMARY_COLUMNS if column not in frame.columns]
+    if missing:
+        raise LibertyWriterError(f"{source} lacks column {', '.join(missing)}")
+    return frame, source
+
+
+def measured(value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        return None
+    return None if math.isnan(value) else value
+
+
+def pin_record(rows, cell, pin, cor, source):
+    where = f"{cell}/{pin} at {cor.name}"
+    if len(rows) == 0:
+        raise LibertyWriterError(f"{where}: no rise and fall capacitance in {source}; "
+                                 "the writer writes no default")
+    if len(rows) > 1:
+        raise LibertyWriterError(f"{where}: {len(rows)} rows in {source}, expected one")
+    row    = rows.iloc[0]
+    values = {}
+    for column in SUMMARY_VALUES:
+        value = measured(row[column])
+        if value is None:
+            raise LibertyWriterError(f"{where}: {column} is missing or not a number "
+                                     f"({row[column]!r}) in {source}")
+        if value <= 0.0:
+            raise LibertyWriterError(f"{where}: {column} {value} is not positive")
+        values[column] = value
+    for edge in ("rise", "fall"):
+        mean  = values[f"{edge}_capacitance_ff"]
+        least = values[f"{edge}_min_ff"]
+        most  = values[f"{edge}_max_ff"]
+        if not least <= mean <= most:
+            raise LibertyWriterError(f"{where}: {edge} range ({least}, {most}) fF "
+                                     f"does not contain its mean {mean} fF")
+    values["deck_hash"] = row["deck_hash"]
+    return values
+
+
+# ---- cell --------------------------------------------------------------------
+
+def lef_area(cell, lef=None):
+    path = Path(lef or kit.io_lef())
+    if not path.is_file():
+        raise LibertyWriterError(f"kit LEF {path} not found")
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
+                      path.read_text(), re.MULTILINE | re.DOTALL)
+    if macro is None:
+        raise LibertyWriterError(f"cell {cell} has no MACRO in the kit LEF {path}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.MULTILINE)
+    if size is None:
+        raise LibertyWriterError(f"MACRO {cell} in {path} has no SIZE")
+    try:
+        width, height = float(size.group(1)), float(size.group(2))
+    except ValueError:
+        raise LibertyWriterError(f"MACRO {cell} in {path}: SIZE {size.group(0).strip()} "
+                                 "is garbled") from None
+    return width * height
+
+
+def capacitance_items(values, scale, indent):
+    def load(column):
+        return number(values[column] * scale)
+
+    return [f"{indent}capacitance : {load('capacitance_ff')};",
+            f"{indent}rise_capacitance : {load('rise_capacitance_ff')};",
+            f"{indent}rise_capacitance_range ({load('rise_min_ff')}, {load('rise_max_ff')});",
+            f"{indent}fall_capacitance : {load('fall_capacitance_ff')};",
+            f"{indent}fall_capacitance_range ({load('fall_min_ff')}, {load('fall_max_ff')});"]
+
+
+def cell_text(corner, cell, summary):
+    cor           = resolve_corner(corner)
+    path, library = kit_library(cor)
+    source_cell   = kit_cell(library, path, cell)
+    unit          = load_unit(library, path)
+    scale         = capacitance_scale(unit)
+    area          = lef_area(cell)
+    frame, source = read_summary(summary)
+
+    rows       = frame[(frame["corner"] == cor.name) & (frame["cell"] == cell)]
+    row_pins   = rows["pin"].astype(str)
+    pins       = source_cell.get_groups("pin")
+    pin_names  = [plain(p.args[0]) for p in pins]
+    unknown    = sorted(set(row_pins) - set(pin_names))
+    if unknown:
+        raise LibertyWriterError(f"{source} names pins {', '.join(unknown)} that cell "
+                                 f"{cell} of {path} does not have")
+
+    pg_pins = {plain(p.args[0]): p for p in source_cell.get_groups("pg_pin")}
+    absent  = [name for name in PG_PINS if name not in pg_pins]
+    if absent:
+        raise LibertyWriterError(f"cell {cell} of {path} lacks pg_pin {', '.join(absent)}")
+
+    resources = [plain(v[0]) for v in library.get_attributes("define_cell_area")]
+
+    # cell attributes
+    lines  = [f"cell ({cell}) {{"]
+    lines += comment([f"generated by {GENERATOR} from {source} at {cor.name}",
+                      f"attributes as the kit Liberty {shown(path)} carries them,",
+                      f"area from the kit LEF SIZE, capacitive_load_unit "
+                      f"({number(unit[0])}, {unit[1]})",
+                      "pin loads only: timing arcs are not written"], "  ")
+    for name in CELL_ITEMS:
+        if source_cell.get_attribute(name) is not None:
+            lines.append(simple(name, source_cell.get_attribute(name), "  "))
+    lines.append(f"  area : {area:.10g};")
+    for name in resources:
+        if source_cell.get_attribute(name) is not None:
+            lines.append(simple(name, source_cell.get_attribute(name), "  "))
+
+    # supply pins
+    for pg_pin in source_cell.get_groups("pg_pin"):
+        lines += group_lines("pg_pin", pg_pin.args,
+                             [(a.name, a.value) for a in pg_pin.attributes
+                              if a.name in PG_PIN_ITEMS], "  ")
+
+    # signal pins
+    for pin, name in zip(pins, pin_names):
+        lines.append(f"  pin ({name}) {{")
+        values = None
+        if plain(pin.get_attribute("direction")) in LOADED:
+            values = pin_record(rows[row_pins == name], cell, name, cor, source)
+            if isinstance(values["deck_hash"], str) and values["deck_hash"]:
+                lines += comment([f"deck {values['deck_hash']}"], "    ")
+        lines += [simple(a.name, a.value, "    ") for a in pin.attributes
+                  if a.name in PIN_ITEMS]
+        if values is not None:
+            lines += capacitance_items(values, scale, "    ")
+        lines.append("  }")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write_cell(corner_name, cell, summary, out):
+    out  = Path(out)
+    body = cell_text(corner_name, cell, summary)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(body)
+    return out
+
+
+# ---- merge -------------------------------------------------------------------
+
+def cell_name(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyWriterError(f"cell file {path} not found")
+    body = path.read_text()
+    try:
+        group = parse_liberty(body)
+    except Exception as error:
+        raise LibertyWriterError(f"cell file {path} does not parse: {error}") from None
+    if group.group_name != "cell" or len(group.args) != 1:
+        raise LibertyWriterError(f"cell file {path} holds a {group.group_name} group, "
+                                 "not one cell group")
+    return plain(group.args[0]), body
+
+
+def merge(header, cell_files, out):
+    header = Path(header)
+    if not header.is_file():
+        raise LibertyWriterError(f"header {header} not found")
+
+    cells = {}
+    for path in cell_files:
+        name, body = cell_name(path)
+        if name in cells:
+            raise LibertyWriterError(f"cell {name} is in both {cells[name][0]} and {path}")
+        cells[name] = (path, body)
+
+    parts = [header.read_text().rstrip("\n")]
+    if cells:
+        parts += [cells[name][1].rstrip("\n") for name in sorted(cells)]
+    else:
+        parts.append("  /* this library holds no cell */")
+    parts.append("}")
+    body = "\n".join(parts) + "\n"
+
+    try:
+        library = parse_liberty(body)
+    except Exception as error:
+        raise LibertyWriterError(f"merged library {out} does not parse: {error}") from None
+    if library.group_name != "library":
+        raise LibertyWriterError(f"merged library {out} holds a {library.group_name} group")
+    names = [plain(g.args[0]) for g in library.get_groups("cell")]
+    if len(names) != len(set(names)):
+        raise LibertyWriterError(f"merged library {out} holds a cell twice: {names}")
+    if cells and not names:
+        raise LibertyWriterError(f"merged library {out} names no cell, "
+                                 f"{len(cells)} cell files were given")
+    if sorted(names) != sorted(cells):
+        raise LibertyWriterError(f"merged library {out} holds cells {names}, "
+                                 f"cell files give {sorted(cells)}")
+
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(body)
+    return out
+
+
+# ---- read back ---------------------------------------------------------------
+
+def read_pin_capacitance(lib_path):
+    library = parse_file(lib_path)
+    if library.group_name != "library":
+        raise LibertyWriterError(f"{lib_path} holds no library group")
+
+    # own unit arithmetic, apart from capacitance_scale
+    count, suffix = load_unit(library, lib_path)
+    to_femtofarad = count * FARAD[suffix] / FEMTOFARAD
+
+    def load(pin, name, index=None):
+        value = pin.get_attribute(name)
+        if value is None:
+            return math.nan
+        if index is not None:
+            value = value[index]
+        return float(value) * to_femtofarad
+
+    rows = []
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if all(pin.get_attribute(name) is None for name in
+                   ("capacitance", "rise_capacitance", "fall_capacitance")):
+                continue
+            rows.append({"cell":        plain(cell.args[0]),
+                         "pin":         plain(pin.args[0]),
+                         "capacitance": load(pin, "capacitance"),
+                         "rise":        load(pin, "rise_capacitance"),
+                         "fall":        load(pin, "fall_capacitance"),
+                         "rise_min":    load(pin, "rise_capacitance_range", 0),
+                         "rise_max":    load(pin, "rise_capacitance_range", 1),
+                         "fall_min":    load(pin, "fall_capacitance_range", 0),
+                         "fall_max":    load(pin, "fall_capacitance_range", 1)})
+    return pd.DataFrame(rows, columns=list(READ_COLUMNS))
+
+
+# ---- command line ------------------------------------------------------------
+
+def main(argv=None):
+    parser   = argparse.ArgumentParser(prog="python3 -m clampcap.liberty_writer",
+                                       description="pad cell Liberty from measurement records")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    header = commands.add_parser("header", help="library header of one corner")
+    header.add_argument("--corner", required=True)
+    header.add_argument("--out",    required=True)
+
+    cell = commands.add_parser("cell", help="one cell group of one corner")
+    cell.add_argument("--corner",  required=True)
+    cell.add_argument("--cell",    required=True)
+    cell.add_argument("--summary", required=True)
+    cell.add_argument("--out",     required=True)
+
+    join = commands.add_parser("merge", help="header, cell groups and closing brace")
+    join.add_argument("--header", required=True)
+    join.add_argument("--out",    required=True)
+    join.add_argument("cells",    nargs="*")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "header":
+            write_header(args.corner, args.out)
+        elif args.command == "cell":
+            write_cell(args.corner, args.cell, args.summary, args.out)
+        else:
+            merge(args.header, args.cells, args.out)
+    except (LibertyWriterError, kit.KitError) as error:
+        print(f"liberty_writer: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
