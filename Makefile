@@ -14,6 +14,8 @@ CANDIDATE := build/lib/candidate/clampcap_$(CORNER).lib
 WRITTEN := build/lib/clampcap_$(CORNER).lib
 REPORT  := reports/clampcap_$(CORNER).txt
 
+DEPS    := build/.requirements
+
 .PHONY: library stage records cells candidate proofs gates written yosys report \
         check test sample signoff benchmark clean
 
@@ -21,7 +23,11 @@ REPORT  := reports/clampcap_$(CORNER).txt
 
 library: written yosys report
 
-stage:
+$(DEPS): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+stage: $(DEPS)
 	$(PYTHON) -m clampcap.staging
 
 records: stage
@@ -68,7 +74,7 @@ check: written
 	$(PYTHON) -m clampcap.gates --corner $(CORNER) --pending signoff/pending \
 	  --written $(WRITTEN)
 
-test:
+test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 sample: written

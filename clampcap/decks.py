@@ -125,6 +125,8 @@ def ramp_deck(pin, state, cor, slews_ns, netlist=STAGED_NETLIST,
     lines, outputs = [], []
     for index, slew_ns in enumerate(slews_ns):
         timing = ramp_timing(slew_ns * 1e-9, *thresholds)
+        # times as the deck prints them, so tstop matches the last point
+        timing = {name: float(_number(value)) for name, value in timing.items()}
         corners = [(0.0, low), (timing["rise_start"], low), (timing["rise_end"], high),
                    (timing["fall_start"], high), (timing["fall_end"], low),
                    (timing["tstop"], low)]
@@ -174,3 +176,53 @@ def dc_deck(pin, state, cor, points=331, netlist=STAGED_NETLIST):
     text = _template("dc.sp.in").format(**values)
     return Deck(deck_name("dc", pin, state, cor), text,
                 [Output(raw="dc.raw", analysis="dc")], repaired=False)
+
+
+# ---- operating point deck ----------------------------------------------------
+
+def cell_states(cell, ports):
+    """Every input state; a pad is held wherever no driver sets it."""
+    inputs = [p for p in ("c2p", "c2p_en") if p in ports]
+    states = []
+    for number in range(2 ** len(inputs)):
+        state = {name: (number >> bit) & 1 for bit, name in enumerate(inputs)}
+        driver_off = "c2p" not in ports or state.get("c2p_en", 1) == 0
+        if driver_off:
+            states += [dict(state, pad=0), dict(state, pad=1)]
+        else:
+            states.append(state)
+    return states
+
+
+def op_deck(cell, cor, states, netlist=STAGED_NETLIST, temp=None, part=0):
+    ports = subckt_ports(netlist, cell)
+    held = sorted(states[0])
+    if any(sorted(state) != held for state in states):
+        raise DeckError(f"{cell}: states of one deck must hold the same pins")
+    lines = [f"vheld_{name:<6} {name:<6} 0      0" for name in held]
+    control, outputs = [], []
+    for index, state in enumerate(states):
+        for name in held:
+            low, high = kit.swing("pad" if name == "pad" else "core", cor)
+            value = high if state[name] else low
+            control.append(f"alter vheld_{name} dc = {_number(value)}")
+        raw = f"op_{index}.raw"
+        control += ["op", f"write {raw} all", "destroy all"]
+        outputs.append(Output(raw=raw, analysis="op", extra=dict(state=state)))
+    temperature = cor.temp if temp is None else temp
+    text = _template("op.sp.in").format(
+        cell=cell, corner=f"{cor.name}, {_number(temperature)} C", mos=cor.mos, rc=cor.rc,
+        netlist=str(netlist), vdd=_number(cor.vdd), iovdd=_number(cor.iovdd),
+        held="\n".join(lines), ports=" ".join(ports), temp=_number(temperature),
+        options=OPTIONS, states="\n".join(control))
+    name = f"op_{cell}_{cor.name}_{_number(temperature)}C_{part}"
+    return Deck(name, text, outputs, repaired=False)
+
+
+def op_decks(cell, cor, netlist=STAGED_NETLIST, temp=None):
+    """One deck for each set of held pins."""
+    groups = {}
+    for state in cell_states(cell, subckt_ports(netlist, cell)):
+        groups.setdefault(tuple(sorted(state)), []).append(state)
+    return [op_deck(cell, cor, states, netlist, temp, part)
+            for part, states in enumerate(groups.values())]

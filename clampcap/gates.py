@@ -55,10 +55,11 @@ def decide(summary, ac_rows, medians, kit_values, path_rows):
         if ac.empty:
             raise GateError(f"{where}: no .ac check row")
         worst = ac.loc[(ac["error_ff"].abs()).idxmax()]
+        where = "the window" if worst["kind"] == "window" else f"{worst['bias_pct']:g} %"
         rows.append(dict(cell=cell, pin=name, gate="ac_check",
                          passes=bool(_passes(ac["passes"]).all()),
                          figure=f"{worst['error_ff']:+.1f} fF ({worst['error_pct']:+.1f} %) "
-                                f"at {worst['kind']} {worst.get('bias_pct', '')}",
+                                f"{worst.get('edge', '')} at {where}",
                          limit="5 % or 10 fF"))
 
         median = medians[medians["pin_class"] == pin_class]
@@ -128,6 +129,39 @@ def check_pending(corner_name, misses, pending_path):
     return problems
 
 
+# ---- rise and fall swap fault ------------------------------------------------
+
+SWAP_KEY = "plan:fault:rise_fall_swap"
+
+
+def swap_tolerance_ff(rise, fall):
+    # the specification's tolerance: 5 % or 10 fF, whichever is larger
+    return max(0.05 * max(rise, fall), 10.0)
+
+
+def largest_edge_difference(summary):
+    difference = (summary["rise_capacitance_ff"] - summary["fall_capacitance_ff"]).abs()
+    row = summary.loc[difference.idxmax()]
+    return row, float(difference.max())
+
+
+def check_swap_row(summary, pending_path):
+    """The swap fault stays pending only while no measured pin qualifies."""
+    row, difference = largest_edge_difference(summary)
+    tolerance = swap_tolerance_ff(row["rise_capacitance_ff"], row["fall_capacitance_ff"])
+    lines = [l for l in Path(pending_path).read_text().splitlines() if l.startswith(SWAP_KEY)]
+    if difference > tolerance:
+        return [f"{row['cell']}/{row['pin']} differs by {difference:.2f} fF, over the swap "
+                f"tolerance: the swap fault must run, not stand on the pending list"] \
+            if lines else []
+    if not lines:
+        return [f"{SWAP_KEY} missing while no pin qualifies"]
+    if f"{difference:.2f} fF" not in lines[0] or row["cell"] not in lines[0]:
+        return [f"{SWAP_KEY} does not give the largest measured difference, "
+                f"{difference:.2f} fF on {row['cell']} {row['pin']}"]
+    return []
+
+
 # ---- written library against the gates --------------------------------------
 
 def check_written(written_lib, gates):
@@ -181,6 +215,9 @@ def main(argv=None):
         problems = []
         if args.pending:
             problems += check_pending(args.corner, misses, args.pending)
+            problems += check_swap_row(
+                _read(RECORD_DIR / args.corner / "summary.csv", "summary record"),
+                args.pending)
         if args.written:
             problems += check_written(args.written, gates)
     except (GateError, OSError, KeyError) as error:

@@ -21,6 +21,7 @@ read_verilog $verilog
 link_design  $top
 
 # ---- constraints -------------------------------------------------------------
+# No wire load is set; the caller checks that each net load equals the pin's.
 
 set_input_transition $input_transition [get_ports $input_port]
 foreach load $loads {
@@ -34,6 +35,6 @@ puts "==== report_units"
 report_units
 foreach analysis {min max} {
   puts "==== report_dcalc $analysis"
-  report_dcalc -from $driver/A -to $driver/X -$analysis -digits 6
+  report_dcalc -from $driver/A -to $driver/X -$analysis -digits 9
 }
 puts "==== end"

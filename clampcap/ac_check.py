@@ -1,0 +1,682 @@
+# ------------------------------------------------------------------------------
+# ac_check.py                .ac admittance proof of the charge method
+# ------------------------------------------------------------------------------
+#
+# The .ac admittance proof of the clampcap architecture, section 7, with the
+# bias points of the clampcap design review, finding R4, the window integral
+# of finding R13, the repair shift of finding R1 and the ramp length figure
+# of finding R14. Voltages are in volts, capacitance in fF. The limit is the
+# specification's: worst error 5 % or 10 fF, whichever is larger, taken
+# against the .ac value.
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+from scipy.interpolate import PchipInterpolator
+
+from clampcap import charge, characterise, decks, kit, rawfile, runner, sweep
+
+RECORD_DIR      = characterise.RECORD_DIR
+PROOF_DIR       = kit.ROOT / "build" / "proofs"
+CSV_NAME        = "ac_check.csv"
+DIODE_LIBRARIES = ("diodes.lib", "sg13g2_esd.lib")
+
+LIMIT_PCT       = 5.0                    # % of the .ac value
+LIMIT_FF        = 10.0                   # fF
+GAIN_LIMIT      = 0.5                    # first stage, magnitude
+KNOT_PCT        = 5.0                    # % of the swing
+START_PCT       = (12.5, 47.5, 82.5)     # mid-knot starting points
+WINDOW_PCT      = (10.0, 90.0)           # slew thresholds
+GRID_PCT        = 1.0                    # window integral step
+POINT_COUNT     = 3
+EDGES           = ("rise", "fall")
+KINDS           = ("point", "window")
+FEMTO           = 1e15
+
+COLUMNS = ("corner", "cell", "pin", "state", "kind", "edge", "bias_v",
+           "bias_pct", "gain", "ac_ff", "ac_repaired_ff", "repair_shift_pct",
+           "ramp_ff", "error_ff", "error_pct", "limit_ff", "passes", "slew_ns",
+           "ramp_ns", "diode_tau_ns", "ramp_over_tau", "ramp_hash", "ac_hash",
+           "note")
+RECORD_NEEDS = ("corner", "cell", "pin", "state", "edge", "slew_ns",
+                "capacitance_ff", "deck_hash")
+
+
+class AcCheckError(RuntimeError):
+    pass
+
+
+class BiasError(AcCheckError):
+    pass
+
+
+# ---- limit -------------------------------------------------------------------
+
+def limit_ff(ac_ff):
+    """The specification's limit: 5 % of the .ac value or 10 fF."""
+    return max(LIMIT_PCT / 100.0 * abs(float(ac_ff)), LIMIT_FF)
+
+
+def judge(ramp_ff, ac_ff):
+    """error_ff, error_pct, limit_ff and passes of one comparison."""
+    ramp_ff, ac_ff = float(ramp_ff), float(ac_ff)
+    if not (np.isfinite(ramp_ff) and np.isfinite(ac_ff)):
+        raise AcCheckError(f"comparison of {ramp_ff} fF with {ac_ff} fF: "
+                           f"a value is not finite")
+    if ac_ff == 0:
+        raise AcCheckError("the .ac capacitance is exactly 0 fF, no relative error")
+    error = ramp_ff - ac_ff
+    limit = limit_ff(ac_ff)
+    return error, 100.0 * error / abs(ac_ff), limit, bool(abs(error) <= limit)
+
+
+def worst(frame):
+    """Per cell, pin and state, the row furthest past or nearest its limit."""
+    if frame.empty:
+        raise AcCheckError("no comparison to pick a worst from")
+    margin = frame["error_ff"].abs() / frame["limit_ff"]
+    margin = margin.where(np.isfinite(margin), np.inf)
+    picked = margin.groupby([frame["cell"], frame["pin"], frame["state"]],
+                            sort=True).idxmax()
+    return frame.loc[picked.to_numpy()].reset_index(drop=True)
+
+
+# ---- first stage gain --------------------------------------------------------
+
+@dataclass(frozen=True)
+class GainCurve:
+    voltage: np.ndarray                  # V, pin, increasing
+    gain:    np.ndarray                  # d v(stage) / d v(pin)
+
+    def at(self, bias_v):
+        return np.interp(bias_v, self.voltage, self.gain)
+
+    def band(self):
+        """Pin voltage spans (V) where |gain| >= the gain limit."""
+        inside = np.abs(self.gain) >= GAIN_LIMIT
+        spans, begin = [], None
+        for index, flag in enumerate(inside):
+            if flag and begin is None:
+                begin = index
+            if begin is not None and (not flag or index == inside.size - 1):
+                end = index if flag else index - 1
+                spans.append((float(self.voltage[begin]), float(self.voltage[end])))
+                begin = None
+        return spans
+
+
+def gain_curve(voltage, stage):
+    """Numerical derivative of the stage output on the .dc points."""
+    voltage = np.asarray(voltage, dtype=float)
+    stage   = np.asarray(stage, dtype=float)
+    if voltage.ndim != 1 or voltage.shape != stage.shape or voltage.size < 3:
+        raise AcCheckError(f".dc sweep holds {voltage.size} pin and {stage.size} "
+                           f"stage points, three or more of each needed")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(stage))):
+        raise AcCheckError(".dc sweep holds a value that is not finite")
+    if not np.all(np.diff(voltage) > 0):
+        raise AcCheckError(".dc sweep pin voltage is not increasing")
+    return GainCurve(voltage, np.gradient(stage, voltage))
+
+
+def vector(plot, name):
+    try:
+        return plot[name]
+    except KeyError as error:
+        raise AcCheckError(str(error).strip("'\"")) from None
+
+
+def read_gain(pin, state, cor):
+    deck   = decks.dc_deck(pin, state, cor)
+    result = runner.run(deck)
+    plot   = rawfile.read_plot(result.raw(deck.outputs[0].raw))
+    curve  = gain_curve(vector(plot, f"v({pin.pin})").real,
+                        vector(plot, f"v(xcell.{pin.stage})").real)
+    low, high = kit.swing(pin.domain, cor)
+    slack = 1e-6 * (high - low)
+    if curve.voltage[0] > low + slack or curve.voltage[-1] < high - slack:
+        raise AcCheckError(f"{deck.name}: .dc sweep {curve.voltage[0]:.4g} to "
+                           f"{curve.voltage[-1]:.4g} V does not cover the swing "
+                           f"{low:.4g} to {high:.4g} V")
+    return curve
+
+
+# ---- bias points -------------------------------------------------------------
+
+def mid_knots(knot_pct=KNOT_PCT, window_pct=WINDOW_PCT):
+    """Positions (%) halfway between knots, inside the window."""
+    count = int(round(100.0 / knot_pct))
+    middles = (np.arange(count) + 0.5) * knot_pct
+    return [float(p) for p in middles if window_pct[0] <= p <= window_pct[1]]
+
+
+def choose_points(curve, low, high, starts=START_PCT, count=POINT_COUNT):
+    """Bias points (%) off the knots, in the window, outside the band.
+
+    Each starting point that is in the band moves to the nearest allowed
+    mid-knot position not yet taken, the lower one on a tie. Returns the
+    points and a note per point; raises BiasError with fewer than count.
+    """
+    swing = high - low
+    allowed = [p for p in mid_knots()
+               if abs(curve.at(low + p / 100.0 * swing)) < GAIN_LIMIT]
+    chosen, notes = [], []
+    for start in starts:
+        free = [p for p in allowed if p not in chosen]
+        if not free:
+            break
+        if start in free:
+            chosen.append(start)
+            notes.append("")
+            continue
+        nearest = min(free, key=lambda p: (abs(p - start), p))
+        chosen.append(nearest)
+        notes.append(f"moved from {start:g} %")
+    if len(chosen) < count:
+        spans = ", ".join(f"{100 * (a - low) / swing:.1f} to "
+                          f"{100 * (b - low) / swing:.1f} %"
+                          for a, b in curve.band()) or "none"
+        raise BiasError(f"{len(allowed)} mid-knot position(s) of the window lie "
+                        f"outside the switching band ({spans}), {count} needed")
+    return chosen, notes
+
+
+# ---- charge fit --------------------------------------------------------------
+
+def edge_charge(time, voltage, current, begin, end):
+    """Pin voltage (increasing) and cumulative charge (C) over one ramp.
+
+    current flows into the pin. The ramp end points are interpolated, and
+    repeated time points dropped, so the pin voltage is strictly monotone.
+    """
+    time    = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not (time.shape == voltage.shape == current.shape) or time.ndim != 1:
+        raise AcCheckError("ramp waveforms differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))
+            and np.all(np.isfinite(current))):
+        raise AcCheckError("ramp waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise AcCheckError("ramp time runs backwards")
+    if not time[0] <= begin < end <= time[-1]:
+        raise AcCheckError(f"ramp {begin:.4g} to {end:.4g} s lies outside the "
+                           f"record {time[0]:.4g} to {time[-1]:.4g} s")
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time, voltage, current = time[keep], voltage[keep], current[keep]
+    inside = (time > begin) & (time < end)
+    segment_time = np.concatenate(([begin], time[inside], [end]))
+    segment_v = np.interp(segment_time, time, voltage)
+    segment_i = np.interp(segment_time, time, current)
+    steps = np.diff(segment_time) * (segment_i[1:] + segment_i[:-1]) / 2.0
+    segment_q = np.concatenate(([0.0], np.cumsum(steps)))
+    if np.all(np.diff(segment_v) > 0):
+        return segment_v, segment_q
+    if np.all(np.diff(segment_v) < 0):
+        return segment_v[::-1], segment_q[::-1]
+    raise AcCheckError(f"pin voltage is not monotone over the ramp {begin:.4g} "
+                       f"to {end:.4g} s")
+
+
+def fit_charge(voltage, charge_c, low, high, knot_pct=KNOT_PCT):
+    """Monotone cubic through Q at knots every knot_pct of the swing."""
+    swing = high - low
+    slack = 1e-6 * swing
+    if voltage[0] > low + slack or voltage[-1] < high - slack:
+        raise AcCheckError(f"ramp covers {voltage[0]:.6g} to {voltage[-1]:.6g} V, "
+                           f"not the swing {low:.6g} to {high:.6g} V")
+    count = int(round(100.0 / knot_pct))
+    knots = low + np.arange(count + 1) / count * swing
+    return PchipInterpolator(knots, np.interp(knots, voltage, charge_c))
+
+
+@dataclass
+class RampFit:
+    slew_ns:  float
+    ramp_ns:  float                      # full ramp, slew / 0.8
+    key:      str
+    fits:     dict                       # edge -> PchipInterpolator of Q(V)
+
+    def capacitance_ff(self, edge, bias_v):
+        return float(self.fits[edge].derivative()(bias_v)) * FEMTO
+
+
+def ramp_deck(pin, state, cor, thresholds, slews):
+    """The pin's full ramp deck, as characterise builds it."""
+    return decks.ramp_deck(pin, state, cor, slews, thresholds=thresholds)
+
+
+def slowest_ramp(pin, state, cor, thresholds, slews):
+    """Q(V) fits of both edges of the slowest ramp of the pin's full deck."""
+    deck = ramp_deck(pin, state, cor, thresholds, slews)
+    result = runner.run(deck, characterise.crossing_check(pin, cor, thresholds))
+    index = int(np.argmax(slews))
+    output = deck.outputs[index]
+    plot = rawfile.read_plot(result.raw(output.raw))
+    time    = vector(plot, "time").real
+    voltage = vector(plot, f"v({pin.pin})").real
+    current = -vector(plot, "i(vpin)").real
+    low, high = kit.swing(pin.domain, cor)
+    extra = output.extra
+    fits = {}
+    for edge, begin, end in (("rise", extra["rise_start"], extra["rise_end"]),
+                             ("fall", extra["fall_start"], extra["fall_end"])):
+        edge_v, edge_q = edge_charge(time, voltage, current, begin, end)
+        fits[edge] = fit_charge(edge_v, edge_q, low, high)
+    return RampFit(float(slews[index]), extra["ramp"] * 1e9, result.key, fits)
+
+
+# ---- .ac capacitance ---------------------------------------------------------
+
+def ac_capacitance(plot, pin_name):
+    """C = Im(Y) / (2 pi f) in fF, Y = current into the pin / v(pin)."""
+    if not plot.is_complex:
+        raise AcCheckError(f"{plot.path}: plot '{plot.plotname}' is not complex")
+    frequency = plot.scale.real
+    voltage   = vector(plot, f"v({pin_name})")
+    current   = -vector(plot, "i(vpin)")  # source current runs out of the pin
+    if frequency.size != 1 or not frequency[0] > 0:
+        raise AcCheckError(f"{plot.path}: {frequency.size} frequencies, one "
+                           f"positive frequency expected")
+    if voltage[0] == 0:
+        raise AcCheckError(f"{plot.path}: v({pin_name}) is zero, no admittance")
+    admittance = current[0] / voltage[0]
+    return float(admittance.imag / (2 * np.pi * frequency[0])) * FEMTO
+
+
+def run_ac(pin, state, cor, biases, repaired=False):
+    """.ac capacitance (fF) at each bias (V), and the run's cache key."""
+    deck = decks.ac_deck(pin, state, cor, [float(b) for b in biases],
+                         repaired=repaired)
+    result = runner.run(deck)
+    values = [ac_capacitance(rawfile.read_plot(result.raw(o.raw)), pin.pin)
+              for o in deck.outputs]
+    return np.array(values), result.key
+
+
+def window_grid(low, high, window_pct=WINDOW_PCT, step_pct=GRID_PCT):
+    count = int(round((window_pct[1] - window_pct[0]) / step_pct))
+    percents = window_pct[0] + np.arange(count + 1) * step_pct
+    return low + percents / 100.0 * (high - low)
+
+
+def window_capacitance(biases, values_ff):
+    """Trapezoidal integral of C over V, divided by the window's span."""
+    biases, values_ff = np.asarray(biases, float), np.asarray(values_ff, float)
+    if biases.size < 2 or biases.shape != values_ff.shape:
+        raise AcCheckError("window integral needs two or more bias points")
+    if not np.all(np.diff(biases) > 0):
+        raise AcCheckError("window bias points are not increasing")
+    if not np.all(np.isfinite(values_ff)):
+        raise AcCheckError("window .ac value is not finite")
+    return float(np.trapezoid(values_ff, biases) / (biases[-1] - biases[0]))
+
+
+# ---- diode time constant -----------------------------------------------------
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def _subckts(text):
+    blocks, current = {}, None
+    for line in _logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            blocks[current] = dict(ports=[w for w in words[2:] if "=" not in w],
+                                   lines=[])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            blocks[current]["lines"].append(line)
+    return blocks
+
+
+def _instance(line):
+    # X name nets... subckt params...
+    words = re.sub(r"\s*=\s*", "=", line).split()
+    plain = [w for w in words[1:] if "=" not in w]
+    return plain[:-1], plain[-1]
+
+
+def _instance_model(line):
+    # D name anode cathode model params...
+    words = re.sub(r"\s*=\s*", "=", line).split()
+    return words[3].lower()
+
+
+def model_cards(text):
+    cards = {}
+    for line in _logical_lines(text):
+        match = re.match(r"\.model\s+(\S+)\s+(\w+)\s*\(?(.*?)\)?\s*$", line, re.I)
+        if match:
+            body = re.sub(r"\s*=\s*", "=", match.group(3))
+            values = {}
+            for key, value in re.findall(r"(\w+)=(\S+)", body):
+                try:
+                    values[key.lower()] = float(value)
+                except ValueError:
+                    values[key.lower()] = value
+            cards[match.group(1).lower()] = dict(kind=match.group(2).lower(),
+                                                 values=values)
+    return cards
+
+
+def diode_libraries():
+    subckts, cards = {}, {}
+    for name in DIODE_LIBRARIES:
+        path = kit.model_dir() / name
+        if not path.is_file():
+            raise AcCheckError(f"diode model library {path} not found")
+        text = path.read_text(errors="replace")
+        subckts.update({k.lower(): v for k, v in _subckts(text).items()})
+        cards.update(model_cards(text))
+    return subckts, cards
+
+
+def diode_time_constant(card):
+    """rs times zero-bias junction capacitance, area-free (s)."""
+    values = card["values"]
+    rs = values.get("rs", 0.0)
+    cj = values.get("cj0", values.get("cj", values.get("cjo", 0.0)))
+    if not isinstance(rs, float) or not isinstance(cj, float):
+        return 0.0
+    return rs * cj
+
+
+def pin_diodes(cell, pin_name, netlist=decks.STAGED_NETLIST):
+    """Diode subcircuit instances with a terminal on the pin's net.
+
+    Returns (instance path, diode subcircuit, largest rs * cj0 of its cards).
+    """
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise AcCheckError(f"netlist {netlist} not found")
+    cells = _subckts(netlist.read_text(errors="replace"))
+    if cell not in cells:
+        raise AcCheckError(f"{cell} has no subcircuit in {netlist}")
+    if pin_name not in cells[cell]["ports"]:
+        raise AcCheckError(f"{pin_name} is not a port of {cell}")
+    library, cards = diode_libraries()
+    found = []
+
+    def walk(name, nets, path, depth):
+        if depth > 20:
+            raise AcCheckError(f"subcircuit nesting below {path} is too deep")
+        block = cells[name]
+        local = dict(zip(block["ports"], nets))
+        for line in block["lines"]:
+            if line[0].lower() != "x":
+                continue
+            terminals, child = _instance(line)
+            outer = [local.get(n, n if n.endswith("!") else f"{path}.{n}")
+                     for n in terminals]
+            where = f"{path}.{line.split()[0]}"
+            if child in cells:
+                walk(child, outer, where, depth + 1)
+            elif child.lower() in library:
+                diode = library[child.lower()]
+                models = [_instance_model(l) for l in diode["lines"]
+                          if l[0].lower() == "d"]
+                if pin_name in outer:
+                    taus = [diode_time_constant(cards[m]) for m in models
+                            if m in cards]
+                    found.append((where, child, max(taus, default=0.0)))
+
+    walk(cell, cells[cell]["ports"], "xcell", 0)
+    return found
+
+
+def largest_diode_tau(pin):
+    """Largest diode time constant (s) on the pin, or None without diodes."""
+    taus = [tau for _, _, tau in pin_diodes(pin.cell, pin.pin) if tau > 0]
+    return max(taus) if taus else None
+
+
+# ---- records -----------------------------------------------------------------
+
+def read_records(corner_name, records_dir=RECORD_DIR):
+    path = Path(records_dir) / corner_name / "ramps.csv"
+    if not path.is_file():
+        raise AcCheckError(f"records {path} not found")
+    try:
+        ramps = pd.read_csv(path, dtype={"state": str, "deck_hash": str},
+                            keep_default_na=False, na_values=[""])
+    except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as error:
+        raise AcCheckError(f"records {path} cannot be read: {error}") from None
+    missing = [c for c in RECORD_NEEDS if c not in ramps.columns]
+    if missing:
+        raise AcCheckError(f"records {path} lack column {', '.join(missing)}")
+    if ramps.empty:
+        raise AcCheckError(f"records {path} hold no row")
+    for column in ("slew_ns", "capacitance_ff"):
+        numbers = pd.to_numeric(ramps[column], errors="coerce")
+        bad = ramps.index[~np.isfinite(numbers.to_numpy(dtype=float))]
+        if len(bad):
+            raise AcCheckError(f"records {path}: {column} is not a finite number "
+                               f"at row {bad[0] + 2}")
+        ramps[column] = numbers
+    if set(ramps["corner"].astype(str)) != {corner_name}:
+        raise AcCheckError(f"records {path} hold corners "
+                           f"{', '.join(sorted(set(ramps['corner'].astype(str))))}, "
+                           f"not {corner_name} alone")
+    return ramps
+
+
+def written_value(ramps, pin, state, slew_ns, edge):
+    label = kit.state_label(state)
+    rows = ramps[(ramps["cell"] == pin.cell) & (ramps["pin"] == pin.pin)
+                 & (ramps["state"] == label) & (ramps["edge"] == edge)]
+    if rows.empty:
+        raise AcCheckError(f"records hold no {edge} row for {pin.key} ({label})")
+    slowest = float(rows["slew_ns"].max())
+    if not np.isclose(slowest, slew_ns, rtol=1e-5, atol=0):
+        raise AcCheckError(f"records of {pin.key} ({label}) end at {slowest:.6g} ns, "
+                           f"the sweep at {slew_ns:.6g} ns")
+    picked = rows[np.isclose(rows["slew_ns"], slew_ns, rtol=1e-5, atol=0)]
+    if len(picked) != 1:
+        raise AcCheckError(f"records hold {len(picked)} {edge} rows for {pin.key} "
+                           f"({label}) at {slew_ns:.6g} ns, one expected")
+    return float(picked["capacitance_ff"].iloc[0]), str(picked["deck_hash"].iloc[0])
+
+
+def record_pins(ramps):
+    """(pin, state) of each cell, pin and state of the records."""
+    table = {(p.cell, p.pin): p for p in kit.load_pins()}
+    found = []
+    keys = ramps[["cell", "pin", "state"]].drop_duplicates()
+    for cell, pin_name, label in keys.itertuples(index=False):
+        pin = table.get((cell, pin_name))
+        if pin is None:
+            raise AcCheckError(f"records name {cell}/{pin_name}, which the pin "
+                               f"table does not hold")
+        states = [s for s in pin.states if kit.state_label(s) == label]
+        if not states:
+            raise AcCheckError(f"records name state {label} of {pin.key}, which "
+                               f"the pin table does not hold")
+        found.append((pin, states[0]))
+    return found
+
+
+# ---- comparisons -------------------------------------------------------------
+
+def _row(cor, pin, state, kind, edge, **values):
+    row = {column: np.nan for column in COLUMNS}
+    row.update(corner=cor.name, cell=pin.cell, pin=pin.pin,
+               state=kit.state_label(state), kind=kind, edge=edge, note="")
+    row.update(values)
+    return row
+
+
+def _shift_pct(ac_ff, repaired_ff):
+    return 100.0 * (repaired_ff - ac_ff) / abs(ac_ff)
+
+
+def point_rows(pin, state, cor, percents, curve, fit, notes=None, repair=True,
+               common=None):
+    """One row per bias point and edge: fitted dQ/dV against .ac."""
+    low, high = kit.swing(pin.domain, cor)
+    biases = [low + p / 100.0 * (high - low) for p in percents]
+    ac_ff, ac_key = run_ac(pin, state, cor, biases)
+    repaired = run_ac(pin, state, cor, biases, repaired=True)[0] if repair else \
+        np.full(len(biases), np.nan)
+    notes = notes or [""] * len(biases)
+    rows = []
+    for index, bias in enumerate(biases):
+        for edge in EDGES:
+            ramp_ff = fit.capacitance_ff(edge, bias)
+            error, error_pct, limit, passes = judge(ramp_ff, ac_ff[index])
+            rows.append(_row(cor, pin, state, "point", edge, bias_v=bias,
+                             bias_pct=percents[index], gain=float(curve.at(bias)),
+                             ac_ff=ac_ff[index], ac_repaired_ff=repaired[index],
+                             repair_shift_pct=_shift_pct(ac_ff[index], repaired[index]),
+                             ramp_ff=ramp_ff, error_ff=error, error_pct=error_pct,
+                             limit_ff=limit, passes=passes, ac_hash=ac_key[:16],
+                             note=notes[index], **(common or {})))
+    return rows
+
+
+def window_rows(pin, state, cor, ramps, slew_ns, repair=True, common=None):
+    """Window integral of .ac C against the written value, per edge."""
+    low, high = kit.swing(pin.domain, cor)
+    grid = window_grid(low, high)
+    values, ac_key = run_ac(pin, state, cor, grid)
+    ac_ff = window_capacitance(grid, values)
+    repaired_ff = np.nan
+    if repair:
+        repaired_ff = window_capacitance(grid, run_ac(pin, state, cor, grid,
+                                                      repaired=True)[0])
+    rows = []
+    for edge in EDGES:
+        written_ff = written_value(ramps, pin, state, slew_ns, edge)[0]
+        error, error_pct, limit, passes = judge(written_ff, ac_ff)
+        rows.append(_row(cor, pin, state, "window", edge, ac_ff=ac_ff,
+                         ac_repaired_ff=repaired_ff,
+                         repair_shift_pct=_shift_pct(ac_ff, repaired_ff),
+                         ramp_ff=written_ff, error_ff=error, error_pct=error_pct,
+                         limit_ff=limit, passes=passes, ac_hash=ac_key[:16],
+                         note=f"{WINDOW_PCT[0]:g} to {WINDOW_PCT[1]:g} % window, "
+                              f"{grid.size} points", **(common or {})))
+    return rows
+
+
+def check_pin(pin, state, cor, ramps, thresholds, kinds=KINDS, repair=True):
+    slews = characterise.pin_slews(pin, cor.name)
+    slew_ns = float(max(slews))
+    low, high = kit.swing(pin.domain, cor)
+    tau = largest_diode_tau(pin)
+    ramp_ns = slew_ns / ((thresholds[1] - thresholds[0]) / 100.0)
+    key = runner.cache_key(ramp_deck(pin, state, cor, thresholds, slews))[:16]
+    written_hashes = {written_value(ramps, pin, state, slew_ns, e)[1] for e in EDGES}
+    if written_hashes != {key}:
+        raise AcCheckError(f"records of {pin.key} ({kit.state_label(state)}) carry "
+                           f"deck hash {' '.join(sorted(written_hashes))}, the "
+                           f"ramp deck now {key}; the records are stale")
+    common = dict(slew_ns=slew_ns, ramp_ns=ramp_ns, ramp_hash=key,
+                  diode_tau_ns=(tau * 1e9 if tau else np.nan),
+                  ramp_over_tau=(ramp_ns / (tau * 1e9) if tau else np.nan))
+    rows = []
+    if "point" in kinds:
+        curve = read_gain(pin, state, cor)
+        fit = slowest_ramp(pin, state, cor, thresholds, slews)
+        try:
+            percents, notes = choose_points(curve, low, high)
+        except BiasError as error:
+            for edge in EDGES:
+                rows.append(_row(cor, pin, state, "point", edge, passes=False,
+                                 note=f"bias points: {error}", **common))
+        else:
+            rows += point_rows(pin, state, cor, percents, curve, fit, notes,
+                               repair, common)
+    if "window" in kinds:
+        rows += window_rows(pin, state, cor, ramps, slew_ns, repair, common)
+    return rows
+
+
+# ---- corner ------------------------------------------------------------------
+
+def ac_check(corner_name, records_dir=RECORD_DIR, kinds=KINDS, repair=True):
+    """Every comparison of the .ac proof for the records at a corner."""
+    unknown = [k for k in kinds if k not in KINDS]
+    if unknown or not kinds:
+        raise AcCheckError(f"kinds must be taken from {', '.join(KINDS)}, "
+                           f"got {', '.join(kinds) or 'none'}")
+    cor = kit.corner(corner_name)
+    thresholds = characterise.kit_thresholds(corner_name)
+    if tuple(thresholds) != WINDOW_PCT:
+        raise AcCheckError(f"kit slew thresholds {thresholds} differ from the "
+                           f"proof's window {WINDOW_PCT}")
+    ramps = read_records(corner_name, records_dir)
+    rows = []
+    for pin, state in record_pins(ramps):
+        rows += check_pin(pin, state, cor, ramps, thresholds, kinds, repair)
+    frame = pd.DataFrame(rows, columns=list(COLUMNS))
+    frame["passes"] = frame["passes"].astype(bool)
+    return frame
+
+
+def write_csv(corner_name, frame, out_dir=PROOF_DIR):
+    folder = Path(out_dir) / corner_name
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / CSV_NAME
+    frame.to_csv(path, index=False, float_format="%.6g")
+    return path
+
+
+def _table(frame):
+    lines = [f"{'cell':<20} {'pin':<4} {'kind':<6} {'edge':<4} {'bias %':>6} "
+             f"{'gain':>7} {'ac fF':>8} {'repair %':>8} {'ramp fF':>8} "
+             f"{'error fF':>8} {'limit':>6} passes"]
+    for row in frame.itertuples(index=False):
+        lines.append(f"{row.cell:<20} {row.pin:<4} {row.kind:<6} {row.edge:<4} "
+                     f"{row.bias_pct:>6.1f} {row.gain:>7.3f} {row.ac_ff:>8.2f} "
+                     f"{row.repair_shift_pct:>8.3f} {row.ramp_ff:>8.2f} "
+                     f"{row.error_ff:>8.2f} {row.limit_ff:>6.2f} {row.passes}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=".ac admittance proof")
+    parser.add_argument("--corner", default=kit.DEFAULT_CORNER)
+    parser.add_argument("--records", default=str(RECORD_DIR))
+    parser.add_argument("--out", default=str(PROOF_DIR))
+    parser.add_argument("--kinds", nargs="+", default=list(KINDS), choices=KINDS)
+    parser.add_argument("--no-repair", action="store_true")
+    args = parser.parse_args(argv)
+    try:
+        frame = ac_check(args.corner, args.records, tuple(args.kinds),
+                         repair=not args.no_repair)
+        path = write_csv(args.corner, frame, args.out)
+    except (AcCheckError, runner.RunError, rawfile.RawFileError, kit.KitError,
+            decks.DeckError, characterise.CharacteriseError, sweep.SweepError,
+            charge.ChargeError) as error:
+        print(f"ac_check: {error}", file=sys.stderr)
+        return 1
+    print(_table(frame))
+    for key, rows in frame.groupby(["cell", "pin", "state"], sort=True):
+        first = rows.iloc[0]
+        ratio = (f"{first.ramp_over_tau:.1f} diode time constants "
+                 f"({first.diode_tau_ns:.4g} ns)" if np.isfinite(first.ramp_over_tau)
+                 else "no diode on the pin, ratio not computed")
+        print(f"{key[0]}/{key[1]} ({key[2]}): slowest ramp {first.ramp_ns:.4g} ns, "
+              f"{ratio}")
+    misses = frame[~frame["passes"]]
+    print(f"ac_check: {len(frame)} comparisons, {len(misses)} miss(es), {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

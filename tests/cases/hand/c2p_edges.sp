@@ -1,0 +1,52 @@
+* hand deck: c2p of sg13g2_IOPadOut4mA, both edges at 2.5 ns
+*------------------------------------------------------------------------------
+* c2p_edges.sp             second simulation of the written edges
+*------------------------------------------------------------------------------
+*
+* Written apart from the deck templates and the charge code: ngspice's own
+* .meas finds the 10 % and 90 % crossings and integrates the source current.
+* The slew 2.5 ns is the slowest of the c2p sweep, so the charge over 0.96 V
+* gives the greatest values of rise_capacitance_range and fall_capacitance_range.
+
+*---- models -------------------------------------------------------------------
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.include ANTENNA_REPAIR
+.include NETLIST
+
+*---- substrate tie ------------------------------------------------------------
+.global sub!
+rsubtie  sub!   iovss  1
+
+*---- supplies and pin ---------------------------------------------------------
+vvss     vss    0      0
+vvdd     vdd    0      1.2
+viovss   iovss  0      0
+viovdd   iovdd  0      3.3
+* 0 to 1.2 V in 3.125 ns, so 10 to 90 % takes 2.5 ns
+vpin     c2p    0      pwl(0 0 2n 0 5.125n 1.2 9n 1.2 12.125n 0 15n 0)
+
+xcell vss vdd iovss iovdd c2p pad sg13g2_IOPadOut4mA
+
+.temp 25
+*---- crossings and charge -----------------------------------------------------
+* current into the pin is -i(vpin); the rise window gains 0.96 V, the fall loses it
+.control
+set num_threads=1
+stop after 20000
+tran 10p 15n
+meas tran rise_open   when v(c2p)=0.12 rise=1
+meas tran rise_close  when v(c2p)=1.08 rise=1
+meas tran fall_open   when v(c2p)=1.08 fall=1
+meas tran fall_close  when v(c2p)=0.12 fall=1
+meas tran rise_charge integ i(vpin) from=$&rise_open to=$&rise_close
+meas tran fall_charge integ i(vpin) from=$&fall_open to=$&fall_close
+let rise_capacitance = -rise_charge / 0.96
+let fall_capacitance = fall_charge / 0.96
+print rise_capacitance fall_capacitance
+quit
+.endc
+.end

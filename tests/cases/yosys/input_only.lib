@@ -1,0 +1,75 @@
+/* ------------------------------------------------------------------------------
+   input_only.lib             test pad library without IOPadOut4mA
+   ------------------------------------------------------------------------------
+   Test values, not measurements: every capacitance below is made up so that
+   the rise and fall ranges are clearly unequal and differ from each other. */
+library (clampcap_test_pads) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1, pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  voltage_map (vdd, 1.2);
+  voltage_map (iovdd, 3.3);
+  voltage_map (iovss, 0);
+  voltage_map (vss, 0);
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 10;
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_fall : 90;
+  slew_upper_threshold_pct_rise : 90;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  operating_conditions (test_typ) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  default_operating_conditions : test_typ;
+  cell (sg13g2_IOPadIn) {
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    area : 14400;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : "iovdd";
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : "iovss";
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : "vdd";
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : "vss";
+    }
+    pin (p2c) {
+      direction : "output";
+      function : "pad";
+      related_ground_pin : vss;
+      related_power_pin : vdd;
+    }
+    pin (pad) {
+      direction : "input";
+      is_pad : true;
+      related_ground_pin : iovss;
+      related_power_pin : iovdd;
+      capacitance : 0.100;
+      rise_capacitance : 0.100;
+      rise_capacitance_range (0.050, 0.150);
+      fall_capacitance : 0.100;
+      fall_capacitance_range (0.060, 0.140);
+    }
+  }
+}

@@ -1,0 +1,624 @@
+# ------------------------------------------------------------------------------
+# test_ac_check.py           .ac admittance proof tests
+# ------------------------------------------------------------------------------
+#
+# Synthetic cases for the limit, the worst pick, the bias point chooser, the
+# charge fit and the window integral; an ideal capacitor deck for the .ac
+# sign and scale; the CI sample through ngspice for the proof itself, the
+# switching band point of the clampcap design review, finding R4, and the
+# full swing fault of finding R13 on a copy of the repository. The record
+# cases in cases/ac hold made-up values for sg13g2_IOPadIn pad.
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+import pytest
+from scipy.interpolate import PchipInterpolator
+
+from clampcap import ac_check, characterise, kit, rawfile, runner
+from clampcap.ac_check import (AcCheckError, BiasError, GainCurve, choose_points,
+                               edge_charge, fit_charge, gain_curve, judge,
+                               limit_ff, window_capacitance, window_grid, worst)
+
+CASES    = Path(__file__).resolve().parent / "cases" / "ac"
+FAULTS   = Path(__file__).resolve().parent / "faults"
+CORNER   = kit.DEFAULT_CORNER
+CORE     = (0.0, 1.2)              # V
+PAD      = (0.0, 3.3)              # V
+
+C0       = 100e-15                 # F, junction at zero bias
+PHI      = 0.7                     # V
+GRADING  = 0.5
+
+FIT_TOLERANCE = 5e-3               # relative, off-knot dQ/dV
+ENDS_PCT      = 1e-9               # %, on-knot test
+
+
+def junction_charge(voltage):
+    """Q of C(V) = C0 / (1 + V / phi)^m, zero at 0 V."""
+    return C0 * PHI / (1 - GRADING) * ((1 + voltage / PHI) ** (1 - GRADING) - 1)
+
+
+def junction_capacitance(voltage):
+    return C0 / (1 + voltage / PHI) ** GRADING
+
+
+def pin(cell, name):
+    for entry in kit.load_pins():
+        if entry.cell == cell and entry.pin == name:
+            return entry
+    raise AssertionError(f"{cell}/{name} not in the pin table")
+
+
+def rows_frame(rows):
+    base = dict(cell="c", pin="p", state="none", passes=True)
+    return pd.DataFrame([{**base, **row} for row in rows])
+
+
+# ---- limit -------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_limit_just_past_10_ff(sign):
+    # 5 % of 100 fF is 5 fF, so 10 fF governs
+    assert limit_ff(100.0) == 10.0
+    assert judge(100.0 + sign * 9.99, 100.0)[3] is True
+    assert judge(100.0 + sign * 10.01, 100.0)[3] is False
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_limit_just_past_5_percent(sign):
+    # 5 % of 400 fF is 20 fF, above 10 fF
+    assert limit_ff(400.0) == pytest.approx(20.0)
+    assert judge(400.0 + sign * 19.99, 400.0)[3] is True
+    assert judge(400.0 + sign * 20.01, 400.0)[3] is False
+
+
+def test_limit_crossover_and_figures():
+    assert limit_ff(200.0) == pytest.approx(10.0)
+    error, error_pct, limit, passes = judge(110.0, 100.0)
+    assert (error, error_pct, limit, passes) == (pytest.approx(10.0),
+                                                 pytest.approx(10.0), 10.0, True)
+    assert judge(90.0, 100.0)[0] == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("ramp_ff, ac_ff", [(math.nan, 100.0), (100.0, math.inf),
+                                            (100.0, 0.0)])
+def test_limit_refuses_bad_values(ramp_ff, ac_ff):
+    with pytest.raises(AcCheckError):
+        judge(ramp_ff, ac_ff)
+
+
+# ---- worst pick --------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_worst_takes_the_larger_error(order):
+    rows = [dict(error_ff=3.0, limit_ff=10.0), dict(error_ff=-7.0, limit_ff=10.0)]
+    picked = worst(rows_frame([rows[i] for i in order]))
+    assert len(picked) == 1
+    assert picked["error_ff"].iloc[0] == -7.0
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_worst_weighs_errors_by_their_limits(order):
+    # 9 of 10 fF lies nearer its limit than 15 of 20 fF
+    rows = [dict(error_ff=9.0, limit_ff=10.0), dict(error_ff=15.0, limit_ff=20.0)]
+    picked = worst(rows_frame([rows[i] for i in order]))
+    assert picked["error_ff"].iloc[0] == 9.0
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_worst_takes_a_comparison_that_never_ran(order):
+    rows = [dict(error_ff=40.0, limit_ff=10.0, passes=False),
+            dict(error_ff=math.nan, limit_ff=math.nan, passes=False)]
+    picked = worst(rows_frame([rows[i] for i in order]))
+    assert math.isnan(picked["error_ff"].iloc[0])
+
+
+def test_worst_keeps_pins_apart():
+    frame = rows_frame([dict(pin="a", error_ff=1.0, limit_ff=10.0),
+                        dict(pin="b", error_ff=2.0, limit_ff=10.0),
+                        dict(pin="a", error_ff=-4.0, limit_ff=10.0)])
+    picked = worst(frame).set_index("pin")["error_ff"]
+    assert picked.to_dict() == {"a": -4.0, "b": 2.0}
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(AcCheckError):
+        worst(rows_frame([]).reindex(columns=["cell", "pin", "state", "error_ff",
+                                              "limit_ff", "passes"]))
+
+
+# ---- first stage gain --------------------------------------------------------
+
+def test_gain_is_the_derivative_on_the_dc_points():
+    voltage = np.linspace(0.0, 1.2, 121)
+    curve = gain_curve(voltage, 1.2 - 2.0 * voltage ** 2)
+    np.testing.assert_allclose(curve.gain[1:-1], -4.0 * voltage[1:-1],
+                               rtol=1e-9, atol=1e-12)
+
+
+def test_gain_interpolates_off_the_points_and_in_the_last_interval():
+    curve = GainCurve(np.array([0.0, 0.3, 0.5, 1.2]), np.array([0.1, -2.0, 0.4, 0.05]))
+    assert curve.at(0.15) == pytest.approx(-0.95)
+    assert curve.at(0.45) == pytest.approx(-2.0 + 0.75 * 2.4)
+    assert curve.at(1.0) == pytest.approx(0.4 - 0.35 * 5.0 / 7.0)
+
+
+def test_gain_band_spans():
+    voltage = np.linspace(0.0, 1.0, 11)
+    gain = np.array([0, 0, 1, 1, 0, 0, 0, 0.6, 0, 0, -0.7])
+    spans = GainCurve(voltage, gain).band()
+    np.testing.assert_allclose(spans, [(0.2, 0.3), (0.7, 0.7), (1.0, 1.0)], rtol=1e-12)
+
+
+@pytest.mark.parametrize("voltage, stage", [
+    ([0.0, 0.2, 0.1, 0.3], [0.0, 0.1, 0.2, 0.3]),
+    ([0.0, 0.1, 0.2, 0.3], [0.0, math.nan, 0.2, 0.3]),
+    ([0.0, 0.1], [1.0, 0.0]),
+    ([0.0, 0.1, 0.2], [1.0, 0.0]),
+])
+def test_gain_refuses_a_garbled_sweep(voltage, stage):
+    with pytest.raises(AcCheckError):
+        gain_curve(voltage, stage)
+
+
+# ---- bias points -------------------------------------------------------------
+
+def band_curve(low, high, bands_pct, peak=-20.0, points=331):
+    voltage = np.linspace(low, high, points)
+    percent = 100.0 * (voltage - low) / (high - low)
+    gain = np.full(points, -0.01)
+    for begin, end in bands_pct:
+        gain[(percent >= begin) & (percent <= end)] = peak
+    return GainCurve(voltage, gain)
+
+
+def assert_points_allowed(curve, low, high, points):
+    assert len(points) == 3 and len(set(points)) == 3
+    for percent in points:
+        assert percent % ac_check.KNOT_PCT != 0
+        assert 10.0 <= percent <= 90.0
+        assert abs(curve.at(low + percent / 100.0 * (high - low))) < 0.5
+
+
+def test_chooser_keeps_starting_points_outside_the_band():
+    curve = band_curve(*PAD, [(16.4, 18.8)])
+    points, notes = choose_points(curve, *PAD)
+    assert points == [12.5, 47.5, 82.5]
+    assert notes == ["", "", ""]
+
+
+def test_chooser_moves_a_point_out_of_the_band():
+    curve = band_curve(*CORE, [(40.3, 58.5)])
+    points, notes = choose_points(curve, *CORE)
+    assert points == [12.5, 37.5, 82.5]
+    assert notes[1] == "moved from 47.5 %"
+    assert_points_allowed(curve, *CORE, points)
+
+
+def test_chooser_breaks_a_tie_to_the_lower_point():
+    curve = band_curve(*CORE, [(45.0, 50.0)])
+    assert choose_points(curve, *CORE)[0] == [12.5, 42.5, 82.5]
+
+
+def test_chooser_leaves_the_window_never():
+    # 12.5 % in the band: 7.5 % lies outside the window, so 17.5 %
+    curve = band_curve(*CORE, [(11.0, 14.0)])
+    assert choose_points(curve, *CORE)[0] == [17.5, 47.5, 82.5]
+
+
+@pytest.mark.parametrize("bands", [[(5.0, 95.0)], [(11.0, 85.0)],
+                                   [(10.0, 60.0), (61.0, 84.0)]])
+def test_chooser_fails_without_room_for_three(bands):
+    curve = band_curve(*CORE, bands)
+    with pytest.raises(BiasError, match="3 needed"):
+        choose_points(curve, *CORE)
+
+
+def test_chooser_on_many_bands():
+    generator = np.random.default_rng(7)
+    for _ in range(200):
+        begin = generator.uniform(0.0, 90.0)
+        bands = [(begin, begin + generator.uniform(1.0, 40.0))]
+        curve = band_curve(*CORE, bands, peak=generator.choice([-20.0, 3.0]))
+        try:
+            points, _ = choose_points(curve, *CORE)
+        except BiasError:
+            allowed = [p for p in ac_check.mid_knots()
+                       if abs(curve.at(CORE[1] * p / 100.0)) < 0.5]
+            assert len(allowed) < 3
+            continue
+        assert_points_allowed(curve, *CORE, points)
+
+
+def test_mid_knots_of_the_window():
+    middles = ac_check.mid_knots()
+    assert middles[0] == 12.5 and middles[-1] == 87.5 and len(middles) == 16
+
+
+# ---- charge fit --------------------------------------------------------------
+
+@pytest.mark.parametrize("percent", [1.0, 7.5, 12.5, 47.5, 82.5, 96.0, 97.5, 99.0])
+def test_fit_recovers_a_junction_capacitance_off_the_knots(percent):
+    knots = np.linspace(*PAD, 201)
+    fit = fit_charge(knots, junction_charge(knots), *PAD)
+    voltage = PAD[1] * percent / 100.0
+    slope = float(fit.derivative()(voltage))
+    assert slope == pytest.approx(junction_capacitance(voltage), rel=FIT_TOLERANCE)
+
+
+def test_fit_passes_through_q_at_the_knots():
+    voltage = np.linspace(*PAD, 1001)
+    fit = fit_charge(voltage, junction_charge(voltage), *PAD)
+    knots = np.linspace(*PAD, 21)
+    np.testing.assert_allclose(fit(knots), junction_charge(knots), rtol=1e-6,
+                               atol=1e-22)
+    assert isinstance(fit, PchipInterpolator)
+
+
+def synthetic_ramp(edge, low, high, begin=1e-9, duration=4e-9, seed=3):
+    """Irregular simulator points over a straight ramp into C(V)."""
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.2, 1.0, 4000)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time / time[-1] * (begin + duration + 1e-9)
+    time = np.sort(np.concatenate((time, [begin, begin + duration])))
+    fraction = np.clip((time - begin) / duration, 0.0, 1.0)
+    slope = np.where((time >= begin) & (time <= begin + duration),
+                     (high - low) / duration, 0.0)
+    if edge == "rise":
+        voltage = low + fraction * (high - low)
+    else:
+        voltage, slope = high - fraction * (high - low), -slope
+    current = junction_capacitance(voltage) * slope
+    return time, voltage, current, begin, begin + duration
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("percent", [12.5, 47.5, 82.5, 97.5])
+def test_fit_of_a_ramp_recovers_the_capacitance(edge, percent):
+    time, voltage, current, begin, end = synthetic_ramp(edge, *PAD)
+    edge_v, edge_q = edge_charge(time, voltage, current, begin, end)
+    assert np.all(np.diff(edge_v) > 0)
+    fit = fit_charge(edge_v, edge_q, *PAD)
+    bias = PAD[1] * percent / 100.0
+    assert float(fit.derivative()(bias)) == pytest.approx(junction_capacitance(bias),
+                                                          rel=FIT_TOLERANCE)
+
+
+def test_edge_charge_interpolates_the_ramp_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    voltage = np.array([0.0, 0.0, 1.0, 2.0, 2.0])
+    current = np.array([0.0, 1.0, 1.0, 1.0, 0.0])
+    edge_v, edge_q = edge_charge(time, voltage, current, 1.5, 2.5)
+    np.testing.assert_allclose(edge_v, [0.5, 1.0, 1.5])
+    np.testing.assert_allclose(edge_q, [0.0, 0.5, 1.0])
+
+
+def test_edge_charge_refuses_a_flat_pin():
+    time = np.linspace(0.0, 4.0, 9)
+    with pytest.raises(AcCheckError, match="not monotone"):
+        edge_charge(time, np.ones(9), np.zeros(9), 1.0, 3.0)
+
+
+def test_fit_refuses_a_ramp_short_of_the_swing():
+    voltage = np.linspace(0.0, 3.0, 31)
+    with pytest.raises(AcCheckError, match="not the swing"):
+        fit_charge(voltage, junction_charge(voltage), *PAD)
+
+
+# ---- .ac sign and scale ------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def capacitor_plot(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("capacitor")
+    shutil.copy(CASES / "capacitor_ac.sp", folder)
+    result = subprocess.run(["ngspice", "-b", "capacitor_ac.sp"], cwd=folder,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return rawfile.read_plot(folder / "capacitor_ac.raw")
+
+
+def test_ac_capacitance_of_an_ideal_capacitor(capacitor_plot):
+    assert ac_check.ac_capacitance(capacitor_plot, "pin") == pytest.approx(100.0,
+                                                                           rel=1e-3)
+
+
+def test_ac_admittance_by_hand(capacitor_plot):
+    current = -capacitor_plot["i(vpin)"][0]
+    voltage = capacitor_plot["v(pin)"][0]
+    admittance = current / voltage
+    assert admittance.real == pytest.approx(1e-6, rel=1e-3)
+    assert admittance.imag == pytest.approx(2 * math.pi * 1e6 * 100e-15, rel=1e-3)
+
+
+def test_ac_refuses_a_real_plot(capacitor_plot):
+    plot = rawfile.Plot(title="", date="", plotname="Operating Point", flags="real",
+                        variables=["v(pin)", "i(vpin)"],
+                        vectors={"v(pin)": np.array([0.6]),
+                                 "i(vpin)": np.array([-0.6e-6])}, points=1)
+    with pytest.raises(AcCheckError, match="not complex"):
+        ac_check.ac_capacitance(plot, "pin")
+
+
+def test_ac_refuses_a_plot_without_the_pin_current(capacitor_plot):
+    plot = rawfile.Plot(title="", date="", plotname="AC Analysis", flags="complex",
+                        variables=["frequency", "v(pin)"],
+                        vectors={"frequency": np.array([1e6]),
+                                 "v(pin)": np.array([1.0 + 0j])}, points=1)
+    with pytest.raises(AcCheckError, match="i\\(vpin\\)"):
+        ac_check.ac_capacitance(plot, "pin")
+
+
+# ---- window integral ---------------------------------------------------------
+
+def test_window_grid_is_81_points_on_1_percent():
+    grid = window_grid(*CORE)
+    assert grid.size == 81
+    assert grid[0] == pytest.approx(0.12) and grid[-1] == pytest.approx(1.08)
+    np.testing.assert_allclose(np.diff(grid), 0.012)
+
+
+def test_window_integral_by_hand():
+    # C = 10 + 20 V fF over 0.12 to 1.08 V: mean 10 + 20 * 0.6 = 22 fF
+    grid = window_grid(*CORE)
+    assert window_capacitance(grid, 10.0 + 20.0 * grid) == pytest.approx(22.0)
+    # 10 fF up to 0.6 V, 40 fF from 0.612 V: (4.8 + 0.3 + 18.72) / 0.96
+    step = np.where(grid > 0.606, 40.0, 10.0)
+    assert window_capacitance(grid, step) == pytest.approx(24.8125)
+
+
+@pytest.mark.parametrize("biases, values", [([0.1, 0.3, 0.2], [1.0, 1.0, 1.0]),
+                                            ([0.1, 0.2], [1.0, math.nan]),
+                                            ([0.1], [1.0])])
+def test_window_integral_refuses_garbled_input(biases, values):
+    with pytest.raises(AcCheckError):
+        window_capacitance(biases, values)
+
+
+# ---- diode time constant -----------------------------------------------------
+
+def test_diode_time_constant_by_hand():
+    _, cards = ac_check.diode_libraries()
+    # darea card: rs = 2.193e5 Ohm um2, cj0 = 9.371e-16 F/um2
+    assert ac_check.diode_time_constant(cards["darea"]) == pytest.approx(
+        2.193e5 * 9.371e-16, rel=1e-12)
+    # dperim card: rs = 1.688e6, cj = 1.821e-17
+    assert ac_check.diode_time_constant(cards["dperim"]) == pytest.approx(
+        1.688e6 * 1.821e-17, rel=1e-12)
+
+
+def test_diodes_on_the_input_pad():
+    found = ac_check.pin_diodes("sg13g2_IOPadIn", "pad")
+    kinds = sorted(kind for _, kind, _ in found)
+    assert kinds == ["dantenna", "dantenna", "dpantenna", "dpantenna"]
+    assert ac_check.largest_diode_tau(pin("sg13g2_IOPadIn", "pad")) == \
+        pytest.approx(2.193e5 * 9.371e-16, rel=1e-12)
+
+
+def test_no_diode_on_c2p():
+    assert ac_check.pin_diodes("sg13g2_IOPadOut4mA", "c2p") == []
+    assert ac_check.largest_diode_tau(pin("sg13g2_IOPadOut4mA", "c2p")) is None
+
+
+def test_diodes_of_an_absent_cell_fail():
+    with pytest.raises(AcCheckError, match="no subcircuit"):
+        ac_check.pin_diodes("sg13g2_IOPadNone", "pad")
+
+
+# ---- records -----------------------------------------------------------------
+
+def records_dir(tmp_path, case):
+    folder = tmp_path / CORNER
+    folder.mkdir()
+    shutil.copy(CASES / case, folder / "ramps.csv")
+    return tmp_path
+
+
+def test_records_missing_fail(tmp_path):
+    with pytest.raises(AcCheckError, match="not found"):
+        ac_check.read_records(CORNER, tmp_path)
+
+
+@pytest.mark.parametrize("case, message", [("ramps_garbled.csv", "not a finite number"),
+                                           ("ramps_without_hash.csv", "lack column")])
+def test_records_garbled_fail(tmp_path, case, message):
+    with pytest.raises(AcCheckError, match=message):
+        ac_check.read_records(CORNER, records_dir(tmp_path, case))
+
+
+def test_records_of_another_corner_fail(tmp_path):
+    with pytest.raises(AcCheckError, match="not typ_1p5V_3p3V_25C"):
+        folder = tmp_path / "typ_1p5V_3p3V_25C"
+        folder.mkdir()
+        shutil.copy(CASES / "ramps_stale.csv", folder / "ramps.csv")
+        ac_check.read_records("typ_1p5V_3p3V_25C", tmp_path)
+
+
+@pytest.fixture(scope="module")
+def case_records(tmp_path_factory):
+    def load(case):
+        root = tmp_path_factory.mktemp("records")
+        (root / CORNER).mkdir()
+        shutil.copy(CASES / case, root / CORNER / "ramps.csv")
+        return ac_check.read_records(CORNER, root)
+    return load
+
+
+def test_written_value_at_the_slowest_slew(case_records):
+    ramps = case_records("ramps_stale.csv")
+    entry = pin("sg13g2_IOPadIn", "pad")
+    assert ac_check.written_value(ramps, entry, {}, 3.5, "rise")[0] == 104.0
+    assert ac_check.written_value(ramps, entry, {}, 3.5, "fall")[0] == 105.0
+
+
+def test_written_value_short_of_the_sweep_fails(case_records):
+    ramps = case_records("ramps_short_sweep.csv")
+    with pytest.raises(AcCheckError, match="end at 0.648074 ns, the sweep at 3.5 ns"):
+        ac_check.written_value(ramps, pin("sg13g2_IOPadIn", "pad"), {}, 3.5, "rise")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("ramps_unknown_pin.csv", "pin table does not hold"),
+    ("ramps_stale.csv", "records are stale"),
+    ("ramps_short_sweep.csv", "the sweep at 3.5 ns"),
+])
+def test_cli_fails_on_bad_records(tmp_path, capsys, case, message):
+    code = ac_check.main(["--corner", CORNER, "--records",
+                          str(records_dir(tmp_path, case)), "--out",
+                          str(tmp_path / "proofs")])
+    assert code != 0
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "proofs").exists()
+
+
+def test_cli_fails_without_records(tmp_path, capsys):
+    code = ac_check.main(["--corner", CORNER, "--records", str(tmp_path),
+                          "--out", str(tmp_path / "proofs")])
+    assert code != 0
+    assert "not found" in capsys.readouterr().err
+
+
+# ---- CI sample ---------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def sample():
+    result = subprocess.run([sys.executable, "-m", "clampcap.characterise",
+                             "--corner", CORNER], cwd=kit.ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return ac_check.ac_check(CORNER, characterise.RECORD_DIR)
+
+
+def test_sample_has_every_comparison(sample):
+    assert list(sample.columns) == list(ac_check.COLUMNS)
+    for key, rows in sample.groupby(["cell", "pin", "state"]):
+        assert (rows["kind"] == "point").sum() == 6, key
+        assert (rows["kind"] == "window").sum() == 2, key
+        assert sorted(rows["edge"]) == ["fall"] * 4 + ["rise"] * 4, key
+
+
+def test_sample_points_are_off_knots_and_outside_the_band(sample):
+    points = sample[sample["kind"] == "point"]
+    assert np.all(points["bias_pct"] % ac_check.KNOT_PCT != 0)
+    assert np.all((points["bias_pct"] > 10) & (points["bias_pct"] < 90))
+    assert np.all(points["gain"].abs() < 0.5)
+
+
+def test_sample_passes_at_the_chosen_points(sample):
+    misses = sample[~sample["passes"]]
+    assert misses.empty, misses.to_string()
+
+
+def test_sample_window_of_c2p(sample):
+    rows = sample[(sample["cell"] == "sg13g2_IOPadOut4mA") & (sample["kind"] == "window")]
+    # design review R13 check run: 36.6 fF against 39.9 fF
+    assert rows["ac_ff"].iloc[0] == pytest.approx(36.6, rel=0.1)
+    assert np.all(rows["ramp_ff"] > rows["ac_ff"])
+
+
+def test_sample_repair_shift_on_the_pad(sample):
+    rows = sample[(sample["cell"] == "sg13g2_IOPadIn")]
+    shift = rows["repair_shift_pct"].to_numpy(dtype=float)
+    assert np.all(np.isfinite(shift))
+    assert np.all(shift != 0)
+    # design review R1: 0.05 % to 0.6 % over the swing
+    assert np.all(np.abs(shift) < 1.0)
+
+
+def test_sample_ramp_length(sample):
+    pad = sample[sample["cell"] == "sg13g2_IOPadIn"].iloc[0]
+    assert pad["ramp_ns"] == pytest.approx(3.5 / 0.8)
+    assert pad["diode_tau_ns"] == pytest.approx(0.2055, rel=1e-3)
+    assert pad["ramp_over_tau"] == pytest.approx(3.5 / 0.8 / 0.20550603, rel=1e-6)
+    c2p = sample[sample["cell"] == "sg13g2_IOPadOut4mA"].iloc[0]
+    assert c2p["ramp_ns"] == pytest.approx(2.5 / 0.8)
+    assert math.isnan(c2p["ramp_over_tau"])
+
+
+def test_cli_writes_the_table(sample, tmp_path, capsys):
+    code = ac_check.main(["--corner", CORNER, "--out", str(tmp_path)])
+    assert code == 0
+    written = pd.read_csv(tmp_path / CORNER / "ac_check.csv")
+    assert len(written) == len(sample)
+    np.testing.assert_allclose(written["ac_ff"], sample["ac_ff"], rtol=1e-5)
+    assert "16 comparisons" in capsys.readouterr().out
+
+
+def test_cli_fails_on_a_run_error(sample, tmp_path, capsys, monkeypatch):
+    def stalled(deck, check=None, **options):
+        raise runner.RunError(deck.name, "timestep too small")
+    monkeypatch.setattr(ac_check.runner, "run", stalled)
+    code = ac_check.main(["--corner", CORNER, "--out", str(tmp_path)])
+    assert code != 0
+    assert "timestep too small" in capsys.readouterr().err
+    assert not (tmp_path / CORNER).exists()
+
+
+# ---- switching band point (design review R4) ---------------------------------
+
+def test_point_in_the_switching_band_misses():
+    entry = pin("sg13g2_IOPadOut4mA", "c2p")
+    cor = kit.corner(CORNER)
+    thresholds = characterise.kit_thresholds(CORNER)
+    slews = characterise.pin_slews(entry, CORNER)
+    curve = ac_check.read_gain(entry, {}, cor)
+    fit = ac_check.slowest_ramp(entry, {}, cor, thresholds, slews)
+    rows = pd.DataFrame(ac_check.point_rows(entry, {}, cor, [52.5], curve, fit,
+                                            repair=False))
+    assert np.all(rows["gain"].abs() >= 0.5)
+    assert not rows["passes"].any()
+    picked = worst(rows).iloc[0]
+    # design review R4 check run: a miss of 15.4 fF
+    assert abs(picked["error_ff"]) > picked["limit_ff"] + 5.0
+
+
+# ---- full swing fault (design review R13) ------------------------------------
+
+def run_in(folder, *arguments):
+    environment = dict(os.environ, PYTHONPATH=str(folder))
+    return subprocess.run([sys.executable, *arguments], cwd=folder,
+                          env=environment, capture_output=True, text=True)
+
+
+def window_table(folder):
+    commands = (["-m", "clampcap.characterise", "--corner", CORNER],
+                ["-m", "clampcap.ac_check", "--corner", CORNER, "--kinds", "window",
+                 "--no-repair"])
+    for command in commands:
+        result = run_in(folder, *command)
+        assert result.returncode == 0, result.stdout + result.stderr
+    return pd.read_csv(folder / "build" / "proofs" / CORNER / "ac_check.csv")
+
+
+def test_full_swing_fault_fails_the_window_comparison(tmp_path):
+    copy = tmp_path / "copy"
+    for name in ("clampcap", "decks", "models", "config"):
+        shutil.copytree(kit.ROOT / name, copy / name,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    found = run_in(copy, "-c", "import clampcap.kit as k; print(k.ROOT)")
+    assert found.stdout.strip() == str(copy)
+
+    clean = window_table(copy)
+    assert len(clean) == 4 and set(clean["kind"]) == {"window"}
+    assert clean["passes"].all(), clean.to_string()
+
+    patch = FAULTS / "full_swing_delta_v.patch"
+    assert patch.read_text().startswith("deliberate test bug")
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    faulty = window_table(copy)
+    np.testing.assert_allclose(faulty["ramp_ff"], 0.8 * clean["ramp_ff"], rtol=1e-5)
+    np.testing.assert_allclose(faulty["ac_ff"], clean["ac_ff"], rtol=1e-9)
+    assert not faulty["passes"].all(), faulty.to_string()
+    pad = faulty[faulty["cell"] == "sg13g2_IOPadIn"]
+    assert not pad["passes"].any()

@@ -1,0 +1,141 @@
+# ------------------------------------------------------------------------------
+# test_gates.py              written cells, miss list and pending rows
+# ------------------------------------------------------------------------------
+
+import subprocess
+
+import pandas as pd
+import pytest
+
+from clampcap import gates, kit, liberty_writer
+
+CORNER = kit.DEFAULT_CORNER
+CASES  = kit.ROOT / "tests" / "cases" / "liberty_writer"
+
+
+def inputs(ac_pass=(True, True), median_pass=(True, True), path_pass=True):
+    summary = pd.DataFrame([
+        dict(cell="sg13g2_IOPadIn", pin="pad", pin_class="pad input"),
+        dict(cell="sg13g2_IOPadOut4mA", pin="c2p", pin_class="core data")])
+    ac = pd.DataFrame([
+        dict(cell="sg13g2_IOPadIn", pin="pad", kind="point", bias_pct=12.5,
+             error_ff=1.0, error_pct=1.0, passes=ac_pass[0]),
+        dict(cell="sg13g2_IOPadOut4mA", pin="c2p", kind="window", bias_pct=None,
+             error_ff=12.0, error_pct=30.0, passes=ac_pass[1])])
+    medians = pd.DataFrame([
+        dict(pin_class="pad input", median_abs_error_pct=58.3, limit_pct=25,
+             netlist="plain", passes=median_pass[0]),
+        dict(pin_class="core data", median_abs_error_pct=6.0, limit_pct=25,
+             netlist="plain", passes=median_pass[1])])
+    values = pd.DataFrame([
+        dict(cell="sg13g2_IOPadIn", pin="pad", figure="capacitance", error_pct=-58.3),
+        dict(cell="sg13g2_IOPadOut4mA", pin="c2p", figure="capacitance", error_pct=33.7)])
+    path = pd.DataFrame([
+        dict(cell="sg13g2_IOPadOut4mA", pin="c2p", edge="rise", analysis="max",
+             error_pct=24.4, driver_error_pct=11.0, passes=path_pass),
+        dict(cell="sg13g2_IOPadOut4mA", pin="c2p", edge="fall", analysis="min",
+             error_pct=-3.0, driver_error_pct=9.0, passes=True)])
+    return summary, ac, medians, values, path
+
+
+def test_all_pass_writes_both_cells():
+    _, written, misses = gates.decide(*inputs())
+    assert written == ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"] and misses.empty
+
+
+def test_one_gate_miss_leaves_the_whole_cell_out():
+    for case in (dict(ac_pass=(False, True)), dict(median_pass=(False, True))):
+        _, written, misses = gates.decide(*inputs(**case))
+        assert written == ["sg13g2_IOPadOut4mA"]
+        assert list(misses["cell"]) == ["sg13g2_IOPadIn"]
+    _, written, misses = gates.decide(*inputs(path_pass=False))
+    assert written == ["sg13g2_IOPadIn"]
+    assert list(misses["gate"]) == ["path_check"]
+    assert "+24.4 %" in misses.iloc[0]["figure"]
+
+
+def test_worst_path_row_in_both_orders():
+    summary, ac, medians, values, path = inputs(path_pass=False)
+    for frame in (path, path.iloc[::-1]):
+        _, _, misses = gates.decide(summary, ac, medians, values, frame)
+        assert misses.iloc[0]["figure"].startswith("+24.4 % rise max")
+
+
+def test_missing_proof_rows_fail():
+    summary, ac, medians, values, path = inputs()
+    with pytest.raises(gates.GateError, match=".ac check"):
+        gates.decide(summary, ac.iloc[:1], medians, values, path)
+    with pytest.raises(gates.GateError, match="path check"):
+        gates.decide(summary, ac, medians, values, path.iloc[0:0])
+    with pytest.raises(gates.GateError, match="kit median"):
+        gates.decide(summary, ac, medians.iloc[:1], values, path)
+    with pytest.raises(gates.GateError, match="passes column"):
+        gates.decide(summary, ac.assign(passes=["yes", "no"]), medians, values, path)
+
+
+def test_pending_rows_must_carry_every_miss(tmp_path):
+    _, _, misses = gates.decide(*inputs(median_pass=(False, True), path_pass=False))
+    rows = gates.pending_rows(CORNER, misses)
+    pending = tmp_path / "pending"
+    pending.write_text("\n".join(rows) + "\n")
+    assert gates.check_pending(CORNER, misses, pending) == []
+    pending.write_text(rows[0] + "\n")
+    assert any("not on the pending list" in p for p in gates.check_pending(CORNER, misses, pending))
+    pending.write_text("\n".join(r.replace("+24.4", "+20.0") for r in rows) + "\n")
+    assert any("measured" in p for p in gates.check_pending(CORNER, misses, pending))
+    pending.write_text("\n".join(rows) + f"\nwritten:ac_check:x/{CORNER}/pad  stale row here\n")
+    assert any("no miss behind it" in p for p in gates.check_pending(CORNER, misses, pending))
+
+
+def test_written_library_checked_against_the_gates(tmp_path):
+    summary = CASES / "summary.csv"
+    header = liberty_writer.write_header(CORNER, tmp_path / "header.lib")
+    cells = [liberty_writer.write_cell(CORNER, c, summary, tmp_path / f"{c}.cell")
+             for c in ("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA")]
+    both = liberty_writer.merge(header, cells, tmp_path / "both.lib")
+    gate_rows, written, _ = gates.decide(*inputs(median_pass=(False, True)))
+    problems = gates.check_written(both, gate_rows)
+    assert problems == ["sg13g2_IOPadIn/pad written though it misses kit_median"]
+    only = liberty_writer.merge(header, cells[1:], tmp_path / "written.lib")
+    assert gates.check_written(only, gate_rows) == []
+    # OpenSTA reads the library that is left with no warning
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {only}\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "Warning" not in result.stdout + result.stderr
+
+
+# ---- rise and fall swap row --------------------------------------------------
+
+def swap_summary(pairs):
+    return pd.DataFrame([dict(cell=f"cell{i}", pin="pad", rise_capacitance_ff=r,
+                              fall_capacitance_ff=f) for i, (r, f) in enumerate(pairs)])
+
+
+def test_swap_row_names_the_largest_difference(tmp_path):
+    pending = tmp_path / "pending"
+    for pairs in ([(100.0, 99.0), (50.0, 52.0)], [(50.0, 52.0), (100.0, 99.0)]):
+        summary = swap_summary(pairs)
+        owner = summary.loc[summary["rise_capacitance_ff"] == 50.0, "cell"].iloc[0]
+        pending.write_text(f"{gates.SWAP_KEY}  largest 2.00 fF on {owner} pad\n")
+        assert gates.check_swap_row(summary, pending) == []
+        pending.write_text(f"{gates.SWAP_KEY}  largest 1.00 fF on {owner} pad\n")
+        assert gates.check_swap_row(summary, pending)
+
+
+def test_swap_fault_must_run_once_a_pin_qualifies(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(f"{gates.SWAP_KEY}  largest 10.00 fF on cell0 pad\n")
+    # 5 % of 210 fF is 10.5 fF: 10.5 stays under, 10.6 qualifies
+    assert gates.check_swap_row(swap_summary([(210.0, 199.5)]), pending) \
+        == [f"{gates.SWAP_KEY} does not give the largest measured difference, "
+            "10.50 fF on cell0 pad"]
+    problems = gates.check_swap_row(swap_summary([(210.0, 199.4)]), pending)
+    assert problems and "must run" in problems[0]
+    # below 200 fF the 10 fF floor holds
+    assert "must run" in gates.check_swap_row(swap_summary([(60.0, 49.9)]), pending)[0]
+    pending.write_text("")
+    assert gates.check_swap_row(swap_summary([(60.0, 49.9)]), pending) == []
+    assert gates.check_swap_row(swap_summary([(60.0, 59.0)]), pending)

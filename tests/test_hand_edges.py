@@ -1,0 +1,38 @@
+# ------------------------------------------------------------------------------
+# test_hand_edges.py         written rise and fall against a hand deck
+# ------------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+
+from clampcap import decks, kit, liberty_writer
+
+HAND_DECK = kit.ROOT / "tests" / "cases" / "hand" / "c2p_edges.sp"
+SAMPLE    = kit.ROOT / "liberty" / "candidate" / f"clampcap_{kit.DEFAULT_CORNER}.lib"
+EDGE_GAP_FF = 1.0            # the edges must differ clearly for the check to bite
+
+
+def hand_values(tmp_path):
+    text = HAND_DECK.read_text().replace("ANTENNA_REPAIR", str(decks.ANTENNA_REPAIR)) \
+                                .replace("NETLIST", str(kit.io_netlist()))
+    (tmp_path / "hand.sp").write_text(text)
+    shutil.copy(kit.spiceinit(), tmp_path / ".spiceinit")
+    result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, text=True,
+                            capture_output=True, env=kit.ngspice_env())
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = dict(re.findall(r"^(rise_capacitance|fall_capacitance) = (\S+)$",
+                             result.stdout, re.M))
+    assert set(values) == {"rise_capacitance", "fall_capacitance"}, result.stdout
+    return {edge: float(value) * 1e15 for edge, value in values.items()}
+
+
+def test_written_edges_match_the_hand_deck(tmp_path):
+    hand = hand_values(tmp_path)
+    pins = liberty_writer.read_pin_capacitance(SAMPLE)
+    c2p = pins[(pins["cell"] == "sg13g2_IOPadOut4mA") & (pins["pin"] == "c2p")].iloc[0]
+    rise, fall = float(c2p["rise_max"]), float(c2p["fall_max"])
+    gap = abs(fall - rise)
+    assert gap > EDGE_GAP_FF
+    assert abs(hand["rise_capacitance"] - rise) < gap / 2
+    assert abs(hand["fall_capacitance"] - fall) < gap / 2

@@ -1,0 +1,81 @@
+# ------------------------------------------------------------------------------
+# test_kit_median.py         kit median per pin class
+# ------------------------------------------------------------------------------
+
+import pandas as pd
+import pytest
+
+from clampcap import kit, kit_median, liberty_writer
+
+
+def values(errors, pin_class="core data", netlist="plain"):
+    return pd.DataFrame([dict(corner="c", cell=f"cell{i}", pin="c2p", pin_class=pin_class,
+                              figure="capacitance", netlist=netlist, measured_ff=0.0,
+                              shipped_ff=0.0, error_pct=e) for i, e in enumerate(errors)])
+
+
+def test_median_over_every_measured_value():
+    # five cells at 10 to 50 %: the median is 30 %, so the class misses
+    medians = kit_median.class_medians(values([10, 20, 30, 40, 50]))
+    row = medians.iloc[0]
+    assert row["median_abs_error_pct"] == 30 and not row["passes"]
+
+
+def test_limit_edges_plain_and_extracted():
+    assert kit_median.class_medians(values([25.0])).iloc[0]["passes"]
+    assert not kit_median.class_medians(values([25.01])).iloc[0]["passes"]
+    assert not kit_median.class_medians(values([-25.01])).iloc[0]["passes"]
+    assert kit_median.class_medians(values([10.0], netlist="extracted")).iloc[0]["passes"]
+    assert not kit_median.class_medians(values([10.01], netlist="extracted")).iloc[0]["passes"]
+
+
+def test_worst_value_in_both_orders():
+    for order in ([-40, 5, 20], [20, 5, -40]):
+        assert kit_median.class_medians(values(order)).iloc[0]["worst_error_pct"] == -40
+
+
+def test_hand_calculation_of_one_error():
+    summary = pd.DataFrame([dict(corner="c", cell="x", pin="p", pin_class="core data",
+                                 capacitance_ff=33.0, rise_capacitance_ff=30.0,
+                                 fall_capacitance_ff=33.0, rise_min_ff=20.0,
+                                 rise_max_ff=40.0, fall_min_ff=25.0, fall_max_ff=45.0)])
+    shipped = pd.DataFrame([dict(cell="x", pin="p", capacitance=27.5, rise=27.5, fall=27.5,
+                                 rise_min=22.0, rise_max=30.0, fall_min=20.0,
+                                 fall_max=50.0)])
+    rows = kit_median.compare(summary, shipped).set_index("figure")
+    # (33 - 27.5) / 27.5 = +20 %; a factor of 2 or a swapped sign would show
+    assert rows.loc["capacitance", "error_pct"] == pytest.approx(20.0)
+    assert rows.loc["fall_range_max", "error_pct"] == pytest.approx(-10.0)
+    assert rows.loc["rise_range_min", "error_pct"] == pytest.approx(-100 / 11)
+
+
+def test_missing_or_garbled_inputs_fail():
+    summary = pd.DataFrame([dict(corner="c", cell="x", pin="p", pin_class="core data",
+                                 capacitance_ff=float("nan"), rise_capacitance_ff=1,
+                                 fall_capacitance_ff=1, rise_min_ff=1, rise_max_ff=1,
+                                 fall_min_ff=1, fall_max_ff=1)])
+    shipped = pd.DataFrame([dict(cell="x", pin="p", capacitance=1, rise=1, fall=1,
+                                 rise_min=1, rise_max=1, fall_min=1, fall_max=1)])
+    with pytest.raises(kit_median.KitMedianError):
+        kit_median.compare(summary, shipped)
+    with pytest.raises(kit_median.KitMedianError, match="0 shipped"):
+        kit_median.compare(summary.assign(pin="q"), shipped)
+    with pytest.raises(kit_median.KitMedianError):
+        kit_median.compare(summary.iloc[0:0], shipped)
+    with pytest.raises(kit_median.KitMedianError):
+        kit_median.class_medians(values([]).iloc[0:0])
+
+
+def test_shipped_values_read_from_the_kit():
+    shipped = liberty_writer.read_pin_capacitance(kit.io_liberty(kit.DEFAULT_CORNER))
+    pad = shipped[(shipped["cell"] == "sg13g2_IOPadIn") & (shipped["pin"] == "pad")].iloc[0]
+    # the kit states 0.220657 pF
+    assert pad["capacitance"] == pytest.approx(220.657)
+
+
+def test_histogram_per_class(tmp_path):
+    frame = pd.concat([values([10, 20]), values([-50], pin_class="pad input")])
+    paths = kit_median.histograms(frame, tmp_path)
+    assert sorted(p.name for p in paths) == ["kit_median_core_data.png",
+                                             "kit_median_pad_input.png"]
+    assert all(p.stat().st_size > 1000 for p in paths)

@@ -1,0 +1,280 @@
+# ------------------------------------------------------------------------------
+# test_path_check.py         path check gate, parser and runs
+# ------------------------------------------------------------------------------
+#
+# report_dcalc.txt in cases/path is OpenSTA 3.1's output of the path check
+# script on pads.lib, whose c2p ranges are made-up test values: rise
+# (0.010, 0.040) pF and fall (0.020, 0.030) pF. garbled.txt holds one delay
+# with a letter in it; truncated.txt stops inside the max analysis.
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from clampcap import characterise, kit, liberty_writer, path_check, runner, staging
+from clampcap.path_check import (PathCheckError, check_loads, error_pct,
+                                 expected_loads, measure_edge, parse_report,
+                                 within_limit)
+
+CASES    = Path(__file__).resolve().parent / "cases" / "path"
+PADS     = CASES / "pads.lib"
+REVERSED = CASES / "reversed.lib"
+CORNER   = kit.DEFAULT_CORNER
+
+# captured report, ps and fF
+CAPTURED = {("min", "rise"): (110.521398, 52.783281,  10.0),
+            ("min", "fall"): (134.464249, 70.811428,  20.0),
+            ("max", "rise"): (196.601763, 170.828685, 40.0),
+            ("max", "fall"): (157.861024, 100.000232, 30.0)}
+FLOAT     = 1e-6          # relative, OpenSTA keeps single precision
+WRITTEN   = 2e-5          # relative, the writer keeps six digits
+TEST_LOADS = {("min", "rise"): 10.0, ("min", "fall"): 20.0,
+              ("max", "rise"): 40.0, ("max", "fall"): 30.0}
+
+# the design review's check run, R5
+REVIEW_NGSPICE_PS = {"rise": 145.6, "fall": 140.5}
+REVIEW_TOLERANCE  = 0.02
+DRIVER_BOUND_PCT  = 25.0          # catches a factor of 2 on the driver
+
+
+def c2p_records(corner=CORNER):
+    return pd.DataFrame([dict(corner=corner, cell="sg13g2_IOPadOut4mA", pin="c2p",
+                              pin_class="core data")])
+
+
+def captured():
+    return (CASES / "report_dcalc.txt").read_text()
+
+
+# ---- gate --------------------------------------------------------------------
+
+def test_gate_limit_just_past_ten_percent_both_sides():
+    assert within_limit(error_pct(109.99, 100.0))
+    assert not within_limit(error_pct(110.01, 100.0))
+    assert within_limit(error_pct(90.01, 100.0))
+    assert not within_limit(error_pct(89.99, 100.0))
+
+
+def test_error_sign_both_orders():
+    assert error_pct(110.0, 100.0) == pytest.approx(10.0, rel=1e-12)
+    assert error_pct(100.0, 110.0) == pytest.approx(-100.0 / 11.0, rel=1e-12)
+
+
+def test_gate_refuses_a_missing_figure():
+    with pytest.raises(PathCheckError):
+        error_pct(100.0, 0.0)
+    with pytest.raises(PathCheckError):
+        error_pct(math.nan, 100.0)
+    with pytest.raises(PathCheckError):
+        within_limit(math.nan)
+
+
+# ---- report parser -----------------------------------------------------------
+
+def test_parser_reads_the_captured_report():
+    report = parse_report(captured())
+    for (analysis, edge), (delay, slew, load) in CAPTURED.items():
+        arc = report[analysis][edge]
+        assert arc.edge == edge
+        assert arc.delay_ps == pytest.approx(delay, rel=1e-9)
+        assert arc.slew_ps  == pytest.approx(slew,  rel=1e-9)
+        assert arc.load_ff  == pytest.approx(load,  rel=FLOAT)
+
+
+def test_parser_scales_by_the_reported_units():
+    # the transition is read in the same unit, so 0.1 ps
+    report = parse_report(captured().replace(" time 1ns", " time 1ps"), transition=1e-4)
+    assert report["min"]["rise"].delay_ps == pytest.approx(0.110521398, rel=1e-9)
+    report = parse_report(captured().replace(" capacitance 1pF", " capacitance 1fF"))
+    assert report["max"]["rise"].load_ff == pytest.approx(0.040, rel=FLOAT)
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "truncated.txt"])
+def test_parser_fails_a_garbled_or_truncated_report(name):
+    with pytest.raises(PathCheckError):
+        parse_report((CASES / name).read_text())
+
+
+def test_parser_fails_a_missing_arc():
+    text = captured()
+    head, tail = text.split("==== report_dcalc max")
+    arc = tail.index("A v -> X v")
+    end = tail.index("==== end")
+    with pytest.raises(PathCheckError, match="no fall arc"):
+        parse_report(head + "==== report_dcalc max" + tail[:arc] + tail[end:])
+
+
+def test_parser_fails_a_missing_unit_or_other_transition():
+    with pytest.raises(PathCheckError):
+        parse_report(captured().replace(" time 1ns\n", ""))
+    with pytest.raises(PathCheckError, match="input_net_transition"):
+        parse_report(captured(), transition=0.2)
+
+
+# ---- range ends and analyses -------------------------------------------------
+
+def test_least_end_for_min_and_greatest_for_max():
+    loads = expected_loads({"rise": (10.0, 40.0), "fall": (20.0, 30.0)})
+    assert loads == TEST_LOADS
+
+
+def test_reversed_range_ends_fail():
+    with pytest.raises(PathCheckError, match="reversed"):
+        expected_loads({"rise": (40.0, 10.0), "fall": (20.0, 30.0)})
+
+
+def test_swapped_analyses_or_edges_are_caught():
+    report = parse_report(captured())
+    check_loads(report, TEST_LOADS, "captured")
+    swapped = {"min": report["max"], "max": report["min"]}
+    with pytest.raises(PathCheckError, match="min analysis"):
+        check_loads(swapped, TEST_LOADS, "swapped analyses")
+    edges = {analysis: {"rise": arcs["fall"], "fall": arcs["rise"]}
+             for analysis, arcs in report.items()}
+    with pytest.raises(PathCheckError):
+        check_loads(edges, TEST_LOADS, "swapped edges")
+
+
+def test_opensta_takes_the_first_end_of_a_reversed_range(tmp_path):
+    cor  = kit.corner(CORNER)
+    pins = path_check.cell_pins(REVERSED, "sg13g2_IOPadOut4mA")
+    text = path_check.run_sta(tmp_path, "reversed", kit.stdcell_liberty(cor), REVERSED,
+                              path_check.path_verilog("sg13g2_IOPadOut4mA", "c2p", pins),
+                              "top")
+    report = parse_report(text)
+    assert report["min"]["rise"].load_ff == pytest.approx(40.0, rel=FLOAT)
+    with pytest.raises(PathCheckError, match="min analysis rise"):
+        check_loads(report, TEST_LOADS, "reversed")
+    with pytest.raises(PathCheckError, match="reversed"):
+        path_check.path_check(CORNER, REVERSED, c2p_records(), work_dir=tmp_path)
+
+
+def test_opensta_failure_fails(tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(PADS.read_text().replace("cell (sg13g2_IOPadIn) {", "cell (", 1))
+    cor = kit.corner(CORNER)
+    with pytest.raises(PathCheckError):
+        path_check.run_sta(tmp_path, "garbled", kit.stdcell_liberty(cor), garbled,
+                           path_check.ideal_verilog(), "ideal")
+    with pytest.raises(PathCheckError, match="not found"):
+        path_check.path_check(CORNER, tmp_path / "absent.lib", c2p_records(),
+                              work_dir=tmp_path)
+
+
+def test_command_line_fails_without_its_library(tmp_path):
+    absent = str(tmp_path / "absent.lib")
+    assert path_check.main(["--corner", CORNER, "--liberty", absent]) == 1
+
+
+def test_records_without_a_core_pin_fail(tmp_path):
+    records = c2p_records().assign(pin_class="pad input")
+    with pytest.raises(PathCheckError, match="no core input pin"):
+        path_check.path_check(CORNER, PADS, records, work_dir=tmp_path)
+
+
+def test_an_input_left_floating_fails(tmp_path):
+    enable = '    pin (c2p_en) {\n      direction : "input";\n    }\n    pin (c2p) {'
+    library = tmp_path / "enable.lib"
+    library.write_text(PADS.read_text().replace("    pin (c2p) {", enable, 1))
+    pin = path_check.table_pin("sg13g2_IOPadOut4mA", "c2p", kit.load_pins())
+    cor = kit.corner(CORNER)
+    with pytest.raises(PathCheckError, match="c2p_en is not held"):
+        path_check.check_pin(pin, cor, library, kit.stdcell_liberty(cor), {}, tmp_path)
+
+
+# ---- thresholds and delays ---------------------------------------------------
+
+def test_stdcell_thresholds_from_its_header():
+    values = path_check.library_thresholds(kit.stdcell_liberty(kit.corner(CORNER)))
+    assert path_check.edge_thresholds(values, "rise") == (50.0, 50.0, 20.0, 80.0)
+    assert path_check.edge_thresholds(values, "fall") == (50.0, 50.0, 20.0, 80.0)
+    with pytest.raises(PathCheckError):
+        path_check.library_thresholds(CASES / "report_dcalc.txt")
+
+
+def test_delay_and_slew_against_a_hand_calculation():
+    # input ramp over 125 ps, output ramp over 200 ps starting 90 ps later:
+    # 50 % to 50 % is 90 + 100 - 62.5 = 127.5 ps, 20 to 80 % is 120 ps
+    time   = np.arange(0, 3001) * 1e-12
+    low, high = 0.0, 1.2
+    source = np.interp(time, [1e-9, 1.125e-9], [low, high])
+    target = np.interp(time, [1.09e-9, 1.29e-9], [low, high])
+    thresholds = (50.0, 50.0, 20.0, 80.0)
+    delay, slew = measure_edge(time, source, target, low, high, "rise", 0.0, 3e-9,
+                               thresholds)
+    assert delay == pytest.approx(127.5e-12, rel=1e-9)
+    assert slew  == pytest.approx(120e-12,   rel=1e-9)
+    delay, slew = measure_edge(time, high - source, high - target, low, high, "fall",
+                               0.0, 3e-9, thresholds)
+    assert delay == pytest.approx(127.5e-12, rel=1e-9)
+    with pytest.raises(PathCheckError, match="never crosses"):
+        measure_edge(time, source, target, low, high, "fall", 0.0, 3e-9, thresholds)
+
+
+# ---- hand check on ideal loads -----------------------------------------------
+
+def test_ideal_loads_on_the_test_library(tmp_path):
+    frame = path_check.path_check(CORNER, PADS, c2p_records(), work_dir=tmp_path)
+    assert len(frame) == 4
+    rows = {(row.analysis, row.edge): row for row in frame.itertuples()}
+    for key, load in TEST_LOADS.items():
+        row = rows[key]
+        assert row.ideal_load_ff == pytest.approx(load, rel=FLOAT)
+        assert row.sta_ps == pytest.approx(CAPTURED[key][0], rel=1e-9)
+        assert row.sta_ideal_ps == pytest.approx(row.sta_ps, abs=0.01)
+        assert abs(row.driver_error_pct) < DRIVER_BOUND_PCT
+        assert row.passes == (abs(row.error_pct) <= path_check.LIMIT_PCT)
+    for edge in ("rise", "fall"):
+        least, most = rows[("min", edge)], rows[("max", edge)]
+        assert most.sta_ps > least.sta_ps
+        assert most.ngspice_ideal_ps > least.ngspice_ideal_ps
+        assert most.ngspice_ps == least.ngspice_ps
+
+
+# ---- real sample -------------------------------------------------------------
+
+def test_real_sample_end_to_end(tmp_path):
+    staging.stage()
+    pins = characterise.select_pins(sample=True)
+    _, summary, _ = characterise.characterise(CORNER, pins)
+    header = liberty_writer.write_header(CORNER, tmp_path / "header.lib")
+    cells  = [liberty_writer.write_cell(CORNER, cell, summary, tmp_path / f"{cell}.lib")
+              for cell in sorted(set(summary["cell"]))]
+    library = liberty_writer.merge(header, cells, tmp_path / "clampcap.lib")
+
+    frame = path_check.path_check(CORNER, library, summary, work_dir=tmp_path / "sta")
+    core  = summary[summary["pin_class"].isin(path_check.CORE_CLASSES)]
+    assert len(frame) == 4 * len(core)
+    record = summary.set_index(["cell", "pin"]).loc[("sg13g2_IOPadOut4mA", "c2p")]
+    for row in frame[frame["pin"] == "c2p"].itertuples():
+        written = record[f"{row.edge}_{row.analysis}_ff"]
+        assert row.ideal_load_ff == pytest.approx(written, rel=WRITTEN)
+        assert abs(row.driver_error_pct) < DRIVER_BOUND_PCT
+        # the driver ramp follows sg13g2_stdcell's 20 to 80 % slew, slower than the
+        # 10 to 90 % ramp of the review's check run
+        assert row.ngspice_ps > REVIEW_NGSPICE_PS[row.edge] * (1 + REVIEW_TOLERANCE)
+
+    path = path_check.write_record(frame, CORNER, tmp_path)
+    back = pd.read_csv(path)
+    assert list(back.columns) == list(path_check.COLUMNS)
+    assert len(back) == len(frame)
+
+
+def test_review_check_run_reproduced_with_its_ramp():
+    # second simulation: the design review's check run drove c2p with a 0.1 ns
+    # ramp taken 10 to 90 % and measured 145.6 ps rise and 140.5 ps fall
+    cor = kit.corner(CORNER)
+    staging.stage()
+    pin = [p for p in kit.load_pins() if p.key == "sg13g2_IOPadOut4mA/c2p"][0]
+    thresholds = path_check.library_thresholds(kit.stdcell_liberty(cor))
+    deck = path_check.path_deck(pin, {}, cor, [30.0], slew_pct=(10.0, 90.0))
+    result = runner.run(deck, path_check.delay_check(pin.pin, cor, thresholds))
+    delays = path_check.measure_path(result.raw(deck.outputs[0].raw), deck.outputs[0],
+                                     pin.pin, cor, thresholds)
+    assert path_check.driver_slew_pct(thresholds) == (20.0, 80.0)
+    for edge in ("rise", "fall"):
+        assert delays[(pin.pin, edge)][0] == pytest.approx(REVIEW_NGSPICE_PS[edge],
+                                                           rel=REVIEW_TOLERANCE)
