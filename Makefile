@@ -5,6 +5,9 @@
 CORNER  ?= typ_1p2V_3p3V_25C
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
+SCOPE   ?=
+CORNERS := typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C slow_1p08V_3p0V_125C \
+           slow_1p35V_3p0V_125C fast_1p32V_3p6V_m40C fast_1p65V_3p6V_m40C
 
 RECORDS := build/records/$(CORNER)
 PROOFS  := build/proofs/$(CORNER)
@@ -17,7 +20,7 @@ REPORT  := reports/clampcap_$(CORNER).txt
 DEPS    := build/.requirements
 
 .PHONY: library stage records cells candidate proofs gates written yosys report \
-        check test sample signoff benchmark clean
+        check test sample signoff benchmark release clean
 
 # ---- default sample ----------------------------------------------------------
 
@@ -31,7 +34,7 @@ stage: $(DEPS)
 	$(PYTHON) -m clampcap.staging
 
 records: stage
-	$(PYTHON) -m clampcap.characterise --corner $(CORNER) --jobs $(JOBS)
+	$(PYTHON) -m clampcap.characterise --corner $(CORNER) --jobs $(JOBS) $(SCOPE)
 
 # ---- one file per cell, merged -----------------------------------------------
 
@@ -84,6 +87,16 @@ sample: written
 
 signoff:
 	signoff run signoff/clampcap.toml
+
+# ---- release: every cell at every corner, nothing pending --------------------
+
+release:
+	@if grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending > /dev/null; then \
+	  echo "release: signoff/pending holds rows; no release"; exit 1; fi
+	for corner in $(CORNERS); do \
+	  $(MAKE) library check CORNER=$$corner SCOPE=--all || exit 1; done
+	signoff run signoff/clampcap.toml --release | tee build/release.log
+	tail -n 1 build/release.log | grep -q '^SIGNOFF PASS'
 
 benchmark:
 	$(PYTHON) scripts/benchmark.py --corner $(CORNER)

@@ -163,6 +163,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="characterise pad pin capacitance")
     parser.add_argument("--corner", default=kit.DEFAULT_CORNER)
     parser.add_argument("--cells", nargs="*")
+    parser.add_argument("--all", action="store_true", help="every pin of the pin table")
     parser.add_argument("--jobs", type=int)
     args = parser.parse_args(argv)
     try:
@@ -170,7 +171,7 @@ def main(argv=None):
         if staging.absent_cells(rows):
             print(staging.report(rows), file=sys.stderr)
             return 1
-        pins = select_pins(sample=not args.cells, cells=args.cells)
+        pins = select_pins(sample=not (args.cells or args.all), cells=args.cells)
         ramps, summary, wall = characterise(args.corner, pins, args.jobs)
         folder = write_records(args.corner, ramps, summary)
     except (runner.RunError, charge.ChargeError, sweep.SweepError, kit.KitError,

@@ -10,6 +10,7 @@ from pathlib import Path
 import pandas as pd
 
 from clampcap import kit, liberty_writer
+from clampcap.records import read_frame
 
 PROOF_DIR   = kit.ROOT / "build" / "proofs"
 RECORD_DIR  = kit.ROOT / "build" / "records"
@@ -24,10 +25,9 @@ class GateError(RuntimeError):
 # ---- inputs ------------------------------------------------------------------
 
 def _read(path, what):
-    path = Path(path)
-    if not path.is_file():
+    if not Path(path).is_file():
         raise GateError(f"{what} missing: {path}")
-    frame = pd.read_csv(path)
+    frame, _ = read_frame(path, what, GateError)
     if frame.empty:
         raise GateError(f"{what} is empty: {path}")
     return frame

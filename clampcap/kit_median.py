@@ -10,6 +10,7 @@ import numpy as np
 import pandas as pd
 
 from clampcap import kit, liberty_writer
+from clampcap.records import read_frame
 
 PROOF_DIR = kit.ROOT / "build" / "proofs"
 
@@ -104,7 +105,7 @@ def histograms(values, folder):
 
 
 def kit_median(corner_name, summary_path, out_dir=PROOF_DIR, netlist="plain"):
-    summary = pd.read_csv(summary_path)
+    summary, _ = read_frame(summary_path, "summary record", KitMedianError)
     summary = summary[summary["corner"] == corner_name]
     shipped = liberty_writer.read_pin_capacitance(kit.io_liberty(corner_name))
     values = compare(summary, shipped, netlist)

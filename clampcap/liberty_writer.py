@@ -17,6 +17,7 @@ import pandas as pd
 from liberty.parser import parse_liberty
 
 from clampcap import kit
+from clampcap.records import read_frame
 
 GENERATOR         = "clampcap.liberty_writer"
 TYPICAL_CORNER    = "typ_1p2V_3p3V_25C"
@@ -336,16 +337,7 @@ def write_header(corner_name, out):
 # ---- summary -----------------------------------------------------------------
 
 def read_summary(summary):
-    if isinstance(summary, pd.DataFrame):
-        frame, source = summary, "summary frame"
-    else:
-        source = str(summary)
-        if not Path(summary).is_file():
-            raise LibertyWriterError(f"summary {summary} not found")
-        try:
-            frame = pd.read_csv(summary)
-        except Exception as error:
-            raise LibertyWriterError(f"summary {summary} does not read: {error}") from None
+    frame, source = read_frame(summary, "summary", LibertyWriterError)
     missing = [column for column in SUMMARY_COLUMNS if column not in frame.columns]
     if missing:
         raise LibertyWriterError(f"{source} lacks column {', '.join(missing)}")

@@ -20,6 +20,7 @@ from pathlib import Path
 import pandas as pd
 
 from clampcap import charge, decks, kit, liberty_writer, rawfile, runner
+from clampcap.records import read_frame
 
 GENERATOR          = "clampcap.path_check"
 PROOF_DIR          = kit.ROOT / "build" / "proofs"
@@ -507,16 +508,7 @@ def run_path(pin, state, cor, ideal_loads_ff, thresholds, netlist=decks.STAGED_N
 # ---- records -----------------------------------------------------------------
 
 def read_records(records, corner_name):
-    if isinstance(records, pd.DataFrame):
-        frame, source = records, "records frame"
-    else:
-        source = str(records)
-        if not Path(records).is_file():
-            raise PathCheckError(f"records {records} not found")
-        try:
-            frame = pd.read_csv(records)
-        except Exception as error:
-            raise PathCheckError(f"records {records} do not read: {error}") from None
+    frame, source = read_frame(records, "records", PathCheckError)
     for column in ("corner", "cell", "pin", "pin_class"):
         if column not in frame.columns:
             raise PathCheckError(f"{source} lacks column {column}")

@@ -6,9 +6,9 @@ import argparse
 import sys
 from pathlib import Path
 
-import pandas as pd
 
 from clampcap import kit
+from clampcap.records import read_frame
 
 RECORD_DIR = kit.ROOT / "build" / "records"
 PROOF_DIR  = kit.ROOT / "build" / "proofs"
@@ -21,7 +21,7 @@ class ReportError(RuntimeError):
 def _read(path, what):
     if not Path(path).is_file():
         raise ReportError(f"{what} missing: {path}")
-    return pd.read_csv(path)
+    return read_frame(path, what, ReportError)[0]
 
 
 def _table(frame, columns):
@@ -81,7 +81,7 @@ def build_report(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
                                     "median_abs_error_pct", "median_error_pct",
                                     "limit_pct", "passes"])))
     if path.is_file():
-        frame = pd.read_csv(path)
+        frame = _read(path, "path check")
         body = _table(frame, ["cell", "pin", "edge", "analysis", "sta_ps", "ngspice_ps",
                               "error_pct", "ideal_load_ff", "sta_ideal_ps",
                               "ngspice_ideal_ps", "driver_error_pct", "passes"])
