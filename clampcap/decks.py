@@ -173,9 +173,11 @@ def dc_deck(pin, state, cor, points=331, netlist=STAGED_NETLIST):
     values = _common(pin, state, cor, netlist)
     low, high = kit.swing(pin.domain, cor)
     values["step"] = _number((high - low) / (points - 1))
+    values["limit"] = LIMIT_FACTOR * points
     text = _template("dc.sp.in").format(**values)
     return Deck(deck_name("dc", pin, state, cor), text,
-                [Output(raw="dc.raw", analysis="dc")], repaired=False)
+                [Output(raw="dc.raw", analysis="dc", limit=LIMIT_FACTOR * points,
+                        extra=dict(points=points))], repaired=True)
 
 
 # ---- operating point deck ----------------------------------------------------
@@ -212,11 +214,12 @@ def op_deck(cell, cor, states, netlist=STAGED_NETLIST, temp=None, part=0):
     temperature = cor.temp if temp is None else temp
     text = _template("op.sp.in").format(
         cell=cell, corner=f"{cor.name}, {_number(temperature)} C", mos=cor.mos, rc=cor.rc,
-        netlist=str(netlist), vdd=_number(cor.vdd), iovdd=_number(cor.iovdd),
+        netlist=str(netlist), antenna_repair=str(ANTENNA_REPAIR),
+        vdd=_number(cor.vdd), iovdd=_number(cor.iovdd),
         held="\n".join(lines), ports=" ".join(ports), temp=_number(temperature),
         options=OPTIONS, states="\n".join(control))
     name = f"op_{cell}_{cor.name}_{_number(temperature)}C_{part}"
-    return Deck(name, text, outputs, repaired=False)
+    return Deck(name, text, outputs, repaired=True)
 
 
 def op_decks(cell, cor, netlist=STAGED_NETLIST, temp=None):

@@ -154,6 +154,12 @@ def check_log(deck, log_text, log_path=None):
         if pattern.search(log_text):
             raise RunError(deck.name, reason, log_path)
     values = {name.lower(): value for name, value in TT_PATTERN.findall(log_text)}
+    if not deck.repaired:
+        # a deck on the kit's own cards shows them unchanged where it prints them
+        for card, value in values.items():
+            if float(value) == 0.0:
+                raise RunError(deck.name, f"tt of {card} is 0 on a deck that keeps "
+                                          "the kit's cards", log_path)
     if deck.repaired:
         for card in ("darea", "dperim"):
             if card not in values:
@@ -170,6 +176,10 @@ def check_output(deck, output, path):
     except rawfile.RawFileError as error:
         raise RunError(deck.name, str(error)) from None
     points = int(plot.points)
+    if output.analysis == "dc" and "points" in output.extra \
+            and points != output.extra["points"]:
+        raise RunError(deck.name, f"{output.raw}: {points} sweep points, "
+                                  f"expected {output.extra['points']}")
     if output.analysis == "tran":
         time = plot["time"].real
         if output.limit and points >= output.limit:

@@ -32,12 +32,14 @@ and what covers it.
      - covered by
    * - R1
      - the kit's darea and dperim cards stall transients at zero bias
-     - models/antenna_repair.lib sets tt = 0 with altermod; every ramp and path
-       deck includes it and prints ``@darea[tt]`` and ``@dperim[tt]``, which the
-       runner requires to be 0; the .ac deck keeps the kit's cards and the
-       runner requires a transient deck to carry the repair
+     - models/antenna_repair.lib sets tt = 0 with altermod; every ramp, path,
+       .dc and operating point deck includes it and prints ``@darea[tt]`` and
+       ``@dperim[tt]``, which the runner requires to be 0; the .ac deck keeps
+       the kit's cards, and the runner requires its printed tt to be the kit's
+       and every transient deck to carry the repair
      - test_runner: test_kit_cards_stall_at_the_count,
-       test_repair_finishes_and_shows_tt, test_kit_cards_refused_before_running;
+       test_repair_finishes_and_shows_tt, test_kit_cards_refused_before_running,
+       test_kit_card_deck_showing_tt_zero_fails;
        ac_check repair shift on the sg13g2_IOPadIn pad, -0.07 % to -0.42 %
        (report section 3)
    * - R2
@@ -82,7 +84,7 @@ and what covers it.
      - the repair and the tie reach signoff through [spice] include and fixture;
        step_ns = 40 gives the pad's pull time to settle
      - .ci/run prints the time of the whole ``signoff run``, faults included
-       (14.6 s in the session's own run)
+       (18 s in a run of .ci/run on a clean clone, 8 cores)
    * - R8
      - the gate length fault moved signoff's own netlist
      - signoff's schematic is the kit's netlist in place; the fault patches the

@@ -169,3 +169,21 @@ def test_missing_include_fails():
     deck = cache_deck("/nonexistent/model_card.lib")
     with pytest.raises(runner.RunError, match="not found"):
         runner.loaded_files(deck.text, kit.ROOT, deck.name)
+
+
+def test_kit_card_deck_showing_tt_zero_fails():
+    log = "@darea[tt] = 0.000000e+00\n@dperim[tt] = 7.009000e-07\n"
+    with pytest.raises(runner.RunError, match="keeps the kit's cards"):
+        runner.check_log(diode_deck(repaired=False), log)
+    runner.check_log(diode_deck(repaired=False), log.replace("0.000000e+00", "7.009e-07"))
+
+
+def test_dc_sweep_short_of_its_points_fails(tmp_path):
+    pin = kit.load_pins()[1]
+    deck = decks.dc_deck(pin, {}, kit.corner(kit.DEFAULT_CORNER), points=41,
+                         netlist=kit.io_netlist())
+    result = runner.run(deck, cache_dir=tmp_path / "cache")
+    assert result.points["dc.raw"] == 41
+    short = Output("dc.raw", "dc", limit=205, extra=dict(points=42))
+    with pytest.raises(runner.RunError, match="41 sweep points, expected 42"):
+        runner.check_output(deck, short, result.raw("dc.raw"))
