@@ -6,6 +6,7 @@ import argparse
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pandas as pd
@@ -114,7 +115,6 @@ def characterise(corner_name, pins, jobs=None, netlist=decks.STAGED_NETLIST):
 
     start = time.monotonic()
     results = {}
-    from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=jobs or None) as pool:
         futures = {pool.submit(runner.run, deck, crossing_check(pin, cor, thresholds)):
                    (pin, state, deck) for pin, state, deck in jobs_list}

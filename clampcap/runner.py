@@ -10,7 +10,6 @@ import shutil
 import subprocess
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -115,12 +114,13 @@ def ngspice_version():
     return match.group(0)
 
 
-def cache_key(deck, base=None):
-    base = base or kit.ROOT
+def cache_key(deck, files=None):
+    if files is None:
+        files = loaded_files(deck.text, kit.ROOT, deck.name)
     digest = hashlib.sha256()
     digest.update(deck.text.encode())
     spiceinit = kit.spiceinit()
-    for path in loaded_files(deck.text, base, deck.name) + [spiceinit] + osdi_binaries(spiceinit):
+    for path in files + [spiceinit] + osdi_binaries(spiceinit):
         digest.update(str(path).encode())
         digest.update(hashlib.sha256(path.read_bytes()).digest())
     digest.update(str(kit.pdk_root()).encode())
@@ -232,8 +232,9 @@ def execute(deck, folder):
 def run(deck, check=None, force=False, cache_dir=None):
     """Run one deck, or return its cache entry."""
     cache_dir = Path(cache_dir or CACHE_DIR)
-    check_deck(deck, loaded_files(deck.text, kit.ROOT, deck.name))
-    key = cache_key(deck)
+    files = loaded_files(deck.text, kit.ROOT, deck.name)
+    check_deck(deck, files)
+    key = cache_key(deck, files)
     entry = cache_dir / key[:2] / key
     manifest = entry / "manifest.json"
     if manifest.is_file() and not force:
@@ -253,10 +254,3 @@ def run(deck, check=None, force=False, cache_dir=None):
     manifest.write_text(json.dumps(dict(deck=deck.name, points=points,
                                         seconds=seconds), indent=1))
     return RunResult(deck.name, key, entry, points, cached=False, seconds=seconds)
-
-
-def run_many(decks, jobs=None, check=None, force=False):
-    jobs = jobs or os.cpu_count() or 1
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run, deck, check, force) for deck in decks]
-        return [future.result() for future in futures]
