@@ -57,6 +57,11 @@ def _number(value):
     return f"{value:.6g}"
 
 
+def held_voltage(name, level, cor):
+    low, high = kit.swing("pad" if name == "pad" else "core", cor)
+    return high if int(level) else low
+
+
 def _held_sources(pin, state, cor, ports):
     lines = []
     for name, level in sorted(state.items()):
@@ -64,9 +69,7 @@ def _held_sources(pin, state, cor, ports):
             raise DeckError(f"held pin {name} is not a port")
         if name == pin.pin:
             raise DeckError(f"pin {name} is both measured and held")
-        domain = "pad" if name == "pad" else "core"
-        low, high = kit.swing(domain, cor)
-        value = high if int(level) else low
+        value = held_voltage(name, level, cor)
         lines.append(f"vheld_{name:<6} {name:<6} 0      {_number(value)}")
     return "\n".join(lines)
 
@@ -205,8 +208,7 @@ def op_deck(cell, cor, states, netlist=STAGED_NETLIST, temp=None, part=0):
     control, outputs = [], []
     for index, state in enumerate(states):
         for name in held:
-            low, high = kit.swing("pad" if name == "pad" else "core", cor)
-            value = high if state[name] else low
+            value = held_voltage(name, state[name], cor)
             control.append(f"alter vheld_{name} dc = {_number(value)}")
         raw = f"op_{index}.raw"
         control += ["op", f"write {raw} all", "destroy all"]

@@ -6,7 +6,6 @@ import argparse
 import sys
 from pathlib import Path
 
-
 from clampcap import kit
 from clampcap.records import read_frame
 
@@ -46,10 +45,10 @@ def build_report(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
     values  = _read(proofs / "kit_values.csv", "kit comparison")
     gates   = _read(proofs / "gates.csv", "gates")
     path    = proofs / "path_check.csv"
-    written = (proofs / "written_cells.txt").read_text().split() \
-        if (proofs / "written_cells.txt").is_file() else None
-    if written is None:
-        raise ReportError(f"written cell list missing: {proofs / 'written_cells.txt'}")
+    written_list = proofs / "written_cells.txt"
+    if not written_list.is_file():
+        raise ReportError(f"written cell list missing: {written_list}")
+    written = written_list.read_text().split()
     yosys = proofs / "yosys_map.txt"
 
     sections = [f"clampcap report, corner {corner_name}\n"

@@ -160,7 +160,7 @@ def check_log(deck, log_text, log_path=None):
             if float(value) == 0.0:
                 raise RunError(deck.name, f"tt of {card} is 0 on a deck that keeps "
                                           "the kit's cards", log_path)
-    if deck.repaired:
+    else:
         for card in ("darea", "dperim"):
             if card not in values:
                 raise RunError(deck.name, f"log does not show tt of {card}", log_path)
