@@ -19,10 +19,10 @@ import numpy as np
 import pandas as pd
 from scipy.interpolate import PchipInterpolator
 
-from clampcap import charge, characterise, decks, kit, rawfile, runner, sweep
+from clampcap import charge, characterise, decks, kit, netlist, rawfile, runner, sweep
 
 RECORD_DIR      = characterise.RECORD_DIR
-PROOF_DIR       = kit.ROOT / "build" / "proofs"
+PROOF_DIR       = kit.build_dir() / "proofs"
 CSV_NAME        = "ac_check.csv"
 DIODE_LIBRARIES = ("diodes.lib", "sg13g2_esd.lib")
 
@@ -319,62 +319,6 @@ def window_capacitance(biases, values_ff):
 
 # ---- diode time constant -----------------------------------------------------
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    return lines
-
-
-def _subckts(text):
-    blocks, current = {}, None
-    for line in _logical_lines(text):
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            current = words[1]
-            blocks[current] = dict(ports=[w for w in words[2:] if "=" not in w],
-                                   lines=[])
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            blocks[current]["lines"].append(line)
-    return blocks
-
-
-def _instance(line):
-    # X name nets... subckt params...
-    words = re.sub(r"\s*=\s*", "=", line).split()
-    plain = [w for w in words[1:] if "=" not in w]
-    return plain[:-1], plain[-1]
-
-
-def _instance_model(line):
-    # D name anode cathode model params...
-    words = re.sub(r"\s*=\s*", "=", line).split()
-    return words[3].lower()
-
-
-def model_cards(text):
-    cards = {}
-    for line in _logical_lines(text):
-        match = re.match(r"\.model\s+(\S+)\s+(\w+)\s*\(?(.*?)\)?\s*$", line, re.I)
-        if match:
-            body = re.sub(r"\s*=\s*", "=", match.group(3))
-            values = {}
-            for key, value in re.findall(r"(\w+)=(\S+)", body):
-                try:
-                    values[key.lower()] = float(value)
-                except ValueError:
-                    values[key.lower()] = value
-            cards[match.group(1).lower()] = dict(kind=match.group(2).lower(),
-                                                 values=values)
-    return cards
-
-
 def diode_libraries():
     subckts, cards = {}, {}
     for name in DIODE_LIBRARIES:
@@ -382,8 +326,8 @@ def diode_libraries():
         if not path.is_file():
             raise AcCheckError(f"diode model library {path} not found")
         text = path.read_text(errors="replace")
-        subckts.update({k.lower(): v for k, v in _subckts(text).items()})
-        cards.update(model_cards(text))
+        subckts.update({k.lower(): v for k, v in netlist.subckts(text).items()})
+        cards.update(netlist.model_cards(text))
     return subckts, cards
 
 
@@ -397,17 +341,18 @@ def diode_time_constant(card):
     return rs * cj
 
 
-def pin_diodes(cell, pin_name, netlist=decks.STAGED_NETLIST):
+def pin_diodes(cell, pin_name, netlist_path=None):
     """Diode subcircuit instances with a terminal on the pin's net.
 
     Returns (instance path, diode subcircuit, largest rs * cj0 of its cards).
     """
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise AcCheckError(f"netlist {netlist} not found")
-    cells = _subckts(netlist.read_text(errors="replace"))
+    netlist_path = Path(netlist_path or decks.staged_netlist())
+    try:
+        cells = netlist.read(netlist_path)
+    except netlist.NetlistError as error:
+        raise AcCheckError(str(error)) from None
     if cell not in cells:
-        raise AcCheckError(f"{cell} has no subcircuit in {netlist}")
+        raise AcCheckError(f"{cell} has no subcircuit in {netlist_path}")
     if pin_name not in cells[cell]["ports"]:
         raise AcCheckError(f"{pin_name} is not a port of {cell}")
     library, cards = diode_libraries()
@@ -421,7 +366,7 @@ def pin_diodes(cell, pin_name, netlist=decks.STAGED_NETLIST):
         for line in block["lines"]:
             if line[0].lower() != "x":
                 continue
-            terminals, child = _instance(line)
+            terminals, child = netlist.instance(line)
             outer = [local.get(n, n if n.endswith("!") else f"{path}.{n}")
                      for n in terminals]
             where = f"{path}.{line.split()[0]}"
@@ -429,7 +374,7 @@ def pin_diodes(cell, pin_name, netlist=decks.STAGED_NETLIST):
                 walk(child, outer, where, depth + 1)
             elif child.lower() in library:
                 diode = library[child.lower()]
-                models = [_instance_model(l) for l in diode["lines"]
+                models = [netlist.instance_model(l) for l in diode["lines"]
                           if l[0].lower() == "d"]
                 if pin_name in outer:
                     taus = [diode_time_constant(cards[m]) for m in models

@@ -13,7 +13,7 @@ import pandas as pd
 
 from clampcap import charge, decks, kit, rawfile, runner, staging, sweep
 
-RECORD_DIR = kit.ROOT / "build" / "records"
+RECORD_DIR = kit.build_dir() / "records"
 SLEW_COUNT = 5
 
 
@@ -103,7 +103,7 @@ def crossing_check(pin, cor, thresholds):
 
 # ---- corner run --------------------------------------------------------------
 
-def characterise(corner_name, pins, jobs=None, netlist=decks.STAGED_NETLIST):
+def characterise(corner_name, pins, jobs=None, netlist=None):
     cor = kit.corner(corner_name)
     thresholds = kit_thresholds(corner_name)
     jobs_list = []

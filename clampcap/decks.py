@@ -3,15 +3,14 @@
 # ------------------------------------------------------------------------------
 
 import math
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from clampcap import kit
+from clampcap import kit, netlist as netlists
 
 DECK_DIR       = kit.ROOT / "decks"
 ANTENNA_REPAIR = kit.ROOT / "models" / "antenna_repair.lib"
-STAGED_NETLIST = kit.ROOT / "build" / "netlist" / "sg13g2_io.spi"
+NETLIST_NAME   = "sg13g2_io.spi"
 
 OPTIONS        = "reltol=1e-4 chgtol=1e-16"
 LIMIT_FACTOR   = 5          # stop after N, N about five clean counts
@@ -41,16 +40,44 @@ class Deck:
     text:     str
     outputs:  list
     repaired: bool
+    files:    dict  = field(default_factory=dict)   # name in the deck -> source
 
 
-# ---- netlist ports -----------------------------------------------------------
+# ---- netlist and project files -----------------------------------------------
+
+def staged_netlist():
+    return kit.build_dir() / "netlist" / NETLIST_NAME
+
 
 def subckt_ports(netlist, cell):
-    pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", re.I | re.M)
-    match = pattern.search(Path(netlist).read_text())
-    if not match:
-        raise DeckError(f"{cell} has no subcircuit in {netlist}")
-    return match.group(1).split()
+    try:
+        return netlists.subckt_ports(netlist, cell)
+    except netlists.NetlistError as error:
+        raise DeckError(str(error)) from None
+
+
+def project_files(netlist, repaired):
+    """Project files a deck names relative to its run folder."""
+    files = {Path(netlist).name: Path(netlist)}
+    if repaired:
+        files[ANTENNA_REPAIR.name] = ANTENNA_REPAIR
+    return files
+
+
+def preamble(cor, netlist, repaired, includes=()):
+    """Models, repair, netlist, substrate tie and supplies of every deck."""
+    if repaired:
+        lines = [f".include {ANTENNA_REPAIR.name}"]
+    else:
+        lines = ["* The kit's own diode cards, without the antenna repair, so this deck",
+                 "* measures what the repair moves on every written value."]
+    lines += [f".include {name}" for name in includes]
+    template = _template("preamble.sp.in")
+    body = template[template.index("\n\n") + 2:]       # without its own banner
+    return body.format(
+        mos=cor.mos, rc=cor.rc, includes="\n".join(lines),
+        netlist=Path(netlist).name, vdd=_number(cor.vdd),
+        iovdd=_number(cor.iovdd)).rstrip("\n")
 
 
 def _number(value):
@@ -80,15 +107,14 @@ def _loads(pin, state):
     return ""
 
 
-def _common(pin, state, cor, netlist):
+def _common(pin, state, cor, netlist, repaired=True, includes=()):
     ports = subckt_ports(netlist, pin.cell)
     if pin.pin not in ports:
         raise DeckError(f"{pin.pin} is not a port of {pin.cell}")
     low, high = kit.swing(pin.domain, cor)
     return dict(cell=pin.cell, pin=pin.pin, state=kit.state_label(state),
-                corner=cor.name, mos=cor.mos, rc=cor.rc, vdd=_number(cor.vdd),
-                iovdd=_number(cor.iovdd), temp=_number(cor.temp),
-                netlist=str(netlist), antenna_repair=str(ANTENNA_REPAIR),
+                corner=cor.name, temp=_number(cor.temp),
+                preamble=preamble(cor, netlist, repaired, includes),
                 ports=" ".join(ports), held=_held_sources(pin, state, cor, ports),
                 loads=_loads(pin, state), options=OPTIONS, low=_number(low),
                 high=_number(high), stage=pin.stage)
@@ -121,8 +147,8 @@ def point_limit(tstop, step):
     return LIMIT_FACTOR * (math.ceil(tstop / step) + 10)
 
 
-def ramp_deck(pin, state, cor, slews_ns, netlist=STAGED_NETLIST,
-              thresholds=(10.0, 90.0)):
+def ramp_deck(pin, state, cor, slews_ns, netlist=None, thresholds=(10.0, 90.0)):
+    netlist = Path(netlist or staged_netlist())
     values = _common(pin, state, cor, netlist)
     low, high = values["low"], values["high"]
     lines, outputs = [], []
@@ -147,15 +173,16 @@ def ramp_deck(pin, state, cor, slews_ns, netlist=STAGED_NETLIST,
                               limit=limit, extra=dict(slew_ns=slew_ns, **timing)))
     values["ramps"] = "\n".join(lines)
     text = _template("ramp.sp.in").format(**values)
-    return Deck(deck_name("ramp", pin, state, cor), text, outputs, repaired=True)
+    return Deck(deck_name("ramp", pin, state, cor), text, outputs, repaired=True,
+                files=project_files(netlist, True))
 
 
 # ---- ac deck -----------------------------------------------------------------
 
-def ac_deck(pin, state, cor, bias_points, netlist=STAGED_NETLIST, repaired=False,
+def ac_deck(pin, state, cor, bias_points, netlist=None, repaired=False,
             frequency=AC_FREQUENCY):
-    values = _common(pin, state, cor, netlist)
-    values["repair_line"] = f".include {ANTENNA_REPAIR}" if repaired else ""
+    netlist = Path(netlist or staged_netlist())
+    values = _common(pin, state, cor, netlist, repaired)
     lines, outputs = [], []
     for index, bias in enumerate(bias_points):
         raw = f"ac_{index}.raw"
@@ -167,12 +194,14 @@ def ac_deck(pin, state, cor, bias_points, netlist=STAGED_NETLIST, repaired=False
     values["points"] = "\n".join(lines)
     text = _template("ac.sp.in").format(**values)
     kind = "acrepaired" if repaired else "ac"
-    return Deck(deck_name(kind, pin, state, cor), text, outputs, repaired=repaired)
+    return Deck(deck_name(kind, pin, state, cor), text, outputs, repaired=repaired,
+                files=project_files(netlist, repaired))
 
 
 # ---- dc deck -----------------------------------------------------------------
 
-def dc_deck(pin, state, cor, points=331, netlist=STAGED_NETLIST):
+def dc_deck(pin, state, cor, points=331, netlist=None):
+    netlist = Path(netlist or staged_netlist())
     values = _common(pin, state, cor, netlist)
     low, high = kit.swing(pin.domain, cor)
     values["step"] = _number((high - low) / (points - 1))
@@ -180,7 +209,8 @@ def dc_deck(pin, state, cor, points=331, netlist=STAGED_NETLIST):
     text = _template("dc.sp.in").format(**values)
     return Deck(deck_name("dc", pin, state, cor), text,
                 [Output(raw="dc.raw", analysis="dc", limit=LIMIT_FACTOR * points,
-                        extra=dict(points=points))], repaired=True)
+                        extra=dict(points=points))], repaired=True,
+                files=project_files(netlist, True))
 
 
 # ---- operating point deck ----------------------------------------------------
@@ -199,7 +229,8 @@ def cell_states(cell, ports):
     return states
 
 
-def op_deck(cell, cor, states, netlist=STAGED_NETLIST, temp=None, part=0):
+def op_deck(cell, cor, states, netlist=None, temp=None, part=0):
+    netlist = Path(netlist or staged_netlist())
     ports = subckt_ports(netlist, cell)
     held = sorted(states[0])
     if any(sorted(state) != held for state in states):
@@ -215,17 +246,17 @@ def op_deck(cell, cor, states, netlist=STAGED_NETLIST, temp=None, part=0):
         outputs.append(Output(raw=raw, analysis="op", extra=dict(state=state)))
     temperature = cor.temp if temp is None else temp
     text = _template("op.sp.in").format(
-        cell=cell, corner=f"{cor.name}, {_number(temperature)} C", mos=cor.mos, rc=cor.rc,
-        netlist=str(netlist), antenna_repair=str(ANTENNA_REPAIR),
-        vdd=_number(cor.vdd), iovdd=_number(cor.iovdd),
+        cell=cell, corner=f"{cor.name}, {_number(temperature)} C",
+        preamble=preamble(cor, netlist, True),
         held="\n".join(lines), ports=" ".join(ports), temp=_number(temperature),
         options=OPTIONS, states="\n".join(control))
     name = f"op_{cell}_{cor.name}_{_number(temperature)}C_{part}"
-    return Deck(name, text, outputs, repaired=True)
+    return Deck(name, text, outputs, repaired=True, files=project_files(netlist, True))
 
 
-def op_decks(cell, cor, netlist=STAGED_NETLIST, temp=None):
+def op_decks(cell, cor, netlist=None, temp=None):
     """One deck for each set of held pins."""
+    netlist = Path(netlist or staged_netlist())
     groups = {}
     for state in cell_states(cell, subckt_ports(netlist, cell)):
         groups.setdefault(tuple(sorted(state)), []).append(state)

@@ -12,8 +12,8 @@ import pandas as pd
 from clampcap import kit, liberty_writer
 from clampcap.records import read_frame
 
-PROOF_DIR   = kit.ROOT / "build" / "proofs"
-RECORD_DIR  = kit.ROOT / "build" / "records"
+PROOF_DIR   = kit.build_dir() / "proofs"
+RECORD_DIR  = kit.build_dir() / "records"
 CORE_CLASSES = ("core data", "core enable")
 MISS_NAME   = "written"
 

@@ -4,11 +4,12 @@
 
 import os
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parent.parent
 KIT_NAME = "ihp-sg13g2"
+BUILD_VARIABLE = "CLAMPCAP_BUILD"         # tests point the build folder elsewhere
 CELLS    = ("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA",
             "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut4mA",
             "sg13g2_IOPadInOut30mA")
@@ -16,6 +17,18 @@ CELLS    = ("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA",
 
 class KitError(RuntimeError):
     pass
+
+
+# ---- project folders and workers ---------------------------------------------
+
+def build_dir():
+    """The build folder: build/ of the checkout, or $CLAMPCAP_BUILD."""
+    return Path(os.environ.get(BUILD_VARIABLE) or ROOT / "build")
+
+
+def worker_count():
+    # nproc honours OMP_NUM_THREADS, so count the cores this process may use
+    return len(os.sched_getaffinity(0))
 
 
 # ---- kit paths ---------------------------------------------------------------
@@ -112,8 +125,9 @@ DEFAULT_CORNER = "typ_1p2V_3p3V_25C"
 def corner(name):
     try:
         return CORNERS[name]
-    except KeyError:
-        raise KitError(f"unknown corner {name}") from None
+    except (KeyError, TypeError):
+        raise KitError(f"unknown corner {name!r}; the corners are "
+                       f"{', '.join(CORNERS)}") from None
 
 
 # ---- pin table ---------------------------------------------------------------
@@ -129,26 +143,87 @@ class Pin:
     states:       tuple          # dicts of other signal pins held
     sample:       bool
     pad_load_ff:  float = 0.0
-    extra:        dict = field(default_factory=dict, hash=False, compare=False)
 
     @property
     def key(self):
         return f"{self.cell}/{self.pin}"
 
 
+PIN_KEYS = {
+    #  key            type    required
+    "cell":         (str,   True),
+    "pin":          (str,   True),
+    "class":        (str,   True),
+    "domain":       (str,   True),
+    "stage":        (str,   True),
+    "stage_domain": (str,   True),
+    "states":       (list,  False),
+    "sample":       (bool,  False),
+    "pad_load_ff":  (float, False),
+}
+PIN_CLASSES = ("pad input", "pad bidirectional", "pad three-state", "core data",
+               "core enable")
+DOMAINS     = ("pad", "core")
+
+
+def _pin_row(row, number, path):
+    where = f"{path}, pin row {number}"
+    if not isinstance(row, dict):
+        raise KitError(f"{where} is not a table")
+    unknown = sorted(set(row) - set(PIN_KEYS))
+    if unknown:
+        raise KitError(f"{where}: unknown key {', '.join(unknown)}")
+    for key, (kind, required) in PIN_KEYS.items():
+        if key not in row:
+            if required:
+                raise KitError(f"{where}: key {key} missing")
+            continue
+        value = row[key]
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+        if not isinstance(value, kind):
+            raise KitError(f"{where}: {key} is not a {kind.__name__}")
+    where = f"{where} ({row['cell']}/{row['pin']})"
+    if row["cell"] not in CELLS:
+        raise KitError(f"{where}: unknown cell")
+    if row["class"] not in PIN_CLASSES:
+        raise KitError(f"{where}: unknown class {row['class']!r}")
+    for key in ("domain", "stage_domain"):
+        if row[key] not in DOMAINS:
+            raise KitError(f"{where}: {key} {row[key]!r} is neither pad nor core")
+    states = row.get("states", [{}])
+    if not states or not all(isinstance(state, dict) for state in states):
+        raise KitError(f"{where}: states must be a list of tables")
+    for state in states:
+        for name, level in state.items():
+            if level not in (0, 1) or isinstance(level, bool):
+                raise KitError(f"{where}: state {name} = {level!r} is not 0 or 1")
+    return Pin(cell=row["cell"], pin=row["pin"], pin_class=row["class"],
+               domain=row["domain"], stage=row["stage"],
+               stage_domain=row["stage_domain"], states=tuple(states),
+               sample=row.get("sample", False),
+               pad_load_ff=float(row.get("pad_load_ff", 0.0)))
+
+
 def load_pins(path=None):
     path = Path(path or ROOT / "config" / "pins.toml")
-    data = tomllib.loads(path.read_text())
-    pins = []
-    for row in data["pin"]:
-        pins.append(Pin(cell=row["cell"], pin=row["pin"], pin_class=row["class"],
-                        domain=row["domain"], stage=row["stage"],
-                        stage_domain=row["stage_domain"],
-                        states=tuple(row.get("states", [{}])),
-                        sample=bool(row.get("sample", False)),
-                        extra={k: v for k, v in row.items() if k not in
-                               ("cell", "pin", "class", "domain", "stage",
-                                "stage_domain", "states", "sample")}))
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise KitError(f"pin table {path} does not read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"pin table {path} is not TOML: {error}") from None
+    unknown = sorted(set(data) - {"pin"})
+    if unknown:
+        raise KitError(f"pin table {path}: unknown key {', '.join(unknown)}")
+    rows = data.get("pin")
+    if not isinstance(rows, list) or not rows:
+        raise KitError(f"pin table {path} holds no pin row")
+    pins = [_pin_row(row, number, path) for number, row in enumerate(rows, 1)]
+    keys = [(pin.cell, pin.pin) for pin in pins]
+    for key in keys:
+        if keys.count(key) > 1:
+            raise KitError(f"pin table {path}: {key[0]}/{key[1]} stands twice")
     return pins
 
 

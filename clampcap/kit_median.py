@@ -12,7 +12,7 @@ import pandas as pd
 from clampcap import kit, liberty_writer
 from clampcap.records import read_frame
 
-PROOF_DIR = kit.ROOT / "build" / "proofs"
+PROOF_DIR = kit.build_dir() / "proofs"
 
 # limits of the specification, median error per pin class
 LIMIT_PLAIN_PCT     = 25.0
@@ -123,7 +123,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=kit.DEFAULT_CORNER)
     parser.add_argument("--summary")
     args = parser.parse_args(argv)
-    summary = args.summary or kit.ROOT / "build" / "records" / args.corner / "summary.csv"
+    summary = args.summary or kit.build_dir() / "records" / args.corner / "summary.csv"
     try:
         _, medians = kit_median(args.corner, summary)
     except (KitMedianError, OSError, KeyError) as error:

@@ -23,8 +23,8 @@ from clampcap import charge, decks, kit, liberty_writer, rawfile, runner
 from clampcap.records import read_frame
 
 GENERATOR          = "clampcap.path_check"
-PROOF_DIR          = kit.ROOT / "build" / "proofs"
-RECORD_DIR         = kit.ROOT / "build" / "records"
+PROOF_DIR          = kit.build_dir() / "proofs"
+RECORD_DIR         = kit.build_dir() / "records"
 TCL_SCRIPT         = kit.ROOT / "tcl" / "path_check.tcl"
 PATH_TEMPLATE      = "path.sp.in"
 
@@ -395,11 +395,12 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def path_deck(pin, state, cor, ideal_loads_ff, netlist=decks.STAGED_NETLIST,
+def path_deck(pin, state, cor, ideal_loads_ff, netlist=None,
               stdcell_netlist=None, slew_ns=INPUT_TRANSITION, *, slew_pct):
     """sg13g2_buf_1 into the pad cell's pin and into each ideal load."""
+    netlist = Path(netlist or decks.staged_netlist())
     stdcell_netlist = Path(stdcell_netlist or kit.stdcell_netlist())
-    values = decks._common(pin, state, cor, netlist)
+    values = decks._common(pin, state, cor, netlist, includes=[stdcell_netlist])
     low, high = kit.swing("core", cor)
     timing = decks.ramp_timing(slew_ns * 1e-9, *slew_pct)
 
@@ -419,8 +420,7 @@ def path_deck(pin, state, cor, ideal_loads_ff, netlist=decks.STAGED_NETLIST,
                   f"cideal{index:<3} {node:<7} 0      {_number(float(load_ff))}f"]
         nodes.append(node)
 
-    values.update(stdcell_netlist=str(stdcell_netlist),
-                  pwl=" ".join(f"{_number(t)} {_number(v)}" for t, v in corners),
+    values.update(pwl=" ".join(f"{_number(t)} {_number(v)}" for t, v in corners),
                   ideal="\n".join(ideal), limit=limit, step=_number(timing["step"]),
                   tstop=_number(timing["tstop"]), raw="path.raw",
                   vectors=" ".join(f"v({node})" for node in ["a", pin.pin] + nodes))
@@ -429,7 +429,7 @@ def path_deck(pin, state, cor, ideal_loads_ff, netlist=decks.STAGED_NETLIST,
                           limit=limit, extra=dict(timing, slew_ns=slew_ns, nodes=nodes,
                                                   ideal_loads_ff=list(ideal_loads_ff)))
     return decks.Deck(decks.deck_name("path", pin, state, cor), text, [output],
-                      repaired=True)
+                      repaired=True, files=decks.project_files(netlist, True))
 
 
 # ---- ngspice delays ----------------------------------------------------------
@@ -496,7 +496,7 @@ def driver_slew_pct(thresholds):
     return lower, upper
 
 
-def run_path(pin, state, cor, ideal_loads_ff, thresholds, netlist=decks.STAGED_NETLIST):
+def run_path(pin, state, cor, ideal_loads_ff, thresholds, netlist=None):
     deck   = path_deck(pin, state, cor, ideal_loads_ff, netlist,
                        slew_pct=driver_slew_pct(thresholds))
     result = runner.run(deck, delay_check(pin.pin, cor, thresholds))
@@ -529,7 +529,7 @@ def table_pin(cell, pin_name, pins):
 # ---- path check --------------------------------------------------------------
 
 def check_pin(pin, cor, liberty_path, stdcell_liberty, thresholds, folder,
-              netlist=decks.STAGED_NETLIST):
+              netlist=None):
     where = f"{pin.cell}/{pin.pin} at {cor.name}"
     loads = expected_loads(pin_ranges(liberty_path, pin.cell, pin.pin))
 
@@ -586,7 +586,7 @@ def check_pin(pin, cor, liberty_path, stdcell_liberty, thresholds, folder,
 
 
 def path_check(corner_name, liberty_path, records, work_dir=None,
-               netlist=decks.STAGED_NETLIST, pins_path=None):
+               netlist=None, pins_path=None):
     """Path check table of every core input pin in the records."""
     cor             = kit.corner(corner_name)
     liberty_path    = Path(liberty_path)

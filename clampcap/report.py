@@ -9,8 +9,8 @@ from pathlib import Path
 from clampcap import kit
 from clampcap.records import read_frame
 
-RECORD_DIR = kit.ROOT / "build" / "records"
-PROOF_DIR  = kit.ROOT / "build" / "proofs"
+RECORD_DIR = kit.build_dir() / "records"
+PROOF_DIR  = kit.build_dir() / "proofs"
 
 
 class ReportError(RuntimeError):

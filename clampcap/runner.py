@@ -4,19 +4,21 @@
 
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 import threading
 import time
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from clampcap import kit, rawfile
+from clampcap import kit, netlist, rawfile
 
-BUILD_DIR  = kit.ROOT / "build"
+BUILD_DIR  = kit.build_dir()
 CACHE_DIR  = BUILD_DIR / "cache"
 RUN_DIR    = BUILD_DIR / "runs"
 RUN_LIMIT  = 900            # seconds; a guard against a hung process only
@@ -60,45 +62,61 @@ class RunResult:
 
 
 # ---- files a deck loads ------------------------------------------------------
+# Project files (the staged netlist, the antenna repair) are copied into the
+# run folder and named there by their bare names, so deck text and cache key
+# are the same in every checkout.
 
 def source_path():
     return [kit.model_dir(), kit.io_dir() / "spice",
             kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "spice"]
 
 
-def _resolve(name, base):
+def _resolve(name, folders, local=None):
     name = name.strip("\"'")
     name = name.replace("$PDK_ROOT", str(kit.pdk_root())).replace("$PDK", kit.KIT_NAME)
     path = Path(name)
     if path.is_absolute():
         return path if path.is_file() else None
-    for folder in [base] + source_path():
+    if local and name in local:
+        source = Path(local[name])
+        return source.resolve() if source.is_file() else None
+    for folder in folders:
         candidate = Path(folder) / path
         if candidate.is_file():
             return candidate.resolve()
     return None
 
 
-def loaded_files(text, base, deck="deck"):
-    found, queue = [], [(text, Path(base))]
+def deck_files(deck):
+    """(name as written, file) of every file the deck includes, nested too."""
+    found, seen = [], set()
+    queue = [(deck.text, None)]
     while queue:
         body, folder = queue.pop()
         for match in INCLUDE_PATTERN.finditer(body):
             name = match.group(2) or match.group(4)
-            path = _resolve(name, folder)
+            if folder is None:
+                path = _resolve(name, source_path(), deck.files)
+            else:
+                path = _resolve(name, [folder] + source_path())
             if path is None:
-                raise RunError(deck, f"included file {name} not found")
-            if path not in found:
-                found.append(path)
+                raise RunError(deck.name, f"included file {name} not found")
+            if path not in seen:
+                seen.add(path)
+                found.append((name.strip("\"'"), path))
                 queue.append((path.read_text(errors="replace"), path.parent))
     return found
+
+
+def loaded_files(deck):
+    return [path for _, path in deck_files(deck)]
 
 
 def osdi_binaries(spiceinit_path):
     text = Path(spiceinit_path).read_text()
     binaries = []
     for match in OSDI_PATTERN.finditer(text):
-        path = _resolve(match.group(1), Path(spiceinit_path).parent)
+        path = _resolve(match.group(1), [Path(spiceinit_path).parent])
         if path is None:
             raise RunError("spiceinit", f"OSDI binary {match.group(1)} not found")
         binaries.append(path)
@@ -107,22 +125,32 @@ def osdi_binaries(spiceinit_path):
 
 @lru_cache(maxsize=1)
 def ngspice_version():
-    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise RunError("ngspice", "ngspice is not on PATH") from None
     match = re.search(r"ngspice-\S+", result.stdout)
     if result.returncode != 0 or not match:
         raise RunError("ngspice", "ngspice -v gave no version")
     return match.group(0)
 
 
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
 def cache_key(deck, files=None):
+    """SHA-256 of the deck, every file it loads, PDK_ROOT and ngspice."""
     if files is None:
-        files = loaded_files(deck.text, kit.ROOT, deck.name)
+        files = deck_files(deck)
     digest = hashlib.sha256()
     digest.update(deck.text.encode())
     spiceinit = kit.spiceinit()
-    for path in files + [spiceinit] + osdi_binaries(spiceinit):
-        digest.update(str(path).encode())
-        digest.update(hashlib.sha256(path.read_bytes()).digest())
+    named = files + [(".spiceinit", spiceinit)] + \
+        [(path.name, path) for path in osdi_binaries(spiceinit)]
+    for name, path in named:
+        digest.update(name.encode())
+        digest.update(bytes.fromhex(file_digest(path)))
     digest.update(str(kit.pdk_root()).encode())
     digest.update(ngspice_version().encode())
     return digest.hexdigest()
@@ -149,23 +177,49 @@ def check_deck(deck, files):
 
 # ---- log and output rules ----------------------------------------------------
 
-def check_log(deck, log_text, log_path=None):
+DIODE_CARDS = ("darea", "dperim")
+
+
+def kit_diode_tt(files):
+    """tt of the kit's darea and dperim cards among the files, by card."""
+    found = {}
+    for path in files:
+        text = Path(path).read_text(errors="replace")
+        if not re.search(r"^\s*\.model\s+(darea|dperim)\b", text, re.I | re.M):
+            continue
+        for name, card in netlist.model_cards(text).items():
+            if name in DIODE_CARDS:
+                found[name] = card["values"].get("tt", 0.0)
+    return found
+
+
+def check_log(deck, log_text, log_path=None, kit_tt=None):
     for pattern, reason in FAILURE_PATTERNS:
         if pattern.search(log_text):
             raise RunError(deck.name, reason, log_path)
     values = {name.lower(): value for name, value in TT_PATTERN.findall(log_text)}
-    if not deck.repaired:
-        # a deck on the kit's own cards shows them unchanged where it prints them
-        for card, value in values.items():
-            if float(value) == 0.0:
-                raise RunError(deck.name, f"tt of {card} is 0 on a deck that keeps "
+    if kit_tt is None:
+        kit_tt = kit_diode_tt(loaded_files(deck))
+    if not deck.repaired and not kit_tt:
+        return
+    for card in DIODE_CARDS:
+        if card not in values:
+            raise RunError(deck.name, f"log does not show tt of {card}", log_path)
+        try:
+            shown = float(values[card])
+        except ValueError:
+            raise RunError(deck.name, f"tt of {card} reads {values[card]!r}",
+                           log_path) from None
+        if deck.repaired and shown != 0.0:
+            raise RunError(deck.name, f"tt of {card} is {values[card]}, not 0", log_path)
+        if not deck.repaired:
+            expected = kit_tt.get(card)
+            if not isinstance(expected, float):
+                raise RunError(deck.name, f"the kit's {card} card gives no tt", log_path)
+            if not math.isclose(shown, expected, rel_tol=1e-4):
+                raise RunError(deck.name, f"tt of {card} is {values[card]}, not the "
+                                          f"kit's {expected:g}, on a deck that keeps "
                                           "the kit's cards", log_path)
-    else:
-        for card in ("darea", "dperim"):
-            if card not in values:
-                raise RunError(deck.name, f"log does not show tt of {card}", log_path)
-            if float(values[card]) != 0.0:
-                raise RunError(deck.name, f"tt of {card} is {values[card]}, not 0", log_path)
 
 
 def check_output(deck, output, path):
@@ -197,11 +251,14 @@ _counter_lock = threading.Lock()
 _counter = [0]
 
 
-def _run_folder(name):
+def _number():
     with _counter_lock:
         _counter[0] += 1
-        number = _counter[0]
-    folder = RUN_DIR / f"{name}.{os.getpid()}.{number}"
+        return _counter[0]
+
+
+def _run_folder(name):
+    folder = RUN_DIR / f"{name}.{os.getpid()}.{_number()}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -210,47 +267,104 @@ def _run_folder(name):
 
 def execute(deck, folder):
     """Run a deck in its folder under the log and output rules."""
+    folder = Path(folder)
     (folder / "deck.sp").write_text(deck.text)
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    for name, source in deck.files.items():
+        shutil.copy(source, folder / name)
     log_path = folder / "ngspice.log"
     start = time.monotonic()
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                                 env=kit.ngspice_env(), capture_output=True,
                                 text=True, timeout=RUN_LIMIT)
+    except FileNotFoundError:
+        raise RunError(deck.name, "ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise RunError(deck.name, f"no exit after {RUN_LIMIT} s", log_path)
+        raise RunError(deck.name, f"no exit after {RUN_LIMIT} s", log_path) from None
     seconds = time.monotonic() - start
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RunError(deck.name, f"exit code {result.returncode}", log_path)
-    check_log(deck, result.stdout + result.stderr, log_path)
+    check_log(deck, result.stdout + result.stderr, log_path,
+              kit_diode_tt(loaded_files(deck)))
     points = {o.raw: check_output(deck, o, folder / o.raw) for o in deck.outputs}
     return points, seconds
 
 
+# ---- cache entries -------------------------------------------------------------
+# The manifest holds the size and SHA-256 of every raw file of the entry,
+# written when the run finishes. Every read checks them; an entry that does
+# not match or does not read is moved aside and its deck run again.
+
+def manifest_files(deck, folder):
+    return {o.raw: dict(size=(folder / o.raw).stat().st_size,
+                        sha256=file_digest(folder / o.raw)) for o in deck.outputs}
+
+
+def entry_fault(deck, entry):
+    """Why a cache entry can't be used, or None."""
+    manifest = entry / "manifest.json"
+    try:
+        data = json.loads(manifest.read_text())
+        points, seconds, files = data["points"], data["seconds"], data["files"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        return f"manifest does not read ({type(error).__name__}: {error})"
+    if data.get("deck") != deck.name:
+        return f"manifest names deck {data.get('deck')}"
+    for output in deck.outputs:
+        record = files.get(output.raw) if isinstance(files, dict) else None
+        if not isinstance(record, dict) or output.raw not in points:
+            return f"manifest lacks {output.raw}"
+        path = entry / output.raw
+        if not path.is_file():
+            return f"{output.raw} is missing"
+        size = path.stat().st_size
+        if size != record.get("size"):
+            return f"{output.raw} holds {size} bytes, the manifest {record.get('size')}"
+        if file_digest(path) != record.get("sha256"):
+            return f"{output.raw} does not match its SHA-256 in the manifest"
+    if not isinstance(seconds, (int, float)):
+        return "manifest seconds is not a number"
+    return None
+
+
+def set_aside(entry, cache_dir):
+    folder = Path(cache_dir) / "rejected"
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{entry.name}.{os.getpid()}.{_number()}"
+    shutil.move(str(entry), target)
+    return target
+
+
 def run(deck, check=None, force=False, cache_dir=None):
-    """Run one deck, or return its cache entry."""
+    """Run one deck, or return its checked cache entry."""
     cache_dir = Path(cache_dir or CACHE_DIR)
-    files = loaded_files(deck.text, kit.ROOT, deck.name)
-    check_deck(deck, files)
+    files = deck_files(deck)
+    check_deck(deck, [path for _, path in files])
     key = cache_key(deck, files)
     entry = cache_dir / key[:2] / key
     manifest = entry / "manifest.json"
-    if manifest.is_file() and not force:
-        data = json.loads(manifest.read_text())
-        return RunResult(deck.name, key, entry, data["points"], cached=True,
-                         seconds=data["seconds"])
+    if entry.exists() and not force:
+        fault = entry_fault(deck, entry)
+        if fault is None:
+            data = json.loads(manifest.read_text())
+            return RunResult(deck.name, key, entry, data["points"], cached=True,
+                             seconds=data["seconds"])
+        target = set_aside(entry, cache_dir)
+        print(f"runner: cache entry {entry} of deck {deck.name}: {fault}; moved to "
+              f"{target}, running the deck again", file=sys.stderr)
 
     folder = _run_folder(deck.name)
     points, seconds = execute(deck, folder)
     if check is not None:
         check(deck, folder)
+    record = dict(deck=deck.name, points=points, seconds=seconds,
+                  files=manifest_files(deck, folder))
+    (folder / "manifest.json").write_text(json.dumps(record, indent=1))
 
     entry.parent.mkdir(parents=True, exist_ok=True)
     if entry.exists():
         shutil.rmtree(entry)
     shutil.move(str(folder), entry)
-    manifest.write_text(json.dumps(dict(deck=deck.name, points=points,
-                                        seconds=seconds), indent=1))
     return RunResult(deck.name, key, entry, points, cached=False, seconds=seconds)

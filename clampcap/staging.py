@@ -9,9 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from clampcap import kit
-
-STAGED = kit.ROOT / "build" / "netlist" / "sg13g2_io.spi"
+from clampcap import decks, kit, netlist
 
 
 class StagingError(RuntimeError):
@@ -46,11 +44,10 @@ def read_cell_list(path):
 
 
 def read_subckts(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StagingError(f"netlist {path} not found")
-    pattern = re.compile(r"^\.subckt\s+(\S+)\s*(.*)$", re.I | re.M)
-    return {name: ports.split() for name, ports in pattern.findall(path.read_text())}
+    try:
+        return {name: block["ports"] for name, block in netlist.read(path).items()}
+    except netlist.NetlistError as error:
+        raise StagingError(str(error)) from None
 
 
 def read_liberty_cells(path):
@@ -86,11 +83,11 @@ def transform(text):
     return text
 
 
-def stage(kit_name=kit.KIT_NAME, cells=kit.CELLS, out=STAGED):
+def stage(kit_name=kit.KIT_NAME, cells=kit.CELLS, out=None):
     source = kit.io_netlist(kit_name)
     rows = presence(cells, kit.io_cell_list(kit_name), source,
                     kit_liberty_paths(kit_name))
-    out = Path(out)
+    out = Path(out or decks.staged_netlist())
     out.parent.mkdir(parents=True, exist_ok=True)
     text = transform(source.read_text())
     if out.is_file() and out.read_text() == text:
@@ -111,9 +108,12 @@ def report(rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="stage the kit netlist")
-    parser.add_argument("--kit", default=kit.KIT_NAME)
-    parser.add_argument("--cells", nargs="*", default=list(kit.CELLS))
-    parser.add_argument("--out", default=str(STAGED))
+    parser.add_argument("--kit", default=kit.KIT_NAME,
+                        help=f"kit folder under $PDK_ROOT (default {kit.KIT_NAME})")
+    parser.add_argument("--cells", nargs="*", default=list(kit.CELLS),
+                        help="cells to check (default the six pad cells)")
+    parser.add_argument("--out", help="staged netlist (default build/netlist/"
+                                      f"{decks.NETLIST_NAME})")
     args = parser.parse_args(argv)
     try:
         rows = stage(args.kit, args.cells, args.out)

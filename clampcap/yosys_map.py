@@ -21,7 +21,7 @@ from pathlib import Path
 from clampcap import kit
 
 GENERATOR   = "clampcap.yosys_map"
-PROOF_DIR   = kit.ROOT / "build" / "proofs"
+PROOF_DIR   = kit.build_dir() / "proofs"
 YOSYS_LIMIT = 300               # s, a guard against a hung process only
 
 INPUT_CELL  = "sg13g2_IOPadIn"

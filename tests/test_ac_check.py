@@ -583,7 +583,8 @@ def test_point_in_the_switching_band_misses():
 # ---- full swing fault (design review R13) ------------------------------------
 
 def run_in(folder, *arguments):
-    environment = dict(os.environ, PYTHONPATH=str(folder))
+    environment = dict(os.environ, PYTHONPATH=str(folder),
+                       CLAMPCAP_BUILD=str(folder / "build"))
     return subprocess.run([sys.executable, *arguments], cwd=folder,
                           env=environment, capture_output=True, text=True)
 

@@ -120,7 +120,7 @@ def test_error_lines_fail():
 
 def test_deck_without_sub_path_refused():
     deck = pad_deck(tie=False)
-    files = runner.loaded_files(deck.text, kit.ROOT, deck.name)
+    files = runner.loaded_files(deck)
     with pytest.raises(runner.RunError, match="sub!"):
         runner.check_deck(deck, files)
 
@@ -158,7 +158,7 @@ def test_model_parameter_change_misses_cache(tmp_path):
 def test_key_covers_nested_includes_and_osdi():
     deck = decks.ramp_deck(kit.load_pins()[0], {}, kit.corner(kit.DEFAULT_CORNER), [1.0],
                            netlist=kit.io_netlist())
-    files = {path.name for path in runner.loaded_files(deck.text, kit.ROOT, deck.name)}
+    files = {path.name for path in runner.loaded_files(deck)}
     assert {"cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "diodes.lib",
             "antenna_repair.lib", "sg13g2_io.spi"} <= files
     binaries = {path.name for path in runner.osdi_binaries(kit.spiceinit())}
@@ -168,7 +168,7 @@ def test_key_covers_nested_includes_and_osdi():
 def test_missing_include_fails():
     deck = cache_deck("/nonexistent/model_card.lib")
     with pytest.raises(runner.RunError, match="not found"):
-        runner.loaded_files(deck.text, kit.ROOT, deck.name)
+        runner.loaded_files(deck)
 
 
 def test_kit_card_deck_showing_tt_zero_fails():
