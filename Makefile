@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 
 CORNER  ?= typ_1p2V_3p3V_25C
-PYTHON  ?= python3
-JOBS    ?= $(shell nproc)
+BASE_PYTHON ?= python3
+JOBS    ?=
 SCOPE   ?=
 CORNERS := typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C slow_1p08V_3p0V_125C \
            slow_1p35V_3p0V_125C fast_1p32V_3p6V_m40C fast_1p65V_3p6V_m40C
@@ -17,31 +17,42 @@ CANDIDATE := build/lib/candidate/clampcap_$(CORNER).lib
 WRITTEN := build/lib/clampcap_$(CORNER).lib
 REPORT  := reports/clampcap_$(CORNER).txt
 
-DEPS    := build/.requirements
+# packages in a virtual environment of the build
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+DEPS    := $(VENV)/.requirements
+
+# modules and make name the same build folder
+export CLAMPCAP_BUILD := $(CURDIR)/build
+
+# workers default to the cores this process may use; nproc honours OMP_NUM_THREADS
+JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
 
 .PHONY: library stage records cells candidate proofs gates written yosys report \
-        check test sample signoff benchmark release clean
+        check test sample signoff benchmark release clean clean-cache
 
 # ---- default sample ----------------------------------------------------------
 
 library: written yosys report
 
 $(DEPS): requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	mkdir -p build && touch $@
+	touch $@
 
 stage: $(DEPS)
 	$(PYTHON) -m clampcap.staging
 
 records: stage
-	$(PYTHON) -m clampcap.characterise --corner $(CORNER) --jobs $(JOBS) $(SCOPE)
+	$(PYTHON) -m clampcap.characterise --corner $(CORNER) $(JOBS_FLAG) $(SCOPE)
 
 # ---- one file per cell, merged -----------------------------------------------
 
 cells: records
 	rm -rf $(CELLDIR) && mkdir -p $(CELLDIR)
 	$(PYTHON) -m clampcap.liberty_writer header --corner $(CORNER) --out $(HEADER)
-	for cell in $$($(PYTHON) -m clampcap.gates --corner $(CORNER) --list-measured); do \
+	cells=$$($(PYTHON) -m clampcap.records --corner $(CORNER) --cells) || exit 1; \
+	for cell in $$cells; do \
 	  $(PYTHON) -m clampcap.liberty_writer cell --corner $(CORNER) --cell $$cell \
 	    --summary $(RECORDS)/summary.csv --out $(CELLDIR)/$$cell.cell || exit 1; \
 	done
@@ -59,7 +70,8 @@ proofs: candidate
 	$(PYTHON) -m clampcap.path_check --corner $(CORNER) --liberty $(CANDIDATE)
 
 gates: proofs
-	$(PYTHON) -m clampcap.gates --corner $(CORNER) > $(PROOFS)/gates.txt
+	$(PYTHON) -m clampcap.gates --corner $(CORNER) > $(PROOFS)/gates.txt || \
+	  { cat $(PROOFS)/gates.txt; exit 1; }
 
 written: gates
 	$(PYTHON) -m clampcap.liberty_writer merge --header $(HEADER) --out $(WRITTEN) \
@@ -73,7 +85,7 @@ report: written yosys
 
 # ---- checks ------------------------------------------------------------------
 
-check: written
+check: written yosys
 	$(PYTHON) -m clampcap.gates --corner $(CORNER) --pending signoff/pending \
 	  --written $(WRITTEN)
 
@@ -88,6 +100,9 @@ sample: written
 signoff:
 	signoff run signoff/clampcap.toml
 
+clean-cache:
+	rm -rf build/cache build/runs
+
 # ---- release: every cell at every corner, nothing pending --------------------
 
 release:
@@ -98,8 +113,8 @@ release:
 	signoff run signoff/clampcap.toml --release | tee build/release.log
 	tail -n 1 build/release.log | grep -q '^SIGNOFF PASS'
 
-benchmark:
-	$(PYTHON) scripts/benchmark.py --corner $(CORNER)
+benchmark: $(DEPS)
+	$(PYTHON) scripts/benchmark.py --corner $(CORNER) $(JOBS_FLAG)
 
 clean:
 	rm -rf build

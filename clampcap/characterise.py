@@ -6,12 +6,12 @@ import argparse
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import pandas as pd
 
-from clampcap import charge, decks, kit, rawfile, runner, staging, sweep
+from clampcap import charge, decks, kit, rawfile, records, runner, staging, sweep
 
 RECORD_DIR = kit.build_dir() / "records"
 SLEW_COUNT = 5
@@ -45,12 +45,17 @@ def kit_thresholds(corner_name):
 
 def select_pins(sample=True, cells=None, pins_path=None):
     pins = kit.load_pins(pins_path)
+    unknown = [cell for cell in cells or () if cell not in kit.CELLS]
+    if unknown:
+        raise CharacteriseError(f"unknown cell {', '.join(unknown)}; the cells are "
+                                f"{', '.join(kit.CELLS)}")
     if cells:
         pins = [p for p in pins if p.cell in cells]
     elif sample:
         pins = [p for p in pins if p.sample]
     if not pins:
-        raise CharacteriseError("no pin selected")
+        raise CharacteriseError(f"no pin of {', '.join(cells)} is in the pin table"
+                                if cells else "no pin selected")
     return pins
 
 
@@ -103,79 +108,102 @@ def crossing_check(pin, cor, thresholds):
 
 # ---- corner run --------------------------------------------------------------
 
+def measure_deck(result, deck, pin, state, cor, thresholds):
+    """Ramp rows of one finished deck; a file that does not read names itself."""
+    rows = []
+    for output in deck.outputs:
+        path = result.raw(output.raw)
+        try:
+            measured = measure_ramp(path, pin, cor, output, thresholds)
+        except (rawfile.RawFileError, charge.ChargeError, KeyError) as error:
+            raise CharacteriseError(f"deck {deck.name}, {path}: {error}") from None
+        for row in measured:
+            rows.append(dict(corner=cor.name, cell=pin.cell, pin=pin.pin,
+                             pin_class=pin.pin_class, state=kit.state_label(state),
+                             deck=deck.name, deck_hash=result.key[:16],
+                             seconds=result.seconds, cached=result.cached, **row))
+    return rows
+
+
+def progress(tool, number, total, result):
+    spent = "cached" if result.cached else f"{result.seconds:.1f} s"
+    print(f"{tool}: {number}/{total} {result.deck} {spent}", flush=True)
+
+
 def characterise(corner_name, pins, jobs=None, netlist=None):
     cor = kit.corner(corner_name)
     thresholds = kit_thresholds(corner_name)
-    jobs_list = []
+    jobs = jobs or kit.worker_count()
+    if jobs < 1:
+        raise CharacteriseError(f"--jobs {jobs}: at least one worker is needed")
+    jobs_list, slews = [], {}
     for pin in pins:
-        slews = pin_slews(pin, corner_name)
+        slews[pin.key] = pin_slews(pin, corner_name)
         for state in pin.states:
-            deck = decks.ramp_deck(pin, state, cor, slews, netlist, thresholds)
+            deck = decks.ramp_deck(pin, state, cor, slews[pin.key], netlist, thresholds)
             jobs_list.append((pin, state, deck))
 
     start = time.monotonic()
     results = {}
-    with ThreadPoolExecutor(max_workers=jobs or None) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(runner.run, deck, crossing_check(pin, cor, thresholds)):
-                   (pin, state, deck) for pin, state, deck in jobs_list}
-        for future, (pin, state, deck) in futures.items():
-            results[deck.name] = (pin, state, deck, future.result())
+                   deck.name for pin, state, deck in jobs_list}
+        for number, future in enumerate(as_completed(futures), 1):
+            results[futures[future]] = future.result()
+            progress("characterise", number, len(futures), results[futures[future]])
     wall = time.monotonic() - start
 
     rows = []
-    for name, (pin, state, deck, result) in results.items():
-        for output in deck.outputs:
-            for row in measure_ramp(result.raw(output.raw), pin, cor, output, thresholds):
-                rows.append(dict(corner=corner_name, cell=pin.cell, pin=pin.pin,
-                                 pin_class=pin.pin_class, state=kit.state_label(state),
-                                 deck=deck.name, deck_hash=result.key[:16],
-                                 seconds=result.seconds, cached=result.cached, **row))
+    for pin, state, deck in jobs_list:
+        rows += measure_deck(results[deck.name], deck, pin, state, cor, thresholds)
     ramps = pd.DataFrame(rows)
-    summary = summarise_pins(ramps)
-    return ramps, summary, wall
+    summary = sweep.summarise_pins(ramps)
+    selection = records.selection_frame(corner_name, pins, slews)
+    return ramps, summary, selection, wall
 
 
-def summarise_pins(ramps):
-    rows = []
-    for (corner_name, cell, pin_name), frame in ramps.groupby(["corner", "cell", "pin"],
-                                                             sort=True):
-        values = sweep.summarise(frame)
-        rows.append(dict(corner=corner_name, cell=cell, pin=pin_name,
-                         pin_class=frame["pin_class"].iloc[0],
-                         rise_capacitance_ff=values["rise_capacitance_ff"],
-                         fall_capacitance_ff=values["fall_capacitance_ff"],
-                         rise_min_ff=values["rise_min_ff"], rise_max_ff=values["rise_max_ff"],
-                         fall_min_ff=values["fall_min_ff"], fall_max_ff=values["fall_max_ff"],
-                         capacitance_ff=values["capacitance_ff"],
-                         deck_hash=" ".join(sorted(set(frame["deck_hash"])))))
-    return pd.DataFrame(rows)
-
-
-def write_records(corner_name, ramps, summary, out_dir=RECORD_DIR):
+def write_records(corner_name, ramps, summary, selection, out_dir=RECORD_DIR):
     folder = Path(out_dir) / corner_name
     folder.mkdir(parents=True, exist_ok=True)
+    selection.to_csv(folder / records.SELECTION_NAME, index=False)
     ramps.to_csv(folder / "ramps.csv", index=False, float_format="%.6g")
     summary.to_csv(folder / "summary.csv", index=False, float_format="%.6g")
     return folder
 
 
+def worker_argument(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} workers: at least one is needed")
+    return value
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="characterise pad pin capacitance")
-    parser.add_argument("--corner", default=kit.DEFAULT_CORNER)
-    parser.add_argument("--cells", nargs="*")
+    parser = kit.Parser(prog="python3 -m clampcap.characterise",
+                                     description="characterise pad pin capacitance")
+    parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
+                        help=f"corner name (default {kit.DEFAULT_CORNER})")
+    parser.add_argument("--cells", nargs="+", metavar="CELL",
+                        help="every pin of these cells (default the sample pins)")
     parser.add_argument("--all", action="store_true", help="every pin of the pin table")
-    parser.add_argument("--jobs", type=int)
+    parser.add_argument("--jobs", type=worker_argument,
+                        help="parallel ngspice runs (default the cores this process "
+                             "may use)")
     args = parser.parse_args(argv)
     try:
+        kit.corner(args.corner)
+        pins = select_pins(sample=not (args.cells or args.all), cells=args.cells)
         rows = staging.stage()
         if staging.absent_cells(rows):
             print(staging.report(rows), file=sys.stderr)
             return 1
-        pins = select_pins(sample=not (args.cells or args.all), cells=args.cells)
-        ramps, summary, wall = characterise(args.corner, pins, args.jobs)
-        folder = write_records(args.corner, ramps, summary)
+        ramps, summary, selection, wall = characterise(args.corner, pins, args.jobs)
+        folder = write_records(args.corner, ramps, summary, selection)
     except (runner.RunError, charge.ChargeError, sweep.SweepError, kit.KitError,
-            decks.DeckError, CharacteriseError, staging.StagingError) as error:
+            decks.DeckError, CharacteriseError, staging.StagingError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     print(f"characterise: {len(summary)} pins, {len(ramps)} ramps, {wall:.1f} s, "

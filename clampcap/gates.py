@@ -2,14 +2,13 @@
 # gates.py                   accuracy gates, written cells and miss list
 # ------------------------------------------------------------------------------
 
-import argparse
 import re
 import sys
 from pathlib import Path
 
 import pandas as pd
 
-from clampcap import kit, liberty_writer
+from clampcap import kit, liberty_writer, records, yosys_map
 from clampcap.records import read_frame
 
 PROOF_DIR   = kit.build_dir() / "proofs"
@@ -25,8 +24,6 @@ class GateError(RuntimeError):
 # ---- inputs ------------------------------------------------------------------
 
 def _read(path, what):
-    if not Path(path).is_file():
-        raise GateError(f"{what} missing: {path}")
     frame, _ = read_frame(path, what, GateError)
     if frame.empty:
         raise GateError(f"{what} is empty: {path}")
@@ -42,7 +39,36 @@ def _passes(column):
     return text == "true"
 
 
+# ---- causes named by the design review ---------------------------------------
+
+def cause(gate, pin_class):
+    if gate == "kit_median" and pin_class.startswith("pad"):
+        return "the plain netlist lacks the pad wiring (design review R3, R17)"
+    if gate == "path_check":
+        return ("the range's greatest value holds the Miller charge, which does not "
+                "delay the driver (design review R5, R18)")
+    return "cause not traced yet"
+
+
 # ---- decision ----------------------------------------------------------------
+
+def _ac_row(ac, pin_name):
+    """Gate row of the .ac check: the comparison furthest from .ac."""
+    errors = pd.to_numeric(ac["error_ff"], errors="coerce")
+    passes = bool(_passes(ac["passes"]).all())
+    if errors.notna().sum() == 0:
+        notes = sorted(set(ac.get("note", pd.Series(dtype=str)).dropna().astype(str)))
+        return dict(passes=False, figure="no comparison ran: "
+                                         + ("; ".join(n for n in notes if n) or "no note"))
+    worst = ac.loc[errors.abs().idxmax()]
+    place = "the window" if worst["kind"] == "window" else f"{worst['bias_pct']:g} %"
+    figure = (f"{worst['error_ff']:+.1f} fF ({worst['error_pct']:+.1f} %) "
+              f"{worst.get('edge', '')} at {place}")
+    if errors.isna().any():
+        passes = False
+        figure += f", {int(errors.isna().sum())} comparison(s) did not run"
+    return dict(passes=passes, figure=figure)
+
 
 def decide(summary, ac_rows, medians, kit_values, path_rows):
     """Per pin and gate; a cell is written only where every pin passes all."""
@@ -54,23 +80,18 @@ def decide(summary, ac_rows, medians, kit_values, path_rows):
         ac = ac_rows[(ac_rows["cell"] == cell) & (ac_rows["pin"] == name)]
         if ac.empty:
             raise GateError(f"{where}: no .ac check row")
-        worst = ac.loc[(ac["error_ff"].abs()).idxmax()]
-        where = "the window" if worst["kind"] == "window" else f"{worst['bias_pct']:g} %"
-        rows.append(dict(cell=cell, pin=name, gate="ac_check",
-                         passes=bool(_passes(ac["passes"]).all()),
-                         figure=f"{worst['error_ff']:+.1f} fF ({worst['error_pct']:+.1f} %) "
-                                f"{worst.get('edge', '')} at {where}",
-                         limit="5 % or 10 fF"))
+        rows.append(dict(cell=cell, pin=name, pin_class=pin_class, gate="ac_check",
+                         limit="5 % or 10 fF", **_ac_row(ac, name)))
 
         median = medians[medians["pin_class"] == pin_class]
         if len(median) != 1:
             raise GateError(f"{where}: {len(median)} kit median rows for {pin_class}")
         median = median.iloc[0]
         own = kit_values[(kit_values["cell"] == cell) & (kit_values["pin"] == name)]
-        if own.empty:
-            raise GateError(f"{where}: no kit comparison")
         own_figure = own.loc[own["figure"] == "capacitance", "error_pct"]
-        rows.append(dict(cell=cell, pin=name, gate="kit_median",
+        if len(own_figure) != 1:
+            raise GateError(f"{where}: {len(own_figure)} kit comparisons of capacitance")
+        rows.append(dict(cell=cell, pin=name, pin_class=pin_class, gate="kit_median",
                          passes=bool(_passes(pd.Series([median["passes"]])).iloc[0]),
                          figure=f"class {pin_class} median {median['median_abs_error_pct']:.1f} %"
                                 f", capacitance {float(own_figure.iloc[0]):+.1f} %",
@@ -80,52 +101,105 @@ def decide(summary, ac_rows, medians, kit_values, path_rows):
             path = path_rows[(path_rows["cell"] == cell) & (path_rows["pin"] == name)]
             if path.empty:
                 raise GateError(f"{where}: no path check row")
-            worst = path.loc[path["error_pct"].abs().idxmax()]
-            rows.append(dict(cell=cell, pin=name, gate="path_check",
+            errors = pd.to_numeric(path["error_pct"], errors="coerce")
+            if errors.isna().any():
+                raise GateError(f"{where}: path check error is not a number")
+            worst = path.loc[errors.abs().idxmax()]
+            rows.append(dict(cell=cell, pin=name, pin_class=pin_class, gate="path_check",
                              passes=bool(_passes(path["passes"]).all()),
                              figure=f"{worst['error_pct']:+.1f} % {worst['edge']} "
                                     f"{worst['analysis']}, driver alone "
                                     f"{worst['driver_error_pct']:+.1f} %",
                              limit="10 %"))
     gates = pd.DataFrame(rows)
+    gates["cause"] = [cause(row["gate"], row["pin_class"]) if not row["passes"] else ""
+                      for _, row in gates.iterrows()]
     cells = gates.groupby("cell")["passes"].all()
     written = sorted(cells[cells].index)
     misses = gates[~gates["passes"]].copy()
     return gates, written, misses
 
 
-def pending_key(corner_name, row):
-    return f"{MISS_NAME}:{row['gate']}:{row['cell']}/{corner_name}/{row['pin']}"
+# ---- signoff/pending ---------------------------------------------------------
+
+KEY_FORM     = re.compile(r"^[A-Za-z0-9_.*+-]+:[A-Za-z0-9_.*/+-]+(:[A-Za-z0-9_.*/+-]+)?$")
+WRITTEN_FORM = re.compile(rf"^{MISS_NAME}:([^/:\s]+)/([^/:\s]+)/([^/:\s]+)$")
+YOSYS_KEY    = "proof:yosys_map/{corner}"
+
+
+def pending_key(corner_name, cell, pin):
+    return f"{MISS_NAME}:{cell}/{corner_name}/{pin}"
+
+
+def _reason(rows):
+    return "; ".join(f"{row['gate']}: {row['figure']}, limit {row['limit']}; "
+                     f"{row['cause']}" for _, row in rows.iterrows())
 
 
 def pending_rows(corner_name, misses):
-    return [f"{pending_key(corner_name, row):<58} {row['figure']}, limit {row['limit']}"
-            for _, row in misses.iterrows()]
+    """One row per missing pin, keyed by cell, corner and pin."""
+    return [f"{pending_key(corner_name, cell, pin):<58} {_reason(rows)}"
+            for (cell, pin), rows in misses.groupby(["cell", "pin"], sort=True)]
 
 
-# ---- miss list against signoff/pending ---------------------------------------
-
-def check_pending(corner_name, misses, pending_path):
-    text = Path(pending_path).read_text()
-    rows = {}
-    for line in text.splitlines():
-        if line.strip() and not line.lstrip().startswith("#"):
-            key, _, reason = line.strip().partition(" ")
+def read_pending(pending_path):
+    """{key: reason} of signoff/pending, and a problem per bad line."""
+    path = Path(pending_path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise GateError(f"pending list {path} does not read: {error.strerror}") from None
+    rows, problems = {}, []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        where = f"{path} line {number} ({line.strip()[:60]!r})"
+        if not KEY_FORM.match(key):
+            problems.append(f"{where}: key is not in signoff's form NAME:CHECK[:ITEM]")
+        elif not reason.strip():
+            problems.append(f"{where}: row has no reason")
+        elif key.startswith(f"{MISS_NAME}:") and not WRITTEN_FORM.match(key):
+            problems.append(f"{where}: a {MISS_NAME} row is keyed by cell, corner and pin")
+        elif key in rows:
+            problems.append(f"{where}: key stands twice")
+        else:
             rows[key] = reason.strip()
-    problems = []
+    return rows, problems
+
+
+def check_pending(corner_name, misses, pending_path, yosys_judged=None):
+    """Problems of the miss list and the proofs against signoff/pending."""
+    rows, problems = read_pending(pending_path)
     expected = set()
-    for _, row in misses.iterrows():
-        key = pending_key(corner_name, row)
+    for (cell, pin), group in misses.groupby(["cell", "pin"], sort=True):
+        key = pending_key(corner_name, cell, pin)
         expected.add(key)
         if key not in rows:
             problems.append(f"miss not on the pending list: {key}")
             continue
-        numbers = re.findall(r"[-+]?\d+\.\d", row["figure"])
-        if numbers and numbers[0] not in rows[key]:
-            problems.append(f"{key}: pending row does not give the measured {numbers[0]}")
+        for _, row in group.iterrows():
+            numbers = re.findall(r"[-+]?\d+\.\d", row["figure"])
+            if f"{row['gate']}:" not in rows[key]:
+                problems.append(f"{key}: pending row does not name the gate {row['gate']}")
+            elif numbers and numbers[0] not in rows[key]:
+                problems.append(f"{key}: pending row does not give the measured "
+                                f"{numbers[0]} of {row['gate']}")
+            elif f"limit {row['limit']}" not in rows[key]:
+                problems.append(f"{key}: pending row does not give the limit "
+                                f"{row['limit']} of {row['gate']}")
     for key in rows:
-        if key.startswith(f"{MISS_NAME}:") and f"/{corner_name}/" in key and key not in expected:
+        match = WRITTEN_FORM.match(key)
+        if match and match.group(2) == corner_name and key not in expected:
             problems.append(f"pending row with no miss behind it: {key}")
+    if yosys_judged is not None:
+        key = YOSYS_KEY.format(corner=corner_name)
+        if not yosys_judged and key not in rows:
+            problems.append(f"the Yosys map judged no pad cell: {key} must stand on "
+                            "the pending list")
+        if yosys_judged and key in rows:
+            problems.append(f"the Yosys map judged {', '.join(yosys_judged)}: "
+                            f"{key} must leave the pending list")
     return problems
 
 
@@ -180,50 +254,60 @@ def check_written(written_lib, gates):
 
 def run_gates(corner_name, proof_dir=PROOF_DIR, record_dir=RECORD_DIR):
     folder = Path(proof_dir) / corner_name
-    summary    = _read(Path(record_dir) / corner_name / "summary.csv", "summary record")
+    try:
+        summary, _, _ = records.check_records(Path(record_dir) / corner_name, corner_name)
+    except records.RecordError as error:
+        raise GateError(str(error)) from None
     ac_rows    = _read(folder / "ac_check.csv", ".ac check")
     medians    = _read(folder / "kit_median.csv", "kit median")
     kit_values = _read(folder / "kit_values.csv", "kit comparison")
-    needs_path = summary["pin_class"].isin(CORE_CLASSES).any()
-    path_rows  = _read(folder / "path_check.csv", "path check") if needs_path \
-        else pd.DataFrame(columns=["cell", "pin"])
+    path_rows, _ = read_frame(folder / "path_check.csv", "path check", GateError)
     gates, written, misses = decide(summary, ac_rows, medians, kit_values, path_rows)
     gates.to_csv(folder / "gates.csv", index=False)
     misses.to_csv(folder / "misses.csv", index=False)
     (folder / "written_cells.txt").write_text("".join(f"{c}\n" for c in written))
-    return gates, written, misses
+    return summary, gates, written, misses
+
+
+def yosys_judged(corner_name, proof_dir=PROOF_DIR):
+    """Pad cells the corner's Yosys map judged."""
+    try:
+        cells = yosys_map.read_report(Path(proof_dir) / corner_name / "yosys_map.txt",
+                                      corner_name)[0]
+    except yosys_map.YosysMapError as error:
+        raise GateError(str(error)) from None
+    return cells
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="accuracy gates")
-    parser.add_argument("--corner", default=kit.DEFAULT_CORNER)
-    parser.add_argument("--pending", help="check the miss list against this file")
+    parser = kit.Parser(prog="python3 -m clampcap.gates",
+                                     description="accuracy gates, written cells and "
+                                                 "miss list")
+    parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
+                        help=f"corner name (default {kit.DEFAULT_CORNER})")
+    parser.add_argument("--pending", help="check the miss list and the proofs against "
+                                          "this pending list")
     parser.add_argument("--written", help="check this written library against the gates")
-    parser.add_argument("--list-measured", action="store_true",
-                        help="print the measured cells and stop")
     args = parser.parse_args(argv)
-    if args.list_measured:
-        try:
-            summary = _read(RECORD_DIR / args.corner / "summary.csv", "summary record")
-        except (GateError, OSError) as error:
-            print(f"gates: {error}", file=sys.stderr)
-            return 1
-        print("\n".join(sorted(set(summary["cell"]))))
-        return 0
     try:
-        gates, written, misses = run_gates(args.corner)
+        kit.corner(args.corner)
+        summary, gates, written, misses = run_gates(args.corner)
         problems = []
         if args.pending:
-            problems += check_pending(args.corner, misses, args.pending)
-            problems += check_swap_row(
-                _read(RECORD_DIR / args.corner / "summary.csv", "summary record"),
-                args.pending)
+            problems += check_pending(args.corner, misses, args.pending,
+                                      yosys_judged(args.corner))
+            problems += check_swap_row(summary, args.pending)
         if args.written:
+            if not Path(args.written).is_file():
+                raise GateError(f"written library {args.written} not found")
             problems += check_written(args.written, gates)
-    except (GateError, OSError, KeyError) as error:
+    except (GateError, kit.KitError, liberty_writer.LibertyWriterError) as error:
         print(f"gates: {error}", file=sys.stderr)
         return 1
-    print(gates.to_string(index=False))
+    except OSError as error:
+        print(f"gates: {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
+    print(gates.drop(columns=["pin_class", "cause"]).to_string(index=False))
     print(f"written cells: {', '.join(written) if written else 'none'}")
     for line in pending_rows(args.corner, misses):
         print(f"miss: {line}")

@@ -2,7 +2,9 @@
 # kit.py                     kit paths, corners and pin table
 # ------------------------------------------------------------------------------
 
+import argparse
 import os
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,6 +31,14 @@ def build_dir():
 def worker_count():
     # nproc honours OMP_NUM_THREADS, so count the cores this process may use
     return len(os.sched_getaffinity(0))
+
+
+class Parser(argparse.ArgumentParser):
+    """argparse whose usage errors end in one line."""
+
+    def error(self, message):
+        print(f"{self.prog}: error: {message}", file=sys.stderr)
+        sys.exit(2)
 
 
 # ---- kit paths ---------------------------------------------------------------

@@ -6,7 +6,6 @@
 # them; reads written Liberty back. See clampcap architecture, section 6, and
 # clampcap design review, R10 and R16.
 
-import argparse
 import math
 import re
 import sys
@@ -16,7 +15,7 @@ from pathlib import Path
 import pandas as pd
 from liberty.parser import parse_liberty
 
-from clampcap import kit
+from clampcap import kit, records
 from clampcap.records import read_frame
 
 GENERATOR         = "clampcap.liberty_writer"
@@ -582,35 +581,48 @@ def read_pin_capacitance(lib_path):
 # ---- command line ------------------------------------------------------------
 
 def main(argv=None):
-    parser   = argparse.ArgumentParser(prog="python3 -m clampcap.liberty_writer",
+    parser   = kit.Parser(prog="python3 -m clampcap.liberty_writer",
                                        description="pad cell Liberty from measurement records")
-    commands = parser.add_subparsers(dest="command", required=True)
+    commands = parser.add_subparsers(dest="command", required=True,
+                                     help="what to write")
 
     header = commands.add_parser("header", help="library header of one corner")
-    header.add_argument("--corner", required=True)
-    header.add_argument("--out",    required=True)
+    header.add_argument("--corner", required=True, help="corner name")
+    header.add_argument("--out",    required=True, help="header file to write")
 
     cell = commands.add_parser("cell", help="one cell group of one corner")
-    cell.add_argument("--corner",  required=True)
-    cell.add_argument("--cell",    required=True)
-    cell.add_argument("--summary", required=True)
-    cell.add_argument("--out",     required=True)
+    cell.add_argument("--corner",  required=True, help="corner name")
+    cell.add_argument("--cell",    required=True, help="cell name")
+    cell.add_argument("--summary", required=True,
+                      help="summary.csv; ramps.csv and selection.csv beside it are "
+                           "checked against it")
+    cell.add_argument("--out",     required=True, help="cell file to write")
 
     join = commands.add_parser("merge", help="header, cell groups and closing brace")
-    join.add_argument("--header", required=True)
-    join.add_argument("--out",    required=True)
-    join.add_argument("cells",    nargs="*")
+    join.add_argument("--header", required=True, help="header file")
+    join.add_argument("--out",    required=True, help="library file to write")
+    join.add_argument("cells",    nargs="*", help="cell files, in order")
 
     args = parser.parse_args(argv)
     try:
         if args.command == "header":
             write_header(args.corner, args.out)
         elif args.command == "cell":
-            write_cell(args.corner, args.cell, args.summary, args.out)
+            resolve_corner(args.corner)
+            summary = Path(args.summary)
+            try:
+                records.check_records(summary.parent, args.corner)
+            except records.RecordError as error:
+                raise LibertyWriterError(str(error)) from None
+            write_cell(args.corner, args.cell, summary, args.out)
         else:
             merge(args.header, args.cells, args.out)
     except (LibertyWriterError, kit.KitError) as error:
         print(f"liberty_writer: error: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"liberty_writer: error: {error.filename}: {error.strerror}",
+              file=sys.stderr)
         return 1
     return 0
 

@@ -1,13 +1,27 @@
 # ------------------------------------------------------------------------------
-# records.py                 one reader for the CSV records
+# records.py                 record reader and summary consistency check
 # ------------------------------------------------------------------------------
 
+import sys
 from pathlib import Path
 
+import numpy as np
 import pandas as pd
+
+from clampcap import kit
 
 # hashes stay text, so a hash of digits keeps its leading zeros
 TEXT_COLUMNS = {"deck_hash": str, "ramp_hash": str, "ac_hash": str, "state": str}
+
+RECORD_DIR      = kit.build_dir() / "records"
+SELECTION_NAME  = "selection.csv"
+SUMMARY_VALUES  = ("rise_capacitance_ff", "fall_capacitance_ff", "rise_min_ff",
+                   "rise_max_ff", "fall_min_ff", "fall_max_ff", "capacitance_ff")
+SUMMARY_ROUNDING = 1e-5             # relative, the records' six digits
+
+
+class RecordError(RuntimeError):
+    pass
 
 
 def read_frame(source, what, error=ValueError):
@@ -22,3 +36,129 @@ def read_frame(source, what, error=ValueError):
     except Exception as exception:
         raise error(f"{what} {path} does not read: {exception}") from None
     return frame, str(path)
+
+
+# ---- selection ---------------------------------------------------------------
+
+def selection_frame(corner_name, pins, slews):
+    """One row per selected pin and state, with its count of slews."""
+    return pd.DataFrame([dict(corner=corner_name, cell=pin.cell, pin=pin.pin,
+                              pin_class=pin.pin_class, state=kit.state_label(state),
+                              slews=len(slews[pin.key]))
+                         for pin in pins for state in pin.states])
+
+
+def _columns(frame, columns, what):
+    missing = [c for c in columns if c not in frame.columns]
+    if missing:
+        raise RecordError(f"{what} lacks column {', '.join(missing)}")
+
+
+# ---- consistency -------------------------------------------------------------
+
+def check_records(folder, corner_name):
+    """Summary against the selection and the ramps; (summary, ramps, selection).
+
+    Every selected pin has one summary row, every selected state both edges
+    in the ramps, and every summary value is what the ramps give.
+    """
+    from clampcap import sweep
+    folder = Path(folder)
+    selection, _ = read_frame(folder / SELECTION_NAME, "selection record", RecordError)
+    ramps, _     = read_frame(folder / "ramps.csv", "ramp record", RecordError)
+    summary, _   = read_frame(folder / "summary.csv", "summary record", RecordError)
+    _columns(selection, ("corner", "cell", "pin", "pin_class", "state", "slews"),
+             "selection record")
+    _columns(ramps, ("corner", "cell", "pin", "state", "edge", "slew_ns",
+                     "capacitance_ff"), "ramp record")
+    _columns(summary, ("corner", "cell", "pin", "pin_class") + SUMMARY_VALUES,
+             "summary record")
+    if selection.empty:
+        raise RecordError(f"selection record in {folder} holds no pin")
+    for what, frame in (("selection", selection), ("ramp", ramps), ("summary", summary)):
+        corners = set(frame["corner"].astype(str))
+        if corners - {corner_name}:
+            raise RecordError(f"{what} record names corner "
+                              f"{', '.join(sorted(corners - {corner_name}))}, "
+                              f"not {corner_name}")
+
+    selected = selection[["cell", "pin"]].drop_duplicates()
+    wanted = {(c, p) for c, p in selected.itertuples(index=False)}
+    for cell, pin in sorted({(c, p) for c, p in
+                             summary[["cell", "pin"]].itertuples(index=False)} - wanted):
+        raise RecordError(f"{cell}/{pin}: summary row of a pin not selected")
+    for cell, pin in sorted({(c, p) for c, p in
+                             ramps[["cell", "pin"]].itertuples(index=False)} - wanted):
+        raise RecordError(f"{cell}/{pin}: ramp rows of a pin not selected")
+
+    for cell, pin in sorted(wanted):
+        where = f"{cell}/{pin}"
+        rows = summary[(summary["cell"] == cell) & (summary["pin"] == pin)]
+        if len(rows) != 1:
+            raise RecordError(f"{where}: {len(rows)} summary rows, one expected")
+        own = ramps[(ramps["cell"] == cell) & (ramps["pin"] == pin)]
+        chosen = selection[(selection["cell"] == cell) & (selection["pin"] == pin)]
+        for state, slews in chosen[["state", "slews"]].itertuples(index=False):
+            for edge in ("rise", "fall"):
+                count = int(((own["state"] == state) & (own["edge"] == edge)).sum())
+                if count != int(slews):
+                    raise RecordError(f"{where}: {count} {edge} ramps in state {state}, "
+                                      f"the selection has {slews} slews")
+        states = set(own["state"]) - set(selection.loc[(selection["cell"] == cell)
+                                                       & (selection["pin"] == pin), "state"])
+        if states:
+            raise RecordError(f"{where}: ramps of a state not selected "
+                              f"({', '.join(sorted(states))})")
+        row = rows.iloc[0]
+        try:
+            expected = sweep.summarise(own)
+        except sweep.SweepError as error:
+            raise RecordError(f"{where}: ramp record: {error}") from None
+        for column in SUMMARY_VALUES:
+            value = pd.to_numeric(pd.Series([row[column]]), errors="coerce").iloc[0]
+            if not np.isfinite(value):
+                raise RecordError(f"{where}: summary {column} is {row[column]!r}, "
+                                  f"not a number")
+            if not np.isclose(value, expected[column], rtol=SUMMARY_ROUNDING, atol=0):
+                raise RecordError(f"{where}: summary {column} {value:g} fF, the ramps "
+                                  f"give {expected[column]:g} fF")
+        if row["pin_class"] != selection.loc[(selection["cell"] == cell)
+                                             & (selection["pin"] == pin),
+                                             "pin_class"].iloc[0]:
+            raise RecordError(f"{where}: summary class {row['pin_class']} is not "
+                              f"the selected one")
+    return summary, ramps, selection
+
+
+def measured_cells(folder, corner_name):
+    summary, _, _ = check_records(folder, corner_name)
+    return sorted(set(summary["cell"]))
+
+
+# ---- command line ------------------------------------------------------------
+
+def main(argv=None):
+    parser = kit.Parser(prog="python3 -m clampcap.records",
+                                     description="check the records of one corner")
+    parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
+                        help=f"corner name (default {kit.DEFAULT_CORNER})")
+    parser.add_argument("--records", help="records folder (default build/records/CORNER)")
+    parser.add_argument("--cells", action="store_true",
+                        help="print the measured cells, one a line")
+    args = parser.parse_args(argv)
+    try:
+        kit.corner(args.corner)
+        folder = Path(args.records or RECORD_DIR / args.corner)
+        cells = measured_cells(folder, args.corner)
+    except (RecordError, kit.KitError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    if args.cells:
+        print("\n".join(cells))
+    else:
+        print(f"records: {folder} holds {len(cells)} cell(s): {', '.join(cells)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,25 +2,50 @@
 # report.py                  short text report of one corner run
 # ------------------------------------------------------------------------------
 
-import argparse
 import sys
 from pathlib import Path
 
-from clampcap import kit
+import pandas as pd
+
+from clampcap import gates, kit, records, yosys_map
 from clampcap.records import read_frame
 
 RECORD_DIR = kit.build_dir() / "records"
 PROOF_DIR  = kit.build_dir() / "proofs"
+RULE       = "-" * 78
 
 
 class ReportError(RuntimeError):
     pass
 
 
+# ---- records -----------------------------------------------------------------
+
 def _read(path, what):
     if not Path(path).is_file():
         raise ReportError(f"{what} missing: {path}")
     return read_frame(path, what, ReportError)[0]
+
+
+def numbers(frame, columns, what, blank=()):
+    """Numeric columns as numbers; text fails, a blank only where allowed."""
+    frame = frame.copy()
+    for column in columns:
+        if column not in frame.columns:
+            raise ReportError(f"{what}: column {column} missing")
+        text = frame[column].astype(str).str.strip()
+        values = pd.to_numeric(frame[column], errors="coerce")
+        empty = frame[column].isna() | text.isin(["", "nan", "NaN"])
+        bad = values.isna() & ~empty
+        if bad.any():
+            row = int(bad.to_numpy().nonzero()[0][0])
+            raise ReportError(f"{what}: {column} is {frame[column].iloc[row]!r} at row "
+                              f"{row + 2}, not a number")
+        if column not in blank and empty.any():
+            row = int(empty.to_numpy().nonzero()[0][0])
+            raise ReportError(f"{what}: {column} is blank at row {row + 2}")
+        frame[column] = values
+    return frame
 
 
 def _table(frame, columns):
@@ -30,36 +55,94 @@ def _table(frame, columns):
     return frame[columns].to_string(index=False, float_format=lambda v: f"{v:.2f}")
 
 
-def _section(number, title, sentence, body):
-    rule = "-" * 78
-    return f"{number}. {title}\n{rule}\n{sentence}\n\n{body}\n"
+def _section(number, title, sentences, body):
+    return f"{number}. {title}\n{RULE}\n{sentences}\n\n{body}\n"
+
+
+# ---- sections ----------------------------------------------------------------
+
+def path_body(proofs, summary):
+    frame = _read(proofs / "path_check.csv", "path check record")
+    core = summary[summary["pin_class"].isin(gates.CORE_CLASSES)]
+    if frame.empty:
+        if not core.empty:
+            raise ReportError(f"path check record {proofs / 'path_check.csv'} holds no "
+                              f"row, but {len(core)} core pin(s) were measured")
+        return "The path check judged no pin: no core pin was measured in this run."
+    frame = numbers(frame, ["sta_ps", "ngspice_ps", "error_pct", "ideal_load_ff",
+                            "sta_ideal_ps", "ngspice_ideal_ps", "driver_error_pct"],
+                    "path check record")
+    return _table(frame, ["cell", "pin", "state", "edge", "analysis", "sta_ps",
+                          "ngspice_ps", "error_pct", "ideal_load_ff", "sta_ideal_ps",
+                          "ngspice_ideal_ps", "driver_error_pct", "passes"])
+
+
+def miss_lines(misses):
+    if misses.empty:
+        return "No pin misses a gate."
+    lines = [f"{'cell':<24} {'pin':<7} {'gate':<11} {'measured':<44} {'limit':<14} cause"]
+    for _, row in misses.iterrows():
+        lines.append(f"{row['cell']:<24} {row['pin']:<7} {row['gate']:<11} "
+                     f"{row['figure']:<44} {row['limit']:<14} {row['cause']}")
+    return "\n".join(lines)
+
+
+def yosys_body(proofs, corner_name):
+    path = proofs / "yosys_map.txt"
+    try:
+        yosys_map.read_report(path, corner_name)
+    except yosys_map.YosysMapError as error:
+        raise ReportError(str(error)) from None
+    return path.read_text().strip()
 
 
 def build_report(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
-    records = Path(record_dir) / corner_name
+    folder  = Path(record_dir) / corner_name
     proofs  = Path(proof_dir) / corner_name
-    ramps   = _read(records / "ramps.csv", "ramp record")
-    summary = _read(records / "summary.csv", "summary record")
-    ac      = _read(proofs / "ac_check.csv", ".ac check")
-    medians = _read(proofs / "kit_median.csv", "kit median")
-    values  = _read(proofs / "kit_values.csv", "kit comparison")
-    gates   = _read(proofs / "gates.csv", "gates")
-    path    = proofs / "path_check.csv"
+    if not (folder / "ramps.csv").is_file():
+        raise ReportError(f"ramp record missing: {folder / 'ramps.csv'}")
+    try:
+        summary, ramps, _ = records.check_records(folder, corner_name)
+    except records.RecordError as error:
+        raise ReportError(str(error)) from None
+    ramps   = numbers(ramps, ["slew_ns", "capacitance_ff", "static_ff", "miller_ff",
+                              "points"], "ramp record")
+    ac      = numbers(_read(proofs / "ac_check.csv", ".ac check record"),
+                      ["bias_pct", "gain", "ac_ff", "ac_repaired_ff", "ramp_ff",
+                       "error_ff", "error_pct"], ".ac check record",
+                      blank=("bias_pct", "gain", "ac_ff", "ac_repaired_ff", "ramp_ff",
+                             "error_ff", "error_pct"))
+    medians = numbers(_read(proofs / "kit_median.csv", "kit median record"),
+                      ["values", "cells", "median_abs_error_pct", "median_error_pct",
+                       "limit_pct"], "kit median record")
+    values  = numbers(_read(proofs / "kit_values.csv", "kit comparison record"),
+                      ["measured_ff", "shipped_ff", "error_pct"], "kit comparison record")
+    gate_rows = _read(proofs / "gates.csv", "gates record")
+    misses  = read_frame(proofs / "misses.csv", "miss record", ReportError)[0] \
+        if (proofs / "misses.csv").is_file() else None
+    if misses is None:
+        raise ReportError(f"miss record missing: {proofs / 'misses.csv'}")
     written_list = proofs / "written_cells.txt"
     if not written_list.is_file():
         raise ReportError(f"written cell list missing: {written_list}")
     written = written_list.read_text().split()
-    yosys = proofs / "yosys_map.txt"
 
+    hashes = " ".join(sorted(set(" ".join(summary["deck_hash"].astype(str)).split())))
     sections = [f"clampcap report, corner {corner_name}\n"
                 f"generated by clampcap.report from the records and proofs of "
                 f"`make library CORNER={corner_name}`\n"
-                f"decks: {' '.join(sorted(set(summary['deck_hash'])))}\n"]
+                f"decks: {hashes}\n"
+                f"The deck hashes are the first 16 hex digits of each ramp deck's cache "
+                f"key: the SHA-256 of the deck text, of every file it loads, of PDK_ROOT "
+                f"and of the ngspice version. Equal hashes mean equal runs.\n"]
 
     ramps = ramps.sort_values(["cell", "pin", "state", "slew_ns", "edge"])
     sections.append(_section(1, "Window capacitance per slew",
         "The table below gives each ramp's window capacitance with its static and "
-        "Miller parts (fF).",
+        "Miller parts (fF). miller_note says whether the window charge was split at "
+        "the first stage's 50 % crossing (split), or why not: t50 after window, no "
+        "crossing where the stage is held, no stage on a pad pin. points is the count "
+        "of ngspice time points of the run that holds the ramp.",
         _table(ramps, ["cell", "pin", "state", "slew_ns", "edge", "capacitance_ff",
                        "static_ff", "miller_ff", "miller_note", "points"])))
     sections.append(_section(2, "Written values",
@@ -69,7 +152,12 @@ def build_report(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
                          "fall_min_ff", "fall_max_ff", "capacitance_ff"])))
     sections.append(_section(3, ".ac admittance check",
         "The table below compares the .ac capacitance at 1 MHz with the ramp at three "
-        "bias points and over the window; the limit is the specification's 5 % or 10 fF.",
+        "bias points and over the window; the limit is the specification's 5 % or "
+        "10 fF. gain is the first stage's small-signal gain d v(stage) / d v(pin) at "
+        "the bias point, from a .dc sweep; a bias point is used only where its "
+        "magnitude is under 0.5. ac_ff runs the kit's own diode cards; "
+        "ac_repaired_ff runs the same deck with the antenna repair, so the two "
+        "differ by what the repair moves.",
         _table(ac, ["cell", "pin", "state", "kind", "edge", "bias_pct", "gain", "ac_ff",
                     "ac_repaired_ff", "ramp_ff", "error_ff", "error_pct", "passes"])))
     sections.append(_section(4, "Kit median",
@@ -79,41 +167,51 @@ def build_report(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
         + "\n\n" + _table(medians, ["pin_class", "netlist", "values", "cells",
                                     "median_abs_error_pct", "median_error_pct",
                                     "limit_pct", "passes"])))
-    if path.is_file():
-        frame = _read(path, "path check")
-        body = _table(frame, ["cell", "pin", "edge", "analysis", "sta_ps", "ngspice_ps",
-                              "error_pct", "ideal_load_ff", "sta_ideal_ps",
-                              "ngspice_ideal_ps", "driver_error_pct", "passes"])
-    else:
-        body = "no core pin in this run"
     sections.append(_section(5, "Path check",
         "The table below gives sg13g2_buf_1's delay into each core pin in OpenSTA's min "
         "and max analysis against ngspice, with the driver's own error on an ideal "
-        "load of the value OpenSTA used; the limit is the specification's 10 %.", body))
+        "load of the value OpenSTA used; the limit is the specification's 10 %.",
+        path_body(proofs, summary)))
     sections.append(_section(6, "Gates and written library",
         "The table below gives each gate per pin; a cell is written only where every "
         "pin passes every gate.",
-        _table(gates, ["cell", "pin", "gate", "passes", "figure", "limit"])
+        _table(gate_rows, ["cell", "pin", "gate", "passes", "figure", "limit"])
         + f"\n\nwritten cells: {', '.join(written) if written else 'none'}"))
-    yosys_text = yosys.read_text().strip() if yosys.is_file() else "not run"
-    sections.append(_section(7, "Yosys map",
-        "The lines below are the Yosys map result on the written library.", yosys_text))
+    sections.append(_section(7, "Misses",
+        "The lines below give each gate that a pin misses, with its measured error, "
+        "the limit and the cause that the design review names. Each missing pin "
+        "leaves its cell out of the written library and stands on signoff/pending.",
+        miss_lines(misses)))
+    sections.append(_section(8, "Yosys map",
+        "The lines below are the Yosys map result on the written library.",
+        yosys_body(proofs, corner_name)))
     return "\n".join(sections)
 
 
+# ---- command line ------------------------------------------------------------
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the corner report")
-    parser.add_argument("--corner", default=kit.DEFAULT_CORNER)
-    parser.add_argument("--out", required=True)
+    parser = kit.Parser(prog="python3 -m clampcap.report",
+                                     description="write the corner report")
+    parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
+                        help=f"corner name (default {kit.DEFAULT_CORNER})")
+    parser.add_argument("--out", required=True, help="report file to write")
     args = parser.parse_args(argv)
+    out = Path(args.out)
     try:
+        kit.corner(args.corner)
+        if out.is_dir():
+            raise ReportError(f"--out {out} is a folder, not a file")
         text = build_report(args.corner)
-    except (ReportError, OSError) as error:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+    except (ReportError, kit.KitError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
-    print(f"report: {args.out}")
+    except OSError as error:
+        print(f"report: {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
+    print(f"report: {out}")
     return 0
 
 

@@ -45,7 +45,8 @@ class RunError(RuntimeError):
     def __init__(self, deck, reason, log=None):
         self.deck, self.reason, self.log = deck, reason, log
         where = f" (log {log})" if log else ""
-        super().__init__(f"deck {deck}: {reason}{where}")
+        deck_name = f"deck {deck}: " if deck else ""
+        super().__init__(f"{deck_name}{reason}{where}")
 
 
 @dataclass
@@ -128,10 +129,10 @@ def ngspice_version():
     try:
         result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
     except FileNotFoundError:
-        raise RunError("ngspice", "ngspice is not on PATH") from None
+        raise RunError(None, "ngspice is not on PATH") from None
     match = re.search(r"ngspice-\S+", result.stdout)
     if result.returncode != 0 or not match:
-        raise RunError("ngspice", "ngspice -v gave no version")
+        raise RunError(None, "ngspice -v gave no version")
     return match.group(0)
 
 

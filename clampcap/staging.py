@@ -2,7 +2,6 @@
 # staging.py                 staged netlist copy and cell presence check
 # ------------------------------------------------------------------------------
 
-import argparse
 import re
 import shutil
 import sys
@@ -107,7 +106,7 @@ def report(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="stage the kit netlist")
+    parser = kit.Parser(description="stage the kit netlist")
     parser.add_argument("--kit", default=kit.KIT_NAME,
                         help=f"kit folder under $PDK_ROOT (default {kit.KIT_NAME})")
     parser.add_argument("--cells", nargs="*", default=list(kit.CELLS),

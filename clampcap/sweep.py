@@ -224,3 +224,20 @@ def summarise(records):
     summary["capacitance_ff"] = max(summary["rise_capacitance_ff"],
                                     summary["fall_capacitance_ff"])
     return summary
+
+
+def summarise_pins(ramps):
+    """One summary row per corner, cell and pin from its ramp rows."""
+    rows = []
+    for (corner_name, cell, pin_name), frame in ramps.groupby(["corner", "cell", "pin"],
+                                                             sort=True):
+        values = summarise(frame)
+        rows.append(dict(corner=corner_name, cell=cell, pin=pin_name,
+                         pin_class=frame["pin_class"].iloc[0],
+                         rise_capacitance_ff=values["rise_capacitance_ff"],
+                         fall_capacitance_ff=values["fall_capacitance_ff"],
+                         rise_min_ff=values["rise_min_ff"], rise_max_ff=values["rise_max_ff"],
+                         fall_min_ff=values["fall_min_ff"], fall_max_ff=values["fall_max_ff"],
+                         capacitance_ff=values["capacitance_ff"],
+                         deck_hash=" ".join(sorted(set(frame["deck_hash"])))))
+    return pd.DataFrame(rows)

@@ -5,7 +5,6 @@
 # A report, not a gate: it runs the sample's ramp decks afresh (the cache is
 # bypassed) and prints what each pin-state cost.
 
-import argparse
 import sys
 import tempfile
 import time
@@ -18,13 +17,20 @@ from clampcap import characterise, decks, kit, runner, staging  # noqa: E402
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="time the sample's ramp decks")
-    parser.add_argument("--corner", default=kit.DEFAULT_CORNER)
-    parser.add_argument("--jobs", type=int)
+    parser = kit.Parser(description="time the sample's ramp decks")
+    parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
+                        help=f"corner name (default {kit.DEFAULT_CORNER})")
+    parser.add_argument("--jobs", type=characterise.worker_argument,
+                        default=kit.worker_count(),
+                        help="parallel ngspice runs (default the cores this process "
+                             "may use)")
     args = parser.parse_args(argv)
-
+    try:
+        cor = kit.corner(args.corner)
+    except kit.KitError as error:
+        print(f"benchmark: {error}", file=sys.stderr)
+        return 1
     staging.stage()
-    cor = kit.corner(args.corner)
     thresholds = characterise.kit_thresholds(args.corner)
     jobs = []
     for pin in characterise.select_pins(sample=True):
@@ -34,7 +40,7 @@ def main(argv=None):
                                                      thresholds=thresholds)))
     start = time.monotonic()
     with tempfile.TemporaryDirectory() as cache, \
-            ThreadPoolExecutor(max_workers=args.jobs or None) as pool:
+            ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(runner.run, deck, None, True, cache) for _, _, deck in jobs]
         results = [future.result() for future in futures]
     wall = time.monotonic() - start

@@ -76,6 +76,10 @@ def test_missing_proof_rows_fail():
 def test_pending_rows_must_carry_every_miss(tmp_path):
     _, _, misses = gates.decide(*inputs(median_pass=(False, True), path_pass=False))
     rows = gates.pending_rows(CORNER, misses)
+    assert [r.split()[0] for r in rows] == [
+        f"written:sg13g2_IOPadIn/{CORNER}/pad", f"written:sg13g2_IOPadOut4mA/{CORNER}/c2p"]
+    assert "kit_median: class pad input median 58.3 %" in rows[0]
+    assert "limit 25 % plain" in rows[0] and "R3, R17" in rows[0]
     pending = tmp_path / "pending"
     pending.write_text("\n".join(rows) + "\n")
     assert gates.check_pending(CORNER, misses, pending) == []
@@ -83,8 +87,69 @@ def test_pending_rows_must_carry_every_miss(tmp_path):
     assert any("not on the pending list" in p for p in gates.check_pending(CORNER, misses, pending))
     pending.write_text("\n".join(r.replace("+24.4", "+20.0") for r in rows) + "\n")
     assert any("measured" in p for p in gates.check_pending(CORNER, misses, pending))
-    pending.write_text("\n".join(rows) + f"\nwritten:ac_check:x/{CORNER}/pad  stale row here\n")
+    pending.write_text("\n".join(r.replace("limit 10 %", "limit 20 %") for r in rows) + "\n")
+    assert any("limit 10 %" in p for p in gates.check_pending(CORNER, misses, pending))
+    pending.write_text("\n".join(r.replace("path_check:", "path:") for r in rows) + "\n")
+    assert any("gate path_check" in p for p in gates.check_pending(CORNER, misses, pending))
+    pending.write_text("\n".join(rows) + f"\nwritten:x/{CORNER}/pad  stale row here\n")
     assert any("no miss behind it" in p for p in gates.check_pending(CORNER, misses, pending))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("garbled", "not in signoff's form"),
+    ("plan:driver_library:sg13g2_buf_1", "no reason"),
+    ("plan:driver_library:sg13g2_buf_1   ", "no reason"),
+    ("plan:a:b:c  four parts", "not in signoff's form"),
+    ("written:kit_median:sg13g2_IOPadIn/typ/pad  keyed by gate", "keyed by cell, corner"),
+])
+def test_bad_pending_line_fails_naming_the_line(tmp_path, line, message):
+    pending = tmp_path / "pending"
+    pending.write_text(f"# a comment\nplan:fault:x  a reason\n{line}\n")
+    problems = gates.check_pending(CORNER, pd.DataFrame(columns=["cell", "pin"]), pending)
+    assert len(problems) == 1 and message in problems[0] and "line 3" in problems[0]
+
+
+def test_pending_list_that_does_not_read_fails(tmp_path):
+    with pytest.raises(gates.GateError, match="does not read"):
+        gates.check_pending(CORNER, pd.DataFrame(columns=["cell", "pin"]),
+                            tmp_path / "none")
+
+
+def test_yosys_row_stands_while_no_pad_cell_is_judged(tmp_path):
+    empty = pd.DataFrame(columns=["cell", "pin"])
+    pending = tmp_path / "pending"
+    key = f"proof:yosys_map/{CORNER}"
+    pending.write_text(f"{key}  the written library holds no pad cell\n")
+    assert gates.check_pending(CORNER, empty, pending, yosys_judged=[]) == []
+    assert "must leave" in gates.check_pending(CORNER, empty, pending,
+                                               yosys_judged=["sg13g2_IOPadIn"])[0]
+    pending.write_text("")
+    assert "must stand" in gates.check_pending(CORNER, empty, pending, yosys_judged=[])[0]
+    assert gates.check_pending(CORNER, empty, pending, yosys_judged=["sg13g2_IOPadIn"]) == []
+
+
+def test_pin_whose_comparisons_never_ran_misses(tmp_path):
+    summary, ac, medians, values, path = inputs()
+    ac = ac.assign(error_ff=[float("nan"), 12.0], error_pct=[float("nan"), 30.0],
+                   note=["bias points: none outside the band", ""])
+    gate_rows, written, misses = gates.decide(summary, ac, medians, values, path)
+    assert written == ["sg13g2_IOPadOut4mA"]
+    assert misses.iloc[0]["figure"].startswith("no comparison ran: bias points")
+    ac.loc[1, "error_ff"] = float("nan")
+    ac = pd.concat([ac, ac.iloc[[0]].assign(cell="sg13g2_IOPadOut4mA", pin="c2p",
+                                           error_ff=2.0, error_pct=5.0)])
+    _, written, misses = gates.decide(summary, ac, medians, values, path)
+    assert written == []
+    assert "1 comparison(s) did not run" in misses.iloc[1]["figure"]
+
+
+def test_gate_errors_name_the_pin():
+    summary, ac, medians, values, path = inputs()
+    with pytest.raises(gates.GateError, match="sg13g2_IOPadIn/pad: 1 kit median rows|"
+                                              "sg13g2_IOPadIn/pad: 0 kit median rows"):
+        gates.decide(summary, ac, medians.assign(pin_class="other"), values, path)
+    with pytest.raises(gates.GateError, match="sg13g2_IOPadIn/pad: 0 kit comparisons"):
+        gates.decide(summary, ac, medians, values.iloc[1:], path)
 
 
 def test_written_library_checked_against_the_gates(tmp_path):

@@ -6,10 +6,10 @@ import re
 import shutil
 import subprocess
 
-from clampcap import decks, kit, liberty_writer
+from clampcap import characterise, decks, kit, liberty_writer
 
 HAND_DECK = kit.ROOT / "tests" / "cases" / "hand" / "c2p_edges.sp"
-SAMPLE    = kit.ROOT / "liberty" / "candidate" / f"clampcap_{kit.DEFAULT_CORNER}.lib"
+CORNER    = kit.DEFAULT_CORNER
 EDGE_GAP_FF = 1.0            # the edges must differ clearly for the check to bite
 
 
@@ -27,9 +27,20 @@ def hand_values(tmp_path):
     return {edge: float(value) * 1e15 for edge, value in values.items()}
 
 
+def built_library(folder):
+    """c2p of sg13g2_IOPadOut4mA characterised and written here."""
+    pins = [p for p in characterise.select_pins(cells=["sg13g2_IOPadOut4mA"])
+            if p.pin == "c2p"]
+    _, summary, _, _ = characterise.characterise(CORNER, pins)
+    header = liberty_writer.write_header(CORNER, folder / "header.lib")
+    cell = liberty_writer.write_cell(CORNER, "sg13g2_IOPadOut4mA", summary,
+                                     folder / "sg13g2_IOPadOut4mA.cell")
+    return liberty_writer.merge(header, [cell], folder / "built.lib")
+
+
 def test_written_edges_match_the_hand_deck(tmp_path):
     hand = hand_values(tmp_path)
-    pins = liberty_writer.read_pin_capacitance(SAMPLE)
+    pins = liberty_writer.read_pin_capacitance(built_library(tmp_path))
     c2p = pins[(pins["cell"] == "sg13g2_IOPadOut4mA") & (pins["pin"] == "c2p")].iloc[0]
     rise, fall = float(c2p["rise_max"]), float(c2p["fall_max"])
     gap = abs(fall - rise)

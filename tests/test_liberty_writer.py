@@ -421,13 +421,20 @@ def command(*args):
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
+def consistent_records(folder):
+    """Ramps, summary and selection that agree, as characterise writes them."""
+    from test_records import write
+    return write(folder / "records") / "summary.csv"
+
+
 def test_command_line_builds_a_library(tmp_path):
     header = tmp_path / "lib" / TYPICAL / "header.lib"
     cell   = tmp_path / "lib" / TYPICAL / "sg13g2_IOPadIn.cell"
     out    = tmp_path / "lib" / f"{LIBRARY}.lib"
+    summary = consistent_records(tmp_path)
     assert command("header", "--corner", TYPICAL, "--out", header).returncode == 0
     assert command("cell", "--corner", TYPICAL, "--cell", "sg13g2_IOPadIn",
-                   "--summary", SUMMARY, "--out", cell).returncode == 0
+                   "--summary", summary, "--out", cell).returncode == 0
     assert command("merge", "--header", header, "--out", out, cell).returncode == 0
     frame = writer.read_pin_capacitance(out)
     assert list(frame["pin"]) == ["pad"]
@@ -435,7 +442,7 @@ def test_command_line_builds_a_library(tmp_path):
 
 def test_command_line_refuses_with_a_clear_error(tmp_path):
     result = command("cell", "--corner", TYPICAL, "--cell", "sg13g2_IOPadNothing",
-                     "--summary", SUMMARY, "--out", tmp_path / "x.cell")
+                     "--summary", consistent_records(tmp_path), "--out", tmp_path / "x.cell")
     assert result.returncode != 0
     assert "liberty_writer: error: cell sg13g2_IOPadNothing is not in the kit Liberty" \
         in result.stderr

@@ -18,16 +18,46 @@ def all_decks():
             for deck in decks.op_decks(cell, kit.corner(corner_name), kit.io_netlist(), temp)]
 
 
+def logic_problems(deck, result, cor):
+    """Where an operating point is not the cell's logic, within 10 % of a rail."""
+    problems = []
+    for output in deck.outputs:
+        plot  = rawfile.read_plot(result.raw(output.raw))
+        state = output.extra["state"]
+        level = {name: plot[f"v({name})"].real[0] for name in ("pad", "p2c", "c2p")
+                 if f"v({name})" in plot}
+        driven = "c2p" in state and state.get("c2p_en", 1) == 1
+        pad = state["c2p"] if driven else state["pad"]
+        if driven and abs(level["pad"] - pad * cor.iovdd) > 0.1 * cor.iovdd:
+            problems.append(f"{deck.name} {state}: pad at {level['pad']:.3f} V")
+        if "p2c" in level and abs(level["p2c"] - pad * cor.vdd) > 0.1 * cor.vdd:
+            problems.append(f"{deck.name} {state}: p2c at {level['p2c']:.3f} V")
+    return problems
+
+
 def test_every_state_converges_without_fallback(tmp_path):
-    with ThreadPoolExecutor() as pool:
-        results = list(pool.map(lambda d: runner.run(d, cache_dir=tmp_path / "cache"),
-                                all_decks()))
+    # the runner fails a run on a singular matrix, failed stepping or the
+    # transient fallback; here every state also holds the cell's logic
+    jobs = [(deck, kit.corner(name)) for name, temp in CONDITIONS for cell in kit.CELLS
+            for deck in decks.op_decks(cell, kit.corner(name), kit.io_netlist(), temp)]
+    with ThreadPoolExecutor(max_workers=kit.worker_count()) as pool:
+        results = list(pool.map(lambda job: runner.run(job[0], cache_dir=tmp_path / "cache"),
+                                jobs))
     states = sum(len(result.points) for result in results)
     assert states == len(CONDITIONS) * 24
-    for result in results:
-        for raw in result.points:
-            plot = rawfile.read_plot(result.raw(raw))
-            assert abs(plot["v(sub!)"].real[0]) < 1e-3
+    problems = [p for (deck, cor), result in zip(jobs, results)
+                for p in logic_problems(deck, result, cor)]
+    assert problems == []
+
+
+def test_logic_check_catches_a_wrong_level(tmp_path):
+    cor = kit.corner(kit.DEFAULT_CORNER)
+    deck = decks.op_decks("sg13g2_IOPadIn", cor, kit.io_netlist())[0]
+    result = runner.run(deck, cache_dir=tmp_path / "cache")
+    assert logic_problems(deck, result, cor) == []
+    for output in deck.outputs:
+        output.extra["state"] = dict(pad=1 - output.extra["state"]["pad"])
+    assert len(logic_problems(deck, result, cor)) == len(deck.outputs)
 
 
 def test_disabled_pad_is_held():

@@ -187,3 +187,170 @@ def test_dc_sweep_short_of_its_points_fails(tmp_path):
     short = Output("dc.raw", "dc", limit=205, extra=dict(points=42))
     with pytest.raises(runner.RunError, match="41 sweep points, expected 42"):
         runner.check_output(deck, short, result.raw("dc.raw"))
+
+
+# ---- cache integrity ---------------------------------------------------------
+
+C2P = next(p for p in kit.load_pins() if p.key == "sg13g2_IOPadOut4mA/c2p")
+TYPICAL = kit.corner(kit.DEFAULT_CORNER)
+SLEWS = [0.2, 0.5]                       # ns, two ramps of the c2p sweep range
+
+
+def c2p_deck():
+    return decks.ramp_deck(C2P, {}, TYPICAL, SLEWS)
+
+
+def c2p_values(result, deck):
+    from clampcap import characterise
+    return [row["capacitance_ff"] for output in deck.outputs
+            for row in characterise.measure_ramp(result.raw(output.raw), C2P, TYPICAL,
+                                                 output, (10.0, 90.0))]
+
+
+def edit_samples(path, vector, change, points=None):
+    """Change one vector of a binary raw file in place: all, or its peak sample."""
+    plot = rawfile.read_plot(path)
+    data = bytearray(path.read_bytes())
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    column = plot.variables.index(vector)
+    count = len(plot.variables)
+    peak = int(abs(plot[vector].real).argmax())
+    for point in range(plot.points) if points is None else [peak]:
+        offset = start + 8 * (point * count + column)
+        data[offset:offset + 8] = change(bytes(data[offset:offset + 8]))
+    path.write_bytes(bytes(data))
+
+
+def flip_bit(value):
+    # lowest exponent-side mantissa bit: about 6 % of the sample
+    return value[:6] + bytes([value[6] ^ 0x01]) + value[7:]
+
+
+def tripled(value):
+    import struct
+    return struct.pack("<d", 3.0 * struct.unpack("<d", value)[0])
+
+
+def test_manifest_holds_size_and_hash(tmp_path):
+    deck = c2p_deck()
+    result = runner.run(deck, cache_dir=tmp_path / "cache")
+    data = __import__("json").loads((result.folder / "manifest.json").read_text())
+    for output in deck.outputs:
+        path = result.raw(output.raw)
+        assert data["files"][output.raw] == dict(size=path.stat().st_size,
+                                                 sha256=runner.file_digest(path))
+
+
+@pytest.mark.parametrize("change, points", [(flip_bit, "peak"), (tripled, None)],
+                         ids=["one bit of one sample", "tripled current"])
+def test_altered_raw_file_is_set_aside_and_run_again(tmp_path, capsys, change, points):
+    cache = tmp_path / "cache"
+    deck = c2p_deck()
+    first = runner.run(deck, cache_dir=cache)
+    clean = c2p_values(first, deck)
+    raw = first.raw(deck.outputs[1].raw)
+    edit_samples(raw, "i(vpin)", change, points)
+    assert c2p_values(first, deck) != clean
+
+    again = runner.run(deck, cache_dir=cache)
+    message = capsys.readouterr().err
+    assert not again.cached and again.key == first.key
+    assert deck.name in message and str(first.folder) in message
+    assert "SHA-256" in message
+    assert c2p_values(again, deck) == clean
+    assert len(list((cache / "rejected").iterdir())) == 1
+    assert runner.run(deck, cache_dir=cache).cached
+
+
+@pytest.mark.parametrize("damage", ["truncated raw", "missing raw", "garbled manifest",
+                                    "manifest without hashes"])
+def test_damaged_entry_is_set_aside_and_run_again(tmp_path, capsys, damage):
+    cache = tmp_path / "cache"
+    deck = c2p_deck()
+    first = runner.run(deck, cache_dir=cache)
+    raw, manifest = first.raw(deck.outputs[0].raw), first.folder / "manifest.json"
+    if damage == "truncated raw":
+        raw.write_bytes(raw.read_bytes()[:-800])
+    elif damage == "missing raw":
+        raw.unlink()
+    elif damage == "garbled manifest":
+        manifest.write_text("{ garbled")
+    else:
+        data = __import__("json").loads(manifest.read_text())
+        del data["files"]
+        manifest.write_text(__import__("json").dumps(data))
+    again = runner.run(deck, cache_dir=cache)
+    assert not again.cached
+    assert deck.name in capsys.readouterr().err
+    assert runner.entry_fault(deck, again.folder) is None
+
+
+def test_second_failure_names_the_deck(tmp_path):
+    cache = tmp_path / "cache"
+    deck = c2p_deck()
+    first = runner.run(deck, cache_dir=cache)
+    edit_samples(first.raw(deck.outputs[0].raw), "i(vpin)", flip_bit, "peak")
+
+    def refuse(deck, folder):
+        raise runner.RunError(deck.name, "rerun refused by the test's check")
+
+    with pytest.raises(runner.RunError, match=deck.name):
+        runner.run(deck, check=refuse, cache_dir=cache)
+    assert not (first.folder / "manifest.json").exists()
+
+
+# ---- checkout-free decks -----------------------------------------------------
+
+def test_deck_text_and_key_do_not_name_the_checkout(tmp_path):
+    deck = c2p_deck()
+    assert str(kit.ROOT) not in deck.text
+    assert str(kit.build_dir()) not in deck.text
+    assert ".include antenna_repair.lib" in deck.text
+    assert ".include sg13g2_io.spi" in deck.text
+    names = dict(runner.deck_files(deck))
+    assert names["antenna_repair.lib"] == decks.ANTENNA_REPAIR.resolve()
+
+
+def test_key_is_the_same_from_another_checkout(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(kit.ROOT / "models", copy / "models")
+    shutil.copy(decks.staged_netlist(), tmp_path / "sg13g2_io.spi")
+    deck = c2p_deck()
+    moved = Deck(deck.name, deck.text, deck.outputs, deck.repaired,
+                 files={"antenna_repair.lib": copy / "models" / "antenna_repair.lib",
+                        "sg13g2_io.spi": tmp_path / "sg13g2_io.spi"})
+    assert runner.cache_key(moved) == runner.cache_key(deck)
+    (copy / "models" / "antenna_repair.lib").write_text(
+        decks.ANTENNA_REPAIR.read_text() + "* one more line\n")
+    assert runner.cache_key(moved) != runner.cache_key(deck)
+
+
+# ---- kit cards shown by every deck that keeps them (design review R20) -------
+
+def test_kit_card_deck_that_prints_no_tt_fails():
+    with pytest.raises(runner.RunError, match="does not show tt of darea"):
+        runner.check_log(diode_deck(repaired=False), "No. of Data Rows : 10\n")
+
+
+def test_kit_card_deck_showing_another_tt_fails():
+    log = "@darea[tt] = 7.009000e-07\n@dperim[tt] = 7.000000e-07\n"
+    with pytest.raises(runner.RunError, match="not the kit's"):
+        runner.check_log(diode_deck(repaired=False), log)
+
+
+def test_kit_tt_is_read_from_the_cards():
+    values = runner.kit_diode_tt(runner.loaded_files(diode_deck(repaired=False)))
+    # diodes.lib of the kit: tt=7.009E-007 on both cards
+    assert values == {"darea": 7.009e-07, "dperim": 7.009e-07}
+
+
+def test_deck_without_diode_cards_needs_no_tt(tmp_path):
+    model = tmp_path / "model_card.lib"
+    shutil.copy(CASES / "model_card.lib", model)
+    runner.check_log(cache_deck(model), "No. of Data Rows : 1\n")
+
+
+def test_ngspice_missing_from_path_is_one_line(monkeypatch, tmp_path, folder):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(runner.RunError, match="ngspice is not on PATH"):
+        runner.execute(diode_deck(repaired=True), folder)
