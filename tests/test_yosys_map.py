@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from clampcap import kit, yosys_map
-from clampcap.yosys_map import INPUT_CELL, OUTPUT_CELL, mapped_checks
+from clampcap.yosys_map import INPUT_CELL, NOT_JUDGED, OUTPUT_CELL, mapped_checks
 
 CASES     = Path(__file__).resolve().parent / "cases"
 BOTH      = CASES / "path" / "pads.lib"
@@ -60,12 +60,62 @@ def test_only_the_held_pad_cells_are_used(tmp_path):
     assert result.counts[OUTPUT_CELL] == 0
 
 
-def test_library_without_pads_says_so(tmp_path):
+def test_library_without_pads_is_not_judged(tmp_path):
     result = yosys_map.yosys_map(CORNER, NO_PADS, work_dir=tmp_path)
-    assert result.passes, result.problems
+    assert not result.passes
+    assert result.problems == []
     assert result.pads == ()
-    assert "core logic is mapped alone" in result.note
-    assert "core logic is mapped alone" in yosys_map.report_text(result)
+    assert result.result == NOT_JUDGED
+    assert f"neither {INPUT_CELL} nor {OUTPUT_CELL}" in result.note
+    path = yosys_map.write_report(result, tmp_path)
+    lines = path.read_text().splitlines()
+    assert lines[-1] == "result       NOT JUDGED: no pad cell"
+    assert "judged no pad cell" in path.read_text()
+    assert yosys_map.read_report(path, CORNER) == ((), False)
+
+
+def test_reader_gives_both_sample_cells_and_pass(tmp_path):
+    result = yosys_map.yosys_map(CORNER, BOTH, work_dir=tmp_path)
+    path = yosys_map.write_report(result, tmp_path)
+    verdict = yosys_map.read_report(path, CORNER)
+    assert verdict.pads == PADS
+    assert verdict.passes
+
+
+def test_reader_gives_a_failed_map(tmp_path):
+    result = yosys_map.yosys_map(CORNER, INPUTS, cells=PADS, work_dir=tmp_path)
+    path = yosys_map.write_report(result, tmp_path)
+    assert yosys_map.read_report(path, CORNER) == (PADS, False)
+
+
+def test_not_judged_names_the_gates_that_left_the_pads_out(tmp_path):
+    folder = tmp_path / CORNER
+    folder.mkdir()
+    (folder / "gates.csv").write_text(
+        "cell,pin,gate,passes,figure,limit\n"
+        f"{INPUT_CELL},pad,ac_check,True,x,y\n"
+        f"{INPUT_CELL},pad,kit_median,False,x,y\n"
+        f"{OUTPUT_CELL},c2p,path_check,False,x,y\n")
+    reason = yosys_map.gate_reason(CORNER, PADS, tmp_path)
+    assert f"{INPUT_CELL} missed kit_median;" in reason
+    assert f"{OUTPUT_CELL} missed path_check" in reason
+    assert "ac_check" not in reason
+    (folder / "gates.csv").write_text("cell,pin,gate,passes\n"
+                                      f"{INPUT_CELL},pad,kit_median,maybe\n")
+    assert "garbled" in yosys_map.gate_reason(CORNER, PADS, tmp_path)
+    (folder / "gates.csv").unlink()
+    assert "no gate record" in yosys_map.gate_reason(CORNER, PADS, tmp_path)
+
+
+def test_command_line_not_judged_exits_zero(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(yosys_map, "PROOF_DIR", tmp_path)
+    assert yosys_map.main(["--corner", CORNER, "--liberty", str(NO_PADS)]) == 0
+    out = capsys.readouterr().out
+    assert "judged no pad cell" in out
+    assert "NOT JUDGED: no pad cell" in out
+    assert "PASS" not in out
+    path = tmp_path / CORNER / "yosys_map.txt"
+    assert yosys_map.read_report(path) == ((), False)
 
 
 @pytest.mark.parametrize("library", [GARBLED, CASES / "yosys" / "absent.lib"])
@@ -73,6 +123,69 @@ def test_garbled_or_absent_library_fails(tmp_path, library):
     result = yosys_map.yosys_map(CORNER, library, work_dir=tmp_path)
     assert not result.passes
     assert result.problems
+
+
+# ---- report reader -----------------------------------------------------------
+
+def sample_report(pads=PADS, problems=()):
+    result = yosys_map.MapResult(corner=CORNER, liberty="pads.lib", passes=False,
+                                 pads=pads, problems=list(problems),
+                                 statistics="   Chip area: 1.0")
+    return yosys_map.report_text(result)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("no result",    "no result line"),
+    ("unknown",      "unknown result"),
+    ("not last",     "no result line"),
+    ("no title",     "title"),
+    ("no pad line",  "pad cells"),
+    ("unknown pad",  "names pad cells"),
+    ("empty pass",   "result PASS with pad cells none"),
+    ("judged none",  "NOT JUDGED: no pad cell with pad cells"),
+    ("other corner", "not typ_1p2V_3p3V_25C"),
+    ("empty",        "title"),
+])
+def test_garbled_report_raises(tmp_path, change, message):
+    text = sample_report()
+    if change == "no result":
+        text = text.replace("result       PASS\n", "")
+    elif change == "unknown":
+        text = text.replace("result       PASS", "result       MAYBE")
+    elif change == "not last":
+        text += "trailing words\n"
+    elif change == "no title":
+        text = text.split("\n", 1)[1]
+    elif change == "no pad line":
+        text = text.replace("pad cells ", "pad cell  ")
+    elif change == "unknown pad":
+        text = text.replace(INPUT_CELL, "sg13g2_IOPadOut30mA")
+    elif change == "empty pass":
+        text = sample_report(pads=())
+        text = text.replace("NOT JUDGED: no pad cell", "PASS")
+    elif change == "judged none":
+        text = text.replace("result       PASS", "result       NOT JUDGED: no pad cell")
+    elif change == "other corner":
+        text = text.replace(CORNER, "fast_1p65V_3p6V_m40C")
+    elif change == "empty":
+        text = ""
+    path = tmp_path / "yosys_map.txt"
+    path.write_text(text)
+    with pytest.raises(yosys_map.YosysMapError, match=message):
+        yosys_map.read_report(path, CORNER)
+
+
+def test_reader_on_sample_texts_both_orders(tmp_path):
+    path = tmp_path / "yosys_map.txt"
+    path.write_text(sample_report(pads=(OUTPUT_CELL, INPUT_CELL)))
+    assert yosys_map.read_report(path) == ((OUTPUT_CELL, INPUT_CELL), True)
+    path.write_text(sample_report(pads=(INPUT_CELL,), problems=["lost"]))
+    assert yosys_map.read_report(path) == ((INPUT_CELL,), False)
+
+
+def test_missing_report_raises(tmp_path):
+    with pytest.raises(yosys_map.YosysMapError, match="not found"):
+        yosys_map.read_report(tmp_path / "yosys_map.txt")
 
 
 # ---- netlist checks ----------------------------------------------------------
