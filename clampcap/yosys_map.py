@@ -15,6 +15,7 @@ import csv
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from collections import Counter
@@ -396,14 +397,84 @@ def read_report(path, corner_name=None):
 
 # ---- command line ------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m clampcap.yosys_map",
-                                     description="Yosys map of a design with pads")
-    parser.add_argument("--corner",  default=kit.DEFAULT_CORNER)
-    parser.add_argument("--liberty", required=True, help="pad Liberty under test")
+class CommandLineError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    # main prints the one line; argparse would add its usage and exit
+    def error(self, message):
+        raise CommandLineError(message)
+
+
+def corner_argument(name):
+    if not name:
+        raise argparse.ArgumentTypeError("empty corner name")
+    if name != name.strip():
+        raise argparse.ArgumentTypeError(f"corner {name!r} has leading or trailing space")
+    try:
+        kit.corner(name)
+    except kit.KitError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+    return name
+
+
+def file_argument(name):
+    path = Path(name)
+    if not path.exists():
+        raise argparse.ArgumentTypeError(f"{path} not found")
+    if not path.is_file():
+        raise argparse.ArgumentTypeError(f"{path} is not a file")
+    try:
+        with path.open("rb") as handle:
+            handle.read(1)
+    except OSError as error:
+        raise argparse.ArgumentTypeError(f"{path} does not read: {error.strerror}") \
+            from None
+    return path
+
+
+def check_cells(cells, liberty_path):
+    """Refuse pad cells the design cannot use or the library lacks."""
+    unknown = [cell for cell in cells if cell not in PAD_PINS]
+    if unknown:
+        raise YosysMapError(f"--cells {' '.join(unknown)}: the design uses only "
+                            f"{INPUT_CELL} and {OUTPUT_CELL}")
+    twice = sorted({cell for cell in cells if cells.count(cell) > 1})
+    if twice:
+        raise YosysMapError(f"--cells names {' '.join(twice)} twice")
+    held   = set(liberty_cells(liberty_path))
+    absent = [cell for cell in cells if cell not in held]
+    if absent:
+        raise YosysMapError(f"--cells {' '.join(absent)}: not in the pad library "
+                            f"{liberty_path}")
+
+
+def command_parser():
+    parser = Parser(prog="python3 -m clampcap.yosys_map",
+                    description="Yosys map of a design with pads")
+    parser.add_argument("--corner",  default=kit.DEFAULT_CORNER, type=corner_argument,
+                        help="corner name, default %(default)s")
+    parser.add_argument("--liberty", required=True, type=file_argument,
+                        help="pad Liberty under test")
     parser.add_argument("--cells",   nargs="*",
                         help="pad cells to instantiate, default those the library holds")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    # refused before anything is written
+    try:
+        args = command_parser().parse_args(argv)
+        if args.cells is not None:
+            check_cells(args.cells, args.liberty)
+    except (CommandLineError, YosysMapError) as error:
+        print(f"yosys_map: error: {error}", file=sys.stderr)
+        return 1
+    if shutil.which("yosys") is None:
+        print("yosys_map: error: Yosys (yosys) is not on PATH", file=sys.stderr)
+        return 1
+
     result = yosys_map(args.corner, args.liberty, args.cells)
     path = write_report(result)
     for problem in result.problems:

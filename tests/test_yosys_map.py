@@ -260,3 +260,67 @@ def test_garbled_netlist_fails(tmp_path):
     path.write_text("{\"modules\": ")
     with pytest.raises(yosys_map.YosysMapError):
         mapped_checks(path, PADS, set(PADS), set(), set())
+
+
+# ---- command line ------------------------------------------------------------
+
+def one_line(text):
+    return len(text.strip().splitlines()) == 1 and "Traceback" not in text
+
+
+def test_every_flag_has_a_help_text():
+    for action in yosys_map.command_parser()._actions:
+        assert action.help and action.help.strip(), action.option_strings
+
+
+@pytest.mark.parametrize("cells, library", [
+    (["nosuchcell"],               BOTH),
+    (["sg13g2_IOPadOut30mA"],      BOTH),
+    ([OUTPUT_CELL],                INPUTS),
+    ([INPUT_CELL, INPUT_CELL],     BOTH),
+])
+def test_refused_cells_leave_the_report_unchanged(tmp_path, monkeypatch, capsys,
+                                                  cells, library):
+    monkeypatch.setattr(yosys_map, "PROOF_DIR", tmp_path)
+    report = tmp_path / CORNER / "yosys_map.txt"
+    report.parent.mkdir()
+    earlier = b"Yosys map proof of an earlier run\r\n\x00 kept as it was\n"
+    report.write_bytes(earlier)
+    status = yosys_map.main(["--corner", CORNER, "--liberty", str(library),
+                             "--cells", *cells])
+    err = capsys.readouterr().err
+    assert status != 0
+    assert one_line(err) and "--cells" in err
+    assert report.read_bytes() == earlier
+    assert sorted(path.name for path in report.parent.iterdir()) == ["yosys_map.txt"]
+
+
+def test_yosys_missing_from_path(tmp_path, monkeypatch, capsys):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    monkeypatch.setattr(yosys_map, "PROOF_DIR", tmp_path / "proofs")
+    status = yosys_map.main(["--corner", CORNER, "--liberty", str(BOTH)])
+    err = capsys.readouterr().err
+    assert status != 0
+    assert one_line(err) and "yosys" in err
+    assert not (tmp_path / "proofs").exists()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--corner", "",                "--liberty", str(BOTH)], "empty corner"),
+    (["--corner", " " + CORNER,      "--liberty", str(BOTH)], "leading or trailing"),
+    (["--corner", "typ_1p2V_3p3V",   "--liberty", str(BOTH)], "unknown corner"),
+    (["--corner", CORNER], "--liberty"),
+    (["--corner", CORNER, "--liberty", str(CASES / "yosys" / "absent.lib")], "not found"),
+    (["--corner", CORNER, "--liberty", str(CASES / "yosys")], "is not a file"),
+])
+def test_bad_command_lines_end_in_one_line(tmp_path, monkeypatch, capsys, arguments,
+                                           message):
+    monkeypatch.setattr(yosys_map, "PROOF_DIR", tmp_path / "proofs")
+    status = yosys_map.main(arguments)
+    captured = capsys.readouterr()
+    assert status != 0
+    assert one_line(captured.err) and message in captured.err
+    assert captured.out == ""
+    assert not (tmp_path / "proofs").exists()
