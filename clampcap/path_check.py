@@ -7,7 +7,8 @@
 # loads). A kit sg13g2_buf_1 drives each core input pin. OpenSTA's
 # report_dcalc gives its delay into the pin in the min and the max analysis;
 # ngspice runs the buffer's transistor netlist into the real pad cell, and the
-# same buffer into ideal capacitors equal to the loads OpenSTA used.
+# same buffer into ideal capacitors equal to the loads OpenSTA used. Records
+# that hold no core pin give a record with its header and no row.
 
 import argparse
 import math
@@ -508,15 +509,20 @@ def run_path(pin, state, cor, ideal_loads_ff, thresholds, netlist=None):
 # ---- records -----------------------------------------------------------------
 
 def read_records(records, corner_name):
+    """Core input pins of the records at one corner, as (cell, pin); may be none."""
     frame, source = read_frame(records, "records", PathCheckError)
     for column in ("corner", "cell", "pin", "pin_class"):
         if column not in frame.columns:
             raise PathCheckError(f"{source} lacks column {column}")
-    rows = frame[(frame["corner"] == corner_name)
-                 & frame["pin_class"].isin(CORE_CLASSES)]
+    rows = frame[frame["corner"] == corner_name]
     if rows.empty:
-        raise PathCheckError(f"{source} holds no core input pin at {corner_name}")
-    return rows[["cell", "pin"]].drop_duplicates().itertuples(index=False)
+        raise PathCheckError(f"{source} holds no row at {corner_name}")
+    unknown = sorted(set(rows["pin_class"].astype(str)) - set(kit.PIN_CLASSES))
+    if unknown:
+        raise PathCheckError(f"{source} holds unknown pin class {', '.join(unknown)}")
+    rows = rows[rows["pin_class"].isin(CORE_CLASSES)]
+    return list(rows[["cell", "pin"]].drop_duplicates().itertuples(index=False,
+                                                                   name=None))
 
 
 def table_pin(cell, pin_name, pins):
@@ -528,8 +534,22 @@ def table_pin(cell, pin_name, pins):
 
 # ---- path check --------------------------------------------------------------
 
+class Progress:
+    """One line a finished deck: count of total, name, seconds or cached."""
+
+    def __init__(self, total, show=print):
+        self.total, self.count, self.show = total, 0, show
+
+    def __call__(self, deck, result):
+        self.count += 1
+        if self.count > self.total:
+            raise PathCheckError(f"deck {deck.name} is beyond the {self.total} counted")
+        timing = "cached" if result.cached else f"{result.seconds:.1f} s"
+        self.show(f"path_check: {self.count}/{self.total} {deck.name} {timing}")
+
+
 def check_pin(pin, cor, liberty_path, stdcell_liberty, thresholds, folder,
-              netlist=None):
+              netlist=None, on_deck=None):
     where = f"{pin.cell}/{pin.pin} at {cor.name}"
     loads = expected_loads(pin_ranges(liberty_path, pin.cell, pin.pin))
 
@@ -562,6 +582,8 @@ def check_pin(pin, cor, liberty_path, stdcell_liberty, thresholds, folder,
     for state in pin.states:
         deck, result, delays = run_path(pin, state, cor, [used[k] for k in order],
                                         thresholds, netlist)
+        if on_deck is not None:
+            on_deck(deck, result)
         for analysis in ANALYSES:
             for edge in EDGES:
                 key = (analysis, edge)
@@ -586,26 +608,31 @@ def check_pin(pin, cor, liberty_path, stdcell_liberty, thresholds, folder,
 
 
 def path_check(corner_name, liberty_path, records, work_dir=None,
-               netlist=None, pins_path=None):
-    """Path check table of every core input pin in the records."""
+               netlist=None, pins_path=None, progress=print):
+    """Path check table of every core input pin in the records; no row if none."""
     cor             = kit.corner(corner_name)
     liberty_path    = Path(liberty_path)
+    if not liberty_path.is_file():
+        raise PathCheckError(f"pad Liberty {liberty_path} not found")
     stdcell_liberty = kit.stdcell_liberty(cor)
     thresholds      = library_thresholds(stdcell_liberty)
     folder          = Path(work_dir or PROOF_DIR / corner_name / "path_check")
     pins            = kit.load_pins(pins_path)
-    if not liberty_path.is_file():
-        raise PathCheckError(f"pad Liberty {liberty_path} not found")
+
+    # every deck counted before the first runs
+    targets = [table_pin(cell, pin_name, pins)
+               for cell, pin_name in read_records(records, corner_name)]
+    counter = Progress(sum(len(pin.states) for pin in targets), progress)
 
     rows = []
-    for cell, pin_name in read_records(records, corner_name):
-        rows += check_pin(table_pin(cell, pin_name, pins), cor, liberty_path,
-                          stdcell_liberty, thresholds, folder, netlist)
+    for pin in targets:
+        rows += check_pin(pin, cor, liberty_path, stdcell_liberty, thresholds, folder,
+                          netlist, on_deck=counter)
     return pd.DataFrame(rows, columns=list(COLUMNS))
 
 
-def write_record(frame, corner_name, out_dir=PROOF_DIR):
-    path = Path(out_dir) / corner_name / "path_check.csv"
+def write_record(frame, corner_name, out_dir=None):
+    path = Path(out_dir or PROOF_DIR) / corner_name / "path_check.csv"
     path.parent.mkdir(parents=True, exist_ok=True)
     frame.to_csv(path, index=False, float_format="%.6g")
     return path
@@ -628,6 +655,13 @@ def main(argv=None):
         print(f"path_check: error: {error}", file=sys.stderr)
         return 1
     path = write_record(frame, args.corner)
+
+    # nothing to judge is a result: it stands on signoff/pending
+    if frame.empty:
+        print(f"path_check: judged no pin: the records {records} hold no core pin at "
+              f"{args.corner}; record {path} holds no row")
+        return 0
+
     print(frame[["cell", "pin", "state", "edge", "analysis", "sta_ps", "ngspice_ps",
                  "error_pct", "driver_error_pct", "passes"]]
           .to_string(index=False, float_format=lambda value: f"{value:.1f}"))

@@ -8,7 +8,9 @@
 # with a letter in it; truncated.txt stops inside the max analysis.
 
 import math
+import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pandas as pd
@@ -45,8 +47,17 @@ def c2p_records(corner=CORNER):
                               pin_class="core data")])
 
 
+def pad_records(corner=CORNER):
+    return pd.DataFrame([dict(corner=corner, cell="sg13g2_IOPadIn", pin="pad",
+                              pin_class="pad input")])
+
+
 def captured():
     return (CASES / "report_dcalc.txt").read_text()
+
+
+def one_line(text):
+    return len(text.strip().splitlines()) == 1 and "Traceback" not in text
 
 
 # ---- gate --------------------------------------------------------------------
@@ -169,9 +180,33 @@ def test_command_line_fails_without_its_library(tmp_path):
     assert path_check.main(["--corner", CORNER, "--liberty", absent]) == 1
 
 
-def test_records_without_a_core_pin_fail(tmp_path):
-    records = c2p_records().assign(pin_class="pad input")
-    with pytest.raises(PathCheckError, match="no core input pin"):
+def test_records_without_a_core_pin_give_no_row(tmp_path):
+    records = pad_records()
+    lines = []
+    frame = path_check.path_check(CORNER, PADS, records, work_dir=tmp_path,
+                                  progress=lines.append)
+    assert frame.empty
+    assert list(frame.columns) == list(path_check.COLUMNS)
+    assert lines == []
+
+
+@pytest.mark.parametrize("change, message", [
+    ("other corner",  "no row at typ_1p2V_3p3V_25C"),
+    ("unknown class", "unknown pin class core datum"),
+    ("no class",      "lacks column pin_class"),
+    ("empty",         "no row at"),
+])
+def test_records_of_another_corner_or_a_garbled_class_fail(tmp_path, change, message):
+    records = c2p_records()
+    if change == "other corner":
+        records = c2p_records("fast_1p65V_3p6V_m40C")
+    elif change == "unknown class":
+        records = records.assign(pin_class="core datum")
+    elif change == "no class":
+        records = records.drop(columns="pin_class")
+    elif change == "empty":
+        records = records.iloc[0:0]
+    with pytest.raises(PathCheckError, match=message):
         path_check.path_check(CORNER, PADS, records, work_dir=tmp_path)
 
 
@@ -183,6 +218,41 @@ def test_an_input_left_floating_fails(tmp_path):
     cor = kit.corner(CORNER)
     with pytest.raises(PathCheckError, match="c2p_en is not held"):
         path_check.check_pin(pin, cor, library, kit.stdcell_liberty(cor), {}, tmp_path)
+
+
+def test_command_line_without_a_core_pin_writes_the_header(tmp_path, monkeypatch,
+                                                           capsys):
+    monkeypatch.setattr(path_check, "PROOF_DIR", tmp_path / "proofs")
+    records = tmp_path / "summary.csv"
+    pad_records().to_csv(records, index=False)
+    assert path_check.main(["--corner", CORNER, "--liberty", str(PADS),
+                            "--records", str(records)]) == 0
+    out = capsys.readouterr().out
+    assert "judged no pin" in out and "no core pin" in out
+    record = tmp_path / "proofs" / CORNER / "path_check.csv"
+    assert record.read_text() == ",".join(path_check.COLUMNS) + "\n"
+
+
+# ---- progress ----------------------------------------------------------------
+
+def test_progress_counts_every_deck():
+    lines = []
+    progress = path_check.Progress(2, lines.append)
+    progress(SimpleNamespace(name="deck_one"), SimpleNamespace(cached=False, seconds=12.34))
+    progress(SimpleNamespace(name="deck_two"), SimpleNamespace(cached=True, seconds=9.0))
+    assert lines == ["path_check: 1/2 deck_one 12.3 s", "path_check: 2/2 deck_two cached"]
+    with pytest.raises(PathCheckError, match="beyond the 2 counted"):
+        progress(SimpleNamespace(name="deck_three"),
+                 SimpleNamespace(cached=False, seconds=1.0))
+
+
+def test_progress_of_a_run(tmp_path):
+    lines = []
+    path_check.path_check(CORNER, PADS, c2p_records(), work_dir=tmp_path,
+                          progress=lines.append)
+    assert len(lines) == 1
+    assert re.fullmatch(r"path_check: 1/1 path_sg13g2_IOPadOut4mA_c2p_none_"
+                        + CORNER + r" (\d+\.\d s|cached)", lines[0]), lines
 
 
 # ---- thresholds and delays ---------------------------------------------------
