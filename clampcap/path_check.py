@@ -13,6 +13,7 @@
 import argparse
 import math
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -640,18 +641,71 @@ def write_record(frame, corner_name, out_dir=None):
 
 # ---- command line ------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m clampcap.path_check",
-                                     description="OpenSTA buffer delay against ngspice")
-    parser.add_argument("--corner",  default=kit.DEFAULT_CORNER)
-    parser.add_argument("--liberty", required=True, help="pad Liberty under test")
-    parser.add_argument("--records", help="summary.csv, default build/records/CORNER")
-    args = parser.parse_args(argv)
-    records = args.records or RECORD_DIR / args.corner / "summary.csv"
+class CommandLineError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    # main prints the one line; argparse would add its usage and exit
+    def error(self, message):
+        raise CommandLineError(message)
+
+
+def corner_argument(name):
+    if not name:
+        raise argparse.ArgumentTypeError("empty corner name")
+    if name != name.strip():
+        raise argparse.ArgumentTypeError(f"corner {name!r} has leading or trailing space")
     try:
-        frame = path_check(args.corner, args.liberty, records)
-    except (PathCheckError, runner.RunError, decks.DeckError, kit.KitError,
-            rawfile.RawFileError, charge.ChargeError) as error:
+        kit.corner(name)
+    except kit.KitError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+    return name
+
+
+def readable_file(path, what):
+    path = Path(path)
+    if not path.exists():
+        raise PathCheckError(f"{what} {path} not found")
+    if not path.is_file():
+        raise PathCheckError(f"{what} {path} is not a file")
+    try:
+        with path.open("rb") as handle:
+            handle.read(1)
+    except OSError as error:
+        raise PathCheckError(f"{what} {path} does not read: {error.strerror}") from None
+    return path
+
+
+def file_argument(name):
+    try:
+        return readable_file(name, "file")
+    except PathCheckError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def command_parser():
+    parser = Parser(prog="python3 -m clampcap.path_check",
+                    description="OpenSTA buffer delay against ngspice")
+    parser.add_argument("--corner",  default=kit.DEFAULT_CORNER, type=corner_argument,
+                        help="corner name, default %(default)s")
+    parser.add_argument("--liberty", required=True, type=file_argument,
+                        help="pad Liberty under test")
+    parser.add_argument("--records", type=file_argument,
+                        help="summary.csv, default build/records/CORNER/summary.csv")
+    return parser
+
+
+def main(argv=None):
+    try:
+        args    = command_parser().parse_args(argv)
+        records = readable_file(args.records or RECORD_DIR / args.corner / "summary.csv",
+                                "records")
+        if shutil.which("sta") is None:
+            raise PathCheckError("OpenSTA (sta) is not on PATH")
+        frame   = path_check(args.corner, args.liberty, records)
+    except (CommandLineError, PathCheckError, runner.RunError, decks.DeckError,
+            kit.KitError, rawfile.RawFileError, charge.ChargeError) as error:
         print(f"path_check: error: {error}", file=sys.stderr)
         return 1
     path = write_record(frame, args.corner)

@@ -233,6 +233,79 @@ def test_command_line_without_a_core_pin_writes_the_header(tmp_path, monkeypatch
     assert record.read_text() == ",".join(path_check.COLUMNS) + "\n"
 
 
+def test_sta_missing_from_path(tmp_path, monkeypatch, capsys):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    monkeypatch.setattr(path_check, "PROOF_DIR", tmp_path / "proofs")
+    records = tmp_path / "summary.csv"
+    c2p_records().to_csv(records, index=False)
+    status = path_check.main(["--corner", CORNER, "--liberty", str(PADS),
+                              "--records", str(records)])
+    err = capsys.readouterr().err
+    assert status != 0
+    assert one_line(err) and "(sta) is not on PATH" in err
+    assert not (tmp_path / "proofs").exists()
+
+
+def test_every_flag_has_a_help_text():
+    for action in path_check.command_parser()._actions:
+        assert action.help and action.help.strip(), action.option_strings
+
+
+@pytest.mark.parametrize("change, message", [
+    ("empty corner",     "empty corner"),
+    ("spaced corner",    "leading or trailing"),
+    ("unknown corner",   "unknown corner"),
+    ("no liberty",       "--liberty"),
+    ("absent liberty",   "not found"),
+    ("folder liberty",   "is not a file"),
+    ("absent records",   "not found"),
+    ("folder records",   "is not a file"),
+    ("default records",  "records"),
+    ("binary records",   "does not read"),
+    ("garbled records",  "lacks column corner"),
+])
+def test_bad_command_lines_end_in_one_line(tmp_path, monkeypatch, capsys, change,
+                                           message):
+    monkeypatch.setattr(path_check, "PROOF_DIR",  tmp_path / "proofs")
+    monkeypatch.setattr(path_check, "RECORD_DIR", tmp_path / "records")
+    records = tmp_path / "summary.csv"
+    c2p_records().to_csv(records, index=False)
+    corner, liberty = CORNER, str(PADS)
+    arguments = None
+    if change == "empty corner":
+        corner = ""
+    elif change == "spaced corner":
+        corner = CORNER + " "
+    elif change == "unknown corner":
+        corner = "typ_1p2V_3p3V"
+    elif change == "no liberty":
+        arguments = ["--corner", CORNER, "--records", str(records)]
+    elif change == "absent liberty":
+        liberty = str(tmp_path / "absent.lib")
+    elif change == "folder liberty":
+        liberty = str(tmp_path)
+    elif change == "absent records":
+        records = tmp_path / "absent.csv"
+    elif change == "folder records":
+        records = tmp_path
+    elif change == "default records":
+        arguments = ["--corner", CORNER, "--liberty", liberty]
+    elif change == "binary records":
+        records.write_bytes(b"\x89PNG\r\n\x1a\n\x00\x00\x00\rIHDR\n")
+    elif change == "garbled records":
+        records.write_text("cell;pin;pin_class\nsg13g2_IOPadOut4mA;c2p;core data\n")
+    if arguments is None:
+        arguments = ["--corner", corner, "--liberty", liberty, "--records", str(records)]
+    status = path_check.main(arguments)
+    captured = capsys.readouterr()
+    assert status != 0
+    assert one_line(captured.err) and message in captured.err
+    assert captured.out == ""
+    assert not (tmp_path / "proofs").exists()
+
+
 # ---- progress ----------------------------------------------------------------
 
 def test_progress_counts_every_deck():
