@@ -303,7 +303,7 @@ def test_yosys_missing_from_path(tmp_path, monkeypatch, capsys):
     status = yosys_map.main(["--corner", CORNER, "--liberty", str(BOTH)])
     err = capsys.readouterr().err
     assert status != 0
-    assert one_line(err) and "yosys" in err
+    assert one_line(err) and "(yosys) is not on PATH" in err
     assert not (tmp_path / "proofs").exists()
 
 
