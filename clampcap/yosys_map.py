@@ -259,6 +259,8 @@ def gate_reason(corner_name, cells, proof_dir=None):
             names  = reader.fieldnames or []
     except (OSError, UnicodeDecodeError, csv.Error) as error:
         return f"gate record {path} does not read: {error}"
+    if not rows:
+        return f"gate record {path} holds no row"
     lacking = [name for name in ("cell", "gate", "passes") if name not in names]
     if lacking or any(row["passes"] not in ("True", "False") for row in rows):
         return f"gate record {path} is garbled"

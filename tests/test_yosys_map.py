@@ -103,6 +103,12 @@ def test_not_judged_names_the_gates_that_left_the_pads_out(tmp_path):
     (folder / "gates.csv").write_text("cell,pin,gate,passes\n"
                                       f"{INPUT_CELL},pad,kit_median,maybe\n")
     assert "garbled" in yosys_map.gate_reason(CORNER, PADS, tmp_path)
+    (folder / "gates.csv").write_text("\n")
+    assert "holds no row" in yosys_map.gate_reason(CORNER, PADS, tmp_path)
+    (folder / "gates.csv").write_text("cell,pin,gate,passes\n"
+                                      f"{INPUT_CELL},pad,kit_median,True\n")
+    reason = yosys_map.gate_reason(CORNER, PADS, tmp_path)
+    assert f"{INPUT_CELL} passed every gate; {OUTPUT_CELL} was not measured" in reason
     (folder / "gates.csv").unlink()
     assert "no gate record" in yosys_map.gate_reason(CORNER, PADS, tmp_path)
 
