@@ -192,7 +192,9 @@ def main(argv=None):
     parser.add_argument("--jobs", type=worker_argument,
                         help="parallel ngspice runs (default the cores this process "
                              "may use)")
-    args = parser.parse_args(argv)
+    args = kit.parse(parser, argv, "characterise")
+    if args is None:
+        return 1
     try:
         kit.corner(args.corner)
         pins = select_pins(sample=not (args.cells or args.all), cells=args.cells)

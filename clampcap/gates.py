@@ -288,7 +288,9 @@ def main(argv=None):
     parser.add_argument("--pending", help="check the miss list and the proofs against "
                                           "this pending list")
     parser.add_argument("--written", help="check this written library against the gates")
-    args = parser.parse_args(argv)
+    args = kit.parse(parser, argv, "gates")
+    if args is None:
+        return 1
     try:
         kit.corner(args.corner)
         summary, gates, written, misses = run_gates(args.corner)

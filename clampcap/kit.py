@@ -33,14 +33,6 @@ def worker_count():
     return len(os.sched_getaffinity(0))
 
 
-class Parser(argparse.ArgumentParser):
-    """argparse whose usage errors end in one line."""
-
-    def error(self, message):
-        print(f"{self.prog}: error: {message}", file=sys.stderr)
-        sys.exit(2)
-
-
 # ---- kit paths ---------------------------------------------------------------
 
 def pdk_root():
@@ -249,3 +241,53 @@ def state_label(state):
     if not state:
         return "none"
     return " ".join(f"{k}={v}" for k, v in sorted(state.items()))
+
+
+# ---- command lines -------------------------------------------------------------
+
+class CommandLineError(KitError):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    # main prints the one line; argparse would add its usage and exit
+    def error(self, message):
+        raise CommandLineError(message)
+
+
+def parse(parser, argv, tool):
+    """Arguments, or None after one line on stderr."""
+    try:
+        return parser.parse_args(argv)
+    except CommandLineError as error:
+        print(f"{tool}: error: {error}", file=sys.stderr)
+        return None
+
+
+def corner_argument(name):
+    try:
+        corner(name)
+    except KitError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+    return name
+
+
+def readable_file(path, what="file"):
+    path = Path(path)
+    if not path.exists():
+        raise KitError(f"{what} {path} not found")
+    if not path.is_file():
+        raise KitError(f"{what} {path} is not a file")
+    try:
+        with path.open("rb") as handle:
+            handle.read(1)
+    except OSError as error:
+        raise KitError(f"{what} {path} does not read: {error.strerror}") from None
+    return path
+
+
+def file_argument(name):
+    try:
+        return readable_file(name)
+    except KitError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None

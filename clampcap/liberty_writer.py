@@ -603,7 +603,9 @@ def main(argv=None):
     join.add_argument("--out",    required=True, help="library file to write")
     join.add_argument("cells",    nargs="*", help="cell files, in order")
 
-    args = parser.parse_args(argv)
+    args = kit.parse(parser, argv, "liberty_writer")
+    if args is None:
+        return 1
     try:
         if args.command == "header":
             write_header(args.corner, args.out)

@@ -10,7 +10,6 @@
 # same buffer into ideal capacitors equal to the loads OpenSTA used. Records
 # that hold no core pin give a record with its header and no row.
 
-import argparse
 import math
 import re
 import shutil
@@ -641,57 +640,21 @@ def write_record(frame, corner_name, out_dir=None):
 
 # ---- command line ------------------------------------------------------------
 
-class CommandLineError(Exception):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    # main prints the one line; argparse would add its usage and exit
-    def error(self, message):
-        raise CommandLineError(message)
-
-
-def corner_argument(name):
-    if not name:
-        raise argparse.ArgumentTypeError("empty corner name")
-    if name != name.strip():
-        raise argparse.ArgumentTypeError(f"corner {name!r} has leading or trailing space")
-    try:
-        kit.corner(name)
-    except kit.KitError as error:
-        raise argparse.ArgumentTypeError(str(error)) from None
-    return name
-
-
 def readable_file(path, what):
-    path = Path(path)
-    if not path.exists():
-        raise PathCheckError(f"{what} {path} not found")
-    if not path.is_file():
-        raise PathCheckError(f"{what} {path} is not a file")
     try:
-        with path.open("rb") as handle:
-            handle.read(1)
-    except OSError as error:
-        raise PathCheckError(f"{what} {path} does not read: {error.strerror}") from None
-    return path
-
-
-def file_argument(name):
-    try:
-        return readable_file(name, "file")
-    except PathCheckError as error:
-        raise argparse.ArgumentTypeError(str(error)) from None
+        return kit.readable_file(path, what)
+    except kit.KitError as error:
+        raise PathCheckError(str(error)) from None
 
 
 def command_parser():
-    parser = Parser(prog="python3 -m clampcap.path_check",
+    parser = kit.Parser(prog="python3 -m clampcap.path_check",
                     description="OpenSTA buffer delay against ngspice")
-    parser.add_argument("--corner",  default=kit.DEFAULT_CORNER, type=corner_argument,
+    parser.add_argument("--corner",  default=kit.DEFAULT_CORNER, type=kit.corner_argument,
                         help="corner name, default %(default)s")
-    parser.add_argument("--liberty", required=True, type=file_argument,
+    parser.add_argument("--liberty", required=True, type=kit.file_argument,
                         help="pad Liberty under test")
-    parser.add_argument("--records", type=file_argument,
+    parser.add_argument("--records", type=kit.file_argument,
                         help="summary.csv, default build/records/CORNER/summary.csv")
     return parser
 
@@ -704,7 +667,7 @@ def main(argv=None):
         if shutil.which("sta") is None:
             raise PathCheckError("OpenSTA (sta) is not on PATH")
         frame   = path_check(args.corner, args.liberty, records)
-    except (CommandLineError, PathCheckError, runner.RunError, decks.DeckError,
+    except (kit.CommandLineError, PathCheckError, runner.RunError, decks.DeckError,
             kit.KitError, rawfile.RawFileError, charge.ChargeError) as error:
         print(f"path_check: error: {error}", file=sys.stderr)
         return 1

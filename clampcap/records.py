@@ -145,7 +145,9 @@ def main(argv=None):
     parser.add_argument("--records", help="records folder (default build/records/CORNER)")
     parser.add_argument("--cells", action="store_true",
                         help="print the measured cells, one a line")
-    args = parser.parse_args(argv)
+    args = kit.parse(parser, argv, "records")
+    if args is None:
+        return 1
     try:
         kit.corner(args.corner)
         folder = Path(args.records or RECORD_DIR / args.corner)

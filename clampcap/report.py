@@ -196,7 +196,9 @@ def main(argv=None):
     parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
                         help=f"corner name (default {kit.DEFAULT_CORNER})")
     parser.add_argument("--out", required=True, help="report file to write")
-    args = parser.parse_args(argv)
+    args = kit.parse(parser, argv, "report")
+    if args is None:
+        return 1
     out = Path(args.out)
     try:
         kit.corner(args.corner)

@@ -113,7 +113,9 @@ def main(argv=None):
                         help="cells to check (default the six pad cells)")
     parser.add_argument("--out", help="staged netlist (default build/netlist/"
                                       f"{decks.NETLIST_NAME})")
-    args = parser.parse_args(argv)
+    args = kit.parse(parser, argv, "staging")
+    if args is None:
+        return 1
     try:
         rows = stage(args.kit, args.cells, args.out)
     except (kit.KitError, StagingError) as error:

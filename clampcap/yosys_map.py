@@ -10,7 +10,6 @@
 # holds neither pad cell maps the core logic alone and is reported as not
 # judged (design review R20), never as a pass.
 
-import argparse
 import csv
 import json
 import os
@@ -399,43 +398,6 @@ def read_report(path, corner_name=None):
 
 # ---- command line ------------------------------------------------------------
 
-class CommandLineError(Exception):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    # main prints the one line; argparse would add its usage and exit
-    def error(self, message):
-        raise CommandLineError(message)
-
-
-def corner_argument(name):
-    if not name:
-        raise argparse.ArgumentTypeError("empty corner name")
-    if name != name.strip():
-        raise argparse.ArgumentTypeError(f"corner {name!r} has leading or trailing space")
-    try:
-        kit.corner(name)
-    except kit.KitError as error:
-        raise argparse.ArgumentTypeError(str(error)) from None
-    return name
-
-
-def file_argument(name):
-    path = Path(name)
-    if not path.exists():
-        raise argparse.ArgumentTypeError(f"{path} not found")
-    if not path.is_file():
-        raise argparse.ArgumentTypeError(f"{path} is not a file")
-    try:
-        with path.open("rb") as handle:
-            handle.read(1)
-    except OSError as error:
-        raise argparse.ArgumentTypeError(f"{path} does not read: {error.strerror}") \
-            from None
-    return path
-
-
 def check_cells(cells, liberty_path):
     """Refuse pad cells the design cannot use or the library lacks."""
     unknown = [cell for cell in cells if cell not in PAD_PINS]
@@ -453,11 +415,11 @@ def check_cells(cells, liberty_path):
 
 
 def command_parser():
-    parser = Parser(prog="python3 -m clampcap.yosys_map",
+    parser = kit.Parser(prog="python3 -m clampcap.yosys_map",
                     description="Yosys map of a design with pads")
-    parser.add_argument("--corner",  default=kit.DEFAULT_CORNER, type=corner_argument,
+    parser.add_argument("--corner",  default=kit.DEFAULT_CORNER, type=kit.corner_argument,
                         help="corner name, default %(default)s")
-    parser.add_argument("--liberty", required=True, type=file_argument,
+    parser.add_argument("--liberty", required=True, type=kit.file_argument,
                         help="pad Liberty under test")
     parser.add_argument("--cells",   nargs="*",
                         help="pad cells to instantiate, default those the library holds")
@@ -470,7 +432,7 @@ def main(argv=None):
         args = command_parser().parse_args(argv)
         if args.cells is not None:
             check_cells(args.cells, args.liberty)
-    except (CommandLineError, YosysMapError) as error:
+    except (kit.CommandLineError, YosysMapError) as error:
         print(f"yosys_map: error: {error}", file=sys.stderr)
         return 1
     if shutil.which("yosys") is None:

@@ -24,7 +24,9 @@ def main(argv=None):
                         default=kit.worker_count(),
                         help="parallel ngspice runs (default the cores this process "
                              "may use)")
-    args = parser.parse_args(argv)
+    args = kit.parse(parser, argv, "benchmark")
+    if args is None:
+        return 1
     try:
         cor = kit.corner(args.corner)
     except kit.KitError as error:
