@@ -49,6 +49,28 @@ def test_hand_calculation_of_one_error():
     assert rows.loc["rise_range_min", "error_pct"] == pytest.approx(-100 / 11)
 
 
+def one_pin(measured_ff=1.0, shipped_ff=1.0):
+    summary = pd.DataFrame([dict(corner="c", cell="x", pin="p", pin_class="core data",
+                                 capacitance_ff=measured_ff, rise_capacitance_ff=1.0,
+                                 fall_capacitance_ff=1.0, rise_min_ff=1.0, rise_max_ff=1.0,
+                                 fall_min_ff=1.0, fall_max_ff=1.0)])
+    shipped = pd.DataFrame([dict(cell="x", pin="p", capacitance=shipped_ff, rise=1.0,
+                                 fall=1.0, rise_min=1.0, rise_max=1.0, fall_min=1.0,
+                                 fall_max=1.0)])
+    return summary, shipped
+
+
+@pytest.mark.parametrize("shipped_ff", [0.0, -1.0, float("nan")])
+def test_shipped_value_not_positive_or_not_finite_fails(shipped_ff):
+    with pytest.raises(kit_median.KitMedianError, match="capacitance: measured 1.0, shipped"):
+        kit_median.compare(*one_pin(shipped_ff=shipped_ff))
+
+
+def test_measured_value_not_finite_fails():
+    with pytest.raises(kit_median.KitMedianError, match="measured nan, shipped 1.0"):
+        kit_median.compare(*one_pin(measured_ff=float("nan")))
+
+
 def test_missing_or_garbled_inputs_fail():
     summary = pd.DataFrame([dict(corner="c", cell="x", pin="p", pin_class="core data",
                                  capacitance_ff=float("nan"), rise_capacitance_ff=1,
