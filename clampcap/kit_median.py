@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -40,6 +41,10 @@ def compare(summary, shipped, netlist="plain"):
     """One row a written value against the shipped one."""
     if summary.empty:
         raise KitMedianError("no measured pin to compare")
+    needs = ("corner", "cell", "pin", "pin_class") + tuple(f[1] for f in FIGURES)
+    missing = [c for c in needs if c not in summary.columns]
+    if missing:
+        raise KitMedianError(f"summary record lacks column {', '.join(missing)}")
     rows = []
     for _, pin in summary.iterrows():
         match = shipped[(shipped["cell"] == pin["cell"]) & (shipped["pin"] == pin["pin"])]
@@ -104,30 +109,72 @@ def histograms(values, folder):
     return paths
 
 
+def check_out_folder(folder):
+    """Refuse an output folder that cannot be made, before any work."""
+    folder = Path(folder)
+    nearest = next(path for path in (folder, *folder.parents) if path.exists())
+    if not nearest.is_dir():
+        raise KitMedianError(f"output folder {folder}: {nearest} is not a folder")
+    if not os.access(nearest, os.W_OK | os.X_OK):
+        raise KitMedianError(f"output folder {folder}: {nearest} is not writable")
+    return folder
+
+
 def kit_median(corner_name, summary_path, out_dir=PROOF_DIR, netlist="plain"):
+    kit.corner(corner_name)
+    folder = check_out_folder(Path(out_dir) / corner_name)
     summary, _ = read_frame(summary_path, "summary record", KitMedianError)
+    if "corner" not in summary.columns:
+        raise KitMedianError(f"summary record {summary_path} lacks column corner")
     summary = summary[summary["corner"] == corner_name]
-    shipped = liberty_writer.read_pin_capacitance(kit.io_liberty(corner_name))
+    library = kit.io_liberty(corner_name)
+    if not library.is_file():
+        raise KitMedianError(f"shipped library {library} not found")
+    shipped = liberty_writer.read_pin_capacitance(library)
     values = compare(summary, shipped, netlist)
     medians = class_medians(values)
-    folder = Path(out_dir) / corner_name
-    folder.mkdir(parents=True, exist_ok=True)
-    values.to_csv(folder / "kit_values.csv", index=False, float_format="%.6g")
-    medians.to_csv(folder / "kit_median.csv", index=False, float_format="%.6g")
-    histograms(values, folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        values.to_csv(folder / "kit_values.csv", index=False, float_format="%.6g")
+        medians.to_csv(folder / "kit_median.csv", index=False, float_format="%.6g")
+        histograms(values, folder)
+    except OSError as error:
+        raise KitMedianError(f"{folder} cannot be written: {error.strerror}") from None
     return values, medians
 
 
+# ---- command line -------------------------------------------------------------
+
+class Parser(argparse.ArgumentParser):
+    """Command line errors on one line of stderr."""
+
+    def error(self, message):
+        print(f"{self.prog}: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def arguments():
+    parser = Parser(prog="kit_median", description="kit median per pin class")
+    parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
+                        help="corner name, one of the six shipped conditions "
+                             f"(default {kit.DEFAULT_CORNER})")
+    parser.add_argument("--summary",
+                        help="summary record (CSV) of the written values "
+                             "(default: the build's records/CORNER/summary.csv)")
+    parser.add_argument("--out", default=str(PROOF_DIR),
+                        help="proof folder; the tables and histograms go to "
+                             "OUT/CORNER (default: the build's proofs)")
+    return parser
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="kit median per pin class")
-    parser.add_argument("--corner", default=kit.DEFAULT_CORNER)
-    parser.add_argument("--summary")
-    args = parser.parse_args(argv)
+    args = arguments().parse_args(argv)
     summary = args.summary or kit.build_dir() / "records" / args.corner / "summary.csv"
     try:
-        _, medians = kit_median(args.corner, summary)
-    except (KitMedianError, OSError, KeyError) as error:
-        print(f"kit_median: {error}", file=sys.stderr)
+        _, medians = kit_median(args.corner, summary, args.out)
+    except (KitMedianError, kit.KitError, liberty_writer.LibertyWriterError,
+            OSError) as error:
+        print(f"kit_median: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     print(medians.to_string(index=False))
     return 0

@@ -101,3 +101,82 @@ def test_histogram_per_class(tmp_path):
     assert sorted(p.name for p in paths) == ["kit_median_core_data.png",
                                              "kit_median_pad_input.png"]
     assert all(p.stat().st_size > 1000 for p in paths)
+
+
+# ---- command line ------------------------------------------------------------
+
+CORNER = kit.DEFAULT_CORNER
+
+
+def one_line_error(capsys, code):
+    assert code != 0
+    captured = capsys.readouterr()
+    assert "Traceback" not in captured.err
+    lines = captured.err.splitlines()
+    assert len(lines) == 1, captured.err
+    return lines[0]
+
+
+def summary_file(folder):
+    summary, _ = one_pin()
+    path = folder / "summary.csv"
+    summary.assign(corner=CORNER, cell="sg13g2_IOPadIn", pin="pad").to_csv(path, index=False)
+    return path
+
+
+def test_every_flag_has_a_help_text():
+    actions = [a for a in kit_median.arguments()._actions if a.dest != "help"]
+    assert {a.dest for a in actions} == {"corner", "summary", "out"}
+    assert all(a.help and len(a.help) > 10 for a in actions)
+
+
+@pytest.mark.parametrize("name", ["", " " + CORNER, "typ_9V_25C"])
+def test_cli_bad_corner(tmp_path, capsys, name):
+    code = kit_median.main(["--corner", name, "--summary", str(summary_file(tmp_path)),
+                            "--out", str(tmp_path / "proofs")])
+    assert f"unknown corner {name!r}" in one_line_error(capsys, code)
+
+
+@pytest.mark.parametrize("make", [lambda path: None, lambda path: path.mkdir()],
+                         ids=["absent", "folder"])
+def test_cli_missing_summary(tmp_path, capsys, make):
+    make(tmp_path / "summary.csv")
+    code = kit_median.main(["--summary", str(tmp_path / "summary.csv"),
+                            "--out", str(tmp_path / "proofs")])
+    assert "not found" in one_line_error(capsys, code)
+
+
+@pytest.mark.parametrize("content, message", [
+    (b"corner,cell\n\xff\xfe\x80,\x81\n", "does not read"),
+    (b"corner,cell,pin\n" + CORNER.encode() + b",x,p\n", "lacks column pin_class"),
+])
+def test_cli_unreadable_summary(tmp_path, capsys, content, message):
+    (tmp_path / "summary.csv").write_bytes(content)
+    code = kit_median.main(["--summary", str(tmp_path / "summary.csv"),
+                            "--out", str(tmp_path / "proofs")])
+    assert message in one_line_error(capsys, code)
+
+
+@pytest.mark.parametrize("out, file", [("out", "out"), ("out", f"out/{CORNER}")])
+def test_cli_out_is_a_file(tmp_path, capsys, out, file):
+    (tmp_path / file).parent.mkdir(parents=True, exist_ok=True)
+    (tmp_path / file).write_text("a file\n")
+    code = kit_median.main(["--summary", str(summary_file(tmp_path)),
+                            "--out", str(tmp_path / out)])
+    assert f"{tmp_path / file} is not a folder" in one_line_error(capsys, code)
+
+
+def test_cli_bad_flag_in_one_line(capsys):
+    with pytest.raises(SystemExit) as stop:
+        kit_median.main(["--netlist"])
+    assert "unrecognized arguments" in one_line_error(capsys, stop.value.code)
+
+
+def test_cli_writes_the_tables(tmp_path, capsys):
+    code = kit_median.main(["--summary", str(summary_file(tmp_path)),
+                            "--out", str(tmp_path / "proofs")])
+    assert code == 0
+    values = pd.read_csv(tmp_path / "proofs" / CORNER / "kit_values.csv")
+    # capacitance 1 fF against the kit's 220.657 fF: -99.55 %
+    row = values.set_index("figure").loc["capacitance"]
+    assert row["error_pct"] == pytest.approx(100 * (1 - 220.657) / 220.657, rel=1e-5)
