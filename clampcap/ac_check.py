@@ -4,13 +4,13 @@
 #
 # The .ac admittance proof of the clampcap architecture, section 7, with the
 # bias points of the clampcap design review, finding R4, the window integral
-# of finding R13, the repair shift of finding R1 and the ramp length figure
+# of finding R13, the repair shift of finding R1 and the ramp length limit
 # of finding R14. Voltages are in volts, capacitance in fF. The limit is the
 # specification's: worst error 5 % or 10 fF, whichever is larger, taken
 # against the .ac value.
 
 import argparse
-import re
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -34,6 +34,7 @@ START_PCT       = (12.5, 47.5, 82.5)     # mid-knot starting points
 WINDOW_PCT      = (10.0, 90.0)           # slew thresholds
 GRID_PCT        = 1.0                    # window integral step
 POINT_COUNT     = 3
+RAMP_TAU_LIMIT  = 20.0                   # slowest ramp over diode tau, least
 EDGES           = ("rise", "fall")
 KINDS           = ("point", "window")
 FEMTO           = 1e15
@@ -45,6 +46,9 @@ COLUMNS = ("corner", "cell", "pin", "state", "kind", "edge", "bias_v",
            "note")
 RECORD_NEEDS = ("corner", "cell", "pin", "state", "edge", "slew_ns",
                 "capacitance_ff", "deck_hash")
+RECORD_KEY   = ("corner", "cell", "pin", "state", "edge")
+ROW_NEEDS    = ("slew_ns", "ramp_ns", "ramp_hash")
+PAD_NEEDS    = ("diode_tau_ns", "ramp_over_tau")
 
 
 class AcCheckError(RuntimeError):
@@ -86,6 +90,44 @@ def worst(frame):
     return frame.loc[picked.to_numpy()].reset_index(drop=True)
 
 
+# ---- progress ----------------------------------------------------------------
+
+def deck_count(kinds=KINDS, repair=True):
+    """Decks run per pin and state for the kinds asked."""
+    ac_decks = 2 if repair else 1        # kit cards, repaired cards
+    count = 0
+    if "point" in kinds:
+        count += 2 + ac_decks            # .dc sweep, ramp deck
+    if "window" in kinds:
+        count += ac_decks
+    return count
+
+
+class Progress:
+    """One stdout line a finished deck: ac_check: K/N DECKNAME S s."""
+
+    def __init__(self, total):
+        self.total = total
+        self.count = 0
+
+    def _line(self, name, what):
+        self.count += 1
+        print(f"ac_check: {self.count}/{self.total} {name} {what}", flush=True)
+
+    def finished(self, result):
+        self._line(result.deck, "cached" if result.cached else f"{result.seconds:.2f} s")
+
+    def not_run(self, name, reason):
+        self._line(name, f"not run, {reason}")
+
+
+def run_deck(deck, progress=None, check=None):
+    result = runner.run(deck, check)
+    if progress is not None:
+        progress.finished(result)
+    return result
+
+
 # ---- first stage gain --------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -124,6 +166,18 @@ def gain_curve(voltage, stage):
     return GainCurve(voltage, np.gradient(stage, voltage))
 
 
+def check_coverage(voltage, low, high, what):
+    """Refuse pin voltages that miss either end of the swing."""
+    voltage = np.asarray(voltage, dtype=float)
+    if voltage.size == 0 or not np.all(np.isfinite(voltage)):
+        raise AcCheckError(f"{what} holds no finite pin voltage")
+    slack = 1e-6 * (high - low)
+    first, last = float(voltage.min()), float(voltage.max())
+    if first > low + slack or last < high - slack:
+        raise AcCheckError(f"{what} runs {first:.6g} to {last:.6g} V, short of the "
+                           f"swing {low:.6g} to {high:.6g} V")
+
+
 def vector(plot, name):
     try:
         return plot[name]
@@ -131,18 +185,14 @@ def vector(plot, name):
         raise AcCheckError(str(error).strip("'\"")) from None
 
 
-def read_gain(pin, state, cor):
+def read_gain(pin, state, cor, progress=None):
     deck   = decks.dc_deck(pin, state, cor)
-    result = runner.run(deck)
+    result = run_deck(deck, progress)
     plot   = rawfile.read_plot(result.raw(deck.outputs[0].raw))
     curve  = gain_curve(vector(plot, f"v({pin.pin})").real,
                         vector(plot, f"v(xcell.{pin.stage})").real)
-    low, high = kit.swing(pin.domain, cor)
-    slack = 1e-6 * (high - low)
-    if curve.voltage[0] > low + slack or curve.voltage[-1] < high - slack:
-        raise AcCheckError(f"{deck.name}: .dc sweep {curve.voltage[0]:.4g} to "
-                           f"{curve.voltage[-1]:.4g} V does not cover the swing "
-                           f"{low:.4g} to {high:.4g} V")
+    check_coverage(curve.voltage, *kit.swing(pin.domain, cor),
+                   f"{deck.name}: .dc sweep")
     return curve
 
 
@@ -225,13 +275,9 @@ def edge_charge(time, voltage, current, begin, end):
 
 def fit_charge(voltage, charge_c, low, high, knot_pct=KNOT_PCT):
     """Monotone cubic through Q at knots every knot_pct of the swing."""
-    swing = high - low
-    slack = 1e-6 * swing
-    if voltage[0] > low + slack or voltage[-1] < high - slack:
-        raise AcCheckError(f"ramp covers {voltage[0]:.6g} to {voltage[-1]:.6g} V, "
-                           f"not the swing {low:.6g} to {high:.6g} V")
+    check_coverage(voltage, low, high, "ramp")
     count = int(round(100.0 / knot_pct))
-    knots = low + np.arange(count + 1) / count * swing
+    knots = low + np.arange(count + 1) / count * (high - low)
     return PchipInterpolator(knots, np.interp(knots, voltage, charge_c))
 
 
@@ -251,10 +297,11 @@ def ramp_deck(pin, state, cor, thresholds, slews):
     return decks.ramp_deck(pin, state, cor, slews, thresholds=thresholds)
 
 
-def slowest_ramp(pin, state, cor, thresholds, slews):
+def slowest_ramp(pin, state, cor, thresholds, slews, progress=None):
     """Q(V) fits of both edges of the slowest ramp of the pin's full deck."""
     deck = ramp_deck(pin, state, cor, thresholds, slews)
-    result = runner.run(deck, characterise.crossing_check(pin, cor, thresholds))
+    result = run_deck(deck, progress,
+                      characterise.crossing_check(pin, cor, thresholds))
     index = int(np.argmax(slews))
     output = deck.outputs[index]
     plot = rawfile.read_plot(result.raw(output.raw))
@@ -289,11 +336,11 @@ def ac_capacitance(plot, pin_name):
     return float(admittance.imag / (2 * np.pi * frequency[0])) * FEMTO
 
 
-def run_ac(pin, state, cor, biases, repaired=False):
+def run_ac(pin, state, cor, biases, repaired=False, progress=None):
     """.ac capacitance (fF) at each bias (V), and the run's cache key."""
     deck = decks.ac_deck(pin, state, cor, [float(b) for b in biases],
                          repaired=repaired)
-    result = runner.run(deck)
+    result = run_deck(deck, progress)
     values = [ac_capacitance(rawfile.read_plot(result.raw(o.raw)), pin.pin)
               for o in deck.outputs]
     return np.array(values), result.key
@@ -331,13 +378,14 @@ def diode_libraries():
     return subckts, cards
 
 
-def diode_time_constant(card):
+def diode_time_constant(card, name="diode card"):
     """rs times zero-bias junction capacitance, area-free (s)."""
     values = card["values"]
     rs = values.get("rs", 0.0)
     cj = values.get("cj0", values.get("cj", values.get("cjo", 0.0)))
     if not isinstance(rs, float) or not isinstance(cj, float):
-        return 0.0
+        raise AcCheckError(f"{name}: rs {rs!r} or junction capacitance {cj!r} is "
+                           f"not a number, no time constant")
     return rs * cj
 
 
@@ -377,8 +425,11 @@ def pin_diodes(cell, pin_name, netlist_path=None):
                 models = [netlist.instance_model(l) for l in diode["lines"]
                           if l[0].lower() == "d"]
                 if pin_name in outer:
-                    taus = [diode_time_constant(cards[m]) for m in models
-                            if m in cards]
+                    absent = [m for m in models if m not in cards]
+                    if absent:
+                        raise AcCheckError(f"{where}: diode card "
+                                           f"{', '.join(absent)} of {child} not found")
+                    taus = [diode_time_constant(cards[m], m) for m in models]
                     found.append((where, child, max(taus, default=0.0)))
 
     walk(cell, cells[cell]["ports"], "xcell", 0)
@@ -391,16 +442,59 @@ def largest_diode_tau(pin):
     return max(taus) if taus else None
 
 
+def ramp_over_tau(pin, ramp_ns, tau_s):
+    """Slowest ramp over the largest diode time constant, NaN without diode.
+
+    A pad always carries the ESD diodes, so a pad pin without one means the
+    netlist walk or the diode cards failed.
+    """
+    if tau_s is None:
+        if pin.domain == "pad":
+            raise AcCheckError(f"{pin.key}: no diode time constant found on a pad "
+                               f"pin, which always carries the ESD diodes")
+        return np.nan
+    return ramp_ns / (tau_s * 1e9)
+
+
+def judge_ramp_length(rows, ratio):
+    """Fail every row of a pin and state whose slowest ramp is too short."""
+    if np.isnan(ratio) or ratio >= RAMP_TAU_LIMIT:
+        return rows
+    note = (f"slowest ramp {ratio:.4g} diode time constants long, under the "
+            f"limit of {RAMP_TAU_LIMIT:g}")
+    for row in rows:
+        row["passes"] = False
+        row["note"] = "; ".join(n for n in (row.get("note", ""), note) if n)
+    return rows
+
+
 # ---- records -----------------------------------------------------------------
 
+def duplicate_rows(ramps):
+    """File rows (header row 1) of the first repeated ramp, or None."""
+    groups = ramps.groupby(list(RECORD_KEY), sort=False, dropna=False)
+    for _, group in groups:
+        slews = group["slew_ns"].sort_values(kind="stable")
+        same = np.isclose(slews.to_numpy()[1:], slews.to_numpy()[:-1],
+                          rtol=1e-5, atol=0)
+        if same.any():
+            index = int(np.flatnonzero(same)[0])
+            first, second = sorted(slews.index[index:index + 2])
+            return first + 2, second + 2
+    return None
+
+
 def read_records(corner_name, records_dir=RECORD_DIR):
+    if not Path(records_dir).is_dir():
+        raise AcCheckError(f"records folder {records_dir} not found")
     path = Path(records_dir) / corner_name / "ramps.csv"
     if not path.is_file():
         raise AcCheckError(f"records {path} not found")
     try:
         ramps = pd.read_csv(path, dtype={"state": str, "deck_hash": str},
                             keep_default_na=False, na_values=[""])
-    except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as error:
+    except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError,
+            OSError) as error:
         raise AcCheckError(f"records {path} cannot be read: {error}") from None
     missing = [c for c in RECORD_NEEDS if c not in ramps.columns]
     if missing:
@@ -418,6 +512,12 @@ def read_records(corner_name, records_dir=RECORD_DIR):
         raise AcCheckError(f"records {path} hold corners "
                            f"{', '.join(sorted(set(ramps['corner'].astype(str))))}, "
                            f"not {corner_name} alone")
+    repeated = duplicate_rows(ramps)
+    if repeated:
+        row = ramps.loc[repeated[1] - 2]
+        raise AcCheckError(f"records {path}: row {repeated[1]} repeats row "
+                           f"{repeated[0]} ({row['cell']}/{row['pin']}, "
+                           f"{row['state']}, {row['edge']}, {row['slew_ns']:g} ns)")
     return ramps
 
 
@@ -470,14 +570,34 @@ def _shift_pct(ac_ff, repaired_ff):
     return 100.0 * (repaired_ff - ac_ff) / abs(ac_ff)
 
 
+def _absent(value):
+    if value is None or (isinstance(value, str) and not value.strip()):
+        return True
+    return isinstance(value, float) and np.isnan(value)
+
+
+def check_rows(rows, pin):
+    """Refuse a row without its ramp figures or without a pass or fail."""
+    needs = ROW_NEEDS + (PAD_NEEDS if pin.domain == "pad" else ())
+    for row in rows:
+        where = f"{pin.key} ({row.get('state')}) {row.get('kind')} row"
+        missing = [name for name in needs if _absent(row.get(name))]
+        if missing:
+            raise AcCheckError(f"{where} lacks {', '.join(missing)}")
+        if not isinstance(row.get("passes"), (bool, np.bool_)):
+            raise AcCheckError(f"{where} holds no pass or fail")
+    return rows
+
+
 def point_rows(pin, state, cor, percents, curve, fit, notes=None, repair=True,
-               common=None):
+               common=None, progress=None):
     """One row per bias point and edge: fitted dQ/dV against .ac."""
     low, high = kit.swing(pin.domain, cor)
     biases = [low + p / 100.0 * (high - low) for p in percents]
-    ac_ff, ac_key = run_ac(pin, state, cor, biases)
-    repaired = run_ac(pin, state, cor, biases, repaired=True)[0] if repair else \
-        np.full(len(biases), np.nan)
+    ac_ff, ac_key = run_ac(pin, state, cor, biases, progress=progress)
+    repaired = np.full(len(biases), np.nan)
+    if repair:
+        repaired = run_ac(pin, state, cor, biases, True, progress)[0]
     notes = notes or [""] * len(biases)
     rows = []
     for index, bias in enumerate(biases):
@@ -494,16 +614,17 @@ def point_rows(pin, state, cor, percents, curve, fit, notes=None, repair=True,
     return rows
 
 
-def window_rows(pin, state, cor, ramps, slew_ns, repair=True, common=None):
+def window_rows(pin, state, cor, ramps, slew_ns, repair=True, common=None,
+                progress=None):
     """Window integral of .ac C against the written value, per edge."""
     low, high = kit.swing(pin.domain, cor)
     grid = window_grid(low, high)
-    values, ac_key = run_ac(pin, state, cor, grid)
+    values, ac_key = run_ac(pin, state, cor, grid, progress=progress)
     ac_ff = window_capacitance(grid, values)
     repaired_ff = np.nan
     if repair:
-        repaired_ff = window_capacitance(grid, run_ac(pin, state, cor, grid,
-                                                      repaired=True)[0])
+        repaired_ff = window_capacitance(grid, run_ac(pin, state, cor, grid, True,
+                                                      progress)[0])
     rows = []
     for edge in EDGES:
         written_ff = written_value(ramps, pin, state, slew_ns, edge)[0]
@@ -518,12 +639,14 @@ def window_rows(pin, state, cor, ramps, slew_ns, repair=True, common=None):
     return rows
 
 
-def check_pin(pin, state, cor, ramps, thresholds, kinds=KINDS, repair=True):
+def check_pin(pin, state, cor, ramps, thresholds, kinds=KINDS, repair=True,
+              progress=None):
     slews = characterise.pin_slews(pin, cor.name)
     slew_ns = float(max(slews))
     low, high = kit.swing(pin.domain, cor)
     tau = largest_diode_tau(pin)
     ramp_ns = slew_ns / ((thresholds[1] - thresholds[0]) / 100.0)
+    ratio = ramp_over_tau(pin, ramp_ns, tau)
     key = runner.cache_key(ramp_deck(pin, state, cor, thresholds, slews))[:16]
     written_hashes = {written_value(ramps, pin, state, slew_ns, e)[1] for e in EDGES}
     if written_hashes != {key}:
@@ -531,24 +654,28 @@ def check_pin(pin, state, cor, ramps, thresholds, kinds=KINDS, repair=True):
                            f"deck hash {' '.join(sorted(written_hashes))}, the "
                            f"ramp deck now {key}; the records are stale")
     common = dict(slew_ns=slew_ns, ramp_ns=ramp_ns, ramp_hash=key,
-                  diode_tau_ns=(tau * 1e9 if tau else np.nan),
-                  ramp_over_tau=(ramp_ns / (tau * 1e9) if tau else np.nan))
+                  diode_tau_ns=(tau * 1e9 if tau else np.nan), ramp_over_tau=ratio)
     rows = []
     if "point" in kinds:
-        curve = read_gain(pin, state, cor)
-        fit = slowest_ramp(pin, state, cor, thresholds, slews)
+        curve = read_gain(pin, state, cor, progress)
+        fit = slowest_ramp(pin, state, cor, thresholds, slews, progress)
         try:
             percents, notes = choose_points(curve, low, high)
         except BiasError as error:
             for edge in EDGES:
                 rows.append(_row(cor, pin, state, "point", edge, passes=False,
                                  note=f"bias points: {error}", **common))
+            if progress is not None:
+                for kind in ("ac", "acrepaired")[:1 + int(repair)]:
+                    progress.not_run(decks.deck_name(kind, pin, state, cor),
+                                     "no bias points")
         else:
             rows += point_rows(pin, state, cor, percents, curve, fit, notes,
-                               repair, common)
+                               repair, common, progress)
     if "window" in kinds:
-        rows += window_rows(pin, state, cor, ramps, slew_ns, repair, common)
-    return rows
+        rows += window_rows(pin, state, cor, ramps, slew_ns, repair, common,
+                            progress)
+    return check_rows(judge_ramp_length(rows, ratio), pin)
 
 
 # ---- corner ------------------------------------------------------------------
@@ -565,19 +692,36 @@ def ac_check(corner_name, records_dir=RECORD_DIR, kinds=KINDS, repair=True):
         raise AcCheckError(f"kit slew thresholds {thresholds} differ from the "
                            f"proof's window {WINDOW_PCT}")
     ramps = read_records(corner_name, records_dir)
+    pairs = record_pins(ramps)
+    progress = Progress(len(pairs) * deck_count(kinds, repair))
     rows = []
-    for pin, state in record_pins(ramps):
-        rows += check_pin(pin, state, cor, ramps, thresholds, kinds, repair)
+    for pin, state in pairs:
+        rows += check_pin(pin, state, cor, ramps, thresholds, kinds, repair,
+                          progress)
     frame = pd.DataFrame(rows, columns=list(COLUMNS))
     frame["passes"] = frame["passes"].astype(bool)
     return frame
 
 
+def check_out_folder(folder):
+    """Refuse an output folder that cannot be made, before any deck runs."""
+    folder = Path(folder)
+    nearest = next(path for path in (folder, *folder.parents) if path.exists())
+    if not nearest.is_dir():
+        raise AcCheckError(f"output folder {folder}: {nearest} is not a folder")
+    if not os.access(nearest, os.W_OK | os.X_OK):
+        raise AcCheckError(f"output folder {folder}: {nearest} is not writable")
+    return folder
+
+
 def write_csv(corner_name, frame, out_dir=PROOF_DIR):
-    folder = Path(out_dir) / corner_name
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = check_out_folder(Path(out_dir) / corner_name)
     path = folder / CSV_NAME
-    frame.to_csv(path, index=False, float_format="%.6g")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        frame.to_csv(path, index=False, float_format="%.6g")
+    except OSError as error:
+        raise AcCheckError(f"{path} cannot be written: {error.strerror}") from None
     return path
 
 
@@ -593,28 +737,54 @@ def _table(frame):
     return "\n".join(lines)
 
 
+# ---- command line -------------------------------------------------------------
+
+class Parser(argparse.ArgumentParser):
+    """Command line errors on one line of stderr."""
+
+    def error(self, message):
+        print(f"{self.prog}: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def arguments():
+    parser = Parser(prog="ac_check", description=".ac admittance proof")
+    parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
+                        help="corner name, one of the six shipped conditions "
+                             f"(default {kit.DEFAULT_CORNER})")
+    parser.add_argument("--records", default=str(RECORD_DIR),
+                        help="records folder holding CORNER/ramps.csv "
+                             "(default: the build's records)")
+    parser.add_argument("--out", default=str(PROOF_DIR),
+                        help="proof folder; the table goes to OUT/CORNER/"
+                             f"{CSV_NAME} (default: the build's proofs)")
+    parser.add_argument("--kinds", nargs="+", default=list(KINDS), choices=KINDS,
+                        help="comparisons to run: point, window or both "
+                             "(default both)")
+    parser.add_argument("--no-repair", action="store_true",
+                        help="skip the .ac decks on the repaired diode cards")
+    return parser
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=".ac admittance proof")
-    parser.add_argument("--corner", default=kit.DEFAULT_CORNER)
-    parser.add_argument("--records", default=str(RECORD_DIR))
-    parser.add_argument("--out", default=str(PROOF_DIR))
-    parser.add_argument("--kinds", nargs="+", default=list(KINDS), choices=KINDS)
-    parser.add_argument("--no-repair", action="store_true")
-    args = parser.parse_args(argv)
+    args = arguments().parse_args(argv)
     try:
+        kit.corner(args.corner)
+        check_out_folder(Path(args.out) / args.corner)
         frame = ac_check(args.corner, args.records, tuple(args.kinds),
                          repair=not args.no_repair)
         path = write_csv(args.corner, frame, args.out)
     except (AcCheckError, runner.RunError, rawfile.RawFileError, kit.KitError,
             decks.DeckError, characterise.CharacteriseError, sweep.SweepError,
             charge.ChargeError) as error:
-        print(f"ac_check: {error}", file=sys.stderr)
+        print(f"ac_check: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     print(_table(frame))
     for key, rows in frame.groupby(["cell", "pin", "state"], sort=True):
         first = rows.iloc[0]
         ratio = (f"{first.ramp_over_tau:.1f} diode time constants "
-                 f"({first.diode_tau_ns:.4g} ns)" if np.isfinite(first.ramp_over_tau)
+                 f"({first.diode_tau_ns:.4g} ns), limit {RAMP_TAU_LIMIT:g}"
+                 if np.isfinite(first.ramp_over_tau)
                  else "no diode on the pin, ratio not computed")
         print(f"{key[0]}/{key[1]} ({key[2]}): slowest ramp {first.ramp_ns:.4g} ns, "
               f"{ratio}")

@@ -7,7 +7,9 @@
 # sign and scale; the CI sample through ngspice for the proof itself, the
 # switching band point of the clampcap design review, finding R4, and the
 # full swing fault of finding R13 on a copy of the repository. The record
-# cases in cases/ac hold made-up values for sg13g2_IOPadIn pad.
+# cases in cases/ac hold made-up values for sg13g2_IOPadIn pad. Figures of
+# the CI sample are those recorded by `make library` on typ_1p2V_3p3V_25C
+# in the clampcap report of that corner, printed to 0.01 fF.
 
 import math
 import os
@@ -22,9 +24,10 @@ import pytest
 from scipy.interpolate import PchipInterpolator
 
 from clampcap import ac_check, characterise, kit, rawfile, runner
-from clampcap.ac_check import (AcCheckError, BiasError, GainCurve, choose_points,
-                               edge_charge, fit_charge, gain_curve, judge,
-                               limit_ff, window_capacitance, window_grid, worst)
+from clampcap.ac_check import (AcCheckError, BiasError, GainCurve, check_coverage,
+                               choose_points, edge_charge, fit_charge, gain_curve,
+                               judge, limit_ff, window_capacitance, window_grid,
+                               worst)
 
 CASES    = Path(__file__).resolve().parent / "cases" / "ac"
 FAULTS   = Path(__file__).resolve().parent / "faults"
@@ -37,7 +40,7 @@ PHI      = 0.7                     # V
 GRADING  = 0.5
 
 FIT_TOLERANCE = 5e-3               # relative, off-knot dQ/dV
-ENDS_PCT      = 1e-9               # %, on-knot test
+PRINTED_FF    = 0.006              # fF, a report figure printed to 0.01 fF
 
 
 def junction_charge(voltage):
@@ -80,7 +83,9 @@ def test_limit_just_past_5_percent(sign):
 
 
 def test_limit_crossover_and_figures():
+    # 5 % of 200 fF is 10 fF, where both limits meet
     assert limit_ff(200.0) == pytest.approx(10.0)
+    # 110 - 100 = 10 fF, 10 % of 100 fF, at the 10 fF limit
     error, error_pct, limit, passes = judge(110.0, 100.0)
     assert (error, error_pct, limit, passes) == (pytest.approx(10.0),
                                                  pytest.approx(10.0), 10.0, True)
@@ -137,6 +142,7 @@ def test_worst_of_nothing_fails():
 # ---- first stage gain --------------------------------------------------------
 
 def test_gain_is_the_derivative_on_the_dc_points():
+    # d(1.2 - 2 V^2)/dV = -4 V; central differences are exact on a parabola
     voltage = np.linspace(0.0, 1.2, 121)
     curve = gain_curve(voltage, 1.2 - 2.0 * voltage ** 2)
     np.testing.assert_allclose(curve.gain[1:-1], -4.0 * voltage[1:-1],
@@ -145,6 +151,7 @@ def test_gain_is_the_derivative_on_the_dc_points():
 
 def test_gain_interpolates_off_the_points_and_in_the_last_interval():
     curve = GainCurve(np.array([0.0, 0.3, 0.5, 1.2]), np.array([0.1, -2.0, 0.4, 0.05]))
+    # linear between points: halfway, a quarter, five sevenths
     assert curve.at(0.15) == pytest.approx(-0.95)
     assert curve.at(0.45) == pytest.approx(-2.0 + 0.75 * 2.4)
     assert curve.at(1.0) == pytest.approx(0.4 - 0.35 * 5.0 / 7.0)
@@ -153,6 +160,7 @@ def test_gain_interpolates_off_the_points_and_in_the_last_interval():
 def test_gain_band_spans():
     voltage = np.linspace(0.0, 1.0, 11)
     gain = np.array([0, 0, 1, 1, 0, 0, 0, 0.6, 0, 0, -0.7])
+    # |gain| >= 0.5 at points 2, 3, 7 and 10, 0.1 V apart
     spans = GainCurve(voltage, gain).band()
     np.testing.assert_allclose(spans, [(0.2, 0.3), (0.7, 0.7), (1.0, 1.0)], rtol=1e-12)
 
@@ -166,6 +174,23 @@ def test_gain_band_spans():
 def test_gain_refuses_a_garbled_sweep(voltage, stage):
     with pytest.raises(AcCheckError):
         gain_curve(voltage, stage)
+
+
+@pytest.mark.parametrize("begin_pct, end_pct", [(10.0, 100.0), (0.0, 90.0)])
+def test_sweep_short_of_either_rail_fails(begin_pct, end_pct):
+    voltage = np.linspace(PAD[1] * begin_pct / 100.0, PAD[1] * end_pct / 100.0, 331)
+    with pytest.raises(AcCheckError, match="short of the swing"):
+        check_coverage(voltage, *PAD, ".dc sweep")
+
+
+def test_sweep_over_the_full_swing_passes():
+    check_coverage(np.linspace(*PAD, 331), *PAD, ".dc sweep")
+
+
+@pytest.mark.parametrize("voltage", [[], [0.0, math.nan, 3.3]])
+def test_sweep_without_finite_points_fails(voltage):
+    with pytest.raises(AcCheckError, match="no finite pin voltage"):
+        check_coverage(voltage, *PAD, ".dc sweep")
 
 
 # ---- bias points -------------------------------------------------------------
@@ -188,6 +213,7 @@ def assert_points_allowed(curve, low, high, points):
 
 
 def test_chooser_keeps_starting_points_outside_the_band():
+    # band clear of 12.5, 47.5 and 82.5 %
     curve = band_curve(*PAD, [(16.4, 18.8)])
     points, notes = choose_points(curve, *PAD)
     assert points == [12.5, 47.5, 82.5]
@@ -195,6 +221,7 @@ def test_chooser_keeps_starting_points_outside_the_band():
 
 
 def test_chooser_moves_a_point_out_of_the_band():
+    # 42.5 to 57.5 % in the band; 37.5 % is 10 points off, 62.5 % 15
     curve = band_curve(*CORE, [(40.3, 58.5)])
     points, notes = choose_points(curve, *CORE)
     assert points == [12.5, 37.5, 82.5]
@@ -203,6 +230,7 @@ def test_chooser_moves_a_point_out_of_the_band():
 
 
 def test_chooser_breaks_a_tie_to_the_lower_point():
+    # 47.5 % in the band; 42.5 and 52.5 % both 5 points off
     curve = band_curve(*CORE, [(45.0, 50.0)])
     assert choose_points(curve, *CORE)[0] == [12.5, 42.5, 82.5]
 
@@ -238,11 +266,14 @@ def test_chooser_on_many_bands():
 
 
 def test_mid_knots_of_the_window():
+    # 12.5 to 87.5 % in steps of 5: (87.5 - 12.5) / 5 + 1 = 16
     middles = ac_check.mid_knots()
     assert middles[0] == 12.5 and middles[-1] == 87.5 and len(middles) == 16
 
 
 # ---- charge fit --------------------------------------------------------------
+
+# Expected slopes are the junction formula C0 / (1 + V / phi)^m by hand.
 
 @pytest.mark.parametrize("percent", [1.0, 7.5, 12.5, 47.5, 82.5, 96.0, 97.5, 99.0])
 def test_fit_recovers_a_junction_capacitance_off_the_knots(percent):
@@ -296,6 +327,7 @@ def test_edge_charge_interpolates_the_ramp_ends():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     voltage = np.array([0.0, 0.0, 1.0, 2.0, 2.0])
     current = np.array([0.0, 1.0, 1.0, 1.0, 0.0])
+    # 1.5 to 2.5 s at 1 V/s and 1 A: 0.5 to 1.5 V, 0.5 C a half second
     edge_v, edge_q = edge_charge(time, voltage, current, 1.5, 2.5)
     np.testing.assert_allclose(edge_v, [0.5, 1.0, 1.5])
     np.testing.assert_allclose(edge_q, [0.0, 0.5, 1.0])
@@ -309,7 +341,7 @@ def test_edge_charge_refuses_a_flat_pin():
 
 def test_fit_refuses_a_ramp_short_of_the_swing():
     voltage = np.linspace(0.0, 3.0, 31)
-    with pytest.raises(AcCheckError, match="not the swing"):
+    with pytest.raises(AcCheckError, match="short of the swing"):
         fit_charge(voltage, junction_charge(voltage), *PAD)
 
 
@@ -327,6 +359,7 @@ def capacitor_plot(tmp_path_factory):
 
 
 def test_ac_capacitance_of_an_ideal_capacitor(capacitor_plot):
+    # the deck's 100 fF
     assert ac_check.ac_capacitance(capacitor_plot, "pin") == pytest.approx(100.0,
                                                                            rel=1e-3)
 
@@ -335,6 +368,7 @@ def test_ac_admittance_by_hand(capacitor_plot):
     current = -capacitor_plot["i(vpin)"][0]
     voltage = capacitor_plot["v(pin)"][0]
     admittance = current / voltage
+    # 1 / 1 MOhm = 1 uS; 2 pi 1 MHz 100 fF = 0.6283 uS
     assert admittance.real == pytest.approx(1e-6, rel=1e-3)
     assert admittance.imag == pytest.approx(2 * math.pi * 1e6 * 100e-15, rel=1e-3)
 
@@ -360,6 +394,7 @@ def test_ac_refuses_a_plot_without_the_pin_current(capacitor_plot):
 # ---- window integral ---------------------------------------------------------
 
 def test_window_grid_is_81_points_on_1_percent():
+    # 10 to 90 % of 1.2 V: 0.12 to 1.08 V, 80 steps of 0.012 V
     grid = window_grid(*CORE)
     assert grid.size == 81
     assert grid[0] == pytest.approx(0.12) and grid[-1] == pytest.approx(1.08)
@@ -396,11 +431,19 @@ def test_diode_time_constant_by_hand():
 
 
 def test_diodes_on_the_input_pad():
+    # kit netlist by hand: two dantenna in sg13g2_DCNDiode, two dpantenna in
+    # sg13g2_DCPDiode, both on pad
     found = ac_check.pin_diodes("sg13g2_IOPadIn", "pad")
     kinds = sorted(kind for _, kind, _ in found)
     assert kinds == ["dantenna", "dantenna", "dpantenna", "dpantenna"]
     assert ac_check.largest_diode_tau(pin("sg13g2_IOPadIn", "pad")) == \
         pytest.approx(2.193e5 * 9.371e-16, rel=1e-12)
+
+
+def test_diode_card_without_a_number_fails():
+    card = dict(kind="d", values=dict(rs="{rs_area}", cj0=9.371e-16))
+    with pytest.raises(AcCheckError, match="darea: rs '{rs_area}'"):
+        ac_check.diode_time_constant(card, "darea")
 
 
 def test_no_diode_on_c2p():
@@ -411,6 +454,119 @@ def test_no_diode_on_c2p():
 def test_diodes_of_an_absent_cell_fail():
     with pytest.raises(AcCheckError, match="no subcircuit"):
         ac_check.pin_diodes("sg13g2_IOPadNone", "pad")
+
+
+# ---- ramp length (design review R14) -----------------------------------------
+
+def comparison_rows():
+    return [dict(kind="point", passes=True, note="moved from 47.5 %"),
+            dict(kind="window", passes=True, note="")]
+
+
+def test_ramp_limit_is_twenty_time_constants():
+    # architecture, section 7
+    assert ac_check.RAMP_TAU_LIMIT == 20.0
+
+
+def test_ramp_just_under_twenty_time_constants_fails():
+    rows = ac_check.judge_ramp_length(comparison_rows(), 19.99)
+    assert [row["passes"] for row in rows] == [False, False]
+    assert rows[0]["note"] == ("moved from 47.5 %; slowest ramp 19.99 diode time "
+                               "constants long, under the limit of 20")
+    assert rows[1]["note"] == ("slowest ramp 19.99 diode time constants long, under "
+                               "the limit of 20")
+
+
+@pytest.mark.parametrize("ratio", [20.0, 20.01])
+def test_ramp_of_twenty_time_constants_passes(ratio):
+    rows = ac_check.judge_ramp_length(comparison_rows(), ratio)
+    assert rows == comparison_rows()
+
+
+def test_ramp_of_a_pin_without_diode_is_not_judged():
+    assert ac_check.judge_ramp_length(comparison_rows(), math.nan) == comparison_rows()
+
+
+def test_ramp_over_tau_by_hand():
+    # 4.375 ns over darea rs cj0 = 0.20550603 ns: 21.29
+    ratio = ac_check.ramp_over_tau(pin("sg13g2_IOPadIn", "pad"), 4.375, 2.0550603e-10)
+    assert ratio == pytest.approx(21.2889, rel=1e-5)
+
+
+def test_pad_pin_without_diode_fails():
+    with pytest.raises(AcCheckError, match="no diode time constant found on a pad pin"):
+        ac_check.ramp_over_tau(pin("sg13g2_IOPadIn", "pad"), 4.375, None)
+
+
+def test_core_pin_without_diode_has_no_ratio():
+    assert math.isnan(ac_check.ramp_over_tau(pin("sg13g2_IOPadOut4mA", "c2p"), 3.125,
+                                             None))
+
+
+# ---- rows of the proof -------------------------------------------------------
+
+def proof_row(entry, kind="window", **values):
+    return ac_check._row(kit.corner(CORNER), entry, {}, kind, "rise",
+                         **{"passes": True, **values})
+
+
+RAMP_FIGURES = dict(slew_ns=3.5, ramp_ns=4.375, ramp_hash="0123456789abcdef")
+DIODE_FIGURES = dict(diode_tau_ns=0.2055, ramp_over_tau=21.29)
+
+
+def test_window_row_without_ramp_figures_fails():
+    entry = pin("sg13g2_IOPadOut4mA", "c2p")
+    with pytest.raises(AcCheckError, match="sg13g2_IOPadOut4mA/c2p \\(none\\) window "
+                                           "row lacks slew_ns, ramp_ns, ramp_hash$"):
+        ac_check.check_rows([proof_row(entry)], entry)
+
+
+@pytest.mark.parametrize("name", ["slew_ns", "ramp_ns", "ramp_hash"])
+def test_row_without_one_ramp_figure_fails(name):
+    entry = pin("sg13g2_IOPadOut4mA", "c2p")
+    figures = {k: v for k, v in RAMP_FIGURES.items() if k != name}
+    with pytest.raises(AcCheckError, match=f"point row lacks {name}$"):
+        ac_check.check_rows([proof_row(entry, "point", **figures)], entry)
+
+
+def test_pad_row_without_diode_figures_fails():
+    entry = pin("sg13g2_IOPadIn", "pad")
+    with pytest.raises(AcCheckError, match="sg13g2_IOPadIn/pad \\(none\\) window row "
+                                           "lacks diode_tau_ns, ramp_over_tau$"):
+        ac_check.check_rows([proof_row(entry, **RAMP_FIGURES)], entry)
+
+
+def test_rows_with_their_figures_pass():
+    core, pad = pin("sg13g2_IOPadOut4mA", "c2p"), pin("sg13g2_IOPadIn", "pad")
+    ac_check.check_rows([proof_row(core, **RAMP_FIGURES)], core)
+    ac_check.check_rows([proof_row(pad, **RAMP_FIGURES, **DIODE_FIGURES)], pad)
+
+
+def test_row_without_a_verdict_fails():
+    entry = pin("sg13g2_IOPadOut4mA", "c2p")
+    row = proof_row(entry, **RAMP_FIGURES)
+    row["passes"] = math.nan
+    with pytest.raises(AcCheckError, match="holds no pass or fail"):
+        ac_check.check_rows([row], entry)
+
+
+def test_rows_that_never_ran_write_cleanly(tmp_path, capsys):
+    entry = pin("sg13g2_IOPadIn", "pad")
+    note = "bias points: 2 mid-knot position(s) of the window lie outside"
+    rows = [proof_row(entry, "point", passes=False, note=note, **RAMP_FIGURES,
+                      **DIODE_FIGURES) for _ in range(2)]
+    rows.append(proof_row(entry, ac_ff=110.0, ramp_ff=108.0, error_ff=-2.0,
+                          error_pct=-2.0 / 110.0 * 100.0, limit_ff=10.0,
+                          **RAMP_FIGURES, **DIODE_FIGURES))
+    frame = pd.DataFrame(ac_check.check_rows(rows, entry), columns=list(ac_check.COLUMNS))
+    path = ac_check.write_csv(CORNER, frame, tmp_path)
+    written = pd.read_csv(path, dtype={"ramp_hash": str})
+    assert list(written["passes"]) == [False, False, True]
+    assert written["error_ff"].isna().sum() == 2
+    assert list(written["ramp_hash"]) == ["0123456789abcdef"] * 3
+    table = ac_check._table(frame).splitlines()
+    assert len(table) == 4
+    assert worst(frame)["note"].iloc[0] == note
 
 
 # ---- records -----------------------------------------------------------------
@@ -455,11 +611,27 @@ def case_records(tmp_path_factory):
 def test_written_value_at_the_slowest_slew(case_records):
     ramps = case_records("ramps_stale.csv")
     entry = pin("sg13g2_IOPadIn", "pad")
+    # the case's 3.5 ns rows
     assert ac_check.written_value(ramps, entry, {}, 3.5, "rise")[0] == 104.0
     assert ac_check.written_value(ramps, entry, {}, 3.5, "fall")[0] == 105.0
 
 
+def test_written_value_refuses_two_rows_at_the_slowest_slew():
+    # the case repeats the 3.5 ns rise row
+    ramps = pd.read_csv(CASES / "ramps_duplicate.csv", dtype={"state": str,
+                                                             "deck_hash": str})
+    with pytest.raises(AcCheckError, match="2 rise rows .* at 3.5 ns, one expected"):
+        ac_check.written_value(ramps, pin("sg13g2_IOPadIn", "pad"), {}, 3.5, "rise")
+
+
+def test_records_refuse_a_repeated_ramp(tmp_path):
+    with pytest.raises(AcCheckError, match="row 12 repeats row 10 \\(sg13g2_IOPadIn/pad, "
+                                           "none, rise, 3.5 ns\\)"):
+        ac_check.read_records(CORNER, records_dir(tmp_path, "ramps_duplicate.csv"))
+
+
 def test_written_value_short_of_the_sweep_fails(case_records):
+    # the case ends at its third slew; the kit index at 3.5 ns
     ramps = case_records("ramps_short_sweep.csv")
     with pytest.raises(AcCheckError, match="end at 0.648074 ns, the sweep at 3.5 ns"):
         ac_check.written_value(ramps, pin("sg13g2_IOPadIn", "pad"), {}, 3.5, "rise")
@@ -486,6 +658,92 @@ def test_cli_fails_without_records(tmp_path, capsys):
     assert "not found" in capsys.readouterr().err
 
 
+# ---- progress ----------------------------------------------------------------
+
+def test_deck_count_per_pin_and_state():
+    # .dc sweep, ramp deck, then .ac on kit and repaired cards per kind
+    assert ac_check.deck_count() == 6
+    assert ac_check.deck_count(("point",), repair=False) == 3
+    assert ac_check.deck_count(("window",), repair=False) == 1
+    assert ac_check.deck_count(("window",)) == 2
+
+
+def test_progress_lines(capsys):
+    progress = ac_check.Progress(3)
+    progress.finished(runner.RunResult("dc_x", "k", Path("."), seconds=1.234))
+    progress.finished(runner.RunResult("ramp_x", "k", Path("."), cached=True,
+                                       seconds=9.0))
+    progress.not_run("ac_x", "no bias points")
+    assert capsys.readouterr().out.splitlines() == [
+        "ac_check: 1/3 dc_x 1.23 s", "ac_check: 2/3 ramp_x cached",
+        "ac_check: 3/3 ac_x not run, no bias points"]
+
+
+# ---- command line ------------------------------------------------------------
+
+def one_line_error(capsys, code):
+    assert code != 0
+    captured = capsys.readouterr()
+    assert "Traceback" not in captured.err
+    lines = captured.err.splitlines()
+    assert len(lines) == 1, captured.err
+    return lines[0]
+
+
+def test_every_flag_has_a_help_text():
+    actions = [a for a in ac_check.arguments()._actions if a.dest != "help"]
+    assert {a.dest for a in actions} == {"corner", "records", "out", "kinds",
+                                         "no_repair"}
+    assert all(a.help and len(a.help) > 10 for a in actions)
+
+
+@pytest.mark.parametrize("name", ["", " " + CORNER, "typ_9V_25C"])
+def test_cli_bad_corner(tmp_path, capsys, name):
+    code = ac_check.main(["--corner", name, "--records", str(tmp_path),
+                          "--out", str(tmp_path / "proofs")])
+    assert f"unknown corner {name!r}" in one_line_error(capsys, code)
+
+
+def test_cli_missing_records_folder(tmp_path, capsys):
+    code = ac_check.main(["--corner", CORNER, "--records", str(tmp_path / "none"),
+                          "--out", str(tmp_path / "proofs")])
+    assert "records folder" in one_line_error(capsys, code)
+
+
+def test_cli_unreadable_records(tmp_path, capsys):
+    (tmp_path / CORNER).mkdir()
+    (tmp_path / CORNER / "ramps.csv").write_bytes(b"corner,cell\n\xff\xfe\x80,\x81\n")
+    code = ac_check.main(["--corner", CORNER, "--records", str(tmp_path),
+                          "--out", str(tmp_path / "proofs")])
+    assert "cannot be read" in one_line_error(capsys, code)
+
+
+def test_cli_records_that_will_not_open(tmp_path, capsys, monkeypatch):
+    records_dir(tmp_path, "ramps_stale.csv")
+    def refused(*arguments, **options):
+        raise PermissionError(13, "Permission denied")
+    monkeypatch.setattr(ac_check.pd, "read_csv", refused)
+    code = ac_check.main(["--corner", CORNER, "--records", str(tmp_path),
+                          "--out", str(tmp_path / "proofs")])
+    assert "Permission denied" in one_line_error(capsys, code)
+
+
+@pytest.mark.parametrize("out, file", [("out", "out"), ("out", f"out/{CORNER}")])
+def test_cli_out_is_a_file(tmp_path, capsys, out, file):
+    (tmp_path / file).parent.mkdir(parents=True, exist_ok=True)
+    (tmp_path / file).write_text("a file\n")
+    (tmp_path / CORNER).mkdir()
+    code = ac_check.main(["--corner", CORNER, "--records", str(tmp_path),
+                          "--out", str(tmp_path / out)])
+    assert f"{tmp_path / file} is not a folder" in one_line_error(capsys, code)
+
+
+def test_cli_bad_flag_in_one_line(capsys):
+    with pytest.raises(SystemExit) as stop:
+        ac_check.main(["--kinds", "diagonal"])
+    assert "invalid choice" in one_line_error(capsys, stop.value.code)
+
+
 # ---- CI sample ---------------------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -498,6 +756,7 @@ def sample():
 
 
 def test_sample_has_every_comparison(sample):
+    # three points and the window, two edges each
     assert list(sample.columns) == list(ac_check.COLUMNS)
     for key, rows in sample.groupby(["cell", "pin", "state"]):
         assert (rows["kind"] == "point").sum() == 6, key
@@ -519,28 +778,58 @@ def test_sample_passes_at_the_chosen_points(sample):
 
 def test_sample_window_of_c2p(sample):
     rows = sample[(sample["cell"] == "sg13g2_IOPadOut4mA") & (sample["kind"] == "window")]
-    # design review R13 check run: 36.6 fF against 39.9 fF
-    assert rows["ac_ff"].iloc[0] == pytest.approx(36.6, rel=0.1)
-    assert np.all(rows["ramp_ff"] > rows["ac_ff"])
+    rows = rows.set_index("edge")
+    # recorded run, report section 3: .ac 35.47 fF against 40.27 rise, 43.36 fall
+    assert rows.loc["rise", "ac_ff"] == pytest.approx(35.47, abs=PRINTED_FF)
+    assert rows.loc["fall", "ac_ff"] == pytest.approx(35.47, abs=PRINTED_FF)
+    assert rows.loc["rise", "ramp_ff"] == pytest.approx(40.27, abs=PRINTED_FF)
+    assert rows.loc["fall", "ramp_ff"] == pytest.approx(43.36, abs=PRINTED_FF)
 
 
 def test_sample_repair_shift_on_the_pad(sample):
-    rows = sample[(sample["cell"] == "sg13g2_IOPadIn")]
-    shift = rows["repair_shift_pct"].to_numpy(dtype=float)
-    assert np.all(np.isfinite(shift))
-    assert np.all(shift != 0)
-    # design review R1: 0.05 % to 0.6 % over the swing
-    assert np.all(np.abs(shift) < 1.0)
+    rows = sample[sample["cell"] == "sg13g2_IOPadIn"]
+    # recorded run, report section 3: .ac on the kit's and the repaired cards
+    recorded = [("point", 12.5, 112.46, 112.38), ("point", 47.5, 105.85, 105.66),
+                ("point", 82.5, 114.60, 114.12), ("window", math.nan, 110.44, 110.19)]
+    for kind, bias_pct, ac_ff, repaired_ff in recorded:
+        at = rows["bias_pct"].isna() if math.isnan(bias_pct) else rows["bias_pct"] == bias_pct
+        picked = rows[(rows["kind"] == kind) & at]
+        assert len(picked) == 2, (kind, bias_pct)
+        assert picked["ac_ff"].to_numpy() == pytest.approx([ac_ff] * 2, abs=PRINTED_FF)
+        assert picked["ac_repaired_ff"].to_numpy() == pytest.approx([repaired_ff] * 2,
+                                                                    abs=PRINTED_FF)
+        # shift of the printed figures, -0.07 to -0.43 %, each within 0.01 %
+        shift = 100.0 * (repaired_ff - ac_ff) / ac_ff
+        assert picked["repair_shift_pct"].to_numpy() == pytest.approx([shift] * 2,
+                                                                      abs=0.01)
 
 
 def test_sample_ramp_length(sample):
     pad = sample[sample["cell"] == "sg13g2_IOPadIn"].iloc[0]
+    # by hand: 3.5 / 0.8 = 4.375 ns; darea rs cj0 = 2.193e5 * 9.371e-16 s
     assert pad["ramp_ns"] == pytest.approx(3.5 / 0.8)
-    assert pad["diode_tau_ns"] == pytest.approx(0.2055, rel=1e-3)
+    assert pad["diode_tau_ns"] == pytest.approx(0.20550603, rel=1e-6)
     assert pad["ramp_over_tau"] == pytest.approx(3.5 / 0.8 / 0.20550603, rel=1e-6)
     c2p = sample[sample["cell"] == "sg13g2_IOPadOut4mA"].iloc[0]
     assert c2p["ramp_ns"] == pytest.approx(2.5 / 0.8)
     assert math.isnan(c2p["ramp_over_tau"])
+
+
+def test_sample_pad_ramp_is_long_enough(sample):
+    pad = sample[sample["cell"] == "sg13g2_IOPadIn"]
+    # 4.375 / 0.2055 = 21.3 time constants, over the limit of 20
+    assert np.all(pad["ramp_over_tau"] >= ac_check.RAMP_TAU_LIMIT)
+    assert pad["passes"].all()
+    assert not pad["note"].str.contains("time constants").any()
+
+
+def test_sample_rows_carry_the_ramp_figures(sample):
+    for column in ac_check.ROW_NEEDS:
+        assert sample[column].notna().all(), column
+    assert (sample["ramp_hash"].str.len() == 16).all()
+    pad = sample[sample["cell"] == "sg13g2_IOPadIn"]
+    for column in ac_check.PAD_NEEDS:
+        assert np.isfinite(pad[column].to_numpy(dtype=float)).all(), column
 
 
 def test_cli_writes_the_table(sample, tmp_path, capsys):
@@ -549,7 +838,19 @@ def test_cli_writes_the_table(sample, tmp_path, capsys):
     written = pd.read_csv(tmp_path / CORNER / "ac_check.csv")
     assert len(written) == len(sample)
     np.testing.assert_allclose(written["ac_ff"], sample["ac_ff"], rtol=1e-5)
+    # two pins and states, eight comparisons each
     assert "16 comparisons" in capsys.readouterr().out
+
+
+def test_cli_prints_one_line_a_deck(sample, tmp_path, capsys):
+    assert ac_check.main(["--corner", CORNER, "--out", str(tmp_path)]) == 0
+    lines = [l for l in capsys.readouterr().out.splitlines()
+             if l.startswith("ac_check: ") and "/" in l.split()[1]]
+    # two pins and states, six decks each; every one cached by the sample
+    assert [l.split()[1] for l in lines] == [f"{k}/12" for k in range(1, 13)]
+    kinds = [l.split()[2].split("_")[0] for l in lines]
+    assert kinds == ["dc", "ramp", "ac", "acrepaired", "ac", "acrepaired"] * 2
+    assert all(l.endswith(" cached") for l in lines)
 
 
 def test_cli_fails_on_a_run_error(sample, tmp_path, capsys, monkeypatch):
@@ -560,6 +861,24 @@ def test_cli_fails_on_a_run_error(sample, tmp_path, capsys, monkeypatch):
     assert code != 0
     assert "timestep too small" in capsys.readouterr().err
     assert not (tmp_path / CORNER).exists()
+
+
+def test_short_pad_ramp_fails_the_pin(sample, monkeypatch):
+    entry = pin("sg13g2_IOPadIn", "pad")
+    # a diode 19.99 times shorter than the 4.375 ns ramp
+    monkeypatch.setattr(ac_check, "largest_diode_tau", lambda _: 4.375e-9 / 19.99)
+    ramps = ac_check.read_records(CORNER, characterise.RECORD_DIR)
+    rows = ac_check.check_pin(entry, {}, kit.corner(CORNER), ramps,
+                              characterise.kit_thresholds(CORNER), ("window",),
+                              repair=False)
+    assert [row["passes"] for row in rows] == [False, False]
+    assert all("19.99 diode time constants" in row["note"] for row in rows)
+
+
+def test_pad_without_diode_fails_the_proof(sample, monkeypatch):
+    monkeypatch.setattr(ac_check, "largest_diode_tau", lambda _: None)
+    with pytest.raises(AcCheckError, match="no diode time constant found on a pad pin"):
+        ac_check.ac_check(CORNER, characterise.RECORD_DIR, ("window",), repair=False)
 
 
 # ---- switching band point (design review R4) ---------------------------------
@@ -574,10 +893,9 @@ def test_point_in_the_switching_band_misses():
     rows = pd.DataFrame(ac_check.point_rows(entry, {}, cor, [52.5], curve, fit,
                                             repair=False))
     assert np.all(rows["gain"].abs() >= 0.5)
+    # both edges past the specification's limit
     assert not rows["passes"].any()
-    picked = worst(rows).iloc[0]
-    # design review R4 check run: a miss of 15.4 fF
-    assert abs(picked["error_ff"]) > picked["limit_ff"] + 5.0
+    assert np.all(rows["error_ff"].abs() > rows["limit_ff"])
 
 
 # ---- full swing fault (design review R13) ------------------------------------
@@ -618,6 +936,7 @@ def test_full_swing_fault_fails_the_window_comparison(tmp_path):
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
     faulty = window_table(copy)
+    # by hand: Q / 3.3 V in place of Q / (0.8 * 3.3 V)
     np.testing.assert_allclose(faulty["ramp_ff"], 0.8 * clean["ramp_ff"], rtol=1e-5)
     np.testing.assert_allclose(faulty["ac_ff"], clean["ac_ff"], rtol=1e-9)
     assert not faulty["passes"].all(), faulty.to_string()
