@@ -34,7 +34,7 @@ START_PCT       = (12.5, 47.5, 82.5)     # mid-knot starting points
 WINDOW_PCT      = (10.0, 90.0)           # slew thresholds
 GRID_PCT        = 1.0                    # window integral step
 POINT_COUNT     = 3
-RAMP_TAU_LIMIT  = 20.0                   # slowest ramp over diode tau, least
+RAMP_TAU_LIMIT  = 20.0                   # least ramp over diode tau
 EDGES           = ("rise", "fall")
 KINDS           = ("point", "window")
 FEMTO           = 1e15
@@ -737,7 +737,7 @@ def _table(frame):
     return "\n".join(lines)
 
 
-# ---- command line -------------------------------------------------------------
+# ---- command line ------------------------------------------------------------
 
 class Parser(argparse.ArgumentParser):
     """Command line errors on one line of stderr."""

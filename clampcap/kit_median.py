@@ -143,7 +143,7 @@ def kit_median(corner_name, summary_path, out_dir=PROOF_DIR, netlist="plain"):
     return values, medians
 
 
-# ---- command line -------------------------------------------------------------
+# ---- command line ------------------------------------------------------------
 
 class Parser(argparse.ArgumentParser):
     """Command line errors on one line of stderr."""

@@ -103,6 +103,7 @@ def test_limit_refuses_bad_values(ramp_ff, ac_ff):
 
 @pytest.mark.parametrize("order", [[0, 1], [1, 0]])
 def test_worst_takes_the_larger_error(order):
+    # |-7| over |3| against the same limit
     rows = [dict(error_ff=3.0, limit_ff=10.0), dict(error_ff=-7.0, limit_ff=10.0)]
     picked = worst(rows_frame([rows[i] for i in order]))
     assert len(picked) == 1
@@ -119,6 +120,7 @@ def test_worst_weighs_errors_by_their_limits(order):
 
 @pytest.mark.parametrize("order", [[0, 1], [1, 0]])
 def test_worst_takes_a_comparison_that_never_ran(order):
+    # a comparison that never ran stands past every limit
     rows = [dict(error_ff=40.0, limit_ff=10.0, passes=False),
             dict(error_ff=math.nan, limit_ff=math.nan, passes=False)]
     picked = worst(rows_frame([rows[i] for i in order]))
@@ -126,6 +128,7 @@ def test_worst_takes_a_comparison_that_never_ran(order):
 
 
 def test_worst_keeps_pins_apart():
+    # a: -4 over 1; b: its one row
     frame = rows_frame([dict(pin="a", error_ff=1.0, limit_ff=10.0),
                         dict(pin="b", error_ff=2.0, limit_ff=10.0),
                         dict(pin="a", error_ff=-4.0, limit_ff=10.0)])
@@ -436,6 +439,7 @@ def test_diodes_on_the_input_pad():
     found = ac_check.pin_diodes("sg13g2_IOPadIn", "pad")
     kinds = sorted(kind for _, kind, _ in found)
     assert kinds == ["dantenna", "dantenna", "dpantenna", "dpantenna"]
+    # darea rs cj0 by hand, above dparea's 1.728e5 * 8.252e-16
     assert ac_check.largest_diode_tau(pin("sg13g2_IOPadIn", "pad")) == \
         pytest.approx(2.193e5 * 9.371e-16, rel=1e-12)
 
@@ -464,7 +468,7 @@ def comparison_rows():
 
 
 def test_ramp_limit_is_twenty_time_constants():
-    # architecture, section 7
+    # clampcap architecture, section 7
     assert ac_check.RAMP_TAU_LIMIT == 20.0
 
 

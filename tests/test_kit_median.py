@@ -22,6 +22,7 @@ def test_median_over_every_measured_value():
 
 
 def test_limit_edges_plain_and_extracted():
+    # the specification's 25 % plain and 10 % extracted, and just past each
     assert kit_median.class_medians(values([25.0])).iloc[0]["passes"]
     assert not kit_median.class_medians(values([25.01])).iloc[0]["passes"]
     assert not kit_median.class_medians(values([-25.01])).iloc[0]["passes"]
@@ -30,6 +31,7 @@ def test_limit_edges_plain_and_extracted():
 
 
 def test_worst_value_in_both_orders():
+    # |-40| is the largest error, in either order
     for order in ([-40, 5, 20], [20, 5, -40]):
         assert kit_median.class_medians(values(order)).iloc[0]["worst_error_pct"] == -40
 
@@ -45,9 +47,12 @@ def test_hand_calculation_of_one_error():
     rows = kit_median.compare(summary, shipped).set_index("figure")
     # (33 - 27.5) / 27.5 = +20 %; a factor of 2 or a swapped sign would show
     assert rows.loc["capacitance", "error_pct"] == pytest.approx(20.0)
+    # (45 - 50) / 50 = -10 %; (20 - 22) / 22 = -9.09 %
     assert rows.loc["fall_range_max", "error_pct"] == pytest.approx(-10.0)
     assert rows.loc["rise_range_min", "error_pct"] == pytest.approx(-100 / 11)
 
+
+# ---- shipped and measured values past the guard ------------------------------
 
 def one_pin(measured_ff=1.0, shipped_ff=1.0):
     summary = pd.DataFrame([dict(corner="c", cell="x", pin="p", pin_class="core data",
@@ -91,7 +96,7 @@ def test_missing_or_garbled_inputs_fail():
 def test_shipped_values_read_from_the_kit():
     shipped = liberty_writer.read_pin_capacitance(kit.io_liberty(kit.DEFAULT_CORNER))
     pad = shipped[(shipped["cell"] == "sg13g2_IOPadIn") & (shipped["pin"] == "pad")].iloc[0]
-    # the kit states 0.220657 pF
+    # read by hand in the kit's sg13g2_io typ Liberty: capacitance : 0.220657 pF
     assert pad["capacitance"] == pytest.approx(220.657)
 
 
