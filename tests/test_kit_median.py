@@ -22,6 +22,7 @@ def test_median_over_every_measured_value():
 
 
 def test_limit_edges_plain_and_extracted():
+    # the specification's 25 % plain and 10 % extracted, and just past each
     assert kit_median.class_medians(values([25.0])).iloc[0]["passes"]
     assert not kit_median.class_medians(values([25.01])).iloc[0]["passes"]
     assert not kit_median.class_medians(values([-25.01])).iloc[0]["passes"]
@@ -30,6 +31,7 @@ def test_limit_edges_plain_and_extracted():
 
 
 def test_worst_value_in_both_orders():
+    # |-40| is the largest error, in either order
     for order in ([-40, 5, 20], [20, 5, -40]):
         assert kit_median.class_medians(values(order)).iloc[0]["worst_error_pct"] == -40
 
@@ -45,8 +47,33 @@ def test_hand_calculation_of_one_error():
     rows = kit_median.compare(summary, shipped).set_index("figure")
     # (33 - 27.5) / 27.5 = +20 %; a factor of 2 or a swapped sign would show
     assert rows.loc["capacitance", "error_pct"] == pytest.approx(20.0)
+    # (45 - 50) / 50 = -10 %; (20 - 22) / 22 = -9.09 %
     assert rows.loc["fall_range_max", "error_pct"] == pytest.approx(-10.0)
     assert rows.loc["rise_range_min", "error_pct"] == pytest.approx(-100 / 11)
+
+
+# ---- shipped and measured values past the guard ------------------------------
+
+def one_pin(measured_ff=1.0, shipped_ff=1.0):
+    summary = pd.DataFrame([dict(corner="c", cell="x", pin="p", pin_class="core data",
+                                 capacitance_ff=measured_ff, rise_capacitance_ff=1.0,
+                                 fall_capacitance_ff=1.0, rise_min_ff=1.0, rise_max_ff=1.0,
+                                 fall_min_ff=1.0, fall_max_ff=1.0)])
+    shipped = pd.DataFrame([dict(cell="x", pin="p", capacitance=shipped_ff, rise=1.0,
+                                 fall=1.0, rise_min=1.0, rise_max=1.0, fall_min=1.0,
+                                 fall_max=1.0)])
+    return summary, shipped
+
+
+@pytest.mark.parametrize("shipped_ff", [0.0, -1.0, float("nan")])
+def test_shipped_value_not_positive_or_not_finite_fails(shipped_ff):
+    with pytest.raises(kit_median.KitMedianError, match="capacitance: measured 1.0, shipped"):
+        kit_median.compare(*one_pin(shipped_ff=shipped_ff))
+
+
+def test_measured_value_not_finite_fails():
+    with pytest.raises(kit_median.KitMedianError, match="measured nan, shipped 1.0"):
+        kit_median.compare(*one_pin(measured_ff=float("nan")))
 
 
 def test_missing_or_garbled_inputs_fail():
@@ -69,7 +96,7 @@ def test_missing_or_garbled_inputs_fail():
 def test_shipped_values_read_from_the_kit():
     shipped = liberty_writer.read_pin_capacitance(kit.io_liberty(kit.DEFAULT_CORNER))
     pad = shipped[(shipped["cell"] == "sg13g2_IOPadIn") & (shipped["pin"] == "pad")].iloc[0]
-    # the kit states 0.220657 pF
+    # read by hand in the kit's sg13g2_io typ Liberty: capacitance : 0.220657 pF
     assert pad["capacitance"] == pytest.approx(220.657)
 
 
@@ -79,3 +106,82 @@ def test_histogram_per_class(tmp_path):
     assert sorted(p.name for p in paths) == ["kit_median_core_data.png",
                                              "kit_median_pad_input.png"]
     assert all(p.stat().st_size > 1000 for p in paths)
+
+
+# ---- command line ------------------------------------------------------------
+
+CORNER = kit.DEFAULT_CORNER
+
+
+def one_line_error(capsys, code):
+    assert code != 0
+    captured = capsys.readouterr()
+    assert "Traceback" not in captured.err
+    lines = captured.err.splitlines()
+    assert len(lines) == 1, captured.err
+    return lines[0]
+
+
+def summary_file(folder):
+    summary, _ = one_pin()
+    path = folder / "summary.csv"
+    summary.assign(corner=CORNER, cell="sg13g2_IOPadIn", pin="pad").to_csv(path, index=False)
+    return path
+
+
+def test_every_flag_has_a_help_text():
+    actions = [a for a in kit_median.arguments()._actions if a.dest != "help"]
+    assert {a.dest for a in actions} == {"corner", "summary", "out"}
+    assert all(a.help and len(a.help) > 10 for a in actions)
+
+
+@pytest.mark.parametrize("name", ["", " " + CORNER, "typ_9V_25C"])
+def test_cli_bad_corner(tmp_path, capsys, name):
+    code = kit_median.main(["--corner", name, "--summary", str(summary_file(tmp_path)),
+                            "--out", str(tmp_path / "proofs")])
+    assert f"unknown corner {name!r}" in one_line_error(capsys, code)
+
+
+@pytest.mark.parametrize("make", [lambda path: None, lambda path: path.mkdir()],
+                         ids=["absent", "folder"])
+def test_cli_missing_summary(tmp_path, capsys, make):
+    make(tmp_path / "summary.csv")
+    code = kit_median.main(["--summary", str(tmp_path / "summary.csv"),
+                            "--out", str(tmp_path / "proofs")])
+    assert "not found" in one_line_error(capsys, code)
+
+
+@pytest.mark.parametrize("content, message", [
+    (b"corner,cell\n\xff\xfe\x80,\x81\n", "does not read"),
+    (b"corner,cell,pin\n" + CORNER.encode() + b",x,p\n", "lacks column pin_class"),
+])
+def test_cli_unreadable_summary(tmp_path, capsys, content, message):
+    (tmp_path / "summary.csv").write_bytes(content)
+    code = kit_median.main(["--summary", str(tmp_path / "summary.csv"),
+                            "--out", str(tmp_path / "proofs")])
+    assert message in one_line_error(capsys, code)
+
+
+@pytest.mark.parametrize("out, file", [("out", "out"), ("out", f"out/{CORNER}")])
+def test_cli_out_is_a_file(tmp_path, capsys, out, file):
+    (tmp_path / file).parent.mkdir(parents=True, exist_ok=True)
+    (tmp_path / file).write_text("a file\n")
+    code = kit_median.main(["--summary", str(summary_file(tmp_path)),
+                            "--out", str(tmp_path / out)])
+    assert f"{tmp_path / file} is not a folder" in one_line_error(capsys, code)
+
+
+def test_cli_bad_flag_in_one_line(capsys):
+    with pytest.raises(SystemExit) as stop:
+        kit_median.main(["--netlist"])
+    assert "unrecognized arguments" in one_line_error(capsys, stop.value.code)
+
+
+def test_cli_writes_the_tables(tmp_path, capsys):
+    code = kit_median.main(["--summary", str(summary_file(tmp_path)),
+                            "--out", str(tmp_path / "proofs")])
+    assert code == 0
+    values = pd.read_csv(tmp_path / "proofs" / CORNER / "kit_values.csv")
+    # capacitance 1 fF against the kit's 220.657 fF: -99.55 %
+    row = values.set_index("figure").loc["capacitance"]
+    assert row["error_pct"] == pytest.approx(100 * (1 - 220.657) / 220.657, rel=1e-5)
