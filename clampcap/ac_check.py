@@ -9,8 +9,6 @@
 # specification's: worst error 5 % or 10 fF, whichever is larger, taken
 # against the .ac value.
 
-import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -704,14 +702,10 @@ def ac_check(corner_name, records_dir=RECORD_DIR, kinds=KINDS, repair=True):
 
 
 def check_out_folder(folder):
-    """Refuse an output folder that cannot be made, before any deck runs."""
-    folder = Path(folder)
-    nearest = next(path for path in (folder, *folder.parents) if path.exists())
-    if not nearest.is_dir():
-        raise AcCheckError(f"output folder {folder}: {nearest} is not a folder")
-    if not os.access(nearest, os.W_OK | os.X_OK):
-        raise AcCheckError(f"output folder {folder}: {nearest} is not writable")
-    return folder
+    try:
+        return kit.writable_folder(folder)
+    except kit.KitError as error:
+        raise AcCheckError(str(error)) from None
 
 
 def write_csv(corner_name, frame, out_dir=PROOF_DIR):
@@ -739,16 +733,8 @@ def _table(frame):
 
 # ---- command line ------------------------------------------------------------
 
-class Parser(argparse.ArgumentParser):
-    """Command line errors on one line of stderr."""
-
-    def error(self, message):
-        print(f"{self.prog}: {message}", file=sys.stderr)
-        sys.exit(2)
-
-
 def arguments():
-    parser = Parser(prog="ac_check", description=".ac admittance proof")
+    parser = kit.Parser(prog="ac_check", description=".ac admittance proof")
     parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
                         help="corner name, one of the six shipped conditions "
                              f"(default {kit.DEFAULT_CORNER})")
@@ -767,7 +753,9 @@ def arguments():
 
 
 def main(argv=None):
-    args = arguments().parse_args(argv)
+    args = kit.parse(arguments(), argv, "ac_check")
+    if args is None:
+        return 1
     try:
         kit.corner(args.corner)
         check_out_folder(Path(args.out) / args.corner)

@@ -286,6 +286,17 @@ def readable_file(path, what="file"):
     return path
 
 
+def writable_folder(folder):
+    """Refuse an output folder that cannot be made, before any work."""
+    folder = Path(folder)
+    nearest = next(path for path in (folder, *folder.parents) if path.exists())
+    if not nearest.is_dir():
+        raise KitError(f"output folder {folder}: {nearest} is not a folder")
+    if not os.access(nearest, os.W_OK | os.X_OK):
+        raise KitError(f"output folder {folder}: {nearest} is not writable")
+    return folder
+
+
 def file_argument(name):
     try:
         return readable_file(name)

@@ -2,8 +2,6 @@
 # kit_median.py              measured pin loads against the shipped library
 # ------------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -110,14 +108,10 @@ def histograms(values, folder):
 
 
 def check_out_folder(folder):
-    """Refuse an output folder that cannot be made, before any work."""
-    folder = Path(folder)
-    nearest = next(path for path in (folder, *folder.parents) if path.exists())
-    if not nearest.is_dir():
-        raise KitMedianError(f"output folder {folder}: {nearest} is not a folder")
-    if not os.access(nearest, os.W_OK | os.X_OK):
-        raise KitMedianError(f"output folder {folder}: {nearest} is not writable")
-    return folder
+    try:
+        return kit.writable_folder(folder)
+    except kit.KitError as error:
+        raise KitMedianError(str(error)) from None
 
 
 def kit_median(corner_name, summary_path, out_dir=PROOF_DIR, netlist="plain"):
@@ -145,16 +139,8 @@ def kit_median(corner_name, summary_path, out_dir=PROOF_DIR, netlist="plain"):
 
 # ---- command line ------------------------------------------------------------
 
-class Parser(argparse.ArgumentParser):
-    """Command line errors on one line of stderr."""
-
-    def error(self, message):
-        print(f"{self.prog}: {message}", file=sys.stderr)
-        sys.exit(2)
-
-
 def arguments():
-    parser = Parser(prog="kit_median", description="kit median per pin class")
+    parser = kit.Parser(prog="kit_median", description="kit median per pin class")
     parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
                         help="corner name, one of the six shipped conditions "
                              f"(default {kit.DEFAULT_CORNER})")
@@ -168,7 +154,9 @@ def arguments():
 
 
 def main(argv=None):
-    args = arguments().parse_args(argv)
+    args = kit.parse(arguments(), argv, "kit_median")
+    if args is None:
+        return 1
     summary = args.summary or kit.build_dir() / "records" / args.corner / "summary.csv"
     try:
         _, medians = kit_median(args.corner, summary, args.out)

@@ -743,9 +743,8 @@ def test_cli_out_is_a_file(tmp_path, capsys, out, file):
 
 
 def test_cli_bad_flag_in_one_line(capsys):
-    with pytest.raises(SystemExit) as stop:
-        ac_check.main(["--kinds", "diagonal"])
-    assert "invalid choice" in one_line_error(capsys, stop.value.code)
+    code = ac_check.main(["--kinds", "diagonal"])
+    assert "invalid choice" in one_line_error(capsys, code)
 
 
 # ---- CI sample ---------------------------------------------------------------

@@ -172,9 +172,8 @@ def test_cli_out_is_a_file(tmp_path, capsys, out, file):
 
 
 def test_cli_bad_flag_in_one_line(capsys):
-    with pytest.raises(SystemExit) as stop:
-        kit_median.main(["--netlist"])
-    assert "unrecognized arguments" in one_line_error(capsys, stop.value.code)
+    code = kit_median.main(["--netlist"])
+    assert "unrecognized arguments" in one_line_error(capsys, code)
 
 
 def test_cli_writes_the_tables(tmp_path, capsys):

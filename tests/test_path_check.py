@@ -254,8 +254,8 @@ def test_every_flag_has_a_help_text():
 
 
 @pytest.mark.parametrize("change, message", [
-    ("empty corner",     "empty corner"),
-    ("spaced corner",    "leading or trailing"),
+    ("empty corner",     "unknown corner ''"),
+    ("spaced corner",    f"unknown corner '{CORNER} '"),
     ("unknown corner",   "unknown corner"),
     ("no liberty",       "--liberty"),
     ("absent liberty",   "not found"),
@@ -382,7 +382,7 @@ def test_ideal_loads_on_the_test_library(tmp_path):
 def test_real_sample_end_to_end(tmp_path):
     staging.stage()
     pins = characterise.select_pins(sample=True)
-    _, summary, _ = characterise.characterise(CORNER, pins)
+    _, summary, _, _ = characterise.characterise(CORNER, pins)
     header = liberty_writer.write_header(CORNER, tmp_path / "header.lib")
     cells  = [liberty_writer.write_cell(CORNER, cell, summary, tmp_path / f"{cell}.lib")
               for cell in sorted(set(summary["cell"]))]

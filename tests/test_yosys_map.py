@@ -314,8 +314,8 @@ def test_yosys_missing_from_path(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (["--corner", "",                "--liberty", str(BOTH)], "empty corner"),
-    (["--corner", " " + CORNER,      "--liberty", str(BOTH)], "leading or trailing"),
+    (["--corner", "",                "--liberty", str(BOTH)], "unknown corner ''"),
+    (["--corner", " " + CORNER,      "--liberty", str(BOTH)], f"unknown corner ' {CORNER}'"),
     (["--corner", "typ_1p2V_3p3V",   "--liberty", str(BOTH)], "unknown corner"),
     (["--corner", CORNER], "--liberty"),
     (["--corner", CORNER, "--liberty", str(CASES / "yosys" / "absent.lib")], "not found"),
