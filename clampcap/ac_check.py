@@ -334,10 +334,10 @@ def ac_capacitance(plot, pin_name):
     return float(admittance.imag / (2 * np.pi * frequency[0])) * FEMTO
 
 
-def run_ac(pin, state, cor, biases, repaired=False, progress=None):
+def run_ac(pin, state, cor, biases, repaired=False, progress=None, kind="point"):
     """.ac capacitance (fF) at each bias (V), and the run's cache key."""
     deck = decks.ac_deck(pin, state, cor, [float(b) for b in biases],
-                         repaired=repaired)
+                         repaired=repaired, kind=kind)
     result = run_deck(deck, progress)
     values = [ac_capacitance(rawfile.read_plot(result.raw(o.raw)), pin.pin)
               for o in deck.outputs]
@@ -617,12 +617,12 @@ def window_rows(pin, state, cor, ramps, slew_ns, repair=True, common=None,
     """Window integral of .ac C against the written value, per edge."""
     low, high = kit.swing(pin.domain, cor)
     grid = window_grid(low, high)
-    values, ac_key = run_ac(pin, state, cor, grid, progress=progress)
+    values, ac_key = run_ac(pin, state, cor, grid, progress=progress, kind="window")
     ac_ff = window_capacitance(grid, values)
     repaired_ff = np.nan
     if repair:
-        repaired_ff = window_capacitance(grid, run_ac(pin, state, cor, grid, True,
-                                                      progress)[0])
+        repaired = run_ac(pin, state, cor, grid, True, progress, kind="window")[0]
+        repaired_ff = window_capacitance(grid, repaired)
     rows = []
     for edge in EDGES:
         written_ff = written_value(ramps, pin, state, slew_ns, edge)[0]
@@ -664,7 +664,7 @@ def check_pin(pin, state, cor, ramps, thresholds, kinds=KINDS, repair=True,
                 rows.append(_row(cor, pin, state, "point", edge, passes=False,
                                  note=f"bias points: {error}", **common))
             if progress is not None:
-                for kind in ("ac", "acrepaired")[:1 + int(repair)]:
+                for kind in ("acpoint", "acpointrepaired")[:1 + int(repair)]:
                     progress.not_run(decks.deck_name(kind, pin, state, cor),
                                      "no bias points")
         else:

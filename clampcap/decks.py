@@ -180,7 +180,7 @@ def ramp_deck(pin, state, cor, slews_ns, netlist=None, thresholds=(10.0, 90.0)):
 # ---- ac deck -----------------------------------------------------------------
 
 def ac_deck(pin, state, cor, bias_points, netlist=None, repaired=False,
-            frequency=AC_FREQUENCY):
+            frequency=AC_FREQUENCY, kind="point"):
     netlist = Path(netlist or staged_netlist())
     values = _common(pin, state, cor, netlist, repaired)
     lines, outputs = [], []
@@ -193,8 +193,8 @@ def ac_deck(pin, state, cor, bias_points, netlist=None, repaired=False,
         outputs.append(Output(raw=raw, analysis="ac", extra=dict(bias=bias)))
     values["points"] = "\n".join(lines)
     text = _template("ac.sp.in").format(**values)
-    kind = "acrepaired" if repaired else "ac"
-    return Deck(deck_name(kind, pin, state, cor), text, outputs, repaired=repaired,
+    prefix = f"ac{kind}repaired" if repaired else f"ac{kind}"
+    return Deck(deck_name(prefix, pin, state, cor), text, outputs, repaired=repaired,
                 files=project_files(netlist, repaired))
 
 

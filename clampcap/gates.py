@@ -67,6 +67,10 @@ def _ac_row(ac, pin_name):
     if errors.isna().any():
         passes = False
         figure += f", {int(errors.isna().sum())} comparison(s) did not run"
+    failed = ac.loc[~_passes(ac["passes"])]
+    notes = sorted(set(failed.get("note", pd.Series(dtype=str)).dropna().astype(str)) - {""})
+    if notes:
+        figure += f"; {notes[0]}"
     return dict(passes=passes, figure=figure)
 
 

@@ -852,7 +852,8 @@ def test_cli_prints_one_line_a_deck(sample, tmp_path, capsys):
     # two pins and states, six decks each; every one cached by the sample
     assert [l.split()[1] for l in lines] == [f"{k}/12" for k in range(1, 13)]
     kinds = [l.split()[2].split("_")[0] for l in lines]
-    assert kinds == ["dc", "ramp", "ac", "acrepaired", "ac", "acrepaired"] * 2
+    assert kinds == ["dc", "ramp", "acpoint", "acpointrepaired", "acwindow",
+                     "acwindowrepaired"] * 2
     assert all(l.endswith(" cached") for l in lines)
 
 
