@@ -80,10 +80,10 @@ def path_body(proofs, summary):
 def miss_lines(misses):
     if misses.empty:
         return "No pin misses a gate."
-    lines = [f"{'cell':<24} {'pin':<7} {'gate':<11} {'measured':<44} {'limit':<14} cause"]
+    lines = [f"{'cell':<24} {'pin':<7} {'gate':<11} {'measured':<52} {'limit':<14} cause"]
     for _, row in misses.iterrows():
         lines.append(f"{row['cell']:<24} {row['pin']:<7} {row['gate']:<11} "
-                     f"{row['figure']:<44} {row['limit']:<14} {row['cause']}")
+                     f"{row['figure']:<52} {row['limit']:<14} {row['cause']}")
     return "\n".join(lines)
 
 

@@ -32,3 +32,98 @@ def test_garbled_or_missing_record_fails(tmp_path):
         records.read_frame(tmp_path / "none.csv", "summary")
     with pytest.raises(KeyError):
         records.read_frame(path, "summary", KeyError)
+
+
+# ---- whole report on made-up records -----------------------------------------
+
+CORNER = "typ_1p2V_3p3V_25C"
+
+
+def corner_run(folder, path_rows=True):
+    """Records and proofs of one corner, made up but consistent."""
+    from clampcap import sweep, yosys_map
+    from test_records import ramp_rows, write
+    ramps = ramp_rows().assign(static_ff=20.0, miller_ff=0.0, miller_note="no stage",
+                               points=300)
+    write(folder / "records" / CORNER, ramps=ramps, summary=sweep.summarise_pins(ramps))
+    proofs = folder / "proofs" / CORNER
+    proofs.mkdir(parents=True)
+    pins = [("sg13g2_IOPadIn", "pad", "pad input"), ("sg13g2_IOPadOut4mA", "c2p", "core data")]
+    pd.DataFrame([dict(cell=c, pin=p, state="none", kind="window", edge="rise",
+                       bias_pct="", gain="", ac_ff=40.0, ac_repaired_ff=40.1,
+                       ramp_ff=41.0, error_ff=1.0, error_pct=2.5, passes=True)
+                  for c, p, _ in pins]).to_csv(proofs / "ac_check.csv", index=False)
+    pd.DataFrame([dict(pin_class=k, netlist="plain", values=7, cells=1,
+                       median_abs_error_pct=5.0, median_error_pct=-5.0, limit_pct=25,
+                       passes=True) for _, _, k in pins]).to_csv(proofs / "kit_median.csv",
+                                                                 index=False)
+    pd.DataFrame([dict(cell=c, pin=p, figure="capacitance", measured_ff=40.0,
+                       shipped_ff=42.0, error_pct=-4.8) for c, p, _ in pins]) \
+        .to_csv(proofs / "kit_values.csv", index=False)
+    path = pd.DataFrame([dict(corner=CORNER, cell="sg13g2_IOPadOut4mA", pin="c2p",
+                              state="none", edge="rise", analysis="max", sta_ps=150.0,
+                              ngspice_ps=145.0, error_pct=3.4, ideal_load_ff=40.0,
+                              sta_ideal_ps=150.0, ngspice_ideal_ps=146.0,
+                              driver_error_pct=2.7, passes=True)])
+    (path if path_rows else path.iloc[0:0]).to_csv(proofs / "path_check.csv", index=False)
+    pd.DataFrame([dict(cell=c, pin=p, gate="ac_check", passes=True, figure="+1.0 fF",
+                       limit="5 % or 10 fF") for c, p, _ in pins]) \
+        .to_csv(proofs / "gates.csv", index=False)
+    pd.DataFrame(columns=["cell", "pin", "gate", "figure", "limit", "cause"]) \
+        .to_csv(proofs / "misses.csv", index=False)
+    (proofs / "written_cells.txt").write_text("sg13g2_IOPadIn\nsg13g2_IOPadOut4mA\n")
+    yosys_map.write_report(yosys_map.MapResult(
+        corner=CORNER, liberty="written.lib", passes=True,
+        pads=("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"), statistics="stat"), folder / "proofs")
+    return folder / "records", proofs.parent
+
+
+def test_whole_report_builds(tmp_path):
+    text = report.build_report(CORNER, *corner_run(tmp_path))
+    for title in ("1. Window", "5. Path check", "7. Misses", "8. Yosys map"):
+        assert title in text
+    assert "No pin misses a gate." in text and "result       PASS" in text
+
+
+@pytest.mark.parametrize("name", ["path_check.csv", "yosys_map.txt", "misses.csv",
+                                  "ac_check.csv", "written_cells.txt"])
+def test_missing_proof_record_fails(tmp_path, name):
+    record_dir, proof_dir = corner_run(tmp_path)
+    (proof_dir / CORNER / name).unlink()
+    with pytest.raises(report.ReportError, match="missing|not found"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+def test_text_where_a_number_stands_fails(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = proof_dir / CORNER / "path_check.csv"
+    frame = pd.read_csv(path).astype({"sta_ps": object})
+    frame.loc[0, "sta_ps"] = "abc"
+    frame.to_csv(path, index=False)
+    with pytest.raises(report.ReportError, match="sta_ps is 'abc'"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+def test_blank_where_a_number_must_stand_fails(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = proof_dir / CORNER / "kit_values.csv"
+    frame = pd.read_csv(path)
+    frame.loc[1, "shipped_ff"] = None
+    frame.to_csv(path, index=False)
+    with pytest.raises(report.ReportError, match="shipped_ff is blank at row 3"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+def test_empty_path_record_with_core_pins_fails(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path, path_rows=False)
+    with pytest.raises(report.ReportError, match="holds no row, but 1 core pin"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+def test_summary_row_deleted_fails_the_report(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = record_dir / CORNER / "summary.csv"
+    frame = pd.read_csv(path)
+    frame[frame["cell"] != "sg13g2_IOPadIn"].to_csv(path, index=False)
+    with pytest.raises(report.ReportError, match="sg13g2_IOPadIn/pad: 0 summary rows"):
+        report.build_report(CORNER, record_dir, proof_dir)

@@ -23,12 +23,12 @@ The stages and the files between them are listed in the table below.
 | stage          | module                    | writes                                         |
 |----------------|---------------------------|------------------------------------------------|
 | staging        | clampcap/staging.py       | build/netlist/sg13g2_io.spi, absent-cell list  |
-| decks          | clampcap/decks.py, decks/ | one ramp deck per pin and state                |
+| decks          | clampcap/decks.py, decks/ | one ramp deck per pin and state, one preamble  |
 | runner         | clampcap/runner.py        | raw files in build/cache, keyed by SHA-256     |
 | raw reader     | clampcap/rawfile.py       | vectors of binary and ASCII raw files          |
 | charge method  | clampcap/charge.py        | window charge, static and Miller parts         |
 | sweep          | clampcap/sweep.py         | kit slew index, ranges and means               |
-| records        | clampcap/characterise.py  | build/records/CORNER/ramps.csv, summary.csv    |
+| records        | characterise.py, records.py | build/records/CORNER/ramps.csv, summary.csv, selection.csv |
 | Liberty writer | clampcap/liberty_writer.py| build/lib/CORNER/CELL.cell, merged by make     |
 | proofs         | ac_check, kit_median, path_check, yosys_map | build/proofs/CORNER/        |
 | gates          | clampcap/gates.py         | gates, written cells and miss list             |
@@ -41,8 +41,10 @@ moves. Every deck ties the floating rppd bulk node sub! to iovss.
 
 ## 2. Tools
 
-The project needs the tools in the table below on PATH; the Python packages
-are pinned in requirements.txt and installed by the make targets.
+The project needs the tools in the table below on PATH. The Python packages
+are pinned in requirements.txt; the Makefile installs them into a virtual
+environment of its own, build/venv, made with `python3 -m venv`, and runs every
+module with its interpreter. Nothing is installed into the system's Python.
 
 | tool     | use                                                          |
 |----------|--------------------------------------------------------------|
@@ -50,7 +52,7 @@ are pinned in requirements.txt and installed by the make targets.
 | OpenSTA (`sta`) | the path check, report_dcalc in min and max analysis  |
 | Yosys    | the map check, abc -liberty on the kit's stdcell library      |
 | signoff  | the project's sign-off, `signoff run signoff/clampcap.toml`   |
-| make, patch | the build, and the planted faults of signoff              |
+| make, patch, python3 | the build, the planted faults of signoff, the virtual environment |
 
 The kit is read from $PDK_ROOT/ihp-sg13g2 (default /opt/pdk).
 
@@ -65,16 +67,41 @@ On a fresh machine these two commands do all the set-up.
 sg13g2_IOPadOut4mA c2p pin), writes the candidate library
 build/lib/candidate/clampcap_typ_1p2V_3p3V_25C.lib, runs the proofs and gates,
 writes the written library build/lib/clampcap_typ_1p2V_3p3V_25C.lib and the
-report reports/clampcap_typ_1p2V_3p3V_25C.txt. Other targets are listed below.
+report reports/clampcap_typ_1p2V_3p3V_25C.txt. Each long step (characterise,
+ac_check, path_check) prints one line per finished deck: the count of the
+total, the deck and its seconds, or `cached`. Other targets are listed below.
 
 | target           | does                                                           |
 |------------------|----------------------------------------------------------------|
-| make check       | the miss list against signoff/pending, the written library against the gates |
+| make check       | the miss list and the proofs against signoff/pending, the written library against the gates |
 | make sample      | copies the built libraries into liberty/ (committed samples)   |
 | make signoff     | `signoff run signoff/clampcap.toml`                            |
 | make benchmark   | ngspice points and seconds per pin-state, run afresh           |
+| make clean-cache | removes the ngspice cache, build/cache, and the run folders     |
+| make clean       | removes build/, the virtual environment included               |
 
-## 4. Libraries and gates
+The make variables below select what is built.
+
+| variable | values                                                        | default |
+|----------|---------------------------------------------------------------|---------|
+| CORNER   | typ_1p2V_3p3V_25C, typ_1p5V_3p3V_25C, slow_1p08V_3p0V_125C, slow_1p35V_3p0V_125C, fast_1p32V_3p6V_m40C, fast_1p65V_3p6V_m40C | typ_1p2V_3p3V_25C |
+| JOBS     | parallel ngspice runs, a whole number of at least 1            | the cores the process may use (not `nproc`, which counts one core under OMP_NUM_THREADS=1) |
+| SCOPE    | `--all` for every pin of config/pins.toml, `--cells CELL ...` for some cells | the sample pins |
+
+Bad input ends in one line on stderr naming its cause and a non-zero exit.
+
+## 4. Cache
+
+Every ngspice run is kept in build/cache under the SHA-256 of its deck text, of
+every file the deck loads (netlist, model libraries, antenna repair,
+.spiceinit, OSDI binaries), of PDK_ROOT and of the ngspice version. Decks name
+the project's own files by bare names and the runner copies them into the run
+folder, so the key is the same in every checkout. Each entry's manifest holds
+the size and SHA-256 of every raw file; every read checks them, and an entry
+that does not match or does not read is moved to build/cache/rejected, named
+on stderr, and its deck is run again. `make clean-cache` clears the cache.
+
+## 5. Libraries and gates
 
 The candidate library holds every measured cell; signoff judges it. The
 written library holds the candidate cells whose every pin passes every
@@ -82,12 +109,42 @@ accuracy gate of the project: the .ac admittance check (5 % or 10 fF), the kit
 median per pin class (25 % on the plain netlist, taken over every measured
 value of the class) and, on core pins, the path check (10 % in OpenSTA's min
 and max analysis). A cell that misses is left out of the written library as a
-whole at that corner and stands on signoff/pending with its measured error.
-A written library with no cell is a legal result.
+whole at that corner and stands on signoff/pending, keyed by cell, corner and
+pin, with its gate, measured error and limit. A written library with no cell is
+a legal result.
 
-## 5. Sign-off
+The default sample's written library holds no cell today, and this is a
+measured result, not a fault. The sg13g2_IOPadIn pad misses the kit median:
+the plain netlist lacks the pad wiring, so the pad measures 58 % under the
+shipped value (design review R3, R17). The sg13g2_IOPadOut4mA c2p pin misses
+the path check by 27.5 % in the max analysis: OpenSTA takes the range's
+greatest value, which holds the first stage's Miller charge, and that charge
+does not delay the driver (design review R5, R18). Both figures are from
+`make library` at typ_1p2V_3p3V_25C. With no pad cell written, the Yosys map
+judges none and stands on signoff/pending under proof:yosys_map.
 
-signoff is the project's sign-off. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands on
-signoff/pending, the one list of what is not met or not built yet; no release
-is made while it holds a row.
+## 6. Report
+
+reports/clampcap_CORNER.txt is written by `make library` and committed. Its
+sections are listed in the table below.
+
+| section | gives |
+|---------|-------|
+| header  | the corner and the deck hashes: the first 16 hex digits of each ramp deck's cache key; equal hashes mean equal runs |
+| 1       | the window capacitance of every ramp, with its static and Miller parts and why a ramp has no split |
+| 2       | the written values: means, ranges and capacitance per pin |
+| 3       | the .ac admittance check at three bias points and over the window, with the first stage's gain and the repair shift |
+| 4       | the kit median: each written value against the shipped one, and the median per pin class |
+| 5       | the path check in OpenSTA's min and max analysis, with the driver's own error on an ideal load |
+| 6       | each gate per pin, and the written cells |
+| 7       | the misses: cell, pin, gate, measured error, limit and the design review's cause |
+| 8       | the Yosys map on the written library |
+
+## 7. Sign-off
+
+signoff is a tool that the project needs, and the project's sign-off. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+every failing item stands on signoff/pending, the one list of what is not met
+or not built yet; no release is made while it holds a row. Every row of
+signoff/pending has a key in signoff's form (NAME:CHECK or NAME:CHECK:ITEM) and
+a reason; `make check` fails on any other line.
