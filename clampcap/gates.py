@@ -297,6 +297,8 @@ def main(argv=None):
         return 1
     try:
         kit.corner(args.corner)
+        if args.written:
+            kit.readable_file(args.written, "written library")
         summary, gates, written, misses = run_gates(args.corner)
         problems = []
         if args.pending:
@@ -304,8 +306,6 @@ def main(argv=None):
                                       yosys_judged(args.corner))
             problems += check_swap_row(summary, args.pending)
         if args.written:
-            if not Path(args.written).is_file():
-                raise GateError(f"written library {args.written} not found")
             problems += check_written(args.written, gates)
     except (GateError, kit.KitError, liberty_writer.LibertyWriterError) as error:
         print(f"gates: {error}", file=sys.stderr)

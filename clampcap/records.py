@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from clampcap import kit
+from clampcap import kit, sweep
 
 # hashes stay text, so a hash of digits keeps its leading zeros
 TEXT_COLUMNS = {"deck_hash": str, "ramp_hash": str, "ac_hash": str, "state": str}
@@ -62,7 +62,6 @@ def check_records(folder, corner_name):
     Every selected pin has one summary row, every selected state both edges
     in the ramps, and every summary value is what the ramps give.
     """
-    from clampcap import sweep
     folder = Path(folder)
     selection, _ = read_frame(folder / SELECTION_NAME, "selection record", RecordError)
     ramps, _     = read_frame(folder / "ramps.csv", "ramp record", RecordError)

@@ -266,9 +266,10 @@ def _run_folder(name):
     return folder
 
 
-def execute(deck, folder):
+def execute(deck, folder, files=None):
     """Run a deck in its folder under the log and output rules."""
     folder = Path(folder)
+    files = loaded_files(deck) if files is None else files
     (folder / "deck.sp").write_text(deck.text)
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")
     for name, source in deck.files.items():
@@ -287,8 +288,7 @@ def execute(deck, folder):
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RunError(deck.name, f"exit code {result.returncode}", log_path)
-    check_log(deck, result.stdout + result.stderr, log_path,
-              kit_diode_tt(loaded_files(deck)))
+    check_log(deck, result.stdout + result.stderr, log_path, kit_diode_tt(files))
     points = {o.raw: check_output(deck, o, folder / o.raw) for o in deck.outputs}
     return points, seconds
 
@@ -357,7 +357,7 @@ def run(deck, check=None, force=False, cache_dir=None):
               f"{target}, running the deck again", file=sys.stderr)
 
     folder = _run_folder(deck.name)
-    points, seconds = execute(deck, folder)
+    points, seconds = execute(deck, folder, [path for _, path in files])
     if check is not None:
         check(deck, folder)
     record = dict(deck=deck.name, points=points, seconds=seconds,

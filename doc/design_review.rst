@@ -10,11 +10,14 @@ clampcap design review
 ========
 
 This is the project's own review table. It holds one row per finding: the
-sixteen findings of the clampcap design review (R1 to R16), the five cases of
-the second review of the plan (C1 to C5) and the findings made while the first
-sample was built (F1, F2). Each row names the test or run that covers it, or the
-signoff/pending row under which it stands while it is not built. Figures are
-from ``make library`` on typ_1p2V_3p3V_25C unless a row names another run.
+findings of the clampcap design review (R1 to R16 of its findings, R17 to R20
+of its review after the first sample, R21 to R26 of its review of issues 5 to
+7), the five cases of the second review of the plan (C1 to C5), the findings
+made while the first sample was built (F1 to F3) and the repairs of the first
+review (issue 7, rows I1 to I11). Each row names the test or run that covers
+it, or the signoff/pending row under which it stands while it is not built.
+Figures are from ``make library`` on typ_1p2V_3p3V_25C unless a row names
+another run.
 
 2. Design review findings
 =========================
@@ -39,7 +42,10 @@ and what covers it.
        and every transient deck to carry the repair
      - test_runner: test_kit_cards_stall_at_the_count,
        test_repair_finishes_and_shows_tt, test_kit_cards_refused_before_running,
-       test_kit_card_deck_showing_tt_zero_fails;
+       test_kit_card_deck_showing_tt_zero_fails,
+       test_kit_card_deck_that_prints_no_tt_fails,
+       test_kit_card_deck_showing_another_tt_fails,
+       test_kit_tt_is_read_from_the_cards;
        ac_check repair shift on the sg13g2_IOPadIn pad, -0.07 % to -0.42 %
        (report section 3)
    * - R2
@@ -55,7 +61,7 @@ and what covers it.
        written library; the project's pad-net extraction is not built
      - kit median, pad input class: median 58.3 % against the 25 % limit
        (report section 4); pending rows
-       written:kit_median:sg13g2_IOPadIn/typ_1p2V_3p3V_25C/pad and
+       written:sg13g2_IOPadIn/typ_1p2V_3p3V_25C/pad and
        plan:extraction:pad_net
    * - R4
      - .ac bias points on first-stage switching peaks
@@ -69,14 +75,15 @@ and what covers it.
        10 %; the pin's cell is left out where it misses
      - path check on sg13g2_IOPadOut4mA c2p: +6.3 % and +3.0 % in the min
        analysis, +27.5 % and +25.3 % in the max analysis (report section 5);
-       pending row written:path_check:sg13g2_IOPadOut4mA/typ_1p2V_3p3V_25C/c2p
+       pending row written:sg13g2_IOPadOut4mA/typ_1p2V_3p3V_25C/c2p
    * - R6
      - floating sub! makes every operating point singular
      - every deck and signoff's fixture tie sub! to iovss; the runner fails a
        singular matrix, failed gmin or source stepping and the transient
        operating point fallback
      - test_operating_points: test_every_state_converges_without_fallback (six
-       cells, every state, six shipped conditions and -40, 125, 150 C);
+       cells, every state, six shipped conditions and -40, 125, 150 C; each
+       state also holds the cell's logic, test_logic_check_catches_a_wrong_level);
        test_runner: test_deck_without_sub_path_refused,
        test_deck_without_sub_path_fails_in_ngspice
    * - R7
@@ -116,7 +123,8 @@ and what covers it.
      - the key hashes the deck and every file it loads, nested includes,
        .spiceinit, the OSDI binaries, PDK_ROOT and the ngspice version
      - test_runner: test_model_parameter_change_misses_cache,
-       test_key_covers_nested_includes_and_osdi
+       test_key_covers_nested_includes_and_osdi,
+       test_key_is_the_same_from_another_checkout
    * - R13
      - the .ac proof never checks a written value
      - .ac capacitance on a 1 % grid integrated over the window against the
@@ -125,8 +133,12 @@ and what covers it.
        tests/faults/full_swing_delta_v.patch on a copy)
    * - R14
      - fast pad ramps are far from quasi-static
-     - slews span the kit's own input_transition index for the pin's arcs
+     - slews span the kit's own input_transition index for the pin's arcs; the
+       .ac proof fails a pad pin whose slowest ramp is under twenty diode time
+       constants, and a pad pin with no diode found is an error
      - test_sweep: test_kit_index_of_input_pad, test_missing_index_raises;
+       test_ac_check: test_ramp_just_under_twenty_time_constants_fails,
+       test_ramp_of_twenty_time_constants_passes, test_pad_pin_without_diode_fails;
        ac_check: slowest pad ramp 4.375 ns, 21.3 diode time constants
    * - R15
      - the kit's buffer table alone is slower than ngspice
@@ -170,7 +182,8 @@ plan and is answered here.
    * - C3
      - the cache returns old results after a model change
      - as R12
-     - test_runner: test_model_parameter_change_misses_cache
+     - test_runner: test_model_parameter_change_misses_cache,
+       test_altered_raw_file_is_set_aside_and_run_again
    * - C4
      - leaving out one pin writes a cell with a missing port
      - a miss on any pin leaves the whole cell out at that corner, listed with
@@ -182,7 +195,8 @@ plan and is answered here.
        ngspice's .meas integrate the c2p current at 2.5 ns; the written range
        maxima must match it to within half their difference (40.27 fF rise,
        43.36 fF fall)
-     - test_hand_edges: test_written_edges_match_the_hand_deck
+     - test_hand_edges: test_written_edges_match_the_hand_deck, on a library
+       characterised and written by the test itself
 
 4. Findings of the first sample
 ===============================
@@ -220,3 +234,244 @@ The table below gives what the build of the first sample found.
      - the raw reader accepts a repeat of the first vector at the second place
        only
      - test_runner: test_model_parameter_change_misses_cache
+
+5. Later reviews of the design
+==============================
+
+The table below gives the findings of the design review's review after the
+first sample (R17 to R20) and of its review of issues 5 to 7 (R21 to R26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - finding
+     - state in the project
+     - covered by
+   * - R17
+     - shipped pad loads lie between the plain and the fully extracted netlist
+     - not built: the pad pins are still on the plain netlist and miss the
+       kit median
+     - pending rows plan:extraction:pad_net and
+       written:sg13g2_IOPadIn/typ_1p2V_3p3V_25C/pad
+   * - R18
+     - the window charge with its Miller part is not the load that delays the
+       driver
+     - the specification's definitions stay; the pin is a listed miss with
+       its error and the report names the cause; the delay-effective
+       capacitance per ramp is not built
+     - pending row written:sg13g2_IOPadOut4mA/typ_1p2V_3p3V_25C/c2p; report
+       section 7
+   * - R19
+     - ``nproc`` returns 1 under OMP_NUM_THREADS=1, so CI ran one worker
+     - workers are counted from os.sched_getaffinity; the Makefile passes
+       --jobs only where JOBS is set
+     - test_kit: test_workers_count_the_cores_not_nproc (taskset to two cores
+       with OMP_NUM_THREADS=1 gives two workers while nproc gives one),
+       test_makefile_does_not_ask_nproc
+   * - R20
+     - proofs that had nothing to judge printed PASS or nothing
+     - the Yosys map prints NOT JUDGED with its reason and stands on
+       signoff/pending as proof:yosys_map/CORNER; the report fails on a
+       missing record; a deck on the kit's diode cards must print the kit's tt
+     - test_yosys_map: test_library_without_pads_is_not_judged;
+       test_gates: test_yosys_row_stands_while_no_pad_cell_is_judged;
+       test_report: test_missing_proof_record_fails;
+       test_runner: test_kit_card_deck_that_prints_no_tt_fails
+   * - R21
+     - a never-run deck has no point count
+     - wrong for the code: decks.point_limit works N out of tstop and the step
+     - test_runner: test_raw_file_at_exactly_the_limit_fails
+   * - R22
+     - the planted faults are judged on the empty written sample
+     - wrong for the code: signoff's rebuilt compares the candidate sample too
+     - signoff run, faults item (both faults caught)
+   * - R23
+     - the path check at six corners uses the kit's buffer tables
+     - holds; the driver's own error stands beside each row; the project's
+       driver library is not built
+     - pending row plan:driver_library:sg13g2_buf_1
+   * - R24
+     - the sg13g2_IOPadTriOut16mA pad has no input arc, so no slew index
+     - holds; taken with the three-state cells (issue 8)
+     - pending row clampcap:liberty:sg13g2_IOPadTriOut16mA/typ_1p2V_3p3V_25C/present
+   * - R25
+     - a class median that misses should fail CI
+     - not taken: the missing cell is left out and listed by name
+     - test_kit_median: test_median_over_every_measured_value
+   * - R26
+     - the slowest pad ramp is only 5 % over twenty diode time constants
+     - a pad pin under twenty fails the .ac proof with the ratio in its note;
+       the slower reference ramp for such a corner is not built (issue 9)
+     - test_ac_check: test_short_pad_ramp_fails_the_pin; pending rows of the
+       five corners not built
+
+6. Repairs of the first review
+==============================
+
+The table below gives each fault of the first review of the sample (issue 7)
+with its fix and the test or run that covers it. Each test failed on the code
+before its fix, except where the row says that the test only guards a rule
+the code already kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - fault
+     - fix
+     - covered by
+   * - I1
+     - a cached raw file was used as it was: one flipped bit or a tripled
+       current moved the written value, and a garbled entry was never evicted
+     - the manifest holds the size and SHA-256 of every raw file; every read
+       checks them; a mismatching or unreadable entry is moved to
+       build/cache/rejected, named on stderr and run again; a second failure
+       names the deck; a raw file that does not read names deck and file
+     - test_runner: test_manifest_holds_size_and_hash,
+       test_altered_raw_file_is_set_aside_and_run_again (one bit of the peak
+       i(vpin) sample, and every i(vpin) sample tripled),
+       test_damaged_entry_is_set_aside_and_run_again,
+       test_second_failure_names_the_deck
+   * - I2
+     - deck text held the checkout's path, so every checkout had other keys
+       and rewrote the committed report
+     - decks name the staged netlist and the antenna repair by bare names; the
+       runner copies them into the run folder; the key hashes the names as
+       written and the contents; .ci/run fails when ``make library`` leaves
+       ``git status --porcelain`` non-empty
+     - test_runner: test_deck_text_and_key_do_not_name_the_checkout,
+       test_key_is_the_same_from_another_checkout; .ci/run step git status
+   * - I3
+     - a deleted summary row dropped its cell with exit 0; the report printed
+       text where a number stands
+     - characterise writes selection.csv; records.check_records checks the
+       summary against the selection and recomputes it from ramps.csv; the
+       writer, the gates, the Makefile's cell list and the report use it; the
+       report fails on text or a blank where a number stands
+     - test_records (ten cases, among them
+       test_deleted_summary_row_fails_naming_the_pin in both orders);
+       test_command_line: test_writer_checks_the_records_beside_the_summary;
+       test_report: test_text_where_a_number_stands_fails,
+       test_summary_row_deleted_fails_the_report
+   * - I4
+     - make check accepted a pending row with no reason and a row reading
+       garbled
+     - every row needs a key in signoff's form and a reason; a written row is
+       keyed by cell, corner and pin and gives each missed gate, its measured
+       figure and its limit
+     - test_gates: test_bad_pending_line_fails_naming_the_line,
+       test_pending_rows_must_carry_every_miss,
+       test_pending_list_that_does_not_read_fails
+   * - I5
+     - missing tools, --jobs 0 or -1, a bad --corner, an unknown cell, an
+       unreadable --written, an --out that is a folder ended in tracebacks or
+       defaults
+     - one parser for every module (kit.Parser) whose usage errors are one
+       line; --jobs below 1 is refused; each cause is named in one line; every
+       flag has a help text; yosys_map refuses unknown --cells before it
+       writes
+     - test_command_line (all cases); test_runner:
+       test_ngspice_missing_from_path_is_one_line; test_path_check:
+       test_sta_missing_from_path, test_bad_command_lines_end_in_one_line;
+       test_yosys_map: test_refused_cells_leave_the_report_unchanged,
+       test_yosys_missing_from_path; test_ac_check and test_kit_median:
+       test_every_flag_has_a_help_text, test_cli_bad_corner
+   * - I6
+     - CI characterised with one worker (R19)
+     - as R19
+     - test_kit: test_workers_count_the_cores_not_nproc
+   * - I7
+     - proofs that judged nothing (R20); the ramp length rule stood in the
+       text only
+     - as R20; the .ac proof fails a pad pin under twenty diode time
+       constants, and the runner requires the kit's own tt on every deck that
+       keeps the kit's cards
+     - as R20 and R14
+   * - I8a
+     - gates reused ``where``; a pin whose comparisons never ran raised a
+       pandas error
+     - errors name the pin; a pin with no comparison that ran misses with the
+       proof's note
+     - test_gates: test_gate_errors_name_the_pin,
+       test_pin_whose_comparisons_never_ran_misses
+   * - I8b
+     - the pin table kept unknown keys, so ``sampel`` dropped both pins
+     - unknown and missing keys, unknown cells, classes and domains, and state
+       levels other than 0 and 1 fail naming the row
+     - test_kit: test_misspelt_key_fails, test_missing_key_fails,
+       test_bad_value_fails, test_garbled_or_missing_table_fails
+   * - I8c
+     - the Makefile asked gates for the cells and path_check failed with no
+       core pin
+     - the cell list comes from the checked records; path_check writes a
+       record with no row when no core pin is measured, and the report says so
+     - test_path_check: test_records_without_a_core_pin_give_no_row,
+       test_command_line_without_a_core_pin_writes_the_header; test_report:
+       test_empty_path_record_with_core_pins_fails
+   * - I8d
+     - tests wrote into the checkout's build/
+     - tests/conftest.py points CLAMPCAP_BUILD at a temporary folder before
+       any module reads it
+     - .ci/run step git status, after ``make test`` and ``make library``
+   * - I8e
+     - test_operating_points checked v(sub!), which the 1 ohm tie holds at 0 V
+     - the check is now the cell's logic at each state: p2c follows the pad,
+       and a driven pad follows c2p, within 10 % of a rail
+     - test_operating_points: test_every_state_converges_without_fallback,
+       test_logic_check_catches_a_wrong_level
+   * - I8f
+     - test_hand_edges read the committed sample
+     - the test characterises c2p and writes its own library
+     - test_hand_edges: test_written_edges_match_the_hand_deck
+   * - I8g
+     - test_ac_check expected 36.6 fF within 10 % while the run measures 35.47 fF
+     - each expected figure names its source; the window is checked against
+       the recorded run of ``make library`` at typ_1p2V_3p3V_25C
+     - test_ac_check: test_sample_window_of_c2p,
+       test_sample_repair_shift_on_the_pad
+   * - I8h
+     - three netlist readers and five deck preambles
+     - clampcap/netlist.py serves staging, decks, runner and ac_check;
+       decks/preamble.sp.in holds models, the sub! tie with its reason and the
+       supplies of every deck
+     - the whole suite; test_runner: test_key_covers_nested_includes_and_osdi
+   * - I9
+     - a newcomer could not tell why the written library is empty, nor read
+       the report
+     - README sections 3 to 6; report section 7 (misses) and a sentence for
+       gain, the repair columns, miller_note, points and the deck hashes; one
+       progress line per finished deck in characterise, ac_check and
+       path_check
+     - test_ac_check: test_progress_lines, test_cli_prints_one_line_a_deck;
+       test_path_check: test_progress_counts_every_deck; test_report:
+       test_whole_report_builds
+   * - I10
+     - the Python packages went into the system's interpreter
+     - the Makefile makes build/venv and installs requirements.txt into it;
+       .ci/run installs nothing with pip
+     - .ci/run on a clean clone with an empty HOME
+   * - I11a
+     - kit_median's guard on the shipped value (``or`` to ``and`` survived)
+     - tests only; the guard was right
+     - test_kit_median: test_shipped_value_not_positive_or_not_finite_fails
+       (0, -1, NaN), test_measured_value_not_finite_fails
+   * - I11b
+     - two rows at the slowest slew passed when ``raise`` became ``pass``
+     - the record reader refuses a repeated ramp too, naming both rows
+     - test_ac_check: test_written_value_refuses_two_rows_at_the_slowest_slew
+       (guards a rule the code kept), test_records_refuse_a_repeated_ramp
+   * - I11c
+     - a .dc sweep that missed one rail was accepted by a mutant
+     - one pure coverage check serves the .dc sweep and the charge fit
+     - test_ac_check: test_sweep_short_of_either_rail_fails (10 to 100 % and
+       0 to 90 %), test_sweep_over_the_full_swing_passes
+   * - I11d
+     - window rows lost slew, ramp hash and diode time constant unseen
+     - rows without slew_ns, ramp_ns or ramp_hash, and pad rows without
+       diode_tau_ns and ramp_over_tau, fail before the table is written
+     - test_ac_check: test_window_row_without_ramp_figures_fails,
+       test_pad_row_without_diode_figures_fails
+

@@ -23,6 +23,7 @@ import pandas as pd
 import pytest
 from scipy.interpolate import PchipInterpolator
 
+from command_line import one_line_error
 from clampcap import ac_check, characterise, kit, rawfile, runner
 from clampcap.ac_check import (AcCheckError, BiasError, GainCurve, check_coverage,
                                choose_points, edge_charge, fit_charge, gain_curve,
@@ -684,15 +685,6 @@ def test_progress_lines(capsys):
 
 
 # ---- command line ------------------------------------------------------------
-
-def one_line_error(capsys, code):
-    assert code != 0
-    captured = capsys.readouterr()
-    assert "Traceback" not in captured.err
-    lines = captured.err.splitlines()
-    assert len(lines) == 1, captured.err
-    return lines[0]
-
 
 def test_every_flag_has_a_help_text():
     actions = [a for a in ac_check.arguments()._actions if a.dest != "help"]

@@ -59,11 +59,13 @@ def test_ngspice_missing_from_path(tmp_path):
 
 # ---- gates, report, writer ---------------------------------------------------
 
-def test_unreadable_written_library(tmp_path):
-    # gates reads its records first; a built corner is not needed to refuse this
-    line = one_line(command("gates", "--corner", CORNER, "--written", tmp_path / "none.lib",
+@pytest.mark.parametrize("name", ["none.lib", "folder"])
+def test_unreadable_written_library(tmp_path, name):
+    (tmp_path / "folder").mkdir()
+    line = one_line(command("gates", "--corner", CORNER, "--written", tmp_path / name,
                             environment=dict(os.environ, CLAMPCAP_BUILD=str(tmp_path))))
-    assert line.startswith("gates: ")
+    assert line.startswith("gates: written library ")
+    assert line.endswith("not found" if name == "none.lib" else "is not a file")
 
 
 def test_report_out_that_is_a_folder(tmp_path):

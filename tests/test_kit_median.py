@@ -5,6 +5,7 @@
 import pandas as pd
 import pytest
 
+from command_line import one_line_error
 from clampcap import kit, kit_median, liberty_writer
 
 
@@ -111,15 +112,6 @@ def test_histogram_per_class(tmp_path):
 # ---- command line ------------------------------------------------------------
 
 CORNER = kit.DEFAULT_CORNER
-
-
-def one_line_error(capsys, code):
-    assert code != 0
-    captured = capsys.readouterr()
-    assert "Traceback" not in captured.err
-    lines = captured.err.splitlines()
-    assert len(lines) == 1, captured.err
-    return lines[0]
 
 
 def summary_file(folder):
