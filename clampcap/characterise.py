@@ -133,7 +133,7 @@ def progress(tool, number, total, result):
 def characterise(corner_name, pins, jobs=None, netlist=None):
     cor = kit.corner(corner_name)
     thresholds = kit_thresholds(corner_name)
-    jobs = jobs or kit.worker_count()
+    jobs = kit.worker_count() if jobs is None else jobs
     if jobs < 1:
         raise CharacteriseError(f"--jobs {jobs}: at least one worker is needed")
     jobs_list, slews = [], {}

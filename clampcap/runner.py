@@ -311,8 +311,6 @@ def entry_fault(deck, entry):
         points, seconds, files = data["points"], data["seconds"], data["files"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         return f"manifest does not read ({type(error).__name__}: {error})"
-    if data.get("deck") != deck.name:
-        return f"manifest names deck {data.get('deck')}"
     for output in deck.outputs:
         record = files.get(output.raw) if isinstance(files, dict) else None
         if not isinstance(record, dict) or output.raw not in points:

@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from clampcap import characterise, gates, kit, liberty_writer, records, report, staging
+from clampcap import characterise, kit
 
 CORNER = kit.DEFAULT_CORNER
 
@@ -123,3 +123,9 @@ def test_every_flag_has_help(arguments):
 def test_help_check_finds_a_bare_flag():
     text = "usage: x\n\noptions:\n  -h, --help  show\n  --corner CORNER\n  --out OUT   file\n"
     assert options_without_help(text) == ["--corner CORNER"]
+
+
+def test_zero_workers_refused_by_the_function_too():
+    pins = characterise.select_pins(sample=True)
+    with pytest.raises(characterise.CharacteriseError, match="--jobs 0"):
+        characterise.characterise(CORNER, pins, jobs=0)
