@@ -129,6 +129,7 @@ def decide(summary, ac_rows, medians, kit_values, path_rows):
 KEY_FORM     = re.compile(r"^[A-Za-z0-9_.*+-]+:[A-Za-z0-9_.*/+-]+(:[A-Za-z0-9_.*/+-]+)?$")
 WRITTEN_FORM = re.compile(rf"^{MISS_NAME}:([^/:\s]+)/([^/:\s]+)/([^/:\s]+)$")
 YOSYS_KEY    = "proof:yosys_map/{corner}"
+PATH_KEY     = "proof:path_check/{corner}"
 
 
 def pending_key(corner_name, cell, pin):
@@ -172,8 +173,22 @@ def read_pending(pending_path):
     return rows, problems
 
 
-def check_pending(corner_name, misses, pending_path, yosys_judged=None):
-    """Problems of the miss list and the proofs against signoff/pending."""
+def _proof_row(rows, key, judged, what):
+    if not judged and key not in rows:
+        return [f"the {what} judged nothing: {key} must stand on the pending list"]
+    if judged and key in rows:
+        return [f"the {what} judged {', '.join(judged)}: {key} must leave the "
+                "pending list"]
+    return []
+
+
+def check_pending(corner_name, misses, pending_path, yosys_judged=None,
+                  path_judged=None):
+    """Problems of the miss list and the proofs against signoff/pending.
+
+    yosys_judged and path_judged name what each proof judged; a proof that
+    judged nothing stands on the list under its own key (design review R20).
+    """
     rows, problems = read_pending(pending_path)
     expected = set()
     for (cell, pin), group in misses.groupby(["cell", "pin"], sort=True):
@@ -197,13 +212,11 @@ def check_pending(corner_name, misses, pending_path, yosys_judged=None):
         if match and match.group(2) == corner_name and key not in expected:
             problems.append(f"pending row with no miss behind it: {key}")
     if yosys_judged is not None:
-        key = YOSYS_KEY.format(corner=corner_name)
-        if not yosys_judged and key not in rows:
-            problems.append(f"the Yosys map judged no pad cell: {key} must stand on "
-                            "the pending list")
-        if yosys_judged and key in rows:
-            problems.append(f"the Yosys map judged {', '.join(yosys_judged)}: "
-                            f"{key} must leave the pending list")
+        problems += _proof_row(rows, YOSYS_KEY.format(corner=corner_name),
+                               yosys_judged, "Yosys map")
+    if path_judged is not None:
+        problems += _proof_row(rows, PATH_KEY.format(corner=corner_name),
+                               path_judged, "path check")
     return problems
 
 
@@ -267,10 +280,13 @@ def run_gates(corner_name, proof_dir=PROOF_DIR, record_dir=RECORD_DIR):
     kit_values = _read(folder / "kit_values.csv", "kit comparison")
     path_rows, _ = read_frame(folder / "path_check.csv", "path check", GateError)
     gates, written, misses = decide(summary, ac_rows, medians, kit_values, path_rows)
+    path_judged = sorted({f"{c}/{p}" for c, p in
+                          path_rows[["cell", "pin"]].itertuples(index=False)}) \
+        if not path_rows.empty else []
     gates.to_csv(folder / "gates.csv", index=False)
     misses.to_csv(folder / "misses.csv", index=False)
     (folder / "written_cells.txt").write_text("".join(f"{c}\n" for c in written))
-    return summary, gates, written, misses
+    return summary, gates, written, misses, path_judged
 
 
 def yosys_judged(corner_name, proof_dir=PROOF_DIR):
@@ -299,11 +315,12 @@ def main(argv=None):
         kit.corner(args.corner)
         if args.written:
             kit.readable_file(args.written, "written library")
-        summary, gates, written, misses = run_gates(args.corner)
+        summary, gates, written, misses, path_judged = run_gates(args.corner)
         problems = []
         if args.pending:
             problems += check_pending(args.corner, misses, args.pending,
-                                      yosys_judged(args.corner))
+                                      yosys_judged(args.corner),
+                                      path_judged)
             problems += check_swap_row(summary, args.pending)
         if args.written:
             problems += check_written(args.written, gates)

@@ -273,10 +273,14 @@ first sample (R17 to R20) and of its review of issues 5 to 7 (R21 to R26).
    * - R20
      - proofs that had nothing to judge printed PASS or nothing
      - the Yosys map prints NOT JUDGED with its reason and stands on
-       signoff/pending as proof:yosys_map/CORNER; the report fails on a
-       missing record; a deck on the kit's diode cards must print the kit's tt
+       signoff/pending as proof:yosys_map/CORNER; a path check with no core
+       pin writes an empty record and stands there as proof:path_check/CORNER;
+       make check fails where such a row is missing or stands after the proof
+       judged something; the report fails on a missing record; a deck on the
+       kit's diode cards must print the kit's tt
      - test_yosys_map: test_library_without_pads_is_not_judged;
-       test_gates: test_yosys_row_stands_while_no_pad_cell_is_judged;
+       test_gates: test_yosys_row_stands_while_no_pad_cell_is_judged,
+       test_path_row_stands_while_no_core_pin_is_judged;
        test_report: test_missing_proof_record_fails;
        test_runner: test_kit_card_deck_that_prints_no_tt_fails
    * - R21
@@ -407,7 +411,8 @@ the code already kept.
      - the Makefile asked gates for the cells and path_check failed with no
        core pin
      - the cell list comes from the checked records; path_check writes a
-       record with no row when no core pin is measured, and the report says so
+       record with no row when no core pin is measured, the report says so and
+       the proof stands on signoff/pending as proof:path_check/CORNER
      - test_path_check: test_records_without_a_core_pin_give_no_row,
        test_command_line_without_a_core_pin_writes_the_header; test_report:
        test_empty_path_record_with_core_pins_fails

@@ -128,6 +128,19 @@ def test_yosys_row_stands_while_no_pad_cell_is_judged(tmp_path):
     assert gates.check_pending(CORNER, empty, pending, yosys_judged=["sg13g2_IOPadIn"]) == []
 
 
+def test_path_row_stands_while_no_core_pin_is_judged(tmp_path):
+    empty = pd.DataFrame(columns=["cell", "pin"])
+    pending = tmp_path / "pending"
+    key = f"proof:path_check/{CORNER}"
+    pending.write_text(f"{key}  no core pin measured\n")
+    assert gates.check_pending(CORNER, empty, pending, path_judged=[]) == []
+    judged = ["sg13g2_IOPadOut4mA/c2p"]
+    assert "must leave" in gates.check_pending(CORNER, empty, pending, path_judged=judged)[0]
+    pending.write_text("")
+    assert "must stand" in gates.check_pending(CORNER, empty, pending, path_judged=[])[0]
+    assert gates.check_pending(CORNER, empty, pending, path_judged=judged) == []
+
+
 def test_pin_whose_comparisons_never_ran_misses(tmp_path):
     summary, ac, medians, values, path = inputs()
     ac = ac.assign(error_ff=[float("nan"), 12.0], error_pct=[float("nan"), 30.0],
