@@ -279,8 +279,8 @@ first sample (R17 to R20) and of its review of issues 5 to 7 (R21 to R26).
        judged something; the report fails on a missing record; a deck on the
        kit's diode cards must print the kit's tt
      - test_yosys_map: test_library_without_pads_is_not_judged;
-       test_gates: test_yosys_row_stands_while_no_pad_cell_is_judged,
-       test_path_row_stands_while_no_core_pin_is_judged;
+       test_gates: test_proof_row_stands_while_the_proof_judges_nothing (Yosys
+       map and path check);
        test_report: test_missing_proof_record_fails;
        test_runner: test_kit_card_deck_that_prints_no_tt_fails
    * - R21

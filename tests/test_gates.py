@@ -115,30 +115,23 @@ def test_pending_list_that_does_not_read_fails(tmp_path):
                             tmp_path / "none")
 
 
-def test_yosys_row_stands_while_no_pad_cell_is_judged(tmp_path):
+@pytest.mark.parametrize("key, argument, judged", [
+    (f"proof:yosys_map/{CORNER}", "yosys_judged", ["sg13g2_IOPadIn"]),
+    (f"proof:path_check/{CORNER}", "path_judged", ["sg13g2_IOPadOut4mA/c2p"])])
+def test_proof_row_stands_while_the_proof_judges_nothing(tmp_path, key, argument,
+                                                          judged):
     empty = pd.DataFrame(columns=["cell", "pin"])
     pending = tmp_path / "pending"
-    key = f"proof:yosys_map/{CORNER}"
-    pending.write_text(f"{key}  the written library holds no pad cell\n")
-    assert gates.check_pending(CORNER, empty, pending, yosys_judged=[]) == []
-    assert "must leave" in gates.check_pending(CORNER, empty, pending,
-                                               yosys_judged=["sg13g2_IOPadIn"])[0]
-    pending.write_text("")
-    assert "must stand" in gates.check_pending(CORNER, empty, pending, yosys_judged=[])[0]
-    assert gates.check_pending(CORNER, empty, pending, yosys_judged=["sg13g2_IOPadIn"]) == []
 
+    def problems(text, what):
+        pending.write_text(text)
+        return gates.check_pending(CORNER, empty, pending, **{argument: what})
 
-def test_path_row_stands_while_no_core_pin_is_judged(tmp_path):
-    empty = pd.DataFrame(columns=["cell", "pin"])
-    pending = tmp_path / "pending"
-    key = f"proof:path_check/{CORNER}"
-    pending.write_text(f"{key}  no core pin measured\n")
-    assert gates.check_pending(CORNER, empty, pending, path_judged=[]) == []
-    judged = ["sg13g2_IOPadOut4mA/c2p"]
-    assert "must leave" in gates.check_pending(CORNER, empty, pending, path_judged=judged)[0]
-    pending.write_text("")
-    assert "must stand" in gates.check_pending(CORNER, empty, pending, path_judged=[])[0]
-    assert gates.check_pending(CORNER, empty, pending, path_judged=judged) == []
+    row = f"{key}  the proof judged nothing\n"
+    assert problems(row, []) == []
+    assert "must leave" in problems(row, judged)[0]
+    assert "must stand" in problems("", [])[0]
+    assert problems("", judged) == []
 
 
 def test_pin_whose_comparisons_never_ran_misses(tmp_path):
