@@ -183,7 +183,7 @@ def worker_argument(text):
 
 def main(argv=None):
     parser = kit.Parser(prog="python3 -m clampcap.characterise",
-                                     description="characterise pad pin capacitance")
+                        description="characterise pad pin capacitance")
     parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
                         help=f"corner name (default {kit.DEFAULT_CORNER})")
     parser.add_argument("--cells", nargs="+", metavar="CELL",

@@ -52,7 +52,7 @@ def cause(gate, pin_class):
 
 # ---- decision ----------------------------------------------------------------
 
-def _ac_row(ac, pin_name):
+def _ac_row(ac):
     """Gate row of the .ac check: the comparison furthest from .ac."""
     errors = pd.to_numeric(ac["error_ff"], errors="coerce")
     passes = bool(_passes(ac["passes"]).all())
@@ -85,7 +85,7 @@ def decide(summary, ac_rows, medians, kit_values, path_rows):
         if ac.empty:
             raise GateError(f"{where}: no .ac check row")
         rows.append(dict(cell=cell, pin=name, pin_class=pin_class, gate="ac_check",
-                         limit="5 % or 10 fF", **_ac_row(ac, name)))
+                         limit="5 % or 10 fF", **_ac_row(ac)))
 
         median = medians[medians["pin_class"] == pin_class]
         if len(median) != 1:
@@ -281,8 +281,7 @@ def run_gates(corner_name, proof_dir=PROOF_DIR, record_dir=RECORD_DIR):
     path_rows, _ = read_frame(folder / "path_check.csv", "path check", GateError)
     gates, written, misses = decide(summary, ac_rows, medians, kit_values, path_rows)
     path_judged = sorted({f"{c}/{p}" for c, p in
-                          path_rows[["cell", "pin"]].itertuples(index=False)}) \
-        if not path_rows.empty else []
+                          path_rows[["cell", "pin"]].itertuples(index=False)})
     gates.to_csv(folder / "gates.csv", index=False)
     misses.to_csv(folder / "misses.csv", index=False)
     (folder / "written_cells.txt").write_text("".join(f"{c}\n" for c in written))
@@ -301,8 +300,7 @@ def yosys_judged(corner_name, proof_dir=PROOF_DIR):
 
 def main(argv=None):
     parser = kit.Parser(prog="python3 -m clampcap.gates",
-                                     description="accuracy gates, written cells and "
-                                                 "miss list")
+                        description="accuracy gates, written cells and miss list")
     parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
                         help=f"corner name (default {kit.DEFAULT_CORNER})")
     parser.add_argument("--pending", help="check the miss list and the proofs against "

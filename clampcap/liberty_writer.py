@@ -582,7 +582,7 @@ def read_pin_capacitance(lib_path):
 
 def main(argv=None):
     parser   = kit.Parser(prog="python3 -m clampcap.liberty_writer",
-                                       description="pad cell Liberty from measurement records")
+                          description="pad cell Liberty from measurement records")
     commands = parser.add_subparsers(dest="command", required=True,
                                      help="what to write")
 

@@ -649,7 +649,7 @@ def readable_file(path, what):
 
 def command_parser():
     parser = kit.Parser(prog="python3 -m clampcap.path_check",
-                    description="OpenSTA buffer delay against ngspice")
+                        description="OpenSTA buffer delay against ngspice")
     parser.add_argument("--corner",  default=kit.DEFAULT_CORNER, type=kit.corner_argument,
                         help="corner name, default %(default)s")
     parser.add_argument("--liberty", required=True, type=kit.file_argument,

@@ -103,8 +103,7 @@ def check_records(folder, corner_name):
                 if count != int(slews):
                     raise RecordError(f"{where}: {count} {edge} ramps in state {state}, "
                                       f"the selection has {slews} slews")
-        states = set(own["state"]) - set(selection.loc[(selection["cell"] == cell)
-                                                       & (selection["pin"] == pin), "state"])
+        states = set(own["state"]) - set(chosen["state"])
         if states:
             raise RecordError(f"{where}: ramps of a state not selected "
                               f"({', '.join(sorted(states))})")
@@ -121,9 +120,7 @@ def check_records(folder, corner_name):
             if not np.isclose(value, expected[column], rtol=SUMMARY_ROUNDING, atol=0):
                 raise RecordError(f"{where}: summary {column} {value:g} fF, the ramps "
                                   f"give {expected[column]:g} fF")
-        if row["pin_class"] != selection.loc[(selection["cell"] == cell)
-                                             & (selection["pin"] == pin),
-                                             "pin_class"].iloc[0]:
+        if row["pin_class"] != chosen["pin_class"].iloc[0]:
             raise RecordError(f"{where}: summary class {row['pin_class']} is not "
                               f"the selected one")
     return summary, ramps, selection
@@ -138,7 +135,7 @@ def measured_cells(folder, corner_name):
 
 def main(argv=None):
     parser = kit.Parser(prog="python3 -m clampcap.records",
-                                     description="check the records of one corner")
+                        description="check the records of one corner")
     parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
                         help=f"corner name (default {kit.DEFAULT_CORNER})")
     parser.add_argument("--records", help="records folder (default build/records/CORNER)")

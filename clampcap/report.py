@@ -118,10 +118,7 @@ def build_report(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
     values  = numbers(_read(proofs / "kit_values.csv", "kit comparison record"),
                       ["measured_ff", "shipped_ff", "error_pct"], "kit comparison record")
     gate_rows = _read(proofs / "gates.csv", "gates record")
-    misses  = read_frame(proofs / "misses.csv", "miss record", ReportError)[0] \
-        if (proofs / "misses.csv").is_file() else None
-    if misses is None:
-        raise ReportError(f"miss record missing: {proofs / 'misses.csv'}")
+    misses  = _read(proofs / "misses.csv", "miss record")
     written_list = proofs / "written_cells.txt"
     if not written_list.is_file():
         raise ReportError(f"written cell list missing: {written_list}")
@@ -192,7 +189,7 @@ def build_report(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
 
 def main(argv=None):
     parser = kit.Parser(prog="python3 -m clampcap.report",
-                                     description="write the corner report")
+                        description="write the corner report")
     parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
                         help=f"corner name (default {kit.DEFAULT_CORNER})")
     parser.add_argument("--out", required=True, help="report file to write")

@@ -303,29 +303,31 @@ def manifest_files(deck, folder):
                         sha256=file_digest(folder / o.raw)) for o in deck.outputs}
 
 
-def entry_fault(deck, entry):
-    """Why a cache entry can't be used, or None."""
+def read_entry(deck, entry):
+    """(manifest, None) of a usable cache entry, or (None, why not)."""
     manifest = entry / "manifest.json"
     try:
         data = json.loads(manifest.read_text())
         points, seconds, files = data["points"], data["seconds"], data["files"]
     except (OSError, ValueError, KeyError, TypeError) as error:
-        return f"manifest does not read ({type(error).__name__}: {error})"
+        return None, f"manifest does not read ({type(error).__name__}: {error})"
+    if not (isinstance(points, dict) and isinstance(files, dict)):
+        return None, "manifest points or files is not a table"
     for output in deck.outputs:
-        record = files.get(output.raw) if isinstance(files, dict) else None
+        record = files.get(output.raw)
         if not isinstance(record, dict) or output.raw not in points:
-            return f"manifest lacks {output.raw}"
+            return None, f"manifest lacks {output.raw}"
         path = entry / output.raw
         if not path.is_file():
-            return f"{output.raw} is missing"
+            return None, f"{output.raw} is missing"
         size = path.stat().st_size
         if size != record.get("size"):
-            return f"{output.raw} holds {size} bytes, the manifest {record.get('size')}"
+            return None, f"{output.raw} holds {size} bytes, the manifest {record.get('size')}"
         if file_digest(path) != record.get("sha256"):
-            return f"{output.raw} does not match its SHA-256 in the manifest"
+            return None, f"{output.raw} does not match its SHA-256 in the manifest"
     if not isinstance(seconds, (int, float)):
-        return "manifest seconds is not a number"
-    return None
+        return None, "manifest seconds is not a number"
+    return data, None
 
 
 def set_aside(entry, cache_dir):
@@ -343,11 +345,9 @@ def run(deck, check=None, force=False, cache_dir=None):
     check_deck(deck, [path for _, path in files])
     key = cache_key(deck, files)
     entry = cache_dir / key[:2] / key
-    manifest = entry / "manifest.json"
     if entry.exists() and not force:
-        fault = entry_fault(deck, entry)
+        data, fault = read_entry(deck, entry)
         if fault is None:
-            data = json.loads(manifest.read_text())
             return RunResult(deck.name, key, entry, data["points"], cached=True,
                              seconds=data["seconds"])
         target = set_aside(entry, cache_dir)

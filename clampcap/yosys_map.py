@@ -416,7 +416,7 @@ def check_cells(cells, liberty_path):
 
 def command_parser():
     parser = kit.Parser(prog="python3 -m clampcap.yosys_map",
-                    description="Yosys map of a design with pads")
+                        description="Yosys map of a design with pads")
     parser.add_argument("--corner",  default=kit.DEFAULT_CORNER, type=kit.corner_argument,
                         help="corner name, default %(default)s")
     parser.add_argument("--liberty", required=True, type=kit.file_argument,

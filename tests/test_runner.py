@@ -282,7 +282,7 @@ def test_damaged_entry_is_set_aside_and_run_again(tmp_path, capsys, damage):
     again = runner.run(deck, cache_dir=cache)
     assert not again.cached
     assert deck.name in capsys.readouterr().err
-    assert runner.entry_fault(deck, again.folder) is None
+    assert runner.read_entry(deck, again.folder)[1] is None
 
 
 def test_second_failure_names_the_deck(tmp_path):
