@@ -5,7 +5,7 @@
 CORNER  ?= typ_1p2V_3p3V_25C
 BASE_PYTHON ?= python3
 JOBS    ?=
-SCOPE   ?=
+SCOPE   ?= --all
 CORNERS := typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C slow_1p08V_3p0V_125C \
            slow_1p35V_3p0V_125C fast_1p32V_3p6V_m40C fast_1p65V_3p6V_m40C
 

@@ -60,7 +60,9 @@ def select_pins(sample=True, cells=None, pins_path=None):
 
 
 def pin_slews(pin, corner_name):
-    index = sweep.kit_slew_index(kit.io_liberty(corner_name), pin.cell, pin.pin)
+    # a pin with no kit arc of its own names its source (design review R24)
+    cell, source = pin.index_source
+    index = sweep.kit_slew_index(kit.io_liberty(corner_name), cell, source)
     return [float(s) for s in sweep.slew_sweep(index, SLEW_COUNT)]
 
 

@@ -19,6 +19,7 @@ PRE_HOLD       = 1.0e-9
 MID_HOLD       = 2.0e-9
 POST_HOLD      = 0.5e-9
 AC_FREQUENCY   = 1.0e6
+PAD_HOLD_OHMS  = 1.0e6      # pad pull-down where the driver may be off
 
 
 class DeckError(RuntimeError):
@@ -101,10 +102,14 @@ def _held_sources(pin, state, cor, ports):
     return "\n".join(lines)
 
 
-def _loads(pin, state):
+def _loads(pin, state, ports):
+    lines = []
     if pin.pad_load_ff and "pad" not in state and pin.pin != "pad":
-        return f"cpadload pad 0 {pin.pad_load_ff}f"
-    return ""
+        lines.append(f"cpadload pad 0 {pin.pad_load_ff}f")
+    # a three-state pad with c2p_en low has no DC level of its own (F1)
+    if "c2p_en" in ports and "pad" not in state and pin.pin != "pad":
+        lines.append(f"rpadhold pad iovss {PAD_HOLD_OHMS:.6g}")
+    return "\n".join(lines)
 
 
 def _common(pin, state, cor, netlist, repaired=True, includes=()):
@@ -116,7 +121,7 @@ def _common(pin, state, cor, netlist, repaired=True, includes=()):
                 corner=cor.name, temp=_number(cor.temp),
                 preamble=preamble(cor, netlist, repaired, includes),
                 ports=" ".join(ports), held=_held_sources(pin, state, cor, ports),
-                loads=_loads(pin, state), options=OPTIONS, low=_number(low),
+                loads=_loads(pin, state, ports), options=OPTIONS, low=_number(low),
                 high=_number(high), stage=pin.stage)
 
 
@@ -143,6 +148,11 @@ def ramp_timing(slew, lower_pct=10.0, upper_pct=90.0):
                 fall_start=fall_start, fall_end=fall_end, tstop=tstop, step=step)
 
 
+def ramp_vectors(pin):
+    vectors = f"v({pin.pin}) i(vpin)"
+    return f"{vectors} v(xcell.{pin.stage})" if pin.stage else vectors
+
+
 def point_limit(tstop, step):
     return LIMIT_FACTOR * (math.ceil(tstop / step) + 10)
 
@@ -167,7 +177,7 @@ def ramp_deck(pin, state, cor, slews_ns, netlist=None, thresholds=(10.0, 90.0)):
                   "delete all",
                   f"stop after {limit}",
                   f"tran {_number(timing['step'])} {_number(timing['tstop'])}",
-                  f"write {raw} v({pin.pin}) i(vpin) v(xcell.{pin.stage})",
+                  f"write {raw} {ramp_vectors(pin)}",
                   "destroy all"]
         outputs.append(Output(raw=raw, analysis="tran", tstop=timing["tstop"],
                               limit=limit, extra=dict(slew_ns=slew_ns, **timing)))
@@ -201,6 +211,8 @@ def ac_deck(pin, state, cor, bias_points, netlist=None, repaired=False,
 # ---- dc deck -----------------------------------------------------------------
 
 def dc_deck(pin, state, cor, points=331, netlist=None):
+    if not pin.stage:
+        raise DeckError(f"{pin.key} has no first stage, so no .dc transfer")
     netlist = Path(netlist or staged_netlist())
     values = _common(pin, state, cor, netlist)
     low, high = kit.swing(pin.domain, cor)

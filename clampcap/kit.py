@@ -140,11 +140,37 @@ class Pin:
     pin:          str
     pin_class:    str
     domain:       str            # pad or core
-    stage:        str            # first stage output, below the cell instance
+    stage:        str            # first stage output below the cell, or ""
     stage_domain: str
     states:       tuple          # dicts of other signal pins held
     sample:       bool
     pad_load_ff:  float = 0.0
+    direction:    str   = "input"
+    function:     str   = ""
+    three_state:  str   = ""
+    slew_index:   str   = ""     # CELL/PIN whose kit arcs give the slews
+
+    @property
+    def key(self):
+        return f"{self.cell}/{self.pin}"
+
+    @property
+    def index_source(self):
+        """(cell, pin) whose kit arcs give this pin's slew index."""
+        if self.slew_index:
+            return tuple(self.slew_index.split("/"))
+        return self.cell, self.pin
+
+
+@dataclass(frozen=True)
+class PinGroup:
+    cell:        str
+    pin:         str
+    direction:   str
+    domain:      str
+    function:    str
+    three_state: str
+    measured:    bool
 
     @property
     def key(self):
@@ -156,26 +182,38 @@ PIN_KEYS = {
     "cell":         (str,   True),
     "pin":          (str,   True),
     "class":        (str,   True),
+    "direction":    (str,   True),
     "domain":       (str,   True),
-    "stage":        (str,   True),
-    "stage_domain": (str,   True),
+    "stage":        (str,   False),
+    "stage_domain": (str,   False),
     "states":       (list,  False),
     "sample":       (bool,  False),
     "pad_load_ff":  (float, False),
+    "function":     (str,   False),
+    "three_state":  (str,   False),
+    "slew_index":   (str,   False),
+}
+OUTPUT_KEYS = {
+    "cell":         (str,   True),
+    "pin":          (str,   True),
+    "domain":       (str,   True),
+    "function":     (str,   True),
+    "three_state":  (str,   False),
 }
 PIN_CLASSES = ("pad input", "pad bidirectional", "pad three-state", "core data",
                "core enable")
 DOMAINS     = ("pad", "core")
+DIRECTIONS  = ("input", "output", "inout")
+SUPPLY_PINS = ("vdd", "vss", "iovdd", "iovss")
 
 
-def _pin_row(row, number, path):
-    where = f"{path}, pin row {number}"
+def _checked(row, keys, where):
     if not isinstance(row, dict):
         raise KitError(f"{where} is not a table")
-    unknown = sorted(set(row) - set(PIN_KEYS))
+    unknown = sorted(set(row) - set(keys))
     if unknown:
         raise KitError(f"{where}: unknown key {', '.join(unknown)}")
-    for key, (kind, required) in PIN_KEYS.items():
+    for key, (kind, required) in keys.items():
         if key not in row:
             if required:
                 raise KitError(f"{where}: key {key} missing")
@@ -188,11 +226,41 @@ def _pin_row(row, number, path):
     where = f"{where} ({row['cell']}/{row['pin']})"
     if row["cell"] not in CELLS:
         raise KitError(f"{where}: unknown cell")
+    if row["domain"] not in DOMAINS:
+        raise KitError(f"{where}: domain {row['domain']!r} is neither pad nor core")
+    if row.get("three_state") and row["domain"] != "pad":
+        raise KitError(f"{where}: three_state on a pin that is not a pad")
+    return where
+
+
+def _pin_row(row, number, path):
+    where = _checked(row, PIN_KEYS, f"{path}, pin row {number}")
     if row["class"] not in PIN_CLASSES:
         raise KitError(f"{where}: unknown class {row['class']!r}")
-    for key in ("domain", "stage_domain"):
-        if row[key] not in DOMAINS:
-            raise KitError(f"{where}: {key} {row[key]!r} is neither pad nor core")
+    if row["direction"] not in DIRECTIONS:
+        raise KitError(f"{where}: direction {row['direction']!r} is not one of "
+                       f"{', '.join(DIRECTIONS)}")
+    # a measured output is a three-state pad
+    if row["direction"] == "output" and not row.get("three_state"):
+        raise KitError(f"{where}: a measured output needs three_state")
+    if row["direction"] == "input" and row.get("function"):
+        raise KitError(f"{where}: an input carries no function")
+    if row["direction"] != "input" and not row.get("function"):
+        raise KitError(f"{where}: an {row['direction']} pin needs a function")
+    stage = row.get("stage", "")
+    if bool(stage) != bool(row.get("stage_domain")):
+        raise KitError(f"{where}: stage and stage_domain stand together or not at all")
+    if not stage and row["domain"] == "core":
+        raise KitError(f"{where}: key stage missing; a core pin needs its first stage")
+    if row.get("stage_domain", "core") not in DOMAINS:
+        raise KitError(f"{where}: stage_domain {row['stage_domain']!r} is neither "
+                       "pad nor core")
+    source = row.get("slew_index", "")
+    if source:
+        parts = source.split("/")
+        if len(parts) != 2 or parts[0] not in CELLS or not parts[1]:
+            raise KitError(f"{where}: slew_index {source!r} is not CELL/PIN of a "
+                           "cell of the library")
     states = row.get("states", [{}])
     if not states or not all(isinstance(state, dict) for state in states):
         raise KitError(f"{where}: states must be a list of tables")
@@ -200,14 +268,26 @@ def _pin_row(row, number, path):
         for name, level in state.items():
             if level not in (0, 1) or isinstance(level, bool):
                 raise KitError(f"{where}: state {name} = {level!r} is not 0 or 1")
+    labels = [state_label(state) for state in states]
+    if len(set(labels)) != len(labels):
+        raise KitError(f"{where}: a state stands twice")
     return Pin(cell=row["cell"], pin=row["pin"], pin_class=row["class"],
-               domain=row["domain"], stage=row["stage"],
-               stage_domain=row["stage_domain"], states=tuple(states),
+               domain=row["domain"], stage=stage,
+               stage_domain=row.get("stage_domain", ""), states=tuple(states),
                sample=row.get("sample", False),
-               pad_load_ff=float(row.get("pad_load_ff", 0.0)))
+               pad_load_ff=float(row.get("pad_load_ff", 0.0)),
+               direction=row["direction"], function=row.get("function", ""),
+               three_state=row.get("three_state", ""), slew_index=source)
 
 
-def load_pins(path=None):
+def _output_row(row, number, path):
+    _checked(row, OUTPUT_KEYS, f"{path}, output row {number}")
+    return PinGroup(cell=row["cell"], pin=row["pin"], direction="output",
+                    domain=row["domain"], function=row["function"],
+                    three_state=row.get("three_state", ""), measured=False)
+
+
+def _read_table(path):
     path = Path(path or ROOT / "config" / "pins.toml")
     try:
         data = tomllib.loads(path.read_text())
@@ -215,18 +295,38 @@ def load_pins(path=None):
         raise KitError(f"pin table {path} does not read: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise KitError(f"pin table {path} is not TOML: {error}") from None
-    unknown = sorted(set(data) - {"pin"})
+    unknown = sorted(set(data) - {"pin", "output"})
     if unknown:
         raise KitError(f"pin table {path}: unknown key {', '.join(unknown)}")
     rows = data.get("pin")
     if not isinstance(rows, list) or not rows:
         raise KitError(f"pin table {path} holds no pin row")
+    outputs = data.get("output", [])
+    if not isinstance(outputs, list):
+        raise KitError(f"pin table {path}: output is not a list of tables")
     pins = [_pin_row(row, number, path) for number, row in enumerate(rows, 1)]
-    keys = [(pin.cell, pin.pin) for pin in pins]
+    groups = [_output_row(row, number, path) for number, row in enumerate(outputs, 1)]
+    keys = [(pin.cell, pin.pin) for pin in pins] + [(g.cell, g.pin) for g in groups]
     for key in keys:
         if keys.count(key) > 1:
             raise KitError(f"pin table {path}: {key[0]}/{key[1]} stands twice")
-    return pins
+    for pin in pins:
+        if pin.slew_index and pin.index_source == (pin.cell, pin.pin):
+            raise KitError(f"pin table {path}: {pin.key} names itself as slew_index")
+    return pins, groups
+
+
+def load_pins(path=None):
+    return _read_table(path)[0]
+
+
+def load_groups(path=None):
+    """Every pin group of the table, measured pins first."""
+    pins, outputs = _read_table(path)
+    groups = [PinGroup(cell=p.cell, pin=p.pin, direction=p.direction, domain=p.domain,
+                       function=p.function, three_state=p.three_state, measured=True)
+              for p in pins]
+    return groups + outputs
 
 
 def swing(domain, cor):

@@ -15,7 +15,7 @@ from pathlib import Path
 import pandas as pd
 from liberty.parser import parse_liberty
 
-from clampcap import kit, records
+from clampcap import kit, netlist, records
 from clampcap.records import read_frame
 
 GENERATOR         = "clampcap.liberty_writer"
@@ -37,20 +37,20 @@ THRESHOLD_ITEMS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
                    "slew_derate_from_library")
 NOMINAL_ITEMS   = ("nom_process", "nom_temperature", "nom_voltage")
 REQUIRED_ITEMS  = UNIT_ITEMS + THRESHOLD_ITEMS + NOMINAL_ITEMS + ("voltage_map",)
-HEADER_ITEMS    = REQUIRED_ITEMS + ("define_cell_area",)
+HEADER_ITEMS    = REQUIRED_ITEMS
 HEADER_GROUPS   = ("operating_conditions", "input_voltage", "output_voltage")
 
 # supply of each input_voltage and output_voltage group
 GROUP_SUPPLY    = {"pad": "iovdd", "core": "vdd"}
 
 # ---- cell items --------------------------------------------------------------
+# Every cell of this library is a pad cell that synthesis must leave alone.
+# Pin groups come from the project's pin table, never from the kit Liberty.
 
-CELL_ITEMS      = ("pad_cell", "dont_touch", "dont_use")
-PG_PIN_ITEMS    = ("pg_type", "voltage_name")
-PG_PINS         = ("vdd", "vss", "iovdd", "iovss")
-PIN_ITEMS       = ("direction", "is_pad", "function", "three_state",
-                   "related_power_pin", "related_ground_pin",
-                   "input_voltage", "output_voltage")
+CELL_ITEMS      = (("pad_cell", "true"), ("dont_touch", "true"), ("dont_use", "true"))
+PG_PINS         = (("iovdd", "primary_power"), ("iovss", "primary_ground"),
+                   ("vdd",   "primary_power"), ("vss",   "primary_ground"))
+RELATED_PINS    = {"pad": ("iovdd", "iovss"), "core": ("vdd", "vss")}
 LOADED          = ("input", "inout")
 
 SUMMARY_VALUES  = ("capacitance_ff", "rise_capacitance_ff", "fall_capacitance_ff",
@@ -161,15 +161,6 @@ def kit_library(cor):
     return path, library
 
 
-def kit_cell(library, path, cell):
-    groups = library.get_groups("cell", cell)
-    if not groups:
-        raise LibertyWriterError(f"cell {cell} is not in the kit Liberty {path}")
-    if len(groups) > 1:
-        raise LibertyWriterError(f"cell {cell} appears {len(groups)} times in {path}")
-    return groups[0]
-
-
 # ---- capacitance unit --------------------------------------------------------
 
 def load_unit(library, source):
@@ -198,29 +189,14 @@ def capacitance_scale(unit):
 
 # ---- header ------------------------------------------------------------------
 
-def used_resources(library):
-    names = set()
-    for cell in library.get_groups("cell"):
-        names.update(attribute.name for attribute in cell.attributes)
-    return names
-
-
 def header_items(library, path):
     names    = {attribute.name for attribute in library.attributes}
     missing  = [name for name in REQUIRED_ITEMS if name not in names]
     if missing:
         raise LibertyWriterError(f"kit Liberty {path} lacks {', '.join(missing)}")
     load_unit(library, path)
-
-    resources = used_resources(library)
-    items     = []
-    for attribute in library.attributes:
-        if attribute.name not in HEADER_ITEMS:
-            continue
-        if attribute.name == "define_cell_area" and plain(attribute.value[0]) not in resources:
-            continue
-        items.append((attribute.name, attribute.value))
-    return items
+    return [(attribute.name, attribute.value) for attribute in library.attributes
+            if attribute.name in HEADER_ITEMS]
 
 
 def header_groups(library, path):
@@ -411,62 +387,96 @@ def capacitance_items(values, scale, indent):
             f"{indent}fall_capacitance_range ({load('fall_min_ff')}, {load('fall_max_ff')});"]
 
 
-def cell_text(corner, cell, summary):
+def cell_groups(cell, pins_path=None, netlist_path=None):
+    """Pin groups of one cell from the pin table, in the netlist's port order."""
+    groups = {g.pin: g for g in kit.load_groups(pins_path) if g.cell == cell}
+    path   = Path(netlist_path or kit.io_netlist())
+    try:
+        ports = netlist.subckt_ports(path, cell)
+    except netlist.NetlistError as error:
+        raise LibertyWriterError(str(error)) from None
+    signals = [port for port in ports if port not in dict(PG_PINS)]
+    absent  = [name for name in signals if name not in groups]
+    if absent:
+        raise LibertyWriterError(f"pin table has no row for {cell} port "
+                                 f"{', '.join(absent)}")
+    unknown = sorted(set(groups) - set(signals))
+    if unknown:
+        raise LibertyWriterError(f"pin table names {cell} pin {', '.join(unknown)}, "
+                                 f"which is not a port of {path}")
+    return [groups[name] for name in signals]
+
+
+def pg_pin_lines(library, path, indent):
+    supplies = supply_values(library)
+    lines    = []
+    for name, pg_type in PG_PINS:
+        if name not in supplies:
+            raise LibertyWriterError(f"kit Liberty {path} has no voltage_map for {name}")
+        lines += group_lines("pg_pin", [name], [("pg_type", pg_type),
+                                                ("voltage_name", f'"{name}"')], indent)
+    return lines
+
+
+def pin_items(group, voltage_groups, indent):
+    power, ground = RELATED_PINS[group.domain]
+    items = [("direction", f'"{group.direction}"')]
+    if group.domain == "pad":
+        items.append(("is_pad", "true"))
+    if group.function:
+        items.append(("function", f'"{group.function}"'))
+    if group.three_state:
+        items.append(("three_state", f'"{group.three_state}"'))
+    kinds = {"input": ("input_voltage",), "output": ("output_voltage",),
+             "inout": ("input_voltage", "output_voltage")}[group.direction]
+    items += [(kind, f'"{group.domain}"') for kind in kinds
+              if (kind, group.domain) in voltage_groups]
+    items += [("related_ground_pin", ground), ("related_power_pin", power)]
+    return [simple(name, value, indent) for name, value in items]
+
+
+def cell_text(corner, cell, summary, pins_path=None):
     cor           = resolve_corner(corner)
     path, library = kit_library(cor)
-    source_cell   = kit_cell(library, path, cell)
     unit          = load_unit(library, path)
     scale         = capacitance_scale(unit)
     area          = lef_area(cell)
     frame, source = read_summary(summary)
+    groups        = cell_groups(cell, pins_path)
+    voltage_groups = {(g.group_name, plain(g.args[0])) for g in library.groups
+                      if g.group_name in ("input_voltage", "output_voltage")}
 
-    rows       = frame[(frame["corner"] == cor.name) & (frame["cell"] == cell)]
-    row_pins   = rows["pin"].astype(str)
-    pins       = source_cell.get_groups("pin")
-    pin_names  = [plain(p.args[0]) for p in pins]
-    unknown    = sorted(set(row_pins) - set(pin_names))
+    rows     = frame[(frame["corner"] == cor.name) & (frame["cell"] == cell)]
+    row_pins = rows["pin"].astype(str)
+    loaded   = [g.pin for g in groups if g.measured]
+    unknown  = sorted(set(row_pins) - set(loaded))
     if unknown:
-        raise LibertyWriterError(f"{source} names pins {', '.join(unknown)} that cell "
-                                 f"{cell} of {path} does not have")
-
-    pg_pins = {plain(p.args[0]): p for p in source_cell.get_groups("pg_pin")}
-    absent  = [name for name in PG_PINS if name not in pg_pins]
-    if absent:
-        raise LibertyWriterError(f"cell {cell} of {path} lacks pg_pin {', '.join(absent)}")
-
-    resources = [plain(v[0]) for v in library.get_attributes("define_cell_area")]
+        raise LibertyWriterError(f"{source} names pins {', '.join(unknown)} of {cell} "
+                                 "that carry no load in the pin table")
 
     # cell attributes
     lines  = [f"cell ({cell}) {{"]
     lines += comment([f"generated by {GENERATOR} from {source} at {cor.name}",
-                      f"attributes as the kit Liberty {shown(path)} carries them,",
-                      f"area from the kit LEF SIZE, capacitive_load_unit "
-                      f"({number(unit[0])}, {unit[1]})",
+                      "pin groups from the pin table config/pins.toml, area from "
+                      "the kit LEF SIZE,",
+                      f"capacitive_load_unit ({number(unit[0])}, {unit[1]}); "
                       "pin loads only: timing arcs are not written"], "  ")
-    for name in CELL_ITEMS:
-        if source_cell.get_attribute(name) is not None:
-            lines.append(simple(name, source_cell.get_attribute(name), "  "))
+    lines += [simple(name, value, "  ") for name, value in CELL_ITEMS]
     lines.append(f"  area : {area:.10g};")
-    for name in resources:
-        if source_cell.get_attribute(name) is not None:
-            lines.append(simple(name, source_cell.get_attribute(name), "  "))
-
-    # supply pins
-    for pg_pin in source_cell.get_groups("pg_pin"):
-        lines += group_lines("pg_pin", pg_pin.args,
-                             [(a.name, a.value) for a in pg_pin.attributes
-                              if a.name in PG_PIN_ITEMS], "  ")
+    lines += pg_pin_lines(library, path, "  ")
 
     # signal pins
-    for pin, name in zip(pins, pin_names):
-        lines.append(f"  pin ({name}) {{")
+    for group in groups:
+        lines.append(f"  pin ({group.pin}) {{")
         values = None
-        if plain(pin.get_attribute("direction")) in LOADED:
-            values = pin_record(rows[row_pins == name], cell, name, cor, source)
+        if group.measured:
+            values = pin_record(rows[row_pins == group.pin], cell, group.pin, cor, source)
             if isinstance(values["deck_hash"], str) and values["deck_hash"]:
                 lines += comment([f"deck {values['deck_hash']}"], "    ")
-        lines += [simple(a.name, a.value, "    ") for a in pin.attributes
-                  if a.name in PIN_ITEMS]
+        elif group.direction in LOADED:
+            raise LibertyWriterError(f"{cell}/{group.pin} is an {group.direction} pin "
+                                     "that the pin table does not measure")
+        lines += pin_items(group, voltage_groups, "    ")
         if values is not None:
             lines += capacitance_items(values, scale, "    ")
         lines.append("  }")
