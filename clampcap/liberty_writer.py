@@ -436,6 +436,9 @@ def pin_items(group, voltage_groups, indent):
 
 
 def cell_text(corner, cell, summary, pins_path=None):
+    if cell not in kit.CELLS:
+        raise LibertyWriterError(f"cell {cell} is not a cell of this library; the cells "
+                                 f"are {', '.join(kit.CELLS)}")
     cor           = resolve_corner(corner)
     path, library = kit_library(cor)
     unit          = load_unit(library, path)
@@ -484,9 +487,9 @@ def cell_text(corner, cell, summary, pins_path=None):
     return "\n".join(lines) + "\n"
 
 
-def write_cell(corner_name, cell, summary, out):
+def write_cell(corner_name, cell, summary, out, pins_path=None):
     out  = Path(out)
-    body = cell_text(corner_name, cell, summary)
+    body = cell_text(corner_name, cell, summary, pins_path)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(body)
     return out

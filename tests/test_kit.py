@@ -21,8 +21,8 @@ def table(tmp_path, text):
 
 def first_row(change):
     text = TABLE.read_text()
-    head, _, rest = text.partition("[[pin]]")
-    return head + "[[pin]]" + change(rest)
+    head, _, rest = text.partition("\n[[pin]]\n")
+    return head + "\n[[pin]]\n" + change(rest)
 
 
 # ---- pin table ---------------------------------------------------------------
@@ -31,6 +31,8 @@ def test_committed_table_reads():
     pins = kit.load_pins()
     assert [p.key for p in pins if p.sample] == ["sg13g2_IOPadIn/pad",
                                                 "sg13g2_IOPadOut4mA/c2p"]
+    assert len(pins) == 12
+    assert sum(len(p.states) for p in pins) == 21
 
 
 def test_misspelt_key_fails(tmp_path):
@@ -40,11 +42,78 @@ def test_misspelt_key_fails(tmp_path):
         kit.load_pins(path)
 
 
-def test_missing_key_fails(tmp_path):
-    path = table(tmp_path, first_row(lambda r: r.replace('stage        = "xleveldown.padres_n"\n',
-                                                         "", 1)))
-    with pytest.raises(kit.KitError, match="key stage missing"):
+@pytest.mark.parametrize("line, message", [
+    ('direction    = "input"\n', "key direction missing"),
+    ('class        = "pad input"\n', "key class missing"),
+    ('stage        = "xleveldown.padres_n"\n', "stage and stage_domain stand together"),
+])
+def test_missing_key_fails(tmp_path, line, message):
+    path = table(tmp_path, first_row(lambda r: r.replace(line, "", 1)))
+    with pytest.raises(kit.KitError, match=message):
         kit.load_pins(path)
+
+
+def row_of(pin_key):
+    """The committed table with one pin row picked out for a change."""
+    text = TABLE.read_text()
+    cell, pin = pin_key.split("/")
+    rows = text.split("\n[[")
+    for index, row in enumerate(rows):
+        if f'cell         = "{cell}"' in row and f'pin          = "{pin}"' in row:
+            return text, rows, index
+    raise AssertionError(f"{pin_key} not in the table")
+
+
+def changed(tmp_path, pin_key, old, new):
+    text, rows, index = row_of(pin_key)
+    assert old in rows[index], old
+    rows[index] = rows[index].replace(old, new, 1)
+    return table(tmp_path, "\n[[".join(rows))
+
+
+@pytest.mark.parametrize("pin_key, old, new, message", [
+    ("sg13g2_IOPadOut4mA/c2p", 'stage        = "xgatelu.xngate_levelup.i_n"\n'
+     'stage_domain = "core"\n', "", "a core pin needs its first stage"),
+    ("sg13g2_IOPadTriOut16mA/pad", 'three_state  = "c2p_en\'"\n', "",
+     "a measured output needs three_state"),
+    ("sg13g2_IOPadInOut4mA/pad", 'function     = "c2p"\n', "",
+     "an inout pin needs a function"),
+    ("sg13g2_IOPadOut4mA/c2p", 'direction    = "input"',
+     'direction    = "input"\nfunction     = "pad"', "an input carries no function"),
+    ("sg13g2_IOPadOut4mA/c2p", 'direction    = "input"', 'direction    = "in"',
+     "direction 'in' is not one of"),
+    ("sg13g2_IOPadTriOut16mA/c2p", 'direction    = "input"',
+     'direction    = "input"\nthree_state  = "c2p_en\'"', "three_state on a pin that is not a pad"),
+    ("sg13g2_IOPadTriOut16mA/pad", 'slew_index   = "sg13g2_IOPadIn/pad"',
+     'slew_index   = "nokit_IOPadIn/pad"', "is not CELL/PIN"),
+    ("sg13g2_IOPadTriOut16mA/pad", 'slew_index   = "sg13g2_IOPadIn/pad"',
+     'slew_index   = "sg13g2_IOPadTriOut16mA/pad"', "names itself as slew_index"),
+    ("sg13g2_IOPadTriOut16mA/c2p", "states       = [{c2p_en = 0}, {c2p_en = 1}]",
+     "states       = [{c2p_en = 0}, {c2p_en = 0}]", "a state stands twice"),
+])
+def test_bad_pin_group_fails(tmp_path, pin_key, old, new, message):
+    with pytest.raises(kit.KitError, match=message):
+        kit.load_pins(changed(tmp_path, pin_key, old, new))
+
+
+def test_output_row_checked(tmp_path):
+    text = TABLE.read_text()
+    without = text.replace('function     = "pad"\n', "", 1)
+    with pytest.raises(kit.KitError, match="output row 1: key function missing"):
+        kit.load_groups(table(tmp_path, without))
+    twice = text + '\n[[output]]\ncell = "sg13g2_IOPadIn"\npin = "pad"\n' \
+                   'domain = "pad"\nfunction = "c2p"\n'
+    with pytest.raises(kit.KitError, match="sg13g2_IOPadIn/pad stands twice"):
+        kit.load_groups(table(tmp_path, twice))
+
+
+def test_groups_cover_every_signal_port():
+    from clampcap import netlist
+    groups = {(g.cell, g.pin) for g in kit.load_groups()}
+    for cell in kit.CELLS:
+        ports = netlist.subckt_ports(kit.io_netlist(), cell)
+        signals = {p for p in ports if p not in kit.SUPPLY_PINS}
+        assert {pin for c, pin in groups if c == cell} == signals, cell
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -71,7 +140,7 @@ def test_garbled_or_missing_table_fails(tmp_path):
 
 def test_pin_twice_fails(tmp_path):
     text = TABLE.read_text()
-    row = "[[pin]]" + text.split("[[pin]]")[1]
+    row = "[[pin]]\n" + text.split("\n[[pin]]\n")[1].split("\n[[")[0]
     with pytest.raises(kit.KitError, match="stands twice"):
         kit.load_pins(table(tmp_path, text + "\n" + row))
 

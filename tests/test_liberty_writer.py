@@ -108,7 +108,8 @@ def test_header_items_present_and_defaults_absent(tmp_path):
 
     assert [str(v) for v in header.get_attributes("voltage_map")] == \
            [str(v) for v in source.get_attributes("voltage_map")]
-    assert len(header.get_attributes("define_cell_area")) == 2
+    # only the header items of the specification's Liberty step are read
+    assert header.get_attributes("define_cell_area") == []
     for name in ("operating_conditions", "input_voltage", "output_voltage"):
         assert [g.args for g in header.get_groups(name)] == \
                [g.args for g in source.get_groups(name)]
@@ -214,37 +215,92 @@ def test_read_back_refuses_a_missing_file(tmp_path):
 
 # ---- cell --------------------------------------------------------------------
 
-def test_cell_layout_follows_the_kit(tmp_path):
+def test_cell_groups_follow_the_pin_table(tmp_path):
     body  = writer.write_cell(TYPICAL, "sg13g2_IOPadInOut4mA", INOUT,
                               tmp_path / "inout.cell").read_text()
     cell  = parse_liberty(body)
-    ship  = kit_header().get_group("cell", "sg13g2_IOPadInOut4mA")
     assert cell.args == ["sg13g2_IOPadInOut4mA"]
     assert float(cell.get_attribute("area")) == 80.0 * 180.0
     for name in ("pad_cell", "dont_touch", "dont_use"):
-        assert str(cell.get_attribute(name)) == str(ship.get_attribute(name))
-    assert [g.args[0] for g in cell.get_groups("pg_pin")] == \
-           [g.args[0] for g in ship.get_groups("pg_pin")]
-    assert sorted(g.args[0] for g in cell.get_groups("pg_pin")) == \
-           ["iovdd", "iovss", "vdd", "vss"]
-    assert [g.args[0] for g in cell.get_groups("pin")] == \
-           [g.args[0] for g in ship.get_groups("pin")]
+        assert str(cell.get_attribute(name)) == "true"
+
+    # pg pins match the header's voltage_map
+    supplies = {str(v[0]) for v in kit_header().get_attributes("voltage_map")}
+    pg_pins  = {g.args[0]: g for g in cell.get_groups("pg_pin")}
+    assert sorted(pg_pins) == ["iovdd", "iovss", "vdd", "vss"]
+    for name, group in pg_pins.items():
+        assert str(group.get_attribute("voltage_name")) == f'"{name}"'
+        assert name in supplies
+        assert str(group.get_attribute("pg_type")) == \
+            ("primary_power" if name.endswith("vdd") else "primary_ground")
+
+    # netlist port order
+    assert [g.args[0] for g in cell.get_groups("pin")] == ["p2c", "c2p", "c2p_en", "pad"]
 
     pad = cell.get_group("pin", "pad")
     assert str(pad.get_attribute("direction")) == '"inout"'
-    assert str(pad.get_attribute("three_state")) == str(
-        ship.get_group("pin", "pad").get_attribute("three_state"))
+    assert str(pad.get_attribute("is_pad")) == "true"
+    assert str(pad.get_attribute("function")) == '"c2p"'
+    assert str(pad.get_attribute("three_state")) == '"c2p_en\'"'
     assert str(pad.get_attribute("related_power_pin")) == "iovdd"
+    assert str(pad.get_attribute("related_ground_pin")) == "iovss"
     assert str(pad.get_attribute("input_voltage")) == '"pad"'
+    assert str(pad.get_attribute("output_voltage")) == '"pad"'
     assert float(pad.get_attribute("fall_capacitance")) == pytest.approx(0.17)
     for name in ("max_capacitance", "drive_current", "timing", "internal_power"):
         assert pad.get_attribute(name) is None and pad.get_groups(name) == []
 
     p2c = cell.get_group("pin", "p2c")
+    assert str(p2c.get_attribute("direction")) == '"output"'
+    assert str(p2c.get_attribute("function")) == '"pad"'
+    assert str(p2c.get_attribute("related_power_pin")) == "vdd"
+    assert p2c.get_attribute("is_pad") is None
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
         assert p2c.get_attribute(name) is None
-    assert float(cell.get_group("pin", "c2p_en").get_attribute("rise_capacitance")) == \
-           pytest.approx(0.018)
+    c2p_en = cell.get_group("pin", "c2p_en")
+    assert str(c2p_en.get_attribute("related_ground_pin")) == "vss"
+    assert c2p_en.get_attribute("function") is None
+    assert float(c2p_en.get_attribute("rise_capacitance")) == pytest.approx(0.018)
+
+
+def test_three_state_output_carries_its_load(tmp_path):
+    frame = pd.read_csv(INOUT).assign(cell="sg13g2_IOPadTriOut16mA")
+    cell  = parse_liberty(writer.write_cell(TYPICAL, "sg13g2_IOPadTriOut16mA", frame,
+                                            tmp_path / "tri.cell").read_text())
+    pad   = cell.get_group("pin", "pad")
+    assert str(pad.get_attribute("direction")) == '"output"'
+    assert str(pad.get_attribute("three_state")) == '"c2p_en\'"'
+    assert float(pad.get_attribute("rise_capacitance")) == pytest.approx(0.13)
+    assert [g.args[0] for g in cell.get_groups("pin")] == ["c2p", "c2p_en", "pad"]
+
+
+def pin_table(tmp_path, old, new):
+    text = (ROOT / "config" / "pins.toml").read_text()
+    assert old in text
+    path = tmp_path / "pins.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_function_and_three_state_come_from_the_pin_table(tmp_path):
+    table = pin_table(tmp_path, 'three_state  = "c2p_en\'"', 'three_state  = "!c2p_en"')
+    body  = writer.cell_text(TYPICAL, "sg13g2_IOPadInOut4mA", INOUT, table)
+    assert 'three_state : "!c2p_en";' in body
+    table = pin_table(tmp_path, 'function     = "pad"', 'function     = "!pad"')
+    body  = writer.cell_text(TYPICAL, "sg13g2_IOPadIn", SUMMARY, table)
+    assert 'function : "!pad";' in body
+
+
+def test_cell_refuses_a_port_without_a_pin_table_row(tmp_path):
+    text  = (ROOT / "config" / "pins.toml").read_text()
+    head, _, rest = text.partition("[[output]]\ncell         = \"sg13g2_IOPadIn\"")
+    table = tmp_path / "pins.toml"
+    table.write_text(head + "[[output]]\ncell         = \"sg13g2_IOPadOut4mA\"" +
+                     rest.replace('pin          = "p2c"', 'pin          = "p2c_spare"', 1))
+    with pytest.raises(LibertyWriterError, match="no row for sg13g2_IOPadIn port p2c"):
+        writer.cell_text(TYPICAL, "sg13g2_IOPadIn", SUMMARY, table)
+    with pytest.raises(LibertyWriterError, match="p2c_spare, which is not a port"):
+        writer.cell_text(TYPICAL, "sg13g2_IOPadOut4mA", SUMMARY, table)
 
 
 def test_cell_refuses_a_pin_missing_fall(tmp_path):
@@ -311,7 +367,7 @@ def test_cell_refuses_a_range_not_holding_its_mean(tmp_path, column, value, refu
 
 
 def test_cell_refuses_a_cell_absent_from_the_kit(tmp_path):
-    with pytest.raises(LibertyWriterError, match="not in the kit Liberty"):
+    with pytest.raises(LibertyWriterError, match="not a cell of this library"):
         writer.write_cell(TYPICAL, "sg13g2_IOPadNothing", SUMMARY, tmp_path / "x.cell")
 
 
@@ -444,6 +500,6 @@ def test_command_line_refuses_with_a_clear_error(tmp_path):
     result = command("cell", "--corner", TYPICAL, "--cell", "sg13g2_IOPadNothing",
                      "--summary", consistent_records(tmp_path), "--out", tmp_path / "x.cell")
     assert result.returncode != 0
-    assert "liberty_writer: error: cell sg13g2_IOPadNothing is not in the kit Liberty" \
-        in result.stderr
+    assert "liberty_writer: error: cell sg13g2_IOPadNothing is not a cell of this " \
+           "library" in result.stderr
     assert not (tmp_path / "x.cell").exists()

@@ -82,3 +82,35 @@ def test_mixed_held_sets_refused():
         decks.op_deck("sg13g2_IOPadInOut4mA", kit.corner(kit.DEFAULT_CORNER),
                       [dict(c2p=0, c2p_en=0, pad=0), dict(c2p=0, c2p_en=1)],
                       kit.io_netlist())
+
+
+# ---- ramp decks of a three-state cell ------------------------------------------
+
+@pytest.mark.parametrize("pin_key, held", [
+    ("sg13g2_IOPadTriOut16mA/c2p",    True),
+    ("sg13g2_IOPadInOut4mA/c2p_en",   True),
+    ("sg13g2_IOPadInOut4mA/pad",      False),
+    ("sg13g2_IOPadOut4mA/c2p",        False),
+])
+def test_ramp_deck_pulls_a_pad_no_driver_may_set(pin_key, held):
+    pin = next(p for p in kit.load_pins() if p.key == pin_key)
+    cor = kit.corner(kit.DEFAULT_CORNER)
+    for state in pin.states:
+        deck = decks.ramp_deck(pin, state, cor, [1.0], kit.io_netlist())
+        assert ("rpadhold pad iovss 1e+06" in deck.text) == held, deck.name
+        for name, level in state.items():
+            volts = decks.held_voltage(name, level, cor)
+            assert f"vheld_{name:<6} {name:<6} 0      {volts:.6g}" in deck.text
+
+
+def test_stage_vector_only_where_a_stage_exists():
+    pins = {p.key: p for p in kit.load_pins()}
+    cor  = kit.corner(kit.DEFAULT_CORNER)
+    tri  = pins["sg13g2_IOPadTriOut16mA/pad"]
+    text = decks.ramp_deck(tri, tri.states[0], cor, [1.0], kit.io_netlist()).text
+    assert "write ramp_0.raw v(pad) i(vpin)\n" in text
+    with pytest.raises(decks.DeckError, match="no first stage"):
+        decks.dc_deck(tri, tri.states[0], cor, netlist=kit.io_netlist())
+    inout = pins["sg13g2_IOPadInOut4mA/pad"]
+    text = decks.ramp_deck(inout, inout.states[0], cor, [1.0], kit.io_netlist()).text
+    assert "v(xcell.xleveldown.padres_n)" in text

@@ -201,3 +201,20 @@ def test_missing_edge_raises():
 def test_garbled_records_raise(change, message):
     with pytest.raises(SweepError, match=message):
         summarise(change(records([1.0, 2.0], [3.0, 4.0])))
+
+
+# ---- slew source of a pin without arcs (design review R24) --------------------
+
+@pytest.mark.parametrize("corner_name", list(kit.CORNERS))
+def test_three_state_pad_takes_the_pad_input_index(corner_name):
+    from clampcap import characterise
+    pins   = {p.key: p for p in kit.load_pins()}
+    tri    = pins["sg13g2_IOPadTriOut16mA/pad"]
+    source = pins["sg13g2_IOPadIn/pad"]
+    assert tri.slew_index == "sg13g2_IOPadIn/pad"
+    assert characterise.pin_slews(tri, corner_name) == \
+        characterise.pin_slews(source, corner_name)
+    # the kit gives the three-state pad no arc of its own
+    with pytest.raises(SweepError, match="no timing arc of cell sg13g2_IOPadTriOut16mA "
+                                         "has related_pin pad"):
+        kit_slew_index(kit.io_liberty(corner_name), tri.cell, tri.pin)
