@@ -52,6 +52,11 @@ def cause(gate, pin_class):
 
 # ---- decision ----------------------------------------------------------------
 
+def _state(row):
+    state = str(row.get("state", "none"))
+    return "" if state in ("none", "nan", "") else f" ({state})"
+
+
 def _ac_row(ac):
     """Gate row of the .ac check: the comparison furthest from .ac."""
     errors = pd.to_numeric(ac["error_ff"], errors="coerce")
@@ -63,7 +68,7 @@ def _ac_row(ac):
     worst = ac.loc[errors.abs().idxmax()]
     place = "the window" if worst["kind"] == "window" else f"{worst['bias_pct']:g} %"
     figure = (f"{worst['error_ff']:+.1f} fF ({worst['error_pct']:+.1f} %) "
-              f"{worst.get('edge', '')} at {place}")
+              f"{worst.get('edge', '')} at {place}{_state(worst)}")
     if errors.isna().any():
         passes = False
         figure += f", {int(errors.isna().sum())} comparison(s) did not run"
@@ -112,7 +117,7 @@ def decide(summary, ac_rows, medians, kit_values, path_rows):
             rows.append(dict(cell=cell, pin=name, pin_class=pin_class, gate="path_check",
                              passes=bool(_passes(path["passes"]).all()),
                              figure=f"{worst['error_pct']:+.1f} % {worst['edge']} "
-                                    f"{worst['analysis']}, driver alone "
+                                    f"{worst['analysis']}{_state(worst)}, driver alone "
                                     f"{worst['driver_error_pct']:+.1f} %",
                              limit="10 %"))
     gates = pd.DataFrame(rows)
@@ -231,9 +236,13 @@ def swap_tolerance_ff(rise, fall):
 
 
 def largest_edge_difference(summary):
-    difference = (summary["rise_capacitance_ff"] - summary["fall_capacitance_ff"]).abs()
-    row = summary.loc[difference.idxmax()]
-    return row, float(difference.max())
+    """The pin nearest the swap tolerance: (row, difference in fF)."""
+    rise, fall = summary["rise_capacitance_ff"], summary["fall_capacitance_ff"]
+    difference = (rise - fall).abs()
+    tolerance  = [swap_tolerance_ff(r, f) for r, f in zip(rise, fall)]
+    share      = difference / pd.Series(tolerance, index=summary.index)
+    row = summary.loc[share.idxmax()]
+    return row, float(difference.loc[share.idxmax()])
 
 
 def check_swap_row(summary, pending_path):
@@ -247,7 +256,8 @@ def check_swap_row(summary, pending_path):
             if lines else []
     if not lines:
         return [f"{SWAP_KEY} missing while no pin qualifies"]
-    if f"{difference:.2f} fF" not in lines[0] or row["cell"] not in lines[0]:
+    if f"{difference:.2f} fF" not in lines[0] or f"{row['cell']} {row['pin']}" \
+            not in lines[0]:
         return [f"{SWAP_KEY} does not give the largest measured difference, "
                 f"{difference:.2f} fF on {row['cell']} {row['pin']}"]
     return []

@@ -61,6 +61,16 @@ def test_worst_path_row_in_both_orders():
         assert misses.iloc[0]["figure"].startswith("+24.4 % rise max")
 
 
+def test_worst_path_state_in_both_orders():
+    summary, ac, medians, values, path = inputs(path_pass=False)
+    states = pd.concat([path.assign(state="c2p_en=0"),
+                        path.assign(state="c2p_en=1", error_pct=[-31.0, 2.0],
+                                    passes=[False, True])])
+    for frame in (states, states.iloc[::-1]):
+        _, _, misses = gates.decide(summary, ac, medians, values, frame)
+        assert misses.iloc[0]["figure"].startswith("-31.0 % rise max (c2p_en=1)")
+
+
 def test_missing_proof_rows_fail():
     summary, ac, medians, values, path = inputs()
     with pytest.raises(gates.GateError, match=".ac check"):
@@ -194,6 +204,17 @@ def test_swap_row_names_the_largest_difference(tmp_path):
         assert gates.check_swap_row(summary, pending) == []
         pending.write_text(f"{gates.SWAP_KEY}  largest 1.00 fF on {owner} pad\n")
         assert gates.check_swap_row(summary, pending)
+
+
+def test_swap_row_weighs_the_difference_by_its_tolerance(tmp_path):
+    # 10 fF of 20 fF tolerance on 400 fF, against 6 fF of the 10 fF floor
+    pending = tmp_path / "pending"
+    for pairs in ([(400.0, 390.0), (50.0, 44.0)], [(50.0, 44.0), (400.0, 390.0)]):
+        summary = swap_summary(pairs)
+        row, difference = gates.largest_edge_difference(summary)
+        assert (row["rise_capacitance_ff"], difference) == (50.0, 6.0)
+        pending.write_text(f"{gates.SWAP_KEY}  largest 6.00 fF on {row['cell']} pad\n")
+        assert gates.check_swap_row(summary, pending) == []
 
 
 def test_swap_fault_must_run_once_a_pin_qualifies(tmp_path):
