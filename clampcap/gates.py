@@ -65,14 +65,14 @@ def _ac_row(ac):
         notes = sorted(set(ac.get("note", pd.Series(dtype=str)).dropna().astype(str)))
         return dict(passes=False, figure="no comparison ran: "
                                          + ("; ".join(n for n in notes if n) or "no note"))
-    worst = ac.loc[errors.abs().idxmax()]
+    worst = ac.iloc[int(errors.abs().to_numpy().argmax())]
     place = "the window" if worst["kind"] == "window" else f"{worst['bias_pct']:g} %"
     figure = (f"{worst['error_ff']:+.1f} fF ({worst['error_pct']:+.1f} %) "
               f"{worst.get('edge', '')} at {place}{_state(worst)}")
     if errors.isna().any():
         passes = False
         figure += f", {int(errors.isna().sum())} comparison(s) did not run"
-    failed = ac.loc[~_passes(ac["passes"])]
+    failed = ac[~_passes(ac["passes"]).to_numpy()]
     notes = sorted(set(failed.get("note", pd.Series(dtype=str)).dropna().astype(str)) - {""})
     if notes:
         figure += f"; {notes[0]}"
@@ -113,7 +113,7 @@ def decide(summary, ac_rows, medians, kit_values, path_rows):
             errors = pd.to_numeric(path["error_pct"], errors="coerce")
             if errors.isna().any():
                 raise GateError(f"{where}: path check error is not a number")
-            worst = path.loc[errors.abs().idxmax()]
+            worst = path.iloc[int(errors.abs().to_numpy().argmax())]
             rows.append(dict(cell=cell, pin=name, pin_class=pin_class, gate="path_check",
                              passes=bool(_passes(path["passes"]).all()),
                              figure=f"{worst['error_pct']:+.1f} % {worst['edge']} "
