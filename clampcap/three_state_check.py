@@ -1,0 +1,282 @@
+# ------------------------------------------------------------------------------
+# three_state_check.py       pad in z follows a pull to each rail
+# ------------------------------------------------------------------------------
+#
+# The project's own three-state check. signoff's logic check of the pad in
+# its z state stands on the pending list with a 'tool:' reason (clampcap
+# architecture, section 8), and this check stands in for it: a three-state
+# pad with c2p_en low has no DC level of its own (the project's finding F1),
+# so it must follow whatever pulls it. For each cell with c2p_en, operating
+# points hold c2p_en low, c2p at each core rail and the pad at each pad rail
+# through a resistor, and the pad's current through that resistor is judged
+# against the project's limit. Currents are in amperes, positive into the
+# pad; voltages in volts.
+
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import pandas as pd
+
+from clampcap import characterise, decks, kit, rawfile, runner, staging
+
+PROOF_DIR      = kit.build_dir() / "proofs"
+CSV_NAME       = "three_state_check.csv"
+TEMPLATE       = "three_state.sp.in"
+TOOL           = "three_state_check"
+
+# A pad in z must follow a pull to within 10 % of the rail. The project's
+# limit is tighter and plain: 1 uA through 100 kOhm leaves the pad within
+# 0.1 V of the rail at DC, a third of 10 % of the lowest iovdd (3.0 V).
+RESISTOR_OHMS  = 100e3
+LIMIT_AMPERES  = 1e-6
+
+ENABLE_LEVEL   = 0          # c2p_en low, driver off
+DATA_LEVELS    = (0, 1)     # c2p
+RAILS          = ("iovss", "iovdd")
+
+COLUMNS = ("corner", "cell", "c2p", "rail", "rail_v", "pad_v", "current_a",
+           "limit_a", "resistor_ohm", "passes", "deck_hash")
+
+
+class ThreeStateError(RuntimeError):
+    pass
+
+
+# ---- limit -------------------------------------------------------------------
+
+def judge(current, limit=LIMIT_AMPERES):
+    """True where the pad current lies below the project's limit."""
+    current = float(current)
+    if not math.isfinite(current):
+        raise ThreeStateError(f"pad current {current} A is not finite")
+    return abs(current) < limit
+
+
+def worst(frame):
+    """The row of the largest pad current in magnitude."""
+    if frame.empty:
+        raise ThreeStateError("no row to judge")
+    return frame.loc[frame["current_a"].abs().idxmax()]
+
+
+# ---- cells -------------------------------------------------------------------
+
+def three_state_cells(pins_path=None):
+    """Cells of the pin table with c2p_en, in the library's order."""
+    found = {pin.cell for pin in kit.load_pins(pins_path) if pin.pin == "c2p_en"}
+    return [cell for cell in kit.CELLS if cell in found]
+
+
+def select_cells(cells=None, pins_path=None):
+    known = three_state_cells(pins_path)
+    if not known:
+        raise ThreeStateError("no cell of the pin table has c2p_en")
+    for cell in cells or ():
+        if cell not in kit.CELLS:
+            raise ThreeStateError(f"unknown cell {cell}; the cells are "
+                                  f"{', '.join(kit.CELLS)}")
+        if cell not in known:
+            raise ThreeStateError(f"{cell} has no c2p_en in the pin table; the "
+                                  f"three-state cells are {', '.join(known)}")
+    return [cell for cell in known if cell in cells] if cells else known
+
+
+def rail_voltage(rail, cor):
+    low, high = kit.swing("pad", cor)
+    return {"iovss": low, "iovdd": high}[rail]
+
+
+# ---- deck --------------------------------------------------------------------
+
+def three_state_deck(cell, cor, netlist=None, resistor=RESISTOR_OHMS):
+    """One deck a cell: every c2p level and pad rail, c2p_en low."""
+    netlist = Path(netlist or decks.staged_netlist())
+    ports = decks.subckt_ports(netlist, cell)
+    missing = [name for name in ("c2p", "c2p_en", "pad") if name not in ports]
+    if missing:
+        raise decks.DeckError(f"{', '.join(missing)} is not a port of {cell}")
+    enable = decks.held_voltage("c2p_en", ENABLE_LEVEL, cor)
+    held = [f"vheld_{'c2p_en':<6} {'c2p_en':<6} 0      {decks._number(enable)}",
+            f"vheld_{'c2p':<6} {'c2p':<6} 0      0"]
+    lines, outputs = [], []
+    for data in DATA_LEVELS:
+        for rail in RAILS:
+            raw = f"op_{len(outputs)}.raw"
+            lines += [f"* c2p {data}, pad pulled to {rail}",
+                      f"alter vheld_c2p dc = "
+                      f"{decks._number(decks.held_voltage('c2p', data, cor))}",
+                      f"alter vpull dc = {decks._number(rail_voltage(rail, cor))}",
+                      "op",
+                      f"write {raw} v(pad) v(pull) i(vpull)",
+                      "destroy all"]
+            outputs.append(decks.Output(raw=raw, analysis="op",
+                                        extra=dict(cell=cell, c2p=data, rail=rail)))
+    text = (decks.DECK_DIR / TEMPLATE).read_text().format(
+        cell=cell, corner=cor.name, preamble=decks.preamble(cor, netlist, True),
+        held="\n".join(held), resistor=decks._number(resistor),
+        ports=" ".join(ports), temp=decks._number(cor.temp), options=decks.OPTIONS,
+        points="\n".join(lines))
+    return decks.Deck(f"three_state_{cell}_{cor.name}", text, outputs, repaired=True,
+                      files=decks.project_files(netlist, True))
+
+
+# ---- operating points --------------------------------------------------------
+
+def measure_point(path, output, cor):
+    """(pad_v, current into the pad) of one operating point."""
+    plot = rawfile.read_plot(path)
+    if int(plot.points) != 1:
+        raise ThreeStateError(f"{path}: {plot.points} points, one operating point "
+                              f"expected")
+    try:
+        pad  = float(plot["v(pad)"].real[0])
+        pull = float(plot["v(pull)"].real[0])
+        # ngspice's source current flows from + to - inside the source
+        current = -float(plot["i(vpull)"].real[0])
+    except KeyError as error:
+        raise ThreeStateError(str(error).strip("\"'")) from None
+    if not all(math.isfinite(value) for value in (pad, pull, current)):
+        raise ThreeStateError(f"{path}: a value is not finite")
+    rail = rail_voltage(output.extra["rail"], cor)
+    if not math.isclose(pull, rail, rel_tol=1e-9, abs_tol=1e-9):
+        raise ThreeStateError(f"{path}: pull at {pull:.6g} V, not the "
+                              f"{output.extra['rail']} rail at {rail:.6g} V")
+    return pad, current
+
+
+def point_check(cor):
+    """Fail a run, before it is cached, where a point does not read."""
+    def check(deck, folder):
+        for output in deck.outputs:
+            try:
+                measure_point(folder / output.raw, output, cor)
+            except (rawfile.RawFileError, ThreeStateError) as error:
+                raise runner.RunError(deck.name, f"{output.raw}: {error}") from None
+    return check
+
+
+def measure_deck(result, deck, cor, resistor=RESISTOR_OHMS, limit=LIMIT_AMPERES):
+    rows = []
+    for output in deck.outputs:
+        path = result.raw(output.raw)
+        try:
+            pad, current = measure_point(path, output, cor)
+        except (rawfile.RawFileError, ThreeStateError) as error:
+            raise ThreeStateError(f"deck {deck.name}: {error}") from None
+        rail = output.extra["rail"]
+        rows.append(dict(corner=cor.name, cell=output.extra["cell"], c2p=output.extra["c2p"],
+                         rail=rail, rail_v=rail_voltage(rail, cor), pad_v=pad,
+                         current_a=current, limit_a=limit, resistor_ohm=resistor,
+                         passes=judge(current, limit), deck_hash=result.key[:16]))
+    return rows
+
+
+# ---- corner run --------------------------------------------------------------
+
+def run_decks(built, cor, jobs, progress=characterise.progress):
+    """Every deck runs; {deck name: result}, or one error naming each failure."""
+    if jobs < 1:
+        raise ThreeStateError(f"--jobs {jobs}: at least one worker is needed")
+    results, failures = {}, []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(runner.run, deck, point_check(cor)): deck
+                   for deck in built}
+        for number, future in enumerate(as_completed(futures), 1):
+            deck = futures[future]
+            try:
+                results[deck.name] = future.result()
+            except runner.RunError as error:
+                failures.append(" ".join(str(error).split()))
+                continue
+            progress(TOOL, number, len(futures), results[deck.name])
+    if failures:
+        raise ThreeStateError("; ".join(sorted(failures)))
+    return results
+
+
+def three_state_check(corner_name, cells=None, jobs=None, netlist=None,
+                      pins_path=None, progress=characterise.progress):
+    """Rows of every cell, c2p level and pad rail; (frame, wall seconds)."""
+    cor   = kit.corner(corner_name)
+    cells = select_cells(cells, pins_path)
+    jobs  = kit.worker_count() if jobs is None else jobs
+    built = [three_state_deck(cell, cor, netlist) for cell in cells]
+    start = time.monotonic()
+    results = run_decks(built, cor, jobs, progress)
+    wall = time.monotonic() - start
+    rows = []
+    for deck in built:
+        rows += measure_deck(results[deck.name], deck, cor)
+    return pd.DataFrame(rows, columns=list(COLUMNS)), wall
+
+
+def record_path(corner_name, out_dir=None):
+    return Path(out_dir or PROOF_DIR) / corner_name / CSV_NAME
+
+
+def write_record(frame, corner_name, out_dir=None):
+    path = record_path(corner_name, out_dir)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    frame.to_csv(path, index=False, float_format="%.6g")
+    return path
+
+
+def table(frame):
+    shown = frame[["cell", "c2p", "rail", "pad_v", "current_a", "passes"]].copy()
+    shown["pad_v"]     = shown["pad_v"].map(lambda value: f"{value:.4f}")
+    shown["current_a"] = shown["current_a"].map(lambda value: f"{value:.3e}")
+    return shown.to_string(index=False)
+
+
+# ---- command line ------------------------------------------------------------
+
+def command_parser():
+    parser = kit.Parser(prog="python3 -m clampcap.three_state_check",
+                        description="pad in z against a pull to each rail")
+    parser.add_argument("--corner", default=kit.DEFAULT_CORNER, type=kit.corner_argument,
+                        help="corner name, default %(default)s")
+    parser.add_argument("--cells", nargs="+", metavar="CELL",
+                        help="cells with c2p_en (default every one of the pin table)")
+    parser.add_argument("--jobs", type=characterise.worker_argument,
+                        help="parallel ngspice runs (default the cores this process "
+                             "may use)")
+    parser.add_argument("--out", default=PROOF_DIR,
+                        help="proof folder, default build/proofs")
+    return parser
+
+
+def main(argv=None):
+    args = kit.parse(command_parser(), argv, TOOL)
+    if args is None:
+        return 1
+    path = record_path(args.corner, args.out)
+    try:
+        # a record of an earlier run never stands for this one
+        kit.writable_folder(path.parent)
+        path.unlink(missing_ok=True)
+        select_cells(args.cells)
+        rows = staging.stage()
+        if staging.absent_cells(rows):
+            absent = ", ".join(row.cell for row in staging.absent_cells(rows))
+            raise ThreeStateError(f"absent cells: {absent}")
+        frame, wall = three_state_check(args.corner, args.cells, args.jobs)
+        path = write_record(frame, args.corner, args.out)
+    except (ThreeStateError, runner.RunError, decks.DeckError, kit.KitError,
+            rawfile.RawFileError, staging.StagingError, OSError) as error:
+        print(f"{TOOL}: error: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    print(table(frame))
+    misses = frame[~frame["passes"]]
+    top = worst(frame)
+    print(f"{TOOL}: {len(frame)} points, {len(misses)} at or over "
+          f"{LIMIT_AMPERES:g} A through {RESISTOR_OHMS:g} Ohm; largest "
+          f"{top.current_a:.3e} A ({top.cell}, c2p {top.c2p}, {top.rail}); "
+          f"{wall:.1f} s; record {path}")
+    return 1 if len(misses) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
