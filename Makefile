@@ -68,6 +68,7 @@ proofs: candidate
 	$(PYTHON) -m clampcap.ac_check --corner $(CORNER)
 	$(PYTHON) -m clampcap.kit_median --corner $(CORNER)
 	$(PYTHON) -m clampcap.path_check --corner $(CORNER) --liberty $(CANDIDATE)
+	$(PYTHON) -m clampcap.three_state_check --corner $(CORNER) $(JOBS_FLAG)
 
 gates: proofs
 	$(PYTHON) -m clampcap.gates --corner $(CORNER) > $(PROOFS)/gates.txt || \

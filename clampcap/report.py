@@ -96,6 +96,24 @@ def yosys_body(proofs, corner_name):
     return path.read_text().strip()
 
 
+def three_state_body(proofs, summary):
+    frame = _read(proofs / "three_state_check.csv", "three-state check record")
+    frame = numbers(frame, ["c2p", "rail_v", "pad_v", "current_a", "limit_a",
+                            "resistor_ohm"], "three-state check record")
+    enabled = {cell for cell in summary["cell"]
+               if any(p.cell == cell and "c2p_en" in s
+                      for p in kit.load_pins() for s in p.states)}
+    absent = sorted(enabled - set(frame["cell"]))
+    if absent:
+        raise ReportError(f"three-state check record holds no row for "
+                          f"{', '.join(absent)}")
+    frame = frame.assign(current_na=frame["current_a"] * 1e9,
+                         limit_na=frame["limit_a"] * 1e9,
+                         resistor_kohm=frame["resistor_ohm"] * 1e-3)
+    return _table(frame, ["cell", "c2p", "rail", "rail_v", "pad_v", "current_na",
+                          "limit_na", "resistor_kohm", "passes"])
+
+
 def build_report(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
     folder  = Path(record_dir) / corner_name
     proofs  = Path(proof_dir) / corner_name
@@ -182,6 +200,14 @@ def build_report(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
     sections.append(_section(8, "Yosys map",
         "The lines below are the Yosys map result on the written library.",
         yosys_body(proofs, corner_name)))
+    sections.append(_section(9, "Three-state check",
+        "The table below gives, for each cell with c2p_en, the operating point with "
+        "c2p_en low and c2p at each level, the pad pulled to each rail through the "
+        "resistor: its voltage and the current it draws (nA, into the pad). A pad in "
+        "its z state passes under the project's own limit. This check stands in for "
+        "signoff's logic check of the z state, which stands on signoff/pending "
+        "(section 7 of the README).",
+        three_state_body(proofs, summary)))
     return "\n".join(sections)
 
 

@@ -72,6 +72,11 @@ def corner_run(folder, path_rows=True):
     pd.DataFrame(columns=["cell", "pin", "gate", "figure", "limit", "cause"]) \
         .to_csv(proofs / "misses.csv", index=False)
     (proofs / "written_cells.txt").write_text("sg13g2_IOPadIn\nsg13g2_IOPadOut4mA\n")
+    pd.DataFrame([dict(corner=CORNER, cell="sg13g2_IOPadInOut4mA", c2p=level, rail=rail,
+                       rail_v=volts, pad_v=volts, current_a=1e-9, limit_a=1e-6,
+                       resistor_ohm=1e5, passes=True, deck_hash="0123abcd")
+                  for level in (0, 1) for rail, volts in (("iovss", 0.0), ("iovdd", 3.3))]) \
+        .to_csv(proofs / "three_state_check.csv", index=False)
     yosys_map.write_report(yosys_map.MapResult(
         corner=CORNER, liberty="written.lib", passes=True,
         pads=("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"), statistics="stat"), folder / "proofs")
@@ -80,13 +85,15 @@ def corner_run(folder, path_rows=True):
 
 def test_whole_report_builds(tmp_path):
     text = report.build_report(CORNER, *corner_run(tmp_path))
-    for title in ("1. Window", "5. Path check", "7. Misses", "8. Yosys map"):
+    for title in ("1. Window", "5. Path check", "7. Misses", "8. Yosys map",
+                  "9. Three-state check"):
         assert title in text
     assert "No pin misses a gate." in text and "result       PASS" in text
 
 
 @pytest.mark.parametrize("name", ["path_check.csv", "yosys_map.txt", "misses.csv",
-                                  "ac_check.csv", "written_cells.txt"])
+                                  "ac_check.csv", "written_cells.txt",
+                                  "three_state_check.csv"])
 def test_missing_proof_record_fails(tmp_path, name):
     record_dir, proof_dir = corner_run(tmp_path)
     (proof_dir / CORNER / name).unlink()
@@ -101,6 +108,16 @@ def test_text_where_a_number_stands_fails(tmp_path):
     frame.loc[0, "sta_ps"] = "abc"
     frame.to_csv(path, index=False)
     with pytest.raises(report.ReportError, match="sta_ps is 'abc'"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+def test_garbled_three_state_current_fails(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = proof_dir / CORNER / "three_state_check.csv"
+    frame = pd.read_csv(path, dtype={"deck_hash": str}).astype({"current_a": object})
+    frame.loc[2, "current_a"] = "1 nA"
+    frame.to_csv(path, index=False)
+    with pytest.raises(report.ReportError, match="current_a is '1 nA' at row 4"):
         report.build_report(CORNER, record_dir, proof_dir)
 
 
