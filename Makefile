@@ -114,7 +114,7 @@ release:
 	signoff run signoff/clampcap.toml --release | tee build/release.log
 	tail -n 1 build/release.log | grep -q '^SIGNOFF PASS'
 
-benchmark: $(DEPS)
+benchmark: candidate
 	$(PYTHON) scripts/benchmark.py --corner $(CORNER) $(JOBS_FLAG)
 
 clean:

@@ -1,10 +1,13 @@
 # ------------------------------------------------------------------------------
-# benchmark.py               ngspice points and seconds per pin-state
+# benchmark.py               ngspice cost per pin-state, against signoff
 # ------------------------------------------------------------------------------
 #
-# A report, not a gate: it runs the sample's ramp decks afresh (the cache is
-# bypassed) and prints what each pin-state cost.
+# A report, not a gate: it runs every ramp deck of the pin table afresh (the
+# cache is bypassed), prints what each pin-state cost, then times signoff's
+# whole run on the candidate library that make built and gives the ratio.
 
+import json
+import subprocess
 import sys
 import tempfile
 import time
@@ -15,48 +18,112 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from clampcap import characterise, decks, kit, runner, staging  # noqa: E402
 
+CONFIGURATION = "signoff/clampcap.toml"
+SIGNOFF_REPORT = kit.ROOT / "build" / "signoff" / "clampcap" / "report.json"
+SIMULATING     = ("logic", "arcs")       # signoff checks that run ngspice on the cells
+
+
+class BenchmarkError(RuntimeError):
+    pass
+
+
+# ---- characterisation ----------------------------------------------------------
+
+def ramp_jobs(corner_name, pins):
+    cor = kit.corner(corner_name)
+    thresholds = characterise.kit_thresholds(corner_name)
+    jobs = []
+    for pin in pins:
+        slews = characterise.pin_slews(pin, corner_name)
+        for state in pin.states:
+            jobs.append((pin, state, decks.ramp_deck(pin, state, cor, slews,
+                                                     thresholds=thresholds)))
+    return jobs
+
+
+def run_afresh(jobs, workers):
+    start = time.monotonic()
+    with tempfile.TemporaryDirectory() as cache, \
+            ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(runner.run, deck, None, True, cache) for _, _, deck in jobs]
+        results = []
+        for number, future in enumerate(futures, 1):
+            results.append(future.result())
+            print(f"benchmark: {number}/{len(futures)} {results[-1].deck} "
+                  f"{results[-1].seconds:.1f} s", flush=True)
+    return results, time.monotonic() - start
+
+
+# ---- signoff -----------------------------------------------------------------
+
+def run_signoff(configuration=CONFIGURATION, report=SIGNOFF_REPORT):
+    start = time.monotonic()
+    try:
+        result = subprocess.run(["signoff", "run", configuration], cwd=kit.ROOT,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchmarkError("signoff is not on PATH") from None
+    wall = time.monotonic() - start
+    lines = result.stdout.strip().splitlines()
+    verdict = lines[-1] if lines else ""
+    if not verdict.startswith("SIGNOFF "):
+        raise BenchmarkError(f"signoff run gave no verdict (exit {result.returncode})")
+    try:
+        checks = json.loads(Path(report).read_text())["checks"]
+        seconds = {name: float(checks[name]["seconds"]) for name in checks}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchmarkError(f"signoff report {report} does not read: {error}") from None
+    return wall, verdict, seconds
+
+
+# ---- command line ------------------------------------------------------------
 
 def main(argv=None):
-    parser = kit.Parser(description="time the sample's ramp decks")
+    parser = kit.Parser(description="time every ramp deck and signoff's run")
     parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
                         help=f"corner name (default {kit.DEFAULT_CORNER})")
     parser.add_argument("--jobs", type=characterise.worker_argument,
                         default=kit.worker_count(),
                         help="parallel ngspice runs (default the cores this process "
                              "may use)")
+    parser.add_argument("--no-signoff", action="store_true",
+                        help="time the ramp decks only, with no ratio to signoff")
     args = kit.parse(parser, argv, "benchmark")
     if args is None:
         return 1
     try:
-        cor = kit.corner(args.corner)
-    except kit.KitError as error:
+        kit.corner(args.corner)
+        staging.stage()
+        jobs = ramp_jobs(args.corner, characterise.select_pins(sample=False))
+        results, wall = run_afresh(jobs, args.jobs)
+        signoff = None if args.no_signoff else run_signoff()
+    except (BenchmarkError, kit.KitError, runner.RunError, characterise.CharacteriseError,
+            decks.DeckError, staging.StagingError) as error:
         print(f"benchmark: {error}", file=sys.stderr)
         return 1
-    staging.stage()
-    thresholds = characterise.kit_thresholds(args.corner)
-    jobs = []
-    for pin in characterise.select_pins(sample=True):
-        slews = characterise.pin_slews(pin, args.corner)
-        for state in pin.states:
-            jobs.append((pin, state, decks.ramp_deck(pin, state, cor, slews,
-                                                     thresholds=thresholds)))
-    start = time.monotonic()
-    with tempfile.TemporaryDirectory() as cache, \
-            ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(runner.run, deck, None, True, cache) for _, _, deck in jobs]
-        results = [future.result() for future in futures]
-    wall = time.monotonic() - start
 
-    print(f"benchmark, corner {args.corner}, {len(jobs)} pin-states, ramp decks run afresh")
-    print(f"{'cell':<22} {'pin':<6} {'state':<12} {'ramps':>5} {'points':>8} {'seconds':>8}")
+    print(f"\nbenchmark, corner {args.corner}, {len(jobs)} pin-states, ramp decks run "
+          f"afresh on {args.jobs} workers")
+    print(f"{'cell':<22} {'pin':<6} {'state':<14} {'ramps':>5} {'points':>8} {'seconds':>8}")
     for (pin, state, deck), result in zip(jobs, results):
-        print(f"{pin.cell:<22} {pin.pin:<6} {kit.state_label(state):<12} "
+        print(f"{pin.cell:<22} {pin.pin:<6} {kit.state_label(state):<14} "
               f"{len(deck.outputs):>5} {sum(result.points.values()):>8} "
               f"{result.seconds:>8.2f}")
     total_points = sum(sum(r.points.values()) for r in results)
     total_seconds = sum(r.seconds for r in results)
-    print(f"{'whole run':<42} {total_points:>8} {total_seconds:>8.2f}  "
+    print(f"{'whole characterisation':<49} {total_points:>8} {total_seconds:>8.2f}  "
           f"(wall {wall:.2f} s)")
+    if signoff is not None:
+        signoff_wall, verdict, seconds = signoff
+        simulating = sum(seconds.get(name, 0.0) for name in SIMULATING)
+        print(f"signoff run whole: wall {signoff_wall:.1f} s ({verdict}); "
+              + ", ".join(f"{name} {value:.1f} s" for name, value in seconds.items()
+                          if value > 0))
+        print(f"ratio, characterisation wall to signoff run wall: "
+              f"{wall / signoff_wall:.3f}")
+        if simulating > 0:
+            print(f"ratio, characterisation wall to signoff's {' and '.join(SIMULATING)} "
+                  f"checks ({simulating:.1f} s): {wall / simulating:.3f}")
     return 0
 
 
