@@ -11,6 +11,7 @@
 #   input_transition  in the stdcell library's time unit
 #   driver            buffer instance name
 #   loads             {port edge analysis capacitance} lists, may be empty
+#   cases             {port level} lists of the held pins, may be empty
 # The markers ==== frame each report for the parser.
 
 # ---- design ------------------------------------------------------------------
@@ -27,6 +28,12 @@ set_input_transition $input_transition [get_ports $input_port]
 foreach load $loads {
   lassign $load port edge analysis capacitance
   set_load -$edge -$analysis $capacitance [get_ports $port]
+}
+
+# held pins of the state
+foreach case $cases {
+  lassign $case port level
+  set_case_analysis $level [get_ports $port]
 }
 
 # ---- reports -----------------------------------------------------------------

@@ -3,12 +3,16 @@
 # ------------------------------------------------------------------------------
 #
 # report_dcalc.txt in cases/path is OpenSTA 3.1's output of the path check
-# script on pads.lib, whose c2p ranges are made-up test values: rise
-# (0.010, 0.040) pF and fall (0.020, 0.030) pF. garbled.txt holds one delay
-# with a letter in it; truncated.txt stops inside the max analysis.
+# script on pads.lib, whose c2p ranges of sg13g2_IOPadOut4mA are made-up test
+# values: rise (0.010, 0.040) pF and fall (0.020, 0.030) pF. pads.lib also
+# holds sg13g2_IOPadTriOut16mA with made-up c2p and c2p_en ranges, for the
+# two-state pins. garbled.txt holds one delay with a letter in it;
+# truncated.txt stops inside the max analysis.
 
+import dataclasses
 import math
 import re
+import threading
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -45,6 +49,15 @@ DRIVER_BOUND_PCT  = 25.0          # catches a factor of 2 on the driver
 def c2p_records(corner=CORNER):
     return pd.DataFrame([dict(corner=corner, cell="sg13g2_IOPadOut4mA", pin="c2p",
                               pin_class="core data")])
+
+
+def enable_records(corner=CORNER):
+    return pd.DataFrame([dict(corner=corner, cell="sg13g2_IOPadTriOut16mA", pin="c2p_en",
+                              pin_class="core enable")])
+
+
+def table_pin(cell, pin):
+    return path_check.table_pin(cell, pin, kit.load_pins())
 
 
 def pad_records(corner=CORNER):
@@ -214,10 +227,43 @@ def test_an_input_left_floating_fails(tmp_path):
     enable = '    pin (c2p_en) {\n      direction : "input";\n    }\n    pin (c2p) {'
     library = tmp_path / "enable.lib"
     library.write_text(PADS.read_text().replace("    pin (c2p) {", enable, 1))
-    pin = path_check.table_pin("sg13g2_IOPadOut4mA", "c2p", kit.load_pins())
-    cor = kit.corner(CORNER)
+    pin = table_pin("sg13g2_IOPadOut4mA", "c2p")
     with pytest.raises(PathCheckError, match="c2p_en is not held"):
-        path_check.check_pin(pin, cor, library, kit.stdcell_liberty(cor), {}, tmp_path)
+        path_check.prepare_pin(pin, kit.corner(CORNER), library, {})
+
+
+@pytest.mark.parametrize("state, message", [
+    ({"c2p": 0, "pad": 0}, "holds pad, which is not another input"),
+    ({"c2p": 1, "c2p_en": 0}, "holds c2p_en, which is not another input"),
+])
+def test_a_state_that_holds_a_foreign_pin_fails(state, message):
+    pin = dataclasses.replace(table_pin("sg13g2_IOPadTriOut16mA", "c2p_en"),
+                              states=({"c2p": 0}, state))
+    with pytest.raises(PathCheckError, match=message):
+        path_check.prepare_pin(pin, kit.corner(CORNER), PADS, {})
+
+
+def test_a_pin_without_ranges_or_table_row_fails(tmp_path):
+    library = tmp_path / "no_enable.lib"
+    text = PADS.read_text()
+    head, tail = text.split("    pin (c2p_en) {\n", 1)
+    library.write_text(head + "    pin (c2p_en) {\n      direction : \"input\";\n    }\n"
+                       + tail.split("    }\n", 1)[1])
+    with pytest.raises(PathCheckError, match="c2p_en"):
+        path_check.path_check(CORNER, library, enable_records(), work_dir=tmp_path)
+    records = enable_records().assign(cell="sg13g2_IOPadIn")
+    with pytest.raises(PathCheckError, match="pin table holds 0 rows"):
+        path_check.path_check(CORNER, PADS, records, work_dir=tmp_path)
+
+
+def test_pad_input_threshold_other_than_the_buffer_output_fails(tmp_path):
+    library = tmp_path / "threshold.lib"
+    library.write_text(PADS.read_text().replace("input_threshold_pct_rise : 50;",
+                                                "input_threshold_pct_rise : 40;"))
+    values = path_check.library_thresholds(kit.stdcell_liberty(kit.corner(CORNER)))
+    path_check.check_pin_thresholds(values, PADS)
+    with pytest.raises(PathCheckError, match="input_threshold_pct_rise 40"):
+        path_check.check_pin_thresholds(values, library)
 
 
 def test_command_line_without_a_core_pin_writes_the_header(tmp_path, monkeypatch,
@@ -311,12 +357,114 @@ def test_bad_command_lines_end_in_one_line(tmp_path, monkeypatch, capsys, change
 def test_progress_counts_every_deck():
     lines = []
     progress = path_check.Progress(2, lines.append)
-    progress(SimpleNamespace(name="deck_one"), SimpleNamespace(cached=False, seconds=12.34))
-    progress(SimpleNamespace(name="deck_two"), SimpleNamespace(cached=True, seconds=9.0))
+    progress("deck_one", SimpleNamespace(cached=False, seconds=12.34))
+    with pytest.raises(PathCheckError, match="1 decks finished of the 2 counted"):
+        progress.close()
+    progress("deck_two", SimpleNamespace(cached=True, seconds=9.0))
+    progress.close()
     assert lines == ["path_check: 1/2 deck_one 12.3 s", "path_check: 2/2 deck_two cached"]
     with pytest.raises(PathCheckError, match="beyond the 2 counted"):
-        progress(SimpleNamespace(name="deck_three"),
-                 SimpleNamespace(cached=False, seconds=1.0))
+        progress("deck_three", SimpleNamespace(cached=False, seconds=1.0))
+
+
+@pytest.mark.parametrize("jobs", [0, -1, 1.5, True, "2"])
+def test_workers_refused_by_the_function(tmp_path, jobs):
+    with pytest.raises(PathCheckError, match="at least one is needed"):
+        path_check.path_check(CORNER, PADS, c2p_records(), work_dir=tmp_path, jobs=jobs)
+
+
+@pytest.mark.parametrize("jobs, message", [("0", "at least one is needed"),
+                                           ("two", "not a whole number")])
+def test_bad_worker_count_ends_in_one_line(tmp_path, monkeypatch, capsys, jobs, message):
+    monkeypatch.setattr(path_check, "PROOF_DIR", tmp_path / "proofs")
+    status = path_check.main(["--corner", CORNER, "--liberty", str(PADS), "--jobs", jobs])
+    err = capsys.readouterr().err
+    assert status != 0
+    assert one_line(err) and message in err
+    assert not (tmp_path / "proofs").exists()
+
+
+# ---- completion order --------------------------------------------------------
+
+def arcs(delay_ps, load_ff):
+    return {edge: path_check.Arc(edge, delay_ps + step, 50.0, load_ff + step)
+            for step, edge in enumerate(path_check.EDGES)}
+
+
+def fake_results(target):
+    """Unequal made-up figures for each job of one pin."""
+    pin, order = target.pin, sorted(target.loads)
+    results = {("ideal", pin.cell, pin.pin, ""): {"min": arcs(100.0, 10.0),
+                                                  "max": arcs(120.0, 30.0)}}
+    for number, state in enumerate(pin.states):
+        label = kit.state_label(state)
+        results[("sta", pin.cell, pin.pin, label)] = {"min": arcs(101.0, 10.0),
+                                                      "max": arcs(121.0, 30.0)}
+        delays = {(pin.pin, edge): (105.0 + 7 * number + step, 60.0)
+                  for step, edge in enumerate(path_check.EDGES)}
+        delays.update({(f"ideal{order.index(key)}", key[1]): (99.0 + index, 55.0)
+                       for index, key in enumerate(order)})
+        results[("deck", pin.cell, pin.pin, label)] = (
+            SimpleNamespace(key=f"{number:x}" * 64, cached=False, seconds=1.0), delays)
+    return results
+
+
+def finish_in_order(values, order):
+    """Jobs that finish one by one in the given order, all started at once."""
+    events = {key: threading.Event() for key in order}
+    events[order[0]].set()
+
+    def call(key):
+        assert events[key].wait(30), f"{key} never released"
+        return values[key]
+
+    jobs = [path_check.Job(kind, cell, pin, state, f"{kind}_{state}",
+                           lambda key=(kind, cell, pin, state): call(key))
+            for kind, cell, pin, state in values]
+    seen = []
+
+    def finished(job, value):
+        seen.append(job.key)
+        if len(seen) < len(order):
+            events[order[len(seen)]].set()
+
+    results = path_check.run_jobs(jobs, len(jobs), finished)
+    return results, seen
+
+
+def test_rows_in_a_fixed_order_for_two_completion_orders():
+    cor     = kit.corner(CORNER)
+    loads   = path_check.expected_loads({"rise": (15.0, 35.0), "fall": (25.0, 30.0)})
+    targets = [path_check.Target(table_pin("sg13g2_IOPadTriOut16mA", pin), loads, "", {})
+               for pin in ("c2p_en", "c2p")]
+    values  = {**fake_results(targets[0]), **fake_results(targets[1])}
+    order   = sorted(values)
+    frames  = []
+    for completion, given in ((order, targets), (order[::-1], targets[::-1])):
+        results, seen = finish_in_order(values, completion)
+        assert seen == completion
+        assert list(results) == completion
+        frames.append(path_check.path_rows(cor, given, results))
+    pd.testing.assert_frame_equal(frames[0], frames[1])
+    assert [(row.pin, row.state, row.analysis, row.edge)
+            for row in frames[0].itertuples()] == [
+        (pin, f"{other}={level}", analysis, edge)
+        for pin, other in (("c2p", "c2p_en"), ("c2p_en", "c2p")) for level in (0, 1)
+        for analysis in ("min", "max") for edge in ("rise", "fall")]
+    enable = frames[0][frames[0]["pin"] == "c2p_en"]
+    assert list(enable["ngspice_ps"][:2]) == [105.0, 106.0]
+    assert list(enable["ngspice_ps"][4:6]) == [112.0, 113.0]
+
+
+def test_a_failing_job_fails_the_pool():
+    def fail():
+        raise PathCheckError("planted failure")
+    jobs = [path_check.Job("deck", "c", "p", "s", "bad", fail),
+            path_check.Job("sta", "c", "p", "s", "good", lambda: 1)]
+    with pytest.raises(PathCheckError, match="planted failure"):
+        path_check.run_jobs(jobs, 2)
+    with pytest.raises(PathCheckError, match="stands twice"):
+        path_check.run_jobs(jobs + jobs[:1], 2)
 
 
 def test_progress_of_a_run(tmp_path):
@@ -326,6 +474,46 @@ def test_progress_of_a_run(tmp_path):
     assert len(lines) == 1
     assert re.fullmatch(r"path_check: 1/1 path_sg13g2_IOPadOut4mA_c2p_none_"
                         + CORNER + r" (\d+\.\d s|cached)", lines[0]), lines
+
+
+# ---- held pins ---------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, pin, state, level", [
+    ("sg13g2_IOPadTriOut16mA", "c2p_en", {"c2p": 1}, "1.2"),
+    ("sg13g2_IOPadTriOut16mA", "c2p_en", {"c2p": 0}, "0"),
+    ("sg13g2_IOPadInOut30mA",  "c2p",    {"c2p_en": 1}, "1.2"),
+])
+def test_path_deck_holds_the_other_pin_and_the_pad(cell, pin, state, level):
+    entry = table_pin(cell, pin)
+    other = next(iter(state))
+    deck = path_check.path_deck(entry, state, kit.corner(CORNER), [10.0, 20.0],
+                                slew_pct=(20.0, 80.0))
+    lines = [line.split() for line in deck.text.splitlines()]
+    assert ["vheld_" + other, other, "0", level] in lines
+    assert ["xdriver", pin, "a", "vdd", "vss", "sg13g2_buf_1"] in lines
+    assert ["rpadhold", "pad", "iovss", "1e+06"] in lines
+    cell_line = next(line for line in lines if line[:1] == ["xcell"])
+    assert pin in cell_line and other in cell_line and cell_line[-1] == cell
+    write = next(line for line in lines if line[:1] == ["write"])
+    assert write[2:5] == ["v(a)", f"v({pin})", f"v({other})"]
+    extra = deck.outputs[0].extra
+    assert extra["pin"] == pin and extra["held"] == {other: float(level)}
+
+
+def test_a_held_pin_that_moves_or_is_missing_fails():
+    level = 1.2
+    still = np.full(5, level)
+    path_check.check_held({"c2p": still}, {"c2p": level})
+    with pytest.raises(PathCheckError, match="leaves 1.2 V by 0.001"):
+        path_check.check_held({"c2p": still - np.array([0, 0, 1e-3, 0, 0])},
+                              {"c2p": level})
+    with pytest.raises(PathCheckError, match="not in the raw file"):
+        path_check.check_held({}, {"c2p": level})
+    with pytest.raises(PathCheckError, match="no finite voltage"):
+        path_check.check_held({"c2p": np.array([level, math.nan])}, {"c2p": level})
+    output = SimpleNamespace(extra=dict(pin="c2p_en"))
+    with pytest.raises(PathCheckError, match="drives c2p_en, not c2p"):
+        path_check.measure_path("absent.raw", output, "c2p", kit.corner(CORNER), {})
 
 
 # ---- thresholds and delays ---------------------------------------------------
@@ -375,6 +563,35 @@ def test_ideal_loads_on_the_test_library(tmp_path):
         assert most.sta_ps > least.sta_ps
         assert most.ngspice_ideal_ps > least.ngspice_ideal_ps
         assert most.ngspice_ps == least.ngspice_ps
+
+
+# ---- two-state pin -----------------------------------------------------------
+
+def test_two_state_enable_pin_gives_rows_per_state(tmp_path):
+    lines = []
+    frame = path_check.path_check(CORNER, PADS, enable_records(), work_dir=tmp_path,
+                                  progress=lines.append, jobs=2)
+    assert len(lines) == 2
+    assert sorted(line.split()[2] for line in lines) == [
+        f"path_sg13g2_IOPadTriOut16mA_c2p_en_c2p{level}_{CORNER}" for level in (0, 1)]
+    assert list(frame["state"]) == ["c2p=0"] * 4 + ["c2p=1"] * 4
+    assert set(frame["pin"]) == {"c2p_en"}
+    rows = {(row.state, row.analysis, row.edge): row for row in frame.itertuples()}
+    loads = {("min", "rise"): 15.0, ("min", "fall"): 25.0,
+             ("max", "rise"): 35.0, ("max", "fall"): 30.0}
+    for (state, analysis, edge), row in rows.items():
+        assert row.ideal_load_ff == pytest.approx(loads[(analysis, edge)], rel=WRITTEN)
+        assert abs(row.driver_error_pct) < DRIVER_BOUND_PCT
+        assert row.passes == (abs(row.error_pct) <= path_check.LIMIT_PCT)
+        # one range per pin in the library, so OpenSTA gives each state alike
+        other = rows[("c2p=1" if state == "c2p=0" else "c2p=0", analysis, edge)]
+        assert row.sta_ps == pytest.approx(other.sta_ps, rel=1e-9)
+    assert frame.groupby("state")["deck_hash"].nunique().tolist() == [1, 1]
+    assert frame["deck_hash"].nunique() == 2
+    for sta in tmp_path.glob("sta_*.tcl"):
+        level = re.search(r"_c2p(\d)_", sta.name).group(1)
+        assert f"set cases           [list {{c2p {level}}}]" in sta.read_text()
+    assert len(list(tmp_path.glob("sta_*.tcl"))) == 2
 
 
 # ---- real sample -------------------------------------------------------------

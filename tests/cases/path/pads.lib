@@ -111,4 +111,54 @@ library (clampcap_test_pads) {
       fall_capacitance_range (0.020, 0.030);
     }
   }
+  cell (sg13g2_IOPadTriOut16mA) {
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    area : 14400;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : "iovdd";
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : "iovss";
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : "vdd";
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : "vss";
+    }
+    pin (c2p) {
+      direction : "input";
+      related_ground_pin : vss;
+      related_power_pin : vdd;
+      capacitance : 0.022;
+      rise_capacitance : 0.022;
+      rise_capacitance_range (0.012, 0.032);
+      fall_capacitance : 0.023;
+      fall_capacitance_range (0.018, 0.028);
+    }
+    pin (c2p_en) {
+      direction : "input";
+      related_ground_pin : vss;
+      related_power_pin : vdd;
+      capacitance : 0.027;
+      rise_capacitance : 0.025;
+      rise_capacitance_range (0.015, 0.035);
+      fall_capacitance : 0.027;
+      fall_capacitance_range (0.025, 0.030);
+    }
+    pin (pad) {
+      direction : "output";
+      is_pad : true;
+      function : "c2p";
+      three_state : "c2p_en'";
+      related_ground_pin : iovss;
+      related_power_pin : iovdd;
+    }
+  }
 }
