@@ -67,7 +67,7 @@ candidate: cells
 proofs: candidate
 	$(PYTHON) -m clampcap.ac_check --corner $(CORNER)
 	$(PYTHON) -m clampcap.kit_median --corner $(CORNER)
-	$(PYTHON) -m clampcap.path_check --corner $(CORNER) --liberty $(CANDIDATE)
+	$(PYTHON) -m clampcap.path_check --corner $(CORNER) --liberty $(CANDIDATE) $(JOBS_FLAG)
 	$(PYTHON) -m clampcap.three_state_check --corner $(CORNER) $(JOBS_FLAG)
 
 gates: proofs
