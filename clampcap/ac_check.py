@@ -8,8 +8,18 @@
 # of finding R14. Voltages are in volts, capacitance in fF. The limit is the
 # specification's: worst error 5 % or 10 fF, whichever is larger, taken
 # against the .ac value.
+#
+# The decks of every pin and state run on one pool, one thread an ngspice
+# run. A pin's .ac point deck waits for its .dc sweep; every other deck is
+# independent. Rows are built once every deck has finished and then sorted,
+# so no figure or order depends on which deck finished first.
+#
+# A pin with no first stage (the pad of sg13g2_IOPadTriOut16mA) has no
+# switching band. Its points are chosen without a .dc deck, its gain is left
+# blank as not applicable, and its point rows say so in their note.
 
 import sys
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -32,6 +42,8 @@ START_PCT       = (12.5, 47.5, 82.5)     # mid-knot starting points
 WINDOW_PCT      = (10.0, 90.0)           # slew thresholds
 GRID_PCT        = 1.0                    # window integral step
 POINT_COUNT     = 3
+NO_STAGE_NOTE   = ("no first stage, so no switching band: every mid-knot position "
+                   "allowed, gain not applicable")
 RAMP_TAU_LIMIT  = 20.0                   # least ramp over diode tau
 EDGES           = ("rise", "fall")
 KINDS           = ("point", "window")
@@ -90,12 +102,12 @@ def worst(frame):
 
 # ---- progress ----------------------------------------------------------------
 
-def deck_count(kinds=KINDS, repair=True):
+def deck_count(kinds=KINDS, repair=True, stage=True):
     """Decks run per pin and state for the kinds asked."""
     ac_decks = 2 if repair else 1        # kit cards, repaired cards
     count = 0
     if "point" in kinds:
-        count += 2 + ac_decks            # .dc sweep, ramp deck
+        count += 1 + int(stage) + ac_decks   # ramp deck, .dc sweep
     if "window" in kinds:
         count += ac_decks
     return count
@@ -119,11 +131,69 @@ class Progress:
         self._line(name, f"not run, {reason}")
 
 
-def run_deck(deck, progress=None, check=None):
-    result = runner.run(deck, check)
-    if progress is not None:
-        progress.finished(result)
-    return result
+# ---- deck pool ---------------------------------------------------------------
+
+@dataclass
+class Job:
+    deck:  object                        # decks.Deck
+    done:  object                        # (deck, result) -> follow-up items
+    check: object = None                 # runner check before caching
+
+
+@dataclass(frozen=True)
+class Skip:
+    name:   str                          # deck that will not run
+    reason: str
+
+
+class DeckPool:
+    """Thread pool of ngspice runs, one thread a run."""
+
+    def __init__(self, workers):
+        self.executor = ThreadPoolExecutor(max_workers=workers)
+
+    def submit(self, function, *arguments):
+        return self.executor.submit(function, *arguments)
+
+    def finished(self, futures):
+        return wait(futures, return_when=FIRST_COMPLETED).done
+
+    def close(self):
+        self.executor.shutdown(wait=True, cancel_futures=True)
+
+
+def check_workers(workers):
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise AcCheckError(f"{workers!r} workers: at least one is needed")
+    return workers
+
+
+def run_jobs(items, pool, progress):
+    """Run jobs and the follow-ups their results ask for, then return.
+
+    A failed run or result cancels every deck not yet started and raises.
+    """
+    pending = {}
+
+    def start(new_items):
+        for item in new_items:
+            if isinstance(item, Skip):
+                progress.not_run(item.name, item.reason)
+            else:
+                pending[pool.submit(runner.run, item.deck, item.check)] = item
+
+    try:
+        start(items)
+        while pending:
+            done = pool.finished(list(pending))
+            for future in sorted(done, key=lambda f: pending[f].deck.name):
+                job = pending.pop(future)
+                result = future.result()
+                progress.finished(result)
+                start(job.done(job.deck, result))
+    finally:
+        for future in pending:
+            future.cancel()
 
 
 # ---- first stage gain --------------------------------------------------------
@@ -183,12 +253,11 @@ def vector(plot, name):
         raise AcCheckError(str(error).strip("'\"")) from None
 
 
-def read_gain(pin, state, cor, progress=None):
-    deck   = decks.dc_deck(pin, state, cor)
-    result = run_deck(deck, progress)
-    plot   = rawfile.read_plot(result.raw(deck.outputs[0].raw))
-    curve  = gain_curve(vector(plot, f"v({pin.pin})").real,
-                        vector(plot, f"v(xcell.{pin.stage})").real)
+def read_gain(pin, cor, deck, result):
+    """Gain curve of a finished .dc sweep."""
+    plot  = rawfile.read_plot(result.raw(deck.outputs[0].raw))
+    curve = gain_curve(vector(plot, f"v({pin.pin})").real,
+                       vector(plot, f"v(xcell.{pin.stage})").real)
     check_coverage(curve.voltage, *kit.swing(pin.domain, cor),
                    f"{deck.name}: .dc sweep")
     return curve
@@ -207,28 +276,27 @@ def choose_points(curve, low, high, starts=START_PCT, count=POINT_COUNT):
     """Bias points (%) off the knots, in the window, outside the band.
 
     Each starting point that is in the band moves to the nearest allowed
-    mid-knot position not yet taken, the lower one on a tie. Returns the
-    points and a note per point; raises BiasError with fewer than count.
+    mid-knot position not yet taken, the lower one on a tie. A pin with no
+    first stage (curve None) has no band. Returns the points and a note per
+    point; raises BiasError with fewer than count.
     """
     swing = high - low
+    band = [] if curve is None else curve.band()
     allowed = [p for p in mid_knots()
-               if abs(curve.at(low + p / 100.0 * swing)) < GAIN_LIMIT]
+               if curve is None or abs(curve.at(low + p / 100.0 * swing)) < GAIN_LIMIT]
+    always = "" if curve is not None else NO_STAGE_NOTE
     chosen, notes = [], []
     for start in starts:
         free = [p for p in allowed if p not in chosen]
         if not free:
             break
-        if start in free:
-            chosen.append(start)
-            notes.append("")
-            continue
         nearest = min(free, key=lambda p: (abs(p - start), p))
+        moved = "" if nearest == start else f"moved from {start:g} %"
         chosen.append(nearest)
-        notes.append(f"moved from {start:g} %")
+        notes.append("; ".join(n for n in (moved, always) if n))
     if len(chosen) < count:
         spans = ", ".join(f"{100 * (a - low) / swing:.1f} to "
-                          f"{100 * (b - low) / swing:.1f} %"
-                          for a, b in curve.band()) or "none"
+                          f"{100 * (b - low) / swing:.1f} %" for a, b in band) or "none"
         raise BiasError(f"{len(allowed)} mid-knot position(s) of the window lie "
                         f"outside the switching band ({spans}), {count} needed")
     return chosen, notes
@@ -295,11 +363,8 @@ def ramp_deck(pin, state, cor, thresholds, slews):
     return decks.ramp_deck(pin, state, cor, slews, thresholds=thresholds)
 
 
-def slowest_ramp(pin, state, cor, thresholds, slews, progress=None):
-    """Q(V) fits of both edges of the slowest ramp of the pin's full deck."""
-    deck = ramp_deck(pin, state, cor, thresholds, slews)
-    result = run_deck(deck, progress,
-                      characterise.crossing_check(pin, cor, thresholds))
+def read_ramp(pin, cor, deck, result, slews):
+    """Q(V) fits of both edges of the slowest ramp of a finished ramp deck."""
     index = int(np.argmax(slews))
     output = deck.outputs[index]
     plot = rawfile.read_plot(result.raw(output.raw))
@@ -334,14 +399,10 @@ def ac_capacitance(plot, pin_name):
     return float(admittance.imag / (2 * np.pi * frequency[0])) * FEMTO
 
 
-def run_ac(pin, state, cor, biases, repaired=False, progress=None, kind="point"):
-    """.ac capacitance (fF) at each bias (V), and the run's cache key."""
-    deck = decks.ac_deck(pin, state, cor, [float(b) for b in biases],
-                         repaired=repaired, kind=kind)
-    result = run_deck(deck, progress)
-    values = [ac_capacitance(rawfile.read_plot(result.raw(o.raw)), pin.pin)
-              for o in deck.outputs]
-    return np.array(values), result.key
+def ac_values(pin, deck, result):
+    """.ac capacitance (fF) at each bias point of a finished .ac deck."""
+    return np.array([ac_capacitance(rawfile.read_plot(result.raw(o.raw)), pin.pin)
+                     for o in deck.outputs])
 
 
 def window_grid(low, high, window_pct=WINDOW_PCT, step_pct=GRID_PCT):
@@ -587,118 +648,233 @@ def check_rows(rows, pin):
     return rows
 
 
-def point_rows(pin, state, cor, percents, curve, fit, notes=None, repair=True,
-               common=None, progress=None):
-    """One row per bias point and edge: fitted dQ/dV against .ac."""
+def point_rows(pin, state, cor, percents, curve, fit, ac_ff, repaired_ff, ac_key,
+               notes=None, common=None):
+    """One row per bias point and edge: fitted dQ/dV against .ac.
+
+    curve is None on a pin with no first stage, whose gain is not applicable.
+    """
     low, high = kit.swing(pin.domain, cor)
     biases = [low + p / 100.0 * (high - low) for p in percents]
-    ac_ff, ac_key = run_ac(pin, state, cor, biases, progress=progress)
-    repaired = np.full(len(biases), np.nan)
-    if repair:
-        repaired = run_ac(pin, state, cor, biases, True, progress)[0]
+    if not len(ac_ff) == len(repaired_ff) == len(biases):
+        raise AcCheckError(f"{pin.key}: {len(biases)} bias points, {len(ac_ff)} .ac "
+                           f"and {len(repaired_ff)} repaired .ac values")
     notes = notes or [""] * len(biases)
     rows = []
     for index, bias in enumerate(biases):
+        gain = np.nan if curve is None else float(curve.at(bias))
         for edge in EDGES:
             ramp_ff = fit.capacitance_ff(edge, bias)
             error, error_pct, limit, passes = judge(ramp_ff, ac_ff[index])
             rows.append(_row(cor, pin, state, "point", edge, bias_v=bias,
-                             bias_pct=percents[index], gain=float(curve.at(bias)),
-                             ac_ff=ac_ff[index], ac_repaired_ff=repaired[index],
-                             repair_shift_pct=_shift_pct(ac_ff[index], repaired[index]),
+                             bias_pct=percents[index], gain=gain,
+                             ac_ff=ac_ff[index], ac_repaired_ff=repaired_ff[index],
+                             repair_shift_pct=_shift_pct(ac_ff[index], repaired_ff[index]),
                              ramp_ff=ramp_ff, error_ff=error, error_pct=error_pct,
                              limit_ff=limit, passes=passes, ac_hash=ac_key[:16],
                              note=notes[index], **(common or {})))
     return rows
 
 
-def window_rows(pin, state, cor, ramps, slew_ns, repair=True, common=None,
-                progress=None):
+def window_rows(pin, state, cor, grid, values, repaired, ac_key, written,
+                common=None):
     """Window integral of .ac C against the written value, per edge."""
-    low, high = kit.swing(pin.domain, cor)
-    grid = window_grid(low, high)
-    values, ac_key = run_ac(pin, state, cor, grid, progress=progress, kind="window")
     ac_ff = window_capacitance(grid, values)
-    repaired_ff = np.nan
-    if repair:
-        repaired = run_ac(pin, state, cor, grid, True, progress, kind="window")[0]
-        repaired_ff = window_capacitance(grid, repaired)
+    repaired_ff = np.nan if repaired is None else window_capacitance(grid, repaired)
     rows = []
     for edge in EDGES:
-        written_ff = written_value(ramps, pin, state, slew_ns, edge)[0]
-        error, error_pct, limit, passes = judge(written_ff, ac_ff)
+        error, error_pct, limit, passes = judge(written[edge], ac_ff)
         rows.append(_row(cor, pin, state, "window", edge, ac_ff=ac_ff,
                          ac_repaired_ff=repaired_ff,
                          repair_shift_pct=_shift_pct(ac_ff, repaired_ff),
-                         ramp_ff=written_ff, error_ff=error, error_pct=error_pct,
+                         ramp_ff=written[edge], error_ff=error, error_pct=error_pct,
                          limit_ff=limit, passes=passes, ac_hash=ac_key[:16],
                          note=f"{WINDOW_PCT[0]:g} to {WINDOW_PCT[1]:g} % window, "
                               f"{grid.size} points", **(common or {})))
     return rows
 
 
-def check_pin(pin, state, cor, ramps, thresholds, kinds=KINDS, repair=True,
-              progress=None):
-    slews = characterise.pin_slews(pin, cor.name)
-    slew_ns = float(max(slews))
-    low, high = kit.swing(pin.domain, cor)
-    tau = largest_diode_tau(pin)
-    ramp_ns = slew_ns / ((thresholds[1] - thresholds[0]) / 100.0)
-    ratio = ramp_over_tau(pin, ramp_ns, tau)
-    key = runner.cache_key(ramp_deck(pin, state, cor, thresholds, slews))[:16]
-    written_hashes = {written_value(ramps, pin, state, slew_ns, e)[1] for e in EDGES}
-    if written_hashes != {key}:
-        raise AcCheckError(f"records of {pin.key} ({kit.state_label(state)}) carry "
-                           f"deck hash {' '.join(sorted(written_hashes))}, the "
-                           f"ramp deck now {key}; the records are stale")
-    common = dict(slew_ns=slew_ns, ramp_ns=ramp_ns, ramp_hash=key,
-                  diode_tau_ns=(tau * 1e9 if tau else np.nan), ramp_over_tau=ratio)
-    rows = []
-    if "point" in kinds:
-        curve = read_gain(pin, state, cor, progress)
-        fit = slowest_ramp(pin, state, cor, thresholds, slews, progress)
+# ---- one pin and state -------------------------------------------------------
+
+class PinCheck:
+    """Decks and rows of the proof for one pin and state.
+
+    Everything that needs no ngspice run is settled on construction, the
+    stale-hash refusal among it, so a bad record fails before the first run.
+    """
+
+    def __init__(self, pin, state, cor, ramps, thresholds, kinds=KINDS, repair=True):
+        self.pin, self.state, self.cor = pin, state, cor
+        self.kinds, self.repair, self.thresholds = kinds, repair, thresholds
+        self.slews   = characterise.pin_slews(pin, cor.name)
+        self.slew_ns = float(max(self.slews))
+        self.low, self.high = kit.swing(pin.domain, cor)
+        tau = largest_diode_tau(pin)
+        ramp_ns = self.slew_ns / ((thresholds[1] - thresholds[0]) / 100.0)
+        self.ratio = ramp_over_tau(pin, ramp_ns, tau)
+        self.ramp = ramp_deck(pin, state, cor, thresholds, self.slews)
+        key = runner.cache_key(self.ramp)[:16]
+        written = {e: written_value(ramps, pin, state, self.slew_ns, e) for e in EDGES}
+        hashes = {deck_hash for _, deck_hash in written.values()}
+        if hashes != {key}:
+            raise AcCheckError(f"records of {pin.key} ({kit.state_label(state)}) carry "
+                               f"deck hash {' '.join(sorted(hashes))}, the ramp deck "
+                               f"now {key}; the records are stale")
+        self.written = {edge: value for edge, (value, _) in written.items()}
+        self.common = dict(slew_ns=self.slew_ns, ramp_ns=ramp_ns, ramp_hash=key,
+                           diode_tau_ns=(tau * 1e9 if tau else np.nan),
+                           ramp_over_tau=self.ratio)
+        self.grid = window_grid(self.low, self.high)
+        self.fit = self.curve = self.bias_error = None
+        self.percents, self.notes = [], []
+        self.ac = {}                     # (kind, repaired) -> (values, key)
+
+    def deck_total(self):
+        return deck_count(self.kinds, self.repair, bool(self.pin.stage))
+
+    def jobs(self):
+        """Decks that wait for no other deck, and the skips known already."""
+        items = []
+        if "point" in self.kinds:
+            items.append(Job(self.ramp, self._ramp_done,
+                             characterise.crossing_check(self.pin, self.cor,
+                                                         self.thresholds)))
+            if self.pin.stage:
+                items.append(Job(decks.dc_deck(self.pin, self.state, self.cor),
+                                 self._dc_done))
+            else:
+                items += self._place(None)
+        if "window" in self.kinds:
+            items += self._ac_jobs("window", self.grid)
+        return items
+
+    def _repairs(self):
+        return (False, True) if self.repair else (False,)
+
+    def _ramp_done(self, deck, result):
+        self.fit = read_ramp(self.pin, self.cor, deck, result, self.slews)
+        return []
+
+    def _dc_done(self, deck, result):
+        self.curve = read_gain(self.pin, self.cor, deck, result)
+        return self._place(self.curve)
+
+    def _place(self, curve):
         try:
-            percents, notes = choose_points(curve, low, high)
+            self.percents, self.notes = choose_points(curve, self.low, self.high)
         except BiasError as error:
-            for edge in EDGES:
-                rows.append(_row(cor, pin, state, "point", edge, passes=False,
-                                 note=f"bias points: {error}", **common))
-            if progress is not None:
-                for kind in ("acpoint", "acpointrepaired")[:1 + int(repair)]:
-                    progress.not_run(decks.deck_name(kind, pin, state, cor),
-                                     "no bias points")
-        else:
-            rows += point_rows(pin, state, cor, percents, curve, fit, notes,
-                               repair, common, progress)
-    if "window" in kinds:
-        rows += window_rows(pin, state, cor, ramps, slew_ns, repair, common,
-                            progress)
-    return check_rows(judge_ramp_length(rows, ratio), pin)
+            self.bias_error = error
+            return [Skip(decks.deck_name("acpointrepaired" if r else "acpoint",
+                                         self.pin, self.state, self.cor),
+                         "no bias points") for r in self._repairs()]
+        swing = self.high - self.low
+        return self._ac_jobs("point", [self.low + p / 100.0 * swing
+                                       for p in self.percents])
+
+    def _ac_jobs(self, kind, biases):
+        def done(repaired):
+            def store(deck, result):
+                self.ac[kind, repaired] = (ac_values(self.pin, deck, result), result.key)
+                return []
+            return store
+        return [Job(decks.ac_deck(self.pin, self.state, self.cor,
+                                  [float(b) for b in biases], repaired=repaired,
+                                  kind=kind), done(repaired))
+                for repaired in self._repairs()]
+
+    def _values(self, kind, repaired):
+        if (kind, repaired) not in self.ac:
+            raise AcCheckError(f"{self.pin.key} ({kit.state_label(self.state)}): "
+                               f"no {kind} .ac values{' repaired' * repaired}")
+        return self.ac[kind, repaired]
+
+    def rows(self):
+        """Every comparison, once every deck of the pin and state is in."""
+        rows = []
+        if "point" in self.kinds and self.bias_error is not None:
+            rows += [_row(self.cor, self.pin, self.state, "point", edge, passes=False,
+                          note=f"bias points: {self.bias_error}", **self.common)
+                     for edge in EDGES]
+        elif "point" in self.kinds:
+            if self.fit is None:
+                raise AcCheckError(f"{self.pin.key}: no fit of the slowest ramp")
+            ac_ff, ac_key = self._values("point", False)
+            repaired = (self._values("point", True)[0] if self.repair
+                        else np.full(len(ac_ff), np.nan))
+            rows += point_rows(self.pin, self.state, self.cor, self.percents,
+                               self.curve, self.fit, ac_ff, repaired, ac_key,
+                               self.notes, self.common)
+        if "window" in self.kinds:
+            values, ac_key = self._values("window", False)
+            repaired = self._values("window", True)[0] if self.repair else None
+            rows += window_rows(self.pin, self.state, self.cor, self.grid, values,
+                                repaired, ac_key, self.written, self.common)
+        return check_rows(judge_ramp_length(rows, self.ratio), self.pin)
 
 
 # ---- corner ------------------------------------------------------------------
 
-def ac_check(corner_name, records_dir=RECORD_DIR, kinds=KINDS, repair=True):
+SORT_KEY = ["cell", "pin", "state", "kind", "bias_pct", "edge_rank"]
+PIN_KEY  = ["cell", "pin", "state"]
+
+
+def sort_rows(frame):
+    """Rows by pin, state, kind, bias and edge (rise first)."""
+    rank = {edge: index for index, edge in enumerate(EDGES)}
+    ranked = frame.assign(edge_rank=frame["edge"].map(rank))
+    ranked = ranked.sort_values(SORT_KEY, kind="stable", na_position="last")
+    return ranked.drop(columns="edge_rank").reset_index(drop=True)
+
+
+def ac_check(corner_name, records_dir=RECORD_DIR, kinds=KINDS, repair=True,
+             workers=None, pool=None):
     """Every comparison of the .ac proof for the records at a corner."""
     unknown = [k for k in kinds if k not in KINDS]
     if unknown or not kinds:
         raise AcCheckError(f"kinds must be taken from {', '.join(KINDS)}, "
                            f"got {', '.join(kinds) or 'none'}")
+    workers = check_workers(kit.worker_count() if workers is None else workers)
     cor = kit.corner(corner_name)
     thresholds = characterise.kit_thresholds(corner_name)
     if tuple(thresholds) != WINDOW_PCT:
         raise AcCheckError(f"kit slew thresholds {thresholds} differ from the "
                            f"proof's window {WINDOW_PCT}")
     ramps = read_records(corner_name, records_dir)
-    pairs = record_pins(ramps)
-    progress = Progress(len(pairs) * deck_count(kinds, repair))
-    rows = []
-    for pin, state in pairs:
-        rows += check_pin(pin, state, cor, ramps, thresholds, kinds, repair,
-                          progress)
-    frame = pd.DataFrame(rows, columns=list(COLUMNS))
+    checks = [PinCheck(pin, state, cor, ramps, thresholds, kinds, repair)
+              for pin, state in record_pins(ramps)]
+    progress = Progress(sum(check.deck_total() for check in checks))
+    items = [item for check in checks for item in check.jobs()]
+    pool = pool or DeckPool(workers)
+    try:
+        run_jobs(items, pool, progress)
+    finally:
+        pool.close()
+    if progress.count != progress.total:
+        raise AcCheckError(f"{progress.count} decks accounted for, "
+                           f"{progress.total} counted before the first run")
+    rows = [row for check in checks for row in check.rows()]
+    frame = sort_rows(pd.DataFrame(rows, columns=list(COLUMNS)))
     frame["passes"] = frame["passes"].astype(bool)
     return frame
+
+
+def summary(frame):
+    """Per pin and state: worst comparison, misses, largest repair shift."""
+    picked = worst(frame).set_index(PIN_KEY)
+    rows = []
+    for key, group in frame.groupby(PIN_KEY, sort=True):
+        row = picked.loc[key]
+        shifts = group["repair_shift_pct"].dropna().to_numpy(dtype=float)
+        # largest magnitude, the positive one on a tie
+        shift = max(shifts, key=lambda s: (abs(s), s)) if shifts.size else np.nan
+        rows.append(dict(zip(PIN_KEY, key), kind=row["kind"], edge=row["edge"],
+                         bias_pct=row["bias_pct"], error_ff=row["error_ff"],
+                         error_pct=row["error_pct"], limit_ff=row["limit_ff"],
+                         comparisons=len(group),
+                         misses=int((~group["passes"].astype(bool)).sum()),
+                         repair_shift_pct=shift,
+                         ramp_over_tau=float(group["ramp_over_tau"].iloc[0])))
+    return pd.DataFrame(rows)
 
 
 def check_out_folder(folder):
@@ -719,15 +895,36 @@ def write_csv(corner_name, frame, out_dir=PROOF_DIR):
     return path
 
 
+def _figure(value, width, decimals):
+    """A number, or blanks where it is not applicable."""
+    return f"{value:>{width}.{decimals}f}" if np.isfinite(value) else " " * width
+
+
 def _table(frame):
-    lines = [f"{'cell':<20} {'pin':<4} {'kind':<6} {'edge':<4} {'bias %':>6} "
-             f"{'gain':>7} {'ac fF':>8} {'repair %':>8} {'ramp fF':>8} "
+    lines = [f"{'cell':<22} {'pin':<6} {'state':<15} {'kind':<6} {'edge':<4} "
+             f"{'bias %':>6} {'gain':>7} {'ac fF':>8} {'repair %':>8} {'ramp fF':>8} "
              f"{'error fF':>8} {'limit':>6} passes"]
     for row in frame.itertuples(index=False):
-        lines.append(f"{row.cell:<20} {row.pin:<4} {row.kind:<6} {row.edge:<4} "
-                     f"{row.bias_pct:>6.1f} {row.gain:>7.3f} {row.ac_ff:>8.2f} "
-                     f"{row.repair_shift_pct:>8.3f} {row.ramp_ff:>8.2f} "
+        lines.append(f"{row.cell:<22} {row.pin:<6} {row.state:<15} {row.kind:<6} "
+                     f"{row.edge:<4} {_figure(row.bias_pct, 6, 1)} "
+                     f"{_figure(row.gain, 7, 3)} {row.ac_ff:>8.2f} "
+                     f"{_figure(row.repair_shift_pct, 8, 3)} {row.ramp_ff:>8.2f} "
                      f"{row.error_ff:>8.2f} {row.limit_ff:>6.2f} {row.passes}")
+    return "\n".join(lines)
+
+
+def _summary_table(table):
+    lines = [f"{'cell':<22} {'pin':<6} {'state':<15} {'worst at':<13} "
+             f"{'error fF':>8} {'error %':>7} {'limit':>6} {'misses':>9} "
+             f"{'repair %':>8} {'ramp/tau':>8}"]
+    for row in table.itertuples(index=False):
+        place = "window" if row.kind == "window" else f"{row.bias_pct:g} %"
+        lines.append(f"{row.cell:<22} {row.pin:<6} {row.state:<15} "
+                     f"{place + ' ' + row.edge:<13} {_figure(row.error_ff, 8, 2)} "
+                     f"{_figure(row.error_pct, 7, 2)} {_figure(row.limit_ff, 6, 2)} "
+                     f"{f'{row.misses}/{row.comparisons}':>9} "
+                     f"{_figure(row.repair_shift_pct, 8, 3)} "
+                     f"{_figure(row.ramp_over_tau, 8, 2)}")
     return "\n".join(lines)
 
 
@@ -749,6 +946,9 @@ def arguments():
                              "(default both)")
     parser.add_argument("--no-repair", action="store_true",
                         help="skip the .ac decks on the repaired diode cards")
+    parser.add_argument("--jobs", type=characterise.worker_argument,
+                        help="parallel ngspice runs (default the cores this process "
+                             "may use)")
     return parser
 
 
@@ -760,7 +960,7 @@ def main(argv=None):
         kit.corner(args.corner)
         check_out_folder(Path(args.out) / args.corner)
         frame = ac_check(args.corner, args.records, tuple(args.kinds),
-                         repair=not args.no_repair)
+                         repair=not args.no_repair, workers=args.jobs)
         path = write_csv(args.corner, frame, args.out)
     except (AcCheckError, runner.RunError, rawfile.RawFileError, kit.KitError,
             decks.DeckError, characterise.CharacteriseError, sweep.SweepError,
@@ -768,14 +968,8 @@ def main(argv=None):
         print(f"ac_check: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     print(_table(frame))
-    for key, rows in frame.groupby(["cell", "pin", "state"], sort=True):
-        first = rows.iloc[0]
-        ratio = (f"{first.ramp_over_tau:.1f} diode time constants "
-                 f"({first.diode_tau_ns:.4g} ns), limit {RAMP_TAU_LIMIT:g}"
-                 if np.isfinite(first.ramp_over_tau)
-                 else "no diode on the pin, ratio not computed")
-        print(f"{key[0]}/{key[1]} ({key[2]}): slowest ramp {first.ramp_ns:.4g} ns, "
-              f"{ratio}")
+    print()
+    print(_summary_table(summary(frame)))
     misses = frame[~frame["passes"]]
     print(f"ac_check: {len(frame)} comparisons, {len(misses)} miss(es), {path}")
     return 0

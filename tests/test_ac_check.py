@@ -3,20 +3,27 @@
 # ------------------------------------------------------------------------------
 #
 # Synthetic cases for the limit, the worst pick, the bias point chooser, the
-# charge fit and the window integral; an ideal capacitor deck for the .ac
-# sign and scale; the CI sample through ngspice for the proof itself, the
+# charge fit, the window integral, the deck pool and the row order; an ideal
+# capacitor deck for the .ac sign and scale; the CI sample through ngspice
+# for the proof itself, for two completion orders of its decks, the
 # switching band point of the clampcap design review, finding R4, and the
-# full swing fault of finding R13 on a copy of the repository. The record
-# cases in cases/ac hold made-up values for sg13g2_IOPadIn pad. Figures of
-# the CI sample are those recorded by `make library` on typ_1p2V_3p3V_25C
-# in the clampcap report of that corner, printed to 0.01 fF.
+# full swing fault of finding R13 on a copy of the repository; the pad of
+# sg13g2_IOPadTriOut16mA, which has no first stage, through ngspice. The
+# record cases in cases/ac hold made-up values for sg13g2_IOPadIn pad.
+# Figures of the CI sample are those recorded by `make library` on
+# typ_1p2V_3p3V_25C in the clampcap report of that corner, printed to
+# 0.01 fF.
 
+import contextlib
+import io
 import math
 import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import Future
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pandas as pd
@@ -24,7 +31,7 @@ import pytest
 from scipy.interpolate import PchipInterpolator
 
 from command_line import one_line_error
-from clampcap import ac_check, characterise, kit, rawfile, runner
+from clampcap import ac_check, characterise, decks, kit, rawfile, runner
 from clampcap.ac_check import (AcCheckError, BiasError, GainCurve, check_coverage,
                                choose_points, edge_charge, fit_charge, gain_curve,
                                judge, limit_ff, window_capacitance, window_grid,
@@ -267,6 +274,21 @@ def test_chooser_on_many_bands():
             assert len(allowed) < 3
             continue
         assert_points_allowed(curve, *CORE, points)
+
+
+def test_chooser_without_a_stage_keeps_the_starting_points():
+    # no .dc curve: every mid-knot position is allowed
+    points, notes = choose_points(None, *PAD)
+    assert points == [12.5, 47.5, 82.5]
+    assert notes == [ac_check.NO_STAGE_NOTE] * 3
+    assert "no first stage" in ac_check.NO_STAGE_NOTE
+
+
+def test_chooser_without_a_stage_still_leaves_the_knots():
+    # 50 % is a knot: 47.5 and 52.5 % lie 2.5 points off, the lower wins
+    points, notes = choose_points(None, *PAD, starts=(12.5, 50.0, 82.5))
+    assert points == [12.5, 47.5, 82.5]
+    assert notes[1] == f"moved from 50 %; {ac_check.NO_STAGE_NOTE}"
 
 
 def test_mid_knots_of_the_window():
@@ -671,6 +693,10 @@ def test_deck_count_per_pin_and_state():
     assert ac_check.deck_count(("point",), repair=False) == 3
     assert ac_check.deck_count(("window",), repair=False) == 1
     assert ac_check.deck_count(("window",)) == 2
+    # no .dc sweep without a first stage
+    assert ac_check.deck_count(stage=False) == 5
+    assert ac_check.deck_count(("point",), repair=False, stage=False) == 2
+    assert ac_check.deck_count(("window",), stage=False) == 2
 
 
 def test_progress_lines(capsys):
@@ -684,12 +710,159 @@ def test_progress_lines(capsys):
         "ac_check: 3/3 ac_x not run, no bias points"]
 
 
+# ---- deck pool and row order -------------------------------------------------
+
+class OrderedPool:
+    """One deck at a time on the calling thread, first or last submitted first."""
+
+    def __init__(self, last_first):
+        self.last_first = last_first
+        self.queue = []
+        self.order = []                  # deck names as they finished
+
+    def submit(self, function, *arguments):
+        future = Future()
+        self.queue.append((future, function, arguments))
+        return future
+
+    def finished(self, futures):
+        future, function, arguments = self.queue.pop(-1 if self.last_first else 0)
+        assert future in futures
+        self.order.append(arguments[0].name)
+        try:
+            future.set_result(function(*arguments))
+        except Exception as error:       # noqa: BLE001, handed to the future
+            future.set_exception(error)
+        return {future}
+
+    def close(self):
+        pass
+
+
+def fake_job(name, done=None):
+    return ac_check.Job(SimpleNamespace(name=name), done or (lambda deck, result: []))
+
+
+def fake_run(deck, check=None):
+    return runner.RunResult(deck.name, "0" * 64, Path("."), seconds=0.5)
+
+
+@pytest.mark.parametrize("last_first, names", [(False, ["a", "d", "b", "c"]),
+                                               (True, ["b", "a", "d", "c"])])
+def test_follow_up_jobs_and_skips_are_counted(monkeypatch, capsys, last_first,
+                                              names):
+    monkeypatch.setattr(ac_check.runner, "run", fake_run)
+    # a asks for c and skips d as it finishes
+    follow = lambda deck, result: [fake_job("c"), ac_check.Skip("d", "no bias points")]
+    progress = ac_check.Progress(4)
+    ac_check.run_jobs([fake_job("a", follow), fake_job("b")], OrderedPool(last_first),
+                      progress)
+    lines = capsys.readouterr().out.splitlines()
+    assert progress.count == 4
+    assert [l.split()[2] for l in lines] == names
+    assert [l.split()[1] for l in lines] == ["1/4", "2/4", "3/4", "4/4"]
+    assert lines[names.index("d")].endswith("d not run, no bias points")
+
+
+def test_failed_run_cancels_the_decks_not_started(monkeypatch):
+    started = []
+    def failing(deck, check=None):
+        started.append(deck.name)
+        if deck.name == "b":
+            raise runner.RunError(deck.name, "timestep too small")
+        return fake_run(deck)
+    monkeypatch.setattr(ac_check.runner, "run", failing)
+    pool = OrderedPool(False)
+    with pytest.raises(runner.RunError, match="deck b: timestep too small"):
+        ac_check.run_jobs([fake_job(n) for n in "abc"], pool, ac_check.Progress(3))
+    assert started == ["a", "b"]
+    assert pool.queue[0][0].cancelled()
+
+
+def proof_rows_in(order):
+    # unequal figures on every row, so a swap shows
+    rows = [dict(cell="c", pin="p", state="none", kind="window", edge="fall",
+                 bias_pct=math.nan, error_ff=1.0),
+            dict(cell="c", pin="p", state="none", kind="point", edge="fall",
+                 bias_pct=47.5, error_ff=2.0),
+            dict(cell="c", pin="p", state="none", kind="point", edge="rise",
+                 bias_pct=47.5, error_ff=3.0),
+            dict(cell="c", pin="p", state="none", kind="point", edge="rise",
+                 bias_pct=12.5, error_ff=4.0),
+            dict(cell="b", pin="p", state="x=1", kind="point", edge="rise",
+                 bias_pct=82.5, error_ff=5.0),
+            dict(cell="b", pin="p", state="x=0", kind="window", edge="rise",
+                 bias_pct=math.nan, error_ff=6.0)]
+    return pd.DataFrame([rows[i] for i in order])
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4, 5], [5, 4, 3, 2, 1, 0],
+                                   [2, 0, 5, 1, 3, 4]])
+def test_rows_sort_the_same_whatever_the_order(order):
+    ordered = ac_check.sort_rows(proof_rows_in(order))
+    # pin and state, point before window, bias, rise before fall
+    assert list(ordered["error_ff"]) == [6.0, 5.0, 4.0, 3.0, 2.0, 1.0]
+    assert list(ordered.index) == list(range(6))
+
+
+def summary_rows(order):
+    rows = [dict(kind="point", edge="rise", bias_pct=12.5, error_ff=3.0,
+                 error_pct=3.0, limit_ff=10.0, repair_shift_pct=-0.4,
+                 ramp_over_tau=21.3),
+            dict(kind="point", edge="fall", bias_pct=47.5, error_ff=-7.0,
+                 error_pct=-7.0, limit_ff=10.0, repair_shift_pct=0.3,
+                 ramp_over_tau=21.3, passes=False),
+            dict(kind="window", edge="rise", bias_pct=math.nan, error_ff=1.0,
+                 error_pct=1.0, limit_ff=10.0, repair_shift_pct=math.nan,
+                 ramp_over_tau=21.3)]
+    return rows_frame([rows[i] for i in order])
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
+def test_summary_takes_the_worst_and_the_largest_shift(order):
+    table = ac_check.summary(summary_rows(order))
+    assert len(table) == 1
+    row = table.iloc[0]
+    # |-7| is the worst error; |-0.4| the largest shift
+    assert (row["error_ff"], row["edge"], row["bias_pct"]) == (-7.0, "fall", 47.5)
+    assert row["repair_shift_pct"] == -0.4
+    assert (row["misses"], row["comparisons"]) == (1, 3)
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_summary_breaks_a_shift_tie_to_the_positive_one(order):
+    rows = [dict(error_ff=1.0, limit_ff=10.0, repair_shift_pct=-0.5),
+            dict(error_ff=2.0, limit_ff=10.0, repair_shift_pct=0.5)]
+    frame = rows_frame([{**dict(kind="point", edge="rise", bias_pct=12.5,
+                                error_pct=1.0, ramp_over_tau=math.nan), **rows[i]}
+                        for i in order])
+    assert ac_check.summary(frame)["repair_shift_pct"].iloc[0] == 0.5
+
+
+@pytest.mark.parametrize("workers", [0, -1, True, 1.5, "2"])
+def test_workers_refused(workers):
+    with pytest.raises(AcCheckError, match="at least one is needed"):
+        ac_check.check_workers(workers)
+
+
+def test_zero_workers_refused_before_any_run(tmp_path):
+    # the records folder is empty too; the workers are refused first
+    with pytest.raises(AcCheckError, match="0 workers"):
+        ac_check.ac_check(CORNER, tmp_path, workers=0)
+
+
+def test_rows_before_the_decks_finished_fail():
+    check = SimpleNamespace(pin=pin("sg13g2_IOPadIn", "pad"), state={}, ac={})
+    with pytest.raises(AcCheckError, match="no window .ac values repaired"):
+        ac_check.PinCheck._values(check, "window", True)
+
+
 # ---- command line ------------------------------------------------------------
 
 def test_every_flag_has_a_help_text():
     actions = [a for a in ac_check.arguments()._actions if a.dest != "help"]
     assert {a.dest for a in actions} == {"corner", "records", "out", "kinds",
-                                         "no_repair"}
+                                         "no_repair", "jobs"}
     assert all(a.help and len(a.help) > 10 for a in actions)
 
 
@@ -732,6 +905,14 @@ def test_cli_out_is_a_file(tmp_path, capsys, out, file):
     code = ac_check.main(["--corner", CORNER, "--records", str(tmp_path),
                           "--out", str(tmp_path / out)])
     assert f"{tmp_path / file} is not a folder" in one_line_error(capsys, code)
+
+
+@pytest.mark.parametrize("jobs", ["0", "-2", "two", ""])
+def test_cli_bad_jobs(tmp_path, capsys, jobs):
+    code = ac_check.main(["--jobs", jobs, "--records", str(tmp_path),
+                          "--out", str(tmp_path / "proofs")])
+    assert "--jobs" in one_line_error(capsys, code)
+    assert not (tmp_path / "proofs").exists()
 
 
 def test_cli_bad_flag_in_one_line(capsys):
@@ -841,11 +1022,13 @@ def test_cli_prints_one_line_a_deck(sample, tmp_path, capsys):
     assert ac_check.main(["--corner", CORNER, "--out", str(tmp_path)]) == 0
     lines = [l for l in capsys.readouterr().out.splitlines()
              if l.startswith("ac_check: ") and "/" in l.split()[1]]
-    # two pins and states, six decks each; every one cached by the sample
+    # two pins and states, six decks each, in the order they finished;
+    # every one cached by the sample
     assert [l.split()[1] for l in lines] == [f"{k}/12" for k in range(1, 13)]
     kinds = [l.split()[2].split("_")[0] for l in lines]
-    assert kinds == ["dc", "ramp", "acpoint", "acpointrepaired", "acwindow",
-                     "acwindowrepaired"] * 2
+    assert sorted(kinds) == sorted(["dc", "ramp", "acpoint", "acpointrepaired",
+                                    "acwindow", "acwindowrepaired"] * 2)
+    assert len({l.split()[2] for l in lines}) == 12
     assert all(l.endswith(" cached") for l in lines)
 
 
@@ -859,14 +1042,27 @@ def test_cli_fails_on_a_run_error(sample, tmp_path, capsys, monkeypatch):
     assert not (tmp_path / CORNER).exists()
 
 
+def finished_rows(check, workers=2):
+    """Rows of one pin check once its decks ran on a pool."""
+    progress = ac_check.Progress(check.deck_total())
+    pool = ac_check.DeckPool(workers)
+    try:
+        ac_check.run_jobs(check.jobs(), pool, progress)
+    finally:
+        pool.close()
+    assert progress.count == progress.total
+    return check.rows()
+
+
 def test_short_pad_ramp_fails_the_pin(sample, monkeypatch):
     entry = pin("sg13g2_IOPadIn", "pad")
     # a diode 19.99 times shorter than the 4.375 ns ramp
     monkeypatch.setattr(ac_check, "largest_diode_tau", lambda _: 4.375e-9 / 19.99)
     ramps = ac_check.read_records(CORNER, characterise.RECORD_DIR)
-    rows = ac_check.check_pin(entry, {}, kit.corner(CORNER), ramps,
+    check = ac_check.PinCheck(entry, {}, kit.corner(CORNER), ramps,
                               characterise.kit_thresholds(CORNER), ("window",),
                               repair=False)
+    rows = finished_rows(check)
     assert [row["passes"] for row in rows] == [False, False]
     assert all("19.99 diode time constants" in row["note"] for row in rows)
 
@@ -877,6 +1073,62 @@ def test_pad_without_diode_fails_the_proof(sample, monkeypatch):
         ac_check.ac_check(CORNER, characterise.RECORD_DIR, ("window",), repair=False)
 
 
+@pytest.mark.parametrize("last_first", [False, True])
+def test_sample_rows_for_two_completion_orders(sample, last_first):
+    # every deck cached by the sample, finished one at a time in either order
+    pool = OrderedPool(last_first)
+    frame = ac_check.ac_check(CORNER, characterise.RECORD_DIR, pool=pool)
+    assert len(pool.order) == 12
+    forward = ["ramp", "dc", "acwindow", "acwindowrepaired"]
+    firsts = [name.split("_")[0] for name in pool.order[:2]]
+    assert firsts == (forward[::-1][:2] if last_first else forward[:2])
+    pd.testing.assert_frame_equal(frame, sample)
+
+
+# ---- pin with no first stage -------------------------------------------------
+
+@pytest.fixture(scope="module")
+def stageless(tmp_path_factory):
+    """The pad of sg13g2_IOPadTriOut16mA in both states, point kind only."""
+    entry = pin("sg13g2_IOPadTriOut16mA", "pad")
+    assert entry.stage == ""
+    folder = tmp_path_factory.mktemp("stageless")
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        ramps, summary, selection, _ = characterise.characterise(CORNER, [entry], 2)
+        characterise.write_records(CORNER, ramps, summary, selection, folder)
+        frame = ac_check.ac_check(CORNER, folder, ("point",), repair=False, workers=2)
+    lines = [l for l in printed.getvalue().splitlines() if l.startswith("ac_check: ")]
+    return frame, lines
+
+
+def test_pin_without_a_stage_has_no_dc_sweep():
+    with pytest.raises(decks.DeckError, match="no first stage"):
+        decks.dc_deck(pin("sg13g2_IOPadTriOut16mA", "pad"), {}, kit.corner(CORNER))
+
+
+def test_pin_without_a_stage_runs_no_dc_deck(stageless):
+    _, lines = stageless
+    # two states: the ramp deck, cached by characterise, and one .ac deck each
+    assert [l.split()[1] for l in lines] == ["1/4", "2/4", "3/4", "4/4"]
+    kinds = sorted(l.split()[2].split("_")[0] for l in lines)
+    assert kinds == ["acpoint", "acpoint", "ramp", "ramp"]
+
+
+def test_pin_without_a_stage_rows_carry_the_note(stageless):
+    frame, _ = stageless
+    assert set(frame["state"]) == {"c2p=0 c2p_en=0", "c2p=1 c2p_en=0"}
+    assert (frame["kind"] == "point").all() and len(frame) == 12
+    assert frame["gain"].isna().all()
+    assert (frame["note"] == ac_check.NO_STAGE_NOTE).all()
+    for _, rows in frame.groupby("state"):
+        assert list(rows["bias_pct"]) == [12.5, 12.5, 47.5, 47.5, 82.5, 82.5]
+        assert list(rows["edge"]) == ["rise", "fall"] * 3
+    assert np.isfinite(frame["error_ff"].to_numpy(dtype=float)).all()
+    for column in ac_check.PAD_NEEDS:
+        assert np.isfinite(frame[column].to_numpy(dtype=float)).all(), column
+
+
 # ---- switching band point (design review R4) ---------------------------------
 
 def test_point_in_the_switching_band_misses():
@@ -884,10 +1136,17 @@ def test_point_in_the_switching_band_misses():
     cor = kit.corner(CORNER)
     thresholds = characterise.kit_thresholds(CORNER)
     slews = characterise.pin_slews(entry, CORNER)
-    curve = ac_check.read_gain(entry, {}, cor)
-    fit = ac_check.slowest_ramp(entry, {}, cor, thresholds, slews)
+    sweep = decks.dc_deck(entry, {}, cor)
+    curve = ac_check.read_gain(entry, cor, sweep, runner.run(sweep))
+    ramp = ac_check.ramp_deck(entry, {}, cor, thresholds, slews)
+    fit = ac_check.read_ramp(entry, cor, ramp, runner.run(
+        ramp, characterise.crossing_check(entry, cor, thresholds)), slews)
+    # 52.5 % of 1.2 V
+    ac = decks.ac_deck(entry, {}, cor, [0.63])
+    result = runner.run(ac)
     rows = pd.DataFrame(ac_check.point_rows(entry, {}, cor, [52.5], curve, fit,
-                                            repair=False))
+                                            ac_check.ac_values(entry, ac, result),
+                                            [math.nan], result.key))
     assert np.all(rows["gain"].abs() >= 0.5)
     # both edges past the specification's limit
     assert not rows["passes"].any()
