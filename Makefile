@@ -65,7 +65,7 @@ candidate: cells
 # ---- proofs and gates --------------------------------------------------------
 
 proofs: candidate
-	$(PYTHON) -m clampcap.ac_check --corner $(CORNER)
+	$(PYTHON) -m clampcap.ac_check --corner $(CORNER) $(JOBS_FLAG)
 	$(PYTHON) -m clampcap.kit_median --corner $(CORNER)
 	$(PYTHON) -m clampcap.path_check --corner $(CORNER) --liberty $(CANDIDATE) $(JOBS_FLAG)
 	$(PYTHON) -m clampcap.three_state_check --corner $(CORNER) $(JOBS_FLAG)

@@ -170,7 +170,9 @@ def build_report(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
         "bias points and over the window; the limit is the specification's 5 % or "
         "10 fF. gain is the first stage's small-signal gain d v(stage) / d v(pin) at "
         "the bias point, from a .dc sweep; a bias point is used only where its "
-        "magnitude is under 0.5. ac_ff runs the kit's own diode cards; "
+        "magnitude is under 0.5; a blank gain on a point row means the pin has no first "
+        "stage (the pad of sg13g2_IOPadTriOut16mA), so every mid-knot position is "
+        "allowed. ac_ff runs the kit's own diode cards; "
         "ac_repaired_ff runs the same deck with the antenna repair, so the two "
         "differ by what the repair moves.",
         _table(ac, ["cell", "pin", "state", "kind", "edge", "bias_pct", "gain", "ac_ff",

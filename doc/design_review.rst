@@ -251,18 +251,20 @@ first sample (R17 to R20) and of its review of issues 5 to 7 (R21 to R26).
      - covered by
    * - R17
      - shipped pad loads lie between the plain and the fully extracted netlist
-     - not built: the pad pins are still on the plain netlist and miss the
-       kit median
-     - pending rows plan:extraction:pad_net and
-       written:sg13g2_IOPadIn/typ_1p2V_3p3V_25C/pad
+     - not built: the pad pins are still on the plain netlist and all four
+       miss the kit median (pad input 58.3 %, pad bidirectional 41.5 %, pad
+       three-state 41.8 %, limit 25 %)
+     - pending row plan:extraction:pad_net and the written rows of the four
+       pad cells at typ_1p2V_3p3V_25C
    * - R18
      - the window charge with its Miller part is not the load that delays the
        driver
      - the specification's definitions stay; the pin is a listed miss with
        its error and the report names the cause; the delay-effective
        capacitance per ramp is not built
-     - pending row written:sg13g2_IOPadOut4mA/typ_1p2V_3p3V_25C/c2p; report
-       section 7
+     - the written rows of the eight core pins at typ_1p2V_3p3V_25C, each
+       over 10 % in the max analysis only (+20.3 to +30.0 %); report
+       sections 5 and 7
    * - R19
      - ``nproc`` returns 1 under OMP_NUM_THREADS=1, so CI ran one worker
      - workers are counted from os.sched_getaffinity; the Makefile passes
@@ -298,8 +300,10 @@ first sample (R17 to R20) and of its review of issues 5 to 7 (R21 to R26).
      - pending row plan:driver_library:sg13g2_buf_1
    * - R24
      - the sg13g2_IOPadTriOut16mA pad has no input arc, so no slew index
-     - holds; taken with the three-state cells (issue 8)
-     - pending row clampcap:liberty:sg13g2_IOPadTriOut16mA/typ_1p2V_3p3V_25C/present
+     - holds; the pin table names the source of its slews, slew_index =
+       sg13g2_IOPadIn/pad, the pad input arcs (pad to p2c) of the same corner
+     - test_sweep: test_three_state_pad_takes_the_pad_input_index (at each of
+       the six corners, and the kit index of the pad itself fails)
    * - R25
      - a class median that misses should fail CI
      - not taken: the missing cell is left out and listed by name
