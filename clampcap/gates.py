@@ -44,6 +44,10 @@ def _passes(column):
 def cause(gate, pin_class):
     if gate == "kit_median" and pin_class.startswith("pad"):
         return "the plain netlist lacks the pad wiring (design review R3, R17)"
+    if gate == "ac_check" and pin_class.startswith("core"):
+        return ("the kit's slowest ramp is not quasi-static for the first stage, whose "
+                "switching charge reaches the bias point beside the .dc band "
+                "(project review B5)")
     if gate == "path_check":
         return ("the range's greatest value holds the Miller charge, which does not "
                 "delay the driver (design review R5, R18)")

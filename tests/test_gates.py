@@ -231,3 +231,16 @@ def test_swap_fault_must_run_once_a_pin_qualifies(tmp_path):
     pending.write_text("")
     assert gates.check_swap_row(swap_summary([(60.0, 49.9)]), pending) == []
     assert gates.check_swap_row(swap_summary([(60.0, 59.0)]), pending)
+
+
+# ---- causes ------------------------------------------------------------------
+
+@pytest.mark.parametrize("gate, pin_class, names", [
+    ("kit_median", "pad three-state",   "R3, R17"),
+    ("kit_median", "core enable",       "not traced"),
+    ("ac_check",   "core enable",       "B5"),
+    ("ac_check",   "pad bidirectional", "not traced"),
+    ("path_check", "core data",         "R5, R18"),
+])
+def test_cause_named_per_gate_and_class(gate, pin_class, names):
+    assert names in gates.cause(gate, pin_class)
