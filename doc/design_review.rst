@@ -13,8 +13,9 @@ This is the project's own review table. It holds one row per finding: the
 findings of the clampcap design review (R1 to R16 of its findings, R17 to R20
 of its review after the first sample, R21 to R26 of its review of issues 5 to
 7), the five cases of the second review of the plan (C1 to C5), the findings
-made while the first sample was built (F1 to F3) and the repairs of the first
-review (issue 7, rows I1 to I11). Each row names the test or run that covers
+made while the first sample was built (F1 to F3), the repairs of the first
+review (issue 7, rows I1 to I11) and the findings of the bidirectional and
+three-state cells (issue 8, rows B1 to B9). Each row names the test or run that covers
 it, or the signoff/pending row under which it stands while it is not built.
 Figures are from ``make library`` on typ_1p2V_3p3V_25C unless a row names
 another run.
@@ -484,3 +485,106 @@ the code already kept.
      - test_ac_check: test_window_row_without_ramp_figures_fails,
        test_pad_row_without_diode_figures_fails
 
+
+7. Bidirectional and three-state cells
+======================================
+
+The table below gives what the build of the four remaining cells at
+typ_1p2V_3p3V_25C found (issue 8): twelve measured pins, 21 pin-states.
+Figures are from ``make library`` on typ_1p2V_3p3V_25C and from the runs that
+each row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - finding
+     - fix or state
+     - covered by
+   * - B1
+     - the Liberty writer took pin and cell attributes (direction, function,
+       three_state, pg_pin groups, define_cell_area) from the kit's Liberty;
+       the specification allows only the header items of its Liberty step
+     - the pin table holds every signal port of the six cells ([[pin]] rows
+       for measured pins, [[output]] rows for p2c and the Out pads); pg_pin
+       groups follow the header's voltage_map; define_cell_area is no longer
+       written; a port without a row, or a row without a port, fails
+     - test_liberty_writer: test_cell_groups_follow_the_pin_table,
+       test_function_and_three_state_come_from_the_pin_table,
+       test_three_state_output_carries_its_load,
+       test_cell_refuses_a_port_without_a_pin_table_row; test_kit:
+       test_groups_cover_every_signal_port, test_bad_pin_group_fails; signoff
+       logic and liberty items of the six cells
+   * - B2
+     - with c2p_en low the pad of a three-state cell floats in the ramp, .dc,
+       .ac and path decks of c2p and c2p_en
+     - those decks pull the pad to iovss through 1 MOhm (rpadhold); the pad
+       decks drive the pad themselves
+     - test_operating_points: test_ramp_deck_pulls_a_pad_no_driver_may_set;
+       test_path_check: test_path_deck_holds_the_other_pin_and_the_pad,
+       test_a_held_pin_that_moves_or_is_missing_fails
+   * - B3
+     - the pad of sg13g2_IOPadTriOut16mA has no receiver, so no first stage,
+       no .dc transfer and no switching band
+     - stage is optional on a pad row (required on a core row); its .ac points
+       stay at 12.5, 47.5 and 82.5 % with a blank gain and a note, and no .dc
+       deck runs
+     - test_ac_check: test_chooser_without_a_stage_keeps_the_starting_points,
+       test_pin_without_a_stage_runs_no_dc_deck,
+       test_pin_without_a_stage_rows_carry_the_note (with ngspice);
+       test_operating_points: test_stage_vector_only_where_a_stage_exists
+   * - B4
+     - signoff's logic check fails the z state of the three-state and
+       bidirectional pads: its pull has the same charge at every step_ns, so
+       the pad ends at 0.180 and 2.807 V on sg13g2_IOPadInOut4mA at step_ns
+       40, 200 and 1000 alike; levels pad = [0, vddio] made every step differ
+     - 'tool:' rows on signoff/pending, one per cell; the project's
+       three-state check stands in: c2p_en low, c2p at 0 and 1, the pad pulled
+       to each rail through 100 kOhm draws at most 1.4 nA against the
+       project's limit of 1 uA; the same deck with c2p_en high draws 33 uA
+       against the opposite rail
+     - test_three_state_check:
+       test_just_below_the_limit_passes_and_just_above_fails,
+       test_standin_current_is_the_hand_calculation (V/(R1+R2)),
+       test_operating_point_through_the_fallback_fails_naming_the_deck;
+       report section 9
+   * - B5
+     - the .ac point beside the switching band misses on c2p with c2p_en high
+       (+65.8 fF at 57.5 %, rise) and on c2p_en (+49.5 fF at 37.5 %, fall):
+       the kit's slowest core ramp, 2.5 ns, is not quasi-static for the first
+       stage; a probe with a 25 ns ramp on sg13g2_IOPadInOut4mA gives 28 to
+       31 fF at the same points against .ac 30 to 31 fF, where 2.5 ns gives
+       83 to 97 fF
+     - not fixed: the points and limits stay; the pins are listed misses with
+       this cause; a quasi-static reference ramp for core pins stands on the
+       plan
+     - pending rows written:CELL/typ_1p2V_3p3V_25C/c2p and c2p_en of the
+       three cells; plan:ac_check:core_reference_ramp
+   * - B6
+     - with c2p_en low, c2p switches no stage (the nor and nand of
+       sg13g2_GateDecode are held), so its window value is 25.5 to 26.0 fF
+       against 30.7 to 32.2 fF with c2p_en high; the ranges hold both
+     - as the specification defines them: the written mean is over both
+       states
+     - report section 1 (miller_note "no crossing"); test_sweep:
+       test_mean_over_states_and_slews
+   * - B7
+     - the swap row named the largest absolute rise-fall difference, not the
+       one nearest its tolerance of 5 % or 10 fF
+     - the pick weighs each difference by its own tolerance; the largest is
+       now 1.02 fF (3.5 %) on c2p of sg13g2_IOPadInOut4mA
+     - test_gates: test_swap_row_weighs_the_difference_by_its_tolerance (both
+       orders); pending row plan:fault:rise_fall_swap
+   * - B8
+     - the gates picked the worst .ac and path row by index label; rows of
+       two states that share labels made the pick fail
+     - the worst row is taken by position
+     - test_gates: test_worst_path_state_in_both_orders
+   * - B9
+     - the path check misses on all eight core pins in the max analysis only
+       (+20.3 to +30.0 %), the enable pins too; every min row passes
+     - as design review R18 expects; listed misses
+     - test_path_check: test_two_state_enable_pin_gives_rows_per_state,
+       test_rows_in_a_fixed_order_for_two_completion_orders; report section 5;
+       pending rows of the eight pins

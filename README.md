@@ -18,6 +18,31 @@ means over the sweep, the ranges hold the least and greatest values, and
 capacitance is the larger of the two means. On a core pin the window charge is
 split at the first stage's 50 % crossing into a static and a Miller part.
 
+The pin table, config/pins.toml, holds every signal port of the six cells. Its
+[[pin]] rows are the twelve measured pins, each with its class, first stage
+and states; its [[output]] rows are the p2c outputs and the pads of the two Out
+cells, which carry no load. The Liberty writer takes each pin group's
+direction, function and three_state from it, and nothing of a pin from the
+kit's Liberty. The table below gives the measured pins and their states: 21
+pin-states in all.
+
+| cell                   | pin    | class             | states held                    |
+|------------------------|--------|-------------------|--------------------------------|
+| sg13g2_IOPadIn         | pad    | pad input         | none                           |
+| sg13g2_IOPadOut4mA     | c2p    | core data         | none                           |
+| sg13g2_IOPadOut30mA    | c2p    | core data         | none                           |
+| sg13g2_IOPadTriOut16mA | pad    | pad three-state   | c2p_en = 0; c2p = 0, 1         |
+| sg13g2_IOPadInOut4mA, sg13g2_IOPadInOut30mA | pad | pad bidirectional | c2p_en = 0; c2p = 0, 1 |
+| the Tri and the two InOut cells | c2p | core data | c2p_en = 0, 1                 |
+| the Tri and the two InOut cells | c2p_en | core enable | c2p = 0, 1                |
+
+A pad is measured with its driver off. Where the measured pin is c2p or c2p_en
+of a cell with c2p_en, the deck pulls the pad to iovss through 1 MOhm, since a
+pad in its z state has no DC level of its own. The pad of
+sg13g2_IOPadTriOut16mA has no arc of its own in the kit's tables, so its slews
+come from the pad input arcs (pad to p2c) of the same corner, as its row's
+slew_index names (design review R24); it has no receiver, so no first stage.
+
 The stages and the files between them are listed in the table below.
 
 | stage          | module                    | writes                                         |
@@ -63,20 +88,21 @@ On a fresh machine these two commands do all the set-up.
     make library      # writes the default sample library at typ_1p2V_3p3V_25C
     make test         # runs the tests
 
-`make library` characterises the default sample (the sg13g2_IOPadIn pad and the
-sg13g2_IOPadOut4mA c2p pin), writes the candidate library
+`make library` characterises every pin of the pin table at typ_1p2V_3p3V_25C
+(21 pin-states of the six cells, 42 s on 8 cores with an empty cache), writes
+the candidate library
 build/lib/candidate/clampcap_typ_1p2V_3p3V_25C.lib, runs the proofs and gates,
 writes the written library build/lib/clampcap_typ_1p2V_3p3V_25C.lib and the
 report reports/clampcap_typ_1p2V_3p3V_25C.txt. Each long step (characterise,
-ac_check, path_check) prints one line per finished deck: the count of the
-total, the deck and its seconds, or `cached`. Other targets are listed below.
+ac_check, path_check, three_state_check) prints one line per finished deck:
+the count of the total, the deck and its seconds, or `cached`. Other targets are listed below.
 
 | target           | does                                                           |
 |------------------|----------------------------------------------------------------|
 | make check       | the miss list and the proofs against signoff/pending, the written library against the gates |
 | make sample      | copies the built libraries into liberty/ (committed samples)   |
 | make signoff     | `signoff run signoff/clampcap.toml`                            |
-| make benchmark   | ngspice points and seconds per pin-state, run afresh           |
+| make benchmark   | ngspice points and seconds per pin-state, run afresh, and the ratio to signoff's whole run on the candidate library |
 | make clean-cache | removes the ngspice cache, build/cache, and the run folders     |
 | make clean       | removes build/, the virtual environment included               |
 
@@ -86,7 +112,7 @@ The make variables below select what is built.
 |----------|---------------------------------------------------------------|---------|
 | CORNER   | typ_1p2V_3p3V_25C, typ_1p5V_3p3V_25C, slow_1p08V_3p0V_125C, slow_1p35V_3p0V_125C, fast_1p32V_3p6V_m40C, fast_1p65V_3p6V_m40C | typ_1p2V_3p3V_25C |
 | JOBS     | parallel ngspice runs, a whole number of at least 1            | the cores the process may use (not `nproc`, which counts one core under OMP_NUM_THREADS=1) |
-| SCOPE    | `--all` for every pin of config/pins.toml, `--cells CELL ...` for some cells | the sample pins |
+| SCOPE    | `--all` for every pin of config/pins.toml, `--cells CELL ...` for some cells, empty for the quick sample (the two rows marked sample, which the tests use) | `--all` |
 
 Bad input ends in one line on stderr naming its cause and a non-zero exit.
 
@@ -113,15 +139,26 @@ whole at that corner and stands on signoff/pending, keyed by cell, corner and
 pin, with its gate, measured error and limit. A written library with no cell is
 a legal result.
 
-The default sample's written library holds no cell today, and this is a
-measured result, not a fault. The sg13g2_IOPadIn pad misses the kit median:
-the plain netlist lacks the pad wiring, so the pad measures 58 % under the
-shipped value (design review R3, R17). The sg13g2_IOPadOut4mA c2p pin misses
-the path check by 27.5 % in the max analysis: OpenSTA takes the range's
-greatest value, which holds the first stage's Miller charge, and that charge
-does not delay the driver (design review R5, R18). Both figures are from
-`make library` at typ_1p2V_3p3V_25C. With no pad cell written, the Yosys map
-judges none and stands on signoff/pending under proof:yosys_map.
+The written library at typ_1p2V_3p3V_25C holds no cell today, and this is a
+measured result, not a fault: each of the six cells has a pin that misses a
+gate. The table below gives the misses, from `make library` at
+typ_1p2V_3p3V_25C; report section 7 and signoff/pending give each with its
+figure.
+
+| pins | gate | measured | cause |
+|------|------|----------|-------|
+| the four pads | kit median | class medians 58.3 % (pad input), 41.5 % (pad bidirectional), 41.8 % (pad three-state), limit 25 % | the plain netlist lacks the pad wiring (design review R3, R17) |
+| the eight core pins | path check | +20.3 to +30.0 % in the max analysis, every min row within 10 % | the range's greatest value holds the Miller charge, which does not delay the driver (design review R5, R18) |
+| c2p and c2p_en of the Tri and InOut cells | .ac check | +65.8 fF at 57.5 % (c2p, c2p_en high) and +49.5 fF at 37.5 % (c2p_en), beside the switching band | the kit's slowest core ramp, 2.5 ns, is not quasi-static for the first stage (project review B5) |
+
+The core data and core enable classes pass the kit median (6.0 % and 16.6 %).
+With no pad cell written, the Yosys map judges none and stands on
+signoff/pending under proof:yosys_map.
+
+The three-state check is the project's own: for each cell with c2p_en, the
+operating point with c2p_en low and c2p at each level, the pad pulled to each
+rail through 100 kOhm, must draw less than 1 uA. It stands in for signoff's
+logic check of the z state (section 7) and fails `make library` when missed.
 
 ## 6. Report
 
@@ -139,6 +176,7 @@ sections are listed in the table below.
 | 6       | each gate per pin, and the written cells |
 | 7       | the misses: cell, pin, gate, measured error, limit and the design review's cause |
 | 8       | the Yosys map on the written library |
+| 9       | the three-state check: the pad in its z state pulled to each rail |
 
 ## 7. Sign-off
 
@@ -148,3 +186,10 @@ every failing item stands on signoff/pending, the one list of what is not met
 or not built yet; no release is made while it holds a row. Every row of
 signoff/pending has a key in signoff's form (NAME:CHECK or NAME:CHECK:ITEM) and
 a reason; `make check` fails on any other line.
+
+signoff's logic check cannot judge the z state of the three pads with c2p_en:
+its pull has the same charge at every step_ns, so the pad ends at 0.180 and
+2.807 V on sg13g2_IOPadInOut4mA at step_ns 40, 200 and 1000 alike, short of
+10 % of the rail. These three items stand on signoff/pending as 'tool:' rows
+with what was seen, and the project's three-state check (section 5) stands
+in.
