@@ -96,9 +96,11 @@ def histograms(values, folder):
             else LIMIT_PLAIN_PCT
         for edge in (-limit, limit):
             axes.axvline(edge, color="tab:red", linestyle="--")
-        axes.set_xlabel("error against the shipped value (%)")
+        median = float(np.median(np.abs(frame["error_pct"])))
+        axes.set_xlabel("error against the shipped value (%); dashed: the limit")
         axes.set_ylabel("values")
-        axes.set_title(f"{pin_class}, {corner_name}, {len(frame)} values")
+        axes.set_title(f"{pin_class}, {corner_name}, {len(frame)} values, "
+                       f"median |error| {median:.1f} %")
         figure.tight_layout()
         path = Path(folder) / f"kit_median_{pin_class.replace(' ', '_')}.png"
         figure.savefig(path, dpi=90)
