@@ -104,7 +104,7 @@ def main(argv=None):
 
     print(f"\nbenchmark, corner {args.corner}, {len(jobs)} pin-states, ramp decks run "
           f"afresh on {args.jobs} workers")
-    print(f"{'cell':<22} {'pin':<6} {'state':<14} {'ramps':>5} {'points':>8} {'seconds':>8}")
+    print(f"{'cell':<22} {'pin':<6} {'state':<14} {'slews':>5} {'points':>8} {'seconds':>8}")
     for (pin, state, deck), result in zip(jobs, results):
         print(f"{pin.cell:<22} {pin.pin:<6} {kit.state_label(state):<14} "
               f"{len(deck.outputs):>5} {sum(result.points.values()):>8} "
