@@ -96,13 +96,12 @@ def yosys_body(proofs, corner_name):
     return path.read_text().strip()
 
 
-def three_state_body(proofs, summary):
+def three_state_body(proofs):
     frame = _read(proofs / "three_state_check.csv", "three-state check record")
     frame = numbers(frame, ["c2p", "rail_v", "pad_v", "current_a", "limit_a",
                             "resistor_ohm"], "three-state check record")
-    enabled = {cell for cell in summary["cell"]
-               if any(p.cell == cell and "c2p_en" in s
-                      for p in kit.load_pins() for s in p.states)}
+    # every cell with an enable, measured here or not
+    enabled = {pin.cell for pin in kit.load_pins() if pin.pin == "c2p_en"}
     absent = sorted(enabled - set(frame["cell"]))
     if absent:
         raise ReportError(f"three-state check record holds no row for "
@@ -209,7 +208,7 @@ def build_report(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
         "its z state passes under the project's own limit. This check stands in for "
         "signoff's logic check of the z state, which stands on signoff/pending "
         "(section 7 of the README).",
-        three_state_body(proofs, summary)))
+        three_state_body(proofs)))
     return "\n".join(sections)
 
 

@@ -37,6 +37,7 @@ def test_garbled_or_missing_record_fails(tmp_path):
 # ---- whole report on made-up records -----------------------------------------
 
 CORNER = "typ_1p2V_3p3V_25C"
+ENABLED = ("sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut4mA", "sg13g2_IOPadInOut30mA")
 
 
 def corner_run(folder, path_rows=True):
@@ -72,10 +73,11 @@ def corner_run(folder, path_rows=True):
     pd.DataFrame(columns=["cell", "pin", "gate", "figure", "limit", "cause"]) \
         .to_csv(proofs / "misses.csv", index=False)
     (proofs / "written_cells.txt").write_text("sg13g2_IOPadIn\nsg13g2_IOPadOut4mA\n")
-    pd.DataFrame([dict(corner=CORNER, cell="sg13g2_IOPadInOut4mA", c2p=level, rail=rail,
+    pd.DataFrame([dict(corner=CORNER, cell=cell, c2p=level, rail=rail,
                        rail_v=volts, pad_v=volts, current_a=1e-9, limit_a=1e-6,
                        resistor_ohm=1e5, passes=True, deck_hash="0123abcd")
-                  for level in (0, 1) for rail, volts in (("iovss", 0.0), ("iovdd", 3.3))]) \
+                  for cell in ENABLED for level in (0, 1)
+                  for rail, volts in (("iovss", 0.0), ("iovdd", 3.3))]) \
         .to_csv(proofs / "three_state_check.csv", index=False)
     yosys_map.write_report(yosys_map.MapResult(
         corner=CORNER, liberty="written.lib", passes=True,
@@ -118,6 +120,16 @@ def test_garbled_three_state_current_fails(tmp_path):
     frame.loc[2, "current_a"] = "1 nA"
     frame.to_csv(path, index=False)
     with pytest.raises(report.ReportError, match="current_a is '1 nA' at row 4"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+@pytest.mark.parametrize("cell", ENABLED)
+def test_three_state_record_without_a_cell_fails(tmp_path, cell):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = proof_dir / CORNER / "three_state_check.csv"
+    frame = pd.read_csv(path, dtype={"deck_hash": str})
+    frame[frame["cell"] != cell].to_csv(path, index=False)
+    with pytest.raises(report.ReportError, match=f"holds no row for {cell}"):
         report.build_report(CORNER, record_dir, proof_dir)
 
 
