@@ -85,12 +85,12 @@ The kit is read from $PDK_ROOT/ihp-sg13g2 (default /opt/pdk).
 
 On a fresh machine these two commands do all the set-up.
 
-    make library      # writes the default sample library at typ_1p2V_3p3V_25C
+    make library      # characterises the six cells, writes the libraries at typ_1p2V_3p3V_25C
     make test         # runs the tests
 
 `make library` characterises every pin of the pin table at typ_1p2V_3p3V_25C
-(21 pin-states of the six cells, 42 s on 8 cores with an empty cache), writes
-the candidate library
+(21 pin-states of the six cells; 77 s on 8 cores with an empty cache in
+.ci/run), writes the candidate library
 build/lib/candidate/clampcap_typ_1p2V_3p3V_25C.lib, runs the proofs and gates,
 writes the written library build/lib/clampcap_typ_1p2V_3p3V_25C.lib and the
 report reports/clampcap_typ_1p2V_3p3V_25C.txt. Each long step (characterise,
