@@ -2,19 +2,24 @@
 # test_hand_edges.py         written rise and fall against a hand deck
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import re
 import shutil
 import subprocess
 
+import pytest
+
 from clampcap import characterise, decks, kit, liberty_writer
 
 HAND_DECK = kit.ROOT / "tests" / "cases" / "hand" / "c2p_edges.sp"
+ENABLED_DECK = kit.ROOT / "tests" / "cases" / "hand" / "c2p_enabled_edges.sp"
+PAD_DECK     = kit.ROOT / "tests" / "cases" / "hand" / "pad_edges.sp"
 CORNER    = kit.DEFAULT_CORNER
 EDGE_GAP_FF = 1.0            # the edges must differ clearly for the check to bite
 
 
-def hand_values(tmp_path):
-    text = HAND_DECK.read_text().replace("ANTENNA_REPAIR", str(decks.ANTENNA_REPAIR)) \
+def hand_values(tmp_path, deck=HAND_DECK):
+    text = deck.read_text().replace("ANTENNA_REPAIR", str(decks.ANTENNA_REPAIR)) \
                                 .replace("NETLIST", str(kit.io_netlist()))
     (tmp_path / "hand.sp").write_text(text)
     shutil.copy(kit.spiceinit(), tmp_path / ".spiceinit")
@@ -47,3 +52,23 @@ def test_written_edges_match_the_hand_deck(tmp_path):
     assert gap > EDGE_GAP_FF
     assert abs(hand["rise_capacitance"] - rise) < gap / 2
     assert abs(hand["fall_capacitance"] - fall) < gap / 2
+
+
+@pytest.mark.parametrize("deck, pin_key, state, slew_ns", [
+    (ENABLED_DECK, "sg13g2_IOPadInOut4mA/c2p",  {"c2p_en": 1},           0.223607),
+    (PAD_DECK,     "sg13g2_IOPadInOut30mA/pad", {"c2p": 0, "c2p_en": 0}, 1.50607),
+])
+def test_three_state_cell_edges_match_the_hand_deck(tmp_path, deck, pin_key, state,
+                                                     slew_ns):
+    # one ramp of the records, where its edges differ most
+    hand = hand_values(tmp_path, deck)
+    pin = next(p for p in kit.load_pins() if p.key == pin_key)
+    ramps, _, _, _ = characterise.characterise(CORNER, [dataclasses.replace(
+        pin, states=(state,))])
+    rows = ramps[ramps["slew_ns"].sub(slew_ns).abs() < 1e-5]
+    value = {edge: float(rows.loc[rows["edge"] == edge, "capacitance_ff"].iloc[0])
+             for edge in ("rise", "fall")}
+    gap = abs(value["rise"] - value["fall"])
+    assert gap > EDGE_GAP_FF
+    assert hand["rise_capacitance"] == pytest.approx(value["rise"], abs=gap / 2)
+    assert hand["fall_capacitance"] == pytest.approx(value["fall"], abs=gap / 2)
