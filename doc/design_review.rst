@@ -15,7 +15,7 @@ of its review after the first sample, R21 to R26 of its review of issues 5 to
 7), the five cases of the second review of the plan (C1 to C5), the findings
 made while the first sample was built (F1 to F3), the repairs of the first
 review (issue 7, rows I1 to I11) and the findings of the bidirectional and
-three-state cells (issue 8, rows B1 to B9). Each row names the test or run that covers
+three-state cells (issue 8, rows B1 to B10). Each row names the test or run that covers
 it, or the signoff/pending row under which it stands while it is not built.
 Figures are from ``make library`` on typ_1p2V_3p3V_25C unless a row names
 another run.
@@ -588,3 +588,16 @@ each row names.
      - test_path_check: test_two_state_enable_pin_gives_rows_per_state,
        test_rows_in_a_fixed_order_for_two_completion_orders; report section 5;
        pending rows of the eight pins
+   * - B10
+     - signoff's arcs check compares pin capacitance only within a factor of
+       1.35 and did not simulate c2p_en of the two InOut cells nor any pad of
+       the Tri and InOut cells ("no allowed input sequence shows them")
+     - those figures are the project's to prove: the .ac window integral is a
+       second simulation of every written value (a factor of 2 misses by far
+       more than 5 % or 10 fF), and hand decks, written apart from the deck
+       templates and the charge code, check one ramp's rise and fall where
+       they differ most: c2p of sg13g2_IOPadInOut4mA with c2p_en high (34.82
+       and 31.64 fF by hand, 34.81 and 31.64 fF in the records) and the pad
+       of sg13g2_IOPadInOut30mA (231.78 and 229.61 fF, 231.79 and 229.62 fF)
+     - test_hand_edges: test_three_state_cell_edges_match_the_hand_deck (to
+       half the rise-fall gap); .ac window rows of report section 3
