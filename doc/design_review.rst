@@ -15,8 +15,9 @@ of its review after the first sample, R21 to R26 of its review of issues 5 to
 7), the five cases of the second review of the plan (C1 to C5), the findings
 made while the first sample was built (F1 to F3), the repairs of the first
 review (issue 7, rows I1 to I11) and the findings of the bidirectional and
-three-state cells (issue 8, rows B1 to B10). Each row names the test or run that covers
-it, or the signoff/pending row under which it stands while it is not built.
+three-state cells (issue 8, rows B1 to B10). Each row names the test or run
+that covers it, or the signoff/pending row under which it stands while it is
+not built.
 Figures are from ``make library`` on typ_1p2V_3p3V_25C unless a row names
 another run.
 
