@@ -106,7 +106,7 @@ def _loads(pin, state, ports):
     lines = []
     if pin.pad_load_ff and "pad" not in state and pin.pin != "pad":
         lines.append(f"cpadload pad 0 {pin.pad_load_ff}f")
-    # a three-state pad with c2p_en low has no DC level of its own (F1)
+    # a three-state pad with c2p_en low has no DC level (project review F1)
     if "c2p_en" in ports and "pad" not in state and pin.pin != "pad":
         lines.append(f"rpadhold pad iovss {PAD_HOLD_OHMS:.6g}")
     return "\n".join(lines)

@@ -242,11 +242,10 @@ def swap_tolerance_ff(rise, fall):
 def largest_edge_difference(summary):
     """The pin nearest the swap tolerance: (row, difference in fF)."""
     rise, fall = summary["rise_capacitance_ff"], summary["fall_capacitance_ff"]
-    difference = (rise - fall).abs()
+    difference = (rise - fall).abs().to_numpy()
     tolerance  = [swap_tolerance_ff(r, f) for r, f in zip(rise, fall)]
-    share      = difference / pd.Series(tolerance, index=summary.index)
-    row = summary.loc[share.idxmax()]
-    return row, float(difference.loc[share.idxmax()])
+    position   = int((difference / tolerance).argmax())
+    return summary.iloc[position], float(difference[position])
 
 
 def check_swap_row(summary, pending_path):

@@ -395,7 +395,7 @@ def cell_groups(cell, pins_path=None, netlist_path=None):
         ports = netlist.subckt_ports(path, cell)
     except netlist.NetlistError as error:
         raise LibertyWriterError(str(error)) from None
-    signals = [port for port in ports if port not in dict(PG_PINS)]
+    signals = [port for port in ports if port not in kit.SUPPLY_PINS]
     absent  = [name for name in signals if name not in groups]
     if absent:
         raise LibertyWriterError(f"pin table has no row for {cell} port "
