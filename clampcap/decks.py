@@ -90,6 +90,11 @@ def held_voltage(name, level, cor):
     return high if int(level) else low
 
 
+def held_source(name, volts):
+    """One ideal source holding a pin, as every deck writes it."""
+    return f"vheld_{name:<6} {name:<6} 0      {_number(volts)}"
+
+
 def _held_sources(pin, state, cor, ports):
     lines = []
     for name, level in sorted(state.items()):
@@ -98,7 +103,7 @@ def _held_sources(pin, state, cor, ports):
         if name == pin.pin:
             raise DeckError(f"pin {name} is both measured and held")
         value = held_voltage(name, level, cor)
-        lines.append(f"vheld_{name:<6} {name:<6} 0      {_number(value)}")
+        lines.append(held_source(name, value))
     return "\n".join(lines)
 
 
@@ -247,7 +252,7 @@ def op_deck(cell, cor, states, netlist=None, temp=None, part=0):
     held = sorted(states[0])
     if any(sorted(state) != held for state in states):
         raise DeckError(f"{cell}: states of one deck must hold the same pins")
-    lines = [f"vheld_{name:<6} {name:<6} 0      0" for name in held]
+    lines = [held_source(name, 0.0) for name in held]
     control, outputs = [], []
     for index, state in enumerate(states):
         for name in held:

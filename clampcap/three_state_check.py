@@ -59,7 +59,7 @@ def worst(frame):
     """The row of the largest pad current in magnitude."""
     if frame.empty:
         raise ThreeStateError("no row to judge")
-    return frame.loc[frame["current_a"].abs().idxmax()]
+    return frame.iloc[int(frame["current_a"].abs().to_numpy().argmax())]
 
 
 # ---- cells -------------------------------------------------------------------
@@ -99,8 +99,7 @@ def three_state_deck(cell, cor, netlist=None, resistor=RESISTOR_OHMS):
     if missing:
         raise decks.DeckError(f"{', '.join(missing)} is not a port of {cell}")
     enable = decks.held_voltage("c2p_en", ENABLE_LEVEL, cor)
-    held = [f"vheld_{'c2p_en':<6} {'c2p_en':<6} 0      {decks._number(enable)}",
-            f"vheld_{'c2p':<6} {'c2p':<6} 0      0"]
+    held = [decks.held_source("c2p_en", enable), decks.held_source("c2p", 0.0)]
     lines, outputs = [], []
     for data in DATA_LEVELS:
         for rail in RAILS:
