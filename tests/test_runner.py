@@ -189,6 +189,18 @@ def test_dc_sweep_short_of_its_points_fails(tmp_path):
         runner.check_output(deck, short, result.raw("dc.raw"))
 
 
+@pytest.mark.parametrize("corner_name", list(kit.CORNERS))
+def test_dc_sweep_reaches_the_rail_at_every_corner(corner_name, tmp_path):
+    # a step rounded to six digits overshot 3.0 V and dropped the last point
+    pin = next(p for p in kit.load_pins() if p.key == "sg13g2_IOPadIn/pad")
+    deck = decks.dc_deck(pin, {}, kit.corner(corner_name), netlist=kit.io_netlist())
+    result = runner.run(deck, cache_dir=tmp_path / "cache")
+    assert result.points["dc.raw"] == 331
+    sweep = rawfile.read_plot(result.raw("dc.raw"))["v(pad)"].real
+    assert sweep[-1] == pytest.approx(kit.swing("pad", kit.corner(corner_name))[1],
+                                      abs=1e-9)
+
+
 # ---- cache integrity ---------------------------------------------------------
 
 C2P = next(p for p in kit.load_pins() if p.key == "sg13g2_IOPadOut4mA/c2p")
