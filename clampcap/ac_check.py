@@ -255,9 +255,13 @@ def vector(plot, name):
 
 def read_gain(pin, cor, deck, result):
     """Gain curve of a finished .dc sweep."""
-    plot  = rawfile.read_plot(result.raw(deck.outputs[0].raw))
-    curve = gain_curve(vector(plot, f"v({pin.pin})").real,
-                       vector(plot, f"v(xcell.{pin.stage})").real)
+    plot    = rawfile.read_plot(result.raw(deck.outputs[0].raw))
+    voltage = vector(plot, f"v({pin.pin})").real
+    stage   = vector(plot, f"v(xcell.{pin.stage})").real
+    # the deck sweeps down from the high rail
+    if voltage.size > 1 and np.all(np.diff(voltage) < 0):
+        voltage, stage = voltage[::-1], stage[::-1]
+    curve = gain_curve(voltage, stage)
     check_coverage(curve.voltage, *kit.swing(pin.domain, cor),
                    f"{deck.name}: .dc sweep")
     return curve

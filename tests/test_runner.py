@@ -197,8 +197,30 @@ def test_dc_sweep_reaches_the_rail_at_every_corner(corner_name, tmp_path):
     result = runner.run(deck, cache_dir=tmp_path / "cache")
     assert result.points["dc.raw"] == 331
     sweep = rawfile.read_plot(result.raw("dc.raw"))["v(pad)"].real
-    assert sweep[-1] == pytest.approx(kit.swing("pad", kit.corner(corner_name))[1],
-                                      abs=1e-9)
+    low, high = kit.swing("pad", kit.corner(corner_name))
+    assert sweep[0] == pytest.approx(high, abs=1e-9)
+    assert sweep[-1] == pytest.approx(low, abs=1e-9)
+
+
+def test_dc_sweep_down_matches_a_sweep_up(tmp_path):
+    # the first stage has no hysteresis, so the sweep's direction is free
+    pin = next(p for p in kit.load_pins() if p.key == "sg13g2_IOPadOut4mA/c2p")
+    down = decks.dc_deck(pin, {}, TYPICAL, netlist=kit.io_netlist())
+    line = next(l for l in down.text.splitlines() if l.startswith("dc vpin"))
+    _, _, high, low, step = line.split()
+    up = Deck(down.name + "_up", down.text.replace(line, f"dc vpin {low} {high} {step[1:]}"),
+              down.outputs, repaired=down.repaired, files=down.files)
+    curves = []
+    for deck in (down, up):
+        plot = rawfile.read_plot(runner.run(deck, cache_dir=tmp_path).raw("dc.raw"))
+        voltage, stage = plot["v(c2p)"].real, plot[f"v(xcell.{pin.stage})"].real
+        order = voltage.argsort()
+        curves.append((voltage[order], stage[order]))
+    assert curves[0][0][0] < curves[0][0][-1]
+    assert curves[0][0] == pytest.approx(curves[1][0], abs=1e-9)
+    assert curves[0][1] == pytest.approx(curves[1][1], abs=1e-3)
+    # the stage inverts: high at the low rail, low at the high rail
+    assert curves[0][1][0] > 0.9 * TYPICAL.vdd > 0.1 * TYPICAL.vdd > curves[0][1][-1]
 
 
 # ---- cache integrity ---------------------------------------------------------
