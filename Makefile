@@ -29,7 +29,8 @@ export CLAMPCAP_BUILD := $(CURDIR)/build
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
 
 .PHONY: library stage records cells candidate proofs gates written yosys report \
-        check test sample signoff benchmark release clean clean-cache
+        check corners test sample samples signoff benchmark release \
+        clean clean-cache
 
 # ---- default sample ----------------------------------------------------------
 
@@ -97,6 +98,20 @@ sample: written
 	mkdir -p liberty/candidate
 	cp $(CANDIDATE) liberty/candidate/
 	cp $(WRITTEN) liberty/
+
+# ---- the six shipped corners -------------------------------------------------
+
+CORNER_REPORT := reports/clampcap_corners.txt
+
+corners:
+	for corner in $(CORNERS); do \
+	  echo "corners: $$corner"; \
+	  $(MAKE) --no-print-directory library check CORNER=$$corner || exit 1; done
+	$(PYTHON) -m clampcap.corners --pending signoff/pending --out $(CORNER_REPORT)
+
+samples: corners
+	for corner in $(CORNERS); do \
+	  $(MAKE) --no-print-directory sample CORNER=$$corner || exit 1; done
 
 signoff:
 	signoff run signoff/clampcap.toml

@@ -249,7 +249,10 @@ def largest_edge_difference(summary):
 
 
 def check_swap_row(summary, pending_path):
-    """The swap fault stays pending only while no measured pin qualifies."""
+    """The swap fault stays pending only while no measured pin qualifies.
+
+    summary holds every measured pin of every built corner, with its corner.
+    """
     row, difference = largest_edge_difference(summary)
     tolerance = swap_tolerance_ff(row["rise_capacitance_ff"], row["fall_capacitance_ff"])
     lines = [l for l in Path(pending_path).read_text().splitlines() if l.startswith(SWAP_KEY)]
@@ -259,10 +262,10 @@ def check_swap_row(summary, pending_path):
             if lines else []
     if not lines:
         return [f"{SWAP_KEY} missing while no pin qualifies"]
-    if f"{difference:.2f} fF" not in lines[0] or f"{row['cell']} {row['pin']}" \
-            not in lines[0]:
+    where = f"{row['cell']} {row['pin']} at {row['corner']}"
+    if f"{difference:.2f} fF" not in lines[0] or where not in lines[0]:
         return [f"{SWAP_KEY} does not give the largest measured difference, "
-                f"{difference:.2f} fF on {row['cell']} {row['pin']}"]
+                f"{difference:.2f} fF on {where}"]
     return []
 
 
@@ -329,10 +332,10 @@ def main(argv=None):
         summary, gates, written, misses, path_judged = run_gates(args.corner)
         problems = []
         if args.pending:
+            # the swap row is judged across corners by clampcap.corners
             problems += check_pending(args.corner, misses, args.pending,
                                       yosys_judged(args.corner),
                                       path_judged)
-            problems += check_swap_row(summary, args.pending)
         if args.written:
             problems += check_written(args.written, gates)
     except (GateError, kit.KitError, liberty_writer.LibertyWriterError) as error:

@@ -190,9 +190,11 @@ def test_written_library_checked_against_the_gates(tmp_path):
 
 # ---- rise and fall swap row --------------------------------------------------
 
-def swap_summary(pairs):
-    return pd.DataFrame([dict(cell=f"cell{i}", pin="pad", rise_capacitance_ff=r,
-                              fall_capacitance_ff=f) for i, (r, f) in enumerate(pairs)])
+def swap_summary(pairs, corners=None):
+    corners = corners or ["typ_1p2V_3p3V_25C"] * len(pairs)
+    return pd.DataFrame([dict(corner=c, cell=f"cell{i}", pin="pad", rise_capacitance_ff=r,
+                              fall_capacitance_ff=f)
+                         for i, ((r, f), c) in enumerate(zip(pairs, corners))])
 
 
 def test_swap_row_names_the_largest_difference(tmp_path):
@@ -200,9 +202,11 @@ def test_swap_row_names_the_largest_difference(tmp_path):
     for pairs in ([(100.0, 99.0), (50.0, 52.0)], [(50.0, 52.0), (100.0, 99.0)]):
         summary = swap_summary(pairs)
         owner = summary.loc[summary["rise_capacitance_ff"] == 50.0, "cell"].iloc[0]
-        pending.write_text(f"{gates.SWAP_KEY}  largest 2.00 fF on {owner} pad\n")
+        pending.write_text(f"{gates.SWAP_KEY}  largest 2.00 fF on {owner} pad at "
+                           "typ_1p2V_3p3V_25C\n")
         assert gates.check_swap_row(summary, pending) == []
-        pending.write_text(f"{gates.SWAP_KEY}  largest 1.00 fF on {owner} pad\n")
+        pending.write_text(f"{gates.SWAP_KEY}  largest 1.00 fF on {owner} pad at "
+                           "typ_1p2V_3p3V_25C\n")
         assert gates.check_swap_row(summary, pending)
 
 
@@ -213,17 +217,19 @@ def test_swap_row_weighs_the_difference_by_its_tolerance(tmp_path):
         summary = swap_summary(pairs)
         row, difference = gates.largest_edge_difference(summary)
         assert (row["rise_capacitance_ff"], difference) == (50.0, 6.0)
-        pending.write_text(f"{gates.SWAP_KEY}  largest 6.00 fF on {row['cell']} pad\n")
+        pending.write_text(f"{gates.SWAP_KEY}  largest 6.00 fF on {row['cell']} pad at "
+                           "typ_1p2V_3p3V_25C\n")
         assert gates.check_swap_row(summary, pending) == []
 
 
 def test_swap_fault_must_run_once_a_pin_qualifies(tmp_path):
     pending = tmp_path / "pending"
-    pending.write_text(f"{gates.SWAP_KEY}  largest 10.00 fF on cell0 pad\n")
+    pending.write_text(f"{gates.SWAP_KEY}  largest 10.00 fF on cell0 pad at "
+                       "typ_1p2V_3p3V_25C\n")
     # 5 % of 210 fF is 10.5 fF: 10.5 stays under, 10.6 qualifies
     assert gates.check_swap_row(swap_summary([(210.0, 199.5)]), pending) \
         == [f"{gates.SWAP_KEY} does not give the largest measured difference, "
-            "10.50 fF on cell0 pad"]
+            "10.50 fF on cell0 pad at typ_1p2V_3p3V_25C"]
     problems = gates.check_swap_row(swap_summary([(210.0, 199.4)]), pending)
     assert problems and "must run" in problems[0]
     # below 200 fF the 10 fF floor holds
@@ -231,6 +237,23 @@ def test_swap_fault_must_run_once_a_pin_qualifies(tmp_path):
     pending.write_text("")
     assert gates.check_swap_row(swap_summary([(60.0, 49.9)]), pending) == []
     assert gates.check_swap_row(swap_summary([(60.0, 59.0)]), pending)
+
+
+def test_swap_row_is_judged_across_corners(tmp_path):
+    # the same pin differs most at the slow corner, in either row order
+    pending = tmp_path / "pending"
+    pending.write_text(f"{gates.SWAP_KEY}  largest 4.00 fF on cell0 pad at "
+                       "slow_1p08V_3p0V_125C\n")
+    for order in (1, -1):
+        summary = pd.DataFrame([
+            dict(corner="typ_1p2V_3p3V_25C",    cell="cell0", pin="pad",
+                 rise_capacitance_ff=100.0, fall_capacitance_ff=98.0),
+            dict(corner="slow_1p08V_3p0V_125C", cell="cell0", pin="pad",
+                 rise_capacitance_ff=100.0, fall_capacitance_ff=96.0)][::order])
+        assert gates.check_swap_row(summary, pending) == []
+    pending.write_text(f"{gates.SWAP_KEY}  largest 4.00 fF on cell0 pad at "
+                       "typ_1p2V_3p3V_25C\n")
+    assert gates.check_swap_row(summary, pending)
 
 
 # ---- causes ------------------------------------------------------------------

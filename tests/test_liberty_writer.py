@@ -116,6 +116,78 @@ def test_header_items_present_and_defaults_absent(tmp_path):
     assert header.get_group("input_voltage", "pad").get_attribute("vih") == 3.3
 
 
+def header_of(path):
+    return parse_liberty(Path(path).read_text() + "}\n")
+
+
+def group_items(library, name):
+    return [(g.args, sorted((a.name, str(a.value)) for a in g.attributes))
+            for g in library.get_groups(name)]
+
+
+@pytest.mark.parametrize("corner_name", list(kit.CORNERS))
+def test_header_follows_the_kit_liberty_of_its_corner(tmp_path, corner_name):
+    header = header_of(writer.write_header(corner_name, tmp_path / "header.lib"))
+    source = parse_liberty(kit.io_liberty(corner_name).read_text())
+    assert header.args == [f"clampcap_{corner_name}"]
+    for name in HEADER_ITEMS:
+        assert str(header.get_attribute(name)) == str(source.get_attribute(name)), name
+    assert [str(v) for v in header.get_attributes("voltage_map")] == \
+           [str(v) for v in source.get_attributes("voltage_map")]
+    for name in ("operating_conditions", "input_voltage", "output_voltage"):
+        assert group_items(header, name) == group_items(source, name), name
+    conditions = header.get_group("operating_conditions")
+    assert float(conditions.get_attribute("temperature")) == kit.corner(corner_name).temp
+    assert float(conditions.get_attribute("voltage")) == kit.corner(corner_name).vdd
+
+
+SLOW = "slow_1p08V_3p0V_125C"
+
+
+@pytest.mark.parametrize("old, new, name, value", [
+    ("slew_upper_threshold_pct_rise : 90;", "slew_upper_threshold_pct_rise : 80;",
+     "slew_upper_threshold_pct_rise", "80"),
+    ("nom_voltage : 1.08;",                 "nom_voltage : 1.07;",
+     "nom_voltage", "1.07"),
+    ("time_unit : \"1ns\";",                "time_unit : \"1ps\";",
+     "time_unit", "\"1ps\""),
+])
+def test_header_follows_a_changed_kit_item(tmp_path, monkeypatch, old, new, name, value):
+    source = kit.io_liberty(SLOW).read_text()
+    assert source.count(old) == 1, old
+    copy = tmp_path / "kit.lib"
+    copy.write_text(source.replace(old, new))
+    monkeypatch.setattr(kit, "io_liberty", lambda corner, kit_name=None: copy)
+    header = header_of(writer.write_header(SLOW, tmp_path / "header.lib"))
+    assert str(header.get_attribute(name)) == value
+
+
+def test_header_follows_a_changed_kit_group_and_map(tmp_path, monkeypatch):
+    source = kit.io_liberty(SLOW).read_text()
+    copy = tmp_path / "kit.lib"
+    copy.write_text(source.replace("voltage_map (iovdd, 3);", "voltage_map (iovdd, 2.9);")
+                          .replace("    temperature : 125;", "    temperature : 124;"))
+    monkeypatch.setattr(kit, "io_liberty", lambda corner, kit_name=None: copy)
+    header = header_of(writer.write_header(SLOW, tmp_path / "header.lib"))
+    supply = {str(v[0]): float(v[1]) for v in header.get_attributes("voltage_map")}
+    assert supply["iovdd"] == 2.9
+    conditions = header.get_group("operating_conditions")
+    assert float(conditions.get_attribute("temperature")) == 124
+
+
+@pytest.mark.parametrize("line", ["slew_derate_from_library : 1;", "nom_process : 1;",
+                                  "input_threshold_pct_rise : 50;"])
+def test_header_refuses_a_kit_liberty_missing_an_item(tmp_path, monkeypatch, line):
+    source = kit.io_liberty(SLOW).read_text()
+    assert source.count(line) == 1, line
+    copy = tmp_path / "kit.lib"
+    copy.write_text(source.replace(line, ""))
+    monkeypatch.setattr(kit, "io_liberty", lambda corner, kit_name=None: copy)
+    with pytest.raises(LibertyWriterError, match=line.split()[0]):
+        writer.write_header(SLOW, tmp_path / "header.lib")
+    assert not (tmp_path / "header.lib").exists()
+
+
 @pytest.mark.parametrize("temperature, flagged", [(125, False), (126, True),
                                                    (-40, False), (-41, True)])
 def test_header_for_a_corner_the_kit_does_not_ship(tmp_path, temperature, flagged):

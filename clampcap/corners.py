@@ -1,0 +1,321 @@
+# ------------------------------------------------------------------------------
+# corners.py                 report and checks across the shipped corners
+# ------------------------------------------------------------------------------
+#
+# Reads the records and proofs that `make library` left at each corner and
+# writes one report across them: each pin's value at every corner beside the
+# shipped one, the kit median per class, the path check and the .ac check per
+# pin, and the written cells. Its checks against signoff/pending are those no
+# single corner can make: the rise and fall swap fault is judged on every
+# measured pin of every corner.
+
+import sys
+from pathlib import Path
+
+import pandas as pd
+
+from clampcap import gates, kit, records
+from clampcap.records import read_frame
+
+RECORD_DIR = kit.build_dir() / "records"
+PROOF_DIR  = kit.build_dir() / "proofs"
+RULE       = "-" * 78
+FIGURES    = ("capacitance", "rise_capacitance", "fall_capacitance")
+PRESENT_KEY = "clampcap:liberty:{corner}/present"
+
+
+class CornersError(RuntimeError):
+    pass
+
+
+# ---- one corner --------------------------------------------------------------
+
+def _read(path, what):
+    if not Path(path).is_file():
+        raise CornersError(f"{what} missing: {path}")
+    frame = read_frame(path, what, CornersError)[0]
+    if frame.empty:
+        raise CornersError(f"{what} is empty: {path}")
+    return frame
+
+
+def _numbers(frame, columns, what):
+    frame = frame.copy()
+    for column in columns:
+        if column not in frame.columns:
+            raise CornersError(f"{what}: column {column} missing")
+        values = pd.to_numeric(frame[column], errors="coerce")
+        if values.isna().any():
+            row = int(values.isna().to_numpy().nonzero()[0][0])
+            raise CornersError(f"{what}: {column} is {frame[column].iloc[row]!r} at "
+                               f"row {row + 2}, not a number")
+        frame[column] = values
+    return frame
+
+
+def _passes(frame, what):
+    text = frame["passes"].astype(str).str.strip().str.lower()
+    if not text.isin(["true", "false"]).all():
+        raise CornersError(f"{what}: passes column holds {sorted(set(text))}")
+    return frame.assign(passes=text == "true")
+
+
+def read_corner(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
+    """Records and proofs of one corner, each checked as it is read."""
+    folder = Path(proof_dir) / corner_name
+    if not (Path(record_dir) / corner_name).is_dir():
+        raise CornersError(f"{corner_name} is not built: no records in "
+                           f"{Path(record_dir) / corner_name}")
+    try:
+        summary = records.check_records(Path(record_dir) / corner_name, corner_name)[0]
+    except records.RecordError as error:
+        raise CornersError(str(error)) from None
+    summary = _numbers(summary, ["capacitance_ff", "rise_capacitance_ff",
+                                 "fall_capacitance_ff"], f"{corner_name} summary")
+    values  = _numbers(_read(folder / "kit_values.csv", f"{corner_name} kit comparison"),
+                       ["measured_ff", "shipped_ff", "error_pct"],
+                       f"{corner_name} kit comparison")
+    medians = _passes(_numbers(_read(folder / "kit_median.csv", f"{corner_name} kit median"),
+                               ["median_abs_error_pct", "values"],
+                               f"{corner_name} kit median"), f"{corner_name} kit median")
+    path    = _passes(_numbers(_read(folder / "path_check.csv", f"{corner_name} path check"),
+                               ["error_pct", "driver_error_pct"],
+                               f"{corner_name} path check"), f"{corner_name} path check")
+    ac      = _passes(_read(folder / "ac_check.csv", f"{corner_name} .ac check"),
+                      f"{corner_name} .ac check")
+    ac      = ac.assign(error_ff=pd.to_numeric(ac["error_ff"], errors="coerce"))
+    gate_rows = _passes(_read(folder / "gates.csv", f"{corner_name} gates"),
+                        f"{corner_name} gates")
+    listing = folder / "written_cells.txt"
+    if not listing.is_file():
+        raise CornersError(f"{corner_name} written cell list missing: {listing}")
+    return dict(summary=summary, values=values, medians=medians, path=path, ac=ac,
+                gates=gate_rows, written=listing.read_text().split())
+
+
+def read_corners(corner_names, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
+    if not corner_names:
+        raise CornersError("no corner named")
+    for name in corner_names:
+        kit.corner(name)
+    if len(set(corner_names)) != len(corner_names):
+        raise CornersError("a corner is named twice")
+    return {name: read_corner(name, record_dir, proof_dir) for name in corner_names}
+
+
+# ---- tables ------------------------------------------------------------------
+
+def _pin_keys(data):
+    keys = set()
+    for corner in data.values():
+        keys |= {(c, p) for c, p in corner["summary"][["cell", "pin"]]
+                 .itertuples(index=False)}
+    return sorted(keys)
+
+
+def _header(data, first):
+    return f"{first} " + " ".join(f"{name:>21}" for name in data)
+
+
+def value_table(data):
+    """Per pin and figure: measured over shipped at each corner (fF)."""
+    lines = [_header(data, f"{'cell':<22} {'pin':<6} {'figure':<16}")]
+    for cell, pin in _pin_keys(data):
+        for figure in FIGURES:
+            cells = []
+            for name, corner in data.items():
+                values = corner["values"]
+                row = values[(values["cell"] == cell) & (values["pin"] == pin)
+                             & (values["figure"] == figure)]
+                if len(row) > 1:
+                    raise CornersError(f"{name}: {cell}/{pin} {figure} compared "
+                                       f"{len(row)} times")
+                mark = "*" if cell in corner["written"] else " "
+                cells.append(f"{'':>21}" if row.empty else
+                             f"{row['measured_ff'].iloc[0]:>8.2f} /{row['shipped_ff'].iloc[0]:>8.2f}"
+                             f" {mark}  ")
+            lines.append(f"{cell:<22} {pin:<6} {figure:<16} " + " ".join(cells))
+    return "\n".join(lines)
+
+
+def median_table(data):
+    """Median absolute error (%) per pin class and corner."""
+    classes = sorted({c for corner in data.values()
+                      for c in corner["medians"]["pin_class"]})
+    lines = [_header(data, f"{'pin class':<18}")]
+    for pin_class in classes:
+        cells = []
+        for name, corner in data.items():
+            row = corner["medians"][corner["medians"]["pin_class"] == pin_class]
+            if len(row) > 1:
+                raise CornersError(f"{name}: {len(row)} kit median rows for {pin_class}")
+            cells.append(f"{'':>21}" if row.empty else
+                         f"{row['median_abs_error_pct'].iloc[0]:>8.1f} %  "
+                         f"{'pass' if row['passes'].iloc[0] else 'miss':<9}")
+        lines.append(f"{pin_class:<18} " + " ".join(cells))
+    return "\n".join(lines)
+
+
+def largest_by_magnitude(values):
+    """The value of largest magnitude, the positive one on a tie."""
+    values = [float(v) for v in values]
+    return max(values, key=lambda v: (abs(v), v)) if values else float("nan")
+
+
+def path_table(data):
+    """Per core pin and corner: worst max and min error, worst driver error (%)."""
+    lines = [_header(data, f"{'cell':<22} {'pin':<6} {'analysis':<8}")]
+    pins = sorted({(c, p) for corner in data.values()
+                   for c, p in corner["path"][["cell", "pin"]].itertuples(index=False)})
+    for cell, pin in pins:
+        for analysis in ("max", "min"):
+            cells = []
+            for corner in data.values():
+                rows = corner["path"]
+                rows = rows[(rows["cell"] == cell) & (rows["pin"] == pin)
+                            & (rows["analysis"] == analysis)]
+                if rows.empty:
+                    cells.append(f"{'':>21}")
+                    continue
+                cells.append(f"{largest_by_magnitude(rows['error_pct']):>+7.1f} "
+                             f"({largest_by_magnitude(rows['driver_error_pct']):>+5.1f}) "
+                             f"{'pass' if rows['passes'].all() else 'miss':<4}")
+            lines.append(f"{cell:<22} {pin:<6} {analysis:<8} " + " ".join(cells))
+    return "\n".join(lines)
+
+
+def ac_table(data):
+    """Per pin and corner: worst .ac error (fF) and misses over comparisons."""
+    lines = [_header(data, f"{'cell':<22} {'pin':<6}")]
+    for cell, pin in _pin_keys(data):
+        cells = []
+        for corner in data.values():
+            rows = corner["ac"]
+            rows = rows[(rows["cell"] == cell) & (rows["pin"] == pin)]
+            if rows.empty:
+                cells.append(f"{'':>21}")
+                continue
+            misses = int((~rows["passes"]).sum())
+            worst = largest_by_magnitude(rows["error_ff"].dropna())
+            cells.append(f"{worst:>+7.1f} fF {f'{misses}/{len(rows)}':>7}  ")
+        lines.append(f"{cell:<22} {pin:<6} " + " ".join(cells))
+    return "\n".join(lines)
+
+
+def written_table(data):
+    lines = [f"{'corner':<22} {'written cells':<14} misses"]
+    for name, corner in data.items():
+        missing = corner["gates"][~corner["gates"]["passes"]]
+        pins = sorted({f"{c}/{p}" for c, p in missing[["cell", "pin"]]
+                       .itertuples(index=False)})
+        lines.append(f"{name:<22} {len(corner['written']):<14} "
+                     f"{len(pins)} pin(s): " + (", ".join(pins) if pins else "none"))
+    return "\n".join(lines)
+
+
+def _section(number, title, sentences, body):
+    return f"{number}. {title}\n{RULE}\n{sentences}\n\n{body}\n"
+
+
+def build_report(data):
+    conditions = "\n".join(
+        f"{c.name:<22} {c.mos:<4} {c.rc:<8} {c.vdd:>5.2f} {c.iovdd:>6.2f} {c.temp:>6g}  "
+        f"sg13g2_stdcell_{c.stdcell}"
+        for c in (kit.corner(name) for name in data))
+    sections = [
+        "clampcap report across corners\n"
+        "generated by clampcap.corners from the records and proofs of `make library` "
+        "at each corner below (`make corners`)\n",
+        _section(1, "Corners",
+                 "The table below gives each corner's sections, supplies (V), "
+                 "temperature (C) and the stdcell Liberty of the path check.",
+                 f"{'corner':<22} {'MOS':<4} {'RES/CAP':<8} {'vdd':>5} {'iovdd':>6} "
+                 f"{'temp':>6}  stdcell Liberty\n" + conditions),
+        _section(2, "Pin capacitance across corners",
+                 "The table below gives each pin's measured value over the shipped "
+                 "one (fF) at every corner: the mean capacitance, rise_capacitance "
+                 "and fall_capacitance that the candidate library holds. A * marks a "
+                 "cell of that corner's written library.",
+                 value_table(data)),
+        _section(3, "Kit median per class",
+                 "The table below gives the median absolute error (%) of every "
+                 "measured value of a pin class against the shipped library of the "
+                 "same corner; the limit is the specification's 25 % on the plain "
+                 "netlist.",
+                 median_table(data)),
+        _section(4, "Path check per pin",
+                 "The table below gives, per core pin and corner, the error (%) of "
+                 "OpenSTA's delay against ngspice of largest magnitude over the "
+                 "pin's states and edges, with the driver's own error on an ideal "
+                 "load in brackets; the limit is the specification's 10 %.",
+                 path_table(data)),
+        _section(5, ".ac check per pin",
+                 "The table below gives, per pin and corner, the .ac comparison of "
+                 "largest magnitude (fF) and the misses over all comparisons; the "
+                 "limit is the specification's 5 % or 10 fF.",
+                 ac_table(data)),
+        _section(6, "Written libraries",
+                 "The table below gives the count of written cells per corner and "
+                 "each pin that misses a gate; each such pin stands on "
+                 "signoff/pending keyed by cell, corner and pin.",
+                 written_table(data)),
+    ]
+    return "\n".join(sections)
+
+
+# ---- checks against signoff/pending ------------------------------------------
+
+def all_summaries(data):
+    return pd.concat([corner["summary"].assign(corner=name)
+                      for name, corner in data.items()], ignore_index=True)
+
+
+def check_pending(data, pending_path):
+    """Problems that no single corner can find."""
+    rows, problems = gates.read_pending(pending_path)
+    problems += gates.check_swap_row(all_summaries(data), pending_path)
+    for name in data:
+        key = PRESENT_KEY.format(corner=name)
+        if key in rows:
+            problems.append(f"{key}: {name} is built, its present row must leave "
+                            f"the pending list")
+    return problems
+
+
+# ---- command line ------------------------------------------------------------
+
+def main(argv=None):
+    parser = kit.Parser(prog="python3 -m clampcap.corners",
+                        description="report and checks across corners")
+    parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS),
+                        help="corners to read (default the six shipped conditions)")
+    parser.add_argument("--out", help="report file to write")
+    parser.add_argument("--pending", help="check the swap fault row and the corner "
+                                          "rows against this pending list")
+    args = kit.parse(parser, argv, "corners")
+    if args is None:
+        return 1
+    try:
+        if args.out and Path(args.out).is_dir():
+            raise CornersError(f"--out {args.out} is a folder, not a file")
+        if args.pending:
+            kit.readable_file(args.pending, "pending list")
+        data = read_corners(args.corners)
+        problems = check_pending(data, args.pending) if args.pending else []
+        if args.out:
+            Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.out).write_text(build_report(data))
+            print(f"corners: {args.out}")
+    except (CornersError, gates.GateError, kit.KitError) as error:
+        print(f"corners: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"corners: {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
+    for problem in problems:
+        print(f"corners: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
