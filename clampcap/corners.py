@@ -132,8 +132,8 @@ def value_table(data):
                                        f"{len(row)} times")
                 mark = "*" if cell in corner["written"] else " "
                 cells.append(f"{'':>21}" if row.empty else
-                             f"{row['measured_ff'].iloc[0]:>8.2f} /{row['shipped_ff'].iloc[0]:>8.2f}"
-                             f" {mark}  ")
+                             f"{row['measured_ff'].iloc[0]:>8.2f} / "
+                             f"{row['shipped_ff'].iloc[0]:>8.2f} {mark}")
             lines.append(f"{cell:<22} {pin:<6} {figure:<16} " + " ".join(cells))
     return "\n".join(lines)
 

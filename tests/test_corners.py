@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------------------
+# test_corners.py            report and checks across corners
+# ------------------------------------------------------------------------------
+#
+# Records and proofs are made up, one set a corner, with values that differ
+# between corners so that a column taken from the wrong corner shows.
+
+import pandas as pd
+import pytest
+
+from clampcap import corners, gates, kit, records, sweep
+from test_records import PINS, SLEWS, ramp_rows
+
+TYPICAL = "typ_1p2V_3p3V_25C"
+SLOW    = "slow_1p08V_3p0V_125C"
+SHIFT   = {TYPICAL: 0.0, SLOW: 5.0}          # fF added at each corner
+
+
+def corner_run(folder, name):
+    ramps = ramp_rows().assign(corner=name)
+    ramps["capacitance_ff"] += SHIFT[name]
+    summary = sweep.summarise_pins(ramps)
+    out = folder / "records" / name
+    out.mkdir(parents=True)
+    ramps.to_csv(out / "ramps.csv", index=False, float_format="%.6g")
+    summary.to_csv(out / "summary.csv", index=False, float_format="%.6g")
+    records.selection_frame(name, PINS, {p.key: SLEWS for p in PINS}) \
+        .to_csv(out / records.SELECTION_NAME, index=False)
+
+    proofs = folder / "proofs" / name
+    proofs.mkdir(parents=True)
+    pins = [(p.cell, p.pin, p.pin_class) for p in PINS]
+    shift = SHIFT[name]
+    pd.DataFrame([dict(cell=c, pin=p, figure=f, measured_ff=40.0 + shift,
+                       shipped_ff=42.0 + 2 * shift, error_pct=-4.8)
+                  for c, p, _ in pins for f in corners.FIGURES]) \
+        .to_csv(proofs / "kit_values.csv", index=False)
+    pd.DataFrame([dict(pin_class=k, netlist="plain", values=7, cells=1,
+                       median_abs_error_pct=5.0 + shift, median_error_pct=-5.0,
+                       limit_pct=25, passes=True) for _, _, k in pins]) \
+        .to_csv(proofs / "kit_median.csv", index=False)
+    pd.DataFrame([dict(cell="sg13g2_IOPadOut4mA", pin="c2p", state="none", edge=edge,
+                       analysis=analysis, error_pct=error + shift,
+                       driver_error_pct=3.0, passes=abs(error + shift) <= 10)
+                  for edge in ("rise", "fall")
+                  for analysis, error in (("max", 8.0), ("min", -2.0))]) \
+        .to_csv(proofs / "path_check.csv", index=False)
+    pd.DataFrame([dict(cell=c, pin=p, state="none", kind="window", edge="rise",
+                       error_ff=1.0 + shift, passes=True) for c, p, _ in pins]) \
+        .to_csv(proofs / "ac_check.csv", index=False)
+    pd.DataFrame([dict(cell=c, pin=p, gate="path_check",
+                       passes=not (shift and p == "c2p"), figure="x", limit="10 %")
+                  for c, p, _ in pins]).to_csv(proofs / "gates.csv", index=False)
+    written = [c for c, p, _ in pins if not (shift and p == "c2p")]
+    (proofs / "written_cells.txt").write_text("".join(f"{c}\n" for c in written))
+    return folder / "records", folder / "proofs"
+
+
+def both(tmp_path):
+    for name in (TYPICAL, SLOW):
+        record_dir, proof_dir = corner_run(tmp_path, name)
+    return corners.read_corners([TYPICAL, SLOW], record_dir, proof_dir)
+
+
+# ---- report ------------------------------------------------------------------
+
+def test_report_gives_each_corner_beside_the_shipped_value(tmp_path):
+    text = corners.build_report(both(tmp_path))
+    for title in ("1. Corners", "2. Pin capacitance across corners",
+                  "3. Kit median per class", "4. Path check per pin",
+                  "5. .ac check per pin", "6. Written libraries"):
+        assert title in text
+    line = next(l for l in text.splitlines()
+                if l.startswith("sg13g2_IOPadIn") and " capacitance " in l)
+    # typ, then slow: measured over shipped, and the written mark
+    assert line.split()[3:] == ["40.00", "/", "42.00", "*", "45.00", "/", "52.00", "*"]
+    median = next(l for l in text.splitlines() if l.startswith("pad input"))
+    assert median.split()[2:] == ["5.0", "%", "pass", "10.0", "%", "pass"]
+    # the slow corner misses the path check on c2p and writes no Out cell
+    path = next(l for l in text.splitlines()
+                if l.startswith("sg13g2_IOPadOut4mA") and " max " in l)
+    assert path.split()[3:] == ["+8.0", "(", "+3.0)", "pass", "+13.0", "(", "+3.0)",
+                                "miss"]
+    written = text.split("6. Written libraries")[1]
+    written = next(l for l in written.splitlines() if l.startswith(SLOW))
+    assert "1 pin(s): sg13g2_IOPadOut4mA/c2p" in written
+
+
+@pytest.mark.parametrize("values, largest", [([3.0, -4.0], -4.0), ([-4.0, 3.0], -4.0),
+                                             ([4.0, -4.0], 4.0), ([-4.0, 4.0], 4.0)])
+def test_largest_by_magnitude_in_both_orders(values, largest):
+    assert corners.largest_by_magnitude(values) == largest
+
+
+def test_an_unbuilt_corner_fails(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path, TYPICAL)
+    with pytest.raises(corners.CornersError, match=f"{SLOW} is not built"):
+        corners.read_corners([TYPICAL, SLOW], record_dir, proof_dir)
+
+
+@pytest.mark.parametrize("name", ["kit_values.csv", "kit_median.csv", "path_check.csv",
+                                  "ac_check.csv", "gates.csv", "written_cells.txt"])
+def test_a_missing_proof_fails(tmp_path, name):
+    record_dir, proof_dir = corner_run(tmp_path, TYPICAL)
+    (proof_dir / TYPICAL / name).unlink()
+    with pytest.raises(corners.CornersError, match="missing"):
+        corners.read_corners([TYPICAL], record_dir, proof_dir)
+
+
+def test_garbled_values_fail(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path, TYPICAL)
+    path = proof_dir / TYPICAL / "kit_values.csv"
+    frame = pd.read_csv(path).astype({"shipped_ff": object})
+    frame.loc[0, "shipped_ff"] = "abc"
+    frame.to_csv(path, index=False)
+    with pytest.raises(corners.CornersError, match="shipped_ff is 'abc' at row 2"):
+        corners.read_corners([TYPICAL], record_dir, proof_dir)
+    frame.loc[0, "shipped_ff"] = 42.0
+    frame.to_csv(path, index=False)
+    (proof_dir / TYPICAL / "gates.csv").write_text("cell,pin,passes\nx,y,maybe\n")
+    with pytest.raises(corners.CornersError, match="passes column"):
+        corners.read_corner(TYPICAL, record_dir, proof_dir)
+
+
+def test_unknown_or_doubled_corner_fails(tmp_path):
+    with pytest.raises(kit.KitError, match="unknown corner"):
+        corners.read_corners(["nokit"], tmp_path, tmp_path)
+    with pytest.raises(corners.CornersError, match="twice"):
+        corners.read_corners([TYPICAL, TYPICAL], tmp_path, tmp_path)
+
+
+# ---- checks ------------------------------------------------------------------
+
+def test_present_row_of_a_built_corner_fails(tmp_path):
+    data = both(tmp_path)
+    row, difference = gates.largest_edge_difference(corners.all_summaries(data))
+    swap = (f"{gates.SWAP_KEY}  largest {difference:.2f} fF on {row['cell']} "
+            f"{row['pin']} at {row['corner']}\n")
+    pending = tmp_path / "pending"
+    pending.write_text(swap)
+    assert corners.check_pending(data, pending) == []
+    pending.write_text(swap + f"clampcap:liberty:{SLOW}/present  not built\n")
+    problems = corners.check_pending(data, pending)
+    assert len(problems) == 1 and f"{SLOW} is built" in problems[0]
+
+
+def test_command_line_names_a_missing_corner_in_one_line(tmp_path, capsys):
+    assert corners.main(["--corners", "nokit"]) == 1
+    assert capsys.readouterr().err.strip().count("\n") == 0
