@@ -105,8 +105,9 @@ CORNER_REPORT := reports/clampcap_corners.txt
 
 corners:
 	for corner in $(CORNERS); do \
-	  echo "corners: $$corner"; \
-	  $(MAKE) --no-print-directory library check CORNER=$$corner || exit 1; done
+	  begin=$$(date +%s); echo "corners: $$corner"; \
+	  $(MAKE) --no-print-directory library check CORNER=$$corner || exit 1; \
+	  echo "corners: $$corner built in $$(( $$(date +%s) - begin )) s"; done
 	$(PYTHON) -m clampcap.corners --pending signoff/pending --out $(CORNER_REPORT)
 
 samples: corners
@@ -129,8 +130,9 @@ release:
 	signoff run signoff/clampcap.toml --release | tee build/release.log
 	tail -n 1 build/release.log | grep -q '^SIGNOFF PASS'
 
-benchmark: candidate
-	$(PYTHON) scripts/benchmark.py --corner $(CORNER) $(JOBS_FLAG)
+# signoff's run needs the candidate library of every corner: run make corners first
+benchmark: stage
+	$(PYTHON) scripts/benchmark.py $(JOBS_FLAG)
 
 clean:
 	rm -rf build

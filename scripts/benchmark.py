@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------------------
-# benchmark.py               ngspice cost per pin-state, against signoff
+# benchmark.py               ngspice cost per corner, against signoff
 # ------------------------------------------------------------------------------
 #
-# A report, not a gate: it runs every ramp deck of the pin table afresh (the
-# cache is bypassed), prints what each pin-state cost, then times signoff's
-# whole run on the candidate library that make built and gives the ratio.
+# A report, not a gate: it runs every ramp deck of the pin table afresh at
+# each corner asked (the cache is bypassed), prints what each pin-state and
+# each corner cost, then times signoff's whole run on the candidate libraries
+# that `make corners` built and gives the ratio.
 
 import json
 import subprocess
@@ -78,10 +79,27 @@ def run_signoff(configuration=CONFIGURATION, report=SIGNOFF_REPORT):
 
 # ---- command line ------------------------------------------------------------
 
+def corner_table(corner_name, jobs, results, wall, workers):
+    print(f"\nbenchmark, corner {corner_name}, {len(jobs)} pin-states, ramp decks run "
+          f"afresh on {workers} workers")
+    print(f"{'cell':<22} {'pin':<6} {'state':<14} {'slews':>5} {'points':>8} {'seconds':>8}")
+    for (pin, state, deck), result in zip(jobs, results):
+        print(f"{pin.cell:<22} {pin.pin:<6} {kit.state_label(state):<14} "
+              f"{len(deck.outputs):>5} {sum(result.points.values()):>8} "
+              f"{result.seconds:>8.2f}")
+    points  = sum(sum(r.points.values()) for r in results)
+    seconds = sum(r.seconds for r in results)
+    print(f"{'whole characterisation':<49} {points:>8} {seconds:>8.2f}  "
+          f"(wall {wall:.2f} s)")
+    return points, seconds
+
+
 def main(argv=None):
-    parser = kit.Parser(description="time every ramp deck and signoff's run")
-    parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
-                        help=f"corner name (default {kit.DEFAULT_CORNER})")
+    parser = kit.Parser(description="time every ramp deck at each corner and "
+                                    "signoff's run")
+    parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS),
+                        type=kit.corner_argument,
+                        help="corners to run (default the six shipped conditions)")
     parser.add_argument("--jobs", type=characterise.worker_argument,
                         default=kit.worker_count(),
                         help="parallel ngspice runs (default the cores this process "
@@ -91,28 +109,29 @@ def main(argv=None):
     args = kit.parse(parser, argv, "benchmark")
     if args is None:
         return 1
+    totals = []
     try:
-        kit.corner(args.corner)
         staging.stage()
-        jobs = ramp_jobs(args.corner, characterise.select_pins(sample=False))
-        results, wall = run_afresh(jobs, args.jobs)
+        pins = characterise.select_pins(sample=False)
+        for name in args.corners:
+            jobs = ramp_jobs(name, pins)
+            results, wall = run_afresh(jobs, args.jobs)
+            totals.append((name, len(jobs), *corner_table(name, jobs, results, wall,
+                                                          args.jobs), wall))
         signoff = None if args.no_signoff else run_signoff()
     except (BenchmarkError, kit.KitError, runner.RunError, characterise.CharacteriseError,
             decks.DeckError, staging.StagingError) as error:
         print(f"benchmark: {error}", file=sys.stderr)
         return 1
 
-    print(f"\nbenchmark, corner {args.corner}, {len(jobs)} pin-states, ramp decks run "
-          f"afresh on {args.jobs} workers")
-    print(f"{'cell':<22} {'pin':<6} {'state':<14} {'slews':>5} {'points':>8} {'seconds':>8}")
-    for (pin, state, deck), result in zip(jobs, results):
-        print(f"{pin.cell:<22} {pin.pin:<6} {kit.state_label(state):<14} "
-              f"{len(deck.outputs):>5} {sum(result.points.values()):>8} "
-              f"{result.seconds:>8.2f}")
-    total_points = sum(sum(r.points.values()) for r in results)
-    total_seconds = sum(r.seconds for r in results)
-    print(f"{'whole characterisation':<49} {total_points:>8} {total_seconds:>8.2f}  "
-          f"(wall {wall:.2f} s)")
+    print(f"\n{'corner':<22} {'pin-states':>10} {'points':>9} {'ngspice s':>10} "
+          f"{'wall s':>8}")
+    for name, count, points, seconds, wall in totals:
+        print(f"{name:<22} {count:>10} {points:>9} {seconds:>10.1f} {wall:>8.1f}")
+    wall = sum(t[4] for t in totals)
+    print(f"{'all corners':<22} {sum(t[1] for t in totals):>10} "
+          f"{sum(t[2] for t in totals):>9} {sum(t[3] for t in totals):>10.1f} "
+          f"{wall:>8.1f}")
     if signoff is not None:
         signoff_wall, verdict, seconds = signoff
         simulating = sum(seconds.get(name, 0.0) for name in SIMULATING)

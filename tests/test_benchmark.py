@@ -56,6 +56,9 @@ def test_signoff_missing_from_path_fails(tmp_path, monkeypatch):
         benchmark.run_signoff(report=tmp_path / "report.json")
 
 
-def test_bad_corner_is_one_line(capsys):
-    assert benchmark.main(["--corner", "nokit"]) == 1
+@pytest.mark.parametrize("argv", [["--corners", "nokit"],
+                                  ["--corners", "typ_1p2V_3p3V_25C", "nokit"],
+                                  ["--corner", "typ_1p2V_3p3V_25C"]])
+def test_bad_corner_is_one_line(capsys, argv):
+    assert benchmark.main(argv) == 1
     assert capsys.readouterr().err.strip().count("\n") == 0
