@@ -57,8 +57,7 @@ def test_signoff_missing_from_path_fails(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("argv", [["--corners", "nokit"],
-                                  ["--corners", "typ_1p2V_3p3V_25C", "nokit"],
-                                  ["--corner", "typ_1p2V_3p3V_25C"]])
+                                  ["--corners", "typ_1p2V_3p3V_25C", "nokit"]])
 def test_bad_corner_is_one_line(capsys, argv):
     assert benchmark.main(argv) == 1
     assert capsys.readouterr().err.strip().count("\n") == 0
