@@ -100,9 +100,11 @@ the count of the total, the deck and its seconds, or `cached`. Other targets are
 | target           | does                                                           |
 |------------------|----------------------------------------------------------------|
 | make check       | the miss list and the proofs against signoff/pending, the written library against the gates |
-| make sample      | copies the built libraries into liberty/ (committed samples)   |
+| make corners     | `make library check` at each of the six shipped corners, then reports/clampcap_corners.txt and the checks across corners (the swap fault row) against signoff/pending; CI runs it |
+| make sample      | copies the built libraries of CORNER into liberty/ (committed samples) |
+| make samples     | `make corners`, then the samples of all six corners            |
 | make signoff     | `signoff run signoff/clampcap.toml`                            |
-| make benchmark   | ngspice points and seconds per pin-state, run afresh, and the ratio to signoff's whole run on the candidate library |
+| make benchmark   | ngspice points and seconds per pin-state and per corner, run afresh, and the ratio to signoff's whole run on the six candidate libraries (run `make corners` first) |
 | make clean-cache | removes the ngspice cache, build/cache, and the run folders     |
 | make clean       | removes build/, the virtual environment included               |
 
