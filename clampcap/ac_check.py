@@ -41,6 +41,7 @@ KNOT_PCT        = 5.0                    # % of the swing
 START_PCT       = (12.5, 47.5, 82.5)     # mid-knot starting points
 WINDOW_PCT      = (10.0, 90.0)           # slew thresholds
 GRID_PCT        = 1.0                    # window integral step
+ENDS_TOLERANCE  = 1e-9                   # of the ramp, time at a ramp end
 POINT_COUNT     = 3
 NO_STAGE_NOTE   = ("no first stage, so no switching band: every mid-knot position "
                    "allowed, gain not applicable")
@@ -309,6 +310,9 @@ def edge_charge(time, voltage, current, begin, end):
 
     current flows into the pin. The ramp end points are interpolated, and
     repeated time points dropped, so the pin voltage is strictly monotone.
+    A time point within ENDS_TOLERANCE of the ramp of an end is that end:
+    ngspice can place its breakpoint one rounding step past the time that
+    the deck prints, where the pin has not yet moved.
     """
     time    = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
@@ -325,7 +329,8 @@ def edge_charge(time, voltage, current, begin, end):
                            f"record {time[0]:.4g} to {time[-1]:.4g} s")
     keep = np.concatenate(([True], np.diff(time) > 0))
     time, voltage, current = time[keep], voltage[keep], current[keep]
-    inside = (time > begin) & (time < end)
+    slack = ENDS_TOLERANCE * (end - begin)
+    inside = (time > begin + slack) & (time < end - slack)
     segment_time = np.concatenate(([begin], time[inside], [end]))
     segment_v = np.interp(segment_time, time, voltage)
     segment_i = np.interp(segment_time, time, current)
