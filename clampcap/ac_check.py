@@ -17,10 +17,28 @@
 # A pin with no first stage (the pad of sg13g2_IOPadTriOut16mA) has no
 # switching band. Its points are chosen without a .dc deck, its gain is left
 # blank as not applicable, and its point rows say so in their note.
+#
+# The diode time constant is rs times the zero-bias junction capacitance of
+# each card at the corner's temperature, by the level-1 temperature equations
+# of ngspice 45 (tlevc 0): vj and cj0 move with the silicon gap through m, rs
+# with trs and trs2. The kit's tt adds no junction capacitance; its diffusion
+# capacitance at zero bias is 0.07 % of darea's at 125 C.
+#
+# Where the slowest index ramp of a pin and state is shorter than twenty time
+# constants (clampcap design review, finding R26), the point comparison fits a
+# reference ramp in its place. Its slew is fixed before any run: the slowest
+# index slew, doubled until the ramp reaches twenty time constants. Its deck
+# is the characterisation ramp deck holding that one ramp. Its figures stand
+# in this proof alone, never in a record that the Liberty writer reads. The
+# stale-hash check stays on the index deck, and the window comparison stays
+# on the written value at the slowest index slew. Each row names its ramp in
+# ramp_kind. The length limit judges the ramp that the points fit, so a
+# reference ramp still short fails every row of the pin and state.
 
+import math
 import sys
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -46,15 +64,17 @@ POINT_COUNT     = 3
 NO_STAGE_NOTE   = ("no first stage, so no switching band: every mid-knot position "
                    "allowed, gain not applicable")
 RAMP_TAU_LIMIT  = 20.0                   # least ramp over diode tau
+DOUBLINGS_MAX   = 16                     # reference slew search
+RAMP_KINDS      = ("index", "reference")
 EDGES           = ("rise", "fall")
 KINDS           = ("point", "window")
 FEMTO           = 1e15
 
 COLUMNS = ("corner", "cell", "pin", "state", "kind", "edge", "bias_v",
            "bias_pct", "gain", "ac_ff", "ac_repaired_ff", "repair_shift_pct",
-           "ramp_ff", "error_ff", "error_pct", "limit_ff", "passes", "slew_ns",
-           "ramp_ns", "diode_tau_ns", "ramp_over_tau", "ramp_hash", "ac_hash",
-           "note")
+           "ramp_ff", "error_ff", "error_pct", "limit_ff", "passes", "ramp_kind",
+           "slew_ns", "ramp_ns", "diode_tau_ns", "ramp_over_tau", "ramp_hash",
+           "ac_hash", "note")
 RECORD_NEEDS = ("corner", "cell", "pin", "state", "edge", "slew_ns",
                 "capacitance_ff", "deck_hash")
 RECORD_KEY   = ("corner", "cell", "pin", "state", "edge")
@@ -429,6 +449,19 @@ def window_capacitance(biases, values_ff):
 
 
 # ---- diode time constant -----------------------------------------------------
+# ngspice 45's own constants and diode temperature equations, tlevc 0
+
+KELVIN       = 273.15                    # K at 0 C
+REFERENCE_K  = 300.15                    # K, ngspice REFTEMP
+BOLTZMANN    = 1.38064852e-23            # J/K
+CHARGE       = 1.6021766208e-19          # C
+GAP_300      = 1.1150877                 # eV, silicon at REFERENCE_K
+GRADING_MAX  = 0.9                       # ngspice DIOgradingCoeffMax
+CARD_NAMES   = dict(rs=("rs",), cj0=("cj0", "cjo", "cj"), vj=("vj", "pb"),
+                    m=("m", "mj"), tnom=("tnom", "tref"), trs=("trs", "trs1"),
+                    trs2=("trs2",), tm1=("tm1",), tm2=("tm2",), tlevc=("tlevc",))
+CARD_NEEDS   = ("vj", "m", "tnom")       # where rs and cj0 are not zero
+
 
 def diode_libraries():
     subckts, cards = {}, {}
@@ -442,21 +475,90 @@ def diode_libraries():
     return subckts, cards
 
 
-def diode_time_constant(card, name="diode card"):
-    """rs times zero-bias junction capacitance, area-free (s)."""
+def card_value(card, key, name, default=None):
+    """One card value by any of its ngspice names; absent and no default fails."""
     values = card["values"]
-    rs = values.get("rs", 0.0)
-    cj = values.get("cj0", values.get("cj", values.get("cjo", 0.0)))
-    if not isinstance(rs, float) or not isinstance(cj, float):
-        raise AcCheckError(f"{name}: rs {rs!r} or junction capacitance {cj!r} is "
-                           f"not a number, no time constant")
-    return rs * cj
+    given = [alias for alias in CARD_NAMES[key] if alias in values]
+    if len(given) > 1:
+        raise AcCheckError(f"{name}: {key} given twice, as {' and '.join(given)}")
+    if not given:
+        if default is None:
+            raise AcCheckError(f"{name}: no {key}, no time constant")
+        return default
+    value = values[given[0]]
+    if not isinstance(value, float) or not math.isfinite(value):
+        raise AcCheckError(f"{name}: {given[0]} {value!r} is not a number, no time "
+                           f"constant")
+    return value
 
 
-def pin_diodes(cell, pin_name, netlist_path=None):
+def silicon_gap(kelvin):
+    """ngspice's silicon band gap (eV)."""
+    return 1.16 - 7.02e-4 * kelvin * kelvin / (kelvin + 1108.0)
+
+
+def potential_shift(kelvin):
+    """ngspice's pbfact: the gap's share of the junction potential (V)."""
+    thermal = BOLTZMANN * kelvin / CHARGE
+    gap = (-silicon_gap(kelvin) / (2 * BOLTZMANN * kelvin)
+           + GAP_300 / (2 * BOLTZMANN * REFERENCE_K))
+    return -2 * thermal * (1.5 * math.log(kelvin / REFERENCE_K) + CHARGE * gap)
+
+
+def junction_at(card, temp_c, name="diode card"):
+    """Zero-bias junction capacitance and potential (vj) at temp_c."""
+    cj0 = card_value(card, "cj0", name)
+    vj, grading = card_value(card, "vj", name), card_value(card, "m", name)
+    tnom = card_value(card, "tnom", name) + KELVIN
+    tm1, tm2 = card_value(card, "tm1", name, 0.0), card_value(card, "tm2", name, 0.0)
+    if card_value(card, "tlevc", name, 0.0) != 0.0:
+        raise AcCheckError(f"{name}: tlevc {card['values']['tlevc']:g}, only the "
+                           f"tlevc 0 equations are followed")
+    kelvin = float(temp_c) + KELVIN
+    step = kelvin - tnom
+    grading = min(grading * (1 + tm1 * step + tm2 * step * step), GRADING_MAX)
+
+    # nominal potential moved to REFERENCE_K
+    built_in = (vj - potential_shift(tnom)) / (tnom / REFERENCE_K)
+    capacitance = cj0 / (1 + grading * (4e-4 * (tnom - REFERENCE_K)
+                                        - (vj - built_in) / built_in))
+
+    # potential and capacitance at temp_c
+    potential = potential_shift(kelvin) + kelvin / REFERENCE_K * built_in
+    capacitance *= 1 + grading * (4e-4 * (kelvin - REFERENCE_K)
+                                  - (potential - built_in) / built_in)
+    return capacitance, potential
+
+
+def series_resistance_at(card, temp_c, name="diode card"):
+    """rs at temp_c, by trs and trs2."""
+    rs = card_value(card, "rs", name)
+    trs, trs2 = card_value(card, "trs", name, 0.0), card_value(card, "trs2", name, 0.0)
+    step = float(temp_c) - card_value(card, "tnom", name)
+    factor = 1 + trs * step + trs2 * step * step
+    if rs != 0.0 and not factor > 0:
+        raise AcCheckError(f"{name}: rs factor {factor:g} at {temp_c:g} C is not "
+                           f"positive")
+    return rs * factor if rs != 0.0 else 0.0
+
+
+def diode_time_constant(card, name, temp_c):
+    """rs times zero-bias junction capacitance at temp_c, area-free (s)."""
+    if not math.isfinite(float(temp_c)):
+        raise AcCheckError(f"{name}: temperature {temp_c!r} is not a number")
+    rs, cj0 = card_value(card, "rs", name), card_value(card, "cj0", name)
+    if rs == 0.0 or cj0 == 0.0:
+        return 0.0
+    for key in CARD_NEEDS:
+        card_value(card, key, name)
+    return series_resistance_at(card, temp_c, name) * junction_at(card, temp_c, name)[0]
+
+
+def pin_diodes(cell, pin_name, temp_c, netlist_path=None):
     """Diode subcircuit instances with a terminal on the pin's net.
 
-    Returns (instance path, diode subcircuit, largest rs * cj0 of its cards).
+    Returns (instance path, diode subcircuit, largest time constant of its
+    cards at temp_c).
     """
     netlist_path = Path(netlist_path or decks.staged_netlist())
     try:
@@ -493,21 +595,25 @@ def pin_diodes(cell, pin_name, netlist_path=None):
                     if absent:
                         raise AcCheckError(f"{where}: diode card "
                                            f"{', '.join(absent)} of {child} not found")
-                    taus = [diode_time_constant(cards[m], m) for m in models]
+                    taus = [diode_time_constant(cards[m], m, temp_c) for m in models]
                     found.append((where, child, max(taus, default=0.0)))
 
     walk(cell, cells[cell]["ports"], "xcell", 0)
     return found
 
 
-def largest_diode_tau(pin):
-    """Largest diode time constant (s) on the pin, or None without diodes."""
-    taus = [tau for _, _, tau in pin_diodes(pin.cell, pin.pin) if tau > 0]
+def largest_diode_tau(pin, temp_c):
+    """Largest diode time constant (s) on the pin at temp_c, None without."""
+    taus = [tau for _, _, tau in pin_diodes(pin.cell, pin.pin, temp_c) if tau > 0]
     return max(taus) if taus else None
 
 
+def ramp_length_ns(slew_ns, thresholds):
+    return slew_ns / ((thresholds[1] - thresholds[0]) / 100.0)
+
+
 def ramp_over_tau(pin, ramp_ns, tau_s):
-    """Slowest ramp over the largest diode time constant, NaN without diode.
+    """Ramp over the largest diode time constant, NaN without diode.
 
     A pad always carries the ESD diodes, so a pad pin without one means the
     netlist walk or the diode cards failed.
@@ -520,11 +626,45 @@ def ramp_over_tau(pin, ramp_ns, tau_s):
     return ramp_ns / (tau_s * 1e9)
 
 
-def judge_ramp_length(rows, ratio):
-    """Fail every row of a pin and state whose slowest ramp is too short."""
+def reference_slew(pin, slew_ns, tau_s, thresholds):
+    """Slowest index slew doubled until its ramp is twenty time constants."""
+    if tau_s is None or not (math.isfinite(tau_s) and tau_s > 0):
+        raise AcCheckError(f"{pin.key}: diode time constant {tau_s!r}, no "
+                           f"reference slew")
+    slew = float(slew_ns)
+    for _ in range(DOUBLINGS_MAX + 1):
+        if ramp_over_tau(pin, ramp_length_ns(slew, thresholds), tau_s) >= RAMP_TAU_LIMIT:
+            return slew
+        slew *= 2.0
+    raise AcCheckError(f"{pin.key}: {DOUBLINGS_MAX} doublings of {slew_ns:g} ns "
+                       f"stay under {RAMP_TAU_LIMIT:g} time constants")
+
+
+@dataclass(frozen=True)
+class ProofRamp:
+    kind:    str                         # index or reference
+    slew_ns: float
+    ramp_ns: float
+    ratio:   float                       # ramp over tau, NaN without diode
+
+
+def proof_ramp(pin, slew_ns, tau_s, thresholds):
+    """The ramp the points fit: the slowest index ramp, or the reference."""
+    ramp_ns = ramp_length_ns(slew_ns, thresholds)
+    ratio = ramp_over_tau(pin, ramp_ns, tau_s)
+    if np.isnan(ratio) or ratio >= RAMP_TAU_LIMIT:
+        return ProofRamp("index", float(slew_ns), ramp_ns, ratio)
+    slew = reference_slew(pin, slew_ns, tau_s, thresholds)
+    ramp_ns = ramp_length_ns(slew, thresholds)
+    return ProofRamp("reference", slew, ramp_ns, ramp_over_tau(pin, ramp_ns, tau_s))
+
+
+def judge_ramp_length(rows, ratio, kind="index"):
+    """Fail every row of a pin and state whose fitted ramp is too short."""
     if np.isnan(ratio) or ratio >= RAMP_TAU_LIMIT:
         return rows
-    note = (f"slowest ramp {ratio:.4g} diode time constants long, under the "
+    name = "slowest" if kind == "index" else kind
+    note = (f"{name} ramp {ratio:.4g} diode time constants long, under the "
             f"limit of {RAMP_TAU_LIMIT:g}")
     for row in rows:
         row["passes"] = False
@@ -648,6 +788,9 @@ def check_rows(rows, pin):
         missing = [name for name in needs if _absent(row.get(name))]
         if missing:
             raise AcCheckError(f"{where} lacks {', '.join(missing)}")
+        if row.get("ramp_kind") not in RAMP_KINDS:
+            raise AcCheckError(f"{where} names ramp {row.get('ramp_kind')!r}, not "
+                               f"{' or '.join(RAMP_KINDS)}")
         if not isinstance(row.get("passes"), (bool, np.bool_)):
             raise AcCheckError(f"{where} holds no pass or fail")
     return rows
@@ -705,7 +848,8 @@ class PinCheck:
     """Decks and rows of the proof for one pin and state.
 
     Everything that needs no ngspice run is settled on construction, the
-    stale-hash refusal among it, so a bad record fails before the first run.
+    stale-hash refusal and the ramp the points fit among it, so a bad record
+    fails before the first run.
     """
 
     def __init__(self, pin, state, cor, ramps, thresholds, kinds=KINDS, repair=True):
@@ -714,9 +858,9 @@ class PinCheck:
         self.slews   = characterise.pin_slews(pin, cor.name)
         self.slew_ns = float(max(self.slews))
         self.low, self.high = kit.swing(pin.domain, cor)
-        tau = largest_diode_tau(pin)
-        ramp_ns = self.slew_ns / ((thresholds[1] - thresholds[0]) / 100.0)
-        self.ratio = ramp_over_tau(pin, ramp_ns, tau)
+        tau = largest_diode_tau(pin, cor.temp)
+        ramp_ns = ramp_length_ns(self.slew_ns, thresholds)
+        self.proof = proof_ramp(pin, self.slew_ns, tau, thresholds)
         self.ramp = ramp_deck(pin, state, cor, thresholds, self.slews)
         key = runner.cache_key(self.ramp)[:16]
         written = {e: written_value(ramps, pin, state, self.slew_ns, e) for e in EDGES}
@@ -726,9 +870,24 @@ class PinCheck:
                                f"deck hash {' '.join(sorted(hashes))}, the ramp deck "
                                f"now {key}; the records are stale")
         self.written = {edge: value for edge, (value, _) in written.items()}
-        self.common = dict(slew_ns=self.slew_ns, ramp_ns=ramp_ns, ramp_hash=key,
-                           diode_tau_ns=(tau * 1e9 if tau else np.nan),
-                           ramp_over_tau=self.ratio)
+        tau_ns = tau * 1e9 if tau else np.nan
+        self.common = dict(ramp_kind="index", slew_ns=self.slew_ns, ramp_ns=ramp_ns,
+                           ramp_hash=key, diode_tau_ns=tau_ns,
+                           ramp_over_tau=ramp_over_tau(pin, ramp_ns, tau))
+
+        # the ramp the points fit
+        if self.proof.kind == "index":
+            self.fit_deck, self.fit_slews = self.ramp, self.slews
+            self.fitted = self.common
+        else:
+            self.fit_slews = [self.proof.slew_ns]
+            name = decks.deck_name("rampreference", pin, state, cor)
+            self.fit_deck = replace(ramp_deck(pin, state, cor, thresholds,
+                                              self.fit_slews), name=name)
+            self.fitted = dict(ramp_kind="reference", slew_ns=self.proof.slew_ns,
+                               ramp_ns=self.proof.ramp_ns,
+                               ramp_hash=runner.cache_key(self.fit_deck)[:16],
+                               diode_tau_ns=tau_ns, ramp_over_tau=self.proof.ratio)
         self.grid = window_grid(self.low, self.high)
         self.fit = self.curve = self.bias_error = None
         self.percents, self.notes = [], []
@@ -741,7 +900,7 @@ class PinCheck:
         """Decks that wait for no other deck, and the skips known already."""
         items = []
         if "point" in self.kinds:
-            items.append(Job(self.ramp, self._ramp_done,
+            items.append(Job(self.fit_deck, self._ramp_done,
                              characterise.crossing_check(self.pin, self.cor,
                                                          self.thresholds)))
             if self.pin.stage:
@@ -757,7 +916,7 @@ class PinCheck:
         return (False, True) if self.repair else (False,)
 
     def _ramp_done(self, deck, result):
-        self.fit = read_ramp(self.pin, self.cor, deck, result, self.slews)
+        self.fit = read_ramp(self.pin, self.cor, deck, result, self.fit_slews)
         return []
 
     def _dc_done(self, deck, result):
@@ -798,23 +957,25 @@ class PinCheck:
         rows = []
         if "point" in self.kinds and self.bias_error is not None:
             rows += [_row(self.cor, self.pin, self.state, "point", edge, passes=False,
-                          note=f"bias points: {self.bias_error}", **self.common)
+                          note=f"bias points: {self.bias_error}", **self.fitted)
                      for edge in EDGES]
         elif "point" in self.kinds:
             if self.fit is None:
-                raise AcCheckError(f"{self.pin.key}: no fit of the slowest ramp")
+                raise AcCheckError(f"{self.pin.key}: no fit of the {self.proof.kind} "
+                                   f"ramp")
             ac_ff, ac_key = self._values("point", False)
             repaired = (self._values("point", True)[0] if self.repair
                         else np.full(len(ac_ff), np.nan))
             rows += point_rows(self.pin, self.state, self.cor, self.percents,
                                self.curve, self.fit, ac_ff, repaired, ac_key,
-                               self.notes, self.common)
+                               self.notes, self.fitted)
         if "window" in self.kinds:
             values, ac_key = self._values("window", False)
             repaired = self._values("window", True)[0] if self.repair else None
             rows += window_rows(self.pin, self.state, self.cor, self.grid, values,
                                 repaired, ac_key, self.written, self.common)
-        return check_rows(judge_ramp_length(rows, self.ratio), self.pin)
+        return check_rows(judge_ramp_length(rows, self.proof.ratio, self.proof.kind),
+                          self.pin)
 
 
 # ---- corner ------------------------------------------------------------------
@@ -863,6 +1024,19 @@ def ac_check(corner_name, records_dir=RECORD_DIR, kinds=KINDS, repair=True,
     return frame
 
 
+def fitted_ramp(group):
+    """Kind, slew and ramp over tau of the points' ramp, else the window's."""
+    rows = group[group["kind"] == "point"]
+    rows = group if rows.empty else rows
+    ramps = rows[["ramp_kind", "slew_ns", "ramp_over_tau"]].drop_duplicates()
+    if len(ramps) != 1:
+        where = "/".join(str(v) for v in group[PIN_KEY].iloc[0])
+        raise AcCheckError(f"{where}: {len(ramps)} ramps among the "
+                           f"{rows['kind'].iloc[0]} rows, one expected")
+    kind, slew_ns, ratio = ramps.iloc[0]
+    return kind, float(slew_ns), float(ratio)
+
+
 def summary(frame):
     """Per pin and state: worst comparison, misses, largest repair shift."""
     picked = worst(frame).set_index(PIN_KEY)
@@ -872,13 +1046,14 @@ def summary(frame):
         shifts = group["repair_shift_pct"].dropna().to_numpy(dtype=float)
         # largest magnitude, the positive one on a tie
         shift = max(shifts, key=lambda s: (abs(s), s)) if shifts.size else np.nan
+        kind, slew_ns, ratio = fitted_ramp(group)
         rows.append(dict(zip(PIN_KEY, key), kind=row["kind"], edge=row["edge"],
                          bias_pct=row["bias_pct"], error_ff=row["error_ff"],
                          error_pct=row["error_pct"], limit_ff=row["limit_ff"],
                          comparisons=len(group),
                          misses=int((~group["passes"].astype(bool)).sum()),
-                         repair_shift_pct=shift,
-                         ramp_over_tau=float(group["ramp_over_tau"].iloc[0])))
+                         repair_shift_pct=shift, ramp_kind=kind,
+                         ramp_slew_ns=slew_ns, ramp_over_tau=ratio))
     return pd.DataFrame(rows)
 
 
@@ -907,13 +1082,14 @@ def _figure(value, width, decimals):
 
 def _table(frame):
     lines = [f"{'cell':<22} {'pin':<6} {'state':<15} {'kind':<6} {'edge':<4} "
-             f"{'bias %':>6} {'gain':>7} {'ac fF':>8} {'repair %':>8} {'ramp fF':>8} "
-             f"{'error fF':>8} {'limit':>6} passes"]
+             f"{'bias %':>6} {'gain':>7} {'ac fF':>8} {'repair %':>8} {'ramp':<9} "
+             f"{'slew ns':>7} {'ramp fF':>8} {'error fF':>8} {'limit':>6} passes"]
     for row in frame.itertuples(index=False):
         lines.append(f"{row.cell:<22} {row.pin:<6} {row.state:<15} {row.kind:<6} "
                      f"{row.edge:<4} {_figure(row.bias_pct, 6, 1)} "
                      f"{_figure(row.gain, 7, 3)} {row.ac_ff:>8.2f} "
-                     f"{_figure(row.repair_shift_pct, 8, 3)} {row.ramp_ff:>8.2f} "
+                     f"{_figure(row.repair_shift_pct, 8, 3)} {row.ramp_kind:<9} "
+                     f"{row.slew_ns:>7.3g} {row.ramp_ff:>8.2f} "
                      f"{row.error_ff:>8.2f} {row.limit_ff:>6.2f} {row.passes}")
     return "\n".join(lines)
 
@@ -921,14 +1097,15 @@ def _table(frame):
 def _summary_table(table):
     lines = [f"{'cell':<22} {'pin':<6} {'state':<15} {'worst at':<13} "
              f"{'error fF':>8} {'error %':>7} {'limit':>6} {'misses':>9} "
-             f"{'repair %':>8} {'ramp/tau':>8}"]
+             f"{'repair %':>8} {'fitted ramp':<17} {'ramp/tau':>8}"]
     for row in table.itertuples(index=False):
         place = "window" if row.kind == "window" else f"{row.bias_pct:g} %"
+        ramp = f"{row.ramp_kind} {row.ramp_slew_ns:g} ns"
         lines.append(f"{row.cell:<22} {row.pin:<6} {row.state:<15} "
                      f"{place + ' ' + row.edge:<13} {_figure(row.error_ff, 8, 2)} "
                      f"{_figure(row.error_pct, 7, 2)} {_figure(row.limit_ff, 6, 2)} "
                      f"{f'{row.misses}/{row.comparisons}':>9} "
-                     f"{_figure(row.repair_shift_pct, 8, 3)} "
+                     f"{_figure(row.repair_shift_pct, 8, 3)} {ramp:<17} "
                      f"{_figure(row.ramp_over_tau, 8, 2)}")
     return "\n".join(lines)
 

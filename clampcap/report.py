@@ -48,6 +48,19 @@ def numbers(frame, columns, what, blank=()):
     return frame
 
 
+def ramp_kinds(ac):
+    """Every .ac row names the ramp it used, index or reference."""
+    if "ramp_kind" not in ac.columns:
+        raise ReportError(".ac check record: column ramp_kind missing")
+    kinds = ac["ramp_kind"].astype(str).str.strip()
+    bad = ~kinds.isin(["index", "reference"])
+    if bad.any():
+        row = int(bad.to_numpy().nonzero()[0][0])
+        raise ReportError(f".ac check record: ramp_kind is {ac['ramp_kind'].iloc[row]!r} "
+                          f"at row {row + 2}, not index or reference")
+    return ac
+
+
 def _table(frame, columns):
     missing = [c for c in columns if c not in frame.columns]
     if missing:
@@ -124,11 +137,12 @@ def build_report(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
         raise ReportError(str(error)) from None
     ramps   = numbers(ramps, ["slew_ns", "capacitance_ff", "static_ff", "miller_ff",
                               "points"], "ramp record")
-    ac      = numbers(_read(proofs / "ac_check.csv", ".ac check record"),
+    ac      = ramp_kinds(numbers(_read(proofs / "ac_check.csv", ".ac check record"),
                       ["bias_pct", "gain", "ac_ff", "ac_repaired_ff", "ramp_ff",
-                       "error_ff", "error_pct"], ".ac check record",
+                       "error_ff", "error_pct", "slew_ns", "ramp_over_tau"],
+                      ".ac check record",
                       blank=("bias_pct", "gain", "ac_ff", "ac_repaired_ff", "ramp_ff",
-                             "error_ff", "error_pct"))
+                             "error_ff", "error_pct", "ramp_over_tau")))
     medians = numbers(_read(proofs / "kit_median.csv", "kit median record"),
                       ["values", "cells", "median_abs_error_pct", "median_error_pct",
                        "limit_pct"], "kit median record")
@@ -173,9 +187,16 @@ def build_report(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
         "stage (the pad of sg13g2_IOPadTriOut16mA), so every mid-knot position is "
         "allowed. ac_ff runs the kit's own diode cards; "
         "ac_repaired_ff runs the same deck with the antenna repair, so the two "
-        "differ by what the repair moves.",
+        "differ by what the repair moves. ramp_kind names the ramp of each row, "
+        "slew_ns its slew and ramp_over_tau its length over the largest diode time "
+        "constant at the corner's temperature: index is the slowest slew of the "
+        "kit's index; reference is a slower ramp that the points fit where the "
+        "index ramp is under twenty time constants, the index slew doubled until it "
+        "is not, whose figures are never written. A window row always compares the "
+        "written value at the slowest index slew.",
         _table(ac, ["cell", "pin", "state", "kind", "edge", "bias_pct", "gain", "ac_ff",
-                    "ac_repaired_ff", "ramp_ff", "error_ff", "error_pct", "passes"])))
+                    "ac_repaired_ff", "ramp_kind", "slew_ns", "ramp_over_tau",
+                    "ramp_ff", "error_ff", "error_pct", "passes"])))
     sections.append(_section(4, "Kit median",
         "The first table gives each written value against the shipped one; the second "
         "the median of the absolute error over every measured value of a pin class.",

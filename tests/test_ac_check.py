@@ -9,7 +9,10 @@
 # switching band point of the clampcap design review, finding R4, and the
 # full swing fault of finding R13 on a copy of the repository; the pad of
 # sg13g2_IOPadTriOut16mA, which has no first stage, through ngspice. The
-# record cases in cases/ac hold made-up values for sg13g2_IOPadIn pad.
+# diode time constant at temperature against a junction deck of the kit's own
+# cards, and the reference ramp of finding R26 on the sg13g2_IOPadIn pad at
+# slow_1p08V_3p0V_125C through ngspice. The record cases in cases/ac hold
+# made-up values for sg13g2_IOPadIn pad.
 # Figures of the CI sample are those recorded by `make library` on
 # typ_1p2V_3p3V_25C in the clampcap report of that corner, printed to
 # 0.01 fF.
@@ -468,39 +471,40 @@ def test_window_integral_refuses_garbled_input(biases, values):
 
 def test_diode_time_constant_by_hand():
     _, cards = ac_check.diode_libraries()
+    # at the cards' tnom of 27 C
     # darea card: rs = 2.193e5 Ohm um2, cj0 = 9.371e-16 F/um2
-    assert ac_check.diode_time_constant(cards["darea"]) == pytest.approx(
-        2.193e5 * 9.371e-16, rel=1e-12)
+    assert ac_check.diode_time_constant(cards["darea"], "darea", 27.0) == \
+        pytest.approx(2.193e5 * 9.371e-16, rel=1e-12)
     # dperim card: rs = 1.688e6, cj = 1.821e-17
-    assert ac_check.diode_time_constant(cards["dperim"]) == pytest.approx(
-        1.688e6 * 1.821e-17, rel=1e-12)
+    assert ac_check.diode_time_constant(cards["dperim"], "dperim", 27.0) == \
+        pytest.approx(1.688e6 * 1.821e-17, rel=1e-12)
 
 
 def test_diodes_on_the_input_pad():
     # kit netlist by hand: two dantenna in sg13g2_DCNDiode, two dpantenna in
     # sg13g2_DCPDiode, both on pad
-    found = ac_check.pin_diodes("sg13g2_IOPadIn", "pad")
+    found = ac_check.pin_diodes("sg13g2_IOPadIn", "pad", 27.0)
     kinds = sorted(kind for _, kind, _ in found)
     assert kinds == ["dantenna", "dantenna", "dpantenna", "dpantenna"]
-    # darea rs cj0 by hand, above dparea's 1.728e5 * 8.252e-16
-    assert ac_check.largest_diode_tau(pin("sg13g2_IOPadIn", "pad")) == \
+    # darea rs cj0 by hand at tnom, above dparea's 1.728e5 * 8.252e-16
+    assert ac_check.largest_diode_tau(pin("sg13g2_IOPadIn", "pad"), 27.0) == \
         pytest.approx(2.193e5 * 9.371e-16, rel=1e-12)
 
 
 def test_diode_card_without_a_number_fails():
     card = dict(kind="d", values=dict(rs="{rs_area}", cj0=9.371e-16))
     with pytest.raises(AcCheckError, match="darea: rs '{rs_area}'"):
-        ac_check.diode_time_constant(card, "darea")
+        ac_check.diode_time_constant(card, "darea", 27.0)
 
 
 def test_no_diode_on_c2p():
-    assert ac_check.pin_diodes("sg13g2_IOPadOut4mA", "c2p") == []
-    assert ac_check.largest_diode_tau(pin("sg13g2_IOPadOut4mA", "c2p")) is None
+    assert ac_check.pin_diodes("sg13g2_IOPadOut4mA", "c2p", 27.0) == []
+    assert ac_check.largest_diode_tau(pin("sg13g2_IOPadOut4mA", "c2p"), 27.0) is None
 
 
 def test_diodes_of_an_absent_cell_fail():
     with pytest.raises(AcCheckError, match="no subcircuit"):
-        ac_check.pin_diodes("sg13g2_IOPadNone", "pad")
+        ac_check.pin_diodes("sg13g2_IOPadNone", "pad", 27.0)
 
 
 # ---- ramp length (design review R14) -----------------------------------------
@@ -550,6 +554,249 @@ def test_core_pin_without_diode_has_no_ratio():
                                              None))
 
 
+# ---- diode time constant at temperature --------------------------------------
+
+def card(**values):
+    return dict(kind="d", values=values)
+
+
+DAREA = dict(tnom=27.0, rs=2.193e5, cj0=9.371e-16, m=0.3036, vj=0.696, tt=7.009e-7)
+
+
+def test_junction_at_tnom_is_the_card():
+    capacitance, potential = ac_check.junction_at(card(**DAREA), 27.0)
+    assert capacitance == pytest.approx(9.371e-16, rel=1e-12)
+    assert potential == pytest.approx(0.696, rel=1e-12)
+
+
+@pytest.mark.parametrize("temp_c, rises", [(125.0, True), (-40.0, False)])
+def test_junction_capacitance_follows_the_potential(temp_c, rises):
+    # vj falls as the temperature rises, and cj0 rises with it
+    capacitance, potential = ac_check.junction_at(card(**DAREA), temp_c)
+    assert (capacitance > 9.371e-16) is rises
+    assert (potential < 0.696) is rises
+
+
+def test_junction_grading_is_limited_to_ngspice_maximum():
+    # m (1 + tm1 dT) = 0.3036 * 4 > 0.9 at 125 C, held at 0.9
+    held = ac_check.junction_at(card(**DAREA, tm1=3.0 / 98.0), 125.0)
+    plain = ac_check.junction_at(card(**{**DAREA, "m": 0.9}), 125.0)
+    assert held == pytest.approx(plain, rel=1e-12)
+
+
+def test_series_resistance_by_hand():
+    # 2.193e5 (1 + 1e-3 * 98 + 1e-6 * 98^2)
+    rs = ac_check.series_resistance_at(card(**DAREA, trs=1e-3, trs2=1e-6), 125.0, "d")
+    assert rs == pytest.approx(2.193e5 * (1 + 0.098 + 0.009604), rel=1e-12)
+    assert ac_check.series_resistance_at(card(**DAREA), 125.0, "d") == 2.193e5
+
+
+def test_series_resistance_that_turns_negative_fails():
+    with pytest.raises(AcCheckError, match="rs factor -0.96 at 125 C"):
+        ac_check.series_resistance_at(card(**DAREA, trs=-0.02), 125.0, "d")
+
+
+def test_time_constant_is_rs_times_junction_at_temperature():
+    tau = ac_check.diode_time_constant(card(**DAREA), "darea", 125.0)
+    assert tau == pytest.approx(2.193e5 * ac_check.junction_at(card(**DAREA), 125.0)[0],
+                                rel=1e-12)
+
+
+def test_card_without_capacitance_has_no_time_constant():
+    # the corner cards: cj = 0, so vj and m are not needed
+    assert ac_check.diode_time_constant(card(rs=4.857e5, cj=0.0), "dcorner", 125.0) == 0.0
+
+
+@pytest.mark.parametrize("name", ["rs", "cj0", "vj", "m", "tnom"])
+def test_card_missing_a_value_fails(name):
+    values = {k: v for k, v in DAREA.items() if k != name}
+    with pytest.raises(AcCheckError, match=f"darea: no {name}, no time constant"):
+        ac_check.diode_time_constant(card(**values), "darea", 125.0)
+
+
+@pytest.mark.parametrize("name, value", [("vj", "0.696v"), ("m", math.nan),
+                                         ("trs", "1e-3/K"), ("tm1", math.inf)])
+def test_card_with_a_garbled_value_fails(name, value):
+    values = {**DAREA, name: value}
+    with pytest.raises(AcCheckError, match=f"darea: {name} .* is not a number"):
+        ac_check.diode_time_constant(card(**values), "darea", 125.0)
+
+
+def test_card_giving_a_value_twice_fails():
+    with pytest.raises(AcCheckError, match="darea: cj0 given twice, as cj0 and cj"):
+        ac_check.diode_time_constant(card(**DAREA, cj=9.0e-16), "darea", 125.0)
+
+
+def test_card_on_other_temperature_equations_fails():
+    with pytest.raises(AcCheckError, match="tlevc 1, only the tlevc 0 equations"):
+        ac_check.diode_time_constant(card(**DAREA, tlevc=1.0), "darea", 125.0)
+
+
+def test_time_constant_without_a_temperature_fails():
+    with pytest.raises(AcCheckError, match="temperature nan is not a number"):
+        ac_check.diode_time_constant(card(**DAREA), "darea", math.nan)
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_largest_diode_tau_takes_the_greater(monkeypatch, order):
+    found = [("xcell.a", "dantenna", 2.0e-10), ("xcell.b", "dpantenna", 1.5e-10)]
+    monkeypatch.setattr(ac_check, "pin_diodes", lambda *_: [found[i] for i in order])
+    assert ac_check.largest_diode_tau(pin("sg13g2_IOPadIn", "pad"), 125.0) == 2.0e-10
+
+
+def test_pad_diodes_follow_the_corner_temperature():
+    entry = pin("sg13g2_IOPadIn", "pad")
+    _, cards = ac_check.diode_libraries()
+    for temp_c in (125.0, -40.0):
+        assert ac_check.largest_diode_tau(entry, temp_c) == pytest.approx(
+            ac_check.diode_time_constant(cards["darea"], "darea", temp_c), rel=1e-12)
+
+
+# ---- junction check through ngspice ------------------------------------------
+# One diode of each antenna card at zero bias at the given temperature, on
+# the kit's own cards (no antenna repair). The kit's tt of 0.7 us adds no
+# junction capacitance, but its diffusion capacitance tt gd stands in the
+# .ac value: 0.07 % of darea's at 125 C, far under the 10 % the temperature
+# moves it. At 1 MHz Im(Y) / (2 pi f) is the capacitance; at 1 GHz, where
+# omega tau is about 1.4, Re(Y) / Im(Y) / omega is rs C.
+
+JUNCTION_CARDS = ("darea", "dperim", "dparea", "dpperim")
+JUNCTION_AREA  = 100.0             # um2 or um, rs / 100, C * 100
+JUNCTION_TEXT  = """\
+* junction capacitance of the antenna cards at {temp} C
+*------------------------------------------------------------------------------
+* junction.sp              zero-bias diodes of the kit's own cards
+*------------------------------------------------------------------------------
+
+*---- models -------------------------------------------------------------------
+.include diodes.lib
+
+*---- diodes -------------------------------------------------------------------
+{diodes}
+
+.temp {temp}
+
+*---- analysis -----------------------------------------------------------------
+.control
+set num_threads=1
+set filetype=binary
+print @darea[tt] @dperim[tt]
+ac dec 1 1e6 1e9
+write junction.raw {vectors}
+quit
+.endc
+.end
+"""
+
+
+def junction_deck(temp_c):
+    lines = []
+    for index, name in enumerate(JUNCTION_CARDS):
+        lines += [f"v{index}  n{index}  0  dc 0 ac 1",
+                  f"d{index}  0  n{index}  {name}  area={JUNCTION_AREA:g}"]
+    vectors = " ".join(f"v(n{i}) i(v{i})" for i in range(len(JUNCTION_CARDS)))
+    text = JUNCTION_TEXT.format(temp=f"{temp_c:g}", diodes="\n".join(lines),
+                                vectors=vectors)
+    return decks.Deck(f"junction_{temp_c:g}C", text,
+                      [decks.Output(raw="junction.raw", analysis="ac")], repaired=False)
+
+
+def junction_run(temp_c):
+    """Per card: C (F per unit area) at 1 MHz and rs C (s) at 1 GHz."""
+    deck = junction_deck(temp_c)
+    plot = rawfile.read_plot(runner.run(deck).raw("junction.raw"))
+    omega = 2 * np.pi * plot.scale.real
+    assert list(plot.scale.real) == pytest.approx([1e6, 1e7, 1e8, 1e9])
+    found = {}
+    for index, name in enumerate(JUNCTION_CARDS):
+        admittance = -plot[f"i(v{index})"] / plot[f"v(n{index})"]
+        capacitance = admittance.imag[0] / omega[0] / JUNCTION_AREA
+        tau = admittance.real[-1] / admittance.imag[-1] / omega[-1]
+        found[name] = (capacitance, tau)
+    return found
+
+
+@pytest.mark.parametrize("temp_c", [125.0, -40.0])
+def test_darea_junction_against_ngspice(temp_c):
+    _, cards = ac_check.diode_libraries()
+    capacitance, tau = junction_run(temp_c)["darea"]
+    formula = ac_check.junction_at(cards["darea"], temp_c)[0]
+    assert capacitance == pytest.approx(formula, rel=2e-3)
+    # the temperature term itself, +9.8 % at 125 C and -6.3 % at -40 C
+    assert capacitance / 9.371e-16 - 1 == pytest.approx(formula / 9.371e-16 - 1,
+                                                        rel=0.02)
+    assert tau == pytest.approx(
+        ac_check.diode_time_constant(cards["darea"], "darea", temp_c), rel=2e-3)
+
+
+# ---- reference ramp (design review R26) --------------------------------------
+
+PAD_PIN   = pin("sg13g2_IOPadIn", "pad")
+WINDOW    = (10.0, 90.0)
+TAU_20    = 2.1875e-10             # s, 4.375 ns over exactly 20.0
+TAU_19_99 = 4.375e-9 / 19.99       # s
+
+
+def test_index_ramp_of_twenty_time_constants_is_fitted():
+    ramp = ac_check.proof_ramp(PAD_PIN, 3.5, TAU_20, WINDOW)
+    assert ramp == ac_check.ProofRamp("index", 3.5, 4.375, 20.0)
+
+
+def test_index_ramp_just_under_twenty_takes_the_reference():
+    ramp = ac_check.proof_ramp(PAD_PIN, 3.5, TAU_19_99, WINDOW)
+    assert (ramp.kind, ramp.slew_ns, ramp.ramp_ns) == ("reference", 7.0, 8.75)
+    assert ramp.ratio == pytest.approx(2 * 19.99)
+
+
+def test_pin_without_diode_keeps_the_index_ramp():
+    core = pin("sg13g2_IOPadOut4mA", "c2p")
+    ramp = ac_check.proof_ramp(core, 2.5, None, WINDOW)
+    assert (ramp.kind, ramp.slew_ns) == ("index", 2.5) and math.isnan(ramp.ratio)
+
+
+@pytest.mark.parametrize("ratio, slew_ns", [(19.99, 7.0), (10.0, 7.0), (9.99, 14.0),
+                                            (4.99, 28.0)])
+def test_reference_slew_doubles_until_twenty(ratio, slew_ns):
+    # 10.0 doubled once is 20.0, on the limit
+    tau = 4.375e-9 / ratio if ratio != 10.0 else 4.375e-10
+    assert ac_check.reference_slew(PAD_PIN, 3.5, tau, WINDOW) == slew_ns
+
+
+@pytest.mark.parametrize("tau", [None, 0.0, -1e-10, math.nan])
+def test_reference_slew_without_a_time_constant_fails(tau):
+    with pytest.raises(AcCheckError, match="no reference slew"):
+        ac_check.reference_slew(PAD_PIN, 3.5, tau, WINDOW)
+
+
+def test_reference_slew_that_never_reaches_twenty_fails():
+    with pytest.raises(AcCheckError, match="16 doublings of 3.5 ns stay under 20"):
+        ac_check.reference_slew(PAD_PIN, 3.5, 1.0, WINDOW)
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_summary_names_the_ramp_the_points_fit(order):
+    reference = dict(ramp_kind="reference", slew_ns=7.0, ramp_over_tau=38.8)
+    rows = [dict(kind="point", edge="rise", bias_pct=12.5, error_ff=3.0,
+                 error_pct=3.0, limit_ff=10.0, repair_shift_pct=-0.4, **reference),
+            dict(kind="window", edge="rise", bias_pct=math.nan, error_ff=1.0,
+                 error_pct=1.0, limit_ff=10.0, repair_shift_pct=math.nan,
+                 ramp_kind="index", slew_ns=3.5, ramp_over_tau=19.4)]
+    row = ac_check.summary(rows_frame([rows[i] for i in order])).iloc[0]
+    assert (row["ramp_kind"], row["ramp_slew_ns"], row["ramp_over_tau"]) == \
+        ("reference", 7.0, 38.8)
+    assert "reference 7 ns" in ac_check._summary_table(
+        ac_check.summary(rows_frame(rows)))
+
+
+def test_summary_of_two_ramps_among_the_points_fails():
+    rows = [dict(kind="point", edge=edge, bias_pct=12.5, error_ff=1.0, error_pct=1.0,
+                 limit_ff=10.0, repair_shift_pct=0.0, ramp_kind=kind, slew_ns=slew,
+                 ramp_over_tau=20.0)
+            for edge, kind, slew in (("rise", "index", 3.5), ("fall", "reference", 7.0))]
+    with pytest.raises(AcCheckError, match="2 ramps among the point rows"):
+        ac_check.summary(rows_frame(rows))
+
+
 # ---- rows of the proof -------------------------------------------------------
 
 def proof_row(entry, kind="window", **values):
@@ -557,7 +804,8 @@ def proof_row(entry, kind="window", **values):
                          **{"passes": True, **values})
 
 
-RAMP_FIGURES = dict(slew_ns=3.5, ramp_ns=4.375, ramp_hash="0123456789abcdef")
+RAMP_FIGURES = dict(ramp_kind="index", slew_ns=3.5, ramp_ns=4.375,
+                    ramp_hash="0123456789abcdef")
 DIODE_FIGURES = dict(diode_tau_ns=0.2055, ramp_over_tau=21.29)
 
 
@@ -594,6 +842,16 @@ def test_row_without_a_verdict_fails():
     row = proof_row(entry, **RAMP_FIGURES)
     row["passes"] = math.nan
     with pytest.raises(AcCheckError, match="holds no pass or fail"):
+        ac_check.check_rows([row], entry)
+
+
+@pytest.mark.parametrize("kind, shown", [("slowest", "'slowest'"), (math.nan, "nan"),
+                                         ("", "''")])
+def test_row_without_a_ramp_kind_fails(kind, shown):
+    entry = pin("sg13g2_IOPadOut4mA", "c2p")
+    row = proof_row(entry, **{**RAMP_FIGURES, "ramp_kind": kind})
+    with pytest.raises(AcCheckError, match=f"window row names ramp {shown}, not index "
+                                           f"or reference$"):
         ac_check.check_rows([row], entry)
 
 
@@ -825,16 +1083,18 @@ def test_rows_sort_the_same_whatever_the_order(order):
     assert list(ordered.index) == list(range(6))
 
 
+INDEX_RAMP = dict(ramp_kind="index", slew_ns=3.5, ramp_over_tau=21.3)
+
+
 def summary_rows(order):
     rows = [dict(kind="point", edge="rise", bias_pct=12.5, error_ff=3.0,
-                 error_pct=3.0, limit_ff=10.0, repair_shift_pct=-0.4,
-                 ramp_over_tau=21.3),
+                 error_pct=3.0, limit_ff=10.0, repair_shift_pct=-0.4, **INDEX_RAMP),
             dict(kind="point", edge="fall", bias_pct=47.5, error_ff=-7.0,
                  error_pct=-7.0, limit_ff=10.0, repair_shift_pct=0.3,
-                 ramp_over_tau=21.3, passes=False),
+                 passes=False, **INDEX_RAMP),
             dict(kind="window", edge="rise", bias_pct=math.nan, error_ff=1.0,
                  error_pct=1.0, limit_ff=10.0, repair_shift_pct=math.nan,
-                 ramp_over_tau=21.3)]
+                 **INDEX_RAMP)]
     return rows_frame([rows[i] for i in order])
 
 
@@ -854,7 +1114,8 @@ def test_summary_breaks_a_shift_tie_to_the_positive_one(order):
     rows = [dict(error_ff=1.0, limit_ff=10.0, repair_shift_pct=-0.5),
             dict(error_ff=2.0, limit_ff=10.0, repair_shift_pct=0.5)]
     frame = rows_frame([{**dict(kind="point", edge="rise", bias_pct=12.5,
-                                error_pct=1.0, ramp_over_tau=math.nan), **rows[i]}
+                                error_pct=1.0, ramp_kind="index", slew_ns=2.5,
+                                ramp_over_tau=math.nan), **rows[i]}
                         for i in order])
     assert ac_check.summary(frame)["repair_shift_pct"].iloc[0] == 0.5
 
@@ -1002,18 +1263,24 @@ def test_sample_repair_shift_on_the_pad(sample):
 
 def test_sample_ramp_length(sample):
     pad = sample[sample["cell"] == "sg13g2_IOPadIn"].iloc[0]
-    # by hand: 3.5 / 0.8 = 4.375 ns; darea rs cj0 = 2.193e5 * 9.371e-16 s
+    # by hand: 3.5 / 0.8 = 4.375 ns; darea rs cj0(25 C) = 2.193e5 Ohm um2 *
+    # 9.35302e-16 F/um2, cj0(25 C) as the junction check below
     assert pad["ramp_ns"] == pytest.approx(3.5 / 0.8)
-    assert pad["diode_tau_ns"] == pytest.approx(0.20550603, rel=1e-6)
-    assert pad["ramp_over_tau"] == pytest.approx(3.5 / 0.8 / 0.20550603, rel=1e-6)
+    assert pad["diode_tau_ns"] == pytest.approx(0.2051118, rel=1e-6)
+    assert pad["ramp_over_tau"] == pytest.approx(3.5 / 0.8 / 0.2051118, rel=1e-6)
     c2p = sample[sample["cell"] == "sg13g2_IOPadOut4mA"].iloc[0]
     assert c2p["ramp_ns"] == pytest.approx(2.5 / 0.8)
     assert math.isnan(c2p["ramp_over_tau"])
 
 
+def test_sample_fits_the_index_ramps(sample):
+    # every index ramp at typ is long enough, so no reference ramp
+    assert (sample["ramp_kind"] == "index").all()
+
+
 def test_sample_pad_ramp_is_long_enough(sample):
     pad = sample[sample["cell"] == "sg13g2_IOPadIn"]
-    # 4.375 / 0.2055 = 21.3 time constants, over the limit of 20
+    # 4.375 / 0.2051 = 21.3 time constants, over the limit of 20
     assert np.all(pad["ramp_over_tau"] >= ac_check.RAMP_TAU_LIMIT)
     assert pad["passes"].all()
     assert not pad["note"].str.contains("time constants").any()
@@ -1074,21 +1341,53 @@ def finished_rows(check, workers=2):
     return check.rows()
 
 
-def test_short_pad_ramp_fails_the_pin(sample, monkeypatch):
+def pad_check(kinds):
     entry = pin("sg13g2_IOPadIn", "pad")
-    # a diode 19.99 times shorter than the 4.375 ns ramp
-    monkeypatch.setattr(ac_check, "largest_diode_tau", lambda _: 4.375e-9 / 19.99)
     ramps = ac_check.read_records(CORNER, characterise.RECORD_DIR)
-    check = ac_check.PinCheck(entry, {}, kit.corner(CORNER), ramps,
-                              characterise.kit_thresholds(CORNER), ("window",),
-                              repair=False)
+    return ac_check.PinCheck(entry, {}, kit.corner(CORNER), ramps,
+                             characterise.kit_thresholds(CORNER), kinds, repair=False)
+
+
+def test_short_pad_ramp_fails_the_pin(sample, monkeypatch):
+    # a diode 19.99 times shorter than the 4.375 ns ramp, and a reference
+    # slew rule broken to keep the index slew
+    monkeypatch.setattr(ac_check, "largest_diode_tau", lambda *_: 4.375e-9 / 19.99)
+    monkeypatch.setattr(ac_check, "reference_slew", lambda pin, slew, *_: slew)
+    check = pad_check(("window",))
+    assert check.proof.kind == "reference"
     rows = finished_rows(check)
     assert [row["passes"] for row in rows] == [False, False]
-    assert all("19.99 diode time constants" in row["note"] for row in rows)
+    assert all(row["note"].endswith("reference ramp 19.99 diode time constants long, "
+                                    "under the limit of 20") for row in rows)
+
+
+def test_short_index_ramp_takes_the_reference(sample, monkeypatch):
+    monkeypatch.setattr(ac_check, "largest_diode_tau", lambda *_: 4.375e-9 / 19.99)
+    check = pad_check(("window",))
+    # 3.5 ns doubled once: 8.75 ns, 39.98 time constants
+    assert check.proof == ac_check.ProofRamp("reference", 7.0, 8.75,
+                                             pytest.approx(39.98))
+    assert check.fit_deck.name.startswith("rampreference_sg13g2_IOPadIn_pad_")
+    assert check.fit_deck.text == ac_check.ramp_deck(
+        check.pin, {}, check.cor, check.thresholds, [7.0]).text
+    assert [o.extra["slew_ns"] for o in check.fit_deck.outputs] == [7.0]
+    # the window rows stay on the written value at the slowest index slew
+    rows = finished_rows(check)
+    assert [row["passes"] for row in rows] == [True, True]
+    assert {(row["ramp_kind"], row["slew_ns"]) for row in rows} == {("index", 3.5)}
+    assert rows[0]["ramp_over_tau"] == pytest.approx(19.99)
+    assert rows[0]["ramp_hash"] == runner.cache_key(check.ramp)[:16]
+
+
+def test_long_index_ramp_keeps_the_deck(sample):
+    # 4.375 ns over darea at 25 C, 21.33 time constants
+    check = pad_check(ac_check.KINDS)
+    assert check.proof.kind == "index"
+    assert check.fit_deck is check.ramp and check.fit_slews == check.slews
 
 
 def test_pad_without_diode_fails_the_proof(sample, monkeypatch):
-    monkeypatch.setattr(ac_check, "largest_diode_tau", lambda _: None)
+    monkeypatch.setattr(ac_check, "largest_diode_tau", lambda *_: None)
     with pytest.raises(AcCheckError, match="no diode time constant found on a pad pin"):
         ac_check.ac_check(CORNER, characterise.RECORD_DIR, ("window",), repair=False)
 
@@ -1147,6 +1446,67 @@ def test_pin_without_a_stage_rows_carry_the_note(stageless):
     assert np.isfinite(frame["error_ff"].to_numpy(dtype=float)).all()
     for column in ac_check.PAD_NEEDS:
         assert np.isfinite(frame[column].to_numpy(dtype=float)).all(), column
+
+
+# ---- reference ramp at 125 C (design review R26) ------------------------------
+
+HOT = "slow_1p08V_3p0V_125C"
+
+
+@pytest.fixture(scope="module")
+def hot_pad(tmp_path_factory):
+    """The sg13g2_IOPadIn pad at 125 C, on the kit's cards only."""
+    entry = pin("sg13g2_IOPadIn", "pad")
+    folder = tmp_path_factory.mktemp("hot")
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        ramps, summary, selection, _ = characterise.characterise(HOT, [entry], 2)
+        characterise.write_records(HOT, ramps, summary, selection, folder)
+        frame = ac_check.ac_check(HOT, folder, repair=False, workers=2)
+    lines = [l for l in printed.getvalue().splitlines() if l.startswith("ac_check: ")]
+    return frame, lines, folder
+
+
+def test_hot_pad_points_fit_the_reference_ramp(hot_pad):
+    frame, lines, _ = hot_pad
+    points = frame[frame["kind"] == "point"]
+    assert len(points) == 6
+    # darea rs cj0(125 C) = 0.22542 ns: 4.375 ns is 19.41 time constants,
+    # 7 ns (8.75 ns ramp) is 38.82
+    assert (points["ramp_kind"] == "reference").all()
+    assert (points["slew_ns"] == 7.0).all() and (points["ramp_ns"] == 8.75).all()
+    assert points["diode_tau_ns"].to_numpy() == pytest.approx([0.225422] * 6, rel=1e-5)
+    assert points["ramp_over_tau"].to_numpy() == pytest.approx([38.814] * 6, rel=1e-4)
+    assert not points["note"].str.contains("time constants").any()
+    # the reference deck ran in place of the index ramp deck
+    names = [l.split()[2] for l in lines]
+    assert sorted(n.split("_")[0] for n in names) == ["acpoint", "acwindow", "dc",
+                                                      "rampreference"]
+
+
+def test_hot_pad_window_stays_on_the_index_ramp(hot_pad):
+    frame, _, folder = hot_pad
+    window = frame[frame["kind"] == "window"]
+    assert len(window) == 2
+    assert (window["ramp_kind"] == "index").all() and (window["slew_ns"] == 3.5).all()
+    assert window["ramp_over_tau"].to_numpy() == pytest.approx([19.408] * 2, rel=1e-4)
+    # the written value and deck hash of the records at the slowest index slew
+    records = pd.read_csv(folder / HOT / "ramps.csv", dtype={"deck_hash": str})
+    slowest = records[records["slew_ns"] == 3.5].set_index("edge")
+    for row in window.itertuples():
+        assert row.ramp_ff == pytest.approx(slowest.loc[row.edge, "capacitance_ff"],
+                                            rel=1e-9)
+        assert row.ramp_hash == slowest.loc[row.edge, "deck_hash"]
+    points = frame[frame["kind"] == "point"]
+    assert set(points["ramp_hash"]) & set(window["ramp_hash"]) == set()
+
+
+def test_hot_pad_reference_figures_stay_out_of_the_records(hot_pad):
+    _, _, folder = hot_pad
+    records = pd.read_csv(folder / HOT / "ramps.csv")
+    assert sorted(records["slew_ns"].unique()) == pytest.approx(
+        [0.12, 0.2789, 0.6481, 1.5061, 3.5], abs=1e-4)
+    assert not records["deck"].str.contains("reference").any()
 
 
 # ---- switching band point (design review R4) ---------------------------------

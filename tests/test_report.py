@@ -50,10 +50,18 @@ def corner_run(folder, path_rows=True):
     proofs = folder / "proofs" / CORNER
     proofs.mkdir(parents=True)
     pins = [("sg13g2_IOPadIn", "pad", "pad input"), ("sg13g2_IOPadOut4mA", "c2p", "core data")]
-    pd.DataFrame([dict(cell=c, pin=p, state="none", kind="window", edge="rise",
-                       bias_pct="", gain="", ac_ff=40.0, ac_repaired_ff=40.1,
+    # the pad's points on a reference ramp, its window on the index ramp
+    ramps = {("sg13g2_IOPadIn", "point"): ("reference", 7.0, 38.8),
+             ("sg13g2_IOPadIn", "window"): ("index", 3.5, 19.4),
+             ("sg13g2_IOPadOut4mA", "point"): ("index", 2.5, ""),
+             ("sg13g2_IOPadOut4mA", "window"): ("index", 2.5, "")}
+    pd.DataFrame([dict(cell=c, pin=p, state="none", kind=kind, edge="rise",
+                       bias_pct=47.5 if kind == "point" else "", gain="", ac_ff=40.0,
+                       ac_repaired_ff=40.1, ramp_kind=ramps[c, kind][0],
+                       slew_ns=ramps[c, kind][1], ramp_over_tau=ramps[c, kind][2],
                        ramp_ff=41.0, error_ff=1.0, error_pct=2.5, passes=True)
-                  for c, p, _ in pins]).to_csv(proofs / "ac_check.csv", index=False)
+                  for c, p, _ in pins for kind in ("point", "window")]) \
+        .to_csv(proofs / "ac_check.csv", index=False)
     pd.DataFrame([dict(pin_class=k, netlist="plain", values=7, cells=1,
                        median_abs_error_pct=5.0, median_error_pct=-5.0, limit_pct=25,
                        passes=True) for _, _, k in pins]).to_csv(proofs / "kit_median.csv",
@@ -91,6 +99,39 @@ def test_whole_report_builds(tmp_path):
                   "9. Three-state check"):
         assert title in text
     assert "No pin misses a gate." in text and "result       PASS" in text
+
+
+def test_report_names_the_ramp_of_each_ac_row(tmp_path):
+    text = report.build_report(CORNER, *corner_run(tmp_path))
+    section = text[text.index("3. .ac admittance check"):text.index("4. Kit median")]
+    rows = [line.split() for line in section.splitlines()
+            if line.lstrip().startswith("sg13g2_")]
+    # cell pin state kind edge bias gain ac repaired ramp_kind slew_ns ramp_over_tau
+    assert [(r[0], r[3], r[9], r[10], r[11]) for r in rows] == [
+        ("sg13g2_IOPadIn", "point", "reference", "7.00", "38.80"),
+        ("sg13g2_IOPadIn", "window", "index", "3.50", "19.40"),
+        ("sg13g2_IOPadOut4mA", "point", "index", "2.50", "NaN"),
+        ("sg13g2_IOPadOut4mA", "window", "index", "2.50", "NaN")]
+
+
+@pytest.mark.parametrize("kind, message", [("", "ramp_kind is nan at row 3"),
+                                           ("slowest", "ramp_kind is 'slowest' at row 3")])
+def test_ac_row_without_a_ramp_kind_fails(tmp_path, kind, message):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = proof_dir / CORNER / "ac_check.csv"
+    frame = pd.read_csv(path)
+    frame.loc[1, "ramp_kind"] = kind or None
+    frame.to_csv(path, index=False)
+    with pytest.raises(report.ReportError, match=message):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+def test_ac_record_without_ramp_kind_fails(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = proof_dir / CORNER / "ac_check.csv"
+    pd.read_csv(path).drop(columns="ramp_kind").to_csv(path, index=False)
+    with pytest.raises(report.ReportError, match="column ramp_kind missing"):
+        report.build_report(CORNER, record_dir, proof_dir)
 
 
 @pytest.mark.parametrize("name", ["path_check.csv", "yosys_map.txt", "misses.csv",
