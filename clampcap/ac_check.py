@@ -156,9 +156,10 @@ class Progress:
 
 @dataclass
 class Job:
-    deck:  object                        # decks.Deck
-    done:  object                        # (deck, result) -> follow-up items
-    check: object = None                 # runner check before caching
+    deck:   object                       # decks.Deck
+    done:   object                       # (deck, result) -> follow-up items
+    check:  object = None                # runner check before caching
+    failed: object = None                # (deck, error) -> follow-up items
 
 
 @dataclass(frozen=True)
@@ -192,7 +193,9 @@ def check_workers(workers):
 def run_jobs(items, pool, progress):
     """Run jobs and the follow-ups their results ask for, then return.
 
-    A failed run or result cancels every deck not yet started and raises.
+    A run that fails to converge goes to its job's failed callback, where the
+    job has one, and its comparisons fail; any other failed run or result
+    cancels every deck not yet started and raises.
     """
     pending = {}
 
@@ -209,7 +212,14 @@ def run_jobs(items, pool, progress):
             done = pool.finished(list(pending))
             for future in sorted(done, key=lambda f: pending[f].deck.name):
                 job = pending.pop(future)
-                result = future.result()
+                try:
+                    result = future.result()
+                except runner.RunError as error:
+                    if not (error.convergence and job.failed):
+                        raise
+                    progress.not_run(job.deck.name, f"failed, {error.reason}")
+                    start(job.failed(job.deck, error))
+                    continue
                 progress.finished(result)
                 start(job.done(job.deck, result))
     finally:
@@ -896,6 +906,7 @@ class PinCheck:
         self.fit = self.curve = self.bias_error = None
         self.percents, self.notes = [], []
         self.ac = {}                     # (kind, repaired) -> (values, key)
+        self.failures = {}               # kind -> notes of decks that did not converge
 
     def deck_total(self):
         return deck_count(self.kinds, self.repair, bool(self.pin.stage))
@@ -906,10 +917,11 @@ class PinCheck:
         if "point" in self.kinds:
             items.append(Job(self.fit_deck, self._ramp_done,
                              characterise.crossing_check(self.pin, self.cor,
-                                                         self.thresholds)))
+                                                         self.thresholds),
+                             self._failed("point")))
             if self.pin.stage:
                 items.append(Job(decks.dc_deck(self.pin, self.state, self.cor),
-                                 self._dc_done))
+                                 self._dc_done, failed=self._dc_failed))
             else:
                 items += self._place(None)
         if "window" in self.kinds:
@@ -918,6 +930,20 @@ class PinCheck:
 
     def _repairs(self):
         return (False, True) if self.repair else (False,)
+
+    def _failed(self, kind):
+        def note(deck, error):
+            self.failures.setdefault(kind, []).append(
+                f"deck {deck.name} did not converge: {error.reason}")
+            return []
+        return note
+
+    def _dc_failed(self, deck, error):
+        # the point decks wait for the gain curve, so none of them runs
+        self._failed("point")(deck, error)
+        return [Skip(decks.deck_name("acpointrepaired" if r else "acpoint",
+                                     self.pin, self.state, self.cor),
+                     "no .dc sweep") for r in self._repairs()]
 
     def _ramp_done(self, deck, result):
         self.fit = read_ramp(self.pin, self.cor, deck, result, self.fit_slews)
@@ -947,7 +973,7 @@ class PinCheck:
             return store
         return [Job(decks.ac_deck(self.pin, self.state, self.cor,
                                   [float(b) for b in biases], repaired=repaired,
-                                  kind=kind), done(repaired))
+                                  kind=kind), done(repaired), failed=self._failed(kind))
                 for repaired in self._repairs()]
 
     def _values(self, kind, repaired):
@@ -959,7 +985,9 @@ class PinCheck:
     def rows(self):
         """Every comparison, once every deck of the pin and state is in."""
         rows = []
-        if "point" in self.kinds and self.bias_error is not None:
+        if "point" in self.kinds and "point" in self.failures:
+            rows += self._failed_rows("point", self.fitted)
+        elif "point" in self.kinds and self.bias_error is not None:
             rows += [_row(self.cor, self.pin, self.state, "point", edge, passes=False,
                           note=f"bias points: {self.bias_error}", **self.fitted)
                      for edge in EDGES]
@@ -973,13 +1001,21 @@ class PinCheck:
             rows += point_rows(self.pin, self.state, self.cor, self.percents,
                                self.curve, self.fit, ac_ff, repaired, ac_key,
                                self.notes, self.fitted)
-        if "window" in self.kinds:
+        if "window" in self.kinds and "window" in self.failures:
+            rows += self._failed_rows("window", self.common)
+        elif "window" in self.kinds:
             values, ac_key = self._values("window", False)
             repaired = self._values("window", True)[0] if self.repair else None
             rows += window_rows(self.pin, self.state, self.cor, self.grid, values,
                                 repaired, ac_key, self.written, self.common)
         return check_rows(judge_ramp_length(rows, self.proof.ratio, self.proof.kind),
                           self.pin)
+
+    def _failed_rows(self, kind, ramp):
+        """A comparison that could not run fails, once for each edge."""
+        note = "; ".join(sorted(self.failures[kind]))
+        return [_row(self.cor, self.pin, self.state, kind, edge, passes=False,
+                     note=note, **ramp) for edge in EDGES]
 
 
 # ---- corner ------------------------------------------------------------------

@@ -34,6 +34,10 @@ FAILURE_PATTERNS = (
     (re.compile(r"transient op started", re.I),                 "transient operating point fallback"),
     (re.compile(r"no convergence", re.I),                       "no convergence"),
 )
+# the operating point or time step of this deck at this corner, not the set-up
+CONVERGENCE_FAILURES = frozenset(("timestep too small", "singular matrix",
+                                  "gmin stepping failed", "source stepping failed",
+                                  "transient operating point fallback", "no convergence"))
 TT_PATTERN = re.compile(r"@(darea|dperim)\[tt\]\s*=\s*(\S+)", re.I)
 INCLUDE_PATTERN = re.compile(r"^[ \t]*\.(include|inc)[ \t]+(\"[^\"]+\"|'[^']+'|\S+)"
                              r"|^[ \t]*\.(lib)[ \t]+(\"[^\"]+\"|'[^']+'|\S+)[ \t]+\S+",
@@ -42,8 +46,9 @@ OSDI_PATTERN = re.compile(r"^[ \t]*osdi[ \t]+(\"[^\"]+\"|'[^']+'|\S+)", re.I | r
 
 
 class RunError(RuntimeError):
-    def __init__(self, deck, reason, log=None):
+    def __init__(self, deck, reason, log=None, convergence=False):
         self.deck, self.reason, self.log = deck, reason, log
+        self.convergence = convergence
         where = f" (log {log})" if log else ""
         deck_name = f"deck {deck}: " if deck else ""
         super().__init__(f"{deck_name}{reason}{where}")
@@ -195,9 +200,12 @@ def kit_diode_tt(files):
 
 
 def check_log(deck, log_text, log_path=None, kit_tt=None):
-    for pattern, reason in FAILURE_PATTERNS:
-        if pattern.search(log_text):
-            raise RunError(deck.name, reason, log_path)
+    found = [reason for pattern, reason in FAILURE_PATTERNS if pattern.search(log_text)]
+    if found:
+        # an ngspice error line after a failed operating point is still a
+        # convergence failure; one with none of them is not
+        convergence = any(reason in CONVERGENCE_FAILURES for reason in found)
+        raise RunError(deck.name, found[0], log_path, convergence)
     values = {name.lower(): value for name, value in TT_PATTERN.findall(log_text)}
     if kit_tt is None:
         kit_tt = kit_diode_tt(loaded_files(deck))

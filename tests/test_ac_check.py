@@ -34,7 +34,7 @@ import pytest
 from scipy.interpolate import PchipInterpolator
 
 from command_line import one_line_error
-from clampcap import ac_check, characterise, decks, kit, rawfile, runner
+from clampcap import ac_check, characterise, decks, gates, kit, rawfile, runner
 from clampcap.ac_check import (AcCheckError, BiasError, GainCurve, check_coverage,
                                choose_points, edge_charge, fit_charge, gain_curve,
                                judge, limit_ff, window_capacitance, window_grid,
@@ -1057,6 +1057,44 @@ def test_failed_run_cancels_the_decks_not_started(monkeypatch):
     assert pool.queue[0][0].cancelled()
 
 
+def failing_job(name, calls):
+    def failed(deck, error):
+        calls.append((deck.name, error.reason))
+        return [ac_check.Skip("follow", "no .dc sweep")]
+    return ac_check.Job(SimpleNamespace(name=name), lambda deck, result: [],
+                        failed=failed)
+
+
+@pytest.mark.parametrize("convergence, caught", [(True, True), (False, False)])
+def test_unconverged_run_goes_to_its_job(monkeypatch, capsys, convergence, caught):
+    def failing(deck, check=None):
+        if deck.name == "b":
+            raise runner.RunError(deck.name, "gmin stepping failed",
+                                  convergence=convergence)
+        return fake_run(deck)
+    monkeypatch.setattr(ac_check.runner, "run", failing)
+    calls, progress = [], ac_check.Progress(4)
+    jobs = [fake_job("a"), failing_job("b", calls), fake_job("c")]
+    if not caught:
+        with pytest.raises(runner.RunError, match="gmin stepping failed"):
+            ac_check.run_jobs(jobs, OrderedPool(False), progress)
+        return
+    ac_check.run_jobs(jobs, OrderedPool(False), progress)
+    assert calls == [("b", "gmin stepping failed")]
+    assert progress.count == 4
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].endswith("b not run, failed, gmin stepping failed")
+    assert lines[2].endswith("follow not run, no .dc sweep")
+
+
+def test_unconverged_run_of_a_job_without_callback_raises(monkeypatch):
+    def failing(deck, check=None):
+        raise runner.RunError(deck.name, "singular matrix", convergence=True)
+    monkeypatch.setattr(ac_check.runner, "run", failing)
+    with pytest.raises(runner.RunError, match="singular matrix"):
+        ac_check.run_jobs([fake_job("a")], OrderedPool(False), ac_check.Progress(1))
+
+
 def proof_rows_in(order):
     # unequal figures on every row, so a swap shows
     rows = [dict(cell="c", pin="p", state="none", kind="window", edge="fall",
@@ -1377,6 +1415,35 @@ def test_short_index_ramp_takes_the_reference(sample, monkeypatch):
     assert {(row["ramp_kind"], row["slew_ns"]) for row in rows} == {("index", 3.5)}
     assert rows[0]["ramp_over_tau"] == pytest.approx(19.99)
     assert rows[0]["ramp_hash"] == runner.cache_key(check.ramp)[:16]
+
+
+@pytest.mark.parametrize("failing, failed_kind", [("acwindowrepaired", "window"),
+                                                   ("dc", "point"),
+                                                   ("ramp", "point")])
+def test_unconverged_deck_fails_its_comparisons(sample, monkeypatch, failing,
+                                                 failed_kind):
+    # the other kind's comparisons still run and keep their figures
+    real_run = runner.run
+    def run(deck, check=None, **options):
+        if deck.name.split("_")[0] == failing:
+            raise runner.RunError(deck.name, "gmin stepping failed", convergence=True)
+        return real_run(deck, check, **options)
+    monkeypatch.setattr(ac_check.runner, "run", run)
+    entry = pin("sg13g2_IOPadOut4mA", "c2p")
+    ramps = ac_check.read_records(CORNER, characterise.RECORD_DIR)
+    check = ac_check.PinCheck(entry, {}, kit.corner(CORNER), ramps,
+                              characterise.kit_thresholds(CORNER))
+    rows = finished_rows(check)
+    failed = [row for row in rows if row["kind"] == failed_kind]
+    kept   = [row for row in rows if row["kind"] != failed_kind]
+    assert [row["edge"] for row in failed] == ["rise", "fall"]
+    assert all(not row["passes"] and f"deck {failing}_" in row["note"]
+               and row["note"].endswith("did not converge: gmin stepping failed")
+               for row in failed)
+    assert kept and all(np.isfinite(row["error_ff"]) for row in kept)
+    figure = gates._ac_row(pd.DataFrame(rows).assign(
+        cell=entry.cell, pin=entry.pin))["figure"]
+    assert "did not converge" in figure
 
 
 def test_long_index_ramp_keeps_the_deck(sample):

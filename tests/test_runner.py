@@ -223,6 +223,19 @@ def test_dc_sweep_down_matches_a_sweep_up(tmp_path):
     assert curves[0][1][0] > 0.9 * TYPICAL.vdd > 0.1 * TYPICAL.vdd > curves[0][1][-1]
 
 
+@pytest.mark.parametrize("log, reason, convergence", [
+    ("Warning: Dynamic gmin stepping failed\nNote: Transient op started\n",
+     "gmin stepping failed", True),
+    ("Error: Transient op failed, timestep too small\n", "ngspice error", True),
+    ("Error: unknown subckt: xyz\n", "ngspice error", False),
+])
+def test_convergence_failures_are_told_apart(log, reason, convergence):
+    deck = Deck("probe", "* probe\n.end\n", [], repaired=False)
+    with pytest.raises(runner.RunError) as caught:
+        runner.check_log(deck, log, kit_tt={})
+    assert (caught.value.reason, caught.value.convergence) == (reason, convergence)
+
+
 # ---- cache integrity ---------------------------------------------------------
 
 C2P = next(p for p in kit.load_pins() if p.key == "sg13g2_IOPadOut4mA/c2p")
