@@ -69,7 +69,9 @@ def _ac_row(ac):
         notes = sorted(set(ac.get("note", pd.Series(dtype=str)).dropna().astype(str)))
         return dict(passes=False, figure="no comparison ran: "
                                          + ("; ".join(n for n in notes if n) or "no note"))
-    worst = ac.iloc[int(errors.abs().to_numpy().argmax())]
+    # worst among the comparisons that ran; a NaN would win argmax
+    ran   = errors.notna().to_numpy()
+    worst = ac[ran].iloc[int(errors[ran].abs().to_numpy().argmax())]
     place = "the window" if worst["kind"] == "window" else f"{worst['bias_pct']:g} %"
     figure = (f"{worst['error_ff']:+.1f} fF ({worst['error_pct']:+.1f} %) "
               f"{worst.get('edge', '')} at {place}{_state(worst)}")

@@ -204,8 +204,10 @@ def check_log(deck, log_text, log_path=None, kit_tt=None):
     if found:
         # an ngspice error line after a failed operating point is still a
         # convergence failure; one with none of them is not
-        convergence = any(reason in CONVERGENCE_FAILURES for reason in found)
-        raise RunError(deck.name, found[0], log_path, convergence)
+        stalled = [reason for reason in found if reason in CONVERGENCE_FAILURES]
+        if stalled:
+            raise RunError(deck.name, ", ".join(stalled), log_path, convergence=True)
+        raise RunError(deck.name, found[0], log_path)
     values = {name.lower(): value for name, value in TT_PATTERN.findall(log_text)}
     if kit_tt is None:
         kit_tt = kit_diode_tt(loaded_files(deck))

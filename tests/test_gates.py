@@ -159,6 +159,22 @@ def test_pin_whose_comparisons_never_ran_misses(tmp_path):
     assert "1 comparison(s) did not run" in misses.iloc[1]["figure"]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_ac_row_skips_a_comparison_that_never_ran(order):
+    # a NaN first or last, beside two unequal errors
+    ac = pd.DataFrame([dict(kind="window", edge="rise", bias_pct=float("nan"),
+                            error_ff=float("nan"), error_pct=float("nan"), passes=False,
+                            note="deck x did not converge: gmin stepping failed"),
+                       dict(kind="point", edge="fall", bias_pct=12.5, error_ff=-3.0,
+                            error_pct=-2.0, passes=True, note=""),
+                       dict(kind="point", edge="rise", bias_pct=47.5, error_ff=2.0,
+                            error_pct=1.0, passes=True, note="")][::order])
+    row = gates._ac_row(ac)
+    assert not row["passes"]
+    assert row["figure"].startswith("-3.0 fF (-2.0 %) fall at 12.5 %")
+    assert "1 comparison(s) did not run; deck x did not converge" in row["figure"]
+
+
 def test_gate_errors_name_the_pin():
     summary, ac, medians, values, path = inputs()
     with pytest.raises(gates.GateError, match="sg13g2_IOPadIn/pad: 1 kit median rows|"

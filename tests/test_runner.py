@@ -225,8 +225,8 @@ def test_dc_sweep_down_matches_a_sweep_up(tmp_path):
 
 @pytest.mark.parametrize("log, reason, convergence", [
     ("Warning: Dynamic gmin stepping failed\nNote: Transient op started\n",
-     "gmin stepping failed", True),
-    ("Error: Transient op failed, timestep too small\n", "ngspice error", True),
+     "gmin stepping failed, transient operating point fallback", True),
+    ("Error: Transient op failed, timestep too small\n", "timestep too small", True),
     ("Error: unknown subckt: xyz\n", "ngspice error", False),
 ])
 def test_convergence_failures_are_told_apart(log, reason, convergence):
