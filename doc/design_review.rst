@@ -14,8 +14,9 @@ findings of the clampcap design review (R1 to R16 of its findings, R17 to R20
 of its review after the first sample, R21 to R26 of its review of issues 5 to
 7), the five cases of the second review of the plan (C1 to C5), the findings
 made while the first sample was built (F1 to F3), the repairs of the first
-review (issue 7, rows I1 to I11) and the findings of the bidirectional and
-three-state cells (issue 8, rows B1 to B10). Each row names the test or run
+review (issue 7, rows I1 to I11), the findings of the bidirectional and
+three-state cells (issue 8, rows B1 to B10) and those of the six shipped
+corners (issue 9, rows K1 to K9). Each row names the test or run
 that covers it, or the signoff/pending row under which it stands while it is
 not built.
 Figures are from ``make library`` on typ_1p2V_3p3V_25C unless a row names
@@ -311,11 +312,24 @@ first sample (R17 to R20) and of its review of issues 5 to 7 (R21 to R26).
      - not taken: the missing cell is left out and listed by name
      - test_kit_median: test_median_over_every_measured_value
    * - R26
-     - the slowest pad ramp is only 5 % over twenty diode time constants
-     - a pad pin under twenty fails the .ac proof with the ratio in its note;
-       the slower reference ramp for such a corner is not built (issue 9)
-     - test_ac_check: test_short_pad_ramp_fails_the_pin; pending rows of the
-       five corners not built
+     - the slowest pad ramp is only 5 % over twenty diode time constants; at
+       125 C the darea card's cj0 rises 9.8 %, so the 4.375 ns index ramp is
+       19.41 time constants (0.2254 ns)
+     - the time constant is rs times cj0 of each card at the corner's
+       temperature by ngspice's level-1 equations; where the slowest index
+       ramp is under twenty, the point comparison fits a reference ramp of the
+       same ramp deck, the index slew doubled until it reaches twenty (7 ns at
+       both 125 C corners, 38.8 time constants, every pad pin and state);
+       window rows and the stale-hash check stay on the index ramp; each row
+       names its ramp in ramp_kind; its figures never reach the records
+     - test_ac_check: test_darea_junction_against_ngspice (125 C, -40 C),
+       test_index_ramp_of_twenty_time_constants_is_fitted,
+       test_index_ramp_just_under_twenty_takes_the_reference,
+       test_reference_slew_doubles_until_twenty, test_card_missing_a_value_fails,
+       test_card_with_a_garbled_value_fails, test_short_pad_ramp_fails_the_pin,
+       test_hot_pad_points_fit_the_reference_ramp; ac_check on
+       slow_1p08V_3p0V_125C: worst pad point -3.36 fF on the reference ramp,
+       -5.69 fF on the index ramp
 
 6. Repairs of the first review
 ==============================
@@ -602,3 +616,100 @@ each row names.
        of sg13g2_IOPadInOut30mA (231.78 and 229.61 fF, 231.79 and 229.62 fF)
      - test_hand_edges: test_three_state_cell_edges_match_the_hand_deck (to
        half the rise-fall gap); .ac window rows of report section 3
+
+8. Six shipped corners
+======================
+
+The table below gives the findings made while the six shipped corners were
+built (issue 9). Figures are from ``make library`` at the corner each row
+names, gathered by ``make corners`` in reports/clampcap_corners.txt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - finding
+     - fix in the project
+     - covered by
+   * - K1
+     - the .dc sweep step was written to six digits; 3.0/330 rounded up, so
+       the sweep overshot the rail and dropped its last point at both slow
+       corners (330 of 331 points)
+     - the step is written at full precision
+     - test_runner: test_dc_sweep_reaches_the_rail_at_every_corner (331
+       points and both rails at each of the six corners)
+   * - K2
+     - the upward .dc sweep of c2p of sg13g2_IOPadOut4mA needed the transient
+       fallback at its first point at typ_1p5V_3p3V_25C, though .op converges
+       at the same bias
+     - the sweep runs down from the high rail; the first stage has no
+       hysteresis: up and down give the same transfer within 0.095 mV on all
+       19 staged pin-states at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C,
+       and all 114 downward sweeps at the six corners converge (a probe run
+       outside the product)
+     - test_runner: test_dc_sweep_down_matches_a_sweep_up; ac_check at each
+       corner in ``make corners``
+   * - K3
+     - the .ac window decks (81 operating points on a 1 % grid) of five core
+       pin-states do not reach the point at the first stage's trip point
+       without ngspice's transient fallback: c2p of both Out cells at
+       typ_1p5V_3p3V_25C and fast_1p32V_3p6V_m40C, and c2p of
+       sg13g2_IOPadTriOut16mA with c2p_en high at fast_1p32V_3p6V_m40C; the
+       proof stopped the whole corner
+     - a deck whose log shows a convergence failure fails the comparisons it
+       serves, with the deck and the failures in their note, and the proof
+       goes on; any other failed run still stops it; the pin is a listed miss
+       at that corner; continuation of the operating point from the
+       neighbouring bias is not built
+     - test_ac_check: test_unconverged_deck_fails_its_comparisons,
+       test_unconverged_run_goes_to_its_job; test_runner:
+       test_convergence_failures_are_told_apart; test_gates:
+       test_worst_ac_row_skips_a_comparison_that_never_ran; pending rows of
+       the five pin-states and plan:ac_check:operating_point_continuation
+   * - K4
+     - the kit's sg13g2_io Liberty gives input_voltage and output_voltage at
+       3.3 and 1.2 V at every corner, while its voltage_map gives the corner's
+       own supplies (3.0 and 1.08 V at slow_1p08V_3p0V_125C)
+     - the header copies both as the specification's Liberty step asks; the
+       kit file cannot be mended here, so the find stands on the pending list
+     - test_liberty_writer: test_header_follows_the_kit_liberty_of_its_corner;
+       pending row plan:kit:io_voltage_groups
+   * - K5
+     - signoff's logic deck cannot find the operating point of
+       sg13g2_IOPadInOut4mA at typ_1p5V_3p3V_25C and slow_1p35V_3p0V_125C
+       (gmin and source stepping fail, then the transient fallback, on a
+       darea diode), so none of its items runs there
+     - 'tool:' rows; every state of the cell at every corner, the pad held at
+       each rail where the driver is off, converges without the fallback and
+       holds its logic in the project's own operating point decks
+     - test_operating_points: test_every_state_converges_without_fallback;
+       pending rows clampcap:logic:sg13g2_IOPadInOut4mA/CORNER/run
+   * - K6
+     - signoff's z-state pull fails the three pads at every corner, as at
+       typ_1p2V_3p3V_25C (project review B4)
+     - one 'tool:' row per cell covers the six corners with the pad levels
+       seen at each; the three-state check runs at every corner
+     - pending rows clampcap:logic:CELL/*/liberty/pad; report section 9 of
+       each corner
+   * - K7
+     - the rise and fall swap fault row was judged per corner, so six corners
+       would each ask for their own largest difference
+     - the row is judged across every built corner and names the corner
+     - test_gates: test_swap_row_is_judged_across_corners (both orders);
+       test_corners: test_present_row_of_a_built_corner_fails
+   * - K8
+     - the path check misses on all eight core pins in the max analysis at
+       every corner (+19.9 to +33.0 %), and on c2p of both Out cells in the
+       min analysis at fast_1p65V_3p6V_m40C (+10.3 %); the kit buffer table's
+       own error on an ideal load is +1.9 to +6.2 %
+     - as design review R18 expects; listed misses by cell, corner and pin
+     - report across corners, section 4; pending rows of each corner
+   * - K9
+     - the four pads miss the kit median at every corner (pad input 57.3 to
+       59.2 %, pad bidirectional 40.6 to 42.3 %, pad three-state 41.0 to
+       42.7 %); core data (3.8 to 7.1 %) and core enable (12.2 to 16.6 %)
+       pass
+     - as design review R17 expects on the plain netlist; listed misses
+     - report across corners, section 3; pending rows of each corner
+

@@ -141,21 +141,22 @@ whole at that corner and stands on signoff/pending, keyed by cell, corner and
 pin, with its gate, measured error and limit. A written library with no cell is
 a legal result.
 
-The written library at typ_1p2V_3p3V_25C holds no cell today, and this is a
-measured result, not a fault: each of the six cells has a pin that misses a
-gate. The table below gives the misses, from `make library` at
-typ_1p2V_3p3V_25C; report section 7 and signoff/pending give each with its
-figure.
+The written library holds no cell at any of the six corners today, and this is
+a measured result, not a fault: each of the six cells has a pin that misses a
+gate at every corner. The table below gives the misses, from `make corners`;
+reports/clampcap_corners.txt gives each pin at each corner, and
+signoff/pending gives each miss keyed by cell, corner and pin with its figure.
 
-| pins | gate | measured | cause |
-|------|------|----------|-------|
-| the four pads | kit median | class medians 58.3 % (pad input), 41.5 % (pad bidirectional), 41.8 % (pad three-state), limit 25 % | the plain netlist lacks the pad wiring (design review R3, R17) |
-| the eight core pins | path check | +20.3 to +30.0 % in the max analysis, every min row within 10 % | the range's greatest value holds the Miller charge, which does not delay the driver (design review R5, R18) |
-| c2p and c2p_en of the Tri and InOut cells | .ac check | +65.8 fF at 57.5 % (c2p, c2p_en high) and +49.5 fF at 37.5 % (c2p_en), beside the switching band | the kit's slowest core ramp, 2.5 ns, is not quasi-static for the first stage (project review B5) |
+| pins | gate | measured at the six corners | cause |
+|------|------|-----------------------------|-------|
+| the four pads | kit median | class medians 57.3 to 59.2 % (pad input), 40.6 to 42.3 % (pad bidirectional), 41.0 to 42.7 % (pad three-state), limit 25 % | the plain netlist lacks the pad wiring (design review R3, R17) |
+| the eight core pins | path check | +19.9 to +33.0 % in the max analysis; the min rows pass but for c2p of the Out cells at fast_1p65V_3p6V_m40C (+10.3 %) | the range's greatest value holds the Miller charge, which does not delay the driver (design review R5, R18) |
+| core pins beside the switching band | .ac check | up to +73.7 fF, at every corner but fast_1p65V_3p6V_m40C | the kit's slowest core ramp, 2.5 ns, is not quasi-static for the first stage (project review B5) |
+| c2p of the Out cells at typ_1p5V_3p3V_25C and fast_1p32V_3p6V_m40C; c2p of sg13g2_IOPadTriOut16mA with c2p_en high at fast_1p32V_3p6V_m40C | .ac check | the window deck reaches the trip point only through ngspice's transient fallback, so the window comparison fails | continuation of the operating point is not built (project review K3) |
 
-The core data and core enable classes pass the kit median (6.0 % and 16.6 %).
-With no pad cell written, the Yosys map judges none and stands on
-signoff/pending under proof:yosys_map.
+The core data and core enable classes pass the kit median at every corner
+(3.8 to 7.1 % and 12.2 to 16.6 %). With no pad cell written, the Yosys map
+judges none and stands on signoff/pending under proof:yosys_map/CORNER.
 
 The three-state check is the project's own: for each cell with c2p_en, the
 operating point with c2p_en low and c2p at each level, the pad pulled to each
@@ -164,8 +165,8 @@ logic check of the z state (section 7) and fails `make library` when missed.
 
 ## 6. Report
 
-reports/clampcap_CORNER.txt is written by `make library` and committed. Its
-sections are listed in the table below.
+reports/clampcap_CORNER.txt is written by `make library` at each corner and
+committed. Its sections are listed in the table below.
 
 | section | gives |
 |---------|-------|
@@ -180,6 +181,19 @@ sections are listed in the table below.
 | 8       | the Yosys map on the written library |
 | 9       | the three-state check: the pad in its z state pulled to each rail |
 
+reports/clampcap_corners.txt is written by `make corners` from the records and
+proofs of the six corners and committed. Its sections are listed in the table
+below.
+
+| section | gives |
+|---------|-------|
+| 1       | each corner's sections, supplies, temperature and the stdcell Liberty of its path check |
+| 2       | each pin's capacitance, rise_capacitance and fall_capacitance at the six corners beside the shipped value, with the cells of each written library marked |
+| 3       | the kit median per pin class and corner |
+| 4       | the path check per core pin and corner, in the max and min analysis, with the kit buffer table's own error on an ideal load |
+| 5       | the .ac check per pin and corner: the comparison of largest magnitude and the misses |
+| 6       | the written cells and the missing pins per corner |
+
 ## 7. Sign-off
 
 signoff is a tool that the project needs, and the project's sign-off. Its last
@@ -191,7 +205,19 @@ a reason; `make check` fails on any other line.
 
 signoff's logic check cannot judge the z state of the three pads with c2p_en:
 its pull has the same charge at every step_ns, so the pad ends at 0.180 and
-2.807 V on sg13g2_IOPadInOut4mA at step_ns 40, 200 and 1000 alike, short of
-10 % of the rail. These three items stand on signoff/pending as 'tool:' rows
-with what was seen, and the project's three-state check (section 5) stands
-in.
+2.807 V on sg13g2_IOPadInOut4mA at typ_1p2V_3p3V_25C at step_ns 40, 200 and
+1000 alike, short of 10 % of the rail; the same holds at every corner. These
+items stand on signoff/pending as one 'tool:' row per cell with the levels
+seen at each corner, and the project's three-state check (section 5) stands
+in at every corner. signoff's logic deck also fails to reach the operating
+point of sg13g2_IOPadInOut4mA at typ_1p5V_3p3V_25C and slow_1p35V_3p0V_125C,
+where the pad has no pull at time zero; those two 'tool:' rows name the
+project's operating point test, which holds every state of the cell at every
+corner without ngspice's fallback, as the stand-in.
+
+Each [[corner]] of signoff/clampcap.toml names the candidate library of its
+corner, so `signoff run` needs all six built: CI runs `make corners` first.
+The committed samples of every corner are liberty/clampcap_CORNER.lib and
+liberty/candidate/clampcap_CORNER.lib; signoff's rebuilt check compares them
+with build/lib/. Each sample's header names the `make library CORNER=...` run
+that made it, and each pin the ramp deck of its run.
