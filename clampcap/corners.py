@@ -117,6 +117,13 @@ def _header(data, first):
     return f"{first} " + " ".join(f"{name:>21}" for name in data)
 
 
+def _single(rows, what):
+    """The one row a corner holds for a key, None for none; two fail."""
+    if len(rows) > 1:
+        raise CornersError(f"{what}: {len(rows)} rows where one is allowed")
+    return None if rows.empty else rows.iloc[0]
+
+
 def value_table(data):
     """Per pin and figure: measured over shipped at each corner (fF)."""
     lines = [_header(data, f"{'cell':<22} {'pin':<6} {'figure':<16}")]
@@ -125,15 +132,13 @@ def value_table(data):
             cells = []
             for name, corner in data.items():
                 values = corner["values"]
-                row = values[(values["cell"] == cell) & (values["pin"] == pin)
-                             & (values["figure"] == figure)]
-                if len(row) > 1:
-                    raise CornersError(f"{name}: {cell}/{pin} {figure} compared "
-                                       f"{len(row)} times")
+                row = _single(values[(values["cell"] == cell) & (values["pin"] == pin)
+                                     & (values["figure"] == figure)],
+                              f"{name} kit comparison of {cell}/{pin} {figure}")
                 mark = "*" if cell in corner["written"] else " "
-                cells.append(f"{'':>21}" if row.empty else
-                             f"{row['measured_ff'].iloc[0]:>8.2f} / "
-                             f"{row['shipped_ff'].iloc[0]:>8.2f} {mark}")
+                cells.append(f"{'':>21}" if row is None else
+                             f"{row['measured_ff']:>8.2f} / {row['shipped_ff']:>8.2f} "
+                             f"{mark}")
             lines.append(f"{cell:<22} {pin:<6} {figure:<16} " + " ".join(cells))
     return "\n".join(lines)
 
@@ -146,12 +151,12 @@ def median_table(data):
     for pin_class in classes:
         cells = []
         for name, corner in data.items():
-            row = corner["medians"][corner["medians"]["pin_class"] == pin_class]
-            if len(row) > 1:
-                raise CornersError(f"{name}: {len(row)} kit median rows for {pin_class}")
-            cells.append(f"{'':>21}" if row.empty else
-                         f"{row['median_abs_error_pct'].iloc[0]:>8.1f} %  "
-                         f"{'pass' if row['passes'].iloc[0] else 'miss':<9}")
+            medians = corner["medians"]
+            row = _single(medians[medians["pin_class"] == pin_class],
+                          f"{name} kit median of {pin_class}")
+            cells.append(f"{'':>21}" if row is None else
+                         f"{row['median_abs_error_pct']:>8.1f} %  "
+                         f"{'pass' if row['passes'] else 'miss':<9}")
         lines.append(f"{pin_class:<18} " + " ".join(cells))
     return "\n".join(lines)
 

@@ -122,6 +122,17 @@ def test_garbled_values_fail(tmp_path):
         corners.read_corner(TYPICAL, record_dir, proof_dir)
 
 
+@pytest.mark.parametrize("name", ["kit_values.csv", "kit_median.csv"])
+def test_a_doubled_row_fails(tmp_path, name):
+    record_dir, proof_dir = corner_run(tmp_path, TYPICAL)
+    path = proof_dir / TYPICAL / name
+    frame = pd.read_csv(path)
+    pd.concat([frame, frame.iloc[[0]]]).to_csv(path, index=False)
+    data = corners.read_corners([TYPICAL], record_dir, proof_dir)
+    with pytest.raises(corners.CornersError, match="2 rows where one is allowed"):
+        corners.build_report(data)
+
+
 def test_unknown_or_doubled_corner_fails(tmp_path):
     with pytest.raises(kit.KitError, match="unknown corner"):
         corners.read_corners(["nokit"], tmp_path, tmp_path)
