@@ -222,7 +222,7 @@ def dc_deck(pin, state, cor, points=331, netlist=None):
     values = _common(pin, state, cor, netlist)
     low, high = kit.swing(pin.domain, cor)
     # full precision, or the rounded step overshoots and drops the last point;
-    # the sweep runs down from the high rail (project review B11)
+    # the sweep runs down from the high rail (project review K2)
     values["step"] = f"{(high - low) / (points - 1):.17g}"
     values["limit"] = LIMIT_FACTOR * points
     text = _template("dc.sp.in").format(**values)
