@@ -941,9 +941,12 @@ class PinCheck:
     def _dc_failed(self, deck, error):
         # the point decks wait for the gain curve, so none of them runs
         self._failed("point")(deck, error)
+        return self._point_skips("no .dc sweep")
+
+    def _point_skips(self, reason):
         return [Skip(decks.deck_name("acpointrepaired" if r else "acpoint",
-                                     self.pin, self.state, self.cor),
-                     "no .dc sweep") for r in self._repairs()]
+                                     self.pin, self.state, self.cor), reason)
+                for r in self._repairs()]
 
     def _ramp_done(self, deck, result):
         self.fit = read_ramp(self.pin, self.cor, deck, result, self.fit_slews)
@@ -958,9 +961,7 @@ class PinCheck:
             self.percents, self.notes = choose_points(curve, self.low, self.high)
         except BiasError as error:
             self.bias_error = error
-            return [Skip(decks.deck_name("acpointrepaired" if r else "acpoint",
-                                         self.pin, self.state, self.cor),
-                         "no bias points") for r in self._repairs()]
+            return self._point_skips("no bias points")
         swing = self.high - self.low
         return self._ac_jobs("point", [self.low + p / 100.0 * swing
                                        for p in self.percents])
