@@ -23,21 +23,20 @@ CACHE_DIR  = BUILD_DIR / "cache"
 RUN_DIR    = BUILD_DIR / "runs"
 RUN_LIMIT  = 900            # seconds; a guard against a hung process only
 
+# convergence: a failure of this deck's operating point or time step at its
+# corner, not of the set-up
 FAILURE_PATTERNS = (
-    (re.compile(r"^\s*error\b", re.I | re.M),                  "ngspice error"),
-    (re.compile(r"timestep too small", re.I),                   "timestep too small"),
-    (re.compile(r"simulation interrupted", re.I),               "simulation interrupted"),
-    (re.compile(r"pause requested", re.I),                      "pause requested"),
-    (re.compile(r"singular matrix", re.I),                      "singular matrix"),
-    (re.compile(r"gmin stepping failed", re.I),                 "gmin stepping failed"),
-    (re.compile(r"source stepping failed", re.I),               "source stepping failed"),
-    (re.compile(r"transient op started", re.I),                 "transient operating point fallback"),
-    (re.compile(r"no convergence", re.I),                       "no convergence"),
+    #            pattern                                         reason                                convergence
+    (re.compile(r"^\s*error\b", re.I | re.M),                  "ngspice error",                      False),
+    (re.compile(r"timestep too small", re.I),                   "timestep too small",                 True),
+    (re.compile(r"simulation interrupted", re.I),               "simulation interrupted",             False),
+    (re.compile(r"pause requested", re.I),                      "pause requested",                    False),
+    (re.compile(r"singular matrix", re.I),                      "singular matrix",                    True),
+    (re.compile(r"gmin stepping failed", re.I),                 "gmin stepping failed",               True),
+    (re.compile(r"source stepping failed", re.I),               "source stepping failed",             True),
+    (re.compile(r"transient op started", re.I),                 "transient operating point fallback", True),
+    (re.compile(r"no convergence", re.I),                       "no convergence",                     True),
 )
-# the operating point or time step of this deck at this corner, not the set-up
-CONVERGENCE_FAILURES = frozenset(("timestep too small", "singular matrix",
-                                  "gmin stepping failed", "source stepping failed",
-                                  "transient operating point fallback", "no convergence"))
 TT_PATTERN = re.compile(r"@(darea|dperim)\[tt\]\s*=\s*(\S+)", re.I)
 INCLUDE_PATTERN = re.compile(r"^[ \t]*\.(include|inc)[ \t]+(\"[^\"]+\"|'[^']+'|\S+)"
                              r"|^[ \t]*\.(lib)[ \t]+(\"[^\"]+\"|'[^']+'|\S+)[ \t]+\S+",
@@ -200,14 +199,15 @@ def kit_diode_tt(files):
 
 
 def check_log(deck, log_text, log_path=None, kit_tt=None):
-    found = [reason for pattern, reason in FAILURE_PATTERNS if pattern.search(log_text)]
+    found = [(reason, convergence) for pattern, reason, convergence in FAILURE_PATTERNS
+             if pattern.search(log_text)]
     if found:
         # an ngspice error line after a failed operating point is still a
         # convergence failure; one with none of them is not
-        stalled = [reason for reason in found if reason in CONVERGENCE_FAILURES]
+        stalled = [reason for reason, convergence in found if convergence]
         if stalled:
             raise RunError(deck.name, ", ".join(stalled), log_path, convergence=True)
-        raise RunError(deck.name, found[0], log_path)
+        raise RunError(deck.name, found[0][0], log_path)
     values = {name.lower(): value for name, value in TT_PATTERN.findall(log_text)}
     if kit_tt is None:
         kit_tt = kit_diode_tt(loaded_files(deck))
