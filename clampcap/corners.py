@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from clampcap import gates, kit, records
+from clampcap import gates, kit, records, report
 from clampcap.records import read_frame
 
 RECORD_DIR = kit.build_dir() / "records"
@@ -40,24 +40,18 @@ def _read(path, what):
 
 
 def _numbers(frame, columns, what):
-    frame = frame.copy()
-    for column in columns:
-        if column not in frame.columns:
-            raise CornersError(f"{what}: column {column} missing")
-        values = pd.to_numeric(frame[column], errors="coerce")
-        if values.isna().any():
-            row = int(values.isna().to_numpy().nonzero()[0][0])
-            raise CornersError(f"{what}: {column} is {frame[column].iloc[row]!r} at "
-                               f"row {row + 2}, not a number")
-        frame[column] = values
-    return frame
+    # report.numbers, with no blank allowed
+    try:
+        return report.numbers(frame, columns, what)
+    except report.ReportError as error:
+        raise CornersError(str(error)) from None
 
 
 def _passes(frame, what):
-    text = frame["passes"].astype(str).str.strip().str.lower()
-    if not text.isin(["true", "false"]).all():
-        raise CornersError(f"{what}: passes column holds {sorted(set(text))}")
-    return frame.assign(passes=text == "true")
+    try:
+        return frame.assign(passes=gates._passes(frame["passes"]).to_numpy())
+    except gates.GateError as error:
+        raise CornersError(f"{what}: {error}") from None
 
 
 def read_corner(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
