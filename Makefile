@@ -42,53 +42,53 @@ $(DEPS): requirements.txt
 	touch $@
 
 stage: $(DEPS)
-	$(PYTHON) -m clampcap.staging
+	$(PYTHON) -m clampcap.method.staging
 
 records: stage
-	$(PYTHON) -m clampcap.characterise --corner $(CORNER) $(JOBS_FLAG) $(SCOPE)
+	$(PYTHON) -m clampcap.method.characterise --corner $(CORNER) $(JOBS_FLAG) $(SCOPE)
 
 # ---- one file per cell, merged -----------------------------------------------
 
 cells: records
 	rm -rf $(CELLDIR) && mkdir -p $(CELLDIR)
-	$(PYTHON) -m clampcap.liberty_writer header --corner $(CORNER) --out $(HEADER)
-	cells=$$($(PYTHON) -m clampcap.records --corner $(CORNER) --cells) || exit 1; \
+	$(PYTHON) -m clampcap.liberty.writer header --corner $(CORNER) --out $(HEADER)
+	cells=$$($(PYTHON) -m clampcap.method.records --corner $(CORNER) --cells) || exit 1; \
 	for cell in $$cells; do \
-	  $(PYTHON) -m clampcap.liberty_writer cell --corner $(CORNER) --cell $$cell \
+	  $(PYTHON) -m clampcap.liberty.writer cell --corner $(CORNER) --cell $$cell \
 	    --summary $(RECORDS)/summary.csv --out $(CELLDIR)/$$cell.cell || exit 1; \
 	done
 
 candidate: cells
 	mkdir -p build/lib/candidate
-	$(PYTHON) -m clampcap.liberty_writer merge --header $(HEADER) --out $(CANDIDATE) \
+	$(PYTHON) -m clampcap.liberty.writer merge --header $(HEADER) --out $(CANDIDATE) \
 	  $(wildcard $(CELLDIR)/*.cell)
 
 # ---- proofs and gates --------------------------------------------------------
 
 proofs: candidate
-	$(PYTHON) -m clampcap.ac_check --corner $(CORNER) $(JOBS_FLAG)
-	$(PYTHON) -m clampcap.kit_median --corner $(CORNER)
-	$(PYTHON) -m clampcap.path_check --corner $(CORNER) --liberty $(CANDIDATE) $(JOBS_FLAG)
-	$(PYTHON) -m clampcap.three_state_check --corner $(CORNER) $(JOBS_FLAG)
+	$(PYTHON) -m clampcap.proofs.ac_check --corner $(CORNER) $(JOBS_FLAG)
+	$(PYTHON) -m clampcap.proofs.kit_median --corner $(CORNER)
+	$(PYTHON) -m clampcap.proofs.path_check --corner $(CORNER) --liberty $(CANDIDATE) $(JOBS_FLAG)
+	$(PYTHON) -m clampcap.proofs.three_state_check --corner $(CORNER) $(JOBS_FLAG)
 
 gates: proofs
-	$(PYTHON) -m clampcap.gates --corner $(CORNER) > $(PROOFS)/gates.txt || \
+	$(PYTHON) -m clampcap.verdict.gates --corner $(CORNER) > $(PROOFS)/gates.txt || \
 	  { cat $(PROOFS)/gates.txt; exit 1; }
 
 written: gates
-	$(PYTHON) -m clampcap.liberty_writer merge --header $(HEADER) --out $(WRITTEN) \
+	$(PYTHON) -m clampcap.liberty.writer merge --header $(HEADER) --out $(WRITTEN) \
 	  $$(sed 's|.*|$(CELLDIR)/&.cell|' $(PROOFS)/written_cells.txt)
 
 yosys: written
-	$(PYTHON) -m clampcap.yosys_map --corner $(CORNER) --liberty $(WRITTEN)
+	$(PYTHON) -m clampcap.proofs.yosys_map --corner $(CORNER) --liberty $(WRITTEN)
 
 report: written yosys
-	$(PYTHON) -m clampcap.report --corner $(CORNER) --out $(REPORT)
+	$(PYTHON) -m clampcap.verdict.report --corner $(CORNER) --out $(REPORT)
 
 # ---- checks ------------------------------------------------------------------
 
 check: written yosys
-	$(PYTHON) -m clampcap.gates --corner $(CORNER) --pending signoff/pending \
+	$(PYTHON) -m clampcap.verdict.gates --corner $(CORNER) --pending signoff/pending \
 	  --written $(WRITTEN)
 
 test: $(DEPS)
@@ -108,7 +108,7 @@ corners:
 	  begin=$$(date +%s); echo "corners: $$corner"; \
 	  $(MAKE) --no-print-directory library check CORNER=$$corner || exit 1; \
 	  echo "corners: $$corner built in $$(( $$(date +%s) - begin )) s"; done
-	$(PYTHON) -m clampcap.corners --pending signoff/pending --out $(CORNER_REPORT)
+	$(PYTHON) -m clampcap.verdict.corners --pending signoff/pending --out $(CORNER_REPORT)
 
 samples: corners
 	for corner in $(CORNERS); do \

@@ -17,7 +17,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from clampcap import characterise, decks, kit, runner, staging  # noqa: E402
+from clampcap.method import characterise, decks, kit, runner, staging  # noqa: E402
 
 CONFIGURATION = "signoff/clampcap.toml"
 SIGNOFF_REPORT = kit.ROOT / "build" / "signoff" / "clampcap" / "report.json"

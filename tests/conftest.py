@@ -13,7 +13,7 @@ os.environ["CLAMPCAP_BUILD"] = BUILD
 
 import pytest                                               # noqa: E402
 
-from clampcap import decks, kit, staging                    # noqa: E402
+from clampcap.method import decks, kit, staging                    # noqa: E402
 
 
 def pytest_sessionfinish(session, exitstatus):

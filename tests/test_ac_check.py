@@ -34,8 +34,10 @@ import pytest
 from scipy.interpolate import PchipInterpolator
 
 from command_line import one_line_error
-from clampcap import ac_check, characterise, decks, gates, kit, rawfile, runner
-from clampcap.ac_check import (AcCheckError, BiasError, GainCurve, check_coverage,
+from clampcap.method import characterise, decks, kit, rawfile, runner
+from clampcap.proofs import ac_check
+from clampcap.verdict import gates
+from clampcap.proofs.ac_check import (AcCheckError, BiasError, GainCurve, check_coverage,
                                choose_points, edge_charge, fit_charge, gain_curve,
                                judge, limit_ff, window_capacitance, window_grid,
                                worst)
@@ -1243,7 +1245,7 @@ def test_cli_bad_flag_in_one_line(capsys):
 
 @pytest.fixture(scope="module")
 def sample():
-    result = subprocess.run([sys.executable, "-m", "clampcap.characterise",
+    result = subprocess.run([sys.executable, "-m", "clampcap.method.characterise",
                              "--corner", CORNER], cwd=kit.ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
@@ -1610,8 +1612,8 @@ def run_in(folder, *arguments):
 
 
 def window_table(folder):
-    commands = (["-m", "clampcap.characterise", "--corner", CORNER],
-                ["-m", "clampcap.ac_check", "--corner", CORNER, "--kinds", "window",
+    commands = (["-m", "clampcap.method.characterise", "--corner", CORNER],
+                ["-m", "clampcap.proofs.ac_check", "--corner", CORNER, "--kinds", "window",
                  "--no-repair"])
     for command in commands:
         result = run_in(folder, *command)
@@ -1624,7 +1626,7 @@ def test_full_swing_fault_fails_the_window_comparison(tmp_path):
     for name in ("clampcap", "decks", "models", "config"):
         shutil.copytree(kit.ROOT / name, copy / name,
                         ignore=shutil.ignore_patterns("__pycache__"))
-    found = run_in(copy, "-c", "import clampcap.kit as k; print(k.ROOT)")
+    found = run_in(copy, "-c", "import clampcap.method.kit as k; print(k.ROOT)")
     assert found.stdout.strip() == str(copy)
 
     clean = window_table(copy)

@@ -8,7 +8,7 @@ import stat
 
 import pytest
 
-from clampcap import kit
+from clampcap.method import kit
 
 SPEC = importlib.util.spec_from_file_location("benchmark",
                                               kit.ROOT / "scripts" / "benchmark.py")

@@ -9,7 +9,7 @@
 import numpy as np
 import pytest
 
-from clampcap.charge import ChargeError, ChargeResult, crossing_time, window_charge
+from clampcap.method.charge import ChargeError, ChargeResult, crossing_time, window_charge
 
 STEP      = 1e-12          # s, uniform grid
 RECORD    = 6e-9           # s

@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from clampcap import characterise, kit
+from clampcap.method import characterise, kit
 
 CORNER = kit.DEFAULT_CORNER
 
@@ -23,8 +23,14 @@ def one_line(result):
     return lines[0]
 
 
+MODULES = {"characterise": "method.characterise", "records": "method.records",
+           "staging": "method.staging", "liberty_writer": "liberty.writer",
+           "gates": "verdict.gates", "report": "verdict.report"}
+
+
 def command(module, *arguments, environment=None, folder=None):
-    return subprocess.run([sys.executable, "-m", f"clampcap.{module}", *map(str, arguments)],
+    return subprocess.run([sys.executable, "-m", f"clampcap.{MODULES[module]}",
+                           *map(str, arguments)],
                           cwd=folder or kit.ROOT, capture_output=True, text=True,
                           env=environment or dict(os.environ), timeout=300)
 

@@ -8,7 +8,8 @@
 import pandas as pd
 import pytest
 
-from clampcap import corners, gates, kit, records, sweep
+from clampcap.method import kit, records, sweep
+from clampcap.verdict import corners, gates
 from test_records import PINS, SLEWS, ramp_rows
 
 TYPICAL = "typ_1p2V_3p3V_25C"

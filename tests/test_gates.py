@@ -7,7 +7,9 @@ import subprocess
 import pandas as pd
 import pytest
 
-from clampcap import gates, kit, liberty_writer
+from clampcap.method import kit
+from clampcap.liberty import writer as liberty_writer
+from clampcap.verdict import gates
 
 CORNER = kit.DEFAULT_CORNER
 CASES  = kit.ROOT / "tests" / "cases" / "liberty_writer"

@@ -9,7 +9,8 @@ import subprocess
 
 import pytest
 
-from clampcap import characterise, decks, kit, liberty_writer
+from clampcap.method import characterise, decks, kit
+from clampcap.liberty import writer as liberty_writer
 
 HAND_DECK = kit.ROOT / "tests" / "cases" / "hand" / "c2p_edges.sp"
 ENABLED_DECK = kit.ROOT / "tests" / "cases" / "hand" / "c2p_enabled_edges.sp"

@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from clampcap import kit
+from clampcap.method import kit
 
 TABLE = kit.ROOT / "config" / "pins.toml"
 
@@ -108,7 +108,7 @@ def test_output_row_checked(tmp_path):
 
 
 def test_groups_cover_every_signal_port():
-    from clampcap import netlist
+    from clampcap.method import netlist
     groups = {(g.cell, g.pin) for g in kit.load_groups()}
     for cell in kit.CELLS:
         ports = netlist.subckt_ports(kit.io_netlist(), cell)
@@ -163,7 +163,7 @@ def test_wrong_kit_name_fails():
 
 def test_workers_count_the_cores_not_nproc():
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    script = "from clampcap import kit; print(kit.worker_count())"
+    script = "from clampcap.method import kit; print(kit.worker_count())"
     result = subprocess.run(["taskset", "-c", "0,1", sys.executable, "-c", script],
                             cwd=kit.ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr

@@ -6,7 +6,9 @@ import pandas as pd
 import pytest
 
 from command_line import one_line_error
-from clampcap import kit, kit_median, liberty_writer
+from clampcap.method import kit
+from clampcap.liberty import writer as liberty_writer
+from clampcap.proofs import kit_median
 
 
 def values(errors, pin_class="core data", netlist="plain"):

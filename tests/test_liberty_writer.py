@@ -10,9 +10,9 @@ import pandas as pd
 import pytest
 from liberty.parser import parse_liberty
 
-from clampcap import kit
-from clampcap import liberty_writer as writer
-from clampcap.liberty_writer import LibertyWriterError
+from clampcap.method import kit
+from clampcap.liberty import writer
+from clampcap.liberty.writer import LibertyWriterError
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases" / "liberty_writer"
@@ -545,7 +545,7 @@ def test_merge_refuses_a_garbled_header(tmp_path):
 # ---- command line ------------------------------------------------------------
 
 def command(*args):
-    return subprocess.run([sys.executable, "-m", "clampcap.liberty_writer", *map(str, args)],
+    return subprocess.run([sys.executable, "-m", "clampcap.liberty.writer", *map(str, args)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from clampcap import decks, kit, rawfile, runner
+from clampcap.method import decks, kit, rawfile, runner
 
 # the six shipped conditions, and the typical one at -40, 125 and 150 C
 CONDITIONS = [(name, None) for name in kit.CORNERS] + \

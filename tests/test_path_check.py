@@ -20,8 +20,10 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from clampcap import characterise, kit, liberty_writer, path_check, runner, staging
-from clampcap.path_check import (PathCheckError, check_loads, error_pct,
+from clampcap.method import characterise, kit, runner, staging
+from clampcap.liberty import writer as liberty_writer
+from clampcap.proofs import path_check
+from clampcap.proofs.path_check import (PathCheckError, check_loads, error_pct,
                                  expected_loads, measure_edge, parse_report,
                                  within_limit)
 

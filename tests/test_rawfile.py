@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clampcap.rawfile import Plot, RawFileError, read_plot, read_raw
+from clampcap.method.rawfile import Plot, RawFileError, read_plot, read_raw
 
 CASES             = Path(__file__).resolve().parent / "cases" / "raw"
 

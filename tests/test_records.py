@@ -8,7 +8,7 @@
 import pandas as pd
 import pytest
 
-from clampcap import kit, records, sweep
+from clampcap.method import kit, records, sweep
 
 CORNER = kit.DEFAULT_CORNER
 SLEWS  = (0.12, 0.5, 3.5)

@@ -5,7 +5,8 @@
 import pandas as pd
 import pytest
 
-from clampcap import records, report
+from clampcap.method import records
+from clampcap.verdict import report
 
 
 def test_missing_record_fails(tmp_path):
@@ -42,7 +43,8 @@ ENABLED = ("sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut4mA", "sg13g2_IOPadInOut3
 
 def corner_run(folder, path_rows=True):
     """Records and proofs of one corner, made up but consistent."""
-    from clampcap import sweep, yosys_map
+    from clampcap.method import sweep
+    from clampcap.proofs import yosys_map
     from test_records import ramp_rows, write
     ramps = ramp_rows().assign(static_ff=20.0, miller_ff=0.0, miller_note="no stage",
                                points=300)

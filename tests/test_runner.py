@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from clampcap import decks, kit, rawfile, runner
-from clampcap.decks import Deck, Output
+from clampcap.method import decks, kit, rawfile, runner
+from clampcap.method.decks import Deck, Output
 
 CASES = Path(__file__).parent / "cases" / "runner"
 REPAIR = f".include {decks.ANTENNA_REPAIR}"
@@ -248,7 +248,7 @@ def c2p_deck():
 
 
 def c2p_values(result, deck):
-    from clampcap import characterise
+    from clampcap.method import characterise
     return [row["capacitance_ff"] for output in deck.outputs
             for row in characterise.measure_ramp(result.raw(output.raw), C2P, TYPICAL,
                                                  output, (10.0, 90.0))]

@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from clampcap import kit, staging
+from clampcap.method import kit, staging
 
 MADE_UP = "sg13g2_IOPadMadeUp"
 

@@ -8,8 +8,8 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from clampcap import kit
-from clampcap.sweep import (SweepError, kit_slew_index, read_library, slew_sweep,
+from clampcap.method import kit
+from clampcap.method.sweep import (SweepError, kit_slew_index, read_library, slew_sweep,
                             summarise)
 
 CASES = Path(__file__).parent / "cases" / "sweep"
@@ -207,7 +207,7 @@ def test_garbled_records_raise(change, message):
 
 @pytest.mark.parametrize("corner_name", list(kit.CORNERS))
 def test_three_state_pad_takes_the_pad_input_index(corner_name):
-    from clampcap import characterise
+    from clampcap.method import characterise
     pins   = {p.key: p for p in kit.load_pins()}
     tri    = pins["sg13g2_IOPadTriOut16mA/pad"]
     source = pins["sg13g2_IOPadIn/pad"]

@@ -14,8 +14,9 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from clampcap import decks, kit, runner, three_state_check
-from clampcap.three_state_check import (LIMIT_AMPERES, RESISTOR_OHMS, ThreeStateError,
+from clampcap.method import decks, kit, runner
+from clampcap.proofs import three_state_check
+from clampcap.proofs.three_state_check import (LIMIT_AMPERES, RESISTOR_OHMS, ThreeStateError,
                                         judge, main, measure_point, worst)
 from command_line import one_line_error
 

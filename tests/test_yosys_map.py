@@ -13,8 +13,9 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from clampcap import kit, yosys_map
-from clampcap.yosys_map import (INOUT_CELL, INPUT_CELL, NOT_JUDGED, OUTPUT_CELL,
+from clampcap.method import kit
+from clampcap.proofs import yosys_map
+from clampcap.proofs.yosys_map import (INOUT_CELL, INPUT_CELL, NOT_JUDGED, OUTPUT_CELL,
                                 PAD_CELLS, STRONG_INOUT_CELL, STRONG_OUTPUT_CELL,
                                 THREE_STATE_CELL, mapped_checks)
 

@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT     = Path(__file__).resolve().parent.parent
+ROOT     = Path(__file__).resolve().parents[2]
 KIT_NAME = "ihp-sg13g2"
 BUILD_VARIABLE = "CLAMPCAP_BUILD"         # tests point the build folder elsewhere
 CELLS    = ("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA",

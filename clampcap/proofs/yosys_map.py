@@ -25,7 +25,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
 
-from clampcap import kit
+from clampcap.method import kit
 
 GENERATOR   = "clampcap.yosys_map"
 PROOF_DIR   = kit.build_dir() / "proofs"
@@ -605,7 +605,7 @@ def check_cells(cells, liberty_path):
 
 
 def command_parser():
-    parser = kit.Parser(prog="python3 -m clampcap.yosys_map",
+    parser = kit.Parser(prog="python3 -m clampcap.proofs.yosys_map",
                         description="Yosys map of a design with pads")
     parser.add_argument("--corner",  default=kit.DEFAULT_CORNER, type=kit.corner_argument,
                         help="corner name, default %(default)s")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from clampcap import kit, sweep
+from clampcap.method import kit, sweep
 
 # hashes stay text, so a hash of digits keeps its leading zeros
 TEXT_COLUMNS = {"deck_hash": str, "ramp_hash": str, "ac_hash": str, "state": str}
@@ -134,7 +134,7 @@ def measured_cells(folder, corner_name):
 # ---- command line ------------------------------------------------------------
 
 def main(argv=None):
-    parser = kit.Parser(prog="python3 -m clampcap.records",
+    parser = kit.Parser(prog="python3 -m clampcap.method.records",
                         description="check the records of one corner")
     parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
                         help=f"corner name (default {kit.DEFAULT_CORNER})")

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from clampcap import charge, decks, kit, rawfile, records, runner, staging, sweep
+from clampcap.method import charge, decks, kit, rawfile, records, runner, staging, sweep
 
 RECORD_DIR = kit.build_dir() / "records"
 SLEW_COUNT = 5
@@ -184,7 +184,7 @@ def worker_argument(text):
 
 
 def main(argv=None):
-    parser = kit.Parser(prog="python3 -m clampcap.characterise",
+    parser = kit.Parser(prog="python3 -m clampcap.method.characterise",
                         description="characterise pad pin capacitance")
     parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
                         help=f"corner name (default {kit.DEFAULT_CORNER})")

@@ -14,8 +14,9 @@ from pathlib import Path
 
 import pandas as pd
 
-from clampcap import gates, kit, records, report
-from clampcap.records import read_frame
+from clampcap.method import kit, records
+from clampcap.verdict import gates, report
+from clampcap.method.records import read_frame
 
 RECORD_DIR = kit.build_dir() / "records"
 PROOF_DIR  = kit.build_dir() / "proofs"
@@ -284,7 +285,7 @@ def check_pending(data, pending_path):
 # ---- command line ------------------------------------------------------------
 
 def main(argv=None):
-    parser = kit.Parser(prog="python3 -m clampcap.corners",
+    parser = kit.Parser(prog="python3 -m clampcap.verdict.corners",
                         description="report and checks across corners")
     parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS),
                         help="corners to read (default the six shipped conditions)")

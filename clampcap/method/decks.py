@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from clampcap import kit, netlist as netlists
+from clampcap.method import kit, netlist as netlists
 
 DECK_DIR       = kit.ROOT / "decks"
 ANTENNA_REPAIR = kit.ROOT / "models" / "antenna_repair.lib"

@@ -15,8 +15,8 @@ from pathlib import Path
 import pandas as pd
 from liberty.parser import parse_liberty
 
-from clampcap import kit, netlist, records
-from clampcap.records import read_frame
+from clampcap.method import kit, netlist, records
+from clampcap.method.records import read_frame
 
 GENERATOR         = "clampcap.liberty_writer"
 TYPICAL_CORNER    = "typ_1p2V_3p3V_25C"
@@ -596,7 +596,7 @@ def read_pin_capacitance(lib_path):
 # ---- command line ------------------------------------------------------------
 
 def main(argv=None):
-    parser   = kit.Parser(prog="python3 -m clampcap.liberty_writer",
+    parser   = kit.Parser(prog="python3 -m clampcap.liberty.writer",
                           description="pad cell Liberty from measurement records")
     commands = parser.add_subparsers(dest="command", required=True,
                                      help="what to write")

@@ -45,7 +45,7 @@ import numpy as np
 import pandas as pd
 from scipy.interpolate import PchipInterpolator
 
-from clampcap import charge, characterise, decks, kit, netlist, rawfile, runner, sweep
+from clampcap.method import characterise, charge, decks, kit, netlist, rawfile, runner, sweep
 
 RECORD_DIR      = characterise.RECORD_DIR
 PROOF_DIR       = kit.build_dir() / "proofs"

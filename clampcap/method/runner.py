@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from clampcap import kit, netlist, rawfile
+from clampcap.method import kit, netlist, rawfile
 
 BUILD_DIR  = kit.build_dir()
 CACHE_DIR  = BUILD_DIR / "cache"

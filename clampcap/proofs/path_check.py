@@ -26,8 +26,9 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from clampcap import characterise, charge, decks, kit, liberty_writer, rawfile, runner
-from clampcap.records import read_frame
+from clampcap.method import characterise, charge, decks, kit, rawfile, runner
+from clampcap.liberty import writer as liberty_writer
+from clampcap.method.records import read_frame
 
 GENERATOR          = "clampcap.path_check"
 PROOF_DIR          = kit.build_dir() / "proofs"
@@ -816,7 +817,7 @@ def readable_file(path, what):
 
 
 def command_parser():
-    parser = kit.Parser(prog="python3 -m clampcap.path_check",
+    parser = kit.Parser(prog="python3 -m clampcap.proofs.path_check",
                         description="OpenSTA buffer delay against ngspice")
     parser.add_argument("--corner",  default=kit.DEFAULT_CORNER, type=kit.corner_argument,
                         help="corner name, default %(default)s")

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from clampcap import decks, kit, netlist
+from clampcap.method import decks, kit, netlist
 
 
 class StagingError(RuntimeError):

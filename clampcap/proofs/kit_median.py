@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from clampcap import kit, liberty_writer
-from clampcap.records import read_frame
+from clampcap.method import kit
+from clampcap.liberty import writer as liberty_writer
+from clampcap.method.records import read_frame
 
 PROOF_DIR = kit.build_dir() / "proofs"
 

@@ -7,8 +7,10 @@ from pathlib import Path
 
 import pandas as pd
 
-from clampcap import gates, kit, records, yosys_map
-from clampcap.records import read_frame
+from clampcap.method import kit, records
+from clampcap.proofs import yosys_map
+from clampcap.verdict import gates
+from clampcap.method.records import read_frame
 
 RECORD_DIR = kit.build_dir() / "records"
 PROOF_DIR  = kit.build_dir() / "proofs"
@@ -236,7 +238,7 @@ def build_report(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
 # ---- command line ------------------------------------------------------------
 
 def main(argv=None):
-    parser = kit.Parser(prog="python3 -m clampcap.report",
+    parser = kit.Parser(prog="python3 -m clampcap.verdict.report",
                         description="write the corner report")
     parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
                         help=f"corner name (default {kit.DEFAULT_CORNER})")

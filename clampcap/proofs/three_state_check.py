@@ -20,7 +20,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from clampcap import characterise, decks, kit, rawfile, runner, staging
+from clampcap.method import characterise, decks, kit, rawfile, runner, staging
 
 PROOF_DIR      = kit.build_dir() / "proofs"
 CSV_NAME       = "three_state_check.csv"
@@ -233,7 +233,7 @@ def table(frame):
 # ---- command line ------------------------------------------------------------
 
 def command_parser():
-    parser = kit.Parser(prog="python3 -m clampcap.three_state_check",
+    parser = kit.Parser(prog="python3 -m clampcap.proofs.three_state_check",
                         description="pad in z against a pull to each rail")
     parser.add_argument("--corner", default=kit.DEFAULT_CORNER, type=kit.corner_argument,
                         help="corner name, default %(default)s")

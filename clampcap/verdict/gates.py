@@ -8,8 +8,10 @@ from pathlib import Path
 
 import pandas as pd
 
-from clampcap import kit, liberty_writer, records, yosys_map
-from clampcap.records import read_frame
+from clampcap.method import kit, records
+from clampcap.liberty import writer as liberty_writer
+from clampcap.proofs import yosys_map
+from clampcap.method.records import read_frame
 
 PROOF_DIR   = kit.build_dir() / "proofs"
 RECORD_DIR  = kit.build_dir() / "records"
@@ -317,7 +319,7 @@ def yosys_judged(corner_name, proof_dir=PROOF_DIR):
 
 
 def main(argv=None):
-    parser = kit.Parser(prog="python3 -m clampcap.gates",
+    parser = kit.Parser(prog="python3 -m clampcap.verdict.gates",
                         description="accuracy gates, written cells and miss list")
     parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
                         help=f"corner name (default {kit.DEFAULT_CORNER})")
