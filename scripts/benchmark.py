@@ -1,23 +1,17 @@
 # ------------------------------------------------------------------------------
 # benchmark.py               ngspice cost per corner, against signoff
 # ------------------------------------------------------------------------------
-#
-# A report, not a gate: it runs every ramp deck of the pin table afresh at
-# each corner asked (the cache is bypassed), prints what each pin-state and
-# each corner cost, then times signoff's whole run on the candidate libraries
-# that `make corners` built and gives the ratio.
 
 import json
 import subprocess
 import sys
 import tempfile
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from clampcap.method import characterise, decks, kit, runner, staging  # noqa: E402
+from clampcap.method import command_line, decks, kit, runner, staging, sweep  # noqa: E402
 
 CONFIGURATION = "signoff/clampcap.toml"
 SIGNOFF_REPORT = kit.ROOT / "build" / "signoff" / "clampcap" / "report.json"
@@ -30,29 +24,24 @@ class BenchmarkError(RuntimeError):
 
 # ---- characterisation ----------------------------------------------------------
 
-def ramp_jobs(corner_name, pins):
-    cor = kit.corner(corner_name)
-    thresholds = characterise.kit_thresholds(corner_name)
+def ramp_jobs(corner, pins):
+    thresholds = sweep.slew_thresholds(corner)
     jobs = []
     for pin in pins:
-        slews = characterise.pin_slews(pin, corner_name)
+        slews = sweep.pin_slews(pin, corner)
         for state in pin.states:
-            jobs.append((pin, state, decks.ramp_deck(pin, state, cor, slews,
+            jobs.append((pin, state, decks.ramp_deck(pin, state, corner, slews,
                                                      thresholds=thresholds)))
     return jobs
 
 
 def run_afresh(jobs, workers):
+    """Every deck run again into a cache of its own; (results in job order, wall)."""
     start = time.monotonic()
-    with tempfile.TemporaryDirectory() as cache, \
-            ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(runner.run, deck, None, True, cache) for _, _, deck in jobs]
-        results = []
-        for number, future in enumerate(futures, 1):
-            results.append(future.result())
-            print(f"benchmark: {number}/{len(futures)} {results[-1].deck} "
-                  f"{results[-1].seconds:.1f} s", flush=True)
-    return results, time.monotonic() - start
+    with tempfile.TemporaryDirectory() as cache:
+        results = runner.run_decks([deck for _, _, deck in jobs], workers,
+                                   progress="benchmark", force=True, cache_dir=cache)
+    return [results[deck.name] for _, _, deck in jobs], time.monotonic() - start
 
 
 # ---- signoff -----------------------------------------------------------------
@@ -95,32 +84,32 @@ def corner_table(corner_name, jobs, results, wall, workers):
 
 
 def main(argv=None):
-    parser = kit.Parser(description="time every ramp deck at each corner and "
-                                    "signoff's run")
+    parser = command_line.Parser(prog="python3 scripts/benchmark.py",
+                                 description="time every ramp deck at each corner and "
+                                             "signoff's run")
     parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS),
-                        type=kit.corner_argument,
+                        type=command_line.corner_argument,
                         help="corners to run (default the six shipped conditions)")
-    parser.add_argument("--jobs", type=characterise.worker_argument,
-                        default=kit.worker_count(),
-                        help="parallel ngspice runs (default the cores this process "
-                             "may use)")
+    command_line.add_jobs(parser)
     parser.add_argument("--no-signoff", action="store_true",
                         help="time the ramp decks only, with no ratio to signoff")
-    args = kit.parse(parser, argv, "benchmark")
+    args = command_line.parse(parser, argv, "benchmark")
     if args is None:
         return 1
+    workers = runner.worker_count(args.jobs)
     totals = []
     try:
         staging.stage()
-        pins = characterise.select_pins(sample=False)
-        for name in args.corners:
-            jobs = ramp_jobs(name, pins)
-            results, wall = run_afresh(jobs, args.jobs)
-            totals.append((name, len(jobs), *corner_table(name, jobs, results, wall,
-                                                          args.jobs), wall))
+        pins = kit.load_pins()
+        for corner in args.corners:
+            jobs = ramp_jobs(corner, pins)
+            results, wall = run_afresh(jobs, workers)
+            totals.append((corner.name, len(jobs), *corner_table(corner.name, jobs,
+                                                                 results, wall, workers),
+                           wall))
         signoff = None if args.no_signoff else run_signoff()
-    except (BenchmarkError, kit.KitError, runner.RunError, characterise.CharacteriseError,
-            decks.DeckError, staging.StagingError) as error:
+    except (BenchmarkError, kit.KitError, runner.RunError, decks.DeckError,
+            staging.StagingError, sweep.SweepError) as error:
         print(f"benchmark: {error}", file=sys.stderr)
         return 1
 

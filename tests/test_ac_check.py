@@ -35,10 +35,11 @@ from scipy.interpolate import PchipInterpolator
 
 from command_line import one_line_error
 from clampcap.method import characterise, decks, kit, rawfile, runner
+from clampcap.method.charge import ramp_charge
 from clampcap.proofs import ac_check
 from clampcap.verdict import gates
 from clampcap.proofs.ac_check import (AcCheckError, BiasError, GainCurve, check_coverage,
-                               choose_points, edge_charge, fit_charge, gain_curve,
+                               choose_points, fit_charge, gain_curve,
                                judge, limit_ff, window_capacitance, window_grid,
                                worst)
 
@@ -346,48 +347,12 @@ def synthetic_ramp(edge, low, high, begin=1e-9, duration=4e-9, seed=3):
 @pytest.mark.parametrize("percent", [12.5, 47.5, 82.5, 97.5])
 def test_fit_of_a_ramp_recovers_the_capacitance(edge, percent):
     time, voltage, current, begin, end = synthetic_ramp(edge, *PAD)
-    edge_v, edge_q = edge_charge(time, voltage, current, begin, end)
+    edge_v, edge_q = ramp_charge(time, voltage, current, begin, end)
     assert np.all(np.diff(edge_v) > 0)
     fit = fit_charge(edge_v, edge_q, *PAD)
     bias = PAD[1] * percent / 100.0
     assert float(fit.derivative()(bias)) == pytest.approx(junction_capacitance(bias),
                                                           rel=FIT_TOLERANCE)
-
-
-def test_edge_charge_interpolates_the_ramp_ends():
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    voltage = np.array([0.0, 0.0, 1.0, 2.0, 2.0])
-    current = np.array([0.0, 1.0, 1.0, 1.0, 0.0])
-    # 1.5 to 2.5 s at 1 V/s and 1 A: 0.5 to 1.5 V, 0.5 C a half second
-    edge_v, edge_q = edge_charge(time, voltage, current, 1.5, 2.5)
-    np.testing.assert_allclose(edge_v, [0.5, 1.0, 1.5])
-    np.testing.assert_allclose(edge_q, [0.0, 0.5, 1.0])
-
-
-@pytest.mark.parametrize("begin_step, end_step", [(1, 0), (0, -1), (1, -1)])
-def test_edge_charge_takes_a_point_one_rounding_step_off_an_end(begin_step, end_step):
-    # ngspice's breakpoint 1.1750000000000001e-08 s against the deck's
-    # 1.175e-08 s on the 7 ns reference ramp at 125 C, the pin still at 3 V
-    begin, end = 1.175e-8, 2.05e-8
-    off_begin = np.nextafter(begin, np.inf) if begin_step else begin
-    off_end = np.nextafter(end, 0.0) if end_step else end
-    time = np.array([0.0, off_begin, 1.6e-8, off_end, 2.1e-8])
-    voltage = np.array([3.0, 3.0, 3.0 - 3.0 * 4.25 / 8.75, 0.0, 0.0])
-    current = np.ones(5)
-    edge_v, edge_q = edge_charge(time, voltage, current, begin, end)
-    assert np.all(np.diff(edge_v) > 0)
-    np.testing.assert_allclose(edge_v, [0.0, voltage[2], 3.0], atol=1e-15)
-    # 1 A over 8.75 ns and over 4.25 ns, reversed to increasing voltage
-    np.testing.assert_allclose(edge_q, [8.75e-9, 4.25e-9, 0.0], rtol=1e-9, atol=1e-24)
-    # a point 1e-8 of the ramp inside an end stays a point of its own
-    time[1], voltage[1] = begin + 1e-8 * (end - begin), 3.0 - 3.0e-8
-    assert len(edge_charge(time, voltage, current, begin, end)[0]) == 4
-
-
-def test_edge_charge_refuses_a_flat_pin():
-    time = np.linspace(0.0, 4.0, 9)
-    with pytest.raises(AcCheckError, match="not monotone"):
-        edge_charge(time, np.ones(9), np.zeros(9), 1.0, 3.0)
 
 
 def test_fit_refuses_a_ramp_short_of_the_swing():

@@ -9,7 +9,8 @@
 import numpy as np
 import pytest
 
-from clampcap.method.charge import ChargeError, ChargeResult, crossing_time, window_charge
+from clampcap.method.charge import (ChargeError, ChargeResult, crossing_time, ramp_charge,
+                                   window_charge)
 
 STEP      = 1e-12          # s, uniform grid
 RECORD    = 6e-9           # s
@@ -389,3 +390,40 @@ def test_stage_on_its_own_swing():
                            stage=(stage, CORE_LOW, CORE_HIGH))
     assert result.t50 == pytest.approx(t50, rel=TIGHT)
 
+
+# ---- charge against pin voltage ----------------------------------------------
+
+def test_ramp_charge_interpolates_the_ramp_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    voltage = np.array([0.0, 0.0, 1.0, 2.0, 2.0])
+    current = np.array([0.0, 1.0, 1.0, 1.0, 0.0])
+    # 1.5 to 2.5 s at 1 V/s and 1 A: 0.5 to 1.5 V, 0.5 C a half second
+    edge_v, edge_q = ramp_charge(time, voltage, current, 1.5, 2.5)
+    np.testing.assert_allclose(edge_v, [0.5, 1.0, 1.5])
+    np.testing.assert_allclose(edge_q, [0.0, 0.5, 1.0])
+
+
+@pytest.mark.parametrize("begin_step, end_step", [(1, 0), (0, -1), (1, -1)])
+def test_ramp_charge_takes_a_point_one_rounding_step_off_an_end(begin_step, end_step):
+    # ngspice's breakpoint 1.1750000000000001e-08 s against the deck's
+    # 1.175e-08 s on the 7 ns reference ramp at 125 C, the pin still at 3 V
+    begin, end = 1.175e-8, 2.05e-8
+    off_begin = np.nextafter(begin, np.inf) if begin_step else begin
+    off_end = np.nextafter(end, 0.0) if end_step else end
+    time = np.array([0.0, off_begin, 1.6e-8, off_end, 2.1e-8])
+    voltage = np.array([3.0, 3.0, 3.0 - 3.0 * 4.25 / 8.75, 0.0, 0.0])
+    current = np.ones(5)
+    edge_v, edge_q = ramp_charge(time, voltage, current, begin, end)
+    assert np.all(np.diff(edge_v) > 0)
+    np.testing.assert_allclose(edge_v, [0.0, voltage[2], 3.0], atol=1e-15)
+    # 1 A over 8.75 ns and over 4.25 ns, reversed to increasing voltage
+    np.testing.assert_allclose(edge_q, [8.75e-9, 4.25e-9, 0.0], rtol=1e-9, atol=1e-24)
+    # a point 1e-8 of the ramp inside an end stays a point of its own
+    time[1], voltage[1] = begin + 1e-8 * (end - begin), 3.0 - 3.0e-8
+    assert len(ramp_charge(time, voltage, current, begin, end)[0]) == 4
+
+
+def test_ramp_charge_refuses_a_flat_pin():
+    time = np.linspace(0.0, 4.0, 9)
+    with pytest.raises(ChargeError, match="not monotone"):
+        ramp_charge(time, np.ones(9), np.zeros(9), 1.0, 3.0)

@@ -163,7 +163,7 @@ def test_wrong_kit_name_fails():
 
 def test_workers_count_the_cores_not_nproc():
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    script = "from clampcap.method import kit; print(kit.worker_count())"
+    script = "from clampcap.method import runner; print(runner.worker_count())"
     result = subprocess.run(["taskset", "-c", "0,1", sys.executable, "-c", script],
                             cwd=kit.ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr

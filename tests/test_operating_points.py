@@ -2,8 +2,6 @@
 # test_operating_points.py   every cell and state converges without fallback
 # ------------------------------------------------------------------------------
 
-from concurrent.futures import ThreadPoolExecutor
-
 import pytest
 
 from clampcap.method import decks, kit, rawfile, runner
@@ -18,7 +16,7 @@ def all_decks():
             for deck in decks.op_decks(cell, kit.corner(corner_name), kit.io_netlist(), temp)]
 
 
-def logic_problems(deck, result, cor):
+def logic_problems(deck, result, corner):
     """Where an operating point is not the cell's logic, within 10 % of a rail."""
     problems = []
     for output in deck.outputs:
@@ -28,9 +26,9 @@ def logic_problems(deck, result, cor):
                  if f"v({name})" in plot}
         driven = "c2p" in state and state.get("c2p_en", 1) == 1
         pad = state["c2p"] if driven else state["pad"]
-        if driven and abs(level["pad"] - pad * cor.iovdd) > 0.1 * cor.iovdd:
+        if driven and abs(level["pad"] - pad * corner.iovdd) > 0.1 * corner.iovdd:
             problems.append(f"{deck.name} {state}: pad at {level['pad']:.3f} V")
-        if "p2c" in level and abs(level["p2c"] - pad * cor.vdd) > 0.1 * cor.vdd:
+        if "p2c" in level and abs(level["p2c"] - pad * corner.vdd) > 0.1 * corner.vdd:
             problems.append(f"{deck.name} {state}: p2c at {level['p2c']:.3f} V")
     return problems
 
@@ -40,13 +38,12 @@ def test_every_state_converges_without_fallback(tmp_path):
     # transient fallback; here every state also holds the cell's logic
     jobs = [(deck, kit.corner(name)) for name, temp in CONDITIONS for cell in kit.CELLS
             for deck in decks.op_decks(cell, kit.corner(name), kit.io_netlist(), temp)]
-    with ThreadPoolExecutor(max_workers=kit.worker_count()) as pool:
-        results = list(pool.map(lambda job: runner.run(job[0], cache_dir=tmp_path / "cache"),
-                                jobs))
-    states = sum(len(result.points) for result in results)
+    results = runner.run_decks([deck for deck, _ in jobs], progress="operating points",
+                               cache_dir=tmp_path / "cache")
+    states = sum(len(result.points) for result in results.values())
     assert states == len(CONDITIONS) * 24
-    problems = [p for (deck, cor), result in zip(jobs, results)
-                for p in logic_problems(deck, result, cor)]
+    problems = [p for deck, corner in jobs
+                for p in logic_problems(deck, results[deck.name], corner)]
     assert problems == []
 
 

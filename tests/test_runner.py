@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from clampcap.method import decks, kit, rawfile, runner
+from clampcap.method import decks, kit, ramp, rawfile, runner
 from clampcap.method.decks import Deck, Output
 
 CASES = Path(__file__).parent / "cases" / "runner"
@@ -248,10 +248,9 @@ def c2p_deck():
 
 
 def c2p_values(result, deck):
-    from clampcap.method import characterise
     return [row["capacitance_ff"] for output in deck.outputs
-            for row in characterise.measure_ramp(result.raw(output.raw), C2P, TYPICAL,
-                                                 output, (10.0, 90.0))]
+            for row in ramp.measure(result.raw(output.raw), C2P, TYPICAL, output,
+                                    (10.0, 90.0))]
 
 
 def edit_samples(path, vector, change, points=None):

@@ -2,94 +2,13 @@
 # test_sweep.py              slew sweep, ranges and written value tests
 # ------------------------------------------------------------------------------
 
-from pathlib import Path
-
 import numpy as np
 import pandas as pd
 import pytest
 
-from clampcap.method import kit
-from clampcap.method.sweep import (SweepError, kit_slew_index, read_library, slew_sweep,
-                            summarise)
-
-CASES = Path(__file__).parent / "cases" / "sweep"
-TYPICAL = kit.io_liberty(kit.DEFAULT_CORNER)
-
-
-# ---- kit slew index ----------------------------------------------------------
-
-def test_kit_index_of_input_pad():
-    index = kit_slew_index(TYPICAL, "sg13g2_IOPadIn", "pad")
-    assert index.min() == pytest.approx(0.12)
-    assert index.max() == pytest.approx(3.5)
-    assert np.all(np.diff(index) > 0)
-
-
-def test_kit_index_of_output_c2p():
-    index = kit_slew_index(TYPICAL, "sg13g2_IOPadOut4mA", "c2p")
-    assert index.min() == pytest.approx(0.02)
-    assert index.max() == pytest.approx(2.5)
-    assert np.all(np.diff(index) > 0)
-
-
-def test_kit_library_is_parsed_once():
-    assert read_library(TYPICAL) is read_library(TYPICAL)
-
-
-def test_kit_cell_absent_raises():
-    with pytest.raises(SweepError, match="cell sg13g2_IOPadNone not in"):
-        kit_slew_index(TYPICAL, "sg13g2_IOPadNone", "pad")
-
-
-def test_index_from_both_template_layouts():
-    # index_1 of slew_by_load, index_2 of load_by_slew, never the templates' own
-    index = kit_slew_index(CASES / "good.lib", "demo", "a")
-    np.testing.assert_array_equal(index, [0.05, 0.1, 0.3, 0.5, 2.0])
-
-
-def test_index_of_an_arc_shared_by_two_pins():
-    index = kit_slew_index(CASES / "good.lib", "demo", "b")
-    np.testing.assert_array_equal(index, [0.3, 0.5, 9.0, 10.0])
-
-
-def test_index_converted_to_nanoseconds():
-    index = kit_slew_index(CASES / "picoseconds.lib", "demo", "a")
-    np.testing.assert_allclose(index, [0.1, 2.0], rtol=1e-15)
-
-
-def test_missing_index_raises():
-    with pytest.raises(SweepError, match=r"cell_fall .*index_1 missing"):
-        kit_slew_index(CASES / "missing_index.lib", "demo", "a")
-
-
-def test_pin_absent_raises():
-    with pytest.raises(SweepError, match="pin a not in cell demo"):
-        kit_slew_index(CASES / "pin_absent.lib", "demo", "a")
-
-
-def test_pin_without_arcs_raises():
-    with pytest.raises(SweepError, match="no timing arc"):
-        kit_slew_index(CASES / "good.lib", "demo", "idle")
-
-
-def test_template_absent_raises():
-    with pytest.raises(SweepError, match="template not defined"):
-        kit_slew_index(CASES / "template_absent.lib", "demo", "a")
-
-
-def test_time_unit_absent_raises():
-    with pytest.raises(SweepError, match="no time_unit"):
-        kit_slew_index(CASES / "unit_absent.lib", "demo", "a")
-
-
-def test_garbled_library_raises():
-    with pytest.raises(SweepError, match="cannot parse"):
-        kit_slew_index(CASES / "garbled.lib", "demo", "a")
-
-
-def test_library_file_absent_raises():
-    with pytest.raises(SweepError, match="cannot read"):
-        kit_slew_index(CASES / "absent.lib", "demo", "a")
+from clampcap.liberty import reader
+from clampcap.method import kit, sweep
+from clampcap.method.sweep import SweepError, slew_sweep, summarise
 
 
 # ---- slew sweep --------------------------------------------------------------
@@ -203,18 +122,58 @@ def test_garbled_records_raise(change, message):
         summarise(change(records([1.0, 2.0], [3.0, 4.0])))
 
 
-# ---- slew source of a pin without arcs (design review R24) --------------------
+# ---- slews and thresholds of a pin ------------------------------------------
 
 @pytest.mark.parametrize("corner_name", list(kit.CORNERS))
 def test_three_state_pad_takes_the_pad_input_index(corner_name):
-    from clampcap.method import characterise
+    corner = kit.corner(corner_name)
     pins   = {p.key: p for p in kit.load_pins()}
     tri    = pins["sg13g2_IOPadTriOut16mA/pad"]
     source = pins["sg13g2_IOPadIn/pad"]
     assert tri.slew_index == "sg13g2_IOPadIn/pad"
-    assert characterise.pin_slews(tri, corner_name) == \
-        characterise.pin_slews(source, corner_name)
+    assert sweep.pin_slews(tri, corner) == sweep.pin_slews(source, corner)
     # the kit gives the three-state pad no arc of its own
-    with pytest.raises(SweepError, match="no timing arc of cell sg13g2_IOPadTriOut16mA "
-                                         "has related_pin pad"):
-        kit_slew_index(kit.io_liberty(corner_name), tri.cell, tri.pin)
+    with pytest.raises(reader.LibertyError, match="no timing arc of cell "
+                                                  "sg13g2_IOPadTriOut16mA has related_pin pad"):
+        reader.slew_index(kit.io_liberty(corner_name), tri.cell, tri.pin)
+
+
+def test_pin_slews_span_the_kit_index():
+    corner = kit.corner(kit.DEFAULT_CORNER)
+    pins   = {p.key: p for p in kit.load_pins()}
+    slews  = sweep.pin_slews(pins["sg13g2_IOPadOut4mA/c2p"], corner)
+    assert len(slews) == sweep.SLEW_COUNT
+    assert slews[0] == pytest.approx(0.02) and slews[-1] == pytest.approx(2.5)
+
+
+def test_pin_slews_of_a_cell_the_kit_lacks_fail(monkeypatch, tmp_path):
+    copy = tmp_path / "kit.lib"
+    copy.write_text(kit.io_liberty(kit.DEFAULT_CORNER).read_text()
+                    .replace("cell (sg13g2_IOPadOut4mA)", "cell (sg13g2_IOPadOther)"))
+    monkeypatch.setattr(kit, "io_liberty", lambda corner_name, kit_name=None: copy)
+    pin = {p.key: p for p in kit.load_pins()}["sg13g2_IOPadOut4mA/c2p"]
+    with pytest.raises(SweepError, match="cell sg13g2_IOPadOut4mA not in"):
+        sweep.pin_slews(pin, kit.corner(kit.DEFAULT_CORNER))
+
+
+def test_slew_thresholds_of_the_kit():
+    assert sweep.slew_thresholds(kit.corner(kit.DEFAULT_CORNER)) == (10.0, 90.0)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("slew_lower_threshold_pct_fall : 10", "slew_lower_threshold_pct_fall : 20",
+     "rise and fall slew thresholds differ"),
+    ("slew_upper_threshold_pct_rise : 90", "slew_upper_threshold_pct_rise : 80",
+     "rise and fall slew thresholds differ"),
+    ("slew_derate_from_library : 1", "slew_derate_from_library : 0.5",
+     "slew_derate_from_library is not 1"),
+    ("slew_derate_from_library : 1;", "", "0 slew_derate_from_library items"),
+])
+def test_slew_thresholds_refuse_a_changed_header(monkeypatch, tmp_path, old, new, message):
+    text = kit.io_liberty(kit.DEFAULT_CORNER).read_text()
+    assert old in text
+    copy = tmp_path / "kit.lib"
+    copy.write_text(text.replace(old, new))
+    monkeypatch.setattr(kit, "io_liberty", lambda corner_name, kit_name=None: copy)
+    with pytest.raises(SweepError, match=message):
+        sweep.slew_thresholds(kit.corner(kit.DEFAULT_CORNER))

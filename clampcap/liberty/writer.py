@@ -1,44 +1,20 @@
 # ------------------------------------------------------------------------------
 # liberty_writer.py          pad cell Liberty from measurement records
 # ------------------------------------------------------------------------------
-#
-# Writes the library header, one cell group per cell and corner, and merges
-# them; reads written Liberty back. See clampcap architecture, section 6, and
-# clampcap design review, R10 and R16.
 
 import math
 import re
 import sys
-from functools import lru_cache
 from pathlib import Path
 
-import pandas as pd
-from liberty.parser import parse_liberty
-
-from clampcap.method import kit, netlist, records
+from clampcap.liberty import reader
+from clampcap.method import command_line, kit, netlist, records
 from clampcap.method.records import read_frame
 
 GENERATOR         = "clampcap.liberty_writer"
 TYPICAL_CORNER    = "typ_1p2V_3p3V_25C"
 MODEL_TEMPERATURE = (-40.0, 125.0)
 DIGITS            = 6
-FEMTOFARAD        = 1e-15
-FARAD             = {"ff": 1e-15, "pf": 1e-12}
-
-# ---- header items ------------------------------------------------------------
-
-UNIT_ITEMS      = ("delay_model", "time_unit", "voltage_unit", "current_unit",
-                   "capacitive_load_unit", "pulling_resistance_unit",
-                   "leakage_power_unit")
-THRESHOLD_ITEMS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
-                   "output_threshold_pct_rise", "output_threshold_pct_fall",
-                   "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-                   "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-                   "slew_derate_from_library")
-NOMINAL_ITEMS   = ("nom_process", "nom_temperature", "nom_voltage")
-REQUIRED_ITEMS  = UNIT_ITEMS + THRESHOLD_ITEMS + NOMINAL_ITEMS + ("voltage_map",)
-HEADER_ITEMS    = REQUIRED_ITEMS
-HEADER_GROUPS   = ("operating_conditions", "input_voltage", "output_voltage")
 
 # supply of each input_voltage and output_voltage group
 GROUP_SUPPLY    = {"pad": "iovdd", "core": "vdd"}
@@ -56,9 +32,6 @@ LOADED          = ("input", "inout")
 SUMMARY_VALUES  = ("capacitance_ff", "rise_capacitance_ff", "fall_capacitance_ff",
                    "rise_min_ff", "rise_max_ff", "fall_min_ff", "fall_max_ff")
 SUMMARY_COLUMNS = ("corner", "cell", "pin") + SUMMARY_VALUES + ("deck_hash",)
-
-READ_COLUMNS    = ("cell", "pin", "capacitance", "rise", "fall",
-                   "rise_min", "rise_max", "fall_min", "fall_max")
 
 
 class LibertyWriterError(RuntimeError):
@@ -102,10 +75,6 @@ def comment(lines, indent):
     return body
 
 
-def plain(value):
-    return str(value).strip('"')
-
-
 def shown(path):
     # kit paths relative to PDK_ROOT, so rebuilt files match across machines
     try:
@@ -125,114 +94,77 @@ def resolve_corner(corner):
         raise LibertyWriterError(str(error)) from None
 
 
-def shipped(cor):
-    return kit.io_liberty(cor.name).is_file()
+def shipped(corner):
+    return kit.io_liberty(corner.name).is_file()
 
 
-def kit_liberty_path(cor):
+def kit_liberty_path(corner):
     # a corner the kit does not ship reads the typical library
-    name = cor.name if shipped(cor) else TYPICAL_CORNER
+    name = corner.name if shipped(corner) else TYPICAL_CORNER
     path = Path(kit.io_liberty(name))
     if not path.is_file():
         raise LibertyWriterError(f"kit Liberty {path} not found")
     return path
 
 
-@lru_cache(maxsize=16)
-def _parse_file(path, modified):
+def kit_library(corner):
+    path = kit_liberty_path(corner)
     try:
-        return parse_liberty(Path(path).read_text())
-    except Exception as error:
-        raise LibertyWriterError(f"{path} does not parse: {error}") from None
+        return path, reader.read(path)
+    except reader.LibertyError as error:
+        raise LibertyWriterError(str(error)) from None
 
 
-def parse_file(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyWriterError(f"Liberty {path} not found")
-    return _parse_file(str(path), path.stat().st_mtime_ns)
+def kit_header(corner):
+    path = kit_liberty_path(corner)
+    try:
+        return path, reader.header(path)
+    except reader.LibertyError as error:
+        raise LibertyWriterError(str(error)) from None
 
-
-def kit_library(cor):
-    path    = kit_liberty_path(cor)
-    library = parse_file(path)
-    if library.group_name != "library":
-        raise LibertyWriterError(f"kit Liberty {path} holds no library group")
-    return path, library
-
-
-# ---- capacitance unit --------------------------------------------------------
 
 def load_unit(library, source):
-    values = library.get_attributes("capacitive_load_unit")
-    if len(values) != 1:
-        raise LibertyWriterError(f"{source} holds {len(values)} capacitive_load_unit "
-                                 "items, expected one")
-    value = values[0]
     try:
-        count, suffix = value
-        count  = float(count)
-        suffix = plain(suffix).lower()
-    except (TypeError, ValueError):
-        raise LibertyWriterError(f"{source}: capacitive_load_unit {value} is garbled") from None
-    if suffix not in FARAD or not count > 0:
-        raise LibertyWriterError(f"{source}: capacitive_load_unit {value} is not "
-                                 "a positive count of ff or pf")
-    return count, suffix
+        return reader.load_unit(library, source)
+    except reader.LibertyError as error:
+        raise LibertyWriterError(str(error)) from None
 
 
 def capacitance_scale(unit):
     # femtofarad to one capacitive_load_unit
     count, suffix = unit
-    return FEMTOFARAD / (count * FARAD[suffix])
+    return reader.FEMTOFARAD / (count * reader.FARAD[suffix])
 
 
 # ---- header ------------------------------------------------------------------
 
-def header_items(library, path):
-    names    = {attribute.name for attribute in library.attributes}
-    missing  = [name for name in REQUIRED_ITEMS if name not in names]
-    if missing:
-        raise LibertyWriterError(f"kit Liberty {path} lacks {', '.join(missing)}")
-    load_unit(library, path)
-    return [(attribute.name, attribute.value) for attribute in library.attributes
-            if attribute.name in HEADER_ITEMS]
-
-
-def header_groups(library, path):
-    groups = [g for g in library.groups if g.group_name in HEADER_GROUPS]
-    if not any(g.group_name == "operating_conditions" for g in groups):
-        raise LibertyWriterError(f"kit Liberty {path} lacks operating_conditions")
-    return [(g.group_name, list(g.args), [(a.name, a.value) for a in g.attributes])
-            for g in groups]
-
-
-def default_conditions(library, path):
-    name  = library.get_attribute("default_operating_conditions")
-    names = {plain(g.args[0]) for g in library.get_groups("operating_conditions")}
-    if name is None or plain(name) not in names:
+def default_conditions(header, path):
+    name  = header.conditions
+    names = {reader.name(args[0]) for group, args, _ in header.groups
+             if group == "operating_conditions"}
+    if name is None or reader.name(name) not in names:
         raise LibertyWriterError(f"kit Liberty {path}: default_operating_conditions "
                                  f"{name} names no operating_conditions group")
     return name
 
 
-def supply_values(library):
-    return {plain(value[0]): float(value[1])
-            for value in library.get_attributes("voltage_map")}
+def supply_values(header):
+    return {reader.name(value[0]): float(value[1])
+            for item, value in header.items if item == "voltage_map"}
 
 
-def corner_supply(cor):
-    return {"vdd": cor.vdd, "iovdd": cor.iovdd}
+def corner_supply(corner):
+    return {"vdd": corner.vdd, "iovdd": corner.iovdd}
 
 
-def corner_groups(groups, typical_supply, cor):
+def corner_groups(groups, typical_supply, corner):
     # a corner the kit does not ship: the typical groups at the corner's supplies
-    supply = corner_supply(cor)
+    supply = corner_supply(corner)
     result = []
     for name, args, items in groups:
         if name == "operating_conditions":
             continue
-        rail = GROUP_SUPPLY.get(plain(args[0]))
+        rail = GROUP_SUPPLY.get(reader.name(args[0]))
         if rail is None:
             raise LibertyWriterError(f"{name} ({args[0]}) has no known supply")
         moved = []
@@ -248,53 +180,52 @@ def corner_groups(groups, typical_supply, cor):
     return result
 
 
-def corner_items(items, cor):
-    supply = corner_supply(cor)
+def corner_items(items, corner):
+    supply = corner_supply(corner)
     moved  = []
     for name, value in items:
         if name == "nom_temperature":
-            value = number(cor.temp)
+            value = number(corner.temp)
         elif name == "nom_voltage":
-            value = number(cor.vdd)
-        elif name == "voltage_map" and plain(value[0]) in supply:
-            value = [value[0], number(supply[plain(value[0])])]
+            value = number(corner.vdd)
+        elif name == "voltage_map" and reader.name(value[0]) in supply:
+            value = [value[0], number(supply[reader.name(value[0])])]
         moved.append((name, value))
     return moved
 
 
 def header_text(corner):
-    cor           = resolve_corner(corner)
-    path, library = kit_library(cor)
-    items         = header_items(library, path)
-    groups        = header_groups(library, path)
+    corner        = resolve_corner(corner)
+    path, header  = kit_header(corner)
+    items, groups = header.items, header.groups
     notes         = [f"generated by {GENERATOR}",
-                     f"made by `make library CORNER={cor.name}`; each pin names the "
+                     f"made by `make library CORNER={corner.name}`; each pin names the "
                      "ramp deck of its run",
                      f"header read from the kit Liberty {shown(path)}",
                      "pin capacitance defaults and wire loads are not copied"]
 
-    if shipped(cor):
-        default = default_conditions(library, path)
+    if shipped(corner):
+        default = default_conditions(header, path)
     else:
         typical    = dict(next(g[2] for g in groups if g[0] == "operating_conditions"))
-        process    = typical.get("process", library.get_attribute("nom_process"))
+        process    = typical.get("process", dict(items).get("nom_process"))
         conditions = [("process",     process),
-                      ("temperature", number(cor.temp)),
-                      ("voltage",     number(cor.vdd))]
-        items      = corner_items(items, cor)
-        groups     = [("operating_conditions", [cor.name], conditions)] \
-                     + corner_groups(groups, supply_values(library), cor)
-        default    = cor.name
-        notes     += [f"the kit ships no Liberty for {cor.name}: units and thresholds",
+                      ("temperature", number(corner.temp)),
+                      ("voltage",     number(corner.vdd))]
+        items      = corner_items(items, corner)
+        groups     = [("operating_conditions", [corner.name], conditions)] \
+                     + corner_groups(groups, supply_values(header), corner)
+        default    = corner.name
+        notes     += [f"the kit ships no Liberty for {corner.name}: units and thresholds",
                       f"are the {TYPICAL_CORNER} ones, operating conditions are",
-                      f"MOS {cor.mos}, RES/CAP {cor.rc}, vdd {number(cor.vdd)} V, "
-                      f"iovdd {number(cor.iovdd)} V, {number(cor.temp)} C"]
+                      f"MOS {corner.mos}, RES/CAP {corner.rc}, vdd {number(corner.vdd)} V, "
+                      f"iovdd {number(corner.iovdd)} V, {number(corner.temp)} C"]
     low, high = MODEL_TEMPERATURE
-    if not low <= cor.temp <= high:
-        notes.append(f"{number(cor.temp)} C lies outside {number(low)} to "
+    if not low <= corner.temp <= high:
+        notes.append(f"{number(corner.temp)} C lies outside {number(low)} to "
                      f"{number(high)} C: an extrapolation of the models")
 
-    lines  = [f"library (clampcap_{cor.name}) {{"]
+    lines  = [f"library (clampcap_{corner.name}) {{"]
     lines += comment(notes, "  ")
     lines += [item(name, value, "  ") for name, value in items]
     for name, args, group in groups:
@@ -329,8 +260,8 @@ def measured(value):
     return None if math.isnan(value) else value
 
 
-def pin_record(rows, cell, pin, cor, source):
-    where = f"{cell}/{pin} at {cor.name}"
+def pin_record(rows, cell, pin, corner, source):
+    where = f"{cell}/{pin} at {corner.name}"
     if len(rows) == 0:
         raise LibertyWriterError(f"{where}: no rise and fall capacitance in {source}; "
                                  "the writer writes no default")
@@ -410,7 +341,7 @@ def cell_groups(cell, pins_path=None, netlist_path=None):
 
 
 def pg_pin_lines(library, path, indent):
-    supplies = supply_values(library)
+    supplies = reader.voltage_map(library)
     lines    = []
     for name, pg_type in PG_PINS:
         if name not in supplies:
@@ -441,17 +372,17 @@ def cell_text(corner, cell, summary, pins_path=None):
     if cell not in kit.CELLS:
         raise LibertyWriterError(f"cell {cell} is not a cell of this library; the cells "
                                  f"are {', '.join(kit.CELLS)}")
-    cor           = resolve_corner(corner)
-    path, library = kit_library(cor)
+    corner           = resolve_corner(corner)
+    path, library = kit_library(corner)
     unit          = load_unit(library, path)
     scale         = capacitance_scale(unit)
     area          = lef_area(cell)
     frame, source = read_summary(summary)
     groups        = cell_groups(cell, pins_path)
-    voltage_groups = {(g.group_name, plain(g.args[0])) for g in library.groups
+    voltage_groups = {(g.group_name, reader.name(g.args[0])) for g in library.groups
                       if g.group_name in ("input_voltage", "output_voltage")}
 
-    rows     = frame[(frame["corner"] == cor.name) & (frame["cell"] == cell)]
+    rows     = frame[(frame["corner"] == corner.name) & (frame["cell"] == cell)]
     row_pins = rows["pin"].astype(str)
     loaded   = [g.pin for g in groups if g.measured]
     unknown  = sorted(set(row_pins) - set(loaded))
@@ -461,7 +392,7 @@ def cell_text(corner, cell, summary, pins_path=None):
 
     # cell attributes
     lines  = [f"cell ({cell}) {{"]
-    lines += comment([f"generated by {GENERATOR} from {source} at {cor.name}",
+    lines += comment([f"generated by {GENERATOR} from {source} at {corner.name}",
                       "pin groups from the pin table config/pins.toml, area from "
                       "the kit LEF SIZE,",
                       f"capacitive_load_unit ({number(unit[0])}, {unit[1]}); "
@@ -475,7 +406,7 @@ def cell_text(corner, cell, summary, pins_path=None):
         lines.append(f"  pin ({group.pin}) {{")
         values = None
         if group.measured:
-            values = pin_record(rows[row_pins == group.pin], cell, group.pin, cor, source)
+            values = pin_record(rows[row_pins == group.pin], cell, group.pin, corner, source)
             if isinstance(values["deck_hash"], str) and values["deck_hash"]:
                 lines += comment([f"deck {values['deck_hash']}"], "    ")
         elif group.direction in LOADED:
@@ -505,13 +436,13 @@ def cell_name(path):
         raise LibertyWriterError(f"cell file {path} not found")
     body = path.read_text()
     try:
-        group = parse_liberty(body)
-    except Exception as error:
-        raise LibertyWriterError(f"cell file {path} does not parse: {error}") from None
+        group = reader.parse_text(body, f"cell file {path}")
+    except reader.LibertyError as error:
+        raise LibertyWriterError(str(error)) from None
     if group.group_name != "cell" or len(group.args) != 1:
         raise LibertyWriterError(f"cell file {path} holds a {group.group_name} group, "
                                  "not one cell group")
-    return plain(group.args[0]), body
+    return reader.name(group.args[0]), body
 
 
 def merge(header, cell_files, out):
@@ -535,12 +466,12 @@ def merge(header, cell_files, out):
     body = "\n".join(parts) + "\n"
 
     try:
-        library = parse_liberty(body)
-    except Exception as error:
-        raise LibertyWriterError(f"merged library {out} does not parse: {error}") from None
+        library = reader.parse_text(body, f"merged library {out}")
+    except reader.LibertyError as error:
+        raise LibertyWriterError(str(error)) from None
     if library.group_name != "library":
         raise LibertyWriterError(f"merged library {out} holds a {library.group_name} group")
-    names = [plain(g.args[0]) for g in library.get_groups("cell")]
+    names = [reader.name(g.args[0]) for g in library.get_groups("cell")]
     if len(names) != len(set(names)):
         raise LibertyWriterError(f"merged library {out} holds a cell twice: {names}")
     if cells and not names:
@@ -556,61 +487,22 @@ def merge(header, cell_files, out):
     return out
 
 
-# ---- read back ---------------------------------------------------------------
-
-def read_pin_capacitance(lib_path):
-    library = parse_file(lib_path)
-    if library.group_name != "library":
-        raise LibertyWriterError(f"{lib_path} holds no library group")
-
-    # own unit arithmetic, apart from capacitance_scale
-    count, suffix = load_unit(library, lib_path)
-    to_femtofarad = count * FARAD[suffix] / FEMTOFARAD
-
-    def load(pin, name, index=None):
-        value = pin.get_attribute(name)
-        if value is None:
-            return math.nan
-        if index is not None:
-            value = value[index]
-        return float(value) * to_femtofarad
-
-    rows = []
-    for cell in library.get_groups("cell"):
-        for pin in cell.get_groups("pin"):
-            if all(pin.get_attribute(name) is None for name in
-                   ("capacitance", "rise_capacitance", "fall_capacitance")):
-                continue
-            rows.append({"cell":        plain(cell.args[0]),
-                         "pin":         plain(pin.args[0]),
-                         "capacitance": load(pin, "capacitance"),
-                         "rise":        load(pin, "rise_capacitance"),
-                         "fall":        load(pin, "fall_capacitance"),
-                         "rise_min":    load(pin, "rise_capacitance_range", 0),
-                         "rise_max":    load(pin, "rise_capacitance_range", 1),
-                         "fall_min":    load(pin, "fall_capacitance_range", 0),
-                         "fall_max":    load(pin, "fall_capacitance_range", 1)})
-    return pd.DataFrame(rows, columns=list(READ_COLUMNS))
-
-
 # ---- command line ------------------------------------------------------------
 
 def main(argv=None):
-    parser   = kit.Parser(prog="python3 -m clampcap.liberty.writer",
-                          description="pad cell Liberty from measurement records")
+    parser   = command_line.Parser(prog="python3 -m clampcap.liberty.writer",
+                                   description="pad cell Liberty from measurement records")
     commands = parser.add_subparsers(dest="command", required=True,
                                      help="what to write")
 
     header = commands.add_parser("header", help="library header of one corner")
-    header.add_argument("--corner", required=True, help="corner name")
+    command_line.add_corner(header)
     header.add_argument("--out",    required=True, help="header file to write")
 
     cell = commands.add_parser("cell", help="one cell group of one corner")
-    cell.add_argument("--corner",  required=True, help="corner name")
+    command_line.add_corner(cell)
     cell.add_argument("--cell",    required=True, help="cell name")
-    cell.add_argument("--summary", required=True,
-                      help="summary.csv; ramps.csv and selection.csv beside it are "
-                           "checked against it")
+    command_line.add_records(cell)
     cell.add_argument("--out",     required=True, help="cell file to write")
 
     join = commands.add_parser("merge", help="header, cell groups and closing brace")
@@ -618,20 +510,19 @@ def main(argv=None):
     join.add_argument("--out",    required=True, help="library file to write")
     join.add_argument("cells",    nargs="*", help="cell files, in order")
 
-    args = kit.parse(parser, argv, "liberty_writer")
+    args = command_line.parse(parser, argv, "liberty_writer")
     if args is None:
         return 1
     try:
         if args.command == "header":
             write_header(args.corner, args.out)
         elif args.command == "cell":
-            resolve_corner(args.corner)
-            summary = Path(args.summary)
+            folder = args.records / args.corner.name
             try:
-                records.check_records(summary.parent, args.corner)
+                records.check_records(folder, args.corner.name)
             except records.RecordError as error:
                 raise LibertyWriterError(str(error)) from None
-            write_cell(args.corner, args.cell, summary, args.out)
+            write_cell(args.corner, args.cell, folder / "summary.csv", args.out)
         else:
             merge(args.header, args.cells, args.out)
     except (LibertyWriterError, kit.KitError) as error:

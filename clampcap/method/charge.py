@@ -1,11 +1,6 @@
 # ------------------------------------------------------------------------------
 # charge.py                  window charge and Miller split
 # ------------------------------------------------------------------------------
-#
-# Charge method of the clampcap architecture, section 4, with the per-run
-# Miller split of the clampcap design review, finding R11. Waveforms are in
-# seconds, volts and amperes on the simulator's own time points; charge is
-# returned in fC and capacitance in fF.
 
 from dataclasses import dataclass
 
@@ -95,9 +90,9 @@ def _value_at(time, values, instant):
     return float(values[left] + fraction * (values[right] - values[left]))
 
 
-def _segment(time, values, begin, end):
-    # points strictly inside (begin, end) with interpolated end points
-    inside = (time > begin) & (time < end)
+def _segment(time, values, begin, end, slack=0.0):
+    # points inside (begin + slack, end - slack) with interpolated end points
+    inside = (time > begin + slack) & (time < end - slack)
     segment_time   = np.concatenate(([begin], time[inside], [end]))
     segment_values = np.concatenate(([_value_at(time, values, begin)],
                                      values[inside],
@@ -105,11 +100,15 @@ def _segment(time, values, begin, end):
     return segment_time, segment_values
 
 
-def _integral(time, values, begin, end):
-    segment_time, segment_values = _segment(time, values, begin, end)
-    widths  = np.diff(segment_time)
-    heights = segment_values[:-1] + segment_values[1:]
-    return float(np.sum(widths * heights) / 2.0)
+def _steps(time, current, begin, end, slack=0.0):
+    # trapezoidal charge of each simulator step from begin to end
+    segment_time, segment_current = _segment(time, current, begin, end, slack)
+    steps = np.diff(segment_time) * (segment_current[:-1] + segment_current[1:]) / 2.0
+    return segment_time, steps
+
+
+def _integral(time, current, begin, end):
+    return float(np.sum(_steps(time, current, begin, end)[1]))
 
 
 # ---- threshold crossings -----------------------------------------------------
@@ -281,3 +280,34 @@ def window_charge(time, voltage, current, low_rail, high_rail, edge,
     miller_ff = capacitance_ff - static_ff
     return ChargeResult(edge, open_time, close_time, delta_v, charge_fc,
                         capacitance_ff, static_ff, miller_ff, t50, note)
+
+
+# ---- charge against pin voltage ----------------------------------------------
+
+def ramp_charge(time, voltage, current, begin, end, ends_tolerance=1e-9):
+    """Pin voltage, increasing, and charge (C) from begin over one ramp.
+
+    current flows into the pin. Repeated time points are dropped, the first
+    kept. A point within ends_tolerance of the ramp of either end is that end,
+    because ngspice can place its breakpoint one rounding step past the time
+    that the deck prints, where the pin has not yet moved.
+    """
+    time    = _time_axis(time)
+    voltage = _waveform("pin voltage", voltage, time.size)
+    current = _waveform("pin current", current, time.size)
+    begin, end = _number("begin", begin), _number("end", end)
+    if not time[0] <= begin < end <= time[-1]:
+        raise ChargeError(f"ramp {begin:.4g} to {end:.4g} s lies outside the "
+                          f"record {time[0]:.4g} to {time[-1]:.4g} s")
+    kept = np.concatenate(([True], np.diff(time) > 0))
+    time, voltage, current = time[kept], voltage[kept], current[kept]
+    slack = ends_tolerance * (end - begin)
+    segment_time, steps = _steps(time, current, begin, end, slack)
+    segment_voltage = _segment(time, voltage, begin, end, slack)[1]
+    charge = np.concatenate(([0.0], np.cumsum(steps)))
+    if np.all(np.diff(segment_voltage) > 0):
+        return segment_voltage, charge
+    if np.all(np.diff(segment_voltage) < 0):
+        return segment_voltage[::-1], charge[::-1]
+    raise ChargeError(f"pin voltage is not monotone over the ramp {begin:.4g} "
+                      f"to {end:.4g} s")

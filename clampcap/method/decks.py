@@ -20,6 +20,7 @@ MID_HOLD       = 2.0e-9
 POST_HOLD      = 0.5e-9
 AC_FREQUENCY   = 1.0e6
 PAD_HOLD_OHMS  = 1.0e6      # pad pull-down where the driver may be off
+NOTE           = "*#"       # template note, dropped
 
 
 class DeckError(RuntimeError):
@@ -65,7 +66,7 @@ def project_files(netlist, repaired):
     return files
 
 
-def preamble(cor, netlist, repaired, includes=()):
+def preamble(corner, netlist, repaired, includes=()):
     """Models, repair, netlist, substrate tie and supplies of every deck."""
     if repaired:
         lines = [f".include {ANTENNA_REPAIR.name}"]
@@ -73,36 +74,36 @@ def preamble(cor, netlist, repaired, includes=()):
         lines = ["* The kit's own diode cards, without the antenna repair, so this deck",
                  "* measures what the repair moves on every written value."]
     lines += [f".include {name}" for name in includes]
-    template = _template("preamble.sp.in")
-    body = template[template.index("\n\n") + 2:]       # without its own banner
+    text = template("preamble.sp.in")
+    body = text[text.index("\n\n") + 2:]       # without its own banner
     return body.format(
-        mos=cor.mos, rc=cor.rc, includes="\n".join(lines),
-        netlist=Path(netlist).name, vdd=_number(cor.vdd),
-        iovdd=_number(cor.iovdd)).rstrip("\n")
+        mos=corner.mos, rc=corner.rc, includes="\n".join(lines),
+        netlist=Path(netlist).name, vdd=number(corner.vdd),
+        iovdd=number(corner.iovdd)).rstrip("\n")
 
 
-def _number(value):
+def number(value):
     return f"{value:.6g}"
 
 
-def held_voltage(name, level, cor):
-    low, high = kit.swing("pad" if name == "pad" else "core", cor)
+def held_voltage(name, level, corner):
+    low, high = kit.swing("pad" if name == "pad" else "core", corner)
     return high if int(level) else low
 
 
 def held_source(name, volts):
     """One ideal source holding a pin, as every deck writes it."""
-    return f"vheld_{name:<6} {name:<6} 0      {_number(volts)}"
+    return f"vheld_{name:<6} {name:<6} 0      {number(volts)}"
 
 
-def _held_sources(pin, state, cor, ports):
+def _held_sources(pin, state, corner, ports):
     lines = []
     for name, level in sorted(state.items()):
         if name not in ports:
             raise DeckError(f"held pin {name} is not a port")
         if name == pin.pin:
             raise DeckError(f"pin {name} is both measured and held")
-        value = held_voltage(name, level, cor)
+        value = held_voltage(name, level, corner)
         lines.append(held_source(name, value))
     return "\n".join(lines)
 
@@ -111,32 +112,38 @@ def _loads(pin, state, ports):
     lines = []
     if pin.pad_load_ff and "pad" not in state and pin.pin != "pad":
         lines.append(f"cpadload pad 0 {pin.pad_load_ff}f")
-    # a three-state pad with c2p_en low has no DC level (project review F1)
+    # a three-state pad with c2p_en low has no DC level of its own
     if "c2p_en" in ports and "pad" not in state and pin.pin != "pad":
         lines.append(f"rpadhold pad iovss {PAD_HOLD_OHMS:.6g}")
     return "\n".join(lines)
 
 
-def _common(pin, state, cor, netlist, repaired=True, includes=()):
+def common(pin, state, corner, netlist, repaired=True, includes=()):
     ports = subckt_ports(netlist, pin.cell)
     if pin.pin not in ports:
         raise DeckError(f"{pin.pin} is not a port of {pin.cell}")
-    low, high = kit.swing(pin.domain, cor)
+    low, high = kit.swing(pin.domain, corner)
     return dict(cell=pin.cell, pin=pin.pin, state=kit.state_label(state),
-                corner=cor.name, temp=_number(cor.temp),
-                preamble=preamble(cor, netlist, repaired, includes),
-                ports=" ".join(ports), held=_held_sources(pin, state, cor, ports),
-                loads=_loads(pin, state, ports), options=OPTIONS, low=_number(low),
-                high=_number(high), stage=pin.stage)
+                corner=corner.name, temp=number(corner.temp),
+                preamble=preamble(corner, netlist, repaired, includes),
+                ports=" ".join(ports), held=_held_sources(pin, state, corner, ports),
+                loads=_loads(pin, state, ports), options=OPTIONS, low=number(low),
+                high=number(high), stage=pin.stage)
 
 
-def _template(name):
-    return (DECK_DIR / name).read_text()
+def template(name):
+    """A deck template without its notes.
+
+    Lines opening with *# are notes on the template and never reach a deck,
+    so a note changes no deck text and no cache key.
+    """
+    lines = (DECK_DIR / name).read_text().splitlines(keepends=True)
+    return "".join(line for line in lines if not line.startswith(NOTE))
 
 
-def deck_name(kind, pin, state, cor):
+def deck_name(kind, pin, state, corner):
     label = kit.state_label(state).replace("=", "").replace(" ", "_")
-    return f"{kind}_{pin.cell}_{pin.pin}_{label}_{cor.name}"
+    return f"{kind}_{pin.cell}_{pin.pin}_{label}_{corner.name}"
 
 
 # ---- ramp deck ---------------------------------------------------------------
@@ -162,42 +169,42 @@ def point_limit(tstop, step):
     return LIMIT_FACTOR * (math.ceil(tstop / step) + 10)
 
 
-def ramp_deck(pin, state, cor, slews_ns, netlist=None, thresholds=(10.0, 90.0)):
+def ramp_deck(pin, state, corner, slews_ns, netlist=None, thresholds=(10.0, 90.0)):
     netlist = Path(netlist or staged_netlist())
-    values = _common(pin, state, cor, netlist)
+    values = common(pin, state, corner, netlist)
     low, high = values["low"], values["high"]
     lines, outputs = [], []
     for index, slew_ns in enumerate(slews_ns):
         timing = ramp_timing(slew_ns * 1e-9, *thresholds)
         # times as the deck prints them, so tstop matches the last point
-        timing = {name: float(_number(value)) for name, value in timing.items()}
+        timing = {name: float(number(value)) for name, value in timing.items()}
         corners = [(0.0, low), (timing["rise_start"], low), (timing["rise_end"], high),
                    (timing["fall_start"], high), (timing["fall_end"], low),
                    (timing["tstop"], low)]
-        pwl = " ".join(f"{_number(t)} {v}" for t, v in corners)
+        pwl = " ".join(f"{number(t)} {v}" for t, v in corners)
         limit = point_limit(timing["tstop"], timing["step"])
         raw = f"ramp_{index}.raw"
         lines += [f"* slew {slew_ns:.6g} ns",
                   f"alter @vpin[pwl] = [ {pwl} ]",
                   "delete all",
                   f"stop after {limit}",
-                  f"tran {_number(timing['step'])} {_number(timing['tstop'])}",
+                  f"tran {number(timing['step'])} {number(timing['tstop'])}",
                   f"write {raw} {ramp_vectors(pin)}",
                   "destroy all"]
         outputs.append(Output(raw=raw, analysis="tran", tstop=timing["tstop"],
                               limit=limit, extra=dict(slew_ns=slew_ns, **timing)))
     values["ramps"] = "\n".join(lines)
-    text = _template("ramp.sp.in").format(**values)
-    return Deck(deck_name("ramp", pin, state, cor), text, outputs, repaired=True,
+    text = template("ramp.sp.in").format(**values)
+    return Deck(deck_name("ramp", pin, state, corner), text, outputs, repaired=True,
                 files=project_files(netlist, True))
 
 
 # ---- ac deck -----------------------------------------------------------------
 
-def ac_deck(pin, state, cor, bias_points, netlist=None, repaired=False,
+def ac_deck(pin, state, corner, bias_points, netlist=None, repaired=False,
             frequency=AC_FREQUENCY, kind="point"):
     netlist = Path(netlist or staged_netlist())
-    values = _common(pin, state, cor, netlist, repaired)
+    values = common(pin, state, corner, netlist, repaired)
     lines, outputs = [], []
     for index, bias in enumerate(bias_points):
         raw = f"ac_{index}.raw"
@@ -207,26 +214,27 @@ def ac_deck(pin, state, cor, bias_points, netlist=None, repaired=False,
                   "destroy all"]
         outputs.append(Output(raw=raw, analysis="ac", extra=dict(bias=bias)))
     values["points"] = "\n".join(lines)
-    text = _template("ac.sp.in").format(**values)
+    text = template("ac.sp.in").format(**values)
     prefix = f"ac{kind}repaired" if repaired else f"ac{kind}"
-    return Deck(deck_name(prefix, pin, state, cor), text, outputs, repaired=repaired,
+    return Deck(deck_name(prefix, pin, state, corner), text, outputs, repaired=repaired,
                 files=project_files(netlist, repaired))
 
 
 # ---- dc deck -----------------------------------------------------------------
 
-def dc_deck(pin, state, cor, points=331, netlist=None):
+def dc_deck(pin, state, corner, points=331, netlist=None):
     if not pin.stage:
         raise DeckError(f"{pin.key} has no first stage, so no .dc transfer")
     netlist = Path(netlist or staged_netlist())
-    values = _common(pin, state, cor, netlist)
-    low, high = kit.swing(pin.domain, cor)
-    # full precision, or the rounded step overshoots and drops the last point;
-    # the sweep runs down from the high rail (project review K2)
+    values = common(pin, state, corner, netlist)
+    low, high = kit.swing(pin.domain, corner)
+    # Full precision, or the rounded step overshoots and drops the last point.
+    # The sweep runs down from the high rail, where the upward sweep needed
+    # ngspice's transient fallback at its first point.
     values["step"] = f"{(high - low) / (points - 1):.17g}"
     values["limit"] = LIMIT_FACTOR * points
-    text = _template("dc.sp.in").format(**values)
-    return Deck(deck_name("dc", pin, state, cor), text,
+    text = template("dc.sp.in").format(**values)
+    return Deck(deck_name("dc", pin, state, corner), text,
                 [Output(raw="dc.raw", analysis="dc", limit=LIMIT_FACTOR * points,
                         extra=dict(points=points))], repaired=True,
                 files=project_files(netlist, True))
@@ -248,7 +256,7 @@ def cell_states(cell, ports):
     return states
 
 
-def op_deck(cell, cor, states, netlist=None, temp=None, part=0):
+def op_deck(cell, corner, states, netlist=None, temp=None, part=0):
     netlist = Path(netlist or staged_netlist())
     ports = subckt_ports(netlist, cell)
     held = sorted(states[0])
@@ -258,26 +266,26 @@ def op_deck(cell, cor, states, netlist=None, temp=None, part=0):
     control, outputs = [], []
     for index, state in enumerate(states):
         for name in held:
-            value = held_voltage(name, state[name], cor)
-            control.append(f"alter vheld_{name} dc = {_number(value)}")
+            value = held_voltage(name, state[name], corner)
+            control.append(f"alter vheld_{name} dc = {number(value)}")
         raw = f"op_{index}.raw"
         control += ["op", f"write {raw} all", "destroy all"]
         outputs.append(Output(raw=raw, analysis="op", extra=dict(state=state)))
-    temperature = cor.temp if temp is None else temp
-    text = _template("op.sp.in").format(
-        cell=cell, corner=f"{cor.name}, {_number(temperature)} C",
-        preamble=preamble(cor, netlist, True),
-        held="\n".join(lines), ports=" ".join(ports), temp=_number(temperature),
+    temperature = corner.temp if temp is None else temp
+    text = template("op.sp.in").format(
+        cell=cell, corner=f"{corner.name}, {number(temperature)} C",
+        preamble=preamble(corner, netlist, True),
+        held="\n".join(lines), ports=" ".join(ports), temp=number(temperature),
         options=OPTIONS, states="\n".join(control))
-    name = f"op_{cell}_{cor.name}_{_number(temperature)}C_{part}"
+    name = f"op_{cell}_{corner.name}_{number(temperature)}C_{part}"
     return Deck(name, text, outputs, repaired=True, files=project_files(netlist, True))
 
 
-def op_decks(cell, cor, netlist=None, temp=None):
+def op_decks(cell, corner, netlist=None, temp=None):
     """One deck for each set of held pins."""
     netlist = Path(netlist or staged_netlist())
     groups = {}
     for state in cell_states(cell, subckt_ports(netlist, cell)):
         groups.setdefault(tuple(sorted(state)), []).append(state)
-    return [op_deck(cell, cor, states, netlist, temp, part)
+    return [op_deck(cell, corner, states, netlist, temp, part)
             for part, states in enumerate(groups.values())]

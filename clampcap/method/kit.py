@@ -2,9 +2,7 @@
 # kit.py                     kit paths, corners and pin table
 # ------------------------------------------------------------------------------
 
-import argparse
 import os
-import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,16 +19,19 @@ class KitError(RuntimeError):
     pass
 
 
-# ---- project folders and workers ---------------------------------------------
+# ---- project folders ---------------------------------------------------------
 
 def build_dir():
     """The build folder: build/ of the checkout, or $CLAMPCAP_BUILD."""
     return Path(os.environ.get(BUILD_VARIABLE) or ROOT / "build")
 
 
-def worker_count():
-    # nproc honours OMP_NUM_THREADS, so count the cores this process may use
-    return len(os.sched_getaffinity(0))
+def record_dir():
+    return build_dir() / "records"
+
+
+def proof_dir():
+    return build_dir() / "proofs"
 
 
 # ---- kit paths ---------------------------------------------------------------
@@ -66,9 +67,9 @@ def io_liberty(corner, kit=KIT_NAME):
     return io_dir(kit) / "lib" / f"sg13g2_io_{corner}.lib"
 
 
-def stdcell_liberty(cor, kit=KIT_NAME):
+def stdcell_liberty(corner, kit=KIT_NAME):
     return (kit_dir(kit) / "libs.ref" / "sg13g2_stdcell" / "lib"
-            / f"sg13g2_stdcell_{cor.stdcell}.lib")
+            / f"sg13g2_stdcell_{corner.stdcell}.lib")
 
 
 def stdcell_netlist(kit=KIT_NAME):
@@ -112,7 +113,7 @@ class Corner:
         return self.mos
 
 
-CORNERS = {c.name: c for c in (
+CORNERS = {entry.name: entry for entry in (
     #      name                    MOS   RES/CAP  vdd   iovdd  temp  stdcell corner
     Corner("typ_1p2V_3p3V_25C",    "tt", "typ",   1.20, 3.3,   25,   "typ_1p20V_25C"),
     Corner("typ_1p5V_3p3V_25C",    "tt", "typ",   1.50, 3.3,   25,   "typ_1p50V_25C"),
@@ -329,11 +330,11 @@ def load_groups(path=None):
     return groups + outputs
 
 
-def swing(domain, cor):
+def swing(domain, corner):
     if domain == "pad":
-        return 0.0, cor.iovdd
+        return 0.0, corner.iovdd
     if domain == "core":
-        return 0.0, cor.vdd
+        return 0.0, corner.vdd
     raise KitError(f"unknown domain {domain}")
 
 
@@ -341,64 +342,3 @@ def state_label(state):
     if not state:
         return "none"
     return " ".join(f"{k}={v}" for k, v in sorted(state.items()))
-
-
-# ---- command lines -------------------------------------------------------------
-
-class CommandLineError(KitError):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    # main prints the one line; argparse would add its usage and exit
-    def error(self, message):
-        raise CommandLineError(message)
-
-
-def parse(parser, argv, tool):
-    """Arguments, or None after one line on stderr."""
-    try:
-        return parser.parse_args(argv)
-    except CommandLineError as error:
-        print(f"{tool}: error: {error}", file=sys.stderr)
-        return None
-
-
-def corner_argument(name):
-    try:
-        corner(name)
-    except KitError as error:
-        raise argparse.ArgumentTypeError(str(error)) from None
-    return name
-
-
-def readable_file(path, what="file"):
-    path = Path(path)
-    if not path.exists():
-        raise KitError(f"{what} {path} not found")
-    if not path.is_file():
-        raise KitError(f"{what} {path} is not a file")
-    try:
-        with path.open("rb") as handle:
-            handle.read(1)
-    except OSError as error:
-        raise KitError(f"{what} {path} does not read: {error.strerror}") from None
-    return path
-
-
-def writable_folder(folder):
-    """Refuse an output folder that cannot be made, before any work."""
-    folder = Path(folder)
-    nearest = next(path for path in (folder, *folder.parents) if path.exists())
-    if not nearest.is_dir():
-        raise KitError(f"output folder {folder}: {nearest} is not a folder")
-    if not os.access(nearest, os.W_OK | os.X_OK):
-        raise KitError(f"output folder {folder}: {nearest} is not writable")
-    return folder
-
-
-def file_argument(name):
-    try:
-        return readable_file(name)
-    except KitError as error:
-        raise argparse.ArgumentTypeError(str(error)) from None

@@ -8,12 +8,11 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from clampcap.method import kit, sweep
+from clampcap.method import command_line, kit, sweep
 
 # hashes stay text, so a hash of digits keeps its leading zeros
 TEXT_COLUMNS = {"deck_hash": str, "ramp_hash": str, "ac_hash": str, "state": str}
 
-RECORD_DIR      = kit.build_dir() / "records"
 SELECTION_NAME  = "selection.csv"
 SUMMARY_VALUES  = ("rise_capacitance_ff", "fall_capacitance_ff", "rise_min_ff",
                    "rise_max_ff", "fall_min_ff", "fall_max_ff", "capacitance_ff")
@@ -134,20 +133,18 @@ def measured_cells(folder, corner_name):
 # ---- command line ------------------------------------------------------------
 
 def main(argv=None):
-    parser = kit.Parser(prog="python3 -m clampcap.method.records",
-                        description="check the records of one corner")
-    parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
-                        help=f"corner name (default {kit.DEFAULT_CORNER})")
-    parser.add_argument("--records", help="records folder (default build/records/CORNER)")
+    parser = command_line.Parser(prog="python3 -m clampcap.method.records",
+                                 description="check the records of one corner")
+    command_line.add_corner(parser)
+    command_line.add_records(parser)
     parser.add_argument("--cells", action="store_true",
                         help="print the measured cells, one a line")
-    args = kit.parse(parser, argv, "records")
+    args = command_line.parse(parser, argv, "records")
     if args is None:
         return 1
+    folder = args.records / args.corner.name
     try:
-        kit.corner(args.corner)
-        folder = Path(args.records or RECORD_DIR / args.corner)
-        cells = measured_cells(folder, args.corner)
+        cells = measured_cells(folder, args.corner.name)
     except (RecordError, kit.KitError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

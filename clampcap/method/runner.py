@@ -12,6 +12,7 @@ import subprocess
 import sys
 import threading
 import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -299,7 +300,8 @@ def execute(deck, folder, files=None):
     if result.returncode != 0:
         raise RunError(deck.name, f"exit code {result.returncode}", log_path)
     check_log(deck, result.stdout + result.stderr, log_path, kit_diode_tt(files))
-    points = {o.raw: check_output(deck, o, folder / o.raw) for o in deck.outputs}
+    points = {output.raw: check_output(deck, output, folder / output.raw)
+              for output in deck.outputs}
     return points, seconds
 
 
@@ -309,8 +311,9 @@ def execute(deck, folder, files=None):
 # not match or does not read is moved aside and its deck run again.
 
 def manifest_files(deck, folder):
-    return {o.raw: dict(size=(folder / o.raw).stat().st_size,
-                        sha256=file_digest(folder / o.raw)) for o in deck.outputs}
+    return {output.raw: dict(size=(folder / output.raw).stat().st_size,
+                             sha256=file_digest(folder / output.raw))
+            for output in deck.outputs}
 
 
 def read_entry(deck, entry):
@@ -377,3 +380,96 @@ def run(deck, check=None, force=False, cache_dir=None):
         shutil.rmtree(entry)
     shutil.move(str(folder), entry)
     return RunResult(deck.name, key, entry, points, cached=False, seconds=seconds)
+
+
+# ---- deck pool -----------------------------------------------------------------
+
+def worker_count(workers=None):
+    """Workers asked, or the cores this process may use; fewer than one fails."""
+    if workers is None:
+        # nproc honours OMP_NUM_THREADS, so count the cores this process may use
+        return len(os.sched_getaffinity(0))
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise RunError(None, f"{workers!r} workers: at least one is needed")
+    return workers
+
+
+class Progress:
+    """One stdout line a deck: TOOL: K/N DECK, then its seconds, cached or why not."""
+
+    def __init__(self, tool, total, show=None):
+        self.tool, self.total, self.count = tool, total, 0
+        self.show = show or (lambda line: print(line, flush=True))
+
+    def _line(self, name, what):
+        self.count += 1
+        if self.count > self.total:
+            raise RunError(name, f"{self.tool}: deck {self.count} of {self.total} counted")
+        self.show(f"{self.tool}: {self.count}/{self.total} {name} {what}")
+
+    def finished(self, result):
+        self._line(result.deck, "cached" if result.cached else f"{result.seconds:.2f} s")
+
+    def failed(self, name, reason):
+        self._line(name, f"failed, {reason}")
+
+    def skipped(self, name, reason):
+        self._line(name, f"not run, {reason}")
+
+    def close(self):
+        if self.count != self.total:
+            raise RunError(None, f"{self.tool}: {self.count} decks accounted for, "
+                                 f"{self.total} counted before the first run")
+
+
+def _check_of(check, deck):
+    if isinstance(check, dict):
+        return check.get(deck.name)
+    return check
+
+
+def run_decks(decks, workers=None, check=None, progress=None, stop_on_failure=True,
+              force=False, cache_dir=None):
+    """Every deck on one thread pool, one thread a run; {deck name: result}.
+
+    check runs on each run folder before its result is cached: one check for
+    every deck, or a table of them by deck name. progress is a tool name or a
+    Progress that other calls share. With stop_on_failure the first failed
+    run cancels the decks not yet started and raises; without it every deck
+    runs, and a failed deck's entry is its RunError.
+    """
+    decks = list(decks)
+    workers = worker_count(workers)
+    names = [deck.name for deck in decks]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise RunError(twice[0], "the deck stands twice in one pool")
+    if not isinstance(progress, Progress):
+        progress = Progress(progress or "runner", len(decks))
+    results = {}
+    executor = ThreadPoolExecutor(max_workers=workers)
+    try:
+        pending = {executor.submit(run, deck, _check_of(check, deck), force, cache_dir): deck
+                   for deck in decks}
+        while pending:
+            done = wait(list(pending), return_when=FIRST_COMPLETED).done
+            for future in sorted(done, key=lambda entry: pending[entry].name):
+                deck = pending.pop(future)
+                try:
+                    results[deck.name] = future.result()
+                except RunError as error:
+                    if stop_on_failure:
+                        raise
+                    results[deck.name] = error
+                    progress.failed(deck.name, " ".join(error.reason.split()))
+                    continue
+                progress.finished(results[deck.name])
+    finally:
+        executor.shutdown(wait=True, cancel_futures=True)
+    return results
+
+
+def failures(results):
+    """The failed runs of a pool, by deck name."""
+    return [results[name] for name in sorted(results)
+            if isinstance(results[name], RunError)]

@@ -2,12 +2,12 @@
 # staging.py                 staged netlist copy and cell presence check
 # ------------------------------------------------------------------------------
 
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from clampcap.method import decks, kit, netlist
+from clampcap.liberty import reader
+from clampcap.method import command_line, decks, kit, netlist
 
 
 class StagingError(RuntimeError):
@@ -49,10 +49,10 @@ def read_subckts(path):
 
 
 def read_liberty_cells(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StagingError(f"Liberty {path} not found")
-    return set(re.findall(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)", path.read_text(), re.M))
+    try:
+        return set(reader.cell_names(path))
+    except reader.LibertyError as error:
+        raise StagingError(str(error)) from None
 
 
 # ---- presence ----------------------------------------------------------------
@@ -105,14 +105,15 @@ def report(rows):
 
 
 def main(argv=None):
-    parser = kit.Parser(description="stage the kit netlist")
+    parser = command_line.Parser(prog="python3 -m clampcap.method.staging",
+                                 description="stage the kit netlist")
     parser.add_argument("--kit", default=kit.KIT_NAME,
                         help=f"kit folder under $PDK_ROOT (default {kit.KIT_NAME})")
     parser.add_argument("--cells", nargs="*", default=list(kit.CELLS),
                         help="cells to check (default the six pad cells)")
     parser.add_argument("--out", help="staged netlist (default build/netlist/"
                                       f"{decks.NETLIST_NAME})")
-    args = kit.parse(parser, argv, "staging")
+    args = command_line.parse(parser, argv, "staging")
     if args is None:
         return 1
     try:

@@ -1,150 +1,53 @@
 # ------------------------------------------------------------------------------
 # sweep.py                   slew sweep, ranges and written values
 # ------------------------------------------------------------------------------
-#
-# Slew sweep and written values of the clampcap architecture, section 5. The
-# slews span the input transition index of the kit's own timing tables for
-# the pin's arcs (clampcap design review, finding R14); no default range is
-# ever used in place of a missing index.
-
-import re
-from pathlib import Path
 
 import numpy as np
 import pandas as pd
-from liberty.parser import parse_liberty
-from liberty.types import EscapedString
 
-TRANSITION_VARIABLES = ("input_net_transition", "input_transition_time")
-TIME_UNITS_NS        = {"ps": 1e-3, "ns": 1.0, "us": 1e3}
-EDGES                = ("rise", "fall")
-RECORD_COLUMNS       = ("state", "slew_ns", "edge", "capacitance_ff")
-MEAN_ROUNDING        = 1e-12     # relative, mean against its own range
+from clampcap.liberty import reader
+from clampcap.method import kit
 
-_libraries = {}
+SLEW_COUNT     = 5
+EDGES          = ("rise", "fall")
+RECORD_COLUMNS = ("state", "slew_ns", "edge", "capacitance_ff")
+MEAN_ROUNDING  = 1e-12     # relative, mean against its own range
 
 
 class SweepError(ValueError):
     pass
 
 
-# ---- Liberty reading ---------------------------------------------------------
+# ---- slews of a pin ---------------------------------------------------------
 
-def _name(value):
-    if isinstance(value, EscapedString):
-        return value.value
-    return str(value).strip().strip('"')
+def pin_slews(pin, corner, count=SLEW_COUNT):
+    """count slews (ns) spread over the kit index of the pin's arcs at the corner.
 
-
-def read_library(liberty_path):
-    """Parsed Liberty library, cached per path and file state."""
-    path = Path(liberty_path)
+    A pin with no kit arc of its own names in slew_index the pin whose arcs
+    give its index.
+    """
+    cell, source = pin.index_source
     try:
-        status = path.stat()
-        key    = (str(path.resolve()), status.st_mtime_ns, status.st_size)
-        if key in _libraries:
-            return _libraries[key]
-        text = path.read_text()
-    except OSError as error:
-        raise SweepError(f"cannot read Liberty {path}: {error}") from None
+        index = reader.slew_index(kit.io_liberty(corner.name), cell, source)
+    except reader.LibertyError as error:
+        raise SweepError(str(error)) from None
+    return [float(slew) for slew in slew_sweep(index, count)]
+
+
+def slew_thresholds(corner):
+    """The kit's slew thresholds (%) at the corner, equal for rise and fall."""
     try:
-        library = parse_liberty(text)
-    except Exception as error:
-        raise SweepError(f"cannot parse Liberty {path}: {error}") from None
-    if library.group_name != "library":
-        raise SweepError(f"{path} holds no library group")
-    _libraries[key] = library
-    return library
-
-
-def _time_scale(library, path):
-    unit = library.get("time_unit")
-    if unit is None:
-        raise SweepError(f"{path} has no time_unit")
-    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*(ps|ns|us)\s*", _name(unit))
-    if match is None:
-        raise SweepError(f"{path} has an unreadable time_unit {_name(unit)!r}")
-    return float(match.group(1)) * TIME_UNITS_NS[match.group(2)]
-
-
-def _templates(library):
-    templates = {}
-    for group in library.get_groups("lu_table_template"):
-        if group.args:
-            templates[_name(group.args[0])] = group
-    return templates
-
-
-def _cell(library, cell, path):
-    cells = [group for group in library.get_groups("cell")
-             if group.args and _name(group.args[0]) == cell]
-    if not cells:
-        raise SweepError(f"cell {cell} not in {path}")
-    if len(cells) > 1:
-        raise SweepError(f"cell {cell} appears {len(cells)} times in {path}")
-    return cells[0]
-
-
-def _index(table, number, where):
-    try:
-        index = table.get_array(f"index_{number}").ravel()
-    except Exception as error:
-        raise SweepError(f"{where}: unreadable index_{number}: {error}") from None
-    if index.size == 0 or not np.all(np.isfinite(index)):
-        raise SweepError(f"{where}: index_{number} is empty or not finite")
-    return index
-
-
-# ---- kit slew index ----------------------------------------------------------
-
-def kit_slew_index(liberty_path, cell, pin):
-    """Sorted input transition breakpoints (ns) of the arcs from pin."""
-    library   = read_library(liberty_path)
-    scale     = _time_scale(library, liberty_path)
-    templates = _templates(library)
-    group     = _cell(library, cell, liberty_path)
-
-    pins = {_name(argument) for pin_group in group.get_groups("pin")
-            for argument in pin_group.args}
-    if pin not in pins:
-        raise SweepError(f"pin {pin} not in cell {cell} of {liberty_path}")
-
-    breakpoints = []
-    arcs        = 0
-    for pin_group in group.get_groups("pin"):
-        to_pin = ",".join(_name(argument) for argument in pin_group.args)
-        for timing in pin_group.get_groups("timing"):
-            related = timing.get("related_pin")
-            if related is None or pin not in _name(related).split():
-                continue
-            arcs += 1
-            for table in timing.groups:
-                if not table.args:
-                    continue
-                template_name = _name(table.args[0])
-                where = (f"{liberty_path}: cell {cell}, arc {pin} to {to_pin}, "
-                         f"{table.group_name} ({template_name})")
-                if template_name == "scalar":
-                    continue
-                if template_name not in templates:
-                    raise SweepError(f"{where}: template not defined")
-                template = templates[template_name]
-                for number in (1, 2, 3):
-                    variable = template.get(f"variable_{number}")
-                    if variable is None or _name(variable) not in TRANSITION_VARIABLES:
-                        continue
-                    if table.get(f"index_{number}") is None:
-                        raise SweepError(f"{where}: index_{number} missing "
-                                         f"({_name(variable)})")
-                    breakpoints.append(_index(table, number, where))
-
-    if arcs == 0:
-        raise SweepError(f"no timing arc of cell {cell} has related_pin {pin} "
-                         f"in {liberty_path}")
-    if not breakpoints:
-        raise SweepError(f"no input transition index on the arcs from {pin} "
-                         f"of cell {cell} in {liberty_path}")
-    return np.unique(np.concatenate(breakpoints)) * scale
+        values = reader.thresholds(kit.io_liberty(corner.name))
+    except reader.LibertyError as error:
+        raise SweepError(str(error)) from None
+    lower, upper = (values["slew_lower_threshold_pct_rise"],
+                    values["slew_upper_threshold_pct_rise"])
+    if (lower, upper) != (values["slew_lower_threshold_pct_fall"],
+                          values["slew_upper_threshold_pct_fall"]):
+        raise SweepError("rise and fall slew thresholds differ")
+    if values["slew_derate_from_library"] != 1.0:
+        raise SweepError("slew_derate_from_library is not 1")
+    return lower, upper
 
 
 def slew_sweep(index, count=5):

@@ -45,10 +45,9 @@ import numpy as np
 import pandas as pd
 from scipy.interpolate import PchipInterpolator
 
-from clampcap.method import characterise, charge, decks, kit, netlist, rawfile, runner, sweep
+from clampcap.method import (charge, command_line, decks, kit, netlist, ramp, rawfile,
+                             runner, sweep)
 
-RECORD_DIR      = characterise.RECORD_DIR
-PROOF_DIR       = kit.build_dir() / "proofs"
 CSV_NAME        = "ac_check.csv"
 DIODE_LIBRARIES = ("diodes.lib", "sg13g2_esd.lib")
 
@@ -339,45 +338,6 @@ def choose_points(curve, low, high, starts=START_PCT, count=POINT_COUNT):
 
 # ---- charge fit --------------------------------------------------------------
 
-def edge_charge(time, voltage, current, begin, end):
-    """Pin voltage (increasing) and cumulative charge (C) over one ramp.
-
-    current flows into the pin. The ramp end points are interpolated, and
-    repeated time points dropped, so the pin voltage is strictly monotone.
-    A time point within ENDS_TOLERANCE of the ramp of an end is that end:
-    ngspice can place its breakpoint one rounding step past the time that
-    the deck prints, where the pin has not yet moved.
-    """
-    time    = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if not (time.shape == voltage.shape == current.shape) or time.ndim != 1:
-        raise AcCheckError("ramp waveforms differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))
-            and np.all(np.isfinite(current))):
-        raise AcCheckError("ramp waveform holds a value that is not finite")
-    if np.any(np.diff(time) < 0):
-        raise AcCheckError("ramp time runs backwards")
-    if not time[0] <= begin < end <= time[-1]:
-        raise AcCheckError(f"ramp {begin:.4g} to {end:.4g} s lies outside the "
-                           f"record {time[0]:.4g} to {time[-1]:.4g} s")
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    time, voltage, current = time[keep], voltage[keep], current[keep]
-    slack = ENDS_TOLERANCE * (end - begin)
-    inside = (time > begin + slack) & (time < end - slack)
-    segment_time = np.concatenate(([begin], time[inside], [end]))
-    segment_v = np.interp(segment_time, time, voltage)
-    segment_i = np.interp(segment_time, time, current)
-    steps = np.diff(segment_time) * (segment_i[1:] + segment_i[:-1]) / 2.0
-    segment_q = np.concatenate(([0.0], np.cumsum(steps)))
-    if np.all(np.diff(segment_v) > 0):
-        return segment_v, segment_q
-    if np.all(np.diff(segment_v) < 0):
-        return segment_v[::-1], segment_q[::-1]
-    raise AcCheckError(f"pin voltage is not monotone over the ramp {begin:.4g} "
-                       f"to {end:.4g} s")
-
-
 def fit_charge(voltage, charge_c, low, high, knot_pct=KNOT_PCT):
     """Monotone cubic through Q at knots every knot_pct of the swing."""
     check_coverage(voltage, low, high, "ramp")
@@ -406,16 +366,21 @@ def read_ramp(pin, cor, deck, result, slews):
     """Q(V) fits of both edges of the slowest ramp of a finished ramp deck."""
     index = int(np.argmax(slews))
     output = deck.outputs[index]
-    plot = rawfile.read_plot(result.raw(output.raw))
-    time    = vector(plot, "time").real
-    voltage = vector(plot, f"v({pin.pin})").real
-    current = -vector(plot, "i(vpin)").real
+    try:
+        vectors = ramp.read_vectors(result.raw(output.raw), pin)
+    except KeyError as error:
+        raise AcCheckError(str(error).strip("'\"")) from None
     low, high = kit.swing(pin.domain, cor)
     extra = output.extra
     fits = {}
     for edge, begin, end in (("rise", extra["rise_start"], extra["rise_end"]),
                              ("fall", extra["fall_start"], extra["fall_end"])):
-        edge_v, edge_q = edge_charge(time, voltage, current, begin, end)
+        try:
+            edge_v, edge_q = charge.ramp_charge(vectors.time, vectors.voltage,
+                                                vectors.current, begin, end,
+                                                ENDS_TOLERANCE)
+        except charge.ChargeError as error:
+            raise AcCheckError(str(error)) from None
         fits[edge] = fit_charge(edge_v, edge_q, low, high)
     return RampFit(float(slews[index]), extra["ramp"] * 1e9, result.key, fits)
 
@@ -702,7 +667,8 @@ def duplicate_rows(ramps):
     return None
 
 
-def read_records(corner_name, records_dir=RECORD_DIR):
+def read_records(corner_name, records_dir=None):
+    records_dir = Path(records_dir or kit.record_dir())
     if not Path(records_dir).is_dir():
         raise AcCheckError(f"records folder {records_dir} not found")
     path = Path(records_dir) / corner_name / "ramps.csv"
@@ -869,7 +835,7 @@ class PinCheck:
     def __init__(self, pin, state, cor, ramps, thresholds, kinds=KINDS, repair=True):
         self.pin, self.state, self.cor = pin, state, cor
         self.kinds, self.repair, self.thresholds = kinds, repair, thresholds
-        self.slews   = characterise.pin_slews(pin, cor.name)
+        self.slews   = sweep.pin_slews(pin, cor)
         self.slew_ns = float(max(self.slews))
         self.low, self.high = kit.swing(pin.domain, cor)
         tau = largest_diode_tau(pin, cor.temp)
@@ -916,7 +882,7 @@ class PinCheck:
         items = []
         if "point" in self.kinds:
             items.append(Job(self.fit_deck, self._ramp_done,
-                             characterise.crossing_check(self.pin, self.cor,
+                             ramp.crossing_check(self.pin, self.cor,
                                                          self.thresholds),
                              self._failed("point")))
             if self.pin.stage:
@@ -1033,16 +999,16 @@ def sort_rows(frame):
     return ranked.drop(columns="edge_rank").reset_index(drop=True)
 
 
-def ac_check(corner_name, records_dir=RECORD_DIR, kinds=KINDS, repair=True,
+def ac_check(corner_name, records_dir=None, kinds=KINDS, repair=True,
              workers=None, pool=None):
     """Every comparison of the .ac proof for the records at a corner."""
     unknown = [k for k in kinds if k not in KINDS]
     if unknown or not kinds:
         raise AcCheckError(f"kinds must be taken from {', '.join(KINDS)}, "
                            f"got {', '.join(kinds) or 'none'}")
-    workers = check_workers(kit.worker_count() if workers is None else workers)
+    workers = check_workers(runner.worker_count(workers))
     cor = kit.corner(corner_name)
-    thresholds = characterise.kit_thresholds(corner_name)
+    thresholds = sweep.slew_thresholds(cor)
     if tuple(thresholds) != WINDOW_PCT:
         raise AcCheckError(f"kit slew thresholds {thresholds} differ from the "
                            f"proof's window {WINDOW_PCT}")
@@ -1100,13 +1066,13 @@ def summary(frame):
 
 def check_out_folder(folder):
     try:
-        return kit.writable_folder(folder)
+        return command_line.writable_folder(folder)
     except kit.KitError as error:
         raise AcCheckError(str(error)) from None
 
 
-def write_csv(corner_name, frame, out_dir=PROOF_DIR):
-    folder = check_out_folder(Path(out_dir) / corner_name)
+def write_csv(corner_name, frame, out_dir=None):
+    folder = check_out_folder(Path(out_dir or kit.proof_dir()) / corner_name)
     path = folder / CSV_NAME
     try:
         folder.mkdir(parents=True, exist_ok=True)
@@ -1153,41 +1119,28 @@ def _summary_table(table):
 
 # ---- command line ------------------------------------------------------------
 
-def arguments():
-    parser = kit.Parser(prog="ac_check", description=".ac admittance proof")
-    parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
-                        help="corner name, one of the six shipped conditions "
-                             f"(default {kit.DEFAULT_CORNER})")
-    parser.add_argument("--records", default=str(RECORD_DIR),
-                        help="records folder holding CORNER/ramps.csv "
-                             "(default: the build's records)")
-    parser.add_argument("--out", default=str(PROOF_DIR),
-                        help="proof folder; the table goes to OUT/CORNER/"
-                             f"{CSV_NAME} (default: the build's proofs)")
+def main(argv=None):
+    parser = command_line.Parser(prog="python3 -m clampcap.proofs.ac_check",
+                                 description=".ac admittance proof")
+    command_line.add_corner(parser)
+    command_line.add_records(parser)
+    command_line.add_proofs(parser)
     parser.add_argument("--kinds", nargs="+", default=list(KINDS), choices=KINDS,
                         help="comparisons to run: point, window or both "
                              "(default both)")
     parser.add_argument("--no-repair", action="store_true",
                         help="skip the .ac decks on the repaired diode cards")
-    parser.add_argument("--jobs", type=characterise.worker_argument,
-                        help="parallel ngspice runs (default the cores this process "
-                             "may use)")
-    return parser
-
-
-def main(argv=None):
-    args = kit.parse(arguments(), argv, "ac_check")
+    command_line.add_jobs(parser)
+    args = command_line.parse(parser, argv, "ac_check")
     if args is None:
         return 1
     try:
-        kit.corner(args.corner)
-        check_out_folder(Path(args.out) / args.corner)
-        frame = ac_check(args.corner, args.records, tuple(args.kinds),
+        check_out_folder(args.proofs / args.corner.name)
+        frame = ac_check(args.corner.name, args.records, tuple(args.kinds),
                          repair=not args.no_repair, workers=args.jobs)
-        path = write_csv(args.corner, frame, args.out)
+        path = write_csv(args.corner.name, frame, args.proofs)
     except (AcCheckError, runner.RunError, rawfile.RawFileError, kit.KitError,
-            decks.DeckError, characterise.CharacteriseError, sweep.SweepError,
-            charge.ChargeError) as error:
+            decks.DeckError, sweep.SweepError, charge.ChargeError) as error:
         print(f"ac_check: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     print(_table(frame))

@@ -8,11 +8,9 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from clampcap.method import kit
-from clampcap.liberty import writer as liberty_writer
+from clampcap.liberty import reader
+from clampcap.method import command_line, kit
 from clampcap.method.records import read_frame
-
-PROOF_DIR = kit.build_dir() / "proofs"
 
 # limits of the specification, median error per pin class
 LIMIT_PLAIN_PCT     = 25.0
@@ -112,14 +110,14 @@ def histograms(values, folder):
 
 def check_out_folder(folder):
     try:
-        return kit.writable_folder(folder)
+        return command_line.writable_folder(folder)
     except kit.KitError as error:
         raise KitMedianError(str(error)) from None
 
 
-def kit_median(corner_name, summary_path, out_dir=PROOF_DIR, netlist="plain"):
+def kit_median(corner_name, summary_path, out_dir=None, netlist="plain"):
     kit.corner(corner_name)
-    folder = check_out_folder(Path(out_dir) / corner_name)
+    folder = check_out_folder(Path(out_dir or kit.proof_dir()) / corner_name)
     summary, _ = read_frame(summary_path, "summary record", KitMedianError)
     if "corner" not in summary.columns:
         raise KitMedianError(f"summary record {summary_path} lacks column corner")
@@ -127,7 +125,10 @@ def kit_median(corner_name, summary_path, out_dir=PROOF_DIR, netlist="plain"):
     library = kit.io_liberty(corner_name)
     if not library.is_file():
         raise KitMedianError(f"shipped library {library} not found")
-    shipped = liberty_writer.read_pin_capacitance(library)
+    try:
+        shipped = reader.pin_capacitance(library)
+    except reader.LibertyError as error:
+        raise KitMedianError(str(error)) from None
     values = compare(summary, shipped, netlist)
     medians = class_medians(values)
     try:
@@ -142,29 +143,19 @@ def kit_median(corner_name, summary_path, out_dir=PROOF_DIR, netlist="plain"):
 
 # ---- command line ------------------------------------------------------------
 
-def arguments():
-    parser = kit.Parser(prog="kit_median", description="kit median per pin class")
-    parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
-                        help="corner name, one of the six shipped conditions "
-                             f"(default {kit.DEFAULT_CORNER})")
-    parser.add_argument("--summary",
-                        help="summary record (CSV) of the written values "
-                             "(default: the build's records/CORNER/summary.csv)")
-    parser.add_argument("--out", default=str(PROOF_DIR),
-                        help="proof folder; the tables and histograms go to "
-                             "OUT/CORNER (default: the build's proofs)")
-    return parser
-
-
 def main(argv=None):
-    args = kit.parse(arguments(), argv, "kit_median")
+    parser = command_line.Parser(prog="python3 -m clampcap.proofs.kit_median",
+                                 description="kit median per pin class")
+    command_line.add_corner(parser)
+    command_line.add_records(parser)
+    command_line.add_proofs(parser)
+    args = command_line.parse(parser, argv, "kit_median")
     if args is None:
         return 1
-    summary = args.summary or kit.build_dir() / "records" / args.corner / "summary.csv"
+    summary = args.records / args.corner.name / "summary.csv"
     try:
-        _, medians = kit_median(args.corner, summary, args.out)
-    except (KitMedianError, kit.KitError, liberty_writer.LibertyWriterError,
-            OSError) as error:
+        _, medians = kit_median(args.corner.name, summary, args.proofs)
+    except (KitMedianError, kit.KitError, OSError) as error:
         print(f"kit_median: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     print(medians.to_string(index=False))

@@ -1,16 +1,6 @@
 # ------------------------------------------------------------------------------
 # path_check.py              OpenSTA buffer delay against ngspice
 # ------------------------------------------------------------------------------
-#
-# Path check of the clampcap architecture, section 7, with the design review's
-# findings R5 (min and max analysis) and R15 (the driver's own error on ideal
-# loads). A kit sg13g2_buf_1 drives each core input pin in each state of the
-# pin table. OpenSTA's report_dcalc gives its delay into the pin in the min
-# and the max analysis, with the other inputs set by case analysis; ngspice
-# runs the buffer's transistor netlist into the real pad cell with the other
-# inputs held, and the same buffer into ideal capacitors equal to the
-# written range ends. Records that hold no core pin give a record with its
-# header and no row.
 
 import math
 import re
@@ -18,21 +8,17 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, field
-from functools import partial
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
-from clampcap.method import characterise, charge, decks, kit, rawfile, runner
-from clampcap.liberty import writer as liberty_writer
+from clampcap.liberty import reader
+from clampcap.method import charge, command_line, decks, kit, rawfile, runner
 from clampcap.method.records import read_frame
 
 GENERATOR          = "clampcap.path_check"
-PROOF_DIR          = kit.build_dir() / "proofs"
-RECORD_DIR         = kit.build_dir() / "records"
 TCL_SCRIPT         = kit.ROOT / "tcl" / "path_check.tcl"
 PATH_TEMPLATE      = "path.sp.in"
 
@@ -44,7 +30,7 @@ ANALYSES           = ("min", "max")
 DRIVER_CELL        = "sg13g2_buf_1"
 DRIVER             = "driver"
 INPUT_PORT         = "a"
-INPUT_TRANSITION   = 0.1            # ns, the design review's check run (R5)
+INPUT_TRANSITION   = 0.1            # ns
 STA_LIMIT          = 300            # s, a guard against a hung process only
 LOAD_TOLERANCE     = 1e-4           # relative, six digits each side
 HELD_TOLERANCE     = 1e-6           # V, a held pin sits on an ideal source
@@ -53,11 +39,6 @@ COLUMNS = ("corner", "cell", "pin", "state", "edge", "analysis", "sta_ps",
            "ngspice_ps", "error_pct", "ideal_load_ff", "sta_ideal_ps",
            "ngspice_ideal_ps", "driver_error_pct", "passes", "sta_slew_ps",
            "ngspice_slew_ps", "deck_hash")
-
-THRESHOLD_ITEMS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
-                   "output_threshold_pct_rise", "output_threshold_pct_fall",
-                   "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-                   "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
 
 TIME_SCALE        = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12,
                      "fs": 1e-15}
@@ -91,19 +72,10 @@ def within_limit(error, limit=LIMIT_PCT):
 # ---- header thresholds -------------------------------------------------------
 
 def library_thresholds(liberty_path):
-    path = Path(liberty_path)
-    if not path.is_file():
-        raise PathCheckError(f"Liberty {path} not found")
-    text   = path.read_text(errors="replace")
-    header = re.split(r"^\s*cell\s*\(", text, maxsplit=1, flags=re.M)[0]
-    values = {}
-    for name in THRESHOLD_ITEMS:
-        found = re.findall(rf"^\s*{name}\s*:\s*([-+0-9.eE]+)\s*;", header, re.M)
-        if len(found) != 1:
-            raise PathCheckError(f"{path} header holds {len(found)} {name} items, "
-                                 "expected one")
-        values[name] = float(found[0])
-    return values
+    try:
+        return reader.thresholds(liberty_path)
+    except reader.LibertyError as error:
+        raise PathCheckError(str(error)) from None
 
 
 def edge_thresholds(values, edge):
@@ -132,28 +104,16 @@ def check_pin_thresholds(stdcell_values, pad_liberty):
 def cell_pins(liberty_path, cell):
     """Signal pins of one cell in the pad Liberty, as (name, direction)."""
     try:
-        library = liberty_writer.parse_file(liberty_path)
-    except liberty_writer.LibertyWriterError as error:
+        return reader.cell_pins(liberty_path, cell)
+    except reader.LibertyError as error:
         raise PathCheckError(str(error)) from None
-    groups = library.get_groups("cell", cell)
-    if len(groups) != 1:
-        raise PathCheckError(f"{liberty_path} holds {len(groups)} cell groups "
-                             f"{cell}, expected one")
-    pins = []
-    for pin in groups[0].get_groups("pin"):
-        direction = liberty_writer.plain(pin.get_attribute("direction"))
-        if direction not in ("input", "output", "inout"):
-            raise PathCheckError(f"{cell}/{pin.args[0]} in {liberty_path} has "
-                                 f"direction {direction}")
-        pins.append((liberty_writer.plain(pin.args[0]), direction))
-    return pins
 
 
 def pin_ranges(liberty_path, cell, pin):
     """rise and fall capacitance ranges of one pin, fF, as written."""
     try:
-        frame = liberty_writer.read_pin_capacitance(liberty_path)
-    except liberty_writer.LibertyWriterError as error:
+        frame = reader.pin_capacitance(liberty_path)
+    except reader.LibertyError as error:
         raise PathCheckError(str(error)) from None
     rows = frame[(frame["cell"] == cell) & (frame["pin"] == pin)]
     if len(rows) != 1:
@@ -417,21 +377,17 @@ def parse_report(text, transition=INPUT_TRANSITION):
 
 # ---- ngspice deck ------------------------------------------------------------
 
-def _number(value):
-    return f"{value:.6g}"
-
-
-def path_deck(pin, state, cor, ideal_loads_ff, netlist=None,
+def path_deck(pin, state, corner, ideal_loads_ff, netlist=None,
               stdcell_netlist=None, slew_ns=INPUT_TRANSITION, *, slew_pct):
     """sg13g2_buf_1 into the pad cell's pin and into each ideal load."""
     netlist = Path(netlist or decks.staged_netlist())
     stdcell_netlist = Path(stdcell_netlist or kit.stdcell_netlist())
-    values = decks._common(pin, state, cor, netlist, includes=[stdcell_netlist])
-    low, high = kit.swing("core", cor)
+    values = decks.common(pin, state, corner, netlist, includes=[stdcell_netlist])
+    low, high = kit.swing("core", corner)
     timing = decks.ramp_timing(slew_ns * 1e-9, *slew_pct)
 
     # times as the deck prints them, so tstop matches the last point
-    timing = {name: float(_number(value)) for name, value in timing.items()}
+    timing = {name: float(decks.number(value)) for name, value in timing.items()}
     corners = [(0.0, low), (timing["rise_start"], low), (timing["rise_end"], high),
                (timing["fall_start"], high), (timing["fall_end"], low),
                (timing["tstop"], low)]
@@ -443,23 +399,23 @@ def path_deck(pin, state, cor, ideal_loads_ff, netlist=None,
             raise PathCheckError(f"ideal load {load_ff} fF is not positive")
         node = f"ideal{index}"
         ideal += [f"xideal{index:<3} {node:<7} a      vdd    vss    {DRIVER_CELL}",
-                  f"cideal{index:<3} {node:<7} 0      {_number(float(load_ff))}f"]
+                  f"cideal{index:<3} {node:<7} 0      {decks.number(float(load_ff))}f"]
         nodes.append(node)
 
     # held pins written too, so each run shows its state
-    held = {name: decks.held_voltage(name, level, cor)
+    held = {name: decks.held_voltage(name, level, corner)
             for name, level in sorted(state.items())}
     vectors = ["a", pin.pin] + list(held) + nodes
-    values.update(pwl=" ".join(f"{_number(t)} {_number(v)}" for t, v in corners),
-                  ideal="\n".join(ideal), limit=limit, step=_number(timing["step"]),
-                  tstop=_number(timing["tstop"]), raw="path.raw",
+    values.update(pwl=" ".join(f"{decks.number(t)} {decks.number(v)}" for t, v in corners),
+                  ideal="\n".join(ideal), limit=limit, step=decks.number(timing["step"]),
+                  tstop=decks.number(timing["tstop"]), raw="path.raw",
                   vectors=" ".join(f"v({node})" for node in vectors))
-    text = (decks.DECK_DIR / PATH_TEMPLATE).read_text().format(**values)
+    text = decks.template(PATH_TEMPLATE).format(**values)
     output = decks.Output(raw="path.raw", analysis="tran", tstop=timing["tstop"],
                           limit=limit, extra=dict(timing, slew_ns=slew_ns, nodes=nodes,
                                                   ideal_loads_ff=list(ideal_loads_ff),
                                                   pin=pin.pin, held=held))
-    return decks.Deck(decks.deck_name("path", pin, state, cor), text, [output],
+    return decks.Deck(decks.deck_name("path", pin, state, corner), text, [output],
                       repaired=True, files=decks.project_files(netlist, True))
 
 
@@ -499,14 +455,14 @@ def check_held(voltages, held):
             raise PathCheckError(f"held pin {name} leaves {level:.6g} V by {worst:.6g} V")
 
 
-def measure_path(raw_path, output, pin_name, cor, thresholds):
+def measure_path(raw_path, output, pin_name, corner, thresholds):
     """Delays and slews (ps) of every buffer in one path deck's raw file."""
     extra = output.extra
     if extra.get("pin", pin_name) != pin_name:
         raise PathCheckError(f"the deck drives {extra['pin']}, not {pin_name}")
     plot = rawfile.read_plot(raw_path)
     time = plot["time"].real
-    low, high = kit.swing("core", cor)
+    low, high = kit.swing("core", corner)
     held = extra.get("held", {})
     check_held({name: plot[f"v({name})"].real for name in held if f"v({name})" in plot},
                held)
@@ -523,12 +479,13 @@ def measure_path(raw_path, output, pin_name, cor, thresholds):
     return results
 
 
-def delay_check(pin_name, cor, thresholds):
+def delay_check(corner, thresholds):
     """Fail a run, before it is cached, where a buffer misses a threshold."""
     def check(deck, folder):
         for output in deck.outputs:
             try:
-                measure_path(Path(folder) / output.raw, output, pin_name, cor, thresholds)
+                measure_path(Path(folder) / output.raw, output, output.extra["pin"],
+                             corner, thresholds)
             except (PathCheckError, charge.ChargeError, rawfile.RawFileError,
                     KeyError) as error:
                 raise runner.RunError(deck.name, f"{output.raw}: {error}") from None
@@ -543,15 +500,6 @@ def driver_slew_pct(thresholds):
                           thresholds["slew_upper_threshold_pct_fall"]):
         raise PathCheckError("rise and fall slew thresholds of the stdcell library differ")
     return lower, upper
-
-
-def run_path(deck, cor, thresholds):
-    """Run one path deck; its result and delays."""
-    output = deck.outputs[0]
-    pin    = output.extra["pin"]
-    result = runner.run(deck, delay_check(pin, cor, thresholds))
-    delays = measure_path(result.raw(output.raw), output, pin, cor, thresholds)
-    return result, delays
 
 
 # ---- records -----------------------------------------------------------------
@@ -594,9 +542,9 @@ def held_cases(state):
     return [(name, int(level)) for name, level in sorted(state.items())]
 
 
-def prepare_pin(pin, cor, liberty_path, thresholds, netlist=None):
+def prepare_pin(pin, corner, liberty_path, thresholds, netlist=None):
     """Loads, cell pins and one path deck a state; every other input held."""
-    where = f"{pin.cell}/{pin.pin} at {cor.name}"
+    where = f"{pin.cell}/{pin.pin} at {corner.name}"
     loads   = expected_loads(pin_ranges(liberty_path, pin.cell, pin.pin))
     pins    = cell_pins(liberty_path, pin.cell)
     verilog = path_verilog(pin.cell, pin.pin, pins)
@@ -616,56 +564,13 @@ def prepare_pin(pin, cor, liberty_path, thresholds, netlist=None):
 
     order = sorted(loads)
     built = {kit.state_label(state):
-             path_deck(pin, state, cor, [loads[key] for key in order], netlist,
+             path_deck(pin, state, corner, [loads[key] for key in order], netlist,
                        slew_pct=driver_slew_pct(thresholds))
              for state in pin.states}
     return Target(pin, loads, verilog, built)
 
 
-# ---- parallel runs -----------------------------------------------------------
-
-@dataclass(frozen=True)
-class Job:
-    kind:  str                  # sta, ideal or deck
-    cell:  str
-    pin:   str
-    state: str                  # label; empty for the ideal run
-    name:  str                  # deck or OpenSTA run
-    call:  object = field(compare=False, repr=False)
-
-    @property
-    def key(self):
-        return (self.kind, self.cell, self.pin, self.state)
-
-
-def worker_total(jobs):
-    workers = kit.worker_count() if jobs is None else jobs
-    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
-        raise PathCheckError(f"{workers!r} workers: at least one is needed")
-    return workers
-
-
-def run_jobs(jobs, workers, finished=None):
-    """Every job in a pool; results by job key, whatever the completion order."""
-    workers = worker_total(workers)
-    keys    = [job.key for job in jobs]
-    if len(set(keys)) != len(keys):
-        raise PathCheckError("a path check job stands twice")
-    results = {}
-    pool    = ThreadPoolExecutor(max_workers=workers)
-    try:
-        futures = {pool.submit(job.call): job for job in jobs}
-        for future in as_completed(futures):
-            job = futures[future]
-            results[job.key] = future.result()
-            if finished is not None:
-                finished(job, results[job.key])
-    except BaseException:
-        pool.shutdown(wait=True, cancel_futures=True)
-        raise
-    pool.shutdown(wait=True)
-    return results
-
+# ---- runs --------------------------------------------------------------------
 
 def sta_run(folder, name, stdcell_liberty, pad_liberty, verilog, top, expected, where,
             loads=(), cases=()):
@@ -677,28 +582,38 @@ def sta_run(folder, name, stdcell_liberty, pad_liberty, verilog, top, expected, 
     return report
 
 
-def path_jobs(targets, cor, liberty_path, stdcell_liberty, thresholds, folder):
-    """OpenSTA per state, OpenSTA on ideal loads per pin, ngspice per state."""
-    jobs = []
+def run_paths(targets, corner, liberty_path, stdcell_liberty, thresholds, folder,
+              jobs=None):
+    """ngspice per state on the deck pool, then OpenSTA per state and on ideal loads.
+
+    Results by (kind, cell, pin, state): an OpenSTA report for sta and ideal,
+    (run result, delays) for deck.
+    """
+    built = [target.decks[kit.state_label(state)]
+             for target in targets for state in target.pin.states]
+    runs = runner.run_decks(built, jobs, delay_check(corner, thresholds),
+                            progress="path_check")
+    results = {}
     for target in targets:
         pin   = target.pin
-        where = f"{pin.cell}/{pin.pin} at {cor.name}"
+        where = f"{pin.cell}/{pin.pin} at {corner.name}"
         base  = f"{pin.cell}_{pin.pin}"
-        jobs.append(Job("ideal", pin.cell, pin.pin, "", f"{base}_ideal", partial(
-            sta_run, folder, f"{base}_ideal", stdcell_liberty, liberty_path,
-            ideal_verilog(), "ideal", target.loads, f"{where}, ideal loads",
-            loads=sorted(target.loads.items()))))
+        results[("ideal", pin.cell, pin.pin, "")] = sta_run(
+            folder, f"{base}_ideal", stdcell_liberty, liberty_path, ideal_verilog(),
+            "ideal", target.loads, f"{where}, ideal loads",
+            loads=sorted(target.loads.items()))
         for state in pin.states:
-            label = kit.state_label(state)
-            deck  = target.decks[label]
-            name  = deck.name.replace("path_", "sta_", 1)
-            jobs.append(Job("sta", pin.cell, pin.pin, label, name, partial(
-                sta_run, folder, name, stdcell_liberty, liberty_path, target.verilog,
-                "top", target.loads, f"{where}, state {label}",
-                cases=held_cases(state))))
-            jobs.append(Job("deck", pin.cell, pin.pin, label, deck.name,
-                            partial(run_path, deck, cor, thresholds)))
-    return jobs
+            label  = kit.state_label(state)
+            deck   = target.decks[label]
+            output = deck.outputs[0]
+            results[("sta", pin.cell, pin.pin, label)] = sta_run(
+                folder, deck.name.replace("path_", "sta_", 1), stdcell_liberty,
+                liberty_path, target.verilog, "top", target.loads,
+                f"{where}, state {label}", cases=held_cases(state))
+            result = runs[deck.name]
+            results[("deck", pin.cell, pin.pin, label)] = (result, measure_path(
+                result.raw(output.raw), output, pin.pin, corner, thresholds))
+    return results
 
 
 # ---- rows --------------------------------------------------------------------
@@ -709,7 +624,7 @@ def row_order(row):
             EDGES.index(row["edge"]))
 
 
-def path_rows(cor, targets, results):
+def path_rows(corner, targets, results):
     """One row a pin, state, analysis and edge, in row_order."""
     rows = []
     for target in targets:
@@ -731,7 +646,7 @@ def path_rows(cor, targets, results):
                     sta_ideal_ps     = ideal_report[analysis][edge].delay_ps
                     ngspice_ideal_ps = delays[(node, edge)][0]
                     rows.append(dict(
-                        corner=cor.name, cell=pin.cell, pin=pin.pin, state=label,
+                        corner=corner.name, cell=pin.cell, pin=pin.pin, state=label,
                         edge=edge, analysis=analysis, sta_ps=sta_ps,
                         ngspice_ps=ngspice_ps, error_pct=error,
                         ideal_load_ff=target.loads[key], sta_ideal_ps=sta_ideal_ps,
@@ -745,63 +660,29 @@ def path_rows(cor, targets, results):
 
 # ---- path check --------------------------------------------------------------
 
-class Progress:
-    """One line a finished deck: count of total, name, seconds or cached."""
-
-    def __init__(self, total, show=print):
-        self.total, self.count, self.show = total, 0, show
-
-    def __call__(self, name, result):
-        self.count += 1
-        if self.count > self.total:
-            raise PathCheckError(f"deck {name} is beyond the {self.total} counted")
-        timing = "cached" if result.cached else f"{result.seconds:.1f} s"
-        self.show(f"path_check: {self.count}/{self.total} {name} {timing}")
-
-    def close(self):
-        if self.count != self.total:
-            raise PathCheckError(f"{self.count} decks finished of the {self.total} counted")
-
-
-def path_check(corner_name, liberty_path, records, work_dir=None,
-               netlist=None, pins_path=None, progress=print, jobs=None):
+def path_check(corner, liberty_path, records, work_dir=None, netlist=None,
+               pins_path=None, jobs=None):
     """Path check table of every core input pin in the records; no row if none."""
-    workers         = worker_total(jobs)
-    cor             = kit.corner(corner_name)
     liberty_path    = Path(liberty_path)
     if not liberty_path.is_file():
         raise PathCheckError(f"pad Liberty {liberty_path} not found")
-    stdcell_liberty = kit.stdcell_liberty(cor)
+    stdcell_liberty = kit.stdcell_liberty(corner)
     thresholds      = library_thresholds(stdcell_liberty)
-    folder          = Path(work_dir or PROOF_DIR / corner_name / "path_check")
+    folder          = Path(work_dir or kit.proof_dir() / corner.name / "path_check")
     pins            = kit.load_pins(pins_path)
 
-    targets = [prepare_pin(table_pin(cell, pin_name, pins), cor, liberty_path,
+    targets = [prepare_pin(table_pin(cell, pin_name, pins), corner, liberty_path,
                            thresholds, netlist)
-               for cell, pin_name in read_records(records, corner_name)]
+               for cell, pin_name in read_records(records, corner.name)]
     if targets:
         check_pin_thresholds(thresholds, liberty_path)
-
-    # every deck counted before the first runs
-    job_list = path_jobs(targets, cor, liberty_path, stdcell_liberty, thresholds, folder)
-    names    = [job.name for job in job_list if job.kind == "deck"]
-    expected = sum(len(target.pin.states) for target in targets)
-    if len(names) != expected or len(set(names)) != expected:
-        raise PathCheckError(f"{len(set(names))} distinct path decks for {expected} "
-                             "pin-states")
-    counter = Progress(expected, progress)
-
-    def finished(job, value):
-        if job.kind == "deck":
-            counter(job.name, value[0])
-
-    results = run_jobs(job_list, workers, finished)
-    counter.close()
-    return path_rows(cor, targets, results)
+    results = run_paths(targets, corner, liberty_path, stdcell_liberty, thresholds,
+                        folder, jobs)
+    return path_rows(corner, targets, results)
 
 
 def write_record(frame, corner_name, out_dir=None):
-    path = Path(out_dir or PROOF_DIR) / corner_name / "path_check.csv"
+    path = Path(out_dir or kit.proof_dir()) / corner_name / "path_check.csv"
     path.parent.mkdir(parents=True, exist_ok=True)
     frame.to_csv(path, index=False, float_format="%.6g")
     return path
@@ -809,49 +690,37 @@ def write_record(frame, corner_name, out_dir=None):
 
 # ---- command line ------------------------------------------------------------
 
-def readable_file(path, what):
-    try:
-        return kit.readable_file(path, what)
-    except kit.KitError as error:
-        raise PathCheckError(str(error)) from None
-
-
-def command_parser():
-    parser = kit.Parser(prog="python3 -m clampcap.proofs.path_check",
-                        description="OpenSTA buffer delay against ngspice")
-    parser.add_argument("--corner",  default=kit.DEFAULT_CORNER, type=kit.corner_argument,
-                        help="corner name, default %(default)s")
-    parser.add_argument("--liberty", required=True, type=kit.file_argument,
-                        help="pad Liberty under test")
-    parser.add_argument("--records", type=kit.file_argument,
-                        help="summary.csv, default build/records/CORNER/summary.csv")
-    parser.add_argument("--jobs",    type=characterise.worker_argument,
-                        help="parallel ngspice and OpenSTA runs, default the cores "
-                             "this process may use")
-    return parser
-
-
 def main(argv=None):
+    parser = command_line.Parser(prog="python3 -m clampcap.proofs.path_check",
+                                 description="OpenSTA buffer delay against ngspice")
+    command_line.add_corner(parser)
+    parser.add_argument("--liberty", required=True, type=command_line.file_argument,
+                        help="pad Liberty under test")
+    command_line.add_records(parser)
+    command_line.add_proofs(parser)
+    command_line.add_jobs(parser)
+    args = command_line.parse(parser, argv, "path_check")
+    if args is None:
+        return 1
     try:
-        args    = command_parser().parse_args(argv)
-        records = readable_file(args.records or RECORD_DIR / args.corner / "summary.csv",
-                                "records")
+        records = command_line.readable_file(
+            args.records / args.corner.name / "summary.csv", "records")
         if shutil.which("sta") is None:
             raise PathCheckError("OpenSTA (sta) is not on PATH")
         start   = time.monotonic()
-        frame   = path_check(args.corner, args.liberty, records,
-                             progress=partial(print, flush=True), jobs=args.jobs)
+        frame   = path_check(args.corner, args.liberty, records, jobs=args.jobs,
+                             work_dir=args.proofs / args.corner.name / "path_check")
         wall    = time.monotonic() - start
-    except (kit.CommandLineError, PathCheckError, runner.RunError, decks.DeckError,
-            kit.KitError, rawfile.RawFileError, charge.ChargeError) as error:
+    except (PathCheckError, runner.RunError, decks.DeckError, kit.KitError,
+            rawfile.RawFileError, charge.ChargeError) as error:
         print(f"path_check: error: {error}", file=sys.stderr)
         return 1
-    path = write_record(frame, args.corner)
+    path = write_record(frame, args.corner.name, args.proofs)
 
     # nothing to judge is a result: it stands on signoff/pending
     if frame.empty:
         print(f"path_check: judged no pin: the records {records} hold no core pin at "
-              f"{args.corner}; record {path} holds no row")
+              f"{args.corner.name}; record {path} holds no row")
         return 0
 
     print(frame[["cell", "pin", "state", "edge", "analysis", "sta_ps", "ngspice_ps",

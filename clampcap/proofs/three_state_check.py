@@ -1,28 +1,16 @@
 # ------------------------------------------------------------------------------
 # three_state_check.py       pad in z follows a pull to each rail
 # ------------------------------------------------------------------------------
-#
-# The project's own three-state check. signoff's logic check of the pad in
-# its z state stands on the pending list with a 'tool:' reason (clampcap
-# architecture, section 8), and this check stands in for it: a three-state
-# pad with c2p_en low has no DC level of its own (the project's finding F1),
-# so it must follow whatever pulls it. For each cell with c2p_en, operating
-# points hold c2p_en low, c2p at each core rail and the pad at each pad rail
-# through a resistor, and the pad's current through that resistor is judged
-# against the project's limit. Currents are in amperes, positive into the
-# pad; voltages in volts.
 
 import math
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import pandas as pd
 
-from clampcap.method import characterise, decks, kit, rawfile, runner, staging
+from clampcap.method import command_line, decks, kit, rawfile, runner, staging
 
-PROOF_DIR      = kit.build_dir() / "proofs"
 CSV_NAME       = "three_state_check.csv"
 TEMPLATE       = "three_state.sp.in"
 TOOL           = "three_state_check"
@@ -84,21 +72,21 @@ def select_cells(cells=None, pins_path=None):
     return [cell for cell in known if cell in cells] if cells else known
 
 
-def rail_voltage(rail, cor):
-    low, high = kit.swing("pad", cor)
+def rail_voltage(rail, corner):
+    low, high = kit.swing("pad", corner)
     return {"iovss": low, "iovdd": high}[rail]
 
 
 # ---- deck --------------------------------------------------------------------
 
-def three_state_deck(cell, cor, netlist=None, resistor=RESISTOR_OHMS):
+def three_state_deck(cell, corner, netlist=None, resistor=RESISTOR_OHMS):
     """One deck a cell: every c2p level and pad rail, c2p_en low."""
     netlist = Path(netlist or decks.staged_netlist())
     ports = decks.subckt_ports(netlist, cell)
     missing = [name for name in ("c2p", "c2p_en", "pad") if name not in ports]
     if missing:
         raise decks.DeckError(f"{', '.join(missing)} is not a port of {cell}")
-    enable = decks.held_voltage("c2p_en", ENABLE_LEVEL, cor)
+    enable = decks.held_voltage("c2p_en", ENABLE_LEVEL, corner)
     held = [decks.held_source("c2p_en", enable), decks.held_source("c2p", 0.0)]
     lines, outputs = [], []
     for data in DATA_LEVELS:
@@ -106,25 +94,25 @@ def three_state_deck(cell, cor, netlist=None, resistor=RESISTOR_OHMS):
             raw = f"op_{len(outputs)}.raw"
             lines += [f"* c2p {data}, pad pulled to {rail}",
                       f"alter vheld_c2p dc = "
-                      f"{decks._number(decks.held_voltage('c2p', data, cor))}",
-                      f"alter vpull dc = {decks._number(rail_voltage(rail, cor))}",
+                      f"{decks.number(decks.held_voltage('c2p', data, corner))}",
+                      f"alter vpull dc = {decks.number(rail_voltage(rail, corner))}",
                       "op",
                       f"write {raw} v(pad) v(pull) i(vpull)",
                       "destroy all"]
             outputs.append(decks.Output(raw=raw, analysis="op",
                                         extra=dict(cell=cell, c2p=data, rail=rail)))
-    text = (decks.DECK_DIR / TEMPLATE).read_text().format(
-        cell=cell, corner=cor.name, preamble=decks.preamble(cor, netlist, True),
-        held="\n".join(held), resistor=decks._number(resistor),
-        ports=" ".join(ports), temp=decks._number(cor.temp), options=decks.OPTIONS,
+    text = decks.template(TEMPLATE).format(
+        cell=cell, corner=corner.name, preamble=decks.preamble(corner, netlist, True),
+        held="\n".join(held), resistor=decks.number(resistor),
+        ports=" ".join(ports), temp=decks.number(corner.temp), options=decks.OPTIONS,
         points="\n".join(lines))
-    return decks.Deck(f"three_state_{cell}_{cor.name}", text, outputs, repaired=True,
+    return decks.Deck(f"three_state_{cell}_{corner.name}", text, outputs, repaired=True,
                       files=decks.project_files(netlist, True))
 
 
 # ---- operating points --------------------------------------------------------
 
-def measure_point(path, output, cor):
+def measure_point(path, output, corner):
     """(pad_v, current into the pad) of one operating point."""
     plot = rawfile.read_plot(path)
     if int(plot.points) != 1:
@@ -139,35 +127,35 @@ def measure_point(path, output, cor):
         raise ThreeStateError(str(error).strip("\"'")) from None
     if not all(math.isfinite(value) for value in (pad, pull, current)):
         raise ThreeStateError(f"{path}: a value is not finite")
-    rail = rail_voltage(output.extra["rail"], cor)
+    rail = rail_voltage(output.extra["rail"], corner)
     if not math.isclose(pull, rail, rel_tol=1e-9, abs_tol=1e-9):
         raise ThreeStateError(f"{path}: pull at {pull:.6g} V, not the "
                               f"{output.extra['rail']} rail at {rail:.6g} V")
     return pad, current
 
 
-def point_check(cor):
+def point_check(corner):
     """Fail a run, before it is cached, where a point does not read."""
     def check(deck, folder):
         for output in deck.outputs:
             try:
-                measure_point(folder / output.raw, output, cor)
+                measure_point(folder / output.raw, output, corner)
             except (rawfile.RawFileError, ThreeStateError) as error:
                 raise runner.RunError(deck.name, f"{output.raw}: {error}") from None
     return check
 
 
-def measure_deck(result, deck, cor, resistor=RESISTOR_OHMS, limit=LIMIT_AMPERES):
+def measure_deck(result, deck, corner, resistor=RESISTOR_OHMS, limit=LIMIT_AMPERES):
     rows = []
     for output in deck.outputs:
         path = result.raw(output.raw)
         try:
-            pad, current = measure_point(path, output, cor)
+            pad, current = measure_point(path, output, corner)
         except (rawfile.RawFileError, ThreeStateError) as error:
             raise ThreeStateError(f"deck {deck.name}: {error}") from None
         rail = output.extra["rail"]
-        rows.append(dict(corner=cor.name, cell=output.extra["cell"], c2p=output.extra["c2p"],
-                         rail=rail, rail_v=rail_voltage(rail, cor), pad_v=pad,
+        rows.append(dict(corner=corner.name, cell=output.extra["cell"], c2p=output.extra["c2p"],
+                         rail=rail, rail_v=rail_voltage(rail, corner), pad_v=pad,
                          current_a=current, limit_a=limit, resistor_ohm=resistor,
                          passes=judge(current, limit), deck_hash=result.key[:16]))
     return rows
@@ -175,45 +163,25 @@ def measure_deck(result, deck, cor, resistor=RESISTOR_OHMS, limit=LIMIT_AMPERES)
 
 # ---- corner run --------------------------------------------------------------
 
-def run_decks(built, cor, jobs, progress=characterise.progress):
-    """Every deck runs; {deck name: result}, or one error naming each failure."""
-    if jobs < 1:
-        raise ThreeStateError(f"--jobs {jobs}: at least one worker is needed")
-    results, failures = {}, []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(runner.run, deck, point_check(cor)): deck
-                   for deck in built}
-        for number, future in enumerate(as_completed(futures), 1):
-            deck = futures[future]
-            try:
-                results[deck.name] = future.result()
-            except runner.RunError as error:
-                failures.append(" ".join(str(error).split()))
-                continue
-            progress(TOOL, number, len(futures), results[deck.name])
-    if failures:
-        raise ThreeStateError("; ".join(sorted(failures)))
-    return results
-
-
-def three_state_check(corner_name, cells=None, jobs=None, netlist=None,
-                      pins_path=None, progress=characterise.progress):
+def three_state_check(corner, cells=None, jobs=None, netlist=None, pins_path=None):
     """Rows of every cell, c2p level and pad rail; (frame, wall seconds)."""
-    cor   = kit.corner(corner_name)
     cells = select_cells(cells, pins_path)
-    jobs  = kit.worker_count() if jobs is None else jobs
-    built = [three_state_deck(cell, cor, netlist) for cell in cells]
+    built = [three_state_deck(cell, corner, netlist) for cell in cells]
     start = time.monotonic()
-    results = run_decks(built, cor, jobs, progress)
+    results = runner.run_decks(built, jobs, point_check(corner), progress=TOOL,
+                               stop_on_failure=False)
+    failed = runner.failures(results)
+    if failed:
+        raise ThreeStateError("; ".join(" ".join(str(error).split()) for error in failed))
     wall = time.monotonic() - start
     rows = []
     for deck in built:
-        rows += measure_deck(results[deck.name], deck, cor)
+        rows += measure_deck(results[deck.name], deck, corner)
     return pd.DataFrame(rows, columns=list(COLUMNS)), wall
 
 
 def record_path(corner_name, out_dir=None):
-    return Path(out_dir or PROOF_DIR) / corner_name / CSV_NAME
+    return Path(out_dir or kit.proof_dir()) / corner_name / CSV_NAME
 
 
 def write_record(frame, corner_name, out_dir=None):
@@ -232,29 +200,21 @@ def table(frame):
 
 # ---- command line ------------------------------------------------------------
 
-def command_parser():
-    parser = kit.Parser(prog="python3 -m clampcap.proofs.three_state_check",
-                        description="pad in z against a pull to each rail")
-    parser.add_argument("--corner", default=kit.DEFAULT_CORNER, type=kit.corner_argument,
-                        help="corner name, default %(default)s")
+def main(argv=None):
+    parser = command_line.Parser(prog="python3 -m clampcap.proofs.three_state_check",
+                                 description="pad in z against a pull to each rail")
+    command_line.add_corner(parser)
     parser.add_argument("--cells", nargs="+", metavar="CELL",
                         help="cells with c2p_en (default every one of the pin table)")
-    parser.add_argument("--jobs", type=characterise.worker_argument,
-                        help="parallel ngspice runs (default the cores this process "
-                             "may use)")
-    parser.add_argument("--out", default=PROOF_DIR,
-                        help="proof folder, default build/proofs")
-    return parser
-
-
-def main(argv=None):
-    args = kit.parse(command_parser(), argv, TOOL)
+    command_line.add_jobs(parser)
+    command_line.add_proofs(parser)
+    args = command_line.parse(parser, argv, TOOL)
     if args is None:
         return 1
-    path = record_path(args.corner, args.out)
+    path = record_path(args.corner.name, args.proofs)
     try:
         # a record of an earlier run never stands for this one
-        kit.writable_folder(path.parent)
+        command_line.writable_folder(path.parent)
         path.unlink(missing_ok=True)
         select_cells(args.cells)
         rows = staging.stage()
@@ -262,7 +222,7 @@ def main(argv=None):
             absent = ", ".join(row.cell for row in staging.absent_cells(rows))
             raise ThreeStateError(f"absent cells: {absent}")
         frame, wall = three_state_check(args.corner, args.cells, args.jobs)
-        path = write_record(frame, args.corner, args.out)
+        path = write_record(frame, args.corner.name, args.proofs)
     except (ThreeStateError, runner.RunError, decks.DeckError, kit.KitError,
             rawfile.RawFileError, staging.StagingError, OSError) as error:
         print(f"{TOOL}: error: {' '.join(str(error).split())}", file=sys.stderr)

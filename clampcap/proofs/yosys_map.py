@@ -1,17 +1,6 @@
 # ------------------------------------------------------------------------------
 # yosys_map.py               Yosys map of a design with pads
 # ------------------------------------------------------------------------------
-#
-# Yosys map proof of the clampcap architecture, section 7. A generated 8-bit
-# counter takes its inputs through sg13g2_IOPadIn and drives its count through
-# the four output cells, each in a role that fits its pins: plain outputs,
-# a three-state output enabled by the core, and a two-line bus of the two
-# bidirectional cells whose read-back holds the counter. Only the pad cells
-# the library under test holds are instantiated; a plain assign stands in for
-# each other one. Yosys reads the pad library with read_liberty -lib and maps
-# the core logic with dfflibmap and abc on the kit stdcell library. A library
-# that holds none of the six pad cells maps the core logic alone and is
-# reported as not judged (design review R20), never as a pass.
 
 import csv
 import json
@@ -25,10 +14,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
 
-from clampcap.method import kit
+from clampcap.liberty import reader
+from clampcap.method import command_line, kit
 
 GENERATOR   = "clampcap.yosys_map"
-PROOF_DIR   = kit.build_dir() / "proofs"
 YOSYS_LIMIT = 300               # s, a guard against a hung process only
 WIDTH       = 8                 # counter bits, so eight flip-flops
 
@@ -135,19 +124,18 @@ class ReportVerdict(NamedTuple):
 
 def liberty_cells(path):
     """Cell names of a Liberty file; Yosys judges the rest."""
-    path = Path(path)
-    if not path.is_file():
-        raise YosysMapError(f"Liberty {path} not found")
-    return re.findall(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)",
-                      path.read_text(errors="replace"), re.M)
+    try:
+        return reader.cell_names(path)
+    except reader.LibertyError as error:
+        raise YosysMapError(str(error)) from None
 
 
 def sequential_cells(path):
     """Cells of a Liberty file holding an ff group."""
-    text  = Path(path).read_text(errors="replace")
-    parts = re.split(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)", text, flags=re.M)
-    return {name for name, body in zip(parts[1::2], parts[2::2])
-            if re.search(r"^\s*ff\s*\(", body, re.M)}
+    try:
+        return reader.sequential_cells(path)
+    except reader.LibertyError as error:
+        raise YosysMapError(str(error)) from None
 
 
 # ---- generated design --------------------------------------------------------
@@ -404,14 +392,14 @@ def default_pads(pad_cells):
 
 def gate_reason(corner_name, cells, proof_dir=None):
     """Why the corner's gates left each cell out, from its gate record."""
-    path = Path(proof_dir or PROOF_DIR) / corner_name / "gates.csv"
+    path = Path(proof_dir or kit.proof_dir()) / corner_name / "gates.csv"
     if not path.is_file():
         return f"no gate record {path}"
     try:
         with path.open(newline="") as handle:
-            reader = csv.DictReader(handle)
-            rows   = list(reader)
-            names  = reader.fieldnames or []
+            table = csv.DictReader(handle)
+            rows  = list(table)
+            names = table.fieldnames or []
     except (OSError, UnicodeDecodeError, csv.Error) as error:
         return f"gate record {path} does not read: {error}"
     if not rows:
@@ -432,15 +420,15 @@ def gate_reason(corner_name, cells, proof_dir=None):
     return f"gates of {corner_name}: {'; '.join(parts)}"
 
 
-def no_pad_note(corner_name, pad_cells):
+def no_pad_note(corner_name, pad_cells, proof_dir=None):
     """Why the default design holds no pad cell."""
     held = ", ".join(sorted(pad_cells)) or "no cell"
     return (f"judged no pad cell: the pad library holds none of the {len(PAD_CELLS)} "
             f"pad cells {', '.join(PAD_CELLS)} (it holds {held}), so the core logic "
-            f"is mapped alone; {gate_reason(corner_name, PAD_CELLS)}")
+            f"is mapped alone; {gate_reason(corner_name, PAD_CELLS, proof_dir)}")
 
 
-def partial_note(corner_name, pads, pad_cells):
+def partial_note(corner_name, pads, pad_cells, proof_dir=None):
     """Which pad cells the design leaves out, and why."""
     absent  = [cell for cell in PAD_CELLS if cell not in pad_cells]
     unasked = [cell for cell in PAD_CELLS if cell in pad_cells and cell not in pads]
@@ -451,29 +439,29 @@ def partial_note(corner_name, pads, pad_cells):
         parts.append(f"{', '.join(unasked)} not asked for")
     note = (f"judged {len(pads)} of the {len(PAD_CELLS)} pad cells: "
             f"{'; '.join(parts)}, so plain assigns stand in for them")
-    return note + (f"; {gate_reason(corner_name, absent)}" if absent else "")
+    return note + (f"; {gate_reason(corner_name, absent, proof_dir)}" if absent else "")
 
 
-def yosys_map(corner_name, liberty_path, cells=None, work_dir=None):
+def yosys_map(corner_name, liberty_path, cells=None, work_dir=None, proof_dir=None):
     """Map the design on the pad library under test; a failed step fails."""
     result = MapResult(corner=corner_name, liberty=str(liberty_path), passes=False,
                        pads=tuple(cells or ()))
     try:
-        cor             = kit.corner(corner_name)
-        stdcell_liberty = kit.stdcell_liberty(cor)
+        stdcell_liberty = kit.stdcell_liberty(kit.corner(corner_name))
         stdcell_cells   = set(liberty_cells(stdcell_liberty))
         pad_cells       = set(liberty_cells(liberty_path))
         if not stdcell_cells:
             raise YosysMapError(f"stdcell Liberty {stdcell_liberty} names no cell")
         result.pads = tuple(cells) if cells is not None else default_pads(pad_cells)
         if not result.pads and cells is None:
-            result.note = no_pad_note(corner_name, pad_cells)
+            result.note = no_pad_note(corner_name, pad_cells, proof_dir)
         elif not result.pads:
             result.note = ("judged no pad cell: none was asked for, so the core "
                            "logic is mapped alone")
         elif len(result.pads) < len(PAD_CELLS):
-            result.note = partial_note(corner_name, result.pads, pad_cells)
-        folder = Path(work_dir or PROOF_DIR / corner_name / "yosys_map")
+            result.note = partial_note(corner_name, result.pads, pad_cells, proof_dir)
+        folder = Path(work_dir or Path(proof_dir or kit.proof_dir()) / corner_name
+                      / "yosys_map")
         folder.mkdir(parents=True, exist_ok=True)
         design = folder / "design.v"
         design.write_text(design_verilog(result.pads))
@@ -525,7 +513,7 @@ def report_text(result):
 
 
 def write_report(result, out_dir=None):
-    path = Path(out_dir or PROOF_DIR) / result.corner / "yosys_map.txt"
+    path = Path(out_dir or kit.proof_dir()) / result.corner / "yosys_map.txt"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(report_text(result))
     return path
@@ -604,33 +592,33 @@ def check_cells(cells, liberty_path):
                             f"{liberty_path}")
 
 
-def command_parser():
-    parser = kit.Parser(prog="python3 -m clampcap.proofs.yosys_map",
-                        description="Yosys map of a design with pads")
-    parser.add_argument("--corner",  default=kit.DEFAULT_CORNER, type=kit.corner_argument,
-                        help="corner name, default %(default)s")
-    parser.add_argument("--liberty", required=True, type=kit.file_argument,
+def main(argv=None):
+    parser = command_line.Parser(prog="python3 -m clampcap.proofs.yosys_map",
+                                 description="Yosys map of a design with pads")
+    command_line.add_corner(parser)
+    parser.add_argument("--liberty", required=True, type=command_line.file_argument,
                         help="pad Liberty under test")
     parser.add_argument("--cells",   nargs="*",
                         help="pad cells to instantiate, default those the library holds")
-    return parser
+    command_line.add_proofs(parser)
+    args = command_line.parse(parser, argv, "yosys_map")
+    if args is None:
+        return 1
 
-
-def main(argv=None):
     # refused before anything is written
     try:
-        args = command_parser().parse_args(argv)
         if args.cells is not None:
             check_cells(args.cells, args.liberty)
-    except (kit.CommandLineError, YosysMapError) as error:
+    except YosysMapError as error:
         print(f"yosys_map: error: {error}", file=sys.stderr)
         return 1
     if shutil.which("yosys") is None:
         print("yosys_map: error: Yosys (yosys) is not on PATH", file=sys.stderr)
         return 1
 
-    result = yosys_map(args.corner, args.liberty, args.cells)
-    path = write_report(result)
+    result = yosys_map(args.corner.name, args.liberty, args.cells,
+                       args.proofs / args.corner.name / "yosys_map", args.proofs)
+    path = write_report(result, args.proofs)
     for problem in result.problems:
         print(f"yosys_map: {problem}", file=sys.stderr)
     if result.note:

@@ -14,12 +14,10 @@ from pathlib import Path
 
 import pandas as pd
 
-from clampcap.method import kit, records
-from clampcap.verdict import gates, report
+from clampcap.method import command_line, kit, records
 from clampcap.method.records import read_frame
+from clampcap.verdict import gates, report
 
-RECORD_DIR = kit.build_dir() / "records"
-PROOF_DIR  = kit.build_dir() / "proofs"
 RULE       = "-" * 78
 FIGURES    = ("capacitance", "rise_capacitance", "fall_capacitance")
 PRESENT_KEY = "clampcap:liberty:{corner}/present"
@@ -55,9 +53,10 @@ def _passes(frame, what):
         raise CornersError(f"{what}: {error}") from None
 
 
-def read_corner(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
+def read_corner(corner_name, record_dir=None, proof_dir=None):
     """Records and proofs of one corner, each checked as it is read."""
-    folder = Path(proof_dir) / corner_name
+    record_dir = Path(record_dir or kit.record_dir())
+    folder = Path(proof_dir or kit.proof_dir()) / corner_name
     if not (Path(record_dir) / corner_name).is_dir():
         raise CornersError(f"{corner_name} is not built: no records in "
                            f"{Path(record_dir) / corner_name}")
@@ -88,7 +87,7 @@ def read_corner(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
                 gates=gate_rows, written=listing.read_text().split())
 
 
-def read_corners(corner_names, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
+def read_corners(corner_names, record_dir=None, proof_dir=None):
     if not corner_names:
         raise CornersError("no corner named")
     for name in corner_names:
@@ -285,22 +284,24 @@ def check_pending(data, pending_path):
 # ---- command line ------------------------------------------------------------
 
 def main(argv=None):
-    parser = kit.Parser(prog="python3 -m clampcap.verdict.corners",
-                        description="report and checks across corners")
+    parser = command_line.Parser(prog="python3 -m clampcap.verdict.corners",
+                                 description="report and checks across corners")
     parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS),
                         help="corners to read (default the six shipped conditions)")
+    command_line.add_records(parser)
+    command_line.add_proofs(parser)
     parser.add_argument("--out", help="report file to write")
     parser.add_argument("--pending", help="check the swap fault row and the corner "
                                           "rows against this pending list")
-    args = kit.parse(parser, argv, "corners")
+    args = command_line.parse(parser, argv, "corners")
     if args is None:
         return 1
     try:
         if args.out and Path(args.out).is_dir():
             raise CornersError(f"--out {args.out} is a folder, not a file")
         if args.pending:
-            kit.readable_file(args.pending, "pending list")
-        data = read_corners(args.corners)
+            command_line.readable_file(args.pending, "pending list")
+        data = read_corners(args.corners, args.records, args.proofs)
         problems = check_pending(data, args.pending) if args.pending else []
         if args.out:
             Path(args.out).parent.mkdir(parents=True, exist_ok=True)

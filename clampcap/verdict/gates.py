@@ -8,13 +8,11 @@ from pathlib import Path
 
 import pandas as pd
 
-from clampcap.method import kit, records
-from clampcap.liberty import writer as liberty_writer
-from clampcap.proofs import yosys_map
+from clampcap.liberty import reader
+from clampcap.method import command_line, kit, records
 from clampcap.method.records import read_frame
+from clampcap.proofs import yosys_map
 
-PROOF_DIR   = kit.build_dir() / "proofs"
-RECORD_DIR  = kit.build_dir() / "records"
 CORE_CLASSES = ("core data", "core enable")
 MISS_NAME   = "written"
 
@@ -277,7 +275,10 @@ def check_swap_row(summary, pending_path):
 
 def check_written(written_lib, gates):
     """Every pin of the written library passed every gate."""
-    pins = liberty_writer.read_pin_capacitance(written_lib)
+    try:
+        pins = reader.pin_capacitance(written_lib)
+    except reader.LibertyError as error:
+        raise GateError(str(error)) from None
     problems = []
     for _, pin in pins.iterrows():
         rows = gates[(gates["cell"] == pin["cell"]) & (gates["pin"] == pin["pin"])]
@@ -289,8 +290,9 @@ def check_written(written_lib, gates):
     return problems
 
 
-def run_gates(corner_name, proof_dir=PROOF_DIR, record_dir=RECORD_DIR):
-    folder = Path(proof_dir) / corner_name
+def run_gates(corner_name, proof_dir=None, record_dir=None):
+    folder = Path(proof_dir or kit.proof_dir()) / corner_name
+    record_dir = Path(record_dir or kit.record_dir())
     try:
         summary, _, _ = records.check_records(Path(record_dir) / corner_name, corner_name)
     except records.RecordError as error:
@@ -308,10 +310,11 @@ def run_gates(corner_name, proof_dir=PROOF_DIR, record_dir=RECORD_DIR):
     return summary, gates, written, misses, path_judged
 
 
-def yosys_judged(corner_name, proof_dir=PROOF_DIR):
+def yosys_judged(corner_name, proof_dir=None):
     """Pad cells the corner's Yosys map judged."""
     try:
-        cells = yosys_map.read_report(Path(proof_dir) / corner_name / "yosys_map.txt",
+        cells = yosys_map.read_report(Path(proof_dir or kit.proof_dir()) / corner_name
+                                      / "yosys_map.txt",
                                       corner_name)[0]
     except yosys_map.YosysMapError as error:
         raise GateError(str(error)) from None
@@ -319,30 +322,32 @@ def yosys_judged(corner_name, proof_dir=PROOF_DIR):
 
 
 def main(argv=None):
-    parser = kit.Parser(prog="python3 -m clampcap.verdict.gates",
-                        description="accuracy gates, written cells and miss list")
-    parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
-                        help=f"corner name (default {kit.DEFAULT_CORNER})")
+    parser = command_line.Parser(prog="python3 -m clampcap.verdict.gates",
+                                 description="accuracy gates, written cells and miss list")
+    command_line.add_corner(parser)
+    command_line.add_records(parser)
+    command_line.add_proofs(parser)
     parser.add_argument("--pending", help="check the miss list and the proofs against "
                                           "this pending list")
     parser.add_argument("--written", help="check this written library against the gates")
-    args = kit.parse(parser, argv, "gates")
+    args = command_line.parse(parser, argv, "gates")
     if args is None:
         return 1
+    corner_name = args.corner.name
     try:
-        kit.corner(args.corner)
         if args.written:
-            kit.readable_file(args.written, "written library")
-        summary, gates, written, misses, path_judged = run_gates(args.corner)
+            command_line.readable_file(args.written, "written library")
+        summary, gates, written, misses, path_judged = run_gates(corner_name, args.proofs,
+                                                                 args.records)
         problems = []
         if args.pending:
-            # the swap row is judged across corners by clampcap.corners
-            problems += check_pending(args.corner, misses, args.pending,
-                                      yosys_judged(args.corner),
+            # the swap row is judged across corners by clampcap.verdict.corners
+            problems += check_pending(corner_name, misses, args.pending,
+                                      yosys_judged(corner_name, args.proofs),
                                       path_judged)
         if args.written:
             problems += check_written(args.written, gates)
-    except (GateError, kit.KitError, liberty_writer.LibertyWriterError) as error:
+    except (GateError, kit.KitError) as error:
         print(f"gates: {error}", file=sys.stderr)
         return 1
     except OSError as error:
@@ -350,7 +355,7 @@ def main(argv=None):
         return 1
     print(gates.drop(columns=["pin_class", "cause"]).to_string(index=False))
     print(f"written cells: {', '.join(written) if written else 'none'}")
-    for line in pending_rows(args.corner, misses):
+    for line in pending_rows(corner_name, misses):
         print(f"miss: {line}")
     for problem in problems:
         print(f"gates: {problem}", file=sys.stderr)

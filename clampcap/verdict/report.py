@@ -7,13 +7,11 @@ from pathlib import Path
 
 import pandas as pd
 
-from clampcap.method import kit, records
+from clampcap.method import command_line, kit, records
+from clampcap.method.records import read_frame
 from clampcap.proofs import yosys_map
 from clampcap.verdict import gates
-from clampcap.method.records import read_frame
 
-RECORD_DIR = kit.build_dir() / "records"
-PROOF_DIR  = kit.build_dir() / "proofs"
 RULE       = "-" * 78
 
 
@@ -128,9 +126,9 @@ def three_state_body(proofs):
                           "limit_na", "resistor_kohm", "passes"])
 
 
-def build_report(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
-    folder  = Path(record_dir) / corner_name
-    proofs  = Path(proof_dir) / corner_name
+def build_report(corner_name, record_dir=None, proof_dir=None):
+    folder  = Path(record_dir or kit.record_dir()) / corner_name
+    proofs  = Path(proof_dir or kit.proof_dir()) / corner_name
     if not (folder / "ramps.csv").is_file():
         raise ReportError(f"ramp record missing: {folder / 'ramps.csv'}")
     try:
@@ -238,20 +236,20 @@ def build_report(corner_name, record_dir=RECORD_DIR, proof_dir=PROOF_DIR):
 # ---- command line ------------------------------------------------------------
 
 def main(argv=None):
-    parser = kit.Parser(prog="python3 -m clampcap.verdict.report",
-                        description="write the corner report")
-    parser.add_argument("--corner", default=kit.DEFAULT_CORNER,
-                        help=f"corner name (default {kit.DEFAULT_CORNER})")
+    parser = command_line.Parser(prog="python3 -m clampcap.verdict.report",
+                                 description="write the corner report")
+    command_line.add_corner(parser)
+    command_line.add_records(parser)
+    command_line.add_proofs(parser)
     parser.add_argument("--out", required=True, help="report file to write")
-    args = kit.parse(parser, argv, "report")
+    args = command_line.parse(parser, argv, "report")
     if args is None:
         return 1
     out = Path(args.out)
     try:
-        kit.corner(args.corner)
         if out.is_dir():
             raise ReportError(f"--out {out} is a folder, not a file")
-        text = build_report(args.corner)
+        text = build_report(args.corner.name, args.records, args.proofs)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
     except (ReportError, kit.KitError) as error:
