@@ -21,6 +21,7 @@ import contextlib
 import io
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -34,14 +35,13 @@ import pytest
 from scipy.interpolate import PchipInterpolator
 
 from command_line import one_line_error
-from clampcap.method import characterise, decks, kit, rawfile, runner
+from clampcap.method import characterise, decks, kit, ramp, rawfile, runner, sweep
 from clampcap.method.charge import ramp_charge
-from clampcap.proofs import ac_check
+from clampcap.proofs import ac_bias, ac_check, ac_compare, ac_diodes
+from clampcap.proofs.ac_bias import BiasError, GainCurve, choose_points, gain_curve
+from clampcap.proofs.ac_compare import (AcCheckError, check_coverage, fit_charge, judge,
+                                        limit_ff, window_capacitance, window_grid, worst)
 from clampcap.verdict import gates
-from clampcap.proofs.ac_check import (AcCheckError, BiasError, GainCurve, check_coverage,
-                               choose_points, fit_charge, gain_curve,
-                               judge, limit_ff, window_capacitance, window_grid,
-                               worst)
 
 CASES    = Path(__file__).resolve().parent / "cases" / "ac"
 FAULTS   = Path(__file__).resolve().parent / "faults"
@@ -224,7 +224,7 @@ def band_curve(low, high, bands_pct, peak=-20.0, points=331):
 def assert_points_allowed(curve, low, high, points):
     assert len(points) == 3 and len(set(points)) == 3
     for percent in points:
-        assert percent % ac_check.KNOT_PCT != 0
+        assert percent % ac_compare.KNOT_PCT != 0
         assert 10.0 <= percent <= 90.0
         assert abs(curve.at(low + percent / 100.0 * (high - low))) < 0.5
 
@@ -275,7 +275,7 @@ def test_chooser_on_many_bands():
         try:
             points, _ = choose_points(curve, *CORE)
         except BiasError:
-            allowed = [p for p in ac_check.mid_knots()
+            allowed = [p for p in ac_bias.mid_knots()
                        if abs(curve.at(CORE[1] * p / 100.0)) < 0.5]
             assert len(allowed) < 3
             continue
@@ -286,20 +286,20 @@ def test_chooser_without_a_stage_keeps_the_starting_points():
     # no .dc curve: every mid-knot position is allowed
     points, notes = choose_points(None, *PAD)
     assert points == [12.5, 47.5, 82.5]
-    assert notes == [ac_check.NO_STAGE_NOTE] * 3
-    assert "no first stage" in ac_check.NO_STAGE_NOTE
+    assert notes == [ac_bias.NO_STAGE_NOTE] * 3
+    assert "no first stage" in ac_bias.NO_STAGE_NOTE
 
 
 def test_chooser_without_a_stage_still_leaves_the_knots():
     # 50 % is a knot: 47.5 and 52.5 % lie 2.5 points off, the lower wins
     points, notes = choose_points(None, *PAD, starts=(12.5, 50.0, 82.5))
     assert points == [12.5, 47.5, 82.5]
-    assert notes[1] == f"moved from 50 %; {ac_check.NO_STAGE_NOTE}"
+    assert notes[1] == f"moved from 50 %; {ac_bias.NO_STAGE_NOTE}"
 
 
 def test_mid_knots_of_the_window():
     # 12.5 to 87.5 % in steps of 5: (87.5 - 12.5) / 5 + 1 = 16
-    middles = ac_check.mid_knots()
+    middles = ac_bias.mid_knots()
     assert middles[0] == 12.5 and middles[-1] == 87.5 and len(middles) == 16
 
 
@@ -376,7 +376,7 @@ def capacitor_plot(tmp_path_factory):
 
 def test_ac_capacitance_of_an_ideal_capacitor(capacitor_plot):
     # the deck's 100 fF
-    assert ac_check.ac_capacitance(capacitor_plot, "pin") == pytest.approx(100.0,
+    assert ac_compare.ac_capacitance(capacitor_plot, "pin") == pytest.approx(100.0,
                                                                            rel=1e-3)
 
 
@@ -395,7 +395,7 @@ def test_ac_refuses_a_real_plot(capacitor_plot):
                         vectors={"v(pin)": np.array([0.6]),
                                  "i(vpin)": np.array([-0.6e-6])}, points=1)
     with pytest.raises(AcCheckError, match="not complex"):
-        ac_check.ac_capacitance(plot, "pin")
+        ac_compare.ac_capacitance(plot, "pin")
 
 
 def test_ac_refuses_a_plot_without_the_pin_current(capacitor_plot):
@@ -404,7 +404,7 @@ def test_ac_refuses_a_plot_without_the_pin_current(capacitor_plot):
                         vectors={"frequency": np.array([1e6]),
                                  "v(pin)": np.array([1.0 + 0j])}, points=1)
     with pytest.raises(AcCheckError, match="i\\(vpin\\)"):
-        ac_check.ac_capacitance(plot, "pin")
+        ac_compare.ac_capacitance(plot, "pin")
 
 
 # ---- window integral ---------------------------------------------------------
@@ -437,41 +437,41 @@ def test_window_integral_refuses_garbled_input(biases, values):
 # ---- diode time constant -----------------------------------------------------
 
 def test_diode_time_constant_by_hand():
-    _, cards = ac_check.diode_libraries()
+    _, cards = ac_diodes.diode_libraries()
     # at the cards' tnom of 27 C
     # darea card: rs = 2.193e5 Ohm um2, cj0 = 9.371e-16 F/um2
-    assert ac_check.diode_time_constant(cards["darea"], "darea", 27.0) == \
+    assert ac_diodes.diode_time_constant(cards["darea"], "darea", 27.0) == \
         pytest.approx(2.193e5 * 9.371e-16, rel=1e-12)
     # dperim card: rs = 1.688e6, cj = 1.821e-17
-    assert ac_check.diode_time_constant(cards["dperim"], "dperim", 27.0) == \
+    assert ac_diodes.diode_time_constant(cards["dperim"], "dperim", 27.0) == \
         pytest.approx(1.688e6 * 1.821e-17, rel=1e-12)
 
 
 def test_diodes_on_the_input_pad():
     # kit netlist by hand: two dantenna in sg13g2_DCNDiode, two dpantenna in
     # sg13g2_DCPDiode, both on pad
-    found = ac_check.pin_diodes("sg13g2_IOPadIn", "pad", 27.0)
+    found = ac_diodes.pin_diodes("sg13g2_IOPadIn", "pad", 27.0)
     kinds = sorted(kind for _, kind, _ in found)
     assert kinds == ["dantenna", "dantenna", "dpantenna", "dpantenna"]
     # darea rs cj0 by hand at tnom, above dparea's 1.728e5 * 8.252e-16
-    assert ac_check.largest_diode_tau(pin("sg13g2_IOPadIn", "pad"), 27.0) == \
+    assert ac_diodes.largest_diode_tau(pin("sg13g2_IOPadIn", "pad"), 27.0) == \
         pytest.approx(2.193e5 * 9.371e-16, rel=1e-12)
 
 
 def test_diode_card_without_a_number_fails():
     card = dict(kind="d", values=dict(rs="{rs_area}", cj0=9.371e-16))
     with pytest.raises(AcCheckError, match="darea: rs '{rs_area}'"):
-        ac_check.diode_time_constant(card, "darea", 27.0)
+        ac_diodes.diode_time_constant(card, "darea", 27.0)
 
 
 def test_no_diode_on_c2p():
-    assert ac_check.pin_diodes("sg13g2_IOPadOut4mA", "c2p", 27.0) == []
-    assert ac_check.largest_diode_tau(pin("sg13g2_IOPadOut4mA", "c2p"), 27.0) is None
+    assert ac_diodes.pin_diodes("sg13g2_IOPadOut4mA", "c2p", 27.0) == []
+    assert ac_diodes.largest_diode_tau(pin("sg13g2_IOPadOut4mA", "c2p"), 27.0) is None
 
 
 def test_diodes_of_an_absent_cell_fail():
     with pytest.raises(AcCheckError, match="no subcircuit"):
-        ac_check.pin_diodes("sg13g2_IOPadNone", "pad", 27.0)
+        ac_diodes.pin_diodes("sg13g2_IOPadNone", "pad", 27.0)
 
 
 # ---- ramp length (design review R14) -----------------------------------------
@@ -483,11 +483,11 @@ def comparison_rows():
 
 def test_ramp_limit_is_twenty_time_constants():
     # clampcap architecture, section 7
-    assert ac_check.RAMP_TAU_LIMIT == 20.0
+    assert ac_diodes.RAMP_TAU_LIMIT == 20.0
 
 
 def test_ramp_just_under_twenty_time_constants_fails():
-    rows = ac_check.judge_ramp_length(comparison_rows(), 19.99)
+    rows = ac_diodes.judge_ramp_length(comparison_rows(), 19.99)
     assert [row["passes"] for row in rows] == [False, False]
     assert rows[0]["note"] == ("moved from 47.5 %; slowest ramp 19.99 diode time "
                                "constants long, under the limit of 20")
@@ -497,27 +497,27 @@ def test_ramp_just_under_twenty_time_constants_fails():
 
 @pytest.mark.parametrize("ratio", [20.0, 20.01])
 def test_ramp_of_twenty_time_constants_passes(ratio):
-    rows = ac_check.judge_ramp_length(comparison_rows(), ratio)
+    rows = ac_diodes.judge_ramp_length(comparison_rows(), ratio)
     assert rows == comparison_rows()
 
 
 def test_ramp_of_a_pin_without_diode_is_not_judged():
-    assert ac_check.judge_ramp_length(comparison_rows(), math.nan) == comparison_rows()
+    assert ac_diodes.judge_ramp_length(comparison_rows(), math.nan) == comparison_rows()
 
 
 def test_ramp_over_tau_by_hand():
     # 4.375 ns over darea rs cj0 = 0.20550603 ns: 21.29
-    ratio = ac_check.ramp_over_tau(pin("sg13g2_IOPadIn", "pad"), 4.375, 2.0550603e-10)
+    ratio = ac_diodes.ramp_over_tau(pin("sg13g2_IOPadIn", "pad"), 4.375, 2.0550603e-10)
     assert ratio == pytest.approx(21.2889, rel=1e-5)
 
 
 def test_pad_pin_without_diode_fails():
     with pytest.raises(AcCheckError, match="no diode time constant found on a pad pin"):
-        ac_check.ramp_over_tau(pin("sg13g2_IOPadIn", "pad"), 4.375, None)
+        ac_diodes.ramp_over_tau(pin("sg13g2_IOPadIn", "pad"), 4.375, None)
 
 
 def test_core_pin_without_diode_has_no_ratio():
-    assert math.isnan(ac_check.ramp_over_tau(pin("sg13g2_IOPadOut4mA", "c2p"), 3.125,
+    assert math.isnan(ac_diodes.ramp_over_tau(pin("sg13g2_IOPadOut4mA", "c2p"), 3.125,
                                              None))
 
 
@@ -531,7 +531,7 @@ DAREA = dict(tnom=27.0, rs=2.193e5, cj0=9.371e-16, m=0.3036, vj=0.696, tt=7.009e
 
 
 def test_junction_at_tnom_is_the_card():
-    capacitance, potential = ac_check.junction_at(card(**DAREA), 27.0)
+    capacitance, potential = ac_diodes.junction_at(card(**DAREA), 27.0)
     assert capacitance == pytest.approx(9.371e-16, rel=1e-12)
     assert potential == pytest.approx(0.696, rel=1e-12)
 
@@ -539,46 +539,46 @@ def test_junction_at_tnom_is_the_card():
 @pytest.mark.parametrize("temp_c, rises", [(125.0, True), (-40.0, False)])
 def test_junction_capacitance_follows_the_potential(temp_c, rises):
     # vj falls as the temperature rises, and cj0 rises with it
-    capacitance, potential = ac_check.junction_at(card(**DAREA), temp_c)
+    capacitance, potential = ac_diodes.junction_at(card(**DAREA), temp_c)
     assert (capacitance > 9.371e-16) is rises
     assert (potential < 0.696) is rises
 
 
 def test_junction_grading_is_limited_to_ngspice_maximum():
     # m (1 + tm1 dT) = 0.3036 * 4 > 0.9 at 125 C, held at 0.9
-    held = ac_check.junction_at(card(**DAREA, tm1=3.0 / 98.0), 125.0)
-    plain = ac_check.junction_at(card(**{**DAREA, "m": 0.9}), 125.0)
+    held = ac_diodes.junction_at(card(**DAREA, tm1=3.0 / 98.0), 125.0)
+    plain = ac_diodes.junction_at(card(**{**DAREA, "m": 0.9}), 125.0)
     assert held == pytest.approx(plain, rel=1e-12)
 
 
 def test_series_resistance_by_hand():
     # 2.193e5 (1 + 1e-3 * 98 + 1e-6 * 98^2)
-    rs = ac_check.series_resistance_at(card(**DAREA, trs=1e-3, trs2=1e-6), 125.0, "d")
+    rs = ac_diodes.series_resistance_at(card(**DAREA, trs=1e-3, trs2=1e-6), 125.0, "d")
     assert rs == pytest.approx(2.193e5 * (1 + 0.098 + 0.009604), rel=1e-12)
-    assert ac_check.series_resistance_at(card(**DAREA), 125.0, "d") == 2.193e5
+    assert ac_diodes.series_resistance_at(card(**DAREA), 125.0, "d") == 2.193e5
 
 
 def test_series_resistance_that_turns_negative_fails():
     with pytest.raises(AcCheckError, match="rs factor -0.96 at 125 C"):
-        ac_check.series_resistance_at(card(**DAREA, trs=-0.02), 125.0, "d")
+        ac_diodes.series_resistance_at(card(**DAREA, trs=-0.02), 125.0, "d")
 
 
 def test_time_constant_is_rs_times_junction_at_temperature():
-    tau = ac_check.diode_time_constant(card(**DAREA), "darea", 125.0)
-    assert tau == pytest.approx(2.193e5 * ac_check.junction_at(card(**DAREA), 125.0)[0],
+    tau = ac_diodes.diode_time_constant(card(**DAREA), "darea", 125.0)
+    assert tau == pytest.approx(2.193e5 * ac_diodes.junction_at(card(**DAREA), 125.0)[0],
                                 rel=1e-12)
 
 
 def test_card_without_capacitance_has_no_time_constant():
     # the corner cards: cj = 0, so vj and m are not needed
-    assert ac_check.diode_time_constant(card(rs=4.857e5, cj=0.0), "dcorner", 125.0) == 0.0
+    assert ac_diodes.diode_time_constant(card(rs=4.857e5, cj=0.0), "dcorner", 125.0) == 0.0
 
 
 @pytest.mark.parametrize("name", ["rs", "cj0", "vj", "m", "tnom"])
 def test_card_missing_a_value_fails(name):
     values = {k: v for k, v in DAREA.items() if k != name}
     with pytest.raises(AcCheckError, match=f"darea: no {name}, no time constant"):
-        ac_check.diode_time_constant(card(**values), "darea", 125.0)
+        ac_diodes.diode_time_constant(card(**values), "darea", 125.0)
 
 
 @pytest.mark.parametrize("name, value", [("vj", "0.696v"), ("m", math.nan),
@@ -586,37 +586,37 @@ def test_card_missing_a_value_fails(name):
 def test_card_with_a_garbled_value_fails(name, value):
     values = {**DAREA, name: value}
     with pytest.raises(AcCheckError, match=f"darea: {name} .* is not a number"):
-        ac_check.diode_time_constant(card(**values), "darea", 125.0)
+        ac_diodes.diode_time_constant(card(**values), "darea", 125.0)
 
 
 def test_card_giving_a_value_twice_fails():
     with pytest.raises(AcCheckError, match="darea: cj0 given twice, as cj0 and cj"):
-        ac_check.diode_time_constant(card(**DAREA, cj=9.0e-16), "darea", 125.0)
+        ac_diodes.diode_time_constant(card(**DAREA, cj=9.0e-16), "darea", 125.0)
 
 
 def test_card_on_other_temperature_equations_fails():
     with pytest.raises(AcCheckError, match="tlevc 1, only the tlevc 0 equations"):
-        ac_check.diode_time_constant(card(**DAREA, tlevc=1.0), "darea", 125.0)
+        ac_diodes.diode_time_constant(card(**DAREA, tlevc=1.0), "darea", 125.0)
 
 
 def test_time_constant_without_a_temperature_fails():
     with pytest.raises(AcCheckError, match="temperature nan is not a number"):
-        ac_check.diode_time_constant(card(**DAREA), "darea", math.nan)
+        ac_diodes.diode_time_constant(card(**DAREA), "darea", math.nan)
 
 
 @pytest.mark.parametrize("order", [[0, 1], [1, 0]])
 def test_largest_diode_tau_takes_the_greater(monkeypatch, order):
     found = [("xcell.a", "dantenna", 2.0e-10), ("xcell.b", "dpantenna", 1.5e-10)]
-    monkeypatch.setattr(ac_check, "pin_diodes", lambda *_: [found[i] for i in order])
-    assert ac_check.largest_diode_tau(pin("sg13g2_IOPadIn", "pad"), 125.0) == 2.0e-10
+    monkeypatch.setattr(ac_diodes, "pin_diodes", lambda *_: [found[i] for i in order])
+    assert ac_diodes.largest_diode_tau(pin("sg13g2_IOPadIn", "pad"), 125.0) == 2.0e-10
 
 
 def test_pad_diodes_follow_the_corner_temperature():
     entry = pin("sg13g2_IOPadIn", "pad")
-    _, cards = ac_check.diode_libraries()
+    _, cards = ac_diodes.diode_libraries()
     for temp_c in (125.0, -40.0):
-        assert ac_check.largest_diode_tau(entry, temp_c) == pytest.approx(
-            ac_check.diode_time_constant(cards["darea"], "darea", temp_c), rel=1e-12)
+        assert ac_diodes.largest_diode_tau(entry, temp_c) == pytest.approx(
+            ac_diodes.diode_time_constant(cards["darea"], "darea", temp_c), rel=1e-12)
 
 
 # ---- junction check through ngspice ------------------------------------------
@@ -685,15 +685,15 @@ def junction_run(temp_c):
 
 @pytest.mark.parametrize("temp_c", [125.0, -40.0])
 def test_darea_junction_against_ngspice(temp_c):
-    _, cards = ac_check.diode_libraries()
+    _, cards = ac_diodes.diode_libraries()
     capacitance, tau = junction_run(temp_c)["darea"]
-    formula = ac_check.junction_at(cards["darea"], temp_c)[0]
+    formula = ac_diodes.junction_at(cards["darea"], temp_c)[0]
     assert capacitance == pytest.approx(formula, rel=2e-3)
     # the temperature term itself, +9.8 % at 125 C and -6.3 % at -40 C
     assert capacitance / 9.371e-16 - 1 == pytest.approx(formula / 9.371e-16 - 1,
                                                         rel=0.02)
     assert tau == pytest.approx(
-        ac_check.diode_time_constant(cards["darea"], "darea", temp_c), rel=2e-3)
+        ac_diodes.diode_time_constant(cards["darea"], "darea", temp_c), rel=2e-3)
 
 
 # ---- reference ramp (design review R26) --------------------------------------
@@ -705,19 +705,19 @@ TAU_19_99 = 4.375e-9 / 19.99       # s
 
 
 def test_index_ramp_of_twenty_time_constants_is_fitted():
-    ramp = ac_check.proof_ramp(PAD_PIN, 3.5, TAU_20, WINDOW)
-    assert ramp == ac_check.ProofRamp("index", 3.5, 4.375, 20.0)
+    ramp = ac_diodes.proof_ramp(PAD_PIN, 3.5, TAU_20, WINDOW)
+    assert ramp == ac_diodes.ProofRamp("index", 3.5, 4.375, 20.0)
 
 
 def test_index_ramp_just_under_twenty_takes_the_reference():
-    ramp = ac_check.proof_ramp(PAD_PIN, 3.5, TAU_19_99, WINDOW)
+    ramp = ac_diodes.proof_ramp(PAD_PIN, 3.5, TAU_19_99, WINDOW)
     assert (ramp.kind, ramp.slew_ns, ramp.ramp_ns) == ("reference", 7.0, 8.75)
     assert ramp.ratio == pytest.approx(2 * 19.99)
 
 
 def test_pin_without_diode_keeps_the_index_ramp():
     core = pin("sg13g2_IOPadOut4mA", "c2p")
-    ramp = ac_check.proof_ramp(core, 2.5, None, WINDOW)
+    ramp = ac_diodes.proof_ramp(core, 2.5, None, WINDOW)
     assert (ramp.kind, ramp.slew_ns) == ("index", 2.5) and math.isnan(ramp.ratio)
 
 
@@ -726,18 +726,18 @@ def test_pin_without_diode_keeps_the_index_ramp():
 def test_reference_slew_doubles_until_twenty(ratio, slew_ns):
     # 10.0 doubled once is 20.0, on the limit
     tau = 4.375e-9 / ratio if ratio != 10.0 else 4.375e-10
-    assert ac_check.reference_slew(PAD_PIN, 3.5, tau, WINDOW) == slew_ns
+    assert ac_diodes.reference_slew(PAD_PIN, 3.5, tau, WINDOW) == slew_ns
 
 
 @pytest.mark.parametrize("tau", [None, 0.0, -1e-10, math.nan])
 def test_reference_slew_without_a_time_constant_fails(tau):
     with pytest.raises(AcCheckError, match="no reference slew"):
-        ac_check.reference_slew(PAD_PIN, 3.5, tau, WINDOW)
+        ac_diodes.reference_slew(PAD_PIN, 3.5, tau, WINDOW)
 
 
 def test_reference_slew_that_never_reaches_twenty_fails():
     with pytest.raises(AcCheckError, match="16 doublings of 3.5 ns stay under 20"):
-        ac_check.reference_slew(PAD_PIN, 3.5, 1.0, WINDOW)
+        ac_diodes.reference_slew(PAD_PIN, 3.5, 1.0, WINDOW)
 
 
 @pytest.mark.parametrize("order", [[0, 1], [1, 0]])
@@ -748,11 +748,11 @@ def test_summary_names_the_ramp_the_points_fit(order):
             dict(kind="window", edge="rise", bias_pct=math.nan, error_ff=1.0,
                  error_pct=1.0, limit_ff=10.0, repair_shift_pct=math.nan,
                  ramp_kind="index", slew_ns=3.5, ramp_over_tau=19.4)]
-    row = ac_check.summary(rows_frame([rows[i] for i in order])).iloc[0]
+    row = ac_compare.summary(rows_frame([rows[i] for i in order])).iloc[0]
     assert (row["ramp_kind"], row["ramp_slew_ns"], row["ramp_over_tau"]) == \
         ("reference", 7.0, 38.8)
     assert "reference 7 ns" in ac_check._summary_table(
-        ac_check.summary(rows_frame(rows)))
+        ac_compare.summary(rows_frame(rows)))
 
 
 def test_summary_of_two_ramps_among_the_points_fails():
@@ -761,13 +761,13 @@ def test_summary_of_two_ramps_among_the_points_fails():
                  ramp_over_tau=20.0)
             for edge, kind, slew in (("rise", "index", 3.5), ("fall", "reference", 7.0))]
     with pytest.raises(AcCheckError, match="2 ramps among the point rows"):
-        ac_check.summary(rows_frame(rows))
+        ac_compare.summary(rows_frame(rows))
 
 
 # ---- rows of the proof -------------------------------------------------------
 
 def proof_row(entry, kind="window", **values):
-    return ac_check._row(kit.corner(CORNER), entry, {}, kind, "rise",
+    return ac_compare.row(kit.corner(CORNER), entry, {}, kind, "rise",
                          **{"passes": True, **values})
 
 
@@ -780,7 +780,7 @@ def test_window_row_without_ramp_figures_fails():
     entry = pin("sg13g2_IOPadOut4mA", "c2p")
     with pytest.raises(AcCheckError, match="sg13g2_IOPadOut4mA/c2p \\(none\\) window "
                                            "row lacks slew_ns, ramp_ns, ramp_hash$"):
-        ac_check.check_rows([proof_row(entry)], entry)
+        ac_compare.check_rows([proof_row(entry)], entry)
 
 
 @pytest.mark.parametrize("name", ["slew_ns", "ramp_ns", "ramp_hash"])
@@ -788,20 +788,20 @@ def test_row_without_one_ramp_figure_fails(name):
     entry = pin("sg13g2_IOPadOut4mA", "c2p")
     figures = {k: v for k, v in RAMP_FIGURES.items() if k != name}
     with pytest.raises(AcCheckError, match=f"point row lacks {name}$"):
-        ac_check.check_rows([proof_row(entry, "point", **figures)], entry)
+        ac_compare.check_rows([proof_row(entry, "point", **figures)], entry)
 
 
 def test_pad_row_without_diode_figures_fails():
     entry = pin("sg13g2_IOPadIn", "pad")
     with pytest.raises(AcCheckError, match="sg13g2_IOPadIn/pad \\(none\\) window row "
                                            "lacks diode_tau_ns, ramp_over_tau$"):
-        ac_check.check_rows([proof_row(entry, **RAMP_FIGURES)], entry)
+        ac_compare.check_rows([proof_row(entry, **RAMP_FIGURES)], entry)
 
 
 def test_rows_with_their_figures_pass():
     core, pad = pin("sg13g2_IOPadOut4mA", "c2p"), pin("sg13g2_IOPadIn", "pad")
-    ac_check.check_rows([proof_row(core, **RAMP_FIGURES)], core)
-    ac_check.check_rows([proof_row(pad, **RAMP_FIGURES, **DIODE_FIGURES)], pad)
+    ac_compare.check_rows([proof_row(core, **RAMP_FIGURES)], core)
+    ac_compare.check_rows([proof_row(pad, **RAMP_FIGURES, **DIODE_FIGURES)], pad)
 
 
 def test_row_without_a_verdict_fails():
@@ -809,7 +809,7 @@ def test_row_without_a_verdict_fails():
     row = proof_row(entry, **RAMP_FIGURES)
     row["passes"] = math.nan
     with pytest.raises(AcCheckError, match="holds no pass or fail"):
-        ac_check.check_rows([row], entry)
+        ac_compare.check_rows([row], entry)
 
 
 @pytest.mark.parametrize("kind, shown", [("slowest", "'slowest'"), (math.nan, "nan"),
@@ -819,7 +819,7 @@ def test_row_without_a_ramp_kind_fails(kind, shown):
     row = proof_row(entry, **{**RAMP_FIGURES, "ramp_kind": kind})
     with pytest.raises(AcCheckError, match=f"window row names ramp {shown}, not index "
                                            f"or reference$"):
-        ac_check.check_rows([row], entry)
+        ac_compare.check_rows([row], entry)
 
 
 def test_rows_that_never_ran_write_cleanly(tmp_path, capsys):
@@ -830,7 +830,7 @@ def test_rows_that_never_ran_write_cleanly(tmp_path, capsys):
     rows.append(proof_row(entry, ac_ff=110.0, ramp_ff=108.0, error_ff=-2.0,
                           error_pct=-2.0 / 110.0 * 100.0, limit_ff=10.0,
                           **RAMP_FIGURES, **DIODE_FIGURES))
-    frame = pd.DataFrame(ac_check.check_rows(rows, entry), columns=list(ac_check.COLUMNS))
+    frame = pd.DataFrame(ac_compare.check_rows(rows, entry), columns=list(ac_compare.COLUMNS))
     path = ac_check.write_csv(CORNER, frame, tmp_path)
     written = pd.read_csv(path, dtype={"ramp_hash": str})
     assert list(written["passes"]) == [False, False, True]
@@ -916,7 +916,7 @@ def test_written_value_short_of_the_sweep_fails(case_records):
 ])
 def test_cli_fails_on_bad_records(tmp_path, capsys, case, message):
     code = ac_check.main(["--corner", CORNER, "--records",
-                          str(records_dir(tmp_path, case)), "--out",
+                          str(records_dir(tmp_path, case)), "--proofs",
                           str(tmp_path / "proofs")])
     assert code != 0
     assert message in capsys.readouterr().err
@@ -925,7 +925,7 @@ def test_cli_fails_on_bad_records(tmp_path, capsys, case, message):
 
 def test_cli_fails_without_records(tmp_path, capsys):
     code = ac_check.main(["--corner", CORNER, "--records", str(tmp_path),
-                          "--out", str(tmp_path / "proofs")])
+                          "--proofs", str(tmp_path / "proofs")])
     assert code != 0
     assert "not found" in capsys.readouterr().err
 
@@ -945,122 +945,17 @@ def test_deck_count_per_pin_and_state():
 
 
 def test_progress_lines(capsys):
-    progress = ac_check.Progress(3)
+    progress = runner.Progress("ac_check", 3)
     progress.finished(runner.RunResult("dc_x", "k", Path("."), seconds=1.234))
     progress.finished(runner.RunResult("ramp_x", "k", Path("."), cached=True,
                                        seconds=9.0))
-    progress.not_run("ac_x", "no bias points")
+    progress.skipped("ac_x", "no bias points")
     assert capsys.readouterr().out.splitlines() == [
         "ac_check: 1/3 dc_x 1.23 s", "ac_check: 2/3 ramp_x cached",
         "ac_check: 3/3 ac_x not run, no bias points"]
 
 
-# ---- deck pool and row order -------------------------------------------------
-
-class OrderedPool:
-    """One deck at a time on the calling thread, first or last submitted first."""
-
-    def __init__(self, last_first):
-        self.last_first = last_first
-        self.queue = []
-        self.order = []                  # deck names as they finished
-
-    def submit(self, function, *arguments):
-        future = Future()
-        self.queue.append((future, function, arguments))
-        return future
-
-    def finished(self, futures):
-        future, function, arguments = self.queue.pop(-1 if self.last_first else 0)
-        assert future in futures
-        self.order.append(arguments[0].name)
-        try:
-            future.set_result(function(*arguments))
-        except Exception as error:       # noqa: BLE001, handed to the future
-            future.set_exception(error)
-        return {future}
-
-    def close(self):
-        pass
-
-
-def fake_job(name, done=None):
-    return ac_check.Job(SimpleNamespace(name=name), done or (lambda deck, result: []))
-
-
-def fake_run(deck, check=None):
-    return runner.RunResult(deck.name, "0" * 64, Path("."), seconds=0.5)
-
-
-@pytest.mark.parametrize("last_first, names", [(False, ["a", "d", "b", "c"]),
-                                               (True, ["b", "a", "d", "c"])])
-def test_follow_up_jobs_and_skips_are_counted(monkeypatch, capsys, last_first,
-                                              names):
-    monkeypatch.setattr(ac_check.runner, "run", fake_run)
-    # a asks for c and skips d as it finishes
-    follow = lambda deck, result: [fake_job("c"), ac_check.Skip("d", "no bias points")]
-    progress = ac_check.Progress(4)
-    ac_check.run_jobs([fake_job("a", follow), fake_job("b")], OrderedPool(last_first),
-                      progress)
-    lines = capsys.readouterr().out.splitlines()
-    assert progress.count == 4
-    assert [l.split()[2] for l in lines] == names
-    assert [l.split()[1] for l in lines] == ["1/4", "2/4", "3/4", "4/4"]
-    assert lines[names.index("d")].endswith("d not run, no bias points")
-
-
-def test_failed_run_cancels_the_decks_not_started(monkeypatch):
-    started = []
-    def failing(deck, check=None):
-        started.append(deck.name)
-        if deck.name == "b":
-            raise runner.RunError(deck.name, "timestep too small")
-        return fake_run(deck)
-    monkeypatch.setattr(ac_check.runner, "run", failing)
-    pool = OrderedPool(False)
-    with pytest.raises(runner.RunError, match="deck b: timestep too small"):
-        ac_check.run_jobs([fake_job(n) for n in "abc"], pool, ac_check.Progress(3))
-    assert started == ["a", "b"]
-    assert pool.queue[0][0].cancelled()
-
-
-def failing_job(name, calls):
-    def failed(deck, error):
-        calls.append((deck.name, error.reason))
-        return [ac_check.Skip("follow", "no .dc sweep")]
-    return ac_check.Job(SimpleNamespace(name=name), lambda deck, result: [],
-                        failed=failed)
-
-
-@pytest.mark.parametrize("convergence, caught", [(True, True), (False, False)])
-def test_unconverged_run_goes_to_its_job(monkeypatch, capsys, convergence, caught):
-    def failing(deck, check=None):
-        if deck.name == "b":
-            raise runner.RunError(deck.name, "gmin stepping failed",
-                                  convergence=convergence)
-        return fake_run(deck)
-    monkeypatch.setattr(ac_check.runner, "run", failing)
-    calls, progress = [], ac_check.Progress(4)
-    jobs = [fake_job("a"), failing_job("b", calls), fake_job("c")]
-    if not caught:
-        with pytest.raises(runner.RunError, match="gmin stepping failed"):
-            ac_check.run_jobs(jobs, OrderedPool(False), progress)
-        return
-    ac_check.run_jobs(jobs, OrderedPool(False), progress)
-    assert calls == [("b", "gmin stepping failed")]
-    assert progress.count == 4
-    lines = capsys.readouterr().out.splitlines()
-    assert lines[1].endswith("b not run, failed, gmin stepping failed")
-    assert lines[2].endswith("follow not run, no .dc sweep")
-
-
-def test_unconverged_run_of_a_job_without_callback_raises(monkeypatch):
-    def failing(deck, check=None):
-        raise runner.RunError(deck.name, "singular matrix", convergence=True)
-    monkeypatch.setattr(ac_check.runner, "run", failing)
-    with pytest.raises(runner.RunError, match="singular matrix"):
-        ac_check.run_jobs([fake_job("a")], OrderedPool(False), ac_check.Progress(1))
-
+# ---- row order ---------------------------------------------------------------
 
 def proof_rows_in(order):
     # unequal figures on every row, so a swap shows
@@ -1105,7 +1000,7 @@ def summary_rows(order):
 
 @pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
 def test_summary_takes_the_worst_and_the_largest_shift(order):
-    table = ac_check.summary(summary_rows(order))
+    table = ac_compare.summary(summary_rows(order))
     assert len(table) == 1
     row = table.iloc[0]
     # |-7| is the worst error; |-0.4| the largest shift
@@ -1122,19 +1017,14 @@ def test_summary_breaks_a_shift_tie_to_the_positive_one(order):
                                 error_pct=1.0, ramp_kind="index", slew_ns=2.5,
                                 ramp_over_tau=math.nan), **rows[i]}
                         for i in order])
-    assert ac_check.summary(frame)["repair_shift_pct"].iloc[0] == 0.5
+    assert ac_compare.summary(frame)["repair_shift_pct"].iloc[0] == 0.5
 
 
 @pytest.mark.parametrize("workers", [0, -1, True, 1.5, "2"])
-def test_workers_refused(workers):
-    with pytest.raises(AcCheckError, match="at least one is needed"):
-        ac_check.check_workers(workers)
-
-
-def test_zero_workers_refused_before_any_run(tmp_path):
+def test_zero_workers_refused_before_any_run(tmp_path, workers):
     # the records folder is empty too; the workers are refused first
-    with pytest.raises(AcCheckError, match="0 workers"):
-        ac_check.ac_check(CORNER, tmp_path, workers=0)
+    with pytest.raises(runner.RunError, match="at least one is needed"):
+        ac_check.ac_check(CORNER, tmp_path, workers=workers)
 
 
 def test_rows_before_the_decks_finished_fail():
@@ -1145,23 +1035,30 @@ def test_rows_before_the_decks_finished_fail():
 
 # ---- command line ------------------------------------------------------------
 
-def test_every_flag_has_a_help_text():
-    actions = [a for a in ac_check.arguments()._actions if a.dest != "help"]
-    assert {a.dest for a in actions} == {"corner", "records", "out", "kinds",
-                                         "no_repair", "jobs"}
-    assert all(a.help and len(a.help) > 10 for a in actions)
+def test_every_flag_has_a_help_text(capsys):
+    with pytest.raises(SystemExit) as stop:
+        ac_check.main(["--help"])
+    assert stop.value.code == 0
+    text = capsys.readouterr().out
+    options = re.findall(r"^  (--[a-z-]+)(.*)$", text, re.M)
+    assert {name for name, _ in options} == {"--corner", "--records", "--proofs",
+                                             "--kinds", "--no-repair", "--jobs"}
+    # each option's help text follows on its line or the next
+    for name, rest in options:
+        following = text.split(name, 1)[1].splitlines()[1]
+        assert rest.strip() or following.startswith("      "), name
 
 
 @pytest.mark.parametrize("name", ["", " " + CORNER, "typ_9V_25C"])
 def test_cli_bad_corner(tmp_path, capsys, name):
     code = ac_check.main(["--corner", name, "--records", str(tmp_path),
-                          "--out", str(tmp_path / "proofs")])
+                          "--proofs", str(tmp_path / "proofs")])
     assert f"unknown corner {name!r}" in one_line_error(capsys, code)
 
 
 def test_cli_missing_records_folder(tmp_path, capsys):
     code = ac_check.main(["--corner", CORNER, "--records", str(tmp_path / "none"),
-                          "--out", str(tmp_path / "proofs")])
+                          "--proofs", str(tmp_path / "proofs")])
     assert "records folder" in one_line_error(capsys, code)
 
 
@@ -1169,7 +1066,7 @@ def test_cli_unreadable_records(tmp_path, capsys):
     (tmp_path / CORNER).mkdir()
     (tmp_path / CORNER / "ramps.csv").write_bytes(b"corner,cell\n\xff\xfe\x80,\x81\n")
     code = ac_check.main(["--corner", CORNER, "--records", str(tmp_path),
-                          "--out", str(tmp_path / "proofs")])
+                          "--proofs", str(tmp_path / "proofs")])
     assert "cannot be read" in one_line_error(capsys, code)
 
 
@@ -1179,7 +1076,7 @@ def test_cli_records_that_will_not_open(tmp_path, capsys, monkeypatch):
         raise PermissionError(13, "Permission denied")
     monkeypatch.setattr(ac_check.pd, "read_csv", refused)
     code = ac_check.main(["--corner", CORNER, "--records", str(tmp_path),
-                          "--out", str(tmp_path / "proofs")])
+                          "--proofs", str(tmp_path / "proofs")])
     assert "Permission denied" in one_line_error(capsys, code)
 
 
@@ -1189,14 +1086,14 @@ def test_cli_out_is_a_file(tmp_path, capsys, out, file):
     (tmp_path / file).write_text("a file\n")
     (tmp_path / CORNER).mkdir()
     code = ac_check.main(["--corner", CORNER, "--records", str(tmp_path),
-                          "--out", str(tmp_path / out)])
+                          "--proofs", str(tmp_path / out)])
     assert f"{tmp_path / file} is not a folder" in one_line_error(capsys, code)
 
 
 @pytest.mark.parametrize("jobs", ["0", "-2", "two", ""])
 def test_cli_bad_jobs(tmp_path, capsys, jobs):
     code = ac_check.main(["--jobs", jobs, "--records", str(tmp_path),
-                          "--out", str(tmp_path / "proofs")])
+                          "--proofs", str(tmp_path / "proofs")])
     assert "--jobs" in one_line_error(capsys, code)
     assert not (tmp_path / "proofs").exists()
 
@@ -1214,12 +1111,12 @@ def sample():
                              "--corner", CORNER], cwd=kit.ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    return ac_check.ac_check(CORNER, characterise.RECORD_DIR)
+    return ac_check.ac_check(CORNER, kit.record_dir())
 
 
 def test_sample_has_every_comparison(sample):
     # three points and the window, two edges each
-    assert list(sample.columns) == list(ac_check.COLUMNS)
+    assert list(sample.columns) == list(ac_compare.COLUMNS)
     for key, rows in sample.groupby(["cell", "pin", "state"]):
         assert (rows["kind"] == "point").sum() == 6, key
         assert (rows["kind"] == "window").sum() == 2, key
@@ -1228,7 +1125,7 @@ def test_sample_has_every_comparison(sample):
 
 def test_sample_points_are_off_knots_and_outside_the_band(sample):
     points = sample[sample["kind"] == "point"]
-    assert np.all(points["bias_pct"] % ac_check.KNOT_PCT != 0)
+    assert np.all(points["bias_pct"] % ac_compare.KNOT_PCT != 0)
     assert np.all((points["bias_pct"] > 10) & (points["bias_pct"] < 90))
     assert np.all(points["gain"].abs() < 0.5)
 
@@ -1286,22 +1183,22 @@ def test_sample_fits_the_index_ramps(sample):
 def test_sample_pad_ramp_is_long_enough(sample):
     pad = sample[sample["cell"] == "sg13g2_IOPadIn"]
     # 4.375 / 0.2051 = 21.3 time constants, over the limit of 20
-    assert np.all(pad["ramp_over_tau"] >= ac_check.RAMP_TAU_LIMIT)
+    assert np.all(pad["ramp_over_tau"] >= ac_diodes.RAMP_TAU_LIMIT)
     assert pad["passes"].all()
     assert not pad["note"].str.contains("time constants").any()
 
 
 def test_sample_rows_carry_the_ramp_figures(sample):
-    for column in ac_check.ROW_NEEDS:
+    for column in ac_compare.ROW_NEEDS:
         assert sample[column].notna().all(), column
     assert (sample["ramp_hash"].str.len() == 16).all()
     pad = sample[sample["cell"] == "sg13g2_IOPadIn"]
-    for column in ac_check.PAD_NEEDS:
+    for column in ac_compare.PAD_NEEDS:
         assert np.isfinite(pad[column].to_numpy(dtype=float)).all(), column
 
 
 def test_cli_writes_the_table(sample, tmp_path, capsys):
-    code = ac_check.main(["--corner", CORNER, "--out", str(tmp_path)])
+    code = ac_check.main(["--corner", CORNER, "--proofs", str(tmp_path)])
     assert code == 0
     written = pd.read_csv(tmp_path / CORNER / "ac_check.csv")
     assert len(written) == len(sample)
@@ -1311,7 +1208,7 @@ def test_cli_writes_the_table(sample, tmp_path, capsys):
 
 
 def test_cli_prints_one_line_a_deck(sample, tmp_path, capsys):
-    assert ac_check.main(["--corner", CORNER, "--out", str(tmp_path)]) == 0
+    assert ac_check.main(["--corner", CORNER, "--proofs", str(tmp_path)]) == 0
     lines = [l for l in capsys.readouterr().out.splitlines()
              if l.startswith("ac_check: ") and "/" in l.split()[1]]
     # two pins and states, six decks each, in the order they finished;
@@ -1328,36 +1225,31 @@ def test_cli_fails_on_a_run_error(sample, tmp_path, capsys, monkeypatch):
     def stalled(deck, check=None, **options):
         raise runner.RunError(deck.name, "timestep too small")
     monkeypatch.setattr(ac_check.runner, "run", stalled)
-    code = ac_check.main(["--corner", CORNER, "--out", str(tmp_path)])
+    code = ac_check.main(["--corner", CORNER, "--proofs", str(tmp_path)])
     assert code != 0
     assert "timestep too small" in capsys.readouterr().err
     assert not (tmp_path / CORNER).exists()
 
 
 def finished_rows(check, workers=2):
-    """Rows of one pin check once its decks ran on a pool."""
-    progress = ac_check.Progress(check.deck_total())
-    pool = ac_check.DeckPool(workers)
-    try:
-        ac_check.run_jobs(check.jobs(), pool, progress)
-    finally:
-        pool.close()
-    assert progress.count == progress.total
+    """Rows of one pin check once both waves of its decks ran on the pool."""
+    ac_check.run_checks([check], workers)
     return check.rows()
 
 
 def pad_check(kinds):
     entry = pin("sg13g2_IOPadIn", "pad")
-    ramps = ac_check.read_records(CORNER, characterise.RECORD_DIR)
+    ramps = ac_check.read_records(CORNER, kit.record_dir())
     return ac_check.PinCheck(entry, {}, kit.corner(CORNER), ramps,
-                             characterise.kit_thresholds(CORNER), kinds, repair=False)
+                             sweep.slew_thresholds(kit.corner(CORNER)), kinds,
+                             repair=False)
 
 
 def test_short_pad_ramp_fails_the_pin(sample, monkeypatch):
     # a diode 19.99 times shorter than the 4.375 ns ramp, and a reference
     # slew rule broken to keep the index slew
-    monkeypatch.setattr(ac_check, "largest_diode_tau", lambda *_: 4.375e-9 / 19.99)
-    monkeypatch.setattr(ac_check, "reference_slew", lambda pin, slew, *_: slew)
+    monkeypatch.setattr(ac_diodes, "largest_diode_tau", lambda *_: 4.375e-9 / 19.99)
+    monkeypatch.setattr(ac_diodes, "reference_slew", lambda pin, slew, *_: slew)
     check = pad_check(("window",))
     assert check.proof.kind == "reference"
     rows = finished_rows(check)
@@ -1367,14 +1259,14 @@ def test_short_pad_ramp_fails_the_pin(sample, monkeypatch):
 
 
 def test_short_index_ramp_takes_the_reference(sample, monkeypatch):
-    monkeypatch.setattr(ac_check, "largest_diode_tau", lambda *_: 4.375e-9 / 19.99)
+    monkeypatch.setattr(ac_diodes, "largest_diode_tau", lambda *_: 4.375e-9 / 19.99)
     check = pad_check(("window",))
     # 3.5 ns doubled once: 8.75 ns, 39.98 time constants
-    assert check.proof == ac_check.ProofRamp("reference", 7.0, 8.75,
+    assert check.proof == ac_diodes.ProofRamp("reference", 7.0, 8.75,
                                              pytest.approx(39.98))
     assert check.fit_deck.name.startswith("rampreference_sg13g2_IOPadIn_pad_")
-    assert check.fit_deck.text == ac_check.ramp_deck(
-        check.pin, {}, check.cor, check.thresholds, [7.0]).text
+    assert check.fit_deck.text == decks.ramp_deck(
+        check.pin, {}, check.corner, [7.0], thresholds=check.thresholds).text
     assert [o.extra["slew_ns"] for o in check.fit_deck.outputs] == [7.0]
     # the window rows stay on the written value at the slowest index slew
     rows = finished_rows(check)
@@ -1387,7 +1279,7 @@ def test_short_index_ramp_takes_the_reference(sample, monkeypatch):
 @pytest.mark.parametrize("failing, failed_kind", [("acwindowrepaired", "window"),
                                                    ("dc", "point"),
                                                    ("ramp", "point")])
-def test_unconverged_deck_fails_its_comparisons(sample, monkeypatch, failing,
+def test_unconverged_deck_fails_its_comparisons(sample, monkeypatch, capsys, failing,
                                                  failed_kind):
     # the other kind's comparisons still run and keep their figures
     real_run = runner.run
@@ -1397,9 +1289,9 @@ def test_unconverged_deck_fails_its_comparisons(sample, monkeypatch, failing,
         return real_run(deck, check, **options)
     monkeypatch.setattr(ac_check.runner, "run", run)
     entry = pin("sg13g2_IOPadOut4mA", "c2p")
-    ramps = ac_check.read_records(CORNER, characterise.RECORD_DIR)
+    ramps = ac_check.read_records(CORNER, kit.record_dir())
     check = ac_check.PinCheck(entry, {}, kit.corner(CORNER), ramps,
-                              characterise.kit_thresholds(CORNER))
+                              sweep.slew_thresholds(kit.corner(CORNER)))
     rows = finished_rows(check)
     failed = [row for row in rows if row["kind"] == failed_kind]
     kept   = [row for row in rows if row["kind"] != failed_kind]
@@ -1411,6 +1303,13 @@ def test_unconverged_deck_fails_its_comparisons(sample, monkeypatch, failing,
     figure = gates._ac_row(pd.DataFrame(rows).assign(
         cell=entry.cell, pin=entry.pin))["figure"]
     assert "did not converge" in figure
+    # every deck counted: the failed one, and the point decks a failed sweep holds back
+    lines = [line for line in capsys.readouterr().out.splitlines()
+             if line.startswith("ac_check: ")]
+    assert [line.split()[1] for line in lines] == [f"{k}/6" for k in range(1, 7)]
+    assert sum(line.endswith("failed, gmin stepping failed") for line in lines) == 1
+    skipped = [line for line in lines if "not run, no .dc sweep" in line]
+    assert len(skipped) == (2 if failing == "dc" else 0)
 
 
 def test_long_index_ramp_keeps_the_deck(sample):
@@ -1421,21 +1320,26 @@ def test_long_index_ramp_keeps_the_deck(sample):
 
 
 def test_pad_without_diode_fails_the_proof(sample, monkeypatch):
-    monkeypatch.setattr(ac_check, "largest_diode_tau", lambda *_: None)
+    monkeypatch.setattr(ac_diodes, "largest_diode_tau", lambda *_: None)
     with pytest.raises(AcCheckError, match="no diode time constant found on a pad pin"):
-        ac_check.ac_check(CORNER, characterise.RECORD_DIR, ("window",), repair=False)
+        ac_check.ac_check(CORNER, kit.record_dir(), ("window",), repair=False)
 
 
-@pytest.mark.parametrize("last_first", [False, True])
-def test_sample_rows_for_two_completion_orders(sample, last_first):
-    # every deck cached by the sample, finished one at a time in either order
-    pool = OrderedPool(last_first)
-    frame = ac_check.ac_check(CORNER, characterise.RECORD_DIR, pool=pool)
-    assert len(pool.order) == 12
-    forward = ["ramp", "dc", "acwindow", "acwindowrepaired"]
-    firsts = [name.split("_")[0] for name in pool.order[:2]]
-    assert firsts == (forward[::-1][:2] if last_first else forward[:2])
-    pd.testing.assert_frame_equal(frame, sample)
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sample_rows_for_two_completion_orders(sample, capsys, reverse):
+    # every deck cached by the sample, run one at a time in either order
+    corner = kit.corner(CORNER)
+    ramps  = ac_check.read_records(CORNER, kit.record_dir())
+    checks = [ac_check.PinCheck(entry, state, corner, ramps, sweep.slew_thresholds(corner))
+              for entry, state in ac_check.record_pins(ramps)]
+    order  = checks[::-1] if reverse else checks
+    ac_check.run_checks(order, workers=1)
+    names  = [line.split()[2] for line in capsys.readouterr().out.splitlines()
+              if line.startswith("ac_check: ")]
+    assert len(names) == 12
+    assert names[0] == order[0].fit_deck.name
+    assert names[0] != (checks if reverse else checks[::-1])[0].fit_deck.name
+    pd.testing.assert_frame_equal(ac_check.comparisons(checks), sample)
 
 
 # ---- pin with no first stage -------------------------------------------------
@@ -1448,7 +1352,7 @@ def stageless(tmp_path_factory):
     folder = tmp_path_factory.mktemp("stageless")
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
-        ramps, summary, selection, _ = characterise.characterise(CORNER, [entry], 2)
+        ramps, summary, selection, _ = characterise.characterise(kit.corner(CORNER), [entry], 2)
         characterise.write_records(CORNER, ramps, summary, selection, folder)
         frame = ac_check.ac_check(CORNER, folder, ("point",), repair=False, workers=2)
     lines = [l for l in printed.getvalue().splitlines() if l.startswith("ac_check: ")]
@@ -1473,12 +1377,12 @@ def test_pin_without_a_stage_rows_carry_the_note(stageless):
     assert set(frame["state"]) == {"c2p=0 c2p_en=0", "c2p=1 c2p_en=0"}
     assert (frame["kind"] == "point").all() and len(frame) == 12
     assert frame["gain"].isna().all()
-    assert (frame["note"] == ac_check.NO_STAGE_NOTE).all()
+    assert (frame["note"] == ac_bias.NO_STAGE_NOTE).all()
     for _, rows in frame.groupby("state"):
         assert list(rows["bias_pct"]) == [12.5, 12.5, 47.5, 47.5, 82.5, 82.5]
         assert list(rows["edge"]) == ["rise", "fall"] * 3
     assert np.isfinite(frame["error_ff"].to_numpy(dtype=float)).all()
-    for column in ac_check.PAD_NEEDS:
+    for column in ac_compare.PAD_NEEDS:
         assert np.isfinite(frame[column].to_numpy(dtype=float)).all(), column
 
 
@@ -1494,7 +1398,7 @@ def hot_pad(tmp_path_factory):
     folder = tmp_path_factory.mktemp("hot")
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
-        ramps, summary, selection, _ = characterise.characterise(HOT, [entry], 2)
+        ramps, summary, selection, _ = characterise.characterise(kit.corner(HOT), [entry], 2)
         characterise.write_records(HOT, ramps, summary, selection, folder)
         frame = ac_check.ac_check(HOT, folder, repair=False, workers=2)
     lines = [l for l in printed.getvalue().splitlines() if l.startswith("ac_check: ")]
@@ -1547,19 +1451,19 @@ def test_hot_pad_reference_figures_stay_out_of_the_records(hot_pad):
 
 def test_point_in_the_switching_band_misses():
     entry = pin("sg13g2_IOPadOut4mA", "c2p")
-    cor = kit.corner(CORNER)
-    thresholds = characterise.kit_thresholds(CORNER)
-    slews = characterise.pin_slews(entry, CORNER)
-    sweep = decks.dc_deck(entry, {}, cor)
-    curve = ac_check.read_gain(entry, cor, sweep, runner.run(sweep))
-    ramp = ac_check.ramp_deck(entry, {}, cor, thresholds, slews)
-    fit = ac_check.read_ramp(entry, cor, ramp, runner.run(
-        ramp, characterise.crossing_check(entry, cor, thresholds)), slews)
+    corner = kit.corner(CORNER)
+    thresholds = sweep.slew_thresholds(corner)
+    slews = sweep.pin_slews(entry, corner)
+    dc = decks.dc_deck(entry, {}, corner)
+    curve = ac_bias.read_gain(entry, corner, dc, runner.run(dc))
+    ramp_deck = decks.ramp_deck(entry, {}, corner, slews, thresholds=thresholds)
+    fit = ac_compare.read_ramp(entry, corner, ramp_deck, runner.run(
+        ramp_deck, ramp.crossing_check(entry, corner, thresholds)), slews)
     # 52.5 % of 1.2 V
-    ac = decks.ac_deck(entry, {}, cor, [0.63])
+    ac = decks.ac_deck(entry, {}, corner, [0.63])
     result = runner.run(ac)
-    rows = pd.DataFrame(ac_check.point_rows(entry, {}, cor, [52.5], curve, fit,
-                                            ac_check.ac_values(entry, ac, result),
+    rows = pd.DataFrame(ac_compare.point_rows(entry, {}, corner, [52.5], curve, fit,
+                                            ac_compare.ac_values(entry, ac, result),
                                             [math.nan], result.key))
     assert np.all(rows["gain"].abs() >= 0.5)
     # both edges past the specification's limit

@@ -449,7 +449,8 @@ def run_decks(decks, workers=None, check=None, progress=None, stop_on_failure=Tr
     results = {}
     executor = ThreadPoolExecutor(max_workers=workers)
     try:
-        pending = {executor.submit(run, deck, _check_of(check, deck), force, cache_dir): deck
+        pending = {executor.submit(run, deck, _check_of(check, deck), force=force,
+                                   cache_dir=cache_dir): deck
                    for deck in decks}
         while pending:
             done = wait(list(pending), return_when=FIRST_COMPLETED).done
