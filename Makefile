@@ -9,7 +9,7 @@ SCOPE   ?= --all
 CORNERS := typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C slow_1p08V_3p0V_125C \
            slow_1p35V_3p0V_125C fast_1p32V_3p6V_m40C fast_1p65V_3p6V_m40C
 
-RECORDS := build/records/$(CORNER)
+RECORDS := build/records
 PROOFS  := build/proofs/$(CORNER)
 CELLDIR := build/lib/$(CORNER)
 HEADER  := $(CELLDIR)/header.lib
@@ -55,7 +55,7 @@ cells: records
 	cells=$$($(PYTHON) -m clampcap.method.records --corner $(CORNER) --cells) || exit 1; \
 	for cell in $$cells; do \
 	  $(PYTHON) -m clampcap.liberty.writer cell --corner $(CORNER) --cell $$cell \
-	    --summary $(RECORDS)/summary.csv --out $(CELLDIR)/$$cell.cell || exit 1; \
+	    --records $(RECORDS) --out $(CELLDIR)/$$cell.cell || exit 1; \
 	done
 
 candidate: cells

@@ -22,7 +22,7 @@ class BenchmarkError(RuntimeError):
     pass
 
 
-# ---- characterisation ----------------------------------------------------------
+# ---- characterisation --------------------------------------------------------
 
 def ramp_jobs(corner, pins):
     thresholds = sweep.slew_thresholds(corner)

@@ -1386,7 +1386,7 @@ def test_pin_without_a_stage_rows_carry_the_note(stageless):
         assert np.isfinite(frame[column].to_numpy(dtype=float)).all(), column
 
 
-# ---- reference ramp at 125 C (design review R26) ------------------------------
+# ---- reference ramp at 125 C (design review R26) -----------------------------
 
 HOT = "slow_1p08V_3p0V_125C"
 

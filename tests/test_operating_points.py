@@ -81,7 +81,7 @@ def test_mixed_held_sets_refused():
                       kit.io_netlist())
 
 
-# ---- ramp decks of a three-state cell ------------------------------------------
+# ---- ramp decks of a three-state cell ----------------------------------------
 
 @pytest.mark.parametrize("pin_key, held", [
     ("sg13g2_IOPadTriOut16mA/c2p",    True),

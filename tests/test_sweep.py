@@ -122,7 +122,7 @@ def test_garbled_records_raise(change, message):
         summarise(change(records([1.0, 2.0], [3.0, 4.0])))
 
 
-# ---- slews and thresholds of a pin ------------------------------------------
+# ---- slews and thresholds of a pin -------------------------------------------
 
 @pytest.mark.parametrize("corner_name", list(kit.CORNERS))
 def test_three_state_pad_takes_the_pad_input_index(corner_name):

@@ -1,16 +1,6 @@
 # ------------------------------------------------------------------------------
 # rawfile.py                 ngspice raw file reader
 # ------------------------------------------------------------------------------
-# Reads the raw files of ngspice 45, binary or ASCII, real or complex, with
-# one or several plots a file. Each plot header is ASCII lines (Title, Date,
-# Command, Plotname, Flags, No. Variables, No. Points, Variables and one
-# line a variable), closed by "Binary:" or "Values:". Binary data are
-# little-endian float64, point-major, a complex value as two float64.
-# ASCII data give each point as its index then one value a line, a complex
-# value as "re,im". A plot holding any complex vector is written complex
-# throughout, the scale (time or frequency) too, with a zero imaginary
-# part; such a scale is returned real. Dimensions lines are ignored, as
-# the data stay point-major.
 
 import re
 from dataclasses import dataclass, field
@@ -268,7 +258,17 @@ def _read_plot(data, position, path, number):
 
 
 def read_raw(path) -> list[Plot]:
-    """Every plot of an ngspice raw file, in file order."""
+    """Every plot of an ngspice raw file, in file order.
+
+    ngspice 45 writes each plot header as ASCII lines (Title, Date, Command,
+    Plotname, Flags, No. Variables, No. Points, Variables and one line a
+    variable), closed by "Binary:" or "Values:". Binary data are little-endian
+    float64, point-major, a complex value as two float64. ASCII data give each
+    point as its index then one value a line, a complex value as "re,im". A
+    plot holding any complex vector is written complex throughout, its scale
+    (time or frequency) too with a zero imaginary part; such a scale is
+    returned real. Dimensions lines are ignored, as the data stay point-major.
+    """
     path = Path(path)
     try:
         data = path.read_bytes()

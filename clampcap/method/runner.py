@@ -305,7 +305,7 @@ def execute(deck, folder, files=None):
     return points, seconds
 
 
-# ---- cache entries -------------------------------------------------------------
+# ---- cache entries -----------------------------------------------------------
 # The manifest holds the size and SHA-256 of every raw file of the entry,
 # written when the run finishes. Every read checks them; an entry that does
 # not match or does not read is moved aside and its deck run again.
@@ -382,7 +382,7 @@ def run(deck, check=None, force=False, cache_dir=None):
     return RunResult(deck.name, key, entry, points, cached=False, seconds=seconds)
 
 
-# ---- deck pool -----------------------------------------------------------------
+# ---- deck pool ---------------------------------------------------------------
 
 def worker_count(workers=None):
     """Workers asked, or the cores this process may use; fewer than one fails."""

@@ -18,7 +18,7 @@ class SweepError(ValueError):
     pass
 
 
-# ---- slews of a pin ---------------------------------------------------------
+# ---- slews of a pin ----------------------------------------------------------
 
 def pin_slews(pin, corner, count=SLEW_COUNT):
     """count slews (ns) spread over the kit index of the pin's arcs at the corner.

@@ -202,7 +202,7 @@ class PinCheck:
             f"deck {deck.name} did not converge: {result.reason}")
         return None
 
-    # ---- first wave ---------------------------------------------------------
+    # ---- first wave ----------------------------------------------------------
 
     def first_decks(self):
         """(deck, check) of the fitted ramp, the .dc sweep and the window decks."""
@@ -256,13 +256,13 @@ class PinCheck:
             self.ac[kind, repaired] = (ac_compare.ac_values(self.pin, deck, result),
                                        result.key)
 
-    # ---- second wave --------------------------------------------------------
+    # ---- second wave ---------------------------------------------------------
 
     def take_points(self, results):
         for repaired, deck in zip(self._repairs(), self.points):
             self._store(results, deck, "point", repaired)
 
-    # ---- rows ---------------------------------------------------------------
+    # ---- rows ----------------------------------------------------------------
 
     def _values(self, kind, repaired):
         if (kind, repaired) not in self.ac:

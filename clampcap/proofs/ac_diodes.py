@@ -160,8 +160,8 @@ def pin_diodes(cell, pin_name, temp_c, netlist_path=None):
                 walk(child, outer, where, depth + 1)
             elif child.lower() in library:
                 diode = library[child.lower()]
-                models = [netlist.instance_model(l) for l in diode["lines"]
-                          if l[0].lower() == "d"]
+                models = [netlist.instance_model(line) for line in diode["lines"]
+                          if line[0].lower() == "d"]
                 if pin_name in outer:
                     absent = [m for m in models if m not in cards]
                     if absent:
