@@ -43,21 +43,51 @@ sg13g2_IOPadTriOut16mA has no arc of its own in the kit's tables, so its slews
 come from the pad input arcs (pad to p2c) of the same corner, as its row's
 slew_index names (design review R24); it has no receiver, so no first stage.
 
-The stages and the files between them are listed in the table below.
+The package is four parts, and an import only goes down the table below,
+from the verdict to the method. A proof is a peer of characterisation, not its
+client: it never imports characterise, it reads the records, and it hands its
+decks to the runner's one pool as characterise does. The Liberty reader imports
+no module of the package, so the method reads the kit's index, thresholds and
+cell names through it as the writer and the proofs do; test_layout holds these
+rules.
 
-| stage          | module                    | writes                                         |
-|----------------|---------------------------|------------------------------------------------|
-| staging        | clampcap/staging.py       | build/netlist/sg13g2_io.spi, absent-cell list  |
-| decks          | clampcap/decks.py, decks/ | one ramp deck per pin and state, one preamble  |
-| runner         | clampcap/runner.py        | raw files in build/cache, keyed by SHA-256     |
-| raw reader     | clampcap/rawfile.py       | vectors of binary and ASCII raw files          |
-| charge method  | clampcap/charge.py        | window charge, static and Miller parts         |
-| sweep          | clampcap/sweep.py         | kit slew index, ranges and means               |
-| records        | characterise.py, records.py | build/records/CORNER/ramps.csv, summary.csv, selection.csv |
-| Liberty writer | clampcap/liberty_writer.py| build/lib/CORNER/CELL.cell, merged by make     |
-| proofs         | ac_check, kit_median, path_check, yosys_map | build/proofs/CORNER/        |
-| gates          | clampcap/gates.py         | gates, written cells and miss list             |
-| report         | clampcap/report.py        | reports/clampcap_CORNER.txt                    |
+| part    | folder            | modules                                                  |
+|---------|-------------------|----------------------------------------------------------|
+| verdict | clampcap/verdict/ | gates, pending (the one reader and checker of signoff/pending), report, corners (the report across corners) |
+| proofs  | clampcap/proofs/  | ac_check with ac_diodes (diode time constant, reference ramp), ac_bias (first-stage gain, bias points) and ac_compare (limit, charge fits, comparisons); kit_median, path_check, three_state_check, yosys_map |
+| Liberty | clampcap/liberty/ | reader (the one reader of Liberty files: header, thresholds, slew index, cells, pin loads), writer |
+| method  | clampcap/method/  | kit (paths, corners, pin table), command_line (the options every command shares), netlist, staging, decks, runner (ngspice runs, cache and the one deck pool), rawfile, charge, ramp (ramp raw files to window charge), sweep, characterise, records |
+
+The stages and the files between them are listed in the table below. Each
+stage writes records (CSV) or files, and the next stage reads only those.
+
+| stage          | module                          | writes                                         |
+|----------------|---------------------------------|------------------------------------------------|
+| staging        | method/staging.py               | build/netlist/sg13g2_io.spi, absent-cell list  |
+| decks          | method/decks.py, decks/         | one ramp deck per pin and state, one preamble  |
+| runner         | method/runner.py                | raw files in build/cache, keyed by SHA-256     |
+| raw reader     | method/rawfile.py, method/ramp.py | vectors of binary and ASCII raw files        |
+| charge method  | method/charge.py                | window charge, static and Miller parts         |
+| sweep          | method/sweep.py                 | slews of each pin, ranges and means            |
+| records        | method/characterise.py, method/records.py | build/records/CORNER/ramps.csv, summary.csv, selection.csv |
+| Liberty writer | liberty/writer.py               | build/lib/CORNER/CELL.cell, merged by make     |
+| proofs         | proofs/                         | build/proofs/CORNER/                           |
+| gates          | verdict/gates.py, verdict/pending.py | gates, written cells and miss list        |
+| report         | verdict/report.py, verdict/corners.py | reports/clampcap_CORNER.txt, reports/clampcap_corners.txt |
+
+Every command takes its corner, workers, records folder and proof folder
+through the same options: `--corner NAME`, `--jobs N`, `--records FOLDER`
+(default build/records, one folder a corner inside) and `--proofs FOLDER`
+(default build/proofs); `--out` names the one file that a command writes. Each
+generated file names the stage that wrote it by the name it had before the
+package was split into parts (clampcap.liberty_writer for liberty/writer.py,
+clampcap.report, clampcap.corners and clampcap.yosys_map for the modules of
+those names), so that the split moved no byte of a committed report or sample.
+
+A deck template is a plain ngspice deck. A line that opens with `*#` is a note
+on the template, such as why every deck prints `@darea[tt] @dperim[tt]` or
+sets `num_threads=1`; decks.template drops it, so a note changes no deck text
+and no cache key.
 
 Every transient deck includes models/antenna_repair.lib, which sets tt = 0 on
 the kit's darea and dperim diode cards, because ngspice 45 stalls on them at
@@ -94,8 +124,9 @@ On a fresh machine these two commands do all the set-up.
 build/lib/candidate/clampcap_typ_1p2V_3p3V_25C.lib, runs the proofs and gates,
 writes the written library build/lib/clampcap_typ_1p2V_3p3V_25C.lib and the
 report reports/clampcap_typ_1p2V_3p3V_25C.txt. Each long step (characterise,
-ac_check, path_check, three_state_check) prints one line per finished deck:
-the count of the total, the deck and its seconds, or `cached`. Other targets are listed below.
+ac_check, path_check, three_state_check) runs its decks on the runner's one
+pool and prints one line per deck, `TOOL: K/N DECK` and then its seconds,
+`cached`, `failed, REASON` or `not run, REASON`. Other targets are listed below.
 
 CI (.ci/run) runs `make test`, then `make corners`, which builds all six
 corners, then `signoff run` whole on the six candidate libraries. The table
