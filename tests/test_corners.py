@@ -9,7 +9,7 @@ import pandas as pd
 import pytest
 
 from clampcap.method import kit, records, sweep
-from clampcap.verdict import corners, gates
+from clampcap.verdict import corners, pending
 from test_records import PINS, SLEWS, ramp_rows
 
 TYPICAL = "typ_1p2V_3p3V_25C"
@@ -123,6 +123,16 @@ def test_garbled_values_fail(tmp_path):
         corners.read_corner(TYPICAL, record_dir, proof_dir)
 
 
+@pytest.mark.parametrize("name", ["kit_values.csv", "kit_median.csv", "path_check.csv",
+                                  "ac_check.csv", "gates.csv"])
+def test_an_empty_proof_fails_naming_the_file(tmp_path, name):
+    record_dir, proof_dir = corner_run(tmp_path, TYPICAL)
+    path = proof_dir / TYPICAL / name
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+    with pytest.raises(corners.CornersError, match=f"{TYPICAL} .* is empty: .*{name}"):
+        corners.read_corners([TYPICAL], record_dir, proof_dir)
+
+
 @pytest.mark.parametrize("name", ["kit_values.csv", "kit_median.csv"])
 def test_a_doubled_row_fails(tmp_path, name):
     record_dir, proof_dir = corner_run(tmp_path, TYPICAL)
@@ -145,17 +155,27 @@ def test_unknown_or_doubled_corner_fails(tmp_path):
 
 def test_present_row_of_a_built_corner_fails(tmp_path):
     data = both(tmp_path)
-    row, difference = gates.largest_edge_difference(corners.all_summaries(data))
-    swap = (f"{gates.SWAP_KEY}  largest {difference:.2f} fF on {row['cell']} "
+    row, difference = pending.largest_edge_difference(corners.all_summaries(data))
+    swap = (f"{pending.SWAP_KEY}  largest {difference:.2f} fF on {row['cell']} "
             f"{row['pin']} at {row['corner']}\n")
-    pending = tmp_path / "pending"
-    pending.write_text(swap)
-    assert corners.check_pending(data, pending) == []
-    pending.write_text(swap + f"clampcap:liberty:{SLOW}/present  not built\n")
-    problems = corners.check_pending(data, pending)
+    path = tmp_path / "pending"
+    path.write_text(swap)
+    assert corners.check_pending(data, path) == []
+    path.write_text(swap + f"clampcap:liberty:{SLOW}/present  not built\n")
+    problems = corners.check_pending(data, path)
     assert len(problems) == 1 and f"{SLOW} is built" in problems[0]
 
 
 def test_command_line_names_a_missing_corner_in_one_line(tmp_path, capsys):
     assert corners.main(["--corners", "nokit"]) == 1
     assert capsys.readouterr().err.strip().count("\n") == 0
+
+
+def test_pending_list_that_does_not_read_fails_in_one_line(tmp_path, capsys):
+    record_dir, proof_dir = corner_run(tmp_path, TYPICAL)
+    path = tmp_path / "pending"
+    path.write_bytes(b"plan:fault:x  \xff garbled\n")
+    assert corners.main(["--corners", TYPICAL, "--records", str(record_dir),
+                         "--proofs", str(proof_dir), "--pending", str(path)]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "not UTF-8 text" in error

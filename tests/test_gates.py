@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_gates.py              written cells, miss list and pending rows
+# test_gates.py              gates, written cells and miss list
 # ------------------------------------------------------------------------------
 
 import subprocess
@@ -10,6 +10,7 @@ import pytest
 from clampcap.method import kit
 from clampcap.liberty import writer as liberty_writer
 from clampcap.verdict import gates
+from test_report import corner_run
 
 CORNER = kit.DEFAULT_CORNER
 CASES  = kit.ROOT / "tests" / "cases" / "liberty_writer"
@@ -85,67 +86,6 @@ def test_missing_proof_rows_fail():
         gates.decide(summary, ac.assign(passes=["yes", "no"]), medians, values, path)
 
 
-def test_pending_rows_must_carry_every_miss(tmp_path):
-    _, _, misses = gates.decide(*inputs(median_pass=(False, True), path_pass=False))
-    rows = gates.pending_rows(CORNER, misses)
-    assert [r.split()[0] for r in rows] == [
-        f"written:sg13g2_IOPadIn/{CORNER}/pad", f"written:sg13g2_IOPadOut4mA/{CORNER}/c2p"]
-    assert "kit_median: class pad input median 58.3 %" in rows[0]
-    assert "limit 25 % plain" in rows[0] and "R3, R17" in rows[0]
-    pending = tmp_path / "pending"
-    pending.write_text("\n".join(rows) + "\n")
-    assert gates.check_pending(CORNER, misses, pending) == []
-    pending.write_text(rows[0] + "\n")
-    assert any("not on the pending list" in p for p in gates.check_pending(CORNER, misses, pending))
-    pending.write_text("\n".join(r.replace("+24.4", "+20.0") for r in rows) + "\n")
-    assert any("measured" in p for p in gates.check_pending(CORNER, misses, pending))
-    pending.write_text("\n".join(r.replace("limit 10 %", "limit 20 %") for r in rows) + "\n")
-    assert any("limit 10 %" in p for p in gates.check_pending(CORNER, misses, pending))
-    pending.write_text("\n".join(r.replace("path_check:", "path:") for r in rows) + "\n")
-    assert any("gate path_check" in p for p in gates.check_pending(CORNER, misses, pending))
-    pending.write_text("\n".join(rows) + f"\nwritten:x/{CORNER}/pad  stale row here\n")
-    assert any("no miss behind it" in p for p in gates.check_pending(CORNER, misses, pending))
-
-
-@pytest.mark.parametrize("line, message", [
-    ("garbled", "not in signoff's form"),
-    ("plan:driver_library:sg13g2_buf_1", "no reason"),
-    ("plan:driver_library:sg13g2_buf_1   ", "no reason"),
-    ("plan:a:b:c  four parts", "not in signoff's form"),
-    ("written:kit_median:sg13g2_IOPadIn/typ/pad  keyed by gate", "keyed by cell, corner"),
-])
-def test_bad_pending_line_fails_naming_the_line(tmp_path, line, message):
-    pending = tmp_path / "pending"
-    pending.write_text(f"# a comment\nplan:fault:x  a reason\n{line}\n")
-    problems = gates.check_pending(CORNER, pd.DataFrame(columns=["cell", "pin"]), pending)
-    assert len(problems) == 1 and message in problems[0] and "line 3" in problems[0]
-
-
-def test_pending_list_that_does_not_read_fails(tmp_path):
-    with pytest.raises(gates.GateError, match="does not read"):
-        gates.check_pending(CORNER, pd.DataFrame(columns=["cell", "pin"]),
-                            tmp_path / "none")
-
-
-@pytest.mark.parametrize("key, argument, judged", [
-    (f"proof:yosys_map/{CORNER}", "yosys_judged", ["sg13g2_IOPadIn"]),
-    (f"proof:path_check/{CORNER}", "path_judged", ["sg13g2_IOPadOut4mA/c2p"])])
-def test_proof_row_stands_while_the_proof_judges_nothing(tmp_path, key, argument,
-                                                          judged):
-    empty = pd.DataFrame(columns=["cell", "pin"])
-    pending = tmp_path / "pending"
-
-    def problems(text, what):
-        pending.write_text(text)
-        return gates.check_pending(CORNER, empty, pending, **{argument: what})
-
-    row = f"{key}  the proof judged nothing\n"
-    assert problems(row, []) == []
-    assert "must leave" in problems(row, judged)[0]
-    assert "must stand" in problems("", [])[0]
-    assert problems("", judged) == []
-
-
 def test_pin_whose_comparisons_never_ran_misses(tmp_path):
     summary, ac, medians, values, path = inputs()
     ac = ac.assign(error_ff=[float("nan"), 12.0], error_pct=[float("nan"), 30.0],
@@ -177,6 +117,16 @@ def test_worst_ac_row_skips_a_comparison_that_never_ran(order):
     assert "1 comparison(s) did not run; deck x did not converge" in row["figure"]
 
 
+def test_passes_column_reads_true_and_false():
+    assert list(gates.passes_column(pd.Series(["True", " false", "TRUE", "False "]))) \
+        == [True, False, True, False]
+
+
+def test_passes_column_with_other_text_fails():
+    with pytest.raises(gates.GateError, match=r"passes column holds \['maybe', 'true'\]"):
+        gates.passes_column(pd.Series(["true", "maybe"]))
+
+
 def test_gate_errors_name_the_pin():
     summary, ac, medians, values, path = inputs()
     with pytest.raises(gates.GateError, match="sg13g2_IOPadIn/pad: 1 kit median rows|"
@@ -206,74 +156,6 @@ def test_written_library_checked_against_the_gates(tmp_path):
     assert "Warning" not in result.stdout + result.stderr
 
 
-# ---- rise and fall swap row --------------------------------------------------
-
-def swap_summary(pairs, corners=None):
-    corners = corners or ["typ_1p2V_3p3V_25C"] * len(pairs)
-    return pd.DataFrame([dict(corner=c, cell=f"cell{i}", pin="pad", rise_capacitance_ff=r,
-                              fall_capacitance_ff=f)
-                         for i, ((r, f), c) in enumerate(zip(pairs, corners))])
-
-
-def test_swap_row_names_the_largest_difference(tmp_path):
-    pending = tmp_path / "pending"
-    for pairs in ([(100.0, 99.0), (50.0, 52.0)], [(50.0, 52.0), (100.0, 99.0)]):
-        summary = swap_summary(pairs)
-        owner = summary.loc[summary["rise_capacitance_ff"] == 50.0, "cell"].iloc[0]
-        pending.write_text(f"{gates.SWAP_KEY}  largest 2.00 fF on {owner} pad at "
-                           "typ_1p2V_3p3V_25C\n")
-        assert gates.check_swap_row(summary, pending) == []
-        pending.write_text(f"{gates.SWAP_KEY}  largest 1.00 fF on {owner} pad at "
-                           "typ_1p2V_3p3V_25C\n")
-        assert gates.check_swap_row(summary, pending)
-
-
-def test_swap_row_weighs_the_difference_by_its_tolerance(tmp_path):
-    # 10 fF of 20 fF tolerance on 400 fF, against 6 fF of the 10 fF floor
-    pending = tmp_path / "pending"
-    for pairs in ([(400.0, 390.0), (50.0, 44.0)], [(50.0, 44.0), (400.0, 390.0)]):
-        summary = swap_summary(pairs)
-        row, difference = gates.largest_edge_difference(summary)
-        assert (row["rise_capacitance_ff"], difference) == (50.0, 6.0)
-        pending.write_text(f"{gates.SWAP_KEY}  largest 6.00 fF on {row['cell']} pad at "
-                           "typ_1p2V_3p3V_25C\n")
-        assert gates.check_swap_row(summary, pending) == []
-
-
-def test_swap_fault_must_run_once_a_pin_qualifies(tmp_path):
-    pending = tmp_path / "pending"
-    pending.write_text(f"{gates.SWAP_KEY}  largest 10.00 fF on cell0 pad at "
-                       "typ_1p2V_3p3V_25C\n")
-    # 5 % of 210 fF is 10.5 fF: 10.5 stays under, 10.6 qualifies
-    assert gates.check_swap_row(swap_summary([(210.0, 199.5)]), pending) \
-        == [f"{gates.SWAP_KEY} does not give the largest measured difference, "
-            "10.50 fF on cell0 pad at typ_1p2V_3p3V_25C"]
-    problems = gates.check_swap_row(swap_summary([(210.0, 199.4)]), pending)
-    assert problems and "must run" in problems[0]
-    # below 200 fF the 10 fF floor holds
-    assert "must run" in gates.check_swap_row(swap_summary([(60.0, 49.9)]), pending)[0]
-    pending.write_text("")
-    assert gates.check_swap_row(swap_summary([(60.0, 49.9)]), pending) == []
-    assert gates.check_swap_row(swap_summary([(60.0, 59.0)]), pending)
-
-
-def test_swap_row_is_judged_across_corners(tmp_path):
-    # the same pin differs most at the slow corner, in either row order
-    pending = tmp_path / "pending"
-    pending.write_text(f"{gates.SWAP_KEY}  largest 4.00 fF on cell0 pad at "
-                       "slow_1p08V_3p0V_125C\n")
-    for order in (1, -1):
-        summary = pd.DataFrame([
-            dict(corner="typ_1p2V_3p3V_25C",    cell="cell0", pin="pad",
-                 rise_capacitance_ff=100.0, fall_capacitance_ff=98.0),
-            dict(corner="slow_1p08V_3p0V_125C", cell="cell0", pin="pad",
-                 rise_capacitance_ff=100.0, fall_capacitance_ff=96.0)][::order])
-        assert gates.check_swap_row(summary, pending) == []
-    pending.write_text(f"{gates.SWAP_KEY}  largest 4.00 fF on cell0 pad at "
-                       "typ_1p2V_3p3V_25C\n")
-    assert gates.check_swap_row(summary, pending)
-
-
 # ---- causes ------------------------------------------------------------------
 
 @pytest.mark.parametrize("gate, pin_class, names", [
@@ -285,3 +167,47 @@ def test_swap_row_is_judged_across_corners(tmp_path):
 ])
 def test_cause_named_per_gate_and_class(gate, pin_class, names):
     assert names in gates.cause(gate, pin_class)
+
+
+# ---- one corner's proofs -----------------------------------------------------
+
+def test_corner_run_writes_the_gates(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path)
+    _, gate_rows, written, misses, judged = gates.run_gates(CORNER, proof_dir, record_dir)
+    assert written == ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"] and misses.empty
+    assert judged == ["sg13g2_IOPadOut4mA/c2p"]
+    assert gates.read_written(proof_dir / CORNER, "written cell list") == written
+
+
+@pytest.mark.parametrize("name, what", [("ac_check.csv", ".ac check"),
+                                        ("kit_median.csv", "kit median"),
+                                        ("kit_values.csv", "kit comparison"),
+                                        ("path_check.csv", "path check")])
+def test_missing_proof_record_fails_naming_the_file(tmp_path, name, what):
+    record_dir, proof_dir = corner_run(tmp_path)
+    (proof_dir / CORNER / name).unlink()
+    with pytest.raises(gates.GateError, match=f"{what} missing: .*{name}"):
+        gates.run_gates(CORNER, proof_dir, record_dir)
+
+
+@pytest.mark.parametrize("name, what", [("ac_check.csv", ".ac check"),
+                                        ("kit_median.csv", "kit median"),
+                                        ("kit_values.csv", "kit comparison")])
+def test_empty_proof_record_fails(tmp_path, name, what):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = proof_dir / CORNER / name
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+    with pytest.raises(gates.GateError, match=f"{what} is empty: .*{name}"):
+        gates.run_gates(CORNER, proof_dir, record_dir)
+
+
+def test_empty_path_record_reaches_the_core_pin(tmp_path):
+    # an empty path record reads; the core pin then has no row
+    record_dir, proof_dir = corner_run(tmp_path, path_rows=False)
+    with pytest.raises(gates.GateError, match="sg13g2_IOPadOut4mA/c2p: no path check row"):
+        gates.run_gates(CORNER, proof_dir, record_dir)
+
+
+def test_missing_written_list_fails_naming_it(tmp_path):
+    with pytest.raises(gates.GateError, match="written cell list missing: .*written_cells"):
+        gates.read_written(tmp_path, "written cell list")

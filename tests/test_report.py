@@ -19,6 +19,11 @@ def test_missing_report_column_fails():
         report._table(pd.DataFrame(dict(cell=["x"])), ["cell", "passes"])
 
 
+def test_section_gives_number_title_rule_sentences_and_body():
+    assert report.section(3, "Title", "One sentence.", "body") \
+        == "3. Title\n" + "-" * 78 + "\nOne sentence.\n\nbody\n"
+
+
 def test_hash_of_digits_stays_text(tmp_path):
     path = tmp_path / "summary.csv"
     path.write_text("cell,deck_hash\nx,0123456789012345\n")
@@ -143,6 +148,40 @@ def test_missing_proof_record_fails(tmp_path, name):
     record_dir, proof_dir = corner_run(tmp_path)
     (proof_dir / CORNER / name).unlink()
     with pytest.raises(report.ReportError, match="missing|not found"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+@pytest.mark.parametrize("name, what", [("ac_check.csv", ".ac check record"),
+                                        ("kit_median.csv", "kit median record"),
+                                        ("kit_values.csv", "kit comparison record"),
+                                        ("gates.csv", "gates record"),
+                                        ("misses.csv", "miss record"),
+                                        ("written_cells.txt", "written cell list")])
+def test_missing_proof_record_fails_naming_the_file(tmp_path, name, what):
+    record_dir, proof_dir = corner_run(tmp_path)
+    (proof_dir / CORNER / name).unlink()
+    with pytest.raises(report.ReportError, match=f"{what} missing: .*{name}"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+@pytest.mark.parametrize("name, what", [("ac_check.csv", ".ac check record"),
+                                        ("kit_median.csv", "kit median record"),
+                                        ("kit_values.csv", "kit comparison record"),
+                                        ("gates.csv", "gates record")])
+def test_empty_proof_record_fails(tmp_path, name, what):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = proof_dir / CORNER / name
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+    with pytest.raises(report.ReportError, match=f"{what} is empty: .*{name}"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+def test_empty_three_state_record_names_every_enabled_cell(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = proof_dir / CORNER / "three_state_check.csv"
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+    with pytest.raises(report.ReportError, match="holds no row for " +
+                       ", ".join(sorted(ENABLED))):
         report.build_report(CORNER, record_dir, proof_dir)
 
 

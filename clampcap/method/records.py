@@ -37,6 +37,17 @@ def read_frame(source, what, error=ValueError):
     return frame, str(path)
 
 
+def read_record(path, what, error=RecordError, allow_empty=False):
+    """A record from its CSV file, present and, unless allowed, not empty."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{what} missing: {path}")
+    frame, _ = read_frame(path, what, error)
+    if frame.empty and not allow_empty:
+        raise error(f"{what} is empty: {path}")
+    return frame
+
+
 # ---- selection ---------------------------------------------------------------
 
 def selection_frame(corner_name, pins, slews):

@@ -1,13 +1,6 @@
 # ------------------------------------------------------------------------------
 # corners.py                 report and checks across the shipped corners
 # ------------------------------------------------------------------------------
-#
-# Reads the records and proofs that `make library` left at each corner and
-# writes one report across them: each pin's value at every corner beside the
-# shipped one, the kit median per class, the path check and the .ac check per
-# pin, and the written cells. Its checks against signoff/pending are those no
-# single corner can make: the rise and fall swap fault is judged on every
-# measured pin of every corner.
 
 import sys
 from pathlib import Path
@@ -15,12 +8,9 @@ from pathlib import Path
 import pandas as pd
 
 from clampcap.method import command_line, kit, records
-from clampcap.method.records import read_frame
-from clampcap.verdict import gates, report
+from clampcap.verdict import gates, pending, report
 
-RULE       = "-" * 78
-FIGURES    = ("capacitance", "rise_capacitance", "fall_capacitance")
-PRESENT_KEY = "clampcap:liberty:{corner}/present"
+FIGURES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 
 class CornersError(RuntimeError):
@@ -30,25 +20,16 @@ class CornersError(RuntimeError):
 # ---- one corner --------------------------------------------------------------
 
 def _read(path, what):
-    if not Path(path).is_file():
-        raise CornersError(f"{what} missing: {path}")
-    frame = read_frame(path, what, CornersError)[0]
-    if frame.empty:
-        raise CornersError(f"{what} is empty: {path}")
-    return frame
+    return records.read_record(path, what, CornersError)
 
 
 def _numbers(frame, columns, what):
-    # report.numbers, with no blank allowed
-    try:
-        return report.numbers(frame, columns, what)
-    except report.ReportError as error:
-        raise CornersError(str(error)) from None
+    return report.numbers(frame, columns, what, error=CornersError)
 
 
 def _passes(frame, what):
     try:
-        return frame.assign(passes=gates._passes(frame["passes"]).to_numpy())
+        return frame.assign(passes=gates.passes_column(frame["passes"]).to_numpy())
     except gates.GateError as error:
         raise CornersError(f"{what}: {error}") from None
 
@@ -80,11 +61,9 @@ def read_corner(corner_name, record_dir=None, proof_dir=None):
     ac      = ac.assign(error_ff=pd.to_numeric(ac["error_ff"], errors="coerce"))
     gate_rows = _passes(_read(folder / "gates.csv", f"{corner_name} gates"),
                         f"{corner_name} gates")
-    listing = folder / "written_cells.txt"
-    if not listing.is_file():
-        raise CornersError(f"{corner_name} written cell list missing: {listing}")
+    written = gates.read_written(folder, f"{corner_name} written cell list", CornersError)
     return dict(summary=summary, values=values, medians=medians, path=path, ac=ac,
-                gates=gate_rows, written=listing.read_text().split())
+                gates=gate_rows, written=written)
 
 
 def read_corners(corner_names, record_dir=None, proof_dir=None):
@@ -102,7 +81,7 @@ def read_corners(corner_names, record_dir=None, proof_dir=None):
 def _pin_keys(data):
     keys = set()
     for corner in data.values():
-        keys |= {(c, p) for c, p in corner["summary"][["cell", "pin"]]
+        keys |= {(cell, pin) for cell, pin in corner["summary"][["cell", "pin"]]
                  .itertuples(index=False)}
     return sorted(keys)
 
@@ -139,8 +118,8 @@ def value_table(data):
 
 def median_table(data):
     """Median absolute error (%) per pin class and corner."""
-    classes = sorted({c for corner in data.values()
-                      for c in corner["medians"]["pin_class"]})
+    classes = sorted({pin_class for corner in data.values()
+                      for pin_class in corner["medians"]["pin_class"]})
     lines = [_header(data, f"{'pin class':<18}")]
     for pin_class in classes:
         cells = []
@@ -157,15 +136,16 @@ def median_table(data):
 
 def largest_by_magnitude(values):
     """The value of largest magnitude, the positive one on a tie."""
-    values = [float(v) for v in values]
-    return max(values, key=lambda v: (abs(v), v)) if values else float("nan")
+    values = [float(value) for value in values]
+    return max(values, key=lambda value: (abs(value), value)) if values else float("nan")
 
 
 def path_table(data):
     """Per core pin and corner: worst max and min error, worst driver error (%)."""
     lines = [_header(data, f"{'cell':<22} {'pin':<6} {'analysis':<8}")]
-    pins = sorted({(c, p) for corner in data.values()
-                   for c, p in corner["path"][["cell", "pin"]].itertuples(index=False)})
+    pins = sorted({(cell, pin) for corner in data.values()
+                   for cell, pin in corner["path"][["cell", "pin"]]
+                   .itertuples(index=False)})
     for cell, pin in pins:
         for analysis in ("max", "min"):
             cells = []
@@ -205,59 +185,56 @@ def written_table(data):
     lines = [f"{'corner':<22} {'written cells':<14} misses"]
     for name, corner in data.items():
         missing = corner["gates"][~corner["gates"]["passes"]]
-        pins = sorted({f"{c}/{p}" for c, p in missing[["cell", "pin"]]
+        pins = sorted({f"{cell}/{pin}" for cell, pin in missing[["cell", "pin"]]
                        .itertuples(index=False)})
         lines.append(f"{name:<22} {len(corner['written']):<14} "
                      f"{len(pins)} pin(s): " + (", ".join(pins) if pins else "none"))
     return "\n".join(lines)
 
 
-def _section(number, title, sentences, body):
-    return f"{number}. {title}\n{RULE}\n{sentences}\n\n{body}\n"
-
-
 def build_report(data):
     conditions = "\n".join(
-        f"{c.name:<22} {c.mos:<4} {c.rc:<8} {c.vdd:>5.2f} {c.iovdd:>6.2f} {c.temp:>6g}  "
-        f"sg13g2_stdcell_{c.stdcell}"
-        for c in (kit.corner(name) for name in data))
+        f"{corner.name:<22} {corner.mos:<4} {corner.rc:<8} {corner.vdd:>5.2f} "
+        f"{corner.iovdd:>6.2f} {corner.temp:>6g}  sg13g2_stdcell_{corner.stdcell}"
+        for corner in (kit.corner(name) for name in data))
     sections = [
         "clampcap report across corners\n"
         "generated by clampcap.corners from the records and proofs of `make library` "
         "at each corner below (`make corners`)\n",
-        _section(1, "Corners",
-                 "The table below gives each corner's sections, supplies (V), "
-                 "temperature (C) and the stdcell Liberty of the path check.",
-                 f"{'corner':<22} {'MOS':<4} {'RES/CAP':<8} {'vdd':>5} {'iovdd':>6} "
-                 f"{'temp':>6}  stdcell Liberty\n" + conditions),
-        _section(2, "Pin capacitance across corners",
-                 "The table below gives each pin's measured value over the shipped "
-                 "one (fF) at every corner: the mean capacitance, rise_capacitance "
-                 "and fall_capacitance that the candidate library holds. A * marks a "
-                 "cell of that corner's written library.",
-                 value_table(data)),
-        _section(3, "Kit median per class",
-                 "The table below gives the median absolute error (%) of every "
-                 "measured value of a pin class against the shipped library of the "
-                 "same corner; the limit is the specification's 25 % on the plain "
-                 "netlist.",
-                 median_table(data)),
-        _section(4, "Path check per pin",
-                 "The table below gives, per core pin and corner, the error (%) of "
-                 "OpenSTA's delay against ngspice of largest magnitude over the "
-                 "pin's states and edges, with the driver's own error on an ideal "
-                 "load in brackets; the limit is the specification's 10 %.",
-                 path_table(data)),
-        _section(5, ".ac check per pin",
-                 "The table below gives, per pin and corner, the .ac comparison of "
-                 "largest magnitude (fF) and the misses over all comparisons; the "
-                 "limit is the specification's 5 % or 10 fF.",
-                 ac_table(data)),
-        _section(6, "Written libraries",
-                 "The table below gives the count of written cells per corner and "
-                 "each pin that misses a gate; each such pin stands on "
-                 "signoff/pending keyed by cell, corner and pin.",
-                 written_table(data)),
+        report.section(1, "Corners",
+                        "The table below gives each corner's sections, supplies (V), "
+                        "temperature (C) and the stdcell Liberty of the path check.",
+                        f"{'corner':<22} {'MOS':<4} {'RES/CAP':<8} {'vdd':>5} "
+                        f"{'iovdd':>6} {'temp':>6}  stdcell Liberty\n" + conditions),
+        report.section(2, "Pin capacitance across corners",
+                        "The table below gives each pin's measured value over the shipped "
+                        "one (fF) at every corner: the mean capacitance, "
+                        "rise_capacitance and fall_capacitance that the candidate "
+                        "library holds. A * marks a cell of that corner's written "
+                        "library.",
+                        value_table(data)),
+        report.section(3, "Kit median per class",
+                        "The table below gives the median absolute error (%) of every "
+                        "measured value of a pin class against the shipped library of the "
+                        "same corner; the limit is the specification's 25 % on the plain "
+                        "netlist.",
+                        median_table(data)),
+        report.section(4, "Path check per pin",
+                        "The table below gives, per core pin and corner, the error (%) of "
+                        "OpenSTA's delay against ngspice of largest magnitude over the "
+                        "pin's states and edges, with the driver's own error on an ideal "
+                        "load in brackets; the limit is the specification's 10 %.",
+                        path_table(data)),
+        report.section(5, ".ac check per pin",
+                        "The table below gives, per pin and corner, the .ac comparison of "
+                        "largest magnitude (fF) and the misses over all comparisons; the "
+                        "limit is the specification's 5 % or 10 fF.",
+                        ac_table(data)),
+        report.section(6, "Written libraries",
+                        "The table below gives the count of written cells per corner and "
+                        "each pin that misses a gate; each such pin stands on "
+                        "signoff/pending keyed by cell, corner and pin.",
+                        written_table(data)),
     ]
     return "\n".join(sections)
 
@@ -265,20 +242,14 @@ def build_report(data):
 # ---- checks against signoff/pending ------------------------------------------
 
 def all_summaries(data):
+    """Every measured pin of every corner, with its corner."""
     return pd.concat([corner["summary"].assign(corner=name)
                       for name, corner in data.items()], ignore_index=True)
 
 
 def check_pending(data, pending_path):
     """Problems that no single corner can find."""
-    rows, problems = gates.read_pending(pending_path)
-    problems += gates.check_swap_row(all_summaries(data), pending_path)
-    for name in data:
-        key = PRESENT_KEY.format(corner=name)
-        if key in rows:
-            problems.append(f"{key}: {name} is built, its present row must leave "
-                            f"the pending list")
-    return problems
+    return pending.check_corners(list(data), all_summaries(data), pending_path)
 
 
 # ---- command line ------------------------------------------------------------
@@ -307,7 +278,7 @@ def main(argv=None):
             Path(args.out).parent.mkdir(parents=True, exist_ok=True)
             Path(args.out).write_text(build_report(data))
             print(f"corners: {args.out}")
-    except (CornersError, gates.GateError, kit.KitError) as error:
+    except (CornersError, pending.PendingError, kit.KitError) as error:
         print(f"corners: {error}", file=sys.stderr)
         return 1
     except OSError as error:

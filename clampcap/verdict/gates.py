@@ -2,7 +2,6 @@
 # gates.py                   accuracy gates, written cells and miss list
 # ------------------------------------------------------------------------------
 
-import re
 import sys
 from pathlib import Path
 
@@ -10,11 +9,11 @@ import pandas as pd
 
 from clampcap.liberty import reader
 from clampcap.method import command_line, kit, records
-from clampcap.method.records import read_frame
 from clampcap.proofs import yosys_map
+from clampcap.verdict import pending
 
 CORE_CLASSES = ("core data", "core enable")
-MISS_NAME   = "written"
+WRITTEN_LIST = "written_cells.txt"
 
 
 class GateError(RuntimeError):
@@ -23,20 +22,22 @@ class GateError(RuntimeError):
 
 # ---- inputs ------------------------------------------------------------------
 
-def _read(path, what):
-    frame, _ = read_frame(path, what, GateError)
-    if frame.empty:
-        raise GateError(f"{what} is empty: {path}")
-    return frame
-
-
-def _passes(column):
+def passes_column(column):
+    """A passes column as booleans; anything but true or false fails."""
     if column.dtype == bool:
         return column
     text = column.astype(str).str.strip().str.lower()
     if not text.isin(["true", "false"]).all():
         raise GateError(f"passes column holds {sorted(set(text))}")
     return text == "true"
+
+
+def read_written(folder, what, error=GateError):
+    """Written cells of a corner, from the list the gates leave."""
+    path = Path(folder) / WRITTEN_LIST
+    if not path.is_file():
+        raise error(f"{what} missing: {path}")
+    return path.read_text().split()
 
 
 # ---- causes named by the design review ---------------------------------------
@@ -64,12 +65,13 @@ def _state(row):
 def _ac_row(ac):
     """Gate row of the .ac check: the comparison furthest from .ac."""
     errors = pd.to_numeric(ac["error_ff"], errors="coerce")
-    passes = bool(_passes(ac["passes"]).all())
+    passes = bool(passes_column(ac["passes"]).all())
     if errors.notna().sum() == 0:
         notes = sorted(set(ac.get("note", pd.Series(dtype=str)).dropna().astype(str)))
         return dict(passes=False, figure="no comparison ran: "
-                                         + ("; ".join(n for n in notes if n) or "no note"))
-    # worst among the comparisons that ran; a NaN would win argmax
+                                         + ("; ".join(note for note in notes if note)
+                                            or "no note"))
+    # argmax would pick a NaN, so only the comparisons that ran compete
     ran   = errors.notna().to_numpy()
     worst = ac[ran].iloc[int(errors[ran].abs().to_numpy().argmax())]
     place = "the window" if worst["kind"] == "window" else f"{worst['bias_pct']:g} %"
@@ -78,7 +80,7 @@ def _ac_row(ac):
     if errors.isna().any():
         passes = False
         figure += f", {int(errors.isna().sum())} comparison(s) did not run"
-    failed = ac[~_passes(ac["passes"]).to_numpy()]
+    failed = ac[~passes_column(ac["passes"]).to_numpy()]
     notes = sorted(set(failed.get("note", pd.Series(dtype=str)).dropna().astype(str)) - {""})
     if notes:
         figure += f"; {notes[0]}"
@@ -102,12 +104,13 @@ def decide(summary, ac_rows, medians, kit_values, path_rows):
         if len(median) != 1:
             raise GateError(f"{where}: {len(median)} kit median rows for {pin_class}")
         median = median.iloc[0]
+        median_passes = passes_column(pd.Series([median["passes"]])).iloc[0]
         own = kit_values[(kit_values["cell"] == cell) & (kit_values["pin"] == name)]
         own_figure = own.loc[own["figure"] == "capacitance", "error_pct"]
         if len(own_figure) != 1:
             raise GateError(f"{where}: {len(own_figure)} kit comparisons of capacitance")
         rows.append(dict(cell=cell, pin=name, pin_class=pin_class, gate="kit_median",
-                         passes=bool(_passes(pd.Series([median["passes"]])).iloc[0]),
+                         passes=bool(median_passes),
                          figure=f"class {pin_class} median {median['median_abs_error_pct']:.1f} %"
                                 f", capacitance {float(own_figure.iloc[0]):+.1f} %",
                          limit=f"{median['limit_pct']:.0f} % {median['netlist']}"))
@@ -121,7 +124,7 @@ def decide(summary, ac_rows, medians, kit_values, path_rows):
                 raise GateError(f"{where}: path check error is not a number")
             worst = path.iloc[int(errors.abs().to_numpy().argmax())]
             rows.append(dict(cell=cell, pin=name, pin_class=pin_class, gate="path_check",
-                             passes=bool(_passes(path["passes"]).all()),
+                             passes=bool(passes_column(path["passes"]).all()),
                              figure=f"{worst['error_pct']:+.1f} % {worst['edge']} "
                                     f"{worst['analysis']}{_state(worst)}, driver alone "
                                     f"{worst['driver_error_pct']:+.1f} %",
@@ -133,142 +136,6 @@ def decide(summary, ac_rows, medians, kit_values, path_rows):
     written = sorted(cells[cells].index)
     misses = gates[~gates["passes"]].copy()
     return gates, written, misses
-
-
-# ---- signoff/pending ---------------------------------------------------------
-
-KEY_FORM     = re.compile(r"^[A-Za-z0-9_.*+-]+:[A-Za-z0-9_.*/+-]+(:[A-Za-z0-9_.*/+-]+)?$")
-WRITTEN_FORM = re.compile(rf"^{MISS_NAME}:([^/:\s]+)/([^/:\s]+)/([^/:\s]+)$")
-YOSYS_KEY    = "proof:yosys_map/{corner}"
-PATH_KEY     = "proof:path_check/{corner}"
-
-
-def pending_key(corner_name, cell, pin):
-    return f"{MISS_NAME}:{cell}/{corner_name}/{pin}"
-
-
-def _reason(rows):
-    return "; ".join(f"{row['gate']}: {row['figure']}, limit {row['limit']}; "
-                     f"{row['cause']}" for _, row in rows.iterrows())
-
-
-def pending_rows(corner_name, misses):
-    """One row per missing pin, keyed by cell, corner and pin."""
-    return [f"{pending_key(corner_name, cell, pin):<58} {_reason(rows)}"
-            for (cell, pin), rows in misses.groupby(["cell", "pin"], sort=True)]
-
-
-def read_pending(pending_path):
-    """{key: reason} of signoff/pending, and a problem per bad line."""
-    path = Path(pending_path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise GateError(f"pending list {path} does not read: {error.strerror}") from None
-    rows, problems = {}, []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        key, _, reason = line.strip().partition(" ")
-        where = f"{path} line {number} ({line.strip()[:60]!r})"
-        if not KEY_FORM.match(key):
-            problems.append(f"{where}: key is not in signoff's form NAME:CHECK[:ITEM]")
-        elif not reason.strip():
-            problems.append(f"{where}: row has no reason")
-        elif key.startswith(f"{MISS_NAME}:") and not WRITTEN_FORM.match(key):
-            problems.append(f"{where}: a {MISS_NAME} row is keyed by cell, corner and pin")
-        elif key in rows:
-            problems.append(f"{where}: key stands twice")
-        else:
-            rows[key] = reason.strip()
-    return rows, problems
-
-
-def _proof_row(rows, key, judged, what):
-    if not judged and key not in rows:
-        return [f"the {what} judged nothing: {key} must stand on the pending list"]
-    if judged and key in rows:
-        return [f"the {what} judged {', '.join(judged)}: {key} must leave the "
-                "pending list"]
-    return []
-
-
-def check_pending(corner_name, misses, pending_path, yosys_judged=None,
-                  path_judged=None):
-    """Problems of the miss list and the proofs against signoff/pending.
-
-    yosys_judged and path_judged name what each proof judged; a proof that
-    judged nothing stands on the list under its own key (design review R20).
-    """
-    rows, problems = read_pending(pending_path)
-    expected = set()
-    for (cell, pin), group in misses.groupby(["cell", "pin"], sort=True):
-        key = pending_key(corner_name, cell, pin)
-        expected.add(key)
-        if key not in rows:
-            problems.append(f"miss not on the pending list: {key}")
-            continue
-        for _, row in group.iterrows():
-            numbers = re.findall(r"[-+]?\d+\.\d", row["figure"])
-            if f"{row['gate']}:" not in rows[key]:
-                problems.append(f"{key}: pending row does not name the gate {row['gate']}")
-            elif numbers and numbers[0] not in rows[key]:
-                problems.append(f"{key}: pending row does not give the measured "
-                                f"{numbers[0]} of {row['gate']}")
-            elif f"limit {row['limit']}" not in rows[key]:
-                problems.append(f"{key}: pending row does not give the limit "
-                                f"{row['limit']} of {row['gate']}")
-    for key in rows:
-        match = WRITTEN_FORM.match(key)
-        if match and match.group(2) == corner_name and key not in expected:
-            problems.append(f"pending row with no miss behind it: {key}")
-    if yosys_judged is not None:
-        problems += _proof_row(rows, YOSYS_KEY.format(corner=corner_name),
-                               yosys_judged, "Yosys map")
-    if path_judged is not None:
-        problems += _proof_row(rows, PATH_KEY.format(corner=corner_name),
-                               path_judged, "path check")
-    return problems
-
-
-# ---- rise and fall swap fault ------------------------------------------------
-
-SWAP_KEY = "plan:fault:rise_fall_swap"
-
-
-def swap_tolerance_ff(rise, fall):
-    # the specification's tolerance: 5 % or 10 fF, whichever is larger
-    return max(0.05 * max(rise, fall), 10.0)
-
-
-def largest_edge_difference(summary):
-    """The pin nearest the swap tolerance: (row, difference in fF)."""
-    rise, fall = summary["rise_capacitance_ff"], summary["fall_capacitance_ff"]
-    difference = (rise - fall).abs().to_numpy()
-    tolerance  = [swap_tolerance_ff(r, f) for r, f in zip(rise, fall)]
-    position   = int((difference / tolerance).argmax())
-    return summary.iloc[position], float(difference[position])
-
-
-def check_swap_row(summary, pending_path):
-    """The swap fault stays pending only while no measured pin qualifies.
-
-    summary holds every measured pin of every built corner, with its corner.
-    """
-    row, difference = largest_edge_difference(summary)
-    tolerance = swap_tolerance_ff(row["rise_capacitance_ff"], row["fall_capacitance_ff"])
-    lines = [l for l in Path(pending_path).read_text().splitlines() if l.startswith(SWAP_KEY)]
-    if difference > tolerance:
-        return [f"{row['cell']}/{row['pin']} differs by {difference:.2f} fF, over the swap "
-                f"tolerance: the swap fault must run, not stand on the pending list"] \
-            if lines else []
-    if not lines:
-        return [f"{SWAP_KEY} missing while no pin qualifies"]
-    where = f"{row['cell']} {row['pin']} at {row['corner']}"
-    if f"{difference:.2f} fF" not in lines[0] or where not in lines[0]:
-        return [f"{SWAP_KEY} does not give the largest measured difference, "
-                f"{difference:.2f} fF on {where}"]
-    return []
 
 
 # ---- written library against the gates --------------------------------------
@@ -290,6 +157,8 @@ def check_written(written_lib, gates):
     return problems
 
 
+# ---- one corner --------------------------------------------------------------
+
 def run_gates(corner_name, proof_dir=None, record_dir=None):
     folder = Path(proof_dir or kit.proof_dir()) / corner_name
     record_dir = Path(record_dir or kit.record_dir())
@@ -297,16 +166,19 @@ def run_gates(corner_name, proof_dir=None, record_dir=None):
         summary, _, _ = records.check_records(Path(record_dir) / corner_name, corner_name)
     except records.RecordError as error:
         raise GateError(str(error)) from None
-    ac_rows    = _read(folder / "ac_check.csv", ".ac check")
-    medians    = _read(folder / "kit_median.csv", "kit median")
-    kit_values = _read(folder / "kit_values.csv", "kit comparison")
-    path_rows, _ = read_frame(folder / "path_check.csv", "path check", GateError)
+    ac_rows    = records.read_record(folder / "ac_check.csv", ".ac check", GateError)
+    medians    = records.read_record(folder / "kit_median.csv", "kit median", GateError)
+    kit_values = records.read_record(folder / "kit_values.csv", "kit comparison",
+                                     GateError)
+    # a corner with no core pin leaves an empty path record
+    path_rows  = records.read_record(folder / "path_check.csv", "path check", GateError,
+                                     allow_empty=True)
     gates, written, misses = decide(summary, ac_rows, medians, kit_values, path_rows)
-    path_judged = sorted({f"{c}/{p}" for c, p in
+    path_judged = sorted({f"{cell}/{pin}" for cell, pin in
                           path_rows[["cell", "pin"]].itertuples(index=False)})
     gates.to_csv(folder / "gates.csv", index=False)
     misses.to_csv(folder / "misses.csv", index=False)
-    (folder / "written_cells.txt").write_text("".join(f"{c}\n" for c in written))
+    (folder / WRITTEN_LIST).write_text("".join(f"{cell}\n" for cell in written))
     return summary, gates, written, misses, path_judged
 
 
@@ -320,6 +192,8 @@ def yosys_judged(corner_name, proof_dir=None):
         raise GateError(str(error)) from None
     return cells
 
+
+# ---- command line ------------------------------------------------------------
 
 def main(argv=None):
     parser = command_line.Parser(prog="python3 -m clampcap.verdict.gates",
@@ -342,12 +216,12 @@ def main(argv=None):
         problems = []
         if args.pending:
             # the swap row is judged across corners by clampcap.verdict.corners
-            problems += check_pending(corner_name, misses, args.pending,
-                                      yosys_judged(corner_name, args.proofs),
-                                      path_judged)
+            problems += pending.check_corner(corner_name, misses, args.pending,
+                                             yosys_judged(corner_name, args.proofs),
+                                             path_judged)
         if args.written:
             problems += check_written(args.written, gates)
-    except (GateError, kit.KitError) as error:
+    except (GateError, pending.PendingError, kit.KitError) as error:
         print(f"gates: {error}", file=sys.stderr)
         return 1
     except OSError as error:
@@ -355,7 +229,7 @@ def main(argv=None):
         return 1
     print(gates.drop(columns=["pin_class", "cause"]).to_string(index=False))
     print(f"written cells: {', '.join(written) if written else 'none'}")
-    for line in pending_rows(corner_name, misses):
+    for line in pending.pending_rows(corner_name, misses):
         print(f"miss: {line}")
     for problem in problems:
         print(f"gates: {problem}", file=sys.stderr)

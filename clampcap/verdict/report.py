@@ -8,7 +8,6 @@ from pathlib import Path
 import pandas as pd
 
 from clampcap.method import command_line, kit, records
-from clampcap.method.records import read_frame
 from clampcap.proofs import yosys_map
 from clampcap.verdict import gates
 
@@ -21,29 +20,27 @@ class ReportError(RuntimeError):
 
 # ---- records -----------------------------------------------------------------
 
-def _read(path, what):
-    if not Path(path).is_file():
-        raise ReportError(f"{what} missing: {path}")
-    return read_frame(path, what, ReportError)[0]
+def _read(path, what, allow_empty=False):
+    return records.read_record(path, what, ReportError, allow_empty)
 
 
-def numbers(frame, columns, what, blank=()):
+def numbers(frame, columns, what, blank=(), error=ReportError):
     """Numeric columns as numbers; text fails, a blank only where allowed."""
     frame = frame.copy()
     for column in columns:
         if column not in frame.columns:
-            raise ReportError(f"{what}: column {column} missing")
+            raise error(f"{what}: column {column} missing")
         text = frame[column].astype(str).str.strip()
         values = pd.to_numeric(frame[column], errors="coerce")
         empty = frame[column].isna() | text.isin(["", "nan", "NaN"])
         bad = values.isna() & ~empty
         if bad.any():
             row = int(bad.to_numpy().nonzero()[0][0])
-            raise ReportError(f"{what}: {column} is {frame[column].iloc[row]!r} at row "
-                              f"{row + 2}, not a number")
+            raise error(f"{what}: {column} is {frame[column].iloc[row]!r} at row "
+                        f"{row + 2}, not a number")
         if column not in blank and empty.any():
             row = int(empty.to_numpy().nonzero()[0][0])
-            raise ReportError(f"{what}: {column} is blank at row {row + 2}")
+            raise error(f"{what}: {column} is blank at row {row + 2}")
         frame[column] = values
     return frame
 
@@ -62,20 +59,21 @@ def ramp_kinds(ac):
 
 
 def _table(frame, columns):
-    missing = [c for c in columns if c not in frame.columns]
+    missing = [column for column in columns if column not in frame.columns]
     if missing:
         raise ReportError(f"report columns missing: {', '.join(missing)}")
-    return frame[columns].to_string(index=False, float_format=lambda v: f"{v:.2f}")
+    return frame[columns].to_string(index=False, float_format=lambda value: f"{value:.2f}")
 
 
-def _section(number, title, sentences, body):
+def section(number, title, sentences, body):
+    """A numbered report section: title, rule, sentences and body."""
     return f"{number}. {title}\n{RULE}\n{sentences}\n\n{body}\n"
 
 
 # ---- sections ----------------------------------------------------------------
 
 def path_body(proofs, summary):
-    frame = _read(proofs / "path_check.csv", "path check record")
+    frame = _read(proofs / "path_check.csv", "path check record", allow_empty=True)
     core = summary[summary["pin_class"].isin(gates.CORE_CLASSES)]
     if frame.empty:
         if not core.empty:
@@ -110,7 +108,9 @@ def yosys_body(proofs, corner_name):
 
 
 def three_state_body(proofs):
-    frame = _read(proofs / "three_state_check.csv", "three-state check record")
+    # an empty record fails below, naming every cell with an enable
+    frame = _read(proofs / "three_state_check.csv", "three-state check record",
+                  allow_empty=True)
     frame = numbers(frame, ["c2p", "rail_v", "pad_v", "current_a", "limit_a",
                             "resistor_ohm"], "three-state check record")
     # every cell with an enable, measured here or not
@@ -149,11 +149,8 @@ def build_report(corner_name, record_dir=None, proof_dir=None):
     values  = numbers(_read(proofs / "kit_values.csv", "kit comparison record"),
                       ["measured_ff", "shipped_ff", "error_pct"], "kit comparison record")
     gate_rows = _read(proofs / "gates.csv", "gates record")
-    misses  = _read(proofs / "misses.csv", "miss record")
-    written_list = proofs / "written_cells.txt"
-    if not written_list.is_file():
-        raise ReportError(f"written cell list missing: {written_list}")
-    written = written_list.read_text().split()
+    misses  = _read(proofs / "misses.csv", "miss record", allow_empty=True)
+    written = gates.read_written(proofs, "written cell list", ReportError)
 
     hashes = " ".join(sorted(set(" ".join(summary["deck_hash"].astype(str)).split())))
     sections = [f"clampcap report, corner {corner_name}\n"
@@ -165,7 +162,7 @@ def build_report(corner_name, record_dir=None, proof_dir=None):
                 f"and of the ngspice version. Equal hashes mean equal runs.\n"]
 
     ramps = ramps.sort_values(["cell", "pin", "state", "slew_ns", "edge"])
-    sections.append(_section(1, "Window capacitance per slew",
+    sections.append(section(1, "Window capacitance per slew",
         "The table below gives each ramp's window capacitance with its static and "
         "Miller parts (fF). miller_note says whether the window charge was split at "
         "the first stage's 50 % crossing (split), or why not: t50 after window, no "
@@ -173,12 +170,12 @@ def build_report(corner_name, record_dir=None, proof_dir=None):
         "of ngspice time points of the run that holds the ramp.",
         _table(ramps, ["cell", "pin", "state", "slew_ns", "edge", "capacitance_ff",
                        "static_ff", "miller_ff", "miller_note", "points"])))
-    sections.append(_section(2, "Written values",
+    sections.append(section(2, "Written values",
         "The table below gives the written mean, range and capacitance of each pin (fF).",
         _table(summary, ["cell", "pin", "pin_class", "rise_capacitance_ff",
                          "fall_capacitance_ff", "rise_min_ff", "rise_max_ff",
                          "fall_min_ff", "fall_max_ff", "capacitance_ff"])))
-    sections.append(_section(3, ".ac admittance check",
+    sections.append(section(3, ".ac admittance check",
         "The table below compares the .ac capacitance at 1 MHz with the ramp at three "
         "bias points and over the window; the limit is the specification's 5 % or "
         "10 fF. gain is the first stage's small-signal gain d v(stage) / d v(pin) at "
@@ -197,32 +194,32 @@ def build_report(corner_name, record_dir=None, proof_dir=None):
         _table(ac, ["cell", "pin", "state", "kind", "edge", "bias_pct", "gain", "ac_ff",
                     "ac_repaired_ff", "ramp_kind", "slew_ns", "ramp_over_tau",
                     "ramp_ff", "error_ff", "error_pct", "passes"])))
-    sections.append(_section(4, "Kit median",
+    sections.append(section(4, "Kit median",
         "The first table gives each written value against the shipped one; the second "
         "the median of the absolute error over every measured value of a pin class.",
         _table(values, ["cell", "pin", "figure", "measured_ff", "shipped_ff", "error_pct"])
         + "\n\n" + _table(medians, ["pin_class", "netlist", "values", "cells",
                                     "median_abs_error_pct", "median_error_pct",
                                     "limit_pct", "passes"])))
-    sections.append(_section(5, "Path check",
+    sections.append(section(5, "Path check",
         "The table below gives sg13g2_buf_1's delay into each core pin in OpenSTA's min "
         "and max analysis against ngspice, with the driver's own error on an ideal "
         "load of the value OpenSTA used; the limit is the specification's 10 %.",
         path_body(proofs, summary)))
-    sections.append(_section(6, "Gates and written library",
+    sections.append(section(6, "Gates and written library",
         "The table below gives each gate per pin; a cell is written only where every "
         "pin passes every gate.",
         _table(gate_rows, ["cell", "pin", "gate", "passes", "figure", "limit"])
         + f"\n\nwritten cells: {', '.join(written) if written else 'none'}"))
-    sections.append(_section(7, "Misses",
+    sections.append(section(7, "Misses",
         "The lines below give each gate that a pin misses, with its measured error, "
         "the limit and the cause that the design review names. Each missing pin "
         "leaves its cell out of the written library and stands on signoff/pending.",
         miss_lines(misses)))
-    sections.append(_section(8, "Yosys map",
+    sections.append(section(8, "Yosys map",
         "The lines below are the Yosys map result on the written library.",
         yosys_body(proofs, corner_name)))
-    sections.append(_section(9, "Three-state check",
+    sections.append(section(9, "Three-state check",
         "The table below gives, for each cell with c2p_en, the operating point with "
         "c2p_en low and c2p at each level, the pad pulled to each rail through the "
         "resistor: its voltage and the current it draws (nA, into the pad). A pad in "
