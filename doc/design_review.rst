@@ -104,7 +104,7 @@ and what covers it.
      - no pin qualifies for the swap fault
      - the fault stays pending with the largest measured difference; make check
        fails when a pin qualifies and the fault still stands on the list
-     - test_gates: test_swap_fault_must_run_once_a_pin_qualifies; pending row
+     - test_pending: test_swap_fault_must_run_once_a_pin_qualifies; pending row
        plan:fault:rise_fall_swap (0.51 fF on the sg13g2_IOPadIn pad)
    * - R10
      - leaving out a pin breaks the cell; header defaults hide missing loads
@@ -284,7 +284,7 @@ first sample (R17 to R20) and of its review of issues 5 to 7 (R21 to R26).
        judged something; the report fails on a missing record; a deck on the
        kit's diode cards must print the kit's tt
      - test_yosys_map: test_library_without_pads_is_not_judged;
-       test_gates: test_proof_row_stands_while_the_proof_judges_nothing (Yosys
+       test_pending: test_proof_row_stands_while_the_proof_judges_nothing (Yosys
        map and path check);
        test_report: test_missing_proof_record_fails;
        test_runner: test_kit_card_deck_that_prints_no_tt_fails
@@ -386,7 +386,7 @@ the code already kept.
      - every row needs a key in signoff's form and a reason; a written row is
        keyed by cell, corner and pin and gives each missed gate, its measured
        figure and its limit
-     - test_gates: test_bad_pending_line_fails_naming_the_line,
+     - test_pending: test_bad_pending_line_fails_naming_the_line,
        test_pending_rows_must_carry_every_miss,
        test_pending_list_that_does_not_read_fails
    * - I5
@@ -589,7 +589,7 @@ each row names.
        one nearest its tolerance of 5 % or 10 fF
      - the pick weighs each difference by its own tolerance; the largest is
        now 1.02 fF (3.5 %) on c2p of sg13g2_IOPadInOut4mA
-     - test_gates: test_swap_row_weighs_the_difference_by_its_tolerance (both
+     - test_pending: test_swap_row_weighs_the_difference_by_its_tolerance (both
        orders); pending row plan:fault:rise_fall_swap
    * - B8
      - the gates picked the worst .ac and path row by index label; rows of
@@ -696,7 +696,8 @@ names, gathered by ``make corners`` in reports/clampcap_corners.txt.
      - the rise and fall swap fault row was judged per corner, so six corners
        would each ask for their own largest difference
      - the row is judged across every built corner and names the corner
-     - test_gates: test_swap_row_is_judged_across_corners (both orders);
+     - test_pending: test_swap_row_is_judged_across_corners (both orders),
+       test_present_row_of_a_built_corner_fails;
        test_corners: test_present_row_of_a_built_corner_fails
    * - K8
      - the path check misses on all eight core pins in the max analysis at
