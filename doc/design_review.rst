@@ -9,18 +9,10 @@ clampcap design review
 1. Scope
 ========
 
-This is the project's own review table. It holds one row per finding: the
-findings of the clampcap design review (R1 to R16 of its findings, R17 to R20
-of its review after the first sample, R21 to R26 of its review of issues 5 to
-7), the five cases of the second review of the plan (C1 to C5), the findings
-made while the first sample was built (F1 to F3), the repairs of the first
-review (issue 7, rows I1 to I11), the findings of the bidirectional and
-three-state cells (issue 8, rows B1 to B10) and those of the six shipped
-corners (issue 9, rows K1 to K9). Each row names the test or run
-that covers it, or the signoff/pending row under which it stands while it is
-not built.
-Figures are from ``make library`` on typ_1p2V_3p3V_25C unless a row names
-another run.
+The tables below hold one row per finding of the project's reviews and issues,
+each with its fix and the test or run that covers it, or the signoff/pending
+row under which it stands while it is not built. Figures are from ``make
+library`` on typ_1p2V_3p3V_25C unless a row names another run.
 
 2. Design review findings
 =========================
