@@ -1,8 +1,12 @@
 # ------------------------------------------------------------------------------
-# test_runner.py             failure rules and cache key of the runner
+# test_runner.py             failure rules, cache and deck pool of the runner
 # ------------------------------------------------------------------------------
 
+import os
+import re
 import shutil
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -206,7 +210,8 @@ def test_dc_sweep_down_matches_a_sweep_up(tmp_path):
     # the first stage has no hysteresis, so the sweep's direction is free
     pin = next(p for p in kit.load_pins() if p.key == "sg13g2_IOPadOut4mA/c2p")
     down = decks.dc_deck(pin, {}, TYPICAL, netlist=kit.io_netlist())
-    line = next(l for l in down.text.splitlines() if l.startswith("dc vpin"))
+    line = next(text for text in down.text.splitlines()
+                if text.startswith("dc vpin"))
     _, _, high, low, step = line.split()
     up = Deck(down.name + "_up", down.text.replace(line, f"dc vpin {low} {high} {step[1:]}"),
               down.outputs, repaired=down.repaired, files=down.files)
@@ -400,3 +405,228 @@ def test_ngspice_missing_from_path_is_one_line(monkeypatch, tmp_path, folder):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(runner.RunError, match="ngspice is not on PATH"):
         runner.execute(diode_deck(repaired=True), folder)
+
+
+# ---- deck pool ---------------------------------------------------------------
+# runner.run is replaced by a fake, so no ngspice runs here: each fake deck
+# returns a result, raises its planted failure, or waits for its turn.
+
+def pool_deck(name):
+    return Deck(name, f"* {name}\n.end\n", [], repaired=False)
+
+
+def pool_result(deck, cached=False, seconds=1.0):
+    return runner.RunResult(deck.name, f"{deck.name}_key", Path(deck.name), cached=cached,
+                            seconds=seconds)
+
+
+def fake_runs(monkeypatch, behaviour=None):
+    """runner.run replaced; every call noted as (deck, check, force, cache_dir)."""
+    calls, lock = [], threading.Lock()
+    behaviour = behaviour or {}
+
+    def run(deck, check=None, force=False, cache_dir=None):
+        with lock:
+            calls.append((deck.name, check, force, cache_dir))
+        action = behaviour.get(deck.name)
+        if action is not None:
+            return action(deck)
+        return pool_result(deck)
+
+    monkeypatch.setattr(runner, "run", run)
+    return calls
+
+
+def planted(reason):
+    def fail(deck):
+        raise runner.RunError(deck.name, reason, log=Path(f"{deck.name}.log"))
+    return fail
+
+
+@pytest.mark.parametrize("completion", [("deck_a", "deck_b", "deck_c"),
+                                        ("deck_c", "deck_b", "deck_a")],
+                         ids=["submitted order", "reversed order"])
+def test_results_keyed_by_deck_whatever_the_completion_order(monkeypatch, completion):
+    # each deck waits for its turn; the progress line of one releases the next
+    turns = {name: threading.Event() for name in completion}
+    turns[completion[0]].set()
+
+    def in_turn(deck):
+        assert turns[deck.name].wait(30), f"{deck.name} never released"
+        return pool_result(deck, seconds=float(completion.index(deck.name) + 1))
+
+    calls = fake_runs(monkeypatch, {name: in_turn for name in completion})
+    lines = []
+
+    def show(line):
+        lines.append(line)
+        if len(lines) < len(completion):
+            turns[completion[len(lines)]].set()
+
+    built = [pool_deck(name) for name in ("deck_a", "deck_b", "deck_c")]
+    progress = runner.Progress("pool", len(built), show)
+    results = runner.run_decks(built, workers=len(built), progress=progress)
+    assert sorted(results) == ["deck_a", "deck_b", "deck_c"]
+    assert list(results) == list(completion)
+    for name, result in results.items():
+        assert result.deck == name and result.key == f"{name}_key"
+        assert result.seconds == completion.index(name) + 1
+    assert [line.split()[2] for line in lines] == list(completion)
+    assert sorted(name for name, *_ in calls) == ["deck_a", "deck_b", "deck_c"]
+    progress.close()
+
+
+class WatchedPool(ThreadPoolExecutor):
+    """A pool that tells when its shutdown has cancelled the decks not started."""
+    shut = None
+
+    def shutdown(self, wait=True, *, cancel_futures=False):
+        super().shutdown(wait=False, cancel_futures=cancel_futures)
+        WatchedPool.shut.set()
+        if wait:
+            super().shutdown(wait=True)
+
+
+def test_first_failure_cancels_the_decks_not_started_and_raises(monkeypatch):
+    # one worker: deck_a fails, deck_b holds the worker until the shutdown has
+    # cancelled, so deck_c and deck_d never start
+    WatchedPool.shut = threading.Event()
+    monkeypatch.setattr(runner, "ThreadPoolExecutor", WatchedPool)
+
+    def hold(deck):
+        assert WatchedPool.shut.wait(30), "the pool was never shut down"
+        return pool_result(deck)
+
+    calls = fake_runs(monkeypatch, {"deck_a": planted("planted failure"),
+                                    "deck_b": hold})
+    built = [pool_deck(name) for name in ("deck_a", "deck_b", "deck_c", "deck_d")]
+    with pytest.raises(runner.RunError, match="deck deck_a: planted failure"):
+        runner.run_decks(built, workers=1, progress="pool")
+    started = [name for name, *_ in calls]
+    assert started[0] == "deck_a"
+    assert "deck_c" not in started and "deck_d" not in started
+
+
+@pytest.mark.parametrize("names", [("deck_a", "deck_m", "deck_z"),
+                                   ("deck_z", "deck_m", "deck_a")],
+                         ids=["submitted a to z", "submitted z to a"])
+def test_without_stop_every_deck_runs_and_a_failure_is_its_error(monkeypatch, capsys,
+                                                                 names):
+    calls = fake_runs(monkeypatch, {"deck_a": planted("first planted failure"),
+                                    "deck_z": planted("last planted failure")})
+    results = runner.run_decks([pool_deck(name) for name in names], workers=2,
+                               progress="pool", stop_on_failure=False)
+    assert sorted(results) == ["deck_a", "deck_m", "deck_z"]
+    assert isinstance(results["deck_a"], runner.RunError)
+    assert isinstance(results["deck_z"], runner.RunError)
+    assert results["deck_a"].reason == "first planted failure"
+    assert results["deck_z"].reason == "last planted failure"
+    assert isinstance(results["deck_m"], runner.RunResult)
+    failed = runner.failures(results)
+    assert [error.deck for error in failed] == ["deck_a", "deck_z"]
+    assert failed == [results["deck_a"], results["deck_z"]]
+    assert sorted(name for name, *_ in calls) == ["deck_a", "deck_m", "deck_z"]
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 3
+    assert {line.split(" ", 2)[2] for line in lines} == {
+        "deck_a failed, first planted failure", "deck_m 1.00 s",
+        "deck_z failed, last planted failure"}
+    assert sorted(line.split()[1] for line in lines) == ["1/3", "2/3", "3/3"]
+
+
+def test_failures_of_a_pool_without_one_is_empty():
+    results = {"deck_b": pool_result(pool_deck("deck_b")),
+               "deck_a": pool_result(pool_deck("deck_a"))}
+    assert runner.failures(results) == []
+
+
+def test_one_check_reaches_every_run(monkeypatch):
+    calls = fake_runs(monkeypatch)
+
+    def check(deck, folder):
+        pass
+
+    runner.run_decks([pool_deck("deck_a"), pool_deck("deck_b")], workers=2,
+                     check=check, progress=runner.Progress("pool", 2, lambda line: None),
+                     force=True, cache_dir=Path("elsewhere"))
+    assert sorted(calls, key=lambda call: call[0]) == [
+        ("deck_a", check, True, Path("elsewhere")),
+        ("deck_b", check, True, Path("elsewhere"))]
+
+
+def test_a_table_of_checks_reaches_each_deck_by_name(monkeypatch):
+    calls = fake_runs(monkeypatch)
+
+    def check_a(deck, folder):
+        pass
+
+    def check_b(deck, folder):
+        pass
+
+    runner.run_decks([pool_deck(name) for name in ("deck_a", "deck_b", "deck_c")],
+                     workers=3, check={"deck_b": check_b, "deck_a": check_a},
+                     progress=runner.Progress("pool", 3, lambda line: None))
+    reached = {name: check for name, check, _, _ in calls}
+    assert reached == {"deck_a": check_a, "deck_b": check_b, "deck_c": None}
+
+
+def test_a_deck_standing_twice_is_refused_before_any_run(monkeypatch):
+    calls = fake_runs(monkeypatch)
+    built = [pool_deck("deck_a"), pool_deck("deck_b"), pool_deck("deck_a")]
+    with pytest.raises(runner.RunError, match="deck deck_a: the deck stands twice"):
+        runner.run_decks(built, workers=2)
+    assert calls == []
+
+
+@pytest.mark.parametrize("workers", [0, -1, 1.5, True, "2"])
+def test_worker_counts_below_one_or_not_whole_are_refused(monkeypatch, workers):
+    calls = fake_runs(monkeypatch)
+    with pytest.raises(runner.RunError, match=re.escape(f"{workers!r} workers: at "
+                                                        "least one is needed")):
+        runner.worker_count(workers)
+    with pytest.raises(runner.RunError, match="at least one is needed"):
+        runner.run_decks([pool_deck("deck_a")], workers=workers)
+    assert calls == []
+
+
+def test_worker_count_of_one_and_of_none():
+    assert runner.worker_count(1) == 1
+    assert runner.worker_count(None) == len(os.sched_getaffinity(0))
+    assert runner.worker_count() == len(os.sched_getaffinity(0))
+
+
+# ---- progress ----------------------------------------------------------------
+
+def test_progress_line_of_a_run_a_cached_run_and_a_failure():
+    lines = []
+    progress = runner.Progress("tool", 4, lines.append)
+    progress.finished(pool_result(pool_deck("deck_one"), seconds=12.345))
+    progress.finished(pool_result(pool_deck("deck_two"), cached=True, seconds=9.0))
+    progress.failed("deck_three", "exit code 1")
+    progress.skipped("deck_four", "an earlier deck failed")
+    progress.close()
+    assert lines == ["tool: 1/4 deck_one 12.35 s", "tool: 2/4 deck_two cached",
+                     "tool: 3/4 deck_three failed, exit code 1",
+                     "tool: 4/4 deck_four not run, an earlier deck failed"]
+
+
+def test_progress_of_a_pool_prints_one_line_a_deck(monkeypatch, capsys):
+    fake_runs(monkeypatch, {"deck_b": lambda deck: pool_result(deck, cached=True)})
+    runner.run_decks([pool_deck("deck_a"), pool_deck("deck_b")], workers=1,
+                     progress="tool")
+    # one worker finishes deck_a first
+    assert capsys.readouterr().out.splitlines() == ["tool: 1/2 deck_a 1.00 s",
+                                                    "tool: 2/2 deck_b cached"]
+
+
+def test_progress_refuses_a_count_past_its_total_and_a_close_short_of_it():
+    lines = []
+    progress = runner.Progress("tool", 2, lines.append)
+    progress.finished(pool_result(pool_deck("deck_one")))
+    with pytest.raises(runner.RunError, match="tool: 1 decks accounted for, 2 counted"):
+        progress.close()
+    progress.failed("deck_two", "planted failure")
+    progress.close()
+    with pytest.raises(runner.RunError, match="deck deck_three: tool: deck 3 of 2 counted"):
+        progress.finished(pool_result(pool_deck("deck_three")))
+    assert lines == ["tool: 1/2 deck_one 1.00 s", "tool: 2/2 deck_two failed, planted failure"]
