@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
-# command_line.py            one-line failure check shared by tests
+# command_line.py            one-line failure and parser checks of tests
 # ------------------------------------------------------------------------------
+
+from clampcap.method import command_line as options
 
 
 def one_line_error(capsys, code):
@@ -11,3 +13,17 @@ def one_line_error(capsys, code):
     lines = captured.err.splitlines()
     assert len(lines) == 1, captured.err
     return lines[0]
+
+
+def parser_of(module, monkeypatch):
+    """The parser a module's main() builds, caught before it parses."""
+    caught = []
+
+    def parse(parser, argv, tool):
+        caught.append(parser)
+        return None
+
+    monkeypatch.setattr(options, "parse", parse)
+    assert module.main([]) == 1
+    assert len(caught) == 1
+    return caught[0]

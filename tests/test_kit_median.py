@@ -5,9 +5,9 @@
 import pandas as pd
 import pytest
 
-from command_line import one_line_error
+from command_line import one_line_error, parser_of
+from clampcap.liberty import reader
 from clampcap.method import kit
-from clampcap.liberty import writer as liberty_writer
 from clampcap.proofs import kit_median
 
 
@@ -97,7 +97,7 @@ def test_missing_or_garbled_inputs_fail():
 
 
 def test_shipped_values_read_from_the_kit():
-    shipped = liberty_writer.read_pin_capacitance(kit.io_liberty(kit.DEFAULT_CORNER))
+    shipped = reader.pin_capacitance(kit.io_liberty(kit.DEFAULT_CORNER))
     pad = shipped[(shipped["cell"] == "sg13g2_IOPadIn") & (shipped["pin"] == "pad")].iloc[0]
     # read by hand in the kit's sg13g2_io typ Liberty: capacitance : 0.220657 pF
     assert pad["capacitance"] == pytest.approx(220.657)
@@ -116,33 +116,46 @@ def test_histogram_per_class(tmp_path):
 CORNER = kit.DEFAULT_CORNER
 
 
-def summary_file(folder):
+def records_folder(folder):
+    """A records folder holding one measured pin as CORNER/summary.csv."""
     summary, _ = one_pin()
-    path = folder / "summary.csv"
-    summary.assign(corner=CORNER, cell="sg13g2_IOPadIn", pin="pad").to_csv(path, index=False)
-    return path
+    (folder / "records" / CORNER).mkdir(parents=True)
+    summary.assign(corner=CORNER, cell="sg13g2_IOPadIn", pin="pad").to_csv(
+        folder / "records" / CORNER / "summary.csv", index=False)
+    return folder / "records"
 
 
-def test_every_flag_has_a_help_text():
-    actions = [a for a in kit_median.arguments()._actions if a.dest != "help"]
-    assert {a.dest for a in actions} == {"corner", "summary", "out"}
+def test_every_flag_has_a_help_text(monkeypatch):
+    actions = [a for a in parser_of(kit_median, monkeypatch)._actions if a.dest != "help"]
+    assert {a.dest for a in actions} == {"corner", "records", "proofs"}
     assert all(a.help and len(a.help) > 10 for a in actions)
 
 
 @pytest.mark.parametrize("name", ["", " " + CORNER, "typ_9V_25C"])
 def test_cli_bad_corner(tmp_path, capsys, name):
-    code = kit_median.main(["--corner", name, "--summary", str(summary_file(tmp_path)),
-                            "--out", str(tmp_path / "proofs")])
+    code = kit_median.main(["--corner", name, "--records", str(records_folder(tmp_path)),
+                            "--proofs", str(tmp_path / "proofs")])
     assert f"unknown corner {name!r}" in one_line_error(capsys, code)
 
 
 @pytest.mark.parametrize("make", [lambda path: None, lambda path: path.mkdir()],
                          ids=["absent", "folder"])
 def test_cli_missing_summary(tmp_path, capsys, make):
-    make(tmp_path / "summary.csv")
-    code = kit_median.main(["--summary", str(tmp_path / "summary.csv"),
-                            "--out", str(tmp_path / "proofs")])
+    (tmp_path / "records" / CORNER).mkdir(parents=True)
+    make(tmp_path / "records" / CORNER / "summary.csv")
+    code = kit_median.main(["--records", str(tmp_path / "records"),
+                            "--proofs", str(tmp_path / "proofs")])
     assert "not found" in one_line_error(capsys, code)
+
+
+def test_cli_records_of_another_corner_only(tmp_path, capsys):
+    (tmp_path / "records" / "typ_1p5V_3p3V_25C").mkdir(parents=True)
+    one_pin()[0].to_csv(tmp_path / "records" / "typ_1p5V_3p3V_25C" / "summary.csv",
+                        index=False)
+    code = kit_median.main(["--records", str(tmp_path / "records"),
+                            "--proofs", str(tmp_path / "proofs")])
+    line = one_line_error(capsys, code)
+    assert f"{CORNER}/summary.csv not found" in line
 
 
 @pytest.mark.parametrize("content, message", [
@@ -150,9 +163,10 @@ def test_cli_missing_summary(tmp_path, capsys, make):
     (b"corner,cell,pin\n" + CORNER.encode() + b",x,p\n", "lacks column pin_class"),
 ])
 def test_cli_unreadable_summary(tmp_path, capsys, content, message):
-    (tmp_path / "summary.csv").write_bytes(content)
-    code = kit_median.main(["--summary", str(tmp_path / "summary.csv"),
-                            "--out", str(tmp_path / "proofs")])
+    (tmp_path / "records" / CORNER).mkdir(parents=True)
+    (tmp_path / "records" / CORNER / "summary.csv").write_bytes(content)
+    code = kit_median.main(["--records", str(tmp_path / "records"),
+                            "--proofs", str(tmp_path / "proofs")])
     assert message in one_line_error(capsys, code)
 
 
@@ -160,19 +174,21 @@ def test_cli_unreadable_summary(tmp_path, capsys, content, message):
 def test_cli_out_is_a_file(tmp_path, capsys, out, file):
     (tmp_path / file).parent.mkdir(parents=True, exist_ok=True)
     (tmp_path / file).write_text("a file\n")
-    code = kit_median.main(["--summary", str(summary_file(tmp_path)),
-                            "--out", str(tmp_path / out)])
+    code = kit_median.main(["--records", str(records_folder(tmp_path)),
+                            "--proofs", str(tmp_path / out)])
     assert f"{tmp_path / file} is not a folder" in one_line_error(capsys, code)
 
 
-def test_cli_bad_flag_in_one_line(capsys):
-    code = kit_median.main(["--netlist"])
+@pytest.mark.parametrize("arguments", [["--netlist"], ["--summary", "summary.csv"],
+                                       ["--out", "proofs"]])
+def test_cli_bad_flag_in_one_line(capsys, arguments):
+    code = kit_median.main(arguments)
     assert "unrecognized arguments" in one_line_error(capsys, code)
 
 
 def test_cli_writes_the_tables(tmp_path, capsys):
-    code = kit_median.main(["--summary", str(summary_file(tmp_path)),
-                            "--out", str(tmp_path / "proofs")])
+    code = kit_median.main(["--records", str(records_folder(tmp_path)),
+                            "--proofs", str(tmp_path / "proofs")])
     assert code == 0
     values = pd.read_csv(tmp_path / "proofs" / CORNER / "kit_values.csv")
     # capacitance 1 fF against the kit's 220.657 fF: -99.55 %

@@ -12,7 +12,6 @@
 import dataclasses
 import math
 import re
-import threading
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -20,17 +19,19 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from clampcap.method import characterise, kit, runner, staging
+from clampcap.method import characterise, decks, kit, runner, staging
 from clampcap.liberty import writer as liberty_writer
 from clampcap.proofs import path_check
 from clampcap.proofs.path_check import (PathCheckError, check_loads, error_pct,
-                                 expected_loads, measure_edge, parse_report,
-                                 within_limit)
+                                        expected_loads, measure_edge, parse_report,
+                                        within_limit)
+from command_line import parser_of
 
 CASES    = Path(__file__).resolve().parent / "cases" / "path"
 PADS     = CASES / "pads.lib"
 REVERSED = CASES / "reversed.lib"
 CORNER   = kit.DEFAULT_CORNER
+TYPICAL  = kit.corner(CORNER)
 
 # captured report, ps and fF
 CAPTURED = {("min", "rise"): (110.521398, 52.783281,  10.0),
@@ -73,6 +74,13 @@ def captured():
 
 def one_line(text):
     return len(text.strip().splitlines()) == 1 and "Traceback" not in text
+
+
+def records_folder(folder, records, corner=CORNER):
+    """A records folder holding these records as CORNER/summary.csv."""
+    (folder / corner).mkdir(parents=True, exist_ok=True)
+    records.to_csv(folder / corner / "summary.csv", index=False)
+    return folder
 
 
 # ---- gate --------------------------------------------------------------------
@@ -165,9 +173,8 @@ def test_swapped_analyses_or_edges_are_caught():
 
 
 def test_opensta_takes_the_first_end_of_a_reversed_range(tmp_path):
-    cor  = kit.corner(CORNER)
     pins = path_check.cell_pins(REVERSED, "sg13g2_IOPadOut4mA")
-    text = path_check.run_sta(tmp_path, "reversed", kit.stdcell_liberty(cor), REVERSED,
+    text = path_check.run_sta(tmp_path, "reversed", kit.stdcell_liberty(TYPICAL), REVERSED,
                               path_check.path_verilog("sg13g2_IOPadOut4mA", "c2p", pins),
                               "top")
     report = parse_report(text)
@@ -175,18 +182,17 @@ def test_opensta_takes_the_first_end_of_a_reversed_range(tmp_path):
     with pytest.raises(PathCheckError, match="min analysis rise"):
         check_loads(report, TEST_LOADS, "reversed")
     with pytest.raises(PathCheckError, match="reversed"):
-        path_check.path_check(CORNER, REVERSED, c2p_records(), work_dir=tmp_path)
+        path_check.path_check(TYPICAL, REVERSED, c2p_records(), work_dir=tmp_path)
 
 
 def test_opensta_failure_fails(tmp_path):
     garbled = tmp_path / "garbled.lib"
     garbled.write_text(PADS.read_text().replace("cell (sg13g2_IOPadIn) {", "cell (", 1))
-    cor = kit.corner(CORNER)
     with pytest.raises(PathCheckError):
-        path_check.run_sta(tmp_path, "garbled", kit.stdcell_liberty(cor), garbled,
+        path_check.run_sta(tmp_path, "garbled", kit.stdcell_liberty(TYPICAL), garbled,
                            path_check.ideal_verilog(), "ideal")
     with pytest.raises(PathCheckError, match="not found"):
-        path_check.path_check(CORNER, tmp_path / "absent.lib", c2p_records(),
+        path_check.path_check(TYPICAL, tmp_path / "absent.lib", c2p_records(),
                               work_dir=tmp_path)
 
 
@@ -195,14 +201,12 @@ def test_command_line_fails_without_its_library(tmp_path):
     assert path_check.main(["--corner", CORNER, "--liberty", absent]) == 1
 
 
-def test_records_without_a_core_pin_give_no_row(tmp_path):
+def test_records_without_a_core_pin_give_no_row(tmp_path, capsys):
     records = pad_records()
-    lines = []
-    frame = path_check.path_check(CORNER, PADS, records, work_dir=tmp_path,
-                                  progress=lines.append)
+    frame = path_check.path_check(TYPICAL, PADS, records, work_dir=tmp_path)
     assert frame.empty
     assert list(frame.columns) == list(path_check.COLUMNS)
-    assert lines == []
+    assert capsys.readouterr().out == ""
 
 
 @pytest.mark.parametrize("change, message", [
@@ -222,7 +226,7 @@ def test_records_of_another_corner_or_a_garbled_class_fail(tmp_path, change, mes
     elif change == "empty":
         records = records.iloc[0:0]
     with pytest.raises(PathCheckError, match=message):
-        path_check.path_check(CORNER, PADS, records, work_dir=tmp_path)
+        path_check.path_check(TYPICAL, PADS, records, work_dir=tmp_path)
 
 
 def test_an_input_left_floating_fails(tmp_path):
@@ -252,10 +256,10 @@ def test_a_pin_without_ranges_or_table_row_fails(tmp_path):
     library.write_text(head + "    pin (c2p_en) {\n      direction : \"input\";\n    }\n"
                        + tail.split("    }\n", 1)[1])
     with pytest.raises(PathCheckError, match="c2p_en"):
-        path_check.path_check(CORNER, library, enable_records(), work_dir=tmp_path)
+        path_check.path_check(TYPICAL, library, enable_records(), work_dir=tmp_path)
     records = enable_records().assign(cell="sg13g2_IOPadIn")
     with pytest.raises(PathCheckError, match="pin table holds 0 rows"):
-        path_check.path_check(CORNER, PADS, records, work_dir=tmp_path)
+        path_check.path_check(TYPICAL, PADS, records, work_dir=tmp_path)
 
 
 def test_pad_input_threshold_other_than_the_buffer_output_fails(tmp_path):
@@ -268,13 +272,11 @@ def test_pad_input_threshold_other_than_the_buffer_output_fails(tmp_path):
         path_check.check_pin_thresholds(values, library)
 
 
-def test_command_line_without_a_core_pin_writes_the_header(tmp_path, monkeypatch,
-                                                           capsys):
-    monkeypatch.setattr(path_check, "PROOF_DIR", tmp_path / "proofs")
-    records = tmp_path / "summary.csv"
-    pad_records().to_csv(records, index=False)
+def test_command_line_without_a_core_pin_writes_the_header(tmp_path, capsys):
+    records = records_folder(tmp_path / "records", pad_records())
     assert path_check.main(["--corner", CORNER, "--liberty", str(PADS),
-                            "--records", str(records)]) == 0
+                            "--records", str(records),
+                            "--proofs", str(tmp_path / "proofs")]) == 0
     out = capsys.readouterr().out
     assert "judged no pin" in out and "no core pin" in out
     record = tmp_path / "proofs" / CORNER / "path_check.csv"
@@ -285,19 +287,18 @@ def test_sta_missing_from_path(tmp_path, monkeypatch, capsys):
     empty = tmp_path / "empty"
     empty.mkdir()
     monkeypatch.setenv("PATH", str(empty))
-    monkeypatch.setattr(path_check, "PROOF_DIR", tmp_path / "proofs")
-    records = tmp_path / "summary.csv"
-    c2p_records().to_csv(records, index=False)
+    records = records_folder(tmp_path / "records", c2p_records())
     status = path_check.main(["--corner", CORNER, "--liberty", str(PADS),
-                              "--records", str(records)])
+                              "--records", str(records),
+                              "--proofs", str(tmp_path / "proofs")])
     err = capsys.readouterr().err
     assert status != 0
     assert one_line(err) and "(sta) is not on PATH" in err
     assert not (tmp_path / "proofs").exists()
 
 
-def test_every_flag_has_a_help_text():
-    for action in path_check.command_parser()._actions:
+def test_every_flag_has_a_help_text(monkeypatch):
+    for action in parser_of(path_check, monkeypatch)._actions:
         assert action.help and action.help.strip(), action.option_strings
 
 
@@ -309,17 +310,18 @@ def test_every_flag_has_a_help_text():
     ("absent liberty",   "not found"),
     ("folder liberty",   "is not a file"),
     ("absent records",   "not found"),
+    ("summary records",  "not found"),
     ("folder records",   "is not a file"),
-    ("default records",  "records"),
+    ("default records",  f"build/records/{CORNER}/summary.csv not found"),
     ("binary records",   "does not read"),
     ("garbled records",  "lacks column corner"),
 ])
 def test_bad_command_lines_end_in_one_line(tmp_path, monkeypatch, capsys, change,
                                            message):
-    monkeypatch.setattr(path_check, "PROOF_DIR",  tmp_path / "proofs")
-    monkeypatch.setattr(path_check, "RECORD_DIR", tmp_path / "records")
-    records = tmp_path / "summary.csv"
-    c2p_records().to_csv(records, index=False)
+    monkeypatch.setenv(kit.BUILD_VARIABLE, str(tmp_path / "build"))
+    records = records_folder(tmp_path / "records", c2p_records())
+    summary = records / CORNER / "summary.csv"
+    proofs  = ["--proofs", str(tmp_path / "proofs")]
     corner, liberty = CORNER, str(PADS)
     arguments = None
     if change == "empty corner":
@@ -329,57 +331,50 @@ def test_bad_command_lines_end_in_one_line(tmp_path, monkeypatch, capsys, change
     elif change == "unknown corner":
         corner = "typ_1p2V_3p3V"
     elif change == "no liberty":
-        arguments = ["--corner", CORNER, "--records", str(records)]
+        arguments = ["--corner", CORNER, "--records", str(records)] + proofs
     elif change == "absent liberty":
         liberty = str(tmp_path / "absent.lib")
     elif change == "folder liberty":
         liberty = str(tmp_path)
     elif change == "absent records":
-        records = tmp_path / "absent.csv"
+        records = tmp_path / "absent"
+    elif change == "summary records":
+        # the summary file where its folder belongs
+        records = summary
     elif change == "folder records":
-        records = tmp_path
+        summary.unlink()
+        summary.mkdir()
     elif change == "default records":
-        arguments = ["--corner", CORNER, "--liberty", liberty]
+        arguments = ["--corner", CORNER, "--liberty", liberty] + proofs
     elif change == "binary records":
-        records.write_bytes(b"\x89PNG\r\n\x1a\n\x00\x00\x00\rIHDR\n")
+        summary.write_bytes(b"\x89PNG\r\n\x1a\n\x00\x00\x00\rIHDR\n")
     elif change == "garbled records":
-        records.write_text("cell;pin;pin_class\nsg13g2_IOPadOut4mA;c2p;core data\n")
+        summary.write_text("cell;pin;pin_class\nsg13g2_IOPadOut4mA;c2p;core data\n")
     if arguments is None:
-        arguments = ["--corner", corner, "--liberty", liberty, "--records", str(records)]
+        arguments = ["--corner", corner, "--liberty", liberty,
+                     "--records", str(records)] + proofs
     status = path_check.main(arguments)
     captured = capsys.readouterr()
     assert status != 0
     assert one_line(captured.err) and message in captured.err
     assert captured.out == ""
     assert not (tmp_path / "proofs").exists()
+    assert not (tmp_path / "build" / "proofs").exists()
 
 
-# ---- progress ----------------------------------------------------------------
-
-def test_progress_counts_every_deck():
-    lines = []
-    progress = path_check.Progress(2, lines.append)
-    progress("deck_one", SimpleNamespace(cached=False, seconds=12.34))
-    with pytest.raises(PathCheckError, match="1 decks finished of the 2 counted"):
-        progress.close()
-    progress("deck_two", SimpleNamespace(cached=True, seconds=9.0))
-    progress.close()
-    assert lines == ["path_check: 1/2 deck_one 12.3 s", "path_check: 2/2 deck_two cached"]
-    with pytest.raises(PathCheckError, match="beyond the 2 counted"):
-        progress("deck_three", SimpleNamespace(cached=False, seconds=1.0))
-
+# ---- workers -----------------------------------------------------------------
 
 @pytest.mark.parametrize("jobs", [0, -1, 1.5, True, "2"])
 def test_workers_refused_by_the_function(tmp_path, jobs):
-    with pytest.raises(PathCheckError, match="at least one is needed"):
-        path_check.path_check(CORNER, PADS, c2p_records(), work_dir=tmp_path, jobs=jobs)
+    with pytest.raises(runner.RunError, match="at least one is needed"):
+        path_check.path_check(TYPICAL, PADS, c2p_records(), work_dir=tmp_path, jobs=jobs)
 
 
 @pytest.mark.parametrize("jobs, message", [("0", "at least one is needed"),
                                            ("two", "not a whole number")])
-def test_bad_worker_count_ends_in_one_line(tmp_path, monkeypatch, capsys, jobs, message):
-    monkeypatch.setattr(path_check, "PROOF_DIR", tmp_path / "proofs")
-    status = path_check.main(["--corner", CORNER, "--liberty", str(PADS), "--jobs", jobs])
+def test_bad_worker_count_ends_in_one_line(tmp_path, capsys, jobs, message):
+    status = path_check.main(["--corner", CORNER, "--liberty", str(PADS), "--jobs", jobs,
+                              "--proofs", str(tmp_path / "proofs")])
     err = capsys.readouterr().err
     assert status != 0
     assert one_line(err) and message in err
@@ -394,7 +389,7 @@ def arcs(delay_ps, load_ff):
 
 
 def fake_results(target):
-    """Unequal made-up figures for each job of one pin."""
+    """Unequal made-up figures for each run of one pin."""
     pin, order = target.pin, sorted(target.loads)
     results = {("ideal", pin.cell, pin.pin, ""): {"min": arcs(100.0, 10.0),
                                                   "max": arcs(120.0, 30.0)}}
@@ -411,31 +406,7 @@ def fake_results(target):
     return results
 
 
-def finish_in_order(values, order):
-    """Jobs that finish one by one in the given order, all started at once."""
-    events = {key: threading.Event() for key in order}
-    events[order[0]].set()
-
-    def call(key):
-        assert events[key].wait(30), f"{key} never released"
-        return values[key]
-
-    jobs = [path_check.Job(kind, cell, pin, state, f"{kind}_{state}",
-                           lambda key=(kind, cell, pin, state): call(key))
-            for kind, cell, pin, state in values]
-    seen = []
-
-    def finished(job, value):
-        seen.append(job.key)
-        if len(seen) < len(order):
-            events[order[len(seen)]].set()
-
-    results = path_check.run_jobs(jobs, len(jobs), finished)
-    return results, seen
-
-
 def test_rows_in_a_fixed_order_for_two_completion_orders():
-    cor     = kit.corner(CORNER)
     loads   = path_check.expected_loads({"rise": (15.0, 35.0), "fall": (25.0, 30.0)})
     targets = [path_check.Target(table_pin("sg13g2_IOPadTriOut16mA", pin), loads, "", {})
                for pin in ("c2p_en", "c2p")]
@@ -443,10 +414,10 @@ def test_rows_in_a_fixed_order_for_two_completion_orders():
     order   = sorted(values)
     frames  = []
     for completion, given in ((order, targets), (order[::-1], targets[::-1])):
-        results, seen = finish_in_order(values, completion)
-        assert seen == completion
+        # results as a pool would hand them over, in the order the runs finished
+        results = {key: values[key] for key in completion}
         assert list(results) == completion
-        frames.append(path_check.path_rows(cor, given, results))
+        frames.append(path_check.path_rows(TYPICAL, given, results))
     pd.testing.assert_frame_equal(frames[0], frames[1])
     assert [(row.pin, row.state, row.analysis, row.edge)
             for row in frames[0].itertuples()] == [
@@ -458,24 +429,13 @@ def test_rows_in_a_fixed_order_for_two_completion_orders():
     assert list(enable["ngspice_ps"][4:6]) == [112.0, 113.0]
 
 
-def test_a_failing_job_fails_the_pool():
-    def fail():
-        raise PathCheckError("planted failure")
-    jobs = [path_check.Job("deck", "c", "p", "s", "bad", fail),
-            path_check.Job("sta", "c", "p", "s", "good", lambda: 1)]
-    with pytest.raises(PathCheckError, match="planted failure"):
-        path_check.run_jobs(jobs, 2)
-    with pytest.raises(PathCheckError, match="stands twice"):
-        path_check.run_jobs(jobs + jobs[:1], 2)
-
-
-def test_progress_of_a_run(tmp_path):
-    lines = []
-    path_check.path_check(CORNER, PADS, c2p_records(), work_dir=tmp_path,
-                          progress=lines.append)
+def test_progress_of_a_run(tmp_path, capsys):
+    path_check.path_check(TYPICAL, PADS, c2p_records(), work_dir=tmp_path)
+    lines = [line for line in capsys.readouterr().out.splitlines()
+             if line.startswith("path_check:")]
     assert len(lines) == 1
     assert re.fullmatch(r"path_check: 1/1 path_sg13g2_IOPadOut4mA_c2p_none_"
-                        + CORNER + r" (\d+\.\d s|cached)", lines[0]), lines
+                        + CORNER + r" (\d+\.\d\d s|cached)", lines[0]), lines
 
 
 # ---- held pins ---------------------------------------------------------------
@@ -518,6 +478,16 @@ def test_a_held_pin_that_moves_or_is_missing_fails():
         path_check.measure_path("absent.raw", output, "c2p", kit.corner(CORNER), {})
 
 
+def test_delay_check_reads_the_pin_of_each_output(tmp_path):
+    check = path_check.delay_check(TYPICAL, {})
+    unnamed = decks.Output("path.raw", "tran", extra={})
+    with pytest.raises(runner.RunError, match="deck path_probe: path.raw: 'pin'"):
+        check(decks.Deck("path_probe", "", [unnamed], repaired=True), tmp_path)
+    named = decks.Output("path.raw", "tran", extra=dict(pin="c2p"))
+    with pytest.raises(runner.RunError, match="deck path_probe: path.raw: .*not found"):
+        check(decks.Deck("path_probe", "", [named], repaired=True), tmp_path)
+
+
 # ---- thresholds and delays ---------------------------------------------------
 
 def test_stdcell_thresholds_from_its_header():
@@ -550,7 +520,7 @@ def test_delay_and_slew_against_a_hand_calculation():
 # ---- hand check on ideal loads -----------------------------------------------
 
 def test_ideal_loads_on_the_test_library(tmp_path):
-    frame = path_check.path_check(CORNER, PADS, c2p_records(), work_dir=tmp_path)
+    frame = path_check.path_check(TYPICAL, PADS, c2p_records(), work_dir=tmp_path)
     assert len(frame) == 4
     rows = {(row.analysis, row.edge): row for row in frame.itertuples()}
     for key, load in TEST_LOADS.items():
@@ -569,10 +539,11 @@ def test_ideal_loads_on_the_test_library(tmp_path):
 
 # ---- two-state pin -----------------------------------------------------------
 
-def test_two_state_enable_pin_gives_rows_per_state(tmp_path):
-    lines = []
-    frame = path_check.path_check(CORNER, PADS, enable_records(), work_dir=tmp_path,
-                                  progress=lines.append, jobs=2)
+def test_two_state_enable_pin_gives_rows_per_state(tmp_path, capsys):
+    frame = path_check.path_check(TYPICAL, PADS, enable_records(), work_dir=tmp_path,
+                                  jobs=2)
+    lines = [line for line in capsys.readouterr().out.splitlines()
+             if line.startswith("path_check:")]
     assert len(lines) == 2
     assert sorted(line.split()[2] for line in lines) == [
         f"path_sg13g2_IOPadTriOut16mA_c2p_en_c2p{level}_{CORNER}" for level in (0, 1)]
@@ -601,13 +572,13 @@ def test_two_state_enable_pin_gives_rows_per_state(tmp_path):
 def test_real_sample_end_to_end(tmp_path):
     staging.stage()
     pins = characterise.select_pins(sample=True)
-    _, summary, _, _ = characterise.characterise(CORNER, pins)
+    _, summary, _, _ = characterise.characterise(TYPICAL, pins)
     header = liberty_writer.write_header(CORNER, tmp_path / "header.lib")
     cells  = [liberty_writer.write_cell(CORNER, cell, summary, tmp_path / f"{cell}.lib")
               for cell in sorted(set(summary["cell"]))]
     library = liberty_writer.merge(header, cells, tmp_path / "clampcap.lib")
 
-    frame = path_check.path_check(CORNER, library, summary, work_dir=tmp_path / "sta")
+    frame = path_check.path_check(TYPICAL, library, summary, work_dir=tmp_path / "sta")
     core  = summary[summary["pin_class"].isin(path_check.CORE_CLASSES)]
     assert len(frame) == 4 * len(core)
     record = summary.set_index(["cell", "pin"]).loc[("sg13g2_IOPadOut4mA", "c2p")]
@@ -628,14 +599,14 @@ def test_real_sample_end_to_end(tmp_path):
 def test_review_check_run_reproduced_with_its_ramp():
     # second simulation: the design review's check run drove c2p with a 0.1 ns
     # ramp taken 10 to 90 % and measured 145.6 ps rise and 140.5 ps fall
-    cor = kit.corner(CORNER)
+    corner = kit.corner(CORNER)
     staging.stage()
     pin = [p for p in kit.load_pins() if p.key == "sg13g2_IOPadOut4mA/c2p"][0]
-    thresholds = path_check.library_thresholds(kit.stdcell_liberty(cor))
-    deck = path_check.path_deck(pin, {}, cor, [30.0], slew_pct=(10.0, 90.0))
-    result = runner.run(deck, path_check.delay_check(pin.pin, cor, thresholds))
+    thresholds = path_check.library_thresholds(kit.stdcell_liberty(corner))
+    deck = path_check.path_deck(pin, {}, corner, [30.0], slew_pct=(10.0, 90.0))
+    result = runner.run(deck, path_check.delay_check(corner, thresholds))
     delays = path_check.measure_path(result.raw(deck.outputs[0].raw), deck.outputs[0],
-                                     pin.pin, cor, thresholds)
+                                     pin.pin, corner, thresholds)
     assert path_check.driver_slew_pct(thresholds) == (20.0, 80.0)
     for edge in ("rise", "fall"):
         assert delays[(pin.pin, edge)][0] == pytest.approx(REVIEW_NGSPICE_PS[edge],

@@ -9,6 +9,7 @@
 # pull at half of iovdd.
 
 import math
+import re
 from pathlib import Path
 
 import pandas as pd
@@ -16,9 +17,10 @@ import pytest
 
 from clampcap.method import decks, kit, runner
 from clampcap.proofs import three_state_check
-from clampcap.proofs.three_state_check import (LIMIT_AMPERES, RESISTOR_OHMS, ThreeStateError,
-                                        judge, main, measure_point, worst)
-from command_line import one_line_error
+from clampcap.proofs.three_state_check import (LIMIT_AMPERES, RESISTOR_OHMS,
+                                               ThreeStateError, judge, main,
+                                               measure_point, worst)
+from command_line import one_line_error, parser_of
 
 CASES    = Path(__file__).resolve().parent / "cases" / "three_state"
 STANDIN  = CASES / "standin.spi"
@@ -99,18 +101,51 @@ def test_standin_current_is_the_hand_calculation(tmp_path):
                                                             rel=CLOSED_FORM)
 
 
-def test_operating_point_through_the_fallback_fails_naming_the_deck(tmp_path):
+def standin_cells(monkeypatch):
+    """Cells of the stand-in netlist taken as they are asked for."""
+    monkeypatch.setattr(three_state_check, "select_cells",
+                        lambda cells=None, pins_path=None: list(cells))
+
+
+def test_operating_point_through_the_fallback_fails_naming_the_deck(monkeypatch, capsys):
+    standin_cells(monkeypatch)
     deck = three_state_check.three_state_deck("standin_floating", CORNER, STANDIN)
     good = three_state_check.three_state_deck("standin_down", CORNER, STANDIN)
-    lines = []
     with pytest.raises(ThreeStateError) as caught:
-        three_state_check.run_decks([deck, good], CORNER, 2,
-                                    progress=lambda *line: lines.append(line))
+        three_state_check.three_state_check(CORNER, ["standin_floating", "standin_down"],
+                                            jobs=2, netlist=STANDIN)
     message = str(caught.value)
     assert deck.name in message and good.name not in message
     log = Path(message.split("(log ")[1].rstrip(")"))
     assert "transient op started" in log.read_text().lower()
-    assert [line[3].deck for line in lines] == [good.name]
+    lines = {line.split()[2]: line for line in capsys.readouterr().out.splitlines()}
+    assert sorted(lines) == sorted([deck.name, good.name])
+    assert re.fullmatch(rf"three_state_check: [12]/2 {good.name} (\d+\.\d\d s|cached)",
+                        lines[good.name]), lines
+    assert re.fullmatch(rf"three_state_check: [12]/2 {deck.name} failed, .*transient "
+                        "operating point fallback", lines[deck.name]), lines
+
+
+def test_every_failed_deck_is_named_in_one_error(tmp_path, monkeypatch):
+    # a second floating stand-in under its own name
+    text = STANDIN.read_text()
+    body = text[text.index(".subckt standin_floating "):]
+    body = body[:body.index(".ends") + len(".ends")]
+    netlist = tmp_path / "standin.spi"
+    netlist.write_text(text + "\n" + body.replace("standin_floating", "standin_adrift")
+                       + "\n")
+    standin_cells(monkeypatch)
+    names = [three_state_check.three_state_deck(cell, CORNER, netlist).name
+             for cell in ("standin_floating", "standin_down", "standin_adrift")]
+    with pytest.raises(ThreeStateError) as caught:
+        three_state_check.three_state_check(
+            CORNER, ["standin_floating", "standin_down", "standin_adrift"], jobs=3,
+            netlist=netlist)
+    failures = str(caught.value).split("; ")
+    assert len(failures) == 2
+    assert failures[0].startswith(f"deck {names[2]}: ")
+    assert failures[1].startswith(f"deck {names[0]}: ")
+    assert names[1] not in str(caught.value)
 
 
 def test_cell_without_enable_refused():
@@ -118,9 +153,20 @@ def test_cell_without_enable_refused():
         three_state_check.three_state_deck("standin_without_enable", CORNER, STANDIN)
 
 
-def test_zero_workers_refused():
-    with pytest.raises(ThreeStateError, match="--jobs 0"):
-        three_state_check.run_decks([], CORNER, 0)
+@pytest.mark.parametrize("jobs", [0, -1])
+def test_workers_below_one_refused(monkeypatch, jobs):
+    def run(*arguments, **options):
+        raise AssertionError("a deck ran")
+    monkeypatch.setattr(runner, "run", run)
+    with pytest.raises(runner.RunError, match=f"{jobs} workers: at least one is needed"):
+        three_state_check.three_state_check(CORNER, jobs=jobs)
+
+
+def test_every_flag_has_a_help_text(monkeypatch):
+    actions = [action for action in parser_of(three_state_check, monkeypatch)._actions
+               if action.dest != "help"]
+    assert {action.dest for action in actions} == {"corner", "cells", "jobs", "proofs"}
+    assert all(action.help and len(action.help) > 10 for action in actions)
 
 
 # ---- garbled input -----------------------------------------------------------
@@ -139,9 +185,10 @@ def test_pull_off_its_rail_fails():
     (["--corner", "nokit"], "unknown corner 'nokit'"),
     (["--cells", "sg13g2_IOPadNothing"], "unknown cell sg13g2_IOPadNothing"),
     (["--cells", "sg13g2_IOPadIn"], "sg13g2_IOPadIn has no c2p_en"),
-    (["--jobs", "0"], "at least one")])
+    (["--jobs", "0"], "at least one"),
+    (["--out", "proofs"], "unrecognized arguments")])
 def test_bad_input_ends_in_one_line(arguments, cause, capsys, tmp_path):
-    line = one_line_error(capsys, main(arguments + ["--out", str(tmp_path)]))
+    line = one_line_error(capsys, main(arguments + ["--proofs", str(tmp_path)]))
     assert line.startswith("three_state_check: error:") and cause in line
 
 
@@ -149,14 +196,15 @@ def test_failed_run_leaves_no_earlier_record(capsys, tmp_path):
     stale = three_state_check.record_path(kit.DEFAULT_CORNER, tmp_path)
     stale.parent.mkdir(parents=True)
     stale.write_text("stale\n")
-    one_line_error(capsys, main(["--cells", "sg13g2_IOPadIn", "--out", str(tmp_path)]))
+    one_line_error(capsys, main(["--cells", "sg13g2_IOPadIn", "--proofs", str(tmp_path)]))
     assert not stale.exists()
 
 
 # ---- one cell of the kit -----------------------------------------------------
 
 def test_kit_cell_gives_its_record(capsys, tmp_path):
-    code = main(["--cells", "sg13g2_IOPadInOut4mA", "--jobs", "1", "--out", str(tmp_path)])
+    code = main(["--cells", "sg13g2_IOPadInOut4mA", "--jobs", "1",
+                 "--proofs", str(tmp_path)])
     printed = capsys.readouterr().out
     assert "three_state_check: 1/1 three_state_sg13g2_IOPadInOut4mA_" in printed
     frame = pd.read_csv(three_state_check.record_path(kit.DEFAULT_CORNER, tmp_path),

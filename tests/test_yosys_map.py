@@ -16,8 +16,9 @@ from liberty.parser import parse_liberty
 from clampcap.method import kit
 from clampcap.proofs import yosys_map
 from clampcap.proofs.yosys_map import (INOUT_CELL, INPUT_CELL, NOT_JUDGED, OUTPUT_CELL,
-                                PAD_CELLS, STRONG_INOUT_CELL, STRONG_OUTPUT_CELL,
-                                THREE_STATE_CELL, mapped_checks)
+                                       PAD_CELLS, STRONG_INOUT_CELL, STRONG_OUTPUT_CELL,
+                                       THREE_STATE_CELL, mapped_checks)
+from command_line import parser_of
 
 CASES     = Path(__file__).resolve().parent / "cases"
 SIX       = CASES / "yosys" / "six_pads.lib"
@@ -274,21 +275,28 @@ def test_not_judged_names_the_gates_that_left_the_pads_out(tmp_path):
 
 
 def test_not_judged_gives_the_gates_of_all_six_cells(tmp_path, monkeypatch):
-    monkeypatch.setattr(yosys_map, "PROOF_DIR", tmp_path)
     folder = tmp_path / CORNER
     folder.mkdir()
     (folder / "gates.csv").write_text(
         "cell,pin,gate,passes\n" +
         "".join(f"{cell},pad,kit_median,False\n" for cell in PAD_CELLS))
-    note = yosys_map.no_pad_note(CORNER, set())
+    note = yosys_map.no_pad_note(CORNER, set(), tmp_path)
     assert "(it holds no cell)" in note
     for cell in PAD_CELLS:
         assert f"{cell} missed kit_median" in note
 
+    # the default proof folder is the build's
+    monkeypatch.setenv(kit.BUILD_VARIABLE, str(tmp_path / "build"))
+    assert f"no gate record {tmp_path / 'build' / 'proofs' / CORNER / 'gates.csv'}" \
+        in yosys_map.no_pad_note(CORNER, set())
+    (tmp_path / "build" / "proofs").mkdir(parents=True)
+    folder.rename(tmp_path / "build" / "proofs" / CORNER)
+    assert yosys_map.no_pad_note(CORNER, set()) == note
 
-def test_command_line_not_judged_exits_zero(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(yosys_map, "PROOF_DIR", tmp_path)
-    assert yosys_map.main(["--corner", CORNER, "--liberty", str(NO_PADS)]) == 0
+
+def test_command_line_not_judged_exits_zero(tmp_path, capsys):
+    assert yosys_map.main(["--corner", CORNER, "--liberty", str(NO_PADS),
+                           "--proofs", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "judged no pad cell" in out
     assert "NOT JUDGED: no pad cell" in out
@@ -299,14 +307,16 @@ def test_command_line_not_judged_exits_zero(tmp_path, monkeypatch, capsys):
 
 
 def test_command_line_names_the_judged_cells(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(yosys_map, "PROOF_DIR", tmp_path)
+    # the default proof folder is the build's
+    monkeypatch.setenv(kit.BUILD_VARIABLE, str(tmp_path))
     assert yosys_map.main(["--corner", CORNER, "--liberty", str(SAMPLE)]) == 0
     out = capsys.readouterr().out
     absent = ", ".join((STRONG_OUTPUT_CELL, INOUT_CELL, STRONG_INOUT_CELL))
     assert f"yosys_map: PASS on {', '.join(SAMPLED)}; not judged {absent}; " \
            "report " in out
-    path = tmp_path / CORNER / "yosys_map.txt"
+    path = tmp_path / "proofs" / CORNER / "yosys_map.txt"
     assert yosys_map.read_report(path) == (SAMPLED, True)
+    assert (tmp_path / "proofs" / CORNER / "yosys_map" / "design.v").is_file()
 
 
 # ---- report reader -----------------------------------------------------------
@@ -541,8 +551,8 @@ def one_line(text):
     return len(text.strip().splitlines()) == 1 and "Traceback" not in text
 
 
-def test_every_flag_has_a_help_text():
-    for action in yosys_map.command_parser()._actions:
+def test_every_flag_has_a_help_text(monkeypatch):
+    for action in parser_of(yosys_map, monkeypatch)._actions:
         assert action.help and action.help.strip(), action.option_strings
 
 
@@ -552,15 +562,13 @@ def test_every_flag_has_a_help_text():
     ([OUTPUT_CELL],                INPUTS),
     ([INPUT_CELL, INPUT_CELL],     SAMPLE),
 ])
-def test_refused_cells_leave_the_report_unchanged(tmp_path, monkeypatch, capsys,
-                                                  cells, library):
-    monkeypatch.setattr(yosys_map, "PROOF_DIR", tmp_path)
+def test_refused_cells_leave_the_report_unchanged(tmp_path, capsys, cells, library):
     report = tmp_path / CORNER / "yosys_map.txt"
     report.parent.mkdir()
     earlier = b"Yosys map proof of an earlier run\r\n\x00 kept as it was\n"
     report.write_bytes(earlier)
     status = yosys_map.main(["--corner", CORNER, "--liberty", str(library),
-                             "--cells", *cells])
+                             "--proofs", str(tmp_path), "--cells", *cells])
     err = capsys.readouterr().err
     assert status != 0
     assert one_line(err) and "--cells" in err
@@ -572,8 +580,8 @@ def test_yosys_missing_from_path(tmp_path, monkeypatch, capsys):
     empty = tmp_path / "empty"
     empty.mkdir()
     monkeypatch.setenv("PATH", str(empty))
-    monkeypatch.setattr(yosys_map, "PROOF_DIR", tmp_path / "proofs")
-    status = yosys_map.main(["--corner", CORNER, "--liberty", str(SAMPLE)])
+    status = yosys_map.main(["--corner", CORNER, "--liberty", str(SAMPLE),
+                             "--proofs", str(tmp_path / "proofs")])
     err = capsys.readouterr().err
     assert status != 0
     assert one_line(err) and "(yosys) is not on PATH" in err
@@ -588,10 +596,8 @@ def test_yosys_missing_from_path(tmp_path, monkeypatch, capsys):
     (["--corner", CORNER, "--liberty", str(CASES / "yosys" / "absent.lib")], "not found"),
     (["--corner", CORNER, "--liberty", str(CASES / "yosys")], "is not a file"),
 ])
-def test_bad_command_lines_end_in_one_line(tmp_path, monkeypatch, capsys, arguments,
-                                           message):
-    monkeypatch.setattr(yosys_map, "PROOF_DIR", tmp_path / "proofs")
-    status = yosys_map.main(arguments)
+def test_bad_command_lines_end_in_one_line(tmp_path, capsys, arguments, message):
+    status = yosys_map.main(arguments + ["--proofs", str(tmp_path / "proofs")])
     captured = capsys.readouterr()
     assert status != 0
     assert one_line(captured.err) and message in captured.err
