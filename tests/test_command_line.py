@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from clampcap.method import characterise, kit
+from clampcap.method import characterise, kit, runner
 
 CORNER = kit.DEFAULT_CORNER
 
@@ -85,11 +85,12 @@ def test_writer_out_that_is_a_folder(tmp_path):
 
 
 def test_writer_checks_the_records_beside_the_summary(tmp_path):
-    summary = tmp_path / "summary.csv"
+    summary = tmp_path / "records" / CORNER / "summary.csv"
+    summary.parent.mkdir(parents=True)
     summary.write_text((kit.ROOT / "tests" / "cases" / "liberty_writer" / "summary.csv")
                        .read_text())
     line = one_line(command("liberty_writer", "cell", "--corner", CORNER, "--cell",
-                            "sg13g2_IOPadIn", "--summary", summary, "--out",
+                            "sg13g2_IOPadIn", "--records", tmp_path / "records", "--out",
                             tmp_path / "x.cell"))
     assert "selection record" in line and not (tmp_path / "x.cell").exists()
 
@@ -133,5 +134,5 @@ def test_help_check_finds_a_bare_flag():
 
 def test_zero_workers_refused_by_the_function_too():
     pins = characterise.select_pins(sample=True)
-    with pytest.raises(characterise.CharacteriseError, match="--jobs 0"):
-        characterise.characterise(CORNER, pins, jobs=0)
+    with pytest.raises(runner.RunError, match="0 workers: at least one is needed"):
+        characterise.characterise(kit.corner(CORNER), pins, jobs=0)

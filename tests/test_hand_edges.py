@@ -9,13 +9,15 @@ import subprocess
 
 import pytest
 
-from clampcap.method import characterise, decks, kit
+from clampcap.liberty import reader
 from clampcap.liberty import writer as liberty_writer
+from clampcap.method import characterise, decks, kit
 
 HAND_DECK = kit.ROOT / "tests" / "cases" / "hand" / "c2p_edges.sp"
 ENABLED_DECK = kit.ROOT / "tests" / "cases" / "hand" / "c2p_enabled_edges.sp"
 PAD_DECK     = kit.ROOT / "tests" / "cases" / "hand" / "pad_edges.sp"
 CORNER    = kit.DEFAULT_CORNER
+TYPICAL   = kit.corner(CORNER)
 EDGE_GAP_FF = 1.0            # the edges must differ clearly for the check to bite
 
 
@@ -37,7 +39,7 @@ def built_library(folder):
     """c2p of sg13g2_IOPadOut4mA characterised and written here."""
     pins = [p for p in characterise.select_pins(cells=["sg13g2_IOPadOut4mA"])
             if p.pin == "c2p"]
-    _, summary, _, _ = characterise.characterise(CORNER, pins)
+    _, summary, _, _ = characterise.characterise(TYPICAL, pins)
     header = liberty_writer.write_header(CORNER, folder / "header.lib")
     cell = liberty_writer.write_cell(CORNER, "sg13g2_IOPadOut4mA", summary,
                                      folder / "sg13g2_IOPadOut4mA.cell")
@@ -46,7 +48,7 @@ def built_library(folder):
 
 def test_written_edges_match_the_hand_deck(tmp_path):
     hand = hand_values(tmp_path)
-    pins = liberty_writer.read_pin_capacitance(built_library(tmp_path))
+    pins = reader.pin_capacitance(built_library(tmp_path))
     c2p = pins[(pins["cell"] == "sg13g2_IOPadOut4mA") & (pins["pin"] == "c2p")].iloc[0]
     rise, fall = float(c2p["rise_max"]), float(c2p["fall_max"])
     gap = abs(fall - rise)
@@ -64,7 +66,7 @@ def test_three_state_cell_edges_match_the_hand_deck(tmp_path, deck, pin_key, sta
     # one ramp of the records, where its edges differ most
     hand = hand_values(tmp_path, deck)
     pin = next(p for p in kit.load_pins() if p.key == pin_key)
-    ramps, _, _, _ = characterise.characterise(CORNER, [dataclasses.replace(
+    ramps, _, _, _ = characterise.characterise(TYPICAL, [dataclasses.replace(
         pin, states=(state,))])
     rows = ramps[ramps["slew_ns"].sub(slew_ns).abs() < 1e-5]
     value = {edge: float(rows.loc[rows["edge"] == edge, "capacitance_ff"].iloc[0])

@@ -10,9 +10,9 @@ import pandas as pd
 import pytest
 from liberty.parser import parse_liberty
 
-from clampcap.method import kit
-from clampcap.liberty import writer
+from clampcap.liberty import reader, writer
 from clampcap.liberty.writer import LibertyWriterError
+from clampcap.method import kit
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases" / "liberty_writer"
@@ -249,7 +249,7 @@ def test_unit_scaling_and_read_back(tmp_path):
     assert "timing arcs are not written" in body
 
     library = build_library(tmp_path)
-    frame   = writer.read_pin_capacitance(library).set_index(["cell", "pin"])
+    frame   = reader.pin_capacitance(library).set_index(["cell", "pin"])
     assert list(frame.reset_index().columns) == ["cell", "pin", "capacitance", "rise",
                                                  "fall", "rise_min", "rise_max",
                                                  "fall_min", "fall_max"]
@@ -265,7 +265,7 @@ def test_unit_scaling_and_read_back(tmp_path):
 
 
 def test_read_back_uses_the_file_unit():
-    frame = writer.read_pin_capacitance(CASES / "femtofarad.lib")
+    frame = reader.pin_capacitance(CASES / "femtofarad.lib")
     assert len(frame) == 1
     row = frame.iloc[0]
     assert (row["cell"], row["pin"]) == ("case_cell", "a")
@@ -274,15 +274,15 @@ def test_read_back_uses_the_file_unit():
 
 
 def test_read_back_of_the_kit_liberty():
-    frame = writer.read_pin_capacitance(kit.io_liberty(TYPICAL)).set_index(["cell", "pin"])
+    frame = reader.pin_capacitance(kit.io_liberty(TYPICAL)).set_index(["cell", "pin"])
     pad = frame.loc[("sg13g2_IOPadIn", "pad")]
     assert 10.0 < pad["capacitance"] < 1000.0
     assert ("sg13g2_IOPadIn", "p2c") not in frame.index
 
 
 def test_read_back_refuses_a_missing_file(tmp_path):
-    with pytest.raises(LibertyWriterError, match="not found"):
-        writer.read_pin_capacitance(tmp_path / "absent.lib")
+    with pytest.raises(reader.LibertyError, match="not found"):
+        reader.pin_capacitance(tmp_path / "absent.lib")
 
 
 # ---- cell --------------------------------------------------------------------
@@ -550,27 +550,28 @@ def command(*args):
 
 
 def consistent_records(folder):
-    """Ramps, summary and selection that agree, as characterise writes them."""
+    """A records folder whose ramps, summary and selection agree, a corner inside."""
     from test_records import write
-    return write(folder / "records") / "summary.csv"
+    write(folder / "records" / TYPICAL)
+    return folder / "records"
 
 
 def test_command_line_builds_a_library(tmp_path):
     header = tmp_path / "lib" / TYPICAL / "header.lib"
     cell   = tmp_path / "lib" / TYPICAL / "sg13g2_IOPadIn.cell"
     out    = tmp_path / "lib" / f"{LIBRARY}.lib"
-    summary = consistent_records(tmp_path)
+    records = consistent_records(tmp_path)
     assert command("header", "--corner", TYPICAL, "--out", header).returncode == 0
     assert command("cell", "--corner", TYPICAL, "--cell", "sg13g2_IOPadIn",
-                   "--summary", summary, "--out", cell).returncode == 0
+                   "--records", records, "--out", cell).returncode == 0
     assert command("merge", "--header", header, "--out", out, cell).returncode == 0
-    frame = writer.read_pin_capacitance(out)
+    frame = reader.pin_capacitance(out)
     assert list(frame["pin"]) == ["pad"]
 
 
 def test_command_line_refuses_with_a_clear_error(tmp_path):
     result = command("cell", "--corner", TYPICAL, "--cell", "sg13g2_IOPadNothing",
-                     "--summary", consistent_records(tmp_path), "--out", tmp_path / "x.cell")
+                     "--records", consistent_records(tmp_path), "--out", tmp_path / "x.cell")
     assert result.returncode != 0
     assert "liberty_writer: error: cell sg13g2_IOPadNothing is not a cell of this " \
            "library" in result.stderr

@@ -116,9 +116,29 @@ def test_other_corner_fails(tmp_path):
 
 def test_command_line_lists_cells_or_fails_in_one_line(tmp_path, capsys):
     write(tmp_path / CORNER)
-    assert records.main(["--records", str(tmp_path / CORNER), "--cells"]) == 0
+    assert records.main(["--records", str(tmp_path), "--cells"]) == 0
     assert capsys.readouterr().out.split() == ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"]
     (tmp_path / CORNER / "summary.csv").write_text("corner,cell\n")
-    assert records.main(["--records", str(tmp_path / CORNER), "--cells"]) == 1
+    assert records.main(["--records", str(tmp_path), "--cells"]) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and error.startswith("records: ")
+
+
+def test_command_line_reads_the_folder_of_its_corner(tmp_path, capsys):
+    # the corner's own folder given as the records folder holds no corner inside
+    write(tmp_path / CORNER)
+    assert records.main(["--records", str(tmp_path / CORNER), "--cells"]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert f"{tmp_path / CORNER / CORNER / records.SELECTION_NAME} not found" in error
+    other = "typ_1p5V_3p3V_25C"
+    assert records.main(["--records", str(tmp_path), "--corner", other]) == 1
+    assert f"{tmp_path / other / records.SELECTION_NAME} not found" in \
+        capsys.readouterr().err
+
+
+def test_command_line_default_folder_is_the_build_records(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv(kit.BUILD_VARIABLE, str(tmp_path))
+    write(tmp_path / "records" / CORNER)
+    assert records.main(["--cells"]) == 0
+    assert capsys.readouterr().out.split() == ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"]
