@@ -131,7 +131,7 @@ and what covers it.
      - slews span the kit's own input_transition index for the pin's arcs; the
        .ac proof fails a pad pin whose slowest ramp is under twenty diode time
        constants, and a pad pin with no diode found is an error
-     - test_sweep: test_kit_index_of_input_pad, test_missing_index_raises;
+     - test_liberty_reader: test_kit_index_of_input_pad, test_missing_index_raises;
        test_ac_check: test_ramp_just_under_twenty_time_constants_fails,
        test_ramp_of_twenty_time_constants_passes, test_pad_pin_without_diode_fails;
        ac_check: slowest pad ramp 4.375 ns, 21.3 diode time constants
@@ -463,7 +463,7 @@ the code already kept.
        progress line per finished deck in characterise, ac_check and
        path_check
      - test_ac_check: test_progress_lines, test_cli_prints_one_line_a_deck;
-       test_path_check: test_progress_counts_every_deck; test_report:
+       test_path_check: test_progress_of_a_run; test_report:
        test_whole_report_builds
    * - I10
      - the Python packages went into the system's interpreter
@@ -654,8 +654,7 @@ names, gathered by ``make corners`` in reports/clampcap_corners.txt.
        goes on; any other failed run still stops it; the pin is a listed miss
        at that corner; continuation of the operating point from the
        neighbouring bias is not built
-     - test_ac_check: test_unconverged_deck_fails_its_comparisons,
-       test_unconverged_run_goes_to_its_job; test_runner:
+     - test_ac_check: test_unconverged_deck_fails_its_comparisons; test_runner:
        test_convergence_failures_are_told_apart; test_gates:
        test_worst_ac_row_skips_a_comparison_that_never_ran; pending rows of
        the five pin-states and plan:ac_check:operating_point_continuation
@@ -706,3 +705,133 @@ names, gathered by ``make corners`` in reports/clampcap_corners.txt.
      - as design review R17 expects on the plain netlist; listed misses
      - report across corners, section 3; pending rows of each corner
 
+
+9. Four parts and one deck pool
+===============================
+
+The table below gives the findings of the change that split the package into
+the method, the Liberty part, the proofs and the verdict (issue 14). The run
+that shows that nothing moved is named in row L9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - finding
+     - fix in the project
+     - covered by
+   * - L1
+     - the proofs imported characterise for its worker argument, progress
+       printer, kit thresholds, pin slews and crossing check, and the
+       benchmark did too; a proof leaned on the stage that it checks
+     - four parts, an import only going down (README section 1): pin slews
+       and thresholds come from sweep, the crossing check and the ramp
+       vectors from ramp, the options from command_line
+     - test_layout: test_imports_go_down_the_parts,
+       test_a_climbing_import_is_found,
+       test_the_benchmark_takes_nothing_of_characterise
+   * - L2
+     - five thread pools (characterise, ac_check, path_check,
+       three_state_check, the benchmark) and the operating-point test each
+       checked its own worker count and printed its own progress: seconds to
+       0.1 s in characterise and 0.01 s in ac_check, nothing for a failed deck
+       in three_state_check; after a failure characterise let every queued
+       deck run, path_check cancelled them
+     - runner.run_decks, the one pool, with one worker count, one progress
+       line (`TOOL: K/N DECK` and seconds to 0.01 s, cached, failed or not
+       run) and the check made before a result is cached; stop_on_failure
+       cancels the decks not started (path_check, characterise), without it
+       every deck runs and a failure is its result (three_state_check, the
+       .ac proof)
+     - test_runner: test_results_keyed_by_deck_whatever_the_completion_order,
+       test_first_failure_cancels_the_decks_not_started_and_raises,
+       test_without_stop_every_deck_runs_and_a_failure_is_its_error,
+       test_a_table_of_checks_reaches_each_deck_by_name,
+       test_worker_counts_below_one_or_not_whole_are_refused,
+       test_progress_refuses_a_count_past_its_total_and_a_close_short_of_it;
+       test_layout: test_one_module_holds_a_thread_pool
+   * - L3
+     - the .ac proof ran its own pool with follow-up jobs: a point deck
+       started as soon as its .dc sweep was in
+     - the proof runs two waves on the pool: the fitted ramps, .dc sweeps and
+       window decks, then the point decks at the bias the sweeps give; every
+       deck is counted before the first run, a point deck that a failed sweep
+       holds back prints `not run`
+     - test_ac_check: test_sample_rows_for_two_completion_orders,
+       test_unconverged_deck_fails_its_comparisons, test_cli_prints_one_line_a_deck;
+       ac_check times in the CI run of row L9
+   * - L4
+     - the kit's Liberty was read three ways: regular expressions for the
+       thresholds (characterise, path_check) and the cell names (staging,
+       yosys_map), sweep.read_library and liberty_writer.parse_file, with two
+       caches of their own
+     - liberty/reader.py reads every Liberty file once per file state, with
+       liberty-parser: header, thresholds, slew index, cells, pins and pin
+       loads; it imports no module of the package, so the method reads
+       through it too
+     - test_liberty_reader (all); test_layout: test_one_module_reads_liberty;
+       test_sweep: test_slew_thresholds_refuse_a_changed_header
+   * - L5
+     - ac_check repeated charge's segment and trapezoid (edge_charge, with
+       np.interp at the ramp ends) and the vector reads of a ramp file
+     - charge.ramp_charge builds Q(V) on the same trapezoid steps as the
+       window charge, and ramp.read_vectors is the one reader of a ramp run;
+       the window charge is the same to the bit, since the steps are halved
+       before the pairwise sum where the sum was halved before
+     - test_charge: test_ramp_charge_interpolates_the_ramp_ends,
+       test_ramp_charge_takes_a_point_one_rounding_step_off_an_end,
+       test_ramp_charge_refuses_a_flat_pin; the byte comparison of row L9
+   * - L6
+     - ``--records`` meant the records folder in ac_check, one corner's folder
+       in records and a summary.csv file in path_check; kit_median took
+       ``--summary`` and the proofs wrote to ``--out FOLDER``
+     - command_line defines ``--corner``, ``--jobs``, ``--records`` and
+       ``--proofs`` once, each with one help text; ``--records`` is the folder
+       with one folder a corner inside in every command, ``--out`` names one
+       file
+     - test_command_line: test_every_flag_has_help,
+       test_writer_checks_the_records_beside_the_summary; the flag tests of
+       test_path_check, test_kit_median, test_three_state_check,
+       test_yosys_map and test_ac_check; test_kit_median: test_cli_missing_summary
+   * - L7
+     - gates and corners each checked signoff/pending, and corners read it
+       twice (itself, then through the swap row); report and corners each held
+       a section rule and a record reader
+     - verdict/pending.py reads the list once a check and holds every check
+       of it; report.section and records.read_record serve both reports
+     - test_pending (all), test_each_check_reads_the_list_once among them;
+       test_report: test_section_gives_number_title_rule_sentences_and_body,
+       test_missing_proof_record_fails_naming_the_file
+   * - L8
+     - the deck templates gave no reason for their surprising lines (the
+       printed ``@darea[tt] @dperim[tt]``, ``set num_threads=1``, the
+       placeholder ramp), and any comment in a deck's text moves its hash
+     - a template line that opens with ``*#`` is a note that decks.template
+       drops, so the notes change no deck text and no cache key
+     - test_decks: test_template_notes_never_reach_a_deck,
+       test_a_note_opens_its_line, test_ramp_decks_are_the_committed_ones
+       (the 126 ramp decks of the six corners against the committed reports)
+   * - L9
+     - the split must move nothing: deck text, deck hashes, committed reports,
+       samples and signoff/pending
+     - deck text unchanged; with the cache of a clean run of the code before
+       the split, ``make corners`` gave the same bytes in every record, proof
+       file, candidate and written library of the six corners
+     - ``.ci/run`` on a clean clone, reported in the closing note of issue 14
+   * - L10
+     - the committed files name the modules that wrote them
+       (clampcap.liberty_writer, clampcap.report, clampcap.corners,
+       clampcap.yosys_map, and clampcap.three_state_check in
+       signoff/pending), names that the split changed
+     - the names stay as the committed files give them, so that no byte of
+       them moved; README section 1 maps them to the new modules; the next
+       change that writes these files again takes the new names
+     - test_liberty_writer: test_header_items_present_and_defaults_absent
+       (the stamp); test_decks: test_ramp_decks_are_the_committed_ones;
+       README section 1
+   * - L11
+     - path_check ran OpenSTA inside its thread pool beside the ngspice decks
+     - the pool runs decks only; OpenSTA runs after them, one run at a time
+       (14 runs of a corner took 1.4 s together)
+     - test_path_check: test_real_sample_end_to_end, test_progress_of_a_run

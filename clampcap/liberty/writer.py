@@ -11,7 +11,7 @@ from clampcap.liberty import reader
 from clampcap.method import command_line, kit, netlist, records
 from clampcap.method.records import read_frame
 
-GENERATOR         = "clampcap.liberty_writer"
+GENERATOR         = "clampcap.liberty_writer"    # as the committed samples name it
 TYPICAL_CORNER    = "typ_1p2V_3p3V_25C"
 MODEL_TEMPERATURE = (-40.0, 125.0)
 DIGITS            = 6

@@ -18,7 +18,7 @@ from clampcap.liberty import reader
 from clampcap.method import charge, command_line, decks, kit, rawfile, runner
 from clampcap.method.records import read_frame
 
-GENERATOR          = "clampcap.path_check"
+GENERATOR          = "clampcap.proofs.path_check"
 TCL_SCRIPT         = kit.ROOT / "tcl" / "path_check.tcl"
 PATH_TEMPLATE      = "path.sp.in"
 

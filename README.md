@@ -78,11 +78,14 @@ stage writes records (CSV) or files, and the next stage reads only those.
 Every command takes its corner, workers, records folder and proof folder
 through the same options: `--corner NAME`, `--jobs N`, `--records FOLDER`
 (default build/records, one folder a corner inside) and `--proofs FOLDER`
-(default build/proofs); `--out` names the one file that a command writes. Each
-generated file names the stage that wrote it by the name it had before the
-package was split into parts (clampcap.liberty_writer for liberty/writer.py,
-clampcap.report, clampcap.corners and clampcap.yosys_map for the modules of
-those names), so that the split moved no byte of a committed report or sample.
+(default build/proofs); `--out` names the one file that a command writes.
+
+The committed reports, samples and signoff/pending name a stage by the name it
+had before the package was split into parts, so that the split moved none of
+their bytes: clampcap.liberty_writer is liberty/writer.py, and
+clampcap.report, clampcap.corners, clampcap.yosys_map and
+clampcap.three_state_check are the modules of those names in verdict/ and
+proofs/. The next change that writes these files again takes the new names.
 
 A deck template is a plain ngspice deck. A line that opens with `*#` is a note
 on the template, such as why every deck prints `@darea[tt] @dperim[tt]` or
