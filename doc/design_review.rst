@@ -681,7 +681,7 @@ names, gathered by ``make corners`` in reports/clampcap_corners.txt.
        typ_1p2V_3p3V_25C (project review B4)
      - one 'tool:' row per cell covers the six corners with the pad levels
        seen at each; the three-state check runs at every corner
-     - pending rows clampcap:logic:CELL/*/liberty/pad; report section 9 of
+     - pending rows ``clampcap:logic:CELL/*/liberty/pad``; report section 9 of
        each corner
    * - K7
      - the rise and fall swap fault row was judged per corner, so six corners
@@ -739,7 +739,7 @@ that shows that nothing moved is named in row L9.
        in three_state_check; after a failure characterise let every queued
        deck run, path_check cancelled them
      - runner.run_decks, the one pool, with one worker count, one progress
-       line (`TOOL: K/N DECK` and seconds to 0.01 s, cached, failed or not
+       line (``TOOL: K/N DECK`` and seconds to 0.01 s, cached, failed or not
        run) and the check made before a result is cached; stop_on_failure
        cancels the decks not started (path_check, characterise), without it
        every deck runs and a failure is its result (three_state_check, the
@@ -757,7 +757,7 @@ that shows that nothing moved is named in row L9.
      - the proof runs two waves on the pool: the fitted ramps, .dc sweeps and
        window decks, then the point decks at the bias the sweeps give; every
        deck is counted before the first run, a point deck that a failed sweep
-       holds back prints `not run`
+       holds back prints ``not run``
      - test_ac_check: test_sample_rows_for_two_completion_orders,
        test_unconverged_deck_fails_its_comparisons, test_cli_prints_one_line_a_deck;
        ac_check times in the CI run of row L9

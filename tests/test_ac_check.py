@@ -1,21 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_ac_check.py           .ac admittance proof tests
 # ------------------------------------------------------------------------------
-#
-# Synthetic cases for the limit, the worst pick, the bias point chooser, the
-# charge fit, the window integral, the deck pool and the row order; an ideal
-# capacitor deck for the .ac sign and scale; the CI sample through ngspice
-# for the proof itself, for two completion orders of its decks, the
-# switching band point of the clampcap design review, finding R4, and the
-# full swing fault of finding R13 on a copy of the repository; the pad of
-# sg13g2_IOPadTriOut16mA, which has no first stage, through ngspice. The
-# diode time constant at temperature against a junction deck of the kit's own
-# cards, and the reference ramp of finding R26 on the sg13g2_IOPadIn pad at
-# slow_1p08V_3p0V_125C through ngspice. The record cases in cases/ac hold
-# made-up values for sg13g2_IOPadIn pad.
-# Figures of the CI sample are those recorded by `make library` on
-# typ_1p2V_3p3V_25C in the clampcap report of that corner, printed to
-# 0.01 fF.
 
 import contextlib
 import io
@@ -43,6 +28,7 @@ from clampcap.proofs.ac_compare import (AcCheckError, check_coverage, fit_charge
                                         limit_ff, window_capacitance, window_grid, worst)
 from clampcap.verdict import gates
 
+# made-up records of the sg13g2_IOPadIn pad
 CASES    = Path(__file__).resolve().parent / "cases" / "ac"
 FAULTS   = Path(__file__).resolve().parent / "faults"
 CORNER   = kit.DEFAULT_CORNER
@@ -54,7 +40,7 @@ PHI      = 0.7                     # V
 GRADING  = 0.5
 
 FIT_TOLERANCE = 5e-3               # relative, off-knot dQ/dV
-PRINTED_FF    = 0.006              # fF, a report figure printed to 0.01 fF
+PRINTED_FF    = 0.006              # fF; sample figures as the typical report prints them
 
 
 def junction_charge(voltage):
@@ -474,7 +460,7 @@ def test_diodes_of_an_absent_cell_fail():
         ac_diodes.pin_diodes("sg13g2_IOPadNone", "pad", 27.0)
 
 
-# ---- ramp length (design review R14) -----------------------------------------
+# ---- ramp length -------------------------------------------------------------
 
 def comparison_rows():
     return [dict(kind="point", passes=True, note="moved from 47.5 %"),
@@ -696,7 +682,7 @@ def test_darea_junction_against_ngspice(temp_c):
         ac_diodes.diode_time_constant(cards["darea"], "darea", temp_c), rel=2e-3)
 
 
-# ---- reference ramp (design review R26) --------------------------------------
+# ---- reference ramp ----------------------------------------------------------
 
 PAD_PIN   = pin("sg13g2_IOPadIn", "pad")
 WINDOW    = (10.0, 90.0)
@@ -1386,7 +1372,7 @@ def test_pin_without_a_stage_rows_carry_the_note(stageless):
         assert np.isfinite(frame[column].to_numpy(dtype=float)).all(), column
 
 
-# ---- reference ramp at 125 C (design review R26) -----------------------------
+# ---- reference ramp at 125 C -------------------------------------------------
 
 HOT = "slow_1p08V_3p0V_125C"
 
@@ -1447,7 +1433,7 @@ def test_hot_pad_reference_figures_stay_out_of_the_records(hot_pad):
     assert not records["deck"].str.contains("reference").any()
 
 
-# ---- switching band point (design review R4) ---------------------------------
+# ---- switching band point ----------------------------------------------------
 
 def test_point_in_the_switching_band_misses():
     entry = pin("sg13g2_IOPadOut4mA", "c2p")
@@ -1471,7 +1457,7 @@ def test_point_in_the_switching_band_misses():
     assert np.all(rows["error_ff"].abs() > rows["limit_ff"])
 
 
-# ---- full swing fault (design review R13) ------------------------------------
+# ---- full swing fault --------------------------------------------------------
 
 def run_in(folder, *arguments):
     environment = dict(os.environ, PYTHONPATH=str(folder),

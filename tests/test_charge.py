@@ -1,10 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_charge.py             window charge and Miller split tests
 # ------------------------------------------------------------------------------
-#
-# Synthetic waveforms only. Every current is piecewise linear with its corners
-# on simulator points, so the trapezoidal charge is exact and the closed forms
-# hold to rounding.
 
 import numpy as np
 import pytest
@@ -12,6 +8,8 @@ import pytest
 from clampcap.method.charge import (ChargeError, ChargeResult, crossing_time, ramp_charge,
                                    window_charge)
 
+# Every current is piecewise linear with its corners on simulator points, so
+# the trapezoidal charge is exact and the closed forms hold to rounding.
 STEP      = 1e-12          # s, uniform grid
 RECORD    = 6e-9           # s
 RAMP_AT   = 1e-9           # s, ramp start

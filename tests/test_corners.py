@@ -1,9 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_corners.py            report and checks across corners
 # ------------------------------------------------------------------------------
-#
-# Records and proofs are made up, one set a corner, with values that differ
-# between corners so that a column taken from the wrong corner shows.
 
 import pandas as pd
 import pytest
@@ -12,6 +9,8 @@ from clampcap.method import kit, records, sweep
 from clampcap.verdict import corners, pending
 from test_records import PINS, SLEWS, ramp_rows
 
+# Records and proofs are made up, one set a corner, with values that differ
+# between corners so that a column taken from the wrong corner shows.
 TYPICAL = "typ_1p2V_3p3V_25C"
 SLOW    = "slow_1p08V_3p0V_125C"
 SHIFT   = {TYPICAL: 0.0, SLOW: 5.0}          # fF added at each corner

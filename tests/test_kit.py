@@ -159,7 +159,7 @@ def test_wrong_kit_name_fails():
         kit.kit_dir("nokit")
 
 
-# ---- workers (design review R19) ---------------------------------------------
+# ---- workers -----------------------------------------------------------------
 
 def test_workers_count_the_cores_not_nproc():
     environment = dict(os.environ, OMP_NUM_THREADS="1")

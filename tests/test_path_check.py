@@ -1,13 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_path_check.py         path check gate, parser and runs
 # ------------------------------------------------------------------------------
-#
-# report_dcalc.txt in cases/path is OpenSTA 3.1's output of the path check
-# script on pads.lib, whose c2p ranges of sg13g2_IOPadOut4mA are made-up test
-# values: rise (0.010, 0.040) pF and fall (0.020, 0.030) pF. pads.lib also
-# holds sg13g2_IOPadTriOut16mA with made-up c2p and c2p_en ranges, for the
-# two-state pins. garbled.txt holds one delay with a letter in it;
-# truncated.txt stops inside the max analysis.
 
 import dataclasses
 import math
@@ -27,6 +20,11 @@ from clampcap.proofs.path_check import (PathCheckError, check_loads, error_pct,
                                         within_limit)
 from command_line import parser_of
 
+# report_dcalc.txt is OpenSTA 3.1's output of the path check script on
+# pads.lib, whose c2p ranges of sg13g2_IOPadOut4mA are made-up test values:
+# rise (0.010, 0.040) pF and fall (0.020, 0.030) pF; its
+# sg13g2_IOPadTriOut16mA ranges are made up too. garbled.txt holds one delay
+# with a letter in it; truncated.txt stops inside the max analysis.
 CASES    = Path(__file__).resolve().parent / "cases" / "path"
 PADS     = CASES / "pads.lib"
 REVERSED = CASES / "reversed.lib"
@@ -43,7 +41,7 @@ WRITTEN   = 2e-5          # relative, the writer keeps six digits
 TEST_LOADS = {("min", "rise"): 10.0, ("min", "fall"): 20.0,
               ("max", "rise"): 40.0, ("max", "fall"): 30.0}
 
-# the design review's check run, R5
+# ngspice delays of the design review's own check run
 REVIEW_NGSPICE_PS = {"rise": 145.6, "fall": 140.5}
 REVIEW_TOLERANCE  = 0.02
 DRIVER_BOUND_PCT  = 25.0          # catches a factor of 2 on the driver

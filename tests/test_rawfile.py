@@ -1,9 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_rawfile.py            raw reader against closed-form decks
 # ------------------------------------------------------------------------------
-# The decks in cases/raw hold only ideal sources, resistors and capacitors,
-# so each answer is a hand calculation. Each deck writes one binary and one
-# ASCII raw file from the same simulation.
 
 import math
 import os
@@ -18,6 +15,9 @@ import pytest
 
 from clampcap.method.rawfile import Plot, RawFileError, read_plot, read_raw
 
+# The decks hold only ideal sources, resistors and capacitors, so each answer
+# is a hand calculation; each writes one binary and one ASCII raw file of the
+# same simulation.
 CASES             = Path(__file__).resolve().parent / "cases" / "raw"
 
 RAMP_CAPACITANCE  = 100e-15           # F

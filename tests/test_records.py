@@ -1,15 +1,14 @@
 # ------------------------------------------------------------------------------
 # test_records.py            summary record against selection and ramps
 # ------------------------------------------------------------------------------
-#
-# The ramp values are made up; the summary is what sweep.summarise_pins
-# gives for them, written with the records' own six digits.
 
 import pandas as pd
 import pytest
 
 from clampcap.method import kit, records, sweep
 
+# The ramp values are made up; the summary is what sweep.summarise_pins gives
+# for them, written with the records' own six digits.
 CORNER = kit.DEFAULT_CORNER
 SLEWS  = (0.12, 0.5, 3.5)
 PINS   = [p for p in kit.load_pins() if p.sample]

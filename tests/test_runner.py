@@ -376,7 +376,7 @@ def test_key_is_the_same_from_another_checkout(tmp_path):
     assert runner.cache_key(moved) != runner.cache_key(deck)
 
 
-# ---- kit cards shown by every deck that keeps them (design review R20) -------
+# ---- kit cards shown by every deck that keeps them ---------------------------
 
 def test_kit_card_deck_that_prints_no_tt_fails():
     with pytest.raises(runner.RunError, match="does not show tt of darea"):

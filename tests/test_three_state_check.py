@@ -1,12 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_three_state_check.py  pad in z against a pull, limit and runs
 # ------------------------------------------------------------------------------
-#
-# standin.spi in cases/three_state holds ideal resistors in the ports of a
-# three-state pad, so the check's deck has an answer in closed form:
-# V / (R1 + R2) into the pad, with R1 the check's pull and R2 = 300 kOhm.
-# without_current.raw lacks the pull current; pull_off_rail.raw holds the
-# pull at half of iovdd.
 
 import math
 import re
@@ -22,6 +16,10 @@ from clampcap.proofs.three_state_check import (LIMIT_AMPERES, RESISTOR_OHMS,
                                                measure_point, worst)
 from command_line import one_line_error, parser_of
 
+# standin.spi holds ideal resistors in the ports of a three-state pad, so the
+# check's deck has an answer in closed form: V / (R1 + R2) into the pad, R1
+# the check's pull and R2 = 300 kOhm. without_current.raw lacks the pull
+# current; pull_off_rail.raw holds the pull at half of iovdd.
 CASES    = Path(__file__).resolve().parent / "cases" / "three_state"
 STANDIN  = CASES / "standin.spi"
 CORNER   = kit.corner(kit.DEFAULT_CORNER)

@@ -1,10 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_yosys_map.py          Yosys map proof and its netlist checks
 # ------------------------------------------------------------------------------
-#
-# The pad libraries in cases/path and cases/yosys hold made-up test values.
-# The netlist checks run on a small mapped netlist built here, in the form
-# Yosys's write_json gives.
 
 import json
 import re
@@ -20,6 +16,8 @@ from clampcap.proofs.yosys_map import (INOUT_CELL, INPUT_CELL, NOT_JUDGED, OUTPU
                                        THREE_STATE_CELL, mapped_checks)
 from command_line import parser_of
 
+# The pad libraries hold made-up test values. The netlist checks run on a
+# small mapped netlist built here, in the form Yosys's write_json gives.
 CASES     = Path(__file__).resolve().parent / "cases"
 SIX       = CASES / "yosys" / "six_pads.lib"
 SAMPLE    = CASES / "path" / "pads.lib"
