@@ -771,7 +771,11 @@ that shows that nothing moved is named in row L9.
        loads; it imports no module of the package, so the method reads
        through it too
      - test_liberty_reader (all); test_layout: test_one_module_reads_liberty;
-       test_sweep: test_slew_thresholds_refuse_a_changed_header
+       test_sweep: test_slew_thresholds_refuse_a_changed_header; the whole
+       file is parsed where a regular expression read a few lines: ``make
+       library check`` on a warm cache took 52.1 s against 36.7 s before the
+       split (8 cores), most of it staging's parse of the six shipped io
+       files and the parse of the stdcell Liberty in path_check and yosys_map
    * - L5
      - ac_check repeated charge's segment and trapezoid (edge_charge, with
        np.interp at the ramp ends) and the vector reads of a ramp file
