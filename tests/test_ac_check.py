@@ -22,7 +22,7 @@ from scipy.interpolate import PchipInterpolator
 from command_line import one_line_error
 from clampcap.method import characterise, decks, kit, ramp, rawfile, runner, sweep
 from clampcap.method.charge import ramp_charge
-from clampcap.proofs import ac_bias, ac_check, ac_compare, ac_diodes
+from clampcap.proofs import ac_bias, ac_check, ac_compare, ac_diodes, ac_reference
 from clampcap.proofs.ac_bias import BiasError, GainCurve, choose_points, gain_curve
 from clampcap.proofs.ac_compare import (AcCheckError, check_coverage, fit_charge, judge,
                                         limit_ff, window_capacitance, window_grid, worst)
@@ -919,12 +919,16 @@ def test_cli_fails_without_records(tmp_path, capsys):
 # ---- progress ----------------------------------------------------------------
 
 def test_deck_count_per_pin_and_state():
-    # .dc sweep, ramp deck, then .ac on kit and repaired cards per kind
-    assert ac_check.deck_count() == 6
+    # .dc sweep, ramp deck, then .ac on kit and repaired cards per kind, and
+    # the continuation sweep of each window deck
+    assert ac_check.deck_count() == 8
     assert ac_check.deck_count(("point",), repair=False) == 3
-    assert ac_check.deck_count(("window",), repair=False) == 1
-    assert ac_check.deck_count(("window",)) == 2
-    # no .dc sweep without a first stage
+    assert ac_check.deck_count(("window",), repair=False) == 3
+    assert ac_check.deck_count(("window",)) == 5
+    # five doublings of a core pin's ramp
+    assert ac_check.deck_count(core=True) == 13
+    assert ac_check.deck_count(("window",), core=True) == 5
+    # no .dc sweep and no continuation without a first stage
     assert ac_check.deck_count(stage=False) == 5
     assert ac_check.deck_count(("point",), repair=False, stage=False) == 2
     assert ac_check.deck_count(("window",), stage=False) == 2
@@ -1116,17 +1120,29 @@ def test_sample_points_are_off_knots_and_outside_the_band(sample):
     assert np.all(points["gain"].abs() < 0.5)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the reference ramp of c2p of "
+                   "sg13g2_IOPadOut4mA at typ_1p2V_3p3V_25C does not settle within "
+                   "five doublings (signoff/pending)")
 def test_sample_passes_at_the_chosen_points(sample):
     misses = sample[~sample["passes"]]
     assert misses.empty, misses.to_string()
 
 
+def test_sample_misses_only_where_the_reference_does_not_settle(sample):
+    misses = sample[~sample["passes"]]
+    assert set(misses["cell"]) == {"sg13g2_IOPadOut4mA"}
+    assert set(misses["kind"]) == {"point"} and len(misses) == 6
+    assert misses["note"].str.contains("reference ramp not settled: 5 doublings to "
+                                       "80 ns").all()
+
+
 def test_sample_window_of_c2p(sample):
     rows = sample[(sample["cell"] == "sg13g2_IOPadOut4mA") & (sample["kind"] == "window")]
     rows = rows.set_index("edge")
-    # recorded run, report section 3: .ac 35.47 fF against 40.27 rise, 43.36 fall
-    assert rows.loc["rise", "ac_ff"] == pytest.approx(35.47, abs=PRINTED_FF)
-    assert rows.loc["fall", "ac_ff"] == pytest.approx(35.47, abs=PRINTED_FF)
+    # recorded run, report section 3: .ac 38.81 fF, its band points from the
+    # .dc continuation, against 40.27 rise, 43.36 fall
+    assert rows.loc["rise", "ac_ff"] == pytest.approx(38.81, abs=PRINTED_FF)
+    assert rows.loc["fall", "ac_ff"] == pytest.approx(38.81, abs=PRINTED_FF)
     assert rows.loc["rise", "ramp_ff"] == pytest.approx(40.27, abs=PRINTED_FF)
     assert rows.loc["fall", "ramp_ff"] == pytest.approx(43.36, abs=PRINTED_FF)
 
@@ -1156,14 +1172,28 @@ def test_sample_ramp_length(sample):
     assert pad["ramp_ns"] == pytest.approx(3.5 / 0.8)
     assert pad["diode_tau_ns"] == pytest.approx(0.2051118, rel=1e-6)
     assert pad["ramp_over_tau"] == pytest.approx(3.5 / 0.8 / 0.2051118, rel=1e-6)
-    c2p = sample[sample["cell"] == "sg13g2_IOPadOut4mA"].iloc[0]
-    assert c2p["ramp_ns"] == pytest.approx(2.5 / 0.8)
-    assert math.isnan(c2p["ramp_over_tau"])
+    c2p = sample[sample["cell"] == "sg13g2_IOPadOut4mA"].set_index("kind")
+    assert np.allclose(c2p.loc["window", "ramp_ns"], 2.5 / 0.8)
+    assert np.allclose(c2p.loc["point", "ramp_ns"], 80.0 / 0.8)
+    assert c2p["ramp_over_tau"].isna().all()
 
 
-def test_sample_fits_the_index_ramps(sample):
-    # every index ramp at typ is long enough, so no reference ramp
-    assert (sample["ramp_kind"] == "index").all()
+def test_sample_fits_the_index_ramps_on_the_pad(sample):
+    # the pad's index ramp at typ is long enough, so no reference ramp
+    pad = sample[sample["cell"] == "sg13g2_IOPadIn"]
+    assert (pad["ramp_kind"] == "index").all()
+    assert pad["doublings"].isna().all()
+
+
+def test_sample_core_points_fit_the_last_doubling(sample):
+    c2p = sample[sample["cell"] == "sg13g2_IOPadOut4mA"]
+    points, window = c2p[c2p["kind"] == "point"], c2p[c2p["kind"] == "window"]
+    assert set(points["ramp_kind"]) == {"reference"} and set(points["slew_ns"]) == {80.0}
+    assert set(points["doublings"]) == {5.0}
+    assert (points["ramp_change_pct"] >= ac_reference.SETTLE_PCT).all()
+    # the window rows stay on the written value at the slowest index slew
+    assert set(window["ramp_kind"]) == {"index"} and set(window["slew_ns"]) == {2.5}
+    assert (points["continued_points"] == 0).all()
 
 
 def test_sample_pad_ramp_is_long_enough(sample):
@@ -1197,13 +1227,21 @@ def test_cli_prints_one_line_a_deck(sample, tmp_path, capsys):
     assert ac_check.main(["--corner", CORNER, "--proofs", str(tmp_path)]) == 0
     lines = [l for l in capsys.readouterr().out.splitlines()
              if l.startswith("ac_check: ") and "/" in l.split()[1]]
-    # two pins and states, six decks each, in the order they finished;
-    # every one cached by the sample
-    assert [l.split()[1] for l in lines] == [f"{k}/12" for k in range(1, 13)]
+    # two pins and states, eight decks each and five doublings of the core
+    # pin's ramp, then the band points of each window, in the order they
+    # finished; every one cached by the sample
+    band = int(sample.loc[sample["kind"] == "window", "continued_points"].sum() // 2)
+    total = 21 + band
+    # the first wave's 17 decks are counted before the band is known
+    assert [l.split()[1] for l in lines] == [f"{k}/{21 if k <= 17 else total}"
+                                             for k in range(1, total + 1)]
     kinds = [l.split()[2].split("_")[0] for l in lines]
-    assert sorted(kinds) == sorted(["dc", "ramp", "acpoint", "acpointrepaired",
-                                    "acwindow", "acwindowrepaired"] * 2)
-    assert len({l.split()[2] for l in lines}) == 12
+    assert sorted(kinds[:17]) == sorted(["dc", "ramp", "acwindow", "acwindowrepaired",
+                                         "acsweep", "acsweeprepaired"] * 2
+                                        + [f"rampdoubling{k}" for k in range(1, 6)])
+    assert sorted(set(kinds[17:])) == ["accontinued", "accontinuedrepaired", "acpoint",
+                                       "acpointrepaired"]
+    assert len({l.split()[2] for l in lines}) == total
     assert all(l.endswith(" cached") for l in lines)
 
 
@@ -1250,10 +1288,11 @@ def test_short_index_ramp_takes_the_reference(sample, monkeypatch):
     # 3.5 ns doubled once: 8.75 ns, 39.98 time constants
     assert check.proof == ac_diodes.ProofRamp("reference", 7.0, 8.75,
                                              pytest.approx(39.98))
-    assert check.fit_deck.name.startswith("rampreference_sg13g2_IOPadIn_pad_")
-    assert check.fit_deck.text == decks.ramp_deck(
+    [fit_deck] = check.ramp_decks
+    assert fit_deck.name.startswith("rampreference_sg13g2_IOPadIn_pad_")
+    assert fit_deck.text == decks.ramp_deck(
         check.pin, {}, check.corner, [7.0], thresholds=check.thresholds).text
-    assert [o.extra["slew_ns"] for o in check.fit_deck.outputs] == [7.0]
+    assert [o.extra["slew_ns"] for o in fit_deck.outputs] == [7.0]
     # the window rows stay on the written value at the slowest index slew
     rows = finished_rows(check)
     assert [row["passes"] for row in rows] == [True, True]
@@ -1262,47 +1301,129 @@ def test_short_index_ramp_takes_the_reference(sample, monkeypatch):
     assert rows[0]["ramp_hash"] == runner.cache_key(check.ramp)[:16]
 
 
-@pytest.mark.parametrize("failing, failed_kind", [("acwindowrepaired", "window"),
-                                                   ("dc", "point"),
-                                                   ("ramp", "point")])
-def test_unconverged_deck_fails_its_comparisons(sample, monkeypatch, capsys, failing,
-                                                 failed_kind):
-    # the other kind's comparisons still run and keep their figures
+def failing_run(monkeypatch, *prefixes, names=()):
+    """ngspice's fallback on every deck named by prefix or in full."""
     real_run = runner.run
     def run(deck, check=None, **options):
-        if deck.name.split("_")[0] == failing:
+        if deck.name.split("_")[0] in prefixes or deck.name in names:
             raise runner.RunError(deck.name, "gmin stepping failed", convergence=True)
         return real_run(deck, check, **options)
     monkeypatch.setattr(ac_check.runner, "run", run)
-    entry = pin("sg13g2_IOPadOut4mA", "c2p")
+
+
+def c2p_check(kinds=ac_check.KINDS):
     ramps = ac_check.read_records(CORNER, kit.record_dir())
-    check = ac_check.PinCheck(entry, {}, kit.corner(CORNER), ramps,
-                              sweep.slew_thresholds(kit.corner(CORNER)))
+    return ac_check.PinCheck(pin("sg13g2_IOPadOut4mA", "c2p"), {}, kit.corner(CORNER),
+                             ramps, sweep.slew_thresholds(kit.corner(CORNER)), kinds)
+
+
+def progress_lines(capsys):
+    return [line for line in capsys.readouterr().out.splitlines()
+            if line.startswith("ac_check: ")]
+
+
+@pytest.mark.parametrize("failing", ["dc", "ramp"])
+def test_unconverged_point_deck_fails_its_comparisons(sample, monkeypatch, capsys,
+                                                      failing):
+    failing_run(monkeypatch, failing)
+    check = c2p_check()
     rows = finished_rows(check)
-    failed = [row for row in rows if row["kind"] == failed_kind]
-    kept   = [row for row in rows if row["kind"] != failed_kind]
+    failed = [row for row in rows if row["kind"] == "point"]
     assert [row["edge"] for row in failed] == ["rise", "fall"]
     assert all(not row["passes"] and f"deck {failing}_" in row["note"]
                and row["note"].endswith("did not converge: gmin stepping failed")
                for row in failed)
-    assert kept and all(np.isfinite(row["error_ff"]) for row in kept)
     figure = gates._ac_row(pd.DataFrame(rows).assign(
-        cell=entry.cell, pin=entry.pin))["figure"]
+        cell=check.pin.cell, pin=check.pin.pin))["figure"]
     assert "did not converge" in figure
+    window = [row for row in rows if row["kind"] == "window"]
+    if failing == "ramp":
+        # the window comparisons still run and keep their figures
+        assert window and all(np.isfinite(row["error_ff"]) for row in window)
+    else:
+        # without the .dc sweep no band, so the window cannot run either
+        assert all(not row["passes"] and row["note"].endswith(
+            "so no band to start from the .dc continuation") for row in window)
     # every deck counted: the failed one, and the point decks a failed sweep holds back
-    lines = [line for line in capsys.readouterr().out.splitlines()
-             if line.startswith("ac_check: ")]
-    assert [line.split()[1] for line in lines] == [f"{k}/6" for k in range(1, 7)]
+    lines = [line for line in progress_lines(capsys) if "/" in line.split()[1]]
+    counts = [line.split()[1].split("/") for line in lines]
+    assert [int(done) for done, _ in counts] == list(range(1, len(lines) + 1))
+    assert counts[-1][0] == counts[-1][1] and int(counts[0][1]) == 13
     assert sum(line.endswith("failed, gmin stepping failed") for line in lines) == 1
     skipped = [line for line in lines if "not run, no .dc sweep" in line]
     assert len(skipped) == (2 if failing == "dc" else 0)
+
+
+def test_failed_doubling_past_the_settled_slew_is_not_judged(sample, monkeypatch):
+    # the walk never settles at typ, so every doubling is needed
+    failing_run(monkeypatch, "rampdoubling5")
+    rows = finished_rows(c2p_check(("point",)))
+    assert all(not row["passes"] for row in rows)
+    assert all(row["note"].endswith("deck rampdoubling5_sg13g2_IOPadOut4mA_c2p_none_"
+                                    "typ_1p2V_3p3V_25C did not converge: gmin "
+                                    "stepping failed") for row in rows)
+
+
+def band_points(check):
+    return len(check.band_indices())
+
+
+def test_unconverged_window_deck_runs_its_points_from_the_continuation(
+        sample, monkeypatch, capsys):
+    failing_run(monkeypatch, "acwindowrepaired")
+    check = c2p_check(("window",))
+    rows = finished_rows(check)
+    band = band_points(check)
+    assert 0 < band < 81
+    assert [row["passes"] for row in rows] == [True, True]
+    # the repaired deck's 81 points, and the kit deck's band
+    assert [row["continued_points"] for row in rows] == [81 + band] * 2
+    # a second simulation: the plain repaired deck converges at typ, its band
+    # from the continuation
+    plain = sample[(sample["cell"] == "sg13g2_IOPadOut4mA")
+                   & (sample["kind"] == "window")]
+    assert rows[0]["ac_repaired_ff"] == pytest.approx(
+        plain["ac_repaired_ff"].iloc[0], rel=1e-3)
+    assert rows[0]["ac_ff"] == pytest.approx(plain["ac_ff"].iloc[0], rel=1e-9)
+    lines = progress_lines(capsys)
+    counted = [line.split()[1] for line in lines if "/" in line.split()[1]]
+    total = 5 + 81 + band
+    assert counted[-1] == f"{total}/{total}" and len(counted) == total
+    more = sorted(line for line in lines if " more deck(s), " in line)
+    assert [line.split()[1] for line in more] == [str(band), "81"]
+    assert more[1].endswith("gmin stepping failed, each from the .dc continuation "
+                            "at its bias")
+
+
+def test_continued_point_that_needs_the_fallback_fails_the_window(sample, monkeypatch):
+    name = "accontinuedrepaired_sg13g2_IOPadOut4mA_c2p_none_typ_1p2V_3p3V_25C_43"
+    failing_run(monkeypatch, "acwindowrepaired", names=(name,))
+    rows = finished_rows(c2p_check(("window",)))
+    assert [row["passes"] for row in rows] == [False, False]
+    assert all(np.isnan(row["error_ff"]) for row in rows)
+    assert rows[0]["note"].startswith("deck acwindowrepaired_")
+    assert rows[0]["note"].endswith(f"1 continued point(s) at 53 % still needed "
+                                    f"ngspice's fallback: deck {name} did not "
+                                    f"converge: gmin stepping failed")
+    assert "Q2" in gates.cause("ac_check", "core data", rows[0]["note"])
+
+
+def test_unconverged_continuation_sweep_fails_the_window(sample, monkeypatch):
+    failing_run(monkeypatch, "acwindowrepaired", "acsweeprepaired")
+    check = c2p_check(("window",))
+    rows = finished_rows(check)
+    assert [row["passes"] for row in rows] == [False, False]
+    assert all("; deck acsweeprepaired_" in row["note"] for row in rows)
+    # the kit deck's band still ran
+    assert band_points(check) > 0
+    assert all(row["continued_points"] == band_points(check) for row in rows)
 
 
 def test_long_index_ramp_keeps_the_deck(sample):
     # 4.375 ns over darea at 25 C, 21.33 time constants
     check = pad_check(ac_check.KINDS)
     assert check.proof.kind == "index"
-    assert check.fit_deck is check.ramp and check.fit_slews == check.slews
+    assert check.ramp_decks == [check.ramp] and check.ramp_slews == [check.slews]
 
 
 def test_pad_without_diode_fails_the_proof(sample, monkeypatch):
@@ -1321,10 +1442,11 @@ def test_sample_rows_for_two_completion_orders(sample, capsys, reverse):
     order  = checks[::-1] if reverse else checks
     ac_check.run_checks(order, workers=1)
     names  = [line.split()[2] for line in capsys.readouterr().out.splitlines()
-              if line.startswith("ac_check: ")]
-    assert len(names) == 12
-    assert names[0] == order[0].fit_deck.name
-    assert names[0] != (checks if reverse else checks[::-1])[0].fit_deck.name
+              if line.startswith("ac_check: ") and "/" in line.split()[1]]
+    assert len(names) == 21 + int(sample.loc[sample["kind"] == "window",
+                                             "continued_points"].sum() // 2)
+    assert names[0] == order[0].ramp_decks[0].name
+    assert names[0] != (checks if reverse else checks[::-1])[0].ramp_decks[0].name
     pd.testing.assert_frame_equal(ac_check.comparisons(checks), sample)
 
 
@@ -1403,9 +1525,11 @@ def test_hot_pad_points_fit_the_reference_ramp(hot_pad):
     assert points["ramp_over_tau"].to_numpy() == pytest.approx([38.814] * 6, rel=1e-4)
     assert not points["note"].str.contains("time constants").any()
     # the reference deck ran in place of the index ramp deck
-    names = [l.split()[2] for l in lines]
-    assert sorted(n.split("_")[0] for n in names) == ["acpoint", "acwindow", "dc",
-                                                      "rampreference"]
+    names = [l.split()[2] for l in lines if "/" in l.split()[1]]
+    kinds = [n.split("_")[0] for n in names]
+    assert sorted(set(kinds)) == ["accontinued", "acpoint", "acsweep", "acwindow", "dc",
+                                  "rampreference"]
+    assert kinds.count("accontinued") == frame["continued_points"].max() > 0
 
 
 def test_hot_pad_window_stays_on_the_index_ramp(hot_pad):

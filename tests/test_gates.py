@@ -158,15 +158,18 @@ def test_written_library_checked_against_the_gates(tmp_path):
 
 # ---- causes ------------------------------------------------------------------
 
-@pytest.mark.parametrize("gate, pin_class, names", [
-    ("kit_median", "pad three-state",   "R3, R17"),
-    ("kit_median", "core enable",       "not traced"),
-    ("ac_check",   "core enable",       "B5"),
-    ("ac_check",   "pad bidirectional", "not traced"),
-    ("path_check", "core data",         "R5, R18"),
+@pytest.mark.parametrize("gate, pin_class, figure, names", [
+    ("kit_median", "pad three-state",   "",                                 "R3, R17"),
+    ("kit_median", "core enable",       "",                                 "not traced"),
+    ("ac_check",   "core enable",       "; reference ramp not settled: 5",  "Q1"),
+    ("ac_check",   "core data",         "at 53 % still needed ngspice's fallback",
+                                                                            "Q2"),
+    ("ac_check",   "core data",         "+12.0 fF (+40.0 %) rise at 57.5 %", "not traced"),
+    ("ac_check",   "pad bidirectional", "; reference ramp not settled: 5",  "not traced"),
+    ("path_check", "core data",         "",                                 "R5, R18"),
 ])
-def test_cause_named_per_gate_and_class(gate, pin_class, names):
-    assert names in gates.cause(gate, pin_class)
+def test_cause_named_per_gate_class_and_figure(gate, pin_class, figure, names):
+    assert names in gates.cause(gate, pin_class, figure)
 
 
 # ---- one corner's proofs -----------------------------------------------------

@@ -58,14 +58,19 @@ def corner_run(folder, path_rows=True):
     proofs.mkdir(parents=True)
     pins = [("sg13g2_IOPadIn", "pad", "pad input"), ("sg13g2_IOPadOut4mA", "c2p", "core data")]
     # the pad's points on a reference ramp, its window on the index ramp
-    ramps = {("sg13g2_IOPadIn", "point"): ("reference", 7.0, 38.8),
-             ("sg13g2_IOPadIn", "window"): ("index", 3.5, 19.4),
-             ("sg13g2_IOPadOut4mA", "point"): ("index", 2.5, ""),
-             ("sg13g2_IOPadOut4mA", "window"): ("index", 2.5, "")}
+    # the core pin's points on its second doubling; kind, slew, ramp over
+    # tau, tau, doublings, change
+    ramps = {("sg13g2_IOPadIn", "point"): ("reference", 7.0, 38.8, 0.2051, "", ""),
+             ("sg13g2_IOPadIn", "window"): ("index", 3.5, 19.4, 0.2051, "", ""),
+             ("sg13g2_IOPadOut4mA", "point"): ("reference", 10.0, "", "", 2, 1.5),
+             ("sg13g2_IOPadOut4mA", "window"): ("index", 2.5, "", "", "", "")}
     pd.DataFrame([dict(cell=c, pin=p, state="none", kind=kind, edge="rise",
                        bias_pct=47.5 if kind == "point" else "", gain="", ac_ff=40.0,
                        ac_repaired_ff=40.1, ramp_kind=ramps[c, kind][0],
                        slew_ns=ramps[c, kind][1], ramp_over_tau=ramps[c, kind][2],
+                       diode_tau_ns=ramps[c, kind][3], doublings=ramps[c, kind][4],
+                       ramp_change_pct=ramps[c, kind][5],
+                       continued_points=8 if kind == "window" and p == "c2p" else 0,
                        ramp_ff=41.0, error_ff=1.0, error_pct=2.5, passes=True)
                   for c, p, _ in pins for kind in ("point", "window")]) \
         .to_csv(proofs / "ac_check.csv", index=False)
@@ -108,17 +113,43 @@ def test_whole_report_builds(tmp_path):
     assert "No pin misses a gate." in text and "result       PASS" in text
 
 
-def test_report_names_the_ramp_of_each_ac_row(tmp_path):
-    text = report.build_report(CORNER, *corner_run(tmp_path))
+def ac_tables(text):
+    """Rows of the comparison table and of the reference search table."""
     section = text[text.index("3. .ac admittance check"):text.index("4. Kit median")]
-    rows = [line.split() for line in section.splitlines()
-            if line.lstrip().startswith("sg13g2_")]
-    # cell pin state kind edge bias gain ac repaired ramp_kind slew_ns ramp_over_tau
-    assert [(r[0], r[3], r[9], r[10], r[11]) for r in rows] == [
-        ("sg13g2_IOPadIn", "point", "reference", "7.00", "38.80"),
-        ("sg13g2_IOPadIn", "window", "index", "3.50", "19.40"),
-        ("sg13g2_IOPadOut4mA", "point", "index", "2.50", "NaN"),
-        ("sg13g2_IOPadOut4mA", "window", "index", "2.50", "NaN")]
+    tables = section.split("\n\n")[1:3]
+    return [[line.split() for line in table.splitlines()
+             if line.lstrip().startswith("sg13g2_")] for table in tables]
+
+
+def test_report_names_the_ramp_of_each_ac_row(tmp_path):
+    rows, search = ac_tables(report.build_report(CORNER, *corner_run(tmp_path)))
+    # cell pin state kind edge bias gain ac repaired ramp_kind slew_ns
+    # ramp_over_tau ramp error error% continued passes
+    assert [(r[0], r[3], r[9], r[10], r[11], r[15]) for r in rows] == [
+        ("sg13g2_IOPadIn", "point", "reference", "7.00", "38.80", "0"),
+        ("sg13g2_IOPadIn", "window", "index", "3.50", "19.40", "0"),
+        ("sg13g2_IOPadOut4mA", "point", "reference", "10.00", "NaN", "0"),
+        ("sg13g2_IOPadOut4mA", "window", "index", "2.50", "NaN", "8")]
+    assert search == [["sg13g2_IOPadOut4mA", "c2p", "none", "reference", "10.00", "2",
+                       "1.50", "yes"]]
+
+
+@pytest.mark.parametrize("change, doublings, settled", [("1.99", "2", "yes"),
+                                                        ("2.01", "5", "no"),
+                                                        ("", "", "not run")])
+def test_reference_search_table_says_whether_it_settled(tmp_path, change, doublings,
+                                                        settled):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = proof_dir / CORNER / "ac_check.csv"
+    frame = pd.read_csv(path)
+    core = (frame["cell"] == "sg13g2_IOPadOut4mA") & (frame["kind"] == "point")
+    frame["ramp_change_pct"] = frame["ramp_change_pct"].astype(object)
+    frame["doublings"] = frame["doublings"].astype(object)
+    frame.loc[core, "ramp_change_pct"] = change
+    frame.loc[core, "doublings"] = doublings
+    frame.to_csv(path, index=False)
+    _, search = ac_tables(report.build_report(CORNER, record_dir, proof_dir))
+    assert len(search) == 1 and " ".join(search[0]).endswith(f" {settled}")
 
 
 @pytest.mark.parametrize("kind, message", [("", "ramp_kind is nan at row 3"),

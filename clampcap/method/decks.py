@@ -202,7 +202,8 @@ def ramp_deck(pin, state, corner, slews_ns, netlist=None, thresholds=(10.0, 90.0
 # ---- ac deck -----------------------------------------------------------------
 
 def ac_deck(pin, state, corner, bias_points, netlist=None, repaired=False,
-            frequency=AC_FREQUENCY, kind="point"):
+            frequency=AC_FREQUENCY, kind="point", start=None, name=None):
+    """.ac at each bias point; start, if given, is the .nodeset table of one point."""
     netlist = Path(netlist or staged_netlist())
     values = common(pin, state, corner, netlist, repaired)
     lines, outputs = [], []
@@ -214,10 +215,35 @@ def ac_deck(pin, state, corner, bias_points, netlist=None, repaired=False,
                   "destroy all"]
         outputs.append(Output(raw=raw, analysis="ac", extra=dict(bias=bias)))
     values["points"] = "\n".join(lines)
+    values["start"] = nodeset_lines(start, len(bias_points))
     text = template("ac.sp.in").format(**values)
     prefix = f"ac{kind}repaired" if repaired else f"ac{kind}"
-    return Deck(deck_name(prefix, pin, state, corner), text, outputs, repaired=repaired,
-                files=project_files(netlist, repaired))
+    return Deck(name or deck_name(prefix, pin, state, corner), text, outputs,
+                repaired=repaired, files=project_files(netlist, repaired))
+
+
+def nodeset_lines(start, point_count):
+    """The .nodeset block of a continued point, empty without one."""
+    if start is None:
+        return ""
+    if point_count != 1:
+        raise DeckError(f"a .nodeset start serves one bias point, not {point_count}")
+    if not start:
+        raise DeckError("a .nodeset start without a node")
+    lines = ["", "", "*---- starting point " + "-" * 59]
+    for node, volts in sorted(start.items()):
+        if not isinstance(volts, float) or not math.isfinite(volts):
+            raise DeckError(f".nodeset of {node} is {volts!r}, not a finite voltage")
+        lines.append(f".nodeset v({node})={volts:.12g}")
+    return "\n".join(lines)
+
+
+def continued_deck(pin, state, corner, bias, start, index, repaired=False, netlist=None):
+    """One window point of .ac, started from the .dc continuation."""
+    prefix = "accontinuedrepaired" if repaired else "accontinued"
+    name = f"{deck_name(prefix, pin, state, corner)}_{index}"
+    return ac_deck(pin, state, corner, [bias], netlist, repaired, kind="continued",
+                   start=start, name=name)
 
 
 # ---- dc deck -----------------------------------------------------------------
@@ -225,19 +251,31 @@ def ac_deck(pin, state, corner, bias_points, netlist=None, repaired=False,
 def dc_deck(pin, state, corner, points=331, netlist=None):
     if not pin.stage:
         raise DeckError(f"{pin.key} has no first stage, so no .dc transfer")
+    return _sweep(pin, state, corner, "dc", points, f"v({pin.pin}) v(xcell.{pin.stage})",
+                  True, netlist)
+
+
+def sweep_deck(pin, state, corner, points=101, repaired=False, netlist=None):
+    """Every node over the swing: the .dc continuation of a window."""
+    prefix = "acsweeprepaired" if repaired else "acsweep"
+    return _sweep(pin, state, corner, prefix, points, "all", repaired, netlist)
+
+
+def _sweep(pin, state, corner, prefix, points, vectors, repaired, netlist):
     netlist = Path(netlist or staged_netlist())
-    values = common(pin, state, corner, netlist)
+    values = common(pin, state, corner, netlist, repaired)
     low, high = kit.swing(pin.domain, corner)
     # Full precision, or the rounded step overshoots and drops the last point.
     # The sweep runs down from the high rail, where the upward sweep needed
     # ngspice's transient fallback at its first point.
     values["step"] = f"{(high - low) / (points - 1):.17g}"
     values["limit"] = LIMIT_FACTOR * points
+    values["vectors"] = vectors
     text = template("dc.sp.in").format(**values)
-    return Deck(deck_name("dc", pin, state, corner), text,
+    return Deck(deck_name(prefix, pin, state, corner), text,
                 [Output(raw="dc.raw", analysis="dc", limit=LIMIT_FACTOR * points,
-                        extra=dict(points=points))], repaired=True,
-                files=project_files(netlist, True))
+                        extra=dict(points=points))], repaired=repaired,
+                files=project_files(netlist, repaired))
 
 
 # ---- operating point deck ----------------------------------------------------

@@ -416,6 +416,11 @@ class Progress:
     def skipped(self, name, reason):
         self._line(name, f"not run, {reason}")
 
+    def extend(self, count, why):
+        """More decks than counted at the start, with the reason, in one line."""
+        self.total += count
+        self.show(f"{self.tool}: {count} more deck(s), {why}")
+
     def close(self):
         if self.count != self.total:
             raise RunError(None, f"{self.tool}: {self.count} decks accounted for, "

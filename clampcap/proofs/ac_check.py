@@ -2,6 +2,7 @@
 # ac_check.py                .ac admittance proof of the charge method
 # ------------------------------------------------------------------------------
 
+import hashlib
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -11,7 +12,7 @@ import pandas as pd
 
 from clampcap.method import (charge, command_line, decks, kit, ramp, rawfile, runner,
                              sweep)
-from clampcap.proofs import ac_bias, ac_compare, ac_diodes
+from clampcap.proofs import ac_bias, ac_compare, ac_diodes, ac_reference
 from clampcap.proofs.ac_compare import EDGES, WINDOW_PCT, AcCheckError
 
 CSV_NAME     = "ac_check.csv"
@@ -113,14 +114,16 @@ def record_pins(ramps):
 
 # ---- one pin and state -------------------------------------------------------
 
-def deck_count(kinds=KINDS, repair=True, stage=True):
-    """Decks run per pin and state for the kinds asked."""
+def deck_count(kinds=KINDS, repair=True, stage=True, core=False):
+    """Decks run per pin and state for the kinds asked, before any continuation."""
     ac_decks = 2 if repair else 1        # kit cards, repaired cards
-    count = 0
+    count = int(stage)                   # .dc sweep
     if "point" in kinds:
-        count += 1 + int(stage) + ac_decks   # ramp deck, .dc sweep
+        count += 1 + ac_decks            # ramp deck
+        if core:
+            count += ac_reference.DOUBLINGS_MAX
     if "window" in kinds:
-        count += ac_decks
+        count += ac_decks * (1 + int(stage))   # with the continuation sweep
     return count
 
 
@@ -128,15 +131,17 @@ class PinCheck:
     """Decks and rows of the proof for one pin and state.
 
     Everything that needs no ngspice run is settled on construction, the
-    stale-hash refusal and the ramp the points fit among it, so a bad record
-    fails before the first run. The first wave runs the fitted ramp, the .dc
-    sweep and the window decks; the point decks wait for the bias points that
-    the sweep gives, and run in the second wave.
+    stale-hash refusal and the ramps the points may fit among it, so a bad
+    record fails before the first run. The first wave runs the ramps, the .dc
+    sweeps and the window decks; the second the point decks at the bias points
+    that the .dc sweep gives, and the window points that start from the .dc
+    continuation.
     """
 
     def __init__(self, pin, state, corner, ramps, thresholds, kinds=KINDS, repair=True):
         self.pin, self.state, self.corner = pin, state, corner
         self.kinds, self.repair, self.thresholds = kinds, repair, thresholds
+        self.core    = pin.domain != "pad"
         self.slews   = sweep.pin_slews(pin, corner)
         self.slew_ns = float(max(self.slews))
         self.low, self.high = kit.swing(pin.domain, corner)
@@ -152,36 +157,51 @@ class PinCheck:
                                f"deck hash {' '.join(sorted(hashes))}, the ramp deck "
                                f"now {key}; the records are stale")
         self.written = {edge: value for edge, (value, _) in written.items()}
-        tau_ns = tau * 1e9 if tau else np.nan
+        self.tau_ns = tau * 1e9 if tau else np.nan
         self.common = dict(ramp_kind="index", slew_ns=self.slew_ns, ramp_ns=ramp_ns,
-                           ramp_hash=key, diode_tau_ns=tau_ns,
+                           ramp_hash=key, diode_tau_ns=self.tau_ns,
                            ramp_over_tau=ac_diodes.ramp_over_tau(pin, ramp_ns, tau))
 
-        # the ramp the points fit
-        if self.proof.kind == "index":
-            self.fit_deck, self.fit_slews = self.ramp, self.slews
-            self.fitted = self.common
-        else:
-            self.fit_slews = [self.proof.slew_ns]
+        # the ramps the points may fit
+        self.ramp_decks, self.ramp_slews = [self.ramp], [self.slews]
+        self.fitted, self.search = self.common, None
+        if self.core:
+            doubled = ac_reference.doubling_slews(self.slew_ns)
+            for count, slew in enumerate(doubled[1:], 1):
+                name = decks.deck_name(f"rampdoubling{count}", pin, state, corner)
+                self.ramp_decks.append(replace(
+                    decks.ramp_deck(pin, state, corner, [slew], thresholds=thresholds),
+                    name=name))
+                self.ramp_slews.append([slew])
+        elif self.proof.kind == "reference":
+            slews = [self.proof.slew_ns]
             name = decks.deck_name("rampreference", pin, state, corner)
-            self.fit_deck = replace(decks.ramp_deck(pin, state, corner, self.fit_slews,
-                                                    thresholds=thresholds), name=name)
+            self.ramp_decks = [replace(decks.ramp_deck(pin, state, corner, slews,
+                                                       thresholds=thresholds), name=name)]
+            self.ramp_slews = [slews]
             self.fitted = dict(ramp_kind="reference", slew_ns=self.proof.slew_ns,
                                ramp_ns=self.proof.ramp_ns,
-                               ramp_hash=runner.cache_key(self.fit_deck)[:16],
-                               diode_tau_ns=tau_ns, ramp_over_tau=self.proof.ratio)
+                               ramp_hash=runner.cache_key(self.ramp_decks[0])[:16],
+                               diode_tau_ns=self.tau_ns, ramp_over_tau=self.proof.ratio)
         self.grid = ac_compare.window_grid(self.low, self.high)
-        self.dc = (decks.dc_deck(pin, state, corner)
-                   if "point" in kinds and pin.stage else None)
+        self.dc = decks.dc_deck(pin, state, corner) if pin.stage else None
         self.windows = self._ac_decks("window", self.grid) if "window" in kinds else []
+        self.sweeps = ({repaired: decks.sweep_deck(pin, state, corner, repaired=repaired)
+                        for repaired in self._repairs()}
+                       if "window" in kinds and pin.stage else {})
         self.points = []                 # point decks, once the bias is known
+        self.plain = {}                  # repaired -> plain window values, key, note
+        self.continued = {}              # repaired -> (grid index, continued deck)
+        self.dc_failure = None
+        self.fits = []                   # Q(V) fit of each ramp deck, None if failed
+        self.ramp_failures = {}          # ramp deck index -> note
         self.fit = self.curve = self.bias_error = None
         self.percents, self.notes = [], []
         self.ac = {}                     # (kind, repaired) -> (values, key)
         self.failures = {}               # kind -> notes of decks that did not converge
 
     def deck_total(self):
-        return deck_count(self.kinds, self.repair, bool(self.pin.stage))
+        return deck_count(self.kinds, self.repair, bool(self.pin.stage), self.core)
 
     def _repairs(self):
         return (False, True) if self.repair else (False,)
@@ -191,47 +211,117 @@ class PinCheck:
                               repaired=repaired, kind=kind)
                 for repaired in self._repairs()]
 
-    def _outcome(self, results, deck, kind):
-        """A finished run, or None where it did not converge; other failures stop."""
+    def _failure(self, results, deck):
+        """A convergence failure's note, None on a finished run; others stop."""
         result = results[deck.name]
         if not isinstance(result, runner.RunError):
-            return result
+            return None
         if not result.convergence:
             raise result
-        self.failures.setdefault(kind, []).append(
-            f"deck {deck.name} did not converge: {result.reason}")
+        return f"deck {deck.name} did not converge: {result.reason}"
+
+    def _outcome(self, results, deck, kind):
+        """A finished run, or None where it did not converge; other failures stop."""
+        note = self._failure(results, deck)
+        if note is None:
+            return results[deck.name]
+        self.failures.setdefault(kind, []).append(note)
         return None
 
     # ---- first wave ----------------------------------------------------------
 
     def first_decks(self):
-        """(deck, check) of the fitted ramp, the .dc sweep and the window decks."""
+        """(deck, check) of the ramps, the .dc sweep, the windows and their sweeps."""
         found = []
         if "point" in self.kinds:
-            found.append((self.fit_deck, ramp.crossing_check(self.pin, self.corner,
-                                                             self.thresholds)))
-            if self.dc is not None:
-                found.append((self.dc, None))
-        return found + [(deck, None) for deck in self.windows]
+            check = ramp.crossing_check(self.pin, self.corner, self.thresholds)
+            found += [(deck, check) for deck in self.ramp_decks]
+        if self.dc is not None:
+            found.append((self.dc, None))
+        return found + [(deck, None) for deck in self.windows + list(self.sweeps.values())]
 
     def take_first(self, results, progress):
-        """Fit, gain, bias points and window values from the first wave."""
+        """Fits, gain, bias points, reference ramp and window values."""
+        if self.dc is not None:
+            self.dc_failure = self._failure(results, self.dc)
+            if self.dc_failure is None:
+                self.curve = ac_bias.read_gain(self.pin, self.corner, self.dc,
+                                               results[self.dc.name])
         if "point" in self.kinds:
-            result = self._outcome(results, self.fit_deck, "point")
-            if result is not None:
-                self.fit = ac_compare.read_ramp(self.pin, self.corner, self.fit_deck,
-                                                result, self.fit_slews)
+            self._read_ramps(results)
             if self.dc is None:
                 self._place(None, progress)
+            elif self.dc_failure is not None:
+                self.failures.setdefault("point", []).append(self.dc_failure)
+                self._skip_points("no .dc sweep", progress)
             else:
-                result = self._outcome(results, self.dc, "point")
-                if result is None:
-                    self._skip_points("no .dc sweep", progress)
-                else:
-                    self.curve = ac_bias.read_gain(self.pin, self.corner, self.dc, result)
-                    self._place(self.curve, progress)
+                self._place(self.curve, progress)
         for repaired, deck in zip(self._repairs(), self.windows):
-            self._store(results, deck, "window", repaired)
+            self._take_window(results, deck, repaired, progress)
+
+    def band_indices(self):
+        """Window grid points where the first stage's gain reaches the limit."""
+        if self.curve is None:
+            return []
+        gains = np.abs(self.curve.at(self.grid))
+        return [int(index) for index in np.flatnonzero(gains >= ac_bias.GAIN_LIMIT)]
+
+    def _take_window(self, results, deck, repaired, progress):
+        """Plain values, and the points that start from the .dc continuation.
+
+        Every point of a plain deck that needed ngspice's fallback starts from
+        the continuation; so does every point of the first stage's band, where
+        the plain search converges off the .dc continuation.
+        """
+        plain = self._failure(results, deck)
+        if plain is None:
+            values, key = (ac_compare.ac_values(self.pin, deck, results[deck.name]),
+                           results[deck.name].key)
+            indices, why = self.band_indices(), "in the first stage's band"
+        else:
+            values, key = np.full(len(self.grid), np.nan), ""
+            indices, why = list(range(len(self.grid))), plain
+        if plain is None and self.dc_failure is not None:
+            self.failures.setdefault("window", []).append(
+                f"{self.dc_failure}, so no band to start from the .dc continuation")
+            return
+        self.plain[repaired] = (values, key, plain)
+        if not indices:
+            self.ac["window", repaired] = (values, key)
+            return
+        if repaired not in self.sweeps:
+            # a pad has no first stage, so no band and no continuation
+            self.failures.setdefault("window", []).append(plain)
+            return
+        sweep_deck = self.sweeps[repaired]
+        note = self._failure(results, sweep_deck)
+        if note is not None:
+            self.failures.setdefault("window", []).append(
+                "; ".join(text for text in (plain, note) if text))
+            return
+        starts = continuation_starts(self.pin, sweep_deck, results[sweep_deck.name],
+                                     self.grid)
+        self.continued[repaired] = [
+            (index, decks.continued_deck(self.pin, self.state, self.corner,
+                                         float(self.grid[index]), starts[index], index,
+                                         repaired))
+            for index in indices]
+        progress.extend(len(indices), f"{deck.name}: {len(indices)} point(s) {why}, "
+                                      f"each from the .dc continuation at its bias")
+
+    def _read_ramps(self, results):
+        for index, (deck, slews) in enumerate(zip(self.ramp_decks, self.ramp_slews)):
+            note = self._failure(results, deck)
+            if note is not None:
+                self.ramp_failures[index] = note
+                self.fits.append(None)
+                continue
+            self.fits.append(ac_compare.read_ramp(self.pin, self.corner, deck,
+                                                  results[deck.name], slews))
+        if not self.core:
+            if 0 in self.ramp_failures:
+                self.failures.setdefault("point", []).append(self.ramp_failures[0])
+            self.fit = self.fits[0]
 
     def _place(self, curve, progress):
         try:
@@ -241,8 +331,36 @@ class PinCheck:
             self._skip_points("no bias points", progress)
             return
         swing = self.high - self.low
-        self.points = self._ac_decks("point", [self.low + p / 100.0 * swing
-                                               for p in self.percents])
+        biases = [self.low + p / 100.0 * swing for p in self.percents]
+        self.points = self._ac_decks("point", biases)
+        if self.core:
+            self._search_reference(biases)
+
+    def _search_reference(self, biases):
+        """The slowest index slew doubled until the fitted dQ/dV settles."""
+        ready = []
+        for fit in self.fits:
+            if fit is None:
+                break
+            ready.append(fit)
+        slews = [max(slews) for slews in self.ramp_slews]
+        search = None
+        if len(ready) >= 2:
+            search = ac_reference.settle(ready, slews[:len(ready)], biases, self.percents)
+        if search is None or (not search.settled and len(ready) < len(self.fits)):
+            # the walk reached a ramp that did not run
+            self.failures.setdefault("point", []).append(
+                self.ramp_failures[len(ready)])
+            return
+        index = search.doublings
+        self.search, self.fit = search, ready[index]
+        self.fitted = dict(ramp_kind=search.kind, slew_ns=search.slew_ns,
+                           ramp_ns=ac_diodes.ramp_length_ns(search.slew_ns,
+                                                            self.thresholds),
+                           ramp_hash=runner.cache_key(self.ramp_decks[index])[:16],
+                           diode_tau_ns=self.tau_ns, ramp_over_tau=np.nan,
+                           doublings=search.doublings,
+                           ramp_change_pct=search.change_pct)
 
     def _skip_points(self, reason, progress):
         for repaired in self._repairs():
@@ -258,9 +376,35 @@ class PinCheck:
 
     # ---- second wave ---------------------------------------------------------
 
-    def take_points(self, results):
+    def second_decks(self):
+        """The point decks and the continued window points."""
+        return self.points + [deck for points in self.continued.values()
+                              for _, deck in points]
+
+    def take_second(self, results):
         for repaired, deck in zip(self._repairs(), self.points):
             self._store(results, deck, "point", repaired)
+        for repaired, points in sorted(self.continued.items()):
+            values, key, plain = self.plain[repaired]
+            misses = [(index, self._failure(results, deck)) for index, deck in points]
+            misses = [(index, note) for index, note in misses if note is not None]
+            if misses:
+                percents = ", ".join(f"{ac_compare.WINDOW_PCT[0] + index:g} %"
+                                     for index, _ in misses)
+                self.failures.setdefault("window", []).append("; ".join(
+                    text for text in (plain, f"{len(misses)} continued point(s) at "
+                                             f"{percents} still needed ngspice's "
+                                             f"fallback: {misses[0][1]}") if text))
+                continue
+            values, keys = values.copy(), [key]
+            for index, deck in points:
+                values[index] = ac_compare.ac_values(self.pin, deck, results[deck.name])[0]
+                keys.append(results[deck.name].key)
+            self.ac["window", repaired] = (
+                values, hashlib.sha256(" ".join(keys).encode()).hexdigest())
+
+    def continued_points(self):
+        return sum(len(points) for points in self.continued.values())
 
     # ---- rows ----------------------------------------------------------------
 
@@ -282,14 +426,15 @@ class PinCheck:
                      for edge in EDGES]
         elif "point" in self.kinds:
             if self.fit is None:
-                raise AcCheckError(f"{self.pin.key}: no fit of the {self.proof.kind} "
-                                   f"ramp")
+                raise AcCheckError(f"{self.pin.key}: no fit of the "
+                                   f"{self.fitted['ramp_kind']} ramp")
             ac_ff, ac_key = self._values("point", False)
             repaired = (self._values("point", True)[0] if self.repair
                         else np.full(len(ac_ff), np.nan))
-            rows += ac_compare.point_rows(self.pin, self.state, self.corner,
-                                          self.percents, self.curve, self.fit, ac_ff,
-                                          repaired, ac_key, self.notes, self.fitted)
+            points = ac_compare.point_rows(self.pin, self.state, self.corner,
+                                           self.percents, self.curve, self.fit, ac_ff,
+                                           repaired, ac_key, self.notes, self.fitted)
+            rows += ac_reference.judge_search(points, self.search)
         if "window" in self.kinds and "window" in self.failures:
             rows += self._failed_rows("window", self.common)
         elif "window" in self.kinds:
@@ -298,6 +443,9 @@ class PinCheck:
             rows += ac_compare.window_rows(self.pin, self.state, self.corner, self.grid,
                                            values, repaired, ac_key, self.written,
                                            self.common)
+        for row in rows:
+            if row["kind"] == "window":
+                row["continued_points"] = self.continued_points()
         judged = ac_diodes.judge_ramp_length(rows, self.proof.ratio, self.proof.kind)
         return ac_compare.check_rows(judged, self.pin)
 
@@ -306,6 +454,33 @@ class PinCheck:
         note = "; ".join(sorted(self.failures[kind]))
         return [ac_compare.row(self.corner, self.pin, self.state, kind, edge,
                                passes=False, note=note, **ramp_values) for edge in EDGES]
+
+
+# ---- .dc continuation --------------------------------------------------------
+
+def continuation_starts(pin, deck, result, grid):
+    """Node voltages of the .dc continuation at each window bias point."""
+    plot = rawfile.read_plot(result.raw(deck.outputs[0].raw))
+    sweep_v = plot.scale.real
+    swing = abs(float(sweep_v.max() - sweep_v.min()))
+    nodes = [name for name in plot.variables[1:]
+             if name.startswith("v(") and name.endswith(")") and "#" not in name
+             and name != f"v({pin.pin})"]
+    if not nodes:
+        raise AcCheckError(f"{deck.name}: the sweep holds no node voltage")
+    starts = []
+    for bias in grid:
+        index = int(np.argmin(np.abs(sweep_v - bias)))
+        if not abs(sweep_v[index] - bias) <= 1e-6 * swing:
+            raise AcCheckError(f"{deck.name}: no sweep point at {bias:.6g} V, the "
+                               f"nearest at {sweep_v[index]:.6g} V")
+        start = {name[2:-1]: float(plot[name].real[index]) for name in nodes}
+        bad = [node for node, volts in start.items() if not np.isfinite(volts)]
+        if bad:
+            raise AcCheckError(f"{deck.name}: v({bad[0]}) is not finite at "
+                               f"{bias:.6g} V")
+        starts.append(start)
+    return starts
 
 
 # ---- corner ------------------------------------------------------------------
@@ -322,7 +497,7 @@ def run_checks(checks, workers=None):
     """Both waves of decks of the pin checks on the deck pool."""
     progress = runner.Progress("ac_check", sum(check.deck_total() for check in checks))
 
-    # first wave: ramps, .dc sweeps and window decks
+    # first wave: ramps, .dc sweeps, window decks and their continuations
     first = [pair for check in checks for pair in check.first_decks()]
     results = runner.run_decks([deck for deck, _ in first], workers,
                                {deck.name: test for deck, test in first if test},
@@ -330,11 +505,11 @@ def run_checks(checks, workers=None):
     for check in checks:
         check.take_first(results, progress)
 
-    # second wave: the point decks at the chosen bias
-    second = [deck for check in checks for deck in check.points]
+    # second wave: point decks at the chosen bias, continued window points
+    second = [deck for check in checks for deck in check.second_decks()]
     results = runner.run_decks(second, workers, None, progress, stop_on_failure=False)
     for check in checks:
-        check.take_points(results)
+        check.take_second(results)
     progress.close()
 
 

@@ -23,8 +23,8 @@ FEMTO           = 1e15
 COLUMNS   = ("corner", "cell", "pin", "state", "kind", "edge", "bias_v",
              "bias_pct", "gain", "ac_ff", "ac_repaired_ff", "repair_shift_pct",
              "ramp_ff", "error_ff", "error_pct", "limit_ff", "passes", "ramp_kind",
-             "slew_ns", "ramp_ns", "diode_tau_ns", "ramp_over_tau", "ramp_hash",
-             "ac_hash", "note")
+             "slew_ns", "ramp_ns", "diode_tau_ns", "ramp_over_tau", "doublings",
+             "ramp_change_pct", "continued_points", "ramp_hash", "ac_hash", "note")
 ROW_NEEDS = ("slew_ns", "ramp_ns", "ramp_hash")
 PAD_NEEDS = ("diode_tau_ns", "ramp_over_tau")
 PIN_KEY   = ["cell", "pin", "state"]
@@ -176,7 +176,8 @@ def window_capacitance(biases, values_ff):
 def row(corner, pin, state, kind, edge, **values):
     row = {column: np.nan for column in COLUMNS}
     row.update(corner=corner.name, cell=pin.cell, pin=pin.pin,
-               state=kit.state_label(state), kind=kind, edge=edge, note="")
+               state=kit.state_label(state), kind=kind, edge=edge,
+               continued_points=0, note="")
     row.update(values)
     return row
 

@@ -42,13 +42,17 @@ def read_written(folder, what, error=GateError):
 
 # ---- causes named by the design review ---------------------------------------
 
-def cause(gate, pin_class):
+def cause(gate, pin_class, figure=""):
     if gate == "kit_median" and pin_class.startswith("pad"):
         return "the plain netlist lacks the pad wiring (design review R3, R17)"
     if gate == "ac_check" and pin_class.startswith("core"):
-        return ("the kit's slowest ramp is not quasi-static for the first stage, whose "
-                "switching charge reaches the bias point beside the .dc band "
-                "(project review B5)")
+        if "reference ramp not settled" in figure:
+            return ("five doublings of the kit's slowest ramp leave the fitted dQ/dV "
+                    "moving by 2 % or more, so no quasi-static reference stands "
+                    "(design review Q1)")
+        if "still needed ngspice's fallback" in figure:
+            return ("a window point still needs ngspice's fallback when started from "
+                    "the .dc continuation (design review Q2)")
     if gate == "path_check":
         return ("the range's greatest value holds the Miller charge, which does not "
                 "delay the driver (design review R5, R18)")
@@ -130,8 +134,8 @@ def decide(summary, ac_rows, medians, kit_values, path_rows):
                                     f"{worst['driver_error_pct']:+.1f} %",
                              limit="10 %"))
     gates = pd.DataFrame(rows)
-    gates["cause"] = [cause(row["gate"], row["pin_class"]) if not row["passes"] else ""
-                      for _, row in gates.iterrows()]
+    gates["cause"] = [cause(row["gate"], row["pin_class"], row["figure"])
+                      if not row["passes"] else "" for _, row in gates.iterrows()]
     cells = gates.groupby("cell")["passes"].all()
     written = sorted(cells[cells].index)
     misses = gates[~gates["passes"]].copy()

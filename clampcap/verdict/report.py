@@ -5,10 +5,11 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pandas as pd
 
 from clampcap.method import command_line, kit, records
-from clampcap.proofs import yosys_map
+from clampcap.proofs import ac_reference, yosys_map
 from clampcap.verdict import gates
 
 RULE       = "-" * 78
@@ -126,6 +127,22 @@ def three_state_body(proofs):
                           "limit_na", "resistor_kohm", "passes"])
 
 
+def search_body(ac):
+    """The reference ramp search of each core pin-state, from its point rows."""
+    # a pad always carries a diode time constant, a core pin never
+    points = ac[(ac["kind"] == "point") & ac["diode_tau_ns"].isna()]
+    if points.empty:
+        return "no core pin-state at this corner"
+    table = points.groupby(["cell", "pin", "state"], sort=True).first().reset_index()
+    table["settled"] = ["not run" if np.isnan(change) else
+                        "yes" if change < ac_reference.SETTLE_PCT else "no"
+                        for change in table["ramp_change_pct"]]
+    table["doublings"] = ["" if np.isnan(count) else f"{count:.0f}"
+                          for count in table["doublings"]]
+    return _table(table, ["cell", "pin", "state", "ramp_kind", "slew_ns", "doublings",
+                          "ramp_change_pct", "settled"])
+
+
 def build_report(corner_name, record_dir=None, proof_dir=None):
     folder  = Path(record_dir or kit.record_dir()) / corner_name
     proofs  = Path(proof_dir or kit.proof_dir()) / corner_name
@@ -139,10 +156,14 @@ def build_report(corner_name, record_dir=None, proof_dir=None):
                               "points"], "ramp record")
     ac      = ramp_kinds(numbers(_read(proofs / "ac_check.csv", ".ac check record"),
                       ["bias_pct", "gain", "ac_ff", "ac_repaired_ff", "ramp_ff",
-                       "error_ff", "error_pct", "slew_ns", "ramp_over_tau"],
+                       "error_ff", "error_pct", "slew_ns", "diode_tau_ns",
+                       "ramp_over_tau", "doublings", "ramp_change_pct",
+                       "continued_points"],
                       ".ac check record",
                       blank=("bias_pct", "gain", "ac_ff", "ac_repaired_ff", "ramp_ff",
-                             "error_ff", "error_pct", "ramp_over_tau")))
+                             "error_ff", "error_pct", "diode_tau_ns", "ramp_over_tau",
+                             "doublings", "ramp_change_pct")))
+    ac["continued"] = ac["continued_points"].astype(int)
     medians = numbers(_read(proofs / "kit_median.csv", "kit median record"),
                       ["values", "cells", "median_abs_error_pct", "median_error_pct",
                        "limit_pct"], "kit median record")
@@ -189,11 +210,18 @@ def build_report(corner_name, record_dir=None, proof_dir=None):
         "constant at the corner's temperature: index is the slowest slew of the "
         "kit's index; reference is a slower ramp that the points fit where the "
         "index ramp is under twenty time constants, the index slew doubled until it "
-        "is not, whose figures are never written. A window row always compares the "
-        "written value at the slowest index slew.",
+        "is not, whose figures are never written. On a core pin the points fit the "
+        "slowest index slew doubled until one more doubling moves the fitted dQ/dV at "
+        "every point and edge by less than 2 %, at most five doublings; the second "
+        "table gives that search, and a pin-state that does not settle misses. A "
+        "window row always compares the written value at the slowest index slew; "
+        "continued counts its .ac points, over the kit and the repaired deck, that "
+        "started from the .dc continuation at their bias: those in the first stage's "
+        "band, or all 81 of a deck that needed ngspice's fallback.",
         _table(ac, ["cell", "pin", "state", "kind", "edge", "bias_pct", "gain", "ac_ff",
                     "ac_repaired_ff", "ramp_kind", "slew_ns", "ramp_over_tau",
-                    "ramp_ff", "error_ff", "error_pct", "passes"])))
+                    "ramp_ff", "error_ff", "error_pct", "continued", "passes"])
+        + "\n\n" + search_body(ac)))
     sections.append(section(4, "Kit median",
         "The first table gives each written value against the shipped one; the second "
         "the median of the absolute error over every measured value of a pin class.",
