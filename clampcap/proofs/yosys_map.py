@@ -17,7 +17,7 @@ from typing import NamedTuple
 from clampcap.liberty import reader
 from clampcap.method import command_line, kit
 
-GENERATOR   = "clampcap.yosys_map"    # as the committed reports name it
+GENERATOR   = "clampcap.proofs.yosys_map"
 YOSYS_LIMIT = 300               # s, a guard against a hung process only
 WIDTH       = 8                 # counter bits, so eight flip-flops
 
