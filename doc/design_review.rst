@@ -563,11 +563,9 @@ each row names.
        stage; a probe with a 25 ns ramp on sg13g2_IOPadInOut4mA gives 28 to
        31 fF at the same points against .ac 30 to 31 fF, where 2.5 ns gives
        83 to 97 fF
-     - not fixed: the points and limits stay; the pins are listed misses with
-       this cause; a quasi-static reference ramp for core pins stands on the
-       plan
-     - pending rows written:CELL/typ_1p2V_3p3V_25C/c2p and c2p_en of the
-       three cells; plan:ac_check:core_reference_ramp
+     - the points and limits stay; a core pin's points now fit a reference
+       ramp found by doubling (section 10, row Q1)
+     - row Q1
    * - B6
      - with c2p_en low, c2p switches no stage (the nor and nand of
        sg13g2_GateDecode are held), so its window value is 25.5 to 26.0 fF
@@ -651,13 +649,11 @@ names, gathered by ``make corners`` in reports/clampcap_corners.txt.
        proof stopped the whole corner
      - a deck whose log shows a convergence failure fails the comparisons it
        serves, with the deck and the failures in their note, and the proof
-       goes on; any other failed run still stops it; the pin is a listed miss
-       at that corner; continuation of the operating point from the
-       neighbouring bias is not built
+       goes on; any other failed run still stops it; such a deck's points
+       now start from the .dc continuation (section 10, row Q2)
      - test_ac_check: test_unconverged_deck_fails_its_comparisons; test_runner:
        test_convergence_failures_are_told_apart; test_gates:
-       test_worst_ac_row_skips_a_comparison_that_never_ran; pending rows of
-       the five pin-states and plan:ac_check:operating_point_continuation
+       test_worst_ac_row_skips_a_comparison_that_never_ran; row Q2
    * - K4
      - the kit's sg13g2_io Liberty gives input_voltage and output_voltage at
        3.3 and 1.2 V at every corner, while its voltage_map gives the corner's
@@ -828,9 +824,12 @@ that shows that nothing moved is named in row L9.
        (clampcap.liberty_writer, clampcap.report, clampcap.corners,
        clampcap.yosys_map, and clampcap.three_state_check in
        signoff/pending), names that the split changed
-     - the names stay as the committed files give them, so that no byte of
-       them moved; README section 1 maps them to the new modules; the next
-       change that writes these files again takes the new names
+     - the names stayed as the committed files gave them, so that no byte of
+       them moved; the reports and signoff/pending, written again with the
+       .ac proof of section 10, now name clampcap.verdict.report,
+       clampcap.verdict.corners, clampcap.proofs.yosys_map and
+       clampcap.proofs.three_state_check; the Liberty samples keep
+       clampcap.liberty_writer until they are written again (README section 1)
      - test_liberty_writer: test_header_items_present_and_defaults_absent
        (the stamp); test_decks: test_ramp_decks_are_the_committed_ones;
        README section 1
@@ -839,3 +838,74 @@ that shows that nothing moved is named in row L9.
      - the pool runs decks only; OpenSTA runs after them, one run at a time
        (14 runs of a corner took 1.4 s together)
      - test_path_check: test_real_sample_end_to_end, test_progress_of_a_run
+
+
+10. The .ac proof on core pins
+==============================
+
+The table below gives the findings of the repair of the .ac proof on core
+pins, of the survivors of a mutation score and of the z-state rows. Figures
+are from ``make corners`` on the six shipped corners (report section 3 of each
+corner gives every core pin-state with its ramp, and its reference search in
+the second table), unless a row names another run. The criteria of rows Q1
+and Q3 were set before any comparison with .ac.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - finding
+     - fix in the project
+     - covered by
+   * - Q1
+     - the kit's slowest core ramp (2.5 ns) is not quasi-static for the first
+       stage (row B5): beside the band its fitted dQ/dV reached 83 to 97 fF
+       against .ac 30 to 31 fF
+     - a core pin's points fit a reference ramp: the slowest index slew
+       doubles until one more doubling moves the fitted dQ/dV at every bias
+       point and edge by less than 2 %, at most five doublings (a count);
+       the reference is the slew whose next doubling moved less than 2 %; a
+       pin-state that does not settle misses, with each change in the note;
+       the reference is never written, and each row names its ramp. Of the
+       84 core pin-states of the six corners, SETTLED settle and UNSETTLED
+       do not: UNSETTLED_LIST
+     - test_ac_reference: test_family_settling_just_inside_the_limit,
+       test_family_just_past_the_limit_doubles_once_more,
+       test_family_needing_a_sixth_doubling_misses,
+       test_largest_change_in_both_orders; test_ac_check:
+       test_sample_core_points_fit_the_last_doubling,
+       test_failed_doubling_past_the_settled_slew_is_not_judged; report
+       section 3, second table; pending rows of the pin-states that do not
+       settle
+   * - Q2
+     - five .ac window decks reached the first stage's trip point only
+       through ngspice's transient fallback (row K3)
+     - every point of a window deck that needs the fallback starts from the
+       .dc continuation: a .dc sweep of every node over the swing at 1 % of
+       it, down from the rail, on the deck's own diode cards, gives the
+       .nodeset lines of a one-point .ac deck at each window bias; a point
+       that still needs the fallback fails its window. All 81 points of each
+       of the five decks, on the kit's and on the repaired cards, converge so
+       without the fallback; the report counts the points that started from
+       the continuation (continued)
+     - test_ac_check: test_listed_window_deck_converges_from_the_continuation
+       (the deck of c2p of sg13g2_IOPadOut4mA at typ_1p5V_3p3V_25C),
+       test_unconverged_window_deck_runs_its_points_from_the_continuation,
+       test_continued_point_that_needs_the_fallback_fails_the_window,
+       test_unconverged_continuation_sweep_fails_the_window,
+       test_continuation_without_the_grid_point_fails; test_decks:
+       test_continued_deck_starts_its_one_point_from_the_nodesets
+   * - Q3
+     - inside the first stage's band a plain .ac point can converge, with no
+       flag in the log, off the .dc continuation: on c2p of
+       sg13g2_IOPadOut4mA at typ_1p2V_3p3V_25C (repaired cards) the plain
+       deck gave -10.27 fF at 49 % and 81.95 fF at 50 %, where the
+       continuation gives 154.23 and 162.03 fF beside a .dc gain of -15.7
+       and -17.0; the window was 35.47 fF against 38.81 fF (a probe run
+       outside the product)
+     - every window point where the .dc gain is 0.5 or more starts from the
+       continuation too; the other points keep the plain search
+     - test_ac_check: test_unconverged_window_deck_runs_its_points_from_the_continuation
+       (a window continued at all 81 points equals the plain deck with its
+       band continued within 0.1 %), test_sample_window_of_c2p (38.81 fF)

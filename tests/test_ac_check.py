@@ -1625,3 +1625,84 @@ def test_full_swing_fault_fails_the_window_comparison(tmp_path):
     assert not faulty["passes"].all(), faulty.to_string()
     pad = faulty[faulty["cell"] == "sg13g2_IOPadIn"]
     assert not pad["passes"].any()
+
+
+# ---- .dc continuation starts -------------------------------------------------
+
+def sweep_plot(sweep_v, nodes):
+    names = ["v(v-sweep)"] + list(nodes)
+    vectors = {"v(v-sweep)": np.asarray(sweep_v, dtype=complex)}
+    vectors.update({name.lower(): np.asarray(values, dtype=complex)
+                    for name, values in nodes.items()})
+    return rawfile.Plot("sweep", "", "DC transfer characteristic", "real", names,
+                        vectors, len(sweep_v))
+
+
+def starts_of(monkeypatch, plot, grid):
+    monkeypatch.setattr(ac_check.rawfile, "read_plot", lambda path: plot)
+    deck = SimpleNamespace(name="acsweep_x", outputs=[SimpleNamespace(raw="dc.raw")])
+    result = SimpleNamespace(raw=lambda name: Path(name))
+    return ac_check.continuation_starts(pin("sg13g2_IOPadOut4mA", "c2p"), deck, result,
+                                        grid)
+
+
+def test_continuation_starts_take_every_node_at_each_bias(monkeypatch):
+    # the sweep runs down from the rail; device nodes and the pin are left out
+    sweep_v = [1.2, 0.9, 0.6, 0.3, 0.0]
+    plot = sweep_plot(sweep_v, {"v(c2p)": sweep_v, "v(xcell.ngate)": [0, 0, 0.6, 1, 1],
+                                "v(n.xcell.m1#gp)": [9] * 5, "i(vpin)": [1] * 5,
+                                "v(sub!)": [0] * 5})
+    starts = starts_of(monkeypatch, plot, [0.3, 0.6, 0.9])
+    assert starts == [{"xcell.ngate": 1.0, "sub!": 0.0},
+                      {"xcell.ngate": 0.6, "sub!": 0.0},
+                      {"xcell.ngate": 0.0, "sub!": 0.0}]
+
+
+def test_continuation_without_the_grid_point_fails(monkeypatch):
+    plot = sweep_plot([1.2, 0.6, 0.0], {"v(xcell.ngate)": [0, 0.6, 1]})
+    with pytest.raises(AcCheckError, match="no sweep point at 0.3 V, the nearest at "
+                                           "0.6 V"):
+        starts_of(monkeypatch, plot, [0.3])
+
+
+def test_continuation_with_a_node_not_finite_fails(monkeypatch):
+    plot = sweep_plot([1.2, 0.6, 0.0], {"v(xcell.ngate)": [0, float("nan"), 1]})
+    with pytest.raises(AcCheckError, match="v\\(xcell.ngate\\) is not finite at 0.6 V"):
+        starts_of(monkeypatch, plot, [0.6])
+
+
+def test_continuation_without_a_node_fails(monkeypatch):
+    plot = sweep_plot([1.2, 0.6, 0.0], {"v(c2p)": [1.2, 0.6, 0.0]})
+    with pytest.raises(AcCheckError, match="the sweep holds no node voltage"):
+        starts_of(monkeypatch, plot, [0.6])
+
+
+# ---- a window deck that needs ngspice's fallback -----------------------------
+
+LISTED = "typ_1p5V_3p3V_25C"
+
+
+def test_listed_window_deck_converges_from_the_continuation():
+    # c2p of sg13g2_IOPadOut4mA at typ_1p5V_3p3V_25C on the kit's cards
+    corner, entry = kit.corner(LISTED), pin("sg13g2_IOPadOut4mA", "c2p")
+    low, high = kit.swing(entry.domain, corner)
+    grid = ac_compare.window_grid(low, high)
+    plain = decks.ac_deck(entry, {}, corner, [float(b) for b in grid], kind="window")
+    with pytest.raises(runner.RunError) as failure:
+        runner.run(plain)
+    assert failure.value.convergence and "fallback" in failure.value.reason
+    sweep_deck = decks.sweep_deck(entry, {}, corner)
+    starts = ac_check.continuation_starts(entry, sweep_deck, runner.run(sweep_deck), grid)
+    points = [decks.continued_deck(entry, {}, corner, float(bias), start, index)
+              for index, (bias, start) in enumerate(zip(grid, starts))]
+    results = runner.run_decks(points, 4, None, "test", stop_on_failure=False)
+    failed = [name for name, result in results.items()
+              if isinstance(result, runner.RunError)]
+    assert failed == []
+    values = np.array([ac_compare.ac_values(entry, deck, results[deck.name])[0]
+                       for deck in points])
+    assert np.all(np.isfinite(values)) and np.all(values > 0)
+    # a second simulation at 10 %, where the plain search converges alone
+    single = decks.ac_deck(entry, {}, corner, [float(grid[0])], kind="point")
+    alone = ac_compare.ac_values(entry, single, runner.run(single))[0]
+    assert values[0] == pytest.approx(alone, rel=1e-4)

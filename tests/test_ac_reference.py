@@ -77,7 +77,7 @@ def test_family_needing_a_sixth_doubling_misses():
     assert search.note().startswith("reference ramp not settled: 5 doublings to 80 ns "
                                     "moved the fitted dQ/dV by 10.00, 8.00, 6.00, "
                                     "4.00, 3.00 %, the last by 3.00 % at ")
-    assert search.note().endswith(", limit 2 %")
+    assert search.note().endswith(", not under 2 %")
 
 
 def test_unsettled_search_fails_every_point_row():

@@ -52,3 +52,69 @@ def test_ramp_decks_are_the_committed_ones(corner_name):
             deck = decks.ramp_deck(pin, state, corner, slews, thresholds=thresholds)
             keys.add(runner.cache_key(deck)[:16])
     assert keys == report_hashes(corner_name)
+
+
+# ---- continuation decks ------------------------------------------------------
+
+CORNER = "typ_1p5V_3p3V_25C"
+
+
+def out_pin():
+    return next(p for p in kit.load_pins()
+                if p.cell == "sg13g2_IOPadOut4mA" and p.pin == "c2p")
+
+
+def test_plain_ac_deck_holds_no_nodeset():
+    deck = decks.ac_deck(out_pin(), {}, kit.corner(CORNER), [0.15, 0.3], kind="window")
+    assert ".nodeset" not in deck.text and "starting point" not in deck.text
+    assert deck.name == "acwindow_sg13g2_IOPadOut4mA_c2p_none_typ_1p5V_3p3V_25C"
+
+
+def test_continued_deck_starts_its_one_point_from_the_nodesets():
+    start = {"xcell.ngate": 1.25, "pad": 0.5, "sub!": 0.0}
+    deck = decks.continued_deck(out_pin(), {}, kit.corner(CORNER), 0.795, start, 43,
+                                repaired=True)
+    assert deck.name == ("accontinuedrepaired_sg13g2_IOPadOut4mA_c2p_none_"
+                         "typ_1p5V_3p3V_25C_43")
+    lines = deck.text.splitlines()
+    assert [line for line in lines if line.startswith(".nodeset")] == [
+        ".nodeset v(pad)=0.5", ".nodeset v(sub!)=0", ".nodeset v(xcell.ngate)=1.25"]
+    assert "alter vpin dc = 0.795" in lines and len(deck.outputs) == 1
+    assert deck.repaired and ".include antenna_repair.lib" in lines
+    # the section stands between the cell and its temperature
+    assert lines.index("*---- starting point " + "-" * 59) < lines.index(".temp 25")
+
+
+@pytest.mark.parametrize("start, message", [
+    ({}, "without a node"),
+    ({"pad": float("nan")}, "not a finite voltage"),
+    ({"pad": "0.5"}, "not a finite voltage"),
+])
+def test_garbled_nodeset_fails(start, message):
+    with pytest.raises(decks.DeckError, match=message):
+        decks.continued_deck(out_pin(), {}, kit.corner(CORNER), 0.795, start, 43)
+
+
+def test_nodesets_serve_one_point_only():
+    with pytest.raises(decks.DeckError, match="serves one bias point, not 2"):
+        decks.ac_deck(out_pin(), {}, kit.corner(CORNER), [0.1, 0.2], start={"pad": 0.5})
+
+
+def test_sweep_deck_writes_every_node_on_its_own_cards():
+    corner = kit.corner(CORNER)
+    kit_cards = decks.sweep_deck(out_pin(), {}, corner)
+    repaired = decks.sweep_deck(out_pin(), {}, corner, repaired=True)
+    assert kit_cards.name.startswith("acsweep_") and repaired.name.startswith(
+        "acsweeprepaired_")
+    assert "write dc.raw all" in kit_cards.text
+    assert not kit_cards.repaired and repaired.repaired
+    # 1 % of the 1.5 V swing, down from the rail, 101 points
+    assert "dc vpin 1.5 0 -0.014999999999999999" in kit_cards.text
+    assert kit_cards.outputs[0].extra == dict(points=101)
+
+
+def test_dc_deck_text_keeps_its_two_vectors():
+    pin = out_pin()
+    deck = decks.dc_deck(pin, {}, kit.corner(CORNER))
+    assert f"write dc.raw v(c2p) v(xcell.{pin.stage})" in deck.text
+    assert deck.repaired and deck.outputs[0].extra == dict(points=331)

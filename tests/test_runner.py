@@ -630,3 +630,18 @@ def test_progress_refuses_a_count_past_its_total_and_a_close_short_of_it():
     with pytest.raises(runner.RunError, match="deck deck_three: tool: deck 3 of 2 counted"):
         progress.finished(pool_result(pool_deck("deck_three")))
     assert lines == ["tool: 1/2 deck_one 1.00 s", "tool: 2/2 deck_two failed, planted failure"]
+
+
+def test_progress_grows_by_the_decks_a_wave_adds():
+    lines = []
+    progress = runner.Progress("tool", 1, lines.append)
+    progress.finished(pool_result(pool_deck("deck_one")))
+    progress.extend(2, "deck_one needed more")
+    progress.finished(pool_result(pool_deck("deck_two")))
+    with pytest.raises(runner.RunError, match="tool: 2 decks accounted for, 3 counted"):
+        progress.close()
+    progress.skipped("deck_three", "not needed")
+    progress.close()
+    assert lines == ["tool: 1/1 deck_one 1.00 s", "tool: 2 more deck(s), deck_one "
+                     "needed more", "tool: 2/3 deck_two 1.00 s",
+                     "tool: 3/3 deck_three not run, not needed"]

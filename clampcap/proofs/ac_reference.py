@@ -43,7 +43,7 @@ class Search:
         steps = ", ".join(f"{change:.2f}" for change in self.changes)
         return (f"reference ramp not settled: {len(self.changes)} doublings to "
                 f"{self.slew_ns:g} ns moved the fitted dQ/dV by {steps} %, the last "
-                f"by {self.change_pct:.2f} % at {self.place}, limit "
+                f"by {self.change_pct:.2f} % at {self.place}, not under "
                 f"{SETTLE_PCT:g} %")
 
 

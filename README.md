@@ -54,7 +54,7 @@ rules.
 | part    | folder            | modules                                                  |
 |---------|-------------------|----------------------------------------------------------|
 | verdict | clampcap/verdict/ | gates, pending (the one reader and checker of signoff/pending), report, corners (the report across corners) |
-| proofs  | clampcap/proofs/  | ac_check with ac_diodes (diode time constant, reference ramp), ac_bias (first-stage gain, bias points) and ac_compare (limit, charge fits, comparisons); kit_median, path_check, three_state_check, yosys_map |
+| proofs  | clampcap/proofs/  | ac_check with ac_diodes (diode time constant, pad reference ramp), ac_reference (core reference ramp), ac_bias (first-stage gain, bias points) and ac_compare (limit, charge fits, comparisons); kit_median, path_check, three_state_check, yosys_map |
 | Liberty | clampcap/liberty/ | reader (the one reader of Liberty files: header, thresholds, slew index, cells, pin loads), writer |
 | method  | clampcap/method/  | kit (paths, corners, pin table), command_line (the options every command shares), netlist, staging, decks, runner (ngspice runs, cache and the one deck pool), rawfile, charge, ramp (ramp raw files to window charge), sweep, characterise, records |
 
@@ -80,12 +80,11 @@ through the same options: `--corner NAME`, `--jobs N`, `--records FOLDER`
 (default build/records, one folder a corner inside) and `--proofs FOLDER`
 (default build/proofs); `--out` names the one file that a command writes.
 
-The committed reports, samples and signoff/pending name a stage by the name it
-had before the package was split into parts, so that the split moved none of
-their bytes: clampcap.liberty_writer is liberty/writer.py, and
-clampcap.report, clampcap.corners, clampcap.yosys_map and
-clampcap.three_state_check are the modules of those names in verdict/ and
-proofs/. The next change that writes these files again takes the new names.
+The committed Liberty samples name their writer clampcap.liberty_writer, its
+name before the package was split into parts, so that the split moved none of
+their bytes; it is liberty/writer.py, and the next change that writes the
+samples again takes the new name. The reports and signoff/pending name each
+stage by its module in the parts above.
 
 A deck template is a plain ngspice deck. A line that opens with `*#` is a note
 on the template, such as why every deck prints `@darea[tt] @dperim[tt]` or
@@ -96,6 +95,23 @@ Every transient deck includes models/antenna_repair.lib, which sets tt = 0 on
 the kit's darea and dperim diode cards, because ngspice 45 stalls on them at
 zero bias; the .ac proof keeps the kit's own cards and reports what the repair
 moves. Every deck ties the floating rppd bulk node sub! to iovss.
+
+The .ac proof compares the pin's .ac capacitance at 1 MHz with the ramp's
+fitted dQ/dV at three bias points outside the first stage's switching band,
+and with the written value over the 10 to 90 % window; its limit is the
+specification's 5 % or 10 fF. Its points need a ramp slow enough to be
+quasi-static. A pad's points fit the slowest index ramp, or where that is
+under twenty diode time constants a slower reference ramp. A core pin's
+points fit a reference found by a count: the slowest index slew doubles until
+one more doubling moves the fitted dQ/dV at every point and edge by less than
+2 %, at most five doublings, and a pin-state that does not settle misses. The
+reference ramp is never written; each row names its ramp. The window takes
+each .ac point from ngspice's own operating point search, except where that
+search is not to be trusted: every point in the first stage's band (gain of
+0.5 or more on the .dc sweep), and every point of a deck that needed
+ngspice's transient fallback, starts from the .dc continuation of the pin's
+sweep through .nodeset lines, one deck a point. A point that still needs the
+fallback fails its window.
 
 ## 2. Tools
 
