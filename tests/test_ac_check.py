@@ -393,6 +393,27 @@ def test_ac_refuses_a_plot_without_the_pin_current(capacitor_plot):
         ac_compare.ac_capacitance(plot, "pin")
 
 
+def one_frequency_plot(frequency):
+    # 100 fF at 1 V: Im(Y) = 2 pi f C
+    current = -2j * math.pi * frequency * 100e-15
+    return rawfile.Plot(title="", date="", plotname="AC Analysis", flags="complex",
+                        variables=["frequency", "v(pin)", "i(vpin)"],
+                        vectors={"frequency": np.array([frequency + 0j]),
+                                 "v(pin)":    np.array([1.0 + 0j]),
+                                 "i(vpin)":   np.array([current])}, points=1)
+
+
+def test_ac_takes_the_least_positive_frequency():
+    assert ac_compare.ac_capacitance(one_frequency_plot(1.0), "pin") == \
+        pytest.approx(100.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -1.0])
+def test_ac_refuses_a_plot_at_no_positive_frequency(frequency):
+    with pytest.raises(AcCheckError, match="one positive frequency expected"):
+        ac_compare.ac_capacitance(one_frequency_plot(frequency), "pin")
+
+
 # ---- window integral ---------------------------------------------------------
 
 def test_window_grid_is_81_points_on_1_percent():
@@ -458,6 +479,23 @@ def test_no_diode_on_c2p():
 def test_diodes_of_an_absent_cell_fail():
     with pytest.raises(AcCheckError, match="no subcircuit"):
         ac_diodes.pin_diodes("sg13g2_IOPadNone", "pad", 27.0)
+
+
+@pytest.mark.parametrize("cell_line, diode_line, message", [
+    ("x1", "d1 a k dantenna", "instance line without nets or subcircuit: x1"),
+    ("x1 pad iovss dbad", "d1 a k", "diode line without a model: d1 a k"),
+], ids=["X line", "D line"])
+def test_a_malformed_line_in_the_walk_fails_naming_it(tmp_path, monkeypatch, cell_line,
+                                                       diode_line, message):
+    models = tmp_path / "models"
+    models.mkdir()
+    (models / "diodes.lib").write_text(f".subckt dbad a k\n{diode_line}\n.ends\n")
+    (models / "sg13g2_esd.lib").write_text("")
+    monkeypatch.setattr(kit, "model_dir", lambda: models)
+    cell = tmp_path / "cell.sp"
+    cell.write_text(f".subckt cell pad iovss\n{cell_line}\n.ends\n")
+    with pytest.raises(AcCheckError, match=f"{message}$"):
+        ac_diodes.pin_diodes("cell", "pad", 27.0, cell)
 
 
 # ---- ramp length -------------------------------------------------------------

@@ -170,7 +170,10 @@ def pin_diodes(cell, pin_name, temp_c, netlist_path=None):
                     taus = [diode_time_constant(cards[m], m, temp_c) for m in models]
                     found.append((where, child, max(taus, default=0.0)))
 
-    walk(cell, cells[cell]["ports"], "xcell", 0)
+    try:
+        walk(cell, cells[cell]["ports"], "xcell", 0)
+    except netlist.NetlistError as error:
+        raise AcCheckError(str(error)) from None
     return found
 
 
