@@ -85,6 +85,15 @@ def test_crossing_none_when_level_not_reached():
     assert crossing_time(time, np.array([0.0, 0.4, 0.49]), 0.5) is None
 
 
+def test_crossing_of_two_points_the_fewest_allowed():
+    # 0 to 1.2 V over 0 to 1 ns crosses 0.6 V at 0.5 ns
+    time = np.array([0.0, 1e-9])
+    assert crossing_time(time, np.array([CORE_LOW, CORE_HIGH]), 0.6) == \
+        pytest.approx(0.5e-9, rel=1e-12)
+    with pytest.raises(ChargeError, match="1 points, at least 2 needed"):
+        crossing_time(time[:1], np.array([CORE_LOW]), 0.6)
+
+
 def test_crossing_rejects_garbled_input():
     time = np.array([0.0, 1.0, 2.0])
     with pytest.raises(ChargeError, match="not finite"):

@@ -61,6 +61,11 @@ def test_missing_index_raises():
         reader.slew_index(CASES / "missing_index.lib", "demo", "a")
 
 
+def test_pin_of_scalar_tables_only_raises():
+    with pytest.raises(LibertyError, match="no input transition index on the arcs from a"):
+        reader.slew_index(CASES / "scalar_only.lib", "demo", "a")
+
+
 def test_pin_absent_raises():
     with pytest.raises(LibertyError, match="pin a not in cell demo"):
         reader.slew_index(CASES / "pin_absent.lib", "demo", "a")

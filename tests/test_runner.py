@@ -233,6 +233,7 @@ def test_dc_sweep_down_matches_a_sweep_up(tmp_path):
      "gmin stepping failed, transient operating point fallback", True),
     ("Error: Transient op failed, timestep too small\n", "timestep too small", True),
     ("Error: unknown subckt: xyz\n", "ngspice error", False),
+    ("no convergence in transient\n", "no convergence", True),
 ])
 def test_convergence_failures_are_told_apart(log, reason, convergence):
     deck = Deck("probe", "* probe\n.end\n", [], repaired=False)
@@ -311,6 +312,17 @@ def test_altered_raw_file_is_set_aside_and_run_again(tmp_path, capsys, change, p
     assert c2p_values(again, deck) == clean
     assert len(list((cache / "rejected").iterdir())) == 1
     assert runner.run(deck, cache_dir=cache).cached
+
+
+def test_same_entry_set_aside_twice_leaves_two(tmp_path):
+    cache = tmp_path / "cache"
+    entry = cache / "ab" / "abcd"
+    for _ in range(2):
+        entry.mkdir(parents=True)
+        (entry / "manifest.json").write_text("{ garbled")
+        runner.set_aside(entry, cache)
+    assert not entry.exists()
+    assert len(list((cache / "rejected").iterdir())) == 2
 
 
 @pytest.mark.parametrize("damage", ["truncated raw", "missing raw", "garbled manifest",
