@@ -160,6 +160,7 @@ def test_cli_records_of_another_corner_only(tmp_path, capsys):
 
 @pytest.mark.parametrize("content, message", [
     (b"corner,cell\n\xff\xfe\x80,\x81\n", "does not read"),
+    (b"cell,pin\nx,p\n", "lacks column corner"),
     (b"corner,cell,pin\n" + CORNER.encode() + b",x,p\n", "lacks column pin_class"),
 ])
 def test_cli_unreadable_summary(tmp_path, capsys, content, message):

@@ -44,7 +44,8 @@ TEST_LOADS = {("min", "rise"): 10.0, ("min", "fall"): 20.0,
 # ngspice delays of the design review's own check run
 REVIEW_NGSPICE_PS = {"rise": 145.6, "fall": 140.5}
 REVIEW_TOLERANCE  = 0.02
-DRIVER_BOUND_PCT  = 25.0          # catches a factor of 2 on the driver
+DRIVER_BOUND_PCT  = 25.0            # catches a factor of 2 on the driver
+SLEW_BOUND_PS     = (10.0, 2000.0)  # catches a slew left in another unit
 
 
 def c2p_records(corner=CORNER):
@@ -122,6 +123,37 @@ def test_parser_scales_by_the_reported_units():
     assert report["min"]["rise"].delay_ps == pytest.approx(0.110521398, rel=1e-9)
     report = parse_report(captured().replace(" capacitance 1pF", " capacitance 1fF"))
     assert report["max"]["rise"].load_ff == pytest.approx(0.040, rel=FLOAT)
+
+
+def in_seconds(text):
+    """The captured report with its time unit and every time figure in seconds."""
+    def figure(match):
+        return f"{match.group(1)} = {float(match.group(2)) * 1e-9:.9e}"
+
+    def row(match):
+        return " ".join(f"{float(word) * 1e-9:.9e}" if word != "|" else word
+                        for word in match.group(0).split())
+
+    text = text.replace(" time 1ns\n", " time 1s\n")
+    text = re.sub(r"^(.*?(?:Table value|Delay|Slew|Driver waveform slew"
+                  r"|input_net_transition)) = (\S+)$", figure, text, flags=re.M)
+    return re.sub(r"^\d\S* \|.*$", row, text, flags=re.M)
+
+
+def test_parser_reads_a_report_in_seconds():
+    seconds = parse_report(in_seconds(captured()))
+    for (analysis, edge), (delay, slew, load) in CAPTURED.items():
+        arc = seconds[analysis][edge]
+        assert arc.delay_ps == pytest.approx(delay, rel=1e-9)
+        assert arc.slew_ps  == pytest.approx(slew,  rel=1e-9)
+        assert arc.load_ff  == pytest.approx(load,  rel=FLOAT)
+
+
+def test_parser_fails_a_section_printed_twice():
+    head, tail = captured().split("==== end")
+    section = head[head.index("==== report_dcalc max"):]
+    with pytest.raises(PathCheckError, match="section report_dcalc max twice"):
+        parse_report(head + section + "==== end" + tail)
 
 
 @pytest.mark.parametrize("name", ["garbled.txt", "truncated.txt"])
@@ -587,6 +619,7 @@ def test_real_sample_end_to_end(tmp_path):
         # the driver ramp follows sg13g2_stdcell's 20 to 80 % slew, slower than the
         # 10 to 90 % ramp of the review's check run
         assert row.ngspice_ps > REVIEW_NGSPICE_PS[row.edge] * (1 + REVIEW_TOLERANCE)
+        assert SLEW_BOUND_PS[0] < row.ngspice_slew_ps < SLEW_BOUND_PS[1]
 
     path = path_check.write_record(frame, CORNER, tmp_path)
     back = pd.read_csv(path)
