@@ -5,6 +5,7 @@
 import pandas as pd
 import pytest
 
+from command_line import one_line_error
 from clampcap.method import kit, records, sweep
 from clampcap.verdict import corners, pending
 from test_records import PINS, SLEWS, ramp_rows
@@ -168,6 +169,13 @@ def test_present_row_of_a_built_corner_fails(tmp_path):
 def test_command_line_names_a_missing_corner_in_one_line(tmp_path, capsys):
     assert corners.main(["--corners", "nokit"]) == 1
     assert capsys.readouterr().err.strip().count("\n") == 0
+
+
+def test_out_that_is_a_folder_fails_naming_it(tmp_path, capsys):
+    record_dir, proof_dir = corner_run(tmp_path, TYPICAL)
+    code = corners.main(["--corners", TYPICAL, "--records", str(record_dir),
+                         "--proofs", str(proof_dir), "--out", str(tmp_path)])
+    assert f"--out {tmp_path} is a folder, not a file" in one_line_error(capsys, code)
 
 
 def test_pending_list_that_does_not_read_fails_in_one_line(tmp_path, capsys):

@@ -201,6 +201,14 @@ def test_empty_proof_record_fails(tmp_path, name, what):
         gates.run_gates(CORNER, proof_dir, record_dir)
 
 
+def test_empty_record_folder_beside_full_proofs_fails(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path)
+    for path in (record_dir / CORNER).iterdir():
+        path.unlink()
+    with pytest.raises(gates.GateError, match="selection record .*selection.csv not found"):
+        gates.run_gates(CORNER, proof_dir, record_dir)
+
+
 def test_empty_path_record_reaches_the_core_pin(tmp_path):
     # an empty path record reads; the core pin then has no row
     record_dir, proof_dir = corner_run(tmp_path, path_rows=False)
