@@ -868,8 +868,21 @@ and Q3 were set before any comparison with .ac.
        the reference is the slew whose next doubling moved less than 2 %; a
        pin-state that does not settle misses, with each change in the note;
        the reference is never written, and each row names its ramp. Of the
-       84 core pin-states of the six corners, SETTLED settle and UNSETTLED
-       do not: UNSETTLED_LIST
+       84 core pin-states of the six corners 69 settle, and every point of
+       them lies within the specification's limit of .ac: the largest error
+       is -3.57 fF (-12.8 %, inside the 10 fF floor) at 57.5 % rise on c2p_en
+       of sg13g2_IOPadInOut4mA with c2p low at fast_1p32V_3p6V_m40C; 15 do
+       not settle and miss: c2p of both Out cells at
+       typ_1p2V_3p3V_25C (the fifth doubling moved 3.70 and 3.73 %), at
+       slow_1p08V_3p0V_125C (5.90 %) and at slow_1p35V_3p0V_125C (2.56 and
+       2.63 %); c2p with c2p_en high of the three enabled cells at
+       typ_1p5V_3p3V_25C (6.30 to 6.52 %) and slow_1p35V_3p0V_125C (5.95 to
+       6.00 %); c2p_en with c2p low of the three at slow_1p08V_3p0V_125C
+       (2.45 to 2.61 %). On c2p of the Out cells at typ_1p2V_3p3V_25C the
+       fitted dQ/dV at 82.5 % rise runs 34.8, 35.6, 36.9, 57.9, 114.4 and
+       110.2 fF from 2.5 to 80 ns (the same probe): the output stage's
+       switching charge reaches the point at 20 to 80 ns. Both fast corners
+       now pass the .ac check on every pin
      - test_ac_reference: test_family_settling_just_inside_the_limit,
        test_family_just_past_the_limit_doubles_once_more,
        test_family_needing_a_sixth_doubling_misses,
@@ -909,3 +922,95 @@ and Q3 were set before any comparison with .ac.
      - test_ac_check: test_unconverged_window_deck_runs_its_points_from_the_continuation
        (a window continued at all 81 points equals the plain deck with its
        band continued within 0.1 %), test_sample_window_of_c2p (38.81 fF)
+   * - Q4
+     - a draw of 48 single-point mutants over 13 modules (seed 20261223)
+       left 19 survivors among 759 passing tests; 15 change a record, a
+       verdict or an error unseen
+     - one test for each of the 15, each seen to pass on the code and to
+       fail on its mutant applied to a copy; one fault fixed: a malformed X
+       or D line met in the diode walk of the .ac proof ended in a
+       traceback, and now fails naming the line
+     - the rows Q4.1 to Q4.10 below
+   * - Q4.1
+     - charge: the guard on fewer than two points could read fewer than three
+     - tests only; the guard of two was right
+     - test_charge: test_crossing_of_two_points_the_fewest_allowed (0 and 1
+       ns, 0 to 1.2 V, 0.6 V: 0.5 ns)
+   * - Q4.2
+     - Liberty reader: a pin whose only arc has a scalar table would fail as
+       a bare ValueError
+     - tests only
+     - test_liberty_reader: test_pin_of_scalar_tables_only_raises
+   * - Q4.3
+     - kit median: a summary without a corner column would end in a KeyError
+     - tests only
+     - test_kit_median: test_cli_unreadable_summary (lacks column corner)
+   * - Q4.4
+     - gates: non-empty proof records beside an empty record folder would end
+       in an UnboundLocalError
+     - tests only
+     - test_gates: test_empty_record_folder_beside_full_proofs_fails
+   * - Q4.5
+     - runner: "no convergence in transient" might not mark a convergence
+       failure, and a cache entry set aside twice might leave one entry
+     - tests only
+     - test_runner: test_convergence_failures_are_told_apart,
+       test_same_entry_set_aside_twice_leaves_two
+   * - Q4.6
+     - .ac capacitance: a complex plot at 0 Hz would be taken
+     - tests only
+     - test_ac_check: test_ac_refuses_a_plot_at_no_positive_frequency,
+       test_ac_takes_the_least_positive_frequency
+   * - Q4.7
+     - path check: an OpenSTA report printed twice, a report in seconds and
+       the scale of the recorded ngspice slew went unseen
+     - tests only
+     - test_path_check: test_parser_fails_a_section_printed_twice,
+       test_parser_reads_a_report_in_seconds, test_real_sample_end_to_end
+       (every recorded ngspice slew between 10 and 2000 ps)
+   * - Q4.8
+     - report across corners: an output path that is a folder was told only
+       by the operating system's error
+     - tests only
+     - test_corners: test_out_that_is_a_folder_fails_naming_it
+   * - Q4.9
+     - netlist reader: no direct test; a subcircuit with no ports, an X line
+       of one field and D lines of four and three fields went unjudged
+     - tests only
+     - test_netlist (11 tests): test_subcircuit_with_no_ports,
+       test_instance_without_nets_fails, test_diode_model_of_four_fields,
+       test_diode_line_of_three_fields_fails
+   * - Q4.10
+     - .ac proof: the diode walk turned the netlist reader's error into its
+       own only for the file read; a malformed X or D line ended in a
+       traceback
+     - every reader error of the walk becomes the proof's own error, naming
+       the line
+     - test_ac_check: test_a_malformed_line_in_the_walk_fails_naming_it
+   * - Q5
+     - the z-state row of sg13g2_IOPadInOut4mA said both pad levels fall
+       short of 10 % of the rail; the pulled-down level lies within it at
+       typ_1p2V_3p3V_25C and both fast corners (0.180, 0.155 and 0.157 V
+       against 0.33 and 0.36 V), and only the pulled-up level misses there
+     - the row names the level that misses at each corner (signoff
+       ``--only logic`` at the six corners gave the same figures); the rows
+       of sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA were right, both
+       levels missing at every corner
+     - signoff/pending row ``clampcap:logic:sg13g2_IOPadInOut4mA/*/liberty/pad``;
+       test_pending
+   * - Q6
+     - the two run rows of sg13g2_IOPadInOut4mA fail because the pad floats at
+       signoff's time zero; a fixture of 1 GOhm from pad to iovss beside the
+       sub! tie, the value fixed before the runs, was tried against the
+       criterion that the runs converge and no judged level moves by more
+       than 1 % of the swing
+     - not kept: with it the run converges at typ_1p5V_3p3V_25C but still
+       fails at slow_1p35V_3p0V_125C on the same diode, and the pulled-down
+       pad level moves by up to 174 mV, 5.3 % of the swing, at
+       typ_1p2V_3p3V_25C (144 and 147 mV at the fast corners), since the pad
+       then starts at iovss; the three-state check's currents rise by about
+       vddio / 1 GOhm (1.386 to 4.685 nA at typ), under its 1 uA limit. The
+       run rows stay with what was seen
+     - signoff ``--only logic`` at the six corners with and without the
+       fixture, and the three-state deck with the same line, probe runs
+       outside the product; signoff/pending run rows

@@ -218,8 +218,7 @@ signoff/pending gives each miss keyed by cell, corner and pin with its figure.
 |------|------|-----------------------------|-------|
 | the four pads | kit median | class medians 57.3 to 59.2 % (pad input), 40.6 to 42.3 % (pad bidirectional), 41.0 to 42.7 % (pad three-state), limit 25 % | the plain netlist lacks the pad wiring (design review R3, R17) |
 | the eight core pins | path check | +19.9 to +33.0 % in the max analysis; the min rows pass but for c2p of the Out cells at fast_1p65V_3p6V_m40C (+10.3 %) | the range's greatest value holds the Miller charge, which does not delay the driver (design review R5, R18) |
-| core pins beside the switching band | .ac check | up to +73.7 fF, at every corner but fast_1p65V_3p6V_m40C | the kit's slowest core ramp, 2.5 ns, is not quasi-static for the first stage (project review B5) |
-| c2p of the Out cells at typ_1p5V_3p3V_25C and fast_1p32V_3p6V_m40C; c2p of sg13g2_IOPadTriOut16mA with c2p_en high at fast_1p32V_3p6V_m40C | .ac check | the window deck reaches the trip point only through ngspice's transient fallback, so the window comparison fails | continuation of the operating point is not built (project review K3) |
+| core pin-states whose reference ramp does not settle | .ac check | 15 of 84: c2p of both Out cells at typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and slow_1p35V_3p0V_125C; c2p with c2p_en high of the three enabled cells at typ_1p5V_3p3V_25C and slow_1p35V_3p0V_125C; c2p_en with c2p low of the three at slow_1p08V_3p0V_125C. The fifth doubling still moves the fitted dQ/dV by 2.45 to 6.52 % | five doublings of the kit's slowest ramp leave no quasi-static reference (design review Q1) |
 
 The core data and core enable classes pass the kit median at every corner
 (3.8 to 7.1 % and 12.2 to 16.6 %). With no pad cell written, the Yosys map
@@ -240,7 +239,7 @@ committed. Its sections are listed in the table below.
 | header  | the corner and the deck hashes: the first 16 hex digits of each ramp deck's cache key; equal hashes mean equal runs |
 | 1       | the window capacitance of every ramp, with its static and Miller parts and why a ramp has no split |
 | 2       | the written values: means, ranges and capacitance per pin |
-| 3       | the .ac admittance check at three bias points and over the window, with the first stage's gain and the repair shift |
+| 3       | the .ac admittance check at three bias points and over the window, with the first stage's gain, the repair shift, each row's ramp and the window points that started from the .dc continuation; a second table gives each core pin-state's reference ramp search |
 | 4       | the kit median: each written value against the shipped one, and the median per pin class |
 | 5       | the path check in OpenSTA's min and max analysis, with the driver's own error on an ideal load |
 | 6       | each gate per pin, and the written cells |
