@@ -881,8 +881,14 @@ and Q3 were set before any comparison with .ac.
        (2.45 to 2.61 %). On c2p of the Out cells at typ_1p2V_3p3V_25C the
        fitted dQ/dV at 82.5 % rise runs 34.8, 35.6, 36.9, 57.9, 114.4 and
        110.2 fF from 2.5 to 80 ns (the same probe): the output stage's
-       switching charge reaches the point at 20 to 80 ns. Both fast corners
-       now pass the .ac check on every pin
+       switching charge reaches the point at 20 to 80 ns. With c2p_en high
+       at typ_1p5V_3p3V_25C the value at 82.5 % fall grows with each
+       doubling on sg13g2_IOPadTriOut16mA (24.18 fF at 2.5 ns, 25.74 fF at
+       40 ns, 27.39 fF at 80 ns, .ac 26.16 fF; the same probe); the pin's DC
+       current there, read from the raw file of the product's .dc
+       continuation sweep, is 0.33 nA, under 0.03 fF at 80 ns, so the growth
+       is not leakage, and its cause is not traced. Both fast corners now pass the .ac check on every
+       pin
      - test_ac_reference: test_family_settling_just_inside_the_limit,
        test_family_just_past_the_limit_doubles_once_more,
        test_family_needing_a_sixth_doubling_misses,

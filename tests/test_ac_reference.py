@@ -62,6 +62,13 @@ def test_family_just_past_the_limit_doubles_once_more():
     assert search.changes == pytest.approx((30.0, 10.0, 2.01, 1.0), abs=1e-6)
 
 
+def test_family_settling_at_the_last_doubling_allowed():
+    # the fifth doubling is the one that moves less than 2 %
+    search = ac_reference.settle(family([10.0, 8.0, 6.0, 4.0, 1.5]), SLEWS, BIASES,
+                                 PERCENTS)
+    assert search.settled and search.doublings == 4 and search.slew_ns == 40.0
+
+
 def test_family_settled_at_the_index_keeps_the_index_kind():
     search = ac_reference.settle(family([1.0] * 5), SLEWS, BIASES, PERCENTS)
     assert (search.settled, search.doublings, search.kind) == (True, 0, "index")

@@ -271,7 +271,7 @@ class PinCheck:
 
         Every point of a plain deck that needed ngspice's fallback starts from
         the continuation; so does every point of the first stage's band, where
-        the plain search converges off the .dc continuation.
+        the plain search may converge off the .dc continuation with no flag.
         """
         plain = self._failure(results, deck)
         if plain is None:
