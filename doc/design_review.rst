@@ -900,8 +900,10 @@ and Q3 were set before any comparison with .ac.
    * - Q2
      - five .ac window decks reached the first stage's trip point only
        through ngspice's transient fallback (row K3)
-     - every point of a window deck that needs the fallback starts from the
-       .dc continuation: a .dc sweep of every node over the swing at 1 % of
+     - on a pin with a first stage, every point of a window deck that needs
+       the fallback starts from the .dc continuation (the pad of
+       sg13g2_IOPadTriOut16mA has none, and its window decks converge at
+       every corner): a .dc sweep of every node over the swing at 1 % of
        it, down from the rail, on the deck's own diode cards, gives the
        .nodeset lines of a one-point .ac deck at each window bias; a point
        that still needs the fallback fails its window. All 81 points of each

@@ -107,11 +107,12 @@ one more doubling moves the fitted dQ/dV at every point and edge by less than
 2 %, at most five doublings, and a pin-state that does not settle misses. The
 reference ramp is never written; each row names its ramp. The window takes
 each .ac point from ngspice's own operating point search, except where that
-search is not to be trusted: every point in the first stage's band (gain of
-0.5 or more on the .dc sweep), and every point of a deck that needed
-ngspice's transient fallback, starts from the .dc continuation of the pin's
-sweep through .nodeset lines, one deck a point. A point that still needs the
-fallback fails its window.
+search is not to be trusted. On a pin with a first stage, every point in its
+band (gain of 0.5 or more on the .dc sweep), and every point of a deck that
+needed ngspice's transient fallback, starts from the .dc continuation of the
+pin's sweep through .nodeset lines, one deck a point. A point that still
+needs the fallback fails its window, and so does a window deck of the pad of
+sg13g2_IOPadTriOut16mA, which has no first stage, that needs it.
 
 ## 2. Tools
 
