@@ -389,8 +389,10 @@ class PinCheck:
             misses = [(index, self._failure(results, deck)) for index, deck in points]
             misses = [(index, note) for index, note in misses if note is not None]
             if misses:
-                percents = ", ".join(f"{ac_compare.WINDOW_PCT[0] + index:g} %"
-                                     for index, _ in misses)
+                swing = self.high - self.low
+                percents = ", ".join(
+                    f"{100.0 * (self.grid[index] - self.low) / swing:.6g} %"
+                    for index, _ in misses)
                 self.failures.setdefault("window", []).append("; ".join(
                     text for text in (plain, f"{len(misses)} continued point(s) at "
                                              f"{percents} still needed ngspice's "
