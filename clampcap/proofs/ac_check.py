@@ -194,6 +194,7 @@ class PinCheck:
         self.continued = {}              # repaired -> (grid index, continued deck)
         self.dc_failure = None
         self.fits = []                   # Q(V) fit of each ramp deck, None if failed
+        self.fit_keys = []               # cache key of each ramp deck's run
         self.ramp_failures = {}          # ramp deck index -> note
         self.fit = self.curve = self.bias_error = None
         self.percents, self.notes = [], []
@@ -315,9 +316,11 @@ class PinCheck:
             if note is not None:
                 self.ramp_failures[index] = note
                 self.fits.append(None)
+                self.fit_keys.append(None)
                 continue
             self.fits.append(ac_compare.read_ramp(self.pin, self.corner, deck,
                                                   results[deck.name], slews))
+            self.fit_keys.append(results[deck.name].key)
         if not self.core:
             if 0 in self.ramp_failures:
                 self.failures.setdefault("point", []).append(self.ramp_failures[0])
@@ -357,7 +360,7 @@ class PinCheck:
         self.fitted = dict(ramp_kind=search.kind, slew_ns=search.slew_ns,
                            ramp_ns=ac_diodes.ramp_length_ns(search.slew_ns,
                                                             self.thresholds),
-                           ramp_hash=runner.cache_key(self.ramp_decks[index])[:16],
+                           ramp_hash=self.fit_keys[index][:16],
                            diode_tau_ns=self.tau_ns, ramp_over_tau=np.nan,
                            doublings=search.doublings,
                            ramp_change_pct=search.change_pct)
