@@ -136,6 +136,16 @@ def check_records(folder, corner_name):
     return summary, ramps, selection
 
 
+def written_cells(gate_rows):
+    """Cells whose every gate row passes, from the gates record."""
+    _columns(gate_rows, ("cell", "passes"), "gates record")
+    text = gate_rows["passes"].astype(str).str.strip().str.lower()
+    if not text.isin(["true", "false"]).all():
+        raise RecordError(f"gates record: passes holds {sorted(set(text))}")
+    passes = (text == "true").groupby(gate_rows["cell"]).all()
+    return sorted(passes[passes].index)
+
+
 def measured_cells(folder, corner_name):
     summary, _, _ = check_records(folder, corner_name)
     return sorted(set(summary["cell"]))
