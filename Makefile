@@ -12,7 +12,6 @@ CORNERS := typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C slow_1p08V_3p0V_125C \
 RECORDS := build/records
 PROOFS  := build/proofs/$(CORNER)
 CELLDIR := build/lib/$(CORNER)
-HEADER  := $(CELLDIR)/header.lib
 CANDIDATE := build/lib/candidate/clampcap_$(CORNER).lib
 WRITTEN := build/lib/clampcap_$(CORNER).lib
 REPORT  := reports/clampcap_$(CORNER).txt
@@ -27,6 +26,26 @@ export CLAMPCAP_BUILD := $(CURDIR)/build
 
 # workers default to the cores this process may use; nproc honours OMP_NUM_THREADS
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
+
+# ---- refusals before any recipe runs -----------------------------------------
+# An empty CORNER would name build/lib/ itself; a second build in the same
+# checkout would remove the runs and records of the first.
+
+ifeq ($(strip $(CORNER)),)
+$(error CORNER is empty: name a corner, for example CORNER=typ_1p2V_3p3V_25C)
+endif
+ifneq ($(words $(CORNER))$(findstring /,$(CORNER)),1)
+$(error CORNER '$(CORNER)' is not a corner name)
+endif
+
+LOCK     := build/build.lock
+UNLOCKED := test
+ifneq ($(filter-out $(UNLOCKED),$(or $(MAKECMDGOALS),library)),)
+LOCK_STATE := $(shell $(BASE_PYTHON) -m clampcap.method.build_lock $(LOCK))
+ifneq ($(LOCK_STATE),ok)
+$(error $(or $(LOCK_STATE),the build lock $(LOCK) could not be taken))
+endif
+endif
 
 .PHONY: library stage records cells candidate proofs gates written yosys report \
         check corners test sample samples signoff benchmark release \
@@ -50,18 +69,11 @@ records: stage
 # ---- one file per cell, merged -----------------------------------------------
 
 cells: records
-	rm -rf $(CELLDIR) && mkdir -p $(CELLDIR)
-	$(PYTHON) -m clampcap.liberty.writer header --corner $(CORNER) --out $(HEADER)
-	cells=$$($(PYTHON) -m clampcap.method.records --corner $(CORNER) --cells) || exit 1; \
-	for cell in $$cells; do \
-	  $(PYTHON) -m clampcap.liberty.writer cell --corner $(CORNER) --cell $$cell \
-	    --records $(RECORDS) --out $(CELLDIR)/$$cell.cell || exit 1; \
-	done
+	$(PYTHON) -m clampcap.liberty.writer cells --corner $(CORNER) --records $(RECORDS) \
+	  --out $(CELLDIR)
 
 candidate: cells
-	mkdir -p build/lib/candidate
-	$(PYTHON) -m clampcap.liberty.writer merge --header $(HEADER) --out $(CANDIDATE) \
-	  $(wildcard $(CELLDIR)/*.cell)
+	$(PYTHON) -m clampcap.liberty.writer candidate --cells $(CELLDIR) --out $(CANDIDATE)
 
 # ---- proofs and gates --------------------------------------------------------
 
@@ -75,9 +87,10 @@ gates: proofs
 	$(PYTHON) -m clampcap.verdict.gates --corner $(CORNER) > $(PROOFS)/gates.txt || \
 	  { cat $(PROOFS)/gates.txt; exit 1; }
 
+# the cells the gates record passes, read by the writer itself
 written: gates
-	$(PYTHON) -m clampcap.liberty.writer merge --header $(HEADER) --out $(WRITTEN) \
-	  $$(sed 's|.*|$(CELLDIR)/&.cell|' $(PROOFS)/written_cells.txt)
+	$(PYTHON) -m clampcap.liberty.writer written --corner $(CORNER) --cells $(CELLDIR) \
+	  --report $(REPORT) --out $(WRITTEN)
 
 yosys: written
 	$(PYTHON) -m clampcap.proofs.yosys_map --corner $(CORNER) --liberty $(WRITTEN)
@@ -115,6 +128,11 @@ samples: corners
 	  $(MAKE) --no-print-directory sample CORNER=$$corner || exit 1; done
 
 signoff:
+	@for corner in $(CORNERS); do \
+	  test -f build/lib/candidate/clampcap_$$corner.lib || { \
+	    echo "signoff: the candidate library of $$corner is not built" \
+	         "(build/lib/candidate/clampcap_$$corner.lib); run make corners"; exit 1; }; \
+	done
 	signoff run signoff/clampcap.toml
 
 clean-cache:

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from clampcap.liberty import reader
-from clampcap.method import command_line, kit, netlist, records
+from clampcap.method import command_line, kit, manifest, netlist, records
 from clampcap.method.records import read_frame
 
 GENERATOR         = "clampcap.liberty_writer"    # as the committed samples name it
@@ -445,7 +445,8 @@ def cell_name(path):
     return reader.name(group.args[0]), body
 
 
-def merge(header, cell_files, out):
+def merge(header, cell_files, out, notes=()):
+    """Header, cell groups and closing brace; notes go in a comment after the header."""
     header = Path(header)
     if not header.is_file():
         raise LibertyWriterError(f"header {header} not found")
@@ -458,9 +459,11 @@ def merge(header, cell_files, out):
         cells[name] = (path, body)
 
     parts = [header.read_text().rstrip("\n")]
+    if notes:
+        parts += comment(list(notes), "  ")
     if cells:
         parts += [cells[name][1].rstrip("\n") for name in sorted(cells)]
-    else:
+    elif not notes:
         parts.append("  /* this library holds no cell */")
     parts.append("}")
     body = "\n".join(parts) + "\n"
@@ -487,6 +490,94 @@ def merge(header, cell_files, out):
     return out
 
 
+# ---- stages ------------------------------------------------------------------
+# The cells stage writes the header and one file a measured cell under its own
+# manifest; the candidate and written libraries are merged from that stage,
+# the written one with the cells that the gates record passes.
+
+CELLS_STAGE = "cells"
+HEADER_NAME = "header.lib"
+
+
+def _checked(path):
+    try:
+        return records.checked(path, LibertyWriterError)
+    except records.RecordError as error:
+        raise LibertyWriterError(str(error)) from None
+
+
+def write_cells(corner_name, records_folder, out_dir):
+    """Header and a cell file for every measured cell, then the stage's manifest."""
+    corner = resolve_corner(corner_name)
+    try:
+        summary, _, _ = records.check_records(records_folder, corner.name)
+        read = records.stage_manifest(records_folder, error=LibertyWriterError)
+    except records.RecordError as error:
+        raise LibertyWriterError(str(error)) from None
+    summary_path = Path(records_folder) / records.SUMMARY_NAME
+    cells = sorted(set(summary["cell"]))
+    bodies = {HEADER_NAME: header_text(corner)}
+    for cell in cells:
+        bodies[f"{cell}.cell"] = cell_text(corner, cell, summary_path)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for stale in out_dir.glob("*.cell"):
+        stale.unlink()
+    manifest.write_stage(out_dir, CELLS_STAGE, bodies, inputs=[read])
+    return cells
+
+
+def stage_cells(cell_dir):
+    """Cell files of the cells stage, checked against its manifest; (header, files)."""
+    try:
+        path = manifest.verify_stage(cell_dir, CELLS_STAGE)
+        names = manifest.read_manifest(path)["files"]
+    except manifest.ManifestError as error:
+        raise LibertyWriterError(str(error)) from None
+    files = {name[:-len(".cell")]: Path(cell_dir) / name
+             for name in names if name.endswith(".cell")}
+    return Path(cell_dir) / HEADER_NAME, files
+
+
+def write_candidate(cell_dir, out):
+    """Every measured cell."""
+    header, files = stage_cells(cell_dir)
+    return merge(header, [files[cell] for cell in sorted(files)], out)
+
+
+def written_notes(corner_name, gate_rows, written, report):
+    """Why each measured cell is in the written library or not, by the gates."""
+    notes = [f"written cells: {', '.join(written) or 'none'}, by the accuracy gates "
+             f"of {corner_name}; the report {report}, section 1, gives each pin"]
+    for cell in sorted(set(gate_rows["cell"]) - set(written)):
+        own = gate_rows[gate_rows["cell"] == cell]
+        missed = own[own["passes"].astype(str).str.lower() != "true"]
+        pins = ", ".join(f"{pin} misses {gate}" for pin, gate in
+                         missed[["pin", "gate"]].itertuples(index=False))
+        notes.append(f"left out: {cell} ({pins})")
+    if not written:
+        notes.append("so this library holds no cell; the candidate library holds "
+                     "every measured cell")
+    return notes
+
+
+def write_written(corner_name, cell_dir, proof_folder, out, report):
+    """The measured cells whose every pin passes every gate, with the reason."""
+    header, files = stage_cells(cell_dir)
+    gates_path = Path(proof_folder) / "gates.csv"
+    gate_rows, _ = read_frame(gates_path, "gates record", LibertyWriterError)
+    try:
+        written = records.written_cells(gate_rows)
+    except records.RecordError as error:
+        raise LibertyWriterError(str(error)) from None
+    unknown = sorted(set(written) - set(files))
+    if unknown:
+        raise LibertyWriterError(f"{gates_path} passes {', '.join(unknown)}, which the "
+                                 f"cells stage in {cell_dir} did not write")
+    notes = written_notes(corner_name, gate_rows, written, report)
+    return merge(header, [files[cell] for cell in written], out, notes)
+
+
 # ---- command line ------------------------------------------------------------
 
 def main(argv=None):
@@ -504,6 +595,23 @@ def main(argv=None):
     cell.add_argument("--cell",    required=True, help="cell name")
     command_line.add_records(cell)
     cell.add_argument("--out",     required=True, help="cell file to write")
+
+    every = commands.add_parser("cells", help="header and every measured cell of one "
+                                              "corner, under a manifest")
+    command_line.add_corner(every)
+    command_line.add_records(every)
+    every.add_argument("--out",    required=True, help="folder of the cell files")
+
+    candidate = commands.add_parser("candidate", help="library of every measured cell")
+    candidate.add_argument("--cells", required=True, help="folder of the cells stage")
+    candidate.add_argument("--out",   required=True, help="library file to write")
+
+    written = commands.add_parser("written", help="library of the cells the gates pass")
+    command_line.add_corner(written)
+    command_line.add_proofs(written)
+    written.add_argument("--cells",  required=True, help="folder of the cells stage")
+    written.add_argument("--report", required=True, help="report the header names")
+    written.add_argument("--out",    required=True, help="library file to write")
 
     join = commands.add_parser("merge", help="header, cell groups and closing brace")
     join.add_argument("--header", required=True, help="header file")
@@ -523,6 +631,13 @@ def main(argv=None):
             except records.RecordError as error:
                 raise LibertyWriterError(str(error)) from None
             write_cell(args.corner, args.cell, folder / "summary.csv", args.out)
+        elif args.command == "cells":
+            write_cells(args.corner, args.records / args.corner.name, args.out)
+        elif args.command == "candidate":
+            write_candidate(args.cells, args.out)
+        elif args.command == "written":
+            write_written(args.corner.name, args.cells, args.proofs / args.corner.name,
+                          args.out, args.report)
         else:
             merge(args.header, args.cells, args.out)
     except (LibertyWriterError, kit.KitError) as error:

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pandas as pd
 
-from clampcap.method import (charge, command_line, decks, kit, ramp, rawfile, records,
-                             runner, staging, sweep)
+from clampcap.method import (charge, command_line, decks, kit, manifest, ramp, rawfile,
+                             records, runner, staging, sweep)
 
 
 class CharacteriseError(RuntimeError):
@@ -79,11 +79,12 @@ def characterise(corner, pins, jobs=None, netlist=None):
 
 
 def write_records(corner_name, ramps, summary, selection, out_dir=None):
+    """The three records, then the stage's manifest over them."""
     folder = Path(out_dir or kit.record_dir()) / corner_name
-    folder.mkdir(parents=True, exist_ok=True)
-    selection.to_csv(folder / records.SELECTION_NAME, index=False)
-    ramps.to_csv(folder / "ramps.csv", index=False, float_format="%.6g")
-    summary.to_csv(folder / "summary.csv", index=False, float_format="%.6g")
+    manifest.write_stage(folder, records.STAGE, {
+        records.SELECTION_NAME: lambda path: selection.to_csv(path, index=False),
+        records.RAMPS_NAME:     ramps,
+        records.SUMMARY_NAME:   summary})
     return folder
 
 
@@ -110,7 +111,8 @@ def main(argv=None):
         ramps, summary, selection, wall = characterise(args.corner, pins, args.jobs)
         folder = write_records(args.corner.name, ramps, summary, selection, args.records)
     except (runner.RunError, charge.ChargeError, sweep.SweepError, kit.KitError,
-            decks.DeckError, CharacteriseError, staging.StagingError, OSError) as error:
+            decks.DeckError, CharacteriseError, staging.StagingError,
+            manifest.ManifestError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     print(f"characterise: {len(summary)} pins, {len(ramps)} ramps, {wall:.1f} s, "

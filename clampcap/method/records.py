@@ -8,12 +8,15 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from clampcap.method import command_line, kit, sweep
+from clampcap.method import command_line, kit, manifest, sweep
 
 # hashes stay text, so a hash of digits keeps its leading zeros
 TEXT_COLUMNS = {"deck_hash": str, "ramp_hash": str, "ac_hash": str, "state": str}
 
+STAGE           = "characterise"
 SELECTION_NAME  = "selection.csv"
+RAMPS_NAME      = "ramps.csv"
+SUMMARY_NAME    = "summary.csv"
 SUMMARY_VALUES  = ("rise_capacitance_ff", "fall_capacitance_ff", "rise_min_ff",
                    "rise_max_ff", "fall_min_ff", "fall_max_ff", "capacitance_ff")
 SUMMARY_ROUNDING = 1e-5             # relative, the records' six digits
@@ -30,11 +33,29 @@ def read_frame(source, what, error=ValueError):
     path = Path(source)
     if not path.is_file():
         raise error(f"{what} {path} not found")
+    checked(path, error)
     try:
         frame = pd.read_csv(path, dtype=TEXT_COLUMNS)
     except Exception as exception:
         raise error(f"{what} {path} does not read: {exception}") from None
     return frame, str(path)
+
+
+def checked(path, error=RecordError):
+    """The record's path, once the manifest that lists it matches."""
+    try:
+        manifest.verify(path)
+    except manifest.ManifestError as fault:
+        raise error(str(fault)) from None
+    return Path(path)
+
+
+def stage_manifest(folder, stage=STAGE, error=RecordError):
+    """A stage's manifest in its folder, checked; its path."""
+    try:
+        return manifest.verify_stage(folder, stage)
+    except manifest.ManifestError as fault:
+        raise error(str(fault)) from None
 
 
 def read_record(path, what, error=RecordError, allow_empty=False):
@@ -73,9 +94,10 @@ def check_records(folder, corner_name):
     in the ramps, and every summary value is what the ramps give.
     """
     folder = Path(folder)
+    stage_manifest(folder)
     selection, _ = read_frame(folder / SELECTION_NAME, "selection record", RecordError)
-    ramps, _     = read_frame(folder / "ramps.csv", "ramp record", RecordError)
-    summary, _   = read_frame(folder / "summary.csv", "summary record", RecordError)
+    ramps, _     = read_frame(folder / RAMPS_NAME, "ramp record", RecordError)
+    summary, _   = read_frame(folder / SUMMARY_NAME, "summary record", RecordError)
     _columns(selection, ("corner", "cell", "pin", "pin_class", "state", "slews"),
              "selection record")
     _columns(ramps, ("corner", "cell", "pin", "state", "edge", "slew_ns",

@@ -10,11 +10,12 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from clampcap.method import (charge, command_line, decks, kit, ramp, rawfile, runner,
-                             sweep)
+from clampcap.method import (charge, command_line, decks, kit, manifest, ramp, rawfile,
+                             records, runner, sweep)
 from clampcap.proofs import ac_bias, ac_compare, ac_diodes, ac_reference
 from clampcap.proofs.ac_compare import EDGES, WINDOW_PCT, AcCheckError
 
+STAGE        = "ac_check"
 CSV_NAME     = "ac_check.csv"
 KINDS        = ("point", "window")
 RECORD_NEEDS = ("corner", "cell", "pin", "state", "edge", "slew_ns",
@@ -43,9 +44,10 @@ def read_records(corner_name, records_dir=None):
     records_dir = Path(records_dir or kit.record_dir())
     if not Path(records_dir).is_dir():
         raise AcCheckError(f"records folder {records_dir} not found")
-    path = Path(records_dir) / corner_name / "ramps.csv"
+    path = Path(records_dir) / corner_name / records.RAMPS_NAME
     if not path.is_file():
         raise AcCheckError(f"records {path} not found")
+    records.checked(path, AcCheckError)
     try:
         ramps = pd.read_csv(path, dtype={"state": str, "deck_hash": str},
                             keep_default_na=False, na_values=[""])
@@ -110,6 +112,29 @@ def record_pins(ramps):
                                f"the pin table does not hold")
         found.append((pin, states[0]))
     return found
+
+
+# ---- plan --------------------------------------------------------------------
+
+def plan(selection):
+    """Rows the proof writes for the selected pins: (record, key columns, keys).
+
+    A pin and state has one window comparison an edge and POINT_COUNT point
+    comparisons an edge, each at its own bias; a comparison that could not
+    run stands once an edge, with no bias.
+    """
+    keys = [(cell, pin, state, kind, edge)
+            for cell, pin, state in selection[["cell", "pin", "state"]]
+            .itertuples(index=False)
+            for kind in KINDS for edge in EDGES]
+    return [(CSV_NAME, ("cell", "pin", "state", "kind", "edge"), keys)]
+
+
+def planned_count(kind, rows):
+    """Rows a key of the plan holds: the point rows at their biases, or one."""
+    if kind == "point" and not (len(rows) == 1 and pd.isna(rows["bias_pct"]).all()):
+        return ac_bias.POINT_COUNT
+    return 1
 
 
 # ---- one pin and state -------------------------------------------------------
@@ -552,12 +577,14 @@ def check_out_folder(folder):
         raise AcCheckError(str(error)) from None
 
 
-def write_csv(corner_name, frame, out_dir=None):
+def write_csv(corner_name, frame, out_dir=None, records_dir=None):
+    """The comparisons, then the stage's manifest over the records it read."""
     folder = check_out_folder(Path(out_dir or kit.proof_dir()) / corner_name)
     path = folder / CSV_NAME
+    read = records.stage_manifest(Path(records_dir or kit.record_dir()) / corner_name,
+                                  error=AcCheckError)
     try:
-        folder.mkdir(parents=True, exist_ok=True)
-        frame.to_csv(path, index=False, float_format="%.6g")
+        manifest.write_stage(folder, STAGE, {CSV_NAME: frame}, inputs=[read])
     except OSError as error:
         raise AcCheckError(f"{path} cannot be written: {error.strerror}") from None
     return path
@@ -619,7 +646,7 @@ def main(argv=None):
         check_out_folder(args.proofs / args.corner.name)
         frame = ac_check(args.corner.name, args.records, tuple(args.kinds),
                          repair=not args.no_repair, workers=args.jobs)
-        path = write_csv(args.corner.name, frame, args.proofs)
+        path = write_csv(args.corner.name, frame, args.proofs, args.records)
     except (AcCheckError, runner.RunError, rawfile.RawFileError, kit.KitError,
             decks.DeckError, sweep.SweepError, charge.ChargeError) as error:
         print(f"ac_check: {' '.join(str(error).split())}", file=sys.stderr)

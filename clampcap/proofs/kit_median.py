@@ -10,11 +10,16 @@ import pandas as pd
 
 from clampcap.liberty import reader
 from clampcap.method import command_line, kit
+from clampcap.method import manifest, records
 from clampcap.method.records import read_frame
 
 # limits of the specification, median error per pin class
 LIMIT_PLAIN_PCT     = 25.0
 LIMIT_EXTRACTED_PCT = 10.0
+
+STAGE       = "kit_median"
+VALUES_NAME = "kit_values.csv"
+MEDIAN_NAME = "kit_median.csv"
 
 # written figure       summary column          kit column
 FIGURES = (
@@ -81,6 +86,17 @@ def class_medians(values):
     return pd.DataFrame(rows)
 
 
+# ---- plan --------------------------------------------------------------------
+
+def plan(selection):
+    """Rows the proof writes for the selected pins: (record, key columns, keys)."""
+    pins = selection[["cell", "pin"]].drop_duplicates().itertuples(index=False)
+    values = [(cell, pin, figure) for cell, pin in pins for figure, _, _ in FIGURES]
+    classes = [(pin_class,) for pin_class in sorted(set(selection["pin_class"]))]
+    return [(VALUES_NAME, ("cell", "pin", "figure"), values),
+            (MEDIAN_NAME, ("pin_class",), classes)]
+
+
 # ---- histograms --------------------------------------------------------------
 
 def histograms(values, folder):
@@ -131,11 +147,13 @@ def kit_median(corner_name, summary_path, out_dir=None, netlist="plain"):
         raise KitMedianError(str(error)) from None
     values = compare(summary, shipped, netlist)
     medians = class_medians(values)
+    read = [] if isinstance(summary_path, pd.DataFrame) else \
+        [records.stage_manifest(Path(summary_path).parent, error=KitMedianError)]
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        values.to_csv(folder / "kit_values.csv", index=False, float_format="%.6g")
-        medians.to_csv(folder / "kit_median.csv", index=False, float_format="%.6g")
         histograms(values, folder)
+        manifest.write_stage(folder, STAGE, {VALUES_NAME: values, MEDIAN_NAME: medians},
+                             inputs=read)
     except OSError as error:
         raise KitMedianError(f"{folder} cannot be written: {error.strerror}") from None
     return values, medians

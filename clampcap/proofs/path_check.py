@@ -15,10 +15,13 @@ import numpy as np
 import pandas as pd
 
 from clampcap.liberty import reader
-from clampcap.method import charge, command_line, decks, kit, rawfile, runner
+from clampcap.method import (charge, command_line, decks, kit, manifest, rawfile, records,
+                             runner)
 from clampcap.method.records import read_frame
 
 GENERATOR          = "clampcap.proofs.path_check"
+STAGE              = "path_check"
+CSV_NAME           = "path_check.csv"
 TCL_SCRIPT         = kit.ROOT / "tcl" / "path_check.tcl"
 PATH_TEMPLATE      = "path.sp.in"
 
@@ -502,6 +505,17 @@ def driver_slew_pct(thresholds):
     return lower, upper
 
 
+# ---- plan --------------------------------------------------------------------
+
+def plan(selection):
+    """Rows the proof writes for the selected pins: (record, key columns, keys)."""
+    core = selection[selection["pin_class"].isin(CORE_CLASSES)]
+    keys = [(cell, pin, state, analysis, edge)
+            for cell, pin, state in core[["cell", "pin", "state"]].itertuples(index=False)
+            for analysis in ANALYSES for edge in EDGES]
+    return [(CSV_NAME, ("cell", "pin", "state", "analysis", "edge"), keys)]
+
+
 # ---- records -----------------------------------------------------------------
 
 def read_records(records, corner_name):
@@ -681,10 +695,12 @@ def path_check(corner, liberty_path, records, work_dir=None, netlist=None,
     return path_rows(corner, targets, results)
 
 
-def write_record(frame, corner_name, out_dir=None):
-    path = Path(out_dir or kit.proof_dir()) / corner_name / "path_check.csv"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    frame.to_csv(path, index=False, float_format="%.6g")
+def write_record(frame, corner_name, out_dir=None, records_dir=None):
+    """The rows, then the stage's manifest over the records it read."""
+    path = Path(out_dir or kit.proof_dir()) / corner_name / CSV_NAME
+    read = records.stage_manifest(Path(records_dir or kit.record_dir()) / corner_name,
+                                  error=PathCheckError)
+    manifest.write_stage(path.parent, STAGE, {CSV_NAME: frame}, inputs=[read])
     return path
 
 
@@ -715,7 +731,7 @@ def main(argv=None):
             rawfile.RawFileError, charge.ChargeError) as error:
         print(f"path_check: error: {error}", file=sys.stderr)
         return 1
-    path = write_record(frame, args.corner.name, args.proofs)
+    path = write_record(frame, args.corner.name, args.proofs, args.records)
 
     # nothing to judge is a result: it stands on signoff/pending
     if frame.empty:

@@ -9,8 +9,9 @@ from pathlib import Path
 
 import pandas as pd
 
-from clampcap.method import command_line, decks, kit, rawfile, runner, staging
+from clampcap.method import command_line, decks, kit, manifest, rawfile, runner, staging
 
+STAGE          = "three_state_check"
 CSV_NAME       = "three_state_check.csv"
 TEMPLATE       = "three_state.sp.in"
 TOOL           = "three_state_check"
@@ -186,8 +187,7 @@ def record_path(corner_name, out_dir=None):
 
 def write_record(frame, corner_name, out_dir=None):
     path = record_path(corner_name, out_dir)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    frame.to_csv(path, index=False, float_format="%.6g")
+    manifest.write_stage(path.parent, STAGE, {CSV_NAME: frame})
     return path
 
 

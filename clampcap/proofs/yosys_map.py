@@ -15,9 +15,11 @@ from pathlib import Path
 from typing import NamedTuple
 
 from clampcap.liberty import reader
-from clampcap.method import command_line, kit
+from clampcap.method import command_line, kit, manifest, records
 
 GENERATOR   = "clampcap.proofs.yosys_map"
+STAGE       = "yosys_map"
+REPORT_NAME = "yosys_map.txt"
 YOSYS_LIMIT = 300               # s, a guard against a hung process only
 WIDTH       = 8                 # counter bits, so eight flip-flops
 
@@ -395,6 +397,7 @@ def gate_reason(corner_name, cells, proof_dir=None):
     path = Path(proof_dir or kit.proof_dir()) / corner_name / "gates.csv"
     if not path.is_file():
         return f"no gate record {path}"
+    records.checked(path, YosysMapError)
     try:
         with path.open(newline="") as handle:
             table = csv.DictReader(handle)
@@ -513,10 +516,12 @@ def report_text(result):
 
 
 def write_report(result, out_dir=None):
-    path = Path(out_dir or kit.proof_dir()) / result.corner / "yosys_map.txt"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report_text(result))
-    return path
+    """The report, then the stage's manifest over the gate record it read."""
+    folder = Path(out_dir or kit.proof_dir()) / result.corner
+    gates_manifest = manifest.manifest_path(folder, "gates")
+    manifest.write_stage(folder, STAGE, {REPORT_NAME: report_text(result)},
+                         inputs=[gates_manifest] if gates_manifest.is_file() else [])
+    return folder / REPORT_NAME
 
 
 def cell_list(text):
@@ -526,6 +531,9 @@ def cell_list(text):
 def read_report(path, corner_name=None):
     """Pad cells a written report judged and whether it passed."""
     path = Path(path)
+    if not path.is_file():
+        raise YosysMapError(f"Yosys map report {path} not found")
+    records.checked(path, YosysMapError)
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:

@@ -61,7 +61,7 @@ def read_corner(corner_name, record_dir=None, proof_dir=None):
     ac      = ac.assign(error_ff=pd.to_numeric(ac["error_ff"], errors="coerce"))
     gate_rows = _passes(_read(folder / "gates.csv", f"{corner_name} gates"),
                         f"{corner_name} gates")
-    written = gates.read_written(folder, f"{corner_name} written cell list", CornersError)
+    written = records.written_cells(gate_rows)
     return dict(summary=summary, values=values, medians=medians, path=path, ac=ac,
                 gates=gate_rows, written=written)
 

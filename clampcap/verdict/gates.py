@@ -8,12 +8,14 @@ from pathlib import Path
 import pandas as pd
 
 from clampcap.liberty import reader
-from clampcap.method import command_line, kit, records
-from clampcap.proofs import yosys_map
+from clampcap.method import command_line, kit, manifest, records
+from clampcap.proofs import ac_check, kit_median, path_check, yosys_map
 from clampcap.verdict import pending
 
 CORE_CLASSES = ("core data", "core enable")
-WRITTEN_LIST = "written_cells.txt"
+STAGE        = "gates"
+GATES_NAME   = "gates.csv"
+MISSES_NAME  = "misses.csv"
 
 
 class GateError(RuntimeError):
@@ -32,12 +34,55 @@ def passes_column(column):
     return text == "true"
 
 
-def read_written(folder, what, error=GateError):
-    """Written cells of a corner, from the list the gates leave."""
-    path = Path(folder) / WRITTEN_LIST
-    if not path.is_file():
-        raise error(f"{what} missing: {path}")
-    return path.read_text().split()
+# ---- rows against each proof's plan ------------------------------------------
+
+def _where(key_columns, key):
+    named = dict(zip(key_columns, key))
+    pin = (f"{named['cell']}/{named['pin']}" if "cell" in named
+           else f"class {named['pin_class']}")
+    state = named.get("state", "none")
+    rest = " ".join(str(named[column]) for column in key_columns
+                    if column not in ("cell", "pin", "state", "pin_class"))
+    return pin + ("" if state == "none" else f" ({state})") + (f" {rest}" if rest else "")
+
+
+def require_plan(frame, record, key_columns, keys, count=None):
+    """Exactly the rows of the proof's plan; a missing, doubled or foreign row fails.
+
+    count(kind, rows) gives the rows a key holds where it is not one.
+    """
+    key_columns = list(key_columns)
+    missing = [column for column in key_columns if column not in frame.columns]
+    if missing:
+        raise GateError(f"{record} lacks column {', '.join(missing)}")
+    text = frame[key_columns].astype(str)
+    found = {}
+    for index, key in zip(frame.index, text.itertuples(index=False, name=None)):
+        found.setdefault(key, []).append(index)
+    planned = [tuple(str(part) for part in key) for key in keys]
+    for key in sorted(set(found) - set(planned)):
+        raise GateError(f"{_where(key_columns, key)}: {record} holds a row the "
+                        "proof's plan does not")
+    for key in planned:
+        rows = frame.loc[found.get(key, [])]
+        kind = dict(zip(key_columns, key)).get("kind")
+        expected = count(kind, rows) if count and len(rows) else 1
+        if len(rows) != expected:
+            raise GateError(f"{_where(key_columns, key)}: {record} holds {len(rows)} "
+                            f"row(s), the proof's plan {expected}")
+        if expected > 1 and rows["bias_pct"].nunique(dropna=True) != expected:
+            raise GateError(f"{_where(key_columns, key)}: {record} holds a bias "
+                            "point twice")
+
+
+def check_plans(selection, ac_rows, medians, kit_values, path_rows):
+    """Every proof record holds exactly the rows its plan names."""
+    frames = {ac_check.CSV_NAME: ac_rows, kit_median.VALUES_NAME: kit_values,
+              kit_median.MEDIAN_NAME: medians, path_check.CSV_NAME: path_rows}
+    for module in (ac_check, kit_median, path_check):
+        count = getattr(module, "planned_count", None)
+        for record, key_columns, keys in module.plan(selection):
+            require_plan(frames[record], record, key_columns, keys, count)
 
 
 # ---- causes named by the design review ---------------------------------------
@@ -136,8 +181,7 @@ def decide(summary, ac_rows, medians, kit_values, path_rows):
     gates = pd.DataFrame(rows)
     gates["cause"] = [cause(row["gate"], row["pin_class"], row["figure"])
                       if not row["passes"] else "" for _, row in gates.iterrows()]
-    cells = gates.groupby("cell")["passes"].all()
-    written = sorted(cells[cells].index)
+    written = records.written_cells(gates)
     misses = gates[~gates["passes"]].copy()
     return gates, written, misses
 
@@ -165,24 +209,29 @@ def check_written(written_lib, gates):
 
 def run_gates(corner_name, proof_dir=None, record_dir=None):
     folder = Path(proof_dir or kit.proof_dir()) / corner_name
-    record_dir = Path(record_dir or kit.record_dir())
+    records_folder = Path(record_dir or kit.record_dir()) / corner_name
     try:
-        summary, _, _ = records.check_records(Path(record_dir) / corner_name, corner_name)
+        summary, _, selection = records.check_records(records_folder, corner_name)
     except records.RecordError as error:
         raise GateError(str(error)) from None
-    ac_rows    = records.read_record(folder / "ac_check.csv", ".ac check", GateError)
-    medians    = records.read_record(folder / "kit_median.csv", "kit median", GateError)
-    kit_values = records.read_record(folder / "kit_values.csv", "kit comparison",
+    ac_rows    = records.read_record(folder / ac_check.CSV_NAME, ".ac check", GateError)
+    medians    = records.read_record(folder / kit_median.MEDIAN_NAME, "kit median",
+                                     GateError)
+    kit_values = records.read_record(folder / kit_median.VALUES_NAME, "kit comparison",
                                      GateError)
     # a corner with no core pin leaves an empty path record
-    path_rows  = records.read_record(folder / "path_check.csv", "path check", GateError,
-                                     allow_empty=True)
+    path_rows  = records.read_record(folder / path_check.CSV_NAME, "path check",
+                                     GateError, allow_empty=True)
+    check_plans(selection, ac_rows, medians, kit_values, path_rows)
     gates, written, misses = decide(summary, ac_rows, medians, kit_values, path_rows)
     path_judged = sorted({f"{cell}/{pin}" for cell, pin in
                           path_rows[["cell", "pin"]].itertuples(index=False)})
-    gates.to_csv(folder / "gates.csv", index=False)
-    misses.to_csv(folder / "misses.csv", index=False)
-    (folder / WRITTEN_LIST).write_text("".join(f"{cell}\n" for cell in written))
+    read = [records.stage_manifest(records_folder, error=GateError)] + \
+        [records.stage_manifest(folder, stage, GateError)
+         for stage in (ac_check.STAGE, kit_median.STAGE, path_check.STAGE)]
+    manifest.write_stage(folder, STAGE, {GATES_NAME:  lambda path: gates.to_csv(path, index=False),
+                                         MISSES_NAME: lambda path: misses.to_csv(path, index=False)},
+                         inputs=read)
     return summary, gates, written, misses, path_judged
 
 

@@ -171,7 +171,10 @@ def build_report(corner_name, record_dir=None, proof_dir=None):
                       ["measured_ff", "shipped_ff", "error_pct"], "kit comparison record")
     gate_rows = _read(proofs / "gates.csv", "gates record")
     misses  = _read(proofs / "misses.csv", "miss record", allow_empty=True)
-    written = gates.read_written(proofs, "written cell list", ReportError)
+    try:
+        written = records.written_cells(gate_rows)
+    except records.RecordError as error:
+        raise ReportError(str(error)) from None
 
     hashes = " ".join(sorted(set(" ".join(summary["deck_hash"].astype(str)).split())))
     sections = [f"clampcap report, corner {corner_name}\n"
