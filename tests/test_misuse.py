@@ -16,6 +16,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
+from clampcap.liberty import writer
 from clampcap.method import build_lock, kit
 
 CORNER  = "typ_1p2V_3p3V_25C"
@@ -199,3 +200,14 @@ def test_a_second_build_is_refused_naming_the_lock(checkout):
         holder.wait()
     code, output = make(checkout, "-n", "library")
     assert code == 0, output
+
+
+# ---- the cells stage ---------------------------------------------------------
+
+def test_the_cells_stage_removes_a_cell_no_longer_measured(checkout):
+    folder = checkout / "build" / "lib" / CORNER
+    (folder / "sg13g2_IOPadOut30mA.cell").write_text("  cell (sg13g2_IOPadOut30mA) {\n  }\n")
+    cells = writer.write_cells(CORNER, records(checkout), folder)
+    assert cells == ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"]
+    assert sorted(path.name for path in folder.glob("*.cell")) == \
+        ["sg13g2_IOPadIn.cell", "sg13g2_IOPadOut4mA.cell"]

@@ -62,12 +62,16 @@ def alive(pid, start):
 # ---- lock --------------------------------------------------------------------
 
 def holder(lock):
-    """(pid, start) written in the lock file, or None if empty or unreadable."""
-    try:
-        pid, start = Path(lock).read_text().split()[:2]
-        return int(pid), int(start)
-    except (OSError, ValueError):
+    """(pid, start) written in the lock file, or None if there is none."""
+    lock = Path(lock)
+    if not lock.exists():
         return None
+    try:
+        pid, start = lock.read_text().split()
+        return int(pid), int(start)
+    except (OSError, UnicodeDecodeError, ValueError):
+        raise LockError(f"{lock} does not read as a process and its start time; "
+                        "remove it if no build of this checkout runs") from None
 
 
 def acquire(lock, pid):
@@ -85,7 +89,9 @@ def acquire(lock, pid):
             raise LockError(f"{lock} is held by another build of this checkout "
                             f"(make, process {held[0]}): wait for it to end or stop it")
         if not (held and alive(*held) and held[0] in ancestors(pid)):
-            lock.write_text(f"{pid} {found[2]}\n")
+            temporary = lock.with_name(f".{lock.name}.{os.getpid()}")
+            temporary.write_text(f"{pid} {found[2]}\n")
+            os.replace(temporary, lock)
 
 
 # ---- command line ------------------------------------------------------------

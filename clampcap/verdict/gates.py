@@ -57,14 +57,15 @@ def require_plan(frame, record, key_columns, keys, count=None):
         raise GateError(f"{record} lacks column {', '.join(missing)}")
     text = frame[key_columns].astype(str)
     found = {}
-    for index, key in zip(frame.index, text.itertuples(index=False, name=None)):
-        found.setdefault(key, []).append(index)
+    # by position: a doubled row may carry a doubled index label
+    for position, key in enumerate(text.itertuples(index=False, name=None)):
+        found.setdefault(key, []).append(position)
     planned = [tuple(str(part) for part in key) for key in keys]
     for key in sorted(set(found) - set(planned)):
         raise GateError(f"{_where(key_columns, key)}: {record} holds a row the "
                         "proof's plan does not")
     for key in planned:
-        rows = frame.loc[found.get(key, [])]
+        rows = frame.iloc[found.get(key, [])]
         kind = dict(zip(key_columns, key)).get("kind")
         expected = count(kind, rows) if count and len(rows) else 1
         if len(rows) != expected:
@@ -229,9 +230,9 @@ def run_gates(corner_name, proof_dir=None, record_dir=None):
     read = [records.stage_manifest(records_folder, error=GateError)] + \
         [records.stage_manifest(folder, stage, GateError)
          for stage in (ac_check.STAGE, kit_median.STAGE, path_check.STAGE)]
-    manifest.write_stage(folder, STAGE, {GATES_NAME:  lambda path: gates.to_csv(path, index=False),
-                                         MISSES_NAME: lambda path: misses.to_csv(path, index=False)},
-                         inputs=read)
+    written_records = {GATES_NAME:  lambda path: gates.to_csv(path, index=False),
+                       MISSES_NAME: lambda path: misses.to_csv(path, index=False)}
+    manifest.write_stage(folder, STAGE, written_records, inputs=read)
     return summary, gates, written, misses, path_judged
 
 
