@@ -79,7 +79,7 @@ def corner_table(corner_name, jobs, results, wall, workers):
     points  = sum(sum(r.points.values()) for r in results)
     seconds = sum(r.seconds for r in results)
     print(f"{'whole characterisation':<49} {points:>8} {seconds:>8.2f}  "
-          f"(wall {wall:.2f} s)")
+          f"(wall {runner.duration(wall)})")
     return points, seconds
 
 
@@ -116,22 +116,22 @@ def main(argv=None):
     print(f"\n{'corner':<22} {'pin-states':>10} {'points':>9} {'ngspice s':>10} "
           f"{'wall s':>8}")
     for name, count, points, seconds, wall in totals:
-        print(f"{name:<22} {count:>10} {points:>9} {seconds:>10.1f} {wall:>8.1f}")
+        print(f"{name:<22} {count:>10} {points:>9} {seconds:>10.2f} {wall:>8.2f}")
     wall = sum(t[4] for t in totals)
     print(f"{'all corners':<22} {sum(t[1] for t in totals):>10} "
-          f"{sum(t[2] for t in totals):>9} {sum(t[3] for t in totals):>10.1f} "
-          f"{wall:>8.1f}")
+          f"{sum(t[2] for t in totals):>9} {sum(t[3] for t in totals):>10.2f} "
+          f"{wall:>8.2f}")
     if signoff is not None:
         signoff_wall, verdict, seconds = signoff
         simulating = sum(seconds.get(name, 0.0) for name in SIMULATING)
-        print(f"signoff run whole: wall {signoff_wall:.1f} s ({verdict}); "
-              + ", ".join(f"{name} {value:.1f} s" for name, value in seconds.items()
-                          if value > 0))
+        print(f"signoff run whole: wall {runner.duration(signoff_wall)} ({verdict}); "
+              + ", ".join(f"{name} {runner.duration(value)}"
+                          for name, value in seconds.items() if value > 0))
         print(f"ratio, characterisation wall to signoff run wall: "
               f"{wall / signoff_wall:.3f}")
         if simulating > 0:
             print(f"ratio, characterisation wall to signoff's {' and '.join(SIMULATING)} "
-                  f"checks ({simulating:.1f} s): {wall / simulating:.3f}")
+                  f"checks ({runner.duration(simulating)}): {wall / simulating:.3f}")
     return 0
 
 

@@ -1177,7 +1177,7 @@ def test_sample_misses_only_where_the_reference_does_not_settle(sample):
 def test_sample_window_of_c2p(sample):
     rows = sample[(sample["cell"] == "sg13g2_IOPadOut4mA") & (sample["kind"] == "window")]
     rows = rows.set_index("edge")
-    # recorded run, report section 3: .ac 38.81 fF, its band points from the
+    # recorded run, report section 4: .ac 38.81 fF, its band points from the
     # .dc continuation, against 40.27 rise, 43.36 fall
     assert rows.loc["rise", "ac_ff"] == pytest.approx(38.81, abs=PRINTED_FF)
     assert rows.loc["fall", "ac_ff"] == pytest.approx(38.81, abs=PRINTED_FF)
@@ -1187,7 +1187,7 @@ def test_sample_window_of_c2p(sample):
 
 def test_sample_repair_shift_on_the_pad(sample):
     rows = sample[sample["cell"] == "sg13g2_IOPadIn"]
-    # recorded run, report section 3: .ac on the kit's and the repaired cards
+    # recorded run, report section 4: .ac on the kit's and the repaired cards
     recorded = [("point", 12.5, 112.46, 112.38), ("point", 47.5, 105.85, 105.66),
                 ("point", 82.5, 114.60, 114.12), ("window", math.nan, 110.44, 110.19)]
     for kind, bias_pct, ac_ff, repaired_ff in recorded:
@@ -1257,8 +1257,11 @@ def test_cli_writes_the_table(sample, tmp_path, capsys):
     written = pd.read_csv(tmp_path / CORNER / "ac_check.csv")
     assert len(written) == len(sample)
     np.testing.assert_allclose(written["ac_ff"], sample["ac_ff"], rtol=1e-5)
-    # two pins and states, eight comparisons each
-    assert "16 comparisons" in capsys.readouterr().out
+    # two pins and states, eight comparisons each; the tables stand in the report
+    verdict = [line for line in capsys.readouterr().out.splitlines()
+               if not re.match(r"ac_check: (\d+/\d+ |\d+ more deck)", line)]
+    assert len(verdict) == 1 and verdict[0].startswith("ac_check: 16 comparisons, ")
+    assert verdict[0].endswith(f"; record {tmp_path / CORNER / 'ac_check.csv'}")
 
 
 def test_cli_prints_one_line_a_deck(sample, tmp_path, capsys):

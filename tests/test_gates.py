@@ -182,6 +182,28 @@ def test_corner_run_writes_the_gates(tmp_path):
     assert gates.read_written(proof_dir / CORNER, "written cell list") == written
 
 
+def test_command_line_prints_a_short_verdict(tmp_path, capsys):
+    record_dir, proof_dir = corner_run(tmp_path)
+    assert gates.main(["--corner", CORNER, "--records", str(record_dir),
+                       "--proofs", str(proof_dir)]) == 0
+    # the gate table stands in the report, not on stdout
+    assert capsys.readouterr().out.splitlines() == [
+        f"gates: 2 pins, 5 gate rows; pins missing a gate: none; records gates.csv "
+        f"and misses.csv in {proof_dir / CORNER}",
+        "gates: written cells: sg13g2_IOPadIn, sg13g2_IOPadOut4mA (2 of 2)"]
+
+
+def test_command_line_counts_the_pins_missing_each_gate(tmp_path, capsys):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = proof_dir / CORNER / "path_check.csv"
+    pd.read_csv(path).assign(passes=False).to_csv(path, index=False)
+    assert gates.main(["--corner", CORNER, "--records", str(record_dir),
+                       "--proofs", str(proof_dir)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "pins missing a gate: path_check 1;" in lines[0]
+    assert lines[1] == "gates: written cells: sg13g2_IOPadIn (1 of 2)"
+
+
 @pytest.mark.parametrize("name, what", [("ac_check.csv", ".ac check"),
                                         ("kit_median.csv", "kit median"),
                                         ("kit_values.csv", "kit comparison"),

@@ -192,6 +192,11 @@ def test_cli_writes_the_tables(tmp_path, capsys):
                             "--proofs", str(tmp_path / "proofs")])
     assert code == 0
     values = pd.read_csv(tmp_path / "proofs" / CORNER / "kit_values.csv")
+    # one line of counts; the tables stand in the report
+    out = capsys.readouterr().out.splitlines()
+    assert len(out) == 1 and out[0].startswith(f"kit_median: {len(values)} values in ")
+    assert out[0].endswith(f"; records kit_values.csv and kit_median.csv in "
+                           f"{tmp_path / 'proofs' / CORNER}")
     # capacitance 1 fF against the kit's 220.657 fF: -99.55 %
     row = values.set_index("figure").loc["capacitance"]
     assert row["error_pct"] == pytest.approx(100 * (1 - 220.657) / 220.657, rel=1e-5)

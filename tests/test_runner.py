@@ -622,6 +622,19 @@ def test_progress_line_of_a_run_a_cached_run_and_a_failure():
                      "tool: 4/4 deck_four not run, an earlier deck failed"]
 
 
+def test_every_command_prints_seconds_in_one_format():
+    # a formatted figure followed by " s" anywhere but runner.duration
+    pattern = re.compile(r"\{[^{}]*:[^{}]*\.\d+f\}\s*s\b")
+    found = [f"{path.relative_to(kit.ROOT)}:{number}"
+             for folder in ("clampcap", "scripts")
+             for path in sorted((kit.ROOT / folder).rglob("*.py"))
+             for number, line in enumerate(path.read_text().splitlines(), 1)
+             if pattern.search(line)]
+    assert found == ["clampcap/method/runner.py:"
+                     f"{runner.duration.__code__.co_firstlineno + 2}"]
+    assert runner.duration(12.345) == "12.35 s" and runner.duration(0.5) == "0.50 s"
+
+
 def test_progress_of_a_pool_prints_one_line_a_deck(monkeypatch, capsys):
     fake_runs(monkeypatch, {"deck_b": lambda deck: pool_result(deck, cached=True)})
     runner.run_decks([pool_deck("deck_a"), pool_deck("deck_b")], workers=1,

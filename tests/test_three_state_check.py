@@ -205,6 +205,10 @@ def test_kit_cell_gives_its_record(capsys, tmp_path):
                  "--proofs", str(tmp_path)])
     printed = capsys.readouterr().out
     assert "three_state_check: 1/1 three_state_sg13g2_IOPadInOut4mA_" in printed
+    # a progress line and the verdict; the table stands in the report
+    lines = printed.splitlines()
+    assert len(lines) == 2 and lines[1].startswith("three_state_check: 4 points, ")
+    assert re.search(r"; \d+\.\d\d s; record ", lines[1])
     frame = pd.read_csv(three_state_check.record_path(kit.DEFAULT_CORNER, tmp_path),
                         dtype={"deck_hash": str})
     assert list(frame.columns) == list(three_state_check.COLUMNS)

@@ -296,12 +296,14 @@ def test_command_line_not_judged_exits_zero(tmp_path, capsys):
     assert yosys_map.main(["--corner", CORNER, "--liberty", str(NO_PADS),
                            "--proofs", str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "judged no pad cell" in out
-    assert "NOT JUDGED: no pad cell" in out
-    assert all(cell in out for cell in PAD_CELLS)
-    assert "PASS" not in out
     path = tmp_path / CORNER / "yosys_map.txt"
+    # one line; the note stands in the report file, whole
+    assert out.splitlines() == [f"yosys_map: NOT JUDGED: no pad cell; "
+                                f"{out.split('; ')[1]}; report {path}, whose note says why"]
+    assert "cells mapped, 0 problem(s)" in out and "PASS" not in out
     assert yosys_map.read_report(path) == ((), False)
+    note = next(line for line in path.read_text().splitlines() if line.startswith("note"))
+    assert "judged no pad cell" in note and all(cell in note for cell in PAD_CELLS)
 
 
 def test_command_line_names_the_judged_cells(tmp_path, monkeypatch, capsys):
@@ -310,8 +312,9 @@ def test_command_line_names_the_judged_cells(tmp_path, monkeypatch, capsys):
     assert yosys_map.main(["--corner", CORNER, "--liberty", str(SAMPLE)]) == 0
     out = capsys.readouterr().out
     absent = ", ".join((STRONG_OUTPUT_CELL, INOUT_CELL, STRONG_INOUT_CELL))
-    assert f"yosys_map: PASS on {', '.join(SAMPLED)}; not judged {absent}; " \
-           "report " in out
+    assert out.startswith(f"yosys_map: PASS on {', '.join(SAMPLED)}; not judged "
+                          f"{absent}; ") and out.count("\n") == 1
+    assert " cells mapped, 0 problem(s); report " in out
     path = tmp_path / "proofs" / CORNER / "yosys_map.txt"
     assert yosys_map.read_report(path) == (SAMPLED, True)
     assert (tmp_path / "proofs" / CORNER / "yosys_map" / "design.v").is_file()

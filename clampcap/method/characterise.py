@@ -113,8 +113,8 @@ def main(argv=None):
             decks.DeckError, CharacteriseError, staging.StagingError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    print(f"characterise: {len(summary)} pins, {len(ramps)} ramps, {wall:.1f} s, "
-          f"records in {folder}")
+    print(f"characterise: {len(summary)} pins, {len(ramps)} ramps, "
+          f"{runner.duration(wall)}, records in {folder}")
     return 0
 
 

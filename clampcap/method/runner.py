@@ -394,6 +394,11 @@ def worker_count(workers=None):
     return workers
 
 
+def duration(seconds):
+    """Seconds as every progress and verdict line prints them."""
+    return f"{seconds:.2f} s"
+
+
 class Progress:
     """One stdout line a deck: TOOL: K/N DECK, then its seconds, cached or why not."""
 
@@ -408,7 +413,7 @@ class Progress:
         self.show(f"{self.tool}: {self.count}/{self.total} {name} {what}")
 
     def finished(self, result):
-        self._line(result.deck, "cached" if result.cached else f"{result.seconds:.2f} s")
+        self._line(result.deck, "cached" if result.cached else duration(result.seconds))
 
     def failed(self, name, reason):
         self._line(name, f"failed, {reason}")

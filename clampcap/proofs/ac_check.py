@@ -624,11 +624,10 @@ def main(argv=None):
             decks.DeckError, sweep.SweepError, charge.ChargeError) as error:
         print(f"ac_check: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
-    print(_table(frame))
-    print()
-    print(_summary_table(ac_compare.summary(frame)))
     misses = frame[~frame["passes"]]
-    print(f"ac_check: {len(frame)} comparisons, {len(misses)} miss(es), {path}")
+    pins = len(misses[["cell", "pin"]].drop_duplicates())
+    print(f"ac_check: {len(frame)} comparisons, {len(misses)} miss(es) on {pins} "
+          f"pin(s); record {path}")
     return 0
 
 

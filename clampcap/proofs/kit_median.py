@@ -154,11 +154,15 @@ def main(argv=None):
         return 1
     summary = args.records / args.corner.name / "summary.csv"
     try:
-        _, medians = kit_median(args.corner.name, summary, args.proofs)
+        values, medians = kit_median(args.corner.name, summary, args.proofs)
     except (KitMedianError, kit.KitError, OSError) as error:
         print(f"kit_median: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
-    print(medians.to_string(index=False))
+    over = [row.pin_class for row in medians.itertuples() if not row.passes]
+    print(f"kit_median: {len(values)} values in {len(medians)} pin classes, "
+          f"{len(over)} over the limit" + (f" ({', '.join(over)})" if over else "")
+          + f"; records kit_values.csv and kit_median.csv in "
+          f"{args.proofs / args.corner.name}")
     return 0
 
 

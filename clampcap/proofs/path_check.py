@@ -723,12 +723,9 @@ def main(argv=None):
               f"{args.corner.name}; record {path} holds no row")
         return 0
 
-    print(frame[["cell", "pin", "state", "edge", "analysis", "sta_ps", "ngspice_ps",
-                 "error_pct", "driver_error_pct", "passes"]]
-          .to_string(index=False, float_format=lambda value: f"{value:.1f}"))
     missed = frame[~frame["passes"]]
     print(f"path_check: {len(frame)} rows, {len(missed)} outside {LIMIT_PCT:g} %, "
-          f"{wall:.1f} s, record {path}")
+          f"{runner.duration(wall)}, record {path}")
 
     # core pins of the pin table that the records leave out
     table  = [pin.key for pin in kit.load_pins() if pin.pin_class in CORE_CLASSES]

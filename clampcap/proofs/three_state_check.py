@@ -227,13 +227,12 @@ def main(argv=None):
             rawfile.RawFileError, staging.StagingError, OSError) as error:
         print(f"{TOOL}: error: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
-    print(table(frame))
     misses = frame[~frame["passes"]]
     top = worst(frame)
     print(f"{TOOL}: {len(frame)} points, {len(misses)} at or over "
           f"{LIMIT_AMPERES:g} A through {RESISTOR_OHMS:g} Ohm; largest "
           f"{top.current_a:.3e} A ({top.cell}, c2p {top.c2p}, {top.rail}); "
-          f"{wall:.1f} s; record {path}")
+          f"{runner.duration(wall)}; record {path}")
     return 1 if len(misses) else 0
 
 

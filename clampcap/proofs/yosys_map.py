@@ -621,9 +621,9 @@ def main(argv=None):
     path = write_report(result, args.proofs)
     for problem in result.problems:
         print(f"yosys_map: {problem}", file=sys.stderr)
-    if result.note:
-        print(f"yosys_map: {result.note}")
-    print(f"yosys_map: {summary_line(result)}; report {path}")
+    print(f"yosys_map: {summary_line(result)}; {sum(result.counts.values())} cells "
+          f"mapped, {len(result.problems)} problem(s); report {path}"
+          + (", whose note says why" if result.note else ""))
 
     # not judged is a result: it stands on signoff/pending
     return 1 if result.result == FAIL else 0

@@ -231,10 +231,14 @@ def main(argv=None):
     except OSError as error:
         print(f"gates: {error.filename}: {error.strerror}", file=sys.stderr)
         return 1
-    print(gates.drop(columns=["pin_class", "cause"]).to_string(index=False))
-    print(f"written cells: {', '.join(written) if written else 'none'}")
-    for line in pending.pending_rows(corner_name, misses):
-        print(f"miss: {line}")
+    missed = misses.drop_duplicates(["cell", "pin", "gate"]).groupby("gate").size()
+    counts = ", ".join(f"{gate} {count}" for gate, count in missed.items())
+    pins = len(gates[["cell", "pin"]].drop_duplicates())
+    print(f"gates: {pins} pins, {len(gates)} gate rows; pins missing a gate: "
+          f"{counts or 'none'}; records gates.csv and misses.csv in "
+          f"{Path(args.proofs) / corner_name}")
+    print(f"gates: written cells: {', '.join(written) if written else 'none'} "
+          f"({len(written)} of {gates['cell'].nunique()})")
     for problem in problems:
         print(f"gates: {problem}", file=sys.stderr)
     return 1 if problems else 0
