@@ -2,6 +2,8 @@
 # test_corners.py            report and checks across corners
 # ------------------------------------------------------------------------------
 
+import re
+
 import pandas as pd
 import pytest
 
@@ -52,8 +54,6 @@ def corner_run(folder, name):
     pd.DataFrame([dict(cell=c, pin=p, gate="path_check",
                        passes=not (shift and p == "c2p"), figure="x", limit="10 %")
                   for c, p, _ in pins]).to_csv(proofs / "gates.csv", index=False)
-    written = [c for c, p, _ in pins if not (shift and p == "c2p")]
-    (proofs / "written_cells.txt").write_text("".join(f"{c}\n" for c in written))
     return folder / "records", folder / "proofs"
 
 
@@ -87,6 +87,40 @@ def test_report_gives_each_corner_beside_the_shipped_value(tmp_path):
     assert "1 pin(s): sg13g2_IOPadOut4mA/c2p" in written
 
 
+def test_written_cells_come_from_the_gates(tmp_path):
+    data = both(tmp_path)
+    # the slow corner's c2p misses its gate
+    assert data[TYPICAL]["written"] == ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"]
+    assert data[SLOW]["written"] == ["sg13g2_IOPadIn"]
+
+
+def test_pin_whose_comparisons_never_ran_prints_no_nan(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path, TYPICAL)
+    path = proof_dir / TYPICAL / "ac_check.csv"
+    frame = pd.read_csv(path)
+    frame.loc[0, ["error_ff", "passes"]] = [None, False]
+    frame.to_csv(path, index=False)
+    text = corners.build_report(corners.read_corners([TYPICAL], record_dir, proof_dir))
+    line = next(l for l in text.split("5. .ac check per pin")[1].splitlines()
+                if l.startswith(frame.loc[0, "cell"]))
+    assert line.split()[2:] == ["none", "ran", "1/1"]
+    assert not re.search(r"\bnan\b", text, re.IGNORECASE)
+
+
+def test_written_table_wraps_a_long_miss_list(tmp_path):
+    data = both(tmp_path)
+    pins = [f"sg13g2_IOPadInOut30mA/pin{number}" for number in range(12)]
+    gate_rows = pd.DataFrame([dict(cell="sg13g2_IOPadInOut30mA", pin=pin.split("/")[1],
+                                   gate="path_check", passes=False) for pin in pins])
+    data[SLOW]["gates"] = gate_rows
+    table = corners.written_table(data).splitlines()
+    start = table[0].index("misses")
+    assert all(len(line) <= start + corners.MISS_WIDTH for line in table)
+    slow = [line[start:] for line in table[table.index(next(
+        l for l in table if l.startswith(SLOW))):]]
+    assert " ".join(slow) == "12 pin(s): " + ", ".join(sorted(pins))
+
+
 @pytest.mark.parametrize("values, largest", [([3.0, -4.0], -4.0), ([-4.0, 3.0], -4.0),
                                              ([4.0, -4.0], 4.0), ([-4.0, 4.0], 4.0)])
 def test_largest_by_magnitude_in_both_orders(values, largest):
@@ -100,7 +134,7 @@ def test_an_unbuilt_corner_fails(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["kit_values.csv", "kit_median.csv", "path_check.csv",
-                                  "ac_check.csv", "gates.csv", "written_cells.txt"])
+                                  "ac_check.csv", "gates.csv"])
 def test_a_missing_proof_fails(tmp_path, name):
     record_dir, proof_dir = corner_run(tmp_path, TYPICAL)
     (proof_dir / TYPICAL / name).unlink()

@@ -5,6 +5,7 @@
 import pytest
 
 from clampcap.method import decks, kit, runner, sweep
+from clampcap.verdict import report
 
 TEMPLATES = sorted(path.name for path in decks.DECK_DIR.glob("*.sp.in"))
 
@@ -33,25 +34,23 @@ def test_a_note_opens_its_line(tmp_path, monkeypatch):
 
 # ---- deck text against the committed reports ---------------------------------
 
-def report_hashes(corner_name):
-    """Deck hashes that the committed report of a corner names."""
+def report_decks(corner_name):
+    """Deck name and hash of each ramp deck the committed report of a corner lists."""
     text = (kit.ROOT / "reports" / f"clampcap_{corner_name}.txt").read_text()
-    lines = [line for line in text.splitlines() if line.startswith("decks: ")]
-    assert len(lines) == 1
-    return set(lines[0].split()[1:])
+    return report.deck_hashes(text)
 
 
 @pytest.mark.parametrize("corner_name", list(kit.CORNERS))
 def test_ramp_decks_are_the_committed_ones(corner_name):
     corner = kit.corner(corner_name)
     thresholds = sweep.slew_thresholds(corner)
-    keys = set()
+    keys = {}
     for pin in kit.load_pins():
         slews = sweep.pin_slews(pin, corner)
         for state in pin.states:
             deck = decks.ramp_deck(pin, state, corner, slews, thresholds=thresholds)
-            keys.add(runner.cache_key(deck)[:16])
-    assert keys == report_hashes(corner_name)
+            keys[deck.name] = runner.cache_key(deck)[:16]
+    assert keys == report_decks(corner_name)
 
 
 # ---- continuation decks ------------------------------------------------------

@@ -2,11 +2,13 @@
 # test_report.py             corner report and the record reader
 # ------------------------------------------------------------------------------
 
+import re
+
 import pandas as pd
 import pytest
 
-from clampcap.method import records
-from clampcap.verdict import report
+from clampcap.method import kit, records
+from clampcap.verdict import gates, report
 
 
 def test_missing_record_fails(tmp_path):
@@ -16,7 +18,7 @@ def test_missing_record_fails(tmp_path):
 
 def test_missing_report_column_fails():
     with pytest.raises(report.ReportError, match="columns missing: passes"):
-        report._table(pd.DataFrame(dict(cell=["x"])), ["cell", "passes"])
+        report.table(pd.DataFrame(dict(cell=["x"])), ["cell", "passes"])
 
 
 def test_section_gives_number_title_rule_sentences_and_body():
@@ -51,9 +53,14 @@ def corner_run(folder, path_rows=True):
     from clampcap.method import sweep
     from clampcap.proofs import yosys_map
     from test_records import ramp_rows, write
-    ramps = ramp_rows().assign(static_ff=20.0, miller_ff=0.0, miller_note="no stage",
-                               points=300)
+    ramps = ramp_rows()
+    core = ramps["pin"] == "c2p"
+    ramps = ramps.assign(deck="ramp_" + ramps["cell"] + "_" + ramps["pin"] + "_none_"
+                              + CORNER, static_ff=20.0, miller_ff=0.0,
+                         miller_note=["split" if c else "no stage" for c in core],
+                         points=300)
     write(folder / "records" / CORNER, ramps=ramps, summary=sweep.summarise_pins(ramps))
+    summary = sweep.summarise_pins(ramps).set_index(["cell", "pin"])["capacitance_ff"]
     proofs = folder / "proofs" / CORNER
     proofs.mkdir(parents=True)
     pins = [("sg13g2_IOPadIn", "pad", "pad input"), ("sg13g2_IOPadOut4mA", "c2p", "core data")]
@@ -78,9 +85,9 @@ def corner_run(folder, path_rows=True):
                        median_abs_error_pct=5.0, median_error_pct=-5.0, limit_pct=25,
                        passes=True) for _, _, k in pins]).to_csv(proofs / "kit_median.csv",
                                                                  index=False)
-    pd.DataFrame([dict(cell=c, pin=p, figure="capacitance", measured_ff=40.0,
+    pd.DataFrame([dict(cell=c, pin=p, figure="capacitance", measured_ff=summary[c, p],
                        shipped_ff=42.0, error_pct=-4.8) for c, p, _ in pins]) \
-        .to_csv(proofs / "kit_values.csv", index=False)
+        .to_csv(proofs / "kit_values.csv", index=False, float_format="%.6g")
     path = pd.DataFrame([dict(corner=CORNER, cell="sg13g2_IOPadOut4mA", pin="c2p",
                               state="none", edge="rise", analysis="max", sta_ps=150.0,
                               ngspice_ps=145.0, error_pct=3.4, ideal_load_ff=40.0,
@@ -92,7 +99,6 @@ def corner_run(folder, path_rows=True):
         .to_csv(proofs / "gates.csv", index=False)
     pd.DataFrame(columns=["cell", "pin", "gate", "figure", "limit", "cause"]) \
         .to_csv(proofs / "misses.csv", index=False)
-    (proofs / "written_cells.txt").write_text("sg13g2_IOPadIn\nsg13g2_IOPadOut4mA\n")
     pd.DataFrame([dict(corner=CORNER, cell=cell, c2p=level, rail=rail,
                        rail_v=volts, pad_v=volts, current_a=1e-9, limit_a=1e-6,
                        resistor_ohm=1e5, passes=True, deck_hash="0123abcd")
@@ -107,31 +113,61 @@ def corner_run(folder, path_rows=True):
 
 def test_whole_report_builds(tmp_path):
     text = report.build_report(CORNER, *corner_run(tmp_path))
-    for title in ("1. Window", "5. Path check", "7. Misses", "8. Yosys map",
-                  "9. Three-state check"):
-        assert title in text
+    titles = [line for line in text.splitlines() if re.match(r"\d+\. \S", line)]
+    assert titles == ["1. Summary", "2. Window capacitance per slew", "3. Written values",
+                      "4. .ac admittance check", "5. Kit median", "6. Path check",
+                      "7. Gates and written library", "8. Misses", "9. Yosys map",
+                      "10. Three-state check"]
     assert "No pin misses a gate." in text and "result       PASS" in text
+
+
+def table_rows(table):
+    """Rows of a report table as {column: text}, by the header's positions.
+
+    A number stands right-aligned under its header's end, a text starts at its
+    header's start; a blank figure is an empty text.
+    """
+    lines = table.splitlines()
+    header = lines[0]
+    spans = [(match.start(), match.end(), match.group()) for match in
+             re.finditer(r"\S+", header)]
+    rows = []
+    for line in lines[1:]:
+        line = line.ljust(len(header))
+        row = {}
+        for start, end, name in spans:
+            if line[start] != " " and (start == 0 or line[start - 1] == " "):
+                row[name] = line[start:].split("  ")[0].strip()
+            elif line[end - 1] != " ":
+                row[name] = line[:end].split()[-1]
+            else:
+                row[name] = ""
+        rows.append(row)
+    return rows
+
+
+def section_text(text, number):
+    start = text.index(f"\n{number}. ")
+    end = text.find(f"\n{number + 1}. ", start + 1)
+    return text[start:end if end > 0 else None]
 
 
 def ac_tables(text):
     """Rows of the comparison table and of the reference search table."""
-    section = text[text.index("3. .ac admittance check"):text.index("4. Kit median")]
-    tables = section.split("\n\n")[1:3]
-    return [[line.split() for line in table.splitlines()
-             if line.lstrip().startswith("sg13g2_")] for table in tables]
+    tables = section_text(text, 4).split("\n\n")
+    return table_rows(tables[1]), table_rows(tables[3])
 
 
 def test_report_names_the_ramp_of_each_ac_row(tmp_path):
     rows, search = ac_tables(report.build_report(CORNER, *corner_run(tmp_path)))
-    # cell pin state kind edge bias gain ac repaired ramp_kind slew_ns
-    # ramp_over_tau ramp error error% continued passes
-    assert [(r[0], r[3], r[9], r[10], r[11], r[15]) for r in rows] == [
+    assert [(r["cell"], r["kind"], r["ramp_kind"], r["slew_ns"], r["ramp_over_tau"],
+             r["continued"]) for r in rows] == [
         ("sg13g2_IOPadIn", "point", "reference", "7.00", "38.80", "0"),
         ("sg13g2_IOPadIn", "window", "index", "3.50", "19.40", "0"),
-        ("sg13g2_IOPadOut4mA", "point", "reference", "10.00", "NaN", "0"),
-        ("sg13g2_IOPadOut4mA", "window", "index", "2.50", "NaN", "8")]
-    assert search == [["sg13g2_IOPadOut4mA", "c2p", "none", "reference", "10.00", "2",
-                       "1.50", "yes"]]
+        ("sg13g2_IOPadOut4mA", "point", "reference", "10.00", "", "0"),
+        ("sg13g2_IOPadOut4mA", "window", "index", "2.50", "", "8")]
+    assert [list(row.values()) for row in search] == [
+        ["sg13g2_IOPadOut4mA", "c2p", "none", "reference", "10.00", "2", "1.50", "yes"]]
 
 
 @pytest.mark.parametrize("change, doublings, settled", [("1.99", "2", "yes"),
@@ -149,7 +185,7 @@ def test_reference_search_table_says_whether_it_settled(tmp_path, change, doubli
     frame.loc[core, "doublings"] = doublings
     frame.to_csv(path, index=False)
     _, search = ac_tables(report.build_report(CORNER, record_dir, proof_dir))
-    assert len(search) == 1 and " ".join(search[0]).endswith(f" {settled}")
+    assert len(search) == 1 and search[0]["settled"] == settled
 
 
 @pytest.mark.parametrize("kind, message", [("", "ramp_kind is nan at row 3"),
@@ -173,8 +209,7 @@ def test_ac_record_without_ramp_kind_fails(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["path_check.csv", "yosys_map.txt", "misses.csv",
-                                  "ac_check.csv", "written_cells.txt",
-                                  "three_state_check.csv"])
+                                  "ac_check.csv", "three_state_check.csv"])
 def test_missing_proof_record_fails(tmp_path, name):
     record_dir, proof_dir = corner_run(tmp_path)
     (proof_dir / CORNER / name).unlink()
@@ -186,8 +221,7 @@ def test_missing_proof_record_fails(tmp_path, name):
                                         ("kit_median.csv", "kit median record"),
                                         ("kit_values.csv", "kit comparison record"),
                                         ("gates.csv", "gates record"),
-                                        ("misses.csv", "miss record"),
-                                        ("written_cells.txt", "written cell list")])
+                                        ("misses.csv", "miss record")])
 def test_missing_proof_record_fails_naming_the_file(tmp_path, name, what):
     record_dir, proof_dir = corner_run(tmp_path)
     (proof_dir / CORNER / name).unlink()
@@ -268,4 +302,274 @@ def test_summary_row_deleted_fails_the_report(tmp_path):
     frame = pd.read_csv(path)
     frame[frame["cell"] != "sg13g2_IOPadIn"].to_csv(path, index=False)
     with pytest.raises(report.ReportError, match="sg13g2_IOPadIn/pad: 0 summary rows"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+# ---- summary -----------------------------------------------------------------
+
+def summary_run(tmp_path):
+    """A written cell, a pin missing the path check, and no shipped value for it."""
+    record_dir, proof_dir = corner_run(tmp_path)
+    proofs = proof_dir / CORNER
+    miss = dict(cell="sg13g2_IOPadOut4mA", pin="c2p", gate="path_check", passes=False,
+                figure="+25.0 % rise max, driver alone +4.1 %", limit="10 %")
+    pd.DataFrame([dict(cell="sg13g2_IOPadIn", pin="pad", gate="ac_check", passes=True,
+                       figure="+1.0 fF", limit="5 % or 10 fF"),
+                  dict(cell="sg13g2_IOPadIn", pin="pad", gate="kit_median", passes=True,
+                       figure="class pad input median 5.0 %", limit="25 % plain"),
+                  dict(cell="sg13g2_IOPadOut4mA", pin="c2p", gate="ac_check",
+                       passes=True, figure="+1.0 fF", limit="5 % or 10 fF"), miss]) \
+        .to_csv(proofs / "gates.csv", index=False)
+    cause = gates.cause("path_check", "core data")
+    pd.DataFrame([dict(miss, cause=cause)]).to_csv(proofs / "misses.csv", index=False)
+    values = pd.read_csv(proofs / "kit_values.csv")
+    values[values["cell"] == "sg13g2_IOPadIn"].to_csv(proofs / "kit_values.csv",
+                                                       index=False, float_format="%.6g")
+    return record_dir, proof_dir, cause
+
+
+def test_summary_gives_each_pin_beside_the_shipped_value(tmp_path):
+    record_dir, proof_dir, cause = summary_run(tmp_path)
+    text = report.build_report(CORNER, record_dir, proof_dir)
+    summary = section_text(text, 1)
+    assert "Written cells: sg13g2_IOPadIn (1 of the 2 measured cells); left out: " \
+           "sg13g2_IOPadOut4mA." in " ".join(summary.split("\n\n")[0].split())
+    rows = table_rows(summary.split("\n\n")[1])
+    measured = pd.read_csv(record_dir / CORNER / "summary.csv").set_index("cell")
+    assert rows[0] == dict(cell="sg13g2_IOPadIn", pin="pad", pin_class="pad input",
+                           measured_ff=f"{measured.loc['sg13g2_IOPadIn', 'capacitance_ff']:.2f}",
+                           shipped_ff="42.00", error_pct="-4.80", written="yes",
+                           missed_gate="none", cause="")
+    first = rows[1]
+    assert (first["cell"], first["shipped_ff"], first["error_pct"], first["written"],
+            first["missed_gate"]) == ("sg13g2_IOPadOut4mA", "", "", "no", "path_check")
+    # the cause wraps in its column, whole
+    assert " ".join(row["cause"] for row in rows[1:]) == cause
+    assert all(row["cell"] == "" for row in rows[2:])
+
+
+def test_pin_passing_the_kit_median_with_no_shipped_value_fails(tmp_path):
+    record_dir, proof_dir, _ = summary_run(tmp_path)
+    values = pd.read_csv(proof_dir / CORNER / "kit_values.csv")
+    values[values["cell"] != "sg13g2_IOPadIn"].to_csv(proof_dir / CORNER / "kit_values.csv",
+                                                       index=False)
+    # the kit comparison record then holds no row at all
+    with pytest.raises(report.ReportError, match="kit comparison record is empty"):
+        report.build_report(CORNER, record_dir, proof_dir)
+    record_dir, proof_dir, _ = summary_run(tmp_path / "second")
+    path = proof_dir / CORNER / "kit_values.csv"
+    values = pd.read_csv(path)
+    values.assign(cell="sg13g2_IOPadOut4mA", pin="c2p").to_csv(path, index=False)
+    with pytest.raises(report.ReportError, match="sg13g2_IOPadOut4mA/c2p: kit "
+                                                 "comparison measured"):
+        report.build_report(CORNER, record_dir, proof_dir)
+    record_dir, proof_dir, _ = summary_run(tmp_path / "third")
+    gate_rows = pd.read_csv(proof_dir / CORNER / "gates.csv")
+    gate_rows.loc[len(gate_rows)] = dict(cell="sg13g2_IOPadOut4mA", pin="c2p",
+                                         gate="kit_median", passes=True, figure="x",
+                                         limit="25 % plain")
+    gate_rows.to_csv(proof_dir / CORNER / "gates.csv", index=False)
+    with pytest.raises(report.ReportError, match="sg13g2_IOPadOut4mA/c2p: passes the "
+                                                 "kit median with no kit comparison"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+def test_miss_record_that_differs_from_the_gates_fails(tmp_path):
+    record_dir, proof_dir, _ = summary_run(tmp_path)
+    path = proof_dir / CORNER / "misses.csv"
+    misses = pd.read_csv(path)
+    pd.concat([misses, misses]).to_csv(path, index=False)
+    with pytest.raises(report.ReportError, match="sg13g2_IOPadOut4mA/c2p path_check: 2 "
+                                                 "row.* miss record, 1 miss"):
+        report.build_report(CORNER, record_dir, proof_dir)
+    misses.iloc[0:0].to_csv(path, index=False)
+    with pytest.raises(report.ReportError, match="0 row.* miss record, 1 miss"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+def test_measured_pin_without_a_gate_row_fails(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = proof_dir / CORNER / "gates.csv"
+    gate_rows = pd.read_csv(path)
+    gate_rows[gate_rows["cell"] != "sg13g2_IOPadOut4mA"].to_csv(path, index=False)
+    with pytest.raises(report.ReportError, match="sg13g2_IOPadOut4mA/c2p: no row in the "
+                                                 "gates record"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+# ---- blank figures -----------------------------------------------------------
+
+NAN = re.compile(r"\bnan\b", re.IGNORECASE)
+
+
+def test_blank_figures_print_blank(tmp_path):
+    # gain, bias_pct, ramp_over_tau, doublings and ramp_change_pct are blank
+    text = report.build_report(CORNER, *corner_run(tmp_path))
+    assert not NAN.search(text)
+
+
+@pytest.mark.parametrize("path", sorted((kit.ROOT / "reports").glob("*.txt")),
+                         ids=lambda path: path.name)
+def test_committed_reports_hold_no_nan(path):
+    # the committed reports are generated from the six corners' records
+    assert not NAN.search(path.read_text()), path.name
+
+
+def test_undeclared_blank_fails():
+    frame = pd.DataFrame(dict(cell=["a", "b"], value=[1.0, float("nan")]))
+    with pytest.raises(report.ReportError, match="column value is blank at table row 2"):
+        report.table(frame, ["cell", "value"])
+    assert report.table(frame, ["cell", "value"], blank=("value",)).splitlines() == [
+        "cell  value", "a      1.00", "b"]
+
+
+# ---- long figures ------------------------------------------------------------
+
+LONG = ("+80.6 fF (+272.3 %) rise at 82.5 %; moved from 47.5 %; reference ramp not "
+        "settled: 5 doublings to 80 ns moved the fitted dQ/dV by 229.51, 75.96, 56.46, "
+        "98.35, 3.73 %, the last by 3.73 % at 82.5 % rise, not under 2 %")
+
+
+def long_run(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path)
+    proofs = proof_dir / CORNER
+    gate_rows = pd.read_csv(proofs / "gates.csv")
+    gate_rows.loc[1, ["passes", "figure"]] = [False, LONG]
+    gate_rows.to_csv(proofs / "gates.csv", index=False)
+    row = gate_rows.iloc[1]
+    pd.DataFrame([dict(row, cause=gates.cause("ac_check", "core data", LONG))]) \
+        .to_csv(proofs / "misses.csv", index=False)
+    return report.build_report(CORNER, record_dir, proof_dir)
+
+
+@pytest.mark.parametrize("number, column", [(7, "figure"), (8, "figure")])
+def test_long_figure_stays_in_its_column(tmp_path, number, column):
+    text = long_run(tmp_path)
+    table = section_text(text, number).split("\n\n")[1]
+    lines = table.splitlines()
+    start = lines[0].index(column)
+    width = {7: report.FIGURE_WIDTH, 8: report.MISS_WIDTH}[number]
+    # every line keeps the columns of the header, the figure within its width
+    for line in lines[1:]:
+        assert line[start - 2:start] == "  " and line[start] != " "
+        assert len(line[start:start + width + 2].rstrip()) <= width
+    rows = table_rows(table)
+    assert " ".join(row[column] for row in rows if row[column] and
+                    row["pin"] in ("c2p", "")) == LONG
+    # no line wider than the last column's start and its width
+    last = {7: report.FIGURE_WIDTH, 8: report.CAUSE_WIDTH}[number]
+    assert max(len(line) for line in lines) <= lines[0].rindex(" ") + 1 + last
+
+
+def test_misses_keep_the_cause_beside_a_long_figure(tmp_path):
+    table = section_text(long_run(tmp_path), 8).split("\n\n")[1]
+    rows = table_rows(table)
+    assert " ".join(row["cause"] for row in rows if row["cause"]) == \
+        gates.cause("ac_check", "core data", LONG)
+
+
+# ---- header ------------------------------------------------------------------
+
+def test_header_lists_each_deck_with_its_hash(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path)
+    text = report.build_report(CORNER, record_dir, proof_dir)
+    ramps = pd.read_csv(record_dir / CORNER / "ramps.csv", dtype={"deck_hash": str})
+    assert report.deck_hashes(text) == dict(zip(ramps["deck"], ramps["deck_hash"]))
+    assert text.index("deck_hash") < text.index("1. Summary")
+
+
+def test_summary_deck_hash_off_the_ramps_fails(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = record_dir / CORNER / "summary.csv"
+    summary = pd.read_csv(path, dtype={"deck_hash": str})
+    summary.loc[0, "deck_hash"] = "feedfacefeedface"
+    summary.to_csv(path, index=False, float_format="%.6g")
+    with pytest.raises(report.ReportError, match=f"{summary.loc[0, 'cell']}/"
+                                                 f"{summary.loc[0, 'pin']}: summary "
+                                                 f"deck_hash 'feedfacefeedface'"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+def test_ramp_record_without_deck_names_fails(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = record_dir / CORNER / "ramps.csv"
+    pd.read_csv(path, dtype={"deck_hash": str}).drop(columns="deck") \
+        .to_csv(path, index=False, float_format="%.6g")
+    with pytest.raises(report.ReportError, match="ramp record: column deck missing"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+# ---- window capacitance ------------------------------------------------------
+
+def test_miller_note_sentence_agrees_with_the_pin_table(tmp_path):
+    text = report.build_report(CORNER, *corner_run(tmp_path))
+    sentence = " ".join(section_text(text, 2).split("\n\n")[0].split())
+    pads = [pin for pin in kit.load_pins() if pin.domain == "pad"]
+    staged = [pin.cell for pin in pads if pin.stage]
+    bare = [pin.cell for pin in pads if not pin.stage]
+    assert staged and bare
+    assert f"the pin table gives the pads of {report.cell_list(staged)} a first " \
+           f"stage, which the .ac check uses for its gain and bias points only" in sentence
+    assert f"the pad of {report.cell_list(bare)} none" in sentence
+
+
+def test_no_stage_on_a_core_pin_fails(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = record_dir / CORNER / "ramps.csv"
+    ramps = pd.read_csv(path, dtype={"deck_hash": str})
+    ramps["miller_note"] = "no stage"
+    ramps.to_csv(path, index=False, float_format="%.6g")
+    with pytest.raises(report.ReportError, match="sg13g2_IOPadOut4mA/c2p: miller_note "
+                                                 r"\['no stage'\] on a core pin"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+# ---- Yosys map ---------------------------------------------------------------
+
+STATISTICS = """
+9. Printing statistics.
+
+=== top ===
+
+       28  586.051 cells
+        8   391.91   sg13g2_dfrbpq_1
+
+   Chip area for module '\\top': 586.051200
+"""
+
+
+def test_yosys_section_holds_the_proofs_summary_and_the_whole_note(tmp_path):
+    from collections import Counter
+    from clampcap.proofs import yosys_map
+    record_dir, proof_dir = corner_run(tmp_path)
+    note = ("judged no pad cell: the pad library holds none of the 6 pad cells "
+            + ", ".join(yosys_map.PAD_CELLS) + " (it holds no cell), so the core logic "
+            "is mapped alone; gates of " + CORNER + ": "
+            + "; ".join(f"{cell} missed kit_median, path_check"
+                        for cell in yosys_map.PAD_CELLS))
+    yosys_map.write_report(yosys_map.MapResult(
+        corner=CORNER, liberty="written.lib", passes=False, pads=(),
+        counts=Counter({"sg13g2_dfrbpq_1": 8, "sg13g2_inv_1": 5}),
+        statistics=STATISTICS, note=note), proof_dir)
+    text = report.build_report(CORNER, record_dir, proof_dir)
+    section = section_text(text, 9)
+    assert "Printing statistics" not in text and "Chip area" not in text
+    assert "=== top ===" not in text
+    lines = section.split("\n\n")[1].splitlines()
+    assert all(len(line) <= report.TEXT_WIDTH for line in lines)
+    start = next(index for index, line in enumerate(lines) if line.startswith("note"))
+    block = [lines[start][13:]] + [line[13:] for line in lines[start + 1:]]
+    assert " ".join(block) == note
+    assert "result       NOT JUDGED: no pad cell" in lines
+    assert "problems     none" in lines
+    assert section.split("\n\n")[2].splitlines() == [
+        "cells of the mapped top module", "      8  sg13g2_dfrbpq_1",
+        "      5  sg13g2_inv_1"]
+
+
+def test_yosys_report_without_its_problems_fails(tmp_path):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = proof_dir / CORNER / "yosys_map.txt"
+    path.write_text(path.read_text().replace("problems\n  none\n", ""))
+    with pytest.raises(report.ReportError, match="has no 'problems' block"):
         report.build_report(CORNER, record_dir, proof_dir)

@@ -4,6 +4,7 @@
 
 import json
 import re
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -302,7 +303,7 @@ def test_command_line_not_judged_exits_zero(tmp_path, capsys):
                                 f"{out.split('; ')[1]}; report {path}, whose note says why"]
     assert "cells mapped, 0 problem(s)" in out and "PASS" not in out
     assert yosys_map.read_report(path) == ((), False)
-    note = next(line for line in path.read_text().splitlines() if line.startswith("note"))
+    note = yosys_map.read_summary(path).header["note"]
     assert "judged no pad cell" in note and all(cell in note for cell in PAD_CELLS)
 
 
@@ -327,6 +328,30 @@ def sample_report(pads=PADS, problems=()):
                                  pads=pads, problems=list(problems),
                                  statistics="   Chip area: 1.0")
     return yosys_map.report_text(result)
+
+
+def test_summary_reads_the_proofs_own_lines_and_leaves_yosys_out(tmp_path):
+    result = yosys_map.MapResult(corner=CORNER, liberty="pads.lib", passes=False,
+                                 pads=PADS, problems=["first problem", "second problem"],
+                                 counts=Counter({"sg13g2_inv_1": 5, "sg13g2_dfrbpq_1": 8}),
+                                 statistics="9. Printing statistics.\n\n=== top ===\n\n"
+                                            "   Chip area: 1.0\n", note="a note " * 90)
+    path = tmp_path / "yosys_map.txt"
+    path.write_text(yosys_map.report_text(result))
+    found = yosys_map.read_summary(path, CORNER)
+    assert found.counts == ((8, "sg13g2_dfrbpq_1"), (5, "sg13g2_inv_1"))
+    assert found.problems == ("first problem", "second problem")
+    assert found.result == yosys_map.FAIL and found.header["note"] == result.note
+    assert found.header["pad cells"] == ", ".join(PADS)
+    assert "Printing statistics" not in repr(found)
+
+
+@pytest.mark.parametrize("title", ["cells of the mapped top module", "problems"])
+def test_summary_of_a_report_without_a_block_fails(tmp_path, title):
+    path = tmp_path / "yosys_map.txt"
+    path.write_text(sample_report().replace(f"\n{title}\n", "\n"))
+    with pytest.raises(yosys_map.YosysMapError, match=f"has no {title!r} block"):
+        yosys_map.read_summary(path)
 
 
 @pytest.mark.parametrize("change, message", [

@@ -574,6 +574,46 @@ def read_report(path, corner_name=None):
     return ReportVerdict(pads, result == PASS)
 
 
+class ReportSummary(NamedTuple):
+    header:   dict                               # corner, pad library, ..., note
+    counts:   tuple                              # (count, cell type), mapped top
+    problems: tuple
+    result:   str
+
+
+def _block(lines, title, path):
+    """The lines under a title of a written report, up to the next blank line."""
+    if title not in lines:
+        raise YosysMapError(f"Yosys map report {path} has no {title!r} block")
+    start = lines.index(title) + 1
+    end = next((index for index in range(start, len(lines)) if not lines[index].strip()),
+               len(lines))
+    return lines[start:end]
+
+
+def read_summary(path, corner_name=None):
+    """The proof's own summary of a written report; Yosys's statistics stay out."""
+    read_report(path, corner_name)
+    lines = Path(path).read_text().splitlines()
+    header = {}
+    for line in lines[2:]:
+        if not line.strip():
+            break
+        header[line[:13].rstrip()] = line[13:]
+    counts = []
+    for line in _block(lines, "cells of the mapped top module", path):
+        match = re.fullmatch(r"\s+(\d+)\s+(\S+)", line)
+        if not match:
+            raise YosysMapError(f"Yosys map report {path}: cell count line {line!r}")
+        counts.append((int(match.group(1)), match.group(2)))
+    problems = [line.strip() for line in _block(lines, "problems", path)]
+    if not problems:
+        raise YosysMapError(f"Yosys map report {path}: 'problems' block is empty")
+    problems = [] if problems == ["none"] else problems
+    result = [line for line in lines if line.strip()][-1][13:]
+    return ReportSummary(header, tuple(counts), tuple(problems), result)
+
+
 # ---- command line ------------------------------------------------------------
 
 def check_cells(cells, liberty_path):

@@ -10,7 +10,8 @@ import pandas as pd
 from clampcap.method import command_line, kit, records
 from clampcap.verdict import gates, pending, report
 
-FIGURES = ("capacitance", "rise_capacitance", "fall_capacitance")
+FIGURES    = ("capacitance", "rise_capacitance", "fall_capacitance")
+MISS_WIDTH = 72                          # pin list of a corner, wrapped
 
 
 class CornersError(RuntimeError):
@@ -61,7 +62,10 @@ def read_corner(corner_name, record_dir=None, proof_dir=None):
     ac      = ac.assign(error_ff=pd.to_numeric(ac["error_ff"], errors="coerce"))
     gate_rows = _passes(_read(folder / "gates.csv", f"{corner_name} gates"),
                         f"{corner_name} gates")
-    written = gates.read_written(folder, f"{corner_name} written cell list", CornersError)
+    try:
+        written = records.written_cells(gate_rows)
+    except records.RecordError as error:
+        raise CornersError(f"{corner_name} {error}") from None
     return dict(summary=summary, values=values, medians=medians, path=path, ac=ac,
                 gates=gate_rows, written=written)
 
@@ -175,21 +179,25 @@ def ac_table(data):
                 cells.append(f"{'':>21}")
                 continue
             misses = int((~rows["passes"]).sum())
-            worst = largest_by_magnitude(rows["error_ff"].dropna())
-            cells.append(f"{worst:>+7.1f} fF {f'{misses}/{len(rows)}':>7}  ")
+            ran = rows["error_ff"].dropna()
+            worst = (f"{largest_by_magnitude(ran):>+7.1f} fF" if len(ran)
+                     else f"{'none ran':>10}")
+            cells.append(f"{worst} {f'{misses}/{len(rows)}':>7}  ")
         lines.append(f"{cell:<22} {pin:<6} " + " ".join(cells))
     return "\n".join(lines)
 
 
 def written_table(data):
-    lines = [f"{'corner':<22} {'written cells':<14} misses"]
+    rows = []
     for name, corner in data.items():
         missing = corner["gates"][~corner["gates"]["passes"]]
         pins = sorted({f"{cell}/{pin}" for cell, pin in missing[["cell", "pin"]]
                        .itertuples(index=False)})
-        lines.append(f"{name:<22} {len(corner['written']):<14} "
-                     f"{len(pins)} pin(s): " + (", ".join(pins) if pins else "none"))
-    return "\n".join(lines)
+        rows.append(dict(corner=name, written_cells=len(corner["written"]),
+                         misses=f"{len(pins)} pin(s): "
+                                + (", ".join(pins) if pins else "none")))
+    return report.table(pd.DataFrame(rows), ["corner", "written_cells", "misses"],
+                        wrap=dict(misses=MISS_WIDTH))
 
 
 def build_report(data):

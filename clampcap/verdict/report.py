@@ -2,17 +2,28 @@
 # report.py                  short text report of one corner run
 # ------------------------------------------------------------------------------
 
+import re
 import sys
+import textwrap
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
 from clampcap.method import command_line, kit, records
-from clampcap.proofs import ac_reference, yosys_map
+from clampcap.proofs import ac_bias, ac_reference, yosys_map
 from clampcap.verdict import gates
 
-RULE       = "-" * 78
+RULE          = "-" * 78
+TEXT_WIDTH    = 78                       # wrapped lines outside tables
+GAP           = "  "                     # between table columns
+FIGURE_WIDTH  = 60                       # gate figures, wrapped in their column
+CAUSE_WIDTH   = 64                       # design review's cause
+MISS_WIDTH    = 50                       # measured figure beside the cause
+SHIPPED_ROUND = 1e-5                     # relative, the records' six digits
+NO_STAGE      = "no stage"
+UNITS         = ("%", "fF", "ns", "ps")
 
 
 class ReportError(RuntimeError):
@@ -59,19 +70,359 @@ def ramp_kinds(ac):
     return ac
 
 
-def _table(frame, columns):
+def _written(gate_rows):
+    try:
+        return records.written_cells(gate_rows)
+    except records.RecordError as error:
+        raise ReportError(str(error)) from None
+
+
+# ---- tables ------------------------------------------------------------------
+
+def figure_text(value):
+    """A table figure: two decimals, a whole number as is, a blank as nothing."""
+    if value is None:
+        return ""
+    if isinstance(value, (bool, np.bool_)):
+        return str(bool(value))
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    if isinstance(value, (float, np.floating)):
+        return f"{value:.2f}" if np.isfinite(value) else ""
+    text = str(value).strip()
+    return "" if text in ("nan", "NaN", "None", "<NA>") else text
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def fold(text, width):
+    """Lines of at most width, a figure never parted from its unit."""
+    for unit in UNITS:
+        text = text.replace(f" {unit}", f"\N{NO-BREAK SPACE}{unit}")
+    text = re.sub(r"\bsection (\d)", "section\N{NO-BREAK SPACE}\\1", text)
+    return [line.replace("\N{NO-BREAK SPACE}", " ")
+            for line in textwrap.wrap(text, width, break_on_hyphens=False)] or [""]
+
+
+def table(frame, columns, blank=(), wrap=None):
+    """Columns of a frame, numbers to the right, text to the left.
+
+    A column of wrap holds its text within the given width on as many lines
+    as it needs; a blank figure prints blank, and only in a column of blank.
+    """
     missing = [column for column in columns if column not in frame.columns]
     if missing:
         raise ReportError(f"report columns missing: {', '.join(missing)}")
-    return frame[columns].to_string(index=False, float_format=lambda value: f"{value:.2f}")
+    wrap = wrap or {}
+    texts = {column: [figure_text(value) for value in frame[column]]
+             for column in columns}
+    for column in columns:
+        empty = [index for index, text in enumerate(texts[column]) if not text]
+        if empty and column not in blank:
+            raise ReportError(f"report column {column} is blank at table row "
+                              f"{empty[0] + 1}")
+    right = {column: all(_is_number(text) for text in texts[column] if text)
+             and any(texts[column]) for column in columns}
+    widths = {}
+    for column in columns:
+        longest = max([len(column)] + [len(text) for text in texts[column]])
+        widths[column] = max(len(column), min(longest, wrap.get(column, longest)))
+
+    def line(cells):
+        parts = [cell.rjust(widths[column]) if right[column]
+                 else cell.ljust(widths[column]) for column, cell in zip(columns, cells)]
+        return GAP.join(parts).rstrip()
+
+    lines = [line(columns)]
+    for index in range(len(frame)):
+        pieces = [fold(texts[column][index], widths[column])
+                  if column in wrap else [texts[column][index]] for column in columns]
+        for depth in range(max(len(piece) for piece in pieces)):
+            lines.append(line([piece[depth] if depth < len(piece) else ""
+                               for piece in pieces]))
+    return "\n".join(lines)
+
+
+def wrapped(label, text, width=TEXT_WIDTH, indent=13):
+    """A labelled line, wrapped under its value."""
+    lines = fold(text, width - indent)
+    return "\n".join([f"{label:<{indent}}{lines[0]}".rstrip()]
+                     + [" " * indent + line for line in lines[1:]])
 
 
 def section(number, title, sentences, body):
-    """A numbered report section: title, rule, sentences and body."""
-    return f"{number}. {title}\n{RULE}\n{sentences}\n\n{body}\n"
+    """A numbered report section: title, rule, sentences wrapped, and body."""
+    return f"{number}. {title}\n{RULE}\n{paragraph(sentences)}\n\n{body}\n"
 
 
-# ---- sections ----------------------------------------------------------------
+def paragraph(text, width=TEXT_WIDTH):
+    return "\n".join(fold(text, width))
+
+
+def cell_list(cells):
+    cells = list(cells)
+    if len(cells) < 2:
+        return "".join(cells)
+    return f"{', '.join(cells[:-1])} and {cells[-1]}"
+
+
+# ---- header ------------------------------------------------------------------
+
+def deck_table(summary, ramps):
+    """Each ramp deck with its hash; the summary names only those of its pin."""
+    for column in ("deck", "deck_hash"):
+        if column not in ramps.columns:
+            raise ReportError(f"ramp record: column {column} missing")
+    decks = ramps[["deck", "deck_hash"]].astype(str).drop_duplicates()
+    twice = decks[decks["deck"].duplicated()]
+    if not twice.empty:
+        raise ReportError(f"ramp record: deck {twice['deck'].iloc[0]} holds two hashes")
+    for _, pin in summary.iterrows():
+        own = ramps[(ramps["cell"] == pin["cell"]) & (ramps["pin"] == pin["pin"])]
+        expected = " ".join(sorted(set(own["deck_hash"].astype(str))))
+        if str(pin["deck_hash"]).strip() != expected:
+            raise ReportError(f"{pin['cell']}/{pin['pin']}: summary deck_hash "
+                              f"{pin['deck_hash']!r}, the ramp record gives {expected!r}")
+    return table(decks.sort_values("deck")[["deck_hash", "deck"]],
+                 ["deck_hash", "deck"])
+
+
+def deck_hashes(text):
+    """Deck name and hash of each ramp deck a report's header lists."""
+    head = text.split("\n1. ", 1)[0]
+    return {match.group(2): match.group(1) for match in
+            re.finditer(rf"^([0-9a-f]{{16}}){GAP}(\S+)$", head, re.M)}
+
+
+# ---- summary -----------------------------------------------------------------
+
+def _gate_pins(summary, gate_rows):
+    """Every measured pin has its gate rows, and every gate row a measured pin."""
+    measured = {(c, p) for c, p in summary[["cell", "pin"]].itertuples(index=False)}
+    gated = {(c, p) for c, p in gate_rows[["cell", "pin"]].itertuples(index=False)}
+    for cell, pin in sorted(measured - gated):
+        raise ReportError(f"{cell}/{pin}: no row in the gates record")
+    for cell, pin in sorted(gated - measured):
+        raise ReportError(f"{cell}/{pin}: gate rows of a pin not measured")
+
+
+def _misses_agree(gate_rows, misses):
+    """The miss record holds exactly the gate rows that miss, each once."""
+    def keys(frame):
+        return Counter(f"{c}/{p} {g}" for c, p, g in
+                       frame[["cell", "pin", "gate"]].astype(str).itertuples(index=False))
+    failed = keys(gate_rows[~gate_rows["passes"]])
+    listed = keys(misses) if not misses.empty else Counter()
+    for key in sorted(set(failed) | set(listed)):
+        if failed[key] != listed[key]:
+            raise ReportError(f"{key}: {listed[key]} row(s) in the miss record, "
+                              f"{failed[key]} miss(es) in the gates record")
+
+
+def shipped_capacitance(summary, values):
+    """Per pin: written capacitance, shipped value and error; blank if not shipped."""
+    rows = []
+    for _, pin in summary.iterrows():
+        where = f"{pin['cell']}/{pin['pin']}"
+        own = values[(values["cell"] == pin["cell"]) & (values["pin"] == pin["pin"])
+                     & (values["figure"] == "capacitance")]
+        if len(own) > 1:
+            raise ReportError(f"{where}: {len(own)} kit comparisons of capacitance")
+        shipped = error = np.nan
+        if len(own) == 1:
+            row = own.iloc[0]
+            if not np.isclose(row["measured_ff"], pin["capacitance_ff"],
+                              rtol=SHIPPED_ROUND, atol=0):
+                raise ReportError(f"{where}: kit comparison measured "
+                                  f"{row['measured_ff']:g} fF, the summary "
+                                  f"{pin['capacitance_ff']:g} fF")
+            shipped, error = row["shipped_ff"], row["error_pct"]
+        rows.append(dict(cell=pin["cell"], pin=pin["pin"], pin_class=pin["pin_class"],
+                         measured_ff=float(pin["capacitance_ff"]),
+                         shipped_ff=shipped, error_pct=error))
+    return pd.DataFrame(rows)
+
+
+def summary_rows(summary, values, gate_rows, written):
+    """One line a pin and missed gate; a pin that misses none has one line."""
+    lines = []
+    for pin in shipped_capacitance(summary, values).itertuples(index=False):
+        own = gate_rows[(gate_rows["cell"] == pin.cell) & (gate_rows["pin"] == pin.pin)]
+        if np.isnan(pin.shipped_ff) and own.loc[own["gate"] == "kit_median",
+                                                "passes"].any():
+            raise ReportError(f"{pin.cell}/{pin.pin}: passes the kit median with no "
+                              f"kit comparison of its capacitance")
+        missed = own[~own["passes"]]
+        first = dict(pin._asdict(), written="yes" if pin.cell in written else "no")
+        if missed.empty:
+            lines.append(dict(first, missed_gate="none", cause=""))
+        for number, (_, miss) in enumerate(missed.iterrows()):
+            cause = gates.cause(miss["gate"], pin.pin_class, str(miss["figure"]))
+            if number == 0:
+                lines.append(dict(first, missed_gate=miss["gate"], cause=cause))
+            else:
+                lines.append(dict(cell="", pin="", pin_class="", measured_ff=np.nan,
+                                  shipped_ff=np.nan, error_pct=np.nan, written="",
+                                  missed_gate=miss["gate"], cause=cause))
+    return pd.DataFrame(lines)
+
+
+def summary_section(summary, values, gate_rows, written):
+    measured = sorted(set(summary["cell"]))
+    left = [cell for cell in measured if cell not in written]
+    if written:
+        cells = (f"Written cells: {cell_list(written)} ({len(written)} of the "
+                 f"{len(measured)} measured cells)"
+                 + (f"; left out: {cell_list(left)}." if left else "."))
+    else:
+        cells = (f"No cell is written: each of the {len(measured)} measured cells has "
+                 f"a pin that misses a gate, so the written library holds no cell.")
+    sentences = (
+        "clampcap writes a cell into the written library only where every pin passes "
+        "every gate: the .ac admittance check, the kit median of its pin class and, "
+        f"on core pins, the path check. {cells} The table below gives each measured "
+        "pin's capacitance as written (measured_ff, the larger of the rise and fall "
+        "means, fF) beside the shipped library's value at the same corner "
+        "(shipped_ff) and the error (%), whether its cell is written, and each gate "
+        "the pin misses, one line a gate, with the cause that the design review "
+        "names. shipped_ff and error_pct are blank where the kit comparison record "
+        "holds no capacitance of the pin; missed_gate reads none, and the cause is "
+        "blank, where the pin passes every gate; the figures of a pin stand on its "
+        "first line only. Section 8 gives each miss's measured figure and limit.")
+    return section(1, "Summary", sentences,
+                   table(summary_rows(summary, values, gate_rows, written),
+                         ["cell", "pin", "pin_class", "measured_ff", "shipped_ff",
+                          "error_pct", "written", "missed_gate", "cause"],
+                         blank=("cell", "pin", "pin_class", "measured_ff", "shipped_ff",
+                                "error_pct", "written", "cause"),
+                         wrap=dict(cause=CAUSE_WIDTH)))
+
+
+# ---- window capacitance ------------------------------------------------------
+
+def pad_stages():
+    """Cells whose pad has a first stage in the pin table, and those whose has none."""
+    pads = [pin for pin in kit.load_pins() if pin.domain == "pad"]
+    return ([pin.cell for pin in pads if pin.stage],
+            [pin.cell for pin in pads if not pin.stage])
+
+
+def stage_sentence(ramps):
+    """Why a pad pin's charge is never split, as the pin table stands."""
+    table_pins = {(pin.cell, pin.pin): pin for pin in kit.load_pins()}
+    for (cell, name), notes in ramps.groupby(["cell", "pin"])["miller_note"]:
+        pin = table_pins.get((cell, name))
+        if pin is None:
+            raise ReportError(f"{cell}/{name}: ramp rows of a pin not in the pin table")
+        found = set(notes.astype(str))
+        agrees = found == {NO_STAGE} if pin.domain == "pad" else NO_STAGE not in found
+        if not agrees:
+            raise ReportError(f"{cell}/{name}: miller_note {sorted(set(notes))} on a "
+                              f"{pin.domain} pin")
+    staged, bare = pad_stages()
+    use = "which the .ac check uses for its gain and bias points only"
+    if not staged:
+        given = "gives no pad a first stage"
+    elif not bare:
+        given = f"gives every pad a first stage, {use}"
+    else:
+        given = (f"gives the pad{'s' * (len(staged) > 1)} of {cell_list(staged)} a "
+                 f"first stage, {use}, and the pad{'s' * (len(bare) > 1)} of "
+                 f"{cell_list(bare)} none")
+    return (f"no stage, on a pad pin, whose window charge is never split: the pin "
+            f"table {given}")
+
+
+def window_section(ramps):
+    ramps = ramps.sort_values(["cell", "pin", "state", "slew_ns", "edge"])
+    return section(2, "Window capacitance per slew",
+        "The table below gives each ramp's window capacitance with its static and "
+        "Miller parts (fF). miller_note says whether the window charge was split at "
+        "the first stage's 50 % crossing (split), or why not: t50 after window or t50 "
+        "before window, where the stage crosses outside the window; no crossing, "
+        f"where the stage is held; {stage_sentence(ramps)}. points is the count of "
+        "ngspice time points of the run that holds the ramp.",
+        table(ramps, ["cell", "pin", "state", "slew_ns", "edge", "capacitance_ff",
+                      "static_ff", "miller_ff", "miller_note", "points"]))
+
+
+# ---- .ac check ---------------------------------------------------------------
+
+AC_BLANK = ("bias_pct", "gain", "ac_ff", "ac_repaired_ff", "ramp_over_tau", "ramp_ff",
+            "error_ff", "error_pct")
+
+
+def moved_sentence():
+    starts = ", ".join(f"{start:g}" for start in ac_bias.START_PCT[:-1])
+    return (f"A bias point starts at {starts} or {ac_bias.START_PCT[-1]:g} % of the "
+            f"swing; one that lies in the first stage's switching band, where the "
+            f"gain's magnitude is {ac_bias.GAIN_LIMIT:g} or more, moves to the nearest "
+            f"free mid-knot position outside it, and bias_pct gives where it stands.")
+
+
+def search_body(ac):
+    """The reference ramp search of each core pin-state, from its point rows."""
+    # a pad always carries a diode time constant, a core pin never
+    points = ac[(ac["kind"] == "point") & ac["diode_tau_ns"].isna()]
+    if points.empty:
+        return "no core pin-state at this corner"
+    frame = points.groupby(["cell", "pin", "state"], sort=True).first().reset_index()
+    frame["settled"] = ["not run" if np.isnan(change) else
+                        "yes" if change < ac_reference.SETTLE_PCT else "no"
+                        for change in frame["ramp_change_pct"]]
+    frame["doublings"] = ["" if np.isnan(count) else f"{count:.0f}"
+                          for count in frame["doublings"]]
+    return table(frame, ["cell", "pin", "state", "ramp_kind", "slew_ns", "doublings",
+                         "ramp_change_pct", "settled"],
+                 blank=("doublings", "ramp_change_pct"))
+
+
+def ac_section(ac):
+    return section(4, ".ac admittance check",
+        "The table below compares the .ac capacitance at 1 MHz with the ramp at three "
+        "bias points and over the window; the limit is the specification's 5 % or "
+        "10 fF. gain is the first stage's small-signal gain d v(stage) / d v(pin) at "
+        "the bias point, from a .dc sweep. " + moved_sentence() + " ac_ff runs the "
+        "kit's own diode cards; ac_repaired_ff runs the same deck with the antenna "
+        "repair, so the two differ by what the repair moves. ramp_kind names the ramp "
+        "of each row, slew_ns its slew and ramp_over_tau its length over the largest "
+        "diode time constant at the corner's temperature: index is the slowest slew "
+        "of the kit's index; reference is a slower ramp that the points fit where the "
+        "index ramp is under twenty time constants, the index slew doubled until it "
+        "is not, whose figures are never written. On a core pin the points fit the "
+        "slowest index slew doubled until one more doubling moves the fitted dQ/dV at "
+        f"every point and edge by less than {ac_reference.SETTLE_PCT:g} %, at most "
+        f"{ac_reference.DOUBLINGS_MAX} doublings; the second table gives that search, "
+        "and a pin-state that does not settle misses. A window row always compares "
+        "the written value at the slowest index slew; continued counts its .ac "
+        "points, over the kit and the repaired deck, that started from the .dc "
+        "continuation at their bias: those in the first stage's band, or all 81 of a "
+        "deck that needed ngspice's fallback. A figure is blank where it does not "
+        "apply: bias_pct and gain on window rows, which integrate over the window; "
+        "gain on the point rows of a pin with no first stage (the pad of "
+        f"{cell_list(pad_stages()[1])}), where every mid-knot position is allowed; "
+        "ramp_over_tau on core pins, which hold no diode; ac_repaired_ff where the "
+        "repaired deck was not run; and bias_pct to error_pct on a row whose decks "
+        "did not finish, which fails with the cause in section 7.",
+        table(ac, ["cell", "pin", "state", "kind", "edge", "bias_pct", "gain", "ac_ff",
+                   "ac_repaired_ff", "ramp_kind", "slew_ns", "ramp_over_tau",
+                   "ramp_ff", "error_ff", "error_pct", "continued", "passes"],
+              blank=AC_BLANK)
+        + "\n\n" + paragraph("The table below gives the reference ramp search of each "
+                             "core pin-state: the ramp its points fit, the doublings to "
+                             "it and what one more doubling moved (%). doublings and "
+                             "ramp_change_pct are blank, and settled reads not run, "
+                             "where the search did not run.")
+        + "\n\n" + search_body(ac))
+
+
+# ---- path check --------------------------------------------------------------
 
 def path_body(proofs, summary):
     frame = _read(proofs / "path_check.csv", "path check record", allow_empty=True)
@@ -84,28 +435,65 @@ def path_body(proofs, summary):
     frame = numbers(frame, ["sta_ps", "ngspice_ps", "error_pct", "ideal_load_ff",
                             "sta_ideal_ps", "ngspice_ideal_ps", "driver_error_pct"],
                     "path check record")
-    return _table(frame, ["cell", "pin", "state", "edge", "analysis", "sta_ps",
-                          "ngspice_ps", "error_pct", "ideal_load_ff", "sta_ideal_ps",
-                          "ngspice_ideal_ps", "driver_error_pct", "passes"])
+    return table(frame, ["cell", "pin", "state", "edge", "analysis", "sta_ps",
+                         "ngspice_ps", "error_pct", "ideal_load_ff", "sta_ideal_ps",
+                         "ngspice_ideal_ps", "driver_error_pct", "passes"])
 
 
-def miss_lines(misses):
-    if misses.empty:
-        return "No pin misses a gate."
-    lines = [f"{'cell':<24} {'pin':<7} {'gate':<11} {'measured':<52} {'limit':<14} cause"]
-    for _, row in misses.iterrows():
-        lines.append(f"{row['cell']:<24} {row['pin']:<7} {row['gate']:<11} "
-                     f"{row['figure']:<52} {row['limit']:<14} {row['cause']}")
-    return "\n".join(lines)
+# ---- gates and misses --------------------------------------------------------
 
+def figure_sentence():
+    return ("A .ac figure gives the comparison furthest from .ac (its error in fF and "
+            "%, its edge, its bias point as a % of the swing or the window, and its "
+            "state), then, where a comparison fails, the first in alphabetical order "
+            "of the failing comparisons' notes, which need not be the worst one's. "
+            "\"moved from P %\" in a note says that a bias point of the pin "
+            "started at P % of the swing, inside the first stage's switching band "
+            f"where the gain's magnitude is {ac_bias.GAIN_LIMIT:g} or more, and moved to "
+            "the nearest free mid-knot position outside it; section 4 gives where each "
+            "bias point stands. The rest of the note says why the comparison fails.")
+
+
+def gates_section(gate_rows, written):
+    return section(7, "Gates and written library",
+        "The table below gives each gate per pin; a cell is written only where every "
+        "pin passes every gate. " + figure_sentence(),
+        table(gate_rows, ["cell", "pin", "gate", "passes", "limit", "figure"],
+              wrap=dict(figure=FIGURE_WIDTH))
+        + f"\n\nwritten cells: {', '.join(written) if written else 'none'}")
+
+
+def misses_section(misses):
+    body = "No pin misses a gate." if misses.empty else \
+        table(misses, ["cell", "pin", "gate", "limit", "figure", "cause"],
+              wrap=dict(figure=MISS_WIDTH, cause=CAUSE_WIDTH))
+    return section(8, "Misses",
+        "The table below gives each gate that a pin misses, with its measured figure, "
+        "the limit and the cause that the design review names. Each missing pin "
+        "leaves its cell out of the written library and stands on signoff/pending. "
+        + figure_sentence(), body)
+
+
+# ---- Yosys map and three-state check -----------------------------------------
 
 def yosys_body(proofs, corner_name):
-    path = proofs / "yosys_map.txt"
+    """The proof's own summary of the map; Yosys's statistics stay in its file."""
     try:
-        yosys_map.read_report(path, corner_name)
+        found = yosys_map.read_summary(proofs / "yosys_map.txt", corner_name)
     except yosys_map.YosysMapError as error:
         raise ReportError(str(error)) from None
-    return path.read_text().strip()
+    header = found.header
+    lines = [wrapped(key, header[key]) for key in ("corner", "pad library",
+                                                   "pad cells", "not judged")]
+    lines.append(wrapped("result", found.result))
+    lines.append(wrapped("problems", found.problems[0] if found.problems else "none"))
+    lines += [wrapped("", problem) for problem in found.problems[1:]]
+    if header.get("note"):
+        lines.append(wrapped("note", header["note"]))
+    lines += ["", "cells of the mapped top module"]
+    lines += [f"  {count:>5}  {cell_type}" for count, cell_type in found.counts] \
+        or ["  none"]
+    return "\n".join(lines)
 
 
 def three_state_body(proofs):
@@ -123,25 +511,11 @@ def three_state_body(proofs):
     frame = frame.assign(current_na=frame["current_a"] * 1e9,
                          limit_na=frame["limit_a"] * 1e9,
                          resistor_kohm=frame["resistor_ohm"] * 1e-3)
-    return _table(frame, ["cell", "c2p", "rail", "rail_v", "pad_v", "current_na",
-                          "limit_na", "resistor_kohm", "passes"])
+    return table(frame, ["cell", "c2p", "rail", "rail_v", "pad_v", "current_na",
+                         "limit_na", "resistor_kohm", "passes"])
 
 
-def search_body(ac):
-    """The reference ramp search of each core pin-state, from its point rows."""
-    # a pad always carries a diode time constant, a core pin never
-    points = ac[(ac["kind"] == "point") & ac["diode_tau_ns"].isna()]
-    if points.empty:
-        return "no core pin-state at this corner"
-    table = points.groupby(["cell", "pin", "state"], sort=True).first().reset_index()
-    table["settled"] = ["not run" if np.isnan(change) else
-                        "yes" if change < ac_reference.SETTLE_PCT else "no"
-                        for change in table["ramp_change_pct"]]
-    table["doublings"] = ["" if np.isnan(count) else f"{count:.0f}"
-                          for count in table["doublings"]]
-    return _table(table, ["cell", "pin", "state", "ramp_kind", "slew_ns", "doublings",
-                          "ramp_change_pct", "settled"])
-
+# ---- report ------------------------------------------------------------------
 
 def build_report(corner_name, record_dir=None, proof_dir=None):
     folder  = Path(record_dir or kit.record_dir()) / corner_name
@@ -152,6 +526,7 @@ def build_report(corner_name, record_dir=None, proof_dir=None):
         summary, ramps, _ = records.check_records(folder, corner_name)
     except records.RecordError as error:
         raise ReportError(str(error)) from None
+    summary = numbers(summary, ["capacitance_ff"], "summary record")
     ramps   = numbers(ramps, ["slew_ns", "capacitance_ff", "static_ff", "miller_ff",
                               "points"], "ramp record")
     ac      = ramp_kinds(numbers(_read(proofs / "ac_check.csv", ".ac check record"),
@@ -160,9 +535,7 @@ def build_report(corner_name, record_dir=None, proof_dir=None):
                        "ramp_over_tau", "doublings", "ramp_change_pct",
                        "continued_points"],
                       ".ac check record",
-                      blank=("bias_pct", "gain", "ac_ff", "ac_repaired_ff", "ramp_ff",
-                             "error_ff", "error_pct", "diode_tau_ns", "ramp_over_tau",
-                             "doublings", "ramp_change_pct")))
+                      blank=AC_BLANK + ("diode_tau_ns", "doublings", "ramp_change_pct")))
     ac["continued"] = ac["continued_points"].astype(int)
     medians = numbers(_read(proofs / "kit_median.csv", "kit median record"),
                       ["values", "cells", "median_abs_error_pct", "median_error_pct",
@@ -170,84 +543,54 @@ def build_report(corner_name, record_dir=None, proof_dir=None):
     values  = numbers(_read(proofs / "kit_values.csv", "kit comparison record"),
                       ["measured_ff", "shipped_ff", "error_pct"], "kit comparison record")
     gate_rows = _read(proofs / "gates.csv", "gates record")
+    written = _written(gate_rows)
+    try:
+        gate_rows = gate_rows.assign(passes=gates.passes_column(gate_rows["passes"]))
+    except gates.GateError as error:
+        raise ReportError(f"gates record: {error}") from None
     misses  = _read(proofs / "misses.csv", "miss record", allow_empty=True)
-    written = gates.read_written(proofs, "written cell list", ReportError)
+    _gate_pins(summary, gate_rows)
+    _misses_agree(gate_rows, misses)
 
-    hashes = " ".join(sorted(set(" ".join(summary["deck_hash"].astype(str)).split())))
     sections = [f"clampcap report, corner {corner_name}\n"
                 f"generated by clampcap.verdict.report from the records and proofs of "
-                f"`make library CORNER={corner_name}`\n"
-                f"decks: {hashes}\n"
-                f"The deck hashes are the first 16 hex digits of each ramp deck's cache "
-                f"key: the SHA-256 of the deck text, of every file it loads, of PDK_ROOT "
-                f"and of the ngspice version. Equal hashes mean equal runs.\n"]
-
-    ramps = ramps.sort_values(["cell", "pin", "state", "slew_ns", "edge"])
-    sections.append(section(1, "Window capacitance per slew",
-        "The table below gives each ramp's window capacitance with its static and "
-        "Miller parts (fF). miller_note says whether the window charge was split at "
-        "the first stage's 50 % crossing (split), or why not: t50 after window, no "
-        "crossing where the stage is held, no stage on a pad pin. points is the count "
-        "of ngspice time points of the run that holds the ramp.",
-        _table(ramps, ["cell", "pin", "state", "slew_ns", "edge", "capacitance_ff",
-                       "static_ff", "miller_ff", "miller_note", "points"])))
-    sections.append(section(2, "Written values",
+                f"`make library CORNER={corner_name}`\n\n"
+                + paragraph("The table below gives each ramp deck of the corner with "
+                            "the first 16 hex digits of its cache key (deck_hash): the "
+                            "SHA-256 of the deck text, of every file it loads, of "
+                            "PDK_ROOT and of the ngspice version. Equal hashes mean "
+                            "equal runs.")
+                + f"\n\n{deck_table(summary, ramps)}\n"]
+    sections.append(summary_section(summary, values, gate_rows, written))
+    sections.append(window_section(ramps))
+    sections.append(section(3, "Written values",
         "The table below gives the written mean, range and capacitance of each pin (fF).",
-        _table(summary, ["cell", "pin", "pin_class", "rise_capacitance_ff",
-                         "fall_capacitance_ff", "rise_min_ff", "rise_max_ff",
-                         "fall_min_ff", "fall_max_ff", "capacitance_ff"])))
-    sections.append(section(3, ".ac admittance check",
-        "The table below compares the .ac capacitance at 1 MHz with the ramp at three "
-        "bias points and over the window; the limit is the specification's 5 % or "
-        "10 fF. gain is the first stage's small-signal gain d v(stage) / d v(pin) at "
-        "the bias point, from a .dc sweep; a bias point is used only where its "
-        "magnitude is under 0.5; a blank gain on a point row means the pin has no first "
-        "stage (the pad of sg13g2_IOPadTriOut16mA), so every mid-knot position is "
-        "allowed. ac_ff runs the kit's own diode cards; "
-        "ac_repaired_ff runs the same deck with the antenna repair, so the two "
-        "differ by what the repair moves. ramp_kind names the ramp of each row, "
-        "slew_ns its slew and ramp_over_tau its length over the largest diode time "
-        "constant at the corner's temperature: index is the slowest slew of the "
-        "kit's index; reference is a slower ramp that the points fit where the "
-        "index ramp is under twenty time constants, the index slew doubled until it "
-        "is not, whose figures are never written. On a core pin the points fit the "
-        "slowest index slew doubled until one more doubling moves the fitted dQ/dV at "
-        "every point and edge by less than 2 %, at most five doublings; the second "
-        "table gives that search, and a pin-state that does not settle misses. A "
-        "window row always compares the written value at the slowest index slew; "
-        "continued counts its .ac points, over the kit and the repaired deck, that "
-        "started from the .dc continuation at their bias: those in the first stage's "
-        "band, or all 81 of a deck that needed ngspice's fallback.",
-        _table(ac, ["cell", "pin", "state", "kind", "edge", "bias_pct", "gain", "ac_ff",
-                    "ac_repaired_ff", "ramp_kind", "slew_ns", "ramp_over_tau",
-                    "ramp_ff", "error_ff", "error_pct", "continued", "passes"])
-        + "\n\n" + search_body(ac)))
-    sections.append(section(4, "Kit median",
+        table(summary, ["cell", "pin", "pin_class", "rise_capacitance_ff",
+                        "fall_capacitance_ff", "rise_min_ff", "rise_max_ff",
+                        "fall_min_ff", "fall_max_ff", "capacitance_ff"])))
+    sections.append(ac_section(ac))
+    sections.append(section(5, "Kit median",
         "The first table gives each written value against the shipped one; the second "
         "the median of the absolute error over every measured value of a pin class.",
-        _table(values, ["cell", "pin", "figure", "measured_ff", "shipped_ff", "error_pct"])
-        + "\n\n" + _table(medians, ["pin_class", "netlist", "values", "cells",
-                                    "median_abs_error_pct", "median_error_pct",
-                                    "limit_pct", "passes"])))
-    sections.append(section(5, "Path check",
+        table(values, ["cell", "pin", "figure", "measured_ff", "shipped_ff", "error_pct"])
+        + "\n\n" + table(medians, ["pin_class", "netlist", "values", "cells",
+                                   "median_abs_error_pct", "median_error_pct",
+                                   "limit_pct", "passes"])))
+    sections.append(section(6, "Path check",
         "The table below gives sg13g2_buf_1's delay into each core pin in OpenSTA's min "
         "and max analysis against ngspice, with the driver's own error on an ideal "
         "load of the value OpenSTA used; the limit is the specification's 10 %.",
         path_body(proofs, summary)))
-    sections.append(section(6, "Gates and written library",
-        "The table below gives each gate per pin; a cell is written only where every "
-        "pin passes every gate.",
-        _table(gate_rows, ["cell", "pin", "gate", "passes", "figure", "limit"])
-        + f"\n\nwritten cells: {', '.join(written) if written else 'none'}"))
-    sections.append(section(7, "Misses",
-        "The lines below give each gate that a pin misses, with its measured error, "
-        "the limit and the cause that the design review names. Each missing pin "
-        "leaves its cell out of the written library and stands on signoff/pending.",
-        miss_lines(misses)))
-    sections.append(section(8, "Yosys map",
-        "The lines below are the Yosys map result on the written library.",
+    sections.append(gates_section(gate_rows, written))
+    sections.append(misses_section(misses))
+    sections.append(section(9, "Yosys map",
+        "The lines below give the Yosys map of the written library as "
+        "clampcap.proofs.yosys_map judged it from the mapped netlist: the pad cells "
+        "it judged and not, its result, its problems and its note, then the count of "
+        "each cell of the mapped top module. Yosys's own statistics stand in the "
+        "proof's file yosys_map.txt and are not repeated here.",
         yosys_body(proofs, corner_name)))
-    sections.append(section(9, "Three-state check",
+    sections.append(section(10, "Three-state check",
         "The table below gives, for each cell with c2p_en, the operating point with "
         "c2p_en low and c2p at each level, the pad pulled to each rail through the "
         "resistor: its voltage and the current it draws (nA, into the pad). A pad in "
