@@ -117,6 +117,22 @@ def test_worst_ac_row_skips_a_comparison_that_never_ran(order):
     assert "1 comparison(s) did not run; deck x did not converge" in row["figure"]
 
 
+@pytest.mark.xfail(strict=True, reason="miss: the .ac figure gives the worst "
+                   "comparison, then the first failing note in alphabetical order, "
+                   "which may be another bias point's")
+def test_ac_figure_note_is_the_worst_comparisons_own():
+    # the worst comparison at 82.5 % never moved; the 37.5 % point moved from 47.5 %
+    settle = "reference ramp not settled: 5 doublings"
+    ac = pd.DataFrame([dict(kind="point", edge="rise", bias_pct=37.5, error_ff=-0.3,
+                            error_pct=-0.9, passes=False,
+                            note=f"moved from 47.5 %; {settle}"),
+                       dict(kind="point", edge="rise", bias_pct=82.5, error_ff=80.6,
+                            error_pct=272.3, passes=False, note=settle)])
+    figure = gates._ac_row(ac)["figure"]
+    assert figure.startswith("+80.6 fF (+272.3 %) rise at 82.5 %")
+    assert "moved from" not in figure
+
+
 def test_passes_column_reads_true_and_false():
     assert list(gates.passes_column(pd.Series(["True", " false", "TRUE", "False "]))) \
         == [True, False, True, False]
