@@ -117,6 +117,22 @@ def test_worst_ac_row_skips_a_comparison_that_never_ran(order):
     assert "1 comparison(s) did not run; deck x did not converge" in row["figure"]
 
 
+@pytest.mark.xfail(strict=True, reason="miss: the .ac figure gives the worst "
+                   "comparison, then the first failing note in alphabetical order, "
+                   "which may be another bias point's")
+def test_ac_figure_note_is_the_worst_comparisons_own():
+    # the worst comparison at 82.5 % never moved; the 37.5 % point moved from 47.5 %
+    settle = "reference ramp not settled: 5 doublings"
+    ac = pd.DataFrame([dict(kind="point", edge="rise", bias_pct=37.5, error_ff=-0.3,
+                            error_pct=-0.9, passes=False,
+                            note=f"moved from 47.5 %; {settle}"),
+                       dict(kind="point", edge="rise", bias_pct=82.5, error_ff=80.6,
+                            error_pct=272.3, passes=False, note=settle)])
+    figure = gates._ac_row(ac)["figure"]
+    assert figure.startswith("+80.6 fF (+272.3 %) rise at 82.5 %")
+    assert "moved from" not in figure
+
+
 def test_passes_column_reads_true_and_false():
     assert list(gates.passes_column(pd.Series(["True", " false", "TRUE", "False "]))) \
         == [True, False, True, False]
@@ -180,6 +196,28 @@ def test_corner_run_writes_the_gates(tmp_path):
     assert written == ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"] and misses.empty
     assert judged == ["sg13g2_IOPadOut4mA/c2p"]
     assert gates.read_written(proof_dir / CORNER, "written cell list") == written
+
+
+def test_command_line_prints_a_short_verdict(tmp_path, capsys):
+    record_dir, proof_dir = corner_run(tmp_path)
+    assert gates.main(["--corner", CORNER, "--records", str(record_dir),
+                       "--proofs", str(proof_dir)]) == 0
+    # the gate table stands in the report, not on stdout
+    assert capsys.readouterr().out.splitlines() == [
+        f"gates: 2 pins, 5 gate rows; pins missing a gate: none; records gates.csv "
+        f"and misses.csv in {proof_dir / CORNER}",
+        "gates: written cells: sg13g2_IOPadIn, sg13g2_IOPadOut4mA (2 of 2)"]
+
+
+def test_command_line_counts_the_pins_missing_each_gate(tmp_path, capsys):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = proof_dir / CORNER / "path_check.csv"
+    pd.read_csv(path).assign(passes=False).to_csv(path, index=False)
+    assert gates.main(["--corner", CORNER, "--records", str(record_dir),
+                       "--proofs", str(proof_dir)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "pins missing a gate: path_check 1;" in lines[0]
+    assert lines[1] == "gates: written cells: sg13g2_IOPadIn (1 of 2)"
 
 
 @pytest.mark.parametrize("name, what", [("ac_check.csv", ".ac check"),
