@@ -4,6 +4,7 @@
 
 import subprocess
 
+import numpy as np
 import pandas as pd
 import pytest
 
@@ -114,12 +115,10 @@ def test_worst_ac_row_skips_a_comparison_that_never_ran(order):
     row = gates._ac_row(ac)
     assert not row["passes"]
     assert row["figure"].startswith("-3.0 fF (-2.0 %) fall at 12.5 %")
-    assert "1 comparison(s) did not run; deck x did not converge" in row["figure"]
+    assert "1 comparison(s) did not run; rise at the window: deck x did not converge" \
+        in row["figure"]
 
 
-@pytest.mark.xfail(strict=True, reason="miss: the .ac figure gives the worst "
-                   "comparison, then the first failing note in alphabetical order, "
-                   "which may be another bias point's")
 def test_ac_figure_note_is_the_worst_comparisons_own():
     # the worst comparison at 82.5 % never moved; the 37.5 % point moved from 47.5 %
     settle = "reference ramp not settled: 5 doublings"
@@ -131,6 +130,22 @@ def test_ac_figure_note_is_the_worst_comparisons_own():
     figure = gates._ac_row(ac)["figure"]
     assert figure.startswith("+80.6 fF (+272.3 %) rise at 82.5 %")
     assert "moved from" not in figure
+    figure = gates._ac_row(ac.iloc[::-1])["figure"]
+    assert figure.startswith("+80.6 fF (+272.3 %) rise at 82.5 %")
+    assert "moved from" not in figure
+
+
+def test_ac_figure_of_a_passing_worst_names_the_failing_comparison():
+    ac = pd.DataFrame([dict(kind="point", edge="fall", bias_pct=12.5, error_ff=9.0,
+                            error_pct=4.0, passes=True, note=""),
+                       dict(kind="window", edge="rise", bias_pct=np.nan, error_ff=-3.0,
+                            error_pct=-12.0, passes=False,
+                            note="window point still needed ngspice's fallback")])
+    for frame in (ac, ac.iloc[::-1]):
+        row = gates._ac_row(frame)
+        assert not row["passes"]
+        assert row["figure"] == ("+9.0 fF (+4.0 %) fall at 12.5 %; rise at the window: "
+                                 "window point still needed ngspice's fallback")
 
 
 def test_passes_column_reads_true_and_false():

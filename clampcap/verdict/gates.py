@@ -5,6 +5,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pandas as pd
 
 from clampcap.liberty import reader
@@ -112,28 +113,47 @@ def _state(row):
     return "" if state in ("none", "nan", "") else f" ({state})"
 
 
+def _note(row):
+    note = row.get("note", "")
+    return "" if pd.isna(note) else str(note).strip()
+
+
+def _place(row):
+    place = "the window" if row["kind"] == "window" else f"{row['bias_pct']:g} %"
+    return f"{row.get('edge', '')} at {place}{_state(row)}"
+
+
 def _ac_row(ac):
-    """Gate row of the .ac check: the comparison furthest from .ac."""
-    errors = pd.to_numeric(ac["error_ff"], errors="coerce")
-    passes = bool(passes_column(ac["passes"]).all())
-    if errors.notna().sum() == 0:
+    """Gate row of the .ac check: the comparison furthest from .ac, with its note.
+
+    Where that comparison passes or has no note, the failing comparison
+    furthest from .ac gives its note, with its own place.
+    """
+    errors = pd.to_numeric(ac["error_ff"], errors="coerce").to_numpy()
+    each   = passes_column(ac["passes"]).to_numpy()
+    passes = bool(each.all())
+    if np.isfinite(errors).sum() == 0:
         notes = sorted(set(ac.get("note", pd.Series(dtype=str)).dropna().astype(str)))
         return dict(passes=False, figure="no comparison ran: "
                                          + ("; ".join(note for note in notes if note)
                                             or "no note"))
     # argmax would pick a NaN, so only the comparisons that ran compete
-    ran   = errors.notna().to_numpy()
-    worst = ac[ran].iloc[int(errors[ran].abs().to_numpy().argmax())]
-    place = "the window" if worst["kind"] == "window" else f"{worst['bias_pct']:g} %"
-    figure = (f"{worst['error_ff']:+.1f} fF ({worst['error_pct']:+.1f} %) "
-              f"{worst.get('edge', '')} at {place}{_state(worst)}")
-    if errors.isna().any():
+    size  = np.where(np.isfinite(errors), np.abs(errors), -1.0)
+    index = int(size.argmax())
+    worst = ac.iloc[index]
+    figure = f"{worst['error_ff']:+.1f} fF ({worst['error_pct']:+.1f} %) {_place(worst)}"
+    if not np.isfinite(errors).all():
         passes = False
-        figure += f", {int(errors.isna().sum())} comparison(s) did not run"
-    failed = ac[~passes_column(ac["passes"]).to_numpy()]
-    notes = sorted(set(failed.get("note", pd.Series(dtype=str)).dropna().astype(str)) - {""})
-    if notes:
-        figure += f"; {notes[0]}"
+        figure += f", {int((~np.isfinite(errors)).sum())} comparison(s) did not run"
+    own = _note(worst)
+    if own:
+        figure += f"; {own}"
+    failed = np.flatnonzero(~each)
+    if len(failed) and (each[index] or not own):
+        first = int(failed[np.argmax(size[failed])])
+        note  = _note(ac.iloc[first])
+        if note and first != index:
+            figure += f"; {_place(ac.iloc[first])}: {note}"
     return dict(passes=passes, figure=figure)
 
 

@@ -445,8 +445,8 @@ def path_body(proofs, summary):
 def figure_sentence():
     return ("A .ac figure gives the comparison furthest from .ac (its error in fF and "
             "%, its edge, its bias point as a % of the swing or the window, and its "
-            "state), then, where a comparison fails, the first in alphabetical order "
-            "of the failing comparisons' notes, which need not be the worst one's. "
+            "state) with its own note; where that comparison passes or has no note, "
+            "the failing comparison furthest from .ac follows with its place and note. "
             "\"moved from P %\" in a note says that a bias point of the pin "
             "started at P % of the swing, inside the first stage's switching band "
             f"where the gain's magnitude is {ac_bias.GAIN_LIMIT:g} or more, and moved to "
