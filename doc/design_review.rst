@@ -42,7 +42,7 @@ and what covers it.
        test_kit_card_deck_showing_another_tt_fails,
        test_kit_tt_is_read_from_the_cards;
        ac_check repair shift on the sg13g2_IOPadIn pad, -0.07 % to -0.42 %
-       (report section 3)
+       (report section 4)
    * - R2
      - a stalled run never ends and a truncated one is cached
      - ``stop after N`` before every tran, N five times the deck's nominal point
@@ -55,7 +55,7 @@ and what covers it.
      - the pad pin misses the kit median and its cell is left out of the
        written library; the project's pad-net extraction is not built
      - kit median, pad input class: median 58.3 % against the 25 % limit
-       (report section 4); pending rows
+       (report section 5); pending rows
        written:sg13g2_IOPadIn/typ_1p2V_3p3V_25C/pad and
        plan:extraction:pad_net
    * - R4
@@ -69,7 +69,7 @@ and what covers it.
      - path check in OpenSTA's min and max analysis against ngspice, each within
        10 %; the pin's cell is left out where it misses
      - path check on sg13g2_IOPadOut4mA c2p: +6.3 % and +3.0 % in the min
-       analysis, +27.5 % and +25.3 % in the max analysis (report section 5);
+       analysis, +27.5 % and +25.3 % in the max analysis (report section 6);
        pending row written:sg13g2_IOPadOut4mA/typ_1p2V_3p3V_25C/c2p
    * - R6
      - floating sub! makes every operating point singular
@@ -139,7 +139,7 @@ and what covers it.
      - the kit's buffer table alone is slower than ngspice
      - the report gives the driver's error on ideal loads beside the total; the
        project's own driver library is not built
-     - path check driver error +3.9 % to +4.5 % (report section 5); pending row
+     - path check driver error +3.9 % to +4.5 % (report section 6); pending row
        plan:driver_library:sg13g2_buf_1
    * - R16
      - a library emptied by the gates stops signoff
@@ -458,7 +458,7 @@ the code already kept.
    * - I9
      - a newcomer could not tell why the written library is empty, nor read
        the report
-     - README sections 3 to 6; report section 7 (misses) and a sentence for
+     - README sections 3 to 6; report section 8 (misses) and a sentence for
        gain, the repair columns, miller_note, points and the deck hashes; one
        progress line per finished deck in characterise, ac_check and
        path_check
@@ -555,7 +555,7 @@ each row names.
        test_just_below_the_limit_passes_and_just_above_fails,
        test_standin_current_is_the_hand_calculation (V/(R1+R2)),
        test_operating_point_through_the_fallback_fails_naming_the_deck;
-       report section 9
+       report section 10
    * - B5
      - the .ac point beside the switching band misses on c2p with c2p_en high
        (+65.8 fF at 57.5 %, rise) and on c2p_en (+49.5 fF at 37.5 %, fall):
@@ -572,7 +572,7 @@ each row names.
        against 30.7 to 32.2 fF with c2p_en high; the ranges hold both
      - as the specification defines them: the written mean is over both
        states
-     - report section 1 (miller_note "no crossing"); test_sweep:
+     - report section 2 (miller_note "no crossing"); test_sweep:
        test_mean_over_states_and_slews
    * - B7
      - the swap row named the largest absolute rise-fall difference, not the
@@ -591,7 +591,7 @@ each row names.
        (+20.3 to +30.0 %), the enable pins too; every min row passes
      - as design review R18 expects; listed misses
      - test_path_check: test_two_state_enable_pin_gives_rows_per_state,
-       test_rows_in_a_fixed_order_for_two_completion_orders; report section 5;
+       test_rows_in_a_fixed_order_for_two_completion_orders; report section 6;
        pending rows of the eight pins
    * - B10
      - signoff's arcs check compares pin capacitance only within a factor of
@@ -605,7 +605,7 @@ each row names.
        and 31.64 fF by hand, 34.81 and 31.64 fF in the records) and the pad
        of sg13g2_IOPadInOut30mA (231.78 and 229.61 fF, 231.79 and 229.62 fF)
      - test_hand_edges: test_three_state_cell_edges_match_the_hand_deck (to
-       half the rise-fall gap); .ac window rows of report section 3
+       half the rise-fall gap); .ac window rows of report section 4
 
 8. Six shipped corners
 ======================
@@ -677,7 +677,7 @@ names, gathered by ``make corners`` in reports/clampcap_corners.txt.
        typ_1p2V_3p3V_25C (project review B4)
      - one 'tool:' row per cell covers the six corners with the pad levels
        seen at each; the three-state check runs at every corner
-     - pending rows ``clampcap:logic:CELL/*/liberty/pad``; report section 9 of
+     - pending rows ``clampcap:logic:CELL/*/liberty/pad``; report section 10 of
        each corner
    * - K7
      - the rise and fall swap fault row was judged per corner, so six corners
@@ -845,7 +845,7 @@ that shows that nothing moved is named in row L9.
 
 The table below gives the findings of the repair of the .ac proof on core
 pins, of the survivors of a mutation score and of the z-state rows. Figures
-are from ``make corners`` on the six shipped corners (report section 3 of each
+are from ``make corners`` on the six shipped corners (report section 4 of each
 corner gives every core pin-state with its ramp, and its reference search in
 the second table), unless a row names another run. The criteria of rows Q1
 and Q3 were set before any comparison with .ac.
@@ -895,7 +895,7 @@ and Q3 were set before any comparison with .ac.
        test_largest_change_in_both_orders; test_ac_check:
        test_sample_core_points_fit_the_last_doubling,
        test_failed_doubling_past_the_settled_slew_is_not_judged; report
-       section 3, second table; pending rows of the pin-states that do not
+       section 4, second table; pending rows of the pin-states that do not
        settle
    * - Q2
      - five .ac window decks reached the first stage's trip point only

@@ -116,10 +116,10 @@ sg13g2_IOPadTriOut16mA, which has no first stage, that needs it.
 
 ## 2. Tools
 
-The project needs the tools in the table below on PATH. The Python packages
-are pinned in requirements.txt; the Makefile installs them into a virtual
-environment of its own, build/venv, made with `python3 -m venv`, and runs every
-module with its interpreter. Nothing is installed into the system's Python.
+The machine must already have the tools in the table below on PATH, and the
+kit under $PDK_ROOT/ihp-sg13g2 (default /opt/pdk). .ci/run installs make,
+patch, git and python3-venv with apt and checks the others; it installs
+nothing else.
 
 | tool     | use                                                          |
 |----------|--------------------------------------------------------------|
@@ -127,9 +127,15 @@ module with its interpreter. Nothing is installed into the system's Python.
 | OpenSTA (`sta`) | the path check, report_dcalc in min and max analysis  |
 | Yosys    | the map check, abc -liberty on the kit's stdcell library      |
 | signoff  | the project's sign-off, `signoff run signoff/clampcap.toml`   |
-| make, patch, python3 | the build, the planted faults of signoff, the virtual environment |
+| make, patch, git | the build, the planted faults of signoff, the tests' copies of the checkout |
+| python3 with python3-venv | the virtual environment of the build         |
 
-The kit is read from $PDK_ROOT/ihp-sg13g2 (default /opt/pdk).
+The Python packages are pinned in requirements.txt. The first `make` makes a
+virtual environment of its own, build/venv, with `python3 -m venv`, and
+installs them from the package index: 21 wheels, 95 MB downloaded, 531 MB in
+build/venv once installed (measured on 2026-12-23 with `pip download` of
+requirements.txt and `du` of build/venv). Every module runs with its
+interpreter; nothing is installed into the system's Python.
 
 ## 3. Commands
 
@@ -145,8 +151,14 @@ build/lib/candidate/clampcap_typ_1p2V_3p3V_25C.lib, runs the proofs and gates,
 writes the written library build/lib/clampcap_typ_1p2V_3p3V_25C.lib and the
 report reports/clampcap_typ_1p2V_3p3V_25C.txt. Each long step (characterise,
 ac_check, path_check, three_state_check) runs its decks on the runner's one
-pool and prints one line per deck, `TOOL: K/N DECK` and then its seconds,
-`cached`, `failed, REASON` or `not run, REASON`. Other targets are listed below.
+pool and prints one line per deck, `TOOL: K/N DECK` and then its seconds (two
+decimals), `cached`, `failed, REASON` or `not run, REASON`, and ends in one or
+two lines of counts, misses and the file written; the tables stand in the
+report. Other targets are listed below.
+
+The tests and the build take every core the process may use. `taskset -c 0,1
+make test` holds the tests to two cores; `make library JOBS=2` holds the
+ngspice runs of a build to two.
 
 CI (.ci/run) runs `make test`, then `make corners`, which builds all six
 corners, then `signoff run` whole on the six candidate libraries. The table
@@ -187,6 +199,14 @@ The make variables below select what is built.
 | SCOPE    | `--all` for every pin of config/pins.toml, `--cells CELL ...` for some cells, empty for the quick sample (the two rows marked sample, which the tests use) | `--all` |
 
 Bad input ends in one line on stderr naming its cause and a non-zero exit.
+The refusals below come before any recipe or deck runs.
+
+| refusal | when |
+|---------|------|
+| `CORNER is empty` | make with CORNER set to nothing, which would name build/lib/ itself |
+| `build/build.lock is held by another build of this checkout` | a second make in the same checkout while the first runs; a make started under the first (`make corners` runs `make library`) shares the lock, and the lock of a make that has ended is free |
+| `the candidate library of CORNER is not built` | `make signoff` before `make corners` has built all six |
+| the kit header of the corner | a kit Liberty header without what the writer needs (nom_voltage and the others), before characterisation |
 
 ## 4. Cache
 
@@ -199,6 +219,36 @@ the size and SHA-256 of every raw file; every read checks them, and an entry
 that does not match or does not read is moved to build/cache/rejected, named
 on stderr, and its deck is run again. `make clean-cache` clears the cache.
 
+The records and proofs between the stages are checked in the same way. Each
+stage writes its records, then a manifest, STAGE.manifest.json, with the size
+and SHA-256 of each record and of each manifest it read. Every reader checks
+the manifest first and stops with one line naming the file that does not
+match: a record edited by hand, cut short by an interrupted stage or built
+from records since replaced. The stages and their records are given in the
+table below.
+
+| stage | folder | records | read by |
+|-------|--------|---------|---------|
+| characterise | build/records/CORNER | selection.csv, ramps.csv, summary.csv | the writer and every proof |
+| cells | build/lib/CORNER | header.lib, one CELL.cell a measured cell | the candidate and written libraries |
+| ac_check | build/proofs/CORNER | ac_check.csv | gates, report, corners |
+| kit_median | build/proofs/CORNER | kit_values.csv, kit_median.csv | gates, report, corners |
+| path_check | build/proofs/CORNER | path_check.csv | gates, report, corners |
+| three_state_check | build/proofs/CORNER | three_state_check.csv | report |
+| gates | build/proofs/CORNER | gates.csv, misses.csv | the written library, yosys_map, report, corners |
+| yosys_map | build/proofs/CORNER | yosys_map.txt | report, `make check` |
+
+Every stage target of the Makefile runs on each `make library`, its ngspice
+runs from the checked cache, so a record that fails its manifest is written
+again by the stage that owns it. `make -o STAGE` holds a stage and those
+before it old; the next reader then stops on any record of theirs that does
+not match. The written library's cells are derived by the writer from the
+gates record, never from a list that can be edited. The gates require exactly
+the rows that each proof plans for the selected pins (one .ac window
+comparison an edge and three bias points an edge, or one row an edge for a
+comparison that did not run; seven kit comparisons a pin; four path rows a
+core pin-state), so a missing, doubled or foreign row fails, naming the pin.
+
 ## 5. Libraries and gates
 
 The candidate library holds every measured cell; signoff judges it. The
@@ -209,7 +259,15 @@ value of the class) and, on core pins, the path check (10 % in OpenSTA's min
 and max analysis). A cell that misses is left out of the written library as a
 whole at that corner and stands on signoff/pending, keyed by cell, corner and
 pin, with its gate, measured error and limit. A written library with no cell is
-a legal result.
+a legal result; its header comment names the written cells, each cell left out
+with the pin and gate it misses, and the report whose section 1 gives every
+pin.
+
+Both libraries hold the pin loads only today (capacitance, rise_capacitance
+and fall_capacitance with their ranges, the pins' directions and functions)
+and no timing arc. They are used beside the kit's sg13g2_io Liberty, not as a
+drop-in for it: OpenSTA reads them with the kit's stdcell library to load the
+nets that drive the pads, as the path check does.
 
 The written library holds no cell at any of the six corners today, and this is
 a measured result, not a fault: each of the six cells has a pin that misses a
@@ -239,16 +297,17 @@ committed. Its sections are listed in the table below.
 
 | section | gives |
 |---------|-------|
-| header  | the corner and the deck hashes: the first 16 hex digits of each ramp deck's cache key; equal hashes mean equal runs |
-| 1       | the window capacitance of every ramp, with its static and Miller parts and why a ramp has no split |
-| 2       | the written values: means, ranges and capacitance per pin |
-| 3       | the .ac admittance check at three bias points and over the window, with the first stage's gain, the repair shift, each row's ramp and the window points that started from the .dc continuation; a second table gives each core pin-state's reference ramp search |
-| 4       | the kit median: each written value against the shipped one, and the median per pin class |
-| 5       | the path check in OpenSTA's min and max analysis, with the driver's own error on an ideal load |
-| 6       | each gate per pin, and the written cells |
-| 7       | the misses: cell, pin, gate, measured error, limit and the design review's cause |
-| 8       | the Yosys map on the written library |
-| 9       | the three-state check: the pad in its z state pulled to each rail |
+| header  | the corner and each ramp deck with the first 16 hex digits of its cache key; equal hashes mean equal runs |
+| 1       | the answer: the written cells, and per pin its written capacitance beside the shipped value with the error, whether its cell is written, and each gate it misses with the design review's cause |
+| 2       | the window capacitance of every ramp, with its static and Miller parts and why a ramp has no split |
+| 3       | the written values: means, ranges and capacitance per pin |
+| 4       | the .ac admittance check at three bias points and over the window, with the first stage's gain, the repair shift, each row's ramp and the window points that started from the .dc continuation; a second table gives each core pin-state's reference ramp search |
+| 5       | the kit median: each written value against the shipped one, and the median per pin class |
+| 6       | the path check in OpenSTA's min and max analysis, with the driver's own error on an ideal load |
+| 7       | each gate per pin, and the written cells |
+| 8       | the misses: cell, pin, gate, limit, measured figure and the design review's cause |
+| 9       | the Yosys map on the written library: pad cells, result, problems, note and cell counts |
+| 10      | the three-state check: the pad in its z state pulled to each rail |
 
 reports/clampcap_corners.txt is written by `make corners` from the records and
 proofs of the six corners and committed. Its sections are listed in the table
