@@ -10,6 +10,7 @@ import pandas as pd
 
 from clampcap.method import (charge, command_line, decks, kit, ramp, rawfile, records,
                              runner, staging, sweep)
+from clampcap.method import kit_header
 
 
 class CharacteriseError(RuntimeError):
@@ -55,6 +56,7 @@ def measure_deck(result, deck, pin, state, corner, thresholds):
 
 def characterise(corner, pins, jobs=None, netlist=None):
     """Ramp, summary and selection records of the pins; (..., wall seconds)."""
+    kit_header.read(corner)
     thresholds = sweep.slew_thresholds(corner)
     runs, slews, checks = [], {}, {}
     for pin in pins:

@@ -12,6 +12,7 @@ import pandas as pd
 
 from clampcap.method import (charge, command_line, decks, kit, ramp, rawfile, runner,
                              sweep)
+from clampcap.method import kit_header
 from clampcap.proofs import ac_bias, ac_compare, ac_diodes, ac_reference
 from clampcap.proofs.ac_compare import EDGES, WINDOW_PCT, AcCheckError
 
@@ -526,6 +527,7 @@ def ac_check(corner_name, records_dir=None, kinds=KINDS, repair=True, workers=No
                            f"got {', '.join(kinds) or 'none'}")
     workers = runner.worker_count(workers)
     corner = kit.corner(corner_name)
+    kit_header.read(corner)
     thresholds = sweep.slew_thresholds(corner)
     if tuple(thresholds) != WINDOW_PCT:
         raise AcCheckError(f"kit slew thresholds {thresholds} differ from the "

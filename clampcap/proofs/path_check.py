@@ -16,6 +16,7 @@ import pandas as pd
 
 from clampcap.liberty import reader
 from clampcap.method import charge, command_line, decks, kit, rawfile, runner
+from clampcap.method import kit_header
 from clampcap.method.records import read_frame
 
 GENERATOR          = "clampcap.proofs.path_check"
@@ -663,6 +664,7 @@ def path_rows(corner, targets, results):
 def path_check(corner, liberty_path, records, work_dir=None, netlist=None,
                pins_path=None, jobs=None):
     """Path check table of every core input pin in the records; no row if none."""
+    kit_header.read(corner)
     liberty_path    = Path(liberty_path)
     if not liberty_path.is_file():
         raise PathCheckError(f"pad Liberty {liberty_path} not found")

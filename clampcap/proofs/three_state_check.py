@@ -10,6 +10,7 @@ from pathlib import Path
 import pandas as pd
 
 from clampcap.method import command_line, decks, kit, rawfile, runner, staging
+from clampcap.method import kit_header
 
 CSV_NAME       = "three_state_check.csv"
 TEMPLATE       = "three_state.sp.in"
@@ -165,6 +166,7 @@ def measure_deck(result, deck, corner, resistor=RESISTOR_OHMS, limit=LIMIT_AMPER
 
 def three_state_check(corner, cells=None, jobs=None, netlist=None, pins_path=None):
     """Rows of every cell, c2p level and pad rail; (frame, wall seconds)."""
+    kit_header.read(corner)
     cells = select_cells(cells, pins_path)
     built = [three_state_deck(cell, corner, netlist) for cell in cells]
     start = time.monotonic()
