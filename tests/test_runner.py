@@ -2,9 +2,13 @@
 # test_runner.py             failure rules, cache and deck pool of the runner
 # ------------------------------------------------------------------------------
 
+import errno
 import os
 import re
 import shutil
+import signal
+import subprocess
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -362,6 +366,123 @@ def test_second_failure_names_the_deck(tmp_path):
     assert not (first.folder / "manifest.json").exists()
 
 
+# ---- cache writes ------------------------------------------------------------
+# An entry is copied into the cache's tmp/ and renamed into place; a write
+# that fails part way leaves neither an entry nor a temporary folder.
+
+def full_disk_after(count):
+    """copy_file that copies count files, then finds the disk full."""
+    copied = []
+
+    def copy(source, target):
+        if len(copied) == count:
+            raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC), str(target))
+        copied.append(Path(target).name)
+        shutil.copy2(source, target)
+    return copy, copied
+
+
+def entries(cache):
+    return sorted(path for path in cache.glob("??/*") if path.is_dir())
+
+
+@pytest.mark.parametrize("failure", ["first file", "third file", "manifest"])
+def test_write_failing_part_way_leaves_no_entry(tmp_path, monkeypatch, failure):
+    cache = tmp_path / "cache"
+    monkeypatch.setattr(runner, "RUN_DIR", tmp_path / "runs")
+    deck = diode_deck(repaired=True)
+    key = runner.cache_key(deck)
+    if failure == "manifest":
+        def write_manifest(folder, record):
+            (folder / "manifest.json").write_text('{"deck": ')
+            raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
+        monkeypatch.setattr(runner, "write_manifest", write_manifest)
+        copied = None
+    else:
+        copy, copied = full_disk_after(0 if failure == "first file" else 2)
+        monkeypatch.setattr(runner, "copy_file", copy)
+
+    with pytest.raises(runner.RunError) as caught:
+        runner.run(deck, cache_dir=cache)
+    message = str(caught.value)
+    assert "\n" not in message
+    assert message.startswith(f"deck {deck.name}: cache entry {cache / key[:2] / key} "
+                              "not written: No space left on device")
+    assert copied is None or len(copied) == (0 if failure == "first file" else 2)
+    assert entries(cache) == []
+    assert list((cache / runner.TEMPORARY).iterdir()) == []
+    # the run folder stays, as a failed run's does, with its log
+    assert caught.value.log.is_file() and caught.value.log.parent.parent == tmp_path / "runs"
+
+    monkeypatch.undo()
+    again = runner.run(deck, cache_dir=cache)
+    assert not again.cached and again.folder == cache / key[:2] / key
+    assert runner.read_entry(deck, again.folder)[1] is None
+    assert runner.run(deck, cache_dir=cache).cached
+    assert list((cache / runner.TEMPORARY).iterdir()) == []
+
+
+def test_entry_is_renamed_into_place_from_the_cache_tmp(tmp_path, monkeypatch):
+    cache = tmp_path / "cache"
+    monkeypatch.setattr(runner, "RUN_DIR", tmp_path / "runs")
+    renames = []
+    rename = os.rename
+
+    def noted(source, target):
+        renames.append((Path(source), Path(target)))
+        rename(source, target)
+    monkeypatch.setattr(runner.os, "rename", noted)
+    result = runner.run(diode_deck(repaired=True), cache_dir=cache)
+    assert renames == [(cache / runner.TEMPORARY / f"{result.key}.{os.getpid()}."
+                        f"{renames[0][0].name.split('.')[-1]}", result.folder)]
+    # the run folder is removed once its entry stands
+    assert list((tmp_path / "runs").iterdir()) == []
+
+
+def test_entry_run_again_by_force_is_replaced_whole(tmp_path):
+    cache = tmp_path / "cache"
+    deck = diode_deck(repaired=True)
+    first = runner.run(deck, cache_dir=cache)
+    (first.folder / "stale").write_text("left by the first run\n")
+    again = runner.run(deck, cache_dir=cache, force=True)
+    assert not again.cached and again.folder == first.folder
+    assert not (again.folder / "stale").exists()
+    assert runner.read_entry(deck, again.folder)[1] is None
+    assert list((cache / runner.TEMPORARY).iterdir()) == []
+
+
+def ended_pid():
+    process = subprocess.Popen([sys.executable, "-c", "pass"])
+    process.wait()
+    return process.pid
+
+
+def test_leftover_temporary_is_never_read_as_an_entry(tmp_path):
+    cache = tmp_path / "cache"
+    deck = diode_deck(repaired=True)
+    first = runner.run(deck, cache_dir=cache)
+    # a killed run's whole copy, and the entry gone
+    leftover = cache / runner.TEMPORARY / f"{first.key}.{ended_pid()}.1"
+    shutil.copytree(first.folder, leftover)
+    shutil.rmtree(first.folder)
+    again = runner.run(deck, cache_dir=cache)
+    assert not again.cached and again.folder == first.folder
+    assert leftover.is_dir()
+
+
+def test_pool_removes_temporaries_of_ended_processes_only(tmp_path):
+    cache = tmp_path / "cache"
+    folder = cache / runner.TEMPORARY
+    ended = folder / f"{'a' * 64}.{ended_pid()}.3"
+    mine  = folder / f"{'b' * 64}.{os.getpid()}.4"
+    other = folder / "notes"
+    for path in (ended, mine, other):
+        path.mkdir(parents=True)
+    runner.run_decks([], workers=1, progress=runner.Progress("pool", 0, print),
+                     cache_dir=cache)
+    assert sorted(folder.iterdir()) == sorted([mine, other])
+
+
 # ---- checkout-free decks -----------------------------------------------------
 
 def test_deck_text_and_key_do_not_name_the_checkout(tmp_path):
@@ -437,7 +558,7 @@ def fake_runs(monkeypatch, behaviour=None):
     calls, lock = [], threading.Lock()
     behaviour = behaviour or {}
 
-    def run(deck, check=None, force=False, cache_dir=None):
+    def run(deck, check=None, force=False, cache_dir=None, live=None):
         with lock:
             calls.append((deck.name, check, force, cache_dir))
         action = behaviour.get(deck.name)
@@ -605,6 +726,177 @@ def test_worker_count_of_one_and_of_none():
     assert runner.worker_count(1) == 1
     assert runner.worker_count(None) == len(os.sched_getaffinity(0))
     assert runner.worker_count() == len(os.sched_getaffinity(0))
+
+
+# ---- interruption ------------------------------------------------------------
+# SIGINT reaches the pool as KeyboardInterrupt in the main thread. Each fake
+# deck starts a process that only a kill ends, in a run folder of its own.
+
+SLEEPER = [sys.executable, "-c", "import time; time.sleep(120)"]
+
+
+def test_stopped_runs_start_no_process_and_lose_their_folders(tmp_path):
+    live = runner.LiveRuns()
+    folders = [tmp_path / name for name in ("one", "two")]
+    for folder in folders:
+        folder.mkdir()
+        live.add(folder)
+    process = live.start(pool_deck("one"), folders[0], SLEEPER)
+    live.stop()
+    assert process.wait() == -signal.SIGKILL
+    with pytest.raises(runner.RunError, match="interrupted before ngspice started"):
+        live.start(pool_deck("two"), folders[1], SLEEPER)
+    assert live.remove_unfinished() == 2
+    assert not any(folder.exists() for folder in folders)
+
+
+def test_stopped_run_stores_no_entry(tmp_path):
+    cache = tmp_path / "cache"
+    live = runner.LiveRuns()
+    live.stop()
+    deck = diode_deck(repaired=True)
+    with pytest.raises(runner.RunError, match="interrupted before ngspice started"):
+        runner.run(deck, cache_dir=cache, live=live)
+    assert live.remove_unfinished() == 1
+    assert entries(cache) == []
+
+
+def test_run_stopped_after_ngspice_stores_no_entry(tmp_path):
+    # the stop comes while the deck's check runs, after ngspice has finished
+    cache = tmp_path / "cache"
+    live = runner.LiveRuns()
+
+    def stop(deck, folder):
+        live.stop()
+
+    with pytest.raises(runner.RunError, match="interrupted before its cache entry"):
+        runner.run(diode_deck(repaired=True), check=stop, cache_dir=cache, live=live)
+    assert entries(cache) == []
+    assert list((cache / runner.TEMPORARY).iterdir()) == []
+    assert live.remove_unfinished() == 1
+
+
+def test_ngspice_ended_by_sigint_leaves_an_unfinished_run(tmp_path, monkeypatch):
+    # a terminal's Ctrl-C reaches ngspice as well as the pool
+    real = shutil.which("ngspice")
+    stand_in = tmp_path / "bin" / "ngspice"
+    stand_in.parent.mkdir()
+    stand_in.write_text(f"""#!{sys.executable}
+import os, signal, sys
+if sys.argv[1:] == ["-v"]:
+    os.execv({real!r}, [{real!r}, "-v"])
+signal.signal(signal.SIGINT, signal.SIG_DFL)
+os.kill(os.getpid(), signal.SIGINT)
+""")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stand_in.parent}:{os.environ['PATH']}")
+    monkeypatch.setattr(runner, "RUN_DIR", tmp_path / "runs")
+    live = runner.LiveRuns()
+    with pytest.raises(runner.RunError, match="ngspice ended by SIGINT") as caught:
+        runner.run(diode_deck(repaired=True), cache_dir=tmp_path / "cache", live=live)
+    assert caught.value.interrupted
+    # still noted as unfinished, so the pool's stop removes it
+    assert live.remove_unfinished() == 1
+    assert list((tmp_path / "runs").iterdir()) == []
+    assert entries(tmp_path / "cache") == []
+
+
+def interrupt_when(*events):
+    """A thread that sends SIGINT to this process once every event is set."""
+    def send():
+        if all(event.wait(30) for event in events):
+            os.kill(os.getpid(), signal.SIGINT)
+    return threading.Thread(target=send)
+
+
+def sleeping_runs(monkeypatch, tmp_path, sleepers):
+    """runner.run replaced: sleepers sleep in a folder of their own until killed.
+
+    running is set once every sleeper's process has started.
+    """
+    running, calls, processes = threading.Event(), [], []
+
+    def run(deck, check=None, force=False, cache_dir=None, live=None):
+        calls.append(deck.name)
+        if deck.name not in sleepers:
+            return pool_result(deck)
+        folder = tmp_path / deck.name
+        folder.mkdir()
+        live.add(folder)
+        process = live.start(deck, folder, SLEEPER)
+        processes.append(process)
+        if len(processes) == len(sleepers):
+            running.set()
+        process.wait()
+        raise runner.RunError(deck.name, f"exit code {process.returncode}")
+
+    monkeypatch.setattr(runner, "run", run)
+    return running, calls, processes
+
+
+def test_sigint_kills_the_live_runs_and_removes_their_folders(monkeypatch, tmp_path):
+    running, calls, processes = sleeping_runs(monkeypatch, tmp_path, {"deck_a", "deck_b"})
+
+    # SIGINT once both workers sleep; deck_c and deck_d wait in the queue
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    sender = interrupt_when(running)
+    sender.start()
+    try:
+        with pytest.raises(runner.Interrupted) as caught:
+            runner.run_decks([pool_deck(name) for name in
+                              ("deck_a", "deck_b", "deck_c", "deck_d")], workers=2,
+                             progress=runner.Progress("pool", 4, print))
+    finally:
+        sender.join()
+        signal.signal(signal.SIGINT, previous)
+    assert caught.value.removed == 2
+    assert sorted(calls) == ["deck_a", "deck_b"]
+    assert [process.returncode for process in processes] == [-signal.SIGKILL] * 2
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_sigint_while_a_failed_pool_waits_for_its_runs(monkeypatch, tmp_path):
+    # deck_a fails; the pool waits for deck_b, which only a kill ends
+    running, calls, processes = sleeping_runs(monkeypatch, tmp_path, {"deck_b"})
+    real_run = runner.run
+
+    def run(deck, *arguments, **options):
+        if deck.name == "deck_a":
+            assert running.wait(30), "deck_b never started"
+            raise runner.RunError(deck.name, "planted failure")
+        return real_run(deck, *arguments, **options)
+
+    monkeypatch.setattr(runner, "run", run)
+    WatchedPool.shut = threading.Event()
+    monkeypatch.setattr(runner, "ThreadPoolExecutor", WatchedPool)
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    sender = interrupt_when(WatchedPool.shut)
+    sender.start()
+    try:
+        with pytest.raises(runner.Interrupted) as caught:
+            runner.run_decks([pool_deck("deck_a"), pool_deck("deck_b")], workers=2,
+                             progress=runner.Progress("pool", 2, print))
+    finally:
+        sender.join()
+        signal.signal(signal.SIGINT, previous)
+    assert caught.value.removed == 1
+    assert [process.returncode for process in processes] == [-signal.SIGKILL]
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_interrupt_outside_a_pool_removes_the_run_folder(monkeypatch, tmp_path):
+    monkeypatch.setattr(runner, "RUN_DIR", tmp_path / "runs")
+    started = []
+
+    def start(self, deck, folder, command, **options):
+        started.append(folder)
+        raise KeyboardInterrupt
+    monkeypatch.setattr(runner.LiveRuns, "start", start)
+    with pytest.raises(runner.Interrupted) as caught:
+        runner.run(diode_deck(repaired=True), cache_dir=tmp_path / "cache")
+    assert caught.value.removed == 1 and len(started) == 1
+    assert list((tmp_path / "runs").iterdir()) == []
+    assert entries(tmp_path / "cache") == []
 
 
 # ---- progress ----------------------------------------------------------------

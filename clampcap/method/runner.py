@@ -8,6 +8,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import threading
@@ -23,6 +24,8 @@ BUILD_DIR  = kit.build_dir()
 CACHE_DIR  = BUILD_DIR / "cache"
 RUN_DIR    = BUILD_DIR / "runs"
 RUN_LIMIT  = 900            # seconds; a guard against a hung process only
+TEMPORARY  = "tmp"          # entries being written, inside the cache
+REJECTED   = "rejected"     # entries that failed their check
 
 # convergence: a failure of this deck's operating point or time step at its
 # corner, not of the set-up
@@ -46,12 +49,21 @@ OSDI_PATTERN = re.compile(r"^[ \t]*osdi[ \t]+(\"[^\"]+\"|'[^']+'|\S+)", re.I | r
 
 
 class RunError(RuntimeError):
-    def __init__(self, deck, reason, log=None, convergence=False):
+    def __init__(self, deck, reason, log=None, convergence=False, interrupted=False):
         self.deck, self.reason, self.log = deck, reason, log
         self.convergence = convergence
+        self.interrupted = interrupted      # ngspice ended by SIGINT
         where = f" (log {log})" if log else ""
         deck_name = f"deck {deck}: " if deck else ""
         super().__init__(f"{deck_name}{reason}{where}")
+
+
+class Interrupted(KeyboardInterrupt):
+    """SIGINT during a pool, once its unfinished run folders are removed."""
+
+    def __init__(self, removed):
+        self.removed = removed
+        super().__init__(f"interrupted; {removed} unfinished run folders removed")
 
 
 @dataclass
@@ -257,6 +269,52 @@ def check_output(deck, output, path):
     return points
 
 
+# ---- live runs ---------------------------------------------------------------
+# A pool notes each run folder and ngspice process until its deck has finished
+# or failed. An interrupt stops the pool: no process starts and no entry is
+# stored after it, the live processes are killed, and the folders still noted
+# are the unfinished ones.
+
+class LiveRuns:
+    """Run folders and ngspice processes of the decks not yet finished."""
+
+    def __init__(self):
+        self.lock    = threading.RLock()
+        self.stopped = False
+        self.folders = {}                    # run folder: process or None
+
+    def add(self, folder):
+        with self.lock:
+            self.folders[folder] = None
+
+    def start(self, deck, folder, command, **options):
+        with self.lock:
+            if self.stopped:
+                raise RunError(deck.name, "interrupted before ngspice started")
+            process = subprocess.Popen(command, **options)
+            self.folders[folder] = process
+            return process
+
+    def finish(self, folder):
+        with self.lock:
+            self.folders.pop(folder, None)
+
+    def stop(self):
+        """No new process or entry; every live process killed."""
+        with self.lock:
+            self.stopped = True
+            processes = [process for process in self.folders.values() if process]
+        for process in processes:
+            process.kill()
+
+    def remove_unfinished(self):
+        with self.lock:
+            folders, self.folders = list(self.folders), {}
+        for folder in folders:
+            shutil.rmtree(folder, ignore_errors=True)
+        return len(folders)
+
+
 # ---- one run -----------------------------------------------------------------
 
 _counter_lock = threading.Lock()
@@ -277,10 +335,11 @@ def _run_folder(name):
     return folder
 
 
-def execute(deck, folder, files=None):
+def execute(deck, folder, files=None, live=None):
     """Run a deck in its folder under the log and output rules."""
     folder = Path(folder)
-    files = loaded_files(deck) if files is None else files
+    live   = live or LiveRuns()
+    files  = loaded_files(deck) if files is None else files
     (folder / "deck.sp").write_text(deck.text)
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")
     for name, source in deck.files.items():
@@ -288,18 +347,29 @@ def execute(deck, folder, files=None):
     log_path = folder / "ngspice.log"
     start = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                env=kit.ngspice_env(), capture_output=True,
-                                text=True, timeout=RUN_LIMIT)
+        process = live.start(deck, folder, ["ngspice", "-b", "deck.sp"], cwd=folder,
+                             env=kit.ngspice_env(), stdout=subprocess.PIPE,
+                             stderr=subprocess.PIPE, text=True)
     except FileNotFoundError:
         raise RunError(deck.name, "ngspice is not on PATH") from None
+    try:
+        stdout, stderr = process.communicate(timeout=RUN_LIMIT)
     except subprocess.TimeoutExpired:
+        process.kill()
+        process.communicate()
         raise RunError(deck.name, f"no exit after {RUN_LIMIT} s", log_path) from None
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
     seconds = time.monotonic() - start
-    log_path.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RunError(deck.name, f"exit code {result.returncode}", log_path)
-    check_log(deck, result.stdout + result.stderr, log_path, kit_diode_tt(files))
+    log_path.write_text(stdout + stderr)
+    # a terminal's Ctrl-C reaches ngspice too, which ends at once
+    if process.returncode == -signal.SIGINT:
+        raise RunError(deck.name, "ngspice ended by SIGINT", log_path, interrupted=True)
+    if process.returncode != 0:
+        raise RunError(deck.name, f"exit code {process.returncode}", log_path)
+    check_log(deck, stdout + stderr, log_path, kit_diode_tt(files))
     points = {output.raw: check_output(deck, output, folder / output.raw)
               for output in deck.outputs}
     return points, seconds
@@ -344,16 +414,101 @@ def read_entry(deck, entry):
 
 
 def set_aside(entry, cache_dir):
-    folder = Path(cache_dir) / "rejected"
+    folder = Path(cache_dir) / REJECTED
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / f"{entry.name}.{os.getpid()}.{_number()}"
     shutil.move(str(entry), target)
     return target
 
 
-def run(deck, check=None, force=False, cache_dir=None):
+# ---- cache writes ------------------------------------------------------------
+# An entry is written in a temporary folder of the cache's own tmp/, checked,
+# and renamed into place, so a full disk or a killed run leaves no half-written
+# entry. A temporary folder is named KEY.PID.N and is never read as an entry;
+# one whose process has ended is removed by the next pool.
+
+def copy_file(source, target):
+    shutil.copy2(source, target)
+
+
+def write_manifest(folder, record):
+    (folder / "manifest.json").write_text(json.dumps(record, indent=1))
+
+
+def copy_folder(source, target):
+    target.mkdir()
+    for path in sorted(source.iterdir()):
+        if path.is_dir():
+            copy_folder(path, target / path.name)
+        else:
+            copy_file(path, target / path.name)
+
+
+def temporary_folder(cache_dir, key):
+    folder = Path(cache_dir) / TEMPORARY
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder / f"{key}.{os.getpid()}.{_number()}"
+
+
+def process_alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def clean_temporaries(cache_dir=None):
+    """Remove the temporary folders of ended processes; their count."""
+    folder  = Path(cache_dir or CACHE_DIR) / TEMPORARY
+    removed = 0
+    for path in sorted(folder.glob("*.*.*")) if folder.is_dir() else ():
+        parts = path.name.split(".")
+        if len(parts) != 3 or not parts[1].isdigit():
+            continue
+        if not process_alive(int(parts[1])):
+            shutil.rmtree(path, ignore_errors=True)
+            removed += 1
+    return removed
+
+
+def store(deck, folder, entry, record, cache_dir, live):
+    """Copy a finished run folder into the cache at entry, whole or not at all."""
+    temporary = replaced = None
+    try:
+        temporary = temporary_folder(cache_dir, entry.name)
+        copy_folder(folder, temporary)
+        write_manifest(temporary, record)
+        _, fault = read_entry(deck, temporary)
+        if fault is not None:
+            raise RunError(deck.name, f"cache entry written in {temporary}: {fault}")
+        entry.parent.mkdir(parents=True, exist_ok=True)
+        with live.lock:
+            if live.stopped:
+                raise RunError(deck.name, "interrupted before its cache entry was stored")
+            # an entry run again by force, or one written meanwhile by another run
+            if entry.exists():
+                replaced = temporary_folder(cache_dir, entry.name)
+                os.rename(entry, replaced)
+            os.rename(temporary, entry)
+            live.finish(folder)
+    except OSError as error:
+        raise RunError(deck.name, f"cache entry {entry} not written: "
+                                  f"{error.strerror or error}",
+                       folder / "ngspice.log") from None
+    finally:
+        for path in (temporary, replaced):
+            if path is not None and path.exists():
+                shutil.rmtree(path, ignore_errors=True)
+    shutil.rmtree(folder, ignore_errors=True)
+
+
+def run(deck, check=None, force=False, cache_dir=None, live=None):
     """Run one deck, or return its checked cache entry."""
     cache_dir = Path(cache_dir or CACHE_DIR)
+    live  = live or LiveRuns()
     files = deck_files(deck)
     check_deck(deck, [path for _, path in files])
     key = cache_key(deck, files)
@@ -368,17 +523,23 @@ def run(deck, check=None, force=False, cache_dir=None):
               f"{target}, running the deck again", file=sys.stderr)
 
     folder = _run_folder(deck.name)
-    points, seconds = execute(deck, folder, [path for _, path in files])
-    if check is not None:
-        check(deck, folder)
-    record = dict(deck=deck.name, points=points, seconds=seconds,
-                  files=manifest_files(deck, folder))
-    (folder / "manifest.json").write_text(json.dumps(record, indent=1))
-
-    entry.parent.mkdir(parents=True, exist_ok=True)
-    if entry.exists():
-        shutil.rmtree(entry)
-    shutil.move(str(folder), entry)
+    live.add(folder)
+    try:
+        points, seconds = execute(deck, folder, [path for _, path in files], live)
+        if check is not None:
+            check(deck, folder)
+        record = dict(deck=deck.name, points=points, seconds=seconds,
+                      files=manifest_files(deck, folder))
+        store(deck, folder, entry, record, cache_dir, live)
+    except KeyboardInterrupt:
+        # a run outside a pool, interrupted in this thread
+        live.stop()
+        raise Interrupted(live.remove_unfinished()) from None
+    except BaseException as error:
+        # a failed run keeps its folder and log; a stopped one is unfinished
+        if not (live.stopped or getattr(error, "interrupted", False)):
+            live.finish(folder)
+        raise
     return RunResult(deck.name, key, entry, points, cached=False, seconds=seconds)
 
 
@@ -433,6 +594,19 @@ def _check_of(check, deck):
     return check
 
 
+def _stop(executor, live):
+    """Kill the live runs, cancel the rest; the unfinished folders removed."""
+    main = threading.current_thread() is threading.main_thread()
+    previous = signal.signal(signal.SIGINT, signal.SIG_IGN) if main else None
+    try:
+        live.stop()
+        executor.shutdown(wait=True, cancel_futures=True)
+        return live.remove_unfinished()
+    finally:
+        if main:
+            signal.signal(signal.SIGINT, previous)
+
+
 def run_decks(decks, workers=None, check=None, progress=None, stop_on_failure=True,
               force=False, cache_dir=None):
     """Every deck on one thread pool, one thread a run; {deck name: result}.
@@ -441,7 +615,8 @@ def run_decks(decks, workers=None, check=None, progress=None, stop_on_failure=Tr
     every deck, or a table of them by deck name. progress is a tool name or a
     Progress that other calls share. With stop_on_failure the first failed
     run cancels the decks not yet started and raises; without it every deck
-    runs, and a failed deck's entry is its RunError.
+    runs, and a failed deck's entry is its RunError. SIGINT kills the live
+    runs, removes their folders and raises Interrupted.
     """
     decks = list(decks)
     workers = worker_count(workers)
@@ -451,11 +626,13 @@ def run_decks(decks, workers=None, check=None, progress=None, stop_on_failure=Tr
         raise RunError(twice[0], "the deck stands twice in one pool")
     if not isinstance(progress, Progress):
         progress = Progress(progress or "runner", len(decks))
+    clean_temporaries(cache_dir)
     results = {}
+    live = LiveRuns()
     executor = ThreadPoolExecutor(max_workers=workers)
     try:
         pending = {executor.submit(run, deck, _check_of(check, deck), force=force,
-                                   cache_dir=cache_dir): deck
+                                   cache_dir=cache_dir, live=live): deck
                    for deck in decks}
         while pending:
             done = wait(list(pending), return_when=FIRST_COMPLETED).done
@@ -470,8 +647,14 @@ def run_decks(decks, workers=None, check=None, progress=None, stop_on_failure=Tr
                     progress.failed(deck.name, " ".join(error.reason.split()))
                     continue
                 progress.finished(results[deck.name])
+    except KeyboardInterrupt:
+        raise Interrupted(_stop(executor, live)) from None
     finally:
-        executor.shutdown(wait=True, cancel_futures=True)
+        # after a failure the decks already running finish, unless interrupted
+        try:
+            executor.shutdown(wait=True, cancel_futures=True)
+        except KeyboardInterrupt:
+            raise Interrupted(_stop(executor, live)) from None
     return results
 
 
