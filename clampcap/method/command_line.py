@@ -9,6 +9,8 @@ from pathlib import Path
 
 from clampcap.method import kit
 
+INTERRUPTED = 130               # 128 + SIGINT, as a shell reports it
+
 
 class CommandLineError(kit.KitError):
     pass
@@ -18,6 +20,22 @@ class Parser(argparse.ArgumentParser):
     # main prints the one line; argparse would add its usage and exit
     def error(self, message):
         raise CommandLineError(message)
+
+
+def exit_status(main, tool):
+    """main's exit status; SIGINT ends in one stderr line and status 130.
+
+    The pool has removed the run folders of its unfinished decks by then and
+    stored no entry after the signal, so the cache holds finished runs only.
+    """
+    try:
+        return main()
+    except KeyboardInterrupt as interrupt:
+        removed = getattr(interrupt, "removed", 0)
+        folders = "run folder" if removed == 1 else "run folders"
+        print(f"{tool}: interrupted; {removed} unfinished {folders} removed, "
+              "the cache untouched", file=sys.stderr)
+        return INTERRUPTED
 
 
 def parse(parser, argv, tool):
