@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pandas as pd
 
-from clampcap.method import (charge, command_line, decks, kit, manifest, ramp, rawfile,
-                             records, runner, staging, sweep)
+from clampcap.method import (charge, command_line, decks, kit, kit_header, manifest, ramp,
+                             rawfile, records, runner, staging, sweep)
 
 
 class CharacteriseError(RuntimeError):
@@ -55,6 +55,7 @@ def measure_deck(result, deck, pin, state, corner, thresholds):
 
 def characterise(corner, pins, jobs=None, netlist=None):
     """Ramp, summary and selection records of the pins; (..., wall seconds)."""
+    kit_header.read(corner)
     thresholds = sweep.slew_thresholds(corner)
     runs, slews, checks = [], {}, {}
     for pin in pins:
@@ -121,4 +122,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command_line.exit_status(main, "characterise"))

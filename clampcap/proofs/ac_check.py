@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from clampcap.method import (charge, command_line, decks, kit, manifest, ramp, rawfile,
-                             records, runner, sweep)
+from clampcap.method import (charge, command_line, decks, kit, kit_header, manifest, ramp,
+                             rawfile, records, runner, sweep)
 from clampcap.proofs import ac_bias, ac_compare, ac_diodes, ac_reference
 from clampcap.proofs.ac_compare import EDGES, WINDOW_PCT, AcCheckError
 
@@ -551,6 +551,7 @@ def ac_check(corner_name, records_dir=None, kinds=KINDS, repair=True, workers=No
                            f"got {', '.join(kinds) or 'none'}")
     workers = runner.worker_count(workers)
     corner = kit.corner(corner_name)
+    kit_header.read(corner)
     thresholds = sweep.slew_thresholds(corner)
     if tuple(thresholds) != WINDOW_PCT:
         raise AcCheckError(f"kit slew thresholds {thresholds} differ from the "
@@ -659,4 +660,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command_line.exit_status(main, "ac_check"))

@@ -15,8 +15,8 @@ import numpy as np
 import pandas as pd
 
 from clampcap.liberty import reader
-from clampcap.method import (charge, command_line, decks, kit, manifest, rawfile, records,
-                             runner)
+from clampcap.method import (charge, command_line, decks, kit, kit_header, manifest,
+                             rawfile, records, runner)
 from clampcap.method.records import read_frame
 
 GENERATOR          = "clampcap.proofs.path_check"
@@ -677,6 +677,7 @@ def path_rows(corner, targets, results):
 def path_check(corner, liberty_path, records, work_dir=None, netlist=None,
                pins_path=None, jobs=None):
     """Path check table of every core input pin in the records; no row if none."""
+    kit_header.read(corner)
     liberty_path    = Path(liberty_path)
     if not liberty_path.is_file():
         raise PathCheckError(f"pad Liberty {liberty_path} not found")
@@ -758,4 +759,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command_line.exit_status(main, "path_check"))

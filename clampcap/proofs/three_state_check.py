@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pandas as pd
 
-from clampcap.method import command_line, decks, kit, manifest, rawfile, runner, staging
+from clampcap.method import (command_line, decks, kit, kit_header, manifest, rawfile,
+                             runner, staging)
 
 STAGE          = "three_state_check"
 CSV_NAME       = "three_state_check.csv"
@@ -166,6 +167,7 @@ def measure_deck(result, deck, corner, resistor=RESISTOR_OHMS, limit=LIMIT_AMPER
 
 def three_state_check(corner, cells=None, jobs=None, netlist=None, pins_path=None):
     """Rows of every cell, c2p level and pad rail; (frame, wall seconds)."""
+    kit_header.read(corner)
     cells = select_cells(cells, pins_path)
     built = [three_state_deck(cell, corner, netlist) for cell in cells]
     start = time.monotonic()
@@ -237,4 +239,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command_line.exit_status(main, TOOL))
