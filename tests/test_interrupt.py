@@ -156,12 +156,12 @@ def test_sigint_during_characterisation(tmp_path, send):
     assert list((build / "cache" / runner.TEMPORARY).glob("*")) == []
 
 
-@pytest.mark.xfail(strict=True, reason="only SIGINT stops the pool: after SIGTERM the "
-                                       "live runs outlive the command and their run "
-                                       "folders stay")
 def test_sigterm_during_characterisation_leaves_no_run(tmp_path):
-    status, _, _, left = interrupted_characterisation(
+    status, _, err, left = interrupted_characterisation(
         tmp_path, lambda pid: os.kill(pid, signal.SIGTERM))
+    assert status == 143
+    assert err.splitlines() == ["characterise: terminated; 2 unfinished run folders "
+                                "removed, the cache untouched"]
     assert left == []
     assert list((tmp_path / "build" / "runs").iterdir()) == []
 

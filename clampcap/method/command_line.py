@@ -4,12 +4,14 @@
 
 import argparse
 import os
+import signal
 import sys
 from pathlib import Path
 
 from clampcap.method import kit
 
 INTERRUPTED = 130               # 128 + SIGINT, as a shell reports it
+TERMINATED  = 143               # 128 + SIGTERM
 
 
 class CommandLineError(kit.KitError):
@@ -23,19 +25,30 @@ class Parser(argparse.ArgumentParser):
 
 
 def exit_status(main, tool):
-    """main's exit status; SIGINT ends in one stderr line and status 130.
+    """main's exit status; SIGINT or SIGTERM ends in one stderr line, 130 or 143.
 
-    The pool has removed the run folders of its unfinished decks by then and
-    stored no entry after the signal, so the cache holds finished runs only.
+    SIGTERM takes SIGINT's way out of the pool. The pool has removed the run
+    folders of its unfinished decks by then and stored no entry after the
+    signal, so the cache holds finished runs only.
     """
+    received = []
+
+    def terminate(signum, frame):
+        received.append(signum)
+        raise KeyboardInterrupt
+
+    previous = signal.signal(signal.SIGTERM, terminate)
     try:
         return main()
     except KeyboardInterrupt as interrupt:
         removed = getattr(interrupt, "removed", 0)
         folders = "run folder" if removed == 1 else "run folders"
-        print(f"{tool}: interrupted; {removed} unfinished {folders} removed, "
+        what = "terminated" if received else "interrupted"
+        print(f"{tool}: {what}; {removed} unfinished {folders} removed, "
               "the cache untouched", file=sys.stderr)
-        return INTERRUPTED
+        return TERMINATED if received else INTERRUPTED
+    finally:
+        signal.signal(signal.SIGTERM, previous)
 
 
 def parse(parser, argv, tool):
