@@ -5,9 +5,11 @@
 # would: the manifest then matches, so the reader's own checks are what the
 # test reaches.
 
+import shutil
+import tempfile
 from pathlib import Path
 
-from clampcap.method import manifest
+from clampcap.method import kit, manifest
 
 # record name       stage
 STAGES = {
@@ -44,3 +46,11 @@ def seal_folder(folder):
     """Every record of a folder under its stage's manifest."""
     seal(*[path for path in sorted(Path(folder).iterdir())
            if path.name in STAGES])
+
+
+def sealed_copy(*paths):
+    """Copies of case records in a folder of the test build, sealed."""
+    folder = Path(tempfile.mkdtemp(prefix="sealed-", dir=kit.build_dir()))
+    copies = [Path(shutil.copy(path, folder)) for path in paths]
+    seal(*copies)
+    return copies

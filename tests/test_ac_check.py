@@ -20,6 +20,7 @@ import pytest
 from scipy.interpolate import PchipInterpolator
 
 from command_line import one_line_error
+from sealed import seal
 from clampcap.method import characterise, decks, kit, ramp, rawfile, runner, sweep
 from clampcap.method.charge import ramp_charge
 from clampcap.proofs import ac_bias, ac_check, ac_compare, ac_diodes, ac_reference
@@ -855,7 +856,8 @@ def test_rows_that_never_ran_write_cleanly(tmp_path, capsys):
                           error_pct=-2.0 / 110.0 * 100.0, limit_ff=10.0,
                           **RAMP_FIGURES, **DIODE_FIGURES))
     frame = pd.DataFrame(ac_compare.check_rows(rows, entry), columns=list(ac_compare.COLUMNS))
-    path = ac_check.write_csv(CORNER, frame, tmp_path)
+    path = ac_check.write_csv(CORNER, frame, tmp_path,
+                              records_dir(tmp_path / "records", "ramps_stale.csv"))
     written = pd.read_csv(path, dtype={"ramp_hash": str})
     assert list(written["passes"]) == [False, False, True]
     assert written["error_ff"].isna().sum() == 2
@@ -869,8 +871,9 @@ def test_rows_that_never_ran_write_cleanly(tmp_path, capsys):
 
 def records_dir(tmp_path, case):
     folder = tmp_path / CORNER
-    folder.mkdir()
+    folder.mkdir(parents=True)
     shutil.copy(CASES / case, folder / "ramps.csv")
+    seal(folder / "ramps.csv")
     return tmp_path
 
 
@@ -891,16 +894,15 @@ def test_records_of_another_corner_fail(tmp_path):
         folder = tmp_path / "typ_1p5V_3p3V_25C"
         folder.mkdir()
         shutil.copy(CASES / "ramps_stale.csv", folder / "ramps.csv")
+        seal(folder / "ramps.csv")
         ac_check.read_records("typ_1p5V_3p3V_25C", tmp_path)
 
 
 @pytest.fixture(scope="module")
 def case_records(tmp_path_factory):
     def load(case):
-        root = tmp_path_factory.mktemp("records")
-        (root / CORNER).mkdir()
-        shutil.copy(CASES / case, root / CORNER / "ramps.csv")
-        return ac_check.read_records(CORNER, root)
+        return ac_check.read_records(CORNER, records_dir(tmp_path_factory.mktemp("records"),
+                                                        case))
     return load
 
 
@@ -1093,6 +1095,7 @@ def test_cli_missing_records_folder(tmp_path, capsys):
 def test_cli_unreadable_records(tmp_path, capsys):
     (tmp_path / CORNER).mkdir()
     (tmp_path / CORNER / "ramps.csv").write_bytes(b"corner,cell\n\xff\xfe\x80,\x81\n")
+    seal(tmp_path / CORNER / "ramps.csv")
     code = ac_check.main(["--corner", CORNER, "--records", str(tmp_path),
                           "--proofs", str(tmp_path / "proofs")])
     assert "cannot be read" in one_line_error(capsys, code)

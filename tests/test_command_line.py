@@ -10,6 +10,7 @@ import sys
 import pytest
 
 from clampcap.method import characterise, kit, runner
+from sealed import seal
 
 CORNER = kit.DEFAULT_CORNER
 
@@ -89,6 +90,7 @@ def test_writer_checks_the_records_beside_the_summary(tmp_path):
     summary.parent.mkdir(parents=True)
     summary.write_text((kit.ROOT / "tests" / "cases" / "liberty_writer" / "summary.csv")
                        .read_text())
+    seal(summary)
     line = one_line(command("liberty_writer", "cell", "--corner", CORNER, "--cell",
                             "sg13g2_IOPadIn", "--records", tmp_path / "records", "--out",
                             tmp_path / "x.cell"))

@@ -8,6 +8,7 @@ import pytest
 from command_line import one_line_error
 from clampcap.method import kit, records, sweep
 from clampcap.verdict import corners, pending
+from sealed import seal, seal_folder
 from test_records import PINS, SLEWS, ramp_rows
 
 # Records and proofs are made up, one set a corner, with values that differ
@@ -52,8 +53,8 @@ def corner_run(folder, name):
     pd.DataFrame([dict(cell=c, pin=p, gate="path_check",
                        passes=not (shift and p == "c2p"), figure="x", limit="10 %")
                   for c, p, _ in pins]).to_csv(proofs / "gates.csv", index=False)
-    written = [c for c, p, _ in pins if not (shift and p == "c2p")]
-    (proofs / "written_cells.txt").write_text("".join(f"{c}\n" for c in written))
+    seal_folder(out)
+    seal_folder(proofs)
     return folder / "records", folder / "proofs"
 
 
@@ -100,10 +101,11 @@ def test_an_unbuilt_corner_fails(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["kit_values.csv", "kit_median.csv", "path_check.csv",
-                                  "ac_check.csv", "gates.csv", "written_cells.txt"])
+                                  "ac_check.csv", "gates.csv"])
 def test_a_missing_proof_fails(tmp_path, name):
     record_dir, proof_dir = corner_run(tmp_path, TYPICAL)
     (proof_dir / TYPICAL / name).unlink()
+    seal(proof_dir / TYPICAL / name)
     with pytest.raises(corners.CornersError, match="missing"):
         corners.read_corners([TYPICAL], record_dir, proof_dir)
 
@@ -114,11 +116,13 @@ def test_garbled_values_fail(tmp_path):
     frame = pd.read_csv(path).astype({"shipped_ff": object})
     frame.loc[0, "shipped_ff"] = "abc"
     frame.to_csv(path, index=False)
+    seal(path)
     with pytest.raises(corners.CornersError, match="shipped_ff is 'abc' at row 2"):
         corners.read_corners([TYPICAL], record_dir, proof_dir)
     frame.loc[0, "shipped_ff"] = 42.0
     frame.to_csv(path, index=False)
     (proof_dir / TYPICAL / "gates.csv").write_text("cell,pin,passes\nx,y,maybe\n")
+    seal(path, proof_dir / TYPICAL / "gates.csv")
     with pytest.raises(corners.CornersError, match="passes column"):
         corners.read_corner(TYPICAL, record_dir, proof_dir)
 
@@ -129,6 +133,7 @@ def test_an_empty_proof_fails_naming_the_file(tmp_path, name):
     record_dir, proof_dir = corner_run(tmp_path, TYPICAL)
     path = proof_dir / TYPICAL / name
     path.write_text(path.read_text().splitlines()[0] + "\n")
+    seal(path)
     with pytest.raises(corners.CornersError, match=f"{TYPICAL} .* is empty: .*{name}"):
         corners.read_corners([TYPICAL], record_dir, proof_dir)
 
@@ -139,6 +144,7 @@ def test_a_doubled_row_fails(tmp_path, name):
     path = proof_dir / TYPICAL / name
     frame = pd.read_csv(path)
     pd.concat([frame, frame.iloc[[0]]]).to_csv(path, index=False)
+    seal(path)
     data = corners.read_corners([TYPICAL], record_dir, proof_dir)
     with pytest.raises(corners.CornersError, match="2 rows where one is allowed"):
         corners.build_report(data)

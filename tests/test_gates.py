@@ -7,13 +7,16 @@ import subprocess
 import pandas as pd
 import pytest
 
-from clampcap.method import kit
+from clampcap.method import kit, manifest, records
 from clampcap.liberty import writer as liberty_writer
+from clampcap.proofs import ac_bias, kit_median, path_check
 from clampcap.verdict import gates
+from sealed import seal, sealed_copy
 from test_report import corner_run
 
 CORNER = kit.DEFAULT_CORNER
 CASES  = kit.ROOT / "tests" / "cases" / "liberty_writer"
+BIASES = (12.5, 47.5, 82.5)         # %, the point comparisons of an edge
 
 
 def inputs(ac_pass=(True, True), median_pass=(True, True), path_pass=True):
@@ -137,7 +140,7 @@ def test_gate_errors_name_the_pin():
 
 
 def test_written_library_checked_against_the_gates(tmp_path):
-    summary = CASES / "summary.csv"
+    summary, = sealed_copy(CASES / "summary.csv")
     header = liberty_writer.write_header(CORNER, tmp_path / "header.lib")
     cells = [liberty_writer.write_cell(CORNER, c, summary, tmp_path / f"{c}.cell")
              for c in ("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA")]
@@ -174,12 +177,43 @@ def test_cause_named_per_gate_class_and_figure(gate, pin_class, figure, names):
 
 # ---- one corner's proofs -----------------------------------------------------
 
+def planned_run(folder, path_rows=True):
+    """The report's made-up corner with every proof row of each proof's plan.
+
+    Each .ac row stands for both edges, a point at each bias; each kit
+    comparison for every figure; each path row for both analyses and edges.
+    """
+    assert len(BIASES) == ac_bias.POINT_COUNT
+    record_dir, proof_dir = corner_run(folder, path_rows)
+    proofs = proof_dir / CORNER
+    ac = pd.read_csv(proofs / "ac_check.csv", keep_default_na=False)
+    pd.DataFrame([{**row, "edge": edge, "bias_pct": bias}
+                  for row in ac.to_dict("records") for edge in ("rise", "fall")
+                  for bias in (BIASES if row["kind"] == "point" else ("",))]) \
+        .to_csv(proofs / "ac_check.csv", index=False)
+    values = pd.read_csv(proofs / "kit_values.csv")
+    pd.DataFrame([{**row, "figure": figure} for row in values.to_dict("records")
+                  for figure, _, _ in kit_median.FIGURES]) \
+        .to_csv(proofs / "kit_values.csv", index=False)
+    path = pd.read_csv(proofs / "path_check.csv")
+    pd.DataFrame([{**row, "analysis": analysis, "edge": edge}
+                  for row in path.to_dict("records") for analysis in path_check.ANALYSES
+                  for edge in path_check.EDGES], columns=path.columns) \
+        .to_csv(proofs / "path_check.csv", index=False)
+    seal(*(proofs / name for name in ("ac_check.csv", "kit_values.csv", "path_check.csv")))
+    return record_dir, proof_dir
+
+
 def test_corner_run_writes_the_gates(tmp_path):
-    record_dir, proof_dir = corner_run(tmp_path)
+    record_dir, proof_dir = planned_run(tmp_path)
     _, gate_rows, written, misses, judged = gates.run_gates(CORNER, proof_dir, record_dir)
     assert written == ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"] and misses.empty
     assert judged == ["sg13g2_IOPadOut4mA/c2p"]
-    assert gates.read_written(proof_dir / CORNER, "written cell list") == written
+    # the written cells follow from the gates record under its manifest
+    frame, _ = records.read_frame(proof_dir / CORNER / gates.GATES_NAME, "gates record")
+    assert records.written_cells(frame) == written
+    assert manifest.owner(proof_dir / CORNER / gates.GATES_NAME) == \
+        manifest.manifest_path(proof_dir / CORNER, gates.STAGE)
 
 
 @pytest.mark.parametrize("name, what", [("ac_check.csv", ".ac check"),
@@ -187,8 +221,9 @@ def test_corner_run_writes_the_gates(tmp_path):
                                         ("kit_values.csv", "kit comparison"),
                                         ("path_check.csv", "path check")])
 def test_missing_proof_record_fails_naming_the_file(tmp_path, name, what):
-    record_dir, proof_dir = corner_run(tmp_path)
+    record_dir, proof_dir = planned_run(tmp_path)
     (proof_dir / CORNER / name).unlink()
+    seal(proof_dir / CORNER / name)
     with pytest.raises(gates.GateError, match=f"{what} missing: .*{name}"):
         gates.run_gates(CORNER, proof_dir, record_dir)
 
@@ -197,28 +232,108 @@ def test_missing_proof_record_fails_naming_the_file(tmp_path, name, what):
                                         ("kit_median.csv", "kit median"),
                                         ("kit_values.csv", "kit comparison")])
 def test_empty_proof_record_fails(tmp_path, name, what):
-    record_dir, proof_dir = corner_run(tmp_path)
+    record_dir, proof_dir = planned_run(tmp_path)
     path = proof_dir / CORNER / name
     path.write_text(path.read_text().splitlines()[0] + "\n")
+    seal(path)
     with pytest.raises(gates.GateError, match=f"{what} is empty: .*{name}"):
         gates.run_gates(CORNER, proof_dir, record_dir)
 
 
 def test_empty_record_folder_beside_full_proofs_fails(tmp_path):
-    record_dir, proof_dir = corner_run(tmp_path)
+    record_dir, proof_dir = planned_run(tmp_path)
     for path in (record_dir / CORNER).iterdir():
         path.unlink()
-    with pytest.raises(gates.GateError, match="selection record .*selection.csv not found"):
+    # the records' manifest goes with them, and is checked first
+    with pytest.raises(gates.GateError, match=f"manifest .*{CORNER}/characterise"
+                                              r"\.manifest\.json missing"):
         gates.run_gates(CORNER, proof_dir, record_dir)
 
 
 def test_empty_path_record_reaches_the_core_pin(tmp_path):
-    # an empty path record reads; the core pin then has no row
-    record_dir, proof_dir = corner_run(tmp_path, path_rows=False)
-    with pytest.raises(gates.GateError, match="sg13g2_IOPadOut4mA/c2p: no path check row"):
+    # an empty path record reads; the path check's plan then names the core pin
+    record_dir, proof_dir = planned_run(tmp_path, path_rows=False)
+    with pytest.raises(gates.GateError, match=r"sg13g2_IOPadOut4mA/c2p min rise: "
+                                              r"path_check.csv holds 0 row\(s\), the "
+                                              "proof's plan 1"):
         gates.run_gates(CORNER, proof_dir, record_dir)
 
 
-def test_missing_written_list_fails_naming_it(tmp_path):
-    with pytest.raises(gates.GateError, match="written cell list missing: .*written_cells"):
-        gates.read_written(tmp_path, "written cell list")
+# ---- rows against each proof's plan ------------------------------------------
+
+def edited(proofs, name, change):
+    """A proof record changed by hand, then sealed as its stage would."""
+    path = proofs / name
+    change(pd.read_csv(path, keep_default_na=False)).to_csv(path, index=False)
+    seal(path)
+
+
+def rows_of(frame, cell, kind, edge):
+    return (frame["cell"] == cell) & (frame["kind"] == kind) & (frame["edge"] == edge)
+
+
+def point_dropped(frame):
+    return frame.drop(index=frame.index[rows_of(frame, "sg13g2_IOPadIn", "point",
+                                                "fall")][:1])
+
+
+def window_doubled(frame):
+    return pd.concat([frame, frame[rows_of(frame, "sg13g2_IOPadOut4mA", "window", "rise")]])
+
+
+def foreign_cell(frame):
+    return pd.concat([frame, frame.iloc[[0]].assign(cell="sg13g2_IOPadOut16mA")])
+
+
+def bias_twice(frame):
+    return frame.assign(bias_pct=frame["bias_pct"].replace("82.5", "47.5"))
+
+
+def figure_dropped(frame):
+    return frame[~((frame["pin"] == "pad") & (frame["figure"] == "fall_range_max"))]
+
+
+def foreign_class(frame):
+    return pd.concat([frame, frame.iloc[[0]].assign(pin_class="core enable")])
+
+
+def path_doubled(frame):
+    return pd.concat([frame, frame.iloc[[-1]]])
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("ac_check.csv",   point_dropped,  r"sg13g2_IOPadIn/pad point fall: ac_check.csv "
+                                       r"holds 2 row\(s\), the proof's plan 3"),
+    ("ac_check.csv",   window_doubled, r"sg13g2_IOPadOut4mA/c2p window rise: ac_check.csv "
+                                       r"holds 2 row\(s\), the proof's plan 1"),
+    ("ac_check.csv",   foreign_cell,   "sg13g2_IOPadOut16mA/pad point rise: ac_check.csv "
+                                       "holds a row the proof's plan does not"),
+    ("ac_check.csv",   bias_twice,     "sg13g2_IOPadIn/pad point rise: ac_check.csv "
+                                       "holds a bias point twice"),
+    ("kit_values.csv", figure_dropped, r"sg13g2_IOPadIn/pad fall_range_max: "
+                                       r"kit_values.csv holds 0 row\(s\)"),
+    ("kit_median.csv", foreign_class,  "class core enable: kit_median.csv holds a row "
+                                       "the proof's plan does not"),
+    ("path_check.csv", path_doubled,   r"sg13g2_IOPadOut4mA/c2p max fall: path_check.csv "
+                                       r"holds 2 row\(s\), the proof's plan 1"),
+])
+def test_a_row_off_the_plan_fails_naming_the_pin(tmp_path, name, change, message):
+    record_dir, proof_dir = planned_run(tmp_path)
+    edited(proof_dir / CORNER, name, change)
+    with pytest.raises(gates.GateError, match=message):
+        gates.run_gates(CORNER, proof_dir, record_dir)
+
+
+def test_points_that_never_ran_stand_once_an_edge(tmp_path):
+    record_dir, proof_dir = planned_run(tmp_path)
+
+    def never_ran(frame):
+        points = rows_of(frame, "sg13g2_IOPadIn", "point", "rise")
+        single = frame[points].iloc[[0]].assign(bias_pct="", error_ff="", error_pct="",
+                                                passes=False)
+        return pd.concat([frame[~points], single])
+
+    edited(proof_dir / CORNER, "ac_check.csv", never_ran)
+    _, _, written, misses, _ = gates.run_gates(CORNER, proof_dir, record_dir)
+    assert written == ["sg13g2_IOPadOut4mA"]
+    assert list(zip(misses["cell"], misses["gate"])) == [("sg13g2_IOPadIn", "ac_check")]

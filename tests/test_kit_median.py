@@ -6,6 +6,7 @@ import pandas as pd
 import pytest
 
 from command_line import one_line_error, parser_of
+from sealed import seal
 from clampcap.liberty import reader
 from clampcap.method import kit
 from clampcap.proofs import kit_median
@@ -122,6 +123,7 @@ def records_folder(folder):
     (folder / "records" / CORNER).mkdir(parents=True)
     summary.assign(corner=CORNER, cell="sg13g2_IOPadIn", pin="pad").to_csv(
         folder / "records" / CORNER / "summary.csv", index=False)
+    seal(folder / "records" / CORNER / "summary.csv")
     return folder / "records"
 
 
@@ -166,6 +168,7 @@ def test_cli_records_of_another_corner_only(tmp_path, capsys):
 def test_cli_unreadable_summary(tmp_path, capsys, content, message):
     (tmp_path / "records" / CORNER).mkdir(parents=True)
     (tmp_path / "records" / CORNER / "summary.csv").write_bytes(content)
+    seal(tmp_path / "records" / CORNER / "summary.csv")
     code = kit_median.main(["--records", str(tmp_path / "records"),
                             "--proofs", str(tmp_path / "proofs")])
     assert message in one_line_error(capsys, code)

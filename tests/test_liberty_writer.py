@@ -13,11 +13,12 @@ from liberty.parser import parse_liberty
 from clampcap.liberty import reader, writer
 from clampcap.liberty.writer import LibertyWriterError
 from clampcap.method import kit
+from sealed import seal, sealed_copy
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases" / "liberty_writer"
-SUMMARY = CASES / "summary.csv"
-INOUT   = CASES / "summary_inout.csv"
+# the summary cases as a stage leaves them, under a manifest
+SUMMARY, INOUT = sealed_copy(CASES / "summary.csv", CASES / "summary_inout.csv")
 TYPICAL = "typ_1p2V_3p3V_25C"
 LIBRARY = f"clampcap_{TYPICAL}"
 
@@ -467,6 +468,7 @@ def test_cell_refuses_a_missing_or_garbled_summary(tmp_path):
                           tmp_path / "in.cell")
     garbled = tmp_path / "garbled.csv"
     garbled.write_text("corner;cell;pin\nnot a summary\n")
+    seal(garbled)
     with pytest.raises(LibertyWriterError, match="lacks column"):
         writer.write_cell(TYPICAL, "sg13g2_IOPadIn", garbled, tmp_path / "in.cell")
 

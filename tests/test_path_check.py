@@ -19,6 +19,7 @@ from clampcap.proofs.path_check import (PathCheckError, check_loads, error_pct,
                                         expected_loads, measure_edge, parse_report,
                                         within_limit)
 from command_line import parser_of
+from sealed import seal
 
 # report_dcalc.txt is OpenSTA 3.1's output of the path check script on
 # pads.lib, whose c2p ranges of sg13g2_IOPadOut4mA are made-up test values:
@@ -79,6 +80,7 @@ def records_folder(folder, records, corner=CORNER):
     """A records folder holding these records as CORNER/summary.csv."""
     (folder / corner).mkdir(parents=True, exist_ok=True)
     records.to_csv(folder / corner / "summary.csv", index=False)
+    seal(folder / corner / "summary.csv")
     return folder
 
 
@@ -378,8 +380,10 @@ def test_bad_command_lines_end_in_one_line(tmp_path, monkeypatch, capsys, change
         arguments = ["--corner", CORNER, "--liberty", liberty] + proofs
     elif change == "binary records":
         summary.write_bytes(b"\x89PNG\r\n\x1a\n\x00\x00\x00\rIHDR\n")
+        seal(summary)
     elif change == "garbled records":
         summary.write_text("cell;pin;pin_class\nsg13g2_IOPadOut4mA;c2p;core data\n")
+        seal(summary)
     if arguments is None:
         arguments = ["--corner", corner, "--liberty", liberty,
                      "--records", str(records)] + proofs
@@ -602,7 +606,9 @@ def test_two_state_enable_pin_gives_rows_per_state(tmp_path, capsys):
 def test_real_sample_end_to_end(tmp_path):
     staging.stage()
     pins = characterise.select_pins(sample=True)
-    _, summary, _, _ = characterise.characterise(TYPICAL, pins)
+    ramps, summary, selection, _ = characterise.characterise(TYPICAL, pins)
+    records = characterise.write_records(CORNER, ramps, summary, selection,
+                                         tmp_path / "records").parent
     header = liberty_writer.write_header(CORNER, tmp_path / "header.lib")
     cells  = [liberty_writer.write_cell(CORNER, cell, summary, tmp_path / f"{cell}.lib")
               for cell in sorted(set(summary["cell"]))]
@@ -621,7 +627,7 @@ def test_real_sample_end_to_end(tmp_path):
         assert row.ngspice_ps > REVIEW_NGSPICE_PS[row.edge] * (1 + REVIEW_TOLERANCE)
         assert SLEW_BOUND_PS[0] < row.ngspice_slew_ps < SLEW_BOUND_PS[1]
 
-    path = path_check.write_record(frame, CORNER, tmp_path)
+    path = path_check.write_record(frame, CORNER, tmp_path, records)
     back = pd.read_csv(path)
     assert list(back.columns) == list(path_check.COLUMNS)
     assert len(back) == len(frame)

@@ -5,7 +5,8 @@
 import pandas as pd
 import pytest
 
-from clampcap.method import kit, records, sweep
+from clampcap.method import kit, manifest, records, sweep
+from sealed import seal
 
 # The ramp values are made up; the summary is what sweep.summarise_pins gives
 # for them, written with the records' own six digits.
@@ -36,6 +37,7 @@ def write(folder, ramps=None, summary=None, selection=None):
     ramps.to_csv(folder / "ramps.csv", index=False, float_format="%.6g")
     summary.to_csv(folder / "summary.csv", index=False, float_format="%.6g")
     selection.to_csv(folder / records.SELECTION_NAME, index=False)
+    seal(folder / "ramps.csv", folder / "summary.csv", folder / records.SELECTION_NAME)
     return folder
 
 
@@ -99,10 +101,12 @@ def test_pin_not_selected_fails(tmp_path):
 def test_missing_or_garbled_record_fails(tmp_path):
     write(tmp_path)
     (tmp_path / records.SELECTION_NAME).unlink()
+    seal(tmp_path / "ramps.csv")
     with pytest.raises(records.RecordError, match="selection record .* not found"):
         records.check_records(tmp_path, CORNER)
     write(tmp_path)
     (tmp_path / "ramps.csv").write_text('corner,cell\n"x,1\n')
+    seal(tmp_path / "ramps.csv")
     with pytest.raises(records.RecordError, match="ramp record"):
         records.check_records(tmp_path, CORNER)
 
@@ -118,6 +122,7 @@ def test_command_line_lists_cells_or_fails_in_one_line(tmp_path, capsys):
     assert records.main(["--records", str(tmp_path), "--cells"]) == 0
     assert capsys.readouterr().out.split() == ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"]
     (tmp_path / CORNER / "summary.csv").write_text("corner,cell\n")
+    seal(tmp_path / CORNER / "summary.csv")
     assert records.main(["--records", str(tmp_path), "--cells"]) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and error.startswith("records: ")
@@ -129,11 +134,13 @@ def test_command_line_reads_the_folder_of_its_corner(tmp_path, capsys):
     assert records.main(["--records", str(tmp_path / CORNER), "--cells"]) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1
-    assert f"{tmp_path / CORNER / CORNER / records.SELECTION_NAME} not found" in error
+    # the stage's manifest is checked first, in the folder read
+    nested = manifest.manifest_path(tmp_path / CORNER / CORNER, records.STAGE)
+    assert f"manifest {nested} missing" in error
     other = "typ_1p5V_3p3V_25C"
     assert records.main(["--records", str(tmp_path), "--corner", other]) == 1
-    assert f"{tmp_path / other / records.SELECTION_NAME} not found" in \
-        capsys.readouterr().err
+    assert f"manifest {manifest.manifest_path(tmp_path / other, records.STAGE)} missing" \
+        in capsys.readouterr().err
 
 
 def test_command_line_default_folder_is_the_build_records(tmp_path, monkeypatch, capsys):

@@ -7,6 +7,7 @@ import pytest
 
 from clampcap.method import records
 from clampcap.verdict import report
+from sealed import seal, seal_folder
 
 
 def test_missing_record_fails(tmp_path):
@@ -27,6 +28,7 @@ def test_section_gives_number_title_rule_sentences_and_body():
 def test_hash_of_digits_stays_text(tmp_path):
     path = tmp_path / "summary.csv"
     path.write_text("cell,deck_hash\nx,0123456789012345\n")
+    seal(path)
     frame, source = records.read_frame(path, "summary")
     assert frame["deck_hash"].iloc[0] == "0123456789012345" and source == str(path)
 
@@ -34,6 +36,7 @@ def test_hash_of_digits_stays_text(tmp_path):
 def test_garbled_or_missing_record_fails(tmp_path):
     path = tmp_path / "garbled.csv"
     path.write_text('cell,deck_hash\n"x,1\n')
+    seal(path)
     with pytest.raises(ValueError):
         records.read_frame(tmp_path / "none.csv", "summary")
     with pytest.raises(KeyError):
@@ -92,13 +95,13 @@ def corner_run(folder, path_rows=True):
         .to_csv(proofs / "gates.csv", index=False)
     pd.DataFrame(columns=["cell", "pin", "gate", "figure", "limit", "cause"]) \
         .to_csv(proofs / "misses.csv", index=False)
-    (proofs / "written_cells.txt").write_text("sg13g2_IOPadIn\nsg13g2_IOPadOut4mA\n")
     pd.DataFrame([dict(corner=CORNER, cell=cell, c2p=level, rail=rail,
                        rail_v=volts, pad_v=volts, current_a=1e-9, limit_a=1e-6,
                        resistor_ohm=1e5, passes=True, deck_hash="0123abcd")
                   for cell in ENABLED for level in (0, 1)
                   for rail, volts in (("iovss", 0.0), ("iovdd", 3.3))]) \
         .to_csv(proofs / "three_state_check.csv", index=False)
+    seal_folder(proofs)
     yosys_map.write_report(yosys_map.MapResult(
         corner=CORNER, liberty="written.lib", passes=True,
         pads=("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"), statistics="stat"), folder / "proofs")
@@ -148,6 +151,7 @@ def test_reference_search_table_says_whether_it_settled(tmp_path, change, doubli
     frame.loc[core, "ramp_change_pct"] = change
     frame.loc[core, "doublings"] = doublings
     frame.to_csv(path, index=False)
+    seal(path)
     _, search = ac_tables(report.build_report(CORNER, record_dir, proof_dir))
     assert len(search) == 1 and " ".join(search[0]).endswith(f" {settled}")
 
@@ -160,6 +164,7 @@ def test_ac_row_without_a_ramp_kind_fails(tmp_path, kind, message):
     frame = pd.read_csv(path)
     frame.loc[1, "ramp_kind"] = kind or None
     frame.to_csv(path, index=False)
+    seal(path)
     with pytest.raises(report.ReportError, match=message):
         report.build_report(CORNER, record_dir, proof_dir)
 
@@ -168,16 +173,17 @@ def test_ac_record_without_ramp_kind_fails(tmp_path):
     record_dir, proof_dir = corner_run(tmp_path)
     path = proof_dir / CORNER / "ac_check.csv"
     pd.read_csv(path).drop(columns="ramp_kind").to_csv(path, index=False)
+    seal(path)
     with pytest.raises(report.ReportError, match="column ramp_kind missing"):
         report.build_report(CORNER, record_dir, proof_dir)
 
 
 @pytest.mark.parametrize("name", ["path_check.csv", "yosys_map.txt", "misses.csv",
-                                  "ac_check.csv", "written_cells.txt",
-                                  "three_state_check.csv"])
+                                  "ac_check.csv", "three_state_check.csv"])
 def test_missing_proof_record_fails(tmp_path, name):
     record_dir, proof_dir = corner_run(tmp_path)
     (proof_dir / CORNER / name).unlink()
+    seal(proof_dir / CORNER / name)
     with pytest.raises(report.ReportError, match="missing|not found"):
         report.build_report(CORNER, record_dir, proof_dir)
 
@@ -186,11 +192,11 @@ def test_missing_proof_record_fails(tmp_path, name):
                                         ("kit_median.csv", "kit median record"),
                                         ("kit_values.csv", "kit comparison record"),
                                         ("gates.csv", "gates record"),
-                                        ("misses.csv", "miss record"),
-                                        ("written_cells.txt", "written cell list")])
+                                        ("misses.csv", "miss record")])
 def test_missing_proof_record_fails_naming_the_file(tmp_path, name, what):
     record_dir, proof_dir = corner_run(tmp_path)
     (proof_dir / CORNER / name).unlink()
+    seal(proof_dir / CORNER / name)
     with pytest.raises(report.ReportError, match=f"{what} missing: .*{name}"):
         report.build_report(CORNER, record_dir, proof_dir)
 
@@ -203,6 +209,7 @@ def test_empty_proof_record_fails(tmp_path, name, what):
     record_dir, proof_dir = corner_run(tmp_path)
     path = proof_dir / CORNER / name
     path.write_text(path.read_text().splitlines()[0] + "\n")
+    seal(path)
     with pytest.raises(report.ReportError, match=f"{what} is empty: .*{name}"):
         report.build_report(CORNER, record_dir, proof_dir)
 
@@ -211,6 +218,7 @@ def test_empty_three_state_record_names_every_enabled_cell(tmp_path):
     record_dir, proof_dir = corner_run(tmp_path)
     path = proof_dir / CORNER / "three_state_check.csv"
     path.write_text(path.read_text().splitlines()[0] + "\n")
+    seal(path)
     with pytest.raises(report.ReportError, match="holds no row for " +
                        ", ".join(sorted(ENABLED))):
         report.build_report(CORNER, record_dir, proof_dir)
@@ -222,6 +230,7 @@ def test_text_where_a_number_stands_fails(tmp_path):
     frame = pd.read_csv(path).astype({"sta_ps": object})
     frame.loc[0, "sta_ps"] = "abc"
     frame.to_csv(path, index=False)
+    seal(path)
     with pytest.raises(report.ReportError, match="sta_ps is 'abc'"):
         report.build_report(CORNER, record_dir, proof_dir)
 
@@ -232,6 +241,7 @@ def test_garbled_three_state_current_fails(tmp_path):
     frame = pd.read_csv(path, dtype={"deck_hash": str}).astype({"current_a": object})
     frame.loc[2, "current_a"] = "1 nA"
     frame.to_csv(path, index=False)
+    seal(path)
     with pytest.raises(report.ReportError, match="current_a is '1 nA' at row 4"):
         report.build_report(CORNER, record_dir, proof_dir)
 
@@ -242,6 +252,7 @@ def test_three_state_record_without_a_cell_fails(tmp_path, cell):
     path = proof_dir / CORNER / "three_state_check.csv"
     frame = pd.read_csv(path, dtype={"deck_hash": str})
     frame[frame["cell"] != cell].to_csv(path, index=False)
+    seal(path)
     with pytest.raises(report.ReportError, match=f"holds no row for {cell}"):
         report.build_report(CORNER, record_dir, proof_dir)
 
@@ -252,6 +263,7 @@ def test_blank_where_a_number_must_stand_fails(tmp_path):
     frame = pd.read_csv(path)
     frame.loc[1, "shipped_ff"] = None
     frame.to_csv(path, index=False)
+    seal(path)
     with pytest.raises(report.ReportError, match="shipped_ff is blank at row 3"):
         report.build_report(CORNER, record_dir, proof_dir)
 
@@ -267,5 +279,6 @@ def test_summary_row_deleted_fails_the_report(tmp_path):
     path = record_dir / CORNER / "summary.csv"
     frame = pd.read_csv(path)
     frame[frame["cell"] != "sg13g2_IOPadIn"].to_csv(path, index=False)
+    seal(path)
     with pytest.raises(report.ReportError, match="sg13g2_IOPadIn/pad: 0 summary rows"):
         report.build_report(CORNER, record_dir, proof_dir)

@@ -15,6 +15,7 @@ from clampcap.proofs.yosys_map import (INOUT_CELL, INPUT_CELL, NOT_JUDGED, OUTPU
                                        PAD_CELLS, STRONG_INOUT_CELL, STRONG_OUTPUT_CELL,
                                        THREE_STATE_CELL, mapped_checks)
 from command_line import parser_of
+from sealed import seal
 
 # The pad libraries hold made-up test values. The netlist checks run on a
 # small mapped netlist built here, in the form Yosys's write_json gives.
@@ -247,25 +248,31 @@ def test_reader_gives_a_failed_map(tmp_path):
     assert yosys_map.read_report(path, CORNER) == (PADS, False)
 
 
+def write_sealed(path, text):
+    """A record written by hand, then sealed as its stage would."""
+    path.write_text(text)
+    seal(path)
+    return path
+
+
 def test_not_judged_names_the_gates_that_left_the_pads_out(tmp_path):
     folder = tmp_path / CORNER
     folder.mkdir()
-    (folder / "gates.csv").write_text(
-        "cell,pin,gate,passes,figure,limit\n"
-        f"{INPUT_CELL},pad,ac_check,True,x,y\n"
-        f"{INPUT_CELL},pad,kit_median,False,x,y\n"
-        f"{OUTPUT_CELL},c2p,path_check,False,x,y\n")
+    write_sealed(folder / "gates.csv", "cell,pin,gate,passes,figure,limit\n"
+                                       f"{INPUT_CELL},pad,ac_check,True,x,y\n"
+                                       f"{INPUT_CELL},pad,kit_median,False,x,y\n"
+                                       f"{OUTPUT_CELL},c2p,path_check,False,x,y\n")
     reason = yosys_map.gate_reason(CORNER, PADS, tmp_path)
     assert f"{INPUT_CELL} missed kit_median;" in reason
     assert f"{OUTPUT_CELL} missed path_check" in reason
     assert "ac_check" not in reason
-    (folder / "gates.csv").write_text("cell,pin,gate,passes\n"
-                                      f"{INPUT_CELL},pad,kit_median,maybe\n")
+    write_sealed(folder / "gates.csv", "cell,pin,gate,passes\n"
+                                       f"{INPUT_CELL},pad,kit_median,maybe\n")
     assert "garbled" in yosys_map.gate_reason(CORNER, PADS, tmp_path)
-    (folder / "gates.csv").write_text("\n")
+    write_sealed(folder / "gates.csv", "\n")
     assert "holds no row" in yosys_map.gate_reason(CORNER, PADS, tmp_path)
-    (folder / "gates.csv").write_text("cell,pin,gate,passes\n"
-                                      f"{INPUT_CELL},pad,kit_median,True\n")
+    write_sealed(folder / "gates.csv", "cell,pin,gate,passes\n"
+                                       f"{INPUT_CELL},pad,kit_median,True\n")
     reason = yosys_map.gate_reason(CORNER, PADS, tmp_path)
     assert f"{INPUT_CELL} passed every gate; {OUTPUT_CELL} was not measured" in reason
     (folder / "gates.csv").unlink()
@@ -275,9 +282,8 @@ def test_not_judged_names_the_gates_that_left_the_pads_out(tmp_path):
 def test_not_judged_gives_the_gates_of_all_six_cells(tmp_path, monkeypatch):
     folder = tmp_path / CORNER
     folder.mkdir()
-    (folder / "gates.csv").write_text(
-        "cell,pin,gate,passes\n" +
-        "".join(f"{cell},pad,kit_median,False\n" for cell in PAD_CELLS))
+    write_sealed(folder / "gates.csv", "cell,pin,gate,passes\n" +
+                 "".join(f"{cell},pad,kit_median,False\n" for cell in PAD_CELLS))
     note = yosys_map.no_pad_note(CORNER, set(), tmp_path)
     assert "(it holds no cell)" in note
     for cell in PAD_CELLS:
@@ -371,19 +377,18 @@ def test_garbled_report_raises(tmp_path, change, message):
         text = text.replace(CORNER, "fast_1p65V_3p6V_m40C")
     elif change == "empty":
         text = ""
-    path = tmp_path / "yosys_map.txt"
-    path.write_text(text)
+    path = write_sealed(tmp_path / "yosys_map.txt", text)
     with pytest.raises(yosys_map.YosysMapError, match=message):
         yosys_map.read_report(path, CORNER)
 
 
 def test_reader_on_sample_texts_both_orders(tmp_path):
-    path = tmp_path / "yosys_map.txt"
-    path.write_text(sample_report(pads=(OUTPUT_CELL, INPUT_CELL)))
+    path = write_sealed(tmp_path / "yosys_map.txt", sample_report(pads=(OUTPUT_CELL,
+                                                                        INPUT_CELL)))
     assert yosys_map.read_report(path) == ((OUTPUT_CELL, INPUT_CELL), True)
-    path.write_text(sample_report(pads=(INPUT_CELL,), problems=["lost"]))
+    write_sealed(path, sample_report(pads=(INPUT_CELL,), problems=["lost"]))
     assert yosys_map.read_report(path) == ((INPUT_CELL,), False)
-    path.write_text(sample_report(pads=(THREE_STATE_CELL, STRONG_INOUT_CELL)))
+    write_sealed(path, sample_report(pads=(THREE_STATE_CELL, STRONG_INOUT_CELL)))
     assert yosys_map.read_report(path) == ((THREE_STATE_CELL, STRONG_INOUT_CELL), True)
 
 
