@@ -898,6 +898,17 @@ def test_records_of_another_corner_fail(tmp_path):
         ac_check.read_records("typ_1p5V_3p3V_25C", tmp_path)
 
 
+def test_records_with_a_blank_corner_fail(tmp_path):
+    path = records_dir(tmp_path, "ramps_stale.csv") / CORNER / "ramps.csv"
+    lines = path.read_text().splitlines(keepends=True)
+    assert lines[2].startswith(f"{CORNER},")
+    lines[2] = lines[2][len(CORNER):]
+    path.write_text("".join(lines))
+    seal(path)
+    with pytest.raises(AcCheckError, match=f"hold corners nan, {CORNER}, not {CORNER} alone"):
+        ac_check.read_records(CORNER, tmp_path)
+
+
 @pytest.fixture(scope="module")
 def case_records(tmp_path_factory):
     def load(case):

@@ -128,6 +128,8 @@ def test_passes_column_reads_true_and_false():
 def test_passes_column_with_other_text_fails():
     with pytest.raises(gates.GateError, match=r"passes column holds \['maybe', 'true'\]"):
         gates.passes_column(pd.Series(["true", "maybe"]))
+    with pytest.raises(gates.GateError, match=r"passes column holds \['nan', 'true'\]"):
+        gates.passes_column(pd.Series(["true", None]))
 
 
 def test_gate_errors_name_the_pin():
@@ -322,6 +324,17 @@ def test_a_row_off_the_plan_fails_naming_the_pin(tmp_path, name, change, message
     edited(proof_dir / CORNER, name, change)
     with pytest.raises(gates.GateError, match=message):
         gates.run_gates(CORNER, proof_dir, record_dir)
+
+
+def test_blank_key_beside_a_foreign_row_fails_naming_the_pin():
+    # a blank edge sorts beside a foreign edge of the same pin
+    frame = pd.DataFrame(dict(cell="sg13g2_IOPadIn", pin="pad", state="none",
+                              kind="window", edge=["rise", None, "up"]))
+    keys = [("sg13g2_IOPadIn", "pad", "none", "window", edge) for edge in ("rise", "fall")]
+    with pytest.raises(gates.GateError, match="sg13g2_IOPadIn/pad window nan: ac_check.csv "
+                                              "holds a row the proof's plan does not"):
+        gates.require_plan(frame, "ac_check.csv", ("cell", "pin", "state", "kind", "edge"),
+                           keys)
 
 
 def test_points_that_never_ran_stand_once_an_edge(tmp_path):

@@ -213,6 +213,7 @@ def test_written_cells_read_true_and_false_in_any_case():
 
 @pytest.mark.parametrize("passes, shown", [(["True", "maybe"], "'maybe'"),
                                            (["True", ""], "''"),
+                                           (["True", None], "'nan'"),
                                            (["True", 1], "'1'")])
 def test_written_cells_from_a_garbled_passes_column_fail(passes, shown):
     with pytest.raises(records.RecordError) as error:

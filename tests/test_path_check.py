@@ -244,6 +244,7 @@ def test_records_without_a_core_pin_give_no_row(tmp_path, capsys):
 @pytest.mark.parametrize("change, message", [
     ("other corner",  "no row at typ_1p2V_3p3V_25C"),
     ("unknown class", "unknown pin class core datum"),
+    ("blank class",   "unknown pin class core datum, nan"),
     ("no class",      "lacks column pin_class"),
     ("empty",         "no row at"),
 ])
@@ -253,6 +254,9 @@ def test_records_of_another_corner_or_a_garbled_class_fail(tmp_path, change, mes
         records = c2p_records("fast_1p65V_3p6V_m40C")
     elif change == "unknown class":
         records = records.assign(pin_class="core datum")
+    elif change == "blank class":
+        records = pd.concat([records.assign(pin_class="core datum"),
+                             records.assign(pin_class=np.nan)])
     elif change == "no class":
         records = records.drop(columns="pin_class")
     elif change == "empty":

@@ -117,6 +117,15 @@ def test_other_corner_fails(tmp_path):
         records.check_records(tmp_path, "typ_1p5V_3p3V_25C")
 
 
+def test_blank_corner_fails(tmp_path):
+    summary = sweep.summarise_pins(ramp_rows()).astype({"corner": object})
+    summary.loc[1, "corner"] = None
+    write(tmp_path, summary=summary)
+    with pytest.raises(records.RecordError, match=f"summary record names corner nan, "
+                                                  f"not {CORNER}"):
+        records.check_records(tmp_path, CORNER)
+
+
 def test_command_line_lists_cells_or_fails_in_one_line(tmp_path, capsys):
     write(tmp_path / CORNER)
     assert records.main(["--records", str(tmp_path), "--cells"]) == 0

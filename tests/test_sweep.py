@@ -114,6 +114,7 @@ def test_missing_edge_raises():
 @pytest.mark.parametrize("change, message", [
     (lambda frame: frame.drop(columns="capacitance_ff"), "lack column"),
     (lambda frame: frame.assign(edge=["rise", "up", "fall", "fall"]), "unknown edge"),
+    (lambda frame: frame.assign(edge=["rise", None, "up", "fall"]), "unknown edge nan, up"),
     (lambda frame: frame.assign(capacitance_ff=["1", "x", "2", "3"]), "not a number"),
     (lambda frame: frame.assign(slew_ns=[0.1, 0.1, 0.1, 0.2]), "repeat"),
 ])

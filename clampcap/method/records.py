@@ -107,7 +107,8 @@ def check_records(folder, corner_name):
     if selection.empty:
         raise RecordError(f"selection record in {folder} holds no pin")
     for what, frame in (("selection", selection), ("ramp", ramps), ("summary", summary)):
-        corners = set(frame["corner"].astype(str))
+        # a blank as 'nan'; astype(str) leaves it NaN
+        corners = set(frame["corner"].map(str))
         if corners - {corner_name}:
             raise RecordError(f"{what} record names corner "
                               f"{', '.join(sorted(corners - {corner_name}))}, "
@@ -161,7 +162,8 @@ def check_records(folder, corner_name):
 def written_cells(gate_rows):
     """Cells whose every gate row passes, from the gates record."""
     _columns(gate_rows, ("cell", "passes"), "gates record")
-    text = gate_rows["passes"].astype(str).str.strip().str.lower()
+    # a blank as 'nan'; astype(str) leaves it NaN
+    text = gate_rows["passes"].map(str).str.strip().str.lower()
     if not text.isin(["true", "false"]).all():
         raise RecordError(f"gates record: passes holds {sorted(set(text))}")
     passes = (text == "true").groupby(gate_rows["cell"]).all()

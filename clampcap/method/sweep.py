@@ -91,7 +91,8 @@ def summarise(records):
     if missing:
         raise SweepError(f"records lack column {', '.join(missing)}")
 
-    edges   = records["edge"].astype(str)
+    # a blank as 'nan'; astype(str) leaves it NaN
+    edges   = records["edge"].map(str)
     unknown = sorted(set(edges) - set(EDGES))
     if unknown:
         raise SweepError(f"records hold unknown edge {', '.join(unknown)}")

@@ -66,9 +66,10 @@ def read_records(corner_name, records_dir=None):
             raise AcCheckError(f"records {path}: {column} is not a finite number "
                                f"at row {bad[0] + 2}")
         ramps[column] = numbers
-    if set(ramps["corner"].astype(str)) != {corner_name}:
+    # a blank as 'nan'; astype(str) leaves it NaN
+    if set(ramps["corner"].map(str)) != {corner_name}:
         raise AcCheckError(f"records {path} hold corners "
-                           f"{', '.join(sorted(set(ramps['corner'].astype(str))))}, "
+                           f"{', '.join(sorted(set(ramps['corner'].map(str))))}, "
                            f"not {corner_name} alone")
     repeated = duplicate_rows(ramps)
     if repeated:

@@ -527,7 +527,8 @@ def read_records(records, corner_name):
     rows = frame[frame["corner"] == corner_name]
     if rows.empty:
         raise PathCheckError(f"{source} holds no row at {corner_name}")
-    unknown = sorted(set(rows["pin_class"].astype(str)) - set(kit.PIN_CLASSES))
+    # a blank as 'nan'; astype(str) leaves it NaN
+    unknown = sorted(set(rows["pin_class"].map(str)) - set(kit.PIN_CLASSES))
     if unknown:
         raise PathCheckError(f"{source} holds unknown pin class {', '.join(unknown)}")
     rows = rows[rows["pin_class"].isin(CORE_CLASSES)]

@@ -28,7 +28,8 @@ def passes_column(column):
     """A passes column as booleans; anything but true or false fails."""
     if column.dtype == bool:
         return column
-    text = column.astype(str).str.strip().str.lower()
+    # a blank as 'nan'; astype(str) leaves it NaN
+    text = column.map(str).str.strip().str.lower()
     if not text.isin(["true", "false"]).all():
         raise GateError(f"passes column holds {sorted(set(text))}")
     return text == "true"
@@ -55,7 +56,8 @@ def require_plan(frame, record, key_columns, keys, count=None):
     missing = [column for column in key_columns if column not in frame.columns]
     if missing:
         raise GateError(f"{record} lacks column {', '.join(missing)}")
-    text = frame[key_columns].astype(str)
+    # a blank as 'nan'; astype(str) leaves it NaN
+    text = frame[key_columns].map(str)
     found = {}
     for index, key in zip(frame.index, text.itertuples(index=False, name=None)):
         found.setdefault(key, []).append(index)
