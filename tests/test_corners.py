@@ -103,6 +103,7 @@ def test_pin_whose_comparisons_never_ran_prints_no_nan(tmp_path):
     frame = pd.read_csv(path)
     frame.loc[0, ["error_ff", "passes"]] = [None, False]
     frame.to_csv(path, index=False)
+    seal(path)
     text = corners.build_report(corners.read_corners([TYPICAL], record_dir, proof_dir))
     line = next(l for l in text.split("5. .ac check per pin")[1].splitlines()
                 if l.startswith(frame.loc[0, "cell"]))

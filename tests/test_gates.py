@@ -250,7 +250,7 @@ def test_corner_run_writes_the_gates(tmp_path):
 
 
 def test_command_line_prints_a_short_verdict(tmp_path, capsys):
-    record_dir, proof_dir = corner_run(tmp_path)
+    record_dir, proof_dir = planned_run(tmp_path)
     assert gates.main(["--corner", CORNER, "--records", str(record_dir),
                        "--proofs", str(proof_dir)]) == 0
     # the gate table stands in the report, not on stdout
@@ -261,9 +261,10 @@ def test_command_line_prints_a_short_verdict(tmp_path, capsys):
 
 
 def test_command_line_counts_the_pins_missing_each_gate(tmp_path, capsys):
-    record_dir, proof_dir = corner_run(tmp_path)
+    record_dir, proof_dir = planned_run(tmp_path)
     path = proof_dir / CORNER / "path_check.csv"
     pd.read_csv(path).assign(passes=False).to_csv(path, index=False)
+    seal(path)
     assert gates.main(["--corner", CORNER, "--records", str(record_dir),
                        "--proofs", str(proof_dir)]) == 0
     lines = capsys.readouterr().out.splitlines()

@@ -11,6 +11,7 @@ from clampcap.method import characterise, decks, kit, kit_header, runner, sweep
 from clampcap.proofs import ac_check, path_check, three_state_check
 
 from command_line import one_line_error
+from sealed import seal
 
 CORNER = kit.DEFAULT_CORNER
 CASES  = Path(__file__).resolve().parent / "cases"
@@ -94,6 +95,7 @@ def commands(tmp_path):
     pd.DataFrame([dict(corner=CORNER, cell="sg13g2_IOPadOut4mA", pin="c2p",
                        pin_class="core data")]).to_csv(records / CORNER / "summary.csv",
                                                        index=False)
+    seal(records / CORNER / "ramps.csv", records / CORNER / "summary.csv")
     proofs = str(tmp_path / "proofs")
     return {
         "characterise":      (characterise.main,

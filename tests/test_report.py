@@ -341,6 +341,9 @@ def summary_run(tmp_path):
     values = pd.read_csv(proofs / "kit_values.csv")
     values[values["cell"] == "sg13g2_IOPadIn"].to_csv(proofs / "kit_values.csv",
                                                        index=False, float_format="%.6g")
+    # the Yosys report sealed again over the edited gates record
+    seal(proofs / "gates.csv", proofs / "misses.csv", proofs / "kit_values.csv",
+         proofs / "yosys_map.txt")
     return record_dir, proof_dir, cause
 
 
@@ -369,6 +372,7 @@ def test_pin_passing_the_kit_median_with_no_shipped_value_fails(tmp_path):
     values = pd.read_csv(proof_dir / CORNER / "kit_values.csv")
     values[values["cell"] != "sg13g2_IOPadIn"].to_csv(proof_dir / CORNER / "kit_values.csv",
                                                        index=False)
+    seal(proof_dir / CORNER / "kit_values.csv")
     # the kit comparison record then holds no row at all
     with pytest.raises(report.ReportError, match="kit comparison record is empty"):
         report.build_report(CORNER, record_dir, proof_dir)
@@ -376,6 +380,7 @@ def test_pin_passing_the_kit_median_with_no_shipped_value_fails(tmp_path):
     path = proof_dir / CORNER / "kit_values.csv"
     values = pd.read_csv(path)
     values.assign(cell="sg13g2_IOPadOut4mA", pin="c2p").to_csv(path, index=False)
+    seal(path)
     with pytest.raises(report.ReportError, match="sg13g2_IOPadOut4mA/c2p: kit "
                                                  "comparison measured"):
         report.build_report(CORNER, record_dir, proof_dir)
@@ -385,6 +390,7 @@ def test_pin_passing_the_kit_median_with_no_shipped_value_fails(tmp_path):
                                          gate="kit_median", passes=True, figure="x",
                                          limit="25 % plain")
     gate_rows.to_csv(proof_dir / CORNER / "gates.csv", index=False)
+    seal(proof_dir / CORNER / "gates.csv")
     with pytest.raises(report.ReportError, match="sg13g2_IOPadOut4mA/c2p: passes the "
                                                  "kit median with no kit comparison"):
         report.build_report(CORNER, record_dir, proof_dir)
@@ -395,10 +401,12 @@ def test_miss_record_that_differs_from_the_gates_fails(tmp_path):
     path = proof_dir / CORNER / "misses.csv"
     misses = pd.read_csv(path)
     pd.concat([misses, misses]).to_csv(path, index=False)
+    seal(path)
     with pytest.raises(report.ReportError, match="sg13g2_IOPadOut4mA/c2p path_check: 2 "
                                                  "row.* miss record, 1 miss"):
         report.build_report(CORNER, record_dir, proof_dir)
     misses.iloc[0:0].to_csv(path, index=False)
+    seal(path)
     with pytest.raises(report.ReportError, match="0 row.* miss record, 1 miss"):
         report.build_report(CORNER, record_dir, proof_dir)
 
@@ -408,6 +416,7 @@ def test_measured_pin_without_a_gate_row_fails(tmp_path):
     path = proof_dir / CORNER / "gates.csv"
     gate_rows = pd.read_csv(path)
     gate_rows[gate_rows["cell"] != "sg13g2_IOPadOut4mA"].to_csv(path, index=False)
+    seal(path)
     with pytest.raises(report.ReportError, match="sg13g2_IOPadOut4mA/c2p: no row in the "
                                                  "gates record"):
         report.build_report(CORNER, record_dir, proof_dir)
@@ -455,6 +464,7 @@ def long_run(tmp_path):
     row = gate_rows.iloc[1]
     pd.DataFrame([dict(row, cause=gates.cause("ac_check", "core data", LONG))]) \
         .to_csv(proofs / "misses.csv", index=False)
+    seal(proofs / "gates.csv", proofs / "misses.csv", proofs / "yosys_map.txt")
     return report.build_report(CORNER, record_dir, proof_dir)
 
 
@@ -500,9 +510,26 @@ def test_summary_deck_hash_off_the_ramps_fails(tmp_path):
     summary = pd.read_csv(path, dtype={"deck_hash": str})
     summary.loc[0, "deck_hash"] = "feedfacefeedface"
     summary.to_csv(path, index=False, float_format="%.6g")
+    seal(path)
     with pytest.raises(report.ReportError, match=f"{summary.loc[0, 'cell']}/"
                                                  f"{summary.loc[0, 'pin']}: summary "
                                                  f"deck_hash 'feedfacefeedface'"):
+        report.build_report(CORNER, record_dir, proof_dir)
+
+
+@pytest.mark.parametrize("name, what", [("summary.csv", "summary record"),
+                                        ("ramps.csv", "ramp record")])
+@pytest.mark.parametrize("value", ["", "0123"])
+def test_blank_or_short_deck_hash_fails(tmp_path, name, what, value):
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = record_dir / CORNER / name
+    frame = pd.read_csv(path, dtype={"deck_hash": str})
+    frame.loc[1, "deck_hash"] = value
+    frame.to_csv(path, index=False, float_format="%.6g")
+    seal(path)
+    shown = "nan" if value == "" else value
+    with pytest.raises(report.ReportError, match=f"{what}: deck_hash '{shown}' at row 3 "
+                                                 "is not 16 hex digits"):
         report.build_report(CORNER, record_dir, proof_dir)
 
 
@@ -511,6 +538,7 @@ def test_ramp_record_without_deck_names_fails(tmp_path):
     path = record_dir / CORNER / "ramps.csv"
     pd.read_csv(path, dtype={"deck_hash": str}).drop(columns="deck") \
         .to_csv(path, index=False, float_format="%.6g")
+    seal(path)
     with pytest.raises(report.ReportError, match="ramp record: column deck missing"):
         report.build_report(CORNER, record_dir, proof_dir)
 
@@ -535,6 +563,7 @@ def test_no_stage_on_a_core_pin_fails(tmp_path):
     ramps = pd.read_csv(path, dtype={"deck_hash": str})
     ramps["miller_note"] = "no stage"
     ramps.to_csv(path, index=False, float_format="%.6g")
+    seal(path)
     with pytest.raises(report.ReportError, match="sg13g2_IOPadOut4mA/c2p: miller_note "
                                                  r"\['no stage'\] on a core pin"):
         report.build_report(CORNER, record_dir, proof_dir)
@@ -587,5 +616,6 @@ def test_yosys_report_without_its_problems_fails(tmp_path):
     record_dir, proof_dir = corner_run(tmp_path)
     path = proof_dir / CORNER / "yosys_map.txt"
     path.write_text(path.read_text().replace("problems\n  none\n", ""))
+    seal(path)
     with pytest.raises(report.ReportError, match="has no 'problems' block"):
         report.build_report(CORNER, record_dir, proof_dir)

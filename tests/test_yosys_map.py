@@ -344,6 +344,7 @@ def test_summary_reads_the_proofs_own_lines_and_leaves_yosys_out(tmp_path):
                                             "   Chip area: 1.0\n", note="a note " * 90)
     path = tmp_path / "yosys_map.txt"
     path.write_text(yosys_map.report_text(result))
+    seal(path)
     found = yosys_map.read_summary(path, CORNER)
     assert found.counts == ((8, "sg13g2_dfrbpq_1"), (5, "sg13g2_inv_1"))
     assert found.problems == ("first problem", "second problem")
@@ -356,6 +357,7 @@ def test_summary_reads_the_proofs_own_lines_and_leaves_yosys_out(tmp_path):
 def test_summary_of_a_report_without_a_block_fails(tmp_path, title):
     path = tmp_path / "yosys_map.txt"
     path.write_text(sample_report().replace(f"\n{title}\n", "\n"))
+    seal(path)
     with pytest.raises(yosys_map.YosysMapError, match=f"has no {title!r} block"):
         yosys_map.read_summary(path)
 

@@ -179,6 +179,14 @@ def deck_table(summary, ramps):
     for column in ("deck", "deck_hash"):
         if column not in ramps.columns:
             raise ReportError(f"ramp record: column {column} missing")
+    for what, frame in (("ramp record", ramps), ("summary record", summary)):
+        hashes = frame["deck_hash"].map(str)
+        if what == "summary record":
+            hashes = hashes.str.split(" ").explode()
+        bad = hashes[~hashes.str.fullmatch(r"[0-9a-f]{16}")]
+        if not bad.empty:
+            raise ReportError(f"{what}: deck_hash {bad.iloc[0]!r} at row "
+                              f"{int(bad.index[0]) + 2} is not 16 hex digits")
     decks = ramps[["deck", "deck_hash"]].astype(str).drop_duplicates()
     twice = decks[decks["deck"].duplicated()]
     if not twice.empty:
