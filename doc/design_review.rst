@@ -1022,3 +1022,262 @@ and Q3 were set before any comparison with .ac.
      - signoff ``--only logic`` at the six corners with and without the
        fixture, and the three-state deck with the same line, probe runs
        outside the product; signoff/pending run rows
+
+11. Records, interruption and the report
+========================================
+
+The table below gives the findings of a misuse probe of 56 cases on a clean
+clone, which found wrong results with exit status 0, and of the work on
+interruption, refusals and the report that followed. Rows R16.1 to R16.5 are
+the probe's cases; each is run by make in a copy of the checkout (one corner,
+sg13g2_IOPadIn and sg13g2_IOPadOut4mA, built once by test_misuse), with the
+stages before the reader held old by ``make -o``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - finding
+     - fix in the project
+     - covered by
+   * - R16.1
+     - a cell name added to the written-cell list, then ``make -o gates
+       library``: sg13g2_IOPadIn landed in the written library and the Yosys
+       map said PASS
+     - the list is gone: the writer derives the written cells from the gates
+       record under its manifest (``writer written``); a list left in the
+       folder is not read, and the gates record edited by hand fails naming it
+     - test_misuse: test_a_cell_passed_by_hand_in_the_gates_record_fails,
+       test_a_written_cell_list_by_hand_is_not_read; test_written (9 tests)
+   * - R16.2
+     - the failing row of ac_check.csv deleted, then ``make -o proofs
+       library``: the .ac gate of that pin turned to pass, ``make check``
+       too
+     - each stage writes its records, then a manifest with the size and
+       SHA-256 of each record and of each manifest it read, last; every reader
+       checks it first and stops with one line naming the file
+     - test_misuse: test_the_failing_ac_row_deleted_fails; test_manifest
+   * - R16.3
+     - a kit_values.csv row deleted or a path_check.csv row doubled: the report
+       lost or doubled the row and ``make check`` passed
+     - the manifest, and the gates require exactly the rows of each proof's
+       plan for the selected pins (ac_check.plan, kit_median.plan,
+       path_check.plan): a missing, doubled or foreign row fails, naming the
+       pin; a doubled row is counted by position, since it may carry a doubled
+       index
+     - test_misuse: test_a_kit_values_row_deleted_fails,
+       test_a_path_check_row_doubled_fails; test_plans (15 tests); test_gates
+       (plan rows)
+   * - R16.4
+     - static_ff or miller_ff edited in ramps.csv: the report showed a split
+       that was never measured
+     - the records' manifest
+     - test_misuse: test_a_split_edited_in_the_ramps_fails
+   * - R16.5
+     - deck_hash edited in summary.csv: the report and the candidate Liberty
+       named a deck that does not exist
+     - the records' manifest; the report also fails on a summary deck_hash
+       that its pin's ramps do not hold, and on one that is not 16 hex digits
+     - test_misuse: test_a_deck_hash_edited_in_the_summary_fails;
+       test_report: test_summary_deck_hash_off_the_ramps_fails,
+       test_blank_or_short_deck_hash_fails
+   * - R16.6
+     - a stage target held old left stale records for the next stage
+     - every stage target runs on each ``make library``, its runs from the
+       checked cache, so a record that fails its manifest is written again by
+       its own stage; a manifest names the manifests its stage read, so a
+       record built from records since replaced fails too
+     - test_misuse: test_make_library_rebuilds_an_edited_record;
+       test_manifest (input manifest changed)
+   * - R16.7
+     - the cells stage was a shell loop over a list of cells printed by the
+       records command, and ``rm -rf`` of a folder built from CORNER
+     - ``writer cells`` writes the header and every measured cell under a
+       manifest and removes only the cell files of cells no longer measured;
+       ``writer candidate`` and ``writer written`` read that stage
+     - test_misuse: test_the_cells_stage_removes_a_cell_no_longer_measured;
+       test_written: test_a_cell_file_edited_after_its_stage_fails_naming_it,
+       test_a_cells_stage_that_did_not_finish_fails
+   * - R16.8
+     - a cache entry was moved into place from build/runs by shutil.move, which
+       copies file by file onto another filesystem, so a full disk or a killed
+       run could leave a half-written entry at its key
+     - the runner copies the run folder into build/cache/tmp/KEY.PID.N, writes
+       the manifest last, reads the copy back against it and renames it onto
+       the entry; a failed write removes the temporary folder and fails in one
+       line naming the entry and the cause, the run folder kept with its log; a
+       temporary folder is never read as an entry, and each pool removes those
+       of ended processes
+     - test_runner: test_write_failing_part_way_leaves_no_entry (no space left
+       at the first file, the third file and the manifest; the next run writes
+       the entry, the one after reads it),
+       test_entry_is_renamed_into_place_from_the_cache_tmp,
+       test_entry_run_again_by_force_is_replaced_whole,
+       test_leftover_temporary_is_never_read_as_an_entry,
+       test_pool_removes_temporaries_of_ended_processes_only
+   * - R16.9
+     - a second ``make library`` in the same checkout made both fail on a
+       missing raw file
+     - the Makefile takes build/build.lock at parse time
+       (clampcap.method.build_lock, standard library only): the file names the
+       make process and its start time, so the lock of a make that has ended
+       is free, a reused process number is not the holder, and a make started
+       under the holder shares it; a second build is refused in one line
+       naming the lock; a garbled lock file fails
+     - test_build_lock (10 tests); test_misuse:
+       test_a_second_build_is_refused_naming_the_lock
+   * - R16.10
+     - SIGINT during characterisation waited for every running ngspice, ended
+       in a traceback and left the run folders of the decks it cut
+     - each pool notes its run folders and ngspice processes; an interrupt
+       starts no process and stores no entry after it, kills the live runs,
+       cancels the queued decks and removes the unfinished folders, a second
+       SIGINT ignored meanwhile; a deck whose ngspice ends by SIGINT, as a
+       terminal's Ctrl-C does, counts as unfinished; characterise, ac_check,
+       path_check and three_state_check end in one line and status 130;
+       SIGTERM takes the same way out, with status 143. No record is written,
+       so no manifest stands over a half stage
+     - test_interrupt: test_sigint_during_characterisation (to the command and
+       to its process group, after 1 of 7 decks with 2 running: status 130, one
+       line naming 2 folders, no run folder or process left, the finished entry
+       valid under its key, no temporary),
+       test_sigterm_during_characterisation_leaves_no_run,
+       test_every_command_running_decks_ends_through_the_interrupt_wrapper,
+       test_interrupt_is_one_line_and_status_130; test_runner:
+       test_sigint_kills_the_live_runs_and_removes_their_folders,
+       test_sigint_while_a_failed_pool_waits_for_its_runs,
+       test_stopped_runs_start_no_process_and_lose_their_folders,
+       test_stopped_run_stores_no_entry,
+       test_run_stopped_after_ngspice_stores_no_entry,
+       test_ngspice_ended_by_sigint_leaves_an_unfinished_run,
+       test_interrupt_outside_a_pool_removes_the_run_folder
+   * - R16.11
+     - the kit Liberty header of the corner was read only by the writer, so a
+       header without nom_voltage was found after 44 s of characterisation
+     - clampcap.method.kit_header reads and checks the header (header items,
+       load unit, thresholds, time unit, nominal items as numbers, a numeric
+       voltage_map for vdd, vss, iovdd and iovss,
+       default_operating_conditions, the typical header moved to a corner the
+       kit does not ship); characterise and the three proofs that run decks
+       read it first, and the writer formats the same reading
+     - test_kit_header: test_kit_header_without_nom_voltage_stops_before_any_deck
+       (characterise, ac_check, path_check, three_state_check: with the kit's
+       header each reaches the deck pool; without nom_voltage one line names
+       the file and nom_voltage and no pool is called),
+       test_a_broken_header_is_refused_naming_its_file (six cases),
+       test_every_shipped_corner_reads,
+       test_a_corner_the_kit_does_not_ship_reads_the_typical_header,
+       test_a_missing_kit_liberty_is_refused
+   * - R16.12
+     - an empty CORNER deleted build/lib/ of every corner; ``make signoff``
+       without a corner's candidate library ran signoff into a failure that
+       blamed the gate-length fault
+     - the Makefile refuses an empty CORNER or one that is not a single name
+       at parse time, before any recipe; ``make signoff`` names the first
+       corner whose candidate library is not built and does not start
+       signoff
+     - test_misuse: test_an_empty_corner_is_refused_before_anything_is_removed,
+       test_signoff_refuses_naming_the_corner_not_built
+   * - R16.13
+     - each report opened with the ramp table; the written cells, the shipped
+       value, the misses and their causes stood in four separate sections
+     - section 1 gives the written cells and one table per pin: written
+       capacitance beside the shipped value with the error, whether its cell
+       is written, each missed gate and its cause; the other sections follow
+       the design as 2 to 10; the report fails where the miss record differs
+       from the gates record or a measured pin has no gate row
+     - test_report: test_summary_gives_each_pin_beside_the_shipped_value,
+       test_pin_passing_the_kit_median_with_no_shipped_value_fails,
+       test_miss_record_that_differs_from_the_gates_fails,
+       test_measured_pin_without_a_gate_row_fails, test_whole_report_builds
+   * - R16.14
+     - the written library's header did not say why it held no cell
+     - its comment names the written cells, each cell left out with the pins
+       and gates it misses, and the report whose section 1 gives every pin
+     - test_written: test_a_library_with_no_cell_says_why_and_names_the_report,
+       test_the_passing_cell_is_written_and_the_other_left_out (both orders)
+   * - R16.15
+     - blank figures printed NaN (gain, bias_pct, ramp_over_tau on core pins)
+     - report.table prints a blank blank, only in a column that may be blank,
+       and the sentence before each table says when
+     - test_report: test_blank_figures_print_blank, test_undeclared_blank_fails,
+       test_committed_reports_hold_no_nan; test_corners:
+       test_pin_whose_comparisons_never_ran_prints_no_nan
+   * - R16.16
+     - "moved from 47.5 %" in a .ac figure was not explained, and the figure
+       gave the first failing note in alphabetical order, which could be
+       another bias point's (c2p of both Out cells at typ_1p2V_3p3V_25C read
+       "rise at 82.5 %; moved from 47.5 %", the move being the 37.5 % point's)
+     - sections 4, 7 and 8 say what the move is; the figure gives the worst
+       comparison's own note, and where that comparison passes or has no note,
+       the failing comparison furthest from .ac follows with its own place
+     - test_gates: test_ac_figure_note_is_the_worst_comparisons_own (both
+       orders), test_ac_figure_of_a_passing_worst_names_the_failing_comparison
+       (both orders), test_worst_ac_row_skips_a_comparison_that_never_ran
+   * - R16.17
+     - a long figure pushed the gates table out to 200 columns and broke the
+       misses table
+     - figures and causes wrap within their column, a figure never parted
+       from its unit; sentences wrap at 78 columns
+     - test_report: test_long_figure_stays_in_its_column,
+       test_misses_keep_the_cause_beside_a_long_figure; test_corners:
+       test_written_table_wraps_a_long_miss_list
+   * - R16.18
+     - Yosys's stat text was pasted into the Yosys section ("9. Printing
+       statistics." broke the numbering) and its note ran as one line of
+       about 470 characters, which a viewer cut at its width
+     - the section gives yosys_map.read_summary: pad cells, result, problems,
+       the whole note wrapped and the cell counts; Yosys's statistics stay in
+       the proof's file
+     - test_report: test_yosys_section_holds_the_proofs_summary_and_the_whole_note,
+       test_yosys_report_without_its_problems_fails; test_yosys_map:
+       test_summary_reads_the_proofs_own_lines_and_leaves_yosys_out,
+       test_summary_of_a_report_without_a_block_fails
+   * - R16.19
+     - "no stage on a pad pin" read as if no pad had a first stage; the pin
+       table gives one to the pads of sg13g2_IOPadIn and both InOut cells
+     - the sentence is built from the pin table (a pad's charge is never
+       split; its stage serves the .ac gain and bias points only); a record
+       that disagrees fails
+     - test_report: test_miller_note_sentence_agrees_with_the_pin_table,
+       test_no_stage_on_a_core_pin_fails
+   * - R16.20
+     - the header listed bare deck hashes
+     - the header lists each ramp deck with its hash
+     - test_report: test_header_lists_each_deck_with_its_hash,
+       test_ramp_record_without_deck_names_fails; test_decks:
+       test_ramp_decks_are_the_committed_ones
+   * - R16.21
+     - progress lines printed seconds as .1f and .2f, and ``make library``
+       printed whole tables (.ac, kit median, path check, three-state check,
+       gates)
+     - runner.duration, two decimals, in every command and the benchmark;
+       each main ends in one or two lines of counts, misses and the file
+       written; the tables stand in the report. The Makefile's ``corners``
+       target and .ci/run still print whole seconds from ``date +%s``
+     - test_runner: test_every_command_prints_seconds_in_one_format;
+       test_gates: test_command_line_prints_a_short_verdict,
+       test_command_line_counts_the_pins_missing_each_gate; test_kit_median:
+       test_cli_writes_the_tables; test_ac_check: test_cli_writes_the_table;
+       test_three_state_check: test_kit_cell_gives_its_record; test_yosys_map:
+       test_command_line_not_judged_exits_zero,
+       test_command_line_names_the_judged_cells
+   * - R16.22
+     - with pandas 3.1 ``astype(str)`` leaves a blank cell as NaN, so a blank
+       corner, edge, pin_class, passes or plan key crashed where the values
+       are sorted or joined, instead of failing in one line
+     - the readers turn values to text with ``map(str)``: records,
+       gates.passes_column and require_plan, ac_check and path_check records,
+       sweep.summarise
+     - seven tests in test_records, test_gates, test_ac_check, test_path_check
+       and test_sweep, each failing without the fix
+   * - R16.23
+     - README: what the machine must have, what the first run downloads, how
+       to hold ``make test`` to fewer cores, and that the Liberty holds pin
+       loads only
+     - README sections 2, 3 and 5: ngspice 45, OpenSTA, Yosys, signoff, make,
+       patch, git, python3-venv and the kit; 21 wheels, 95 MB downloaded, 531
+       MB in build/venv; ``taskset -c 0,1 make test``; used beside the kit's
+       sg13g2_io Liberty, not as a drop-in
+     - README

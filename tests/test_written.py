@@ -54,7 +54,7 @@ def test_the_passing_cell_is_written_and_the_other_left_out(stage, tmp_path, ord
     assert "cell (sg13g2_IOPadIn)" not in text
     assert "written cells: sg13g2_IOPadOut4mA" in text
     assert "left out: sg13g2_IOPadIn (pad misses kit_median)" in text
-    assert "reports/clampcap_test.txt, section 1" in text
+    assert "the report reports/clampcap_test.txt, section 1, gives each pin" in text
     assert "holds no cell" not in text
 
 

@@ -465,7 +465,8 @@ def write_candidate(cell_dir, out):
 def written_notes(corner_name, gate_rows, written, report):
     """Why each measured cell is in the written library or not, by the gates."""
     notes = [f"written cells: {', '.join(written) or 'none'}, by the accuracy gates "
-             f"of {corner_name}; the report {report}, section 1, gives each pin"]
+             f"of {corner_name}",
+             f"the report {report}, section 1, gives each pin"]
     for cell in sorted(set(gate_rows["cell"]) - set(written)):
         own = gate_rows[gate_rows["cell"] == cell]
         missed = own[own["passes"].astype(str).str.lower() != "true"]

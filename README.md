@@ -156,6 +156,13 @@ decimals), `cached`, `failed, REASON` or `not run, REASON`, and ends in one or
 two lines of counts, misses and the file written; the tables stand in the
 report. Other targets are listed below.
 
+Ctrl-C (SIGINT) stops a characterisation or a proof at once: it prints one
+line, exits with status 130, removes the run folders of the decks it cut and
+leaves build/cache holding only finished runs; SIGTERM does the same with
+status 143. The stage writes no record then: the records of its last finished
+run stand under their manifest, and the next `make library` runs the stage
+again.
+
 The tests and the build take every core the process may use. `taskset -c 0,1
 make test` holds the tests to two cores; `make library JOBS=2` holds the
 ngspice runs of a build to two.
@@ -217,7 +224,10 @@ the project's own files by bare names and the runner copies them into the run
 folder, so the key is the same in every checkout. Each entry's manifest holds
 the size and SHA-256 of every raw file; every read checks them, and an entry
 that does not match or does not read is moved to build/cache/rejected, named
-on stderr, and its deck is run again. `make clean-cache` clears the cache.
+on stderr, and its deck is run again. An entry is written in build/cache/tmp
+and renamed into place, so a full disk or a killed run leaves no half-written
+entry; a folder that a killed run leaves in build/cache/tmp is never read and
+is removed by the next pool. `make clean-cache` clears the cache.
 
 The records and proofs between the stages are checked in the same way. Each
 stage writes its records, then a manifest, STAGE.manifest.json, with the size
