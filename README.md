@@ -250,9 +250,9 @@ table below.
 
 Every stage target of the Makefile runs on each `make library`, its ngspice
 runs from the checked cache, so a record that fails its manifest is written
-again by the stage that owns it. `make -o STAGE` holds a stage and those
-before it old; the next reader then stops on any record of theirs that does
-not match. The written library's cells are derived by the writer from the
+again by the stage that owns it. `make -o TARGET` (records, cells, proofs,
+gates) holds that target and those before it old; the next reader then stops
+on any record of theirs that does not match. The written library's cells are derived by the writer from the
 gates record, never from a list that can be edited. The gates require exactly
 the rows that each proof plans for the selected pins (one .ac window
 comparison an edge and three bias points an edge, or one row an edge for a
