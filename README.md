@@ -181,6 +181,7 @@ empty cache; the specification's budget is 60 minutes on 2 cores.
 | clean clone of ff3a473 (core reference ramp, .dc continuation) | 8 | 196 s | 814 s (117 to 152 s a corner) | 148 s | 1161 s |
 | clean clone of fb77146 (core reference ramp, .dc continuation) | 2 (taskset) | 253 s | 1768 s (254 to 323 s a corner) | 267 s | 2291 s |
 | clean clone of 03fc59f (stage manifests, build lock, interruption, report) | 2 (taskset) | 273 s | 1602 s (244 to 288 s a corner) | 197 s | 2074 s |
+| clean clone of 6fcd457 (stage manifests, build lock, interruption, report) | 8 | 241 s | 605 s (95 to 107 s a corner) | 86 s | 935 s |
 
 `make benchmark` on 6 cores (taskset) ran the 126 ramp decks of the six corners
 afresh: 940 s of ngspice, 1,272,998 time points, 192.5 s wall (28.9 to 34.4 s
