@@ -416,13 +416,6 @@ CELLS_STAGE = "cells"
 HEADER_NAME = "header.lib"
 
 
-def _checked(path):
-    try:
-        return records.checked(path, LibertyWriterError)
-    except records.RecordError as error:
-        raise LibertyWriterError(str(error)) from None
-
-
 def write_cells(corner_name, records_folder, out_dir):
     """Header and a cell file for every measured cell, then the stage's manifest."""
     corner = resolve_corner(corner_name)

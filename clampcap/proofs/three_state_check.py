@@ -193,13 +193,6 @@ def write_record(frame, corner_name, out_dir=None):
     return path
 
 
-def table(frame):
-    shown = frame[["cell", "c2p", "rail", "pad_v", "current_a", "passes"]].copy()
-    shown["pad_v"]     = shown["pad_v"].map(lambda value: f"{value:.4f}")
-    shown["current_a"] = shown["current_a"].map(lambda value: f"{value:.3e}")
-    return shown.to_string(index=False)
-
-
 # ---- command line ------------------------------------------------------------
 
 def main(argv=None):
