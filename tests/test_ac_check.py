@@ -976,8 +976,10 @@ def test_deck_count_per_pin_and_state():
     assert ac_check.deck_count(("point",), repair=False) == 3
     assert ac_check.deck_count(("window",), repair=False) == 3
     assert ac_check.deck_count(("window",)) == 5
-    # five doublings of a core pin's ramp
-    assert ac_check.deck_count(core=True) == 13
+    # a core pin: reference ramp, sweeps down and up, three one-point decks
+    # an edge, on both cards
+    assert ac_check.deck_count(core=True) == 20
+    assert ac_check.deck_count(("point",), repair=False, core=True) == 10
     assert ac_check.deck_count(("window",), core=True) == 5
     # no .dc sweep and no continuation without a first stage
     assert ac_check.deck_count(stage=False) == 5
@@ -1172,20 +1174,28 @@ def test_sample_points_are_off_knots_and_outside_the_band(sample):
     assert np.all(points["gain"].abs() < 0.5)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the reference ramp of c2p of "
-                   "sg13g2_IOPadOut4mA at typ_1p2V_3p3V_25C does not settle within "
-                   "five doublings (signoff/pending)")
 def test_sample_passes_at_the_chosen_points(sample):
     misses = sample[~sample["passes"]]
     assert misses.empty, misses.to_string()
 
 
-def test_sample_misses_only_where_the_reference_does_not_settle(sample):
-    misses = sample[~sample["passes"]]
-    assert set(misses["cell"]) == {"sg13g2_IOPadOut4mA"}
-    assert set(misses["kind"]) == {"point"} and len(misses) == 6
-    assert misses["note"].str.contains("reference ramp not settled: 5 doublings to "
-                                       "80 ns").all()
+def test_sample_core_points_track_their_branch(sample):
+    points = sample[(sample["cell"] == "sg13g2_IOPadOut4mA") & (sample["kind"] == "point")]
+    assert (points["tracking_mv"] < 1e3 * ac_reference.TRACK_LIMIT_V).all()
+    assert (points["stencil_gain"] < ac_reference.GAIN_LIMIT).all()
+    assert points["tracking_node"].str.startswith(("xcell.", "pad")).all()
+    # one below and one above the first stage's band, per edge
+    for edge, rows in points.groupby("edge"):
+        assert len(rows) == 3 and rows["bias_pct"].min() < 40 < 60 < rows["bias_pct"].max()
+
+
+def test_sample_core_point_agrees_with_the_study(sample):
+    # a separate study (design review of the .ac proof on core pins): 29.60 fF
+    # from .ac and the tracked ramp alike at 82.5 % rise
+    row = sample[(sample["cell"] == "sg13g2_IOPadOut4mA") & (sample["kind"] == "point")
+                 & (sample["edge"] == "rise") & (sample["bias_pct"] == 82.5)]
+    assert row["ac_ff"].item() == pytest.approx(29.60, abs=0.5)
+    assert row["ramp_ff"].item() == pytest.approx(29.60, abs=0.5)
 
 
 def test_sample_window_of_c2p(sample):
@@ -1226,7 +1236,7 @@ def test_sample_ramp_length(sample):
     assert pad["ramp_over_tau"] == pytest.approx(3.5 / 0.8 / 0.2051118, rel=1e-6)
     c2p = sample[sample["cell"] == "sg13g2_IOPadOut4mA"].set_index("kind")
     assert np.allclose(c2p.loc["window", "ramp_ns"], 2.5 / 0.8)
-    assert np.allclose(c2p.loc["point", "ramp_ns"], 80.0 / 0.8)
+    assert np.allclose(c2p.loc["point", "ramp_ns"], 2.5 * 2 ** 12 / 0.8)
     assert c2p["ramp_over_tau"].isna().all()
 
 
@@ -1237,12 +1247,12 @@ def test_sample_fits_the_index_ramps_on_the_pad(sample):
     assert pad["doublings"].isna().all()
 
 
-def test_sample_core_points_fit_the_last_doubling(sample):
+def test_sample_core_points_fit_the_twelfth_doubling(sample):
     c2p = sample[sample["cell"] == "sg13g2_IOPadOut4mA"]
     points, window = c2p[c2p["kind"] == "point"], c2p[c2p["kind"] == "window"]
-    assert set(points["ramp_kind"]) == {"reference"} and set(points["slew_ns"]) == {80.0}
-    assert set(points["doublings"]) == {5.0}
-    assert (points["ramp_change_pct"] >= ac_reference.SETTLE_PCT).all()
+    # 2.5 ns doubled twelve times
+    assert set(points["ramp_kind"]) == {"reference"} and set(points["slew_ns"]) == {10240.0}
+    assert set(points["doublings"]) == {12.0}
     # the window rows stay on the written value at the slowest index slew
     assert set(window["ramp_kind"]) == {"index"} and set(window["slew_ns"]) == {2.5}
     assert (points["continued_points"] == 0).all()
@@ -1282,20 +1292,22 @@ def test_cli_prints_one_line_a_deck(sample, tmp_path, capsys):
     assert ac_check.main(["--corner", CORNER, "--proofs", str(tmp_path)]) == 0
     lines = [l for l in capsys.readouterr().out.splitlines()
              if l.startswith("ac_check: ") and "/" in l.split()[1]]
-    # two pins and states, eight decks each and five doublings of the core
-    # pin's ramp, then the band points of each window, in the order they
-    # finished; every one cached by the sample
+    # the pad's eight decks and the core pin's twenty, then the band points
+    # of each window, in the order they finished; every one cached by the sample
     band = int(sample.loc[sample["kind"] == "window", "continued_points"].sum() // 2)
-    total = 21 + band
-    # the first wave's 17 decks are counted before the band is known
-    assert [l.split()[1] for l in lines] == [f"{k}/{21 if k <= 17 else total}"
+    total = 28 + band
+    # the first wave's 12 decks are counted before the band is known
+    assert [l.split()[1] for l in lines] == [f"{k}/{28 if k <= 12 else total}"
                                              for k in range(1, total + 1)]
     kinds = [l.split()[2].split("_")[0] for l in lines]
-    assert sorted(kinds[:17]) == sorted(["dc", "ramp", "acwindow", "acwindowrepaired",
+    assert sorted(kinds[:12]) == sorted(["dc", "acwindow", "acwindowrepaired",
                                          "acsweep", "acsweeprepaired"] * 2
-                                        + [f"rampdoubling{k}" for k in range(1, 6)])
-    assert sorted(set(kinds[17:])) == ["accontinued", "accontinuedrepaired", "acpoint",
-                                       "acpointrepaired"]
+                                        + ["ramp", "rampreference"])
+    assert sorted(set(kinds[12:])) == ["accontinued", "accontinuedrepaired", "acpoint",
+                                       "acpointfall", "acpointfallrepaired",
+                                       "acpointrepaired", "acpointrise",
+                                       "acpointriserepaired", "acsweepup",
+                                       "acsweepuprepaired"]
     assert len({l.split()[2] for l in lines}) == total
     assert all(l.endswith(" cached") for l in lines)
 
@@ -1377,9 +1389,21 @@ def progress_lines(capsys):
             if line.startswith("ac_check: ")]
 
 
-@pytest.mark.parametrize("failing", ["dc", "ramp"])
-def test_unconverged_point_deck_fails_its_comparisons(sample, monkeypatch, capsys,
-                                                      failing):
+def counted_lines(capsys):
+    """Progress lines of decks, each counted once and all accounted for."""
+    lines = [line for line in progress_lines(capsys) if "/" in line.split()[1]]
+    counts = [line.split()[1].split("/") for line in lines]
+    assert [int(done) for done, _ in counts] == list(range(1, len(lines) + 1))
+    assert counts[-1][0] == counts[-1][1]
+    return lines, int(counts[0][1])
+
+
+@pytest.mark.parametrize("failing, skipped", [
+    ("rampreference", "the reference ramp or a sweep down did not converge"),
+    ("acsweep",       "the reference ramp or a sweep down did not converge"),
+    ("acsweepup",     "a sweep up did not converge")])
+def test_unconverged_tracking_deck_fails_the_points(sample, monkeypatch, capsys,
+                                                    failing, skipped):
     failing_run(monkeypatch, failing)
     check = c2p_check()
     rows = finished_rows(check)
@@ -1392,31 +1416,41 @@ def test_unconverged_point_deck_fails_its_comparisons(sample, monkeypatch, capsy
         cell=check.pin.cell, pin=check.pin.pin))["figure"]
     assert "did not converge" in figure
     window = [row for row in rows if row["kind"] == "window"]
-    if failing == "ramp":
-        # the window comparisons still run and keep their figures
-        assert window and all(np.isfinite(row["error_ff"]) for row in window)
+    if failing == "acsweep":
+        # the window's band starts from the same sweep down
+        assert all(not row["passes"] and f"deck {failing}_" in row["note"]
+                   for row in window)
     else:
-        # without the .dc sweep no band, so the window cannot run either
-        assert all(not row["passes"] and row["note"].endswith(
-            "so no band to start from the .dc continuation") for row in window)
-    # every deck counted: the failed one, and the point decks a failed sweep holds back
-    lines = [line for line in progress_lines(capsys) if "/" in line.split()[1]]
-    counts = [line.split()[1].split("/") for line in lines]
-    assert [int(done) for done, _ in counts] == list(range(1, len(lines) + 1))
-    assert counts[-1][0] == counts[-1][1] and int(counts[0][1]) == 13
+        assert window and all(np.isfinite(row["error_ff"]) for row in window)
+    # every deck counted: the failed one, and the decks it holds back
+    lines, total = counted_lines(capsys)
+    assert total == 20
     assert sum(line.endswith("failed, gmin stepping failed") for line in lines) == 1
-    skipped = [line for line in lines if "not run, no .dc sweep" in line]
-    assert len(skipped) == (2 if failing == "dc" else 0)
+    held = 12 if failing == "acsweepup" else 14
+    assert sum(line.endswith(f"not run, {skipped}") for line in lines) == held
 
 
-def test_failed_doubling_past_the_settled_slew_is_not_judged(sample, monkeypatch):
-    # the walk never settles at typ, so every doubling is needed
-    failing_run(monkeypatch, "rampdoubling5")
+def test_unconverged_dc_deck_leaves_the_tracked_points(sample, monkeypatch, capsys):
+    # a core pin's points stand on its all-node sweeps, not on the first
+    # stage's .dc deck; the window has no band without it
+    failing_run(monkeypatch, "dc")
+    rows = finished_rows(c2p_check())
+    points = [row for row in rows if row["kind"] == "point"]
+    assert len(points) == 6 and all(row["passes"] for row in points)
+    window = [row for row in rows if row["kind"] == "window"]
+    assert all(not row["passes"] and row["note"].endswith(
+        "so no band to start from the .dc continuation") for row in window)
+    lines, total = counted_lines(capsys)
+    assert total == 20 and len(lines) == 20
+
+
+def test_unconverged_one_point_deck_fails_the_points(sample, monkeypatch):
+    name = "acpointrise_sg13g2_IOPadOut4mA_c2p_none_typ_1p2V_3p3V_25C_1"
+    failing_run(monkeypatch, names=(name,))
     rows = finished_rows(c2p_check(("point",)))
-    assert all(not row["passes"] for row in rows)
-    assert all(row["note"].endswith("deck rampdoubling5_sg13g2_IOPadOut4mA_c2p_none_"
-                                    "typ_1p2V_3p3V_25C did not converge: gmin "
-                                    "stepping failed") for row in rows)
+    assert len(rows) == 2 and all(not row["passes"] for row in rows)
+    assert all(row["note"] == f"deck {name} did not converge: gmin stepping failed"
+               for row in rows)
 
 
 def band_points(check):
@@ -1498,7 +1532,7 @@ def test_sample_rows_for_two_completion_orders(sample, capsys, reverse):
     ac_check.run_checks(order, workers=1)
     names  = [line.split()[2] for line in capsys.readouterr().out.splitlines()
               if line.startswith("ac_check: ") and "/" in line.split()[1]]
-    assert len(names) == 21 + int(sample.loc[sample["kind"] == "window",
+    assert len(names) == 28 + int(sample.loc[sample["kind"] == "window",
                                              "continued_points"].sum() // 2)
     assert names[0] == order[0].ramp_decks[0].name
     assert names[0] != (checks if reverse else checks[::-1])[0].ramp_decks[0].name

@@ -109,11 +109,42 @@ def test_sweep_deck_writes_every_node_on_its_own_cards():
     assert not kit_cards.repaired and repaired.repaired
     # 1 % of the 1.5 V swing, down from the rail, 101 points
     assert "dc vpin 1.5 0 -0.014999999999999999" in kit_cards.text
-    assert kit_cards.outputs[0].extra == dict(points=101)
+    assert kit_cards.outputs[0].extra == dict(points=101, direction="down")
+    assert ".nodeset" not in kit_cards.text
+
+
+def test_upward_sweep_starts_from_its_nodesets():
+    corner = kit.corner(CORNER)
+    up = decks.sweep_deck(out_pin(), {}, corner, repaired=True, direction="up",
+                          start={"xcell.ngate": 3.3, "pad": 0.25})
+    assert up.name.startswith("acsweepuprepaired_") and up.repaired
+    # 1 % of the 1.5 V swing, up from the low rail
+    assert "dc vpin 0 1.5 0.014999999999999999" in up.text
+    assert ".nodeset v(pad)=0.25\n.nodeset v(xcell.ngate)=3.3" in up.text
+    assert up.outputs[0].extra == dict(points=101, direction="up")
+
+
+def test_reference_deck_writes_every_node_of_one_slow_ramp():
+    corner = kit.corner(CORNER)
+    deck = decks.reference_deck(out_pin(), {}, corner, 10240.0)
+    assert deck.name.startswith("rampreference_sg13g2_IOPadOut4mA_c2p_")
+    assert "write ramp_0.raw all" in deck.text and deck.repaired
+    assert [output.extra["slew_ns"] for output in deck.outputs] == [10240.0]
+    # 10.24 us over 50 steps
+    assert "tran 2.048e-07 " in deck.text
+
+
+def test_point_deck_names_its_edge_and_starts_from_its_branch():
+    corner = kit.corner(CORNER)
+    deck = decks.point_deck(out_pin(), {}, corner, 0.99, {"pad": 3.3}, "rise", 2,
+                            repaired=True)
+    assert deck.name == "acpointriserepaired_sg13g2_IOPadOut4mA_c2p_none_" \
+        f"{CORNER}_2"
+    assert "alter vpin dc = 0.99" in deck.text and ".nodeset v(pad)=3.3" in deck.text
 
 
 def test_dc_deck_text_keeps_its_two_vectors():
     pin = out_pin()
     deck = decks.dc_deck(pin, {}, kit.corner(CORNER))
     assert f"write dc.raw v(c2p) v(xcell.{pin.stage})" in deck.text
-    assert deck.repaired and deck.outputs[0].extra == dict(points=331)
+    assert deck.repaired and deck.outputs[0].extra == dict(points=331, direction="down")

@@ -124,12 +124,12 @@ def test_worst_ac_row_skips_a_comparison_that_never_ran(order):
 
 def test_ac_figure_note_is_the_worst_comparisons_own():
     # the worst comparison at 82.5 % never moved; the 37.5 % point moved from 47.5 %
-    settle = "reference ramp not settled: 5 doublings"
+    short = "reference ramp 18.2 diode time constants long, under the limit of 20"
     ac = pd.DataFrame([dict(kind="point", edge="rise", bias_pct=37.5, error_ff=-0.3,
                             error_pct=-0.9, passes=False,
-                            note=f"moved from 47.5 %; {settle}"),
+                            note=f"moved from 47.5 %; {short}"),
                        dict(kind="point", edge="rise", bias_pct=82.5, error_ff=80.6,
-                            error_pct=272.3, passes=False, note=settle)])
+                            error_pct=272.3, passes=False, note=short)])
     figure = gates._ac_row(ac)["figure"]
     assert figure.startswith("+80.6 fF (+272.3 %) rise at 82.5 %")
     assert "moved from" not in figure
@@ -149,6 +149,20 @@ def test_ac_figure_of_a_passing_worst_names_the_failing_comparison():
         assert not row["passes"]
         assert row["figure"] == ("+9.0 fF (+4.0 %) fall at 12.5 %; rise at the window: "
                                  "window point still needed ngspice's fallback")
+
+
+def test_ac_figure_names_the_edge_that_misses_its_points():
+    # the fall edge of a core pin stands as one row with no bias
+    miss = "tracked reference ramp: 2 candidate(s) of 16 mid-knots, 3 needed"
+    ac = pd.DataFrame([dict(kind="point", edge="rise", bias_pct=12.5, error_ff=1.0,
+                            error_pct=2.5, passes=True, note=""),
+                       dict(kind="point", edge="fall", bias_pct=np.nan,
+                            error_ff=np.nan, error_pct=np.nan, passes=False, note=miss)])
+    for frame in (ac, ac.iloc[::-1]):
+        row = gates._ac_row(frame)
+        assert not row["passes"]
+        assert row["figure"] == ("+1.0 fF (+2.5 %) rise at 12.5 %, 1 comparison(s) did "
+                                 f"not run; fall: {miss}")
 
 
 def test_passes_column_reads_true_and_false():
@@ -197,15 +211,40 @@ def test_written_library_checked_against_the_gates(tmp_path):
 @pytest.mark.parametrize("gate, pin_class, figure, names", [
     ("kit_median", "pad three-state",   "",                                 "R3, R17"),
     ("kit_median", "core enable",       "",                                 "not traced"),
-    ("ac_check",   "core enable",       "; reference ramp not settled: 5",  "Q1"),
+    ("ac_check",   "core enable",       "; fall: tracked reference ramp: 2", "R34, R37"),
     ("ac_check",   "core data",         "at 53 % still needed ngspice's fallback",
                                                                             "Q2"),
     ("ac_check",   "core data",         "+12.0 fF (+40.0 %) rise at 57.5 %", "not traced"),
-    ("ac_check",   "pad bidirectional", "; reference ramp not settled: 5",  "not traced"),
+    ("ac_check",   "pad bidirectional", "; fall: tracked reference ramp: 2", "not traced"),
+    ("ac_check",   "core data",         "no comparison ran: deck rampreference_c_p_none_"
+                                        "x did not converge: timestep too small", "R1"),
+    ("ac_check",   "core data",         "no comparison ran: deck acsweepup_c_p_none_x "
+                                        "did not converge: timestep too small",
+                                                                           "not traced"),
     ("path_check", "core data",         "",                                 "R5, R18"),
 ])
 def test_cause_named_per_gate_class_and_figure(gate, pin_class, figure, names):
     assert names in gates.cause(gate, pin_class, figure)
+
+
+TRACKED = "tracked reference ramp: "
+LEAVES  = ("the reference ramp leaves the cell's .dc state, or a stage driven by the "
+           "pin switches,")
+
+
+@pytest.mark.parametrize("figure, where", [
+    (f"; fall: {TRACKED}2 candidate(s) of 16 mid-knots, 3 needed; 14 mid-knot(s) not "
+     "tracked", "at all but 2 mid-knots of an edge, too few for its three points"),
+    (f"no comparison ran: {TRACKED}0 candidate(s) of 16 mid-knots, 3 needed; "
+     f"{TRACKED}1 candidate(s) of 16 mid-knots, 3 needed",
+     "at every mid-knot or all but 1 mid-knot of an edge, too few for its three points"),
+    (f"; rise: {TRACKED}no candidate below the first stage's band; 5 mid-knot(s) in a "
+     "band", "at every mid-knot below the first stage's band, where an edge needs a "
+     "point"),
+])
+def test_tracked_reference_cause_counts_the_mid_knots(figure, where):
+    assert gates.cause("ac_check", "core data", figure) == \
+        f"{LEAVES} {where} (design review R34, R37)"
 
 
 # ---- one corner's proofs -----------------------------------------------------

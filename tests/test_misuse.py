@@ -113,9 +113,17 @@ def test_a_written_cell_list_by_hand_is_not_read(checkout):
     assert "left out: sg13g2_IOPadIn (pad misses kit_median)" in written
 
 
-def test_the_failing_ac_row_deleted_fails(checkout):
+def test_the_worst_ac_row_deleted_fails(checkout):
+    # the sample's .ac rows all pass since the tracked reference ramp, so the
+    # probe's failing row is now the row nearest its limit
     ac = proofs(checkout) / "ac_check.csv"
-    edit_csv(ac, lambda frame: frame[frame["passes"] == "True"])
+
+    def worst_dropped(frame):
+        margin = (pd.to_numeric(frame["error_ff"], errors="coerce").abs()
+                  / pd.to_numeric(frame["limit_ff"], errors="coerce"))
+        assert margin.notna().any()
+        return frame.drop(index=margin.idxmax())
+    edit_csv(ac, worst_dropped)
     fails_naming(checkout, ac, "-o", "proofs", "library")
 
 

@@ -4,7 +4,7 @@
 
 import pytest
 
-from clampcap.method import netlist
+from clampcap.method import kit, netlist
 from clampcap.method.netlist import NetlistError
 
 
@@ -64,3 +64,74 @@ def test_diode_line_of_three_fields_fails():
 def test_model_cards_with_numbers_and_text():
     cards = netlist.model_cards(".model DA d (rs = 2.5 cj0=1e-15\n+ level=x)\n")
     assert cards == {"da": dict(kind="d", values=dict(rs=2.5, cj0=1e-15, level="x"))}
+
+
+# ---- stage outputs -----------------------------------------------------------
+
+STAGES = """
+.subckt nand2 vdd vss y a b
+xn1 vss a mid vss sg13_lv_nmos w=1u
+xn2 mid b y vss sg13_lv_nmos w=1u
+xp1 y a vdd vdd sg13_lv_pmos w=1u
+xp2 y b vdd vdd sg13_lv_pmos w=1u
+{joined}
+.ends
+.subckt cell vdd vss a b c out
+xgate vdd vss y a b nand2
+xinvn out a vss vss sg13_hv_nmos w=1u
+xinvp out a vdd vdd sg13_hv_pmos w=1u
+.ends
+"""
+
+
+@pytest.fixture(scope="module")
+def kit_blocks():
+    return netlist.read(kit.io_netlist())
+
+
+@pytest.mark.parametrize("joined, outputs", [
+    # the NMOS stack node joins no PMOS: not a stage output
+    ("",                               ["out", "xcell.y"]),
+    # a PMOS on the stack node makes it one
+    ("xpk mid c vdd vdd sg13_lv_pmos", ["out", "xcell.xgate.mid", "xcell.y"]),
+])
+def test_stage_outputs_without_stack_nodes(joined, outputs):
+    blocks = netlist.subckts(STAGES.format(joined=joined))
+    assert netlist.stage_outputs(blocks, "cell", "a") == outputs
+    assert netlist.stage_outputs(blocks, "cell", "a", exclude=("out",)) == outputs[1:]
+
+
+def test_stage_outputs_match_names_in_any_case():
+    # SPICE is not case-sensitive; ngspice prints lower case
+    upper = STAGES.format(joined="").upper().replace(".SUBCKT", ".subckt") \
+        .replace(".ENDS", ".ends")
+    blocks = netlist.subckts(upper)
+    assert netlist.stage_outputs(blocks, "Cell", "A") == ["out", "xcell.y"]
+
+
+@pytest.mark.parametrize("text, cell, net, message", [
+    (STAGES.format(joined=""), "other", "a", "other has no subcircuit"),
+    (STAGES.format(joined=""), "cell", "y", "y is not a port of cell"),
+    (".subckt cell a y vss\nxn y a vss sg13_lv_nmos\n.ends\n", "cell", "a",
+     "MOS line without four nets: xn y a vss sg13_lv_nmos"),
+    (".subckt inv a y\n.ends\n.subckt cell a y\nx1 a inv\n.ends\n", "cell", "a",
+     "instance of inv with 1 nets for 2 ports"),
+])
+def test_stage_outputs_of_a_wrong_cell_or_net_fail(text, cell, net, message):
+    with pytest.raises(NetlistError, match=message):
+        netlist.stage_outputs(netlist.subckts(text), cell, net)
+
+
+@pytest.mark.parametrize("cell, pin, outputs", [
+    # the NOR2 and NAND2 of the gate decoder, not their stack nodes
+    ("sg13g2_IOPadTriOut16mA", "c2p", ["xcell.xgatedec.ngate_core",
+                                       "xcell.xgatedec.pgate_core"]),
+    # input inverter and latch pull-down of both level shifters
+    ("sg13g2_IOPadOut4mA", "c2p", ["xcell.xgatelu.xngate_levelup.i_n",
+                                   "xcell.xgatelu.xngate_levelup.lvld",
+                                   "xcell.xgatelu.xpgate_levelup.i_n",
+                                   "xcell.xgatelu.xpgate_levelup.lvld"]),
+    ("sg13g2_IOPadIn", "pad", []),
+])
+def test_stage_outputs_of_kit_pins(kit_blocks, cell, pin, outputs):
+    assert netlist.stage_outputs(kit_blocks, cell, pin) == outputs

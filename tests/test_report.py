@@ -47,8 +47,12 @@ def test_garbled_or_missing_record_fails(tmp_path):
 
 # ---- whole report on made-up records -----------------------------------------
 
-CORNER = "typ_1p2V_3p3V_25C"
-ENABLED = ("sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut4mA", "sg13g2_IOPadInOut30mA")
+CORNER    = "typ_1p2V_3p3V_25C"
+ENABLED   = ("sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut4mA", "sg13g2_IOPadInOut30mA")
+# tracking figures of a core pin's bias point, and of any other row
+TRACKED   = dict(tracking_mv=12.5, tracking_node="xcell.net7", stencil_gain=0.12,
+                 stencil_net="xcell.n1")
+UNTRACKED = dict(tracking_mv="", tracking_node="", stencil_gain="", stencil_net="")
 
 
 def corner_run(folder, path_rows=True):
@@ -68,20 +72,20 @@ def corner_run(folder, path_rows=True):
     proofs.mkdir(parents=True)
     pins = [("sg13g2_IOPadIn", "pad", "pad input"), ("sg13g2_IOPadOut4mA", "c2p", "core data")]
     # the pad's points on a reference ramp, its window on the index ramp
-    # the core pin's points on its second doubling; kind, slew, ramp over
-    # tau, tau, doublings, change
-    ramps = {("sg13g2_IOPadIn", "point"): ("reference", 7.0, 38.8, 0.2051, "", ""),
-             ("sg13g2_IOPadIn", "window"): ("index", 3.5, 19.4, 0.2051, "", ""),
-             ("sg13g2_IOPadOut4mA", "point"): ("reference", 10.0, "", "", 2, 1.5),
-             ("sg13g2_IOPadOut4mA", "window"): ("index", 2.5, "", "", "", "")}
+    # the core pin's points on its reference ramp; kind, slew, ramp over
+    # tau, tau, doublings
+    ramps = {("sg13g2_IOPadIn", "point"): ("reference", 7.0, 38.8, 0.2051, ""),
+             ("sg13g2_IOPadIn", "window"): ("index", 3.5, 19.4, 0.2051, ""),
+             ("sg13g2_IOPadOut4mA", "point"): ("reference", 10240.0, "", "", 12),
+             ("sg13g2_IOPadOut4mA", "window"): ("index", 2.5, "", "", "")}
     pd.DataFrame([dict(cell=c, pin=p, state="none", kind=kind, edge="rise",
                        bias_pct=47.5 if kind == "point" else "", gain="", ac_ff=40.0,
                        ac_repaired_ff=40.1, ramp_kind=ramps[c, kind][0],
                        slew_ns=ramps[c, kind][1], ramp_over_tau=ramps[c, kind][2],
                        diode_tau_ns=ramps[c, kind][3], doublings=ramps[c, kind][4],
-                       ramp_change_pct=ramps[c, kind][5],
+                       **(TRACKED if (p, kind) == ("c2p", "point") else UNTRACKED),
                        continued_points=8 if kind == "window" and p == "c2p" else 0,
-                       ramp_ff=41.0, error_ff=1.0, error_pct=2.5, passes=True)
+                       ramp_ff=41.0, error_ff=1.0, error_pct=2.5, passes=True, note="")
                   for c, p, _ in pins for kind in ("point", "window")]) \
         .to_csv(proofs / "ac_check.csv", index=False)
     pd.DataFrame([dict(pin_class=k, netlist="plain", values=7, cells=1,
@@ -157,40 +161,134 @@ def section_text(text, number):
 
 
 def ac_tables(text):
-    """Rows of the comparison table and of the reference search table."""
+    """Rows of the comparison table and of the reference ramp table."""
     tables = section_text(text, 4).split("\n\n")
-    return table_rows(tables[1]), table_rows(tables[3])
+    return table_rows(tables[2]), table_rows(tables[4])
 
 
 def test_report_names_the_ramp_of_each_ac_row(tmp_path):
-    rows, search = ac_tables(report.build_report(CORNER, *corner_run(tmp_path)))
+    rows, reference = ac_tables(report.build_report(CORNER, *corner_run(tmp_path)))
     assert [(r["cell"], r["kind"], r["ramp_kind"], r["slew_ns"], r["ramp_over_tau"],
              r["continued"]) for r in rows] == [
         ("sg13g2_IOPadIn", "point", "reference", "7.00", "38.80", "0"),
         ("sg13g2_IOPadIn", "window", "index", "3.50", "19.40", "0"),
-        ("sg13g2_IOPadOut4mA", "point", "reference", "10.00", "", "0"),
+        ("sg13g2_IOPadOut4mA", "point", "reference", "10240.00", "", "0"),
         ("sg13g2_IOPadOut4mA", "window", "index", "2.50", "", "8")]
-    assert [list(row.values()) for row in search] == [
-        ["sg13g2_IOPadOut4mA", "c2p", "none", "reference", "10.00", "2", "1.50", "yes"]]
+    assert [list(row.values()) for row in reference] == [
+        ["sg13g2_IOPadOut4mA", "c2p", "none", "reference", "10240.00", "12", "rise",
+         "47.50", "12.50", "37.50", "xcell.net7", "0.12", "xcell.n1", ""]]
 
 
-@pytest.mark.parametrize("change, doublings, settled", [("1.99", "2", "yes"),
-                                                        ("2.01", "5", "no"),
-                                                        ("", "", "not run")])
-def test_reference_search_table_says_whether_it_settled(tmp_path, change, doublings,
-                                                        settled):
+# ---- reference ramp table ----------------------------------------------------
+
+BIASES = (12.5, 37.5, 82.5)                      # %, one edge's points
+NOTES  = ("", "moved from 47.5 %", "")
+MISS   = ("tracked reference ramp: 2 candidate(s) of 16 mid-knots, 3 needed; 14 "
+          "mid-knot(s) not tracked, the largest departure 812.3 mV on xcell.net3 at "
+          "47.5 % (stencil of 42.5 %); first stage band 40.0 to 60.0 %")
+NO_POINT = dict(bias_pct="", gain="", ac_ff="", ac_repaired_ff="", ramp_ff="",
+                error_ff="", error_pct="", passes=False, note=MISS, **UNTRACKED)
+
+
+def tracked_run(tmp_path, departures=(12.5, 20.0, 31.0), gains=(0.12, 0.3, 0.05),
+                fall_misses=False, change=None):
+    """The core pin-state's point rows: three tracked points an edge.
+
+    The fall rows come first, so the table's order is its own; with
+    fall_misses the fall edge stands as one row with its note.
+    """
     record_dir, proof_dir = corner_run(tmp_path)
     path = proof_dir / CORNER / "ac_check.csv"
-    frame = pd.read_csv(path)
-    core = (frame["cell"] == "sg13g2_IOPadOut4mA") & (frame["kind"] == "point")
-    frame["ramp_change_pct"] = frame["ramp_change_pct"].astype(object)
-    frame["doublings"] = frame["doublings"].astype(object)
-    frame.loc[core, "ramp_change_pct"] = change
-    frame.loc[core, "doublings"] = doublings
-    frame.to_csv(path, index=False)
+    frame = pd.read_csv(path, keep_default_na=False)
+    core = ((frame["pin"] == "c2p") & (frame["kind"] == "point")).to_numpy()
+    template = frame[core].iloc[0].to_dict()
+    rows = {edge: [dict(template, edge=edge, bias_pct=bias, tracking_mv=departure,
+                        stencil_gain=gain, note=note)
+                   for bias, departure, gain, note in zip(BIASES, departures, gains,
+                                                          NOTES)]
+            for edge in ("rise", "fall")}
+    if fall_misses:
+        rows["fall"] = [dict(template, edge="fall", **NO_POINT)]
+    frame = pd.concat([frame[~core], pd.DataFrame(rows["fall"] + rows["rise"])])
+    (change(frame) if change else frame).to_csv(path, index=False)
     seal(path)
-    _, search = ac_tables(report.build_report(CORNER, record_dir, proof_dir))
-    assert len(search) == 1 and search[0]["settled"] == settled
+    return report.build_report(CORNER, record_dir, proof_dir)
+
+
+def test_reference_table_gives_three_tracked_points_an_edge(tmp_path):
+    text = tracked_run(tmp_path)
+    _, reference = ac_tables(text)
+    pin_state = ["cell", "pin", "state", "ramp_kind", "slew_ns", "doublings"]
+    # the pin-state and its ramp on its first line only
+    assert [reference[0][column] for column in pin_state] == [
+        "sg13g2_IOPadOut4mA", "c2p", "none", "reference", "10240.00", "12"]
+    assert all(row[column] == "" for row in reference[1:] for column in pin_state)
+    assert [(row["edge"], row["bias_pct"], row["tracking_mv"], row["margin_mv"],
+             row["tracking_node"], row["stencil_gain"], row["stencil_net"], row["note"])
+            for row in reference] == [
+        (edge, bias, departure, margin, "xcell.net7", gain, "xcell.n1", note)
+        for edge in ("rise", "fall")
+        for bias, departure, margin, gain, note in zip(
+            ("12.50", "37.50", "82.50"), ("12.50", "20.00", "31.00"),
+            ("37.50", "30.00", "19.00"), ("0.12", "0.30", "0.05"),
+            ("", "moved from 47.5 %", ""))]
+    assert not NAN.search(text)
+
+
+def test_reference_table_shows_the_note_of_an_edge_that_misses(tmp_path):
+    text = tracked_run(tmp_path, fall_misses=True)
+    rows, reference = ac_tables(text)
+    assert [row["edge"] for row in reference[:4]] == ["rise"] * 3 + ["fall"]
+    missed = reference[3]
+    assert all(missed[column] == "" for column in
+               ("bias_pct", "tracking_mv", "margin_mv", "tracking_node", "stencil_gain",
+                "stencil_net"))
+    # the note wraps in its column, whole, the other columns blank below it
+    assert " ".join(row["note"] for row in reference[3:]) == MISS
+    assert all(set(row.values()) - {row["note"]} <= {""} for row in reference[4:])
+    fall = [row for row in rows if (row["pin"], row["kind"], row["edge"])
+            == ("c2p", "point", "fall")]
+    assert [(row["bias_pct"], row["error_ff"], row["passes"]) for row in fall] == [
+        ("", "", "False")]
+    assert not NAN.search(text)
+
+
+def test_reference_table_leaves_out_the_pads(tmp_path):
+    record = pd.read_csv(corner_run(tmp_path / "record")[1] / CORNER / "ac_check.csv")
+    pads = record[record["pin"] == "pad"]
+    assert pads[list(report.TRACKING)].isna().all().all()
+    _, reference = ac_tables(tracked_run(tmp_path / "run"))
+    assert {row["cell"] for row in reference} == {"sg13g2_IOPadOut4mA", ""}
+
+
+@pytest.mark.parametrize("departure, margin", [(49.9, "0.10"), (50.1, "-0.10")])
+def test_tracking_margin_just_inside_and_past_the_limit(tmp_path, departure, margin):
+    _, reference = ac_tables(tracked_run(tmp_path, departures=(12.5, departure, 31.0)))
+    row = reference[1]
+    assert (row["bias_pct"], row["tracking_mv"], row["margin_mv"]) == \
+        ("37.50", f"{departure:.2f}", margin)
+
+
+def pad_tracked(frame):
+    pad = (frame["pin"] == "pad").to_numpy()
+    frame.loc[pad, "tracking_node"] = "xcell.net7"
+    return frame
+
+
+def core_untracked(frame):
+    core = (frame["pin"] == "c2p").to_numpy() & (frame["kind"] == "point").to_numpy()
+    frame.loc[core, "stencil_gain"] = ""
+    return frame
+
+
+@pytest.mark.parametrize("change, message", [
+    (pad_tracked,    "tracking_node is 'xcell.net7' at row 2, not a core pin's bias "
+                     "point"),
+    (core_untracked, "stencil_gain is blank at row 5, a core pin's bias point"),
+])
+def test_tracking_figures_off_a_core_bias_point_fail(tmp_path, change, message):
+    with pytest.raises(report.ReportError, match=message):
+        tracked_run(tmp_path, change=change)
 
 
 @pytest.mark.parametrize("kind, message", [("", "ramp_kind is nan at row 3"),
@@ -428,7 +526,7 @@ NAN = re.compile(r"\bnan\b", re.IGNORECASE)
 
 
 def test_blank_figures_print_blank(tmp_path):
-    # gain, bias_pct, ramp_over_tau, doublings and ramp_change_pct are blank
+    # gain, bias_pct, ramp_over_tau, doublings and the tracking figures are blank
     text = report.build_report(CORNER, *corner_run(tmp_path))
     assert not NAN.search(text)
 
@@ -450,9 +548,10 @@ def test_undeclared_blank_fails():
 
 # ---- long figures ------------------------------------------------------------
 
-LONG = ("+80.6 fF (+272.3 %) rise at 82.5 %; moved from 47.5 %; reference ramp not "
-        "settled: 5 doublings to 80 ns moved the fitted dQ/dV by 229.51, 75.96, 56.46, "
-        "98.35, 3.73 %, the last by 3.73 % at 82.5 % rise, not under 2 %")
+LONG = ("+3.1 fF (+12.0 %) fall at 47.5 %; rise: tracked reference ramp: 2 "
+        "candidate(s) of 16 mid-knots, 3 needed; 14 mid-knot(s) not tracked, the "
+        "largest departure 812.3 mV on xcell.net3 at 47.5 % (stencil of 42.5 %); "
+        "first stage band 40.0 to 60.0 %")
 
 
 def long_run(tmp_path):

@@ -199,6 +199,17 @@ def ramp_deck(pin, state, corner, slews_ns, netlist=None, thresholds=(10.0, 90.0
                 files=project_files(netlist, True))
 
 
+def reference_deck(pin, state, corner, slew_ns, netlist=None, thresholds=(10.0, 90.0)):
+    """One slow ramp of a core pin that writes every node, for tracking."""
+    deck = ramp_deck(pin, state, corner, [slew_ns], netlist, thresholds)
+    written = f"write {deck.outputs[0].raw} {ramp_vectors(pin)}"
+    if deck.text.count(written) != 1:
+        raise DeckError(f"{deck.name}: no single write line to widen")
+    return Deck(deck_name("rampreference", pin, state, corner),
+                deck.text.replace(written, f"write {deck.outputs[0].raw} all"),
+                deck.outputs, deck.repaired, deck.files)
+
+
 # ---- ac deck -----------------------------------------------------------------
 
 def ac_deck(pin, state, corner, bias_points, netlist=None, repaired=False,
@@ -246,6 +257,15 @@ def continued_deck(pin, state, corner, bias, start, index, repaired=False, netli
                    start=start, name=name)
 
 
+def point_deck(pin, state, corner, bias, start, edge, index, repaired=False,
+               netlist=None):
+    """One .ac bias point of an edge, started from that edge's .dc branch."""
+    prefix = f"acpoint{edge}" + ("repaired" if repaired else "")
+    name = f"{deck_name(prefix, pin, state, corner)}_{index}"
+    return ac_deck(pin, state, corner, [bias], netlist, repaired, kind=f"point{edge}",
+                   start=start, name=name)
+
+
 # ---- dc deck -----------------------------------------------------------------
 
 def dc_deck(pin, state, corner, points=331, netlist=None):
@@ -255,27 +275,41 @@ def dc_deck(pin, state, corner, points=331, netlist=None):
                   True, netlist)
 
 
-def sweep_deck(pin, state, corner, points=101, repaired=False, netlist=None):
-    """Every node over the swing: the .dc continuation of a window."""
-    prefix = "acsweeprepaired" if repaired else "acsweep"
-    return _sweep(pin, state, corner, prefix, points, "all", repaired, netlist)
+def sweep_deck(pin, state, corner, points=101, repaired=False, netlist=None,
+               direction="down", start=None):
+    """Every node over the swing in one direction; upward from a .nodeset start."""
+    if direction not in ("down", "up"):
+        raise DeckError(f"sweep direction {direction!r}, not down or up")
+    if (direction == "up") != (start is not None):
+        raise DeckError("an upward sweep, and only it, starts from the downward "
+                        "sweep's point at the low rail")
+    prefix = "acsweep" + ("up" if direction == "up" else "") + \
+        ("repaired" if repaired else "")
+    return _sweep(pin, state, corner, prefix, points, "all", repaired, netlist,
+                  direction, start)
 
 
-def _sweep(pin, state, corner, prefix, points, vectors, repaired, netlist):
+def _sweep(pin, state, corner, prefix, points, vectors, repaired, netlist,
+           direction="down", start=None):
     netlist = Path(netlist or staged_netlist())
     values = common(pin, state, corner, netlist, repaired)
     low, high = kit.swing(pin.domain, corner)
     # Full precision, or the rounded step overshoots and drops the last point.
-    # The sweep runs down from the high rail, where the upward sweep needed
-    # ngspice's transient fallback at its first point.
-    values["step"] = f"{(high - low) / (points - 1):.17g}"
+    # A sweep up starts from the downward sweep's point at the low rail, where
+    # the cell has one state, so that it holds the branch a rising ramp starts
+    # on (design review R36).
+    step = f"{(high - low) / (points - 1):.17g}"
+    values["first"], values["last"], values["step"] = (
+        (values["high"], values["low"], f"-{step}") if direction == "down"
+        else (values["low"], values["high"], step))
+    values["start"] = nodeset_lines(start, 1)
     values["limit"] = LIMIT_FACTOR * points
     values["vectors"] = vectors
     text = template("dc.sp.in").format(**values)
     return Deck(deck_name(prefix, pin, state, corner), text,
                 [Output(raw="dc.raw", analysis="dc", limit=LIMIT_FACTOR * points,
-                        extra=dict(points=points))], repaired=repaired,
-                files=project_files(netlist, repaired))
+                        extra=dict(points=points, direction=direction))],
+                repaired=repaired, files=project_files(netlist, repaired))
 
 
 # ---- operating point deck ----------------------------------------------------

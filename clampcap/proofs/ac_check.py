@@ -12,8 +12,9 @@ import pandas as pd
 
 from clampcap.method import (charge, command_line, decks, kit, kit_header, manifest, ramp,
                              rawfile, records, runner, sweep)
+from clampcap.method import netlist as netlists
 from clampcap.proofs import ac_bias, ac_compare, ac_diodes, ac_reference
-from clampcap.proofs.ac_compare import EDGES, WINDOW_PCT, AcCheckError
+from clampcap.proofs.ac_compare import EDGES, WINDOW_PCT, AcCheckError, vector
 
 STAGE        = "ac_check"
 CSV_NAME     = "ac_check.csv"
@@ -143,13 +144,16 @@ def planned_count(kind, rows):
 def deck_count(kinds=KINDS, repair=True, stage=True, core=False):
     """Decks run per pin and state for the kinds asked, before any continuation."""
     ac_decks = 2 if repair else 1        # kit cards, repaired cards
-    count = int(stage)                   # .dc sweep
-    if "point" in kinds:
-        count += 1 + ac_decks            # ramp deck
-        if core:
-            count += ac_reference.DOUBLINGS_MAX
+    count = int(stage)                   # .dc sweep of the first stage
+    if ("window" in kinds and stage) or (core and "point" in kinds):
+        count += ac_decks                # all-node sweeps down
+    if "point" in kinds and core:
+        # reference ramp, sweeps up, one deck a point of each edge
+        count += 1 + ac_decks + len(EDGES) * ac_bias.POINT_COUNT * ac_decks
+    elif "point" in kinds:
+        count += 1 + ac_decks            # ramp deck, point decks
     if "window" in kinds:
-        count += ac_decks * (1 + int(stage))   # with the continuation sweep
+        count += ac_decks
     return count
 
 
@@ -159,9 +163,10 @@ class PinCheck:
     Everything that needs no ngspice run is settled on construction, the
     stale-hash refusal and the ramps the points may fit among it, so a bad
     record fails before the first run. The first wave runs the ramps, the .dc
-    sweeps and the window decks; the second the point decks at the bias points
-    that the .dc sweep gives, and the window points that start from the .dc
-    continuation.
+    sweeps and the window decks. The second runs a pad's point decks at the
+    bias points that the .dc sweep gives, the window points that start from
+    the .dc continuation and a core pin's all-node sweeps up. The third runs a
+    core pin's one-point decks at the tracked bias points of each edge.
     """
 
     def __init__(self, pin, state, corner, ramps, thresholds, kinds=KINDS, repair=True):
@@ -190,15 +195,20 @@ class PinCheck:
 
         # the ramps the points may fit
         self.ramp_decks, self.ramp_slews = [self.ramp], [self.slews]
-        self.fitted, self.search = self.common, None
+        self.fitted = self.common
         if self.core:
-            doubled = ac_reference.doubling_slews(self.slew_ns)
-            for count, slew in enumerate(doubled[1:], 1):
-                name = decks.deck_name(f"rampdoubling{count}", pin, state, corner)
-                self.ramp_decks.append(replace(
-                    decks.ramp_deck(pin, state, corner, [slew], thresholds=thresholds),
-                    name=name))
-                self.ramp_slews.append([slew])
+            slew = ac_reference.reference_slew(self.slew_ns)
+            self.ramp_decks = [decks.reference_deck(pin, state, corner, slew,
+                                                    thresholds=thresholds)]
+            self.ramp_slews = [[slew]]
+            self.fitted = dict(ramp_kind="reference", slew_ns=slew,
+                               ramp_ns=ac_diodes.ramp_length_ns(slew, thresholds),
+                               ramp_hash=runner.cache_key(self.ramp_decks[0])[:16],
+                               diode_tau_ns=self.tau_ns, ramp_over_tau=np.nan,
+                               doublings=ac_reference.REFERENCE_DOUBLINGS)
+            self.nets = sorted(set(netlists.stage_outputs(
+                netlists.read(decks.staged_netlist()), pin.cell, pin.pin,
+                exclude=kit.SUPPLIES + tuple(state))) | {f"xcell.{pin.stage}"})
         elif self.proof.kind == "reference":
             slews = [self.proof.slew_ns]
             name = decks.deck_name("rampreference", pin, state, corner)
@@ -212,10 +222,17 @@ class PinCheck:
         self.grid = ac_compare.window_grid(self.low, self.high)
         self.dc = decks.dc_deck(pin, state, corner) if pin.stage else None
         self.windows = self._ac_decks("window", self.grid) if "window" in kinds else []
+        tracked = self.core and "point" in kinds
         self.sweeps = ({repaired: decks.sweep_deck(pin, state, corner, repaired=repaired)
                         for repaired in self._repairs()}
-                       if "window" in kinds and pin.stage else {})
+                       if ("window" in kinds and pin.stage) or tracked else {})
+        self.ups = {}                    # repaired -> all-node sweep up
+        self.branches = {}               # (direction, repaired) -> Branch
+        self.choices = {}                # edge -> Choice of the tracked points
+        self.judged = {}                 # edge -> {percent: Candidate}
+        self.edge_curves = {}            # edge -> first stage gain of its branch
         self.points = []                 # point decks, once the bias is known
+        self.edge_points = {}            # (edge, repaired) -> one-point decks
         self.plain = {}                  # repaired -> plain window values, key, note
         self.continued = {}              # repaired -> (grid index, continued deck)
         self.dc_failure = None
@@ -223,6 +240,7 @@ class PinCheck:
         self.fit_keys = []               # cache key of each ramp deck's run
         self.ramp_failures = {}          # ramp deck index -> note
         self.fit = self.curve = self.bias_error = None
+        self.reference_plot = None       # every node of a core pin's reference ramp
         self.percents, self.notes = [], []
         self.ac = {}                     # (kind, repaired) -> (values, key)
         self.failures = {}               # kind -> notes of decks that did not converge
@@ -258,7 +276,7 @@ class PinCheck:
     # ---- first wave ----------------------------------------------------------
 
     def first_decks(self):
-        """(deck, check) of the ramps, the .dc sweep, the windows and their sweeps."""
+        """(deck, check) of the ramps, the .dc sweeps, the windows and their sweeps."""
         found = []
         if "point" in self.kinds:
             check = ramp.crossing_check(self.pin, self.corner, self.thresholds)
@@ -268,13 +286,15 @@ class PinCheck:
         return found + [(deck, None) for deck in self.windows + list(self.sweeps.values())]
 
     def take_first(self, results, progress):
-        """Fits, gain, bias points, reference ramp and window values."""
+        """Fits, gain, bias points, sweeps up and window values."""
         if self.dc is not None:
             self.dc_failure = self._failure(results, self.dc)
             if self.dc_failure is None:
                 self.curve = ac_bias.read_gain(self.pin, self.corner, self.dc,
                                                results[self.dc.name])
-        if "point" in self.kinds:
+        if "point" in self.kinds and self.core:
+            self._take_reference(results, progress)
+        elif "point" in self.kinds:
             self._read_ramps(results)
             if self.dc is None:
                 self._place(None, progress)
@@ -347,10 +367,9 @@ class PinCheck:
             self.fits.append(ac_compare.read_ramp(self.pin, self.corner, deck,
                                                   results[deck.name], slews))
             self.fit_keys.append(results[deck.name].key)
-        if not self.core:
-            if 0 in self.ramp_failures:
-                self.failures.setdefault("point", []).append(self.ramp_failures[0])
-            self.fit = self.fits[0]
+        if 0 in self.ramp_failures:
+            self.failures.setdefault("point", []).append(self.ramp_failures[0])
+        self.fit = self.fits[0]
 
     def _place(self, curve, progress):
         try:
@@ -362,34 +381,6 @@ class PinCheck:
         swing = self.high - self.low
         biases = [self.low + p / 100.0 * swing for p in self.percents]
         self.points = self._ac_decks("point", biases)
-        if self.core:
-            self._search_reference(biases)
-
-    def _search_reference(self, biases):
-        """The slowest index slew doubled until the fitted dQ/dV settles."""
-        ready = []
-        for fit in self.fits:
-            if fit is None:
-                break
-            ready.append(fit)
-        slews = [max(slews) for slews in self.ramp_slews]
-        search = None
-        if len(ready) >= 2:
-            search = ac_reference.settle(ready, slews[:len(ready)], biases, self.percents)
-        if search is None or (not search.settled and len(ready) < len(self.fits)):
-            # the walk reached a ramp that did not run
-            self.failures.setdefault("point", []).append(
-                self.ramp_failures[len(ready)])
-            return
-        index = search.doublings
-        self.search, self.fit = search, ready[index]
-        self.fitted = dict(ramp_kind=search.kind, slew_ns=search.slew_ns,
-                           ramp_ns=ac_diodes.ramp_length_ns(search.slew_ns,
-                                                            self.thresholds),
-                           ramp_hash=self.fit_keys[index][:16],
-                           diode_tau_ns=self.tau_ns, ramp_over_tau=np.nan,
-                           doublings=search.doublings,
-                           ramp_change_pct=search.change_pct)
 
     def _skip_points(self, reason, progress):
         for repaired in self._repairs():
@@ -403,16 +394,116 @@ class PinCheck:
             self.ac[kind, repaired] = (ac_compare.ac_values(self.pin, deck, result),
                                        result.key)
 
+    # ---- tracked reference of a core pin -------------------------------------
+
+    def _skip_tracked(self, reason, progress, sweeps=True, edges=EDGES):
+        """The decks of a core pin's points that will not run, one line each."""
+        names = ([self._up_name(repaired) for repaired in self._repairs()]
+                 if sweeps else [])
+        names += [f"{self._point_name(edge, repaired)}_{index}"
+                  for edge in edges for repaired in self._repairs()
+                  for index in range(ac_bias.POINT_COUNT)]
+        for name in names:
+            progress.skipped(name, reason)
+
+    def _up_name(self, repaired):
+        prefix = "acsweepup" + ("repaired" if repaired else "")
+        return decks.deck_name(prefix, self.pin, self.state, self.corner)
+
+    def _point_name(self, edge, repaired):
+        prefix = f"acpoint{edge}" + ("repaired" if repaired else "")
+        return decks.deck_name(prefix, self.pin, self.state, self.corner)
+
+    def _take_reference(self, results, progress):
+        """The reference ramp's run, and each sweep up from its sweep down."""
+        deck = self.ramp_decks[0]
+        note = self._failure(results, deck)
+        if note is None:
+            self.reference_plot = rawfile.read_plot(
+                results[deck.name].raw(deck.outputs[0].raw))
+            self.fit_keys = [results[deck.name].key]
+        notes = [note] if note else []
+        for repaired, sweep_deck in self.sweeps.items():
+            failed = self._failure(results, sweep_deck)
+            if failed is not None:
+                notes.append(failed)
+                continue
+            down = ac_reference.read_branch(
+                results[sweep_deck.name].raw(sweep_deck.outputs[0].raw), self.pin.pin,
+                "down", self.low, self.high, sweep_deck.name)
+            self.branches["down", repaired] = down
+            self.ups[repaired] = decks.sweep_deck(self.pin, self.state, self.corner,
+                                                  repaired=repaired, direction="up",
+                                                  start=down.low_rail())
+        if notes:
+            self.failures.setdefault("point", []).extend(notes)
+            self.ups = {}
+            self._skip_tracked("the reference ramp or a sweep down did not converge",
+                               progress)
+
+    def _choose_edges(self, progress):
+        """Candidates, points and one-point decks of each edge."""
+        plot, extra, fits = self.reference_plot, self.ramp_decks[0].outputs[0].extra, {}
+        time    = vector(plot, "time").real
+        voltage = vector(plot, f"v({self.pin.pin})").real
+        current = -vector(plot, "i(vpin)").real    # source current runs out of the pin
+        for edge in EDGES:
+            direction = ac_reference.DIRECTIONS[edge]
+            dc_branch = self.branches[direction, True]
+            begin, end = extra[f"{edge}_start"], extra[f"{edge}_end"]
+            edge_v, edge_q = ac_reference.subtracted_charge(
+                time, voltage, current, begin, end, dc_branch)
+            fits[edge] = ac_compare.fit_charge(edge_v, edge_q, self.low, self.high)
+            reference = ac_reference.edge_ramp(plot, self.pin.pin, edge, begin, end)
+            judged = ac_reference.candidates(reference, dc_branch, self.nets,
+                                             ac_bias.mid_knots(), self.low, self.high)
+            stage_band = ac_reference.band(dc_branch, f"xcell.{self.pin.stage}",
+                                           self.low, self.high)
+            self.judged[edge] = ac_reference.judged_by_percent(judged)
+            self.edge_curves[edge] = ac_bias.gain_curve(
+                dc_branch.voltage, dc_branch.nodes[f"v(xcell.{self.pin.stage})"])
+            choice = ac_reference.choose(judged, stage_band, self.low, self.high,
+                                         ac_bias.START_PCT, ac_bias.POINT_COUNT)
+            self.choices[edge] = choice
+            if not choice.percents:
+                self._skip_tracked(f"the {edge} has no three tracked points", progress,
+                                   sweeps=False, edges=(edge,))
+                continue
+            swing = self.high - self.low
+            for repaired in self._repairs():
+                source = self.branches[direction, repaired]
+                self.edge_points[edge, repaired] = [
+                    decks.point_deck(self.pin, self.state, self.corner,
+                                     self.low + percent / 100.0 * swing,
+                                     source.start_at(self.low + percent / 100.0 * swing),
+                                     edge, index, repaired)
+                    for index, percent in enumerate(choice.percents)]
+        self.fit = ac_compare.RampFit(self.fitted["slew_ns"], self.fitted["ramp_ns"],
+                                      self.fit_keys[0], fits)
+
     # ---- second wave ---------------------------------------------------------
 
     def second_decks(self):
-        """The point decks and the continued window points."""
-        return self.points + [deck for points in self.continued.values()
-                              for _, deck in points]
+        """Point decks of a pad, continued window points, a core pin's sweeps up."""
+        return self.points + list(self.ups.values()) + [
+            deck for points in self.continued.values() for _, deck in points]
 
-    def take_second(self, results):
+    def take_second(self, results, progress):
         for repaired, deck in zip(self._repairs(), self.points):
             self._store(results, deck, "point", repaired)
+        for repaired, deck in self.ups.items():
+            note = self._failure(results, deck)
+            if note is not None:
+                self.failures.setdefault("point", []).append(note)
+                continue
+            self.branches["up", repaired] = ac_reference.read_branch(
+                results[deck.name].raw(deck.outputs[0].raw), self.pin.pin, "up",
+                self.low, self.high, deck.name)
+        if self.ups:
+            if "point" in self.failures:
+                self._skip_tracked("a sweep up did not converge", progress, sweeps=False)
+            else:
+                self._choose_edges(progress)
         for repaired, points in sorted(self.continued.items()):
             values, key, plain = self.plain[repaired]
             misses = [(index, self._failure(results, deck)) for index, deck in points]
@@ -437,6 +528,25 @@ class PinCheck:
     def continued_points(self):
         return sum(len(points) for points in self.continued.values())
 
+    # ---- third wave ----------------------------------------------------------
+
+    def third_decks(self):
+        """A core pin's one-point decks at the tracked points of each edge."""
+        return [deck for _, points in sorted(self.edge_points.items()) for deck in points]
+
+    def take_third(self, results):
+        for (edge, repaired), points in sorted(self.edge_points.items()):
+            values, keys = [], []
+            for deck in points:
+                result = self._outcome(results, deck, "point")
+                if result is None:
+                    break
+                values.append(ac_compare.ac_values(self.pin, deck, result)[0])
+                keys.append(result.key)
+            else:
+                self.ac[f"point {edge}", repaired] = (
+                    np.array(values), hashlib.sha256(" ".join(keys).encode()).hexdigest())
+
     # ---- rows ----------------------------------------------------------------
 
     def _values(self, kind, repaired):
@@ -445,11 +555,41 @@ class PinCheck:
                                f"no {kind} .ac values{' repaired' * repaired}")
         return self.ac[kind, repaired]
 
+    def _tracked_rows(self):
+        """Point rows of a core pin: each edge at its own tracked points."""
+        rows = []
+        for edge in EDGES:
+            choice = self.choices.get(edge)
+            if choice is None:
+                raise AcCheckError(f"{self.pin.key}: no tracked points of the {edge}")
+            if not choice.percents:
+                rows.append(ac_compare.row(self.corner, self.pin, self.state, "point",
+                                           edge, passes=False,
+                                           note=f"tracked reference ramp: {choice.miss}",
+                                           **self.fitted))
+                continue
+            ac_ff, ac_key = self._values(f"point {edge}", False)
+            repaired = (self._values(f"point {edge}", True)[0] if self.repair
+                        else np.full(len(ac_ff), np.nan))
+            judged = self.judged[edge]
+            extras = [dict(tracking_mv=1e3 * judged[p].departure.volts,
+                           tracking_node=judged[p].departure.node,
+                           stencil_gain=judged[p].gain.gain,
+                           stencil_net=judged[p].gain.net) for p in choice.percents]
+            rows += ac_compare.point_rows(self.pin, self.state, self.corner,
+                                          list(choice.percents), self.edge_curves[edge],
+                                          self.fit, ac_ff, repaired, ac_key,
+                                          list(choice.notes), self.fitted, edges=(edge,),
+                                          extras=extras)
+        return rows
+
     def rows(self):
         """Every comparison, once every deck of the pin and state is in."""
         rows = []
         if "point" in self.kinds and "point" in self.failures:
             rows += self._failed_rows("point", self.fitted)
+        elif "point" in self.kinds and self.core:
+            rows += self._tracked_rows()
         elif "point" in self.kinds and self.bias_error is not None:
             rows += [ac_compare.row(self.corner, self.pin, self.state, "point", edge,
                                     passes=False, note=f"bias points: {self.bias_error}",
@@ -462,10 +602,9 @@ class PinCheck:
             ac_ff, ac_key = self._values("point", False)
             repaired = (self._values("point", True)[0] if self.repair
                         else np.full(len(ac_ff), np.nan))
-            points = ac_compare.point_rows(self.pin, self.state, self.corner,
-                                           self.percents, self.curve, self.fit, ac_ff,
-                                           repaired, ac_key, self.notes, self.fitted)
-            rows += ac_reference.judge_search(points, self.search)
+            rows += ac_compare.point_rows(self.pin, self.state, self.corner,
+                                          self.percents, self.curve, self.fit, ac_ff,
+                                          repaired, ac_key, self.notes, self.fitted)
         if "window" in self.kinds and "window" in self.failures:
             rows += self._failed_rows("window", self.common)
         elif "window" in self.kinds:
@@ -536,11 +675,17 @@ def run_checks(checks, workers=None):
     for check in checks:
         check.take_first(results, progress)
 
-    # second wave: point decks at the chosen bias, continued window points
+    # second wave: a pad's point decks, continued window points, sweeps up
     second = [deck for check in checks for deck in check.second_decks()]
     results = runner.run_decks(second, workers, None, progress, stop_on_failure=False)
     for check in checks:
-        check.take_second(results)
+        check.take_second(results, progress)
+
+    # third wave: a core pin's one-point decks at its tracked points
+    third = [deck for check in checks for deck in check.third_decks()]
+    results = runner.run_decks(third, workers, None, progress, stop_on_failure=False)
+    for check in checks:
+        check.take_third(results)
     progress.close()
 
 

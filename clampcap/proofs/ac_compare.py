@@ -24,7 +24,8 @@ COLUMNS   = ("corner", "cell", "pin", "state", "kind", "edge", "bias_v",
              "bias_pct", "gain", "ac_ff", "ac_repaired_ff", "repair_shift_pct",
              "ramp_ff", "error_ff", "error_pct", "limit_ff", "passes", "ramp_kind",
              "slew_ns", "ramp_ns", "diode_tau_ns", "ramp_over_tau", "doublings",
-             "ramp_change_pct", "continued_points", "ramp_hash", "ac_hash", "note")
+             "tracking_mv", "tracking_node", "stencil_gain", "stencil_net",
+             "continued_points", "ramp_hash", "ac_hash", "note")
 ROW_NEEDS = ("slew_ns", "ramp_ns", "ramp_hash")
 PAD_NEEDS = ("diode_tau_ns", "ramp_over_tau")
 PIN_KEY   = ["cell", "pin", "state"]
@@ -209,10 +210,11 @@ def check_rows(rows, pin):
 
 
 def point_rows(pin, state, corner, percents, curve, fit, ac_ff, repaired_ff, ac_key,
-               notes=None, common=None):
+               notes=None, common=None, edges=EDGES, extras=None):
     """One row per bias point and edge: fitted dQ/dV against .ac.
 
     curve is None on a pin with no first stage, whose gain is not applicable.
+    extras, if given, holds more columns for each bias point.
     """
     low, high = kit.swing(pin.domain, corner)
     biases = [low + p / 100.0 * (high - low) for p in percents]
@@ -220,10 +222,11 @@ def point_rows(pin, state, corner, percents, curve, fit, ac_ff, repaired_ff, ac_
         raise AcCheckError(f"{pin.key}: {len(biases)} bias points, {len(ac_ff)} .ac "
                            f"and {len(repaired_ff)} repaired .ac values")
     notes = notes or [""] * len(biases)
+    extras = extras or [{}] * len(biases)
     rows = []
     for index, bias in enumerate(biases):
         gain = np.nan if curve is None else float(curve.at(bias))
-        for edge in EDGES:
+        for edge in edges:
             ramp_ff = fit.capacitance_ff(edge, bias)
             error, error_pct, limit, passes = judge(ramp_ff, ac_ff[index])
             rows.append(row(corner, pin, state, "point", edge, bias_v=bias,
@@ -232,7 +235,7 @@ def point_rows(pin, state, corner, percents, curve, fit, ac_ff, repaired_ff, ac_
                              repair_shift_pct=_shift_pct(ac_ff[index], repaired_ff[index]),
                              ramp_ff=ramp_ff, error_ff=error, error_pct=error_pct,
                              limit_ff=limit, passes=passes, ac_hash=ac_key[:16],
-                             note=notes[index], **(common or {})))
+                             note=notes[index], **(common or {}), **extras[index]))
     return rows
 
 

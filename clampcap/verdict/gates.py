@@ -2,6 +2,7 @@
 # gates.py                   accuracy gates, written cells and miss list
 # ------------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +18,7 @@ CORE_CLASSES = ("core data", "core enable")
 STAGE        = "gates"
 GATES_NAME   = "gates.csv"
 MISSES_NAME  = "misses.csv"
+TRACKED_NOTE = "tracked reference ramp: "       # a core edge with too few points
 
 
 class GateError(RuntimeError):
@@ -91,14 +93,36 @@ def check_plans(selection, ac_rows, medians, kit_values, path_rows):
 
 # ---- causes named by the design review ---------------------------------------
 
+def tracked_cause(figure):
+    """Why an edge of a core pin has fewer than three tracked points."""
+    counts = sorted({int(count) for count in
+                     re.findall(TRACKED_NOTE + r"(\d+) candidate", figure)})
+    sides  = sorted(set(re.findall(TRACKED_NOTE + r"no candidate (below|above) the "
+                                   r"first stage's band", figure)))
+    leaves = ("the reference ramp leaves the cell's .dc state, or a stage driven by the "
+              "pin switches,")
+    review = "(design review R34, R37)"
+    if counts:
+        where = " or ".join("every mid-knot" if count == 0 else
+                            f"all but {count} mid-knot{'s' * (count > 1)}"
+                            for count in counts)
+        return f"{leaves} at {where} of an edge, too few for its three points {review}"
+    if sides:
+        return (f"{leaves} at every mid-knot {' or '.join(sides)} the first stage's "
+                f"band, where an edge needs a point {review}")
+    return f"{leaves} at too many mid-knots of an edge for its three points {review}"
+
+
 def cause(gate, pin_class, figure=""):
     if gate == "kit_median" and pin_class.startswith("pad"):
         return "the plain netlist lacks the pad wiring (design review R3, R17)"
     if gate == "ac_check" and pin_class.startswith("core"):
-        if "reference ramp not settled" in figure:
-            return ("five doublings of the kit's slowest ramp leave the fitted dQ/dV "
-                    "moving by 2 % or more, so no quasi-static reference stands "
-                    "(design review Q1)")
+        if TRACKED_NOTE in figure:
+            return tracked_cause(figure)
+        if re.search(r"deck rampreference_\S+ did not converge: timestep too small",
+                     figure):
+            return ("ngspice stops the reference ramp at timestep too small, so neither "
+                    "edge has points; its log names the device (design review R1)")
         if "still needed ngspice's fallback" in figure:
             return ("a window point still needs ngspice's fallback when started from "
                     "the .dc continuation (design review Q2)")
@@ -121,8 +145,13 @@ def _note(row):
 
 
 def _place(row):
-    place = "the window" if row["kind"] == "window" else f"{row['bias_pct']:g} %"
-    return f"{row.get('edge', '')} at {place}{_state(row)}"
+    edge = row.get("edge", "")
+    if row["kind"] == "window":
+        return f"{edge} at the window{_state(row)}"
+    # an edge that never reached its points has no bias
+    if pd.isna(row["bias_pct"]):
+        return f"{edge}{_state(row)}"
+    return f"{edge} at {row['bias_pct']:g} %{_state(row)}"
 
 
 def _ac_row(ac):

@@ -21,6 +21,7 @@ GAP           = "  "                     # between table columns
 FIGURE_WIDTH  = 60                       # gate figures, wrapped in their column
 CAUSE_WIDTH   = 64                       # design review's cause
 MISS_WIDTH    = 50                       # measured figure beside the cause
+NOTE_WIDTH    = 50                       # note of a tracked point or edge
 SHIPPED_ROUND = 1e-5                     # relative, the records' six digits
 NO_STAGE      = "no stage"
 UNITS         = ("%", "fF", "ns", "ps")
@@ -362,72 +363,149 @@ def window_section(ramps):
 
 # ---- .ac check ---------------------------------------------------------------
 
-AC_BLANK = ("bias_pct", "gain", "ac_ff", "ac_repaired_ff", "ramp_over_tau", "ramp_ff",
-            "error_ff", "error_pct")
+AC_BLANK       = ("bias_pct", "gain", "ac_ff", "ac_repaired_ff", "ramp_over_tau",
+                  "ramp_ff", "error_ff", "error_pct")
+TRACKING       = ("tracking_mv", "tracking_node", "stencil_gain", "stencil_net")
+PIN_STATE      = ["cell", "pin", "state"]
+REFERENCE_RAMP = ["ramp_kind", "slew_ns", "doublings"]
+
+
+def _starts(last="and"):
+    starts = ", ".join(f"{start:g}" for start in ac_bias.START_PCT[:-1])
+    return f"{starts} {last} {ac_bias.START_PCT[-1]:g} %"
 
 
 def moved_sentence():
-    starts = ", ".join(f"{start:g}" for start in ac_bias.START_PCT[:-1])
-    return (f"A bias point starts at {starts} or {ac_bias.START_PCT[-1]:g} % of the "
-            f"swing; one that lies in the first stage's switching band, where the "
-            f"gain's magnitude is {ac_bias.GAIN_LIMIT:g} or more, moves to the nearest "
-            f"free mid-knot position outside it, and bias_pct gives where it stands.")
+    """The pad's rule: one set of points for both edges, point gain only."""
+    return (f"On a pad one set of bias points serves both edges: a point starts at "
+            f"{_starts('or')} of the swing, and one that lies in the first stage's "
+            f"switching band, where the gain's magnitude at the point is "
+            f"{ac_bias.GAIN_LIMIT:g} or more, moves to the nearest free mid-knot "
+            f"position outside it.")
 
 
-def search_body(ac):
-    """The reference ramp search of each core pin-state, from its point rows."""
+def tracked_sentence():
+    """The core pin's rule: points of each edge tracked on its reference ramp."""
+    limit_mv = 1e3 * ac_reference.TRACK_LIMIT_V
+    directions = ", ".join(f"{direction} for {edge}"
+                           for edge, direction in ac_reference.DIRECTIONS.items())
+    return (f"On a core pin each edge has its own bias points, on the pin-state's one "
+            f"reference ramp: the slowest index slew doubled "
+            f"{ac_reference.REFERENCE_DOUBLINGS} times, with the pin's .dc current "
+            f"taken off the ramp current before the charge is integrated, so that the "
+            f"ramp, like .ac, measures the displacement current alone. A mid-knot is a "
+            f"candidate where, over its stencil (the pin voltages from "
+            f"{ac_reference.STENCIL_PCT:g} % of the swing below it to "
+            f"{ac_reference.STENCIL_PCT:g} % above), every node of the cell stays "
+            f"within {limit_mv:g} mV of its .dc value on the reference ramp, the .dc "
+            f"values from a sweep of every node in the edge's own direction "
+            f"({directions}), and the gain's magnitude of every CMOS stage whose input "
+            f"is the pin stays under {ac_reference.GAIN_LIMIT:g}. Each edge takes the "
+            f"candidates nearest {_starts()}, with at least one below and one above "
+            f"the first stage's band; an edge without such points misses, as one row "
+            f"with no bias point.")
+
+
+def tracking_figures(ac):
+    """Tracking figures on each core point row with a bias, and on no other row."""
+    core_point = ((ac["kind"] == "point") & ac["diode_tau_ns"].isna()
+                  & ac["bias_pct"].notna()).to_numpy()
+    for column in TRACKING:
+        if column not in ac.columns:
+            raise ReportError(f".ac check record: column {column} missing")
+        text = ac[column].astype(str).str.strip()
+        given = ~(ac[column].isna() | text.isin(["", "nan", "NaN"])).to_numpy()
+        if (core_point & ~given).any():
+            row = int((core_point & ~given).nonzero()[0][0])
+            raise ReportError(f".ac check record: {column} is blank at row {row + 2}, "
+                              f"a core pin's bias point")
+        if (given & ~core_point).any():
+            row = int((given & ~core_point).nonzero()[0][0])
+            raise ReportError(f".ac check record: {column} is "
+                              f"{ac[column].iloc[row]!r} at row {row + 2}, not a core "
+                              f"pin's bias point")
+    return ac
+
+
+def reference_body(ac):
+    """Each core pin-state's reference ramp and the tracked points of each edge."""
     # a pad always carries a diode time constant, a core pin never
-    points = ac[(ac["kind"] == "point") & ac["diode_tau_ns"].isna()]
+    points = ac[(ac["kind"] == "point") & ac["diode_tau_ns"].isna()].copy()
     if points.empty:
         return "no core pin-state at this corner"
-    frame = points.groupby(["cell", "pin", "state"], sort=True).first().reset_index()
-    frame["settled"] = ["not run" if np.isnan(change) else
-                        "yes" if change < ac_reference.SETTLE_PCT else "no"
-                        for change in frame["ramp_change_pct"]]
-    frame["doublings"] = ["" if np.isnan(count) else f"{count:.0f}"
-                          for count in frame["doublings"]]
-    return table(frame, ["cell", "pin", "state", "ramp_kind", "slew_ns", "doublings",
-                         "ramp_change_pct", "settled"],
-                 blank=("doublings", "ramp_change_pct"))
+    ramps = points.groupby(PIN_STATE)[REFERENCE_RAMP].nunique(dropna=False)
+    twice = ramps[(ramps > 1).any(axis=1)]
+    if not twice.empty:
+        cell, pin, state = twice.index[0]
+        raise ReportError(f"{cell}/{pin} ({state}): the point rows name more than one "
+                          f"ramp")
+    order = {edge: index for index, edge in enumerate(ac_reference.DIRECTIONS)}
+    points["edge_order"] = points["edge"].map(order)
+    points = points.sort_values(PIN_STATE + ["edge_order", "bias_pct"], kind="stable")
+    points["margin_mv"] = 1e3 * ac_reference.TRACK_LIMIT_V - points["tracking_mv"]
+    points["doublings"] = ["" if np.isnan(count) else f"{count:.0f}"
+                           for count in points["doublings"]]
+    # the pin-state and its ramp on its first line only
+    first = ~points.duplicated(PIN_STATE).to_numpy()
+    for column in PIN_STATE + REFERENCE_RAMP:
+        points[column] = [value if keep else "" for value, keep
+                          in zip(points[column], first)]
+    return table(points, PIN_STATE + REFERENCE_RAMP
+                 + ["edge", "bias_pct", "tracking_mv", "margin_mv", "tracking_node",
+                    "stencil_gain", "stencil_net", "note"],
+                 blank=tuple(PIN_STATE + REFERENCE_RAMP)
+                 + ("bias_pct", "margin_mv") + TRACKING + ("note",),
+                 wrap=dict(note=NOTE_WIDTH))
 
 
 def ac_section(ac):
+    limit_mv = 1e3 * ac_reference.TRACK_LIMIT_V
     return section(4, ".ac admittance check",
-        "The table below compares the .ac capacitance at 1 MHz with the ramp at three "
-        "bias points and over the window; the limit is the specification's 5 % or "
-        "10 fF. gain is the first stage's small-signal gain d v(stage) / d v(pin) at "
-        "the bias point, from a .dc sweep. " + moved_sentence() + " ac_ff runs the "
-        "kit's own diode cards; ac_repaired_ff runs the same deck with the antenna "
-        "repair, so the two differ by what the repair moves. ramp_kind names the ramp "
-        "of each row, slew_ns its slew and ramp_over_tau its length over the largest "
-        "diode time constant at the corner's temperature: index is the slowest slew "
-        "of the kit's index; reference is a slower ramp that the points fit where the "
-        "index ramp is under twenty time constants, the index slew doubled until it "
-        "is not, whose figures are never written. On a core pin the points fit the "
-        "slowest index slew doubled until one more doubling moves the fitted dQ/dV at "
-        f"every point and edge by less than {ac_reference.SETTLE_PCT:g} %, at most "
-        f"{ac_reference.DOUBLINGS_MAX} doublings; the second table gives that search, "
-        "and a pin-state that does not settle misses. A window row always compares "
-        "the written value at the slowest index slew; continued counts its .ac "
-        "points, over the kit and the repaired deck, that started from the .dc "
-        "continuation at their bias: those in the first stage's band, or all 81 of a "
-        "deck that needed ngspice's fallback. A figure is blank where it does not "
-        "apply: bias_pct and gain on window rows, which integrate over the window; "
-        "gain on the point rows of a pin with no first stage (the pad of "
-        f"{cell_list(pad_stages()[1])}), where every mid-knot position is allowed; "
-        "ramp_over_tau on core pins, which hold no diode; ac_repaired_ff where the "
-        "repaired deck was not run; and bias_pct to error_pct on a row whose decks "
-        "did not finish, which fails with the cause in section 7.",
-        table(ac, ["cell", "pin", "state", "kind", "edge", "bias_pct", "gain", "ac_ff",
-                   "ac_repaired_ff", "ramp_kind", "slew_ns", "ramp_over_tau",
-                   "ramp_ff", "error_ff", "error_pct", "continued", "passes"],
-              blank=AC_BLANK)
-        + "\n\n" + paragraph("The table below gives the reference ramp search of each "
-                             "core pin-state: the ramp its points fit, the doublings to "
-                             "it and what one more doubling moved (%). doublings and "
-                             "ramp_change_pct are blank, and settled reads not run, "
-                             "where the search did not run.")
-        + "\n\n" + search_body(ac))
+        "The .ac check compares the .ac capacitance at 1 MHz with the ramp at three "
+        "bias points of each edge and over the window; the limit is the "
+        "specification's 5 % or 10 fF. A point compares the fitted dQ/dV of a ramp at "
+        "its bias; a window row compares the written value at the slowest index slew. "
+        + moved_sentence() + " " + tracked_sentence(),
+        paragraph(
+            "The table below gives each comparison. ac_ff runs the kit's own diode "
+            "cards; ac_repaired_ff runs the same deck with the antenna repair, so the "
+            "two differ by what the repair moves. gain is the first stage's "
+            "small-signal gain d v(stage) / d v(pin) at the bias point, from a .dc "
+            "sweep, on a core pin the sweep of the edge's own direction; bias_pct gives "
+            "where each point stands. ramp_kind names the ramp of each row, slew_ns its "
+            "slew and ramp_over_tau its length over the largest diode time constant at "
+            "the corner's temperature: index is the slowest slew of the kit's index; "
+            "reference is a slower ramp whose figures are never written, on a pad the "
+            "one that the points fit where the index ramp is under twenty time "
+            "constants, the index slew doubled until it is not, and on a core pin the "
+            "reference ramp above. continued counts a window's .ac points, over the kit "
+            "and the repaired deck, that started from the .dc continuation at their "
+            "bias: those in the first stage's band, or all 81 of a deck that needed "
+            "ngspice's fallback. A figure is blank where it does not apply: bias_pct "
+            "and gain on window rows, which integrate over the window; gain on the "
+            "point rows of a pin with no first stage (the pad of "
+            f"{cell_list(pad_stages()[1])}), where every mid-knot position is allowed; "
+            "ramp_over_tau on core pins, which hold no diode; ac_repaired_ff where the "
+            "repaired deck was not run; and bias_pct to error_pct on a row whose decks "
+            "did not finish or of an edge that misses its points, which fails with the "
+            "cause in section 7.")
+        + "\n\n" + table(ac, ["cell", "pin", "state", "kind", "edge", "bias_pct", "gain",
+                              "ac_ff", "ac_repaired_ff", "ramp_kind", "slew_ns",
+                              "ramp_over_tau", "ramp_ff", "error_ff", "error_pct",
+                              "continued", "passes"], blank=AC_BLANK)
+        + "\n\n" + paragraph(
+            "The table below gives each core pin-state's reference ramp (ramp_kind, "
+            "slew_ns and doublings, which stand with the pin-state on its first line) "
+            "and the points of each edge, one line a point: bias_pct; tracking_mv, the "
+            "largest departure of any node from its .dc value over the point's "
+            "stencil, on the node tracking_node; margin_mv, what that departure leaves "
+            f"of the {limit_mv:g} mV limit, negative past it; and stencil_gain, the "
+            "largest gain magnitude of the pin's stages over the stencil, at the net "
+            "stencil_net. An edge with no points, one that misses or whose decks did "
+            "not finish, stands on one line with its note and no point figures; on a "
+            "point, note says where it moved from its start. Pads are not listed: "
+            "their points follow the pad's rule and carry no tracking figures.")
+        + "\n\n" + reference_body(ac))
 
 
 # ---- path check --------------------------------------------------------------
@@ -456,9 +534,10 @@ def figure_sentence():
             "state) with its own note; where that comparison passes or has no note, "
             "the failing comparison furthest from .ac follows with its place and note. "
             "\"moved from P %\" in a note says that a bias point of the pin "
-            "started at P % of the swing, inside the first stage's switching band "
-            f"where the gain's magnitude is {ac_bias.GAIN_LIMIT:g} or more, and moved to "
-            "the nearest free mid-knot position outside it; section 4 gives where each "
+            "started at P % of the swing and moved: on a pad, out of the first stage's "
+            f"switching band, where the gain's magnitude is {ac_bias.GAIN_LIMIT:g} or "
+            "more, to the nearest free mid-knot position outside it; on a core pin, to "
+            "a candidate mid-knot of its edge; section 4 gives the rules and where each "
             "bias point stands. The rest of the note says why the comparison fails.")
 
 
@@ -540,10 +619,12 @@ def build_report(corner_name, record_dir=None, proof_dir=None):
     ac      = ramp_kinds(numbers(_read(proofs / "ac_check.csv", ".ac check record"),
                       ["bias_pct", "gain", "ac_ff", "ac_repaired_ff", "ramp_ff",
                        "error_ff", "error_pct", "slew_ns", "diode_tau_ns",
-                       "ramp_over_tau", "doublings", "ramp_change_pct",
+                       "ramp_over_tau", "doublings", "tracking_mv", "stencil_gain",
                        "continued_points"],
                       ".ac check record",
-                      blank=AC_BLANK + ("diode_tau_ns", "doublings", "ramp_change_pct")))
+                      blank=AC_BLANK + ("diode_tau_ns", "doublings", "tracking_mv",
+                                        "stencil_gain")))
+    ac      = tracking_figures(ac)
     ac["continued"] = ac["continued_points"].astype(int)
     medians = numbers(_read(proofs / "kit_median.csv", "kit median record"),
                       ["values", "cells", "median_abs_error_pct", "median_error_pct",
