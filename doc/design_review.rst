@@ -889,14 +889,15 @@ and Q3 were set before any comparison with .ac.
        continuation sweep, is 0.33 nA, under 0.03 fF at 80 ns, so the growth
        is not leakage, and its cause is not traced. Both fast corners now pass the .ac check on every
        pin
-     - test_ac_reference: test_family_settling_just_inside_the_limit,
-       test_family_just_past_the_limit_doubles_once_more,
-       test_family_needing_a_sixth_doubling_misses,
-       test_largest_change_in_both_orders; test_ac_check:
-       test_sample_core_points_fit_the_last_doubling,
-       test_failed_doubling_past_the_settled_slew_is_not_judged; report
-       section 4, second table; pending rows of the pin-states that do not
-       settle
+     - replaced by the tracked reference ramp (section 12, rows R34 to R39):
+       the doubling rule is gone, and with it the tests that only held for it
+       (test_ac_reference: the fifteen tests of doubling_slews, settle,
+       largest_change and judge_search; test_ac_check:
+       test_sample_misses_only_where_the_reference_does_not_settle,
+       test_failed_doubling_past_the_settled_slew_is_not_judged, and
+       test_sample_core_points_fit_the_last_doubling, now
+       test_sample_core_points_fit_the_twelfth_doubling; test_report:
+       test_reference_search_table_says_whether_it_settled)
    * - Q2
      - five .ac window decks reached the first stage's trip point only
        through ngspice's transient fallback (row K3)
@@ -1057,7 +1058,7 @@ stages before the reader held old by ``make -o``.
      - each stage writes its records, then a manifest with the size and
        SHA-256 of each record and of each manifest it read, last; every reader
        checks it first and stops with one line naming the file
-     - test_misuse: test_the_failing_ac_row_deleted_fails; test_manifest
+     - test_misuse: test_the_worst_ac_row_deleted_fails; test_manifest
    * - R16.3
      - a kit_values.csv row deleted or a path_check.csv row doubled: the report
        lost or doubled the row and ``make check`` passed
@@ -1281,3 +1282,133 @@ stages before the reader held old by ``make -o``.
        MB in build/venv; ``taskset -c 0,1 make test``; used beside the kit's
        sg13g2_io Liberty, not as a drop-in
      - README
+
+
+12. The tracked reference ramp
+==============================
+
+The table below gives the findings of the review of the .ac proof on core
+pins (the design review's section 6, rows R34 to R39) and how the project
+takes them. The rule is the architecture's section 7: one reference ramp per
+core pin-state, the kit's slowest slew doubled twelve times (10.24 us at every
+corner, whose slowest core slew is 2.5 ns), with the pin's .dc current taken
+off the ramp's current; an all-node .dc sweep in each edge's own direction; a
+mid-knot is a candidate where every node of the cell stays within 50 mV of its
+.dc value over the point's stencil (the point and the knots 7.5 % either side)
+on the reference ramp, and the gain of every CMOS stage whose input is the pin
+stays under 0.5 over it; each edge takes the candidates nearest 12.5, 47.5 and
+82.5 %, one below and one above the first stage's band, and compares each with
+a one-point .ac deck started from the same branch. Figures are from ``make
+library`` at each of the six shipped corners on this change (report section 4
+of each corner, second table), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - finding
+     - fix in the project
+     - covered by
+   * - R34
+     - a test of one more doubling's change accepts a false plateau (c2p of
+       sg13g2_IOPadOut4mA at typ_1p2V_3p3V_25C, where the level shifter's
+       latch flips inside the 82.5 % stencil) and never settles where a node
+       is held only by leakage (the gate decoder's NAND2 stack node)
+     - the doubling rule is replaced by the twelfth doubling and the tracking
+       test: ac_reference.reference_slew, departure, candidates; the pin's .dc
+       current is subtracted before Q is integrated
+       (ac_reference.subtracted_charge). Of the 84 core pin-states of the six
+       corners 56 now have three tracked points on both edges, and every one
+       of their 381 point comparisons lies within the specification's limit of
+       .ac, the largest -1.17 fF (-5.2 %, inside the 10 fF floor) at 27.5 %
+       rise on c2p_en of sg13g2_IOPadInOut30mA with c2p low at
+       slow_1p08V_3p0V_125C. All 15 pin-states that the doubling rule left
+       unsettled now pass. The study's figures are met: c2p of
+       sg13g2_IOPadOut4mA at typ_1p2V_3p3V_25C gives 29.60 fF from .ac and
+       29.60 fF from the tracked ramp at 82.5 % rise (study 29.60 and 29.60);
+       c2p of sg13g2_IOPadTriOut16mA with c2p_en high at typ_1p5V_3p3V_25C
+       gives 25.90 fF from .ac at 12.5 % rise (study 25.90), the ramp 25.85 fF
+     - test_ac_reference: a node 49 and 51 mV off, a departure just inside and
+       outside the stencil, the latch with two branches, the subtraction
+       against a resistor beside a capacitor in ngspice, a missing or garbled
+       sweep; test_ac_check: test_sample_core_point_agrees_with_the_study,
+       test_sample_core_points_track_their_branch,
+       test_sample_passes_at_the_chosen_points (a listed miss until now)
+   * - R35
+     - the bias points tested the first stage's gain at the point alone,
+       while the fitted slope reads the knots 7.5 % either side
+     - the gain of every CMOS stage whose input is the pin is tested over the
+       whole stencil (ac_reference.stencil_gain); the stages are found in the
+       kit netlist (netlist.stage_outputs: a channel net of a MOS gated by the
+       pin that joins an NMOS and a PMOS channel), so the gate decoder's
+       inverter, NAND2 and NOR2 count on the Tri and InOut cells and both
+       level shifters' input inverters and latch nodes on the Out cells; a
+       stack node between two devices of one type is not a stage output, and
+       the tracking test holds it instead. The pads keep their rule (one set
+       of points for both edges, the first stage's gain at the point): the
+       issue names core pins, and it is listed below as not built
+     - test_ac_reference: a band touching the stencil's outer knot;
+       test_netlist: the stage outputs of c2p of sg13g2_IOPadTriOut16mA and
+       sg13g2_IOPadOut4mA
+   * - R36
+     - the upward .dc sweep that a rising edge must track reached its first
+       point only through ngspice's transient fallback (row K2)
+     - the upward all-node sweep starts from .nodeset lines of the downward
+       sweep's point at the low rail, on the same diode cards
+       (decks.sweep_deck with direction up); the fallback stays a failure
+       and fails the points of the pin-state. 83 of the 84 core pin-states
+       at the six corners ran both upward sweeps and all converged so; the
+       84th, c2p of sg13g2_IOPadOut30mA at fast_1p32V_3p6V_m40C, ran none,
+       since its reference ramp stopped (row R37)
+     - test_ac_reference: the upward sweep of c2p of sg13g2_IOPadOut4mA at
+       typ_1p5V_3p3V_25C; test_ac_check:
+       test_unconverged_tracking_deck_fails_the_points
+   * - R37
+     - points chosen by gain alone may never track, so a pin-state misses
+       where .ac and a tracked ramp agree
+     - the tracking test chooses the candidates: the three nearest 12.5, 47.5
+       and 82.5 %, with one below and one above the first stage's band, per
+       edge (ac_reference.choose); an edge with fewer misses, its note naming
+       the node and its largest departure, with no error figure. 28 core
+       pin-states miss so: on c2p_en of the three enabled cells, with c2p low
+       at typ_1p2V_3p3V_25C, typ_1p5V_3p3V_25C and both fast corners, and
+       with c2p high on the falling edge at every corner but
+       slow_1p08V_3p0V_125C (no tracked mid-knot below the band). Their notes
+       name a level shifter's latch node, ngate, padres or the pad at the
+       first stage's trip (2.7 to 3.8 V off) as the largest departure; below
+       the band the NAND2 stack node xcell.xgatedec.xpgate_nand._net0, held
+       only by leakage, departs 64 mV at 12.5 % rise and 382 mV at 12.5 %
+       fall on c2p_en of sg13g2_IOPadInOut4mA with c2p low at
+       typ_1p2V_3p3V_25C (a probe with the project's own decks); and c2p of sg13g2_IOPadOut30mA at
+       fast_1p32V_3p6V_m40C, whose reference ramp stops at timestep too small
+       on the clamp gate's darea antenna diode d.xcell.xnclamp.xdgate.d1 (the
+       hazard of row R1, with the repair in place). Each stands on
+       signoff/pending with its note
+     - test_ac_reference: candidates on one side of the band only, the first
+       and last start giving way; test_gates: the tracked cause; pending rows
+   * - R39
+     - the nine-corner sample with thirteen ramps a core pin-state does not
+       fit 60 minutes on 2 cores
+     - one reference ramp replaces the index ramp and five doublings in the
+       proof; the change adds an upward all-node sweep on each card and up to
+       six one-point .ac decks an edge pair on each card. The measured times
+       stand in the README, section 3, beside the 1977 s of cfff369
+     - .ci/run on a clean clone, 8 cores and 2 cores (README, section 3)
+
+The table below lists what this change leaves unbuilt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - item
+     - state
+   * - the stencil gain rule on pad pins
+     - the architecture's section 7 states the stencil rule for every pin; the
+       pads keep the point-gain rule, because this change was scoped to core
+       pins. On the sg13g2_IOPadIn pad the first stage's band lies near 17.5 %
+       of the swing (design review R4), so no mid-knot's stencil lies below it
+       and the one-below-one-above rule could not be met on a pad. Pending row
+       plan:ac_check:pad_stencil
+

@@ -54,7 +54,7 @@ rules.
 | part    | folder            | modules                                                  |
 |---------|-------------------|----------------------------------------------------------|
 | verdict | clampcap/verdict/ | gates, pending (the one reader and checker of signoff/pending), report, corners (the report across corners) |
-| proofs  | clampcap/proofs/  | ac_check with ac_diodes (diode time constant, pad reference ramp), ac_reference (core reference ramp), ac_bias (first-stage gain, bias points) and ac_compare (limit, charge fits, comparisons); kit_median, path_check, three_state_check, yosys_map |
+| proofs  | clampcap/proofs/  | ac_check with ac_diodes (diode time constant, pad reference ramp), ac_reference (tracked core reference ramp, its candidates and points), ac_bias (first-stage gain, pad bias points) and ac_compare (limit, charge fits, comparisons); kit_median, path_check, three_state_check, yosys_map |
 | Liberty | clampcap/liberty/ | reader (the one reader of Liberty files: header, thresholds, slew index, cells, pin loads), writer |
 | method  | clampcap/method/  | kit (paths, corners, pin table), command_line (the options every command shares), netlist, staging, decks, runner (ngspice runs, cache and the one deck pool), rawfile, charge, ramp (ramp raw files to window charge), sweep, characterise, records |
 
@@ -97,21 +97,36 @@ zero bias; the .ac proof keeps the kit's own cards and reports what the repair
 moves. Every deck ties the floating rppd bulk node sub! to iovss.
 
 The .ac proof compares the pin's .ac capacitance at 1 MHz with the ramp's
-fitted dQ/dV at three bias points outside the first stage's switching band,
-and with the written value over the 10 to 90 % window; its limit is the
-specification's 5 % or 10 fF. Its points need a ramp slow enough to be
-quasi-static. A pad's points fit the slowest index ramp, or where that is
-under twenty diode time constants a slower reference ramp. A core pin's
-points fit a reference found by a count: the slowest index slew doubles until
-one more doubling moves the fitted dQ/dV at every point and edge by less than
-2 %, at most five doublings, and a pin-state that does not settle misses. The
-reference ramp is never written; each row names its ramp. The window takes
-each .ac point from ngspice's own operating point search, except where that
-search is not to be trusted. On a pin with a first stage, every point in its
-band (gain of 0.5 or more on the .dc sweep), and every point of a deck that
-needed ngspice's transient fallback, starts from the .dc continuation of the
-pin's sweep through .nodeset lines, one deck a point. A point that still
-needs the fallback fails its window, and so does a window deck of the pad of
+fitted dQ/dV at three bias points, and with the written value over the 10 to
+90 % window; its limit is the specification's 5 % or 10 fF. The .ac analysis
+linearises the cell about its .dc state, so its points need a ramp on which
+the cell sits at that state. A pad's points fit the slowest index ramp, or
+where that is under twenty diode time constants a slower reference ramp, and
+lie outside the first stage's switching band (gain of 0.5 or more at the
+point), one set for both edges. A core pin-state has one reference ramp, the
+kit's slowest slew doubled twelve times (a count: 10.24 us from 2.5 ns), with
+the pin's .dc current taken off the ramp's current before Q is integrated,
+since .ac measures the displacement current alone. Each edge has its own
+points. An all-node .dc sweep runs in the edge's own direction, down from the
+high rail for a falling edge and up for a rising one; the upward sweep starts
+from .nodeset lines of the downward sweep's point at the low rail, and
+ngspice's transient fallback fails it. A mid-knot is a candidate where, over
+its stencil (the point and the knots 7.5 % of the swing either side, which the
+fitted slope reads), every node of the cell stays within 50 mV of its .dc
+value on the reference ramp, and every CMOS stage whose input is the pin (its
+outputs found in the kit netlist: the level shifters' input inverters and
+latch nodes, and the gate decoder's inverter, NAND2 and NOR2) keeps a gain
+under 0.5. The edge takes the candidates nearest 12.5, 47.5 and 82.5 %, with at
+least one below and one above the first stage's band, and compares each with a
+one-point .ac deck started from the same branch; an edge without such points
+misses, its note naming the node of the largest departure. The reference ramp
+is never written; each row names its ramp. The window takes each .ac point
+from ngspice's own operating point search, except where that search is not to
+be trusted. On a pin with a first stage, every point in its band (gain of 0.5
+or more on the .dc sweep), and every point of a deck that needed ngspice's
+transient fallback, starts from the .dc continuation of the pin's sweep
+through .nodeset lines, one deck a point. A point that still needs the
+fallback fails its window, and so does a window deck of the pad of
 sg13g2_IOPadTriOut16mA, which has no first stage, that needs it.
 
 ## 2. Tools
@@ -291,7 +306,7 @@ signoff/pending gives each miss keyed by cell, corner and pin with its figure.
 |------|------|-----------------------------|-------|
 | the four pads | kit median | class medians 57.3 to 59.2 % (pad input), 40.6 to 42.3 % (pad bidirectional), 41.0 to 42.7 % (pad three-state), limit 25 % | the plain netlist lacks the pad wiring (design review R3, R17) |
 | the eight core pins | path check | +19.9 to +33.0 % in the max analysis; the min rows pass but for c2p of the Out cells at fast_1p65V_3p6V_m40C (+10.3 %) | the range's greatest value holds the Miller charge, which does not delay the driver (design review R5, R18) |
-| core pin-states whose reference ramp does not settle | .ac check | 15 of 84: c2p of both Out cells at typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and slow_1p35V_3p0V_125C; c2p with c2p_en high of the three enabled cells at typ_1p5V_3p3V_25C and slow_1p35V_3p0V_125C; c2p_en with c2p low of the three at slow_1p08V_3p0V_125C. The fifth doubling still moves the fitted dQ/dV by 2.45 to 6.52 % | five doublings of the kit's slowest ramp leave no quasi-static reference (design review Q1) |
+| core pin-state edges without three tracked points | .ac check | 28 of 84 core pin-states: c2p_en of the three enabled cells with c2p low at typ_1p2V_3p3V_25C, typ_1p5V_3p3V_25C, fast_1p32V_3p6V_m40C and fast_1p65V_3p6V_m40C, and with c2p high on the falling edge at every corner but slow_1p08V_3p0V_125C; c2p of sg13g2_IOPadOut30mA at fast_1p32V_3p6V_m40C, whose reference ramp stops at timestep too small. The other 56 pass at every point, within 1.17 fF of .ac | the cell leaves its .dc state on the reference ramp (a latch that flips late, a stack node held by leakage), so the edge has too few points to compare (design review R34, R37); the stopped ramp is the antenna diode hazard (design review R1) |
 
 The core data and core enable classes pass the kit median at every corner
 (3.8 to 7.1 % and 12.2 to 16.6 %). With no pad cell written, the Yosys map
@@ -313,7 +328,7 @@ committed. Its sections are listed in the table below.
 | 1       | the answer: the written cells, and per pin its written capacitance beside the shipped value with the error, whether its cell is written, and each gate it misses with the design review's cause |
 | 2       | the window capacitance of every ramp, with its static and Miller parts and why a ramp has no split |
 | 3       | the written values: means, ranges and capacitance per pin |
-| 4       | the .ac admittance check at three bias points and over the window, with the first stage's gain, the repair shift, each row's ramp and the window points that started from the .dc continuation; a second table gives each core pin-state's reference ramp search |
+| 4       | the .ac admittance check at three bias points and over the window, with the first stage's gain, the repair shift, each row's ramp and the window points that started from the .dc continuation; a second table gives each core pin-state's reference ramp and the points of each edge with their tracking margin |
 | 5       | the kit median: each written value against the shipped one, and the median per pin class |
 | 6       | the path check in OpenSTA's min and max analysis, with the driver's own error on an ideal load |
 | 7       | each gate per pin, and the written cells |
