@@ -19,6 +19,7 @@ import pandas as pd
 import pytest
 from scipy.interpolate import PchipInterpolator
 
+from case_deck import run_case
 from command_line import one_line_error
 from sealed import seal
 from clampcap.method import characterise, decks, kit, ramp, rawfile, runner, sweep
@@ -352,12 +353,7 @@ def test_fit_refuses_a_ramp_short_of_the_swing():
 
 @pytest.fixture(scope="module")
 def capacitor_plot(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("capacitor")
-    shutil.copy(CASES / "capacitor_ac.sp", folder)
-    result = subprocess.run(["ngspice", "-b", "capacitor_ac.sp"], cwd=folder,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"),
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
+    folder = run_case(CASES / "capacitor_ac.sp", tmp_path_factory.mktemp("capacitor"))
     return rawfile.read_plot(folder / "capacitor_ac.raw")
 
 

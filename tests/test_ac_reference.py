@@ -2,14 +2,12 @@
 # test_ac_reference.py       tracked reference ramp of core pins
 # ------------------------------------------------------------------------------
 
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from case_deck import run_case
 from clampcap.method import charge, decks, kit, rawfile, runner
 from clampcap.proofs import ac_reference
 from clampcap.proofs.ac_compare import ENDS_TOLERANCE, AcCheckError
@@ -138,13 +136,7 @@ def test_truncated_raw_file_fails(divider_run, tmp_path):
 
 @pytest.fixture(scope="module")
 def divider_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("divider")
-    shutil.copy(CASES / "divider_ramp.sp", folder)
-    result = subprocess.run(["ngspice", "-b", "divider_ramp.sp"], cwd=folder,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"),
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder
+    return run_case(CASES / "divider_ramp.sp", tmp_path_factory.mktemp("divider"))
 
 
 def test_dc_current_subtracted_leaves_the_capacitor(divider_run):
