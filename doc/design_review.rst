@@ -1396,6 +1396,30 @@ of each corner, second table), unless a row names another run.
        stand in the README, section 3, beside the 1977 s of cfff369
      - .ci/run on a clean clone, 8 cores and 2 cores (README, section 3)
 
+The table below gives a fault that the clean-clone run of this change
+found outside the proof.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - finding
+     - fix in the project
+     - covered by
+   * - S1
+     - test_sigint_while_a_failed_pool_waits_for_its_runs failed in .ci/run on
+       8 cores: after SIGINT the killed ngspice stand-in had no return code
+       yet, because a KeyboardInterrupt inside Thread.join can mark the worker
+       stopped while it still waits on its process, so the pool returned and
+       removed the run folder before the process was reaped; under load 2 of
+       25 runs of the test failed (a probe run outside the product)
+     - the runner waits for every killed process (LiveRuns.reap) after the
+       pool's shutdown has cancelled the decks not started, and before the
+       folders go; 0 of 25 runs failed under the same load
+     - test_runner: test_sigint_while_a_failed_pool_waits_for_its_runs,
+       test_sigint_kills_the_live_runs_and_removes_their_folders
+
 The table below lists what this change leaves unbuilt.
 
 .. list-table::

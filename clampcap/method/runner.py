@@ -307,6 +307,18 @@ class LiveRuns:
         for process in processes:
             process.kill()
 
+    def reap(self):
+        """Wait for every killed process, once no new one can start.
+
+        A KeyboardInterrupt inside Thread.join can mark a worker stopped while
+        it still waits on its ngspice, so the pool's shutdown alone does not
+        show that the process has ended before its folder is removed.
+        """
+        with self.lock:
+            processes = [process for process in self.folders.values() if process]
+        for process in processes:
+            process.wait()
+
     def remove_unfinished(self):
         with self.lock:
             folders, self.folders = list(self.folders), {}
@@ -534,6 +546,7 @@ def run(deck, check=None, force=False, cache_dir=None, live=None):
     except KeyboardInterrupt:
         # a run outside a pool, interrupted in this thread
         live.stop()
+        live.reap()
         raise Interrupted(live.remove_unfinished()) from None
     except BaseException as error:
         # a failed run keeps its folder and log; a stopped one is unfinished
@@ -606,6 +619,7 @@ def _stop(executor, live):
     try:
         live.stop()
         executor.shutdown(wait=True, cancel_futures=True)
+        live.reap()
         return live.remove_unfinished()
     finally:
         if main:
