@@ -1355,9 +1355,16 @@ of each corner, second table), unless a row names another run.
      - the upward .dc sweep that a rising edge must track reached its first
        point only through ngspice's transient fallback (row K2)
      - the upward all-node sweep starts from .nodeset lines of the downward
-       sweep's point at the low rail, on the same diode cards
-       (decks.sweep_deck with direction up); the fallback stays a failure
-       and fails the points of the pin-state. 83 of the 84 core pin-states
+       sweep's point at the low rail, where the cell has one state, on the
+       same diode cards (decks.sweep_deck with direction up); the fallback
+       stays a failure and fails the points of the pin-state. A probe run
+       outside the product found row K2's cause elsewhere than K2 says: the
+       101-point all-node sweep up converges without the start at all 84
+       core pin-states on both cards, and the 331-point sweep up of c2p of
+       sg13g2_IOPadOut4mA at typ_1p5V_3p3V_25C falls back mid-sweep at the
+       first stage's trip (one ending at 0.75 V converges, one ending at
+       0.7773 V falls back), with or without the start; the start is kept as
+       the architecture states it, for the branch it fixes at the low rail. 83 of the 84 core pin-states
        at the six corners ran both upward sweeps and all converged so; the
        84th, c2p of sg13g2_IOPadOut30mA at fast_1p32V_3p6V_m40C, ran none,
        since its reference ramp stopped (row R37)
@@ -1392,8 +1399,12 @@ of each corner, second table), unless a row names another run.
        fit 60 minutes on 2 cores
      - one reference ramp replaces the index ramp and five doublings in the
        proof; the change adds an upward all-node sweep on each card and up to
-       six one-point .ac decks an edge pair on each card. The measured times
-       stand in the README, section 3, beside the 1977 s of cfff369
+       three one-point .ac decks an edge on each card. On clean clones held
+       to 2 cores and run side by side, the whole .ci/run took 2116 s on this
+       change against 2071 s on cfff369 (make corners 1627 against 1601 s,
+       ac_check over the six corners 1010 against 992 s); the earlier 1977 s
+       of cfff369 ran alone. On 8 cores it took 937 s. The README, section 3,
+       gives each stage
      - .ci/run on a clean clone, 8 cores and 2 cores (README, section 3)
 
 The table below gives a fault that the clean-clone run of this change
