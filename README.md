@@ -197,7 +197,7 @@ empty cache; the specification's budget is 60 minutes on 2 cores.
 | clean clone of fb77146 (core reference ramp, .dc continuation) | 2 (taskset) | 253 s | 1768 s (254 to 323 s a corner) | 267 s | 2291 s |
 | clean clone of 03fc59f (stage manifests, build lock, interruption, report) | 2 (taskset) | 273 s | 1602 s (244 to 288 s a corner) | 197 s | 2074 s |
 | clean clone of 6fcd457 (stage manifests, build lock, interruption, report) | 8 | 241 s | 605 s (95 to 107 s a corner) | 86 s | 935 s |
-| clean clone of 3e31226 (tracked core reference ramp) | 8 | 236 s | 615 s (96 to 110 s a corner) | 85 s | 937 s |
+| clean clone of 3e31226 (tracked core reference ramp) | 8 | 236 s | 614 s (96 to 110 s a corner) | 85 s | 937 s |
 | clean clone of 3e31226 (tracked core reference ramp) | 2 (taskset 0,1) | 266 s | 1627 s (245 to 295 s a corner) | 221 s | 2116 s |
 | clean clone of cfff369, beside the run above | 2 (taskset 4,5) | 260 s | 1601 s (243 to 296 s a corner) | 209 s | 2071 s |
 
@@ -211,13 +211,13 @@ seconds are summed from the manifests of the cache each run filled.
 | characterise | 419 s | 416 s | 143 s |
 | ac_check | 1010 s | 992 s | 337 s |
 | path_check | 107 s | 105 s | 51 s |
-| the other stages | 91 s | 88 s | 84 s |
+| the other stages | 90 s | 86 s | 82 s |
 | ngspice, all decks | 2707 s in 5429 decks | 2692 s in 5006 decks | 2643 s in 5429 decks |
 
 Against cfff369 the tracked reference ramp drops the five doubling ramps of
 each core pin-state (420 decks, 240 s of ngspice on 2 cores) and the core
 pin-states' two multi-point .ac decks (168 decks, about 50 s). It adds one
-reference ramp (84 decks, 57 s), two upward all-node sweeps (166 decks, 53 s)
+reference ramp (84 decks, 83 of them cached, 57 s), two upward all-node sweeps (166 decks, 53 s)
 and up to twelve one-point .ac decks (762 decks, 184 s) per core pin-state:
 ac_check takes 18 s more on 2 cores, the whole run 45 s more (2.2 %).
 
