@@ -217,7 +217,7 @@ seconds are summed from the manifests of the cache each run filled.
 Against cfff369 the tracked reference ramp drops the five doubling ramps of
 each core pin-state (420 decks, 240 s of ngspice on 2 cores) and the core
 pin-states' two multi-point .ac decks (168 decks, about 50 s). It adds one
-reference ramp (84 decks, 83 of them cached, 57 s), two upward all-node sweeps (166 decks, 53 s)
+reference ramp (84 decks; the 83 that finished took 57 s), two upward all-node sweeps (166 decks, 53 s)
 and up to twelve one-point .ac decks (762 decks, 184 s) per core pin-state:
 ac_check takes 18 s more on 2 cores, the whole run 45 s more (2.2 %).
 
