@@ -260,10 +260,14 @@ def continued_deck(pin, state, corner, bias, start, index, repaired=False, netli
 def point_deck(pin, state, corner, bias, start, edge, index, repaired=False,
                netlist=None):
     """One .ac bias point of an edge, started from that edge's .dc branch."""
-    prefix = f"acpoint{edge}" + ("repaired" if repaired else "")
-    name = f"{deck_name(prefix, pin, state, corner)}_{index}"
     return ac_deck(pin, state, corner, [bias], netlist, repaired, kind=f"point{edge}",
-                   start=start, name=name)
+                   start=start, name=point_name(pin, state, corner, edge, index,
+                                                repaired))
+
+
+def point_name(pin, state, corner, edge, index, repaired=False):
+    prefix = f"acpoint{edge}" + ("repaired" if repaired else "")
+    return f"{deck_name(prefix, pin, state, corner)}_{index}"
 
 
 # ---- dc deck -----------------------------------------------------------------
@@ -283,10 +287,17 @@ def sweep_deck(pin, state, corner, points=101, repaired=False, netlist=None,
     if (direction == "up") != (start is not None):
         raise DeckError("an upward sweep, and only it, starts from the downward "
                         "sweep's point at the low rail")
-    prefix = "acsweep" + ("up" if direction == "up" else "") + \
+    return _sweep(pin, state, corner, _sweep_prefix(repaired, direction), points,
+                  "all", repaired, netlist, direction, start)
+
+
+def _sweep_prefix(repaired, direction):
+    return "acsweep" + ("up" if direction == "up" else "") + \
         ("repaired" if repaired else "")
-    return _sweep(pin, state, corner, prefix, points, "all", repaired, netlist,
-                  direction, start)
+
+
+def sweep_name(pin, state, corner, repaired=False, direction="down"):
+    return deck_name(_sweep_prefix(repaired, direction), pin, state, corner)
 
 
 def _sweep(pin, state, corner, prefix, points, vectors, repaired, netlist,

@@ -398,21 +398,14 @@ class PinCheck:
 
     def _skip_tracked(self, reason, progress, sweeps=True, edges=EDGES):
         """The decks of a core pin's points that will not run, one line each."""
-        names = ([self._up_name(repaired) for repaired in self._repairs()]
+        where = (self.pin, self.state, self.corner)
+        names = ([decks.sweep_name(*where, repaired, "up") for repaired in self._repairs()]
                  if sweeps else [])
-        names += [f"{self._point_name(edge, repaired)}_{index}"
+        names += [decks.point_name(*where, edge, index, repaired)
                   for edge in edges for repaired in self._repairs()
                   for index in range(ac_bias.POINT_COUNT)]
         for name in names:
             progress.skipped(name, reason)
-
-    def _up_name(self, repaired):
-        prefix = "acsweepup" + ("repaired" if repaired else "")
-        return decks.deck_name(prefix, self.pin, self.state, self.corner)
-
-    def _point_name(self, edge, repaired):
-        prefix = f"acpoint{edge}" + ("repaired" if repaired else "")
-        return decks.deck_name(prefix, self.pin, self.state, self.corner)
 
     def _take_reference(self, results, progress):
         """The reference ramp's run, and each sweep up from its sweep down."""
