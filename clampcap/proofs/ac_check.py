@@ -399,8 +399,8 @@ class PinCheck:
     def _skip_tracked(self, reason, progress, sweeps=True, edges=EDGES):
         """The decks of a core pin's points that will not run, one line each."""
         where = (self.pin, self.state, self.corner)
-        names = ([decks.sweep_name(*where, repaired, "up") for repaired in self._repairs()]
-                 if sweeps else [])
+        names = ([decks.sweep_name(*where, repaired, "up")
+                  for repaired in self._repairs()] if sweeps else [])
         names += [decks.point_name(*where, edge, index, repaired)
                   for edge in edges for repaired in self._repairs()
                   for index in range(ac_bias.POINT_COUNT)]
