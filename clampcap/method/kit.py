@@ -13,9 +13,6 @@ BUILD_VARIABLE = "CLAMPCAP_BUILD"         # tests point the build folder elsewhe
 CELLS    = ("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA",
             "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut4mA",
             "sg13g2_IOPadInOut30mA")
-SUPPLIES = ("vdd", "vss", "iovdd", "iovss")
-
-
 class KitError(RuntimeError):
     pass
 

@@ -208,7 +208,7 @@ class PinCheck:
                                doublings=ac_reference.REFERENCE_DOUBLINGS)
             self.nets = sorted(set(netlists.stage_outputs(
                 netlists.read(decks.staged_netlist()), pin.cell, pin.pin,
-                exclude=kit.SUPPLIES + tuple(state))) | {f"xcell.{pin.stage}"})
+                exclude=kit.SUPPLY_PINS + tuple(state))) | {f"xcell.{pin.stage}"})
         elif self.proof.kind == "reference":
             slews = [self.proof.slew_ns]
             name = decks.deck_name("rampreference", pin, state, corner)
@@ -450,11 +450,10 @@ class PinCheck:
             reference = ac_reference.edge_ramp(plot, self.pin.pin, edge, begin, end)
             judged = ac_reference.candidates(reference, dc_branch, self.nets,
                                              ac_bias.mid_knots(), self.low, self.high)
-            stage_band = ac_reference.band(dc_branch, f"xcell.{self.pin.stage}",
-                                           self.low, self.high)
+            curve = ac_reference.stage_curve(dc_branch, f"xcell.{self.pin.stage}")
+            stage_band = ac_reference.curve_band(curve, self.low, self.high)
             self.judged[edge] = ac_reference.judged_by_percent(judged)
-            self.edge_curves[edge] = ac_bias.gain_curve(
-                dc_branch.voltage, dc_branch.nodes[f"v(xcell.{self.pin.stage})"])
+            self.edge_curves[edge] = curve
             choice = ac_reference.choose(judged, stage_band, self.low, self.high,
                                          ac_bias.START_PCT, ac_bias.POINT_COUNT)
             self.choices[edge] = choice

@@ -7,12 +7,13 @@ from dataclasses import dataclass
 import numpy as np
 
 from clampcap.method import charge, rawfile
+from clampcap.proofs import ac_bias
 from clampcap.proofs.ac_compare import ENDS_TOLERANCE, AcCheckError, check_coverage
 
 REFERENCE_DOUBLINGS = 12                 # a count: 2.5 ns to 10.24 us
 TRACK_LIMIT_V       = 0.050              # node off its .dc value
 STENCIL_PCT         = 7.5                # knots either side of a point
-GAIN_LIMIT          = 0.5                # every stage whose input is the pin
+GAIN_LIMIT          = ac_bias.GAIN_LIMIT # every stage whose input is the pin
 DIRECTIONS          = {"rise": "up", "fall": "down"}
 SWEEP_SCALE         = "v(v-sweep)"
 
@@ -220,14 +221,26 @@ def stencil_gain(dc_branch, nets, span):
     return worst
 
 
-def band(dc_branch, stage, low, high, limit=GAIN_LIMIT):
-    """First and last pin voltage (%) where the first stage's gain reaches the limit."""
-    gains = np.abs(dc_branch.gain(f"v({stage})"))
-    inside = np.flatnonzero(gains >= limit)
-    if inside.size == 0:
+def stage_curve(dc_branch, stage):
+    """The gain curve of one stage output along a branch."""
+    node = f"v({stage})"
+    if node not in dc_branch.nodes:
+        raise AcCheckError(f"{dc_branch.direction} sweep holds no {node}")
+    return ac_bias.gain_curve(dc_branch.voltage, dc_branch.nodes[node])
+
+
+def curve_band(curve, low, high):
+    """First and last pin voltage (%) of the stage's band, None without one."""
+    spans = curve.band()
+    if not spans:
         return None
-    percents = 100.0 * (dc_branch.voltage - low) / (high - low)
-    return float(percents[inside[0]]), float(percents[inside[-1]])
+    return (100.0 * (spans[0][0] - low) / (high - low),
+            100.0 * (spans[-1][1] - low) / (high - low))
+
+
+def band(dc_branch, stage, low, high):
+    """First and last pin voltage (%) where the first stage's gain reaches the limit."""
+    return curve_band(stage_curve(dc_branch, stage), low, high)
 
 
 # ---- candidates --------------------------------------------------------------
