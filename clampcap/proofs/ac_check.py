@@ -625,9 +625,7 @@ def continuation_starts(pin, deck, result, grid):
     plot = rawfile.read_plot(result.raw(deck.outputs[0].raw))
     sweep_v = plot.scale.real
     swing = abs(float(sweep_v.max() - sweep_v.min()))
-    nodes = [name for name in plot.variables[1:]
-             if name.startswith("v(") and name.endswith(")") and "#" not in name
-             and name != f"v({pin.pin})"]
+    nodes = ac_reference.node_names(plot.variables[1:], pin.pin)
     if not nodes:
         raise AcCheckError(f"{deck.name}: the sweep holds no node voltage")
     starts = []
