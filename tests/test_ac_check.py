@@ -10,7 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import Future
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -24,10 +24,11 @@ from command_line import one_line_error
 from sealed import seal
 from clampcap.method import characterise, decks, kit, ramp, rawfile, runner, sweep
 from clampcap.method.charge import ramp_charge
-from clampcap.proofs import ac_bias, ac_check, ac_compare, ac_diodes, ac_reference
+from clampcap.proofs import (ac_bias, ac_check, ac_compare, ac_diodes, ac_reference,
+                             ac_window)
 from clampcap.proofs.ac_bias import BiasError, GainCurve, choose_points, gain_curve
 from clampcap.proofs.ac_compare import (AcCheckError, check_coverage, fit_charge, judge,
-                                        limit_ff, window_capacitance, window_grid, worst)
+                                        limit_ff, window_grid, worst)
 from clampcap.verdict import gates
 
 # made-up records of the sg13g2_IOPadIn pad
@@ -301,7 +302,7 @@ def test_fit_recovers_a_junction_capacitance_off_the_knots(percent):
     fit = fit_charge(knots, junction_charge(knots), *PAD)
     voltage = PAD[1] * percent / 100.0
     slope = float(fit.derivative()(voltage))
-    assert slope == pytest.approx(junction_capacitance(voltage), rel=FIT_TOLERANCE)
+    assert slope == pytest.approx(junction_capacitance(voltage), rel=FIT_TOLERANCE, abs=0)
 
 
 def test_fit_passes_through_q_at_the_knots():
@@ -340,7 +341,7 @@ def test_fit_of_a_ramp_recovers_the_capacitance(edge, percent):
     fit = fit_charge(edge_v, edge_q, *PAD)
     bias = PAD[1] * percent / 100.0
     assert float(fit.derivative()(bias)) == pytest.approx(junction_capacitance(bias),
-                                                          rel=FIT_TOLERANCE)
+                                                          rel=FIT_TOLERANCE, abs=0)
 
 
 def test_fit_refuses_a_ramp_short_of_the_swing():
@@ -411,7 +412,7 @@ def test_ac_refuses_a_plot_at_no_positive_frequency(frequency):
         ac_compare.ac_capacitance(one_frequency_plot(frequency), "pin")
 
 
-# ---- window integral ---------------------------------------------------------
+# ---- window grid -------------------------------------------------------------
 
 def test_window_grid_is_81_points_on_1_percent():
     # 10 to 90 % of 1.2 V: 0.12 to 1.08 V, 80 steps of 0.012 V
@@ -421,23 +422,6 @@ def test_window_grid_is_81_points_on_1_percent():
     np.testing.assert_allclose(np.diff(grid), 0.012)
 
 
-def test_window_integral_by_hand():
-    # C = 10 + 20 V fF over 0.12 to 1.08 V: mean 10 + 20 * 0.6 = 22 fF
-    grid = window_grid(*CORE)
-    assert window_capacitance(grid, 10.0 + 20.0 * grid) == pytest.approx(22.0)
-    # 10 fF up to 0.6 V, 40 fF from 0.612 V: (4.8 + 0.3 + 18.72) / 0.96
-    step = np.where(grid > 0.606, 40.0, 10.0)
-    assert window_capacitance(grid, step) == pytest.approx(24.8125)
-
-
-@pytest.mark.parametrize("biases, values", [([0.1, 0.3, 0.2], [1.0, 1.0, 1.0]),
-                                            ([0.1, 0.2], [1.0, math.nan]),
-                                            ([0.1], [1.0])])
-def test_window_integral_refuses_garbled_input(biases, values):
-    with pytest.raises(AcCheckError):
-        window_capacitance(biases, values)
-
-
 # ---- diode time constant -----------------------------------------------------
 
 def test_diode_time_constant_by_hand():
@@ -445,10 +429,10 @@ def test_diode_time_constant_by_hand():
     # at the cards' tnom of 27 C
     # darea card: rs = 2.193e5 Ohm um2, cj0 = 9.371e-16 F/um2
     assert ac_diodes.diode_time_constant(cards["darea"], "darea", 27.0) == \
-        pytest.approx(2.193e5 * 9.371e-16, rel=1e-12)
+        pytest.approx(2.193e5 * 9.371e-16, rel=1e-12, abs=0)
     # dperim card: rs = 1.688e6, cj = 1.821e-17
     assert ac_diodes.diode_time_constant(cards["dperim"], "dperim", 27.0) == \
-        pytest.approx(1.688e6 * 1.821e-17, rel=1e-12)
+        pytest.approx(1.688e6 * 1.821e-17, rel=1e-12, abs=0)
 
 
 def test_diodes_on_the_input_pad():
@@ -459,7 +443,7 @@ def test_diodes_on_the_input_pad():
     assert kinds == ["dantenna", "dantenna", "dpantenna", "dpantenna"]
     # darea rs cj0 by hand at tnom, above dparea's 1.728e5 * 8.252e-16
     assert ac_diodes.largest_diode_tau(pin("sg13g2_IOPadIn", "pad"), 27.0) == \
-        pytest.approx(2.193e5 * 9.371e-16, rel=1e-12)
+        pytest.approx(2.193e5 * 9.371e-16, rel=1e-12, abs=0)
 
 
 def test_diode_card_without_a_number_fails():
@@ -553,7 +537,7 @@ DAREA = dict(tnom=27.0, rs=2.193e5, cj0=9.371e-16, m=0.3036, vj=0.696, tt=7.009e
 
 def test_junction_at_tnom_is_the_card():
     capacitance, potential = ac_diodes.junction_at(card(**DAREA), 27.0)
-    assert capacitance == pytest.approx(9.371e-16, rel=1e-12)
+    assert capacitance == pytest.approx(9.371e-16, rel=1e-12, abs=0)
     assert potential == pytest.approx(0.696, rel=1e-12)
 
 
@@ -569,7 +553,7 @@ def test_junction_grading_is_limited_to_ngspice_maximum():
     # m (1 + tm1 dT) = 0.3036 * 4 > 0.9 at 125 C, held at 0.9
     held = ac_diodes.junction_at(card(**DAREA, tm1=3.0 / 98.0), 125.0)
     plain = ac_diodes.junction_at(card(**{**DAREA, "m": 0.9}), 125.0)
-    assert held == pytest.approx(plain, rel=1e-12)
+    assert held == pytest.approx(plain, rel=1e-12, abs=0)
 
 
 def test_series_resistance_by_hand():
@@ -587,7 +571,7 @@ def test_series_resistance_that_turns_negative_fails():
 def test_time_constant_is_rs_times_junction_at_temperature():
     tau = ac_diodes.diode_time_constant(card(**DAREA), "darea", 125.0)
     assert tau == pytest.approx(2.193e5 * ac_diodes.junction_at(card(**DAREA), 125.0)[0],
-                                rel=1e-12)
+                                rel=1e-12, abs=0)
 
 
 def test_card_without_capacitance_has_no_time_constant():
@@ -637,7 +621,7 @@ def test_pad_diodes_follow_the_corner_temperature():
     _, cards = ac_diodes.diode_libraries()
     for temp_c in (125.0, -40.0):
         assert ac_diodes.largest_diode_tau(entry, temp_c) == pytest.approx(
-            ac_diodes.diode_time_constant(cards["darea"], "darea", temp_c), rel=1e-12)
+            ac_diodes.diode_time_constant(cards["darea"], "darea", temp_c), rel=1e-12, abs=0)
 
 
 # ---- junction check through ngspice ------------------------------------------
@@ -709,12 +693,12 @@ def test_darea_junction_against_ngspice(temp_c):
     _, cards = ac_diodes.diode_libraries()
     capacitance, tau = junction_run(temp_c)["darea"]
     formula = ac_diodes.junction_at(cards["darea"], temp_c)[0]
-    assert capacitance == pytest.approx(formula, rel=2e-3)
+    assert capacitance == pytest.approx(formula, rel=2e-3, abs=0)
     # the temperature term itself, +9.8 % at 125 C and -6.3 % at -40 C
     assert capacitance / 9.371e-16 - 1 == pytest.approx(formula / 9.371e-16 - 1,
                                                         rel=0.02)
     assert tau == pytest.approx(
-        ac_diodes.diode_time_constant(cards["darea"], "darea", temp_c), rel=2e-3)
+        ac_diodes.diode_time_constant(cards["darea"], "darea", temp_c), rel=2e-3, abs=0)
 
 
 # ---- reference ramp ----------------------------------------------------------
@@ -863,12 +847,186 @@ def test_rows_that_never_ran_write_cleanly(tmp_path, capsys):
     assert worst(frame)["note"].iloc[0] == note
 
 
+# ---- window rows -------------------------------------------------------------
+
+CORE_PIN      = pin("sg13g2_IOPadOut4mA", "c2p")
+WINDOW_COMMON = dict(RAMP_FIGURES, slew_ns=2.5, ramp_ns=3.125, diode_tau_ns=math.nan,
+                     ramp_over_tau=math.nan)
+
+
+def written_entry(slew_ns, written_ff, ratio=math.nan, **figures):
+    """One slew's ramp figures and written value, as written_values gives them."""
+    return dict(slew_ns=slew_ns, ramp_ns=slew_ns / 0.8, ramp_over_tau=ratio,
+                written_ff=written_ff, **figures)
+
+
+def edge_window(ac_ff, jump_ff=0.0):
+    return ac_window.Window(ac_ff, ac_ff - jump_ff, jump_ff)
+
+
+def window_rows_of(window, written, entry=CORE_PIN, edge="rise", repaired=None,
+                   **options):
+    return ac_compare.window_rows(entry, {}, kit.corner(CORNER), edge, window, repaired,
+                                  written, WINDOW_COMMON, ac_diodes.RAMP_TAU_LIMIT,
+                                  **options)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_window_row_just_past_5_percent_fails(sign):
+    # 5 % of 400 fF is 20 fF, above 10 fF
+    rows = window_rows_of(edge_window(400.0), [written_entry(0.02, 400.0 + sign * 20.01),
+                                               written_entry(2.5, 400.0 + sign * 19.99)])
+    assert [row["passes"] for row in rows] == [False, True]
+    assert [row["limit_ff"] for row in rows] == pytest.approx([20.0, 20.0])
+    assert rows[0]["error_ff"] == pytest.approx(sign * 20.01)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_window_row_just_past_10_ff_fails(sign):
+    # 5 % of 150 fF is 7.5 fF, so 10 fF governs
+    rows = window_rows_of(edge_window(150.0), [written_entry(0.02, 150.0 + sign * 10.01),
+                                               written_entry(2.5, 150.0 + sign * 9.99)])
+    assert [row["passes"] for row in rows] == [False, True]
+    assert [row["limit_ff"] for row in rows] == [10.0, 10.0]
+    assert rows[1]["error_pct"] == pytest.approx(sign * 9.99 / 150.0 * 100.0)
+
+
+@pytest.mark.parametrize("edge, sweep", [("rise", "up"), ("fall", "down")])
+def test_window_rows_one_per_slew_on_the_branch_of_the_edge(edge, sweep):
+    # 43.36 fF with 4.52 fF of jumps, 43.30 fF on the repaired cards
+    written = [written_entry(0.02, 28.55), written_entry(0.75, 39.65),
+               written_entry(2.5, 40.27)]
+    rows = window_rows_of(edge_window(43.36, 4.52), written, edge=edge,
+                          repaired=edge_window(43.30, 4.52),
+                          jump_note="54 to 55 % (xcell.pgate 3.3 V)", settle_v=5e-6)
+    assert [row["slew_ns"] for row in rows] == [0.02, 0.75, 2.5]
+    assert [row["ramp_ns"] for row in rows] == pytest.approx([0.025, 0.9375, 3.125])
+    assert [row["ramp_ff"] for row in rows] == [28.55, 39.65, 40.27]
+    assert [row["passes"] for row in rows] == [False, True, True]
+    for row in rows:
+        assert (row["kind"], row["edge"], row["ac_ff"]) == ("window", edge, 43.36)
+        assert row["ac_repaired_ff"] == 43.30
+        assert row["repair_shift_pct"] == pytest.approx(-0.06 / 43.36 * 100.0)
+        # 4.52 of 43.36 fF
+        assert (row["jump_ff"], row["jump_share_pct"]) == (4.52, pytest.approx(10.4244,
+                                                                            rel=1e-5))
+        assert row["jumps"] == "54 to 55 % (xcell.pgate 3.3 V)"
+        assert row["settle_mv"] == pytest.approx(0.005)
+        assert row["note"] == f"10 to 90 % window on the sweep {sweep}"
+        assert row["ramp_hash"] == RAMP_FIGURES["ramp_hash"]
+    assert ac_compare.check_rows(rows, CORE_PIN) == rows
+
+
+def test_window_rows_without_repaired_cards_leave_the_shift_blank():
+    [row] = window_rows_of(edge_window(43.36), [written_entry(2.5, 40.27)])
+    assert math.isnan(row["ac_repaired_ff"]) and math.isnan(row["repair_shift_pct"])
+    assert math.isnan(row["settle_mv"]) and row["jumps"] == ""
+
+
+def test_failed_window_fails_at_every_slew():
+    written = [written_entry(0.02, 28.55), written_entry(2.5, 40.27)]
+    rows = ac_compare.failed_window_rows(CORE_PIN, {}, kit.corner(CORNER), "fall",
+                                         written, "deck acjump_x did not converge",
+                                         WINDOW_COMMON)
+    assert [(row["slew_ns"], row["ramp_ff"], row["passes"]) for row in rows] == \
+        [(0.02, 28.55, False), (2.5, 40.27, False)]
+    assert all(math.isnan(row["error_ff"]) and math.isnan(row["ac_ff"]) for row in rows)
+    assert {row["note"] for row in rows} == {
+        "10 to 90 % window on the sweep down: deck acjump_x did not converge"}
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [1, 2, 0]])
+def test_window_worst_slew_the_same_in_either_order(order):
+    # 28.55 - 43.36 = -14.81 fF at 0.02 ns, past the -4.26 and -3.09 fF
+    entries = [written_entry(0.02, 28.55), written_entry(0.2236, 39.10),
+               written_entry(2.5, 40.27)]
+    rows = window_rows_of(edge_window(43.36), [entries[i] for i in order])
+    frame = pd.DataFrame(rows, columns=list(ac_compare.COLUMNS))
+    assert worst(frame)["slew_ns"].item() == 0.02
+    row = ac_compare.summary(frame).iloc[0]
+    assert (row["edge"], row["error_ff"]) == ("rise", pytest.approx(-14.81))
+    assert (row["misses"], row["comparisons"]) == (1, 3)
+    gate = gates._ac_row(frame)
+    assert gate["passes"] is False
+    assert gate["figure"].startswith("-14.8 fF (-34.2 %) rise at the window, 0.02 ns")
+
+
+# ---- cause of a window miss --------------------------------------------------
+
+@pytest.mark.parametrize("ratio, passes, noted", [
+    (19.99, False, True), (20.01, False, False), (19.99, True, False)])
+def test_cause_note_of_a_short_pad_ramp(ratio, passes, noted):
+    note = ac_compare.cause_note(PAD_PIN, written_entry(0.12, 56.65, ratio), passes,
+                                 ac_diodes.RAMP_TAU_LIMIT)
+    assert bool(note) is noted
+    if noted:
+        assert note.endswith("diode time constants long, under the 20 that the point "
+                             "comparisons need")
+
+
+def test_cause_note_names_a_ratio_just_under_the_limit():
+    note = ac_compare.cause_note(PAD_PIN, written_entry(0.12, 56.65, 19.99), False,
+                                 ac_diodes.RAMP_TAU_LIMIT)
+    assert note.startswith("the ramp is 19.99 diode time constants long")
+
+
+def test_short_pad_ramp_notes_only_its_miss():
+    # under and over 20 time constants; the first and the last miss
+    written = [written_entry(0.12, 56.65, 19.99), written_entry(3.5, 110.25, 20.01),
+               written_entry(0.28, 82.70, 20.01)]
+    rows = window_rows_of(edge_window(110.39), written, entry=PAD_PIN)
+    assert [row["passes"] for row in rows] == [False, True, False]
+    assert rows[0]["note"].startswith("10 to 90 % window on the sweep up; the ramp is ")
+    assert [row["note"] for row in rows[1:]] == ["10 to 90 % window on the sweep up"] * 2
+
+
+@pytest.mark.parametrize("miller_note, passes, noted", [
+    ("t50 after window", False, True), ("t50 before window", False, False),
+    ("split", False, False), ("t50 after window", True, False)])
+def test_cause_note_of_a_core_stage_crossing_late(miller_note, passes, noted):
+    entry = written_entry(0.02, 28.55, miller_note=miller_note, t50_ns=1.02842,
+                          close_ns=1.0225)
+    note = ac_compare.cause_note(CORE_PIN, entry, passes, ac_diodes.RAMP_TAU_LIMIT)
+    crossing = ("on this ramp the first stage crosses 50 % at 1.02842 ns, after the "
+                "window closes at 1.0225 ns")
+    assert note == (crossing if noted else "")
+
+
+def test_core_window_row_carries_the_late_crossing():
+    written = [written_entry(0.02, 28.55, miller_note="t50 after window", t50_ns=1.02842,
+                             close_ns=1.0225),
+               written_entry(0.07, 25.0, miller_note="split", t50_ns=0.05, close_ns=0.06)]
+    rows = window_rows_of(edge_window(43.36), written)
+    assert [row["passes"] for row in rows] == [False, False]
+    assert rows[0]["note"] == ("10 to 90 % window on the sweep up; on this ramp the first "
+                               "stage crosses 50 % at 1.02842 ns, after the window closes "
+                               "at 1.0225 ns")
+    assert rows[1]["note"] == "10 to 90 % window on the sweep up"
+    assert "first stage crosses 50 % only after" in gates.cause("ac_check", "core data",
+                                                                 rows[0]["note"])
+
+
 # ---- records -----------------------------------------------------------------
 
-def records_dir(tmp_path, case):
+CASE_HASH = "0000000000000000"       # deck hash of every case's rows
+
+
+def ramp_hash(entry):
+    """The deck hash of the pin's ramp deck as ac_check builds it now."""
+    corner = kit.corner(CORNER)
+    deck = decks.ramp_deck(entry, {}, corner, sweep.pin_slews(entry, corner),
+                           thresholds=sweep.slew_thresholds(corner))
+    return runner.cache_key(deck)[:16]
+
+
+def records_dir(tmp_path, case, fresh=False):
+    """The case as the corner's records; fresh gives its rows the ramp deck's hash."""
     folder = tmp_path / CORNER
     folder.mkdir(parents=True)
-    shutil.copy(CASES / case, folder / "ramps.csv")
+    text = (CASES / case).read_text()
+    if fresh:
+        text = text.replace(CASE_HASH, ramp_hash(pin("sg13g2_IOPadIn", "pad")))
+    (folder / "ramps.csv").write_text(text)
     seal(folder / "ramps.csv")
     return tmp_path
 
@@ -913,20 +1071,36 @@ def case_records(tmp_path_factory):
     return load
 
 
-def test_written_value_at_the_slowest_slew(case_records):
+def pad_slews():
+    return sweep.pin_slews(PAD_PIN, kit.corner(CORNER))
+
+
+def test_written_values_at_every_slew(case_records):
     ramps = case_records("ramps_stale.csv")
-    entry = pin("sg13g2_IOPadIn", "pad")
-    # the case's 3.5 ns rows
-    assert ac_check.written_value(ramps, entry, {}, 3.5, "rise")[0] == 104.0
-    assert ac_check.written_value(ramps, entry, {}, 3.5, "fall")[0] == 105.0
+    found = ac_check.written_values(ramps, PAD_PIN, {}, pad_slews(), CASE_HASH)
+    # the case's rows, 0.12 to 3.5 ns, rise from 100 fF and fall from 101 fF
+    assert [entry["slew_ns"] for entry in found["rise"]] == pad_slews()
+    assert [entry["written_ff"] for entry in found["rise"]] == [100.0, 101.0, 102.0,
+                                                                103.0, 104.0]
+    assert [entry["written_ff"] for entry in found["fall"]] == [101.0, 102.0, 103.0,
+                                                                104.0, 105.0]
+    assert set(found["rise"][0]) == {"slew_ns", "written_ff"}
 
 
-def test_written_value_refuses_two_rows_at_the_slowest_slew():
+def test_written_values_carry_the_stage_figures(case_records):
+    ramps = case_records("ramps_stale.csv").assign(
+        miller_note="t50 after window", t50_ns=1.02842, close_ns=1.0225)
+    entry = ac_check.written_values(ramps, PAD_PIN, {}, pad_slews(), CASE_HASH)["fall"][4]
+    assert entry == dict(slew_ns=3.5, written_ff=105.0, miller_note="t50 after window",
+                         t50_ns=1.02842, close_ns=1.0225)
+
+
+def test_written_values_refuse_two_rows_at_a_slew():
     # the case repeats the 3.5 ns rise row
     ramps = pd.read_csv(CASES / "ramps_duplicate.csv", dtype={"state": str,
                                                              "deck_hash": str})
     with pytest.raises(AcCheckError, match="2 rise rows .* at 3.5 ns, one expected"):
-        ac_check.written_value(ramps, pin("sg13g2_IOPadIn", "pad"), {}, 3.5, "rise")
+        ac_check.written_values(ramps, PAD_PIN, {}, pad_slews(), CASE_HASH)
 
 
 def test_records_refuse_a_repeated_ramp(tmp_path):
@@ -935,21 +1109,58 @@ def test_records_refuse_a_repeated_ramp(tmp_path):
         ac_check.read_records(CORNER, records_dir(tmp_path, "ramps_duplicate.csv"))
 
 
-def test_written_value_short_of_the_sweep_fails(case_records):
+def test_written_values_missing_the_fastest_slew_fail(case_records):
+    # the case lacks the rise row at 0.12 ns, the fast end of the range
+    ramps = case_records("ramps_missing_end.csv")
+    with pytest.raises(AcCheckError, match="records hold 0 rise rows for sg13g2_IOPadIn/"
+                                           "pad \\(none\\) at 0.12 ns, one expected$"):
+        ac_check.written_values(ramps, PAD_PIN, {}, pad_slews(), CASE_HASH)
+
+
+def test_written_values_short_of_the_slowest_slew_fail(case_records):
     # the case ends at its third slew; the kit index at 3.5 ns
     ramps = case_records("ramps_short_sweep.csv")
-    with pytest.raises(AcCheckError, match="end at 0.648074 ns, the sweep at 3.5 ns"):
-        ac_check.written_value(ramps, pin("sg13g2_IOPadIn", "pad"), {}, 3.5, "rise")
+    with pytest.raises(AcCheckError, match="0 rise rows .* at 1.50607 ns, one expected$"):
+        ac_check.written_values(ramps, PAD_PIN, {}, pad_slews(), CASE_HASH)
 
 
-@pytest.mark.parametrize("case, message", [
-    ("ramps_unknown_pin.csv", "pin table does not hold"),
-    ("ramps_stale.csv", "records are stale"),
-    ("ramps_short_sweep.csv", "the sweep at 3.5 ns"),
+def test_written_values_at_a_slew_off_the_index_fail(case_records):
+    # the case adds a rise row at 5 ns
+    ramps = case_records("ramps_extra_slew.csv")
+    with pytest.raises(AcCheckError, match="a rise row for sg13g2_IOPadIn/pad \\(none\\) "
+                                           "at 5 ns, a slew the index does not give$"):
+        ac_check.written_values(ramps, PAD_PIN, {}, pad_slews(), CASE_HASH)
+
+
+def test_written_values_of_a_stale_deck_fail(case_records):
+    ramps = case_records("ramps_stale.csv")
+    with pytest.raises(AcCheckError, match=f"carry deck hash {CASE_HASH}, the ramp deck "
+                                           f"now fedcba9876543210; the records are stale"):
+        ac_check.written_values(ramps, PAD_PIN, {}, pad_slews(), "fedcba9876543210")
+
+
+def test_written_values_of_a_pin_without_rows_fail(case_records):
+    ramps = case_records("ramps_stale.csv")
+    entry = pin("sg13g2_IOPadOut4mA", "c2p")
+    slews = sweep.pin_slews(entry, kit.corner(CORNER))
+    with pytest.raises(AcCheckError, match="records hold no row for sg13g2_IOPadOut4mA/"
+                                           "c2p \\(none\\)$"):
+        ac_check.written_values(ramps, entry, {}, slews, CASE_HASH)
+
+
+@pytest.mark.parametrize("case, fresh, message", [
+    ("ramps_unknown_pin.csv",   False, "pin table does not hold"),
+    ("ramps_stale.csv",         False, "records are stale"),
+    ("ramps_short_sweep.csv",   True,  "0 rise rows for sg13g2_IOPadIn/pad (none) at "
+                                       "1.50607 ns"),
+    ("ramps_missing_end.csv",   True,  "0 rise rows for sg13g2_IOPadIn/pad (none) at "
+                                       "0.12 ns"),
+    ("ramps_extra_slew.csv",    True,  "at 5 ns, a slew the index does not give"),
+    ("ramps_garbled.csv",       True,  "capacitance_ff is not a finite number at row 7"),
 ])
-def test_cli_fails_on_bad_records(tmp_path, capsys, case, message):
+def test_cli_fails_on_bad_records(tmp_path, capsys, case, fresh, message):
     code = ac_check.main(["--corner", CORNER, "--records",
-                          str(records_dir(tmp_path, case)), "--proofs",
+                          str(records_dir(tmp_path, case, fresh)), "--proofs",
                           str(tmp_path / "proofs")])
     assert code != 0
     assert message in capsys.readouterr().err
@@ -966,21 +1177,21 @@ def test_cli_fails_without_records(tmp_path, capsys):
 # ---- progress ----------------------------------------------------------------
 
 def test_deck_count_per_pin_and_state():
-    # .dc sweep, ramp deck, then .ac on kit and repaired cards per kind, and
-    # the continuation sweep of each window deck
-    assert ac_check.deck_count() == 8
+    # .dc sweep, ramp deck and .ac point decks, then the window deck and the
+    # all-node sweeps down and up, on the kit's and the repaired cards
+    assert ac_check.deck_count() == 10
     assert ac_check.deck_count(("point",), repair=False) == 3
-    assert ac_check.deck_count(("window",), repair=False) == 3
-    assert ac_check.deck_count(("window",)) == 5
-    # a core pin: reference ramp, sweeps down and up, three one-point decks
-    # an edge, on both cards
+    assert ac_check.deck_count(("window",), repair=False) == 4
+    assert ac_check.deck_count(("window",)) == 7
+    # a core pin: reference ramp, window decks, sweeps down and up, three
+    # one-point decks an edge, on both cards
     assert ac_check.deck_count(core=True) == 20
     assert ac_check.deck_count(("point",), repair=False, core=True) == 10
-    assert ac_check.deck_count(("window",), core=True) == 5
-    # no .dc sweep and no continuation without a first stage
-    assert ac_check.deck_count(stage=False) == 5
+    assert ac_check.deck_count(("window",), core=True) == 7
+    # no .dc sweep without a first stage; the window's decks still run
+    assert ac_check.deck_count(stage=False) == 9
     assert ac_check.deck_count(("point",), repair=False, stage=False) == 2
-    assert ac_check.deck_count(("window",), stage=False) == 2
+    assert ac_check.deck_count(("window",), stage=False) == 6
 
 
 def test_progress_lines(capsys):
@@ -999,27 +1210,31 @@ def test_progress_lines(capsys):
 def proof_rows_in(order):
     # unequal figures on every row, so a swap shows
     rows = [dict(cell="c", pin="p", state="none", kind="window", edge="fall",
-                 bias_pct=math.nan, error_ff=1.0),
+                 bias_pct=math.nan, slew_ns=2.5, error_ff=1.0),
+            dict(cell="c", pin="p", state="none", kind="window", edge="fall",
+                 bias_pct=math.nan, slew_ns=0.02, error_ff=2.0),
+            dict(cell="c", pin="p", state="none", kind="window", edge="rise",
+                 bias_pct=math.nan, slew_ns=0.75, error_ff=3.0),
             dict(cell="c", pin="p", state="none", kind="point", edge="fall",
-                 bias_pct=47.5, error_ff=2.0),
+                 bias_pct=47.5, slew_ns=10240.0, error_ff=4.0),
             dict(cell="c", pin="p", state="none", kind="point", edge="rise",
-                 bias_pct=47.5, error_ff=3.0),
+                 bias_pct=47.5, slew_ns=10240.0, error_ff=5.0),
             dict(cell="c", pin="p", state="none", kind="point", edge="rise",
-                 bias_pct=12.5, error_ff=4.0),
+                 bias_pct=12.5, slew_ns=10240.0, error_ff=6.0),
             dict(cell="b", pin="p", state="x=1", kind="point", edge="rise",
-                 bias_pct=82.5, error_ff=5.0),
+                 bias_pct=82.5, slew_ns=10240.0, error_ff=7.0),
             dict(cell="b", pin="p", state="x=0", kind="window", edge="rise",
-                 bias_pct=math.nan, error_ff=6.0)]
+                 bias_pct=math.nan, slew_ns=0.07, error_ff=8.0)]
     return pd.DataFrame([rows[i] for i in order])
 
 
-@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4, 5], [5, 4, 3, 2, 1, 0],
-                                   [2, 0, 5, 1, 3, 4]])
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4, 5, 6, 7], [7, 6, 5, 4, 3, 2, 1, 0],
+                                   [2, 0, 5, 1, 7, 3, 6, 4]])
 def test_rows_sort_the_same_whatever_the_order(order):
     ordered = ac_check.sort_rows(proof_rows_in(order))
-    # pin and state, point before window, bias, rise before fall
-    assert list(ordered["error_ff"]) == [6.0, 5.0, 4.0, 3.0, 2.0, 1.0]
-    assert list(ordered.index) == list(range(6))
+    # pin and state, point before window, bias, rise before fall, slew
+    assert list(ordered["error_ff"]) == [8.0, 7.0, 6.0, 5.0, 4.0, 3.0, 2.0, 1.0]
+    assert list(ordered.index) == list(range(8))
 
 
 INDEX_RAMP = dict(ramp_kind="index", slew_ns=3.5, ramp_over_tau=21.3)
@@ -1068,8 +1283,8 @@ def test_zero_workers_refused_before_any_run(tmp_path, workers):
 
 def test_rows_before_the_decks_finished_fail():
     check = SimpleNamespace(pin=pin("sg13g2_IOPadIn", "pad"), state={}, ac={})
-    with pytest.raises(AcCheckError, match="no window .ac values repaired"):
-        ac_check.PinCheck._values(check, "window", True)
+    with pytest.raises(AcCheckError, match="no point .ac values repaired"):
+        ac_check.PinCheck._values(check, "point", True)
 
 
 # ---- command line ------------------------------------------------------------
@@ -1154,13 +1369,34 @@ def sample():
     return ac_check.ac_check(CORNER, kit.record_dir())
 
 
+def pin_slews(cell, name):
+    return sweep.pin_slews(pin(cell, name), kit.corner(CORNER))
+
+
+def sample_window(sample, cell):
+    return sample[(sample["cell"] == cell) & (sample["kind"] == "window")]
+
+
 def test_sample_has_every_comparison(sample):
-    # three points and the window, two edges each
+    # three points an edge, and the window at every slew of each edge
     assert list(sample.columns) == list(ac_compare.COLUMNS)
-    for key, rows in sample.groupby(["cell", "pin", "state"]):
-        assert (rows["kind"] == "point").sum() == 6, key
-        assert (rows["kind"] == "window").sum() == 2, key
-        assert sorted(rows["edge"]) == ["fall"] * 4 + ["rise"] * 4, key
+    for (cell, name, _), rows in sample.groupby(["cell", "pin", "state"]):
+        points = rows[rows["kind"] == "point"]
+        assert sorted(points["edge"]) == ["fall"] * 3 + ["rise"] * 3, (cell, name)
+        window = rows[rows["kind"] == "window"]
+        assert len(window) == 2 * len(pin_slews(cell, name)), (cell, name)
+        for edge in ac_compare.EDGES:
+            slews = window.loc[window["edge"] == edge, "slew_ns"]
+            assert list(slews) == pytest.approx(pin_slews(cell, name)), (cell, edge)
+
+
+def test_sample_window_rows_lie_on_the_branch_of_their_edge(sample):
+    window = sample[sample["kind"] == "window"]
+    assert len(window) == 20
+    for edge, direction in (("rise", "up"), ("fall", "down")):
+        notes = window.loc[window["edge"] == edge, "note"]
+        assert len(notes) == 10
+        assert notes.str.startswith(f"10 to 90 % window on the sweep {direction}").all()
 
 
 def test_sample_points_are_off_knots_and_outside_the_band(sample):
@@ -1171,8 +1407,24 @@ def test_sample_points_are_off_knots_and_outside_the_band(sample):
 
 
 def test_sample_passes_at_the_chosen_points(sample):
-    misses = sample[~sample["passes"]]
+    points = sample[sample["kind"] == "point"]
+    misses = points[~points["passes"]]
     assert misses.empty, misses.to_string()
+
+
+def test_sample_window_misses_name_their_cause(sample):
+    pad = sample_window(sample, "sg13g2_IOPadIn")
+    # each pad miss on a ramp under 20 time constants; 3.5 ns passes
+    misses = pad[~pad["passes"]]
+    assert len(misses) >= 2 and (misses["ramp_over_tau"] < 20.0).all()
+    assert misses["note"].str.contains("diode time constants long, under the 20").all()
+    assert pad.loc[pad["slew_ns"] == 3.5, "passes"].all()
+    c2p = sample_window(sample, "sg13g2_IOPadOut4mA")
+    # every written value at 0.02 ns misses by about -34 %, the rest pass
+    fast = c2p[c2p["slew_ns"] == 0.02]
+    assert not fast["passes"].any() and c2p[c2p["slew_ns"] > 0.02]["passes"].all()
+    assert fast["error_pct"].to_numpy() == pytest.approx([-34.0, -34.0], abs=1.0)
+    assert fast["note"].str.contains("after the window closes at").all()
 
 
 def test_sample_core_points_track_their_branch(sample):
@@ -1195,31 +1447,42 @@ def test_sample_core_point_agrees_with_the_study(sample):
 
 
 def test_sample_window_of_c2p(sample):
-    rows = sample[(sample["cell"] == "sg13g2_IOPadOut4mA") & (sample["kind"] == "window")]
-    rows = rows.set_index("edge")
-    # recorded run, report section 4: .ac 38.81 fF, its band points from the
-    # .dc continuation, against 40.27 rise, 43.36 fall
-    assert rows.loc["rise", "ac_ff"] == pytest.approx(38.81, abs=PRINTED_FF)
-    assert rows.loc["fall", "ac_ff"] == pytest.approx(38.81, abs=PRINTED_FF)
-    assert rows.loc["rise", "ramp_ff"] == pytest.approx(40.27, abs=PRINTED_FF)
-    assert rows.loc["fall", "ramp_ff"] == pytest.approx(43.36, abs=PRINTED_FF)
+    rows = sample_window(sample, "sg13g2_IOPadOut4mA")
+    for edge in ac_compare.EDGES:
+        edge_rows = rows[rows["edge"] == edge]
+        # a separate study (design review of the window with jumps): 43.36 fF
+        # from every ramp of 20 to 10240 ns, on both edges
+        [window_ff] = set(edge_rows["ac_ff"])
+        assert window_ff == pytest.approx(43.36, abs=0.5), edge
+        [jump_ff] = set(edge_rows["jump_ff"])
+        assert 4.0 < jump_ff < 5.0, edge
+        # one run of jumps, settled within the limit
+        [jumps] = set(edge_rows["jumps"])
+        assert jumps and ";" not in jumps, edge
+        assert (edge_rows["settle_mv"] < 1e3 * ac_window.SETTLE_LIMIT_V).all()
+    # recorded run, report section 4: the written values at 2.5 ns
+    slowest = rows[rows["slew_ns"] == 2.5].set_index("edge")
+    assert slowest.loc["rise", "ramp_ff"] == pytest.approx(40.27, abs=PRINTED_FF)
+    assert slowest.loc["fall", "ramp_ff"] == pytest.approx(43.36, abs=PRINTED_FF)
 
 
 def test_sample_repair_shift_on_the_pad(sample):
     rows = sample[sample["cell"] == "sg13g2_IOPadIn"]
     # recorded run, report section 4: .ac on the kit's and the repaired cards
-    recorded = [("point", 12.5, 112.46, 112.38), ("point", 47.5, 105.85, 105.66),
-                ("point", 82.5, 114.60, 114.12), ("window", math.nan, 110.44, 110.19)]
-    for kind, bias_pct, ac_ff, repaired_ff in recorded:
+    recorded = [("point", 12.5, 2, 112.46, 112.38), ("point", 47.5, 2, 105.85, 105.66),
+                ("point", 82.5, 2, 114.60, 114.12), ("window", math.nan, 10, 110.39,
+                                                     110.14)]
+    for kind, bias_pct, count, ac_ff, repaired_ff in recorded:
         at = rows["bias_pct"].isna() if math.isnan(bias_pct) else rows["bias_pct"] == bias_pct
         picked = rows[(rows["kind"] == kind) & at]
-        assert len(picked) == 2, (kind, bias_pct)
-        assert picked["ac_ff"].to_numpy() == pytest.approx([ac_ff] * 2, abs=PRINTED_FF)
-        assert picked["ac_repaired_ff"].to_numpy() == pytest.approx([repaired_ff] * 2,
+        assert len(picked) == count, (kind, bias_pct)
+        assert picked["ac_ff"].to_numpy() == pytest.approx([ac_ff] * count,
+                                                           abs=PRINTED_FF)
+        assert picked["ac_repaired_ff"].to_numpy() == pytest.approx([repaired_ff] * count,
                                                                     abs=PRINTED_FF)
         # shift of the printed figures, -0.07 to -0.43 %, each within 0.01 %
         shift = 100.0 * (repaired_ff - ac_ff) / ac_ff
-        assert picked["repair_shift_pct"].to_numpy() == pytest.approx([shift] * 2,
+        assert picked["repair_shift_pct"].to_numpy() == pytest.approx([shift] * count,
                                                                       abs=0.01)
 
 
@@ -1230,9 +1493,15 @@ def test_sample_ramp_length(sample):
     assert pad["ramp_ns"] == pytest.approx(3.5 / 0.8)
     assert pad["diode_tau_ns"] == pytest.approx(0.2051118, rel=1e-6)
     assert pad["ramp_over_tau"] == pytest.approx(3.5 / 0.8 / 0.2051118, rel=1e-6)
-    c2p = sample[sample["cell"] == "sg13g2_IOPadOut4mA"].set_index("kind")
-    assert np.allclose(c2p.loc["window", "ramp_ns"], 2.5 / 0.8)
-    assert np.allclose(c2p.loc["point", "ramp_ns"], 2.5 * 2 ** 12 / 0.8)
+    # each window row on its own slew's ramp
+    window = sample_window(sample, "sg13g2_IOPadIn")
+    np.testing.assert_allclose(window["ramp_ns"], window["slew_ns"] / 0.8)
+    np.testing.assert_allclose(window["ramp_over_tau"],
+                               window["slew_ns"] / 0.8 / 0.2051118, rtol=1e-6)
+    c2p = sample[sample["cell"] == "sg13g2_IOPadOut4mA"]
+    window = c2p[c2p["kind"] == "window"]
+    np.testing.assert_allclose(window["ramp_ns"], window["slew_ns"] / 0.8)
+    assert np.allclose(c2p.loc[c2p["kind"] == "point", "ramp_ns"], 2.5 * 2 ** 12 / 0.8)
     assert c2p["ramp_over_tau"].isna().all()
 
 
@@ -1249,17 +1518,22 @@ def test_sample_core_points_fit_the_twelfth_doubling(sample):
     # 2.5 ns doubled twelve times
     assert set(points["ramp_kind"]) == {"reference"} and set(points["slew_ns"]) == {10240.0}
     assert set(points["doublings"]) == {12.0}
-    # the window rows stay on the written value at the slowest index slew
-    assert set(window["ramp_kind"]) == {"index"} and set(window["slew_ns"]) == {2.5}
-    assert (points["continued_points"] == 0).all()
+    # the window rows stay on the written values at every index slew
+    assert set(window["ramp_kind"]) == {"index"}
+    assert sorted(set(window["slew_ns"])) == pytest.approx(
+        pin_slews("sg13g2_IOPadOut4mA", "c2p"))
 
 
 def test_sample_pad_ramp_is_long_enough(sample):
     pad = sample[sample["cell"] == "sg13g2_IOPadIn"]
+    points = pad[pad["kind"] == "point"]
     # 4.375 / 0.2051 = 21.3 time constants, over the limit of 20
-    assert np.all(pad["ramp_over_tau"] >= ac_diodes.RAMP_TAU_LIMIT)
-    assert pad["passes"].all()
-    assert not pad["note"].str.contains("time constants").any()
+    assert np.all(points["ramp_over_tau"] >= ac_diodes.RAMP_TAU_LIMIT)
+    assert points["passes"].all()
+    assert not points["note"].str.contains("time constants").any()
+    slowest = pad[(pad["kind"] == "window") & (pad["slew_ns"] == 3.5)]
+    assert len(slowest) == 2 and slowest["passes"].all()
+    assert not slowest["note"].str.contains("time constants").any()
 
 
 def test_sample_rows_carry_the_ramp_figures(sample):
@@ -1277,33 +1551,45 @@ def test_cli_writes_the_table(sample, tmp_path, capsys):
     written = pd.read_csv(tmp_path / CORNER / "ac_check.csv")
     assert len(written) == len(sample)
     np.testing.assert_allclose(written["ac_ff"], sample["ac_ff"], rtol=1e-5)
-    # two pins and states, eight comparisons each; the tables stand in the report
+    # two pins and states: six point and ten window comparisons each; the
+    # tables stand in the report
     verdict = [line for line in capsys.readouterr().out.splitlines()
                if not re.match(r"ac_check: (\d+/\d+ |\d+ more deck)", line)]
-    assert len(verdict) == 1 and verdict[0].startswith("ac_check: 16 comparisons, ")
+    assert len(verdict) == 1 and verdict[0].startswith("ac_check: 32 comparisons, ")
     assert verdict[0].endswith(f"; record {tmp_path / CORNER / 'ac_check.csv'}")
+
+
+def window_extension(lines):
+    """Decks the window added, by the progress lines that announce them."""
+    more = [line for line in lines if re.match(r"ac_check: \d+ more deck", line)]
+    return more, sum(int(line.split()[1]) for line in more)
 
 
 def test_cli_prints_one_line_a_deck(sample, tmp_path, capsys):
     assert ac_check.main(["--corner", CORNER, "--proofs", str(tmp_path)]) == 0
-    lines = [l for l in capsys.readouterr().out.splitlines()
-             if l.startswith("ac_check: ") and "/" in l.split()[1]]
-    # the pad's eight decks and the core pin's twenty, then the band points
-    # of each window, in the order they finished; every one cached by the sample
-    band = int(sample.loc[sample["kind"] == "window", "continued_points"].sum() // 2)
-    total = 28 + band
-    # the first wave's 12 decks are counted before the band is known
-    assert [l.split()[1] for l in lines] == [f"{k}/{28 if k <= 12 else total}"
-                                             for k in range(1, total + 1)]
+    printed = progress_lines(capsys)
+    lines = [l for l in printed if "/" in l.split()[1]]
+    # the pad's decks and the core pin's, then the window's copies and jumps,
+    # in the order they finished; every one cached by the sample
+    first = ac_check.deck_count() + ac_check.deck_count(core=True)
+    more, extension = window_extension(printed)
+    total = first + extension
+    assert [l.split()[1] for l in lines][-1] == f"{total}/{total}"
+    counts = [l.split()[1].split("/") for l in lines]
+    assert [int(done) for done, _ in counts] == list(range(1, total + 1))
+    assert {int(planned) for _, planned in counts} == {first, total}
+    # c2p of sg13g2_IOPadOut4mA: one run of jumps on each edge
+    [c2p] = [line for line in more if "sg13g2_IOPadOut4mA/c2p (none)" in line]
+    assert c2p.endswith(" copies deck(s) of the window and 2 jump deck(s)")
     kinds = [l.split()[2].split("_")[0] for l in lines]
-    assert sorted(kinds[:12]) == sorted(["dc", "acwindow", "acwindowrepaired",
-                                         "acsweep", "acsweeprepaired"] * 2
-                                        + ["ramp", "rampreference"])
-    assert sorted(set(kinds[12:])) == ["accontinued", "accontinuedrepaired", "acpoint",
-                                       "acpointfall", "acpointfallrepaired",
-                                       "acpointrepaired", "acpointrise",
-                                       "acpointriserepaired", "acsweepup",
-                                       "acsweepuprepaired"]
+    assert sorted(set(kinds)) == ["acjump", "acpoint", "acpointfall",
+                                  "acpointfallrepaired", "acpointrepaired", "acpointrise",
+                                  "acpointriserepaired", "acsweep", "acsweeprepaired",
+                                  "acsweepup", "acsweepuprepaired", "acwindow",
+                                  "acwindowrepaired", "dc", "ramp", "rampreference"]
+    # no jump deck before every sweep up has run
+    last_sweep = max(i for i, kind in enumerate(kinds) if kind.startswith("acsweepup"))
+    assert min(i for i, kind in enumerate(kinds) if kind == "acjump") > last_sweep
     assert len({l.split()[2] for l in lines}) == total
     assert all(l.endswith(" cached") for l in lines)
 
@@ -1319,30 +1605,44 @@ def test_cli_fails_on_a_run_error(sample, tmp_path, capsys, monkeypatch):
 
 
 def finished_rows(check, workers=2):
-    """Rows of one pin check once both waves of its decks ran on the pool."""
+    """Rows of one pin check once every wave of its decks ran on the pool."""
     ac_check.run_checks([check], workers)
     return check.rows()
 
 
-def pad_check(kinds):
+def pad_check(kinds, repair=False):
     entry = pin("sg13g2_IOPadIn", "pad")
     ramps = ac_check.read_records(CORNER, kit.record_dir())
     return ac_check.PinCheck(entry, {}, kit.corner(CORNER), ramps,
                              sweep.slew_thresholds(kit.corner(CORNER)), kinds,
-                             repair=False)
+                             repair=repair)
 
 
-def test_short_pad_ramp_fails_the_pin(sample, monkeypatch):
+def test_short_pad_ramp_fails_the_points(sample, monkeypatch):
     # a diode 19.99 times shorter than the 4.375 ns ramp, and a reference
     # slew rule broken to keep the index slew
     monkeypatch.setattr(ac_diodes, "largest_diode_tau", lambda *_: 4.375e-9 / 19.99)
     monkeypatch.setattr(ac_diodes, "reference_slew", lambda pin, slew, *_: slew)
-    check = pad_check(("window",))
+    check = pad_check(("point",))
     assert check.proof.kind == "reference"
     rows = finished_rows(check)
-    assert [row["passes"] for row in rows] == [False, False]
+    assert len(rows) == 6 and not any(row["passes"] for row in rows)
     assert all(row["note"].endswith("reference ramp 19.99 diode time constants long, "
                                     "under the limit of 20") for row in rows)
+
+
+def test_short_pad_ramp_leaves_each_window_row_to_its_value(sample, monkeypatch):
+    # the same diode: the window rows are judged by their values, and only
+    # a miss carries its ramp's length
+    monkeypatch.setattr(ac_diodes, "largest_diode_tau", lambda *_: 4.375e-9 / 19.99)
+    rows = finished_rows(pad_check(("window",), repair=True))
+    slowest = [row for row in rows if row["slew_ns"] == 3.5]
+    assert len(rows) == 10 and [row["passes"] for row in slowest] == [True, True]
+    assert slowest[0]["ramp_over_tau"] == pytest.approx(19.99)
+    assert all("time constants" not in row["note"] for row in slowest)
+    misses = [row for row in rows if not row["passes"]]
+    assert misses and all("diode time constants long, under the 20" in row["note"]
+                          for row in misses)
 
 
 def test_short_index_ramp_takes_the_reference(sample, monkeypatch):
@@ -1356,13 +1656,22 @@ def test_short_index_ramp_takes_the_reference(sample, monkeypatch):
     assert fit_deck.text == decks.ramp_deck(
         check.pin, {}, check.corner, [7.0], thresholds=check.thresholds).text
     assert [o.extra["slew_ns"] for o in fit_deck.outputs] == [7.0]
-    # the window rows stay on the written value at the slowest index slew
+    # the window rows stay on the written values at the index slews
     rows = finished_rows(check)
-    assert [row["passes"] for row in rows] == [True, True]
-    assert {(row["ramp_kind"], row["slew_ns"]) for row in rows} == {("index", 3.5)}
-    assert rows[0]["ramp_over_tau"] == pytest.approx(19.99)
-    assert rows[0]["ramp_hash"] == runner.cache_key(check.ramp)[:16]
+    slews = pin_slews("sg13g2_IOPadIn", "pad")
+    assert [(row["ramp_kind"], row["slew_ns"]) for row in rows] == \
+        [("index", slew) for slew in slews] * 2
+    assert rows[-1]["ramp_over_tau"] == pytest.approx(19.99)
+    assert {row["ramp_hash"] for row in rows} == {runner.cache_key(check.ramp)[:16]}
 
+
+def test_window_without_the_repaired_cards_runs(sample):
+    rows = finished_rows(pad_check(("window",)))
+    assert len(rows) == 10
+    assert all(math.isnan(row["ac_repaired_ff"]) for row in rows)
+
+
+# ---- decks that fail ---------------------------------------------------------
 
 def failing_run(monkeypatch, *prefixes, names=()):
     """ngspice's fallback on every deck named by prefix or in full."""
@@ -1385,21 +1694,37 @@ def progress_lines(capsys):
             if line.startswith("ac_check: ")]
 
 
-def counted_lines(capsys):
+def counted_lines(printed):
     """Progress lines of decks, each counted once and all accounted for."""
-    lines = [line for line in progress_lines(capsys) if "/" in line.split()[1]]
+    lines = [line for line in printed if "/" in line.split()[1]]
     counts = [line.split()[1].split("/") for line in lines]
     assert [int(done) for done, _ in counts] == list(range(1, len(lines) + 1))
     assert counts[-1][0] == counts[-1][1]
+    assert int(counts[-1][1]) == int(counts[0][1]) + window_extension(printed)[1]
     return lines, int(counts[0][1])
 
 
-@pytest.mark.parametrize("failing, skipped", [
-    ("rampreference", "the reference ramp or a sweep down did not converge"),
-    ("acsweep",       "the reference ramp or a sweep down did not converge"),
-    ("acsweepup",     "a sweep up did not converge")])
+def window_rows_in(rows, edge=None):
+    return [row for row in rows if row["kind"] == "window"
+            and (edge is None or row["edge"] == edge)]
+
+
+def assert_sample_window(rows, sample, edge):
+    """The window rows of an edge as the sample gave them."""
+    plain = sample_window(sample, "sg13g2_IOPadOut4mA")
+    plain = plain[plain["edge"] == edge]
+    found = window_rows_in(rows, edge)
+    assert [row["passes"] for row in found] == list(plain["passes"])
+    assert [row["ac_ff"] for row in found] == pytest.approx(list(plain["ac_ff"]),
+                                                            rel=1e-4)
+
+
+@pytest.mark.parametrize("failing, skipped, held, window_runs", [
+    ("rampreference", "the reference ramp did not converge",                12, True),
+    ("acsweep",       "a sweep down did not converge",                      14, False),
+    ("acsweepup",     "a sweep up or the reference ramp did not converge",  12, False)])
 def test_unconverged_tracking_deck_fails_the_points(sample, monkeypatch, capsys,
-                                                    failing, skipped):
+                                                    failing, skipped, held, window_runs):
     failing_run(monkeypatch, failing)
     check = c2p_check()
     rows = finished_rows(check)
@@ -1410,34 +1735,37 @@ def test_unconverged_tracking_deck_fails_the_points(sample, monkeypatch, capsys,
                for row in failed)
     figure = gates._ac_row(pd.DataFrame(rows).assign(
         cell=check.pin.cell, pin=check.pin.pin))["figure"]
-    assert "did not converge" in figure
-    window = [row for row in rows if row["kind"] == "window"]
-    if failing == "acsweep":
-        # the window's band starts from the same sweep down
+    window = window_rows_in(rows)
+    assert len(window) == 10
+    if window_runs:
+        # the window's worst miss leads; the points count as not run
+        assert ", 2 comparison(s) did not run; " in figure
+        for edge in ac_compare.EDGES:
+            assert_sample_window(rows, sample, edge)
+    else:
+        assert figure.startswith("no comparison ran: ") and "did not converge" in figure
+        # the window's branches are the same sweeps
         assert all(not row["passes"] and f"deck {failing}_" in row["note"]
                    for row in window)
-    else:
-        assert window and all(np.isfinite(row["error_ff"]) for row in window)
     # every deck counted: the failed one, and the decks it holds back
-    lines, total = counted_lines(capsys)
-    assert total == 20
+    lines, total = counted_lines(progress_lines(capsys))
+    assert total == ac_check.deck_count(core=True)
     assert sum(line.endswith("failed, gmin stepping failed") for line in lines) == 1
-    held = 12 if failing == "acsweepup" else 14
     assert sum(line.endswith(f"not run, {skipped}") for line in lines) == held
 
 
 def test_unconverged_dc_deck_leaves_the_tracked_points(sample, monkeypatch, capsys):
-    # a core pin's points stand on its all-node sweeps, not on the first
-    # stage's .dc deck; the window has no band without it
+    # a core pin's points and its window stand on its all-node sweeps, not
+    # on the first stage's .dc deck
     failing_run(monkeypatch, "dc")
     rows = finished_rows(c2p_check())
     points = [row for row in rows if row["kind"] == "point"]
     assert len(points) == 6 and all(row["passes"] for row in points)
-    window = [row for row in rows if row["kind"] == "window"]
-    assert all(not row["passes"] and row["note"].endswith(
-        "so no band to start from the .dc continuation") for row in window)
-    lines, total = counted_lines(capsys)
-    assert total == 20 and len(lines) == 20
+    for edge in ac_compare.EDGES:
+        assert_sample_window(rows, sample, edge)
+    lines, total = counted_lines(progress_lines(capsys))
+    assert total == ac_check.deck_count(core=True)
+    assert sum(line.endswith("failed, gmin stepping failed") for line in lines) == 1
 
 
 def test_unconverged_one_point_deck_fails_the_points(sample, monkeypatch):
@@ -1449,59 +1777,104 @@ def test_unconverged_one_point_deck_fails_the_points(sample, monkeypatch):
                for row in rows)
 
 
-def band_points(check):
-    return len(check.band_indices())
+def split_copy():
+    """A copies deck of c2p on the repaired cards, its copies and one rise copy.
 
-
-def test_unconverged_window_deck_runs_its_points_from_the_continuation(
-        sample, monkeypatch, capsys):
-    failing_run(monkeypatch, "acwindowrepaired")
+    A clean run gives the decks; a copy's part is its place in its deck, as
+    the fourth wave names its one-copy deck.
+    """
     check = c2p_check(("window",))
-    rows = finished_rows(check)
-    band = band_points(check)
-    assert 0 < band < 81
-    assert [row["passes"] for row in rows] == [True, True]
-    # the repaired deck's 81 points, and the kit deck's band
-    assert [row["continued_points"] for row in rows] == [81 + band] * 2
-    # a second simulation: the plain repaired deck converges at typ, its band
-    # from the continuation
-    plain = sample[(sample["cell"] == "sg13g2_IOPadOut4mA")
-                   & (sample["kind"] == "window")]
-    assert rows[0]["ac_repaired_ff"] == pytest.approx(
-        plain["ac_repaired_ff"].iloc[0], rel=1e-3)
-    assert rows[0]["ac_ff"] == pytest.approx(plain["ac_ff"].iloc[0], rel=1e-9)
-    lines = progress_lines(capsys)
-    counted = [line.split()[1] for line in lines if "/" in line.split()[1]]
-    total = 5 + 81 + band
-    assert counted[-1] == f"{total}/{total}" and len(counted) == total
-    more = sorted(line for line in lines if " more deck(s), " in line)
-    assert [line.split()[1] for line in more] == [str(band), "81"]
-    assert more[1].endswith("gmin stepping failed, each from the .dc continuation "
-                            "at its bias")
+    ac_check.run_checks([check], 2)
+    for name, (_, repaired, keys) in sorted(check.copies.items()):
+        rises = [part for part, (direction, _) in enumerate(keys) if direction == "up"]
+        if repaired and len(keys) > 1 and rises:
+            return name, keys, rises[0]
+    raise AssertionError("no repaired copies deck of two or more copies holds a rise "
+                         "copy")
 
 
-def test_continued_point_that_needs_the_fallback_fails_the_window(sample, monkeypatch):
-    name = "accontinuedrepaired_sg13g2_IOPadOut4mA_c2p_none_typ_1p2V_3p3V_25C_43"
-    failing_run(monkeypatch, "acwindowrepaired", names=(name,))
+def test_unconverged_copies_deck_runs_each_copy_alone(sample, monkeypatch, capsys):
+    name, keys, _ = split_copy()
+    capsys.readouterr()
+    failing_run(monkeypatch, names=(name,))
     rows = finished_rows(c2p_check(("window",)))
-    assert [row["passes"] for row in rows] == [False, False]
-    assert all(np.isnan(row["error_ff"]) for row in rows)
-    assert rows[0]["note"].startswith("deck acwindowrepaired_")
-    assert rows[0]["note"].endswith(f"1 continued point(s) at 53 % still needed "
-                                    f"ngspice's fallback: deck {name} did not "
-                                    f"converge: gmin stepping failed")
-    assert "Q2" in gates.cause("ac_check", "core data", rows[0]["note"])
+    # each copy of the failed deck again on a deck of its own
+    for edge in ac_compare.EDGES:
+        assert_sample_window(rows, sample, edge)
+    printed = progress_lines(capsys)
+    lines, total = counted_lines(printed)
+    assert total == ac_check.deck_count(("window",), core=True)
+    more, _ = window_extension(printed)
+    assert more[-1].split()[1] == str(len(keys))
+    assert more[-1].endswith("a copies deck did not converge, each of its points on a "
+                             "deck of its own")
+    alone = [line.split()[2] for line in lines if f" {name}_" in line]
+    assert sorted(alone) == sorted(f"{name}_{part}" for part in range(len(keys)))
 
 
-def test_unconverged_continuation_sweep_fails_the_window(sample, monkeypatch):
-    failing_run(monkeypatch, "acwindowrepaired", "acsweeprepaired")
-    check = c2p_check(("window",))
-    rows = finished_rows(check)
-    assert [row["passes"] for row in rows] == [False, False]
-    assert all("; deck acsweeprepaired_" in row["note"] for row in rows)
-    # the kit deck's band still ran
-    assert band_points(check) > 0
-    assert all(row["continued_points"] == band_points(check) for row in rows)
+def test_unconverged_copy_alone_fails_the_window_of_its_edge(sample, monkeypatch):
+    name, _, part = split_copy()
+    alone = f"{name}_{part}"
+    failing_run(monkeypatch, names=(name, alone))
+    rows = finished_rows(c2p_check(("window",)))
+    # the copy serves the rise alone; the fall stands
+    rise = window_rows_in(rows, "rise")
+    assert len(rise) == 5 and not any(row["passes"] for row in rise)
+    assert all(math.isnan(row["error_ff"]) for row in rise)
+    assert {row["note"] for row in rise} == {
+        f"10 to 90 % window on the sweep up: deck {alone} did not converge: gmin "
+        f"stepping failed"}
+    assert_sample_window(rows, sample, "fall")
+    assert "a window deck that did not converge" in gates.cause("ac_check", "core data",
+                                                                 rise[0]["note"])
+
+
+def test_unconverged_window_deck_runs_every_point_on_copies(sample, monkeypatch,
+                                                            capsys):
+    # the repaired cards' window deck serves no point, so each of its points
+    # runs as a copy
+    name = "acwindowrepaired_sg13g2_IOPadOut4mA_c2p_none_typ_1p2V_3p3V_25C"
+    failing_run(monkeypatch, names=(name,))
+    rows = finished_rows(c2p_check(("window",)))
+    for edge in ac_compare.EDGES:
+        assert_sample_window(rows, sample, edge)
+    lines, total = counted_lines(progress_lines(capsys))
+    assert total == ac_check.deck_count(("window",), core=True)
+    assert [line.split()[2] for line in lines
+            if line.endswith("failed, gmin stepping failed")] == [name]
+
+
+@pytest.mark.parametrize("offset, misses", [(1e-3, True), (0.0, False)])
+@pytest.mark.parametrize("field", ["start", "settle"])
+def test_jump_deck_off_its_dc_state_fails_its_edge(sample, monkeypatch, field, offset,
+                                                   misses):
+    # the rise's jump read off its .dc state by the limit and a millivolt more
+    real = ac_window.read_jump
+    def read_jump(*arguments):
+        measured = real(*arguments)
+        if "_rise_" not in arguments[-1]:
+            return measured
+        return replace(measured, **{f"{field}_v": ac_window.SETTLE_LIMIT_V + offset,
+                                    f"{field}_node": "xcell.pgate"})
+    monkeypatch.setattr(ac_window, "read_jump", read_jump)
+    rows = finished_rows(c2p_check(("window",)))
+    assert_sample_window(rows, sample, "fall")
+    rise = window_rows_in(rows, "rise")
+    if not misses:
+        assert_sample_window(rows, sample, "rise")
+        return
+    assert len(rise) == 5 and not any(row["passes"] for row in rise)
+    deck = "acjump_sg13g2_IOPadOut4mA_c2p_none_typ_1p2V_3p3V_25C_rise_44"
+    where = ("start in the .dc state before" if field == "start"
+             else "settle in the .dc state after")
+    limit = "" if field == "start" else " at its end, over the limit of 50 mV"
+    assert {row["note"] for row in rise} == {
+        f"10 to 90 % window on the sweep up: deck {deck} does not {where} the jump: "
+        f"xcell.pgate 51 mV off{limit}"}
+    state = ("start in the .dc state before" if field == "start"
+             else "end in the .dc state after")
+    assert f"a jump deck that does not {state} the jump" in gates.cause(
+        "ac_check", "core data", rise[0]["note"])
 
 
 def test_long_index_ramp_keeps_the_deck(sample):
@@ -1526,10 +1899,10 @@ def test_sample_rows_for_two_completion_orders(sample, capsys, reverse):
               for entry, state in ac_check.record_pins(ramps)]
     order  = checks[::-1] if reverse else checks
     ac_check.run_checks(order, workers=1)
-    names  = [line.split()[2] for line in capsys.readouterr().out.splitlines()
-              if line.startswith("ac_check: ") and "/" in line.split()[1]]
-    assert len(names) == 28 + int(sample.loc[sample["kind"] == "window",
-                                             "continued_points"].sum() // 2)
+    printed = progress_lines(capsys)
+    names  = [line.split()[2] for line in printed if "/" in line.split()[1]]
+    first  = ac_check.deck_count() + ac_check.deck_count(core=True)
+    assert len(names) == first + window_extension(printed)[1]
     assert names[0] == order[0].ramp_decks[0].name
     assert names[0] != (checks if reverse else checks[::-1])[0].ramp_decks[0].name
     pd.testing.assert_frame_equal(ac_check.comparisons(checks), sample)
@@ -1611,25 +1984,26 @@ def test_hot_pad_points_fit_the_reference_ramp(hot_pad):
     assert not points["note"].str.contains("time constants").any()
     # the reference deck ran in place of the index ramp deck
     names = [l.split()[2] for l in lines if "/" in l.split()[1]]
-    kinds = [n.split("_")[0] for n in names]
-    assert sorted(set(kinds)) == ["accontinued", "acpoint", "acsweep", "acwindow", "dc",
-                                  "rampreference"]
-    assert kinds.count("accontinued") == frame["continued_points"].max() > 0
+    kinds = {n.split("_")[0] for n in names}
+    assert {"acpoint", "acsweep", "acsweepup", "acwindow", "dc",
+            "rampreference"} <= kinds
+    assert "ramp" not in kinds and not any(kind.endswith("repaired") for kind in kinds)
 
 
 def test_hot_pad_window_stays_on_the_index_ramp(hot_pad):
     frame, _, folder = hot_pad
     window = frame[frame["kind"] == "window"]
-    assert len(window) == 2
-    assert (window["ramp_kind"] == "index").all() and (window["slew_ns"] == 3.5).all()
-    assert window["ramp_over_tau"].to_numpy() == pytest.approx([19.408] * 2, rel=1e-4)
-    # the written value and deck hash of the records at the slowest index slew
+    assert len(window) == 10 and (window["ramp_kind"] == "index").all()
+    # 4.375 ns over 0.22542 ns at the slowest slew
+    slowest = window[window["slew_ns"] == 3.5]
+    assert slowest["ramp_over_tau"].to_numpy() == pytest.approx([19.408] * 2, rel=1e-4)
+    # the written value and deck hash of the records at each index slew
     records = pd.read_csv(folder / HOT / "ramps.csv", dtype={"deck_hash": str})
-    slowest = records[records["slew_ns"] == 3.5].set_index("edge")
     for row in window.itertuples():
-        assert row.ramp_ff == pytest.approx(slowest.loc[row.edge, "capacitance_ff"],
-                                            rel=1e-9)
-        assert row.ramp_hash == slowest.loc[row.edge, "deck_hash"]
+        record = records[(records["edge"] == row.edge)
+                         & np.isclose(records["slew_ns"], row.slew_ns, rtol=1e-5)]
+        assert row.ramp_ff == pytest.approx(record["capacitance_ff"].item(), rel=1e-9)
+        assert row.ramp_hash == record["deck_hash"].item()
     points = frame[frame["kind"] == "point"]
     assert set(points["ramp_hash"]) & set(window["ramp_hash"]) == set()
 
@@ -1694,8 +2068,10 @@ def test_full_swing_fault_fails_the_window_comparison(tmp_path):
     assert found.stdout.strip() == str(copy)
 
     clean = window_table(copy)
-    assert len(clean) == 4 and set(clean["kind"]) == {"window"}
-    assert clean["passes"].all(), clean.to_string()
+    assert len(clean) == 20 and set(clean["kind"]) == {"window"}
+    # the slowest slew of each pin passes
+    slowest = clean.groupby(["cell", "pin"])["slew_ns"].transform("max") == clean["slew_ns"]
+    assert clean[slowest]["passes"].all(), clean.to_string()
 
     patch = FAULTS / "full_swing_delta_v.patch"
     assert patch.read_text().startswith("deliberate test bug")
@@ -1707,87 +2083,6 @@ def test_full_swing_fault_fails_the_window_comparison(tmp_path):
     # by hand: Q / 3.3 V in place of Q / (0.8 * 3.3 V)
     np.testing.assert_allclose(faulty["ramp_ff"], 0.8 * clean["ramp_ff"], rtol=1e-5)
     np.testing.assert_allclose(faulty["ac_ff"], clean["ac_ff"], rtol=1e-9)
-    assert not faulty["passes"].all(), faulty.to_string()
+    assert (~faulty["passes"]).sum() > (~clean["passes"]).sum(), faulty.to_string()
     pad = faulty[faulty["cell"] == "sg13g2_IOPadIn"]
     assert not pad["passes"].any()
-
-
-# ---- .dc continuation starts -------------------------------------------------
-
-def sweep_plot(sweep_v, nodes):
-    names = ["v(v-sweep)"] + list(nodes)
-    vectors = {"v(v-sweep)": np.asarray(sweep_v, dtype=complex)}
-    vectors.update({name.lower(): np.asarray(values, dtype=complex)
-                    for name, values in nodes.items()})
-    return rawfile.Plot("sweep", "", "DC transfer characteristic", "real", names,
-                        vectors, len(sweep_v))
-
-
-def starts_of(monkeypatch, plot, grid):
-    monkeypatch.setattr(ac_check.rawfile, "read_plot", lambda path: plot)
-    deck = SimpleNamespace(name="acsweep_x", outputs=[SimpleNamespace(raw="dc.raw")])
-    result = SimpleNamespace(raw=lambda name: Path(name))
-    return ac_check.continuation_starts(pin("sg13g2_IOPadOut4mA", "c2p"), deck, result,
-                                        grid)
-
-
-def test_continuation_starts_take_every_node_at_each_bias(monkeypatch):
-    # the sweep runs down from the rail; device nodes and the pin are left out
-    sweep_v = [1.2, 0.9, 0.6, 0.3, 0.0]
-    plot = sweep_plot(sweep_v, {"v(c2p)": sweep_v, "v(xcell.ngate)": [0, 0, 0.6, 1, 1],
-                                "v(n.xcell.m1#gp)": [9] * 5, "i(vpin)": [1] * 5,
-                                "v(sub!)": [0] * 5})
-    starts = starts_of(monkeypatch, plot, [0.3, 0.6, 0.9])
-    assert starts == [{"xcell.ngate": 1.0, "sub!": 0.0},
-                      {"xcell.ngate": 0.6, "sub!": 0.0},
-                      {"xcell.ngate": 0.0, "sub!": 0.0}]
-
-
-def test_continuation_without_the_grid_point_fails(monkeypatch):
-    plot = sweep_plot([1.2, 0.6, 0.0], {"v(xcell.ngate)": [0, 0.6, 1]})
-    with pytest.raises(AcCheckError, match="no sweep point at 0.3 V, the nearest at "
-                                           "0.6 V"):
-        starts_of(monkeypatch, plot, [0.3])
-
-
-def test_continuation_with_a_node_not_finite_fails(monkeypatch):
-    plot = sweep_plot([1.2, 0.6, 0.0], {"v(xcell.ngate)": [0, float("nan"), 1]})
-    with pytest.raises(AcCheckError, match="v\\(xcell.ngate\\) is not finite at 0.6 V"):
-        starts_of(monkeypatch, plot, [0.6])
-
-
-def test_continuation_without_a_node_fails(monkeypatch):
-    plot = sweep_plot([1.2, 0.6, 0.0], {"v(c2p)": [1.2, 0.6, 0.0]})
-    with pytest.raises(AcCheckError, match="the sweep holds no node voltage"):
-        starts_of(monkeypatch, plot, [0.6])
-
-
-# ---- a window deck that needs ngspice's fallback -----------------------------
-
-LISTED = "typ_1p5V_3p3V_25C"
-
-
-def test_listed_window_deck_converges_from_the_continuation():
-    # c2p of sg13g2_IOPadOut4mA at typ_1p5V_3p3V_25C on the kit's cards
-    corner, entry = kit.corner(LISTED), pin("sg13g2_IOPadOut4mA", "c2p")
-    low, high = kit.swing(entry.domain, corner)
-    grid = ac_compare.window_grid(low, high)
-    plain = decks.ac_deck(entry, {}, corner, [float(b) for b in grid], kind="window")
-    with pytest.raises(runner.RunError) as failure:
-        runner.run(plain)
-    assert failure.value.convergence and "fallback" in failure.value.reason
-    sweep_deck = decks.sweep_deck(entry, {}, corner)
-    starts = ac_check.continuation_starts(entry, sweep_deck, runner.run(sweep_deck), grid)
-    points = [decks.continued_deck(entry, {}, corner, float(bias), start, index)
-              for index, (bias, start) in enumerate(zip(grid, starts))]
-    results = runner.run_decks(points, 4, None, "test", stop_on_failure=False)
-    failed = [name for name, result in results.items()
-              if isinstance(result, runner.RunError)]
-    assert failed == []
-    values = np.array([ac_compare.ac_values(entry, deck, results[deck.name])[0]
-                       for deck in points])
-    assert np.all(np.isfinite(values)) and np.all(values > 0)
-    # a second simulation at 10 %, where the plain search converges alone
-    single = decks.ac_deck(entry, {}, corner, [float(grid[0])], kind="point")
-    alone = ac_compare.ac_values(entry, single, runner.run(single))[0]
-    assert values[0] == pytest.approx(alone, rel=1e-4)

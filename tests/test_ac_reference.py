@@ -79,8 +79,8 @@ def test_interpolation_off_the_grid_and_in_the_last_interval():
     voltage = np.array([0.0, 0.3, 0.7, 1.2])
     branch = Branch("up", voltage, np.array([1e-6, 4e-6, 2e-6, 8e-6]),
                     {"v(a)": np.array([0.1, 0.5, 0.2, 0.9])})
-    assert branch.current_at(0.5) == pytest.approx(3.0e-6, rel=1e-12)
-    assert branch.current_at(1.0) == pytest.approx(5.6e-6, rel=1e-12)
+    assert branch.current_at(0.5) == pytest.approx(3.0e-6, rel=1e-12, abs=0)
+    assert branch.current_at(1.0) == pytest.approx(5.6e-6, rel=1e-12, abs=0)
     assert branch.start_at(0.5) == pytest.approx({"a": 0.35}, rel=1e-12)
     assert branch.start_at(1.0) == pytest.approx({"a": 0.62}, rel=1e-12)
     assert branch.low_rail() == {"a": 0.1}
@@ -150,7 +150,7 @@ def test_dc_current_subtracted_leaves_the_capacitor(divider_run):
     _, subtracted = ac_reference.subtracted_charge(time, voltage, current, *RAMP_END,
                                                    branch)
     _, whole = charge.ramp_charge(time, voltage, current, *RAMP_END, ENDS_TOLERANCE)
-    assert subtracted[-1] - subtracted[0] == pytest.approx(by_hand, rel=1e-3)
+    assert subtracted[-1] - subtracted[0] == pytest.approx(by_hand, rel=1e-3, abs=0)
     assert abs(whole[-1] - whole[0] - by_hand) > 1e-3 * by_hand
 
 

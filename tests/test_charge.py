@@ -89,7 +89,7 @@ def test_crossing_of_two_points_the_fewest_allowed():
     # 0 to 1.2 V over 0 to 1 ns crosses 0.6 V at 0.5 ns
     time = np.array([0.0, 1e-9])
     assert crossing_time(time, np.array([CORE_LOW, CORE_HIGH]), 0.6) == \
-        pytest.approx(0.5e-9, rel=1e-12)
+        pytest.approx(0.5e-9, rel=1e-12, abs=0)
     with pytest.raises(ChargeError, match="1 points, at least 2 needed"):
         crossing_time(time[:1], np.array([CORE_LOW]), 0.6)
 
@@ -121,8 +121,8 @@ def test_linear_capacitor(edge):
     opening, closing = window_times(edge)
     assert isinstance(result, ChargeResult)
     assert result.edge == edge
-    assert result.open_time  == pytest.approx(opening, rel=TIGHT)
-    assert result.close_time == pytest.approx(closing, rel=TIGHT)
+    assert result.open_time  == pytest.approx(opening, rel=TIGHT, abs=0)
+    assert result.close_time == pytest.approx(closing, rel=TIGHT, abs=0)
     assert result.delta_v    == pytest.approx(sign * 0.8 * PAD_HIGH, rel=1e-15)
     assert result.charge_fc  == pytest.approx(sign * 27.5 * 0.8 * PAD_HIGH, rel=TIGHT)
     assert result.capacitance_ff == pytest.approx(27.5, rel=TIGHT)
@@ -203,7 +203,7 @@ def test_search_limits_pick_each_edge_of_one_record():
     assert rise.capacitance_ff == pytest.approx(30.0, rel=TIGHT)
     assert fall.capacitance_ff == pytest.approx(30.0, rel=TIGHT)
     opening = window_times("fall", begin=6e-9)[0]
-    assert fall.open_time == pytest.approx(opening, rel=TIGHT)
+    assert fall.open_time == pytest.approx(opening, rel=TIGHT, abs=0)
     with pytest.raises(ChargeError, match="fall edge"):
         window_charge(time, voltage, current, 0.0, CORE_HIGH, "fall", stop=5e-9)
 
@@ -320,7 +320,7 @@ def test_t50_inside_window(edge):
     extra_fc = sign * MILLER * (closing - t50) ** 2 / 2 * 1e15
     miller_ff = extra_fc / (sign * 0.96)
     assert result.miller_note == "split"
-    assert result.t50 == pytest.approx(t50, rel=TIGHT)
+    assert result.t50 == pytest.approx(t50, rel=TIGHT, abs=0)
     assert result.static_ff == pytest.approx(25.0, rel=TIGHT)
     assert result.miller_ff == pytest.approx(miller_ff, rel=1e-7)
     assert miller_ff == pytest.approx(2.87109375, rel=1e-12)
@@ -341,7 +341,7 @@ def test_t50_just_after_window():
     closing = window_times("rise")[1]
     result = miller_case("rise", closing + 5 * STEP)
     assert result.miller_note == "t50 after window"
-    assert result.t50 == pytest.approx(closing + 5 * STEP, rel=TIGHT)
+    assert result.t50 == pytest.approx(closing + 5 * STEP, rel=TIGHT, abs=0)
     assert result.miller_ff == 0.0
     assert result.static_ff == result.capacitance_ff == pytest.approx(25.0, rel=TIGHT)
 
@@ -356,7 +356,7 @@ def test_t50_well_after_window_on_falling_ramp():
 def test_t50_before_window():
     result = miller_case("rise", 0.5e-9)
     assert result.miller_note == "t50 before window"
-    assert result.t50 == pytest.approx(0.5e-9, rel=TIGHT)
+    assert result.t50 == pytest.approx(0.5e-9, rel=TIGHT, abs=0)
     assert result.miller_ff == 0.0
     assert result.static_ff == result.capacitance_ff
 
@@ -395,7 +395,7 @@ def test_stage_on_its_own_swing():
     stage = inverting_stage(time, t50, "rise")
     result = window_charge(time, voltage, STATIC * slope, 0.0, PAD_HIGH, "rise",
                            stage=(stage, CORE_LOW, CORE_HIGH))
-    assert result.t50 == pytest.approx(t50, rel=TIGHT)
+    assert result.t50 == pytest.approx(t50, rel=TIGHT, abs=0)
 
 
 # ---- charge against pin voltage ----------------------------------------------

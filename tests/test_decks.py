@@ -2,6 +2,8 @@
 # test_decks.py              template notes and the committed deck hashes
 # ------------------------------------------------------------------------------
 
+import dataclasses
+
 import pytest
 
 from clampcap.method import decks, kit, runner, sweep
@@ -53,7 +55,7 @@ def test_ramp_decks_are_the_committed_ones(corner_name):
     assert keys == report_decks(corner_name)
 
 
-# ---- continuation decks ------------------------------------------------------
+# ---- .ac and sweep decks -----------------------------------------------------
 
 CORNER = "typ_1p5V_3p3V_25C"
 
@@ -69,21 +71,6 @@ def test_plain_ac_deck_holds_no_nodeset():
     assert deck.name == "acwindow_sg13g2_IOPadOut4mA_c2p_none_typ_1p5V_3p3V_25C"
 
 
-def test_continued_deck_starts_its_one_point_from_the_nodesets():
-    start = {"xcell.ngate": 1.25, "pad": 0.5, "sub!": 0.0}
-    deck = decks.continued_deck(out_pin(), {}, kit.corner(CORNER), 0.795, start, 43,
-                                repaired=True)
-    assert deck.name == ("accontinuedrepaired_sg13g2_IOPadOut4mA_c2p_none_"
-                         "typ_1p5V_3p3V_25C_43")
-    lines = deck.text.splitlines()
-    assert [line for line in lines if line.startswith(".nodeset")] == [
-        ".nodeset v(pad)=0.5", ".nodeset v(sub!)=0", ".nodeset v(xcell.ngate)=1.25"]
-    assert "alter vpin dc = 0.795" in lines and len(deck.outputs) == 1
-    assert deck.repaired and ".include antenna_repair.lib" in lines
-    # the section stands between the cell and its temperature
-    assert lines.index("*---- starting point " + "-" * 59) < lines.index(".temp 25")
-
-
 @pytest.mark.parametrize("start, message", [
     ({}, "without a node"),
     ({"pad": float("nan")}, "not a finite voltage"),
@@ -91,7 +78,7 @@ def test_continued_deck_starts_its_one_point_from_the_nodesets():
 ])
 def test_garbled_nodeset_fails(start, message):
     with pytest.raises(decks.DeckError, match=message):
-        decks.continued_deck(out_pin(), {}, kit.corner(CORNER), 0.795, start, 43)
+        decks.point_deck(out_pin(), {}, kit.corner(CORNER), 0.795, start, "rise", 2)
 
 
 def test_nodesets_serve_one_point_only():
@@ -136,11 +123,173 @@ def test_reference_deck_writes_every_node_of_one_slow_ramp():
 
 def test_point_deck_names_its_edge_and_starts_from_its_branch():
     corner = kit.corner(CORNER)
-    deck = decks.point_deck(out_pin(), {}, corner, 0.99, {"pad": 3.3}, "rise", 2,
+    start = {"xcell.ngate": 1.25, "pad": 3.3, "sub!": 0.0}
+    deck = decks.point_deck(out_pin(), {}, corner, 0.99, start, "rise", 2,
                             repaired=True)
     assert deck.name == "acpointriserepaired_sg13g2_IOPadOut4mA_c2p_none_" \
         f"{CORNER}_2"
-    assert "alter vpin dc = 0.99" in deck.text and ".nodeset v(pad)=3.3" in deck.text
+    lines = deck.text.splitlines()
+    assert [line for line in lines if line.startswith(".nodeset")] == [
+        ".nodeset v(pad)=3.3", ".nodeset v(sub!)=0", ".nodeset v(xcell.ngate)=1.25"]
+    assert "alter vpin dc = 0.99" in lines and len(deck.outputs) == 1
+    assert deck.repaired and ".include antenna_repair.lib" in lines
+    # the section stands between the cell and its temperature
+    assert lines.index("*---- starting point " + "-" * 59) < lines.index(".temp 25")
+
+
+# ---- copies deck -------------------------------------------------------------
+
+HELD   = {"c2p_en": 0}
+POINTS = [(0.15, {"xcell.ngate": 1.25, "pad": 0.5, "c2p": 0.15, "c2p_en": 0.0,
+                  "iovdd": 3.3, "sub!": 0.0}),
+          (0.3,  {"xcell.ngate": 2.5, "pad": 0.25, "c2p": 0.3})]
+
+
+def tri_pin(pad_load_ff=0.0):
+    """c2p of a three-state pad: c2p_en held, the pad held by a resistor."""
+    pin = next(p for p in kit.load_pins()
+               if p.cell == "sg13g2_IOPadTriOut16mA" and p.pin == "c2p")
+    return dataclasses.replace(pin, pad_load_ff=pad_load_ff)
+
+
+def copies(pin=None, points=POINTS, state=HELD, repaired=True):
+    return decks.copies_deck(pin or tri_pin(), state, kit.corner(CORNER), points,
+                             "acwindowrepaired_tri_0", repaired=repaired)
+
+
+def copy_block(deck, index):
+    """Lines of one copy, as tokens, from its ruled title to the blank line."""
+    lines = deck.text.splitlines()
+    start = next(number for number, line in enumerate(lines)
+                 if line.startswith(f"*---- copy {index} "))
+    end = lines.index("", start)
+    return [line.split() for line in lines[start + 1:end]]
+
+
+def test_copies_deck_gives_each_point_a_copy_of_its_own():
+    deck = copies()
+    cell = "sg13g2_IOPadTriOut16mA"
+    # supplies, held pins and sub! shared; c2p and pad a net of each copy
+    assert copy_block(deck, 0) == [
+        ["vpin0", "c2p_0", "0", "dc", "0.15", "ac", "1"],
+        ["xcopy0", "vss", "vdd", "iovss", "iovdd", "c2p_0", "c2p_en", "pad_0", cell],
+        ["rpadhold0", "pad_0", "iovss", "1e+06"],
+        [".nodeset", "v(c2p_0)=0.15"], [".nodeset", "v(pad_0)=0.5"],
+        [".nodeset", "v(xcopy0.ngate)=1.25"]]
+    assert copy_block(deck, 1) == [
+        ["vpin1", "c2p_1", "0", "dc", "0.3", "ac", "1"],
+        ["xcopy1", "vss", "vdd", "iovss", "iovdd", "c2p_1", "c2p_en", "pad_1", cell],
+        ["rpadhold1", "pad_1", "iovss", "1e+06"],
+        [".nodeset", "v(c2p_1)=0.3"], [".nodeset", "v(pad_1)=0.25"],
+        [".nodeset", "v(xcopy1.ngate)=2.5"]]
+    lines = deck.text.splitlines()
+    assert [line.split() for line in lines if line.startswith("vheld_")] == [
+        ["vheld_c2p_en", "c2p_en", "0", "0"]]
+    assert "xcell" not in deck.text and "write ac.raw v(c2p_0) i(vpin0) v(c2p_1) " \
+        "i(vpin1)" in lines
+    assert decks.copy_vectors(tri_pin(), 2) == [("v(c2p_0)", "i(vpin0)"),
+                                                 ("v(c2p_1)", "i(vpin1)")]
+    output, = deck.outputs
+    assert (output.raw, output.analysis, output.extra) == \
+        ("ac.raw", "ac", dict(biases=[0.15, 0.3]))
+    assert deck.name == "acwindowrepaired_tri_0" and deck.repaired
+    assert ".include antenna_repair.lib" in lines
+    assert not copies(repaired=False).repaired
+
+
+def test_copies_deck_loads_each_copys_pad():
+    deck = copies(tri_pin(pad_load_ff=5.0))
+    for index in (0, 1):
+        assert copy_block(deck, index)[2:4] == [
+            [f"cpadload{index}", f"pad_{index}", "0", "5.0f"],
+            [f"rpadhold{index}", f"pad_{index}", "iovss", "1e+06"]]
+    # a pad with no load and no enable has neither
+    deck = decks.copies_deck(out_pin(), {}, kit.corner(CORNER), POINTS[1:],
+                             "acwindow_x_0")
+    assert not any(line[0].startswith(("cpadload", "rpadhold"))
+                   for line in copy_block(deck, 0))
+
+
+@pytest.mark.parametrize("node, named", [
+    ("xcell.ngate",               "xcopy3.ngate"),
+    ("xcell.xgatedec.ngate_core", "xcopy3.xgatedec.ngate_core"),
+    ("pad",                       "pad_3"),
+    ("c2p",                       "c2p_3"),
+    ("iovdd",                     None),
+    ("c2p_en",                    None),
+    ("sub!",                      None),
+])
+def test_copy_node_renames_per_copy(node, named):
+    ports = decks.subckt_ports(decks.staged_netlist(), "sg13g2_IOPadTriOut16mA")
+    assert decks.copy_node(node, 3, decks.shared_nets(HELD), ports) == named
+
+
+@pytest.mark.parametrize("node", [
+    "xother.n1",
+    "net7",
+])
+def test_node_off_the_cell_and_its_ports_fails(node):
+    with pytest.raises(decks.DeckError, match=f"node {node} is neither the cell's nor "
+                                              "a port net"):
+        copies(points=[(0.15, {"pad": 0.5, node: 0.7})])
+
+
+@pytest.mark.parametrize("points, message", [
+    ([],                                      "a copies deck without a point"),
+    ([POINTS[0], (0.3, {})],                  "copy 1 has no .nodeset start"),
+    ([(0.15, None)],                          "copy 0 has no .nodeset start"),
+    ([(0.15, {"pad": float("nan")})],         "not a finite voltage"),
+    ([(0.15, {"xcell.ngate": float("inf")})], "not a finite voltage"),
+    ([(0.15, {"pad": "0.5"})],                "not a finite voltage"),
+])
+def test_garbled_copies_deck_fails(points, message):
+    with pytest.raises(decks.DeckError, match=message):
+        copies(points=points)
+
+
+# ---- jump deck ---------------------------------------------------------------
+
+# from the point before, to the rail, back to the point after, then held
+PATH = [(0.0, 0.5), (1e-9, 0.5), (2e-9, 1.5), (4e-9, 1.5), (5e-9, 0.6), (15e-9, 0.6)]
+
+
+def jump(path=PATH, steps=1000):
+    return decks.jump_deck(out_pin(), {}, kit.corner(CORNER), path,
+                           {"xcell.ngate": 1.25, "pad": 0.5}, steps,
+                           "acjump_sg13g2_IOPadOut4mA_c2p_none_rise_40")
+
+
+def test_jump_deck_runs_the_pin_along_its_path():
+    deck = jump()
+    lines = [" ".join(line.split()) for line in deck.text.splitlines()]
+    assert "vpin c2p 0 pwl(0 0.5 1e-09 0.5 2e-09 1.5 4e-09 1.5 5e-09 0.6 1.5e-08 " \
+        "0.6)" in lines
+    assert [line for line in lines if line.startswith(".nodeset")] == [
+        ".nodeset v(pad)=0.5", ".nodeset v(xcell.ngate)=1.25"]
+    # 15 ns over 1000 steps; five times the steps and ten
+    assert "tran 1.5e-11 1.5e-08" in lines and "stop after 5050" in lines
+    assert "write jump.raw all" in lines
+    output, = deck.outputs
+    assert (output.raw, output.analysis, output.tstop, output.limit) == \
+        ("jump.raw", "tran", 1.5e-8, 5050)
+    assert output.extra == dict(path=PATH)
+    assert deck.repaired and deck.name.endswith("_rise_40")
+
+
+@pytest.mark.parametrize("path, steps, message", [
+    (PATH[:1],                                         1000, "two or more corners"),
+    ([],                                               1000, "two or more corners"),
+    ([(1e-9, 0.5), (2e-9, 1.5)],                       1000, "from 0 s"),
+    ([(0.0, 0.5), (2e-9, 1.5), (2e-9, 0.6)],           1000, "at rising times"),
+    ([(0.0, 0.5), (2e-9, 1.5), (1e-9, 0.6)],           1000, "at rising times"),
+    # rising, but equal as the deck prints them
+    ([(0.0, 0.5), (1e-9, 1.5), (1.0000001e-9, 0.6)],   1000, "at rising times"),
+    (PATH,                                             0,    "0 steps, one or more "
+                                                             "needed"),
+])
+def test_garbled_jump_deck_fails(path, steps, message):
+    with pytest.raises(decks.DeckError, match=message):
+        jump(path, steps)
 
 
 def test_dc_deck_text_keeps_its_two_vectors():

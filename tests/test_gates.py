@@ -10,14 +10,29 @@ import pytest
 
 from clampcap.method import kit, manifest, records
 from clampcap.liberty import writer as liberty_writer
-from clampcap.proofs import ac_bias, kit_median, path_check
+from clampcap.proofs import ac_bias, ac_compare, kit_median, path_check
 from clampcap.verdict import gates
 from sealed import seal, sealed_copy
+from test_records import SLEWS
 from test_report import corner_run
 
 CORNER = kit.DEFAULT_CORNER
 CASES  = kit.ROOT / "tests" / "cases" / "liberty_writer"
 BIASES = (12.5, 47.5, 82.5)         # %, the point comparisons of an edge
+
+# notes of window rows, as ac_compare writes them
+WINDOW     = ac_compare.window_place("rise")
+SHORT_PAD  = ("the ramp is 0.731 diode time constants long, under the 20 that the point "
+              "comparisons need")
+LATE_STAGE = ("on this ramp the first stage crosses 50 % at 3.21 ns, after the window "
+              "closes at 2.98 ns")
+NO_SETTLE  = ("deck acjump_sg13g2_IOPadOut4mA_c2p_none_x_rise_37 does not settle in the "
+              ".dc state after the jump: xcell.net3 61.2 mV off at its end, over the "
+              "limit of 50 mV")
+NO_START   = ("deck acjump_sg13g2_IOPadOut4mA_c2p_none_x_rise_37 does not start in the "
+              ".dc state before the jump: xcell.net3 75 mV off")
+NO_RUN     = ("deck acwindow_sg13g2_IOPadOut4mA_c2p_none_x_0 did not converge: gmin "
+              "stepping failed")
 
 
 def inputs(ac_pass=(True, True), median_pass=(True, True), path_pass=True):
@@ -26,9 +41,9 @@ def inputs(ac_pass=(True, True), median_pass=(True, True), path_pass=True):
         dict(cell="sg13g2_IOPadOut4mA", pin="c2p", pin_class="core data")])
     ac = pd.DataFrame([
         dict(cell="sg13g2_IOPadIn", pin="pad", kind="point", bias_pct=12.5,
-             error_ff=1.0, error_pct=1.0, passes=ac_pass[0]),
+             slew_ns=7.0, error_ff=1.0, error_pct=1.0, passes=ac_pass[0]),
         dict(cell="sg13g2_IOPadOut4mA", pin="c2p", kind="window", bias_pct=None,
-             error_ff=12.0, error_pct=30.0, passes=ac_pass[1])])
+             slew_ns=2.5, error_ff=12.0, error_pct=30.0, passes=ac_pass[1])])
     medians = pd.DataFrame([
         dict(pin_class="pad input", median_abs_error_pct=58.3, limit_pct=25,
              netlist="plain", passes=median_pass[0]),
@@ -109,8 +124,9 @@ def test_pin_whose_comparisons_never_ran_misses(tmp_path):
 def test_worst_ac_row_skips_a_comparison_that_never_ran(order):
     # a NaN first or last, beside two unequal errors
     ac = pd.DataFrame([dict(kind="window", edge="rise", bias_pct=float("nan"),
-                            error_ff=float("nan"), error_pct=float("nan"), passes=False,
-                            note="deck x did not converge: gmin stepping failed"),
+                            slew_ns=0.02, error_ff=float("nan"), error_pct=float("nan"),
+                            passes=False, note="deck x did not converge: gmin stepping "
+                                               "failed"),
                        dict(kind="point", edge="fall", bias_pct=12.5, error_ff=-3.0,
                             error_pct=-2.0, passes=True, note=""),
                        dict(kind="point", edge="rise", bias_pct=47.5, error_ff=2.0,
@@ -118,8 +134,8 @@ def test_worst_ac_row_skips_a_comparison_that_never_ran(order):
     row = gates._ac_row(ac)
     assert not row["passes"]
     assert row["figure"].startswith("-3.0 fF (-2.0 %) fall at 12.5 %")
-    assert "1 comparison(s) did not run; rise at the window: deck x did not converge" \
-        in row["figure"]
+    assert "1 comparison(s) did not run; rise at the window, 0.02 ns: deck x did not " \
+        "converge" in row["figure"]
 
 
 def test_ac_figure_note_is_the_worst_comparisons_own():
@@ -139,16 +155,16 @@ def test_ac_figure_note_is_the_worst_comparisons_own():
 
 
 def test_ac_figure_of_a_passing_worst_names_the_failing_comparison():
-    ac = pd.DataFrame([dict(kind="point", edge="fall", bias_pct=12.5, error_ff=9.0,
-                            error_pct=4.0, passes=True, note=""),
-                       dict(kind="window", edge="rise", bias_pct=np.nan, error_ff=-3.0,
-                            error_pct=-12.0, passes=False,
-                            note="window point still needed ngspice's fallback")])
+    ac = pd.DataFrame([dict(kind="point", edge="fall", bias_pct=12.5, slew_ns=7.0,
+                            error_ff=9.0, error_pct=4.0, passes=True, note=""),
+                       dict(kind="window", edge="rise", bias_pct=np.nan, slew_ns=0.02,
+                            error_ff=-3.0, error_pct=-12.0, passes=False,
+                            note=f"{WINDOW}; {SHORT_PAD}")])
     for frame in (ac, ac.iloc[::-1]):
         row = gates._ac_row(frame)
         assert not row["passes"]
-        assert row["figure"] == ("+9.0 fF (+4.0 %) fall at 12.5 %; rise at the window: "
-                                 "window point still needed ngspice's fallback")
+        assert row["figure"] == ("+9.0 fF (+4.0 %) fall at 12.5 %; rise at the window, "
+                                 f"0.02 ns: {WINDOW}; {SHORT_PAD}")
 
 
 def test_ac_figure_names_the_edge_that_misses_its_points():
@@ -163,6 +179,13 @@ def test_ac_figure_names_the_edge_that_misses_its_points():
         assert not row["passes"]
         assert row["figure"] == ("+1.0 fF (+2.5 %) rise at 12.5 %, 1 comparison(s) did "
                                  f"not run; fall: {miss}")
+
+
+def test_window_row_names_its_edge_slew_and_state():
+    row = pd.Series(dict(kind="window", edge="fall", bias_pct=np.nan, slew_ns=0.12,
+                         state="c2p_en=1"))
+    assert gates._place(row) == "fall at the window, 0.12 ns (c2p_en=1)"
+    assert gates._place(row.drop("state")) == "fall at the window, 0.12 ns"
 
 
 def test_passes_column_reads_true_and_false():
@@ -212,8 +235,11 @@ def test_written_library_checked_against_the_gates(tmp_path):
     ("kit_median", "pad three-state",   "",                                 "R3, R17"),
     ("kit_median", "core enable",       "",                                 "not traced"),
     ("ac_check",   "core enable",       "; fall: tracked reference ramp: 2", "R34, R37"),
-    ("ac_check",   "core data",         "at 53 % still needed ngspice's fallback",
-                                                                            "Q2"),
+    ("ac_check",   "core data",         f"{WINDOW}; {LATE_STAGE}",           "R18, R38"),
+    ("ac_check",   "pad input",         f"{WINDOW}; {SHORT_PAD}",            "R26, R38"),
+    ("ac_check",   "pad input",         f"-4.1 fF (-9.0 %) rise at the window, 0.02 ns; "
+                                        f"{WINDOW}",
+                                                                           "not traced"),
     ("ac_check",   "core data",         "+12.0 fF (+40.0 %) rise at 57.5 %", "not traced"),
     ("ac_check",   "pad bidirectional", "; fall: tracked reference ramp: 2", "not traced"),
     ("ac_check",   "core data",         "no comparison ran: deck rampreference_c_p_none_"
@@ -225,6 +251,45 @@ def test_written_library_checked_against_the_gates(tmp_path):
 ])
 def test_cause_named_per_gate_class_and_figure(gate, pin_class, figure, names):
     assert names in gates.cause(gate, pin_class, figure)
+
+
+WINDOW_CAUSES = [
+    #  figure      the cause it names                                      review
+    (SHORT_PAD,  "pad ramp under twenty diode time constants",            "R26, R38"),
+    (LATE_STAGE, "first stage crosses 50 % only after the window closes", "R18, R38"),
+    (NO_SETTLE,  "jump deck that does not end in the .dc state after",    "R38"),
+    (NO_RUN,     "window deck that did not converge",                     "R38"),
+]
+
+
+@pytest.mark.parametrize("figure, named, review", WINDOW_CAUSES)
+def test_window_cause_named_per_figure(figure, named, review):
+    # the window row's place and note stand before the ramp's own figure
+    cause = gates.window_cause(f"-21.9 fF (-33.6 %) rise at the window, 0.02 ns; "
+                               f"{WINDOW}; {figure}")
+    assert [name for _, name, _ in WINDOW_CAUSES if name in cause] == [named]
+    assert cause.endswith(f"(design review {review})")
+    assert gates.cause("ac_check", "core data", f"{WINDOW}; {figure}") == cause
+
+
+def test_window_cause_gives_every_cause_of_a_figure():
+    both = gates.window_cause(f"{WINDOW}; {SHORT_PAD}; {WINDOW}: {NO_RUN}")
+    assert both == "; ".join([gates.window_cause(SHORT_PAD), gates.window_cause(NO_RUN)])
+
+
+@pytest.mark.parametrize("figure", [
+    "",
+    f"+12.0 fF (+40.0 %) rise at the window, 2.5 ns; {WINDOW}",
+    f"{WINDOW}: the up sweeps of the kit's and the repaired cards jump at different "
+    "points",
+])
+def test_window_cause_not_traced_yet(figure):
+    assert gates.window_cause(figure) == "cause not traced yet"
+
+
+def test_window_cause_of_a_jump_deck_that_does_not_start():
+    cause = gates.window_cause(f"{WINDOW}: {NO_START}")
+    assert "start" in cause and "does not end" not in cause
 
 
 TRACKED = "tracked reference ramp: "
@@ -252,17 +317,19 @@ def test_tracked_reference_cause_counts_the_mid_knots(figure, where):
 def planned_run(folder, path_rows=True):
     """The report's made-up corner with every proof row of each proof's plan.
 
-    Each .ac row stands for both edges, a point at each bias; each kit
-    comparison for every figure; each path row for both analyses and edges.
+    Each .ac point row stands for both edges, a point at each bias, and the
+    window rows stand as they are, one an edge and slew; each kit comparison
+    for every figure; each path row for both analyses and edges.
     """
     assert len(BIASES) == ac_bias.POINT_COUNT
     record_dir, proof_dir = corner_run(folder, path_rows)
     proofs = proof_dir / CORNER
     ac = pd.read_csv(proofs / "ac_check.csv", keep_default_na=False)
-    pd.DataFrame([{**row, "edge": edge, "bias_pct": bias}
-                  for row in ac.to_dict("records") for edge in ("rise", "fall")
-                  for bias in (BIASES if row["kind"] == "point" else ("",))]) \
-        .to_csv(proofs / "ac_check.csv", index=False)
+    rows = []
+    for row in ac.to_dict("records"):
+        rows += ([{**row, "edge": edge, "bias_pct": bias} for edge in ("rise", "fall")
+                  for bias in BIASES] if row["kind"] == "point" else [row])
+    pd.DataFrame(rows).to_csv(proofs / "ac_check.csv", index=False)
     values = pd.read_csv(proofs / "kit_values.csv")
     pd.DataFrame([{**row, "figure": figure} for row in values.to_dict("records")
                   for figure, _, _ in kit_median.FIGURES]) \
@@ -400,7 +467,7 @@ def path_doubled(frame):
     ("ac_check.csv",   point_dropped,  r"sg13g2_IOPadIn/pad point fall: ac_check.csv "
                                        r"holds 2 row\(s\), the proof's plan 3"),
     ("ac_check.csv",   window_doubled, r"sg13g2_IOPadOut4mA/c2p window rise: ac_check.csv "
-                                       r"holds 2 row\(s\), the proof's plan 1"),
+                                       r"holds 6 row\(s\), the proof's plan 3"),
     ("ac_check.csv",   foreign_cell,   "sg13g2_IOPadOut16mA/pad point rise: ac_check.csv "
                                        "holds a row the proof's plan does not"),
     ("ac_check.csv",   bias_twice,     "sg13g2_IOPadIn/pad point rise: ac_check.csv "
@@ -417,6 +484,63 @@ def test_a_row_off_the_plan_fails_naming_the_pin(tmp_path, name, change, message
     edited(proof_dir / CORNER, name, change)
     with pytest.raises(gates.GateError, match=message):
         gates.run_gates(CORNER, proof_dir, record_dir)
+
+
+def window_frame():
+    """The core pin's window rows, one an edge and slew."""
+    return pd.DataFrame([dict(cell="sg13g2_IOPadOut4mA", pin="c2p", state="none",
+                              kind="window", edge=edge, slew_ns=slew)
+                         for edge in ("rise", "fall") for slew in SLEWS])
+
+
+def window_plan(frame):
+    columns = ("cell", "pin", "state", "kind", "edge")
+    keys = [("sg13g2_IOPadOut4mA", "c2p", "none", "window", edge)
+            for edge in ("rise", "fall")]
+    gates.require_plan(frame, "ac_check.csv", columns, keys,
+                       counts={key: len(SLEWS) for key in keys})
+
+
+def test_window_rows_one_an_edge_and_slew_pass():
+    window_plan(window_frame())
+    window_plan(window_frame().iloc[::-1])
+
+
+def slew_dropped(frame):
+    return frame.drop(index=2)
+
+
+def slew_twice(frame):
+    frame.loc[2, "slew_ns"] = SLEWS[1]
+    return frame
+
+
+def slew_added(frame):
+    return pd.concat([frame, frame.iloc[[4]]])
+
+
+def slew_blank(frame):
+    frame.loc[5, "slew_ns"] = np.nan
+    return frame
+
+
+def state_foreign(frame):
+    return pd.concat([frame, frame.iloc[[0]].assign(state="c2p_en=1")])
+
+
+@pytest.mark.parametrize("change, message", [
+    (slew_dropped,  r"/c2p window rise: ac_check.csv holds 2 row\(s\), the proof's "
+                    r"plan 3"),
+    (slew_twice,    r"/c2p window rise: ac_check.csv holds a slew twice"),
+    (slew_added,    r"/c2p window fall: ac_check.csv holds 4 row\(s\), the proof's "
+                    r"plan 3"),
+    (slew_blank,    r"/c2p window fall: ac_check.csv holds"),
+    (state_foreign, r"/c2p \(c2p_en=1\) window rise: ac_check.csv holds a row the "
+                    r"proof's plan does not"),
+])
+def test_window_rows_off_their_counts_fail_naming_the_edge(change, message):
+    with pytest.raises(gates.GateError, match="sg13g2_IOPadOut4mA" + message):
+        window_plan(change(window_frame()))
 
 
 def test_blank_key_beside_a_foreign_row_fails_naming_the_pin():
@@ -443,3 +567,30 @@ def test_points_that_never_ran_stand_once_an_edge(tmp_path):
     _, _, written, misses, _ = gates.run_gates(CORNER, proof_dir, record_dir)
     assert written == ["sg13g2_IOPadOut4mA"]
     assert list(zip(misses["cell"], misses["gate"])) == [("sg13g2_IOPadIn", "ac_check")]
+
+
+def garbled_window(column, value):
+    def change(frame):
+        frame = frame.astype({column: object})
+        rows = rows_of(frame, "sg13g2_IOPadOut4mA", "window", "rise")
+        frame.loc[frame.index[rows][1], column] = value
+        return frame
+    return change
+
+
+@pytest.mark.parametrize("column, value", [
+    ("error_ff", "abc"),
+    ("error_ff", ""),
+    ("passes",   ""),
+    ("passes",   "maybe"),
+])
+def test_garbled_window_row_fails_the_gate(tmp_path, column, value):
+    record_dir, proof_dir = planned_run(tmp_path)
+    edited(proof_dir / CORNER, "ac_check.csv", garbled_window(column, value))
+    try:
+        _, _, written, misses, _ = gates.run_gates(CORNER, proof_dir, record_dir)
+    except gates.GateError:
+        return
+    assert written == ["sg13g2_IOPadIn"]
+    assert list(zip(misses["cell"], misses["gate"])) == [("sg13g2_IOPadOut4mA",
+                                                          "ac_check")]

@@ -110,7 +110,8 @@ def test_a_written_cell_list_by_hand_is_not_read(checkout):
     assert code == 0, output[-2000:]
     written = (checkout / "build" / "lib" / f"clampcap_{CORNER}.lib").read_text()
     assert "cell (sg13g2_IOPadIn)" not in written
-    assert "left out: sg13g2_IOPadIn (pad misses kit_median)" in written
+    assert ("left out: sg13g2_IOPadIn (pad misses ac_check, pad misses kit_median)"
+            in written)
 
 
 def test_the_worst_ac_row_deleted_fails(checkout):

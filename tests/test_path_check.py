@@ -546,11 +546,11 @@ def test_delay_and_slew_against_a_hand_calculation():
     thresholds = (50.0, 50.0, 20.0, 80.0)
     delay, slew = measure_edge(time, source, target, low, high, "rise", 0.0, 3e-9,
                                thresholds)
-    assert delay == pytest.approx(127.5e-12, rel=1e-9)
-    assert slew  == pytest.approx(120e-12,   rel=1e-9)
+    assert delay == pytest.approx(127.5e-12, rel=1e-9, abs=0)
+    assert slew  == pytest.approx(120e-12,   rel=1e-9, abs=0)
     delay, slew = measure_edge(time, high - source, high - target, low, high, "fall",
                                0.0, 3e-9, thresholds)
-    assert delay == pytest.approx(127.5e-12, rel=1e-9)
+    assert delay == pytest.approx(127.5e-12, rel=1e-9, abs=0)
     with pytest.raises(PathCheckError, match="never crosses"):
         measure_edge(time, source, target, low, high, "fall", 0.0, 3e-9, thresholds)
 

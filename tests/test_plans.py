@@ -10,21 +10,23 @@ from clampcap.proofs import ac_bias, ac_check, kit_median, path_check
 from clampcap.verdict import gates
 
 SELECTION = pd.DataFrame([
-    #  cell                   pin    pin_class    state
-    ("sg13g2_IOPadIn",       "pad", "pad input", "none"),
-    ("sg13g2_IOPadOut4mA",   "c2p", "core data", "none"),
-], columns=["cell", "pin", "pin_class", "state"])
+    #  cell                   pin    pin_class    state   slews
+    ("sg13g2_IOPadIn",       "pad", "pad input", "none", 3),
+    ("sg13g2_IOPadOut4mA",   "c2p", "core data", "none", 5),
+], columns=["cell", "pin", "pin_class", "state", "slews"])
+SLEWS = (0.02, 0.12, 0.5, 1.0, 3.5)          # ns, the first slews of a pin
 
 
 def ac_frame(selection=SELECTION, points=ac_bias.POINT_COUNT):
     rows = []
-    for cell, pin, _, state in selection.itertuples(index=False):
+    for cell, pin, _, state, slews in selection.itertuples(index=False):
         for edge in ("rise", "fall"):
             for bias in (12.5, 47.5, 82.5)[:points]:
                 rows.append(dict(cell=cell, pin=pin, state=state, kind="point",
-                                 edge=edge, bias_pct=bias))
-            rows.append(dict(cell=cell, pin=pin, state=state, kind="window", edge=edge,
-                             bias_pct=np.nan))
+                                 edge=edge, bias_pct=bias, slew_ns=3.5))
+            for slew in SLEWS[:slews]:
+                rows.append(dict(cell=cell, pin=pin, state=state, kind="window",
+                                 edge=edge, bias_pct=np.nan, slew_ns=slew))
     return pd.DataFrame(rows)
 
 
@@ -32,7 +34,7 @@ def path_frame(selection=SELECTION):
     core = selection[selection["pin_class"].str.startswith("core")]
     return pd.DataFrame([dict(cell=cell, pin=pin, state=state, analysis=analysis,
                               edge=edge)
-                         for cell, pin, _, state in core.itertuples(index=False)
+                         for cell, pin, _, state, _ in core.itertuples(index=False)
                          for analysis in ("min", "max") for edge in ("rise", "fall")])
 
 
@@ -60,8 +62,12 @@ def test_records_of_the_plan_pass():
 
 
 def test_the_plans_name_every_selected_pin():
-    (record, _, keys), = ac_check.plan(SELECTION)
+    (record, _, keys, counts), = ac_check.plan(SELECTION)
     assert record == "ac_check.csv" and len(keys) == 2 * 2 * 2
+    # each window key holds its pin's count of slews, a point key none
+    assert counts == {(cell, pin, "none", "window", edge): slews
+                      for cell, pin, _, _, slews in SELECTION.itertuples(index=False)
+                      for edge in ("rise", "fall")}
     (record, _, keys), = path_check.plan(SELECTION)
     assert record == "path_check.csv" and len(keys) == 4
     (values, _, value_keys), (medians, _, class_keys) = kit_median.plan(SELECTION)
@@ -152,8 +158,31 @@ def test_one_point_row_with_a_bias_is_short_of_the_plan():
 def test_a_missing_window_row_names_the_pin():
     frame = ac_frame()
     window = frame[(frame["kind"] == "window") & (frame["cell"] == "sg13g2_IOPadOut4mA")]
-    with pytest.raises(gates.GateError, match=r"sg13g2_IOPadOut4mA/c2p window rise"):
+    with pytest.raises(gates.GateError, match=r"sg13g2_IOPadOut4mA/c2p window rise: "
+                                              r"ac_check.csv holds 4 row\(s\), the "
+                                              r"proof's plan 5"):
         check(ac=frame.drop(index=window.index[0]))
+
+
+def test_window_rows_follow_each_pins_count_of_slews():
+    # three rows a pad edge, five a core edge: neither count serves the other
+    frame = ac_frame()
+    pad = (frame["cell"] == "sg13g2_IOPadIn") & (frame["kind"] == "window")
+    extra = ac_frame(SELECTION.assign(slews=5))
+    extra = extra[(extra["cell"] == "sg13g2_IOPadIn") & (extra["kind"] == "window")]
+    with pytest.raises(gates.GateError, match=r"sg13g2_IOPadIn/pad window rise: "
+                                              r"ac_check.csv holds 5 row\(s\), the "
+                                              r"proof's plan 3"):
+        check(ac=pd.concat([frame[~pad], extra]))
+
+
+def test_a_window_slew_twice_fails():
+    frame = ac_frame()
+    window = frame[(frame["kind"] == "window") & (frame["cell"] == "sg13g2_IOPadIn")]
+    frame.loc[window.index[1], "slew_ns"] = window["slew_ns"].iloc[0]
+    with pytest.raises(gates.GateError, match=r"sg13g2_IOPadIn/pad window rise: "
+                                              r"ac_check.csv holds a slew twice"):
+        check(ac=frame)
 
 
 def test_a_state_not_selected_is_foreign():

@@ -8,6 +8,7 @@ import pandas as pd
 import pytest
 
 from clampcap.method import kit, records
+from clampcap.proofs import ac_compare
 from clampcap.verdict import gates, report
 from sealed import seal, seal_folder
 
@@ -53,6 +54,39 @@ ENABLED   = ("sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut4mA", "sg13g2_IOPadInOu
 TRACKED   = dict(tracking_mv=12.5, tracking_node="xcell.net7", stencil_gain=0.12,
                  stencil_net="xcell.n1")
 UNTRACKED = dict(tracking_mv="", tracking_node="", stencil_gain="", stencil_net="")
+# jump figures of a point row
+NO_JUMP   = dict(jump_ff="", jump_share_pct="", jumps="", settle_mv="")
+# the window of each edge: window_ff, jump_ff, jump_share_pct, settle_mv, jumps
+JUMPS     = "47 to 49 % (xcell.net3 3.3 V)"
+WINDOWS   = {("sg13g2_IOPadIn",     "rise"): (38.0, 0.0,  0.0,  "",   ""),
+             ("sg13g2_IOPadIn",     "fall"): (39.0, 0.0,  0.0,  "",   ""),
+             ("sg13g2_IOPadOut4mA", "rise"): (58.0, 4.52, 7.79, 0.21, JUMPS),
+             ("sg13g2_IOPadOut4mA", "fall"): (57.0, 4.5,  7.89, 0.04,
+                                              "48 to 50 % (xcell.net5 1.2 V)")}
+# a pad's ramp over its diode time constant, at each slew of the records
+PAD_RATIOS = {0.12: 0.73, 0.5: 3.05, 3.5: 21.33}
+
+
+def window_rows(ramps, cell, pin):
+    """Rows of one pin's window, each edge at every slew of its records."""
+    rows, pad = [], pin == "pad"
+    for edge in ("rise", "fall"):
+        window_ff, jump_ff, share, settle_mv, jumps = WINDOWS[cell, edge]
+        written = ramps[(ramps["cell"] == cell) & (ramps["pin"] == pin)
+                        & (ramps["edge"] == edge)]
+        for slew, ramp_ff in written[["slew_ns", "capacitance_ff"]].itertuples(
+                index=False):
+            error, error_pct, _, passes = ac_compare.judge(ramp_ff, window_ff)
+            rows.append(dict(
+                cell=cell, pin=pin, state="none", kind="window", edge=edge, bias_pct="",
+                gain="", ac_ff=window_ff, ac_repaired_ff=window_ff + 0.1,
+                ramp_kind="index", slew_ns=slew,
+                ramp_over_tau=PAD_RATIOS[slew] if pad else "",
+                diode_tau_ns=0.2051 if pad else "", doublings="", **UNTRACKED,
+                jump_ff=jump_ff, jump_share_pct=share, jumps=jumps, settle_mv=settle_mv,
+                ramp_ff=ramp_ff, error_ff=error, error_pct=error_pct, passes=passes,
+                note=ac_compare.window_place(edge)))
+    return rows
 
 
 def corner_run(folder, path_rows=True):
@@ -71,23 +105,22 @@ def corner_run(folder, path_rows=True):
     proofs = folder / "proofs" / CORNER
     proofs.mkdir(parents=True)
     pins = [("sg13g2_IOPadIn", "pad", "pad input"), ("sg13g2_IOPadOut4mA", "c2p", "core data")]
-    # the pad's points on a reference ramp, its window on the index ramp
-    # the core pin's points on its reference ramp; kind, slew, ramp over
-    # tau, tau, doublings
-    ramps = {("sg13g2_IOPadIn", "point"): ("reference", 7.0, 38.8, 0.2051, ""),
-             ("sg13g2_IOPadIn", "window"): ("index", 3.5, 19.4, 0.2051, ""),
-             ("sg13g2_IOPadOut4mA", "point"): ("reference", 10240.0, "", "", 12),
-             ("sg13g2_IOPadOut4mA", "window"): ("index", 2.5, "", "", "")}
-    pd.DataFrame([dict(cell=c, pin=p, state="none", kind=kind, edge="rise",
-                       bias_pct=47.5 if kind == "point" else "", gain="", ac_ff=40.0,
-                       ac_repaired_ff=40.1, ramp_kind=ramps[c, kind][0],
-                       slew_ns=ramps[c, kind][1], ramp_over_tau=ramps[c, kind][2],
-                       diode_tau_ns=ramps[c, kind][3], doublings=ramps[c, kind][4],
-                       **(TRACKED if (p, kind) == ("c2p", "point") else UNTRACKED),
-                       continued_points=8 if kind == "window" and p == "c2p" else 0,
-                       ramp_ff=41.0, error_ff=1.0, error_pct=2.5, passes=True, note="")
-                  for c, p, _ in pins for kind in ("point", "window")]) \
-        .to_csv(proofs / "ac_check.csv", index=False)
+    # each pin's points on its reference ramp: kind, slew, ramp over tau,
+    # tau, doublings; its window on every index slew of the records
+    points = {"sg13g2_IOPadIn":     ("reference", 7.0, 38.8, 0.2051, ""),
+              "sg13g2_IOPadOut4mA": ("reference", 10240.0, "", "", 12)}
+    rows = []
+    for c, p, _ in pins:
+        kind, slew, ratio, tau, doublings = points[c]
+        rows.append(dict(cell=c, pin=p, state="none", kind="point", edge="rise",
+                         bias_pct=47.5, gain="", ac_ff=40.0, ac_repaired_ff=40.1,
+                         ramp_kind=kind, slew_ns=slew, ramp_over_tau=ratio,
+                         diode_tau_ns=tau, doublings=doublings,
+                         **(TRACKED if p == "c2p" else UNTRACKED), **NO_JUMP,
+                         ramp_ff=41.0, error_ff=1.0, error_pct=2.5, passes=True,
+                         note=""))
+        rows += window_rows(ramps, c, p)
+    pd.DataFrame(rows).to_csv(proofs / "ac_check.csv", index=False)
     pd.DataFrame([dict(pin_class=k, netlist="plain", values=7, cells=1,
                        median_abs_error_pct=5.0, median_error_pct=-5.0, limit_pct=25,
                        passes=True) for _, _, k in pins]).to_csv(proofs / "kit_median.csv",
@@ -163,17 +196,24 @@ def section_text(text, number):
 def ac_tables(text):
     """Rows of the comparison table and of the reference ramp table."""
     tables = section_text(text, 4).split("\n\n")
-    return table_rows(tables[2]), table_rows(tables[4])
+    return table_rows(tables[2]), table_rows(tables[6])
 
 
 def test_report_names_the_ramp_of_each_ac_row(tmp_path):
-    rows, reference = ac_tables(report.build_report(CORNER, *corner_run(tmp_path)))
-    assert [(r["cell"], r["kind"], r["ramp_kind"], r["slew_ns"], r["ramp_over_tau"],
-             r["continued"]) for r in rows] == [
-        ("sg13g2_IOPadIn", "point", "reference", "7.00", "38.80", "0"),
-        ("sg13g2_IOPadIn", "window", "index", "3.50", "19.40", "0"),
-        ("sg13g2_IOPadOut4mA", "point", "reference", "10240.00", "", "0"),
-        ("sg13g2_IOPadOut4mA", "window", "index", "2.50", "", "8")]
+    text = report.build_report(CORNER, *corner_run(tmp_path))
+    rows, reference = ac_tables(text)
+    # a window row on each index slew, both edges
+    windows = [(edge, f"{slew:.2f}", f"{ratio:.2f}") for edge in ("rise", "fall")
+               for slew, ratio in PAD_RATIOS.items()]
+    assert [(r["cell"], r["kind"], r["edge"], r["ramp_kind"], r["slew_ns"],
+             r["ramp_over_tau"]) for r in rows] == [
+        ("sg13g2_IOPadIn", "point", "rise", "reference", "7.00", "38.80")] + [
+        ("sg13g2_IOPadIn", "window", edge, "index", slew, ratio)
+        for edge, slew, ratio in windows] + [
+        ("sg13g2_IOPadOut4mA", "point", "rise", "reference", "10240.00", "")] + [
+        ("sg13g2_IOPadOut4mA", "window", edge, "index", slew, "")
+        for edge, slew, _ in windows]
+    assert "continued" not in section_text(text, 4).split("\n\n")[2].splitlines()[0]
     assert [list(row.values()) for row in reference] == [
         ["sg13g2_IOPadOut4mA", "c2p", "none", "reference", "10240.00", "12", "rise",
          "47.50", "12.50", "37.50", "xcell.net7", "0.12", "xcell.n1", ""]]
@@ -284,11 +324,136 @@ def core_untracked(frame):
 @pytest.mark.parametrize("change, message", [
     (pad_tracked,    "tracking_node is 'xcell.net7' at row 2, not a core pin's bias "
                      "point"),
-    (core_untracked, "stencil_gain is blank at row 5, a core pin's bias point"),
+    (core_untracked, "stencil_gain is blank at row 15, a core pin's bias point"),
 ])
 def test_tracking_figures_off_a_core_bias_point_fail(tmp_path, change, message):
     with pytest.raises(report.ReportError, match=message):
         tracked_run(tmp_path, change=change)
+
+
+# ---- window table ------------------------------------------------------------
+
+FAILED_NOTE = (ac_compare.window_place("fall") + ": deck acjump_sg13g2_IOPadOut4mA_c2p_"
+               "none_typ_1p2V_3p3V_25C_fall_40 did not converge: timestep too small")
+
+
+def window_run(tmp_path, change=None):
+    """The report over the made-up record, its .ac rows changed first."""
+    record_dir, proof_dir = corner_run(tmp_path)
+    path = proof_dir / CORNER / "ac_check.csv"
+    frame = pd.read_csv(path, keep_default_na=False)
+    (change(frame) if change else frame).to_csv(path, index=False)
+    seal(path)
+    return report.build_report(CORNER, record_dir, proof_dir)
+
+
+def window_table(text):
+    return table_rows(section_text(text, 4).split("\n\n")[4])
+
+
+def window_edge(frame, cell, edge):
+    return ((frame["cell"] == cell) & (frame["kind"] == "window")
+            & (frame["edge"] == edge)).to_numpy()
+
+
+def judged_again(frame, rows, window_ff):
+    """Window rows moved to another window, judged as the proof would."""
+    frame = frame.astype({column: object for column in frame.columns})
+    for index in frame.index[rows]:
+        error, error_pct, _, passes = ac_compare.judge(frame.loc[index, "ramp_ff"],
+                                                       window_ff)
+        frame.loc[index, ["ac_ff", "error_ff", "error_pct", "passes"]] = \
+            [window_ff, error, error_pct, passes]
+    return frame
+
+
+def window_failed(frame):
+    """The core pin's fall window as the proof writes one that did not run."""
+    rows = window_edge(frame, "sg13g2_IOPadOut4mA", "fall")
+    frame = frame.astype({column: object for column in frame.columns})
+    for column in ("ac_ff", "ac_repaired_ff", "error_ff", "error_pct", "jump_ff",
+                   "jump_share_pct", "jumps", "settle_mv"):
+        frame.loc[rows, column] = ""
+    frame.loc[rows, ["passes", "note"]] = [False, FAILED_NOTE]
+    return frame
+
+
+WINDOW_TABLE = [
+    #  cell                 pin    edge    window  without  jump    pct     settle
+    ("sg13g2_IOPadIn",     "pad", "rise", "38.00", "38.00", "0.00", "0.00", "",
+     "", "30.00 37.00 44.00", "21.05", "0/3"),
+    ("sg13g2_IOPadIn",     "pad", "fall", "39.00", "39.00", "0.00", "0.00", "",
+     "", "31.50 38.50 45.50", "19.23", "0/3"),
+    ("sg13g2_IOPadOut4mA", "c2p", "rise", "58.00", "53.48", "4.52", "7.79", "0.21",
+     JUMPS, "50.00 57.00 64.00", "13.79", "0/3"),
+    ("sg13g2_IOPadOut4mA", "c2p", "fall", "57.00", "52.50", "4.50", "7.89", "0.04",
+     "48 to 50 % (xcell.net5 1.2 V)", "51.50 58.50 65.50", "14.91", "0/3"),
+]
+WINDOW_COLUMNS = ("cell", "pin", "edge", "window_ff", "without_jump_ff", "jump_ff",
+                  "jump_pct", "settle_mv", "jumps", "written_ff", "worst_pct", "misses")
+
+
+def window_figures(rows):
+    return [tuple(row[column] for column in WINDOW_COLUMNS) for row in rows]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_table_gives_each_pin_state_and_edge(tmp_path, order):
+    # the record's rows in either order: slews fastest first, worst by magnitude
+    text = window_run(tmp_path, lambda frame: frame.iloc[::order])
+    rows = window_table(text)
+    assert window_figures(rows) == WINDOW_TABLE
+    assert {row["state"] for row in rows} == {"none"}
+    assert not NAN.search(text)
+
+
+def test_window_table_counts_the_misses_of_an_edge(tmp_path):
+    # 50.00 fF misses 64.50 fF by 14.50 fF, past the 10 fF floor
+    text = window_run(tmp_path, lambda frame: judged_again(
+        frame, window_edge(frame, "sg13g2_IOPadOut4mA", "rise"), 64.5))
+    rise = window_table(text)[2]
+    assert (rise["window_ff"], rise["without_jump_ff"], rise["worst_pct"],
+            rise["misses"]) == ("64.50", "59.98", "22.48", "1/3")
+    assert window_figures(window_table(text))[3] == WINDOW_TABLE[3]
+
+
+def test_failed_window_prints_blanks_and_its_misses(tmp_path):
+    text = window_run(tmp_path, window_failed)
+    rows = window_table(text)
+    assert window_figures(rows) == WINDOW_TABLE[:3] + [
+        ("sg13g2_IOPadOut4mA", "c2p", "fall", "", "", "", "", "", "",
+         "51.50 58.50 65.50", "", "3/3")]
+    assert not NAN.search(text)
+
+
+@pytest.mark.parametrize("column, value", [("jump_ff", "abc"),
+                                           ("jump_share_pct", "7.8 %"),
+                                           ("settle_mv", "0.2 mV")])
+def test_garbled_window_figure_fails_naming_the_column_and_row(tmp_path, column, value):
+    def garbled(frame):
+        frame = frame.astype({column: object})
+        frame.loc[9, column] = value
+        return frame
+
+    with pytest.raises(report.ReportError, match=f".ac check record: {column} is "
+                                                 f"'{value}' at row 11, not a number"):
+        window_run(tmp_path, garbled)
+
+
+def test_ac_record_without_jump_ff_fails(tmp_path):
+    with pytest.raises(report.ReportError, match=".ac check record: column jump_ff "
+                                                 "missing"):
+        window_run(tmp_path, lambda frame: frame.drop(columns="jump_ff"))
+
+
+def test_blank_jump_ff_of_a_window_that_ran_fails(tmp_path):
+    def blank(frame):
+        frame = frame.astype({"jump_ff": object})
+        frame.loc[window_edge(frame, "sg13g2_IOPadOut4mA", "rise"), "jump_ff"] = ""
+        return frame
+
+    with pytest.raises(report.ReportError, match="jump_ff"):
+        window_run(tmp_path, blank)
 
 
 @pytest.mark.parametrize("kind, message", [("", "ramp_kind is nan at row 3"),

@@ -92,9 +92,9 @@ def test_standin_current_is_the_hand_calculation(tmp_path):
     pulled_up   = [r for r in rows if r["cell"] == "standin_down" and r["rail"] == "iovdd"]
     pulled_down = [r for r in rows if r["cell"] == "standin_up" and r["rail"] == "iovss"]
     assert [r["current_a"] for r in pulled_up] == pytest.approx([expected] * 2,
-                                                                rel=CLOSED_FORM)
+                                                                rel=CLOSED_FORM, abs=0)
     assert [r["current_a"] for r in pulled_down] == pytest.approx([-expected] * 2,
-                                                                  rel=CLOSED_FORM)
+                                                                  rel=CLOSED_FORM, abs=0)
     assert [r["pad_v"] for r in pulled_up] == pytest.approx([0.75 * iovdd] * 2,
                                                             rel=CLOSED_FORM)
 

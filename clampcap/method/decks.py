@@ -108,13 +108,15 @@ def _held_sources(pin, state, corner, ports):
     return "\n".join(lines)
 
 
-def _loads(pin, state, ports):
+def _loads(pin, state, ports, copy=""):
+    """Pad load and hold; copy is the suffix of a copy's names and nets."""
     lines = []
+    pad = f"pad{copy and '_' + copy}"
     if pin.pad_load_ff and "pad" not in state and pin.pin != "pad":
-        lines.append(f"cpadload pad 0 {pin.pad_load_ff}f")
+        lines.append(f"cpadload{copy} {pad} 0 {pin.pad_load_ff}f")
     # a three-state pad with c2p_en low has no DC level of its own
     if "c2p_en" in ports and "pad" not in state and pin.pin != "pad":
-        lines.append(f"rpadhold pad iovss {PAD_HOLD_OHMS:.6g}")
+        lines.append(f"rpadhold{copy} {pad} iovss {PAD_HOLD_OHMS:.6g}")
     return "\n".join(lines)
 
 
@@ -213,15 +215,26 @@ def reference_deck(pin, state, corner, slew_ns, netlist=None, thresholds=(10.0, 
 # ---- ac deck -----------------------------------------------------------------
 
 def ac_deck(pin, state, corner, bias_points, netlist=None, repaired=False,
-            frequency=AC_FREQUENCY, kind="point", start=None, name=None):
-    """.ac at each bias point; start, if given, is the .nodeset table of one point."""
+            frequency=AC_FREQUENCY, kind="point", start=None, name=None,
+            operating_points=False):
+    """.ac at each bias point; start, if given, is the .nodeset table of one point.
+
+    With operating_points each point also writes every node of its own
+    operating point, at a bias written in full, so that it can be checked
+    against a .dc sweep before its .ac value is used.
+    """
     netlist = Path(netlist or staged_netlist())
     values = common(pin, state, corner, netlist, repaired)
     lines, outputs = [], []
     for index, bias in enumerate(bias_points):
         raw = f"ac_{index}.raw"
-        lines += [f"alter vpin dc = {bias:.6g}",
-                  f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+        if operating_points:
+            op_raw = f"op_{index}.raw"
+            lines += [f"alter vpin dc = {bias:.12g}", "op", f"write {op_raw} all"]
+            outputs.append(Output(raw=op_raw, analysis="op", extra=dict(bias=bias)))
+        else:
+            lines.append(f"alter vpin dc = {bias:.6g}")
+        lines += [f"ac lin 1 {frequency:.6g} {frequency:.6g}",
                   f"write {raw} v({pin.pin}) i(vpin)",
                   "destroy all"]
         outputs.append(Output(raw=raw, analysis="ac", extra=dict(bias=bias)))
@@ -234,7 +247,7 @@ def ac_deck(pin, state, corner, bias_points, netlist=None, repaired=False,
 
 
 def nodeset_lines(start, point_count):
-    """The .nodeset block of a continued point, empty without one."""
+    """The .nodeset block of a point started from a .dc branch, empty without one."""
     if start is None:
         return ""
     if point_count != 1:
@@ -249,14 +262,6 @@ def nodeset_lines(start, point_count):
     return "\n".join(lines)
 
 
-def continued_deck(pin, state, corner, bias, start, index, repaired=False, netlist=None):
-    """One window point of .ac, started from the .dc continuation."""
-    prefix = "accontinuedrepaired" if repaired else "accontinued"
-    name = f"{deck_name(prefix, pin, state, corner)}_{index}"
-    return ac_deck(pin, state, corner, [bias], netlist, repaired, kind="continued",
-                   start=start, name=name)
-
-
 def point_deck(pin, state, corner, bias, start, edge, index, repaired=False,
                netlist=None):
     """One .ac bias point of an edge, started from that edge's .dc branch."""
@@ -268,6 +273,102 @@ def point_deck(pin, state, corner, bias, start, edge, index, repaired=False,
 def point_name(pin, state, corner, edge, index, repaired=False):
     prefix = f"acpoint{edge}" + ("repaired" if repaired else "")
     return f"{deck_name(prefix, pin, state, corner)}_{index}"
+
+
+# ---- copies deck -------------------------------------------------------------
+
+COPY_PREFIX = "xcopy"
+RULE_WIDTH  = 80                         # a deck's ruled titles
+
+
+def shared_nets(state):
+    """Nets every copy shares: supplies, held pins and the global substrate."""
+    return set(kit.SUPPLY_PINS) | set(state) | {"sub!"}
+
+
+def copy_node(node, index, shared, ports):
+    """A node of the one-cell deck as copy index names it; None where shared."""
+    if node.startswith("xcell."):
+        return f"{COPY_PREFIX}{index}.{node[len('xcell.'):]}"
+    if node in shared:
+        return None
+    if node not in ports:
+        raise DeckError(f"node {node} is neither the cell's nor a port net")
+    return f"{node}_{index}"
+
+
+def copy_vectors(pin, count):
+    """Pin voltage and source current of each copy, as the deck writes them."""
+    return [(f"v({pin.pin}_{index})", f"i(vpin{index})") for index in range(count)]
+
+
+def copies_deck(pin, state, corner, points, name, repaired=False, netlist=None,
+                frequency=AC_FREQUENCY):
+    """.ac of one copy of the cell a point; points are (bias, .nodeset table)."""
+    if not points:
+        raise DeckError(f"{name}: a copies deck without a point")
+    netlist = Path(netlist or staged_netlist())
+    values = common(pin, state, corner, netlist, repaired)
+    ports = subckt_ports(netlist, pin.cell)
+    shared = shared_nets(state)
+    blocks = []
+    for index, (bias, start) in enumerate(points):
+        if not start:
+            raise DeckError(f"{name}: copy {index} has no .nodeset start")
+        nets = " ".join(port if port in shared else f"{port}_{index}" for port in ports)
+        lines = [f"*---- copy {index} ".ljust(RULE_WIDTH, "-"),
+                 f"vpin{index:<4} {pin.pin}_{index}  0      dc {bias:.12g} ac 1",
+                 f"{COPY_PREFIX}{index} {nets} {pin.cell}"]
+        loads = _loads(pin, state, ports, str(index))
+        lines += [loads] if loads else []
+        for node, volts in sorted(start.items()):
+            named = copy_node(node, index, shared, ports)
+            if named is None:
+                continue
+            if not isinstance(volts, float) or not math.isfinite(volts):
+                raise DeckError(f".nodeset of {node} is {volts!r}, not a finite voltage")
+            lines.append(f".nodeset v({named})={volts:.12g}")
+        blocks.append("\n".join(lines))
+    vectors = " ".join(" ".join(pair) for pair in copy_vectors(pin, len(points)))
+    text = template("copies.sp.in").format(
+        cell=pin.cell, pin=pin.pin, state=values["state"], corner=corner.name,
+        preamble=values["preamble"], held=values["held"], copies="\n\n".join(blocks),
+        temp=values["temp"], options=OPTIONS, frequency=f"{frequency:.6g}",
+        vectors=vectors)
+    biases = [float(bias) for bias, _ in points]
+    return Deck(name, text, [Output(raw="ac.raw", analysis="ac",
+                                    extra=dict(biases=biases))],
+                repaired=repaired, files=project_files(netlist, repaired))
+
+
+# ---- jump deck ---------------------------------------------------------------
+
+def jump_deck(pin, state, corner, path, start, steps, name, netlist=None):
+    """The pin along a PWL path across a jump of its .dc branch.
+
+    path holds (time, volts) corners from time 0; start is the .nodeset table
+    of the .dc state at the path's first voltage.
+    """
+    times = [float(number(t)) for t, _ in path]
+    if len(path) < 2 or times[0] != 0.0 or any(b <= a for a, b in zip(times, times[1:])):
+        raise DeckError(f"{name}: the pin's path needs two or more corners from 0 s "
+                        f"at rising times")
+    if steps < 1:
+        raise DeckError(f"{name}: {steps} steps, one or more needed")
+    netlist = Path(netlist or staged_netlist())
+    values = common(pin, state, corner, netlist)
+    tstop = times[-1]
+    step  = float(number(tstop / steps))
+    values["pwl"] = " ".join(f"{number(t)} {v:.12g}" for t, (_, v) in zip(times, path))
+    values["start"] = nodeset_lines(start, 1)
+    values["limit"] = point_limit(tstop, step)
+    values["step"], values["tstop"] = number(step), number(tstop)
+    text = template("jump.sp.in").format(**values)
+    return Deck(name, text,
+                [Output(raw="jump.raw", analysis="tran", tstop=tstop,
+                        limit=values["limit"], extra=dict(path=list(zip(times,
+                                                         (v for _, v in path)))))],
+                repaired=True, files=project_files(netlist, True))
 
 
 # ---- dc deck -----------------------------------------------------------------

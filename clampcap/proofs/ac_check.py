@@ -13,7 +13,7 @@ import pandas as pd
 from clampcap.method import (charge, command_line, decks, kit, kit_header, manifest, ramp,
                              rawfile, records, runner, sweep)
 from clampcap.method import netlist as netlists
-from clampcap.proofs import ac_bias, ac_compare, ac_diodes, ac_reference
+from clampcap.proofs import ac_bias, ac_compare, ac_diodes, ac_reference, ac_window
 from clampcap.proofs.ac_compare import EDGES, WINDOW_PCT, AcCheckError, vector
 
 STAGE        = "ac_check"
@@ -22,7 +22,8 @@ KINDS        = ("point", "window")
 RECORD_NEEDS = ("corner", "cell", "pin", "state", "edge", "slew_ns",
                 "capacitance_ff", "deck_hash")
 RECORD_KEY   = ("corner", "cell", "pin", "state", "edge")
-SORT_KEY     = ["cell", "pin", "state", "kind", "bias_pct", "edge_rank"]
+SORT_KEY     = ["cell", "pin", "state", "kind", "bias_pct", "edge_rank", "slew_ns"]
+STAGE_FIGURES = ("miller_note", "close_ns", "t50_ns")
 
 
 # ---- records -----------------------------------------------------------------
@@ -81,21 +82,43 @@ def read_records(corner_name, records_dir=None):
     return ramps
 
 
-def written_value(ramps, pin, state, slew_ns, edge):
+def written_values(ramps, pin, state, slews, deck_key):
+    """Slew, written value and stage figures of each edge at every slew of its range.
+
+    Every slew of the index stands once an edge, so both ends of the range
+    are compared; a record of another ramp deck is stale.
+    """
     label = kit.state_label(state)
+    where = f"{pin.key} ({label})"
     rows = ramps[(ramps["cell"] == pin.cell) & (ramps["pin"] == pin.pin)
-                 & (ramps["state"] == label) & (ramps["edge"] == edge)]
+                 & (ramps["state"] == label)]
+    hashes = set(rows["deck_hash"].map(str))
     if rows.empty:
-        raise AcCheckError(f"records hold no {edge} row for {pin.key} ({label})")
-    slowest = float(rows["slew_ns"].max())
-    if not np.isclose(slowest, slew_ns, rtol=1e-5, atol=0):
-        raise AcCheckError(f"records of {pin.key} ({label}) end at {slowest:.6g} ns, "
-                           f"the sweep at {slew_ns:.6g} ns")
-    picked = rows[np.isclose(rows["slew_ns"], slew_ns, rtol=1e-5, atol=0)]
-    if len(picked) != 1:
-        raise AcCheckError(f"records hold {len(picked)} {edge} rows for {pin.key} "
-                           f"({label}) at {slew_ns:.6g} ns, one expected")
-    return float(picked["capacitance_ff"].iloc[0]), str(picked["deck_hash"].iloc[0])
+        raise AcCheckError(f"records hold no row for {where}")
+    if hashes != {deck_key}:
+        raise AcCheckError(f"records of {where} carry deck hash "
+                           f"{' '.join(sorted(hashes))}, the ramp deck now {deck_key}; "
+                           f"the records are stale")
+    found = {}
+    for edge in EDGES:
+        edge_rows = rows[rows["edge"] == edge]
+        values = []
+        for slew in slews:
+            picked = edge_rows[np.isclose(edge_rows["slew_ns"], slew, rtol=1e-5, atol=0)]
+            if len(picked) != 1:
+                raise AcCheckError(f"records hold {len(picked)} {edge} rows for {where} "
+                                   f"at {slew:.6g} ns, one expected")
+            first = picked.iloc[0]
+            values.append(dict(slew_ns=float(slew), written_ff=float(first["capacitance_ff"]),
+                               **{name: first[name] for name in STAGE_FIGURES
+                                  if name in picked.columns}))
+        extra = [float(v) for v in edge_rows["slew_ns"]
+                 if not np.isclose(v, slews, rtol=1e-5, atol=0).any()]
+        if extra:
+            raise AcCheckError(f"records hold a {edge} row for {where} at {extra[0]:.6g} "
+                               f"ns, a slew the index does not give")
+        found[edge] = values
+    return found
 
 
 def record_pins(ramps):
@@ -119,21 +142,27 @@ def record_pins(ramps):
 # ---- plan --------------------------------------------------------------------
 
 def plan(selection):
-    """Rows the proof writes for the selected pins: (record, key columns, keys).
+    """Rows the proof writes for the selected pins: (record, key columns, keys, counts).
 
-    A pin and state has one window comparison an edge and POINT_COUNT point
-    comparisons an edge, each at its own bias; a comparison that could not
-    run stands once an edge, with no bias.
+    A pin and state has POINT_COUNT point comparisons an edge, each at its
+    own bias, and one window comparison an edge at every slew of its range,
+    the selection's slew count; a point comparison that could not run
+    stands once an edge, with no bias.
     """
-    keys = [(cell, pin, state, kind, edge)
-            for cell, pin, state in selection[["cell", "pin", "state"]]
-            .itertuples(index=False)
-            for kind in KINDS for edge in EDGES]
-    return [(CSV_NAME, ("cell", "pin", "state", "kind", "edge"), keys)]
+    keys, counts = [], {}
+    for cell, pin, state, slews in selection[["cell", "pin", "state", "slews"]] \
+            .itertuples(index=False):
+        for kind in KINDS:
+            for edge in EDGES:
+                key = (cell, pin, state, kind, edge)
+                keys.append(key)
+                if kind == "window":
+                    counts[tuple(str(part) for part in key)] = int(slews)
+    return [(CSV_NAME, ("cell", "pin", "state", "kind", "edge"), keys, counts)]
 
 
 def planned_count(kind, rows):
-    """Rows a key of the plan holds: the point rows at their biases, or one."""
+    """Point rows a key holds: the point rows at their biases, or one."""
     if kind == "point" and not (len(rows) == 1 and pd.isna(rows["bias_pct"]).all()):
         return ac_bias.POINT_COUNT
     return 1
@@ -142,18 +171,22 @@ def planned_count(kind, rows):
 # ---- one pin and state -------------------------------------------------------
 
 def deck_count(kinds=KINDS, repair=True, stage=True, core=False):
-    """Decks run per pin and state for the kinds asked, before any continuation."""
+    """Decks run per pin and state for the kinds asked, before the window's copies.
+
+    The window's copies and jump decks are counted once the sweeps give
+    the branches they start from.
+    """
     ac_decks = 2 if repair else 1        # kit cards, repaired cards
     count = int(stage)                   # .dc sweep of the first stage
-    if ("window" in kinds and stage) or (core and "point" in kinds):
-        count += ac_decks                # all-node sweeps down
+    if "window" in kinds or (core and "point" in kinds):
+        count += 2 * ac_decks            # all-node sweeps down and up
+    if "window" in kinds:
+        count += ac_decks                # window decks with operating points
     if "point" in kinds and core:
-        # reference ramp, sweeps up, one deck a point of each edge
-        count += 1 + ac_decks + len(EDGES) * ac_bias.POINT_COUNT * ac_decks
+        # reference ramp, one deck a point of each edge
+        count += 1 + len(EDGES) * ac_bias.POINT_COUNT * ac_decks
     elif "point" in kinds:
         count += 1 + ac_decks            # ramp deck, point decks
-    if "window" in kinds:
-        count += ac_decks
     return count
 
 
@@ -163,10 +196,12 @@ class PinCheck:
     Everything that needs no ngspice run is settled on construction, the
     stale-hash refusal and the ramps the points may fit among it, so a bad
     record fails before the first run. The first wave runs the ramps, the .dc
-    sweeps and the window decks. The second runs a pad's point decks at the
-    bias points that the .dc sweep gives, the window points that start from
-    the .dc continuation and a core pin's all-node sweeps up. The third runs a
-    core pin's one-point decks at the tracked bias points of each edge.
+    sweeps and the all-node sweeps down. The second runs a pad's point decks
+    at the bias points that the .dc sweep gives and the all-node sweeps up.
+    The third runs a core pin's one-point decks at the tracked bias points of
+    each edge, and the window's copies decks and jump decks on the branches.
+    The fourth runs each point of a copies deck that did not converge on a
+    deck of its own.
     """
 
     def __init__(self, pin, state, corner, ramps, thresholds, kinds=KINDS, repair=True):
@@ -181,13 +216,8 @@ class PinCheck:
         self.proof = ac_diodes.proof_ramp(pin, self.slew_ns, tau, thresholds)
         self.ramp = decks.ramp_deck(pin, state, corner, self.slews, thresholds=thresholds)
         key = runner.cache_key(self.ramp)[:16]
-        written = {e: written_value(ramps, pin, state, self.slew_ns, e) for e in EDGES}
-        hashes = {deck_hash for _, deck_hash in written.values()}
-        if hashes != {key}:
-            raise AcCheckError(f"records of {pin.key} ({kit.state_label(state)}) carry "
-                               f"deck hash {' '.join(sorted(hashes))}, the ramp deck "
-                               f"now {key}; the records are stale")
-        self.written = {edge: value for edge, (value, _) in written.items()}
+        self.written = written_values(ramps, pin, state, self.slews, key)
+        self.tau = tau
         self.tau_ns = tau * 1e9 if tau else np.nan
         self.common = dict(ramp_kind="index", slew_ns=self.slew_ns, ramp_ns=ramp_ns,
                            ramp_hash=key, diode_tau_ns=self.tau_ns,
@@ -196,13 +226,14 @@ class PinCheck:
         # the ramps the points may fit
         self.ramp_decks, self.ramp_slews = [self.ramp], [self.slews]
         self.fitted = self.common
+        reference = ac_reference.reference_slew(self.slew_ns)
+        self.reference_s = ac_diodes.ramp_length_ns(reference, thresholds) * 1e-9
         if self.core:
-            slew = ac_reference.reference_slew(self.slew_ns)
-            self.ramp_decks = [decks.reference_deck(pin, state, corner, slew,
+            self.ramp_decks = [decks.reference_deck(pin, state, corner, reference,
                                                     thresholds=thresholds)]
-            self.ramp_slews = [[slew]]
-            self.fitted = dict(ramp_kind="reference", slew_ns=slew,
-                               ramp_ns=ac_diodes.ramp_length_ns(slew, thresholds),
+            self.ramp_slews = [[reference]]
+            self.fitted = dict(ramp_kind="reference", slew_ns=reference,
+                               ramp_ns=ac_diodes.ramp_length_ns(reference, thresholds),
                                ramp_hash=runner.cache_key(self.ramp_decks[0])[:16],
                                diode_tau_ns=self.tau_ns, ramp_over_tau=np.nan,
                                doublings=ac_reference.REFERENCE_DOUBLINGS)
@@ -221,11 +252,15 @@ class PinCheck:
                                diode_tau_ns=self.tau_ns, ramp_over_tau=self.proof.ratio)
         self.grid = ac_compare.window_grid(self.low, self.high)
         self.dc = decks.dc_deck(pin, state, corner) if pin.stage else None
-        self.windows = self._ac_decks("window", self.grid) if "window" in kinds else []
+        self.windows = ({repaired: decks.ac_deck(pin, state, corner, list(self.grid),
+                                                 repaired=repaired, kind="window",
+                                                 operating_points=True)
+                         for repaired in self._repairs()} if "window" in kinds else {})
+        self.plain = {}                  # repaired -> (.ac values, op plots) or None
         tracked = self.core and "point" in kinds
         self.sweeps = ({repaired: decks.sweep_deck(pin, state, corner, repaired=repaired)
                         for repaired in self._repairs()}
-                       if ("window" in kinds and pin.stage) or tracked else {})
+                       if "window" in kinds or tracked else {})
         self.ups = {}                    # repaired -> all-node sweep up
         self.branches = {}               # (direction, repaired) -> Branch
         self.choices = {}                # edge -> Choice of the tracked points
@@ -233,8 +268,14 @@ class PinCheck:
         self.edge_curves = {}            # edge -> first stage gain of its branch
         self.points = []                 # point decks, once the bias is known
         self.edge_points = {}            # (edge, repaired) -> one-point decks
-        self.plain = {}                  # repaired -> plain window values, key, note
-        self.continued = {}              # repaired -> (grid index, continued deck)
+        self.points_skipped = False      # a core pin's point decks counted as not run
+        self.copies = {}                 # copies deck name -> (deck, repaired, keys)
+        self.window_indices = {}         # repaired -> direction -> sweep index
+        self.splits = {}                 # one-copy deck name -> (deck, repaired, keys)
+        self.window_values = {}          # (repaired, direction, position) -> fF
+        self.edge_runs = {}              # edge -> [Segment] of its jumps
+        self.jump_decks = {}             # (edge, position) -> (deck, before, after, turn)
+        self.jump_charges = {}           # (edge, position) -> JumpCharge
         self.dc_failure = None
         self.fits = []                   # Q(V) fit of each ramp deck, None if failed
         self.fit_keys = []               # cache key of each ramp deck's run
@@ -243,7 +284,7 @@ class PinCheck:
         self.reference_plot = None       # every node of a core pin's reference ramp
         self.percents, self.notes = [], []
         self.ac = {}                     # (kind, repaired) -> (values, key)
-        self.failures = {}               # kind -> notes of decks that did not converge
+        self.failures = {}               # kind or window edge -> notes
 
     def deck_total(self):
         return deck_count(self.kinds, self.repair, bool(self.pin.stage), self.core)
@@ -273,25 +314,39 @@ class PinCheck:
         self.failures.setdefault(kind, []).append(note)
         return None
 
+    def _window_failure(self, note, edges=EDGES):
+        for edge in edges:
+            self.failures.setdefault(f"window {edge}", []).append(note)
+
     # ---- first wave ----------------------------------------------------------
 
     def first_decks(self):
-        """(deck, check) of the ramps, the .dc sweeps, the windows and their sweeps."""
+        """(deck, check) of the ramps, the .dc sweep, the sweeps down and windows."""
         found = []
         if "point" in self.kinds:
             check = ramp.crossing_check(self.pin, self.corner, self.thresholds)
             found += [(deck, check) for deck in self.ramp_decks]
         if self.dc is not None:
             found.append((self.dc, None))
-        return found + [(deck, None) for deck in self.windows + list(self.sweeps.values())]
+        return found + [(deck, None) for deck in
+                        list(self.sweeps.values()) + list(self.windows.values())]
 
     def take_first(self, results, progress):
-        """Fits, gain, bias points, sweeps up and window values."""
+        """Fits, gain, bias points and the sweeps up."""
         if self.dc is not None:
             self.dc_failure = self._failure(results, self.dc)
             if self.dc_failure is None:
                 self.curve = ac_bias.read_gain(self.pin, self.corner, self.dc,
                                                results[self.dc.name])
+        self._take_sweeps(results, progress)
+        for repaired, deck in self.windows.items():
+            if self._failure(results, deck) is not None:
+                self.plain[repaired] = None
+                continue
+            result = results[deck.name]
+            plots = [rawfile.read_plot(result.raw(output.raw))
+                     for output in deck.outputs if output.analysis == "op"]
+            self.plain[repaired] = (ac_compare.ac_values(self.pin, deck, result), plots)
         if "point" in self.kinds and self.core:
             self._take_reference(results, progress)
         elif "point" in self.kinds:
@@ -303,58 +358,37 @@ class PinCheck:
                 self._skip_points("no .dc sweep", progress)
             else:
                 self._place(self.curve, progress)
-        for repaired, deck in zip(self._repairs(), self.windows):
-            self._take_window(results, deck, repaired, progress)
 
-    def band_indices(self):
-        """Window grid points where the first stage's gain reaches the limit."""
-        if self.curve is None:
-            return []
-        gains = np.abs(self.curve.at(self.grid))
-        return [int(index) for index in np.flatnonzero(gains >= ac_bias.GAIN_LIMIT)]
-
-    def _take_window(self, results, deck, repaired, progress):
-        """Plain values, and the points that start from the .dc continuation.
-
-        Every point of a plain deck that needed ngspice's fallback starts from
-        the continuation; so does every point of the first stage's band, where
-        the plain search may converge off the .dc continuation with no flag.
-        """
-        plain = self._failure(results, deck)
-        if plain is None:
-            values, key = (ac_compare.ac_values(self.pin, deck, results[deck.name]),
-                           results[deck.name].key)
-            indices, why = self.band_indices(), "in the first stage's band"
+    def _take_sweeps(self, results, progress):
+        """Each sweep down's branch, and the sweep up that starts from it."""
+        notes = []
+        for repaired, sweep_deck in self.sweeps.items():
+            failed = self._failure(results, sweep_deck)
+            if failed is not None:
+                notes.append(failed)
+                continue
+            down = ac_reference.read_branch(
+                results[sweep_deck.name].raw(sweep_deck.outputs[0].raw), self.pin.pin,
+                "down", self.low, self.high, sweep_deck.name)
+            self.branches["down", repaired] = down
+            self.ups[repaired] = decks.sweep_deck(self.pin, self.state, self.corner,
+                                                  repaired=repaired, direction="up",
+                                                  start=down.low_rail())
+        if not notes:
+            return
+        self.ups = {}
+        if "window" in self.kinds:
+            self._window_failure("; ".join(notes))
+        if self.core and "point" in self.kinds:
+            self.failures.setdefault("point", []).extend(notes)
+            self._skip_tracked("a sweep down did not converge", progress)
         else:
-            values, key = np.full(len(self.grid), np.nan), ""
-            indices, why = list(range(len(self.grid))), plain
-        if plain is None and self.dc_failure is not None:
-            self.failures.setdefault("window", []).append(
-                f"{self.dc_failure}, so no band to start from the .dc continuation")
-            return
-        self.plain[repaired] = (values, key, plain)
-        if not indices:
-            self.ac["window", repaired] = (values, key)
-            return
-        if repaired not in self.sweeps:
-            # a pad has no first stage, so no band and no continuation
-            self.failures.setdefault("window", []).append(plain)
-            return
-        sweep_deck = self.sweeps[repaired]
-        note = self._failure(results, sweep_deck)
-        if note is not None:
-            self.failures.setdefault("window", []).append(
-                "; ".join(text for text in (plain, note) if text))
-            return
-        starts = continuation_starts(self.pin, sweep_deck, results[sweep_deck.name],
-                                     self.grid)
-        self.continued[repaired] = [
-            (index, decks.continued_deck(self.pin, self.state, self.corner,
-                                         float(self.grid[index]), starts[index], index,
-                                         repaired))
-            for index in indices]
-        progress.extend(len(indices), f"{deck.name}: {len(indices)} point(s) {why}, "
-                                      f"each from the .dc continuation at its bias")
+            self._skip_ups("a sweep down did not converge", progress)
+
+    def _skip_ups(self, reason, progress):
+        where = (self.pin, self.state, self.corner)
+        for repaired in self._repairs():
+            progress.skipped(decks.sweep_name(*where, repaired, "up"), reason)
 
     def _read_ramps(self, results):
         for index, (deck, slews) in enumerate(zip(self.ramp_decks, self.ramp_slews)):
@@ -398,41 +432,30 @@ class PinCheck:
 
     def _skip_tracked(self, reason, progress, sweeps=True, edges=EDGES):
         """The decks of a core pin's points that will not run, one line each."""
+        if sweeps:
+            self._skip_ups(reason, progress)
+        if self.points_skipped and edges == EDGES:
+            return
         where = (self.pin, self.state, self.corner)
-        names = ([decks.sweep_name(*where, repaired, "up")
-                  for repaired in self._repairs()] if sweeps else [])
-        names += [decks.point_name(*where, edge, index, repaired)
-                  for edge in edges for repaired in self._repairs()
-                  for index in range(ac_bias.POINT_COUNT)]
-        for name in names:
+        for name in [decks.point_name(*where, edge, index, repaired)
+                     for edge in edges for repaired in self._repairs()
+                     for index in range(ac_bias.POINT_COUNT)]:
             progress.skipped(name, reason)
+        self.points_skipped = self.points_skipped or edges == EDGES
 
     def _take_reference(self, results, progress):
-        """The reference ramp's run, and each sweep up from its sweep down."""
+        """The reference ramp's run; a failure leaves the points out."""
         deck = self.ramp_decks[0]
         note = self._failure(results, deck)
         if note is None:
             self.reference_plot = rawfile.read_plot(
                 results[deck.name].raw(deck.outputs[0].raw))
             self.fit_keys = [results[deck.name].key]
-        notes = [note] if note else []
-        for repaired, sweep_deck in self.sweeps.items():
-            failed = self._failure(results, sweep_deck)
-            if failed is not None:
-                notes.append(failed)
-                continue
-            down = ac_reference.read_branch(
-                results[sweep_deck.name].raw(sweep_deck.outputs[0].raw), self.pin.pin,
-                "down", self.low, self.high, sweep_deck.name)
-            self.branches["down", repaired] = down
-            self.ups[repaired] = decks.sweep_deck(self.pin, self.state, self.corner,
-                                                  repaired=repaired, direction="up",
-                                                  start=down.low_rail())
-        if notes:
-            self.failures.setdefault("point", []).extend(notes)
-            self.ups = {}
-            self._skip_tracked("the reference ramp or a sweep down did not converge",
-                               progress)
+            return
+        self.failures.setdefault("point", []).append(note)
+        if self.ups:
+            self._skip_tracked("the reference ramp did not converge", progress,
+                               sweeps=False)
 
     def _choose_edges(self, progress):
         """Candidates, points and one-point decks of each edge."""
@@ -476,57 +499,186 @@ class PinCheck:
     # ---- second wave ---------------------------------------------------------
 
     def second_decks(self):
-        """Point decks of a pad, continued window points, a core pin's sweeps up."""
-        return self.points + list(self.ups.values()) + [
-            deck for points in self.continued.values() for _, deck in points]
+        """Point decks of a pad and the all-node sweeps up."""
+        return self.points + list(self.ups.values())
 
     def take_second(self, results, progress):
         for repaired, deck in zip(self._repairs(), self.points):
             self._store(results, deck, "point", repaired)
+        notes = []
         for repaired, deck in self.ups.items():
             note = self._failure(results, deck)
             if note is not None:
-                self.failures.setdefault("point", []).append(note)
+                notes.append(note)
                 continue
             self.branches["up", repaired] = ac_reference.read_branch(
                 results[deck.name].raw(deck.outputs[0].raw), self.pin.pin, "up",
                 self.low, self.high, deck.name)
-        if self.ups:
+        if notes and "window" in self.kinds:
+            self._window_failure("; ".join(notes))
+        if self.ups and self.core and "point" in self.kinds:
+            if notes:
+                self.failures.setdefault("point", []).extend(notes)
             if "point" in self.failures:
-                self._skip_tracked("a sweep up did not converge", progress, sweeps=False)
+                self._skip_tracked("a sweep up or the reference ramp did not converge",
+                                   progress, sweeps=False)
             else:
                 self._choose_edges(progress)
-        for repaired, points in sorted(self.continued.items()):
-            values, key, plain = self.plain[repaired]
-            misses = [(index, self._failure(results, deck)) for index, deck in points]
-            misses = [(index, note) for index, note in misses if note is not None]
-            if misses:
-                swing = self.high - self.low
-                percents = ", ".join(
-                    f"{100.0 * (self.grid[index] - self.low) / swing:.6g} %"
-                    for index, _ in misses)
-                self.failures.setdefault("window", []).append("; ".join(
-                    text for text in (plain, f"{len(misses)} continued point(s) at "
-                                             f"{percents} still needed ngspice's "
-                                             f"fallback: {misses[0][1]}") if text))
+        if self.ups and not notes and "window" in self.kinds:
+            self._plan_window(progress)
+
+    # ---- window along the branches -------------------------------------------
+
+    def _window_keys(self, repaired):
+        """(direction, position) of each copy that the window deck cannot serve.
+
+        A point of the window deck serves an edge where its own operating
+        point holds the edge's branch; the others start from the branch,
+        one copy for both edges where the two sweeps agree.
+        """
+        up, down = self.branches["up", repaired], self.branches["down", repaired]
+        where = decks.sweep_name(self.pin, self.state, self.corner, repaired)
+        indices = dict(up=ac_window.grid_indices(up, self.grid, where),
+                       down=ac_window.grid_indices(down, self.grid, where))
+        plain = self.plain.get(repaired)
+        keys = []
+        for position in range(len(self.grid)):
+            needed = [direction for direction, branch in (("up", up), ("down", down))
+                      if plain is None or not ac_window.on_branch(
+                          plain[1][position], branch, indices[direction][position])]
+            if plain is not None:
+                for direction in ("up", "down"):
+                    if direction not in needed:
+                        self.window_values[repaired, direction, position] = \
+                            float(plain[0][position])
+            if len(needed) == 2 and ac_window.same_state(
+                    up, down, indices["up"][position], indices["down"][position]):
+                keys.append(("both", position))
+            else:
+                keys += [(direction, position) for direction in needed]
+        return keys, indices
+
+    def _copies_deck(self, repaired, keys, name, indices):
+        points = []
+        for direction, position in keys:
+            branch = self.branches["down" if direction == "both" else direction, repaired]
+            index = indices["down" if direction == "both" else direction][position]
+            points.append((float(branch.voltage[index]),
+                           ac_window.state_at(branch, index)))
+        return decks.copies_deck(self.pin, self.state, self.corner, points, name,
+                                 repaired=repaired)
+
+    def _plan_window(self, progress):
+        """The copies decks of each card set and the jump decks of each edge."""
+        prefix = "acwindow"
+        indices = {}
+        for repaired in self._repairs():
+            keys, indices[repaired] = self._window_keys(repaired)
+            self.window_indices[repaired] = indices[repaired]
+            base = decks.deck_name(prefix + "repaired" * repaired, self.pin, self.state,
+                                   self.corner)
+            for part, run in enumerate(ac_window.chunks(keys)):
+                deck = self._copies_deck(repaired, run, f"{base}_{part}",
+                                         indices[repaired])
+                self.copies[deck.name] = (deck, repaired, run)
+        supplies = (self.corner.vdd, self.corner.iovdd)
+        jumps_found = {}
+        for repaired in self._repairs():
+            branches = [self.branches[direction, repaired] for direction in ("up", "down")]
+            known = ac_window.node_supplies(branches, supplies)
+            for edge, direction in ac_window.EDGE_BRANCH.items():
+                jumps_found[edge, repaired] = ac_window.jumps(
+                    self.branches[direction, repaired], indices[repaired][direction],
+                    known)
+        cards = self.repair              # the repaired cards where they run
+        for edge, direction in ac_window.EDGE_BRANCH.items():
+            found = jumps_found[edge, cards]
+            if self.repair and [j.lower for j in jumps_found[edge, False]] != \
+                    [j.lower for j in found]:
+                self._window_failure(f"the {direction} sweeps of the kit's and the "
+                                     f"repaired cards jump at different points", (edge,))
                 continue
-            values, keys = values.copy(), [key]
-            for index, deck in points:
-                values[index] = ac_compare.ac_values(self.pin, deck, results[deck.name])[0]
-                keys.append(results[deck.name].key)
-            self.ac["window", repaired] = (
-                values, hashlib.sha256(" ".join(keys).encode()).hexdigest())
+            other = "down" if direction == "up" else "up"
+            agree = ac_window.agreement(self.branches[direction, cards],
+                                        self.branches[other, cards],
+                                        indices[cards][direction], indices[cards][other])
+            self.edge_runs[edge] = ac_window.segments(edge, found, agree)
+            self._jump_decks(edge, direction, self.edge_runs[edge],
+                             indices[cards][direction])
+        if self.copies or self.jump_decks:
+            progress.extend(len(self.copies) + len(self.jump_decks),
+                            f"{self.pin.key} ({kit.state_label(self.state)}): "
+                            f"{len(self.copies)} copies deck(s) of the window and "
+                            f"{len(self.jump_decks)} jump deck(s)")
 
-    def continued_points(self):
-        return sum(len(points) for points in self.continued.values())
+    def _jump_decks(self, edge, direction, runs, indices):
+        branch = self.branches[direction, self.repair]
+        for run in runs:
+            before, after = indices[run.before], indices[run.after]
+            path = ac_window.jump_path(edge, float(branch.voltage[before]),
+                                       float(branch.voltage[after]), self.low,
+                                       self.high, self.reference_s, self.reference_s)
+            name = (f"{decks.deck_name('acjump', self.pin, self.state, self.corner)}"
+                    f"_{edge}_{run.lower}")
+            deck = decks.jump_deck(self.pin, self.state, self.corner, path,
+                                   ac_window.state_at(branch, before),
+                                   ac_window.JUMP_STEPS, name)
+            self.jump_decks[edge, run.lower] = (deck, before, after, path[3][0])
 
-    # ---- third wave ----------------------------------------------------------
+    def _take_copies(self, results, table, progress=None):
+        """Values of finished copies decks; the points of a failed one, split."""
+        split = {}
+        for name, (deck, repaired, keys) in sorted(table.items()):
+            note = self._failure(results, deck)
+            if note is None:
+                plot = rawfile.read_plot(results[name].raw(deck.outputs[0].raw))
+                values = ac_window.copy_capacitances(plot, deck, self.pin.pin)
+                for (direction, position), value in zip(keys, values):
+                    for each in (("up", "down") if direction == "both" else (direction,)):
+                        self.window_values[repaired, each, position] = value
+            elif progress is not None and len(keys) > 1:
+                indices = self.window_indices[repaired]
+                for part, key in enumerate(keys):
+                    one = self._copies_deck(repaired, [key], f"{name}_{part}", indices)
+                    split[one.name] = (one, repaired, [key])
+            else:
+                edges = sorted({edge for edge, direction in ac_window.EDGE_BRANCH.items()
+                                for each, _ in keys
+                                if each in (direction, "both")})
+                self._window_failure(note, edges)
+        if split:
+            progress.extend(len(split), f"{self.pin.key} ({kit.state_label(self.state)}):"
+                                        f" a copies deck did not converge, each of its "
+                                        f"points on a deck of its own")
+        self.splits = split
+
+    def _take_jumps(self, results):
+        for (edge, position), (deck, before, after, turn) in sorted(self.jump_decks.items()):
+            note = self._failure(results, deck)
+            if note is not None:
+                self._window_failure(note, (edge,))
+                continue
+            direction = ac_window.EDGE_BRANCH[edge]
+            other = "down" if direction == "up" else "up"
+            measured = ac_window.read_jump(
+                results[deck.name].raw(deck.outputs[0].raw), self.pin.pin,
+                self.branches[direction, self.repair], self.branches[other, self.repair],
+                before, after, turn, deck.name)
+            miss = ac_window.jump_miss(measured, f"deck {deck.name}")
+            if miss:
+                self._window_failure(miss, (edge,))
+                continue
+            self.jump_charges[edge, position] = measured
+
+    # ---- third and fourth waves ----------------------------------------------
 
     def third_decks(self):
-        """A core pin's one-point decks at the tracked points of each edge."""
-        return [deck for _, points in sorted(self.edge_points.items()) for deck in points]
+        """A core pin's one-point decks, the window's copies and jump decks."""
+        return ([deck for _, points in sorted(self.edge_points.items()) for deck in points]
+                + [deck for deck, _, _ in self.copies.values()]
+                + [deck for deck, _, _, _ in self.jump_decks.values()])
 
-    def take_third(self, results):
+    def take_third(self, results, progress):
         for (edge, repaired), points in sorted(self.edge_points.items()):
             values, keys = [], []
             for deck in points:
@@ -538,6 +690,14 @@ class PinCheck:
             else:
                 self.ac[f"point {edge}", repaired] = (
                     np.array(values), hashlib.sha256(" ".join(keys).encode()).hexdigest())
+        self._take_copies(results, self.copies, progress)
+        self._take_jumps(results)
+
+    def fourth_decks(self):
+        return [deck for deck, _, _ in self.splits.values()]
+
+    def take_fourth(self, results):
+        self._take_copies(results, self.splits)
 
     # ---- rows ----------------------------------------------------------------
 
@@ -575,41 +735,74 @@ class PinCheck:
                                           extras=extras)
         return rows
 
+    def _point_rows(self):
+        if "point" in self.failures:
+            return self._failed_rows("point", self.fitted)
+        if self.core:
+            return self._tracked_rows()
+        if self.bias_error is not None:
+            return [ac_compare.row(self.corner, self.pin, self.state, "point", edge,
+                                   passes=False, note=f"bias points: {self.bias_error}",
+                                   **self.fitted)
+                    for edge in EDGES]
+        if self.fit is None:
+            raise AcCheckError(f"{self.pin.key}: no fit of the "
+                               f"{self.fitted['ramp_kind']} ramp")
+        ac_ff, ac_key = self._values("point", False)
+        repaired = (self._values("point", True)[0] if self.repair
+                    else np.full(len(ac_ff), np.nan))
+        return ac_compare.point_rows(self.pin, self.state, self.corner, self.percents,
+                                     self.curve, self.fit, ac_ff, repaired, ac_key,
+                                     self.notes, self.fitted)
+
+    def edge_window(self, edge, repaired):
+        """The Window of one edge on one card set, with its jumps' charge."""
+        direction = ac_window.EDGE_BRANCH[edge]
+        values = [self.window_values.get((repaired, direction, position), np.nan)
+                  for position in range(len(self.grid))]
+        charges = {(run.lower, run.upper): ac_window.segment_charge(
+                       edge, self.jump_charges[edge, run.lower].charge_c)
+                   for run in self.edge_runs[edge]}
+        return ac_window.window(self.grid, values, charges)
+
+    def _written(self, edge):
+        """Each slew's ramp figures, written value and first stage crossing."""
+        found = []
+        for entry in self.written[edge]:
+            ramp_ns = ac_diodes.ramp_length_ns(entry["slew_ns"], self.thresholds)
+            found.append(dict(entry, ramp_ns=ramp_ns,
+                              ramp_over_tau=ac_diodes.ramp_over_tau(self.pin, ramp_ns,
+                                                                    self.tau)))
+        return found
+
+    def _window_rows(self):
+        rows = []
+        for edge in EDGES:
+            failed = self.failures.get(f"window {edge}")
+            if failed:
+                rows += ac_compare.failed_window_rows(
+                    self.pin, self.state, self.corner, edge, self._written(edge),
+                    "; ".join(sorted(set(failed))), self.common)
+                continue
+            runs = self.edge_runs[edge]
+            settle = max((self.jump_charges[edge, run.lower].settle_v for run in runs),
+                         default=np.nan)
+            rows += ac_compare.window_rows(
+                self.pin, self.state, self.corner, edge, self.edge_window(edge, False),
+                self.edge_window(edge, True) if self.repair else None,
+                self._written(edge), self.common, ac_diodes.RAMP_TAU_LIMIT,
+                ac_compare.jump_text(runs, self.grid, self.low, self.high), settle)
+        return rows
+
     def rows(self):
         """Every comparison, once every deck of the pin and state is in."""
         rows = []
-        if "point" in self.kinds and "point" in self.failures:
-            rows += self._failed_rows("point", self.fitted)
-        elif "point" in self.kinds and self.core:
-            rows += self._tracked_rows()
-        elif "point" in self.kinds and self.bias_error is not None:
-            rows += [ac_compare.row(self.corner, self.pin, self.state, "point", edge,
-                                    passes=False, note=f"bias points: {self.bias_error}",
-                                    **self.fitted)
-                     for edge in EDGES]
-        elif "point" in self.kinds:
-            if self.fit is None:
-                raise AcCheckError(f"{self.pin.key}: no fit of the "
-                                   f"{self.fitted['ramp_kind']} ramp")
-            ac_ff, ac_key = self._values("point", False)
-            repaired = (self._values("point", True)[0] if self.repair
-                        else np.full(len(ac_ff), np.nan))
-            rows += ac_compare.point_rows(self.pin, self.state, self.corner,
-                                          self.percents, self.curve, self.fit, ac_ff,
-                                          repaired, ac_key, self.notes, self.fitted)
-        if "window" in self.kinds and "window" in self.failures:
-            rows += self._failed_rows("window", self.common)
-        elif "window" in self.kinds:
-            values, ac_key = self._values("window", False)
-            repaired = self._values("window", True)[0] if self.repair else None
-            rows += ac_compare.window_rows(self.pin, self.state, self.corner, self.grid,
-                                           values, repaired, ac_key, self.written,
-                                           self.common)
-        for row in rows:
-            if row["kind"] == "window":
-                row["continued_points"] = self.continued_points()
-        judged = ac_diodes.judge_ramp_length(rows, self.proof.ratio, self.proof.kind)
-        return ac_compare.check_rows(judged, self.pin)
+        if "point" in self.kinds:
+            points = self._point_rows()
+            rows += ac_diodes.judge_ramp_length(points, self.proof.ratio, self.proof.kind)
+        if "window" in self.kinds:
+            rows += self._window_rows()
+        return ac_compare.check_rows(rows, self.pin)
 
     def _failed_rows(self, kind, ramp_values):
         """A comparison that could not run fails, once for each edge."""
@@ -618,35 +811,10 @@ class PinCheck:
                                passes=False, note=note, **ramp_values) for edge in EDGES]
 
 
-# ---- .dc continuation --------------------------------------------------------
-
-def continuation_starts(pin, deck, result, grid):
-    """Node voltages of the .dc continuation at each window bias point."""
-    plot = rawfile.read_plot(result.raw(deck.outputs[0].raw))
-    sweep_v = plot.scale.real
-    swing = abs(float(sweep_v.max() - sweep_v.min()))
-    nodes = ac_reference.node_names(plot.variables[1:], pin.pin)
-    if not nodes:
-        raise AcCheckError(f"{deck.name}: the sweep holds no node voltage")
-    starts = []
-    for bias in grid:
-        index = int(np.argmin(np.abs(sweep_v - bias)))
-        if not abs(sweep_v[index] - bias) <= 1e-6 * swing:
-            raise AcCheckError(f"{deck.name}: no sweep point at {bias:.6g} V, the "
-                               f"nearest at {sweep_v[index]:.6g} V")
-        start = {name[2:-1]: float(plot[name].real[index]) for name in nodes}
-        bad = [node for node, volts in start.items() if not np.isfinite(volts)]
-        if bad:
-            raise AcCheckError(f"{deck.name}: v({bad[0]}) is not finite at "
-                               f"{bias:.6g} V")
-        starts.append(start)
-    return starts
-
-
 # ---- corner ------------------------------------------------------------------
 
 def sort_rows(frame):
-    """Rows by pin, state, kind, bias and edge (rise first)."""
+    """Rows by pin, state, kind, bias, edge (rise first) and slew."""
     rank = {edge: index for index, edge in enumerate(EDGES)}
     ranked = frame.assign(edge_rank=frame["edge"].map(rank))
     ranked = ranked.sort_values(SORT_KEY, kind="stable", na_position="last")
@@ -654,10 +822,10 @@ def sort_rows(frame):
 
 
 def run_checks(checks, workers=None):
-    """Both waves of decks of the pin checks on the deck pool."""
+    """Every wave of decks of the pin checks on the deck pool."""
     progress = runner.Progress("ac_check", sum(check.deck_total() for check in checks))
 
-    # first wave: ramps, .dc sweeps, window decks and their continuations
+    # first wave: ramps, .dc sweeps and all-node sweeps down
     first = [pair for check in checks for pair in check.first_decks()]
     results = runner.run_decks([deck for deck, _ in first], workers,
                                {deck.name: test for deck, test in first if test},
@@ -665,17 +833,23 @@ def run_checks(checks, workers=None):
     for check in checks:
         check.take_first(results, progress)
 
-    # second wave: a pad's point decks, continued window points, sweeps up
+    # second wave: a pad's point decks, all-node sweeps up
     second = [deck for check in checks for deck in check.second_decks()]
     results = runner.run_decks(second, workers, None, progress, stop_on_failure=False)
     for check in checks:
         check.take_second(results, progress)
 
-    # third wave: a core pin's one-point decks at its tracked points
+    # third wave: tracked points, the window's copies and jumps
     third = [deck for check in checks for deck in check.third_decks()]
     results = runner.run_decks(third, workers, None, progress, stop_on_failure=False)
     for check in checks:
-        check.take_third(results)
+        check.take_third(results, progress)
+
+    # fourth wave: each point of a copies deck that failed, alone
+    fourth = [deck for check in checks for deck in check.fourth_decks()]
+    results = runner.run_decks(fourth, workers, None, progress, stop_on_failure=False)
+    for check in checks:
+        check.take_fourth(results)
     progress.close()
 
 

@@ -17,6 +17,7 @@ WINDOW_PCT      = (10.0, 90.0)           # slew thresholds
 GRID_PCT        = 1.0                    # window integral step
 ENDS_TOLERANCE  = 1e-9                   # of the ramp, time at a ramp end
 RAMP_KINDS      = ("index", "reference")
+WINDOW_NOTE     = "% window on the sweep"  # every window row's note opens so
 EDGES           = ("rise", "fall")
 FEMTO           = 1e15
 
@@ -25,7 +26,8 @@ COLUMNS   = ("corner", "cell", "pin", "state", "kind", "edge", "bias_v",
              "ramp_ff", "error_ff", "error_pct", "limit_ff", "passes", "ramp_kind",
              "slew_ns", "ramp_ns", "diode_tau_ns", "ramp_over_tau", "doublings",
              "tracking_mv", "tracking_node", "stencil_gain", "stencil_net",
-             "continued_points", "ramp_hash", "ac_hash", "note")
+             "jump_ff", "jump_share_pct", "jumps", "settle_mv", "ramp_hash",
+             "ac_hash", "note")
 ROW_NEEDS = ("slew_ns", "ramp_ns", "ramp_hash")
 PAD_NEEDS = ("diode_tau_ns", "ramp_over_tau")
 PIN_KEY   = ["cell", "pin", "state"]
@@ -151,7 +153,7 @@ def ac_capacitance(plot, pin_name):
 def ac_values(pin, deck, result):
     """.ac capacitance (fF) at each bias point of a finished .ac deck."""
     return np.array([ac_capacitance(rawfile.read_plot(result.raw(output.raw)), pin.pin)
-                     for output in deck.outputs])
+                     for output in deck.outputs if output.analysis == "ac"])
 
 
 def window_grid(low, high, window_pct=WINDOW_PCT, step_pct=GRID_PCT):
@@ -160,25 +162,13 @@ def window_grid(low, high, window_pct=WINDOW_PCT, step_pct=GRID_PCT):
     return low + percents / 100.0 * (high - low)
 
 
-def window_capacitance(biases, values_ff):
-    """Trapezoidal integral of C over V, divided by the window's span."""
-    biases, values_ff = np.asarray(biases, float), np.asarray(values_ff, float)
-    if biases.size < 2 or biases.shape != values_ff.shape:
-        raise AcCheckError("window integral needs two or more bias points")
-    if not np.all(np.diff(biases) > 0):
-        raise AcCheckError("window bias points are not increasing")
-    if not np.all(np.isfinite(values_ff)):
-        raise AcCheckError("window .ac value is not finite")
-    return float(np.trapezoid(values_ff, biases) / (biases[-1] - biases[0]))
-
-
 # ---- comparisons -------------------------------------------------------------
 
 def row(corner, pin, state, kind, edge, **values):
     row = {column: np.nan for column in COLUMNS}
     row.update(corner=corner.name, cell=pin.cell, pin=pin.pin,
-               state=kit.state_label(state), kind=kind, edge=edge,
-               continued_points=0, note="")
+               state=kit.state_label(state), kind=kind, edge=edge, jumps="",
+               note="")
     row.update(values)
     return row
 
@@ -239,22 +229,79 @@ def point_rows(pin, state, corner, percents, curve, fit, ac_ff, repaired_ff, ac_
     return rows
 
 
-def window_rows(pin, state, corner, grid, values, repaired, ac_key, written,
-                common=None):
-    """Window integral of .ac C against the written value, per edge."""
-    ac_ff = window_capacitance(grid, values)
-    repaired_ff = np.nan if repaired is None else window_capacitance(grid, repaired)
+def jump_text(runs, grid, low, high):
+    """Where each run of jumps lies, and the node of its largest step."""
+    swing = high - low
+    parts = []
+    for run in runs:
+        largest = max(run.jumps, key=lambda jump: (jump.step_v / jump.supply_v,
+                                                   jump.node))
+        parts.append(f"{100 * (grid[run.lower] - low) / swing:.4g} to "
+                     f"{100 * (grid[run.upper] - low) / swing:.4g} % "
+                     f"({largest.node[2:-1]} {largest.step_v:.3g} V)")
+    return "; ".join(parts)
+
+
+def cause_note(pin, entry, passes, tau_limit):
+    """What the ramp of a missing window row measured about it, or nothing.
+
+    A pad ramp under tau_limit diode time constants, and a core pin's first
+    stage crossing 50 % only after the window closes, are read from the
+    ramp's own figures.
+    """
+    if passes:
+        return ""
+    ratio = entry.get("ramp_over_tau", np.nan)
+    if pin.domain == "pad" and ratio < tau_limit:
+        return (f"the ramp is {ratio:.6g} diode time constants long, under the "
+                f"{tau_limit:g} that the point comparisons need")
+    if entry.get("miller_note") == "t50 after window":
+        return (f"on this ramp the first stage crosses 50 % at {entry['t50_ns']:.6g} ns, "
+                f"after the window closes at {entry['close_ns']:.6g} ns")
+    return ""
+
+
+def window_rows(pin, state, corner, edge, window, repaired, written, common,
+                tau_limit, jump_note="", settle_v=np.nan):
+    """The window of one edge against its written value at every slew.
+
+    written holds, per slew, the ramp's slew_ns, ramp_ns and ramp_over_tau,
+    its written value written_ff and, where recorded, its first stage's
+    miller_note, t50_ns and close_ns.
+    """
+    where = window_place(edge)
+    repaired_ff = np.nan if repaired is None else repaired.ac_ff
+    share = 100.0 * window.jump_ff / abs(window.ac_ff) if window.ac_ff else np.nan
     rows = []
-    for edge in EDGES:
-        error, error_pct, limit, passes = judge(written[edge], ac_ff)
-        rows.append(row(corner, pin, state, "window", edge, ac_ff=ac_ff,
-                         ac_repaired_ff=repaired_ff,
-                         repair_shift_pct=_shift_pct(ac_ff, repaired_ff),
-                         ramp_ff=written[edge], error_ff=error, error_pct=error_pct,
-                         limit_ff=limit, passes=passes, ac_hash=ac_key[:16],
-                         note=f"{WINDOW_PCT[0]:g} to {WINDOW_PCT[1]:g} % window, "
-                              f"{grid.size} points", **(common or {})))
+    for entry in written:
+        ramp = {name: entry[name] for name in ("slew_ns", "ramp_ns", "ramp_over_tau")}
+        error, error_pct, limit, passes = judge(entry["written_ff"], window.ac_ff)
+        note = "; ".join(part for part in (where, cause_note(pin, entry, passes,
+                                                                tau_limit)) if part)
+        rows.append(row(corner, pin, state, "window", edge, **dict(common, **ramp),
+                        ac_ff=window.ac_ff, ac_repaired_ff=repaired_ff,
+                        repair_shift_pct=_shift_pct(window.ac_ff, repaired_ff),
+                        ramp_ff=entry["written_ff"], error_ff=error,
+                        error_pct=error_pct, limit_ff=limit, passes=passes,
+                        jump_ff=window.jump_ff, jump_share_pct=share, jumps=jump_note,
+                        settle_mv=1e3 * settle_v, note=note))
     return rows
+
+
+def failed_window_rows(pin, state, corner, edge, written, note, common):
+    """A window that could not be integrated fails at every slew of its edge."""
+    return [row(corner, pin, state, "window", edge,
+                **dict(common, **{name: entry[name] for name in
+                                  ("slew_ns", "ramp_ns", "ramp_over_tau")}),
+                ramp_ff=entry["written_ff"], passes=False,
+                note=f"{window_place(edge)}: {note}")
+            for entry in written]
+
+
+def window_place(edge):
+    """The window and the sweep it lies on, as every window note opens."""
+    direction = "up" if edge == "rise" else "down"
+    return f"{WINDOW_PCT[0]:g} to {WINDOW_PCT[1]:g} {WINDOW_NOTE} {direction}"
 
 
 # ---- worst per pin and state -------------------------------------------------
@@ -262,7 +309,8 @@ def window_rows(pin, state, corner, grid, values, repaired, ac_key, written,
 def fitted_ramp(group):
     """Kind, slew and ramp over tau of the points' ramp, else the window's."""
     rows = group[group["kind"] == "point"]
-    rows = group if rows.empty else rows
+    if rows.empty:
+        rows = group[group["slew_ns"] == group["slew_ns"].max()]
     ramps = rows[["ramp_kind", "slew_ns", "ramp_over_tau"]].drop_duplicates()
     if len(ramps) != 1:
         where = "/".join(str(v) for v in group[PIN_KEY].iloc[0])

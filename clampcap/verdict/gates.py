@@ -11,7 +11,7 @@ import pandas as pd
 
 from clampcap.liberty import reader
 from clampcap.method import command_line, kit, manifest, records
-from clampcap.proofs import ac_check, kit_median, path_check, yosys_map
+from clampcap.proofs import ac_check, ac_compare, kit_median, path_check, yosys_map
 from clampcap.verdict import pending
 
 CORE_CLASSES = ("core data", "core enable")
@@ -50,10 +50,11 @@ def _where(key_columns, key):
     return pin + ("" if state == "none" else f" ({state})") + (f" {rest}" if rest else "")
 
 
-def require_plan(frame, record, key_columns, keys, count=None):
+def require_plan(frame, record, key_columns, keys, count=None, counts=None):
     """Exactly the rows of the proof's plan; a missing, doubled or foreign row fails.
 
-    count(kind, rows) gives the rows a key holds where it is not one.
+    counts gives the rows of a key where the plan states them; elsewhere
+    count(kind, rows) gives them where a key holds more than one.
     """
     key_columns = list(key_columns)
     missing = [column for column in key_columns if column not in frame.columns]
@@ -72,13 +73,17 @@ def require_plan(frame, record, key_columns, keys, count=None):
     for key in planned:
         rows = frame.iloc[found.get(key, [])]
         kind = dict(zip(key_columns, key)).get("kind")
-        expected = count(kind, rows) if count and len(rows) else 1
+        if counts and key in counts:
+            expected, spread = counts[key], "slew_ns"
+        else:
+            expected = count(kind, rows) if count and len(rows) else 1
+            spread = "bias_pct"
         if len(rows) != expected:
             raise GateError(f"{_where(key_columns, key)}: {record} holds {len(rows)} "
                             f"row(s), the proof's plan {expected}")
-        if expected > 1 and rows["bias_pct"].nunique(dropna=True) != expected:
-            raise GateError(f"{_where(key_columns, key)}: {record} holds a bias "
-                            "point twice")
+        if expected > 1 and rows[spread].nunique(dropna=True) != expected:
+            what = "a slew" if spread == "slew_ns" else "a bias point"
+            raise GateError(f"{_where(key_columns, key)}: {record} holds {what} twice")
 
 
 def check_plans(selection, ac_rows, medians, kit_values, path_rows):
@@ -87,8 +92,9 @@ def check_plans(selection, ac_rows, medians, kit_values, path_rows):
               kit_median.MEDIAN_NAME: medians, path_check.CSV_NAME: path_rows}
     for module in (ac_check, kit_median, path_check):
         count = getattr(module, "planned_count", None)
-        for record, key_columns, keys in module.plan(selection):
-            require_plan(frames[record], record, key_columns, keys, count)
+        for record, key_columns, keys, *counts in module.plan(selection):
+            require_plan(frames[record], record, key_columns, keys, count,
+                         counts[0] if counts else None)
 
 
 # ---- causes named by the design review ---------------------------------------
@@ -113,6 +119,28 @@ def tracked_cause(figure):
     return f"{leaves} at too many mid-knots of an edge for its three points {review}"
 
 
+def window_cause(figure):
+    """Why a written value misses the window, from its ramp's own figures."""
+    causes = []
+    if "diode time constants long" in figure:
+        causes.append("a pad ramp under twenty diode time constants, which the pad's "
+                      "antenna diodes behind their series resistance do not follow "
+                      "(design review R26, R38)")
+    if "after the window closes" in figure:
+        causes.append("a ramp on which the first stage crosses 50 % only after the "
+                      "window closes (design review R18, R38)")
+    if "does not start" in figure:
+        causes.append("a jump deck that does not start in the .dc state before the "
+                      "jump (design review R38)")
+    if "does not settle" in figure:
+        causes.append("a jump deck that does not end in the .dc state after the jump "
+                      "(design review R38)")
+    if "did not converge" in figure:
+        causes.append("a window deck that did not converge; its log names the device "
+                      "(design review R38)")
+    return "; ".join(causes) or "cause not traced yet"
+
+
 def cause(gate, pin_class, figure=""):
     if gate == "kit_median" and pin_class.startswith("pad"):
         return "the plain netlist lacks the pad wiring (design review R3, R17)"
@@ -123,9 +151,8 @@ def cause(gate, pin_class, figure=""):
                      figure):
             return ("ngspice stops the reference ramp at timestep too small, so neither "
                     "edge has points; its log names the device (design review R1)")
-        if "still needed ngspice's fallback" in figure:
-            return ("a window point still needs ngspice's fallback when started from "
-                    "the .dc continuation (design review Q2)")
+    if gate == "ac_check" and ac_compare.WINDOW_NOTE in figure:
+        return window_cause(figure)
     if gate == "path_check":
         return ("the range's greatest value holds the Miller charge, which does not "
                 "delay the driver (design review R5, R18)")
@@ -147,7 +174,7 @@ def _note(row):
 def _place(row):
     edge = row.get("edge", "")
     if row["kind"] == "window":
-        return f"{edge} at the window{_state(row)}"
+        return f"{edge} at the window, {row['slew_ns']:.3g} ns{_state(row)}"
     # an edge that never reached its points has no bias
     if pd.isna(row["bias_pct"]):
         return f"{edge}{_state(row)}"
@@ -160,7 +187,17 @@ def _ac_row(ac):
     Where that comparison passes or has no note, the failing comparison
     furthest from .ac gives its note, with its own place.
     """
-    errors = pd.to_numeric(ac["error_ff"], errors="coerce").to_numpy()
+    for column in ("error_ff", "error_pct"):
+        text = ac[column].astype(str).str.strip()
+        garbled = pd.to_numeric(ac[column], errors="coerce").isna() & ~(
+            ac[column].isna() | text.isin(["", "nan", "NaN"]))
+        if garbled.any():
+            row = ac[garbled].iloc[0]
+            raise GateError(f"{row['cell']}/{row['pin']}: .ac check {column} is "
+                            f"{row[column]!r} on a {row['kind']} row, not a number")
+    ac = ac.assign(error_ff=pd.to_numeric(ac["error_ff"], errors="coerce"),
+                   error_pct=pd.to_numeric(ac["error_pct"], errors="coerce"))
+    errors = ac["error_ff"].to_numpy()
     each   = passes_column(ac["passes"]).to_numpy()
     passes = bool(each.all())
     if np.isfinite(errors).sum() == 0:

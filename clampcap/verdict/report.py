@@ -12,7 +12,8 @@ import numpy as np
 import pandas as pd
 
 from clampcap.method import command_line, kit, records
-from clampcap.proofs import ac_bias, ac_reference, yosys_map
+from clampcap.proofs import ac_bias, ac_reference, ac_window, yosys_map
+from clampcap.proofs.ac_compare import GRID_PCT, WINDOW_PCT
 from clampcap.verdict import gates
 
 RULE          = "-" * 78
@@ -22,6 +23,7 @@ FIGURE_WIDTH  = 60                       # gate figures, wrapped in their column
 CAUSE_WIDTH   = 64                       # design review's cause
 MISS_WIDTH    = 50                       # measured figure beside the cause
 NOTE_WIDTH    = 50                       # note of a tracked point or edge
+WINDOW_WIDTH  = 30                       # jumps and written values of a window
 SHIPPED_ROUND = 1e-5                     # relative, the records' six digits
 NO_STAGE      = "no stage"
 UNITS         = ("%", "fF", "ns", "ps")
@@ -368,6 +370,7 @@ AC_BLANK       = ("bias_pct", "gain", "ac_ff", "ac_repaired_ff", "ramp_over_tau"
 TRACKING       = ("tracking_mv", "tracking_node", "stencil_gain", "stencil_net")
 PIN_STATE      = ["cell", "pin", "state"]
 REFERENCE_RAMP = ["ramp_kind", "slew_ns", "doublings"]
+WINDOW_FIGURES = ("jump_ff", "jump_share_pct", "settle_mv")
 
 
 def _starts(last="and"):
@@ -458,14 +461,71 @@ def reference_body(ac):
                  wrap=dict(note=NOTE_WIDTH))
 
 
+def window_body(ac):
+    """Each pin-state's window on each edge, with its jumps and written values."""
+    rows = ac[ac["kind"] == "window"].copy()
+    if rows.empty:
+        return "no window comparison at this corner"
+    found = []
+    for (cell, pin, state, edge), group in rows.groupby(PIN_STATE + ["edge"],
+                                                        sort=False):
+        group = group.sort_values("slew_ns", kind="stable")
+        first = group.iloc[0]
+        ran = np.isfinite(first["ac_ff"])
+        if ran and not np.isfinite(first["jump_ff"]):
+            raise ReportError(f".ac check record: jump_ff is blank on the {edge} window "
+                              f"of {cell}/{pin} ({state}), which ran")
+        found.append(dict(
+            cell=cell, pin=pin, state=state, edge=edge,
+            window_ff=first["ac_ff"],
+            without_jump_ff=first["ac_ff"] - first["jump_ff"] if ran else np.nan,
+            jump_ff=first["jump_ff"], jump_pct=first["jump_share_pct"],
+            settle_mv=first["settle_mv"],
+            jumps="" if pd.isna(first["jumps"]) else str(first["jumps"]),
+            written_ff=" ".join(f"{value:.2f}" for value in group["ramp_ff"]),
+            worst_pct=(group["error_pct"].abs().max() if ran else np.nan),
+            misses=f"{int((~group['passes'].astype(bool)).sum())}/{len(group)}"))
+    frame = pd.DataFrame(found)
+    order = {edge: index for index, edge in enumerate(ac_reference.DIRECTIONS)}
+    frame = frame.assign(edge_order=frame["edge"].map(order)).sort_values(
+        PIN_STATE + ["edge_order"], kind="stable")
+    return table(frame, PIN_STATE + ["edge", "window_ff", "without_jump_ff", "jump_ff",
+                                     "jump_pct", "settle_mv", "jumps", "written_ff",
+                                     "worst_pct", "misses"],
+                 blank=("window_ff", "without_jump_ff", "jump_ff", "jump_pct",
+                        "settle_mv", "jumps", "worst_pct"),
+                 wrap=dict(jumps=WINDOW_WIDTH, written_ff=WINDOW_WIDTH))
+
+
+def window_sentence():
+    """The window rule: the branch of the edge, its jumps, every written value."""
+    fraction = f"{100 * ac_window.JUMP_FRACTION:g} %"
+    return (f"A window row compares one written value with the .ac capacitance "
+            f"integrated over the {WINDOW_PCT[0]:g} to {WINDOW_PCT[1]:g} % window on "
+            f"a {GRID_PCT:g} % grid along the .dc sweep of its edge's direction (up "
+            f"for rise, down for fall): a point of the window deck serves an edge where "
+            f"its own operating point holds the edge's sweep within ngspice's "
+            f"tolerance, and every other point is an .ac of a cell copy started from "
+            f"the sweep's node voltages. Where a node steps by more than {fraction} of "
+            f"its supply between neighbouring points (a jump, a latch changing "
+            f"state), the trapezoid over the jump is replaced by the pin charge of a "
+            f"transient on the repaired cards: the pin runs from the point before the "
+            f"jump, at the reference ramp's pace, to the rail its edge ends at and "
+            f"back to the first point where both sweeps hold the same state, and the "
+            f"pin's .dc current is taken off. Its charge is added to the window of "
+            f"both card sets. Every written value of the pin-state is compared: rise "
+            f"and fall at every slew of the range.")
+
+
 def ac_section(ac):
     limit_mv = 1e3 * ac_reference.TRACK_LIMIT_V
+    settle_mv = 1e3 * ac_window.SETTLE_LIMIT_V
     return section(4, ".ac admittance check",
         "The .ac check compares the .ac capacitance at 1 MHz with the ramp at three "
-        "bias points of each edge and over the window; the limit is the "
-        "specification's 5 % or 10 fF. A point compares the fitted dQ/dV of a ramp at "
-        "its bias; a window row compares the written value at the slowest index slew. "
-        + moved_sentence() + " " + tracked_sentence(),
+        "bias points of each edge and with every written value over the window; the "
+        "limit is the specification's 5 % or 10 fF. A point compares the fitted dQ/dV "
+        "of a ramp at its bias. " + window_sentence() + " " + moved_sentence() + " "
+        + tracked_sentence(),
         paragraph(
             "The table below gives each comparison. ac_ff runs the kit's own diode "
             "cards; ac_repaired_ff runs the same deck with the antenna repair, so the "
@@ -474,16 +534,14 @@ def ac_section(ac):
             "sweep, on a core pin the sweep of the edge's own direction; bias_pct gives "
             "where each point stands. ramp_kind names the ramp of each row, slew_ns its "
             "slew and ramp_over_tau its length over the largest diode time constant at "
-            "the corner's temperature: index is the slowest slew of the kit's index; "
-            "reference is a slower ramp whose figures are never written, on a pad the "
-            "one that the points fit where the index ramp is under twenty time "
-            "constants, the index slew doubled until it is not, and on a core pin the "
-            "reference ramp above. continued counts a window's .ac points, over the kit "
-            "and the repaired deck, that started from the .dc continuation at their "
-            "bias: those in the first stage's band, or all 81 of a deck that needed "
-            "ngspice's fallback. A figure is blank where it does not apply: bias_pct "
-            "and gain on window rows, which integrate over the window; gain on the "
-            "point rows of a pin with no first stage (the pad of "
+            "the corner's temperature: index is a slew of the kit's index, on a window "
+            "row the slew of its written value; reference is a slower ramp whose "
+            "figures are never written, on a pad the one that the points fit where the "
+            "index ramp is under twenty time constants, the index slew doubled until it "
+            "is not, and on a core pin the reference ramp above. A figure is blank "
+            "where it does not apply: bias_pct and gain on window rows, which "
+            "integrate over the window; gain on the point rows of a pin with no first "
+            "stage (the pad of "
             f"{cell_list(pad_stages()[1])}), where every mid-knot position is allowed; "
             "ramp_over_tau on core pins, which hold no diode; ac_repaired_ff where the "
             "repaired deck was not run; and bias_pct to error_pct on a row whose decks "
@@ -492,7 +550,18 @@ def ac_section(ac):
         + "\n\n" + table(ac, ["cell", "pin", "state", "kind", "edge", "bias_pct", "gain",
                               "ac_ff", "ac_repaired_ff", "ramp_kind", "slew_ns",
                               "ramp_over_tau", "ramp_ff", "error_ff", "error_pct",
-                              "continued", "passes"], blank=AC_BLANK)
+                              "passes"], blank=AC_BLANK)
+        + "\n\n" + paragraph(
+            "The table below gives each pin-state's window on each edge, on the kit's "
+            "own cards: window_ff with the charge of its jumps, without_jump_ff the "
+            "trapezoid alone, jump_ff their difference and jump_pct its share of the "
+            "window; jumps gives each run of jumps (from the point before it to the "
+            "point where both sweeps agree again) and the node of its largest step; "
+            "settle_mv the largest offset of any node from its .dc value at the end of "
+            f"a jump's transient, whose limit is {settle_mv:g} mV. written_ff lists "
+            "the written values of the edge from the fastest slew to the slowest, "
+            "worst_pct the largest error among them and misses how many miss.")
+        + "\n\n" + window_body(ac)
         + "\n\n" + paragraph(
             "The table below gives each core pin-state's reference ramp (ramp_kind, "
             "slew_ns and doublings, which stand with the pin-state on its first line) "
@@ -620,12 +689,11 @@ def build_report(corner_name, record_dir=None, proof_dir=None):
                       ["bias_pct", "gain", "ac_ff", "ac_repaired_ff", "ramp_ff",
                        "error_ff", "error_pct", "slew_ns", "diode_tau_ns",
                        "ramp_over_tau", "doublings", "tracking_mv", "stencil_gain",
-                       "continued_points"],
+                       "jump_ff", "jump_share_pct", "settle_mv"],
                       ".ac check record",
                       blank=AC_BLANK + ("diode_tau_ns", "doublings", "tracking_mv",
-                                        "stencil_gain")))
+                                        "stencil_gain") + WINDOW_FIGURES))
     ac      = tracking_figures(ac)
-    ac["continued"] = ac["continued_points"].astype(int)
     medians = numbers(_read(proofs / "kit_median.csv", "kit median record"),
                       ["values", "cells", "median_abs_error_pct", "median_error_pct",
                        "limit_pct"], "kit median record")
