@@ -1447,3 +1447,93 @@ The table below lists what this change leaves unbuilt.
        and the one-below-one-above rule could not be met on a pad. Pending row
        plan:ac_check:pad_stencil
 
+
+
+13. The window along the branch
+===============================
+
+The table below gives the finding R38 of the design review (section 6) and how
+the project takes it. The rule is the architecture's section 7, the paragraph
+on the window comparison: the .ac capacitance integrated over the 10 to 90 %
+window on a 1 % grid along the all-node .dc sweep of each edge's direction,
+the charge of each jump of that sweep measured by a transient and added, and
+every written value of the pin-state compared. Figures are from ``make
+library`` at each of the six shipped corners on this change (report section
+4, the window table), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - finding
+     - fix in the project
+     - covered by
+   * - R38
+     - the .ac window along the .dc branch leaves out the charge of a latch's
+       jump (38.81 fF on c2p of sg13g2_IOPadOut4mA at typ_1p2V_3p3V_25C
+       against 43.36 fF from every ramp of 20 to 10240 ns), and only the
+       written value at the slowest slew was compared
+     - ac_window and the window path of ac_check. Every pin, pads included,
+       gets all-node sweeps down and up. A window deck a card set writes each
+       point's own operating point, and a point serves an edge where every
+       node lies within ngspice's tolerance of the edge's sweep
+       (ac_window.on_branch); every other point is one copy of the cell in a
+       copies deck started from the sweep by .nodeset (decks.copies_deck, up
+       to five copies), one copy for both edges where the sweeps agree. A jump
+       is a node stepping by more than half its supply between neighbouring
+       1 % points; the run of jumps, from the point before it to the first
+       point where the sweeps up and down agree within 50 mV, is measured by
+       a transient on the repaired cards (decks.jump_deck) and its charge,
+       less the pin's .dc current, replaces the trapezoid over the run. A
+       transient at fixed bias was measured first and does not serve: with
+       the pin held at 55 % of the swing, one step past the sweep's jump, the
+       latch of c2p of sg13g2_IOPadOut4mA at typ_1p2V_3p3V_25C had not
+       flipped after 10 ms, because one latch node is held by leakage alone.
+       The pin therefore runs from the point before the jump, at the
+       reference ramp's pace, to the rail its edge ends at and back, then
+       holds for one reference ramp; the pin charge between two .dc states
+       does not depend on the path (at slow_1p35V_3p0V_125C the same jump
+       at the pace of the 2.5 ns ramp gives a window 0.02 fF off, a probe
+       outside the product). Results: c2p of sg13g2_IOPadOut4mA at
+       typ_1p2V_3p3V_25C gives 43.36 fF rising (38.84 fF without the jump,
+       jump 4.52 fF, 10.4 %) and 43.38 fF falling, against the study's 43.36
+       fF; nothing was tuned to it. Jumps stand on 179 of the 252 pin-state
+       edges of the six corners, their share -0.37 to 11.2 % of the window,
+       the largest node offset at a transient's end 39 mV. The rising and
+       falling windows of one pin-state, two paths between the same .dc
+       states, differ by at most 1.02 fF (c2p of sg13g2_IOPadOut4mA at
+       slow_1p35V_3p0V_125C, 41.66 and 42.68 fF)
+     - test_ac_window (jumps just above and below half the supply; runs and
+       where they close; the path; the charge with the .dc current taken
+       off; the window with runs; a small latch's jump charge in ngspice
+       against a slow ramp's charge step); test_decks (copies and jump
+       decks); .ac record of each corner
+   * - R38
+     - every written value compared
+     - a window row for each edge at every slew of the range
+       (ac_check.written_values refuses a missing range end, a slew that the
+       index does not give and a stale record); each miss names what its
+       ramp measured: a pad ramp under twenty diode time constants, or a core
+       ramp on which the first stage crosses 50 % after the window closes
+       (the records' miller_note). Of the 1260 window rows of the six
+       corners 1195 ran and 268 of them miss: every pad row at the two
+       fastest slews (0.73 and 1.7 time constants at typ_1p2V_3p3V_25C) and
+       34 of 84 at the third; 62 of 155 core rows at the fastest slew and 4
+       at the second; none at the slowest. c2p of sg13g2_IOPadOut4mA at
+       fast_1p65V_3p6V_m40C writes 37.18 fF at the 0.02 ns range end
+       against a 46.42 fF window (-9.24 fF, -19.9 %, inside the 10 fF
+       floor). The 65 rows that did not run: the rising window of c2p_en of
+       the three enabled cells with c2p low at typ_1p5V_3p3V_25C and both
+       fast corners and with c2p high at fast_1p32V_3p6V_m40C, whose jump
+       transient ends 67 to 290 mV off the sweep on the NAND2 or NOR2 stack
+       node held only by leakage (row R37); and the falling window of c2p of
+       sg13g2_IOPadOut30mA at fast_1p65V_3p6V_m40C, whose jump transient
+       stops at timestep too small (row R1). Every pin of the six corners
+       now misses the .ac gate and stands on signoff/pending with its worst
+       figure and cause
+     - test_ac_check (a missing range end, a value 5 % and 10 fF past the
+       limit and just inside, written values in both orders, the CI
+       sample's windows on both edges); test_gates (the plan's slew rows, a
+       garbled window row, the window causes); test_report (the window
+       table); signoff/pending

@@ -120,14 +120,36 @@ under 0.5. The edge takes the candidates nearest 12.5, 47.5 and 82.5 %, with at
 least one below and one above the first stage's band, and compares each with a
 one-point .ac deck started from the same branch; an edge without such points
 misses, its note naming the node of the largest departure. The reference ramp
-is never written; each row names its ramp. The window takes each .ac point
-from ngspice's own operating point search, except where that search is not to
-be trusted. On a pin with a first stage, every point in its band (gain of 0.5
-or more on the .dc sweep), and every point of a deck that needed ngspice's
-transient fallback, starts from the .dc continuation of the pin's sweep
-through .nodeset lines, one deck a point. A point that still needs the
-fallback fails its window, and so does a window deck of the pad of
-sg13g2_IOPadTriOut16mA, which has no first stage, that needs it.
+is never written; each row names its ramp.
+
+The window comparison integrates the .ac capacitance over the 10 to 90 %
+window on a 1 % grid along the all-node .dc sweep of each edge's own
+direction, on every pin, pads included. One deck a card set runs the 81
+points from ngspice's own operating point search and writes each point's
+operating point; a point serves an edge where every node of it lies within
+ngspice's tolerance (reltol 1e-4 of the voltage and 1 uV) of the edge's sweep.
+Every other point starts from the sweep, as one copy of the cell in a copies
+deck (up to five copies a deck, each with its own pin source, instance, loads
+and .nodeset lines; the supplies and held pins are shared ideal sources), one
+copy for both edges where the two sweeps agree. Five copies a deck cost least:
+0.17 s of ngspice a point, against 0.21, 0.26 and 0.33 s at 10, 17 and 1
+copies, on c2p of sg13g2_IOPadInOut30mA with c2p_en high at typ_1p2V_3p3V_25C
+(a probe run outside the product). A copies deck that does not converge is run
+again one copy a deck; a copy that still fails fails its window. Where a node
+of the sweep steps by more than half its supply between neighbouring points (a
+jump: a latch changing state), the .ac integral misses the jump's charge. The
+run of jumps, from the point before it to the first point where the sweeps up
+and down agree again within 50 mV, is then measured by a transient on the
+repaired cards: the pin leaves the .dc state before the jump at the reference
+ramp's pace, runs to the rail its edge ends at and back to the run's last
+point, and holds there for one reference ramp. A pin held at fixed bias past
+the jump does not flip in 10 ms on c2p of sg13g2_IOPadOut4mA, since a latch
+node is held by leakage alone; the pin charge between two .dc states does not
+depend on the path. The charge, less the pin's .dc current, replaces the
+trapezoid over the run; the run fails where the transient does not start, or
+does not end, within 50 mV of the sweep's state. Each written value of the
+pin-state, rise and fall at every slew of its range, is compared with the
+window of its edge.
 
 ## 2. Tools
 
@@ -295,8 +317,8 @@ gates) holds that target and those before it old; the next reader then stops
 on any record of theirs that does not match. The written library's cells are derived by the writer from the
 gates record, never from a list that can be edited. The gates require exactly
 the rows that each proof plans for the selected pins (one .ac window
-comparison an edge and three bias points an edge, or one row an edge for a
-comparison that did not run; seven kit comparisons a pin; four path rows a
+comparison an edge at every slew of the range, and three bias points an edge
+or one row an edge for a point comparison that did not run; seven kit comparisons a pin; four path rows a
 core pin-state), so a missing, doubled or foreign row fails, naming the pin.
 
 ## 5. Libraries and gates
@@ -351,7 +373,7 @@ committed. Its sections are listed in the table below.
 | 1       | the answer: the written cells, and per pin its written capacitance beside the shipped value with the error, whether its cell is written, and each gate it misses with the design review's cause |
 | 2       | the window capacitance of every ramp, with its static and Miller parts and why a ramp has no split |
 | 3       | the written values: means, ranges and capacitance per pin |
-| 4       | the .ac admittance check at three bias points and over the window, with the first stage's gain, the repair shift, each row's ramp and the window points that started from the .dc continuation; a second table gives each core pin-state's reference ramp and the points of each edge with their tracking margin |
+| 4       | the .ac admittance check at three bias points and over the window against every written value, with the first stage's gain, the repair shift and each row's ramp; a second table gives each pin-state's window on each edge with and without its jump charge, the jumps, their settling and every written value; a third gives each core pin-state's reference ramp and the points of each edge with their tracking margin |
 | 5       | the kit median: each written value against the shipped one, and the median per pin class |
 | 6       | the path check in OpenSTA's min and max analysis, with the driver's own error on an ideal load |
 | 7       | each gate per pin, and the written cells |
