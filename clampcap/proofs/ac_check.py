@@ -361,22 +361,14 @@ class PinCheck:
 
     def _take_sweeps(self, results, progress):
         """Each sweep down's branch, and the sweep up that starts from it."""
-        notes = []
-        for repaired, sweep_deck in self.sweeps.items():
-            failed = self._failure(results, sweep_deck)
-            if failed is not None:
-                notes.append(failed)
-                continue
-            down = ac_reference.read_branch(
-                results[sweep_deck.name].raw(sweep_deck.outputs[0].raw), self.pin.pin,
-                "down", self.low, self.high, sweep_deck.name)
-            self.branches["down", repaired] = down
-            self.ups[repaired] = decks.sweep_deck(self.pin, self.state, self.corner,
-                                                  repaired=repaired, direction="up",
-                                                  start=down.low_rail())
+        notes = self._read_branches(results, self.sweeps, "down")
         if not notes:
+            self.ups = {repaired: decks.sweep_deck(
+                            self.pin, self.state, self.corner, repaired=repaired,
+                            direction="up",
+                            start=self.branches["down", repaired].low_rail())
+                        for repaired in self.sweeps}
             return
-        self.ups = {}
         if "window" in self.kinds:
             self._window_failure("; ".join(notes))
         if self.core and "point" in self.kinds:
@@ -384,6 +376,19 @@ class PinCheck:
             self._skip_tracked("a sweep down did not converge", progress)
         else:
             self._skip_ups("a sweep down did not converge", progress)
+
+    def _read_branches(self, results, sweeps, direction):
+        """The Branch of each finished sweep; the notes of those that failed."""
+        notes = []
+        for repaired, deck in sweeps.items():
+            note = self._failure(results, deck)
+            if note is not None:
+                notes.append(note)
+                continue
+            self.branches[direction, repaired] = ac_reference.read_branch(
+                results[deck.name].raw(deck.outputs[0].raw), self.pin.pin, direction,
+                self.low, self.high, deck.name)
+        return notes
 
     def _skip_ups(self, reason, progress):
         where = (self.pin, self.state, self.corner)
@@ -505,15 +510,7 @@ class PinCheck:
     def take_second(self, results, progress):
         for repaired, deck in zip(self._repairs(), self.points):
             self._store(results, deck, "point", repaired)
-        notes = []
-        for repaired, deck in self.ups.items():
-            note = self._failure(results, deck)
-            if note is not None:
-                notes.append(note)
-                continue
-            self.branches["up", repaired] = ac_reference.read_branch(
-                results[deck.name].raw(deck.outputs[0].raw), self.pin.pin, "up",
-                self.low, self.high, deck.name)
+        notes = self._read_branches(results, self.ups, "up")
         if notes and "window" in self.kinds:
             self._window_failure("; ".join(notes))
         if self.ups and self.core and "point" in self.kinds:

@@ -119,25 +119,27 @@ def tracked_cause(figure):
     return f"{leaves} at too many mid-knots of an edge for its three points {review}"
 
 
+WINDOW_CAUSES = (
+    ("diode time constants long",
+     "a pad ramp under twenty diode time constants, which the pad's antenna diodes "
+     "behind their series resistance do not follow (design review R26, R38)"),
+    ("after the window closes",
+     "a ramp on which the first stage crosses 50 % only after the window closes "
+     "(design review R18, R38)"),
+    ("does not start",
+     "a jump deck that does not start in the .dc state before the jump (design "
+     "review R38)"),
+    ("does not settle",
+     "a jump deck that does not end in the .dc state after the jump (design review "
+     "R38)"),
+    ("did not converge",
+     "a window deck that did not converge; its log names the device (design review "
+     "R38)"))
+
+
 def window_cause(figure):
     """Why a written value misses the window, from its ramp's own figures."""
-    causes = []
-    if "diode time constants long" in figure:
-        causes.append("a pad ramp under twenty diode time constants, which the pad's "
-                      "antenna diodes behind their series resistance do not follow "
-                      "(design review R26, R38)")
-    if "after the window closes" in figure:
-        causes.append("a ramp on which the first stage crosses 50 % only after the "
-                      "window closes (design review R18, R38)")
-    if "does not start" in figure:
-        causes.append("a jump deck that does not start in the .dc state before the "
-                      "jump (design review R38)")
-    if "does not settle" in figure:
-        causes.append("a jump deck that does not end in the .dc state after the jump "
-                      "(design review R38)")
-    if "did not converge" in figure:
-        causes.append("a window deck that did not converge; its log names the device "
-                      "(design review R38)")
+    causes = [cause for marker, cause in WINDOW_CAUSES if marker in figure]
     return "; ".join(causes) or "cause not traced yet"
 
 
