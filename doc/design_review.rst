@@ -1537,3 +1537,28 @@ library`` at each of the six shipped corners on this change (report section
        sample's windows on both edges); test_gates (the plan's slew rows, a
        garbled window row, the window causes); test_report (the window
        table); signoff/pending
+
+The table below gives a fault that a clean-clone run found outside the proof.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - finding
+     - fix in the project
+     - covered by
+   * - S2
+     - test_sigint_during_characterisation (Ctrl-C to the process group)
+       failed in a clean-clone .ci/run of 795b32e held to 2 cores: three
+       unfinished run folders removed where two runs were live. SIGINT
+       reaches ngspice before the pool's handler; the worker whose ngspice
+       ended took the next deck and made its run folder before the pool
+       stopped. Held to one core, 1 of 12 runs of the test failed at
+       795b32e (a probe outside the product)
+     - an ngspice ended by SIGINT stops the pool (runner.execute), and a
+       stopped pool makes no run folder (LiveRuns.add, before the folder is
+       made); 0 of 16 runs failed held to one core
+     - test_interrupt: test_sigint_during_characterisation; test_runner:
+       test_ngspice_ended_by_sigint_stops_the_pool,
+       test_stopped_run_stores_no_entry

@@ -751,14 +751,38 @@ def test_stopped_runs_start_no_process_and_lose_their_folders(tmp_path):
 
 
 def test_stopped_run_stores_no_entry(tmp_path):
+    # a pool stopped before the deck's turn makes no run folder for it
     cache = tmp_path / "cache"
     live = runner.LiveRuns()
     live.stop()
     deck = diode_deck(repaired=True)
-    with pytest.raises(runner.RunError, match="interrupted before ngspice started"):
+    runs_before = set(runner.RUN_DIR.glob(f"{deck.name}.*")) if runner.RUN_DIR.exists() \
+        else set()
+    with pytest.raises(runner.RunError, match="interrupted before its run folder was "
+                                              "made"):
         runner.run(deck, cache_dir=cache, live=live)
-    assert live.remove_unfinished() == 1
+    assert live.remove_unfinished() == 0
+    assert set(runner.RUN_DIR.glob(f"{deck.name}.*")) == runs_before
     assert entries(cache) == []
+
+
+def test_ngspice_ended_by_sigint_stops_the_pool(tmp_path):
+    # Ctrl-C reaches ngspice before the pool's handler: no deck starts after it
+    live = runner.LiveRuns()
+    deck = diode_deck(repaired=True)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    stand_in = tmp_path / "bin"
+    stand_in.mkdir()
+    (stand_in / "ngspice").write_text("#!/bin/sh\nkill -INT $$\n")
+    (stand_in / "ngspice").chmod(0o755)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("PATH", f"{stand_in}:{os.environ['PATH']}")
+        with pytest.raises(runner.RunError, match="ngspice ended by SIGINT"):
+            runner.execute(deck, folder, [], live)
+    assert live.stopped
+    with pytest.raises(runner.RunError, match="interrupted before its run folder"):
+        live.add(tmp_path / "next", deck.name)
 
 
 def test_run_stopped_after_ngspice_stores_no_entry(tmp_path):

@@ -283,8 +283,11 @@ class LiveRuns:
         self.stopped = False
         self.folders = {}                    # run folder: process or None
 
-    def add(self, folder):
+    def add(self, folder, deck_name=None):
+        """Note a run folder before it is made; none once the pool has stopped."""
         with self.lock:
+            if self.stopped:
+                raise RunError(deck_name, "interrupted before its run folder was made")
             self.folders[folder] = None
 
     def start(self, deck, folder, command, **options):
@@ -339,8 +342,10 @@ def _number():
         return _counter[0]
 
 
-def _run_folder(name):
+def _run_folder(name, live):
+    """A fresh run folder, noted as live first so that a stop counts it."""
     folder = RUN_DIR / f"{name}.{os.getpid()}.{_number()}"
+    live.add(folder, name)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -376,8 +381,10 @@ def execute(deck, folder, files=None, live=None):
         raise
     seconds = time.monotonic() - start
     log_path.write_text(stdout + stderr)
-    # a terminal's Ctrl-C reaches ngspice too, which ends at once
+    # A terminal's Ctrl-C reaches ngspice too, which ends at once, maybe before
+    # the pool's own handler runs; no deck may start after it.
     if process.returncode == -signal.SIGINT:
+        live.stop()
         raise RunError(deck.name, "ngspice ended by SIGINT", log_path, interrupted=True)
     if process.returncode != 0:
         raise RunError(deck.name, f"exit code {process.returncode}", log_path)
@@ -534,8 +541,7 @@ def run(deck, check=None, force=False, cache_dir=None, live=None):
         print(f"runner: cache entry {entry} of deck {deck.name}: {fault}; moved to "
               f"{target}, running the deck again", file=sys.stderr)
 
-    folder = _run_folder(deck.name)
-    live.add(folder)
+    folder = _run_folder(deck.name, live)
     try:
         points, seconds = execute(deck, folder, [path for _, path in files], live)
         if check is not None:
