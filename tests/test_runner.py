@@ -774,7 +774,11 @@ def test_ngspice_ended_by_sigint_stops_the_pool(tmp_path):
     folder.mkdir()
     stand_in = tmp_path / "bin"
     stand_in.mkdir()
-    (stand_in / "ngspice").write_text("#!/bin/sh\nkill -INT $$\n")
+    # a shell started with SIGINT ignored cannot take it back, so Python
+    (stand_in / "ngspice").write_text(
+        f"#!{sys.executable}\nimport os, signal\n"
+        "signal.signal(signal.SIGINT, signal.SIG_DFL)\n"
+        "os.kill(os.getpid(), signal.SIGINT)\n")
     (stand_in / "ngspice").chmod(0o755)
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("PATH", f"{stand_in}:{os.environ['PATH']}")
