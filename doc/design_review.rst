@@ -1485,7 +1485,18 @@ library`` at each of the six shipped corners on this change (report section
        1 % points; the run of jumps, from the point before it to the first
        point where the sweeps up and down agree within 50 mV, is measured by
        a transient on the repaired cards (decks.jump_deck) and its charge,
-       less the pin's .dc current, replaces the trapezoid over the run. A
+       less the pin's .dc current, replaces the trapezoid over the run. The
+       points next to a jump lie where the .ac capacitance diverges at a
+       latch's fold (178 fF above the rising sweep's at 48 % on the falling
+       sweep of c2p of sg13g2_IOPadOut4mA at slow_1p35V_3p0V_125C, at 1 kHz
+       as at 1 MHz) or spikes at a steep stage (214 fF at the 18 % point of
+       the sg13g2_IOPadIn pad at typ_1p2V_3p3V_25C, where a 0.1 % grid
+       integrates 18 to 19 % to 4.00 fC against the 1 % trapezoid's 5.32
+       fC), so a run is one point wider than its jumps on either side
+       (ac_window.FOLD_POINTS). With runs of the jumps alone the rising and
+       falling windows of the first pin-state differed by 1.02 fF, with one
+       point early on the opening side by 0.07 fF (probes outside the
+       product). A
        transient at fixed bias was measured first and does not serve: with
        the pin held at 55 % of the swing, one step past the sweep's jump, the
        latch of c2p of sg13g2_IOPadOut4mA at typ_1p2V_3p3V_25C had not
@@ -1496,14 +1507,14 @@ library`` at each of the six shipped corners on this change (report section
        does not depend on the path (at slow_1p35V_3p0V_125C the same jump
        at the pace of the 2.5 ns ramp gives a window 0.02 fF off, a probe
        outside the product). Results: c2p of sg13g2_IOPadOut4mA at
-       typ_1p2V_3p3V_25C gives 43.36 fF rising (38.84 fF without the jump,
-       jump 4.52 fF, 10.4 %) and 43.38 fF falling, against the study's 43.36
-       fF; nothing was tuned to it. Jumps stand on 179 of the 252 pin-state
-       edges of the six corners, their share -0.37 to 11.2 % of the window,
-       the largest node offset at a transient's end 39 mV. The rising and
-       falling windows of one pin-state, two paths between the same .dc
-       states, differ by at most 1.02 fF (c2p of sg13g2_IOPadOut4mA at
-       slow_1p35V_3p0V_125C, 41.66 and 42.68 fF)
+       typ_1p2V_3p3V_25C gives 43.32 fF rising (38.84 fF without the jump,
+       jump 4.48 fF, 10.3 %) and 43.39 fF falling, against the study's 43.36
+       fF; nothing was tuned to it. Runs of jumps stand on 177 of the 252
+       pin-state edges of the six corners, their share -0.51 to 11.0 % of
+       the window, the largest node offset at a transient's end 35 mV. The
+       rising and falling windows of one pin-state, two paths between the
+       same .dc states, differ by at most 0.09 fF (0.32 %) on a core pin and
+       0.02 fF on a pad
      - test_ac_window (jumps just above and below half the supply; runs and
        where they close; the path; the charge with the .dc current taken
        off; the window with runs; a small latch's jump charge in ngspice
@@ -1517,21 +1528,19 @@ library`` at each of the six shipped corners on this change (report section
        ramp measured: a pad ramp under twenty diode time constants, or a core
        ramp on which the first stage crosses 50 % after the window closes
        (the records' miller_note). Of the 1260 window rows of the six
-       corners 1195 ran and 268 of them miss: every pad row at the two
+       corners 1185 ran and 263 of them miss: every pad row at the two
        fastest slews (0.73 and 1.7 time constants at typ_1p2V_3p3V_25C) and
-       34 of 84 at the third; 62 of 155 core rows at the fastest slew and 4
+       29 of 84 at the third; 62 of 153 core rows at the fastest slew and 4
        at the second; none at the slowest. c2p of sg13g2_IOPadOut4mA at
        fast_1p65V_3p6V_m40C writes 37.18 fF at the 0.02 ns range end
-       against a 46.42 fF window (-9.24 fF, -19.9 %, inside the 10 fF
-       floor). The 65 rows that did not run: the rising window of c2p_en of
-       the three enabled cells with c2p low at typ_1p5V_3p3V_25C and both
-       fast corners and with c2p high at fast_1p32V_3p6V_m40C, whose jump
-       transient ends 67 to 290 mV off the sweep on the NAND2 or NOR2 stack
-       node held only by leakage (row R37); and the falling window of c2p of
-       sg13g2_IOPadOut30mA at fast_1p65V_3p6V_m40C, whose jump transient
-       stops at timestep too small (row R1). Every pin of the six corners
-       now misses the .ac gate and stands on signoff/pending with its worst
-       figure and cause
+       against a 46.45 fF window (-9.27 fF, -20.0 %, inside the 10 fF
+       floor). The 75 rows that did not run are those of c2p_en of the three
+       enabled cells on the rising window with c2p low at typ_1p5V_3p3V_25C
+       and both fast corners, and on the falling window with c2p high at both
+       fast corners, whose jump transients end 61 to 282 mV off the sweep on
+       the NAND2 or NOR2 stack node held only by leakage (row R37). Every pin of the six
+       corners now misses the .ac gate and stands on signoff/pending with
+       its worst figure and cause
      - test_ac_check (a missing range end, a value 5 % and 10 fF past the
        limit and just inside, written values in both orders, the CI
        sample's windows on both edges); test_gates (the plan's slew rows, a

@@ -1469,12 +1469,15 @@ def test_sample_window_of_c2p(sample):
 def test_sample_repair_shift_on_the_pad(sample):
     rows = sample[sample["cell"] == "sg13g2_IOPadIn"]
     # recorded run, report section 4: .ac on the kit's and the repaired cards
-    recorded = [("point", 12.5, 2, 112.46, 112.38), ("point", 47.5, 2, 105.85, 105.66),
-                ("point", 82.5, 2, 114.60, 114.12), ("window", math.nan, 10, 110.39,
-                                                     110.14)]
-    for kind, bias_pct, count, ac_ff, repaired_ff in recorded:
+    recorded = [("point", 12.5, None, 2, 112.46, 112.38),
+                ("point", 47.5, None, 2, 105.85, 105.66),
+                ("point", 82.5, None, 2, 114.60, 114.12),
+                ("window", math.nan, "rise", 5, 109.87, 109.63),
+                ("window", math.nan, "fall", 5, 109.88, 109.63)]
+    for kind, bias_pct, edge, count, ac_ff, repaired_ff in recorded:
         at = rows["bias_pct"].isna() if math.isnan(bias_pct) else rows["bias_pct"] == bias_pct
-        picked = rows[(rows["kind"] == kind) & at]
+        on_edge = rows["edge"] == edge if edge else True
+        picked = rows[(rows["kind"] == kind) & at & on_edge]
         assert len(picked) == count, (kind, bias_pct)
         assert picked["ac_ff"].to_numpy() == pytest.approx([ac_ff] * count,
                                                            abs=PRINTED_FF)
@@ -1864,7 +1867,7 @@ def test_jump_deck_off_its_dc_state_fails_its_edge(sample, monkeypatch, field, o
         assert_sample_window(rows, sample, "rise")
         return
     assert len(rise) == 5 and not any(row["passes"] for row in rise)
-    deck = "acjump_sg13g2_IOPadOut4mA_c2p_none_typ_1p2V_3p3V_25C_rise_44"
+    deck = "acjump_sg13g2_IOPadOut4mA_c2p_none_typ_1p2V_3p3V_25C_rise_43"
     where = ("start in the .dc state before" if field == "start"
              else "settle in the .dc state after")
     limit = "" if field == "start" else " at its end, over the limit of 50 mV"

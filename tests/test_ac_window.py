@@ -233,35 +233,55 @@ def with_disagreement(*positions):
 
 
 @pytest.mark.parametrize("edge, segment", [
-    ("rise", Segment(3, 4, (jump(3),))),
-    # downward: from the upper point 4 to 3
-    ("fall", Segment(4, 3, (jump(3),))),
+    # a point wider either side: the points next to a jump lie where the
+    # capacitance diverges or spikes
+    ("rise", Segment(2, 5, (jump(3),))),
+    # downward: from the point above the upper point 4 to the one below 3
+    ("fall", Segment(5, 2, (jump(3),))),
 ])
 def test_run_of_one_jump(edge, segment):
     # the branches disagree at the point before the jump, inside the hysteresis
     before = 3 if edge == "rise" else 4
     found = ac_window.segments(edge, [jump(3)], with_disagreement(before))
     assert found == [segment]
-    assert (found[0].lower, found[0].upper) == (3, 4)
+    assert (found[0].lower, found[0].upper) == (2, 5)
 
 
 @pytest.mark.parametrize("edge, segment", [
-    ("rise", Segment(3, 5, (jump(3), jump(4)))),
+    ("rise", Segment(2, 6, (jump(3), jump(4)))),
     # jumps in the edge's own order
-    ("fall", Segment(5, 3, (jump(4), jump(3)))),
+    ("fall", Segment(6, 2, (jump(4), jump(3)))),
 ])
 def test_neighbouring_jumps_merge_into_one_run(edge, segment):
     assert ac_window.segments(edge, [jump(3), jump(4)], AGREE) == [segment]
 
 
-def test_jumps_one_point_apart_stay_two_runs():
+def test_jumps_one_point_apart_merge_into_one_run():
+    # the first run must close a point past its jump, on the second jump
     assert ac_window.segments("rise", [jump(2), jump(4)], AGREE) == [
-        Segment(2, 3, (jump(2),)), Segment(4, 5, (jump(4),))]
+        Segment(1, 6, (jump(2), jump(4)))]
+
+
+def test_jumps_two_points_apart_stay_two_runs():
+    # the second opens where the first closed, not one point before it
+    assert ac_window.segments("rise", [jump(2), jump(5)], AGREE) == [
+        Segment(1, 4, (jump(2),)), Segment(4, 7, (jump(5),))]
+    assert ac_window.segments("fall", [jump(2), jump(5)], AGREE) == [
+        Segment(7, 4, (jump(5),)), Segment(4, 1, (jump(2),))]
+
+
+@pytest.mark.parametrize("edge, found, segment", [
+    ("rise", [jump(0)], Segment(0, 2, (jump(0),))),
+    ("fall", [jump(6)], Segment(7, 5, (jump(6),))),
+])
+def test_run_at_the_window_opening_opens_there(edge, found, segment):
+    assert ac_window.segments(edge, found, AGREE) == [segment]
 
 
 @pytest.mark.parametrize("disagree, segment", [
-    ((4, 5), Segment(3, 6, (jump(3),))),
-    ((5,),   Segment(3, 4, (jump(3),))),
+    ((4, 5), Segment(2, 6, (jump(3),))),
+    ((5,),   Segment(2, 6, (jump(3),))),
+    ((),     Segment(2, 5, (jump(3),))),
 ])
 def test_rise_run_closes_at_the_first_agreement_above(disagree, segment):
     found = ac_window.segments("rise", [jump(3)], with_disagreement(*disagree))
@@ -270,16 +290,16 @@ def test_rise_run_closes_at_the_first_agreement_above(disagree, segment):
 
 def test_fall_run_closes_at_the_first_agreement_below():
     found = ac_window.segments("fall", [jump(3)], with_disagreement(3, 2, 1))
-    assert found == [Segment(4, 0, (jump(3),))]
+    assert found == [Segment(5, 0, (jump(3),))]
     found = ac_window.segments("fall", [jump(3)], with_disagreement(3, 2))
-    assert found == [Segment(4, 1, (jump(3),))]
+    assert found == [Segment(5, 1, (jump(3),))]
 
 
 @pytest.mark.parametrize("edge, found, disagree, segment", [
-    ("rise", [jump(5)], (6, 7), Segment(5, 7, (jump(5),))),
-    ("rise", [jump(6)], (),     Segment(6, 7, (jump(6),))),
-    ("fall", [jump(1)], (0, 1), Segment(2, 0, (jump(1),))),
-    ("fall", [jump(0)], (),     Segment(1, 0, (jump(0),))),
+    ("rise", [jump(5)], (6, 7), Segment(4, 7, (jump(5),))),
+    ("rise", [jump(6)], (),     Segment(5, 7, (jump(6),))),
+    ("fall", [jump(1)], (0, 1), Segment(3, 0, (jump(1),))),
+    ("fall", [jump(0)], (),     Segment(2, 0, (jump(0),))),
 ])
 def test_run_reaches_the_far_end_of_the_window(edge, found, disagree, segment):
     assert ac_window.segments(edge, found, with_disagreement(*disagree)) == [segment]
@@ -667,8 +687,9 @@ def test_latch_sweeps_jump_once_between_knots(latch, edge, lower, fold):
     (found,) = run.jumps
     assert (found.lower, found.node, found.supply_v) == (lower, "v(a)", 1.2)
     assert found.step_v > 1.1
-    assert (run.lower, run.upper) == (lower, lower + 1)
-    assert run.before == (lower if edge == "rise" else lower + 1)
+    # a point wider either side of the jump
+    assert (run.lower, run.upper) == (lower - 1, lower + 2)
+    assert run.before == (lower - 1 if edge == "rise" else lower + 2)
     # the fold by hand lies inside the run, off both knots
     first, last = WINDOW[run.lower], WINDOW[run.upper]
     assert first + 0.002 < fold < last - 0.002

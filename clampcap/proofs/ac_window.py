@@ -20,6 +20,7 @@ from clampcap.proofs.ac_compare import FEMTO, AcCheckError, vector
 JUMP_FRACTION  = 0.5                     # of the node's supply, one grid step
 SUPPLY_SLACK   = 1e-3                    # of a supply, a node at its rail
 SETTLE_LIMIT_V = ac_reference.TRACK_LIMIT_V
+FOLD_POINTS    = 1                       # grid points a run widens a side
 JUMP_STEPS     = 1000                    # tran steps of a jump deck, a count
 RAIL_HOLD      = 2e-9                    # s, the reference ramp's own hold
 PRE_HOLD       = 1e-9                    # s, before the pin moves
@@ -138,11 +139,15 @@ class Segment:
 
 
 def segments(edge, found, agree):
-    """Each run of jumps, closed at the first point where both branches agree.
+    """Each run of jumps, one point wider than its jumps on either side.
 
-    The pin of a jump deck returns from the rail, so it ends in the other
-    branch's state; a run therefore closes only where the two branches hold
-    the same state, or at the window's far end.
+    The points next to a jump lie where the .ac capacitance diverges (a
+    latch's fold) or spikes (a steep stage), and a 1 % trapezoid does not
+    integrate it; so a run opens one point before the jump, or where the run
+    before it closed, and closes no sooner than one point after it. The pin
+    of a jump deck returns from the rail, so it ends in the other branch's
+    state; a run therefore closes only where the two branches hold the same
+    state, or at the window's far end.
     """
     if edge not in EDGE_BRANCH:
         raise AcCheckError(f"edge {edge!r}, not rise or fall")
@@ -151,17 +156,21 @@ def segments(edge, found, agree):
     # positions in the edge's own order: 0 where it opens the window
     order = (lambda position: position) if rise else (lambda position: count - 1 - position)
     flagged = {order(jump.lower) if rise else order(jump.lower + 1): jump for jump in found}
-    runs, step = [], 0
+    runs, step, closed = [], 0, 0
     while step < count - 1:
         if step not in flagged:
             step += 1
             continue
-        end = step + 1
-        while end < count - 1 and (end in flagged or not agree[order(end)]):
+        end, needed = step + 1, step + 1 + FOLD_POINTS
+        while end < count - 1 and (end < needed or end in flagged
+                                   or not agree[order(end)]):
+            if end in flagged:
+                needed = max(needed, end + 1 + FOLD_POINTS)
             end += 1
         inside = tuple(flagged[k] for k in sorted(flagged) if step <= k < end)
-        runs.append(Segment(order(step), order(end), inside))
-        step = end
+        opens = max(step - FOLD_POINTS, closed)
+        runs.append(Segment(order(opens), order(end), inside))
+        step = closed = end
     return runs
 
 

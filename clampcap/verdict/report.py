@@ -509,10 +509,13 @@ def window_sentence():
             f"the sweep's node voltages. Where a node steps by more than {fraction} of "
             f"its supply between neighbouring points (a jump, a latch changing "
             f"state), the trapezoid over the jump is replaced by the pin charge of a "
-            f"transient on the repaired cards: the pin runs from the point before the "
-            f"jump, at the reference ramp's pace, to the rail its edge ends at and "
-            f"back to the first point where both sweeps hold the same state, and the "
-            f"pin's .dc current is taken off. Its charge is added to the window of "
+            f"transient on the repaired cards, over a run one point wider than its "
+            f"jumps on either side (the points next to a jump lie where the "
+            f"capacitance diverges or spikes): the pin runs from the run's first "
+            f"point, at the reference ramp's pace, to the rail its edge ends at and "
+            f"back to the run's last point, the first where both sweeps hold the same "
+            f"state, and the pin's .dc current is taken off. Its charge is added to "
+            f"the window of "
             f"both card sets. Every written value of the pin-state is compared: rise "
             f"and fall at every slew of the range.")
 

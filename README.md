@@ -138,9 +138,13 @@ copies, on c2p of sg13g2_IOPadInOut30mA with c2p_en high at typ_1p2V_3p3V_25C
 again one copy a deck; a copy that still fails fails its window. Where a node
 of the sweep steps by more than half its supply between neighbouring points (a
 jump: a latch changing state), the .ac integral misses the jump's charge. The
-run of jumps, from the point before it to the first point where the sweeps up
-and down agree again within 50 mV, is then measured by a transient on the
-repaired cards: the pin leaves the .dc state before the jump at the reference
+points next to a jump lie where the .ac capacitance diverges at a latch's
+fold (178 fF above the other sweep's at 48 % on the falling sweep of c2p of
+sg13g2_IOPadOut4mA at slow_1p35V_3p0V_125C) or spikes at a steep stage (214 fF
+at 18 % on the pad of sg13g2_IOPadIn at typ_1p2V_3p3V_25C, 111 fF half a point
+either side), so a run of jumps is one point wider than its jumps on either
+side and closes at the first point where the sweeps up and down agree again
+within 50 mV. The run is measured by a transient on the repaired cards: the pin leaves the .dc state before the jump at the reference
 ramp's pace, runs to the rail its edge ends at and back to the run's last
 point, and holds there for one reference ramp. A pin held at fixed bias past
 the jump does not flip in 10 ms on c2p of sg13g2_IOPadOut4mA, since a latch
@@ -149,7 +153,10 @@ depend on the path. The charge, less the pin's .dc current, replaces the
 trapezoid over the run; the run fails where the transient does not start, or
 does not end, within 50 mV of the sweep's state. Each written value of the
 pin-state, rise and fall at every slew of its range, is compared with the
-window of its edge.
+window of its edge. The rising and the falling window of a pin-state are two
+paths between the same .dc states; over the six corners they differ by at most
+0.09 fF (0.32 %) on a core pin and 0.02 fF on a pad, against 1.02 fF on a core
+pin when the runs held the jumps alone.
 
 ## 2. Tools
 
@@ -222,6 +229,8 @@ empty cache; the specification's budget is 60 minutes on 2 cores.
 | clean clone of 3e31226 (tracked core reference ramp) | 8 | 236 s | 614 s (96 to 110 s a corner) | 85 s | 937 s |
 | clean clone of 3e31226 (tracked core reference ramp) | 2 (taskset 0,1) | 266 s | 1627 s (245 to 295 s a corner) | 221 s | 2116 s |
 | clean clone of cfff369, beside the run above | 2 (taskset 4,5) | 260 s | 1601 s (243 to 296 s a corner) | 209 s | 2071 s |
+| clean clone of 2375b3e (window along the branch, jump charge) | 8 | 264 s | 665 s (101 to 125 s a corner) | 94 s | 1026 s |
+| clean clone of 31418ce (window along the branch, jump charge) | 2 (taskset 0,1) | 365 s | 1841 s (260 to 347 s a corner) | 211 s | 2420 s |
 
 The last two runs ran side by side on separate cores, so they share the
 machine's load alike. The stages of make corners over the six corners, from a
@@ -235,6 +244,26 @@ seconds are summed from the manifests of the cache each run filled.
 | path_check | 107 s | 105 s | 51 s |
 | the other stages | 90 s | 86 s | 82 s |
 | ngspice, all decks | 2707 s in 5429 decks | 2692 s in 5006 decks | 2643 s in 5429 decks |
+
+The window along the branch was timed on two clean clones, each stage from a
+timestamp on each line of its output, in the table below. The 2-core run of
+31418ce shared the machine with probes and builds on its other cores for part
+of its time, so its stages carry that load; its runs of jumps were one point
+narrower than the committed rule, with the same decks.
+
+| stage | 2375b3e, 8 cores | 31418ce, 2 cores |
+|-------|------------------|------------------|
+| characterise | 163 s | 503 s |
+| ac_check | 352 s | 1105 s |
+| path_check | 58 s | 129 s |
+| the other stages | 92 s | 104 s |
+| ngspice, all decks | 2824 s in 2456 decks | 2986 s in 2456 decks |
+
+Against 3e31226 the window drops the plain window decks' band continuation
+(one-point decks a point). It adds a window deck a card set that writes each
+point's operating point (242 decks, 872 s of ngspice on 8 cores), copies decks
+where a point leaves its sweep (234 decks, 131 s), all-node sweeps on the pad
+pins, and the jump decks (191 decks, 193 s).
 
 Against cfff369 the tracked reference ramp drops the five doubling ramps of
 each core pin-state (420 decks, 240 s of ngspice on 2 cores) and the core
