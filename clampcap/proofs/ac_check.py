@@ -109,7 +109,8 @@ def written_values(ramps, pin, state, slews, deck_key):
                 raise AcCheckError(f"records hold {len(picked)} {edge} rows for {where} "
                                    f"at {slew:.6g} ns, one expected")
             first = picked.iloc[0]
-            values.append(dict(slew_ns=float(slew), written_ff=float(first["capacitance_ff"]),
+            values.append(dict(slew_ns=float(slew),
+                               written_ff=float(first["capacitance_ff"]),
                                **{name: first[name] for name in STAGE_FIGURES
                                   if name in picked.columns}))
         extra = [float(v) for v in edge_rows["slew_ns"]
@@ -530,8 +531,9 @@ class PinCheck:
         """(direction, position) of each copy that the window deck cannot serve.
 
         A point of the window deck serves an edge where its own operating
-        point holds the edge's branch; the others start from the branch,
-        one copy for both edges where the two sweeps agree.
+        point holds the edge's branch, and its value is taken here; the
+        others start from the branch, one copy for both edges where the two
+        sweeps agree. The sweeps' index of each window point is kept.
         """
         up, down = self.branches["up", repaired], self.branches["down", repaired]
         where = decks.sweep_name(self.pin, self.state, self.corner, repaired)
@@ -553,7 +555,8 @@ class PinCheck:
                 keys.append(("both", position))
             else:
                 keys += [(direction, position) for direction in needed]
-        return keys, indices
+        self.window_indices[repaired] = indices
+        return keys
 
     def _copies_deck(self, repaired, keys, name, indices):
         points = []
@@ -568,10 +571,9 @@ class PinCheck:
     def _plan_window(self, progress):
         """The copies decks of each card set and the jump decks of each edge."""
         prefix = "acwindow"
-        indices = {}
+        indices = self.window_indices
         for repaired in self._repairs():
-            keys, indices[repaired] = self._window_keys(repaired)
-            self.window_indices[repaired] = indices[repaired]
+            keys = self._window_keys(repaired)
             base = decks.deck_name(prefix + "repaired" * repaired, self.pin, self.state,
                                    self.corner)
             for part, run in enumerate(ac_window.chunks(keys)):
@@ -581,7 +583,8 @@ class PinCheck:
         supplies = (self.corner.vdd, self.corner.iovdd)
         jumps_found = {}
         for repaired in self._repairs():
-            branches = [self.branches[direction, repaired] for direction in ("up", "down")]
+            branches = [self.branches[direction, repaired]
+                        for direction in ("up", "down")]
             known = ac_window.node_supplies(branches, supplies)
             for edge, direction in ac_window.EDGE_BRANCH.items():
                 jumps_found[edge, repaired] = ac_window.jumps(
@@ -595,7 +598,7 @@ class PinCheck:
                 self._window_failure(f"the {direction} sweeps of the kit's and the "
                                      f"repaired cards jump at different points", (edge,))
                 continue
-            other = "down" if direction == "up" else "up"
+            other = ac_window.OTHER_BRANCH[direction]
             agree = ac_window.agreement(self.branches[direction, cards],
                                         self.branches[other, cards],
                                         indices[cards][direction], indices[cards][other])
@@ -650,13 +653,14 @@ class PinCheck:
         self.splits = split
 
     def _take_jumps(self, results):
-        for (edge, position), (deck, before, after, turn) in sorted(self.jump_decks.items()):
+        for (edge, position), entry in sorted(self.jump_decks.items()):
+            deck, before, after, turn = entry
             note = self._failure(results, deck)
             if note is not None:
                 self._window_failure(note, (edge,))
                 continue
             direction = ac_window.EDGE_BRANCH[edge]
-            other = "down" if direction == "up" else "up"
+            other = ac_window.OTHER_BRANCH[direction]
             measured = ac_window.read_jump(
                 results[deck.name].raw(deck.outputs[0].raw), self.pin.pin,
                 self.branches[direction, self.repair], self.branches[other, self.repair],
@@ -671,7 +675,8 @@ class PinCheck:
 
     def third_decks(self):
         """A core pin's one-point decks, the window's copies and jump decks."""
-        return ([deck for _, points in sorted(self.edge_points.items()) for deck in points]
+        return ([deck for _, points in sorted(self.edge_points.items())
+                 for deck in points]
                 + [deck for deck, _, _ in self.copies.values()]
                 + [deck for deck, _, _, _ in self.jump_decks.values()])
 

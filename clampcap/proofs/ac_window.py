@@ -9,11 +9,12 @@
 # charge is measured by a transient between the .dc states either side of it
 # and takes the place of the trapezoid over that interval.
 
+import re
 from dataclasses import dataclass
 
 import numpy as np
 
-from clampcap.method import rawfile
+from clampcap.method import decks, rawfile
 from clampcap.proofs import ac_reference
 from clampcap.proofs.ac_compare import FEMTO, AcCheckError, vector
 
@@ -22,13 +23,14 @@ SUPPLY_SLACK   = 1e-3                    # of a supply, a node at its rail
 SETTLE_LIMIT_V = ac_reference.TRACK_LIMIT_V
 FOLD_POINTS    = 1                       # grid points a run widens a side
 JUMP_STEPS     = 1000                    # tran steps of a jump deck, a count
-RAIL_HOLD      = 2e-9                    # s, the reference ramp's own hold
-PRE_HOLD       = 1e-9                    # s, before the pin moves
+RAIL_HOLD      = decks.MID_HOLD          # s, the reference ramp's own hold
+PRE_HOLD       = decks.PRE_HOLD          # s, before the pin moves
 COPIES         = 5                       # copies a deck, at most (cost)
-RELTOL         = 1e-4                    # the decks' reltol
+RELTOL         = float(re.search(r"reltol=(\S+)", decks.OPTIONS).group(1))
 VNTOL          = 1e-6                    # V, ngspice's default vntol
 GRID_SLACK     = 1e-6                    # of the swing, a grid point on a sweep
 EDGE_BRANCH    = ac_reference.DIRECTIONS # rise on the sweep up, fall down
+OTHER_BRANCH   = {"up": "down", "down": "up"}
 
 
 # ---- grid on a branch --------------------------------------------------------
@@ -54,24 +56,24 @@ def state_at(branch, index):
     return {name[2:-1]: float(values[index]) for name, values in branch.nodes.items()}
 
 
+def _one_solution(pairs):
+    """Whether every (a, b) pair of node voltages agrees within ngspice's tolerance."""
+    return all(abs(a - b) <= RELTOL * max(abs(a), abs(b)) + VNTOL for a, b in pairs)
+
+
 def same_state(first, second, first_index, second_index):
     """Whether two sweeps hold the same solution, within ngspice's tolerance."""
     if set(first.nodes) != set(second.nodes):
         raise AcCheckError("the sweeps up and down hold different nodes")
-    for name, values in first.nodes.items():
-        a, b = float(values[first_index]), float(second.nodes[name][second_index])
-        if abs(a - b) > RELTOL * max(abs(a), abs(b)) + VNTOL:
-            return False
-    return True
+    return _one_solution((float(values[first_index]),
+                          float(second.nodes[name][second_index]))
+                         for name, values in first.nodes.items())
 
 
 def on_branch(plot, branch, index):
     """Whether an operating point holds the branch's solution at one point."""
-    for name, values in branch.nodes.items():
-        a, b = float(vector(plot, name).real[0]), float(values[index])
-        if abs(a - b) > RELTOL * max(abs(a), abs(b)) + VNTOL:
-            return False
-    return True
+    return _one_solution((float(vector(plot, name).real[0]), float(values[index]))
+                         for name, values in branch.nodes.items())
 
 
 # ---- jumps -------------------------------------------------------------------
@@ -154,8 +156,9 @@ def segments(edge, found, agree):
     count = len(agree)
     rise = edge == "rise"
     # positions in the edge's own order: 0 where it opens the window
-    order = (lambda position: position) if rise else (lambda position: count - 1 - position)
-    flagged = {order(jump.lower) if rise else order(jump.lower + 1): jump for jump in found}
+    def order(position):
+        return position if rise else count - 1 - position
+    flagged = {order(jump.lower if rise else jump.lower + 1): jump for jump in found}
     runs, step, closed = [], 0, 0
     while step < count - 1:
         if step not in flagged:
