@@ -1538,14 +1538,20 @@ library`` at each of the six shipped corners on this change (report section
        enabled cells on the rising window with c2p low at typ_1p5V_3p3V_25C
        and both fast corners, and on the falling window with c2p high at both
        fast corners, whose jump transients end 61 to 282 mV off the sweep on
-       the NAND2 or NOR2 stack node held only by leakage (row R37). Every pin of the six
-       corners now misses the .ac gate and stands on signoff/pending with
-       its worst figure and cause
+       the NAND2 or NOR2 stack node held only by leakage (row R37). 64 of
+       the 72 pins of the six corners miss the .ac gate and stand on
+       signoff/pending with their worst figure and cause
      - test_ac_check (a missing range end, a value 5 % and 10 fF past the
        limit and just inside, written values in both orders, the CI
        sample's windows on both edges); test_gates (the plan's slew rows, a
        garbled window row, the window causes); test_report (the window
        table); signoff/pending
+   * - R38.1
+     - README section 5 left out the .ac window misses and called 56 core
+       pin-states passing
+     - its table gives the pads' and core pins' window misses, unsettled
+       c2p_en windows and untracked edges
+     - the committed reports of make corners at 7c015b3
 
 The table below gives a fault that a clean-clone run found outside the proof.
 

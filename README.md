@@ -372,15 +372,25 @@ nets that drive the pads, as the path check does.
 
 The written library holds no cell at any of the six corners today, and this is
 a measured result, not a fault: each of the six cells has a pin that misses a
-gate at every corner. The table below gives the misses, from `make corners`;
-reports/clampcap_corners.txt gives each pin at each corner, and
-signoff/pending gives each miss keyed by cell, corner and pin with its figure.
+gate at every corner. The table below gives the misses of the `make corners`
+run at 7c015b3, whose reports are committed: reports/clampcap_corners.txt
+gives each pin at each corner, section 4 of each corner's report gives every
+.ac comparison, and signoff/pending gives each miss keyed by cell, corner and
+pin with its figure. A window figure is the written value less the .ac
+window capacitance.
 
 | pins | gate | measured at the six corners | cause |
 |------|------|-----------------------------|-------|
-| the four pads | kit median | class medians 57.3 to 59.2 % (pad input), 40.6 to 42.3 % (pad bidirectional), 41.0 to 42.7 % (pad three-state), limit 25 % | the plain netlist lacks the pad wiring (design review R3, R17) |
+| the four pads | kit median; .ac check | kit median: class medians 57.3 to 59.2 % (pad input), 40.6 to 42.3 % (pad bidirectional), 41.0 to 42.7 % (pad three-state), limit 25 %. .ac check, at every corner: the window comparison, worst -47.5 to -64.1 fF (-23.8 to -50.7 %) on the 0.12 ns ramp, limit 5 % or 10 fF; 197 of the 420 pad window rows miss, every row at 0.12 and 0.28 ns (0.67 to 1.81 diode time constants) and 29 of 84 at 0.65 ns (3.59 and 3.95 time constants). The 252 point comparisons pass, within 4.44 fF | kit median: the plain netlist lacks the pad wiring (design review R3, R17). .ac check: a pad ramp under twenty diode time constants, which the pad's antenna diodes behind their series resistance do not follow (design review R26, R38) |
 | the eight core pins | path check | +19.9 to +33.0 % in the max analysis; the min rows pass but for c2p of the Out cells at fast_1p65V_3p6V_m40C (+10.3 %) | the range's greatest value holds the Miller charge, which does not delay the driver (design review R5, R18) |
-| core pin-state edges without three tracked points | .ac check | 28 of 84 core pin-states: c2p_en of the three enabled cells with c2p low at typ_1p2V_3p3V_25C, typ_1p5V_3p3V_25C, fast_1p32V_3p6V_m40C and fast_1p65V_3p6V_m40C, and with c2p high on the falling edge at every corner but slow_1p08V_3p0V_125C; c2p of sg13g2_IOPadOut30mA at fast_1p32V_3p6V_m40C, whose reference ramp stops at timestep too small. The other 56 pass at every point, within 1.17 fF of .ac | the cell leaves its .dc state on the reference ramp (a latch that flips late, a stack node held by leakage), so the edge has too few points to compare (design review R34, R37); the stopped ramp is the antenna diode hazard (design review R1) |
+| the eight core pins at their fast ramps | .ac check, window | the written value lies under the window: c2p by -10.3 to -16.0 fF (-26.1 to -38.9 %), c2p_en by -10.7 to -12.5 fF (-28.4 to -35.9 %), at every corner but fast_1p65V_3p6V_m40C, and for c2p at typ_1p5V_3p3V_25C only on the two Out cells. Of the 765 core window rows that ran, 66 miss: 62 at 0.02 ns and 4 at 0.07 ns (c2p of the Out cells at slow_1p08V_3p0V_125C); none at 0.22 ns or slower | a ramp on which the first stage crosses 50 % only after the window closes (design review R18, R38) |
+| c2p_en windows whose jump does not settle | .ac check, window | 75 core window rows do not run: c2p_en of the three enabled cells on the rising window with c2p low at typ_1p5V_3p3V_25C, fast_1p32V_3p6V_m40C and fast_1p65V_3p6V_m40C, and on the falling window with c2p high at both fast corners, each at the five slews | the jump transient ends 61 to 282 mV off the .dc sweep, past the 50 mV limit, on the NAND2 or NOR2 stack node held only by leakage (design review R37, R38) |
+| core pin-state edges without three tracked points | .ac check, points | 28 of 84 core pin-states (41 edges): c2p_en of the three enabled cells with c2p low at typ_1p2V_3p3V_25C, typ_1p5V_3p3V_25C, fast_1p32V_3p6V_m40C and fast_1p65V_3p6V_m40C, and with c2p high on the falling edge at every corner but slow_1p08V_3p0V_125C, where a node leaves its .dc value by 2.72 to 3.84 V on the reference ramp; c2p of sg13g2_IOPadOut30mA at fast_1p32V_3p6V_m40C, whose reference ramp stops at timestep too small. The point comparisons of the other 56 pass, within 1.17 fF of .ac | the cell leaves its .dc state on the reference ramp (a latch that flips late, a stack node held by leakage), so the edge has too few points to compare (design review R34, R37); the stopped ramp is the antenna diode hazard (design review R1) |
+
+The .ac gate passes on 8 of the 72 pins of the six corners, all of them c2p:
+the three enabled cells at typ_1p5V_3p3V_25C and fast_1p65V_3p6V_m40C, and
+the two Out cells at fast_1p65V_3p6V_m40C. The four pads and every c2p_en
+miss it at every corner.
 
 The core data and core enable classes pass the kit median at every corner
 (3.8 to 7.1 % and 12.2 to 16.6 %). With no pad cell written, the Yosys map
